@@ -1,0 +1,76 @@
+# =============================================================================
+# line.py -- line bench: band steps, code changes, range and pulses
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from chosenedge import line, report, waves
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/line"))
+    vdd = line.vdd_now()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    period = line.PERIOD_PS * 1e-12
+
+    # Band steps and the band rule
+    steps, cpu_s = line.band_steps(folder)
+    for band, step in enumerate(steps):
+        report.figure(f"step_band{band}_ps", step)
+    band = line.choose_band(steps)
+    report.figure("band", band)
+    report.note(f"line bench at {corner}: band {band} of steps {', '.join(f'{s:.2f}' for s in steps)} ps")
+
+    # Code changes through the retime flops
+    runs = {"coarse": line.coarse_sequence(band), "fine": line.fine_sequence(band)}
+    jobs, plans = [], {}
+    for name, codes in runs.items():
+        deck, toggles, stop = line.retime_deck(codes, f"{name}.dat", f"line {name} codes, band {band}")
+        jobs.append((deck, folder, name))
+        plans[name] = (toggles, stop)
+    results = line.run_parallel(jobs)
+    cpu_s += sum(result.cpu_s for result in results)
+
+    delays, narrowest = {}, []
+    for name, codes in runs.items():
+        toggles, stop = plans[name]
+        signals, reference, taps, out, segments = line.read_run(folder / f"{name}.dat", "q_", vdd)
+        found = line.code_delays(segments, reference, taps, out, begin=toggles[0] * 1e-12)
+        missing = sorted({code for code in codes if code not in found}, key=lambda c: (c.band, c.coarse, c.fine))
+        if missing:
+            raise line.LineError(f"{name} run: no clean edge at {missing}")
+        delays.update(found)
+        t, v = signals["v(leaf)"]
+        narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[1] * 1e-12 - period, stop * 1e-12 - period))
+
+    # Coarse and fine figures
+    coarse = [delays[line.Code(band, value, 0)] * 1e12 for value in range(16)]
+    fine = [delays[line.Code(band, line.CARRY_COARSE, value)] * 1e12 for value in range(16)]
+    coarse_steps = [b - a for a, b in zip(coarse, coarse[1:])]
+    fine_steps = [b - a for a, b in zip(fine, fine[1:])]
+    fine_range = fine[15] - fine[0]
+    carry = delays[line.Code(band, line.CARRY_COARSE + 1, 16 - line.CARRY_FINE_CODES)] * 1e12 - fine[15]
+
+    report.figure("range_ps", coarse[15] - coarse[0] + fine_range)
+    report.figure("fine_over_coarse", fine_range / max(coarse_steps))
+    report.figure("fine_step_ps", max(abs(step) for step in fine_steps))
+    report.figure("min_pulse_pct", 100 * min(narrowest) / period)
+    report.figure("coarse_step_max_ps", max(coarse_steps))
+    report.figure("coarse_step_min_ps", min(coarse_steps))
+    report.figure("fine_range_ps", fine_range)
+    report.figure("carry_ps", carry)
+    report.figure("cpu_s", cpu_s)
+    report.note("coarse delays (ps): " + " ".join(f"{value:.2f}" for value in coarse))
+    report.note("fine delays (ps):   " + " ".join(f"{value - fine[0]:.2f}" for value in fine))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        report.note(f"line bench failed: {error}")
+        sys.exit(1)

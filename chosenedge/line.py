@@ -1,0 +1,466 @@
+# =============================================================================
+# line.py -- delay-line decks, code schedules and delay measurement
+# =============================================================================
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from chosenedge import spice, waves
+
+# -----------------------------------------------------------------------------
+# Frame
+# -----------------------------------------------------------------------------
+PERIOD_PS        = 250.0
+HALF_PERIOD_PS   = 125.0
+EDGE_PS          = 15.0
+RAMP_PS          = 100.0     # supply ramp at start-up
+FIRST_EDGE_PS    = 300.0     # first rising edge of the clock source
+CODE_EDGE_PS     = 15.0      # code and load source edges
+PATH_LIMIT_PS    = 200.0     # tap to out_buf output, longest at any code
+
+BAND_COUNT_LIMIT = 6         # band rule: coarse steps in half a period
+CARRY_FINE_CODES = 12        # fine codes per coarse step used to re-centre a carry
+CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
+
+RETIME_CYCLES    = 3.8       # clock cycles per load through the retime flops
+TABLE_CYCLES     = 2         # clock cycles per fine code in the delay table
+TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input edge
+TABLE_COARSE     = 0         # coarse code of the delay table's fine sweep
+
+MAX_PARALLEL     = 2
+
+TAPS      = [f"t{k}" for k in range(16)]
+CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
+
+
+class LineError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Code:
+    band: int
+    coarse: int
+    fine: int
+
+    def bits(self):
+        gray_code = gray(self.coarse)
+        values = {"b0": self.band & 1, "b1": self.band >> 1 & 1}
+        values.update({f"s{k}": gray_code >> k & 1 for k in range(4)})
+        values.update({f"f{k}": self.fine >> k & 1 for k in range(4)})
+        return values
+
+
+# -----------------------------------------------------------------------------
+# Codes and the band rule
+# -----------------------------------------------------------------------------
+
+def gray(value):
+    if not 0 <= value < 16:
+        raise LineError(f"coarse code {value} is outside 0 to 15")
+    return value ^ (value >> 1)
+
+
+def from_gray(code):
+    if not 0 <= code < 16:
+        raise LineError(f"Gray code {code} is outside 0 to 15")
+    value = 0
+    while code:
+        value ^= code
+        code >>= 1
+    return value
+
+
+def half_period_count(step_ps):
+    """Whole coarse steps in half a period, as the band search counts them."""
+    if not (math.isfinite(step_ps) and step_ps > 0):
+        raise LineError(f"coarse step {step_ps} ps is not a positive number")
+    return math.floor(HALF_PERIOD_PS / step_ps)
+
+
+def choose_band(steps_ps):
+    """Lightest band whose half-period count is at most BAND_COUNT_LIMIT."""
+    if len(steps_ps) != 4:
+        raise LineError(f"the band rule needs four steps, got {len(steps_ps)}")
+    for band, step in enumerate(steps_ps):
+        if half_period_count(step) <= BAND_COUNT_LIMIT:
+            return band
+    raise LineError(f"no band has a step above {HALF_PERIOD_PS / (BAND_COUNT_LIMIT + 1):.1f} ps: {steps_ps}")
+
+
+def coarse_sequence(band):
+    """Codes of the coarse run: up and down through every tap, then a band change at code 0 and back."""
+    other = band + 1 if band < 3 else band - 1
+    codes = [Code(band, coarse, 0) for coarse in range(16)]
+    codes += [Code(band, coarse, 0) for coarse in range(14, -1, -1)]
+    codes += [Code(other, 0, 0), Code(band, 0, 0)]
+    return codes
+
+
+def fine_sequence(band, coarse=CARRY_COARSE):
+    """Codes of the fine run: up through every fine code, a carry and its return, then down."""
+    carry = Code(band, coarse + 1, 15 + 1 - CARRY_FINE_CODES)
+    codes = [Code(band, coarse, fine) for fine in range(16)]
+    codes += [carry, Code(band, coarse, 15)]
+    codes += [Code(band, coarse, fine) for fine in range(14, -1, -1)]
+    return codes
+
+
+def check_steps(codes):
+    """Every change is one Gray bit of coarse, a carry, or a band change at coarse and fine 0."""
+    for old, new in zip(codes, codes[1:]):
+        coarse_bits = bin(gray(old.coarse) ^ gray(new.coarse)).count("1")
+        if old.band != new.band:
+            if (old.coarse, old.fine, new.coarse, new.fine) != (0, 0, 0, 0):
+                raise LineError(f"band change away from code 0: {old} to {new}")
+        elif coarse_bits > 1 or abs(old.coarse - new.coarse) > 1:
+            raise LineError(f"coarse moves more than one code: {old} to {new}")
+
+
+# -----------------------------------------------------------------------------
+# Deck parts
+# -----------------------------------------------------------------------------
+
+def _inverter(name, inp, out, fins):
+    return [f"N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins}",
+            f"N{name}_n {out} {inp} 0   0   nmos_rvt l=20n nfin={fins}",
+            f"C{name}   {out} 0 {{cwire}}"]
+
+
+def level_pwl(changes):
+    """PWL text of a logic level from (time_ps, level) pairs, starting at the first level."""
+    if not changes:
+        raise LineError("a level source needs at least its starting level")
+    level = changes[0][1]
+    points = [f"0 {'{vdd}' if level else 0}"]
+    last = 0.0
+    for time, new in changes[1:]:
+        if new == level:
+            continue
+        if time <= last + CODE_EDGE_PS:
+            raise LineError(f"level changes too close together at {time} ps")
+        points.append(f"{time:g}p {'{vdd}' if level else 0}")
+        points.append(f"{time + CODE_EDGE_PS:g}p {'{vdd}' if new else 0}")
+        level, last = new, time
+    return "pwl(" + " ".join(points) + ")"
+
+
+def _driven_bit(name, changes, net):
+    """Source, then two kit-device inverters into net."""
+    return ([f"V{name} src_{name} 0 {level_pwl(changes)}"]
+            + _inverter(f"{name}1", f"src_{name}", f"{name}_x", 1)
+            + _inverter(f"{name}2", f"{name}_x", net, 2))
+
+
+def _netlist_has(name):
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        return False
+    return f".subckt {name} " in Path(path).read_text().lower()
+
+
+def preamble():
+    """Corner header, leaf netlist and the parents and drivers the leaf list leaves out."""
+    text = spice.includes()
+    text += f".include {spice.circuit('ce_coarse_line')}\n"
+    if not _netlist_has("ce_clkbuf"):
+        text += f".include {spice.circuit('ce_clkbuf')}\n"
+    return text
+
+
+def _clock(stop_ps):
+    high = HALF_PERIOD_PS - EDGE_PS
+    lines = [f"Vclk src_clk 0 pulse(0 {{vdd}} {FIRST_EDGE_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {high:g}p {PERIOD_PS:g}p)"]
+    lines += _inverter("dclk1", "src_clk", "clk_a", 4)
+    lines += _inverter("dclk2", "clk_a", "clk_b", 8)
+    lines += ["Xclkbuf clk_b line_in vdd 0 ce_clkbuf"]
+    return lines
+
+
+def _path(code_nets, retime):
+    """Line, tap mux, fine line, output buffer and tree; codes on code_nets."""
+    n = code_nets
+    taps = " ".join(TAPS[1:])
+    lines = [
+        f"Xline line_in line_in {taps} {n['b0']} {n['b1']} vdd 0 ce_coarse_line",
+        f"Xmux line_in {taps} {n['s0']} {n['s1']} {n['s2']} {n['s3']} tap vdd 0 ce_tap_mux",
+        f"Xfine tap line_out {n['f0']} {n['f1']} {n['f2']} {n['f3']} {n['b0']} {n['b1']} vdd 0 ce_fine_line",
+        "Xout line_out clk_out vdd 0 ce_out_buf",
+        "Xtree clk_out leaf vdd 0 ce_tree_replica",
+    ]
+    if retime:
+        d = " ".join(f"d_{bit}" for bit in CODE_BITS)
+        q = " ".join(f"q_{bit}" for bit in CODE_BITS)
+        lines.append(f"Xretime tap {d} load {q} vdd 0 ce_code_retime")
+    return lines
+
+
+def _finish(lines, stop_ps, data_file, probes):
+    lines += [
+        "",
+        ".options method=trap",
+        ".control",
+        f"tran 1p {stop_ps / 1000:.4f}n 0 1p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_file} " + " ".join(f"v({p})" for p in probes),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _head(title, stop_ps):
+    return [
+        f"* {title}",
+        preamble().rstrip(),
+        "",
+        "* ---- supply ----",
+        "* Flops and switched capacitor nets have no reliable operating point at the",
+        "* cold corner, so the run starts from zero (uic) under a supply ramp.",
+        f"Vdd vdd 0 pwl(0 0 {RAMP_PS:g}p {{vdd}})",
+        "",
+        "* ---- clock ----",
+        *_clock(stop_ps),
+    ]
+
+
+def step_deck(band, data_file):
+    """Line and tap mux in one band, codes held at 0, for the band's coarse step."""
+    stop = FIRST_EDGE_PS + PERIOD_PS + 16 * 55.0
+    lines = _head(f"line step, band {band}", stop)
+    lines += ["", "* ---- static codes ----"]
+    nets = {}
+    for bit, value in Code(band, 0, 0).bits().items():
+        lines += _driven_bit(bit, [(0, value)], f"c_{bit}")
+        nets[bit] = f"c_{bit}"
+    taps = " ".join(TAPS[1:])
+    lines += ["", "* ---- line and mux ----",
+              f"Xline line_in line_in {taps} {nets['b0']} {nets['b1']} vdd 0 ce_coarse_line",
+              f"Xmux line_in {taps} {nets['s0']} {nets['s1']} {nets['s2']} {nets['s3']} tap vdd 0 ce_tap_mux",
+              *_inverter("tapload", "tap", "tap_x", 30)]
+    return _finish(lines, stop, data_file, ["line_in"] + TAPS[1:])
+
+
+def schedule_times(count, cycles, phase_ps=0.37 * PERIOD_PS, lead_cycles=2.0):
+    """Change time of each code (ps); the first code holds from time zero."""
+    start = FIRST_EDGE_PS + lead_cycles * PERIOD_PS + phase_ps
+    return [0.0] + [start + k * cycles * PERIOD_PS for k in range(count - 1)]
+
+
+def direct_deck(codes, data_file, title):
+    """Codes from sources straight onto the line, one every TABLE_CYCLES, changed just after a line edge."""
+    times = schedule_times(len(codes), TABLE_CYCLES, phase_ps=TABLE_PHASE_PS)
+    stop = times[-1] + TABLE_CYCLES * PERIOD_PS + 50.0
+    lines = _head(title, stop)
+    lines += ["", "* ---- codes ----"]
+    nets = {}
+    for bit in CODE_BITS:
+        changes = [(time, code.bits()[bit]) for time, code in zip(times, codes)]
+        lines += _driven_bit(bit, changes, f"c_{bit}")
+        nets[bit] = f"c_{bit}"
+    lines += ["", "* ---- path ----", *_path(nets, retime=False)]
+    probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"c_{bit}" for bit in CODE_BITS]
+    return _finish(lines, stop, data_file, probes), times, stop
+
+
+def retime_deck(codes, data_file, title):
+    """Codes and load toggles from sources into the retime flops, one load every RETIME_CYCLES."""
+    check_steps(codes)
+    toggles = schedule_times(len(codes) + 1, RETIME_CYCLES)[1:]
+    stop = toggles[-1] + 6 * PERIOD_PS
+    lines = _head(title, stop)
+    lines += ["", "* ---- codes and load ----",
+              "* Each code is applied just after its own load toggle. The flops take it",
+              "* two or three clock edges later and the previous code was taken by then."]
+    for bit in CODE_BITS:
+        changes = [(0.0, codes[0].bits()[bit])]
+        changes += [(toggle + 20.0, code.bits()[bit]) for toggle, code in zip(toggles[1:], codes[1:])]
+        lines += _driven_bit(bit, changes, f"d_{bit}")
+    load = [(0.0, 0)] + [(toggle, (k + 1) % 2) for k, toggle in enumerate(toggles)]
+    lines += _driven_bit("load", load, "load")
+    lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True)]
+    probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"q_{bit}" for bit in CODE_BITS]
+    return _finish(lines, stop, data_file, probes), toggles, stop
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+def matched_tap_delays(reference_rises, tap_rises, steady=True):
+    """Delay of each tap edge after the reference edge of the same index (the line drops no edge).
+
+    steady asks for one band throughout, so that every delay is the same."""
+    reference = np.asarray(reference_rises, dtype=float)
+    tap = np.asarray(tap_rises, dtype=float)
+    count = min(reference.size, tap.size)
+    if count < 1:
+        raise LineError("no tap edge to match")
+    delays = tap[:count] - reference[:count]
+    if np.any(delays < 0) or np.any(delays > 16 * PERIOD_PS * 1e-12):
+        raise LineError("tap edges out of step with the reference")
+    if steady and np.ptp(delays) > PERIOD_PS * 1e-12 / 4:
+        raise LineError(f"tap edges out of step with the reference (spread {np.ptp(delays) * 1e12:.1f} ps)")
+    return delays
+
+
+def tap_steps(reference_rises, taps_rises):
+    """Mean delay of every tap after the line input, and the steps between taps (s)."""
+    delays = [0.0]
+    for rises in taps_rises:
+        delays.append(float(np.mean(matched_tap_delays(reference_rises, rises))))
+    delays = np.array(delays)
+    return delays, np.diff(delays)
+
+
+def code_segments(t, bit_waves, vdd):
+    """Intervals of constant code as (start, stop, Code) from the code nets' waveforms."""
+    t = np.asarray(t, dtype=float)
+    missing = [bit for bit in CODE_BITS if bit not in bit_waves]
+    if missing:
+        raise LineError(f"code nets missing: {', '.join(missing)}")
+    levels = {bit: np.asarray(bit_waves[bit], dtype=float) > vdd / 2 for bit in CODE_BITS}
+    band = levels["b0"] * 1 + levels["b1"] * 2
+    gray_code = sum(levels[f"s{k}"] * (1 << k) for k in range(4))
+    fine = sum(levels[f"f{k}"] * (1 << k) for k in range(4))
+    packed = band * 256 + gray_code * 16 + fine
+    change = np.nonzero(np.diff(packed))[0] + 1
+    bounds = [0] + list(change) + [t.size]
+    segments = []
+    for first, last in zip(bounds, bounds[1:]):
+        value = int(packed[first])
+        code = Code(value >> 8, from_gray(value >> 4 & 15), value & 15)
+        stop = t[last] if last < t.size else t[-1]
+        segments.append((float(t[first]), float(stop), code))
+    return segments
+
+
+def code_delays(segments, reference_rises, taps_rises, out_rises, begin=0.0, settle=None):
+    """Delay from the line input to the output at each code, from the clean edges of every segment.
+
+    An edge is clean when its tap edge comes settle (default half a period) after
+    the code change and its output edge before the next change."""
+    period = PERIOD_PS * 1e-12
+    settle = period / 2 if settle is None else settle
+    limit = PATH_LIMIT_PS * 1e-12
+    out = np.asarray(out_rises, dtype=float)
+    samples = {}
+    for start, stop, code in segments:
+        if stop < begin:
+            continue
+        start = max(start, begin)
+        taps = np.asarray(taps_rises[code.coarse], dtype=float)
+        delays = matched_tap_delays(reference_rises, taps, steady=False)
+        for index, edge in enumerate(taps[:delays.size]):
+            if edge < start + settle or edge > stop:
+                continue
+            after = out[out > edge]
+            if after.size == 0 or after[0] - edge > limit:
+                continue
+            if after[0] > stop:
+                continue
+            samples.setdefault(code, []).append(delays[index] + after[0] - edge)
+    return {code: float(np.mean(values)) for code, values in samples.items()}
+
+
+def narrowest_pulse(t, v, vdd, start, stop):
+    """Narrowest high or low time of complete pulses inside (start, stop), in s."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise LineError("no samples inside the pulse window")
+    highs, lows = waves.pulse_widths(t[inside], v[inside], vdd / 2)
+    widths = np.concatenate([highs, lows])
+    if widths.size == 0:
+        raise LineError("no complete pulse inside the window")
+    return float(widths.min())
+
+
+def _rises(signals, name, vdd):
+    """Rising edges after the start-up, whose crossings belong to no clock edge."""
+    t, v = signals[name]
+    rises = waves.crossings(t, v, vdd / 2, "rise")
+    return rises[rises > FIRST_EDGE_PS * 1e-12]
+
+
+def read_run(path, code_prefix, vdd):
+    """Edges and code segments of a path run's waveform file."""
+    names = ["v(line_in)"] + [f"v({tap})" for tap in TAPS[1:]] + ["v(clk_out)", "v(leaf)"]
+    names += [f"v({code_prefix}{bit})" for bit in CODE_BITS]
+    signals = waves.read_wrdata(path, names)
+    reference = _rises(signals, "v(line_in)", vdd)
+    taps = [reference] + [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
+    out = _rises(signals, "v(clk_out)", vdd)
+    t = signals["v(line_in)"][0]
+    bits = {bit: signals[f"v({code_prefix}{bit})"][1] for bit in CODE_BITS}
+    segments = code_segments(t, bits, vdd)
+    return signals, reference, taps, out, segments
+
+
+def run_parallel(jobs):
+    """Run (deck, folder, name) jobs, at most MAX_PARALLEL at once; returns the Results in order."""
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        return list(pool.map(lambda job: spice.run(*job), jobs))
+
+
+def vdd_now():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise LineError("SIGNOFF_VDD is not set: run through signoff")
+    return float(value)
+
+
+# -----------------------------------------------------------------------------
+# Band steps
+# -----------------------------------------------------------------------------
+
+def band_steps(folder):
+    """Mean coarse step of each band (ps) and the CPU seconds of the runs."""
+    folder = Path(folder)
+    vdd = vdd_now()
+    jobs = [(step_deck(band, f"step{band}.dat"), folder, f"step{band}") for band in range(4)]
+    results = run_parallel(jobs)
+    steps = []
+    for band in range(4):
+        signals = waves.read_wrdata(folder / f"step{band}.dat", ["v(line_in)"] + [f"v({tap})" for tap in TAPS[1:]])
+        reference = _rises(signals, "v(line_in)", vdd)
+        taps = [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
+        delays, _ = tap_steps(reference, taps)
+        steps.append(delays[15] / 15 * 1e12)
+    return steps, sum(result.cpu_s for result in results)
+
+
+# -----------------------------------------------------------------------------
+# Delay table for the loop bench
+# -----------------------------------------------------------------------------
+
+def delay_table(folder, band, coarse=TABLE_COARSE):
+    """Line input to out_buf output at every coarse code (fine 0) and every fine code (at coarse).
+
+    One run: the fine code steps through 0 to 15 with the coarse code held, and
+    every coarse code is that path's delay moved by its tap's delay on the line."""
+    folder = Path(folder)
+    vdd = vdd_now()
+    codes = [Code(band, coarse, value) for value in range(16)]
+    deck, _, _ = direct_deck(codes, "table.dat", f"line delay table, band {band}, coarse {coarse}")
+    result = spice.run(deck, folder, "table")
+
+    _, reference, taps, out, segments = read_run(folder / "table.dat", "c_", vdd)
+    delays = code_delays(segments, reference, taps, out, settle=50e-12)
+    missing = [code for code in codes if code not in delays]
+    if missing:
+        raise LineError(f"delay table: no clean edge at {missing}")
+    fine_ps = [delays[code] * 1e12 for code in codes]
+    tap_delays, _ = tap_steps(reference, taps[1:])
+    coarse_ps = [fine_ps[0] + (tap_delays[k] - tap_delays[coarse]) * 1e12 for k in range(16)]
+    return {"coarse_ps": coarse_ps,
+            "fine_ps": [value - fine_ps[0] for value in fine_ps],
+            "cpu_s": result.cpu_s}

@@ -1,0 +1,101 @@
+# =============================================================================
+# spice.py -- ngspice runs for the chosenedge benches
+# =============================================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Lines of an ngspice log that void a run
+FATAL = re.compile(
+    r"^\s*(error\b|.*\berror:|.*timestep too small|.*singular matrix|.*aborted|.*simulation\(s\) aborted"
+    r"|.*no such vector|.*could not find|.*unknown (model|subckt|parameter)|.*fatal error)",
+    re.IGNORECASE,
+)
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*(?:\([\w.,]+\))?)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+FAILED_MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*(?:\([\w.,]+\))?)\s*=?\s*failed", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    log: str
+    cpu_s: float
+    measures: dict = field(default_factory=dict)
+
+
+def includes():
+    """The corner's header and leaf netlist, as .include lines."""
+    lines = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(key)
+        if not path:
+            raise SimulationError(f"{key} is not set: run the bench through signoff")
+        if not Path(path).is_file():
+            raise SimulationError(f"{key} names a missing file: {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def circuit(name):
+    """Path of a block's netlist, for the parents that the leaf netlist leaves out."""
+    path = ROOT / "circuits" / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no netlist for {name} at {path}")
+    return path
+
+
+def parse_measures(log):
+    """Every 'name = number' line of a log; raises on a failed measure."""
+    measures = {}
+    for line in log.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            raise SimulationError(f"measure {failed.group(1)} failed")
+        found = MEASURE.match(line)
+        if found:
+            measures[found.group(1).lower()] = float(found.group(2))
+    return measures
+
+
+def check_log(log):
+    for line in log.splitlines():
+        if FATAL.match(line):
+            raise SimulationError(f"ngspice: {line.strip()}")
+
+
+def run(deck, folder, name):
+    """Write deck to folder/name.sp, run ngspice in batch mode there, return its Result."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+
+    before = os.times()
+    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    after = os.times()
+    cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+    log = completed.stdout.decode(errors="replace")
+    log_path.write_text(log)
+    if completed.returncode != 0:
+        raise SimulationError(f"ngspice exited with {completed.returncode} on {deck_path} (log {log_path})")
+    check_log(log)
+    return Result(log=log, cpu_s=cpu_s, measures=parse_measures(log))
+
+
+def require(result, names):
+    """The named measures of a run; raises if one is missing."""
+    missing = [name for name in names if name.lower() not in result.measures]
+    if missing:
+        raise SimulationError(f"measures missing from the run: {', '.join(missing)}")
+    return {name: result.measures[name.lower()] for name in names}

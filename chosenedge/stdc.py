@@ -1,0 +1,574 @@
+# =============================================================================
+# stdc.py -- STDC decks, detections, offset search and erf fit
+# =============================================================================
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.special import erf
+
+from chosenedge import waves
+
+# -----------------------------------------------------------------------------
+# Frame and mismatch
+# -----------------------------------------------------------------------------
+PERIOD_PS      = 250.0
+CYCLE_PS       = 8 * PERIOD_PS
+EDGE_PS        = 15.0
+REFERENCE_PS   = 100.0     # delay of the reference source's first edge
+RAMP_PS        = 40.0      # supply ramp at start-up
+SETTLE_PS      = 150.0     # windows that open earlier are start-up
+DECIDE_PS      = 150.0     # arbiter outputs are read this long after the later input
+ARBITERS       = 8
+SIGMA_VT_2FIN  = 0.020     # V, threshold mismatch of a 2-fin device
+SEEDS          = tuple(range(1, 21))
+
+# Blocks under test, and the bench instances that use them
+MISMATCH_BLOCKS = ("ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_arbiter", "ce_div8", "ce_stdc")
+INSTANCES = {
+    "xrx_ref":  "ce_rx",
+    "xrx_fb":   "ce_rx",
+    "xbuf_ref": "ce_clkbuf",
+    "xbuf_fb":  "ce_clkbuf",
+    "xdiv_ref": "ce_div8",
+    "xic":      "ce_interchange",
+    "xeg":      "ce_edge_gate",
+    "xstdc":    "ce_stdc",
+}
+PROBES = ["v(win)", "v(swap)", "v(clk_logic)", "v(g1)", "v(g2)"] + [f"v(q{k})" for k in range(ARBITERS)]
+
+
+class StdcError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Mismatched netlist
+# -----------------------------------------------------------------------------
+# Every instance of a block under test gets its own copy of the subcircuit, so
+# that two receivers or eight arbiters never share one set of threshold shifts.
+
+def read_netlist(path, depth=0):
+    """Text of a netlist with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if depth > 8:
+        raise StdcError(f"includes nested too deep at {path}")
+    if not path.is_file():
+        raise StdcError(f"no netlist at {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = Path(words[1].strip().strip("'\""))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines.append(read_netlist(target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def parse_subcircuits(text):
+    """Subcircuit definitions of a netlist as name -> (ports line, body lines)."""
+    subcircuits = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if current is not None:
+                raise StdcError(f"subcircuit {current[0]} is not closed")
+            current = (words[1].lower(), line, [])
+        elif words and words[0].lower() == ".ends":
+            if current is None:
+                raise StdcError("'.ends' without '.subckt'")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise StdcError(f"subcircuit {current[0]} is not closed")
+    return subcircuits
+
+
+def device_sigma(line):
+    """Threshold sigma of one device line, 20 mV * sqrt(2 / nfin)."""
+    found = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.IGNORECASE)
+    if not found:
+        raise StdcError(f"device without nfin: {line.strip()}")
+    fins = float(found.group(1))
+    if fins <= 0:
+        raise StdcError(f"device with {fins} fins: {line.strip()}")
+    return SIGMA_VT_2FIN * math.sqrt(2.0 / fins)
+
+
+def mismatched_netlist(text, instances, seed, blocks=MISMATCH_BLOCKS):
+    """Uniquified copies of the blocks under test with delvtrand on every device.
+
+    instances maps a top-level instance name to its subcircuit. Returns the
+    netlist text and the map instance -> subcircuit copy to instantiate."""
+    subcircuits = parse_subcircuits(text)
+    blocks = {name.lower() for name in blocks}
+    rng = np.random.default_rng(seed)
+    copies = []
+    names = {}
+
+    def copy(subcircuit, path):
+        key = subcircuit.lower()
+        if key not in subcircuits:
+            raise StdcError(f"no subcircuit {subcircuit} in the netlist")
+        header, body = subcircuits[key]
+        new_name = f"{key}__{path}"
+        lines = [re.sub(r"(?i)^(\s*\.subckt\s+)\S+", r"\g<1>" + new_name, header)]
+        for line in body:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                lines.append(line)
+            elif words[0][0] in "Nn":
+                code, _, comment = line.partition("$")
+                shift = rng.normal(0.0, device_sigma(code))
+                lines.append(f"{code.rstrip()} delvtrand={shift:.6e}" + (f"  ${comment}" if comment else ""))
+            elif words[0][0] in "Xx" and words[-1].lower() in blocks:
+                child = copy(words[-1], f"{path}_{words[0].lower()}")
+                lines.append(" ".join(words[:-1] + [child]))
+            else:
+                lines.append(line)
+        lines.append(f".ends {new_name}")
+        copies.append("\n".join(lines))
+        return new_name
+
+    for instance in sorted(instances):
+        names[instance] = copy(instances[instance], instance.lower())
+    return "\n\n".join(copies) + "\n", names
+
+
+# -----------------------------------------------------------------------------
+# Bench deck
+# -----------------------------------------------------------------------------
+
+def feedback_source(phases_ps, switch_ps, stop_ps):
+    """PWL feedback clock, delayed by phases_ps[0] before switch_ps and by phases_ps[1] after.
+
+    The change is made between two edges, so one period is longer or shorter by
+    the difference and no edge is lost or split."""
+    high_ps = PERIOD_PS / 2 - EDGE_PS
+    points = [(0.0, 0.0)]
+    period = 0
+    while True:
+        start = REFERENCE_PS + period * PERIOD_PS
+        phase = phases_ps[0] if start < switch_ps else phases_ps[1]
+        rise = start + phase
+        if rise < points[-1][0] + 1.0:
+            raise StdcError(f"feedback delays {phases_ps} overlap two edges")
+        if rise > stop_ps:
+            break
+        points += [(rise, 0.0), (rise + EDGE_PS, 1.0), (rise + EDGE_PS + high_ps, 1.0),
+                   (rise + 2 * EDGE_PS + high_ps, 0.0)]
+        period += 1
+    text = " ".join(f"{t:.4f}p {'{vdd}' if v else 0}" for t, v in points)
+    return f"Vfb       src_fb  0  pwl({text})"
+
+
+def deck(preamble, blocks, phases_ps, switch_ps, tstop_ns, data_file, power_window_ns=None):
+    """A detection deck: receivers, buffers, divider, interchange, edge gate, arbiters.
+
+    preamble holds the corner's models and the circuits; blocks maps each bench
+    instance to the subcircuit it uses (plain or a mismatched copy). The
+    feedback is delayed by phases_ps[0] until switch_ps, then by phases_ps[1]."""
+    if REFERENCE_PS + min(phases_ps) < 0:
+        raise StdcError(f"feedback delays {phases_ps} put its source before time zero")
+    high_ps = PERIOD_PS / 2 - EDGE_PS
+    b = blocks
+    lines = [
+        f"* stdc detection, feedback {phases_ps[0]:+.4f} ps then {phases_ps[1]:+.4f} ps from {switch_ps:.0f} ps",
+        preamble.rstrip(),
+        "",
+        "* ---- supplies ----",
+        "* The flops and latches have no unique operating point, so the run starts",
+        "* from zero (uic) and the supplies ramp up before the first reference edge.",
+        f"Vdd       vdd     0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        f"Vdet      vdd_det 0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        "",
+        "* ---- sources and bench drivers ----",
+        f"Vref      src_ref 0  pulse(0 {{vdd}} {REFERENCE_PS}p {EDGE_PS}p {EDGE_PS}p {high_ps}p {PERIOD_PS}p)",
+        feedback_source(phases_ps, switch_ps, tstop_ns * 1e3),
+        "Nref_p1   ref_d   src_ref vdd vdd pmos_rvt l=20n nfin=4",
+        "Nref_n1   ref_d   src_ref 0   0   nmos_rvt l=20n nfin=4",
+        "Nref_p2   ref_in  ref_d   vdd vdd pmos_rvt l=20n nfin=8",
+        "Nref_n2   ref_in  ref_d   0   0   nmos_rvt l=20n nfin=8",
+        "Nfb_p1    fb_d    src_fb  vdd vdd pmos_rvt l=20n nfin=4",
+        "Nfb_n1    fb_d    src_fb  0   0   nmos_rvt l=20n nfin=4",
+        "Nfb_p2    fb_in   fb_d    vdd vdd pmos_rvt l=20n nfin=8",
+        "Nfb_n2    fb_in   fb_d    0   0   nmos_rvt l=20n nfin=8",
+        "Nen_p     en      0       vdd vdd pmos_rvt l=20n nfin=1",
+        "Nen_n     en      0       0   0   nmos_rvt l=20n nfin=1",
+        "",
+        "* ---- receivers, clock buffers and their loads ----",
+        f"Xrx_ref   ref_in  ra      vdd 0 {b['xrx_ref']}",
+        f"Xrx_fb    fb_in   rb      vdd 0 {b['xrx_fb']}",
+        f"Xbuf_ref  ra      clk_ref vdd 0 {b['xbuf_ref']}",
+        f"Xbuf_fb   rb      clk_fb  vdd 0 {b['xbuf_fb']}",
+        f"Xdiv_ref  clk_ref en clk_free clk_logic win vdd 0 {b['xdiv_ref']}",
+        "* line input on both buffers: first coarse cell (one fin) and the tap 0 pass gates",
+        "Nline_rp  line_r  clk_ref vdd vdd pmos_rvt l=20n nfin=1",
+        "Nline_rn  line_r  clk_ref 0   0   nmos_rvt l=20n nfin=1",
+        "Ntap_rn   clk_ref 0   tap_r 0   nmos_rvt l=20n nfin=1",
+        "Ntap_rp   clk_ref vdd tap_r vdd pmos_rvt l=20n nfin=1",
+        "Nline_fp  line_f  clk_fb  vdd vdd pmos_rvt l=20n nfin=1",
+        "Nline_fn  line_f  clk_fb  0   0   nmos_rvt l=20n nfin=1",
+        "Ntap_fn   clk_fb  0   tap_f 0   nmos_rvt l=20n nfin=1",
+        "Ntap_fp   clk_fb  vdd tap_f vdd pmos_rvt l=20n nfin=1",
+        "* the divider's twelve clock fins of each type, on the feedback buffer only",
+        "Ndiv_fn   0   clk_fb  0   0   nmos_rvt l=20n nfin=12",
+        "Ndiv_fp   vdd clk_fb  vdd vdd pmos_rvt l=20n nfin=12",
+        "Cline_r   line_r  0 {cwire}",
+        "Cline_f   line_f  0 {cwire}",
+        "Ctap_r    tap_r   0 {cwire}",
+        "Ctap_f    tap_f   0 {cwire}",
+        "",
+        "* ---- swap, toggled on every rising edge of clk_logic ----",
+        *toggle_flop("clk_logic", "swap"),
+        "",
+        "* ---- detector under test ----",
+        f"Xic       ra rb swap c1 c2 vdd_det 0 {b['xic']}",
+        f"Xeg       c1 c2 win g1 g2 vdd_det 0 {b['xeg']}",
+        f"Xstdc     g1 g2 q0 q1 q2 q3 q4 q5 q6 q7 vdd_det 0 {b['xstdc']}",
+        "",
+        "* ---- logic inputs on the decisions ----",
+    ]
+    for k in range(ARBITERS):
+        lines.append(f"Nlq_p{k}    lq{k} q{k} vdd vdd pmos_rvt l=20n nfin=1")
+        lines.append(f"Nlq_n{k}    lq{k} q{k} 0   0   nmos_rvt l=20n nfin=1")
+        lines.append(f"Clq{k}      lq{k} 0 {{cwire}}")
+    lines += [
+        "",
+        ".options method=trap",
+        f".tran 1p {tstop_ns:.4f}n 0 1p uic",
+    ]
+    if power_window_ns is not None:
+        start, stop = power_window_ns
+        lines.append(f".meas tran idet avg i(Vdet) from={start}n to={stop}n")
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {data_file} " + " ".join(PROBES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def toggle_flop(clock, out):
+    """Static master-slave toggle flop of kit devices, as the logic's swap output."""
+    rows = [
+        ("tf_ckp", "tf_ckb", clock, "vdd", "p", 1), ("tf_ckn", "tf_ckb", clock, "0", "n", 1),
+        # master: transparent while the clock is low
+        ("tf_m1p", "tf_m", clock, "tf_d", "p", 1), ("tf_m1n", "tf_m", "tf_ckb", "tf_d", "n", 1),
+        ("tf_mip", "tf_mb", "tf_m", "vdd", "p", 1), ("tf_min", "tf_mb", "tf_m", "0", "n", 1),
+        ("tf_mfp", "tf_mf", "tf_mb", "vdd", "p", 1), ("tf_mfn", "tf_mf", "tf_mb", "0", "n", 1),
+        ("tf_m2p", "tf_m", "tf_ckb", "tf_mf", "p", 1), ("tf_m2n", "tf_m", clock, "tf_mf", "n", 1),
+        # slave: transparent while the clock is high
+        ("tf_s1p", "tf_s", "tf_ckb", "tf_mb", "p", 1), ("tf_s1n", "tf_s", clock, "tf_mb", "n", 1),
+        ("tf_sip", "tf_sb", "tf_s", "vdd", "p", 1), ("tf_sin", "tf_sb", "tf_s", "0", "n", 1),
+        ("tf_sfp", "tf_sf", "tf_sb", "vdd", "p", 1), ("tf_sfn", "tf_sf", "tf_sb", "0", "n", 1),
+        ("tf_s2p", "tf_s", clock, "tf_sf", "p", 1), ("tf_s2n", "tf_s", "tf_ckb", "tf_sf", "n", 1),
+        # s holds D sampled, so D = s toggles; swap is driven from sb
+        ("tf_dp", "tf_d", "tf_sb", "vdd", "p", 1), ("tf_dn", "tf_d", "tf_sb", "0", "n", 1),
+        ("tf_op", out, "tf_s", "vdd", "p", 2), ("tf_on", out, "tf_s", "0", "n", 2),
+    ]
+    lines = []
+    for name, drain, gate, source, kind, fins in rows:
+        bulk = "vdd" if kind == "p" else "0"
+        model = "pmos_rvt" if kind == "p" else "nmos_rvt"
+        lines.append(f"N{name:<8} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins}")
+    for net in ("tf_ckb", "tf_m", "tf_mb", "tf_mf", "tf_s", "tf_sb", "tf_sf", "tf_d", out):
+        lines.append(f"C{net:<9} {net} 0 {{cwire}}")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Detections
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Detection:
+    time_ps: float
+    swap: int
+    bits: tuple
+
+
+def level(value, vdd, what):
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    raise StdcError(f"{what} is at {value:.3f} V, not a logic level")
+
+
+def value_at(t, v, time):
+    if time < t[0] or time > t[-1]:
+        raise StdcError(f"no sample at {time * 1e12:.1f} ps")
+    return float(np.interp(time, t, v))
+
+
+def detections(data, vdd, strict=True):
+    """Decisions of every complete window in a run, read from its waveforms.
+
+    strict demands exactly one edge on g1 and on g2 in each window. Without it
+    the first edge of each counts, as near the ambiguous point."""
+    t, win = data["v(win)"]
+    period = PERIOD_PS * 1e-12
+    end = t[-1]
+    opens = waves.crossings(t, win, vdd / 2, "rise")
+    closes = waves.crossings(t, win, vdd / 2, "fall")
+    g1_edges = waves.crossings(*data["v(g1)"], vdd / 2, "rise")
+    g2_edges = waves.crossings(*data["v(g2)"], vdd / 2, "rise")
+    logic_edges = waves.crossings(*data["v(clk_logic)"], vdd / 2, "rise")
+    swap_t, swap_v = data["v(swap)"]
+
+    found = []
+    for start in opens:
+        if start < SETTLE_PS * 1e-12:
+            continue
+        later = closes[closes > start]
+        if later.size == 0 or later[0] - start > 1.5 * period:
+            continue
+        span = (start, start + 2.0 * period)
+        edge1 = g1_edges[(g1_edges > span[0]) & (g1_edges < span[1])]
+        edge2 = g2_edges[(g2_edges > span[0]) & (g2_edges < span[1])]
+        decide = max(edge1.min(initial=end), edge2.min(initial=end)) + DECIDE_PS * 1e-12
+        if decide > end:
+            continue
+        if edge1.size == 0 or edge2.size == 0 or (strict and (edge1.size != 1 or edge2.size != 1)):
+            raise StdcError(f"window at {start * 1e12:.0f} ps passed {edge1.size} edges on g1 "
+                            f"and {edge2.size} on g2, not one each")
+
+        # swap must hold from two periods before the window to the decision
+        guard = (swap_t >= start - 2.0 * period) & (swap_t <= decide)
+        if not np.any(guard):
+            raise StdcError(f"no swap samples around the window at {start * 1e12:.0f} ps")
+        low, high = swap_v[guard].min(), swap_v[guard].max()
+        swap = level(high, vdd, "swap")
+        if level(low, vdd, "swap") != swap:
+            raise StdcError(f"swap moved within two periods of the window at {start * 1e12:.0f} ps")
+
+        bits = []
+        for k in range(ARBITERS):
+            qt, qv = data[f"v(q{k})"]
+            bit = level(value_at(qt, qv, decide), vdd, f"q{k} at {decide * 1e12:.0f} ps")
+            # the latch must hold until the logic samples it
+            sample = logic_edges[logic_edges > decide]
+            if sample.size and sample[0] < end:
+                held = level(value_at(qt, qv, sample[0]), vdd, f"q{k} at {sample[0] * 1e12:.0f} ps")
+                if held != bit:
+                    raise StdcError(f"q{k} lost its decision before the logic sampled it")
+            bits.append(bit)
+        found.append(Detection(time_ps=start * 1e12, swap=swap, bits=tuple(bits)))
+    return found
+
+
+def signed_sum(detection, arbiters=ARBITERS):
+    """Sum of (2q - 1) over the arbiters, negated with swap 1, so positive when the feedback is late."""
+    if len(detection.bits) != arbiters or any(bit not in (0, 1) for bit in detection.bits):
+        raise StdcError(f"detection at {detection.time_ps:.0f} ps has bits {detection.bits}")
+    if detection.swap not in (0, 1):
+        raise StdcError(f"detection at {detection.time_ps:.0f} ps has swap {detection.swap}")
+    total = sum(2 * bit - 1 for bit in detection.bits)
+    return total if detection.swap == 0 else -total
+
+
+def orientation_sums(found):
+    """(S0, S1) of a run whose detections all saw one feedback delay.
+
+    Every detection of one orientation must agree, because the simulation is
+    noiseless."""
+    sums = {}
+    for detection in found:
+        signed = signed_sum(detection)
+        if detection.swap in sums and sums[detection.swap] != signed:
+            raise StdcError(f"two detections with swap {detection.swap} disagree")
+        sums[detection.swap] = signed
+    if set(sums) != {0, 1}:
+        raise StdcError(f"the run holds detections with swap {sorted(sums)} only, not both")
+    return sums[0], sums[1]
+
+
+# -----------------------------------------------------------------------------
+# Interchanged offset from the arbiter thresholds
+# -----------------------------------------------------------------------------
+# Arbiter k flips at feedback delay t0 = d + u with swap 0 and at t1 = d - u
+# with swap 1, where d is the pre-swap asymmetry and u its own offset. Every
+# arbiter therefore brackets d by the mean of its two thresholds, and d is the
+# centre of the zero of E, the interchanged zero crossing.
+
+class ThresholdSearch:
+    """Brackets the sixteen thresholds and, through them, the interchanged offset."""
+
+    def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25):
+        if not high > low:
+            raise StdcError(f"empty search range {low} to {high}")
+        self.start = (low, high)
+        self.tolerance = tolerance
+        self.bounds = np.empty((2, arbiters, 2))
+        self.bounds[..., 0] = low
+        self.bounds[..., 1] = high
+        self.points = {0: [], 1: []}
+
+    def add(self, detection, delay):
+        """Take one detection made with the feedback delayed by delay."""
+        if not self.start[0] < delay < self.start[1]:
+            raise StdcError(f"delay {delay} lies outside the search range")
+        if len(detection.bits) != self.bounds.shape[1]:
+            raise StdcError(f"detection has {len(detection.bits)} bits, not {self.bounds.shape[1]}")
+        swap = detection.swap
+        self.points[swap].append((delay, signed_sum(detection, self.bounds.shape[1])))
+        for k, bit in enumerate(detection.bits):
+            # swap 0: q = 1 when the feedback is late, so the threshold is below
+            below = bit == 1 if swap == 0 else bit == 0
+            low, high = self.bounds[swap, k]
+            if below:
+                high = min(high, delay)
+            else:
+                low = max(low, delay)
+            if not low < high:
+                raise StdcError(f"arbiter {k} with swap {swap} is not monotonic at {delay}")
+            self.bounds[swap, k] = (low, high)
+
+    def choice(self):
+        """The arbiter whose two thresholds bound the offset most tightly."""
+        widths = (self.bounds[..., 1] - self.bounds[..., 0]).sum(axis=0)
+        return int(np.argmin(widths))
+
+    def next(self):
+        """Feedback delays to try next, for swap 0 and swap 1."""
+        k = self.choice()
+        return tuple(float(self.bounds[swap, k].mean()) for swap in (0, 1))
+
+    def result(self):
+        """Midpoint and half-width of the offset bracket.
+
+        Only arbiters with both thresholds bracketed from both sides count, so
+        an arbiter that flips outside the search range adds nothing."""
+        inside = np.all((self.bounds[..., 0] > self.start[0]) & (self.bounds[..., 1] < self.start[1]), axis=0)
+        if not np.any(inside):
+            raise StdcError("no arbiter had both thresholds bracketed inside the search range")
+        low = self.bounds[:, inside, 0].mean(axis=0).max()
+        high = self.bounds[:, inside, 1].mean(axis=0).min()
+        if low > high + self.tolerance:
+            raise StdcError(f"the arbiters disagree on the offset by {low - high:.3f}")
+        if low > high:
+            low = high = 0.5 * (low + high)
+        return 0.5 * (low + high), 0.5 * (high - low)
+
+
+# -----------------------------------------------------------------------------
+# Zero crossing by bisection
+# -----------------------------------------------------------------------------
+
+class Bisection:
+    """Zero crossing of a monotonic integer count, plateau at zero included.
+
+    low and high bound the search. With rising=True the count is negative
+    below the crossing and positive above it. Once a zero is found, the edges
+    of the zero plateau are probed outwards from it in steps of plateau_step
+    (a 64th of the range unless given), since the plateau is usually narrow."""
+
+    def __init__(self, low, high, rising=True, plateau_step=None):
+        if not high > low:
+            raise StdcError(f"empty search range {low} to {high}")
+        self.start = (low, high)
+        self.low, self.high = low, high
+        self.rising = rising
+        self.plateau_step = plateau_step if plateau_step else (high - low) / 64
+        self.zeros = []
+
+    def next(self):
+        if not self.zeros:
+            return 0.5 * (self.low + self.high)
+        below = min(self.zeros) - self.low
+        above = self.high - max(self.zeros)
+        if below >= above:
+            return min(self.zeros) - min(0.5 * below, self.plateau_step)
+        return max(self.zeros) + min(0.5 * above, self.plateau_step)
+
+    def add(self, x, count):
+        if not self.start[0] < x < self.start[1]:
+            raise StdcError(f"point {x} lies outside the search range")
+        sign = count if self.rising else -count
+        if sign > 0:
+            if x <= self.low or any(zero >= x for zero in self.zeros):
+                raise StdcError(f"count {count} at {x} breaks monotonicity")
+            self.high = x
+        elif sign < 0:
+            if x >= self.high or any(zero <= x for zero in self.zeros):
+                raise StdcError(f"count {count} at {x} breaks monotonicity")
+            self.low = x
+        else:
+            if not self.low < x < self.high:
+                raise StdcError(f"zero count at {x} outside the bracket")
+            self.zeros.append(x)
+
+    def result(self):
+        """Midpoint and half-width of the interval in which the count changes sign."""
+        if self.low == self.start[0] or self.high == self.start[1]:
+            raise StdcError(f"the crossing was not bracketed inside {self.start[0]} to {self.start[1]}")
+        return 0.5 * (self.low + self.high), 0.5 * (self.high - self.low)
+
+
+# -----------------------------------------------------------------------------
+# Erf fit
+# -----------------------------------------------------------------------------
+
+def erf_count(x, centre, sigma, count):
+    """Expected signed count of `count` comparators with Gaussian offsets."""
+    return count * erf((np.asarray(x, dtype=float) - centre) / (math.sqrt(2.0) * sigma))
+
+
+def erf_fit_orientations(points0, points1, sigma_guess=2.0):
+    """Centres of both orientations and their common sigma, from (x, S) points of each."""
+    x = [np.array([p[0] for p in points], dtype=float) for points in (points0, points1)]
+    y = [np.array([p[1] for p in points], dtype=float) for points in (points0, points1)]
+    for side in (0, 1):
+        if x[side].size < 2:
+            raise StdcError(f"orientation {side} has {x[side].size} points, the fit needs two or more")
+        if not (np.all(np.isfinite(x[side])) and np.all(np.isfinite(y[side]))):
+            raise StdcError("a fit point is not finite")
+        if np.any(np.abs(y[side]) > ARBITERS):
+            raise StdcError(f"a count exceeds {ARBITERS}")
+        if not (np.any(y[side] > 0) and np.any(y[side] < 0)):
+            raise StdcError(f"the points of orientation {side} do not straddle its crossing")
+    every = np.concatenate(x)
+    span = every.max() - every.min()
+
+    def residual(parameters):
+        centre0, centre1, sigma = parameters
+        return np.concatenate([erf_count(x[0], centre0, sigma, ARBITERS) - y[0],
+                               erf_count(x[1], centre1, sigma, ARBITERS) - y[1]])
+
+    guess = [float(np.median(x[0])), float(np.median(x[1])), sigma_guess]
+    fit = least_squares(residual, guess, bounds=([every.min() - span, every.min() - span, 1e-3],
+                                                 [every.max() + span, every.max() + span, 10.0 * span + 1.0]))
+    if not fit.success:
+        raise StdcError(f"erf fit failed: {fit.message}")
+    return float(fit.x[0]), float(fit.x[1]), float(fit.x[2])
+
+
+def resolution(sigma, comparators=2 * ARBITERS):
+    """Detector resolution sqrt(2 pi) sigma_T / 2N."""
+    return math.sqrt(2.0 * math.pi) * sigma / comparators
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise StdcError("no values to pick a worst from")
+    if not all(math.isfinite(value) for value in values):
+        raise StdcError("a value is not finite")
+    return max(values, key=abs)

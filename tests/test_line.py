@@ -1,0 +1,264 @@
+# =============================================================================
+# test_line.py -- line bench codes, band rule and delay measurement
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from chosenedge import line
+from chosenedge.line import Code, LineError
+
+PS = 1e-12
+PERIOD = line.PERIOD_PS * PS
+
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+
+def square(highs, lows, start=0.0, step=1 * PS, vdd=0.7):
+    """Waveform of alternating high and low pulses (s), with 1 ps edges."""
+    times, values = [0.0], [0.0]
+    t = start
+    for high, low in zip(highs, lows):
+        times += [t, t + step, t + high, t + high + step]
+        values += [0.0, vdd, vdd, 0.0]
+        t += high + low
+    times.append(t + 10 * step)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def bit_waves(t, schedule):
+    """Code net waveforms from (start_s, Code) pairs."""
+    waves = {bit: np.zeros_like(t) for bit in line.CODE_BITS}
+    for index, (start, code) in enumerate(schedule):
+        stop = schedule[index + 1][0] if index + 1 < len(schedule) else np.inf
+        inside = (t >= start) & (t < stop)
+        for bit, value in code.bits().items():
+            waves[bit][inside] = 0.7 * value
+    return waves
+
+
+# -----------------------------------------------------------------------------
+# Codes
+# -----------------------------------------------------------------------------
+
+def test_gray_known_values():
+    assert [line.gray(v) for v in range(6)] == [0, 1, 3, 2, 6, 7]
+    assert line.gray(15) == 8
+    assert [line.from_gray(line.gray(v)) for v in range(16)] == list(range(16))
+
+
+def test_gray_rejects_out_of_range():
+    with pytest.raises(LineError):
+        line.gray(16)
+    with pytest.raises(LineError):
+        line.from_gray(-1)
+
+
+def test_code_bits():
+    bits = Code(2, 5, 9).bits()
+    assert (bits["b0"], bits["b1"]) == (0, 1)
+    assert [bits[f"s{k}"] for k in range(4)] == [1, 1, 1, 0]
+    assert [bits[f"f{k}"] for k in range(4)] == [1, 0, 0, 1]
+
+
+# -----------------------------------------------------------------------------
+# Band rule
+# -----------------------------------------------------------------------------
+
+def test_half_period_count():
+    assert line.half_period_count(20.0) == 6
+    assert line.half_period_count(17.9) == 6
+    assert line.half_period_count(17.8) == 7
+    assert line.half_period_count(41.0) == 3
+
+
+def test_choose_band_takes_lightest_qualifying():
+    assert line.choose_band([16.5, 21.2, 26.0, 32.1]) == 1
+    assert line.choose_band([22.0, 29.0, 34.0, 44.0]) == 0
+    assert line.choose_band([10.0, 13.0, 16.0, 19.0]) == 3
+
+
+def test_choose_band_in_both_orders():
+    assert line.choose_band([25.0, 15.0, 15.0, 15.0]) == 0
+    assert line.choose_band([15.0, 25.0, 15.0, 15.0]) == 1
+
+
+@pytest.mark.parametrize("steps", [[10.0, 11.0, 12.0, 13.0], [16.0, 20.0], [float("nan"), 20.0, 25.0, 30.0],
+                                   [-20.0, 20.0, 25.0, 30.0]])
+def test_choose_band_rejects_bad_steps(steps):
+    with pytest.raises(LineError):
+        line.choose_band(steps)
+
+
+# -----------------------------------------------------------------------------
+# Code sequences
+# -----------------------------------------------------------------------------
+
+def test_coarse_sequence_covers_every_transition():
+    codes = line.coarse_sequence(1)
+    line.check_steps(codes)
+    moves = {(a.coarse, b.coarse) for a, b in zip(codes, codes[1:]) if a.band == b.band}
+    assert all((k, k + 1) in moves and (k + 1, k) in moves for k in range(15))
+    assert Code(2, 0, 0) in codes and codes[-1] == Code(1, 0, 0)
+
+
+def test_coarse_sequence_band_three_steps_down():
+    assert Code(2, 0, 0) in line.coarse_sequence(3)
+
+
+def test_fine_sequence_covers_every_transition_and_the_carry():
+    codes = line.fine_sequence(0)
+    line.check_steps(codes)
+    moves = {(a.fine, b.fine) for a, b in zip(codes, codes[1:]) if a.coarse == b.coarse}
+    assert all((k, k + 1) in moves and (k + 1, k) in moves for k in range(15))
+    carry = Code(0, line.CARRY_COARSE + 1, 16 - line.CARRY_FINE_CODES)
+    assert carry in codes
+
+
+@pytest.mark.parametrize("pair", [(Code(0, 3, 0), Code(0, 5, 0)), (Code(0, 2, 0), Code(1, 2, 0)),
+                                  (Code(0, 0, 3), Code(1, 0, 3))])
+def test_check_steps_rejects_illegal_changes(pair):
+    with pytest.raises(LineError):
+        line.check_steps(list(pair))
+
+
+def test_check_steps_accepts_one_step_and_carry():
+    line.check_steps([Code(0, 7, 0), Code(0, 8, 0), Code(0, 0, 0)][:2])
+    line.check_steps([Code(0, 0, 0), Code(1, 0, 0)])
+    line.check_steps([Code(0, 7, 15), Code(0, 8, 4), Code(0, 7, 15)])
+
+
+def test_level_pwl():
+    text = line.level_pwl([(0, 0), (100.0, 1), (300.0, 1), (500.0, 0)])
+    assert text == "pwl(0 0 100p 0 115p {vdd} 500p {vdd} 515p 0)"
+    with pytest.raises(LineError):
+        line.level_pwl([(0, 0), (100.0, 1), (105.0, 0)])
+    with pytest.raises(LineError):
+        line.level_pwl([])
+
+
+# -----------------------------------------------------------------------------
+# Tap delays
+# -----------------------------------------------------------------------------
+
+def test_matched_tap_delays_known_answer():
+    reference = np.array([1.0, 1.25, 1.5]) * 1e-9
+    tap = reference + 60 * PS
+    assert np.allclose(line.matched_tap_delays(reference, tap), 60 * PS)
+
+
+def test_matched_tap_delays_long_line_matches_by_index():
+    reference = np.arange(8) * PERIOD + 300 * PS
+    tap = reference[:5] + 700 * PS
+    assert np.allclose(line.matched_tap_delays(reference, tap), 700 * PS)
+
+
+def test_matched_tap_delays_rejects_swapped_and_broken_edges():
+    reference = np.array([1.0, 1.25, 1.5]) * 1e-9
+    with pytest.raises(LineError):
+        line.matched_tap_delays(reference, reference - 10 * PS)
+    with pytest.raises(LineError):
+        line.matched_tap_delays(reference, reference + np.array([10, 10, 200]) * PS)
+    with pytest.raises(LineError):
+        line.matched_tap_delays(reference, np.array([]))
+
+
+def test_tap_steps_known_answer():
+    reference = np.arange(6) * PERIOD + 300 * PS
+    taps = [reference + k * 20 * PS for k in range(1, 16)]
+    taps[7] = taps[7] + 3 * PS
+    delays, steps = line.tap_steps(reference, taps)
+    assert delays[15] == pytest.approx(300 * PS)
+    assert steps[7] == pytest.approx(23 * PS)
+    assert steps[8] == pytest.approx(17 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Code segments and delays
+# -----------------------------------------------------------------------------
+
+def test_code_segments_decode_gray_and_band():
+    t = np.arange(0, 2000) * PS
+    schedule = [(0.0, Code(1, 5, 3)), (1000 * PS, Code(2, 0, 12))]
+    segments = line.code_segments(t, bit_waves(t, schedule), 0.7)
+    assert [segment[2] for segment in segments] == [Code(1, 5, 3), Code(2, 0, 12)]
+    assert segments[1][0] == pytest.approx(1000 * PS)
+
+
+def test_code_segments_rejects_missing_bit():
+    t = np.arange(0, 100) * PS
+    waves = bit_waves(t, [(0.0, Code(0, 0, 0))])
+    del waves["s2"]
+    with pytest.raises(LineError):
+        line.code_segments(t, waves, 0.7)
+
+
+def synthetic_run(codes, cycles=4, step_ps=20.0, fine_ps=2.0, path_ps=50.0):
+    """Edges of an ideal line: tap c at c steps, output path plus fine code times fine_ps."""
+    count = cycles * len(codes) + 4
+    reference = 300 * PS + np.arange(count) * PERIOD
+    taps = [reference + k * step_ps * PS for k in range(16)]
+    segments, out = [], []
+    for index, code in enumerate(codes):
+        start = index * cycles * PERIOD
+        stop = start + cycles * PERIOD
+        segments.append((start, stop, code))
+    for index, code in enumerate(codes):
+        start, stop, _ = segments[index]
+        for edge in taps[code.coarse]:
+            if start <= edge - 1 * PS < stop:
+                out.append(edge + (path_ps + fine_ps * code.fine) * PS)
+    return segments, reference, taps, np.sort(np.array(out))
+
+
+def test_code_delays_known_answer():
+    codes = [Code(0, 0, 0), Code(0, 1, 0), Code(0, 1, 7), Code(0, 12, 0)]
+    segments, reference, taps, out = synthetic_run(codes)
+    delays = line.code_delays(segments, reference, taps, out)
+    assert delays[Code(0, 0, 0)] == pytest.approx(50 * PS)
+    assert delays[Code(0, 1, 0)] == pytest.approx(70 * PS)
+    assert delays[Code(0, 1, 7)] == pytest.approx(84 * PS)
+    assert delays[Code(0, 12, 0)] == pytest.approx(290 * PS)
+
+
+def test_code_delays_skips_edges_before_begin_and_unsettled():
+    codes = [Code(0, 3, 0), Code(0, 4, 0)]
+    segments, reference, taps, out = synthetic_run(codes)
+    delays = line.code_delays(segments, reference, taps, out, begin=segments[1][0])
+    assert Code(0, 3, 0) not in delays
+    assert delays[Code(0, 4, 0)] == pytest.approx(130 * PS)
+
+
+def test_code_delays_ignores_a_late_output():
+    codes = [Code(0, 2, 0)]
+    segments, reference, taps, out = synthetic_run(codes, path_ps=220.0)
+    assert line.code_delays(segments, reference, taps, out) == {}
+
+
+# -----------------------------------------------------------------------------
+# Pulse widths
+# -----------------------------------------------------------------------------
+
+def test_narrowest_pulse_known_answer():
+    t, v = square([125 * PS] * 4, [125 * PS] * 4)
+    assert line.narrowest_pulse(t, v, 0.7, 0.0, t[-1]) == pytest.approx(125 * PS, abs=1 * PS)
+
+
+def test_narrowest_pulse_in_both_orders():
+    t, v = square([125 * PS, 90 * PS, 125 * PS], [125 * PS, 125 * PS, 125 * PS])
+    assert line.narrowest_pulse(t, v, 0.7, 0.0, t[-1]) == pytest.approx(90 * PS, abs=1 * PS)
+    t, v = square([125 * PS, 125 * PS, 125 * PS], [125 * PS, 80 * PS, 125 * PS])
+    assert line.narrowest_pulse(t, v, 0.7, 0.0, t[-1]) == pytest.approx(80 * PS, abs=1 * PS)
+
+
+def test_narrowest_pulse_rejects_empty_window():
+    t, v = square([125 * PS] * 2, [125 * PS] * 2)
+    with pytest.raises(LineError):
+        line.narrowest_pulse(t, v, 0.7, 5e-9, 6e-9)
+    with pytest.raises(LineError):
+        line.narrowest_pulse(t, np.zeros_like(v), 0.7, 0.0, t[-1])

@@ -1,0 +1,66 @@
+# =============================================================================
+# test_spice.py -- ngspice runner and log reading
+# =============================================================================
+
+import pytest
+
+from chosenedge import report, spice
+
+
+# Log reading
+def test_measures_read_from_log():
+    log = "delay               =  2.500000e-11 targ=  1.0e-10 trig=  7.5e-11\nvdd_avg = -3.2e-05\n"
+    measures = spice.parse_measures(log)
+    assert measures["delay"] == pytest.approx(25e-12)
+    assert measures["vdd_avg"] == pytest.approx(-3.2e-5)
+
+
+def test_failed_measure_raises():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_measures("delay = failed\n")
+
+
+def test_fatal_lines_raise():
+    for line in ("Error: unknown subckt: xdut", "doAnalyses: TRAN:  Timestep too small", "tran simulation(s) aborted"):
+        with pytest.raises(spice.SimulationError):
+            spice.check_log(f"ok\n{line}\n")
+    spice.check_log("Note: No compatibility mode selected!\nTotal analysis time (seconds) = 1\n")
+
+
+def test_require_names_missing():
+    result = spice.Result(log="", cpu_s=0.0, measures={"a": 1.0})
+    assert spice.require(result, ["A"]) == {"A": 1.0}
+    with pytest.raises(spice.SimulationError):
+        spice.require(result, ["a", "b"])
+
+
+def test_includes_need_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.includes()
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* h\n")
+    netlist.write_text("* n\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert spice.includes().splitlines() == [f".include {header}", f".include {netlist}"]
+
+
+def test_run_resistor_divider(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.op\n.control\nrun\nprint v(b)\n.endc\n.end\n"
+    result = spice.run(deck, tmp_path, "divider")
+    assert result.measures["v(b)"] == pytest.approx(0.25)
+
+
+def test_run_broken_deck_raises(tmp_path):
+    deck = "broken\nv1 a 0 1\nx1 a b nosuchblock\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "broken")
+
+
+# Figures
+def test_figure_rejects_nan(capsys):
+    report.figure("range_ps", 281.25)
+    assert capsys.readouterr().out == "range_ps = 281.25\n"
+    with pytest.raises(ValueError):
+        report.figure("range_ps", float("nan"))

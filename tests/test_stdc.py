@@ -1,0 +1,383 @@
+# =============================================================================
+# test_stdc.py -- STDC bisection, erf fit, detections and mismatch
+# =============================================================================
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from chosenedge import stdc
+
+VDD = 0.7
+PS = 1e-12
+
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+
+def staircase(offsets):
+    """Signed count of comparators with the given offsets, as the bench sees it."""
+    return lambda x: sum(1 if x > offset else -1 if x < offset else 0 for offset in offsets)
+
+
+def search(count, low, high, steps, rising=True):
+    bisection = stdc.Bisection(low, high, rising)
+    for _ in range(steps):
+        x = bisection.next()
+        bisection.add(x, count(x))
+    return bisection
+
+
+def pulses(t, edges, high=VDD):
+    """A waveform that is high between each (rise, fall) pair, with 10 ps ramps."""
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        v += np.clip((t - rise) / (10 * PS), 0, 1) - np.clip((t - fall) / (10 * PS), 0, 1)
+    return v * high
+
+
+def run_waves(g1_first=True, swap=0, bits=(1, 0, 1, 1, 0, 0, 1, 0), extra_g2=False, swap_step=None):
+    """One window at 500 ps, arbiters deciding at the later input edge."""
+    t = np.arange(0, 2600) * PS
+    g1_rise, g2_rise = (760 * PS, 765 * PS) if g1_first else (765 * PS, 760 * PS)
+    g2_edges = [(g2_rise, g2_rise + 125 * PS)]
+    if extra_g2:
+        g2_edges.append((g2_rise + 150 * PS, g2_rise + 200 * PS))
+    data = {
+        "v(win)": (t, pulses(t, [(500 * PS, 755 * PS)])),
+        "v(g1)": (t, pulses(t, [(g1_rise, g1_rise + 125 * PS)])),
+        "v(g2)": (t, pulses(t, g2_edges)),
+        "v(clk_logic)": (t, pulses(t, [(1500 * PS, 2500 * PS)])),
+        "v(swap)": (t, np.full_like(t, VDD * swap)),
+    }
+    if swap_step is not None:
+        data["v(swap)"] = (t, pulses(t, [(swap_step, 5000 * PS)]))
+    for k, bit in enumerate(bits):
+        data[f"v(q{k})"] = (t, pulses(t, [(800 * PS, 9000 * PS)], VDD * bit))
+    return data
+
+
+# -----------------------------------------------------------------------------
+# Bisection
+# -----------------------------------------------------------------------------
+
+def test_bisection_finds_a_known_crossing():
+    offsets = [1.3 + 0.05 * k for k in range(-8, 8)]
+    offsets.remove(1.3)
+    offsets.append(1.31)
+    centre, half = search(staircase(offsets), -8, 8, 8).result()
+    assert half == pytest.approx(16 / 2 ** 9)
+    assert abs(centre - 1.305) <= half + 0.05
+
+
+def test_bisection_finds_a_negative_crossing():
+    centre, half = search(staircase([-2.7] * 16), -8, 8, 7).result()
+    assert abs(centre + 2.7) <= half
+    assert centre < 0
+
+
+def test_bisection_brackets_the_zero_plateau():
+    # sixteen offsets, symmetric about 0.4 with a gap of 1 ps in the middle
+    offsets = [0.4 + sign * (0.5 + 0.3 * k) for sign in (-1, 1) for k in range(8)]
+    bisection = search(staircase(offsets), -8, 8, 6)
+    centre, half = bisection.result()
+    assert bisection.zeros
+    assert centre == pytest.approx(0.4, abs=0.15)
+    assert 0.5 <= half <= 0.5 + 16 / 64
+
+
+def test_bisection_falling_count_for_the_ambiguous_point():
+    count = lambda x: 16 if x < 126.2 else -16  # noqa: E731
+    centre, half = search(count, 113, 137, 6, rising=False).result()
+    assert abs(centre - 126.2) <= half
+    with pytest.raises(stdc.StdcError):
+        search(count, 113, 137, 6, rising=True).result()
+
+
+def test_bisection_refuses_a_crossing_outside_the_range():
+    with pytest.raises(stdc.StdcError, match="not bracketed"):
+        search(staircase([9.5] * 16), -8, 8, 6).result()
+    with pytest.raises(stdc.StdcError, match="not bracketed"):
+        search(staircase([-9.5] * 16), -8, 8, 6).result()
+
+
+def test_bisection_refuses_garbled_counts():
+    bisection = stdc.Bisection(-8, 8)
+    bisection.add(0.0, 4)
+    with pytest.raises(stdc.StdcError, match="monotonicity"):
+        bisection.add(2.0, -4)
+    with pytest.raises(stdc.StdcError):
+        bisection.add(9.0, 4)
+    with pytest.raises(stdc.StdcError):
+        stdc.Bisection(1, 1)
+
+
+# -----------------------------------------------------------------------------
+# Erf fit and resolution
+# -----------------------------------------------------------------------------
+
+def test_erf_fit_tells_sigma_from_twice_sigma():
+    x = [-6, -3, -1, 0, 1, 3, 6]
+    narrow = stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, -1.0, 1.5, 8))) for v in x],
+                                       [(v, float(stdc.erf_count(v, 1.0, 1.5, 8))) for v in x])
+    wide = stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, -1.0, 3.0, 8))) for v in x],
+                                     [(v, float(stdc.erf_count(v, 1.0, 3.0, 8))) for v in x])
+    assert wide[2] / narrow[2] == pytest.approx(2.0, rel=0.02)
+    assert narrow[0] == pytest.approx(-1.0, abs=0.02)
+    assert narrow[1] == pytest.approx(1.0, abs=0.02)
+
+
+def test_erf_fit_refuses_bad_points():
+    good = [(-2, -6), (0, 1), (2, 7)]
+    with pytest.raises(stdc.StdcError):
+        stdc.erf_fit_orientations([(0, 1)], good)
+    with pytest.raises(stdc.StdcError, match="straddle"):
+        stdc.erf_fit_orientations([(0, 1), (1, 2), (2, 3)], good)
+    with pytest.raises(stdc.StdcError):
+        stdc.erf_fit_orientations([(0, -9), (1, 2), (2, 3)], good)
+    with pytest.raises(stdc.StdcError):
+        stdc.erf_fit_orientations([(0, -1), (float("nan"), 2), (2, 3)], good)
+
+
+def test_resolution_uses_sixteen_comparators():
+    assert stdc.resolution(3.0) == pytest.approx(math.sqrt(2 * math.pi) * 3.0 / 16)
+    assert stdc.resolution(3.0, 8) == pytest.approx(2 * stdc.resolution(3.0))
+
+
+def test_worst_magnitude_in_both_orders():
+    assert stdc.worst_magnitude([0.3, -0.9, 0.5]) == -0.9
+    assert stdc.worst_magnitude([0.5, -0.9, 0.3]) == -0.9
+    assert stdc.worst_magnitude([-0.9, 0.95]) == 0.95
+    assert stdc.worst_magnitude([0.95, -0.9]) == 0.95
+    with pytest.raises(stdc.StdcError):
+        stdc.worst_magnitude([])
+    with pytest.raises(stdc.StdcError):
+        stdc.worst_magnitude([0.1, float("nan")])
+
+
+# -----------------------------------------------------------------------------
+# Detections and orientation sums
+# -----------------------------------------------------------------------------
+
+def test_detection_reads_bits_and_swap():
+    found = stdc.detections(run_waves(bits=(1, 0, 1, 1, 0, 0, 1, 0), swap=1), VDD)
+    assert len(found) == 1
+    assert found[0].swap == 1
+    assert found[0].bits == (1, 0, 1, 1, 0, 0, 1, 0)
+    assert found[0].time_ps == pytest.approx(505, abs=1)
+
+
+def test_detection_refuses_a_second_edge_unless_told():
+    with pytest.raises(stdc.StdcError, match="not one each"):
+        stdc.detections(run_waves(extra_g2=True), VDD)
+    assert len(stdc.detections(run_waves(extra_g2=True), VDD, strict=False)) == 1
+
+
+def test_detection_refuses_an_unresolved_output():
+    data = run_waves()
+    t, v = data["v(q3)"]
+    data["v(q3)"] = (t, np.full_like(t, VDD / 2))
+    with pytest.raises(stdc.StdcError, match="not a logic level"):
+        stdc.detections(data, VDD)
+
+
+def test_detection_refuses_swap_moving_near_the_window():
+    with pytest.raises(stdc.StdcError, match="swap moved"):
+        stdc.detections(run_waves(swap_step=400 * PS), VDD)
+    assert stdc.detections(run_waves(swap_step=1200 * PS), VDD)[0].swap == 0
+
+
+def test_detection_refuses_missing_vectors():
+    data = run_waves()
+    del data["v(q5)"]
+    with pytest.raises(KeyError):
+        stdc.detections(data, VDD)
+
+
+def test_orientation_sums_signs():
+    late = [stdc.Detection(500, 0, (1,) * 8), stdc.Detection(2500, 1, (0,) * 8)]
+    assert stdc.orientation_sums(late) == (8, 8)
+    early = [stdc.Detection(500, 1, (1,) * 8), stdc.Detection(2500, 0, (0,) * 8)]
+    assert stdc.orientation_sums(early) == (-8, -8)
+    mixed = [stdc.Detection(500, 0, (1, 1, 1, 1, 1, 0, 0, 0)), stdc.Detection(2500, 1, (1, 1, 1, 1, 1, 1, 1, 0))]
+    assert stdc.orientation_sums(mixed) == (2, -6)
+
+
+def test_orientation_sums_refuse_bad_runs():
+    with pytest.raises(stdc.StdcError, match="not both"):
+        stdc.orientation_sums([stdc.Detection(500, 0, (1,) * 8)])
+    with pytest.raises(stdc.StdcError, match="disagree"):
+        stdc.orientation_sums([stdc.Detection(500, 0, (1,) * 8), stdc.Detection(2500, 1, (1,) * 8),
+                               stdc.Detection(4500, 0, (0,) * 8)])
+    with pytest.raises(stdc.StdcError):
+        stdc.orientation_sums([stdc.Detection(500, 0, (1,) * 7), stdc.Detection(2500, 1, (1,) * 8)])
+    with pytest.raises(stdc.StdcError):
+        stdc.orientation_sums([stdc.Detection(500, 0, (2,) * 8), stdc.Detection(2500, 1, (1,) * 8)])
+
+
+# -----------------------------------------------------------------------------
+# Mismatched netlist
+# -----------------------------------------------------------------------------
+
+LEAF = """
+.subckt ce_arbiter g1 g2 q qb vdd vss
+Nwide q g1 vss vss nmos_rvt l=20n nfin=8  $ wide
+Nnarrow qb g2 vss vss nmos_rvt l=20n nfin=2
+Cw q vss {cwire}
+.ends ce_arbiter
+.subckt ce_stdc g1 g2 q0 q1 vdd vss
+Xarb0 g1 g2 q0 qb0 vdd vss ce_arbiter
+Xarb1 g1 g2 q1 qb1 vdd vss ce_arbiter
+.ends ce_stdc
+"""
+
+
+def shifts(text):
+    return [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]
+
+
+def test_mismatch_gives_every_instance_its_own_devices():
+    text, names = stdc.mismatched_netlist(LEAF, {"xstdc": "ce_stdc"}, seed=3)
+    assert names == {"xstdc": "ce_stdc__xstdc"}
+    assert "ce_arbiter__xstdc_xarb0" in text and "ce_arbiter__xstdc_xarb1" in text
+    values = shifts(text)
+    assert len(values) == 4 and len(set(values)) == 4
+    assert "{cwire}" in text and "$ wide" in text
+
+
+def test_mismatch_is_fixed_by_the_seed():
+    first, _ = stdc.mismatched_netlist(LEAF, {"xstdc": "ce_stdc"}, seed=3)
+    again, _ = stdc.mismatched_netlist(LEAF, {"xstdc": "ce_stdc"}, seed=3)
+    other, _ = stdc.mismatched_netlist(LEAF, {"xstdc": "ce_stdc"}, seed=4)
+    assert first == again
+    assert shifts(first) != shifts(other)
+
+
+def test_mismatch_sigma_scales_with_fins():
+    devices = "\n".join(f"N{k} d g s b nmos_rvt l=20n nfin={8 if k % 2 else 2}" for k in range(4000))
+    text, _ = stdc.mismatched_netlist(f".subckt ce_rx in out vdd vss\n{devices}\n.ends\n", {"x": "ce_rx"}, 1)
+    values = np.array(shifts(text))
+    assert np.std(values[0::2]) == pytest.approx(0.020, rel=0.06)
+    assert np.std(values[1::2]) == pytest.approx(0.010, rel=0.06)
+
+
+def test_mismatch_refuses_broken_netlists():
+    with pytest.raises(stdc.StdcError, match="no subcircuit"):
+        stdc.mismatched_netlist(LEAF, {"x": "ce_edge_gate"}, 1)
+    with pytest.raises(stdc.StdcError, match="nfin"):
+        stdc.mismatched_netlist(".subckt ce_rx a b\nN1 a b 0 0 nmos_rvt l=20n\n.ends\n", {"x": "ce_rx"}, 1)
+    with pytest.raises(stdc.StdcError, match="not closed"):
+        stdc.mismatched_netlist(".subckt ce_rx a b\nN1 a b 0 0 nmos_rvt nfin=2\n", {"x": "ce_rx"}, 1)
+
+
+# -----------------------------------------------------------------------------
+# Threshold search for the interchanged offset
+# -----------------------------------------------------------------------------
+
+def arbiter_bits(delay, swap, offset, own):
+    """Decisions of ideal arbiters with own offsets, pre-swap asymmetry `offset`."""
+    if swap == 0:
+        return tuple(1 if delay > offset + u else 0 for u in own)
+    return tuple(1 if delay < offset - u else 0 for u in own)
+
+
+def threshold_search(offset, own, runs, low=-10, high=10):
+    search = stdc.ThresholdSearch(low, high, arbiters=len(own))
+    for _ in range(runs):
+        delays = search.next()
+        for swap in (0, 1):
+            bits = arbiter_bits(delays[swap], swap, offset, own)
+            search.add(stdc.Detection(0.0, swap, bits), delays[swap])
+    return search
+
+
+@pytest.mark.parametrize("offset", [0.37, -0.81])
+def test_threshold_search_finds_the_offset_and_its_sign(offset):
+    own = [-3.1, -1.7, -0.9, -0.2, 0.6, 1.1, 2.4, 3.3]
+    centre, half = threshold_search(offset, own, 7).result()
+    assert half <= 20 / 2 ** 7 + 1e-9
+    assert abs(centre - offset) <= half + 1e-9
+
+
+def test_threshold_search_is_the_centre_of_the_zero_of_e():
+    own = [-2.0, -1.5, -1.2, -0.8, 0.9, 1.3, 1.6, 2.2]
+    offset = 0.45
+    centre, _ = threshold_search(offset, own, 7).result()
+    count = staircase([offset + u for u in own] + [offset - u for u in own])
+    assert count(centre) == 0
+    assert count(offset + 0.79) == 0 and count(offset + 0.81) > 0
+    assert count(offset - 0.79) == 0 and count(offset - 0.81) < 0
+
+
+def test_threshold_search_ignores_arbiters_outside_the_range():
+    own = [12.0, -0.5, 0.7, 1.0, -1.0, 2.0, -2.0, 0.3]
+    centre, half = threshold_search(0.2, own, 8).result()
+    assert abs(centre - 0.2) <= half + 1e-9
+
+
+def test_threshold_search_refuses_bad_input():
+    search = stdc.ThresholdSearch(-10, 10, arbiters=8)
+    with pytest.raises(stdc.StdcError, match="no arbiter"):
+        search.result()
+    search.add(stdc.Detection(0.0, 0, (1,) * 8), 0.0)
+    with pytest.raises(stdc.StdcError, match="not monotonic"):
+        search.add(stdc.Detection(0.0, 0, (0,) * 8), 1.0)
+    with pytest.raises(stdc.StdcError):
+        search.add(stdc.Detection(0.0, 0, (1,) * 7), 0.5)
+    with pytest.raises(stdc.StdcError):
+        search.add(stdc.Detection(0.0, 0, (1,) * 8), 11.0)
+
+
+def test_threshold_search_refuses_thresholds_that_are_no_mirror_images():
+    broken = stdc.ThresholdSearch(-10, 10, arbiters=2)
+    for delay, swap, bits in [(-1.0, 0, (0, 0)), (0.0, 0, (0, 1)), (1.0, 0, (1, 1)),
+                              (-1.0, 1, (1, 1)), (0.0, 1, (1, 0)), (5.0, 1, (1, 0)), (6.0, 1, (0, 0))]:
+        broken.add(stdc.Detection(0.0, swap, bits), delay)
+    with pytest.raises(stdc.StdcError, match="disagree"):
+        broken.result()
+
+
+def test_signed_sum_orientation():
+    assert stdc.signed_sum(stdc.Detection(0, 0, (1, 1, 1, 0, 0, 0, 0, 0))) == -2
+    assert stdc.signed_sum(stdc.Detection(0, 1, (1, 1, 1, 0, 0, 0, 0, 0))) == 2
+    with pytest.raises(stdc.StdcError):
+        stdc.signed_sum(stdc.Detection(0, 2, (1,) * 8))
+
+
+def test_joint_erf_fit():
+    x0 = [-4, -2, -1, 0, 1, 3]
+    x1 = [-3, -1.5, -0.5, 0.5, 2, 4]
+    points0 = [(v, float(stdc.erf_count(v, 0.8, 2.2, 8))) for v in x0]
+    points1 = [(v, float(stdc.erf_count(v, -0.4, 2.2, 8))) for v in x1]
+    centre0, centre1, sigma = stdc.erf_fit_orientations(points0, points1)
+    assert centre0 == pytest.approx(0.8, abs=0.01)
+    assert centre1 == pytest.approx(-0.4, abs=0.01)
+    assert sigma == pytest.approx(2.2, rel=0.01)
+    swapped = stdc.erf_fit_orientations(points1, points0)
+    assert swapped[0] == pytest.approx(-0.4, abs=0.01)
+    with pytest.raises(stdc.StdcError, match="straddle"):
+        stdc.erf_fit_orientations(points0, [(1, 2), (2, 4)])
+
+
+def test_feedback_source_moves_its_edges():
+    text = stdc.feedback_source((0.0, 2.0), 1000.0, 1600.0)
+    times = [float(t) for t in re.findall(r"([0-9.]+)p", text)]
+    rises = times[1::4]
+    assert rises[:4] == [100.0, 350.0, 600.0, 850.0]
+    assert rises[4:6] == [1102.0, 1352.0]
+    with pytest.raises(stdc.StdcError):
+        stdc.feedback_source((0.0, -300.0), 1000.0, 1600.0)
+
+
+def test_netlist_includes_are_followed(tmp_path):
+    (tmp_path / "leaf").mkdir()
+    (tmp_path / "leaf" / "arbiter.sp").write_text(LEAF)
+    (tmp_path / "cells.sp").write_text('* cells\n.include "leaf/arbiter.sp"\n')
+    text = stdc.read_netlist(tmp_path / "cells.sp")
+    assert "ce_arbiter" in stdc.parse_subcircuits(text)
+    (tmp_path / "broken.sp").write_text(".include missing.sp\n")
+    with pytest.raises(stdc.StdcError, match="no netlist"):
+        stdc.read_netlist(tmp_path / "broken.sp")
