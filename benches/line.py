@@ -38,8 +38,8 @@ def main():
     delays, narrowest = {}, []
     for name, codes in runs.items():
         toggles, stop = plans[name]
-        signals, reference, taps, out, segments = line.read_run(folder / f"{name}.dat", "q_", vdd)
-        found = line.code_delays(segments, reference, taps, out, begin=toggles[0] * 1e-12)
+        signals, taps, out, segments = line.read_run(folder / f"{name}.dat", "q_", vdd)
+        found = line.code_delays(segments, taps, out, begin=toggles[0] * 1e-12)
         missing = sorted({code for code in codes if code not in found}, key=lambda c: (c.band, c.coarse, c.fine))
         if missing:
             raise line.LineError(f"{name} run: no clean edge at {missing}")

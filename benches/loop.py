@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from chosenedge import loop, spice, waves
+from chosenedge import div, loop, spice, waves
 from chosenedge.report import figure, note
 
 # -----------------------------------------------------------------------------
@@ -71,12 +71,8 @@ def fit_line(work, band):
 
 
 def fits(work):
-    """Line and divider at this corner, from their own benches' short runs when those exist."""
+    """Line and divider at this corner, from short runs of their transistors."""
     cpu = 0.0
-    try:
-        from chosenedge import div as div_fit
-    except ImportError:
-        div_fit = None
 
     # The line's own delay table runs to the output buffer, while the model
     # needs the tap-mux output for the retime clock and both edge rates, so the
@@ -87,17 +83,15 @@ def fits(work):
         if line.coarse_step_ps >= MIN_STEP_PS:
             break
         note(f"fit: band {band} steps {line.coarse_step_ps:.2f} ps, under {MIN_STEP_PS} ps")
-
-    if div_fit is not None and hasattr(div_fit, "delays"):
-        delays = div_fit.delays(work / "fit_div")
-        divider = loop.DividerFit(free_ps=float(delays["clk_free_ps"]), logic_ps=float(delays["clk_logic_ps"]),
-                                  win_rise_ps=float(delays["win_rise_ps"]), win_fall_ps=float(delays["win_fall_ps"]),
-                                  slew_ps=loop.nominal_divider().slew_ps,
-                                  source="chosenedge.div.delays at this corner, nominal output edge")
-        cpu += float(delays.get("cpu_s", 0.0))
     else:
-        divider = loop.nominal_divider()
-        note("fit: no divider delays yet, the behavioural divider uses nominal numbers")
+        raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
+
+    delays = div.delays(work / "fit_div")
+    divider = loop.DividerFit(free_ps=float(delays["clk_free_ps"]), logic_ps=float(delays["clk_logic_ps"]),
+                              win_rise_ps=float(delays["win_rise_ps"]), win_fall_ps=float(delays["win_fall_ps"]),
+                              slew_ps=loop.nominal_divider().slew_ps,
+                              source="chosenedge.div.delays at this corner, nominal output edge")
+    cpu += float(delays["cpu_s"])
 
     note(f"fit: line band {line.band}, coarse step {line.coarse_step_ps:.2f} ps, "
          f"tap 0 {line.tap_ps[0]:.2f} ps, fine range {line.fine_ps[-1] - line.fine_ps[0]:.2f} ps, "
@@ -133,12 +127,8 @@ def edges(run, nodes):
 
 
 def final_codes(signals):
-    if any(key.endswith("sequencer.coarse_code") for key in signals):
-        coarse = loop.vcd_signal(signals, "sequencer.coarse_code")
-        fine = loop.vcd_signal(signals, "sequencer.fine_code")
-    else:
-        coarse = loop.vcd_signal(signals, "u_logic.coarse_bin")
-        fine = loop.vcd_signal(signals, "u_logic.fine")
+    coarse = loop.vcd_signal(signals, "sequencer.coarse_code")
+    fine = loop.vcd_signal(signals, "sequencer.fine_code")
     band = loop.vcd_signal(signals, "u_logic.band")
     values = [loop.vcd_integers([signal[1][-1]])[0] for signal in (band, coarse, fine)]
     if None in values:
@@ -169,8 +159,8 @@ def settle_figures(run, signals, reference, feedback):
 
 def inventory(run, transistors):
     counts = ", ".join(f"{name} {loop.device_count(run.library, name)}" for name in transistors)
-    note(f"{run.name}: transistors (devices each): {counts or 'none'}; {run.devices} devices in the deck "
-         "with the bench drivers and loads")
+    note(f"{run.name}: transistors (devices each): {counts or 'none'}, "
+         f"and {run.devices} devices in the deck with the bench drivers and loads")
     note(f"{run.name}: behavioural: {', '.join(run.behavioural_blocks) or 'none'}")
 
 
@@ -180,14 +170,14 @@ def inventory(run, transistors):
 
 def behavioural(work):
     logic = loop.logic_sources()
-    note(f"logic: {'bench stand-in' if logic.standin else 'rtl/ce_logic'} in d_cosim")
+    note("logic: rtl/ce_logic in d_cosim")
     delays = {"rx": 6.0, "clkbuf": 8.0, "out_buf": 10.0, "tree": 40.0}
     run = loop.behavioural_run(work, logic, loop.nominal_line(PRESET["band"]), loop.nominal_divider(),
                                loop.nominal_detector(), PRESET, BEHAVIOURAL_CYCLES, delays)
-    # The leaf netlist is read for the corner's parameters; no block of it is placed
+    # The leaf netlist is read for the corner's parameters, and none of its blocks is placed
     result = spice.run(run.deck.replace("__INCLUDES__", spice.includes()), work, run.name)
     inventory(run, [])
-    note("loop_behavioural: every delay is a nominal number; no row reads this run")
+    note("loop_behavioural: every delay is a nominal number, and no row reads this run")
 
     signals = loop.read_vcd(run.vcd)
     reference = loop.vcd_edges(loop.vcd_signal(signals, f"{run.name}_top.ref_pin"), "rise")
@@ -211,16 +201,13 @@ def behavioural(work):
 def transistor(work):
     line, divider, cpu_fit = fits(work)
     logic = loop.logic_sources()
-    note(f"logic: {'bench stand-in' if logic.standin else 'rtl/ce_logic'} in d_cosim")
+    note("logic: rtl/ce_logic in d_cosim")
 
     # Settling run
-    retime = (loop.ROOT / "circuits" / "ce_code_retime.sp").is_file()
-    if not retime:
-        note("loop_settle: no ce_code_retime yet, the retime flops are behavioural")
     presets = dict(PRESET, band=line.band)
-    settle_run = loop.settling_run(work, logic, line, divider, presets, SETTLE_CYCLES, retime)
+    settle_run = loop.settling_run(work, logic, line, divider, presets, SETTLE_CYCLES)
     settle_result = simulate(settle_run, work, ["ce_coarse_line", "ce_stdc"])
-    inventory(settle_run, [b for b in TRANSISTOR_SETTLE if retime or b != "ce_code_retime"])
+    inventory(settle_run, TRANSISTOR_SETTLE)
 
     signals = loop.read_vcd(settle_run.vcd)
     pins = edges(settle_run, ["ref", "fb"])
@@ -268,8 +255,8 @@ def transistor(work):
         note("loop_ten: no update was judged, so the sign check has nothing to show")
 
     # Figures
-    note("figures: locked from loop_settle and loop_ten; phase_error_ps from loop_ten; "
-         "phase_error_settled_ps, dither_pp_ps and lock_pairs from loop_settle; all schematic")
+    note("figures: locked comes from loop_settle and loop_ten, phase_error_ps from loop_ten, and "
+         "phase_error_settled_ps, dither_pp_ps and lock_pairs from loop_settle, all on the schematic")
     figure("locked", 1 if settle["held"] and ten_ok else 0)
     figure("phase_error_ps", static)
     figure("phase_error_settled_ps", settle["settled"])

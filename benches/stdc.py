@@ -16,12 +16,12 @@ from chosenedge import report, spice, stdc, waves  # noqa: E402
 # Search settings
 # -----------------------------------------------------------------------------
 OFFSET_RANGE_PS    = 10.0           # thresholds searched in -10 to +10 ps of feedback delay
-OFFSET_STEPS       = 7              # runs a seed, 14 detections, 0.16 ps brackets
+OFFSET_STEPS       = 6              # runs a seed, 12 detections, 0.31 ps brackets
 AMBIGUOUS_RANGE_PS = (117.0, 133.0)
 AMBIGUOUS_STEPS    = 4
 LONG_STOP_NS       = 5.8            # first run, and any run whose windows came late
 MARGIN_PS          = 30.0           # past the decision read-out
-PARALLEL           = 2
+PARALLEL           = 1              # signoff gives each bench run one core
 
 
 class Bench:
@@ -135,6 +135,7 @@ class Bench:
         offset, half = search.result()
         centre0, centre1, sigma = stdc.erf_fit_orientations(search.points[0], search.points[1])
         report.note(f"seed {seed:2d}: offset {offset:+.3f} ps (+-{half:.3f}), sigma_T {sigma:.3f} ps, "
+                    f"arbiters left out {sorted(search.excluded)}, "
                     f"one orientation {centre0:+.3f} / {centre1:+.3f} ps, "
                     f"swap 0 {[(round(x, 3), n) for x, n in search.points[0]]}, "
                     f"swap 1 {[(round(x, 3), n) for x, n in search.points[1]]}")

@@ -27,12 +27,15 @@ BAND_COUNT_LIMIT = 6         # band rule: coarse steps in half a period
 CARRY_FINE_CODES = 12        # fine codes per coarse step used to re-centre a carry
 CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 
+# The retime clock's phase moves with the code, so a load toggle can land
+# anywhere in its cycle and the flops take the code up to three and a half
+# cycles later. A new code waits out that latency with some setup to spare.
 RETIME_CYCLES    = 3.8       # clock cycles per load through the retime flops
 TABLE_CYCLES     = 2         # clock cycles per fine code in the delay table
 TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input edge
 TABLE_COARSE     = 0         # coarse code of the delay table's fine sweep
 
-MAX_PARALLEL     = 2
+MAX_PARALLEL     = 1         # signoff gives each bench run one core
 
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
@@ -197,6 +200,8 @@ def _path(code_nets, retime):
         d = " ".join(f"d_{bit}" for bit in CODE_BITS)
         q = " ".join(f"q_{bit}" for bit in CODE_BITS)
         lines.append(f"Xretime tap {d} load {q} vdd 0 ce_code_retime")
+    else:
+        lines += ["* retime clock input, held out of the run", *_inverter("ckload", "tap", "ck_x", 2)]
     return lines
 
 
@@ -244,12 +249,13 @@ def step_deck(band, data_file):
     lines += ["", "* ---- line and mux ----",
               f"Xline line_in line_in {taps} {nets['b0']} {nets['b1']} vdd 0 ce_coarse_line",
               f"Xmux line_in {taps} {nets['s0']} {nets['s1']} {nets['s2']} {nets['s3']} tap vdd 0 ce_tap_mux",
-              *_inverter("tapload", "tap", "tap_x", 30)]
+              "* fine line and retime clock inputs",
+              *_inverter("tapload", "tap", "tap_x", 14)]
     return _finish(lines, stop, data_file, ["line_in"] + TAPS[1:])
 
 
 def schedule_times(count, cycles, phase_ps=0.37 * PERIOD_PS, lead_cycles=2.0):
-    """Change time of each code (ps); the first code holds from time zero."""
+    """Change time of each code (ps); the first code holds from time zero, the rest are cycles apart."""
     start = FIRST_EDGE_PS + lead_cycles * PERIOD_PS + phase_ps
     return [0.0] + [start + k * cycles * PERIOD_PS for k in range(count - 1)]
 
@@ -294,30 +300,37 @@ def retime_deck(codes, data_file, title):
 # Measurement
 # -----------------------------------------------------------------------------
 
-def matched_tap_delays(reference_rises, tap_rises, steady=True):
-    """Delay of each tap edge after the reference edge of the same index (the line drops no edge).
-
-    steady asks for one band throughout, so that every delay is the same."""
-    reference = np.asarray(reference_rises, dtype=float)
-    tap = np.asarray(tap_rises, dtype=float)
-    count = min(reference.size, tap.size)
-    if count < 1:
-        raise LineError("no tap edge to match")
-    delays = tap[:count] - reference[:count]
-    if np.any(delays < 0) or np.any(delays > 16 * PERIOD_PS * 1e-12):
-        raise LineError("tap edges out of step with the reference")
-    if steady and np.ptp(delays) > PERIOD_PS * 1e-12 / 4:
-        raise LineError(f"tap edges out of step with the reference (spread {np.ptp(delays) * 1e12:.1f} ps)")
-    return delays
+def previous_edge(rises, edge):
+    """Latest edge of rises before edge, within half a period; raises when there is none."""
+    rises = np.asarray(rises, dtype=float)
+    before = rises[rises < edge]
+    if before.size == 0 or edge - before[-1] > PERIOD_PS * 1e-12 / 2:
+        raise LineError(f"no tap edge within half a period before {edge * 1e12:.1f} ps")
+    return float(before[-1])
 
 
-def tap_steps(reference_rises, taps_rises):
-    """Mean delay of every tap after the line input, and the steps between taps (s)."""
-    delays = [0.0]
-    for rises in taps_rises:
-        delays.append(float(np.mean(matched_tap_delays(reference_rises, rises))))
-    delays = np.array(delays)
-    return delays, np.diff(delays)
+def trace_back(taps_rises, tap, edge):
+    """Line input edge that became this edge of tap, found tap by tap back along the line.
+
+    Every cell is shorter than half a period, so each hop is unambiguous even when
+    the line holds several edges or lost one at start-up."""
+    for index in range(tap, 0, -1):
+        edge = previous_edge(taps_rises[index - 1], edge)
+    return edge
+
+
+def tap_steps(taps_rises, count=3):
+    """Delay of every tap after the line input and the steps between taps (s), from the last edges."""
+    if len(taps_rises) != 16:
+        raise LineError(f"tap steps need 16 taps, got {len(taps_rises)}")
+    steps = []
+    for index in range(1, 16):
+        edges = np.asarray(taps_rises[index], dtype=float)[-count:]
+        if edges.size == 0:
+            raise LineError(f"tap {index} has no edge")
+        steps.append(np.mean([edge - previous_edge(taps_rises[index - 1], edge) for edge in edges]))
+    steps = np.array(steps)
+    return np.concatenate([[0.0], np.cumsum(steps)]), steps
 
 
 def code_segments(t, bit_waves, vdd):
@@ -342,7 +355,7 @@ def code_segments(t, bit_waves, vdd):
     return segments
 
 
-def code_delays(segments, reference_rises, taps_rises, out_rises, begin=0.0, settle=None):
+def code_delays(segments, taps_rises, out_rises, begin=0.0, settle=None):
     """Delay from the line input to the output at each code, from the clean edges of every segment.
 
     An edge is clean when its tap edge comes settle (default half a period) after
@@ -356,17 +369,13 @@ def code_delays(segments, reference_rises, taps_rises, out_rises, begin=0.0, set
         if stop < begin:
             continue
         start = max(start, begin)
-        taps = np.asarray(taps_rises[code.coarse], dtype=float)
-        delays = matched_tap_delays(reference_rises, taps, steady=False)
-        for index, edge in enumerate(taps[:delays.size]):
+        for edge in np.asarray(taps_rises[code.coarse], dtype=float):
             if edge < start + settle or edge > stop:
                 continue
             after = out[out > edge]
-            if after.size == 0 or after[0] - edge > limit:
+            if after.size == 0 or after[0] - edge > limit or after[0] > stop:
                 continue
-            if after[0] > stop:
-                continue
-            samples.setdefault(code, []).append(delays[index] + after[0] - edge)
+            samples.setdefault(code, []).append(after[0] - trace_back(taps_rises, code.coarse, edge))
     return {code: float(np.mean(values)) for code, values in samples.items()}
 
 
@@ -396,13 +405,12 @@ def read_run(path, code_prefix, vdd):
     names = ["v(line_in)"] + [f"v({tap})" for tap in TAPS[1:]] + ["v(clk_out)", "v(leaf)"]
     names += [f"v({code_prefix}{bit})" for bit in CODE_BITS]
     signals = waves.read_wrdata(path, names)
-    reference = _rises(signals, "v(line_in)", vdd)
-    taps = [reference] + [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
+    taps = [_rises(signals, "v(line_in)", vdd)] + [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
     out = _rises(signals, "v(clk_out)", vdd)
     t = signals["v(line_in)"][0]
     bits = {bit: signals[f"v({code_prefix}{bit})"][1] for bit in CODE_BITS}
     segments = code_segments(t, bits, vdd)
-    return signals, reference, taps, out, segments
+    return signals, taps, out, segments
 
 
 def run_parallel(jobs):
@@ -431,9 +439,8 @@ def band_steps(folder):
     steps = []
     for band in range(4):
         signals = waves.read_wrdata(folder / f"step{band}.dat", ["v(line_in)"] + [f"v({tap})" for tap in TAPS[1:]])
-        reference = _rises(signals, "v(line_in)", vdd)
-        taps = [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
-        delays, _ = tap_steps(reference, taps)
+        taps = [_rises(signals, "v(line_in)", vdd)] + [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
+        delays, _ = tap_steps(taps)
         steps.append(delays[15] / 15 * 1e12)
     return steps, sum(result.cpu_s for result in results)
 
@@ -453,13 +460,13 @@ def delay_table(folder, band, coarse=TABLE_COARSE):
     deck, _, _ = direct_deck(codes, "table.dat", f"line delay table, band {band}, coarse {coarse}")
     result = spice.run(deck, folder, "table")
 
-    _, reference, taps, out, segments = read_run(folder / "table.dat", "c_", vdd)
-    delays = code_delays(segments, reference, taps, out, settle=50e-12)
+    _, taps, out, segments = read_run(folder / "table.dat", "c_", vdd)
+    delays = code_delays(segments, taps, out, settle=50e-12)
     missing = [code for code in codes if code not in delays]
     if missing:
         raise LineError(f"delay table: no clean edge at {missing}")
     fine_ps = [delays[code] * 1e12 for code in codes]
-    tap_delays, _ = tap_steps(reference, taps[1:])
+    tap_delays, _ = tap_steps(taps)
     coarse_ps = [fine_ps[0] + (tap_delays[k] - tap_delays[coarse]) * 1e12 for k in range(16)]
     return {"coarse_ps": coarse_ps,
             "fine_ps": [value - fine_ps[0] for value in fine_ps],

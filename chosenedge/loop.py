@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+from statistics import NormalDist
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,6 +21,11 @@ MODELS = ROOT / "benches" / "models"
 PERIOD_PS = 250.0
 CYCLE_PERIODS = 8
 CYCLE_PS = CYCLE_PERIODS * PERIOD_PS
+
+# The settling run takes a 2 ps maximum step to fit the bench's CPU budget. It
+# moved a 64-inverter chain by 0.43 % against 1 ps, about 0.3 ps on the
+# feedback path. Block benches and the ten-cycle run keep 1 ps.
+SETTLE_STEP_PS = 2
 PAIR_PS = 2 * CYCLE_PS
 
 # Updates are judged only where the pins' phase error is outside the
@@ -106,7 +112,7 @@ def vcd_signal(signals, name):
 
 
 def vcd_integers(values, signed=False):
-    """Binary value strings as integers; an unknown bit gives None."""
+    """Binary value strings as integers, with None for a value that holds an unknown bit."""
     result = []
     for value in values:
         if any(bit in "xz" for bit in value):
@@ -402,7 +408,6 @@ class Logic:
     sources: list
     inputs: list
     outputs: list
-    standin: bool
 
 
 def _ports(text, module):
@@ -427,15 +432,13 @@ def _ports(text, module):
 
 
 def logic_sources():
-    """The loop logic: rtl/ when ce_logic is there, else the bench's stand-in."""
-    rtl = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.v"))
+    """The loop logic in rtl/, with the ports of its top."""
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
     top = [path for path in rtl if re.search(r"\bmodule\s+ce_logic\b", path.read_text())]
-    if top:
-        inputs, outputs = _ports(top[0].read_text(), "ce_logic")
-        return Logic("ce_logic", [str(p) for p in rtl], inputs, outputs, standin=False)
-    path = MODELS / "ce_logic_model.v"
-    inputs, outputs = _ports(path.read_text(), "ce_logic_model")
-    return Logic("ce_logic_model", [str(path)], inputs, outputs, standin=True)
+    if len(top) != 1:
+        raise LoopError(f"rtl/ holds {len(top)} definitions of ce_logic")
+    inputs, outputs = _ports(top[0].read_text(), "ce_logic")
+    return Logic("ce_logic", [str(p) for p in rtl], inputs, outputs)
 
 
 def compile_verilog(sources, top_text, folder, name):
@@ -533,10 +536,6 @@ def line_fit_deck(band):
         "Xfine     tap     line_out f0 f1 f2 f3 b0 b1 vdd 0 ce_fine_line",
         "Xout      line_out clk_out vdd 0 ce_out_buf",
         "Xtree     clk_out fb       vdd 0 ce_tree_replica",
-        "Cline_in  line_in  0 {cwire}",
-        "Ctap      tap      0 {cwire}",
-        "Cline_out line_out 0 {cwire}",
-        "Cclk_out  clk_out  0 {cwire}",
         sources,
         _control(stop_ps, ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out"], "loop_fit_line.dat"),
         ".end", ""])
@@ -596,6 +595,12 @@ def nominal_divider():
                       source="nominal numbers")
 
 
+def arbiter_thresholds(sigma_ps):
+    """Eight thresholds at the quantiles of sigma_T, for the erf transfer of the detector."""
+    spread = NormalDist(0.0, sigma_ps)
+    return [spread.inv_cdf((k + 0.5) / 8) for k in range(8)]
+
+
 def nominal_detector():
     return DetectorFit(sigma_ps=3.0, offset_ps=0.0, source="nominal numbers")
 
@@ -615,23 +620,23 @@ BRIDGES = """\
 .model dac_div dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise={div_edge:.4g}e-12 t_fall={div_edge:.4g}e-12
 """
 
-# Bench drivers. The pair stands for the logic's output cell; the clock
-# driver stands for the reference's source impedance.
+# Bench drivers. The pair stands for the logic's output cell, and the clock
+# driver for the reference's source impedance.
 DRIVERS = """\
 .subckt bench_drive in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=3
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=3
-Nn2 out mid vss vss nmos_rvt l=20n nfin=3
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=3
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=3    $ as the kit's INVx1
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=3    $ as the kit's INVx1
+Nn2 out mid vss vss nmos_rvt l=20n nfin=3    $ as the kit's INVx1
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=3    $ as the kit's INVx1
 Cmid mid vss {cwire}
 Cout out vss {cwire}
 .ends bench_drive
 
 .subckt bench_clock in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=4
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=4
-Nn2 out mid vss vss nmos_rvt l=20n nfin=12
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=12
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=4    $ fan-out 3 to the second stage
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=4    $ fan-out 3 to the second stage
+Nn2 out mid vss vss nmos_rvt l=20n nfin=12   $ drives a receiver or the tree root
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=12   $ drives a receiver or the tree root
 Cmid mid vss {cwire}
 Cout out vss {cwire}
 .ends bench_clock
@@ -667,13 +672,19 @@ def _real_table(instance, table, values):
 
 
 def _line_tables(instance, line):
-    entries_tap = [(band * 16 + code, line.tap_ps[code]) for band in range(4) for code in range(16)]
-    entries_fine = [(band * 16 + code, line.fine_ps[code]) for band in range(4) for code in range(16)]
+    entries_tap = [(line.band * 16 + code, line.tap_ps[code]) for code in range(16)]
+    entries_fine = [(line.band * 16 + code, line.fine_ps[code]) for code in range(16)]
     return _real_table(instance, "tap_ps", entries_tap) + "\n" + _real_table(instance, "fine_ps", entries_fine)
 
 
+def _port_list(inputs, outputs):
+    """Wrapper ports in the order of the d_cosim vectors, which bind by position."""
+    lines = [f"    input  wire {net}" for net in inputs] + [f"    output wire {net}" for net in outputs]
+    return ",\n".join(lines)
+
+
 def _logic_instance(logic, connections):
-    """Named connections of the logic; bus inputs tied low, clk_bus at 100 MHz."""
+    """Named connections of the logic, with other inputs tied low and clk_bus at 100 MHz."""
     lines = []
     for port in logic.inputs + logic.outputs:
         if port in connections:
@@ -740,7 +751,7 @@ class Run:
 
 
 def behavioural_run(folder, logic, line, divider, detector, presets, cycles, delays):
-    """Every block a Verilog model; only the reference source is analog."""
+    """Every block a Verilog model, with only the reference source analog."""
     name = "loop_behavioural"
     reset_ps = 1000.0
     stop_ps = reset_ps + cycles * CYCLE_PS
@@ -783,6 +794,7 @@ module {name}_top (
         u_out.delay_ps     = {delays['out_buf']:.3f};
         u_tree.delay_ps    = {delays['tree']:.3f};
         u_stdc.offset_ps   = {detector.offset_ps:.3f};
+{_real_table("u_stdc", "threshold_ps", enumerate(arbiter_thresholds(detector.sigma_ps)))}
     end
 endmodule
 """
@@ -815,26 +827,23 @@ Afb [fb_d] [fb] dac_cell
 # Transistor decks
 # =============================================================================
 
+# Gate load of the line input, the tap-mux input of tap 0 and the divider
+# clock (18 fins of each type), for buffers whose next stage is behavioural.
 DUMMY_LOAD = """\
-.subckt bench_buffer_load in b0 b1 vdd vss
-Xcell  in  cell_out  b0 b1 vdd vss ce_coarse_cell
-Ntn    in  vss  tap  vss  nmos_rvt l=20n nfin=1
-Ntp    in  vdd  tap  vdd  pmos_rvt l=20n nfin=1
-Ncn    vss in   vss  vss  nmos_rvt l=20n nfin=12
-Ncp    vdd in   vdd  vdd  pmos_rvt l=20n nfin=12
-Ccell  cell_out vss {cwire}
-Ctap   tap      vss {cwire}
+.subckt bench_buffer_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=18    $ 5 + 1 + 12 n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=18    $ 5 + 1 + 12 p fins
 .ends bench_buffer_load
 """
 
 
-def _control(stop_ps, vectors, data_name):
+def _control(stop_ps, vectors, data_name, step_ps=1):
     saves = " ".join(f"v({vector})" for vector in vectors)
     return f"""\
 .options method=trap
 .control
 save {saves}
-tran 1p {stop_ps / 1000:g}n 0 1p
+tran {step_ps:g}p {stop_ps / 1000:g}n 0 {step_ps:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -844,46 +853,30 @@ quit
 """
 
 
-def settling_run(folder, logic, line, divider, presets, cycles, retime_on_transistors):
-    """Line and divider behavioural in d_cosim; everything else on transistors."""
+def settling_run(folder, logic, line, divider, presets, cycles):
+    """Line and divider behavioural in d_cosim, and everything else on transistors."""
     name = "loop_settle"
     reset_ps = 1000.0
     stop_ps = reset_ps + cycles * CYCLE_PS
-    retime_d = [f"q_{bit}_d" for bit in ("b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3")]
+    retime = ["qb0", "qb1", "qs0", "qs1", "qs2", "qs3", "qf0", "qf1", "qf2", "qf3"]
+    retime_d = [f"{net}_d" for net in retime]
     code_d = [f"{bit}_d" for bit in SIGNAL_BITS]
     arb_d = [f"arb{k}_d" for k in range(8)]
-
-    if retime_on_transistors:
-        retime_ports = "".join(f"    input  wire {net},\n" for net in retime_d)
-        retime_body = """\
-    assign codes = {q_b1_d, q_b0_d, q_s3_d, q_s2_d, q_s1_d, q_s0_d, q_f3_d, q_f2_d, q_f1_d, q_f0_d};
-"""
-        code_ports = "".join(f"    output wire {net},\n" for net in code_d)
-        code_assign = _code_outputs()
-    else:
-        retime_ports = ""
-        retime_body = "    ce_retime_model u_retime (.clk(tap_d), .d({band, coarse, fine}), .load(load), .q(codes));\n"
-        code_ports = ""
-        code_assign = ""
-
-    inputs = ["clk_line_d"] + (retime_d if retime_on_transistors else []) + arb_d
-    outputs = ["tap_d", "line_d", "win_d", "swap_d"] + (code_d if retime_on_transistors else [])
+    inputs = ["clk_line_d"] + retime_d + arb_d
+    outputs = ["tap_d", "line_d", "win_d", "swap_d"] + code_d
 
     top = f"""\
 `timescale 1ps/1fs
 module {name}_top (
-    input  wire clk_line_d,
-{retime_ports}{"".join(f"    input  wire {net},{chr(10)}" for net in arb_d)}{code_ports}    output wire tap_d,
-    output wire line_d,
-    output wire win_d,
-    output wire swap_d
+{_port_list(inputs, outputs)}
 );
     wire clk_free, clk_logic, swap, load, en;
     wire [9:0] codes;
 {_logic_common(logic, presets, reset_ps, name)}
     assign arb = {{{", ".join(reversed(arb_d))}}};
     assign swap_d = swap;
-{code_assign}{retime_body}
+    assign codes = {{qb1_d, qb0_d, qs3_d, qs2_d, qs1_d, qs0_d, qf3_d, qf2_d, qf1_d, qf0_d}};
+{_code_outputs()}
     ce_div8_model u_div  (.clk(clk_line_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
     ce_line_model u_line (.in(clk_line_d), .b0(codes[8]), .b1(codes[9]),
                           .s0(codes[4]), .s1(codes[5]), .s2(codes[6]), .s3(codes[7]),
@@ -901,16 +894,18 @@ module {name}_top (
     end
 endmodule
 """
-    sources = [MODELS / f for f in ("ce_div8_model.v", "ce_retime_model.v", "ce_line_model.v")] + logic.sources
+    sources = [MODELS / f for f in ("ce_div8_model.v", "ce_line_model.v")] + logic.sources
     vvp = compile_verilog(sources, top, folder, name)
+    if _ports(top, f"{name}_top") != (inputs, outputs):
+        raise LoopError(f"{name}: wrapper ports out of the d_cosim order")
 
     analog = ["* Receivers, buffers and their loads",
               "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
               "Xrx_fb    fb      fb_rx    vdd 0 ce_rx",
               "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
               "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
-              "Xload_ref line_in qb0 qb1 vdd 0 bench_buffer_load",
-              "Xload_fb  dummy   qb0 qb1 vdd 0 bench_buffer_load",
+              "Xload_ref line_in vdd 0 bench_buffer_load",
+              "Xload_fb  dummy   vdd 0 bench_buffer_load",
               "",
               "* Phase detector",
               "Xswitch   ref_rx fb_rx swap c1 c2 vdd 0 ce_interchange",
@@ -920,15 +915,11 @@ endmodule
               "* Output buffer and tree",
               "Xout      line_out clk_out vdd 0 ce_out_buf",
               "Xtree     clk_out  fb      vdd 0 ce_tree_replica",
+              "",
+              "* Code retiming, clocked by the behavioural tap",
+              "Xretime   tap " + " ".join(SIGNAL_BITS + retime) + " vdd 0 ce_code_retime",
               ""]
-    if retime_on_transistors:
-        analog += ["* Code retiming, clocked by the behavioural tap",
-                   "Xretime   tap " + " ".join(SIGNAL_BITS) + " qb0 qb1 qs0 qs1 qs2 qs3 qf0 qf1 qf2 qf3 vdd 0 ce_code_retime",
-                   ""]
-    else:
-        analog += ["Vqb0 qb0 0 0", "Vqb1 qb1 0 {vdd}", ""]
-
-    drives = ["swap"] + (SIGNAL_BITS if retime_on_transistors else [])
+    drives = ["swap"] + SIGNAL_BITS
     analog += ["* Logic outputs through their output cells"]
     analog += [f"A{net}_dac [{net}_d] [{net}_cell] dac_cell" for net in drives]
     analog += [f"X{net}_drive {net}_cell {net} vdd 0 bench_drive" for net in drives]
@@ -936,10 +927,8 @@ endmodule
                "Aclk_adc [line_in] [clk_line_d] adc_logic",
                "Atap_dac [tap_d] [tap] dac_tap",
                "Aline_dac [line_d] [line_out] dac_line",
-               "Awin_dac [win_d] [win] dac_div"]
-    if retime_on_transistors:
-        analog += [f"Aretime_adc [{' '.join(['qb0', 'qb1', 'qs0', 'qs1', 'qs2', 'qs3', 'qf0', 'qf1', 'qf2', 'qf3'])}]"
-                   f" [{' '.join(retime_d)}] adc_logic"]
+               "Awin_dac [win_d] [win] dac_div",
+               f"Aretime_adc [{' '.join(retime)}] [{' '.join(retime_d)}] adc_logic"]
     analog += [f"Aarb_adc [{' '.join(f'arb{k}' for k in range(8))}] [{' '.join(arb_d)}] adc_logic"]
     analog += [f"Alogic [{' '.join(inputs)}] [{' '.join(outputs)}] loop_logic",
                f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12']
@@ -954,12 +943,11 @@ endmodule
         "\n".join(analog),
         BRIDGES.format(line_edge=edge_to_bridge(line.slew_ps), tap_edge=edge_to_bridge(line.tap_slew_ps),
                        div_edge=edge_to_bridge(divider.slew_ps)),
-        _control(stop_ps, ["ref", "fb"], f"{name}.dat"),
+        _control(stop_ps, ["ref", "fb"], f"{name}.dat", SETTLE_STEP_PS),
         ".end", ""])
     run = Run(name=name, deck=deck, vvp=vvp, vcd=Path(folder) / f"{name}.vcd", waves=Path(folder) / f"{name}.dat",
               stop_ps=stop_ps)
-    run.behavioural_blocks = ["ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_div8"] + \
-        ([] if retime_on_transistors else ["ce_code_retime"])
+    run.behavioural_blocks = ["ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_div8"]
     return run
 
 
@@ -972,9 +960,7 @@ def ten_cycle_run(folder, logic, presets, stop_ps, reset_ps=300.0):
     top = f"""\
 `timescale 1ps/1fs
 module {name}_top (
-    input  wire clk_logic,
-    input  wire clk_free,
-{"".join(f"    input  wire {net},{chr(10)}" for net in arb_d)}{"".join(f"    output wire {net},{chr(10)}" for net in outputs[:-1])}    output wire en_d
+{_port_list(["clk_logic", "clk_free"] + arb_d, outputs)}
 );
     wire swap, load, en;
 {_logic_common(logic, presets, reset_ps, name)}
@@ -984,6 +970,8 @@ module {name}_top (
 {_code_outputs()}endmodule
 """
     vvp = compile_verilog(logic.sources, top, folder, name)
+    if _ports(top, f"{name}_top") != (["clk_logic", "clk_free"] + arb_d, outputs):
+        raise LoopError(f"{name}: wrapper ports out of the d_cosim order")
     drives = ["swap"] + SIGNAL_BITS + ["en"]
     arbs = " ".join(f"arb{k}" for k in range(8))
     analog = [f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap " + " ".join(SIGNAL_BITS) + " vdd 0 ce_dll",

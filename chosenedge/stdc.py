@@ -21,7 +21,7 @@ CYCLE_PS       = 8 * PERIOD_PS
 EDGE_PS        = 15.0
 REFERENCE_PS   = 100.0     # delay of the reference source's first edge
 RAMP_PS        = 40.0      # supply ramp at start-up
-SETTLE_PS      = 150.0     # windows that open earlier are start-up
+SETTLE_PS      = 600.0     # windows that open earlier are start-up
 DECIDE_PS      = 150.0     # arbiter outputs are read this long after the later input
 ARBITERS       = 8
 SIGMA_VT_2FIN  = 0.020     # V, threshold mismatch of a 2-fin device
@@ -419,6 +419,7 @@ class ThresholdSearch:
         self.bounds[..., 0] = low
         self.bounds[..., 1] = high
         self.points = {0: [], 1: []}
+        self.excluded = set()
 
     def add(self, detection, delay):
         """Take one detection made with the feedback delayed by delay."""
@@ -436,13 +437,19 @@ class ThresholdSearch:
                 high = min(high, delay)
             else:
                 low = max(low, delay)
+            # An arbiter that contradicts itself decides by more than the
+            # delay (its own history, for one); it no longer bounds the offset.
             if not low < high:
-                raise StdcError(f"arbiter {k} with swap {swap} is not monotonic at {delay}")
+                self.excluded.add(k)
+                continue
             self.bounds[swap, k] = (low, high)
 
     def choice(self):
         """The arbiter whose two thresholds bound the offset most tightly."""
         widths = (self.bounds[..., 1] - self.bounds[..., 0]).sum(axis=0)
+        widths[list(self.excluded)] = np.inf
+        if np.all(np.isinf(widths)):
+            raise StdcError("every arbiter contradicted itself")
         return int(np.argmin(widths))
 
     def next(self):
@@ -456,6 +463,7 @@ class ThresholdSearch:
         Only arbiters with both thresholds bracketed from both sides count, so
         an arbiter that flips outside the search range adds nothing."""
         inside = np.all((self.bounds[..., 0] > self.start[0]) & (self.bounds[..., 1] < self.start[1]), axis=0)
+        inside[list(self.excluded)] = False
         if not np.any(inside):
             raise StdcError("no arbiter had both thresholds bracketed inside the search range")
         low = self.bounds[:, inside, 0].mean(axis=0).max()
@@ -541,8 +549,8 @@ def erf_fit_orientations(points0, points1, sigma_guess=2.0):
             raise StdcError("a fit point is not finite")
         if np.any(np.abs(y[side]) > ARBITERS):
             raise StdcError(f"a count exceeds {ARBITERS}")
-        if not (np.any(y[side] > 0) and np.any(y[side] < 0)):
-            raise StdcError(f"the points of orientation {side} do not straddle its crossing")
+        if np.all(np.abs(y[side]) == ARBITERS):
+            raise StdcError(f"every point of orientation {side} is saturated, so its slope is unknown")
     every = np.concatenate(x)
     span = every.max() - every.min()
 

@@ -12,47 +12,57 @@
 * while g1 and g2 are both low, so a falling input never disturbs a decision.
 
 * precharge, series pair per side in mirrored order
-Npre_1a     p1        g1      vdd     vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
-Npre_1b     x         g2      p1      vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
-Npre_2a     p2        g2      vdd     vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
-Npre_2b     y         g1      p2      vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
+Npre_1a     p1        g1       vdd      vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
+Npre_1b     x         g2       p1       vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
+Npre_2a     p2        g2       vdd      vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
+Npre_2b     y         g1       p2       vdd  pmos_rvt l=20n nfin=1  $ precharge has 1.5 ns
 
 * input devices
-Nin_1       s1        g1      vss     vss  nmos_rvt l=20n nfin=1  $ minimum, its offset sets sigma_T
-Nin_2       s2        g2      vss     vss  nmos_rvt l=20n nfin=1  $ minimum, its offset sets sigma_T
+Nin_1       s1        g1       vss      vss  nmos_rvt l=20n nfin=1  $ minimum, its offset sets sigma_T
+Nin_2       s2        g2       vss      vss  nmos_rvt l=20n nfin=1  $ minimum, its offset sets sigma_T
 
 * cross-coupled pair
-Nlat_n1     x         y       s1      vss  nmos_rvt l=20n nfin=2  $ regeneration
-Nlat_n2     y         x       s2      vss  nmos_rvt l=20n nfin=2  $ regeneration
-Nlat_p1     x         y       vdd     vdd  pmos_rvt l=20n nfin=1  $ holds the loser high
-Nlat_p2     y         x       vdd     vdd  pmos_rvt l=20n nfin=1  $ holds the loser high
+Nlat_n1     x         y        s1       vss  nmos_rvt l=20n nfin=2  $ regeneration
+Nlat_n2     y         x        s2       vss  nmos_rvt l=20n nfin=2  $ regeneration
+Nlat_p1     x         y        vdd      vdd  pmos_rvt l=20n nfin=1  $ holds the loser high
+Nlat_p2     y         x        vdd      vdd  pmos_rvt l=20n nfin=1  $ holds the loser high
 
 * ----------------------------------------------------------------------------
 * Set-reset latch
 * ----------------------------------------------------------------------------
-* x low sets q, y low resets it. Both high during precharge, so q holds until
-* the next detection.
-Nsr_q_pa    q         x       vdd     vdd  pmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_q_pb    q         qb      vdd     vdd  pmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_q_na    q         x       q_s     vss  nmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_q_nb    q_s       qb      vss     vss  nmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_b_pa    qb        y       vdd     vdd  pmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_b_pb    qb        q       vdd     vdd  pmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_b_na    qb        y       qb_s    vss  nmos_rvt l=20n nfin=1  $ one logic input load
-Nsr_b_nb    qb_s      q       vss     vss  nmos_rvt l=20n nfin=1  $ one logic input load
+* x and y reach the latch through inverters. Driving the latch gates directly
+* loaded x and y by the held state, which biased each decision towards the
+* previous one by a fraction of a picosecond.
+Nxi_p       xi        x        vdd      vdd  pmos_rvt l=20n nfin=1  $ isolates x from the latch state
+Nxi_n       xi        x        vss      vss  nmos_rvt l=20n nfin=1  $ isolates x from the latch state
+Nyi_p       yi        y        vdd      vdd  pmos_rvt l=20n nfin=1  $ isolates y from the latch state
+Nyi_n       yi        y        vss      vss  nmos_rvt l=20n nfin=1  $ isolates y from the latch state
+
+* xi high sets q, yi high resets it; both low during precharge, so q holds
+* until the next detection
+Nsr_q_pa    q_t       yi       vdd      vdd  pmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_q_pb    q         qb       q_t      vdd  pmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_q_na    q         yi       vss      vss  nmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_q_nb    q         qb       vss      vss  nmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_b_pa    qb_t      xi       vdd      vdd  pmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_b_pb    qb        q        qb_t     vdd  pmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_b_na    qb        xi       vss      vss  nmos_rvt l=20n nfin=1  $ one logic input load
+Nsr_b_nb    qb        q        vss      vss  nmos_rvt l=20n nfin=1  $ one logic input load
 
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-Cw_p1       p1        vss  {cwire}
-Cw_p2       p2        vss  {cwire}
-Cw_x        x         vss  {cwire}
-Cw_y        y         vss  {cwire}
-Cw_s1       s1        vss  {cwire}
-Cw_s2       s2        vss  {cwire}
-Cw_q_s      q_s       vss  {cwire}
-Cw_qb_s     qb_s      vss  {cwire}
-Cw_q        q         vss  {cwire}
-Cw_qb       qb        vss  {cwire}
+Cw_p1        p1        vss  {cwire}
+Cw_p2        p2        vss  {cwire}
+Cw_x         x         vss  {cwire}
+Cw_y         y         vss  {cwire}
+Cw_s1        s1        vss  {cwire}
+Cw_s2        s2        vss  {cwire}
+Cw_xi        xi        vss  {cwire}
+Cw_yi        yi        vss  {cwire}
+Cw_q_t       q_t       vss  {cwire}
+Cw_qb_t      qb_t      vss  {cwire}
+Cw_q         q         vss  {cwire}
+Cw_qb        qb        vss  {cwire}
 
 .ends ce_arbiter

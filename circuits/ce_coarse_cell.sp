@@ -8,7 +8,7 @@
 .subckt ce_coarse_cell in out b0 b1 vdd vss
 
 * First inverter
-Np1   mid  in   vdd  vdd  pmos_rvt l=20n nfin=5    $ with the gate load, 22 ps band 0 step at ss
+Np1   mid  in   vdd  vdd  pmos_rvt l=20n nfin=5    $ with the gate load, a 20 ps band 0 step at ss
 Nn1   mid  in   vss  vss  nmos_rvt l=20n nfin=5    $ equal fins, rise and fall matched
 
 * Second inverter

@@ -14,13 +14,13 @@ Xbuf_ref   ref_rx  line_in  vdd vss ce_clkbuf
 Xbuf_fb    fb_rx   dummy    vdd vss ce_clkbuf
 
 * The feedback buffer carries a copy of the reference buffer's load: the first
-* coarse cell, the pass gates of tap 0 and the divider's twelve clock fins of
-* each type, so that both receivers see the same buffer input.
-Xdummy_cell  dummy  dummy_t1  qb0 qb1 vdd vss ce_coarse_cell
-Ndummy_tn    dummy  vss  dummy_tap  vss  nmos_rvt l=20n nfin=1   $ tap 0 pass gate, held off
-Ndummy_tp    dummy  vdd  dummy_tap  vdd  pmos_rvt l=20n nfin=1   $ tap 0 pass gate, held off
-Ndummy_cn    vss    dummy  vss  vss  nmos_rvt l=20n nfin=12  $ divider clock gates, n side
-Ndummy_cp    vdd    dummy  vdd  vdd  pmos_rvt l=20n nfin=12  $ divider clock gates, p side
+* coarse cell, the tap-mux input inverter of tap 0 and the divider's twelve
+* clock fins of each type, so that both receivers see the same buffer input.
+Xdummy_cell  dummy      dummy_t1  qb0 qb1 vdd vss ce_coarse_cell
+Ndummy_tn    dummy_tap  dummy  vss  vss  nmos_rvt l=20n nfin=1   $ as the tap-mux input of tap 0
+Ndummy_tp    dummy_tap  dummy  vdd  vdd  pmos_rvt l=20n nfin=1   $ as the tap-mux input of tap 0
+Ndummy_cn    vss        dummy  vss  vss  nmos_rvt l=20n nfin=12  $ divider clock gates, n side
+Ndummy_cp    vdd        dummy  vdd  vdd  pmos_rvt l=20n nfin=12  $ divider clock gates, p side
 
 * -----------------------------------------------------------------------------
 * Delay line
@@ -52,54 +52,8 @@ Xstdc      g1 g2 arb0 arb1 arb2 arb3 arb4 arb5 arb6 arb7 vdd vss ce_stdc
 * -----------------------------------------------------------------------------
 * Wire load
 * -----------------------------------------------------------------------------
-Cw_ref_rx     ref_rx     vss {cwire}
-Cw_fb_rx      fb_rx      vss {cwire}
-Cw_line_in    line_in    vss {cwire}
-Cw_dummy      dummy      vss {cwire}
-Cw_dummy_t1   dummy_t1   vss {cwire}
+* Each block loads its own outputs with a wire, so only the dummy tap, driven
+* here, needs one.
 Cw_dummy_tap  dummy_tap  vss {cwire}
-Cw_t1         t1         vss {cwire}
-Cw_t2         t2         vss {cwire}
-Cw_t3         t3         vss {cwire}
-Cw_t4         t4         vss {cwire}
-Cw_t5         t5         vss {cwire}
-Cw_t6         t6         vss {cwire}
-Cw_t7         t7         vss {cwire}
-Cw_t8         t8         vss {cwire}
-Cw_t9         t9         vss {cwire}
-Cw_t10        t10        vss {cwire}
-Cw_t11        t11        vss {cwire}
-Cw_t12        t12        vss {cwire}
-Cw_t13        t13        vss {cwire}
-Cw_t14        t14        vss {cwire}
-Cw_t15        t15        vss {cwire}
-Cw_tap        tap        vss {cwire}
-Cw_line_out   line_out   vss {cwire}
-Cw_qb0        qb0        vss {cwire}
-Cw_qb1        qb1        vss {cwire}
-Cw_qs0        qs0        vss {cwire}
-Cw_qs1        qs1        vss {cwire}
-Cw_qs2        qs2        vss {cwire}
-Cw_qs3        qs3        vss {cwire}
-Cw_qf0        qf0        vss {cwire}
-Cw_qf1        qf1        vss {cwire}
-Cw_qf2        qf2        vss {cwire}
-Cw_qf3        qf3        vss {cwire}
-Cw_win        win        vss {cwire}
-Cw_c1         c1         vss {cwire}
-Cw_c2         c2         vss {cwire}
-Cw_g1         g1         vss {cwire}
-Cw_g2         g2         vss {cwire}
-Cw_clk_out    clk_out    vss {cwire}
-Cw_clk_free   clk_free   vss {cwire}
-Cw_clk_logic  clk_logic  vss {cwire}
-Cw_arb0       arb0       vss {cwire}
-Cw_arb1       arb1       vss {cwire}
-Cw_arb2       arb2       vss {cwire}
-Cw_arb3       arb3       vss {cwire}
-Cw_arb4       arb4       vss {cwire}
-Cw_arb5       arb5       vss {cwire}
-Cw_arb6       arb6       vss {cwire}
-Cw_arb7       arb7       vss {cwire}
 
 .ends ce_dll

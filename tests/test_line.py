@@ -146,36 +146,56 @@ def test_level_pwl():
 # Tap delays
 # -----------------------------------------------------------------------------
 
-def test_matched_tap_delays_known_answer():
-    reference = np.array([1.0, 1.25, 1.5]) * 1e-9
-    tap = reference + 60 * PS
-    assert np.allclose(line.matched_tap_delays(reference, tap), 60 * PS)
+def test_previous_edge_known_answer():
+    rises = np.array([300.0, 550.0, 800.0]) * PS
+    assert line.previous_edge(rises, 620 * PS) == pytest.approx(550 * PS)
+    assert line.previous_edge(rises, 801 * PS) == pytest.approx(800 * PS)
 
 
-def test_matched_tap_delays_long_line_matches_by_index():
-    reference = np.arange(8) * PERIOD + 300 * PS
-    tap = reference[:5] + 700 * PS
-    assert np.allclose(line.matched_tap_delays(reference, tap), 700 * PS)
-
-
-def test_matched_tap_delays_rejects_swapped_and_broken_edges():
-    reference = np.array([1.0, 1.25, 1.5]) * 1e-9
+def test_previous_edge_rejects_missing_and_far_edges():
+    rises = np.array([300.0, 550.0]) * PS
     with pytest.raises(LineError):
-        line.matched_tap_delays(reference, reference - 10 * PS)
+        line.previous_edge(rises, 290 * PS)
     with pytest.raises(LineError):
-        line.matched_tap_delays(reference, reference + np.array([10, 10, 200]) * PS)
+        line.previous_edge(rises, 700 * PS)
     with pytest.raises(LineError):
-        line.matched_tap_delays(reference, np.array([]))
+        line.previous_edge(np.array([]), 700 * PS)
+
+
+def ideal_taps(step_ps=20.0, edges=6, first=300.0):
+    reference = first * PS + np.arange(edges) * PERIOD
+    return [reference + k * step_ps * PS for k in range(16)]
+
+
+def test_trace_back_across_several_periods():
+    taps = ideal_taps(step_ps=45.0)
+    edge = taps[15][1]
+    assert line.trace_back(taps, 15, edge) == pytest.approx(taps[0][1])
+    assert line.trace_back(taps, 0, edge) == edge
+
+
+def test_trace_back_survives_a_lost_first_edge():
+    taps = ideal_taps(step_ps=45.0)
+    taps[15] = taps[15][1:]
+    assert line.trace_back(taps, 15, taps[15][0]) == pytest.approx(taps[0][1])
 
 
 def test_tap_steps_known_answer():
-    reference = np.arange(6) * PERIOD + 300 * PS
-    taps = [reference + k * 20 * PS for k in range(1, 16)]
-    taps[7] = taps[7] + 3 * PS
-    delays, steps = line.tap_steps(reference, taps)
+    taps = ideal_taps()
+    taps[8] = taps[8] + 3 * PS
+    delays, steps = line.tap_steps(taps)
     assert delays[15] == pytest.approx(300 * PS)
     assert steps[7] == pytest.approx(23 * PS)
     assert steps[8] == pytest.approx(17 * PS)
+
+
+def test_tap_steps_rejects_missing_taps():
+    with pytest.raises(LineError):
+        line.tap_steps(ideal_taps()[:15])
+    taps = ideal_taps()
+    taps[4] = np.array([])
+    with pytest.raises(LineError):
+        line.tap_steps(taps)
 
 
 # -----------------------------------------------------------------------------
@@ -200,9 +220,7 @@ def test_code_segments_rejects_missing_bit():
 
 def synthetic_run(codes, cycles=4, step_ps=20.0, fine_ps=2.0, path_ps=50.0):
     """Edges of an ideal line: tap c at c steps, output path plus fine code times fine_ps."""
-    count = cycles * len(codes) + 4
-    reference = 300 * PS + np.arange(count) * PERIOD
-    taps = [reference + k * step_ps * PS for k in range(16)]
+    taps = ideal_taps(step_ps=step_ps, edges=cycles * len(codes) + 4)
     segments, out = [], []
     for index, code in enumerate(codes):
         start = index * cycles * PERIOD
@@ -213,13 +231,13 @@ def synthetic_run(codes, cycles=4, step_ps=20.0, fine_ps=2.0, path_ps=50.0):
         for edge in taps[code.coarse]:
             if start <= edge - 1 * PS < stop:
                 out.append(edge + (path_ps + fine_ps * code.fine) * PS)
-    return segments, reference, taps, np.sort(np.array(out))
+    return segments, taps, np.sort(np.array(out))
 
 
 def test_code_delays_known_answer():
     codes = [Code(0, 0, 0), Code(0, 1, 0), Code(0, 1, 7), Code(0, 12, 0)]
-    segments, reference, taps, out = synthetic_run(codes)
-    delays = line.code_delays(segments, reference, taps, out)
+    segments, taps, out = synthetic_run(codes)
+    delays = line.code_delays(segments, taps, out)
     assert delays[Code(0, 0, 0)] == pytest.approx(50 * PS)
     assert delays[Code(0, 1, 0)] == pytest.approx(70 * PS)
     assert delays[Code(0, 1, 7)] == pytest.approx(84 * PS)
@@ -228,16 +246,16 @@ def test_code_delays_known_answer():
 
 def test_code_delays_skips_edges_before_begin_and_unsettled():
     codes = [Code(0, 3, 0), Code(0, 4, 0)]
-    segments, reference, taps, out = synthetic_run(codes)
-    delays = line.code_delays(segments, reference, taps, out, begin=segments[1][0])
+    segments, taps, out = synthetic_run(codes)
+    delays = line.code_delays(segments, taps, out, begin=segments[1][0])
     assert Code(0, 3, 0) not in delays
     assert delays[Code(0, 4, 0)] == pytest.approx(130 * PS)
 
 
 def test_code_delays_ignores_a_late_output():
     codes = [Code(0, 2, 0)]
-    segments, reference, taps, out = synthetic_run(codes, path_ps=220.0)
-    assert line.code_delays(segments, reference, taps, out) == {}
+    segments, taps, out = synthetic_run(codes, path_ps=220.0)
+    assert line.code_delays(segments, taps, out) == {}
 
 
 # -----------------------------------------------------------------------------

@@ -344,3 +344,12 @@ def test_device_count_follows_nested_quoted_includes(tmp_path):
     (tmp_path / "cells.spice").write_text(f'* cells\n.include "{tmp_path / "inv.sp"}"\n')
     deck = f".include {tmp_path / 'cells.spice'}\nX1 a b vdd 0 inv\nX2 b c vdd 0 inv\n"
     assert loop.deck_devices(deck) == 4
+
+
+def test_arbiter_thresholds_are_symmetric_quantiles():
+    thresholds = loop.arbiter_thresholds(3.0)
+    assert thresholds[0] == pytest.approx(-4.60, abs=0.01)
+    assert thresholds[4] == pytest.approx(0.47, abs=0.01)
+    assert thresholds == sorted(thresholds)
+    assert sum(thresholds) == pytest.approx(0.0, abs=1e-9)
+    assert loop.arbiter_thresholds(6.0)[7] == pytest.approx(2 * thresholds[7])

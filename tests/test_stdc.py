@@ -40,23 +40,23 @@ def pulses(t, edges, high=VDD):
 
 
 def run_waves(g1_first=True, swap=0, bits=(1, 0, 1, 1, 0, 0, 1, 0), extra_g2=False, swap_step=None):
-    """One window at 500 ps, arbiters deciding at the later input edge."""
-    t = np.arange(0, 2600) * PS
-    g1_rise, g2_rise = (760 * PS, 765 * PS) if g1_first else (765 * PS, 760 * PS)
+    """One window at 1000 ps, arbiters deciding at the later input edge."""
+    t = np.arange(0, 3200) * PS
+    g1_rise, g2_rise = (1260 * PS, 1265 * PS) if g1_first else (1265 * PS, 1260 * PS)
     g2_edges = [(g2_rise, g2_rise + 125 * PS)]
     if extra_g2:
         g2_edges.append((g2_rise + 150 * PS, g2_rise + 200 * PS))
     data = {
-        "v(win)": (t, pulses(t, [(500 * PS, 755 * PS)])),
+        "v(win)": (t, pulses(t, [(1000 * PS, 1255 * PS)])),
         "v(g1)": (t, pulses(t, [(g1_rise, g1_rise + 125 * PS)])),
         "v(g2)": (t, pulses(t, g2_edges)),
-        "v(clk_logic)": (t, pulses(t, [(1500 * PS, 2500 * PS)])),
+        "v(clk_logic)": (t, pulses(t, [(2000 * PS, 3000 * PS)])),
         "v(swap)": (t, np.full_like(t, VDD * swap)),
     }
     if swap_step is not None:
         data["v(swap)"] = (t, pulses(t, [(swap_step, 5000 * PS)]))
     for k, bit in enumerate(bits):
-        data[f"v(q{k})"] = (t, pulses(t, [(800 * PS, 9000 * PS)], VDD * bit))
+        data[f"v(q{k})"] = (t, pulses(t, [(1300 * PS, 9000 * PS)], VDD * bit))
     return data
 
 
@@ -134,8 +134,8 @@ def test_erf_fit_refuses_bad_points():
     good = [(-2, -6), (0, 1), (2, 7)]
     with pytest.raises(stdc.StdcError):
         stdc.erf_fit_orientations([(0, 1)], good)
-    with pytest.raises(stdc.StdcError, match="straddle"):
-        stdc.erf_fit_orientations([(0, 1), (1, 2), (2, 3)], good)
+    with pytest.raises(stdc.StdcError, match="saturated"):
+        stdc.erf_fit_orientations([(0, 8), (1, 8), (2, 8)], good)
     with pytest.raises(stdc.StdcError):
         stdc.erf_fit_orientations([(0, -9), (1, 2), (2, 3)], good)
     with pytest.raises(stdc.StdcError):
@@ -167,7 +167,7 @@ def test_detection_reads_bits_and_swap():
     assert len(found) == 1
     assert found[0].swap == 1
     assert found[0].bits == (1, 0, 1, 1, 0, 0, 1, 0)
-    assert found[0].time_ps == pytest.approx(505, abs=1)
+    assert found[0].time_ps == pytest.approx(1005, abs=1)
 
 
 def test_detection_refuses_a_second_edge_unless_told():
@@ -186,8 +186,8 @@ def test_detection_refuses_an_unresolved_output():
 
 def test_detection_refuses_swap_moving_near_the_window():
     with pytest.raises(stdc.StdcError, match="swap moved"):
-        stdc.detections(run_waves(swap_step=400 * PS), VDD)
-    assert stdc.detections(run_waves(swap_step=1200 * PS), VDD)[0].swap == 0
+        stdc.detections(run_waves(swap_step=900 * PS), VDD)
+    assert stdc.detections(run_waves(swap_step=1700 * PS), VDD)[0].swap == 0
 
 
 def test_detection_refuses_missing_vectors():
@@ -323,8 +323,6 @@ def test_threshold_search_refuses_bad_input():
     with pytest.raises(stdc.StdcError, match="no arbiter"):
         search.result()
     search.add(stdc.Detection(0.0, 0, (1,) * 8), 0.0)
-    with pytest.raises(stdc.StdcError, match="not monotonic"):
-        search.add(stdc.Detection(0.0, 0, (0,) * 8), 1.0)
     with pytest.raises(stdc.StdcError):
         search.add(stdc.Detection(0.0, 0, (1,) * 7), 0.5)
     with pytest.raises(stdc.StdcError):
@@ -358,8 +356,11 @@ def test_joint_erf_fit():
     assert sigma == pytest.approx(2.2, rel=0.01)
     swapped = stdc.erf_fit_orientations(points1, points0)
     assert swapped[0] == pytest.approx(-0.4, abs=0.01)
-    with pytest.raises(stdc.StdcError, match="straddle"):
-        stdc.erf_fit_orientations(points0, [(1, 2), (2, 4)])
+    with pytest.raises(stdc.StdcError, match="saturated"):
+        stdc.erf_fit_orientations(points0, [(1, 8), (2, 8), (-3, -8)])
+    one_sided = stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, 0.8, 2.2, 8))) for v in (1.5, 2, 3, 4)],
+                                          points1)
+    assert one_sided[0] == pytest.approx(0.8, abs=0.02)
 
 
 def test_feedback_source_moves_its_edges():
@@ -381,3 +382,22 @@ def test_netlist_includes_are_followed(tmp_path):
     (tmp_path / "broken.sp").write_text(".include missing.sp\n")
     with pytest.raises(stdc.StdcError, match="no netlist"):
         stdc.read_netlist(tmp_path / "broken.sp")
+
+
+def test_threshold_search_leaves_out_an_arbiter_that_contradicts_itself():
+    own = [-3.1, -1.7, -0.9, -0.2, 0.6, 1.1, 2.4, 3.3]
+    search = threshold_search(0.3, own, 3)
+    search.add(stdc.Detection(0.0, 0, (1,) * 8), 9.0)
+    search.add(stdc.Detection(0.0, 0, (0, 1, 1, 1, 1, 1, 1, 1)), 9.5)
+    assert search.excluded == {0}
+    for _ in range(5):
+        delays = search.next()
+        for swap in (0, 1):
+            search.add(stdc.Detection(0.0, swap, arbiter_bits(delays[swap], swap, 0.3, own)), delays[swap])
+    centre, half = search.result()
+    assert abs(centre - 0.3) <= half + 1e-9
+    every = stdc.ThresholdSearch(-10, 10, arbiters=1)
+    every.add(stdc.Detection(0.0, 0, (1,)), 0.0)
+    every.add(stdc.Detection(0.0, 0, (0,)), 1.0)
+    with pytest.raises(stdc.StdcError, match="contradicted"):
+        every.next()

@@ -19,8 +19,6 @@ module ce_line_model (
 
     integer band, coarse, fine, k;
     real    to_tap, to_out;
-    integer edges = 0;
-    integer unknown_edges = 0;
 
     initial begin
         tap = 1'b0;
@@ -43,13 +41,11 @@ module ce_line_model (
         end
     endfunction
 
-    // Codes are read when the edge enters the line. An edge seen with an
-    // unknown code is dropped; the next edge restores the level.
+    // Codes are read when the edge enters the line, and an edge that meets an
+    // unknown code is dropped because the next edge restores the level. The
+    // test is a reduction, since $isunknown gave 1 for known bits in Icarus.
     always @(in) begin
-        edges = edges + 1;
-        if ((^{b1, b0, s3, s2, s1, s0, f3, f2, f1, f0, in}) === 1'bx) begin
-            unknown_edges = unknown_edges + 1;
-        end else begin
+        if ((^{b1, b0, s3, s2, s1, s0, f3, f2, f1, f0, in}) !== 1'bx) begin
             band   = {b1, b0};
             coarse = gray_to_binary({s3, s2, s1, s0});
             fine   = {f3, f2, f1, f0};

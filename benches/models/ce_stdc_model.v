@@ -17,8 +17,8 @@ module ce_stdc_model (
     real offset_ps = 0.0;
 
     // Arbiter k decides for c1 when c2 - c1 exceeds threshold_ps[k]. The
-    // thresholds sit at the eight quantiles of sigma_T = 3 ps, so that the
-    // count follows the erf transfer of the transistor detector.
+    // defaults sit at the eight quantiles of sigma_T = 3 ps, so that the count
+    // follows the erf transfer of the transistor detector.
     real threshold_ps [0:7];
 
     reg  c1 = 1'b0, c2 = 1'b0;
