@@ -61,7 +61,7 @@ def fit_line(work, band):
     deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(["ce_coarse_line"]))
     name = f"loop_fit_line_{band}"
     result = spice.run(deck.replace("loop_fit_line.dat", f"{name}.dat"), work, name)
-    nodes = ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out"]
+    nodes = loop.FIT_NODES
     data = waves.read_wrdata(work / f"{name}.dat", [f"v({node})" for node in nodes])
     data = {node: (data[f"v({node})"][0] * 1e12, data[f"v({node})"][1]) for node in nodes}
     if data["tap"][0][-1] < stop_ps - 5.0:

@@ -462,8 +462,8 @@ def compile_verilog(sources, top_text, folder, name):
 class LineFit:
     band: int
     tap_ps: list          # line input to tap-mux output, per coarse code
-    fine_ps: list         # tap-mux output to fine-line output, per fine code
-    slew_ps: float        # fine-line output edge, 20 to 80 %
+    fine_ps: list         # tap-mux output to fine-line output, per fine code, with the buffer's share
+    slew_ps: float        # fine-line output edge at fine 0, 20 to 80 %
     tap_slew_ps: float
     source: str
 
@@ -491,6 +491,7 @@ class DetectorFit:
 
 FIT_WINDOW_PS = 750.0
 FIT_START_PS = 1000.0
+FIT_NODES = ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out", "clk_out"]
 
 
 def _gray(code):
@@ -537,7 +538,7 @@ def line_fit_deck(band):
         "Xout      line_out clk_out vdd 0 ce_out_buf",
         "Xtree     clk_out fb       vdd 0 ce_tree_replica",
         sources,
-        _control(stop_ps, ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out"], "loop_fit_line.dat"),
+        _control(stop_ps, FIT_NODES, "loop_fit_line.dat"),
         ".end", ""])
 
 
@@ -559,9 +560,14 @@ def _slew(t, v, edge, vdd):
 
 
 def line_fit(data, band, vdd, source):
-    """LineFit from the fit run's waveforms (name -> (t in ps, v))."""
+    """LineFit from the fit run's waveforms (name -> (t in ps, v)).
+
+    The fine line's output edge slows as units switch in, and the output buffer's delay grows with it. The stand-in
+    drives the real buffer with one fixed edge, so each fine delay is taken at the buffer's output, less the buffer's
+    own delay at fine 0, and the stand-in's edge is the fine-0 edge.
+    """
     rises = {name: waves.crossings(t, v, vdd / 2, "rise") for name, (t, v) in data.items()}
-    tap_ps, fine_ps, slews, tap_slews = [], [], [], []
+    tap_ps, fine_ps, slews, tap_slews, buffer_ps = [], [], [], [], []
     for code in range(16):
         start = FIT_START_PS + code * FIT_WINDOW_PS
         entry = rises["line_in"][(rises["line_in"] > start + 20.0)]
@@ -573,13 +579,15 @@ def line_fit(data, band, vdd, source):
             node = _first_after(rises[f"t{k}"], node)
         tap = _first_after(rises["tap"], node)
         out = _first_after(rises["line_out"], tap)
-        if out > start + FIT_WINDOW_PS:
+        buffered = _first_after(rises["clk_out"], out)
+        if buffered > start + FIT_WINDOW_PS:
             raise LoopError(f"code {code} leaves the line after its window")
         tap_ps.append(tap - edge)
-        fine_ps.append(out - tap)
+        buffer_ps.append(buffered - out)
+        fine_ps.append(buffered - tap - buffer_ps[0])
         tap_slews.append(_slew(*data["tap"], tap, vdd))
         slews.append(_slew(*data["line_out"], out, vdd))
-    return LineFit(band=band, tap_ps=tap_ps, fine_ps=fine_ps, slew_ps=float(np.mean(slews)),
+    return LineFit(band=band, tap_ps=tap_ps, fine_ps=fine_ps, slew_ps=float(slews[0]),
                    tap_slew_ps=float(np.mean(tap_slews)), source=source)
 
 
@@ -675,6 +683,15 @@ def _line_tables(instance, line):
     entries_tap = [(line.band * 16 + code, line.tap_ps[code]) for code in range(16)]
     entries_fine = [(line.band * 16 + code, line.fine_ps[code]) for code in range(16)]
     return _real_table(instance, "tap_ps", entries_tap) + "\n" + _real_table(instance, "fine_ps", entries_fine)
+
+
+def _fitted_line_and_divider(line, divider):
+    return "\n".join([
+        _line_tables("u_line", line),
+        f"        u_div.free_ps  = {divider.free_ps:.3f};",
+        f"        u_div.logic_ps = {divider.logic_ps:.3f};",
+        f"        u_div.win_rise_ps = {divider.win_rise_ps:.3f};",
+        f"        u_div.win_fall_ps = {divider.win_fall_ps:.3f};"])
 
 
 def _port_list(inputs, outputs):
@@ -782,11 +799,7 @@ module {name}_top (
     // Fitted values go in after the models' own defaults
     initial begin
         #0.001;
-{_line_tables("u_line", line)}
-        u_div.free_ps  = {divider.free_ps:.3f};
-        u_div.logic_ps = {divider.logic_ps:.3f};
-        u_div.win_rise_ps = {divider.win_rise_ps:.3f};
-        u_div.win_fall_ps = {divider.win_fall_ps:.3f};
+{_fitted_line_and_divider(line, divider)}
         u_rx_ref.delay_ps  = {delays['rx']:.3f};
         u_rx_fb.delay_ps   = {delays['rx']:.3f};
         u_buf_ref.delay_ps = {delays['clkbuf']:.3f};
@@ -886,11 +899,7 @@ module {name}_top (
     // Fitted values go in after the models' own defaults
     initial begin
         #0.001;
-{_line_tables("u_line", line)}
-        u_div.free_ps  = {divider.free_ps:.3f};
-        u_div.logic_ps = {divider.logic_ps:.3f};
-        u_div.win_rise_ps = {divider.win_rise_ps:.3f};
-        u_div.win_fall_ps = {divider.win_fall_ps:.3f};
+{_fitted_line_and_divider(line, divider)}
     end
 endmodule
 """

@@ -137,7 +137,8 @@ on that part. They are kept here as rows of the project's own checks.
      - Loss of lock on a code drift of one coarse step fires during normal temperature and supply tracking.
      - Serious
      - Loss of lock comes from phase evidence only (one sign for 256 pairs) or from codes at either end of the range.
-     - RTL lock detector; the drift case of the logic bench *later*
+     - RTL closed-loop testbench (a 44 ps slow drift through carries raises no loss of lock); logic bench around
+       the model *later*
    * - S4
      - The loop could lock at coarse 0 with no room to track a slowing path.
      - Serious

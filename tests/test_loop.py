@@ -303,7 +303,7 @@ def square(rises, stop_ps):
     return t, v
 
 
-def line_waves(tap_of, fine_of):
+def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0):
     stop = loop.FIT_START_PS + 16 * loop.FIT_WINDOW_PS + T
     entries = np.arange(430.0, stop, T)
     code = np.clip(((entries - loop.FIT_START_PS) // loop.FIT_WINDOW_PS).astype(int), 0, 15)
@@ -312,7 +312,9 @@ def line_waves(tap_of, fine_of):
         data[f"t{k}"] = square(entries + 20.0 * k, stop)
     taps = entries + np.array([tap_of(c) for c in code])
     data["tap"] = square(taps, stop)
-    data["line_out"] = square(taps + np.array([fine_of(c) for c in code]), stop)
+    outs = taps + np.array([fine_of(c) for c in code])
+    data["line_out"] = square(outs, stop)
+    data["clk_out"] = square(outs + np.array([buffer_of(c) for c in code]), stop)
     return data
 
 
@@ -322,6 +324,13 @@ def test_line_fit_reads_each_code():
     assert fit.fine_ps == pytest.approx([18.0 + 1.5 * c for c in range(16)], abs=0.05)
     assert fit.coarse_step_ps == pytest.approx(20.0, abs=0.05)
     assert fit.slew_ps == pytest.approx(0.6 * RAMP_PS, abs=0.05)
+
+
+def test_line_fit_counts_the_buffer_share():
+    fit = loop.line_fit(line_waves(lambda c: 20.0 * c + 25.0, lambda c: 10.0 + 1.0 * c, lambda c: 9.0 + 0.5 * c),
+                        1, VDD, "test")
+    assert fit.fine_ps == pytest.approx([10.0 + 1.5 * c for c in range(16)], abs=0.05)
+    assert fit.fine_ps[15] - fit.fine_ps[0] == pytest.approx(22.5, abs=0.05)
 
 
 def test_line_fit_without_tap_edges_fails():

@@ -30,7 +30,75 @@ divide-by-8, and the feedback's clock buffer drives an identical dummy load.
 Each figure names the bench, the corner and whether it comes from the schematic on transistors or from a behavioural
 stand-in. Sign-off limits are the specification's. CPU time is the ngspice CPU time of the run on this machine.
 
-RESULTS_TABLE
+The first table gives the rows of the specification. Line, divider, power, STDC and logic figures come from
+`signoff run signoff/chosenedge.toml` as `.ci/run` runs it, on schematic netlists at all three corners. The loop
+figures come from `signoff sim signoff/chosenedge.toml loop` at each corner, with the line fit described in 2.1.
+
+| Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
+|---|---|---|---|---|---|
+| Line range | >= 280 ps | 321.5 | 331.4 | 346.8 | line, transistors, band by the band rule (1, 0, 3) |
+| Fine range over coarse step | >= 1.2 | 1.328 | 1.308 | 1.337 | line, transistors |
+| Largest fine step | <= 2.0 ps at ss | 1.81 | 1.89 | 2.03 (not judged) | line, transistors |
+| Narrowest pulse during a code change | >= 35 % | 40.5 | 37.1 | 40.9 | line, transistors, every adjacent code, the carries and the band change |
+| Divider restart after a 1 us stop | 1 | 1 | 1 | open | div, transistors, 5 ps step; at ff the run stops with "timestep too small" at 672 ps |
+| Power, replica tree excluded | <= 1000 uW at tt | 269.4 | | | power, transistors, lock codes (band 0, coarse 8, fine 7) |
+| Lock reached and held | 1 | LOCK_TT | LOCK_SS | LOCK_FF | loop, settling run (behavioural line and divider) and ten-cycle run (every block on transistors) |
+| Static phase error | <= 3.0 ps | PE_TT | PE_SS | PE_FF | loop, ten-cycle run, transistors |
+| Code dither in lock, peak to peak (stretch) | <= 3.0 ps | DI_TT | DI_SS | DI_FF | loop, settling run, deterministic (not random jitter) |
+| Interchanged STDC offset | <= 1.0 ps | open | open | open | stdc, transistors, seeds 1 to 20; the bench stops at its 60-minute limit (section 2.2) |
+| Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
+
+Rows not in the table (the 20 ps step agreement, cold lock, relock, first period, bandwidth, jitter, the logic bench
+and the flow) are not built yet and stand in `signoff/pending`.
+
+### 2.1 Closed loop
+
+The closed loop is simulated in the specification's two-run form. The settling run starts from reset with the band
+preset, at coarse code 1 and fine code 0, which is close to half a period off. It runs the coarse walk, the fine
+search and tracking with the line and divider as Verilog stand-ins fitted at the same corner, and every other block
+on transistors (receivers, clock buffers, interchange, edge gate, arbiters, code-retiming flops, output buffer and
+tree). The ten-cycle run then starts the whole transistor top, `ce_dll` with the tree, at the settling run's final
+codes, and checks the divider's count of 8 and the sign of every filter update. The table gives the figures of each run.
+
+LOOP_DETAIL
+
+### 2.2 CPU time
+
+The table lists the ngspice CPU time of each bench at each corner on this machine.
+
+| Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Devices |
+|---|---|---|---|---|
+| line | 1157 s | 1126 s | 1202 s | 706 |
+| div | 388 s | 395 s | stops at 672 ps | 124 |
+| power | 406 s | | | ce_dll and drivers |
+| stdc | stopped at 60 min (12 of 20 seeds) | stopped at 60 min | stops at 906 ps (swap start-up) | about 430 a seed |
+| loop | LOOP_CPU_TT | LOOP_CPU_SS | LOOP_CPU_FF | 496 fit, 606 settling, 1128 ten-cycle |
+
+A whole sign-off run takes about CI_WALL minutes on 8 cores, led by the loop bench.
+
+The STDC bench brackets each arbiter's flip points with 6 runs a seed, so 20 seeds take about 85 CPU minutes a corner
+against the 26 minutes planned. It stops at its 60-minute limit in CI, and the offset row stays open until the bench
+is cut to its budget. Seeds 1 to 3 at tt gave interchanged offsets of +0.23, 0.00 and -0.08 ps and one-orientation
+offsets of 2.1 to 5.1 ps (schematic, hand-stopped sign-off run). The ambiguous point sits at 124.5 ps at tt.
+
+### 2.3 Blocks
+
+The next table gives each block's first-cut figures at tt from its own sizing decks (schematic).
+
+| Block | Devices | Delay | Power at 4 GHz | Notes |
+|---|---|---|---|---|
+| ce_rx | 4 | 7.3 ps | 9.0 uW | 16 fins each stage, estimated delay sigma 0.18 ps |
+| ce_clkbuf | 4 | 9.6 ps | 6.8 uW | drives the line input and the divider |
+| ce_coarse_cell | 12 | 19.4 ps in band 1 | 166 uW for the line | bands 14.9, 19.4, 24.0 and 30.0 ps |
+| ce_tap_mux | 112 | | 25.5 uW | one buffer a tap, Gray pass-gate tree |
+| ce_fine_line | 110 | 26.5 ps range | 67 uW | 15 unit copies of the coarse node load |
+| ce_code_retime | 198 | codes settle 62 ps after the clock's fall | 5.1 uW idle | two-flop load synchroniser, latched codes |
+| ce_out_buf | 4 | 8.8 ps | 2.4 uW | |
+| ce_tree_replica | 26 | 34.2 ps | 96.7 uW (not in the power row) | fan-out-4, 60 fF over 64 leaves |
+| ce_div8 | 92 | clk_logic 48 ps after clk | 9 uW | self-correcting Johnson counter with keepers |
+| ce_interchange, ce_edge_gate, 8 x ce_arbiter | 22, 82, 176 | | 26.9 uW together | |
+
+The logic synthesises to 826 cells with Yosys. Its closed-loop RTL testbench locks in 54 pairs from half a period off.
 
 ## 3. Tools and set-up
 

@@ -44,7 +44,31 @@ about 8 % with a period of 4 taps. Each tap now has its own 1-fin buffer ahead o
 tap, and pairing edges by index gave a 63 ps band 3 step where the true step is 47 ps. The line measurement now traces
 each edge from cell to cell.
 
-## 3. Divider
+## 3. Phase detector
+
+**No operating point with flops and latches.** The operating point failed with "timestep too small". STDC runs start
+from zero with the supplies ramped over 40 ps, and detection windows that open before 600 ps are ignored.
+
+**Two edges passed per cycle.** win stays high about 5 ps longer than a period (41 ps rise delay, 46 ps fall delay).
+When the retime sample fell just after win rose, two samples saw it high and the gate passed two edges. A second flop
+now closes the gate one retime clock after it opens.
+
+**Interchange mismatch not cancelled.** A NAND-NAND switch put two gate delays of mismatched devices ahead of the swap,
+and seed 1 gave -0.63 ps. The interchange is now four pass gates ahead of buffers that sit behind the swap.
+
+**Swap disturbed by clock edges.** Clock edges coupled through the pass-gate overlap capacitance, and swap dipped to
+0.52 V. Strong internal drivers for the pass-gate controls fixed it.
+
+**Ambiguous point too early.** It measured 118.5 ps and then 120.5 ps, because the win-delay replica was about 5 ps too
+long. Wider replica stages brought it to 124.5 ps at tt.
+
+**Arbiter memory.** The latch gates loaded the arbiter's internal nodes according to the held state, which biased each
+decision towards the previous one. Inverters now isolate the latch.
+
+**Arbiter spread too small.** With 2-fin drivers ahead of the arbiters sigma_T was about 1.9 ps, under the 2 ps the loop
+gain assumes. 1-fin drivers give 1.4 to 3.4 ps over seeds 1 to 4 at tt.
+
+## 4. Divider
 
 **No operating point at the cold corner.** At ff_0p735V_m40C ngspice found no operating point with the divider in the
 deck. Every divider deck ramps the supply from 0 over 200 ps and starts with `uic`.
@@ -53,7 +77,7 @@ deck. Every divider deck ramps the supply from 0 over 200 ps and starts with `ui
 TSPC state from reaching the outputs on restart, and an asynchronous clear would cut a pulse short. Each TSPC flop now
 has a keeper that is off while the clock is high, so the count is held while the reference rests low.
 
-## 4. Logic
+## 5. Logic
 
 **Integrator sign.** The first filter added E times the gain where it had to subtract it, so a late feedback raised
 the code and the loop ran away. The closed-loop RTL testbench caught it.
@@ -65,3 +89,49 @@ pairs instead of 54. The gear is now armed only after the integrator has moved t
 **Icarus limits.** An enum assigned from a conditional needs an explicit cast, constant part-selects inside
 `always_comb` are not supported, and `$countones` gave wrong results in a testbench. The RTL uses casts, continuous
 assignments and a counting loop instead.
+
+## 6. Closed loop
+
+**Co-simulation output delay.** Every Verilog output came a nanosecond late, because d_cosim defaults to a 1 ns output
+delay. The model card sets `delay=1e-12`, and every bridge has explicit 1 ps delays.
+
+**One Icarus simulation per ngspice.** A second d_cosim instance is refused ("This VVP simulation has already run and
+can not be reused"). One wrapper module per deck holds every Verilog part.
+
+**`$isunknown` in Icarus.** It returned 1 for a known concatenation, so the line model dropped every edge. The model
+tests for unknown bits with a reduction XOR.
+
+**Asynchronous reset never ran.** rst_n starting low at time 0 gives no falling edge, so the logic stayed unknown. The
+wrapper starts it high and drops it at 10 ps. Icarus also ignores `$dumpvars` after time 0, so every dump starts there.
+
+**No operating point at full supply.** Gmin and source stepping failed with the detector and divider latches. The
+supply ramps from 0 over 200 ps and the reference starts at 400 ps.
+
+**Reference edge unlike the feedback's.** A 3 ps reference edge against the tree's 20 ps edge at the feedback pin
+moved the receivers' balance point and gave -4.8 ps of static error. The bench now drives the reference pin through a
+copy of the tree replica.
+
+**Wrapper port order.** The settling run's wrapper listed its Verilog ports out of d_cosim's positional order once the
+retime flops moved to transistors, which scrambled tap, line, win and swap, so E was 0 in most pairs and the coarse
+walk overran. The port list is now generated from the d_cosim vectors and checked after compiling.
+
+**Wire loads counted twice.** The analog top and the loop's line-fit deck put a wire capacitor on nets that the driving
+block already loads with its own. Only nets driven inside the top now get one.
+
+**Settling run over its CPU budget.** At a 1 ps maximum step the settling run of 606 devices over 265 ns needed about
+72 CPU minutes at tt. It now takes a 2 ps maximum step, which moved a 64-inverter chain's delay by 0.43 % against 1 ps
+at tt. The ten-cycle run, from which the static phase error is taken, keeps 1 ps.
+
+**Behavioural line short of fine range.** The first line fit took each fine delay at the fine line's own output, and
+the stand-in drove the output buffer with one fixed edge. The fine line's edge slows as units switch in, and the
+buffer's delay grows with it, so the stand-in's fine range was 18.4 ps against a 19.6 ps coarse step at tt (the line
+bench gives 26.5 ps at the buffer). The fine search could then end in a gap between coarse codes. The fit now takes
+each fine delay at the buffer's output, less the buffer's delay at fine 0, and the stand-in drives the buffer with the
+fine-0 edge. The fitted range is 27.0 ps at tt.
+
+## 7. Benches
+
+**Divider bench at the cold corner.** At ff_0p735V_m40C the div bench stops with "timestep too small" at 672 ps on
+the clock driver's internal node at its 5 ps maximum step. A 2 ps step runs past that point. Its clock source also
+writes edge times past 1 us with six significant digits, which moves those edges by up to 5 ps. Both stay open until
+the bench is rerun at every corner.
