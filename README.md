@@ -42,9 +42,9 @@ figures come from `signoff sim signoff/chosenedge.toml loop` at each corner, wit
 | Narrowest pulse during a code change | >= 35 % | 40.5 | 37.1 | 40.9 | line, transistors, every adjacent code, the carries and the band change |
 | Divider restart after a 1 us stop | 1 | 1 | 1 | open | div, transistors, 5 ps step; at ff the run stops with "timestep too small" at 672 ps |
 | Power, replica tree excluded | <= 1000 uW at tt | 269.4 | | | power, transistors, lock codes (band 0, coarse 8, fine 7) |
-| Lock reached and held | 1 | LOCK_TT | LOCK_SS | LOCK_FF | loop, settling run (behavioural line and divider) and ten-cycle run (every block on transistors) |
-| Static phase error | <= 3.0 ps | PE_TT | PE_SS | PE_FF | loop, ten-cycle run, transistors |
-| Code dither in lock, peak to peak (stretch) | <= 3.0 ps | DI_TT | DI_SS | DI_FF | loop, settling run, deterministic (not random jitter) |
+| Lock reached and held | 1 | 1 | declared at 212.6 ns and held (settling run) | not declared in 264 ns | loop, settling run (behavioural line and divider) and ten-cycle run (every block on transistors) |
+| Static phase error | <= 3.0 ps | -2.51 | open | open | loop, ten-cycle run, transistors |
+| Code dither in lock, peak to peak (stretch) | <= 3.0 ps | 0.001 | open | open | loop, settling run, deterministic (not random jitter) |
 | Interchanged STDC offset | <= 1.0 ps | open | open | open | stdc, transistors, seeds 1 to 20; the bench stops at its 60-minute limit (section 2.2) |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 
@@ -60,7 +60,29 @@ on transistors (receivers, clock buffers, interchange, edge gate, arbiters, code
 tree). The ten-cycle run then starts the whole transistor top, `ce_dll` with the tree, at the settling run's final
 codes, and checks the divider's count of 8 and the sign of every filter update. The table gives the figures of each run.
 
-LOOP_DETAIL
+The next table gives the typical corner's loop figures and the run that made each. The settling run starts at
+coarse code 1 and fine code 0, with the feedback 93 ps early, walks to coarse 6, steps back to 5 and searches the
+fine code to 10. Lock is declared at 228.5 ns (52 pairs) and held to the end at 264 ns. The ten-cycle run then shows a
+clk_free and clk_logic period of 8 reference periods with one win pulse a cycle, and five filter updates of +96
+(fraction units) against a measured phase error of -2.78 ps, each of the sign that an early feedback calls for.
+
+| Figure | Value | Run |
+|---|---|---|
+| locked | 1 | settling run and ten-cycle run |
+| phase_error_ps | -2.51 ps | ten-cycle run, every block on transistors, mean of the last 4 cycles |
+| phase_error_settled_ps | +3.21 ps | settling run, last pairs, behavioural line and divider |
+| dither_pp_ps | 0.001 ps | settling run, held part, deterministic |
+| lock_pairs | 52 | settling run |
+| Line fit | band 1, coarse step 19.58 ps, fine range 27.04 ps | loop bench's own fit run at tt |
+
+The settling run and the ten-cycle run disagree on the balance point by 5.7 ps. The behavioural line and the
+settling run's 2 ps maximum step are the likely causes, and the difference is not yet explained. At ss_0p665V_125C the settling run declares lock at 212.6 ns with the
+fine code dithering between 2 and 3. At ff_0p735V_m40C the fine code wanders over three codes and lock is not
+declared within the run. Both stay open in `signoff/pending`.
+
+![Settling run at the typical corner](doc/lock.png)
+
+![Tuning curves of the line](doc/tuning.png)
 
 ### 2.2 CPU time
 
@@ -72,9 +94,9 @@ The table lists the ngspice CPU time of each bench at each corner on this machin
 | div | 388 s | 395 s | stops at 672 ps | 124 |
 | power | 406 s | | | ce_dll and drivers |
 | stdc | stopped at 60 min (12 of 20 seeds) | stopped at 60 min | stops at 906 ps (swap start-up) | about 430 a seed |
-| loop | LOOP_CPU_TT | LOOP_CPU_SS | LOOP_CPU_FF | 496 fit, 606 settling, 1128 ten-cycle |
+| loop | 4513 s (fit 380, settling 2742, ten-cycle 1391) | | | 496 fit, 606 settling, 1128 ten-cycle |
 
-A whole sign-off run takes about CI_WALL minutes on 8 cores, led by the loop bench.
+A whole sign-off run takes about 100 minutes on 8 cores, led by the loop bench at the fast corner, whose line fit tries all four bands.
 
 The STDC bench brackets each arbiter's flip points with 6 runs a seed, so 20 seeds take about 85 CPU minutes a corner
 against the 26 minutes planned. It stops at its 60-minute limit in CI, and the offset row stays open until the bench
