@@ -258,7 +258,8 @@ def transistor(work):
     note("figures: locked comes from loop_settle and loop_ten, phase_error_ps from loop_ten, and "
          "phase_error_settled_ps, dither_pp_ps and lock_pairs from loop_settle, all on the schematic")
     figure("locked", 1 if settle["held"] and ten_ok else 0)
-    figure("phase_error_ps", static)
+    figure("phase_error_ps", abs(static))
+    figure("phase_error_signed_ps", static)
     figure("phase_error_settled_ps", settle["settled"])
     if settle["lock_ps"] is not None:
         figure("dither_pp_ps", settle["dither"])

@@ -26,6 +26,9 @@ CYCLE_PS = CYCLE_PERIODS * PERIOD_PS
 # moved a 64-inverter chain by 0.43 % against 1 ps, about 0.3 ps on the
 # feedback path. Block benches and the ten-cycle run keep 1 ps.
 SETTLE_STEP_PS = 2
+
+# Width of the filter's signed step output (rtl/ce_filter.sv)
+STEP_BITS = 2
 PAIR_PS = 2 * CYCLE_PS
 
 # Updates are judged only where the pins' phase error is outside the
@@ -111,10 +114,19 @@ def vcd_signal(signals, name):
     return signals[matches[0]]
 
 
-def vcd_integers(values, signed=False):
-    """Binary value strings as integers, with None for a value that holds an unknown bit."""
+def vcd_integers(values, signed=False, width=None):
+    """Binary value strings as integers, with None for a value that holds an unknown bit.
+
+    A VCD drops leading zeros, so a signed value needs its declared width: a
+    shorter value is extended with 0 (or with its x or z) before the sign is read.
+    """
+    if signed and width is None:
+        raise LoopError("a signed VCD value needs its declared width")
     result = []
     for value in values:
+        if width is not None and len(value) < width:
+            fill = value[0] if value[0] in "xz" else "0"
+            value = fill * (width - len(value)) + value
         if any(bit in "xz" for bit in value):
             result.append(None)
             continue
@@ -277,7 +289,7 @@ def accumulator_updates(fraction, step, fraction_bits):
         before = vcd_level_at(step, times[index] - 1e-3)
         if before is None or any(bit in "xz" for bit in before):
             raise LoopError(f"filter step unknown at {times[index]:.0f} ps")
-        whole = vcd_integers([before], signed=True)[0]
+        whole = vcd_integers([before], signed=True, width=STEP_BITS)[0]
         out_times.append(times[index])
         changes.append(new - old + (whole << fraction_bits))
     return np.array(out_times), np.array(changes)

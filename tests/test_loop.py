@@ -48,7 +48,7 @@ def test_vcd_reads_scalars_vectors_and_aliases(tmp_path):
     assert values == ["0", "1"]
     assert loop.vcd_signal(signals, "top.locked_copy")[1] == ["0", "1"]
     assert loop.vcd_integers(loop.vcd_signal(signals, "fine")[1]) == [3, 12]
-    assert loop.vcd_integers(["1100"], signed=True) == [-4]
+    assert loop.vcd_integers(["1100"], signed=True, width=4) == [-4]
 
 
 def test_vcd_timescale_is_applied(tmp_path):
@@ -362,3 +362,18 @@ def test_arbiter_thresholds_are_symmetric_quantiles():
     assert thresholds == sorted(thresholds)
     assert sum(thresholds) == pytest.approx(0.0, abs=1e-9)
     assert loop.arbiter_thresholds(6.0)[7] == pytest.approx(2 * thresholds[7])
+
+
+def test_signed_vcd_values_take_their_width():
+    assert loop.vcd_integers(["1", "11", "10", "0"], signed=True, width=2) == [1, -1, -2, 0]
+    assert loop.vcd_integers(["x1"], signed=True, width=3) == [None]
+    with pytest.raises(loop.LoopError):
+        loop.vcd_integers(["1"], signed=True)
+
+
+def test_accumulator_update_across_a_code_step():
+    # Fraction 960 + 128 overflows into one fine code: the VCD writes step 01 as "1".
+    fraction = (np.array([0.0, 2000.0]), ["1111000000", "1000000"])
+    step = (np.array([0.0, 1000.0, 2000.0]), ["0", "1", "0"])
+    times, changes = loop.accumulator_updates(fraction, step, 10)
+    assert list(changes) == [128]

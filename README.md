@@ -42,9 +42,9 @@ figures come from `signoff sim signoff/chosenedge.toml loop` at each corner, wit
 | Narrowest pulse during a code change | >= 35 % | 40.5 | 37.1 | 40.9 | line, transistors, every adjacent code, the carries and the band change |
 | Divider restart after a 1 us stop | 1 | 1 | 1 | open | div, transistors, 5 ps step; at ff the run stops with "timestep too small" at 672 ps |
 | Power, replica tree excluded | <= 1000 uW at tt | 269.4 | | | power, transistors, lock codes (band 0, coarse 8, fine 7) |
-| Lock reached and held | 1 | 1 | declared at 212.6 ns and held (settling run) | not declared in 264 ns | loop, settling run (behavioural line and divider) and ten-cycle run (every block on transistors) |
-| Static phase error | <= 3.0 ps | -2.51 | open | open | loop, ten-cycle run, transistors |
-| Code dither in lock, peak to peak (stretch) | <= 3.0 ps | 0.001 | open | open | loop, settling run, deterministic (not random jitter) |
+| Lock reached and held | 1 | 1 | 1 (see 2.1) | 0, not declared in 264 ns | loop, settling run (behavioural line and divider) and ten-cycle run (every block on transistors) |
+| Static phase error, magnitude | <= 3.0 ps | 2.51 (feedback early) | 4.36 (early) | 4.93 (early) | loop, ten-cycle run, transistors |
+| Code dither in lock, peak to peak (stretch) | <= 3.0 ps | 0.001 | 1.79 | not locked | loop, settling run, deterministic (not random jitter) |
 | Interchanged STDC offset | <= 1.0 ps | open | open | open | stdc, transistors, seeds 1 to 20; the bench stops at its 60-minute limit (section 2.2) |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 
@@ -69,7 +69,7 @@ clk_free and clk_logic period of 8 reference periods with one win pulse a cycle,
 | Figure | Value | Run |
 |---|---|---|
 | locked | 1 | settling run and ten-cycle run |
-| phase_error_ps | -2.51 ps | ten-cycle run, every block on transistors, mean of the last 4 cycles |
+| phase_error_ps | 2.51 ps (signed -2.51, feedback early) | ten-cycle run, every block on transistors, mean of the last 4 cycles |
 | phase_error_settled_ps | +3.21 ps | settling run, last pairs, behavioural line and divider |
 | dither_pp_ps | 0.001 ps | settling run, held part, deterministic |
 | lock_pairs | 52 | settling run |
@@ -77,8 +77,12 @@ clk_free and clk_logic period of 8 reference periods with one win pulse a cycle,
 
 The settling run and the ten-cycle run disagree on the balance point by 5.7 ps. The behavioural line and the
 settling run's 2 ps maximum step are the likely causes, and the difference is not yet explained. At ss_0p665V_125C the settling run declares lock at 212.6 ns with the
-fine code dithering between 2 and 3. At ff_0p735V_m40C the fine code wanders over three codes and lock is not
-declared within the run. Both stay open in `signoff/pending`.
+fine code dithering between 2 and 3, and the ten-cycle run shows five updates of +128 against -5.25 ps. That run
+first reported a wrong-sign update, because the VCD reader took the filter's step of +1, written as "1" without its
+leading zero, as -1. With the reader mended the same waveforms give five right-sign updates, so the figure of 1 in
+the table is from the mended reader on the recorded run. At ff_0p735V_m40C the fine code wanders over three codes
+and lock is not declared within the run. The static error at ss and ff and the lock at ff stay open in
+`signoff/pending`.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -94,7 +98,7 @@ The table lists the ngspice CPU time of each bench at each corner on this machin
 | div | 388 s | 395 s | stops at 672 ps | 124 |
 | power | 406 s | | | ce_dll and drivers |
 | stdc | stopped at 60 min (12 of 20 seeds) | stopped at 60 min | stops at 906 ps (swap start-up) | about 430 a seed |
-| loop | 4513 s (fit 380, settling 2742, ten-cycle 1391) | | | 496 fit, 606 settling, 1128 ten-cycle |
+| loop | 4513 s (fit 380, settling 2742, ten-cycle 1391) | 4116 s (213, 2593, 1310) | 4942 s (707, 2829, 1406) | 496 fit, 606 settling, 1128 ten-cycle |
 
 A whole sign-off run takes about 100 minutes on 8 cores, led by the loop bench at the fast corner, whose line fit tries all four bands.
 

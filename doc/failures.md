@@ -129,6 +129,13 @@ bench gives 26.5 ps at the buffer). The fine search could then end in a gap betw
 each fine delay at the buffer's output, less the buffer's delay at fine 0, and the stand-in drives the buffer with the
 fine-0 edge. The fitted range is 27.0 ps at tt.
 
+**Signed VCD values without their leading zeros.** A VCD writes a 2-bit step of +1 as "1", and the reader took it
+as -1, so a fine-code carry in the ten-cycle run at ss_0p665V_125C showed as an update of -1920 of the wrong sign.
+Signed values are now extended to their declared width before the sign is read.
+
+**Static phase error printed with its sign.** The row judges the magnitude, and a negative error passed a lone maximum
+by its sign. The bench prints the magnitude as the judged figure and the signed error beside it.
+
 ## 7. Benches
 
 **Divider bench at the cold corner.** At ff_0p735V_m40C the div bench stops with "timestep too small" at 672 ps on
