@@ -135,7 +135,6 @@ class Bench:
         offset, half = search.result()
         centre0, centre1, sigma = stdc.erf_fit_orientations(search.points[0], search.points[1])
         report.note(f"seed {seed:2d}: offset {offset:+.3f} ps (+-{half:.3f}), sigma_T {sigma:.3f} ps, "
-                    f"arbiters left out {sorted(search.excluded)}, "
                     f"one orientation {centre0:+.3f} / {centre1:+.3f} ps, "
                     f"swap 0 {[(round(x, 3), n) for x, n in search.points[0]]}, "
                     f"swap 1 {[(round(x, 3), n) for x, n in search.points[1]]}")

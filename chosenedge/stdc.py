@@ -419,7 +419,6 @@ class ThresholdSearch:
         self.bounds[..., 0] = low
         self.bounds[..., 1] = high
         self.points = {0: [], 1: []}
-        self.excluded = set()
 
     def add(self, detection, delay):
         """Take one detection made with the feedback delayed by delay."""
@@ -437,19 +436,13 @@ class ThresholdSearch:
                 high = min(high, delay)
             else:
                 low = max(low, delay)
-            # An arbiter that contradicts itself decides by more than the
-            # delay (its own history, for one); it no longer bounds the offset.
             if not low < high:
-                self.excluded.add(k)
-                continue
+                raise StdcError(f"arbiter {k} with swap {swap} is not monotonic at {delay}")
             self.bounds[swap, k] = (low, high)
 
     def choice(self):
         """The arbiter whose two thresholds bound the offset most tightly."""
         widths = (self.bounds[..., 1] - self.bounds[..., 0]).sum(axis=0)
-        widths[list(self.excluded)] = np.inf
-        if np.all(np.isinf(widths)):
-            raise StdcError("every arbiter contradicted itself")
         return int(np.argmin(widths))
 
     def next(self):
@@ -463,7 +456,6 @@ class ThresholdSearch:
         Only arbiters with both thresholds bracketed from both sides count, so
         an arbiter that flips outside the search range adds nothing."""
         inside = np.all((self.bounds[..., 0] > self.start[0]) & (self.bounds[..., 1] < self.start[1]), axis=0)
-        inside[list(self.excluded)] = False
         if not np.any(inside):
             raise StdcError("no arbiter had both thresholds bracketed inside the search range")
         low = self.bounds[:, inside, 0].mean(axis=0).max()
@@ -549,8 +541,8 @@ def erf_fit_orientations(points0, points1, sigma_guess=2.0):
             raise StdcError("a fit point is not finite")
         if np.any(np.abs(y[side]) > ARBITERS):
             raise StdcError(f"a count exceeds {ARBITERS}")
-        if np.all(np.abs(y[side]) == ARBITERS):
-            raise StdcError(f"every point of orientation {side} is saturated, so its slope is unknown")
+        if not (np.any(y[side] > 0) and np.any(y[side] < 0)):
+            raise StdcError(f"the points of orientation {side} do not straddle its crossing")
     every = np.concatenate(x)
     span = every.max() - every.min()
 

@@ -134,7 +134,7 @@ def test_erf_fit_refuses_bad_points():
     good = [(-2, -6), (0, 1), (2, 7)]
     with pytest.raises(stdc.StdcError):
         stdc.erf_fit_orientations([(0, 1)], good)
-    with pytest.raises(stdc.StdcError, match="saturated"):
+    with pytest.raises(stdc.StdcError, match="straddle"):
         stdc.erf_fit_orientations([(0, 8), (1, 8), (2, 8)], good)
     with pytest.raises(stdc.StdcError):
         stdc.erf_fit_orientations([(0, -9), (1, 2), (2, 3)], good)
@@ -356,11 +356,8 @@ def test_joint_erf_fit():
     assert sigma == pytest.approx(2.2, rel=0.01)
     swapped = stdc.erf_fit_orientations(points1, points0)
     assert swapped[0] == pytest.approx(-0.4, abs=0.01)
-    with pytest.raises(stdc.StdcError, match="saturated"):
-        stdc.erf_fit_orientations(points0, [(1, 8), (2, 8), (-3, -8)])
-    one_sided = stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, 0.8, 2.2, 8))) for v in (1.5, 2, 3, 4)],
-                                          points1)
-    assert one_sided[0] == pytest.approx(0.8, abs=0.02)
+    with pytest.raises(stdc.StdcError, match="straddle"):
+        stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, 0.8, 2.2, 8))) for v in (1.5, 2, 3, 4)], points1)
 
 
 def test_feedback_source_moves_its_edges():
@@ -384,20 +381,9 @@ def test_netlist_includes_are_followed(tmp_path):
         stdc.read_netlist(tmp_path / "broken.sp")
 
 
-def test_threshold_search_leaves_out_an_arbiter_that_contradicts_itself():
+def test_threshold_search_fails_on_an_arbiter_that_contradicts_itself():
     own = [-3.1, -1.7, -0.9, -0.2, 0.6, 1.1, 2.4, 3.3]
     search = threshold_search(0.3, own, 3)
     search.add(stdc.Detection(0.0, 0, (1,) * 8), 9.0)
-    search.add(stdc.Detection(0.0, 0, (0, 1, 1, 1, 1, 1, 1, 1)), 9.5)
-    assert search.excluded == {0}
-    for _ in range(5):
-        delays = search.next()
-        for swap in (0, 1):
-            search.add(stdc.Detection(0.0, swap, arbiter_bits(delays[swap], swap, 0.3, own)), delays[swap])
-    centre, half = search.result()
-    assert abs(centre - 0.3) <= half + 1e-9
-    every = stdc.ThresholdSearch(-10, 10, arbiters=1)
-    every.add(stdc.Detection(0.0, 0, (1,)), 0.0)
-    every.add(stdc.Detection(0.0, 0, (0,)), 1.0)
-    with pytest.raises(stdc.StdcError, match="contradicted"):
-        every.next()
+    with pytest.raises(stdc.StdcError, match="not monotonic"):
+        search.add(stdc.Detection(0.0, 0, (0, 1, 1, 1, 1, 1, 1, 1)), 9.5)
