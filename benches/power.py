@@ -61,7 +61,7 @@ def build_deck(stop_ns):
             + "Xref_drive ref_src ref vdd_bench 0 div_bench_driver\n"
             + code_sources()
             + f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap {codes} load vdd 0 ce_dll\n"
-            + "Xtree clk_out fb vdd_tree 0 ce_tree_replica\n"
+            + "Xtree clk_out fb leaf vdd_tree 0 ce_tree_replica\n"
             + loads + "\n" + logic_loads + "\n"
             + ".options method=trap\n"
             + ".control\n"

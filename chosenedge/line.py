@@ -194,7 +194,7 @@ def _path(code_nets, retime):
         f"Xmux line_in {taps} {n['s0']} {n['s1']} {n['s2']} {n['s3']} tap vdd 0 ce_tap_mux",
         f"Xfine tap line_out {n['f0']} {n['f1']} {n['f2']} {n['f3']} {n['b0']} {n['b1']} vdd 0 ce_fine_line",
         "Xout line_out clk_out vdd 0 ce_out_buf",
-        "Xtree clk_out leaf vdd 0 ce_tree_replica",
+        "Xtree clk_out leaf leaf_judged vdd 0 ce_tree_replica",
     ]
     if retime:
         d = " ".join(f"d_{bit}" for bit in CODE_BITS)

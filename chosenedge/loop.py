@@ -548,7 +548,7 @@ def line_fit_deck(band):
         "Nretime_p vdd     tap      vdd vdd pmos_rvt l=20n nfin=2",
         "Xfine     tap     line_out f0 f1 f2 f3 b0 b1 vdd 0 ce_fine_line",
         "Xout      line_out clk_out vdd 0 ce_out_buf",
-        "Xtree     clk_out fb       vdd 0 ce_tree_replica",
+        "Xtree     clk_out fb leaf  vdd 0 ce_tree_replica",
         sources,
         _control(stop_ps, FIT_NODES, "loop_fit_line.dat"),
         ".end", ""])
@@ -683,7 +683,7 @@ def reference_source(delay_ps=400.0, through_tree=False):
     source = f"Vref_src ref_src 0 pulse(0 {{vdd}} {delay_ps:g}p 15p 15p {high:g}p {PERIOD_PS:g}p)\n"
     if through_tree:
         return source + ("Xref_drive ref_src ref_root vdd 0 bench_clock\n"
-                         "Xref_tree  ref_root ref vdd 0 ce_tree_replica\n")
+                         "Xref_tree  ref_root ref ref_leaf vdd 0 ce_tree_replica\n")
     return source + "Xref_drive ref_src ref vdd 0 bench_clock\n"
 
 
@@ -935,7 +935,7 @@ endmodule
               "",
               "* Output buffer and tree",
               "Xout      line_out clk_out vdd 0 ce_out_buf",
-              "Xtree     clk_out  fb      vdd 0 ce_tree_replica",
+              "Xtree     clk_out  fb leaf vdd 0 ce_tree_replica",
               "",
               "* Code retiming, clocked by the behavioural tap",
               "Xretime   tap " + " ".join(SIGNAL_BITS + retime) + " vdd 0 ce_code_retime",
@@ -996,7 +996,7 @@ module {name}_top (
     drives = ["swap"] + SIGNAL_BITS + ["en"]
     arbs = " ".join(f"arb{k}" for k in range(8))
     analog = [f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap " + " ".join(SIGNAL_BITS) + " vdd 0 ce_dll",
-              "Xtree clk_out fb vdd 0 ce_tree_replica",
+              "Xtree clk_out fb leaf vdd 0 ce_tree_replica",
               "",
               "* Logic outputs through their output cells"]
     analog += [f"A{net}_dac [{net}_d] [{net}_cell] dac_cell" for net in drives]

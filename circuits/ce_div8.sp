@@ -11,121 +11,121 @@
 * so a stopped reference (clk low) freezes the count without a ratio fight.
 
 * flop 0
-Nin_p0      a0        qb3     vdd     vdd  pmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_pc0     x0        clk     a0      vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nin_n0      x0        qb3     vss     vss  nmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Npre_p0     y0        clk     vdd     vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Npre_n0     y0        x0      b0      vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Npre_nc0    b0        clk     vss     vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Nout_p0     qb0       y0      vdd     vdd  pmos_rvt l=20n nfin=1  $ sets the clock-to-output rise
-Nout_n0     qb0       y0      c0      vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nout_nc0    c0        clk     vss     vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nkeep_p0    k0        q0      vdd     vdd  pmos_rvt l=20n nfin=1  $ keeper, holds qb high with clk low
-Nkeep_pc0   qb0       clk     k0      vdd  pmos_rvt l=20n nfin=1  $ keeper off while clk is high
-Nkeep_n0    c0        q0      vss     vss  nmos_rvt l=20n nfin=1  $ keeper, holds qb low through y
-Ninv_p0     q0        qb0     vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
-Ninv_n0     q0        qb0     vss     vss  nmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
+Nin_p0      a0        qb3     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_pc0     x0        clk     a0      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nin_n0      x0        qb3     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Npre_p0     y0        clk     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Npre_n0     y0        x0      b0      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Npre_nc0    b0        clk     vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Nout_p0     qb0       y0      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ sets the clock-to-output rise
+Nout_n0     qb0       y0      c0      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nout_nc0    c0        clk     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nkeep_p0    k0        q0      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb high with clk low
+Nkeep_pc0   qb0       clk     k0      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper off while clk is high
+Nkeep_n0    c0        q0      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb low through y
+Ninv_p0     q0        qb0     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
+Ninv_n0     q0        qb0     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
 
 * flop 1
-Nin_p1      a1        q0      vdd     vdd  pmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_pc1     x1        clk     a1      vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nin_n1      x1        q0      vss     vss  nmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Npre_p1     y1        clk     vdd     vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Npre_n1     y1        x1      b1      vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Npre_nc1    b1        clk     vss     vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Nout_p1     qb1       y1      vdd     vdd  pmos_rvt l=20n nfin=1  $ sets the clock-to-output rise
-Nout_n1     qb1       y1      c1      vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nout_nc1    c1        clk     vss     vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nkeep_p1    k1        q1      vdd     vdd  pmos_rvt l=20n nfin=1  $ keeper, holds qb high with clk low
-Nkeep_pc1   qb1       clk     k1      vdd  pmos_rvt l=20n nfin=1  $ keeper off while clk is high
-Nkeep_n1    c1        q1      vss     vss  nmos_rvt l=20n nfin=1  $ keeper, holds qb low through y
-Ninv_p1     q1        qb1     vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
-Ninv_n1     q1        qb1     vss     vss  nmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
+Nin_p1      a1        q0      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_pc1     x1        clk     a1      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nin_n1      x1        q0      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Npre_p1     y1        clk     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Npre_n1     y1        x1      b1      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Npre_nc1    b1        clk     vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Nout_p1     qb1       y1      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ sets the clock-to-output rise
+Nout_n1     qb1       y1      c1      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nout_nc1    c1        clk     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nkeep_p1    k1        q1      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb high with clk low
+Nkeep_pc1   qb1       clk     k1      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper off while clk is high
+Nkeep_n1    c1        q1      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb low through y
+Ninv_p1     q1        qb1     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
+Ninv_n1     q1        qb1     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
 
 * flop 2
 * self-correcting input, d2 = q1 and (q0 or q2)
-Nin_p2      a2        q1      vdd     vdd  pmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_pa2     f2        q0      vdd     vdd  pmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_pb2     a2        q2      f2      vdd  pmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_pc2     x2        clk     a2      vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nin_n2      x2        q1      e2      vss  nmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_na2     e2        q0      vss     vss  nmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_nb2     e2        q2      vss     vss  nmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Npre_p2     y2        clk     vdd     vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Npre_n2     y2        x2      b2      vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Npre_nc2    b2        clk     vss     vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Nout_p2     qb2       y2      vdd     vdd  pmos_rvt l=20n nfin=1  $ sets the clock-to-output rise
-Nout_n2     qb2       y2      c2      vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nout_nc2    c2        clk     vss     vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nkeep_p2    k2        q2      vdd     vdd  pmos_rvt l=20n nfin=1  $ keeper, holds qb high with clk low
-Nkeep_pc2   qb2       clk     k2      vdd  pmos_rvt l=20n nfin=1  $ keeper off while clk is high
-Nkeep_n2    c2        q2      vss     vss  nmos_rvt l=20n nfin=1  $ keeper, holds qb low through y
-Ninv_p2     q2        qb2     vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
-Ninv_n2     q2        qb2     vss     vss  nmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
+Nin_p2      a2        q1      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_pa2     f2        q0      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_pb2     a2        q2      f2      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_pc2     x2        clk     a2      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nin_n2      x2        q1      e2      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_na2     e2        q0      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_nb2     e2        q2      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Npre_p2     y2        clk     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Npre_n2     y2        x2      b2      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Npre_nc2    b2        clk     vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Nout_p2     qb2       y2      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ sets the clock-to-output rise
+Nout_n2     qb2       y2      c2      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nout_nc2    c2        clk     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nkeep_p2    k2        q2      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb high with clk low
+Nkeep_pc2   qb2       clk     k2      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper off while clk is high
+Nkeep_n2    c2        q2      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb low through y
+Ninv_p2     q2        qb2     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
+Ninv_n2     q2        qb2     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
 
 * flop 3
-Nin_p3      a3        q2      vdd     vdd  pmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Nin_pc3     x3        clk     a3      vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nin_n3      x3        q2      vss     vss  nmos_rvt l=20n nfin=1  $ minimum, half a period to settle
-Npre_p3     y3        clk     vdd     vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Npre_n3     y3        x3      b3      vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Npre_nc3    b3        clk     vss     vss  nmos_rvt l=20n nfin=2  $ fast y discharge limits the qb dip
-Nout_p3     qb3       y3      vdd     vdd  pmos_rvt l=20n nfin=1  $ sets the clock-to-output rise
-Nout_n3     qb3       y3      c3      vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nout_nc3    c3        clk     vss     vss  nmos_rvt l=20n nfin=1  $ weak against y, limits the qb dip
-Nkeep_p3    k3        q3      vdd     vdd  pmos_rvt l=20n nfin=1  $ keeper, holds qb high with clk low
-Nkeep_pc3   qb3       clk     k3      vdd  pmos_rvt l=20n nfin=1  $ keeper off while clk is high
-Nkeep_n3    c3        q3      vss     vss  nmos_rvt l=20n nfin=1  $ keeper, holds qb low through y
-Ninv_p3     q3        qb3     vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
-Ninv_n3     q3        qb3     vss     vss  nmos_rvt l=20n nfin=1  $ drives one flop and the gate logic
+Nin_p3      a3        q2      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Nin_pc3     x3        clk     a3      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nin_n3      x3        q2      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, half a period to settle
+Npre_p3     y3        clk     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Npre_n3     y3        x3      b3      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Npre_nc3    b3        clk     vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast y discharge limits the qb dip
+Nout_p3     qb3       y3      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ sets the clock-to-output rise
+Nout_n3     qb3       y3      c3      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nout_nc3    c3        clk     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against y, limits the qb dip
+Nkeep_p3    k3        q3      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb high with clk low
+Nkeep_pc3   qb3       clk     k3      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper off while clk is high
+Nkeep_n3    c3        q3      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ keeper, holds qb low through y
+Ninv_p3     q3        qb3     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
+Ninv_n3     q3        qb3     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one flop and the gate logic
 
 * ----------------------------------------------------------------------------
 * Enable latch, open in state 0001 only
 * ----------------------------------------------------------------------------
 * en may fall at any time. It is taken only between reference edges 6 and 7,
 * when clk_logic and win are both low, so no gated pulse is ever cut short.
-Nopen_pa    s1        q2      vdd     vdd  pmos_rvt l=20n nfin=1  $ decode, static for a period
-Nopen_pb    open      qb3     s1      vdd  pmos_rvt l=20n nfin=1  $ decode, static for a period
-Nopen_na    open      q2      vss     vss  nmos_rvt l=20n nfin=1  $ decode, static for a period
-Nopen_nb    open      qb3     vss     vss  nmos_rvt l=20n nfin=1  $ decode, static for a period
-Nopenb_p    open_b    open    vdd     vdd  pmos_rvt l=20n nfin=1  $ minimum, drives two gates
-Nopenb_n    open_b    open    vss     vss  nmos_rvt l=20n nfin=1  $ minimum, drives two gates
+Nopen_pa    s1        q2      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ decode, static for a period
+Nopen_pb    open      qb3     s1      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ decode, static for a period
+Nopen_na    open      q2      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ decode, static for a period
+Nopen_nb    open      qb3     vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ decode, static for a period
+Nopenb_p    open_b    open    vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, drives two gates
+Nopenb_n    open_b    open    vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, drives two gates
 
-Nlat_p      l1        en      vdd     vdd  pmos_rvt l=20n nfin=1  $ input, a period to settle
-Nlat_pg     en_n      open_b  l1      vdd  pmos_rvt l=20n nfin=1  $ input, a period to settle
-Nlat_ng     en_n      open    l2      vss  nmos_rvt l=20n nfin=1  $ input, a period to settle
-Nlat_n      l2        en      vss     vss  nmos_rvt l=20n nfin=1  $ input, a period to settle
-Nlatq_p     en_q      en_n    vdd     vdd  pmos_rvt l=20n nfin=1  $ drives two gates
-Nlatq_n     en_q      en_n    vss     vss  nmos_rvt l=20n nfin=1  $ drives two gates
-Nhold_p     l3        en_q    vdd     vdd  pmos_rvt l=20n nfin=1  $ feedback, off while open
-Nhold_pg    en_n      open    l3      vdd  pmos_rvt l=20n nfin=1  $ feedback, off while open
-Nhold_ng    en_n      open_b  l4      vss  nmos_rvt l=20n nfin=1  $ feedback, off while open
-Nhold_n     l4        en_q    vss     vss  nmos_rvt l=20n nfin=1  $ feedback, off while open
+Nlat_p      l1        en      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ input, a period to settle
+Nlat_pg     en_n      open_b  l1      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ input, a period to settle
+Nlat_ng     en_n      open    l2      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ input, a period to settle
+Nlat_n      l2        en      vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ input, a period to settle
+Nlatq_p     en_q      en_n    vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives two gates
+Nlatq_n     en_q      en_n    vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives two gates
+Nhold_p     l3        en_q    vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ feedback, off while open
+Nhold_pg    en_n      open    l3      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ feedback, off while open
+Nhold_ng    en_n      open_b  l4      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ feedback, off while open
+Nhold_n     l4        en_q    vss     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ feedback, off while open
 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
 * clk_free, ungated
-Nfree_p     clk_free  qb0     vdd     vdd  pmos_rvt l=20n nfin=2  $ logic load of about 8 fins
-Nfree_n     clk_free  qb0     vss     vss  nmos_rvt l=20n nfin=2  $ logic load of about 8 fins
+Nfree_p     clk_free  qb0     vdd     vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ logic load of about 8 fins
+Nfree_n     clk_free  qb0     vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ logic load of about 8 fins
 
 * clk_logic = q0 and en_q
-Nlog_pa     logic_n   q0      vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one inverter
-Nlog_pb     logic_n   en_q    vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one inverter
-Nlog_na     logic_n   q0      l5      vss  nmos_rvt l=20n nfin=2  $ stacked, matches the pull-up
-Nlog_nb     l5        en_q    vss     vss  nmos_rvt l=20n nfin=2  $ stacked, matches the pull-up
-Nlogo_p     clk_logic logic_n vdd     vdd  pmos_rvt l=20n nfin=2  $ logic load of about 8 fins
-Nlogo_n     clk_logic logic_n vss     vss  nmos_rvt l=20n nfin=2  $ logic load of about 8 fins
+Nlog_pa     logic_n   q0      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one inverter
+Nlog_pb     logic_n   en_q    vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one inverter
+Nlog_na     logic_n   q0      l5      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ stacked, matches the pull-up
+Nlog_nb     l5        en_q    vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ stacked, matches the pull-up
+Nlogo_p     clk_logic logic_n vdd     vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ logic load of about 8 fins
+Nlogo_n     clk_logic logic_n vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ logic load of about 8 fins
 
 * win = not q0 and q1 and en_q, high in state 0111
-Nwin_pa     win_n     qb0     vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one inverter
-Nwin_pb     win_n     q1      vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one inverter
-Nwin_pc     win_n     en_q    vdd     vdd  pmos_rvt l=20n nfin=1  $ drives one inverter
-Nwin_na     win_n     qb0     l6      vss  nmos_rvt l=20n nfin=2  $ stacked three high
-Nwin_nb     l6        q1      l7      vss  nmos_rvt l=20n nfin=2  $ stacked three high
-Nwin_nc     l7        en_q    vss     vss  nmos_rvt l=20n nfin=2  $ stacked three high
-Nwino_p     win       win_n   vdd     vdd  pmos_rvt l=20n nfin=2  $ edge gate load
-Nwino_n     win       win_n   vss     vss  nmos_rvt l=20n nfin=2  $ edge gate load
+Nwin_pa     win_n     qb0     vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one inverter
+Nwin_pb     win_n     q1      vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one inverter
+Nwin_pc     win_n     en_q    vdd     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives one inverter
+Nwin_na     win_n     qb0     l6      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ stacked three high
+Nwin_nb     l6        q1      l7      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ stacked three high
+Nwin_nc     l7        en_q    vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ stacked three high
+Nwino_p     win       win_n   vdd     vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ edge gate load
+Nwino_n     win       win_n   vss     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ edge gate load
 
 * ----------------------------------------------------------------------------
 * Wire load

@@ -12,55 +12,55 @@
 * The retime clock ck1 is the falling edge of c1 delayed like win is delayed
 * from the reference edge, so the passed edge changes over exactly half a
 * period from the reference edge.
-Nrep0p1     r0_1      c1       vdd      vdd  pmos_rvt l=20n nfin=2  $ two fins, trims the replica to win
-Nrep0n1     r0_1      c1       vss      vss  nmos_rvt l=20n nfin=2  $ two fins, trims the replica to win
-Nrep1p1     r1_1      r0_1     vdd      vdd  pmos_rvt l=20n nfin=2  $ precharged stage, trims the replica
-Nrep1n1     r1_1      r0_1     r1s_1    vss  nmos_rvt l=20n nfin=2  $ copies the flop's two-high stack
-Nrep1t1     r1s_1     vdd      vss      vss  nmos_rvt l=20n nfin=2  $ copies the flop's two-high stack
-Nrep2p1     r2_1      r1_1     vdd      vdd  pmos_rvt l=20n nfin=2  $ copies the flop's output stage, trims the replica
-Nrep2n1     r2_1      r1_1     vss      vss  nmos_rvt l=20n nfin=2  $ copies the flop's output stage, trims the replica
-Nrep3p1     r3_1      r2_1     vdd      vdd  pmos_rvt l=20n nfin=1  $ copies the window decode
-Nrep3n1     r3_1      r2_1     r3s_1    vss  nmos_rvt l=20n nfin=3  $ three-high stack, trims the replica to win
-Nrep3t1     r3s_1     vdd      r3u_1    vss  nmos_rvt l=20n nfin=3  $ three-high stack, trims the replica to win
-Nrep3u1     r3u_1     vdd      vss      vss  nmos_rvt l=20n nfin=3  $ three-high stack, trims the replica to win
-Nrep4p1     ck1       r3_1     vdd      vdd  pmos_rvt l=20n nfin=4  $ four fins of clock load, trims the replica to win
-Nrep4n1     ck1       r3_1     vss      vss  nmos_rvt l=20n nfin=4  $ four fins of clock load, trims the replica to win
+Nrep0p1     r0_1      c1       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ two fins, trims the replica to win
+Nrep0n1     r0_1      c1       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ two fins, trims the replica to win
+Nrep1p1     r1_1      r0_1     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ precharged stage, trims the replica
+Nrep1n1     r1_1      r0_1     r1s_1    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's two-high stack
+Nrep1t1     r1s_1     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's two-high stack
+Nrep2p1     r2_1      r1_1     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
+Nrep2n1     r2_1      r1_1     vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
+Nrep3p1     r3_1      r2_1     vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ copies the window decode
+Nrep3n1     r3_1      r2_1     r3s_1    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
+Nrep3t1     r3s_1     vdd      r3u_1    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
+Nrep3u1     r3u_1     vdd      vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
+Nrep4p1     ck1       r3_1     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
+Nrep4n1     ck1       r3_1     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
 
 * open flop, D = win, ua1 = not win
-Nua1p1      a1_1      win      vdd      vdd  pmos_rvt l=20n nfin=1  $ minimum, win is stable for half a period
-Nua1c1      ax1       ck1      a1_1     vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nua1n1      ax1       win      vss      vss  nmos_rvt l=20n nfin=1  $ minimum, win is stable for half a period
-Nua2c1      ay1       ck1      vdd      vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Nua2n1      ay1       ax1      a2_1     vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nua2t1      a2_1      ck1      vss      vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nua3p1      ua1       ay1      vdd      vdd  pmos_rvt l=20n nfin=1  $ output, one inverter load
-Nua3n1      ua1       ay1      a3_1     vss  nmos_rvt l=20n nfin=1  $ weak against ay, limits the output dip
-Nua3t1      a3_1      ck1      vss      vss  nmos_rvt l=20n nfin=1  $ weak against ay, limits the output dip
-Nopen_p1    open1     ua1      vdd      vdd  pmos_rvt l=20n nfin=1  $ drives the gate and the close flop
-Nopen_n1    open1     ua1      vss      vss  nmos_rvt l=20n nfin=1  $ drives the gate and the close flop
+Nua1p1      a1_1      win      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, win is stable for half a period
+Nua1c1      ax1       ck1      a1_1     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nua1n1      ax1       win      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, win is stable for half a period
+Nua2c1      ay1       ck1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Nua2n1      ay1       ax1      a2_1     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nua2t1      a2_1      ck1      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nua3p1      ua1       ay1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ output, one inverter load
+Nua3n1      ua1       ay1      a3_1     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
+Nua3t1      a3_1      ck1      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
+Nopen_p1    open1     ua1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
+Nopen_n1    open1     ua1      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
 
 * close flop, D = open1 one clock later, shut1 = not open1
 * Closing after one clock passes one edge even when win is sampled high twice
 * (win stays high a few ps longer than a period).
-Nub1p1      b1_1      open1    vdd      vdd  pmos_rvt l=20n nfin=1  $ minimum, input settles in half a period
-Nub1c1      bx1       ck1      b1_1     vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nub1n1      bx1       open1    vss      vss  nmos_rvt l=20n nfin=1  $ minimum, input settles in half a period
-Nub2c1      by1       ck1      vdd      vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Nub2n1      by1       bx1      b2_1     vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nub2t1      b2_1      ck1      vss      vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nub3p1      shut1     by1      vdd      vdd  pmos_rvt l=20n nfin=1  $ output, one gate input
-Nub3n1      shut1     by1      b3_1     vss  nmos_rvt l=20n nfin=1  $ weak against by, limits the output dip
-Nub3t1      b3_1      ck1      vss      vss  nmos_rvt l=20n nfin=1  $ weak against by, limits the output dip
+Nub1p1      b1_1      open1    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, input settles in half a period
+Nub1c1      bx1       ck1      b1_1     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nub1n1      bx1       open1    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, input settles in half a period
+Nub2c1      by1       ck1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Nub2n1      by1       bx1      b2_1     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nub2t1      b2_1      ck1      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nub3p1      shut1     by1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ output, one gate input
+Nub3n1      shut1     by1      b3_1     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against by, limits the output dip
+Nub3t1      b3_1      ck1      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against by, limits the output dip
 
 * g1 = c1 and open1 and shut1
-Nand_pc1    n1        c1       vdd      vdd  pmos_rvt l=20n nfin=2  $ falling edge of g1, not timed
-Nand_po1    n1        open1    vdd      vdd  pmos_rvt l=20n nfin=1  $ static during the edge
-Nand_ps1    n1        shut1    vdd      vdd  pmos_rvt l=20n nfin=1  $ static during the edge
-Nand_nc1    n1        c1       n_s1     vss  nmos_rvt l=20n nfin=3  $ timed edge, upper device
-Nand_no1    n_s1      open1    n_t1     vss  nmos_rvt l=20n nfin=3  $ stack, on before the edge
-Nand_ns1    n_t1      shut1    vss      vss  nmos_rvt l=20n nfin=3  $ stack, on before the edge
-Ndrv_p1     g1        n1       vdd      vdd  pmos_rvt l=20n nfin=1  $ slow on purpose, its edge rate sets sigma_T
-Ndrv_n1     g1        n1       vss      vss  nmos_rvt l=20n nfin=1  $ falling edge only starts the precharge
+Nand_pc1    n1        c1       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ falling edge of g1, not timed
+Nand_po1    n1        open1    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
+Nand_ps1    n1        shut1    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
+Nand_nc1    n1        c1       n_s1     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ timed edge, upper device
+Nand_no1    n_s1      open1    n_t1     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
+Nand_ns1    n_t1      shut1    vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
+Ndrv_p1     g1        n1       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ slow on purpose, its edge rate sets sigma_T
+Ndrv_n1     g1        n1       vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ falling edge only starts the precharge
 
 * ----------------------------------------------------------------------------
 * Side 2
@@ -70,55 +70,55 @@ Ndrv_n1     g1        n1       vss      vss  nmos_rvt l=20n nfin=1  $ falling ed
 * The retime clock ck2 is the falling edge of c2 delayed like win is delayed
 * from the reference edge, so the passed edge changes over exactly half a
 * period from the reference edge.
-Nrep0p2     r0_2      c2       vdd      vdd  pmos_rvt l=20n nfin=2  $ two fins, trims the replica to win
-Nrep0n2     r0_2      c2       vss      vss  nmos_rvt l=20n nfin=2  $ two fins, trims the replica to win
-Nrep1p2     r1_2      r0_2     vdd      vdd  pmos_rvt l=20n nfin=2  $ precharged stage, trims the replica
-Nrep1n2     r1_2      r0_2     r1s_2    vss  nmos_rvt l=20n nfin=2  $ copies the flop's two-high stack
-Nrep1t2     r1s_2     vdd      vss      vss  nmos_rvt l=20n nfin=2  $ copies the flop's two-high stack
-Nrep2p2     r2_2      r1_2     vdd      vdd  pmos_rvt l=20n nfin=2  $ copies the flop's output stage, trims the replica
-Nrep2n2     r2_2      r1_2     vss      vss  nmos_rvt l=20n nfin=2  $ copies the flop's output stage, trims the replica
-Nrep3p2     r3_2      r2_2     vdd      vdd  pmos_rvt l=20n nfin=1  $ copies the window decode
-Nrep3n2     r3_2      r2_2     r3s_2    vss  nmos_rvt l=20n nfin=3  $ three-high stack, trims the replica to win
-Nrep3t2     r3s_2     vdd      r3u_2    vss  nmos_rvt l=20n nfin=3  $ three-high stack, trims the replica to win
-Nrep3u2     r3u_2     vdd      vss      vss  nmos_rvt l=20n nfin=3  $ three-high stack, trims the replica to win
-Nrep4p2     ck2       r3_2     vdd      vdd  pmos_rvt l=20n nfin=4  $ four fins of clock load, trims the replica to win
-Nrep4n2     ck2       r3_2     vss      vss  nmos_rvt l=20n nfin=4  $ four fins of clock load, trims the replica to win
+Nrep0p2     r0_2      c2       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ two fins, trims the replica to win
+Nrep0n2     r0_2      c2       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ two fins, trims the replica to win
+Nrep1p2     r1_2      r0_2     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ precharged stage, trims the replica
+Nrep1n2     r1_2      r0_2     r1s_2    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's two-high stack
+Nrep1t2     r1s_2     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's two-high stack
+Nrep2p2     r2_2      r1_2     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
+Nrep2n2     r2_2      r1_2     vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
+Nrep3p2     r3_2      r2_2     vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ copies the window decode
+Nrep3n2     r3_2      r2_2     r3s_2    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
+Nrep3t2     r3s_2     vdd      r3u_2    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
+Nrep3u2     r3u_2     vdd      vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
+Nrep4p2     ck2       r3_2     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
+Nrep4n2     ck2       r3_2     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
 
 * open flop, D = win, ua2 = not win
-Nua1p2      a1_2      win      vdd      vdd  pmos_rvt l=20n nfin=1  $ minimum, win is stable for half a period
-Nua1c2      ax2       ck2      a1_2     vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nua1n2      ax2       win      vss      vss  nmos_rvt l=20n nfin=1  $ minimum, win is stable for half a period
-Nua2c2      ay2       ck2      vdd      vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Nua2n2      ay2       ax2      a2_2     vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nua2t2      a2_2      ck2      vss      vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nua3p2      ua2       ay2      vdd      vdd  pmos_rvt l=20n nfin=1  $ output, one inverter load
-Nua3n2      ua2       ay2      a3_2     vss  nmos_rvt l=20n nfin=1  $ weak against ay, limits the output dip
-Nua3t2      a3_2      ck2      vss      vss  nmos_rvt l=20n nfin=1  $ weak against ay, limits the output dip
-Nopen_p2    open2     ua2      vdd      vdd  pmos_rvt l=20n nfin=1  $ drives the gate and the close flop
-Nopen_n2    open2     ua2      vss      vss  nmos_rvt l=20n nfin=1  $ drives the gate and the close flop
+Nua1p2      a1_2      win      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, win is stable for half a period
+Nua1c2      ax2       ck2      a1_2     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nua1n2      ax2       win      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, win is stable for half a period
+Nua2c2      ay2       ck2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Nua2n2      ay2       ax2      a2_2     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nua2t2      a2_2      ck2      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nua3p2      ua2       ay2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ output, one inverter load
+Nua3n2      ua2       ay2      a3_2     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
+Nua3t2      a3_2      ck2      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
+Nopen_p2    open2     ua2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
+Nopen_n2    open2     ua2      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
 
 * close flop, D = open2 one clock later, shut2 = not open2
 * Closing after one clock passes one edge even when win is sampled high twice
 * (win stays high a few ps longer than a period).
-Nub1p2      b1_2      open2    vdd      vdd  pmos_rvt l=20n nfin=1  $ minimum, input settles in half a period
-Nub1c2      bx2       ck2      b1_2     vdd  pmos_rvt l=20n nfin=1  $ minimum clock load
-Nub1n2      bx2       open2    vss      vss  nmos_rvt l=20n nfin=1  $ minimum, input settles in half a period
-Nub2c2      by2       ck2      vdd      vdd  pmos_rvt l=20n nfin=1  $ precharge has half a period
-Nub2n2      by2       bx2      b2_2     vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nub2t2      b2_2      ck2      vss      vss  nmos_rvt l=20n nfin=2  $ fast discharge keeps the output dip short
-Nub3p2      shut2     by2      vdd      vdd  pmos_rvt l=20n nfin=1  $ output, one gate input
-Nub3n2      shut2     by2      b3_2     vss  nmos_rvt l=20n nfin=1  $ weak against by, limits the output dip
-Nub3t2      b3_2      ck2      vss      vss  nmos_rvt l=20n nfin=1  $ weak against by, limits the output dip
+Nub1p2      b1_2      open2    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, input settles in half a period
+Nub1c2      bx2       ck2      b1_2     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
+Nub1n2      bx2       open2    vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, input settles in half a period
+Nub2c2      by2       ck2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
+Nub2n2      by2       bx2      b2_2     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nub2t2      b2_2      ck2      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nub3p2      shut2     by2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ output, one gate input
+Nub3n2      shut2     by2      b3_2     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against by, limits the output dip
+Nub3t2      b3_2      ck2      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against by, limits the output dip
 
 * g2 = c2 and open2 and shut2
-Nand_pc2    n2        c2       vdd      vdd  pmos_rvt l=20n nfin=2  $ falling edge of g2, not timed
-Nand_po2    n2        open2    vdd      vdd  pmos_rvt l=20n nfin=1  $ static during the edge
-Nand_ps2    n2        shut2    vdd      vdd  pmos_rvt l=20n nfin=1  $ static during the edge
-Nand_nc2    n2        c2       n_s2     vss  nmos_rvt l=20n nfin=3  $ timed edge, upper device
-Nand_no2    n_s2      open2    n_t2     vss  nmos_rvt l=20n nfin=3  $ stack, on before the edge
-Nand_ns2    n_t2      shut2    vss      vss  nmos_rvt l=20n nfin=3  $ stack, on before the edge
-Ndrv_p2     g2        n2       vdd      vdd  pmos_rvt l=20n nfin=1  $ slow on purpose, its edge rate sets sigma_T
-Ndrv_n2     g2        n2       vss      vss  nmos_rvt l=20n nfin=1  $ falling edge only starts the precharge
+Nand_pc2    n2        c2       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ falling edge of g2, not timed
+Nand_po2    n2        open2    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
+Nand_ps2    n2        shut2    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
+Nand_nc2    n2        c2       n_s2     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ timed edge, upper device
+Nand_no2    n_s2      open2    n_t2     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
+Nand_ns2    n_t2      shut2    vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
+Ndrv_p2     g2        n2       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ slow on purpose, its edge rate sets sigma_T
+Ndrv_n2     g2        n2       vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ falling edge only starts the precharge
 
 * ----------------------------------------------------------------------------
 * Wire load

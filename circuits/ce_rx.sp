@@ -1,17 +1,19 @@
 * =============================================================================
-* ce_rx.sp -- clock receiver, two inverters
+* ce_rx.sp -- clock receiver, pick-off and drive stages
 * =============================================================================
+* The pick-off stage's input is part of a tree leaf's load, and the tree
+* replica carries an identical stage on its judged leaf.
 
 .subckt ce_rx in out vdd vss
 
-* input stage
-Nn_in   mid in  vss vss nmos_rvt l=20n nfin=16 $ mismatch ahead of the interchange is not cancelled
-Np_in   mid in  vdd vdd pmos_rvt l=20n nfin=16 $ equal fins, rise and fall matched
+* Pick-off stage
+Nn_in   mid in  vss vss nmos_rvt l=20n nfin=4  asej={4*ajfin}  adej={4*ajfin}  psej={4*pjfin}  pdej={4*pjfin}   $ small enough for a leaf, mismatch not cancelled
+Np_in   mid in  vdd vdd pmos_rvt l=20n nfin=4  asej={4*ajfin}  adej={4*ajfin}  psej={4*pjfin}  pdej={4*pjfin}   $ equal fins, rise and fall matched
 Cmid    mid vss {cwire}
 
-* output stage
-Nn_out  out mid vss vss nmos_rvt l=20n nfin=16 $ its own mismatch counts as much as the first stage's
-Np_out  out mid vdd vdd pmos_rvt l=20n nfin=16 $ drives the interchange and one clock buffer
+* Drive stage
+Nn_out  out mid vss vss nmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ fan-out 4 from the pick-off stage
+Np_out  out mid vdd vdd pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ drives the interchange and one clock buffer
 Cout    out vss {cwire}
 
 .ends ce_rx

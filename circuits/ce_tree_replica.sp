@@ -1,88 +1,142 @@
 * =============================================================================
-* ce_tree_replica.sp -- fan-out-4 clock tree, one leaf path
+* ce_tree_replica.sp -- fan-out-4 clock tree, two leaf paths
 * =============================================================================
-* The tree is 1, 4, 16 and 64 inverters, and the 64 leaves share 60 fF. Only
-* the path to out is built. Each sibling is a real inverter whose output
-* carries the leaf load of its own subtree as one capacitor, so every path
-* stage sees the input load and power of the full tree. The feedback branch
-* is tapered (level 3 two units, leaf three units) because its leaf also
-* drives the receiver, whose mismatch grows with the input edge time. The
-* ordinary leaves therefore lag out by a few picoseconds.
+* The tree is 1, 4, 16 and 64 two-fin inverters, and the 64 leaves share
+* 60 fF. Two paths are built, so that out (the feedback) and leaf (where the
+* static phase error is judged) are ordinary leaves of different level-2
+* branches. Every sibling is a real inverter whose output carries the leaf load
+* of its own subtree as one capacitor. The receiver's pick-off stage is part
+* of the feedback leaf's load, so leaf carries an identical pick-off stage and
+* both carry the same capacitor in place of the rest of the leaf load.
 
-.subckt ce_tree_replica in out vdd vss
+.subckt ce_tree_replica in out leaf vdd vss
+
+* Leaf load less the pick-off stage's input
+.param cleaf_rest = {0.9375f - 0.30f}
 
 * -----------------------------------------------------------------------------
 * Level 1, root
 * -----------------------------------------------------------------------------
-Nn_root   l1  in  vss vss nmos_rvt l=20n nfin=2  $ tree unit, drives four units
-Np_root   l1  in  vdd vdd pmos_rvt l=20n nfin=2  $ equal fins, rise and fall matched
-Cl1       l1  vss {cwire}
+Nn_root   l1    in    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, drives four units
+Np_root   l1    in    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, drives four units
+Croot     l1    vss {cwire}
 
 * -----------------------------------------------------------------------------
-* Level 2, path and three siblings of 16 leaves each
+* Level 2, the two path branches and two siblings of 16 leaves each
 * -----------------------------------------------------------------------------
-Nn_l2     l2  l1  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_l2     l2  l1  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cl2       l2  vss {cwire}
+Nn_a2     a2    l1    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, feedback branch
+Np_a2     a2    l1    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, feedback branch
+Ca2       a2    vss {cwire}
 
-Nn_s2a    s2a l1  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s2a    s2a l1  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs2a      s2a vss {cwire}
-Cleaf_s2a s2a vss {15f*kcap}
+Nn_b2     b2    l1    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, judged branch
+Np_b2     b2    l1    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, judged branch
+Cb2       b2    vss {cwire}
 
-Nn_s2b    s2b l1  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s2b    s2b l1  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs2b      s2b vss {cwire}
-Cleaf_s2b s2b vss {15f*kcap}
+Nn_c2     c2    l1    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_c2     c2    l1    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cc2       c2    vss {cwire}
+Cleaf_c2  c2 vss {15f*kcap}
 
-Nn_s2c    s2c l1  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s2c    s2c l1  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs2c      s2c vss {cwire}
-Cleaf_s2c s2c vss {15f*kcap}
-
-* -----------------------------------------------------------------------------
-* Level 3, path and three siblings of 4 leaves each
-* -----------------------------------------------------------------------------
-Nn_l3     l3  l2  vss vss nmos_rvt l=20n nfin=4  $ two units, drives the wide feedback leaf
-Np_l3     l3  l2  vdd vdd pmos_rvt l=20n nfin=4  $ equal fins keep the leaf duty
-Cl3       l3  vss {cwire}
-
-Nn_s3a    s3a l2  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s3a    s3a l2  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs3a      s3a vss {cwire}
-Cleaf_s3a s3a vss {3.75f*kcap}
-
-Nn_s3b    s3b l2  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s3b    s3b l2  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs3b      s3b vss {cwire}
-Cleaf_s3b s3b vss {3.75f*kcap}
-
-Nn_s3c    s3c l2  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s3c    s3c l2  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs3c      s3c vss {cwire}
-Cleaf_s3c s3c vss {3.75f*kcap}
+Nn_d2     d2    l1    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_d2     d2    l1    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cd2       d2    vss {cwire}
+Cleaf_d2  d2 vss {15f*kcap}
 
 * -----------------------------------------------------------------------------
-* Level 4, leaves
+* Level 3, feedback path and three siblings of 4 leaves each
 * -----------------------------------------------------------------------------
-Nn_leaf   out l3  vss vss nmos_rvt l=20n nfin=6  $ feedback leaf, also drives the receiver
-Np_leaf   out l3  vdd vdd pmos_rvt l=20n nfin=6  $ a fast edge keeps receiver mismatch small
-Cout      out vss {cwire}
-Cleaf_out out vss {0.9375f*kcap}
+Nn_a3     a3    a2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a3     a3    a2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca3       a3    vss {cwire}
 
-Nn_s4a    s4a l3  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s4a    s4a l3  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs4a      s4a vss {cwire}
-Cleaf_s4a s4a vss {0.9375f*kcap}
+Nn_a3x    a3x   a2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a3x    a3x   a2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca3x      a3x   vss {cwire}
+Cleaf_a3x a3x vss {3.75f*kcap}
 
-Nn_s4b    s4b l3  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s4b    s4b l3  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs4b      s4b vss {cwire}
-Cleaf_s4b s4b vss {0.9375f*kcap}
+Nn_a3y    a3y   a2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a3y    a3y   a2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca3y      a3y   vss {cwire}
+Cleaf_a3y a3y vss {3.75f*kcap}
 
-Nn_s4c    s4c l3  vss vss nmos_rvt l=20n nfin=2  $ tree unit
-Np_s4c    s4c l3  vdd vdd pmos_rvt l=20n nfin=2  $ tree unit
-Cs4c      s4c vss {cwire}
-Cleaf_s4c s4c vss {0.9375f*kcap}
+Nn_a3z    a3z   a2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a3z    a3z   a2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca3z      a3z   vss {cwire}
+Cleaf_a3z a3z vss {3.75f*kcap}
+
+* -----------------------------------------------------------------------------
+* Level 4, feedback leaf and three siblings
+* -----------------------------------------------------------------------------
+Nn_a4     out   a3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
+Np_a4     out   a3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
+Ca4       out   vss {cwire}
+Cleaf_a4  out vss {cleaf_rest*kcap}
+
+Nn_a4x    a4x   a3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a4x    a4x   a3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca4x      a4x   vss {cwire}
+Cleaf_a4x a4x vss {0.9375f*kcap}
+
+Nn_a4y    a4y   a3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a4y    a4y   a3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca4y      a4y   vss {cwire}
+Cleaf_a4y a4y vss {0.9375f*kcap}
+
+Nn_a4z    a4z   a3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_a4z    a4z   a3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Ca4z      a4z   vss {cwire}
+Cleaf_a4z a4z vss {0.9375f*kcap}
+
+* -----------------------------------------------------------------------------
+* Level 3, judged path and three siblings of 4 leaves each
+* -----------------------------------------------------------------------------
+Nn_b3     b3    b2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b3     b3    b2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb3       b3    vss {cwire}
+
+Nn_b3x    b3x   b2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b3x    b3x   b2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb3x      b3x   vss {cwire}
+Cleaf_b3x b3x vss {3.75f*kcap}
+
+Nn_b3y    b3y   b2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b3y    b3y   b2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb3y      b3y   vss {cwire}
+Cleaf_b3y b3y vss {3.75f*kcap}
+
+Nn_b3z    b3z   b2    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b3z    b3z   b2    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb3z      b3z   vss {cwire}
+Cleaf_b3z b3z vss {3.75f*kcap}
+
+* -----------------------------------------------------------------------------
+* Level 4, judged leaf and three siblings
+* -----------------------------------------------------------------------------
+Nn_b4     leaf  b3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
+Np_b4     leaf  b3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
+Cb4       leaf  vss {cwire}
+Cleaf_b4  leaf vss {cleaf_rest*kcap}
+
+Nn_b4x    b4x   b3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b4x    b4x   b3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb4x      b4x   vss {cwire}
+Cleaf_b4x b4x vss {0.9375f*kcap}
+
+Nn_b4y    b4y   b3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b4y    b4y   b3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb4y      b4y   vss {cwire}
+Cleaf_b4y b4y vss {0.9375f*kcap}
+
+Nn_b4z    b4z   b3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Np_b4z    b4z   b3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
+Cb4z      b4z   vss {cwire}
+Cleaf_b4z b4z vss {0.9375f*kcap}
+
+* -----------------------------------------------------------------------------
+* Pick-off stage on the judged leaf, as in the receiver
+* -----------------------------------------------------------------------------
+Nn_pick   pick  leaf  vss vss nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ same as the receiver's pick-off stage
+Np_pick   pick  leaf  vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ same as the receiver's pick-off stage
+Cpick     pick  vss {cwire}
 
 .ends ce_tree_replica
