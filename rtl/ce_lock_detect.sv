@@ -1,17 +1,19 @@
 // =============================================================================
-// ce_lock_detect.sv -- lock and loss-of-lock flags
+// ce_lock_detect.sv -- lock window and loss-of-lock flags
 // =============================================================================
 `timescale 1ps/1fs
 
 module ce_lock_detect #(
-    // The counters hold up to 63 lock pairs and 512 loss pairs
     parameter int LOCK_PAIRS   = 32,
     parameter int RELOCK_PAIRS = 16,
     parameter int LOSS_PAIRS   = 256,
-    parameter int RECENTRE     = 12
+    parameter int RECENTRE     = 12,
+    parameter int WINDOW       = 2
 ) (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              ref_lost,
+    input  logic              restart,
     input  logic              tracking,
     input  logic              update,
     input  logic              held,
@@ -24,22 +26,29 @@ module ce_lock_detect #(
     output logic              lost
 );
 
+    logic       clear_n;
     logic [7:0] position;
-    logic [7:0] reference;
-    logic [5:0] count;
-    logic [5:0] needed;
+    logic [7:0] lowest;
+    logic [7:0] highest;
+    logic [7:0] lowest_next;
+    logic [7:0] highest_next;
+    logic [6:0] count;
+    logic [6:0] needed;
     logic [8:0] run;
     logic       run_positive;
-    logic       near;
     logic       positive;
     logic       negative;
     logic       same_sign;
     logic       one_sided;
 
-    // Codes as one position in fine steps
-    assign position = 8'(coarse_code) * 8'(RECENTRE) + 8'(fine_code);
-    assign near     = position <= reference + 8'd1 && position + 8'd1 >= reference;
-    assign needed   = held ? 6'(RELOCK_PAIRS) : 6'(LOCK_PAIRS);
+    // A lost reference drops lock at once, while clk_logic is already gated
+    assign clear_n = rst_n && !ref_lost;
+
+    // Window of positions since the last restart
+    assign position     = 8'(coarse_code) * 8'(RECENTRE) + 8'(fine_code);
+    assign lowest_next  = (position < lowest)  ? position : lowest;
+    assign highest_next = (position > highest) ? position : highest;
+    assign needed       = held ? 7'(RELOCK_PAIRS) : 7'(LOCK_PAIRS);
 
     // Error of one sign
     assign positive  = error > 6'sd0;
@@ -47,42 +56,56 @@ module ce_lock_detect #(
     assign same_sign = run != 9'd0 && (run_positive ? positive : negative);
     assign one_sided = same_sign && run == 9'(LOSS_PAIRS - 1);
 
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            locked <= 1'b0;
+        else if (!tracking || restart)
+            locked <= 1'b0;
+        else if (update) begin
+            if (one_sided || range_end)
+                locked <= 1'b0;
+            else if (count != 7'd0 && highest_next - lowest_next <= 8'(WINDOW)
+                     && count + 7'd1 == needed)
+                locked <= 1'b1;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            locked       <= 1'b0;
             lol          <= 1'b0;
             lost         <= 1'b0;
-            reference    <= 8'd0;
-            count        <= 6'd0;
+            lowest       <= 8'd0;
+            highest      <= 8'd0;
+            count        <= 7'd0;
             run          <= 9'd0;
             run_positive <= 1'b0;
         end else begin
             lost <= 1'b0;
 
-            if (!tracking) begin
-                locked <= 1'b0;
-                count  <= 6'd0;
-                run    <= 9'd0;
+            if (!tracking || restart) begin
+                count <= 7'd0;
+                run   <= 9'd0;
             end else if (update) begin
                 // Lock window
-                if (count == 6'd0 || !near) begin
-                    reference <= position;
-                    count     <= 6'd1;
-                end else if (count != needed) begin
-                    count <= count + 6'd1;
-                    if (count + 6'd1 == needed) begin
-                        locked <= 1'b1;
-                        lol    <= 1'b0;
-                    end
+                if (count == 7'd0 || highest_next - lowest_next > 8'(WINDOW)) begin
+                    lowest  <= position;
+                    highest <= position;
+                    count   <= 7'd1;
+                end else begin
+                    lowest  <= lowest_next;
+                    highest <= highest_next;
+                    if (count != needed)
+                        count <= count + 7'd1;
+                    if (count + 7'd1 == needed)
+                        lol <= 1'b0;
                 end
 
                 // Loss from phase evidence only
                 run          <= same_sign ? run + 9'd1 : {8'd0, positive || negative};
                 run_positive <= positive;
                 if (one_sided || range_end) begin
-                    lost   <= 1'b1;
-                    locked <= 1'b0;
-                    lol    <= lol || locked;
+                    lost <= 1'b1;
+                    lol  <= lol || locked;
                 end
             end
         end

@@ -4,59 +4,125 @@
 `timescale 1ps/1fs
 
 module ce_logic #(
-    parameter int FRAC_BITS    = 10,
-    parameter int GAIN_BAND0   = 8,
-    parameter int GAIN_BAND1   = 6,
-    parameter int GAIN_BAND2   = 4,
-    parameter int GAIN_BAND3   = 3,
-    parameter int GEAR_PAIRS   = 4,
-    parameter int RECENTRE     = 12,
-    parameter int LOCK_PAIRS   = 32,
-    parameter int RELOCK_PAIRS = 16,
-    parameter int LOSS_PAIRS   = 256
+    parameter logic [31:0] CTRL_RESET      = 32'd0,
+    parameter int          FRAC_BITS       = 10,
+    parameter int          GEAR_PAIRS      = 4,
+    parameter int          RECENTRE        = 12,
+    parameter int          BAND_LIMIT      = 6,
+    parameter int          LOCK_PAIRS      = 32,
+    parameter int          RELOCK_PAIRS    = 16,
+    parameter int          LOSS_PAIRS      = 256,
+    parameter int          SNAPSHOT_CYCLES = 32,
+    parameter logic [3:0]  LIMIT_RESET     = 4'd4
 ) (
-    input  logic       clk_logic,
-    input  logic       rst_n,
-    input  logic       clk_free,
-    input  logic [7:0] arb,
-    input  logic [1:0] preset_band,
-    input  logic       preset_track,
-    input  logic [3:0] preset_coarse,
-    input  logic [3:0] preset_fine,
-    output logic       swap,
-    output logic [1:0] band,
-    output logic [3:0] coarse,
-    output logic [3:0] fine,
-    output logic       load,
-    output logic       en,
-    output logic       locked,
-    output logic       lol
+    input  logic        clk_logic,
+    input  logic        rst_n,
+    input  logic        clk_free,
+    input  logic [7:0]  arb,
+    output logic        swap,
+    output logic [1:0]  band,
+    output logic [3:0]  coarse,
+    output logic [3:0]  fine,
+    output logic        load,
+    output logic        en,
+    input  logic        clk_bus,
+    input  logic        bus_valid,
+    input  logic        bus_write,
+    input  logic [7:0]  bus_addr,
+    input  logic [31:0] bus_wdata,
+    output logic [31:0] bus_rdata,
+    output logic        locked,
+    output logic        lol,
+    output logic        ref_lost,
+    output logic        cal_fail
 );
 
+    // Values the status registers hold until the first snapshot
+    localparam bit         RESET_ENABLE = CTRL_RESET[0];
+    localparam bit         RESET_HOLD   = CTRL_RESET[1] && !CTRL_RESET[2] && RESET_ENABLE;
+    localparam logic [3:0] RESET_HALF   = CTRL_RESET[19:16];
+    localparam logic [5:0] RESET_GAIN   = (RESET_HALF == 4'd0) ? 6'd1 : {2'b00, RESET_HALF};
+
     // =========================================================================
-    // Gate enable
+    // Bus clock domain
     // =========================================================================
 
-    logic       free_ready;
-    logic [2:0] free_count;
+    logic        bus_rst_n;
+    logic [31:0] ctrl;
+    logic [3:0]  limit;
+    logic        never_arrived;
+    logic        locked_bus;
+    logic        lol_bus;
+    logic        cal_fail_bus;
+    logic        cal_done_bus;
+    logic        snapshot_toggle;
 
-    ce_sync free_reset (
-        .clk   (clk_free),
+    logic [1:0]        snapshot_band;
+    logic [3:0]        snapshot_coarse;
+    logic [3:0]        snapshot_fine;
+    logic [2:0]        snapshot_mode;
+    logic [1:0]        snapshot_cause;
+    logic signed [5:0] snapshot_error;
+    logic [3:0]        snapshot_half_period;
+    logic [5:0]        snapshot_gain;
+
+    ce_sync bus_reset (
+        .clk   (clk_bus),
         .rst_n (rst_n),
         .d     (1'b1),
-        .q     (free_ready)
+        .q     (bus_rst_n)
     );
 
-    always_ff @(posedge clk_free or negedge rst_n) begin
-        if (!rst_n) begin
-            free_count <= 3'd0;
-            en         <= 1'b0;
-        end else if (free_ready && !en) begin
-            free_count <= free_count + 3'd1;
-            if (free_count == 3'd7)
-                en <= 1'b1;
-        end
-    end
+    ce_watchdog watchdog (
+        .clk_free      (clk_free),
+        .clk_bus       (clk_bus),
+        .rst_n         (rst_n),
+        .bus_rst_n     (bus_rst_n),
+        .limit         (limit),
+        .en            (en),
+        .ref_lost      (ref_lost),
+        .never_arrived (never_arrived)
+    );
+
+    ce_regs #(
+        .CTRL_RESET   (CTRL_RESET),
+        .LIMIT_RESET  (LIMIT_RESET),
+        .BAND_RESET   (CTRL_RESET[5:4]),
+        .COARSE_RESET (CTRL_RESET[11:8]),
+        .FINE_RESET   (CTRL_RESET[15:12]),
+        .MODE_RESET   (RESET_HOLD ? 3'd3 : 3'd4),
+        .HALF_RESET   (RESET_HALF),
+        .GAIN_RESET   (RESET_GAIN)
+    ) regs (
+        .clk                  (clk_bus),
+        .rst_n                (bus_rst_n),
+        .bus_valid            (bus_valid),
+        .bus_write            (bus_write),
+        .bus_addr             (bus_addr),
+        .bus_wdata            (bus_wdata),
+        .bus_rdata            (bus_rdata),
+        .ctrl                 (ctrl),
+        .limit                (limit),
+        .locked               (locked_bus),
+        .lol                  (lol_bus),
+        .cal_fail             (cal_fail_bus),
+        .cal_done             (cal_done_bus),
+        .ref_lost             (ref_lost),
+        .never_arrived        (never_arrived),
+        .snapshot_toggle      (snapshot_toggle),
+        .snapshot_band        (snapshot_band),
+        .snapshot_coarse      (snapshot_coarse),
+        .snapshot_fine        (snapshot_fine),
+        .snapshot_mode        (snapshot_mode),
+        .snapshot_cause       (snapshot_cause),
+        .snapshot_error       (snapshot_error),
+        .snapshot_half_period (snapshot_half_period),
+        .snapshot_gain        (snapshot_gain)
+    );
+
+    assign locked   = locked_bus && !ref_lost;
+    assign lol      = lol_bus;
+    assign cal_fail = cal_fail_bus;
 
     // =========================================================================
     // Loop
@@ -64,16 +130,36 @@ module ce_logic #(
     // rst_n is used directly in the clk_logic domain. Its release always lands
     // while en still holds clk_logic off, so no synchroniser is needed there.
 
+    logic              enable;
     logic              valid;
     logic signed [5:0] error;
     logic signed [1:0] step;
+    logic [5:0]        gain;
+    logic [1:0]        band_code;
     logic [3:0]        coarse_code;
     logic [3:0]        fine_code;
+    logic [2:0]        mode;
+    logic [3:0]        half_period;
     logic              tracking;
     logic              update;
+    logic              restart;
     logic              held;
     logic              range_end;
     logic              lost;
+    logic              cal_done;
+    logic              cal_fail_logic;
+    logic [1:0]        cause;
+    logic              locked_logic;
+    logic              lol_logic;
+
+    ce_sync #(
+        .RESET_VALUE (RESET_ENABLE)
+    ) enable_sync (
+        .clk   (clk_logic),
+        .rst_n (rst_n),
+        .d     (ctrl[0]),
+        .q     (enable)
+    );
 
     ce_encoder encoder (
         .clk   (clk_logic),
@@ -86,45 +172,58 @@ module ce_logic #(
 
     ce_filter #(
         .FRAC_BITS  (FRAC_BITS),
-        .GAIN_BAND0 (GAIN_BAND0),
-        .GAIN_BAND1 (GAIN_BAND1),
-        .GAIN_BAND2 (GAIN_BAND2),
-        .GAIN_BAND3 (GAIN_BAND3),
         .GEAR_PAIRS (GEAR_PAIRS)
     ) filter (
-        .clk    (clk_logic),
-        .rst_n  (rst_n),
-        .clear  (!tracking),
-        .update (update),
-        .locked (locked),
-        .band   (band),
-        .error  (error),
-        .step   (step)
+        .clk         (clk_logic),
+        .rst_n       (rst_n),
+        .clear       (!tracking),
+        .restart     (restart),
+        .update      (update),
+        .locked      (locked_logic),
+        .half_period (half_period),
+        .error       (error),
+        .step        (step),
+        .gain        (gain)
     );
 
+    // CTRL fields other than ENABLE are read only when the synchronised
+    // ENABLE leaves park, so they have been stable for two clk_logic cycles.
     ce_sequencer #(
-        .RECENTRE (RECENTRE)
+        .CTRL_RESET (CTRL_RESET),
+        .RECENTRE   (RECENTRE),
+        .BAND_LIMIT (BAND_LIMIT)
     ) sequencer (
-        .clk           (clk_logic),
-        .rst_n         (rst_n),
-        .preset_band   (preset_band),
-        .preset_track  (preset_track),
-        .preset_coarse (preset_coarse),
-        .preset_fine   (preset_fine),
-        .valid         (valid),
-        .error         (error),
-        .step          (step),
-        .lost          (lost),
-        .band          (band),
-        .coarse        (coarse),
-        .fine          (fine),
-        .load          (load),
-        .coarse_code   (coarse_code),
-        .fine_code     (fine_code),
-        .tracking      (tracking),
-        .update        (update),
-        .held          (held),
-        .range_end     (range_end)
+        .clk                (clk_logic),
+        .rst_n              (rst_n),
+        .ref_lost           (ref_lost),
+        .enable             (enable),
+        .hold               (ctrl[1]),
+        .search             (ctrl[2]),
+        .preset_band        (ctrl[5:4]),
+        .preset_coarse      (ctrl[11:8]),
+        .preset_fine        (ctrl[15:12]),
+        .preset_half_period (ctrl[19:16]),
+        .valid              (valid),
+        .error              (error),
+        .step               (step),
+        .lost               (lost),
+        .band               (band),
+        .coarse             (coarse),
+        .fine               (fine),
+        .load               (load),
+        .band_code          (band_code),
+        .coarse_code        (coarse_code),
+        .fine_code          (fine_code),
+        .mode               (mode),
+        .half_period        (half_period),
+        .tracking           (tracking),
+        .update             (update),
+        .restart            (restart),
+        .held               (held),
+        .range_end          (range_end),
+        .cal_done           (cal_done),
+        .cal_fail           (cal_fail_logic),
+        .cause              (cause)
     );
 
     ce_lock_detect #(
@@ -135,6 +234,8 @@ module ce_logic #(
     ) lock_detect (
         .clk         (clk_logic),
         .rst_n       (rst_n),
+        .ref_lost    (ref_lost),
+        .restart     (restart),
         .tracking    (tracking),
         .update      (update),
         .held        (held),
@@ -142,9 +243,58 @@ module ce_logic #(
         .coarse_code (coarse_code),
         .fine_code   (fine_code),
         .range_end   (range_end),
-        .locked      (locked),
-        .lol         (lol),
+        .locked      (locked_logic),
+        .lol         (lol_logic),
         .lost        (lost)
     );
+
+    // =========================================================================
+    // Status crossing
+    // =========================================================================
+    // Single bits pass two-flop synchronisers. The multi-bit fields are copied
+    // into a snapshot every SNAPSHOT_CYCLES clk_logic cycles with a toggle. The
+    // bus copies them within four bus cycles of the toggle, well before the
+    // next snapshot, and a stopped clk_logic simply leaves the last one.
+
+    logic [5:0]        snapshot_count;
+    logic signed [5:0] last_error;
+
+    ce_sync locked_sync   (.clk(clk_bus), .rst_n(bus_rst_n), .d(locked_logic),   .q(locked_bus));
+    ce_sync lol_sync      (.clk(clk_bus), .rst_n(bus_rst_n), .d(lol_logic),      .q(lol_bus));
+    ce_sync cal_fail_sync (.clk(clk_bus), .rst_n(bus_rst_n), .d(cal_fail_logic), .q(cal_fail_bus));
+    ce_sync cal_done_sync (.clk(clk_bus), .rst_n(bus_rst_n), .d(cal_done),       .q(cal_done_bus));
+
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n) begin
+            last_error           <= 6'sd0;
+            snapshot_count       <= 6'd0;
+            snapshot_toggle      <= 1'b0;
+            snapshot_band        <= CTRL_RESET[5:4];
+            snapshot_coarse      <= CTRL_RESET[11:8];
+            snapshot_fine        <= CTRL_RESET[15:12];
+            snapshot_mode        <= RESET_HOLD ? 3'd3 : 3'd4;
+            snapshot_cause       <= 2'd0;
+            snapshot_error       <= 6'sd0;
+            snapshot_half_period <= RESET_HALF;
+            snapshot_gain        <= RESET_GAIN;
+        end else begin
+            if (valid)
+                last_error <= error;
+
+            snapshot_count <= (snapshot_count == 6'(SNAPSHOT_CYCLES - 1)) ? 6'd0
+                                                                          : snapshot_count + 6'd1;
+            if (snapshot_count == 6'd0) begin
+                snapshot_toggle      <= ~snapshot_toggle;
+                snapshot_band        <= band_code;
+                snapshot_coarse      <= coarse_code;
+                snapshot_fine        <= fine_code;
+                snapshot_mode        <= mode;
+                snapshot_cause       <= cause;
+                snapshot_error       <= last_error;
+                snapshot_half_period <= half_period;
+                snapshot_gain        <= gain;
+            end
+        end
+    end
 
 endmodule

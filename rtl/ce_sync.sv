@@ -3,7 +3,9 @@
 // =============================================================================
 `timescale 1ps/1fs
 
-module ce_sync (
+module ce_sync #(
+    parameter bit RESET_VALUE = 1'b0
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic d,
@@ -14,8 +16,8 @@ module ce_sync (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            meta <= 1'b0;
-            q    <= 1'b0;
+            meta <= RESET_VALUE;
+            q    <= RESET_VALUE;
         end else begin
             meta <= d;
             q    <= meta;

@@ -3,127 +3,219 @@
 // =============================================================================
 `timescale 1ps/1fs
 
-module tb_reset;
+module tb_reset #(
+    parameter logic [31:0] CTRL_RESET  = 32'd0,
+    parameter logic [3:0]  LIMIT_RESET = 4'd4,
+    parameter real         BUS_SKEW    = 1234.0
+);
 
-    localparam int CHECK_CYCLES = 200;
+    localparam int          WAIT_FREE   = 40;
+    localparam int          WAIT_BUS    = 30;
+    localparam int          RUN_CYCLES  = 400;
+    localparam logic [7:0]  CTRL        = 8'h00;
+    localparam logic [7:0]  STATUS      = 8'h04;
+    localparam logic [7:0]  ERROR       = 8'h0C;
+    localparam logic [7:0]  WATCHDOG    = 8'h14;
+    localparam logic [31:0] ENABLE      = 32'h1;
+    localparam logic [31:0] SEARCH      = 32'h4;
+    localparam bit          HELD        = CTRL_RESET[0] && CTRL_RESET[1] && !CTRL_RESET[2];
 
-    logic       rst_n;
-    logic [1:0] preset_band;
-    logic       preset_track;
-    logic [3:0] preset_coarse;
-    logic [3:0] preset_fine;
-    logic       clk_free;
-    logic       clk_logic;
-    logic [7:0] arb;
-    logic       swap;
-    logic [1:0] band;
-    logic [3:0] coarse;
-    logic [3:0] fine;
-    logic       load;
-    logic       en;
-    logic       locked;
-    logic       lol;
+    logic        rst_n;
+    logic        clk_free;
+    logic        clk_logic;
+    logic [7:0]  arb;
+    logic        swap;
+    logic [1:0]  band;
+    logic [3:0]  coarse;
+    logic [3:0]  fine;
+    logic        load;
+    logic        en;
+    logic        clk_bus;
+    logic        bus_valid;
+    logic        bus_write;
+    logic [7:0]  bus_addr;
+    logic [31:0] bus_wdata;
+    logic [31:0] bus_rdata;
+    logic        locked;
+    logic        lol;
+    logic        ref_lost;
+    logic        cal_fail;
 
-    ce_logic dut (.*);
+    ce_logic #(
+        .CTRL_RESET  (CTRL_RESET),
+        .LIMIT_RESET (LIMIT_RESET)
+    ) dut (.*);
 
-    ce_loop_model model (.*);
+    ce_loop_model #(
+        .BUS_SKEW (BUS_SKEW)
+    ) model (.*);
 
     int failures = 0;
     int unknowns = 0;
+    bit checking = 1'b0;
 
     task automatic fail(input string message);
         failures++;
         $display("FAIL: %s", message);
     endtask
 
-    function automatic logic [16:0] outputs();
-        return {swap, band, coarse, fine, load, en, locked, lol};
-    endfunction
-
-    // Every output after every clk_logic edge
-    task automatic check_known(input string name, input int cycles);
-        for (int cycle = 0; cycle < cycles; cycle++) begin
-            @(posedge clk_logic);
-            #1;
-            if ($isunknown(outputs())) begin
-                unknowns++;
-                fail($sformatf("%s: unknown output %b at clk_logic edge %0d", name, outputs(), cycle));
-            end
+    task automatic finish();
+        $display("reset_unknowns = %0d", unknowns);
+        $display("failures = %0d", failures);
+        if (failures == 0) begin
+            $display("PASS");
+            $finish;
         end
+        $fatal(1, "FAIL: %0d failed checks", failures);
     endtask
 
-    // Reset, then count clk_free edges to en
-    task automatic reset(input string name);
-        int edges = 0;
-        rst_n = 1'b0;
-        #1;
-        if (en !== 1'b0 || locked !== 1'b0 || lol !== 1'b0)
-            fail($sformatf("%s: en %b locked %b lol %b in reset", name, en, locked, lol));
-        #20000;
-        @(negedge clk_free);
-        rst_n = 1'b1;
-        while (en !== 1'b1 && edges < 20) begin
+    // =========================================================================
+    // Unknown outputs
+    // =========================================================================
+    // Every output at every clk_free edge and at every change, from the first
+    // reset on.
+
+    wire [55:0] outputs = {swap, band, coarse, fine, load, en, bus_rdata, locked, lol, ref_lost,
+                           cal_fail};
+
+    always @(outputs or clk_free)
+        if (checking && $isunknown(outputs)) begin
+            unknowns++;
+            if (unknowns <= 10)
+                fail($sformatf("unknown output %b at %0t", outputs, $time));
+        end
+
+    // =========================================================================
+    // Waits, each with a count
+    // =========================================================================
+
+    task automatic wait_free(input string name, input logic expected, input int limit,
+                             output int edges);
+        edges = 0;
+        while (en !== expected && edges < limit) begin
             @(posedge clk_free);
             #1;
             edges++;
         end
-        if (edges < 8 || edges > 12)
-            fail($sformatf("%s: en after %0d clk_free edges", name, edges));
+        if (en !== expected) begin
+            fail($sformatf("%s: en not %b after %0d clk_free edges", name, expected, limit));
+            finish();
+        end
     endtask
 
-    task automatic expect_codes(input string name, input logic [1:0] band_expected,
-                                input logic [3:0] coarse_expected, input logic [3:0] fine_expected);
-        if (band !== band_expected || coarse !== coarse_expected || fine !== fine_expected)
-            fail($sformatf("%s: codes %b %b %b, expected %b %b %b", name, band, coarse, fine,
-                           band_expected, coarse_expected, fine_expected));
+    task automatic wait_lost(input string name, input logic expected, input int limit,
+                             output int cycles);
+        cycles = 0;
+        while (ref_lost !== expected && cycles < limit) begin
+            @(posedge clk_bus);
+            #1;
+            cycles++;
+        end
+        if (ref_lost !== expected) begin
+            fail($sformatf("%s: ref_lost not %b after %0d bus cycles", name, expected, limit));
+            finish();
+        end
     endtask
+
+    task automatic expect_register(input string name, input logic [7:0] address,
+                                   input logic [31:0] mask, input logic [31:0] expected);
+        logic [31:0] value;
+        model.read_register(address, value);
+        if ((value & mask) !== (expected & mask))
+            fail($sformatf("%s: register %h reads %h, expected %h under mask %h", name, address,
+                           value, expected, mask));
+    endtask
+
+    task automatic power_up(input string name);
+        int edges;
+        rst_n = 1'b0;
+        model.forget_line();
+        #1;
+        checking = 1'b1;
+        if (en !== 1'b0 || locked !== 1'b0 || lol !== 1'b0 || ref_lost !== 1'b0 || cal_fail !== 1'b0)
+            fail($sformatf("%s: en %b locked %b lol %b ref_lost %b cal_fail %b in reset", name,
+                           en, locked, lol, ref_lost, cal_fail));
+        #20000;
+        if (model.running)
+            @(negedge clk_free);
+        rst_n = 1'b1;
+    endtask
+
+    // =========================================================================
+    // Cases
+    // =========================================================================
 
     initial begin
+        int   count;
         logic load_before;
 
+        rst_n = 1'b1;
         for (int k = 0; k < 8; k++)
             model.offset_ps[k] = 0.4 * k - 1.4;
         model.path_ps = 103.0;
 
-        // Cold start codes, and a load at the first edge
-        preset_band   = 2'd2;
-        preset_track  = 1'b0;
-        preset_coarse = 4'd9;
-        preset_fine   = 4'd6;
-        reset("cold");
+        // Reference present from power-up
+        power_up("cold");
+        wait_free("cold", 1'b1, WAIT_FREE, count);
+        if (count < 8 || count > 12)
+            fail($sformatf("cold: en after %0d clk_free edges", count));
+        if (ref_lost !== 1'b0)
+            fail("cold: ref_lost set with the reference present");
         #1;
-        expect_codes("cold", 2'd2, 4'b0001, 4'd0);
+        if (band !== CTRL_RESET[5:4] || coarse !== (CTRL_RESET[11:8] ^ (CTRL_RESET[11:8] >> 1))
+            || fine !== CTRL_RESET[15:12])
+            fail($sformatf("cold: codes %b %b %b before the first edge", band, coarse, fine));
         load_before = load;
-        @(posedge clk_logic);
-        #1;
-        if (load === load_before)
-            fail("cold: no load toggle at the first clk_logic edge");
-        expect_codes("cold", 2'd2, 4'b0001, 4'd0);
-        check_known("cold", CHECK_CYCLES);
+        count       = 0;
+        while (load === load_before && count < 4) begin
+            @(posedge clk_free);
+            #1;
+            count++;
+        end
+        if (load === load_before || count > 1)
+            fail($sformatf("cold: no load toggle at the first clk_logic edge (%0d clk_free edges)",
+                           count));
+        if (HELD && dut.sequencer.mode !== 3'd3)
+            fail($sformatf("cold: mode %0d after the first edge, preset to track",
+                           dut.sequencer.mode));
 
-        // Reset in the middle of a run clears en at once
+        expect_register("cold", CTRL,     32'hffff_ffff, CTRL_RESET & 32'h000F_FF37);
+        expect_register("cold", WATCHDOG, 32'hffff_ffff, 32'(LIMIT_RESET));
+        expect_register("cold", ERROR,    32'h0000_000f, 32'd0);
+        model.write_register(WATCHDOG, 32'd1);
+        expect_register("cold", WATCHDOG, 32'hffff_ffff, 32'd3);
+        model.write_register(WATCHDOG, 32'(LIMIT_RESET));
+        if (!HELD) begin
+            model.write_register(CTRL, ENABLE | SEARCH);
+            repeat (RUN_CYCLES) @(posedge clk_free);
+            model.write_register(CTRL, 32'd0);
+        end
+        repeat (RUN_CYCLES) @(posedge clk_free);
+        if (ref_lost !== 1'b0)
+            fail("cold: ref_lost set during the run");
+
+        // Reset in the middle of a run
         rst_n = 1'b0;
         #1;
-        if (en !== 1'b0 || locked !== 1'b0 || lol !== 1'b0)
-            fail("run: en, locked or lol set 1 ps into reset");
+        if (en !== 1'b0 || locked !== 1'b0 || lol !== 1'b0 || ref_lost !== 1'b0)
+            fail("run: en, locked, lol or ref_lost set 1 ps into reset");
 
-        // Held codes
-        preset_band   = 2'd1;
-        preset_track  = 1'b1;
-        preset_coarse = 4'd9;
-        preset_fine   = 4'd6;
-        reset("held");
-        #1;
-        expect_codes("held", 2'd1, 4'b1101, 4'd6);
-        check_known("held", CHECK_CYCLES);
+        // Power-up with no reference, which arrives later
+        model.running = 1'b0;
+        power_up("absent");
+        wait_lost("absent", 1'b1, WAIT_BUS, count);
+        $display("absent: ref_lost %0d bus cycles after reset release", count);
+        if (en !== 1'b0)
+            fail("absent: en set with no reference");
+        expect_register("absent", ERROR,  32'h0000_000f, 32'd3);
+        expect_register("absent", STATUS, 32'h0000_0205, 32'h0000_0204);
+        model.running = 1'b1;
+        wait_lost("absent", 1'b0, WAIT_BUS, count);
+        wait_free("absent", 1'b1, WAIT_FREE, count);
+        expect_register("absent", ERROR, 32'h0000_000f, 32'd0);
+        repeat (RUN_CYCLES) @(posedge clk_free);
 
-        $display("reset_unknowns = %0d", unknowns);
-        $display("failures = %0d", failures);
-        if (failures == 0)
-            $display("PASS");
-        else
-            $fatal(1, "FAIL: %0d failed checks", failures);
-        $finish;
+        finish();
     end
 
 endmodule
