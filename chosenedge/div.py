@@ -28,17 +28,17 @@ class FrameError(ValueError):
 
 BENCH_PARTS = """\
 .subckt div_bench_driver in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=2
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=2
-Nn2 out mid vss vss nmos_rvt l=20n nfin=6
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=6
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nn2 out mid vss vss nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}
 Cmid mid vss {cwire}
 Cout out vss {cwire}
 .ends div_bench_driver
 
 .subckt div_bench_gate in vdd vss nfin=2
-Nn out in vss vss nmos_rvt l=20n nfin={nfin}
-Np out in vdd vdd pmos_rvt l=20n nfin={nfin}
+Nn out in vss vss nmos_rvt l=20n nfin={nfin} asej={nfin*ajfin} adej={nfin*ajfin} psej={nfin*pjfin} pdej={nfin*pjfin}
+Np out in vdd vdd pmos_rvt l=20n nfin={nfin} asej={nfin*ajfin} adej={nfin*ajfin} psej={nfin*pjfin} pdej={nfin*pjfin}
 Cout out vss {cwire}
 .ends div_bench_gate
 """
@@ -47,11 +47,21 @@ Cout out vss {cwire}
 # ngspice no operating point at full supply at the cold corner.
 SUPPLY = "Vdd vdd 0 pwl(0 0 200p {vdd})\n"
 
+# The divider decks step the supply up in 1 ps. A ramp through about 0.4 V, or
+# a loose time-step control, stops ngspice with "timestep too small" on the
+# clock driver at the cold corner, so trtol and reltol are tightened as well.
+DECK_SUPPLY = ("Vdd vdd 0 pwl(0 0 1p {vdd})\n"
+               "Vdd_div vdd_div 0 pwl(0 0 1p {vdd})\n")
+DECK_OPTIONS = "method=trap trtol=1 reltol=1e-4"
+
 TOP = """\
 Xclk_drive src clk_in vdd 0 div_bench_driver
 Xclkbuf    clk_in clk vdd 0 ce_clkbuf
 Xen_drive  en_src en vdd 0 div_bench_driver
-Xdiv       clk en clk_free clk_logic win vdd 0 ce_div8
+Xdiv       clk en clk_free clk_logic win vdd_div 0 ce_div8
+
+* coarse line input, the other load of the clock buffer
+Xline   clk       vdd 0 div_bench_gate nfin=8
 
 * logic and edge gate loads
 Xfree1  clk_free  vdd 0 div_bench_gate
@@ -67,16 +77,40 @@ Xwin2   win       vdd 0 div_bench_gate nfin=1
 """
 
 
-def clock_pwl(start_ps, stop_ps, gaps=()):
-    """Reference pulses from start_ps to stop_ps, held low inside each (begin, end) gap."""
+def time_text(time_ps):
+    """A time in picoseconds for a PWL list, exact to a femtosecond at any length of run."""
+    return f"{round(float(time_ps), 3):.12g}p"
+
+
+def clock_pwl(start_ps, stop_ps, gaps=(), high_gaps=()):
+    """Reference pulses from start_ps to stop_ps.
+
+    No edge rises inside a (begin, end) gap. In a gap of gaps the clock is held
+    low; in one of high_gaps the pulse before it stays high until half a period
+    before the first edge after it.
+    """
+    for begin, end in list(gaps) + list(high_gaps):
+        if end <= begin:
+            raise FrameError(f"clock gap ({begin}, {end}) is empty")
+    half = PERIOD_PS / 2
+
+    def inside(edge, spans):
+        return any(begin <= edge < end for begin, end in spans)
+
     points = ["0 0"]
-    high_ps = PERIOD_PS / 2 - EDGE_PS
     edge = start_ps
     while edge + PERIOD_PS <= stop_ps:
-        if not any(begin <= edge < end for begin, end in gaps):
-            rise_end = edge + EDGE_PS
-            fall = rise_end + high_ps
-            points += [f"{edge:g}p 0", f"{rise_end:g}p {{vdd}}", f"{fall:g}p {{vdd}}", f"{fall + EDGE_PS:g}p 0"]
+        if inside(edge, gaps) or inside(edge, high_gaps):
+            edge += PERIOD_PS
+            continue
+        fall = edge + half
+        following = edge + PERIOD_PS
+        if inside(following, high_gaps):
+            while inside(following, high_gaps):
+                following += PERIOD_PS
+            fall = following - half
+        points += [f"{time_text(edge)} 0", f"{time_text(edge + EDGE_PS)} {{vdd}}",
+                   f"{time_text(fall)} {{vdd}}", f"{time_text(fall + EDGE_PS)} 0"]
         edge += PERIOD_PS
     return "pwl(" + " ".join(points) + ")"
 
@@ -86,23 +120,24 @@ def level_pwl(changes_ps, edge_ps=20.0):
     points = ["0 0"]
     level = 0
     for time in changes_ps:
-        points.append(f"{time:g}p {'{vdd}' if level else 0}")
+        points.append(f"{time_text(time)} {'{vdd}' if level else 0}")
         level ^= 1
-        points.append(f"{time + edge_ps:g}p {'{vdd}' if level else 0}")
+        points.append(f"{time_text(time + edge_ps)} {'{vdd}' if level else 0}")
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(title, clock, enable, stop_ns, step_ps, probe_file, extra=""):
+def deck(title, clock, enable, stop_ns, step_ps, probe_file, extra="", probes=(), options=""):
     names = " ".join(f"v({name})" for name in OUTPUTS)
+    names = " ".join([names, *probes])
     return (f"* {title}\n"
             + spice.includes()
             + BENCH_PARTS
-            + SUPPLY
+            + DECK_SUPPLY
             + f"Vsrc src 0 {clock}\n"
             + f"Ven en_src 0 {enable}\n"
             + TOP
             + extra
-            + ".options method=trap\n"
+            + f".options {DECK_OPTIONS} {options}".rstrip() + "\n"
             + ".control\n"
             + f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p uic\n"
             + "set wr_singlescale\nset wr_vecnames\n"
@@ -193,6 +228,28 @@ def narrowest_pulse(signals, start, stop, level):
     if not np.isfinite(narrowest):
         raise FrameError("no complete pulse in the judging window")
     return narrowest
+
+
+def count_through_stop(clock_rises, rises, stop, restart):
+    """Reference periods in the output cycle that spans a stop from stop to restart."""
+    rises = np.asarray(rises, dtype=float)
+    before = rises[rises < stop]
+    after = rises[rises >= restart]
+    if before.size == 0 or after.size == 0:
+        raise FrameError("no output edge on one side of the stop")
+    return int(np.diff(edge_index(clock_rises, [before[-1], after[0]]))[0])
+
+
+def stays_low(t, v, start, stop, level):
+    """True when v stays below level at every sample from start to stop."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if stop <= start:
+        raise FrameError("empty judging window")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise FrameError("a signal has no samples in the judging window")
+    return bool(np.max(v[inside]) < level)
 
 
 def average_power(t, current, vdd, start, stop):

@@ -212,3 +212,125 @@ def test_level_pwl_toggles():
 def test_read_of_a_missing_wave_file_raises(tmp_path):
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(tmp_path / "div.dat", ["v(clk)"])
+
+
+def test_time_text_keeps_every_digit_past_a_microsecond():
+    assert div.time_text(1030112.5) == "1030112.5p"
+    assert div.time_text(2090025.0) == "2090025p"
+    assert div.time_text(100.0000004) == "100p"
+
+
+def test_clock_pwl_times_past_a_microsecond_are_exact():
+    text = div.clock_pwl(1030150, 1030500)
+    assert text == "pwl(0 0 1030150p 0 1030165p {vdd} 1030275p {vdd} 1030290p 0)"
+
+
+def test_clock_pwl_holds_high_in_a_high_gap():
+    text = div.clock_pwl(0, 2000, high_gaps=[(500, 1500)])
+    pairs = text[4:-1].split()
+    times = [float(item[:-1]) for item in pairs[2::2]]
+    levels = pairs[3::2]
+    assert len(times) == 4 * 4
+    # the pulse at 250 ps rises and falls half a period before the edge at 1500 ps
+    assert times[4:8] == [250, 265, 1375, 1390]
+    assert levels[4:8] == ["0", "{vdd}", "{vdd}", "0"]
+    assert times[8] == 1500
+
+
+def test_clock_pwl_rejects_an_empty_gap():
+    with pytest.raises(div.FrameError):
+        div.clock_pwl(0, 2000, gaps=[(500, 500)])
+    with pytest.raises(div.FrameError):
+        div.clock_pwl(0, 2000, high_gaps=[(900, 600)])
+
+
+# -----------------------------------------------------------------------------
+# Stops and power-up
+# -----------------------------------------------------------------------------
+
+def stopped_clock(stop_edge=20, gap=400, edges=60):
+    """Reference rises with no edge for gap periods after edge stop_edge."""
+    index = np.arange(edges)
+    return np.where(index < stop_edge, index, index + gap) * T + 100e-12
+
+
+def test_count_through_a_stop_with_the_state_held():
+    clock = stopped_clock()
+    free = clock[3::8] + 40e-12
+    stop, restart = clock[19] + T, clock[20] - T / 2
+    assert div.count_through_stop(clock, free, stop, restart) == 8
+
+
+def test_count_through_a_stop_that_lost_the_state():
+    clock = stopped_clock()
+    free = np.concatenate([clock[3:20:8], clock[22::8]]) + 40e-12
+    stop, restart = clock[19] + T, clock[20] - T / 2
+    assert div.count_through_stop(clock, free, stop, restart) == 3
+
+
+def test_count_through_a_stop_needs_edges_on_both_sides():
+    clock = stopped_clock()
+    free = clock[3:20:8] + 40e-12
+    with pytest.raises(div.FrameError):
+        div.count_through_stop(clock, free, clock[19] + T, clock[20] - T / 2)
+    with pytest.raises(div.FrameError):
+        div.count_through_stop(clock, free + 100 * T, 0.5 * T, 99 * T)
+
+
+def test_stays_low_catches_a_pulse_at_either_end():
+    t = np.linspace(0, 10e-9, 1001)
+    flat = np.full_like(t, 0.02)
+    early = np.where((t > 1e-9) & (t < 1.3e-9), VDD, 0.02)
+    late = np.where((t > 8e-9) & (t < 8.3e-9), VDD, 0.02)
+    assert div.stays_low(t, flat, 0, 10e-9, VDD / 2)
+    assert not div.stays_low(t, early, 0, 10e-9, VDD / 2)
+    assert not div.stays_low(t, late, 0, 10e-9, VDD / 2)
+    assert div.stays_low(t, late, 0, 7e-9, VDD / 2)
+
+
+def test_stays_low_without_samples_raises():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(div.FrameError):
+        div.stays_low(t, np.zeros_like(t), 20e-9, 30e-9, VDD / 2)
+    with pytest.raises(div.FrameError):
+        div.stays_low(t, np.zeros_like(t), 5e-9, 5e-9, VDD / 2)
+
+
+# -----------------------------------------------------------------------------
+# Deck text
+# -----------------------------------------------------------------------------
+
+def test_bench_devices_carry_the_junction_rule():
+    devices = [line for line in div.BENCH_PARTS.splitlines() if line.startswith("N")]
+    assert len(devices) == 6
+    for line in devices:
+        for key in ("asej=", "adej=", "psej=", "pdej="):
+            assert key in line
+
+
+def test_deck_probes_the_divider_supply(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{key}.sp"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    text = div.deck("title", div.clock_pwl(400, 1000), div.level_pwl([500]), 1, 50, "x.dat",
+                    probes=["i(vdd_div)"])
+    assert text.startswith("* title\n")
+    assert "ce_div8\n" in text and "vdd_div 0 ce_div8" in text
+    assert "Vdd_div vdd_div 0" in text
+    assert "tran 50p 1n 0 50p uic" in text
+    assert ".options method=trap trtol=1 reltol=1e-4\n" in text
+    assert "wrdata x.dat v(clk) v(clk_free) v(clk_logic) v(win) i(vdd_div)\n" in text
+
+
+def test_deck_without_the_signoff_header_raises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(Exception):
+        div.deck("title", div.clock_pwl(400, 1000), div.level_pwl([500]), 1, 50, "x.dat")
+
+
+def test_read_of_a_garbled_wave_file_raises(tmp_path):
+    path = tmp_path / "div.dat"
+    path.write_text(" time v(clk)\n 0.0 0.0\n 1e-12 garbled\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(path, ["v(clk)"])
