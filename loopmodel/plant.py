@@ -83,3 +83,101 @@ def encoder_error(arb_swap0, arb_swap1):
     ones0 = bin(arb_swap0).count("1")
     ones1 = bin(arb_swap1).count("1")
     return (2 * ones0 - ARBITERS) - (2 * ones1 - ARBITERS)
+
+
+# =============================================================================
+# Fitted plant
+# =============================================================================
+
+@dataclass
+class MeasuredLine:
+    """Line delay from measured tap delays and fine delays, per band.
+
+    taps_ps[band][coarse] is tap coarse after the line input, and
+    fine_ps[band][fine] the fine path over fine code 0, or None for a band
+    whose fine line was not measured. Differences of the fine line's own
+    delay between bands are left out.
+    """
+
+    taps_ps: list
+    fine_ps: list
+
+    def __post_init__(self):
+        if len(self.taps_ps) != 4 or any(len(taps) != COARSE_CODES for taps in self.taps_ps):
+            raise ValueError("taps_ps needs 16 tap delays for each of 4 bands")
+        if len(self.fine_ps) != 4:
+            raise ValueError("fine_ps needs an entry for each of 4 bands")
+        for band, fine in enumerate(self.fine_ps):
+            if fine is not None and (len(fine) != FINE_CODES or fine[0] != 0.0):
+                raise ValueError(f"fine_ps of band {band} needs 16 delays starting at 0")
+
+    def has_fine(self, band):
+        return self.fine_ps[band] is not None
+
+    def coarse_step_ps(self, band):
+        return self.taps_ps[band][-1] / (COARSE_CODES - 1)
+
+    def fine_step_ps(self, band):
+        if not self.has_fine(band):
+            raise ValueError(f"no fine delays measured in band {band}")
+        return self.fine_ps[band][-1] / (FINE_CODES - 1)
+
+    def delay_ps(self, band, coarse, fine):
+        if not (0 <= band < 4 and 0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
+            raise ValueError(f"code out of range: band {band}, coarse {coarse}, fine {fine}")
+        delay = self.taps_ps[band][coarse]
+        if fine:
+            if not self.has_fine(band):
+                raise ValueError(f"fine code {fine} in band {band}, whose fine line was not measured")
+            delay += self.fine_ps[band][fine]
+        return delay
+
+
+def gaussian_offsets(sigma_t_ps):
+    """Arbiter offsets whose sixteen interchanged thresholds sit at the Gaussian's sixteenths.
+
+    With swap 0 arbiter k switches at -offsets[k], with swap 1 at +offsets[k];
+    taking the even quantiles as offsets puts the odd ones, mirrored, on the
+    other orientation, so no two thresholds coincide.
+    """
+    from scipy.special import ndtri
+
+    quantiles = sigma_t_ps * ndtri((np.arange(2 * ARBITERS) + 0.5) / (2 * ARBITERS))
+    return tuple(float(value) for value in quantiles[1::2])
+
+
+class ErfDetector(Detector):
+    """The STDC as its erf transfer: arbiter offsets at the Gaussian's quantiles, no noise.
+
+    decide() gives the staircase of the sixteen thresholds. expected_count()
+    gives the smooth transfer for small-signal work.
+    """
+
+    def __init__(self, sigma_t_ps, skew_ps=0.0):
+        super().__init__(sigma_t_ps, gaussian_offsets(sigma_t_ps), skew_ps, seed=1)
+
+    def decide(self, late_ps, swap):
+        lead = late_ps - self.skew_ps
+        if swap:
+            lead = -lead
+        bits = (lead + np.asarray(self.offsets_ps)) > 0
+        return int(sum(int(bit) << k for k, bit in enumerate(bits)))
+
+    def count(self, late_ps, swap):
+        return bin(self.decide(late_ps, swap)).count("1")
+
+    def expected_count(self, late_ps, swap):
+        from scipy.special import erf
+
+        lead = late_ps - self.skew_ps
+        if swap:
+            lead = -lead
+        return float(ARBITERS / 2 * (1.0 + erf(lead / (np.sqrt(2.0) * self.sigma_t_ps))))
+
+    def slope(self):
+        """dE/d(late) at the centre, per ps: 2N sqrt(2 / pi) / sigma_T with 2N = 16."""
+        return 2 * ARBITERS * np.sqrt(2.0 / np.pi) / self.sigma_t_ps
+
+    def resolution_ps(self):
+        """sqrt(2 pi) sigma_T / 2N, the delay of one arbiter flip (two units of E) at the centre."""
+        return np.sqrt(2.0 * np.pi) * self.sigma_t_ps / (2 * ARBITERS)

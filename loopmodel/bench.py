@@ -1,0 +1,96 @@
+# =============================================================================
+# bench.py -- model figures from one corner's fit
+# =============================================================================
+
+import math
+
+from loopmodel import analysis
+from loopmodel import chip as chipmodel
+
+SWEEP_STARTS  = 64
+RELOCK_STARTS = 8
+
+
+def figures(fit, folder, figure, note):
+    plant = analysis.plant_from_fit(fit)
+    line, detector = plant.line, plant.detector
+
+    # ---- plant ----
+    for band in range(4):
+        text = f"band {band}: coarse step {line.coarse_step_ps(band):.2f} ps"
+        if line.has_fine(band):
+            text += (f", fine step {line.fine_step_ps(band):.3f} ps, "
+                     f"fine range over coarse step {line.fine_ps[band][-1] / line.coarse_step_ps(band):.3f}")
+        note(text)
+    note(f"detector: sigma_T {detector.sigma_t_ps:.3f} ps, resolution {detector.resolution_ps():.3f} ps, "
+         f"slope {detector.slope():.3f} per ps, interchanged centre {detector.skew_ps:+.3f} ps")
+    note(f"divider: clk_free {plant.free_ps:.1f} ps, clk_logic {plant.logic_ps:.1f} ps after the reference "
+         f"edge, window at edge {plant.window_edge}; code latency {chipmodel.CODE_LAG_EDGES} pairs (logic pipeline)")
+
+    # ---- cold starts over one period ----
+    sweep = analysis.phase_sweep(plant, SWEEP_STARTS)
+    for start in sweep:
+        note(f"start {start.base_ps:6.1f} ps: band {start.band}, n {start.half_period}, "
+             f"lock {start.lock_us:.3f} us, codes {start.codes.coarse}/{start.codes.fine}, "
+             f"delay {start.delay_ps:.1f} ps against first period {start.first_ps:.1f} ps"
+             + (", first alignment below code 1" if start.below_code1 else "")
+             + ("" if not start.miss else ", MISSED"))
+    bus_us = chipmodel.BUS_PERIOD_PS * 1e-6
+    locked = [start for start in sweep if start.locked]
+    for start in sweep:
+        if not start.locked:
+            note(f"start {start.base_ps:.1f} ps never locked (cause {start.cause})")
+    misses = sum(start.miss for start in sweep)
+    below = sum(start.below_code1 for start in sweep)
+    bands = sorted({(start.band, start.half_period) for start in locked})
+    note(f"bands kept (band, n): {bands}")
+    note(f"{below} of {len(sweep)} starts had their first alignment below code 1 and lock one period "
+         f"above it, which the first period's definition allows")
+    figure("period_misses", misses)
+    figure("below_code1_starts", below)
+
+    # A start that never locks counts at the end of its read-out, a bound that fails the row.
+    index, cold = analysis.worst([start.lock_us if start.locked else analysis.LOCK_READS * bus_us
+                                  for start in sweep])
+    note(f"slowest cold lock at an initial phase of {sweep[index].base_ps:.1f} ps, counted from rst_n release "
+         f"with ENABLE | SEARCH written on the first bus cycle")
+    figure("cold_lock_us", cold)
+    if not locked:
+        raise analysis.ModelError("no start locked, so relock and bandwidth have no loop to measure")
+
+    # ---- relock after a 1 us loss ----
+    step = max(len(locked) // RELOCK_STARTS, 1)
+    trials = []
+    for k, start in enumerate(locked[::step][:RELOCK_STARTS]):
+        time_us, before, after = analysis.relock(plant, start.base_ps, seed=100 + k,
+                                                 bus_phase_ps=2100.0 + 977.0 * k, offset_ps=1237.0 * k)
+        note(f"relock from {start.base_ps:.1f} ps: {time_us:.3f} us, codes {before.coarse}/{before.fine} "
+             f"before the loss, {after.coarse}/{after.fine} after")
+        trials.append(time_us if math.isfinite(time_us) else analysis.RELOCK_READS * bus_us)
+    _, relock = analysis.worst(trials)
+    figure("relock_us", relock)
+
+    # ---- tracking bandwidth ----
+    widths = []
+    for band, count in bands:
+        gain = analysis.loop_gain(plant, band, count)
+        width, peak = analysis.bandwidth(plant, band, count)
+        closed = analysis.closed_form_bandwidth(gain)
+        note(f"band {band}, n {count}: loop gain {gain:.4f} per update, bandwidth {width / 1e6:.3f} MHz "
+             f"simulated, {closed / 1e6:.3f} MHz closed form, peak {20 * math.log10(peak):+.2f} dB")
+        widths.append(width / 1e6)
+    _, width = analysis.worst(widths)
+    figure("bandwidth_mhz", width)
+
+    # ---- 20 ps phase step in lock, for the comparison with transistors ----
+    settles = []
+    for band, count in bands:
+        for size in (20.0, -20.0):
+            settle, held = analysis.step_settling(plant, band, count, step_ps=size)
+            note(f"band {band}, n {count}: a {size:+.0f} ps reference step settles to within 3 ps in "
+                 f"{settle * 1e3:.0f} ns, lock {'held' if held else 'lost'}")
+            settles.append(settle)
+    _, settle = analysis.worst(settles)
+    figure("step_settle_us", settle)
+    return {"cold_lock_us": cold, "relock_us": relock, "period_misses": misses, "below_code1_starts": below,
+            "bandwidth_mhz": width, "step_settle_us": settle}

@@ -1,0 +1,272 @@
+# =============================================================================
+# test_model_fit.py -- block-run readers and fits of the model bench
+# =============================================================================
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import ndtri
+
+from chosenedge import model_fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# -----------------------------------------------------------------------------
+# Line taps and fine delays
+# -----------------------------------------------------------------------------
+
+def tap_edges(steps, starts=(330.0, 580.0, 830.0, 1080.0)):
+    rises = []
+    for k in range(16):
+        rises.append(np.array([start + sum(steps[:k]) for start in starts]))
+    return rises
+
+
+def test_tap_delays_known_steps():
+    steps = [20.0 + 0.1 * k for k in range(15)]
+    delays = model_fit.tap_delays(tap_edges(steps))
+    assert delays[0] == 0.0
+    assert delays[15] == pytest.approx(sum(steps), abs=1e-9)
+    assert delays[1] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_tap_delays_missing_tap_fails():
+    rises = tap_edges([20.0] * 15)
+    rises[7] = np.array([])
+    with pytest.raises(model_fit.FitError):
+        model_fit.tap_delays(rises)
+
+
+def fine_edges(step_ps, base_ps=140.0):
+    codes = model_fit.fine_codes()
+    line, out = [], []
+    for k, code in enumerate(codes):
+        edge = model_fit.FIRST_EDGE_PS + (model_fit.FINE_LEAD + k) * model_fit.PERIOD_PS + 28.0
+        line.append(edge)
+        out.append(edge + base_ps + step_ps * code)
+    return np.array(line), np.array(out)
+
+
+def test_fine_delays_known_step():
+    delays = model_fit.fine_delays(*fine_edges(1.6))
+    assert delays[0] == 0.0
+    assert delays[15] == pytest.approx(24.0, abs=1e-9)
+    assert np.diff(delays) == pytest.approx(np.full(15, 1.6))
+
+
+def test_fine_delays_path_longer_than_a_period():
+    delays = model_fit.fine_delays(*fine_edges(1.6, base_ps=265.0))
+    assert delays[15] == pytest.approx(24.0, abs=1e-9)
+
+
+def test_fine_delays_doubled_step_is_seen():
+    single = model_fit.fine_delays(*fine_edges(1.6))
+    double = model_fit.fine_delays(*fine_edges(3.2))
+    assert double[15] / single[15] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_fine_delays_repeat_drift_fails():
+    line, out = fine_edges(1.6)
+    out[-1] += 1.0
+    with pytest.raises(model_fit.FitError, match="moved"):
+        model_fit.fine_delays(line, out)
+
+
+def test_fine_delays_lost_edge_fails():
+    line, out = fine_edges(1.6)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fine_delays(np.delete(line, 5), out)
+
+
+def test_half_period_counts():
+    assert model_fit.half_period_counts([k * 20.0 for k in range(16)]) == {6, 7}
+    assert model_fit.half_period_counts([k * 25.0 for k in range(16)]) == {5}
+    assert None in model_fit.half_period_counts([k * 9.0 for k in range(16)])
+
+
+def test_candidate_bands():
+    table = [[k * step for k in range(16)] for step in (15.0, 19.0, 26.0, 34.0)]
+    # 125 / 19 = 6.6: six or seven steps, so band 1 or band 2
+    assert model_fit.candidate_bands(table) == [1, 2]
+    table[1] = [k * 21.0 for k in range(16)]
+    assert model_fit.candidate_bands(table) == [1]
+    # the same mean step with seven short steps first can count seven or eight
+    table[1] = list(np.cumsum([0.0] + [17.0] * 7 + [25.0] * 8))
+    assert model_fit.candidate_bands(table) == [1, 2]
+    with pytest.raises(model_fit.FitError):
+        model_fit.candidate_bands([[k * 10.0 for k in range(16)]] * 4)
+
+
+# -----------------------------------------------------------------------------
+# STDC
+# -----------------------------------------------------------------------------
+
+def arbiter_points(sigma, centre, grid):
+    """Signed counts of eight arbiters with thresholds at the Gaussian's eighths around centre."""
+    thresholds = centre + sigma * ndtri((np.arange(8) + 0.5) / 8)
+    points = []
+    for delay in grid:
+        count = int(np.sum(np.where(delay > thresholds, 1, -1)))
+        points.append((float(delay), count))
+    return points
+
+
+@pytest.mark.parametrize("sigma", [2.0, 4.0])
+def test_erf_fit_recovers_sigma(sigma):
+    grid = np.linspace(-3 * sigma, 3 * sigma, 25)
+    groups = [arbiter_points(sigma, -1.0, grid), arbiter_points(sigma, 1.5, grid)]
+    fitted, centres = model_fit.erf_fit(groups)
+    assert fitted == pytest.approx(sigma, rel=0.12)
+    assert centres == pytest.approx([-1.0, 1.5], abs=0.2 * sigma)
+
+
+def test_erf_fit_one_sided_group_fails():
+    grid = np.linspace(1.0, 6.0, 6)
+    with pytest.raises(model_fit.FitError, match="straddle"):
+        model_fit.erf_fit([arbiter_points(2.0, -5.0, grid)])
+
+
+def test_signed_count_sign():
+    assert model_fit.signed_count((1,) * 8, 0) == 8
+    assert model_fit.signed_count((1,) * 8, 1) == -8
+    assert model_fit.signed_count((1, 1, 1, 0, 0, 0, 0, 0), 0) == -2
+
+
+def test_ramp_alternates_around_zero():
+    frames = model_fit.ramp()
+    assert frames[0][1] == 0
+    for orientation in (0, 1):
+        delays = [delay for delay, side in frames if side == orientation]
+        assert min(delays) < 0 < max(delays)
+    edges = model_fit.frame_edges(frames)
+    assert all(b - a >= model_fit.FRAME_PERIODS for a, b in zip(edges, edges[1:]))
+
+
+def test_mismatch_on_every_device():
+    text = "\n".join([
+        ".subckt ce_arbiter g1 g2 q qb vdd vss",
+        "Nn1 q g1 vss vss nmos_rvt l=20n nfin=2",
+        "Np1 q g1 vdd vdd pmos_rvt l=20n nfin=8  $ wide",
+        ".ends ce_arbiter",
+        ".subckt ce_stdc g1 g2 q0 vdd vss",
+        "Xarb0 g1 g2 q0 qb0 vdd vss ce_arbiter",
+        "Xarb1 g1 g2 q1 qb1 vdd vss ce_arbiter",
+        ".ends ce_stdc",
+    ])
+    copies, names = model_fit.mismatched(text, {"xstdc": "ce_stdc"}, seed=3)
+    shifts = [float(value) for value in __import__("re").findall(r"delvtrand=(\S+)", copies)]
+    assert len(shifts) == 4
+    assert len(set(shifts)) == 4
+    assert names["xstdc"] == "ce_stdc__xstdc"
+    assert model_fit.device_sigma("N1 a b c d nmos_rvt nfin=8") == pytest.approx(0.010)
+    assert model_fit.device_sigma("N1 a b c d nmos_rvt nfin=2") == pytest.approx(0.020)
+
+
+# -----------------------------------------------------------------------------
+# Divider
+# -----------------------------------------------------------------------------
+
+def test_divider_latency_known_delays():
+    clock = 400.0 + 250.0 * np.arange(40)
+    free = clock[3::8] + 31.0
+    logic = clock[3::8] + 42.0
+    win = clock[7::8] + 55.0
+    found = model_fit.divider_latency(clock, free, logic, win, settle_ps=2000.0)
+    assert found["free_ps"] == pytest.approx(31.0)
+    assert found["logic_ps"] == pytest.approx(42.0)
+    assert found["window_edge"] == 4
+
+
+def test_divider_wrong_count_fails():
+    clock = 400.0 + 250.0 * np.arange(40)
+    free = clock[3::4] + 31.0
+    with pytest.raises(model_fit.FitError, match="not 8"):
+        model_fit.divider_latency(clock, free, clock[3::8] + 42.0, clock[7::8] + 55.0, settle_ps=2000.0)
+
+
+# -----------------------------------------------------------------------------
+# Block-run logs and the fit record
+# -----------------------------------------------------------------------------
+
+GOOD_LOG = """Circuit: * model fit
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 1733
+Total analysis time (seconds) = 21.5
+Note: Simulation executed from .control section
+"""
+
+
+def test_run_log_complete(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(GOOD_LOG)
+    assert model_fit.check_run_log(path) == pytest.approx(21.5)
+
+
+def test_run_log_missing_fails(tmp_path):
+    with pytest.raises(model_fit.FitError, match="no block-run log"):
+        model_fit.check_run_log(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Circuit: * model fit\nDoing analysis at TEMP = 25\n",
+    GOOD_LOG.replace("No. of Data Rows : 1733", "No. of Data Rows : ??"),
+    GOOD_LOG.replace("Total analysis time (seconds) = 21.5", "Total analysis time (seconds) = "),
+    GOOD_LOG + "Error: timestep too small\n",
+])
+def test_run_log_garbled_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(model_fit.FitError):
+        model_fit.check_run_log(path)
+
+
+def test_run_data_short_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(a)\n0 0\n1e-9 0.7\n")
+    model_fit.check_run_data(path, 1000.0)
+    with pytest.raises(model_fit.FitError, match="ends"):
+        model_fit.check_run_data(path, 2000.0)
+    path.write_text("time v(a)\n0 0\nabc 0.7\n")
+    with pytest.raises(model_fit.FitError, match="garbled"):
+        model_fit.check_run_data(path, 1000.0)
+
+
+def test_fit_record_round_trip(tmp_path):
+    shutil.copy(CASES / "model_fit_typical.json", tmp_path / "fit.json")
+    fit = model_fit.load_fit(tmp_path / "fit.json")
+    assert fit.value("sigma_t_ps") == pytest.approx(2.6)
+    again = tmp_path / "again.json"
+    again.write_text(fit.to_json())
+    assert model_fit.load_fit(again).parameters == fit.parameters
+
+
+def test_fit_record_missing_fails(tmp_path):
+    with pytest.raises(model_fit.FitError, match="no fit record"):
+        model_fit.load_fit(tmp_path / "fit.json")
+
+
+def test_fit_record_garbled_fails():
+    with pytest.raises(model_fit.FitError, match="garbled"):
+        model_fit.load_fit(CASES / "model_fit_garbled.json")
+
+
+@pytest.mark.parametrize("damage", ["drop", "unknown run", "failed run", "no source"])
+def test_fit_record_incomplete_fails(tmp_path, damage):
+    data = json.loads((CASES / "model_fit_typical.json").read_text())
+    if damage == "drop":
+        del data["parameters"]["sigma_t_ps"]
+    elif damage == "unknown run":
+        data["parameters"]["sigma_t_ps"]["run"] = "stdc_seed9"
+    elif damage == "failed run":
+        data["runs"]["divider"]["status"] = "started"
+    else:
+        del data["parameters"]["fine_ps"]["run"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model_fit.FitError):
+        model_fit.load_fit(path)
