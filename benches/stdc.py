@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,13 +16,22 @@ from chosenedge import report, spice, stdc, waves  # noqa: E402
 # -----------------------------------------------------------------------------
 # Search settings
 # -----------------------------------------------------------------------------
-OFFSET_RANGE_PS    = 10.0           # thresholds searched in -10 to +10 ps of feedback delay
-OFFSET_STEPS       = 6              # runs a seed, 12 detections, 0.31 ps brackets
-AMBIGUOUS_RANGE_PS = (117.0, 133.0)
-AMBIGUOUS_STEPS    = 4
-LONG_STOP_NS       = 5.8            # first run, and any run whose windows came late
-MARGIN_PS          = 30.0           # past the decision read-out
-PARALLEL           = 1              # signoff gives each bench run one core
+SEARCH_PS       = 20.0      # thresholds searched in -20 to +20 ps of feedback delay
+PAIR_RUNS       = 6         # two detections each
+EXTRA_RUNS      = 2         # only while a seed's bracket straddles the limit
+OFFSET_LIMIT_PS = 1.0
+DECIDE_PS       = 180.0     # arbiter outputs read this long after the later g edge
+MARGIN_PS       = 20.0      # mismatch moves a seed's g edges from the nominal run's
+PARALLEL        = 3         # ngspice processes, one thread each
+
+# Feedback delay ramp of the nominal run. Windows come every eight periods, so
+# one window's delay is 8 * AMBIGUOUS_RAMP_PS above the one before.
+AMBIGUOUS_START_PS = 119.0
+AMBIGUOUS_RAMP_PS  = 0.3
+AMBIGUOUS_STOP_PS  = 13000.0
+POWER_WINDOW_PS    = 2000.0
+
+HALF_PERIOD_PS = stdc.PERIOD_PS / 2
 
 
 class Bench:
@@ -32,139 +42,125 @@ class Bench:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.includes = spice.includes()
         self.parent = spice.circuit("ce_stdc")
-        self.schedule = None
+        self.win_ps = None
+        self.path_ps = None
 
-    # ---- decks ----
+    def run(self, text, name, probes):
+        data_file = self.folder / f"{name}.dat"
+        data_file.unlink(missing_ok=True)
+        result = spice.run(text.replace("__DATA__", data_file.name), self.folder, name)
+        return waves.read_wrdata(data_file, probes), result
+
+    # ---- nominal run: ambiguous point, timing of the pair runs, power ----
 
     def nominal(self):
         preamble = f"{self.includes}.include {self.parent}\n"
-        return preamble, dict(stdc.INSTANCES)
+        text = stdc.ambiguous_deck(preamble, dict(stdc.INSTANCES), AMBIGUOUS_START_PS, AMBIGUOUS_RAMP_PS,
+                                   AMBIGUOUS_STOP_PS, "__DATA__",
+                                   (AMBIGUOUS_STOP_PS - POWER_WINDOW_PS, AMBIGUOUS_STOP_PS))
+        data, result = self.run(text, "nominal", stdc.AMBIGUOUS_PROBES)
+        currents = spice.require(result, ["idet", "irx"])
+        power_uw = -currents["idet"] * self.vdd * 1e6
+        report.figure("rx_power_uw", -currents["irx"] * self.vdd * 1e6)
 
-    def mismatched(self, seed):
-        text = stdc.read_netlist(self.netlist) + "\n" + self.parent.read_text()
-        copies, blocks = stdc.mismatched_netlist(text, stdc.INSTANCES, seed)
-        path = self.folder / f"mismatch_seed{seed:02d}.sp"
-        path.write_text(f"* delvtrand, sigma 20 mV * sqrt(2 / nfin), seed {seed}\n" + copies)
-        preamble = f"{self.includes}.include {self.parent}\n.include {path}\n"
-        return preamble, blocks
+        # Each window's delay is that of the feedback edge compared with the
+        # reference edge passed on g1.
+        windows = stdc.ramp_windows(data, self.vdd, DECIDE_PS)
+        paths = stdc.timing_after(stdc.PAIR_FIRST_PS, [edge for _, edge, _ in windows])
+        points = []
+        for (_, edge, total), path in zip(windows, paths):
+            index = round((edge - path - stdc.PAIR_FIRST_PS) / stdc.PERIOD_PS)
+            points.append((AMBIGUOUS_START_PS + AMBIGUOUS_RAMP_PS * index, total))
+        report.note("ambiguous ramp: " + ", ".join(f"{delay:.2f} ps {total:+d}" for delay, total in points))
 
-    def detect(self, deck_parts, phases, name, schedule=None, strict=True, power=False):
-        """One run; returns its detections, each with the feedback delay it saw, and the run.
-
-        schedule (from an earlier run of the same circuit) gives the windows'
-        times and orientations and the delay from a window to its reference-side
-        edge. It sets a short stop time and the moment at which the feedback
-        delay changes between the two windows. A run that ends before both
-        orientations were detected is repeated long."""
-        preamble, blocks = deck_parts
-        stops = [LONG_STOP_NS]
-        switch_ps = 1e6
-        if schedule is not None:
-            windows, lag = schedule
-            switch_ps = windows[0][0] + 0.5 * stdc.CYCLE_PS
-            if not power:
-                stop = windows[1][0] + lag + max(0.0, *phases) + stdc.DECIDE_PS + MARGIN_PS
-                stops.insert(0, stop * 1e-3)
-        for stop_ns in stops:
-            data_file = f"{name}.dat"
-            (self.folder / data_file).unlink(missing_ok=True)
-            window = (LONG_STOP_NS - 2.0, LONG_STOP_NS) if power else None
-            text = stdc.deck(preamble, blocks, phases, switch_ps, stop_ns, data_file, window)
-            result = spice.run(text, self.folder, name)
-            data = waves.read_wrdata(self.folder / data_file, stdc.PROBES)
-            found = stdc.detections(data, self.vdd, strict=strict)
-            if {d.swap for d in found} == {0, 1}:
-                seen = []
-                for detection in found:
-                    if phases[0] != phases[1] and \
-                            abs(detection.time_ps + stdc.PERIOD_PS - switch_ps) < 1.5 * stdc.PERIOD_PS:
-                        raise stdc.StdcError(f"{name}: the feedback delay changed during a window")
-                    seen.append((detection, phases[0] if detection.time_ps < switch_ps else phases[1]))
-                return seen, self.schedule_of(data, found), result
-        raise stdc.StdcError(f"{name}: no detection of each orientation in {LONG_STOP_NS} ns")
-
-    def schedule_of(self, data, found):
-        """Times and orientations of the first two windows, and the delay to the reference-side edge."""
-        start = found[1].time_ps * 1e-12
-        reference = "v(g1)" if found[1].swap == 0 else "v(g2)"
-        rises = waves.crossings(*data[reference], self.vdd / 2, "rise")
-        rises = rises[rises > start]
-        if rises.size == 0:
-            raise stdc.StdcError(f"no {reference} edge after the second window")
-        windows = [(d.time_ps, d.swap) for d in found[:2]]
-        return windows, (rises[0] - start) * 1e12
-
-    # ---- nominal: window schedule, power, ambiguous point ----
-
-    def ambiguous(self):
-        parts = self.nominal()
-        search = stdc.Bisection(*AMBIGUOUS_RANGE_PS, rising=False)
-        power_uw = None
-        for step in range(AMBIGUOUS_STEPS):
-            phi = search.next()
-            first = self.schedule is None
-            seen, schedule, result = self.detect(parts, (phi, phi), f"nominal_{step}", self.schedule,
-                                                 strict=False, power=first)
-            if first:
-                self.schedule = schedule
-                current = spice.require(result, ["idet"])["idet"]
-                power_uw = -current * self.vdd * 1e6
-            s0, s1 = stdc.orientation_sums([detection for detection, _ in seen])
-            search.add(phi, s0 + s1)
-        centre, half = search.result()
+        # Pair runs centre win's high phase on the sampling edge and stop after
+        # the later g edge of the second window.
+        samples = waves.crossings(*data["v(xeg.ck1)"], self.vdd / 2, "rise") * 1e12
+        samples = samples[samples > windows[0][0]]
+        if samples.size == 0:
+            raise stdc.StdcError("no retime clock edge after the first window")
+        self.win_ps = stdc.sampling_delay(stdc.PAIR_FIRST_PS, samples[0]) - HALF_PERIOD_PS
+        self.path_ps = max(paths)
+        slew = stdc.edge_slew(data["v(ref)"], self.vdd, windows[0][0] * 1e-12)
+        report.note(f"receiver input edge: 15 ps source edge through a tree unit and a leaf, "
+                    f"20-80 % rise {slew:.1f} ps; win placed {self.win_ps:.1f} ps after the reference "
+                    f"source edge, g {self.path_ps:.1f} ps after it")
+        centre, half = stdc.ambiguous_bracket(points)
         return centre, half, power_uw
 
     # ---- one mismatch seed ----
 
+    def mismatched(self, seed):
+        text = stdc.read_netlist(self.netlist) + "\n" + self.parent.read_text()
+        copies, blocks = stdc.mismatched_netlist(text, stdc.PAIR_INSTANCES, seed)
+        path = self.folder / f"mismatch_seed{seed:02d}.sp"
+        path.write_text(f"* delvtrand, sigma 20 mV * sqrt(2 / nfin), seed {seed}\n" + copies)
+        return f"{self.includes}.include {self.parent}\n.include {path}\n", blocks
+
+    def pair(self, parts, delays, name):
+        preamble, blocks = parts
+        stop = stdc.pair_stop_ps(delays, self.path_ps, DECIDE_PS + MARGIN_PS)
+        text = stdc.pair_deck(preamble, blocks, delays, (0, 1), self.win_ps, stop, "__DATA__")
+        data, _ = self.run(text, name, stdc.PAIR_PROBES)
+        found = stdc.pair_detections(data, self.vdd, DECIDE_PS, unresolved=True)
+        if [d.swap for d in found] != [0, 1]:
+            raise stdc.StdcError(f"{name}: detections with swap {[d.swap for d in found]}, not 0 then 1")
+        return found
+
     def seed(self, seed):
         parts = self.mismatched(seed)
-        search = stdc.ThresholdSearch(-OFFSET_RANGE_PS, OFFSET_RANGE_PS)
-        schedule = None
-        for step in range(OFFSET_STEPS):
+        search = stdc.PairSearch(-SEARCH_PS, SEARCH_PS)
+        runs = 0
+        while runs < PAIR_RUNS + EXTRA_RUNS:
+            if runs >= PAIR_RUNS:
+                centre, half = search.result()
+                if not abs(centre) - half < OFFSET_LIMIT_PS < abs(centre) + half:
+                    break
             delays = search.next()
-            if schedule is None:
-                phases = (delays[0], delays[0])
-                if delays[0] != delays[1]:
-                    raise stdc.StdcError("the first run of a seed must use one feedback delay")
-            else:
-                windows = schedule[0]
-                phases = (delays[windows[0][1]], delays[windows[1][1]])
-            seen, schedule, _ = self.detect(parts, phases, f"seed{seed:02d}_{step}", schedule or self.schedule)
-            for detection, delay in seen:
+            for detection, delay in zip(self.pair(parts, delays, f"seed{seed:02d}_{runs}"), delays):
                 search.add(detection, delay)
-        offset, half = search.result()
-        centre0, centre1, sigma = stdc.erf_fit_orientations(search.points[0], search.points[1])
-        report.note(f"seed {seed:2d}: offset {offset:+.3f} ps (+-{half:.3f}), sigma_T {sigma:.3f} ps, "
-                    f"one orientation {centre0:+.3f} / {centre1:+.3f} ps, "
-                    f"swap 0 {[(round(x, 3), n) for x, n in search.points[0]]}, "
-                    f"swap 1 {[(round(x, 3), n) for x, n in search.points[1]]}")
-        return offset, sigma, stdc.worst_magnitude([centre0, centre1])
+            runs += 1
+        centre, half = search.result()
+        lower, upper = stdc.dead_band(search.bounds, -SEARCH_PS, SEARCH_PS)
+        centre0, centre1, _ = stdc.censored_fit(search.bounds, -SEARCH_PS, SEARCH_PS)
+        report.note(f"seed {seed:2d}: offset {centre:+.3f} ps (+-{half:.3f}), dead band from "
+                    f"{lower[0]:+.3f}..{lower[1]:+.3f} to {upper[0]:+.3f}..{upper[1]:+.3f} ps, "
+                    f"one orientation {centre0:+.3f} / {centre1:+.3f} ps, {2 * runs} detections")
+        return centre, half, stdc.worst_magnitude([centre0, centre1]), search.own_offsets()
 
 
 def main():
     bench = Bench()
-    before = os.times()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    ambiguous, ambiguous_half, power_uw = bench.ambiguous()
-    report.note(f"ambiguous point {ambiguous:.2f} ps (+-{ambiguous_half:.2f}), nominal devices")
+    ambiguous, ambiguous_half, power_uw = bench.nominal()
+    report.note(f"ambiguous point {ambiguous:.2f} ps (+-{ambiguous_half:.2f}), nominal devices, "
+                f"transistor divider")
 
+    report.note("mismatch: delvtrand on every device of the receivers, clock buffers, interchange, "
+                "edge gate and arbiters, sigma 20 mV * sqrt(2 / nfin), seeds 1 to 20")
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(bench.seed, stdc.SEEDS))
     offsets = [r[0] for r in results]
-    sigmas = [r[1] for r in results]
+    halves = [r[1] for r in results]
     one_sides = [r[2] for r in results]
+    sigma = stdc.pooled_sigma([r[3] for r in results], SEARCH_PS)
 
-    after = os.times()
-    cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    report.note("ngspice devices are noiseless in transient: sigma_T is the spread of the eight arbiters'")
-    report.note("offsets in each orientation under delvtrand mismatch, fitted as an erf, not a noise figure.")
-    report.figure("offset_ps", abs(stdc.worst_magnitude(offsets)))
+    worst = max(range(len(offsets)), key=lambda k: abs(offsets[k]))
+    report.note(f"worst offset at seed {stdc.SEEDS[worst]}: {offsets[worst]:+.3f} ps (+-{halves[worst]:.3f})")
+    report.note("ngspice devices are noiseless in transient: sigma_T is the spread of the arbiters' own")
+    report.note("offsets under delvtrand mismatch, pooled over the seeds, not a noise figure.")
+    report.figure("offset_ps", abs(offsets[worst]))
+    report.figure("offset_bracket_ps", halves[worst])
     report.figure("one_side_offset_ps", abs(stdc.worst_magnitude(one_sides)))
-    report.figure("sigma_t_ps", max(sigmas))
-    report.figure("sigma_t_mean_ps", sum(sigmas) / len(sigmas))
-    report.figure("resolution_ps", stdc.resolution(sum(sigmas) / len(sigmas)))
+    report.figure("seeds", len(results))
+    report.figure("sigma_t_ps", sigma)
+    report.figure("resolution_ps", stdc.resolution(sigma))
     report.figure("ambiguous_ps", ambiguous)
+    report.figure("ambiguous_bracket_ps", ambiguous_half)
     report.figure("power_uw", power_uw)
     report.figure("cpu_s", cpu_s)
 

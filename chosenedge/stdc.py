@@ -572,3 +572,562 @@ def worst_magnitude(values):
     if not all(math.isfinite(value) for value in values):
         raise StdcError("a value is not finite")
     return max(values, key=abs)
+
+
+# -----------------------------------------------------------------------------
+# Pair runs: two windows from bench drivers
+# -----------------------------------------------------------------------------
+# The reference source's rising edges start at PAIR_FIRST_PS + k * PERIOD_PS.
+# The first window samples win on the falling edge of period 1 and passes the
+# rising edge of period 2; the second does the same three periods later. swap
+# moves in period 3, while both inputs are high, so the interchange passes no
+# edge. That is one period before the second window instead of two, because
+# the windows are only 750 ps apart.
+#
+# The runs use a 2 ps largest step, which halves their cost. With the
+# feedback 0.3 ps late, the interval from g1 to g2 agreed with a 1 ps run
+# within 0.01 ps, and both edges moved by the same 0.09 ps.
+
+PAIR_FIRST_PS  = 62.5
+PAIR_WINDOWS   = (1, 4)    # periods whose falling edges sample win high
+SWAP_PS        = 90.0      # swap source edge after the rising edge of period 3, mid-high at every corner
+STEP_PS        = 2.0       # largest time step of the pair and ambiguous runs
+PAIR_INSTANCES = {name: block for name, block in INSTANCES.items() if name != "xdiv_ref"}
+PAIR_PROBES    = ["v(win)", "v(swap)", "v(g1)", "v(g2)"] + [f"v(q{k})" for k in range(ARBITERS)]
+
+# Leaf load less the receiver's pick-off input, as on both built leaves of the
+# tree replica
+LEAF_REST = "{0.9375f*kcap - cpick}"
+PICKOFF_F = 0.67e-15
+
+JUNCTION = "asej={{{n}*ajfin}} adej={{{n}*ajfin}} psej={{{n}*pjfin}} pdej={{{n}*pjfin}}"
+
+
+def device(name, drain, gate, source, kind, fins):
+    """One kit device line with the junction rule, bulk on its own rail."""
+    bulk = "vdd" if kind == "p" else "0"
+    model = "pmos_rvt" if kind == "p" else "nmos_rvt"
+    return f"N{name:<10} {drain:<8} {gate:<8} {source:<5} {bulk:<4} {model} l=20n nfin={fins} " \
+           + JUNCTION.format(n=fins)
+
+
+def inverter(name, inp, out, fins, supply="vdd"):
+    return [device(f"{name}_p", out, inp, supply, "p", fins), device(f"{name}_n", out, inp, "0", "n", fins)]
+
+
+BENCH_CELLS = f"""\
+* tree level 3 unit driving a leaf, three sibling leaves with their own loads
+.subckt bench_leaf in out vdd vss
+.param cpick = {PICKOFF_F:.4g}
+Nn3   mid  in  vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np3   mid  in  vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn4   out  mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np4   out  mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn4x  sibx mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np4x  sibx mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn4y  siby mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np4y  siby mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn4z  sibz mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np4z  sibz mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Cmid  mid  vss {{cwire}}
+Cout  out  vss {{cwire}}
+Crest out  vss {LEAF_REST}
+Csibx sibx vss {{cwire + 0.9375f*kcap}}
+Csiby siby vss {{cwire + 0.9375f*kcap}}
+Csibz sibz vss {{cwire + 0.9375f*kcap}}
+.ends bench_leaf
+
+* line input and divider clock on a clock buffer (5 + 1 + 12 fins of each type)
+.subckt bench_buffer_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=18 {JUNCTION.format(n=18)}
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=18 {JUNCTION.format(n=18)}
+.ends bench_buffer_load
+
+* line input on the reference's clock buffer (5 + 1 fins of each type)
+.subckt bench_line_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=6 {JUNCTION.format(n=6)}
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=6 {JUNCTION.format(n=6)}
+.ends bench_line_load
+
+* logic output cell, two inverters
+.subckt bench_driver in out vdd vss
+Nn1  mid in  vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np1  mid in  vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn2  out mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Np2  out mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Cmid mid vss {{cwire}}
+Cout out vss {{cwire}}
+.ends bench_driver
+"""
+
+
+def clock_source(name, node, first_ps, delays_ps, stop_ps):
+    """PWL clock whose rising edge k starts at first_ps + k * PERIOD_PS + delays_ps(k).
+
+    A delay change stretches or shortens one period, so no edge is lost or split."""
+    high_ps = PERIOD_PS / 2 - EDGE_PS
+    points = [(0.0, 0.0)]
+    k = 0
+    while True:
+        rise = first_ps + k * PERIOD_PS + delays_ps(k)
+        if rise < points[-1][0] + 1.0:
+            raise StdcError(f"{name}: edge {k} at {rise:.3f} ps overlaps the one before")
+        if rise > stop_ps:
+            break
+        points += [(rise, 0.0), (rise + EDGE_PS, 1.0), (rise + EDGE_PS + high_ps, 1.0),
+                   (rise + 2 * EDGE_PS + high_ps, 0.0)]
+        k += 1
+    text = " ".join(f"{t:.4f}p {'{vdd}' if v else 0}" for t, v in points)
+    return f"{name:<9} {node} 0 pwl({text})"
+
+
+def level_source(name, node, changes_ps):
+    """PWL logic level starting low, toggled at each time of changes_ps with an EDGE_PS ramp."""
+    points = [(0.0, 0.0)]
+    state = 0
+    for t in changes_ps:
+        if t < points[-1][0] + 1.0:
+            raise StdcError(f"{name}: level changes at {t:.1f} ps too close together")
+        points += [(t, state), (t + EDGE_PS, 1 - state)]
+        state = 1 - state
+    text = " ".join(f"{t:.4f}p {'{vdd}' if v else 0}" for t, v in points)
+    return f"{name:<9} {node} 0 pwl({text})"
+
+
+def pair_times(win_ps):
+    """Source edge times of win and swap, and the time from which the second delay applies."""
+    second = PAIR_WINDOWS[1]
+    win = []
+    for period in PAIR_WINDOWS:
+        start = PAIR_FIRST_PS + period * PERIOD_PS + win_ps
+        win += [start, start + PERIOD_PS]
+    swap = PAIR_FIRST_PS + (second - 1) * PERIOD_PS + SWAP_PS
+    switch = PAIR_FIRST_PS + (second - 1) * PERIOD_PS + PERIOD_PS / 2
+    return win, swap, switch
+
+
+def pair_stop_ps(delays_ps, path_ps, decide_ps):
+    """End of a pair run: the second window's later edge at g, plus the decision time."""
+    passed = PAIR_FIRST_PS + (PAIR_WINDOWS[1] + 1) * PERIOD_PS
+    return passed + max(0.0, *delays_ps) + path_ps + decide_ps
+
+
+def detector_lines(blocks, ref, fb, win, swap, rx_supply="vdd"):
+    """Receivers with their loads, interchange, edge gate, arbiters and logic inputs."""
+    b = blocks
+    lines = [
+        f"Xrx_ref   {ref} ra      {rx_supply} 0 {b['xrx_ref']}",
+        f"Xrx_fb    {fb} rb      {rx_supply} 0 {b['xrx_fb']}",
+        f"Xbuf_ref  ra      clk_ref {rx_supply} 0 {b['xbuf_ref']}",
+        f"Xbuf_fb   rb      clk_fb  {rx_supply} 0 {b['xbuf_fb']}",
+        f"Xic       ra rb {swap} c1 c2 vdd_det 0 {b['xic']}",
+        f"Xeg       c1 c2 {win} g1 g2 vdd_det 0 {b['xeg']}",
+        f"Xstdc     g1 g2 q0 q1 q2 q3 q4 q5 q6 q7 vdd_det 0 {b['xstdc']}",
+    ]
+    for k in range(ARBITERS):
+        lines += inverter(f"lq{k}", f"q{k}", f"lq{k}", 1)
+        lines.append(f"Clq{k}      lq{k} 0 {{cwire}}")
+    return lines
+
+
+def pair_deck(preamble, blocks, delays_ps, swaps, win_ps, tstop_ps, data_file, step_ps=STEP_PS):
+    """Two detections with bench-driven win and swap.
+
+    delays_ps holds the feedback delay of each window and swaps the swap level
+    of each. win_ps places win's source edge after the reference source edge,
+    so that its high phase is centred on the sampling edge."""
+    if len(delays_ps) != 2 or sorted(swaps) != [0, 1]:
+        raise StdcError(f"a pair run needs two delays and both swap levels, not {delays_ps} and {swaps}")
+    if min(delays_ps) <= -PERIOD_PS / 4 or max(delays_ps) >= PERIOD_PS / 4:
+        raise StdcError(f"feedback delays {delays_ps} are outside a quarter period")
+    if not 0 <= win_ps < PERIOD_PS:
+        raise StdcError(f"win at {win_ps:.1f} ps after the reference edge is outside the period")
+    win, swap_ps, switch = pair_times(win_ps)
+    stop = tstop_ps + PERIOD_PS
+    lines = [
+        f"* stdc pair, feedback {delays_ps[0]:+.4f} ps with swap {swaps[0]}, "
+        f"then {delays_ps[1]:+.4f} ps with swap {swaps[1]}",
+        preamble.rstrip(),
+        BENCH_CELLS,
+        "* supplies",
+        f"Vdd       vdd     0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        f"Vdet      vdd_det 0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        "",
+        "* clock sources and leaf-like drivers",
+        clock_source("Vref", "src_ref", PAIR_FIRST_PS, lambda k: 0.0, stop),
+        clock_source("Vfb", "src_fb", PAIR_FIRST_PS,
+                     lambda k: delays_ps[0] if PAIR_FIRST_PS + k * PERIOD_PS < switch else delays_ps[1], stop),
+        "Xleaf_ref src_ref ref vdd 0 bench_leaf",
+        "Xleaf_fb  src_fb  fb  vdd 0 bench_leaf",
+        "",
+        "* win and swap through logic output cells",
+        level_source("Vwin", "src_win", win),
+        level_source("Vswap", "src_swap", [swap_ps] if swaps[0] == 0 else [0.5, swap_ps]),
+        "Xwin      src_win  win  vdd 0 bench_driver",
+        "Xswap     src_swap swap vdd 0 bench_driver",
+        "",
+        "* detector with its loads",
+        *detector_lines(blocks, "ref", "fb", "win", "swap"),
+        "Xload_ref clk_ref vdd 0 bench_buffer_load",
+        "Xload_fb  clk_fb  vdd 0 bench_buffer_load",
+        "",
+        ".options method=trap",
+        ".control",
+        f"tran 1p {tstop_ps:.1f}p 0 {step_ps:g}p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {data_file} " + " ".join(PAIR_PROBES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pair_detections(data, vdd, decide_ps, strict=True, unresolved=False):
+    """Decisions of every window of a run with bench-driven or divider win.
+
+    A window must pass one rising edge on g1 and one on g2 within two periods
+    of win rising (without strict, the first of each counts). swap must hold
+    from half a period before win rises to the decision, and every decision
+    must still be latched when the next window's first edge arrives. With
+    unresolved, an output between the logic levels at the read-out gives a
+    bit of None (an arbiter at its own threshold) instead of an error."""
+    t, win = data["v(win)"]
+    period = PERIOD_PS * 1e-12
+    end = t[-1]
+    opens = waves.crossings(t, win, vdd / 2, "rise")
+    g1_edges = waves.crossings(*data["v(g1)"], vdd / 2, "rise")
+    g2_edges = waves.crossings(*data["v(g2)"], vdd / 2, "rise")
+    swap_t, swap_v = data["v(swap)"]
+
+    found = []
+    for start in opens:
+        span = (start, start + 2.0 * period)
+        edge1 = g1_edges[(g1_edges > span[0]) & (g1_edges < span[1])]
+        edge2 = g2_edges[(g2_edges > span[0]) & (g2_edges < span[1])]
+        if edge1.size == 0 or edge2.size == 0 or (strict and (edge1.size != 1 or edge2.size != 1)):
+            raise StdcError(f"window at {start * 1e12:.0f} ps passed {edge1.size} edges on g1 "
+                            f"and {edge2.size} on g2, not one each")
+        decide = max(edge1[0], edge2[0]) + decide_ps * 1e-12
+        if decide > end:
+            raise StdcError(f"the run ends before the decision of the window at {start * 1e12:.0f} ps")
+
+        guard = (swap_t >= start - 0.5 * period) & (swap_t <= decide)
+        if not np.any(guard):
+            raise StdcError(f"no swap samples around the window at {start * 1e12:.0f} ps")
+        swap = level(swap_v[guard].max(), vdd, "swap")
+        if level(swap_v[guard].min(), vdd, "swap") != swap:
+            raise StdcError(f"swap moved during the window at {start * 1e12:.0f} ps")
+
+        bits = []
+        for k in range(ARBITERS):
+            value = value_at(*data[f"v(q{k})"], decide)
+            if unresolved and 0.1 * vdd <= value <= 0.9 * vdd:
+                bits.append(None)
+            else:
+                bits.append(level(value, vdd, f"q{k} at {decide * 1e12:.0f} ps"))
+        found.append(Detection(time_ps=start * 1e12, swap=swap, bits=tuple(bits)))
+        found[-1].edges_ps = (edge1[0] * 1e12, edge2[0] * 1e12)
+
+    # An arbiter that flips after the read-out was still deciding there, so
+    # with unresolved its bit becomes None rather than failing the run.
+    for before, after in zip(found, found[1:]):
+        hold = (min(after.edges_ps) - 5.0) * 1e-12
+        bits = list(before.bits)
+        for k, bit in enumerate(before.bits):
+            if bit is None:
+                continue
+            held = level(value_at(*data[f"v(q{k})"], hold), vdd, f"q{k} at {hold * 1e12:.0f} ps")
+            if held != bit:
+                if not unresolved:
+                    raise StdcError(f"a decision of the window at {before.time_ps:.0f} ps was lost before the next")
+                bits[k] = None
+        before.bits = tuple(bits)
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Ambiguous point: nominal run with the transistor divider
+# -----------------------------------------------------------------------------
+# The feedback delay ramps by a fixed step every period, so each divider
+# window sees a larger delay than the one before. The ambiguous point lies
+# between the last window that finds the feedback late and the first that
+# finds it early. swap is held low, so side 2 of the edge gate decides.
+
+AMBIGUOUS_PROBES = PAIR_PROBES + ["v(xeg.ck1)", "v(xeg.ck2)", "v(ref)", "v(fb)"]
+
+
+def ramp_delay(start_ps, step_ps):
+    return lambda k: start_ps + step_ps * k
+
+
+def ambiguous_deck(preamble, blocks, start_ps, ramp_ps, tstop_ps, data_file, power_window_ps, step_ps=STEP_PS):
+    """Nominal run with the divider, the feedback delay rising every period."""
+    if not 0 <= power_window_ps[0] < power_window_ps[1] <= tstop_ps:
+        raise StdcError(f"power window {power_window_ps} lies outside the run (0 to {tstop_ps} ps)")
+    stop = tstop_ps + PERIOD_PS
+    lines = [
+        f"* stdc ambiguous point, feedback {start_ps:.2f} ps rising {ramp_ps:.4f} ps a period",
+        preamble.rstrip(),
+        BENCH_CELLS,
+        "* supplies",
+        f"Vdd       vdd     0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        f"Vdet      vdd_det 0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        f"Vrx       vdd_rx  0  pwl(0 0 {RAMP_PS}p {{vdd}})",
+        "",
+        "* clock sources and leaf-like drivers",
+        clock_source("Vref", "src_ref", PAIR_FIRST_PS, lambda k: 0.0, stop),
+        clock_source("Vfb", "src_fb", PAIR_FIRST_PS, ramp_delay(start_ps, ramp_ps), stop),
+        "Xleaf_ref src_ref ref vdd 0 bench_leaf",
+        "Xleaf_fb  src_fb  fb  vdd 0 bench_leaf",
+        "",
+        "* divider on the reference's clock buffer, enabled from the start",
+        *inverter("en", "0", "en", 1),
+        f"Xdiv_ref  clk_ref en clk_free clk_logic win vdd 0 {blocks['xdiv_ref']}",
+        "Xline_ref clk_ref vdd 0 bench_line_load",
+        "Xload_fb  clk_fb  vdd 0 bench_buffer_load",
+        "Cen       en 0 {cwire}",
+        "",
+        "* swap held low through a logic output cell",
+        "Xswap     0 swap vdd 0 bench_driver",
+        "",
+        "* detector with its loads",
+        *detector_lines(blocks, "ref", "fb", "win", "swap", rx_supply="vdd_rx"),
+        "",
+        ".options method=trap",
+        f".meas tran idet avg i(Vdet) from={power_window_ps[0]:.1f}p to={power_window_ps[1]:.1f}p",
+        f".meas tran irx avg i(Vrx) from={power_window_ps[0]:.1f}p to={power_window_ps[1]:.1f}p",
+        ".control",
+        f"tran 1p {tstop_ps:.1f}p 0 {step_ps:g}p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {data_file} " + " ".join(AMBIGUOUS_PROBES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def ramp_windows(data, vdd, decide_ps):
+    """(win rise, g1 edge, signed sum) of every window of the ambiguous run, in ps.
+
+    Near the ambiguous point side 2 can pass no edge at all. Such a window has
+    a sum of 0 and the g1 edge alone; a window without a g1 edge fails."""
+    t, win = data["v(win)"]
+    period = PERIOD_PS * 1e-12
+    g1_edges = waves.crossings(*data["v(g1)"], vdd / 2, "rise")
+    g2_edges = waves.crossings(*data["v(g2)"], vdd / 2, "rise")
+    out = []
+    for start in waves.crossings(t, win, vdd / 2, "rise"):
+        edge1 = g1_edges[(g1_edges > start) & (g1_edges < start + 2.0 * period)]
+        edge2 = g2_edges[(g2_edges > start) & (g2_edges < start + 2.0 * period)]
+        if edge1.size == 0:
+            raise StdcError(f"window at {start * 1e12:.0f} ps passed no edge on g1")
+        if edge2.size == 0:
+            out.append((start * 1e12, edge1[0] * 1e12, 0))
+            continue
+        decide = max(edge1[0], edge2[0]) + decide_ps * 1e-12
+        if decide > t[-1]:
+            raise StdcError(f"the run ends before the decision of the window at {start * 1e12:.0f} ps")
+        bits = [level(value_at(*data[f"v(q{k})"], decide), vdd, f"q{k} at {decide * 1e12:.0f} ps")
+                for k in range(ARBITERS)]
+        out.append((start * 1e12, edge1[0] * 1e12, sum(2 * bit - 1 for bit in bits)))
+    return out
+
+
+def ambiguous_bracket(points):
+    """Interval of feedback delay in which the decision turns from late to early.
+
+    points are (delay, signed sum) of the ramp's windows in the order run. The
+    delays must rise and the sums must be unanimous, except that one window at
+    the turn may have passed no edge on one side (sum 0). The sign must turn
+    exactly once, from late (+) to early (-)."""
+    if len(points) < 2:
+        raise StdcError(f"{len(points)} ramp windows, at least two are needed")
+    delays = [delay for delay, _ in points]
+    if any(b <= a for a, b in zip(delays, delays[1:])):
+        raise StdcError("the ramp's delays do not rise")
+    for delay, total in points:
+        if total != 0 and abs(total) != ARBITERS:
+            raise StdcError(f"the window at {delay:.2f} ps is not unanimous ({total})")
+    signs = [1 if total > 0 else -1 if total < 0 else 0 for _, total in points]
+    late = [k for k, sign in enumerate(signs) if sign > 0]
+    early = [k for k, sign in enumerate(signs) if sign < 0]
+    if not late or not early or late[-1] >= early[0] or early[0] - late[-1] > 2 \
+            or late != list(range(len(late))) or early != list(range(early[0], len(signs))):
+        raise StdcError(f"the ramp's decisions {signs} do not turn once from late to early")
+    low, high = delays[late[-1]], delays[early[0]]
+    return 0.5 * (low + high), 0.5 * (high - low)
+
+
+def timing_after(first_ps, times_ps):
+    """Each time's delay after the latest reference source edge before it."""
+    out = []
+    for t in times_ps:
+        k = math.floor((t - first_ps) / PERIOD_PS)
+        if k < 0:
+            raise StdcError(f"time {t:.1f} ps is before the first source edge")
+        out.append(t - (first_ps + k * PERIOD_PS))
+    return out
+
+
+# -----------------------------------------------------------------------------
+# Dead band and Gaussian fit from the threshold brackets
+# -----------------------------------------------------------------------------
+
+def dead_band(bounds, low, high):
+    """Bounds of the interval where E = 0: the 8th and 9th of the 16 thresholds.
+
+    bounds is ThresholdSearch.bounds (orientation, arbiter, low/high). Returns
+    ((lowest, highest) for the lower edge, (lowest, highest) for the upper
+    edge). An edge that rests on the search range is not bracketed and fails."""
+    lows = np.sort(bounds[..., 0].ravel())
+    highs = np.sort(bounds[..., 1].ravel())
+    middle = lows.size // 2
+    lower = (float(lows[middle - 1]), float(highs[middle - 1]))
+    upper = (float(lows[middle]), float(highs[middle]))
+    if lower[0] <= low or upper[1] >= high:
+        raise StdcError("the dead band is not bracketed inside the search range")
+    return lower, upper
+
+
+def censored_fit(bounds, low, high, sigma_guess=2.0):
+    """Centres of both orientations and their common sigma from bracketed thresholds.
+
+    Each threshold is known only to lie in its bracket; a bracket that rests on
+    the search range is open on that side. The fit maximises the likelihood of
+    two Gaussians with one sigma over those intervals."""
+    from scipy.optimize import minimize
+    from scipy.stats import norm
+
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 3 or bounds.shape[0] != 2 or bounds.shape[2] != 2:
+        raise StdcError(f"bounds of shape {bounds.shape}, not (2, arbiters, 2)")
+    if not np.all(bounds[..., 0] < bounds[..., 1]):
+        raise StdcError("a bracket is empty")
+    lo = np.where(bounds[..., 0] <= low, -np.inf, bounds[..., 0])
+    hi = np.where(bounds[..., 1] >= high, np.inf, bounds[..., 1])
+    for side in (0, 1):
+        if not (np.any(np.isfinite(lo[side])) and np.any(np.isfinite(hi[side]))):
+            raise StdcError(f"orientation {side} has no threshold bounded from below and none from above")
+
+    def cost(parameters):
+        centre0, centre1, log_sigma = parameters
+        sigma = math.exp(log_sigma)
+        centres = np.array([[centre0], [centre1]])
+        mass = norm.cdf((hi - centres) / sigma) - norm.cdf((lo - centres) / sigma)
+        return -float(np.sum(np.log(np.maximum(mass, 1e-300))))
+
+    finite = np.concatenate([lo[np.isfinite(lo)], hi[np.isfinite(hi)]])
+    guess = [float(np.median(finite))] * 2 + [math.log(sigma_guess)]
+    fit = minimize(cost, guess, method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-6, "maxiter": 4000})
+    if not fit.success:
+        raise StdcError(f"censored fit failed: {fit.message}")
+    centre0, centre1, log_sigma = fit.x
+    sigma = math.exp(log_sigma)
+    if not sigma < 10.0 * (high - low):
+        raise StdcError(f"censored fit ran away (sigma {sigma:.3g})")
+    return float(centre0), float(centre1), sigma
+
+
+class PairSearch(ThresholdSearch):
+    """ThresholdSearch that bisects the arbiter most likely to bound the dead band.
+
+    Every arbiter's two thresholds are mirrored about the pre-swap asymmetry d,
+    and the one whose own offset u is bounded tightest towards zero is
+    bisected next, because it also bounds the dead band of E (d +- min |u|).
+    A bit of None (an arbiter still unresolved at the read-out) places that
+    arbiter's threshold within tie_ps of the delay."""
+
+    def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25, tie_ps=0.05):
+        super().__init__(low, high, arbiters, tolerance)
+        self.tie_ps = tie_ps
+
+    def add(self, detection, delay):
+        unknown = [k for k, bit in enumerate(detection.bits) if bit is None]
+        if not unknown:
+            return super().add(detection, delay)
+        filled = tuple(0 if bit is None else bit for bit in detection.bits)
+        saved = self.bounds[detection.swap, unknown].copy()
+        super().add(Detection(detection.time_ps, detection.swap, filled), delay)
+        for k, (low, high) in zip(unknown, saved):
+            low, high = max(low, delay - self.tie_ps), min(high, delay + self.tie_ps)
+            if not low < high:
+                raise StdcError(f"arbiter {k} with swap {detection.swap} is unresolved at {delay} "
+                                f"outside its own bracket")
+            self.bounds[detection.swap, k] = (low, high)
+
+    def own_offsets(self):
+        """Bounds of each arbiter's own offset u = (t0 - t1) / 2."""
+        b = self.bounds
+        return 0.5 * (b[0, :, 0] - b[1, :, 1]), 0.5 * (b[0, :, 1] - b[1, :, 0])
+
+    def choice(self):
+        """Arbiter whose own offset is bounded tightest towards zero."""
+        low, high = self.own_offsets()
+        most = np.maximum(np.abs(low), np.abs(high))
+        widths = (self.bounds[..., 1] - self.bounds[..., 0]).sum(axis=0)
+        return int(np.argmin(most + 0.01 * widths))
+
+
+def pooled_sigma(offset_bounds, limit):
+    """Sigma of the arbiters' own offsets over many seeds, zero mean.
+
+    With the interchange every offset u also appears as -u, so the set has
+    zero mean and its sigma is the RMS of u, common part included ("A
+    high-resolution stochastic time-to-digital converter with edge-interchange
+    scheme", Section 2). offset_bounds is a list of (low, high) arrays from
+    PairSearch.own_offsets. A bound at or beyond +-limit is taken as open."""
+    from scipy.optimize import minimize_scalar
+    from scipy.stats import norm
+
+    if not offset_bounds:
+        raise StdcError("no offsets to fit")
+    lo = np.concatenate([np.asarray(low, dtype=float) for low, _ in offset_bounds])
+    hi = np.concatenate([np.asarray(high, dtype=float) for _, high in offset_bounds])
+    if not (np.all(np.isfinite(lo)) and np.all(np.isfinite(hi))) or not np.all(lo < hi):
+        raise StdcError("an offset bracket is empty or not finite")
+    lo = np.where(lo <= -limit, -np.inf, lo)
+    hi = np.where(hi >= limit, np.inf, hi)
+    if not (np.any(np.isfinite(lo)) and np.any(np.isfinite(hi))):
+        raise StdcError("no offset is bounded on both sides of zero")
+
+    def cost(log_sigma):
+        sigma = math.exp(log_sigma)
+        mass = norm.cdf(hi / sigma) - norm.cdf(lo / sigma)
+        return -float(np.sum(np.log(np.maximum(mass, 1e-300))))
+
+    fit = minimize_scalar(cost, bounds=(math.log(1e-3), math.log(10.0 * limit)), method="bounded")
+    sigma = math.exp(fit.x)
+    if sigma > 5.0 * limit:
+        raise StdcError(f"pooled sigma {sigma:.3g} ps runs away beyond the search range")
+    return sigma
+
+
+def sampling_delay(first_ps, sample_ps):
+    """Delay of a retime clock edge after the reference source edge whose falling edge made it.
+
+    The edge follows a falling source edge, so the delay lies between half a
+    period and one and a half periods."""
+    k = math.floor((sample_ps - first_ps - PERIOD_PS / 2) / PERIOD_PS)
+    if k < 0:
+        raise StdcError(f"sampling edge at {sample_ps:.1f} ps is before the first falling source edge")
+    return sample_ps - (first_ps + k * PERIOD_PS)
+
+
+def edge_slew(wave, vdd, after):
+    """20 to 80 % time of the first rising edge after a time (s), in ps."""
+    t, v = wave
+    low = waves.crossings(t, v, 0.2 * vdd, "rise")
+    high = waves.crossings(t, v, 0.8 * vdd, "rise")
+    low = low[low > after]
+    if low.size == 0:
+        raise StdcError(f"no rising edge after {after * 1e12:.0f} ps")
+    high = high[high > low[0]]
+    if high.size == 0:
+        raise StdcError(f"the edge at {low[0] * 1e12:.0f} ps never reaches 80 %")
+    return float(high[0] - low[0]) * 1e12

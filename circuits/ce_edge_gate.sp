@@ -20,10 +20,10 @@ Nrep1t1     r1s_1     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin
 Nrep2p1     r2_1      r1_1     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
 Nrep2n1     r2_1      r1_1     vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
 Nrep3p1     r3_1      r2_1     vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ copies the window decode
-Nrep3n1     r3_1      r2_1     r3s_1    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
-Nrep3t1     r3s_1     vdd      r3u_1    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
-Nrep3u1     r3u_1     vdd      vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
-Nrep4p1     ck1       r3_1     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
+Nrep3n1     r3_1      r2_1     r3s_1    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
+Nrep3t1     r3s_1     vdd      r3u_1    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
+Nrep3u1     r3u_1     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
+Nrep4p1     ck1       r3_1     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ weak rise, trims the replica to win
 Nrep4n1     ck1       r3_1     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
 
 * open flop, D = win, ua1 = not win
@@ -78,10 +78,10 @@ Nrep1t2     r1s_2     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin
 Nrep2p2     r2_2      r1_2     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
 Nrep2n2     r2_2      r1_2     vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ copies the flop's output stage, trims the replica
 Nrep3p2     r3_2      r2_2     vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ copies the window decode
-Nrep3n2     r3_2      r2_2     r3s_2    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
-Nrep3t2     r3s_2     vdd      r3u_2    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
-Nrep3u2     r3u_2     vdd      vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ three-high stack, trims the replica to win
-Nrep4p2     ck2       r3_2     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
+Nrep3n2     r3_2      r2_2     r3s_2    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
+Nrep3t2     r3s_2     vdd      r3u_2    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
+Nrep3u2     r3u_2     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
+Nrep4p2     ck2       r3_2     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ weak rise, trims the replica to win
 Nrep4n2     ck2       r3_2     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
 
 * open flop, D = win, ua2 = not win

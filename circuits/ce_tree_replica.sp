@@ -11,8 +11,14 @@
 
 .subckt ce_tree_replica in out leaf vdd vss
 
-* Leaf load less the pick-off stage's input
-.param cleaf_rest = {0.9375f - 0.30f}
+* Leaf load less the pick-off stage's input. cpick is the capacitor that gives
+* an ordinary leaf the feedback leaf's delay at the typical corner. It is less
+* than the pick-off input's charge over swing, because most of that charge
+* moves after the mid-supply crossing. The ordinary leaves then arrive 0.8 ps
+* after the built ones at ss_0p665V_125C and 0.6 ps before them at
+* ff_0p735V_m40C.
+.param cpick      = 0.67f
+.param cleaf_rest = {0.9375f*kcap - cpick}
 
 * -----------------------------------------------------------------------------
 * Level 1, root
@@ -70,7 +76,7 @@ Cleaf_a3z a3z vss {3.75f*kcap}
 Nn_a4     out   a3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
 Np_a4     out   a3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
 Ca4       out   vss {cwire}
-Cleaf_a4  out vss {cleaf_rest*kcap}
+Cleaf_a4  out vss {cleaf_rest}
 
 Nn_a4x    a4x   a3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
 Np_a4x    a4x   a3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
@@ -115,7 +121,7 @@ Cleaf_b3z b3z vss {3.75f*kcap}
 Nn_b4     leaf  b3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
 Np_b4     leaf  b3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit, an ordinary leaf
 Cb4       leaf  vss {cwire}
-Cleaf_b4  leaf vss {cleaf_rest*kcap}
+Cleaf_b4  leaf vss {cleaf_rest}
 
 Nn_b4x    b4x   b3    vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
 Np_b4x    b4x   b3    vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ tree unit
@@ -135,8 +141,10 @@ Cleaf_b4z b4z vss {0.9375f*kcap}
 * -----------------------------------------------------------------------------
 * Pick-off stage on the judged leaf, as in the receiver
 * -----------------------------------------------------------------------------
-Nn_pick   pick  leaf  vss vss nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ same as the receiver's pick-off stage
-Np_pick   pick  leaf  vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ same as the receiver's pick-off stage
+Nn_pick   pick  leaf  vss vss nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ same as the receiver's pick-off stage
+Np_pick   pick  leaf  vdd vdd pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ same as the receiver's pick-off stage
 Cpick     pick  vss {cwire}
+Nn_dum    vss   pick  vss vss nmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ the receiver's drive stage as a gate load
+Np_dum    vdd   pick  vdd vdd pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ the receiver's drive stage as a gate load
 
 .ends ce_tree_replica

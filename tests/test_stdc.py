@@ -387,3 +387,260 @@ def test_threshold_search_fails_on_an_arbiter_that_contradicts_itself():
     search.add(stdc.Detection(0.0, 0, (1,) * 8), 9.0)
     with pytest.raises(stdc.StdcError, match="not monotonic"):
         search.add(stdc.Detection(0.0, 0, (0, 1, 1, 1, 1, 1, 1, 1)), 9.5)
+
+
+# -----------------------------------------------------------------------------
+# Pair runs
+# -----------------------------------------------------------------------------
+
+def pair_waves(first=(1, 0, 1, 1, 0, 0, 1, 0), second=(0, 1, 1, 0, 0, 1, 0, 1), swap_at=1000 * PS,
+               lost=False, third_g1=False):
+    """Two windows at 400 and 1150 ps, g edges 270 ps after win, decisions 40 ps later."""
+    t = np.arange(0, 1800) * PS
+    win = [(400 * PS, 650 * PS), (1150 * PS, 1400 * PS)]
+    g1 = [(670 * PS, 790 * PS), (1420 * PS, 1540 * PS)]
+    if third_g1:
+        g1.append((1560 * PS, 1600 * PS))
+    data = {
+        "v(win)": (t, pulses(t, win)),
+        "v(g1)": (t, pulses(t, g1)),
+        "v(g2)": (t, pulses(t, [(671 * PS, 790 * PS), (1421 * PS, 1540 * PS)])),
+        "v(swap)": (t, pulses(t, [(swap_at, 5000 * PS)])),
+    }
+    for k in range(8):
+        edges = []
+        if first[k]:
+            edges.append((700 * PS, 1455 * PS if not (lost and k == 2) else 1000 * PS))
+        if second[k]:
+            edges.append((1460 * PS, 9000 * PS))
+        if first[k] and second[k] and not (lost and k == 2):
+            edges = [(700 * PS, 9000 * PS)]
+        data[f"v(q{k})"] = (t, pulses(t, edges))
+    return data
+
+
+def test_pair_detections_read_both_windows():
+    found = stdc.pair_detections(pair_waves(), VDD, 110.0)
+    assert [d.swap for d in found] == [0, 1]
+    assert found[0].bits == (1, 0, 1, 1, 0, 0, 1, 0)
+    assert found[1].bits == (0, 1, 1, 0, 0, 1, 0, 1)
+    assert found[0].time_ps == pytest.approx(405, abs=1)
+    assert found[1].edges_ps[1] == pytest.approx(1426, abs=1)
+
+
+def test_pair_detections_refuse_bad_runs():
+    with pytest.raises(stdc.StdcError, match="swap moved"):
+        stdc.pair_detections(pair_waves(swap_at=1300 * PS), VDD, 110.0)
+    with pytest.raises(stdc.StdcError, match="lost"):
+        stdc.pair_detections(pair_waves(lost=True), VDD, 110.0)
+    with pytest.raises(stdc.StdcError, match="not one each"):
+        stdc.pair_detections(pair_waves(third_g1=True), VDD, 110.0)
+    short = {name: (t[t < 1500 * PS], v[t < 1500 * PS]) for name, (t, v) in pair_waves().items()}
+    with pytest.raises(stdc.StdcError, match="ends before"):
+        stdc.pair_detections(short, VDD, 110.0)
+    data = pair_waves()
+    del data["v(q7)"]
+    with pytest.raises(KeyError):
+        stdc.pair_detections(data, VDD, 110.0)
+
+
+def test_pair_detections_mark_an_unresolved_arbiter_only_when_told():
+    data = pair_waves()
+    t, v = data["v(q4)"]
+    data["v(q4)"] = (t, np.where(t > 1450 * PS, VDD / 2, v))
+    with pytest.raises(stdc.StdcError, match="not a logic level"):
+        stdc.pair_detections(data, VDD, 110.0)
+    found = stdc.pair_detections(data, VDD, 110.0, unresolved=True)
+    assert found[1].bits[4] is None
+    assert found[0].bits[4] == 0
+    assert stdc.pair_detections(pair_waves(lost=True), VDD, 110.0, unresolved=True)[0].bits[2] is None
+
+
+def test_clock_source_places_each_edge():
+    text = stdc.clock_source("Vfb", "src", 62.5, lambda k: 0.5 if k < 2 else -1.0, 900.0)
+    times = [float(t) for t in re.findall(r"([0-9.]+)p", text)]
+    rises = times[1::4]
+    assert rises == [63.0, 313.0, 561.5, 811.5]
+    with pytest.raises(stdc.StdcError, match="overlaps"):
+        stdc.clock_source("Vfb", "src", 62.5, lambda k: -200.0 * k, 900.0)
+
+
+def test_level_source_toggles():
+    text = stdc.level_source("Vwin", "w", [100.0, 350.0])
+    values = re.findall(r"p (\{vdd\}|0)", text)
+    assert values == ["0", "0", "{vdd}", "{vdd}", "0"]
+    with pytest.raises(stdc.StdcError):
+        stdc.level_source("Vwin", "w", [100.0, 100.5])
+
+
+def test_pair_deck_refuses_bad_settings():
+    blocks = {name: name for name in stdc.PAIR_INSTANCES}
+    text = stdc.pair_deck("* models", blocks, (0.5, -0.5), (0, 1), 110.0, 1600.0, "x.dat")
+    assert "Xrx_fb" in text and "bench_leaf" in text and "delvtrand" not in text
+    assert "tran 1p 1600.0p 0 2p uic" in text
+    with pytest.raises(stdc.StdcError):
+        stdc.pair_deck("* models", blocks, (0.5, -0.5), (0, 0), 110.0, 1600.0, "x.dat")
+    with pytest.raises(stdc.StdcError):
+        stdc.pair_deck("* models", blocks, (70.0, 0.0), (0, 1), 110.0, 1600.0, "x.dat")
+
+
+def test_stop_follows_the_latest_edge():
+    assert stdc.pair_stop_ps((0.5, -2.0), 100.0, 110.0) == pytest.approx(62.5 + 5 * 250 + 0.5 + 210.0)
+    assert stdc.pair_stop_ps((-0.5, -2.0), 100.0, 110.0) == pytest.approx(62.5 + 5 * 250 + 210.0)
+
+
+# -----------------------------------------------------------------------------
+# Pair search, dead band and sigma
+# -----------------------------------------------------------------------------
+
+def pair_search(offset, own, runs, low=-6, high=6):
+    search = stdc.PairSearch(low, high, arbiters=len(own))
+    for _ in range(runs):
+        delays = search.next()
+        for swap in (0, 1):
+            search.add(stdc.Detection(0.0, swap, arbiter_bits(delays[swap], swap, offset, own)), delays[swap])
+    return search
+
+
+@pytest.mark.parametrize("offset", [0.62, -0.34])
+def test_pair_search_finds_the_offset_and_the_dead_band(offset):
+    own = [-3.1, -1.7, -0.9, 0.45, 0.6, 1.1, 2.4, 3.3]
+    search = pair_search(offset, own, 6)
+    centre, half = search.result()
+    assert half <= 0.1
+    assert abs(centre - offset) <= half + 1e-9
+    lower, upper = stdc.dead_band(search.bounds, -6, 6)
+    assert lower[0] <= offset - 0.45 <= lower[1]
+    assert upper[0] <= offset + 0.45 <= upper[1]
+    assert upper[1] - lower[0] < 2.0
+
+
+def test_pair_search_bisects_the_arbiter_bounded_tightest():
+    search = stdc.PairSearch(-6, 6, arbiters=3)
+    search.bounds[0] = [(-6, 6), (0.5, 1.0), (1.0, 2.0)]
+    search.bounds[1] = [(-6, 6), (-1.0, -0.5), (-2.5, -1.0)]
+    low, high = search.own_offsets()
+    assert list(low) == [-6, 0.5, 1.0] and list(high) == [6, 1.0, 2.25]
+    assert search.choice() == 1
+    assert search.next() == (0.75, -0.75)
+
+
+def test_pair_search_places_an_unresolved_arbiter_at_the_delay():
+    search = stdc.PairSearch(-6, 6, arbiters=2)
+    search.add(stdc.Detection(0.0, 0, (1, None)), 0.5)
+    assert list(search.bounds[0, 0]) == [-6, 0.5]
+    assert list(search.bounds[0, 1]) == pytest.approx([0.45, 0.55])
+    with pytest.raises(stdc.StdcError, match="outside its own bracket"):
+        search.add(stdc.Detection(0.0, 0, (1, None)), -2.0)
+
+
+def test_dead_band_refuses_an_open_edge():
+    search = stdc.PairSearch(-6, 6, arbiters=2)
+    with pytest.raises(stdc.StdcError, match="not bracketed"):
+        stdc.dead_band(search.bounds, -6, 6)
+
+
+def intervals(values, grid):
+    """Brackets of values on a grid of probe points, open at the ends."""
+    values = np.asarray(values)
+    index = np.searchsorted(grid, values)
+    padded = np.concatenate([[grid[0] - 1.0], grid, [grid[-1] + 1.0]])
+    return padded[index], padded[index + 1]
+
+
+def test_pooled_sigma_tells_sigma_from_twice_sigma():
+    rng = np.random.default_rng(4)
+    grid = np.linspace(-6, 6, 49)
+    narrow = [intervals(rng.normal(0, 1.5, 8), grid) for _ in range(40)]
+    wide = [intervals(rng.normal(0, 3.0, 8), grid) for _ in range(40)]
+    assert stdc.pooled_sigma(narrow, 6.0) == pytest.approx(1.5, rel=0.15)
+    assert stdc.pooled_sigma(wide, 6.0) == pytest.approx(3.0, rel=0.15)
+
+
+def test_pooled_sigma_refuses_garbled_brackets():
+    with pytest.raises(stdc.StdcError):
+        stdc.pooled_sigma([], 6.0)
+    with pytest.raises(stdc.StdcError):
+        stdc.pooled_sigma([(np.array([0.5]), np.array([0.2]))], 6.0)
+    with pytest.raises(stdc.StdcError):
+        stdc.pooled_sigma([(np.array([-6.0]), np.array([6.0]))], 6.0)
+
+
+def test_censored_fit_finds_both_centres():
+    rng = np.random.default_rng(6)
+    grid = np.linspace(-6, 6, 97)
+    bounds = np.empty((2, 200, 2))
+    for side, centre in ((0, 0.8), (1, -0.5)):
+        low, high = intervals(rng.normal(centre, 2.0, 200), grid)
+        bounds[side, :, 0], bounds[side, :, 1] = low, high
+    centre0, centre1, sigma = stdc.censored_fit(bounds, -6, 6)
+    assert centre0 == pytest.approx(0.8, abs=0.3)
+    assert centre1 == pytest.approx(-0.5, abs=0.3)
+    assert sigma == pytest.approx(2.0, rel=0.15)
+    bounds[0, 0] = (1.0, 1.0)
+    with pytest.raises(stdc.StdcError, match="empty"):
+        stdc.censored_fit(bounds, -6, 6)
+
+
+# -----------------------------------------------------------------------------
+# Ambiguous point and timing
+# -----------------------------------------------------------------------------
+
+def test_ambiguous_bracket_known_answer():
+    points = [(120.5, 8), (122.9, 8), (125.3, 8), (127.7, -8), (130.1, -8)]
+    assert stdc.ambiguous_bracket(points) == pytest.approx((126.5, 1.2))
+
+
+def test_ambiguous_bracket_takes_a_lost_edge_at_the_turn():
+    points = [(120.5, 8), (122.9, 8), (125.3, 0), (127.7, -8)]
+    assert stdc.ambiguous_bracket(points) == pytest.approx((125.3, 2.4))
+    with pytest.raises(stdc.StdcError, match="once"):
+        stdc.ambiguous_bracket([(120.5, 0), (122.9, 8), (125.3, -8)])
+
+
+def test_ambiguous_bracket_refuses_garbled_ramps():
+    with pytest.raises(stdc.StdcError, match="once"):
+        stdc.ambiguous_bracket([(120.0, 8), (122.0, 8), (124.0, 8)])
+    with pytest.raises(stdc.StdcError, match="once"):
+        stdc.ambiguous_bracket([(120.0, -8), (122.0, 8), (124.0, 8)])
+    with pytest.raises(stdc.StdcError, match="once"):
+        stdc.ambiguous_bracket([(120.0, 8), (122.0, -8), (124.0, 8)])
+    with pytest.raises(stdc.StdcError, match="unanimous"):
+        stdc.ambiguous_bracket([(120.0, 8), (122.0, 2), (124.0, -8)])
+    with pytest.raises(stdc.StdcError, match="rise"):
+        stdc.ambiguous_bracket([(124.0, 8), (122.0, -8)])
+    with pytest.raises(stdc.StdcError):
+        stdc.ambiguous_bracket([(124.0, 8)])
+
+
+def test_timing_after_wraps_into_the_period():
+    assert stdc.timing_after(62.5, [62.5 + 107.0, 1312.5 + 240.0]) == pytest.approx([107.0, 240.0])
+    with pytest.raises(stdc.StdcError):
+        stdc.timing_after(62.5, [10.0])
+
+
+def test_edge_slew_known_answer():
+    t = np.arange(0, 400) * PS
+    v = np.clip((t - 100 * PS) / (30 * PS), 0, 1) * VDD
+    assert stdc.edge_slew((t, v), VDD, 50 * PS) == pytest.approx(18.0, abs=0.1)
+    with pytest.raises(stdc.StdcError):
+        stdc.edge_slew((t, v), VDD, 200 * PS)
+
+
+def test_ambiguous_deck_refuses_a_power_window_past_the_end():
+    blocks = dict(stdc.INSTANCES)
+    text = stdc.ambiguous_deck("* models", blocks, 119.0, 0.3, 13000.0, "x.dat", (11000.0, 13000.0))
+    assert "Xdiv_ref" in text and "meas tran idet avg i(Vdet) from=11000.0p to=13000.0p" in text
+    with pytest.raises(stdc.StdcError, match="power window"):
+        stdc.ambiguous_deck("* models", blocks, 119.0, 0.3, 13000.0, "x.dat", (12000.0, 14000.0))
+
+
+def test_sampling_delay_keeps_a_late_edge_in_its_own_period():
+    assert stdc.sampling_delay(62.5, 1062.5 + 240.8) == pytest.approx(240.8)
+    assert stdc.sampling_delay(62.5, 1062.5 + 285.0) == pytest.approx(285.0)
+    assert stdc.sampling_delay(62.5, 1062.5 + 130.0) == pytest.approx(130.0)
+    with pytest.raises(stdc.StdcError):
+        stdc.sampling_delay(62.5, 100.0)
+    blocks = {name: name for name in stdc.PAIR_INSTANCES}
+    with pytest.raises(stdc.StdcError, match="outside the period"):
+        stdc.pair_deck("* models", blocks, (0.0, 0.0), (0, 1), -90.0, 1600.0, "x.dat")
