@@ -4,34 +4,67 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from chosenedge import div, loop, spice, waves
+from chosenedge import loop, spice, waves
 from chosenedge.report import figure, note
 
 # -----------------------------------------------------------------------------
-# Run lengths, in logic cycles
+# Run lengths and limits
 # -----------------------------------------------------------------------------
-SETTLE_CYCLES     = 132     # lock came at cycle 114 in the first transistor run
-BEHAVIOURAL_CYCLES = 170
-HOLD_PAIRS        = 6       # pairs after lock that must show it held
-SETTLED_PAIRS     = 8       # pairs averaged for the settled phase error
-TEN_CYCLES        = 10
-LAST_CYCLES       = 4       # detection cycles averaged for the static error
+TEN_CYCLES          = 10
+LAST_CYCLES         = 4        # detection cycles averaged for the static error
+SETTLED_PAIRS       = 8        # pairs averaged for the settling run's error
+LOCK_PAIRS          = 32       # lock qualification of the logic
+MARGIN_PAIRS        = 12       # settling run cap beyond the expected lock
+STAND_IN_LIMIT_PS   = 0.5      # stand-in line against its transistor fit
+MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
+PARALLEL            = 2        # ngspice processes at once
 
-PRESET = {"band": 1, "track": 0, "coarse": 1, "fine": 0}
-MIN_STEP_PS = 17.9          # band rule: at most 6 coarse steps in half a period
+# The adc bridge on the line input fires at its first time point past the
+# threshold. At the settling run's 2 ps step that came 1.0 and 1.8 ps late in
+# two short runs at tt, at different codes, so the mean is taken out and the
+# run checks its own line.
+TIME_POINT_PS       = 1.4
 
-TRANSISTOR_SETTLE = ["ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_code_retime",
-                     "ce_out_buf", "ce_tree_replica"]
+TRANSISTOR_SETTLE = ["ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_out_buf",
+                     "ce_tree_replica"]
 TRANSISTOR_TEN = ["ce_rx", "ce_clkbuf", "ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime",
                   "ce_out_buf", "ce_div8", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_dll", "ce_tree_replica"]
+
+
+class Verdict:
+    """Every check of the bench, each with its result, so that the log lists them all."""
+
+    def __init__(self):
+        self.items = []
+
+    def check(self, name, passed, detail):
+        self.items.append((name, bool(passed), detail))
+        note(f"check {name}: {'pass' if passed else 'FAIL'}, {detail}")
+        return bool(passed)
+
+    @property
+    def passed(self):
+        return bool(self.items) and all(passed for _, passed, _ in self.items)
+
+
+@contextmanager
+def judged(verdict, name):
+    """A check whose measurement fails counts as failed, and the bench goes on to its other checks."""
+    try:
+        yield
+    except (loop.LoopError, waves.WaveError) as error:
+        verdict.check(name, False, f"could not be judged: {error}")
 
 
 def folder():
@@ -52,53 +85,92 @@ def parents(names):
     return "\n".join(f".include {spice.circuit(name)}" for name in names)
 
 
+def read(run_waves, nodes, stop_ps):
+    data = waves.read_wrdata(run_waves, [f"v({node})" for node in nodes])
+    data = {node: (data[f"v({node})"][0] * 1e12, data[f"v({node})"][1]) for node in nodes}
+    end = data[nodes[0]][0][-1]
+    if end < stop_ps - 5.0:
+        raise loop.LoopError(f"{run_waves.name} stops at {end:.0f} ps of {stop_ps:.0f} ps")
+    return data
+
+
+def rises(data, node):
+    return waves.crossings(*data[node], vdd() / 2, "rise")
+
+
 # =============================================================================
 # Fits
 # =============================================================================
 
-def fit_line(work, band):
-    stop_ps, deck = loop.line_fit_deck(band)
+def run_line_fit(work, band, codes):
+    name = f"loop_fit_line_{band}" + ("" if len(codes) == 16 else "_probe")
+    stop_ps, deck = loop.line_fit_deck(band, codes, f"{name}.dat")
     deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(["ce_coarse_line"]))
-    name = f"loop_fit_line_{band}"
-    result = spice.run(deck.replace("loop_fit_line.dat", f"{name}.dat"), work, name)
-    nodes = loop.FIT_NODES
-    data = waves.read_wrdata(work / f"{name}.dat", [f"v({node})" for node in nodes])
-    data = {node: (data[f"v({node})"][0] * 1e12, data[f"v({node})"][1]) for node in nodes}
-    if data["tap"][0][-1] < stop_ps - 5.0:
-        raise loop.LoopError(f"{name} stopped early")
+    result = spice.run(deck, work, name)
+    data = read(work / f"{name}.dat", loop.FIT_NODES, stop_ps)
     note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
-    return loop.line_fit(data, band, vdd(), f"own run {name} at this corner, one window a code"), result.cpu_s
+    fit = loop.line_fit(data, band, vdd(), f"own run {name} at this corner, one window a code", codes)
+    return fit, result.cpu_s
 
 
-def fits(work):
-    """Line and divider at this corner, from short runs of their transistors."""
+def probe_bands(work):
+    """The lightest band whose coarse step meets the band rule, each band judged from codes 0 and 15."""
     cpu = 0.0
-
-    # The line's own delay table runs to the output buffer, while the model
-    # needs the tap-mux output for the retime clock and both edge rates, so the
-    # line is fitted here. Bands are tried from the lightest, as band search does.
     for band in range(4):
-        line, seconds = fit_line(work, band)
+        fit, seconds = run_line_fit(work, band, (0, 15))
         cpu += seconds
-        if line.coarse_step_ps >= MIN_STEP_PS:
-            break
-        note(f"fit: band {band} steps {line.coarse_step_ps:.2f} ps, under {MIN_STEP_PS} ps")
-    else:
-        raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
+        step = (fit.tap_ps[1] - fit.tap_ps[0]) / 15
+        if step >= MIN_STEP_PS:
+            note(f"fit: band {band} steps {step:.2f} ps, kept")
+            return band, cpu
+        note(f"fit: band {band} steps {step:.2f} ps, under {MIN_STEP_PS} ps")
+    raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
 
-    delays = div.delays(work / "fit_div")
-    divider = loop.DividerFit(free_ps=float(delays["clk_free_ps"]), logic_ps=float(delays["clk_logic_ps"]),
-                              win_rise_ps=float(delays["win_rise_ps"]), win_fall_ps=float(delays["win_fall_ps"]),
-                              slew_ps=loop.nominal_divider().slew_ps,
-                              source="chosenedge.div.delays at this corner, nominal output edge")
-    cpu += float(delays["cpu_s"])
 
-    note(f"fit: line band {line.band}, coarse step {line.coarse_step_ps:.2f} ps, "
-         f"tap 0 {line.tap_ps[0]:.2f} ps, fine range {line.fine_ps[-1] - line.fine_ps[0]:.2f} ps, "
-         f"output edge {line.slew_ps:.1f} ps ({line.source})")
-    note(f"fit: divider clk_free {divider.free_ps:.1f} ps, clk_logic {divider.logic_ps:.1f} ps, "
-         f"win {divider.win_rise_ps:.1f} and {divider.win_fall_ps:.1f} ps, edge {divider.slew_ps:.1f} ps ({divider.source})")
-    return line, divider, cpu
+def run_front_fit(work):
+    name = "loop_fit_front"
+    stop_ps, deck = loop.front_fit_deck(f"{name}.dat")
+    deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", "")
+    result = spice.run(deck, work, name)
+    data = read(work / f"{name}.dat", loop.FRONT_NODES, stop_ps)
+    note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
+    return loop.front_fit(data, vdd(), f"own run {name} at this corner"), result.cpu_s
+
+
+def bridge_self_check(work):
+    """A known Verilog delay through the same bridges, no kit device: must come back within the limit."""
+    name = "bridge_check"
+    vvp = loop.compile_verilog([loop.MODELS / "ce_delay_model.v"], loop.bridge_check_verilog(), work, name)
+    result = spice.run(loop.bridge_check_deck(vvp.name, data_name=f"{name}.dat"), work, name)
+    data = waves.read_wrdata(work / f"{name}.dat", ["v(in)", "v(out)"])
+    data = {key[2:-1]: (t * 1e12, v) for key, (t, v) in data.items()}
+    recovered = loop.bridge_check_recover(data)
+    return recovered, result.cpu_s
+
+
+def fits(work, verdict):
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        probe = pool.submit(probe_bands, work)
+        front = pool.submit(run_front_fit, work)
+        band, cpu_probe = probe.result()
+        line_job = pool.submit(run_line_fit, work, band, tuple(range(16)))
+        front, cpu_front = front.result()
+        check = pool.submit(bridge_self_check, work)
+        line, cpu_line = line_job.result()
+        recovered, cpu_check = check.result()
+
+    verdict.check("bridges", abs(recovered - loop.CHECK_DELAY_PS) <= STAND_IN_LIMIT_PS,
+                  f"a {loop.CHECK_DELAY_PS} ps Verilog delay comes back as {recovered:.2f} ps once "
+                  f"the adc, d_cosim and dac chain ({loop.bridge_delay_ps(loop.CHECK_RAMP_PS):.1f} ps) is taken out")
+    note(f"fit: line band {line.band}, coarse step {line.coarse_step_ps:.2f} ps, fine step "
+         f"{line.fine_step_ps:.2f} ps, tap 0 {line.tap_ps[0]:.2f} ps, output edge {line.slew_ps:.1f} ps, "
+         f"feedback tail {line.feedback_ps:.1f} ps, leaf tail {line.leaf_ps:.1f} ps ({line.source})")
+    divider = front.divider
+    note(f"fit: reference pin to line input {front.input_ps:.1f} ps; divider clk_free {divider.free_ps:.1f} ps, "
+         f"clk_logic {divider.logic_ps:.1f} ps, win {divider.win_rise_ps:.1f} and {divider.win_fall_ps:.1f} ps, "
+         f"win edge {divider.slew_ps:.1f} ps; code flops {front.retime.latency_ps:.1f} ps after the second clock "
+         f"fall ({front.divider.source})")
+    return line, front, cpu_probe + cpu_front + cpu_line + cpu_check
 
 
 # =============================================================================
@@ -115,53 +187,259 @@ def simulate(run, work, leaf_parents):
     return result
 
 
-def edges(run, nodes):
-    data = waves.read_wrdata(run.waves, [f"v({node})" for node in nodes])
-    data = {node: data[f"v({node})"] for node in nodes}
-    time_end = data[nodes[0]][0][-1] * 1e12
-    if time_end < run.stop_ps - 5.0:
-        raise loop.LoopError(f"{run.name} stopped at {time_end:.0f} ps of {run.stop_ps:.0f} ps")
-    level = vdd() / 2
-    return {name: {direction: waves.crossings(t * 1e12, v, level, direction) for direction in ("rise", "fall")}
-            for name, (t, v) in data.items()}
+def inventory(run, transistors):
+    counts = ", ".join(f"{name} {loop.device_count(run.library, name)}" for name in transistors)
+    note(f"{run.name}: on transistors (devices each): {counts or 'none'}; "
+         f"{run.devices} devices in the deck with the bench drivers and loads")
+    note(f"{run.name}: stand-ins: {', '.join(run.behavioural_blocks) or 'none'}")
 
 
-def final_codes(signals):
-    coarse = loop.vcd_signal(signals, "sequencer.coarse_code")
-    fine = loop.vcd_signal(signals, "sequencer.fine_code")
+def analog_arbiters(data):
+    return {index: data[net] for index, net in enumerate(loop.ARBITERS)}
+
+
+def compare_arbiters(verdict, run, signals, data, start_ps):
+    clock = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.clk_logic"), "rise")
+    clock = clock[clock > start_ps]
+    if clock.size == 0:
+        return verdict.check(f"{run.name} arbiters", False, "clk_logic never ran")
+    mismatches = loop.arbiter_mismatches(clock, loop.vcd_signal(signals, "u_logic.arb"), analog_arbiters(data), vdd())
+    for time, analog, logic in mismatches[:8]:
+        note(f"{run.name}: at {time:.0f} ps the arbiters hold {analog:08b} and the logic read {logic:08b}")
+    return verdict.check(f"{run.name} arbiters", not mismatches,
+                         f"{clock.size} detections read, {len(mismatches)} differ from the analog decisions")
+
+
+def codes_at_end(signals):
+    band = loop.vcd_integers([loop.vcd_signal(signals, "u_logic.band")[1][-1]])[0]
+    gray = loop.vcd_integers([loop.vcd_signal(signals, "u_logic.coarse")[1][-1]])[0]
+    fine = loop.vcd_integers([loop.vcd_signal(signals, "u_logic.fine")[1][-1]])[0]
+    fraction = loop.vcd_integers([loop.vcd_signal(signals, "filter.fraction")[1][-1]])[0]
+    if None in (band, gray, fine, fraction):
+        raise loop.LoopError("final codes or filter state unknown")
+    return band, loop.gray_to_binary(gray), fine, fraction
+
+
+def stand_in_line(verdict, run, signals, data, line):
+    """Line input to line output at the last codes that held for 8 edges or more, against the fit."""
+    codes = loop.vcd_signal(signals, f"{run.name}_top.codes")
+    times = list(codes[0]) + [run.stop_ps]
+    line_in, line_out = rises(data, "line_in"), rises(data, "line_out")
+    for index in range(len(codes[1]) - 1, -1, -1):
+        value = loop.vcd_integers([codes[1][index]])[0]
+        begin, end = times[index] + loop.PERIOD_PS * 2, times[index + 1]
+        outs = line_out[(line_out > begin) & (line_out < end)]
+        if value is None or outs.size < 8:
+            continue
+        coarse, fine = loop.gray_to_binary((value >> 4) & 15), value & 15
+        expected = line.delay_ps(coarse, fine)
+        measured = float(np.mean(loop.line_delays(line_in, outs, expected)))
+        return verdict.check("stand-in line", abs(measured - expected) <= STAND_IN_LIMIT_PS,
+                             f"line input to output {measured:.2f} ps in the run against {expected:.2f} ps "
+                             f"in the transistor fit at coarse {coarse}, fine {fine} ({outs.size} edges)")
+    return verdict.check("stand-in line", False, "no code held for 8 line edges")
+
+
+def stand_in_divider(run, data, front):
+    line_in = rises(data, "line_in")
+    win = rises(data, "win")
+    win = win[win > 0.5 * run.stop_ps]
+    measured = [edge - line_in[line_in < edge][-1] for edge in win]
+    if measured:
+        note(f"{run.name}: win rises {np.mean(measured):.2f} ps after its line input edge, "
+             f"{front.divider.win_rise_ps:.2f} ps in the transistor fit")
+
+
+def settle(work, logic, line, front, start, verdict):
+    coarse_lock, fine_lock = loop.first_alignment(line, front.input_ps)
+    pairs = (6 + math.ceil(start.fine / 4) + (start.coarse - 1) + 2 * (coarse_lock + 1) + 8 + LOCK_PAIRS
+             + loop.AFTER_LOCK_PAIRS + MARGIN_PAIRS)
+    run = loop.settling_run(work, logic, line, front, start, 2 * pairs, TIME_POINT_PS)
+    note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
+    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"])
+    inventory(run, TRANSISTOR_SETTLE)
+
+    signals = loop.read_vcd(run.vcd)
+    end = loop.vcd_signal(signals, "u_logic.clk_logic")[0][-1]
+    nodes = ["ref", "fb", "leaf", "line_in", "line_out", "win"] + loop.ARBITERS
+    data = read(run.waves, nodes, min(run.stop_ps, end))
+    run.stop_ps = data["ref"][0][-1]
+    reference, feedback, leaf = rises(data, "ref"), rises(data, "fb"), rises(data, "leaf")
+
+    # Start
+    # The preset codes sit in the code flops from power-up until the first load
+    with judged(verdict, "half-period start"):
+        first = feedback[(feedback > 2000.0) & (feedback < 6000.0)]
+        offsets = waves.offsets(reference, first, loop.PERIOD_PS)
+        verdict.check("half-period start", abs(abs(np.mean(offsets)) - loop.PERIOD_PS / 2) <= line.fine_step_ps,
+                      f"the feedback starts {np.mean(offsets):+.2f} ps from the reference at coarse {start.coarse}, "
+                      f"fine {start.fine}, against half a period within a fine step ({line.fine_step_ps:.2f} ps)")
+
+    # Lock
+    locked = loop.vcd_signal(signals, "lock_detect.locked")
+    lol = loop.vcd_signal(signals, "lock_detect.lol")
+    lock_ps = loop.lock_and_hold(locked, lol, run.stop_ps)
     band = loop.vcd_signal(signals, "u_logic.band")
-    values = [loop.vcd_integers([signal[1][-1]])[0] for signal in (band, coarse, fine)]
-    if None in values:
-        raise loop.LoopError("final codes unknown")
-    return dict(zip(("band", "coarse", "fine"), values))
-
-
-def settle_figures(run, signals, reference, feedback):
-    locked = loop.vcd_signal(signals, "u_logic.locked")
-    lol = loop.vcd_signal(signals, "u_logic.lol")
+    bands = set(v for v in band[1] if "x" not in v)
+    verdict.check("band held", len(bands) == 1, f"band codes seen {sorted(bands)}")
     en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
     if en.size == 0:
         raise loop.LoopError(f"{run.name}: en never rose")
-    start = loop.lock_and_hold(locked, lol, run.stop_ps)
-    held = start is not None and run.stop_ps - start >= HOLD_PAIRS * loop.PAIR_PS
-    band = loop.vcd_signal(signals, "u_logic.band")
-    if len(set(v for v in band[1] if "x" not in v)) != 1:
-        note(f"{run.name}: the band code moved away from the preset")
-        held = False
-    result = {"held": held, "lock_ps": start}
-    settled_from = run.stop_ps - SETTLED_PAIRS * loop.PAIR_PS
-    result["settled"] = loop.static_error(reference, feedback, settled_from, run.stop_ps)
-    if start is not None:
-        result["lock_pairs"] = (start - en[0]) / loop.PAIR_PS
-        result["dither"] = loop.dither_pp(reference, feedback, start, run.stop_ps)
-    return result
+    with judged(verdict, f"{run.name} arbiters"):
+        compare_arbiters(verdict, run, signals, data, en[0])
+    with judged(verdict, "stand-in line"):
+        stand_in_line(verdict, run, signals, data, line)
+    with judged(verdict, "stand-in divider"):
+        stand_in_divider(run, data, front)
+
+    band_end, coarse_end, fine_end, fraction_end = codes_at_end(signals)
+    figures = {"lock_ps": lock_ps, "codes": (band_end, coarse_end, fine_end), "fraction": fraction_end,
+               "cpu_s": result.cpu_s}
+    if lock_ps is None:
+        verdict.check(f"{run.name} lock", False, "lock never declared, or not held to the end")
+        figures["settled"] = loop.static_error(reference, leaf, run.stop_ps - SETTLED_PAIRS * loop.PAIR_PS,
+                                               run.stop_ps)
+        return figures
+    figures["lock_pairs"] = (lock_ps - en[0]) / loop.PAIR_PS
+    note(f"{run.name}: lock declared at {lock_ps:.0f} ps, {figures['lock_pairs']:.1f} pairs after en, "
+         f"final codes band {band_end}, coarse {coarse_end}, fine {fine_end}, fraction {fraction_end}")
+    verdict.check("first period", (coarse_end, fine_end) != (None, None) and abs(
+        12 * coarse_end + fine_end - 12 * coarse_lock - fine_lock) <= 12,
+        f"locked at coarse {coarse_end}, fine {fine_end}; the fit puts the first period at coarse {coarse_lock}, "
+        f"fine {fine_lock}")
+
+    # Hold and dither window: twice one code step, within the lock qualification
+    qualified_from = lock_ps - LOCK_PAIRS * loop.PAIR_PS
+    window_pairs = LOCK_PAIRS
+    with judged(verdict, "hold window"):
+        clock = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.clk_logic"), "rise")
+        clock = clock[clock > qualified_from]
+        fraction = loop.vcd_signal(signals, "filter.fraction")
+        bits = loop.vcd_width(signals, "filter.fraction")
+        times, values = loop.accumulator(clock, fraction, bits, loop.vcd_signal(signals, "u_logic.coarse"),
+                                         loop.vcd_signal(signals, "u_logic.fine"))
+        _, changes = loop.filter_updates(times, values)
+        _, errors = loop.pair_errors(clock, loop.vcd_signal(signals, "u_logic.arb"),
+                                     loop.vcd_signal(signals, "u_logic.swap"))
+        if changes.size:
+            step_pairs = loop.code_step_pairs(changes, errors, bits)
+        else:
+            # E rested at 0 through the qualification, so the gain comes from the filter itself
+            gain = loop.vcd_integers([loop.vcd_signal(signals, "filter.gain")[1][-1]])[0]
+            if not gain:
+                raise loop.LoopError("the filter gain is unknown")
+            step_pairs = (1 << bits) / (16 * gain)
+        window_pairs = max(2 * step_pairs, SETTLED_PAIRS)
+        verdict.check("hold window", run.stop_ps - window_pairs * loop.PAIR_PS >= qualified_from,
+                      f"{window_pairs:.1f} pairs (twice {step_pairs:.1f} pairs a code step) to the end, "
+                      f"the lock qualification from {qualified_from:.0f} ps")
+    window_from = max(run.stop_ps - window_pairs * loop.PAIR_PS, qualified_from)
+    # The dither is judged on the leaf edges less the stand-in line's own
+    # error on each edge, which is the adc bridge's wait for a time point
+    figures["settled"] = loop.static_error(reference, leaf, window_from, run.stop_ps)
+    figures["settled_fb"] = loop.static_error(reference, feedback, window_from, run.stop_ps)
+    figures["window_pairs"] = window_pairs
+    edges, offsets = loop.phase_offsets(reference, leaf, window_from, run.stop_ps)
+    codes = loop.vcd_signal(signals, f"{run.name}_top.codes")
+    held = [loop.vcd_integers([value])[0] for value in codes[1]]
+    expected = lambda word: line.delay_ps(loop.gray_to_binary((word >> 4) & 15), word & 15)
+    errors = loop.stand_in_errors(edges, rises(data, "line_in"), rises(data, "line_out"), codes[0], held,
+                                  expected, line.leaf_ps)
+    corrected = offsets - errors
+    figures["dither"] = float(np.max(corrected) - np.min(corrected))
+    note(f"{run.name}: over the last {window_pairs:.1f} pairs the leaf is {figures['settled']:+.2f} ps from the "
+         f"reference (feedback {figures['settled_fb']:+.2f} ps); dither {figures['dither']:.2f} ps peak to peak "
+         f"with the stand-in's edge errors ({np.min(errors):+.2f} to {np.max(errors):+.2f} ps) taken out, "
+         f"{np.max(offsets) - np.min(offsets):.2f} ps with them")
+    verdict.check(f"{run.name} lock", True, f"declared at {lock_ps:.0f} ps and held to {run.stop_ps:.0f} ps")
+    return figures
 
 
-def inventory(run, transistors):
-    counts = ", ".join(f"{name} {loop.device_count(run.library, name)}" for name in transistors)
-    note(f"{run.name}: transistors (devices each): {counts or 'none'}, "
-         f"and {run.devices} devices in the deck with the bench drivers and loads")
-    note(f"{run.name}: behavioural: {', '.join(run.behavioural_blocks) or 'none'}")
+def ten_cycles(work, logic, line, settled, half_period, verdict):
+    band, coarse, fine = settled["codes"]
+    start = loop.Start(band=band, coarse=coarse, fine=fine, half_period=half_period, hold=True,
+                       fraction=settled["fraction"], deposits=loop.warm_start(logic))
+    note(f"loop_ten: deposits after rst_n release: filter.fraction {settled['fraction']}"
+         + "".join(f", {path} {value}" for path, value in start.deposits.items()))
+    run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0)
+    result = simulate(run, work, ["ce_coarse_line", "ce_stdc", "ce_dll"])
+    run.behavioural_blocks = []
+    inventory(run, TRANSISTOR_TEN)
+
+    signals = loop.read_vcd(run.vcd)
+    nodes = ["ref", "fb", "leaf", "clk_free", "clk_logic", "xdll.win"] + loop.ARBITERS
+    data = read(run.waves, nodes, 0.0)
+    run.stop_ps = data["ref"][0][-1]
+    edges = {node: {direction: waves.crossings(*data[node], vdd() / 2, direction) for direction in ("rise", "fall")}
+             for node in ("ref", "fb", "leaf", "clk_free", "clk_logic", "xdll.win")}
+    en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
+    if en.size == 0:
+        raise loop.LoopError(f"{run.name}: en never rose")
+
+    # Count of 8
+    with judged(verdict, "count of 8"):
+        failures = loop.divider_count(edges["ref"]["rise"], edges["clk_free"]["rise"], edges["clk_logic"]["rise"],
+                                      edges["xdll.win"]["rise"], edges["xdll.win"]["fall"], en[0])
+        cycles_seen = int(np.count_nonzero(edges["xdll.win"]["fall"] > en[0]))
+        verdict.check("count of 8", not failures and cycles_seen >= TEN_CYCLES,
+                      f"{cycles_seen} detection windows after en; " + ("; ".join(failures[:3]) or "every cycle of 8"))
+    with judged(verdict, f"{run.name} arbiters"):
+        compare_arbiters(verdict, run, signals, data, en[0])
+
+    # Filter state at the start
+    clock = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.clk_logic"), "rise")
+    fraction = loop.vcd_signal(signals, "filter.fraction")
+    bits = loop.vcd_width(signals, "filter.fraction")
+    with judged(verdict, "filter state"):
+        held = loop.sampled(fraction, clock[:1])[0]
+        verdict.check("filter state", held == settled["fraction"],
+                      f"fraction {held} at the first clk_logic edge, {settled['fraction']} deposited")
+
+    # Start in lock
+    detections, errors = loop.detection_errors(edges["ref"]["rise"], edges["fb"]["rise"], edges["xdll.win"]["fall"])
+    keep = detections > en[0]
+    detections, errors = detections[keep], errors[keep]
+    if errors.size < 2:
+        raise loop.LoopError(f"{run.name}: fewer than two detections after en")
+    for time, error in zip(detections, errors):
+        note(f"{run.name}: detection at {time:.0f} ps, feedback {error:+.2f} ps from the reference")
+
+    # The first byte that the logic reads after en was latched at power-up,
+    # with no detection behind it, so pairs and updates count from the
+    # second detection on
+    with judged(verdict, "start in lock"):
+        pair_times, pair_e = loop.pair_errors(clock, loop.vcd_signal(signals, "u_logic.arb"),
+                                              loop.vcd_signal(signals, "u_logic.swap"))
+        pair_e = pair_e[pair_times > detections[1]]
+        # Balance is where the settling run's loop rested, the same detector on transistors
+        balance = settled.get("settled_fb", settled["settled"])
+        verdict.check("start in lock", loop.started_in_lock(pair_e, errors[0], balance, line.fine_step_ps),
+                      f"E over the pairs {[int(e) for e in pair_e]}, first detection {errors[0]:+.2f} ps against "
+                      f"the settled balance {balance:+.2f} ps (fine step {line.fine_step_ps:.2f} ps)")
+
+    # Update signs
+    with judged(verdict, "update signs"):
+        times, values = loop.accumulator(clock, fraction, bits, loop.vcd_signal(signals, "u_logic.coarse"),
+                                         loop.vcd_signal(signals, "u_logic.fine"))
+        update_times, changes = loop.filter_updates(times, values)
+        answered = update_times > detections[1] + 3 * loop.PERIOD_PS
+        for time, change in zip(update_times[~answered], changes[~answered]):
+            note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} answers no detection, not judged")
+        update_times, changes = update_times[answered], changes[answered]
+        for time, change in zip(update_times, changes):
+            note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} (2^-{bits} fine codes)")
+        outside, wrong = loop.update_signs(update_times, changes, detections, errors)
+        verdict.check("update signs", len(changes) > 0 and wrong == 0,
+                      f"{len(changes)} updates, {outside} answer errors beyond +-{loop.DEAD_BAND_PS} ps and "
+                      f"{wrong} of those have the wrong sign; the rest answer errors within the detector's "
+                      f"offset row")
+
+    static_from = run.stop_ps - LAST_CYCLES * loop.CYCLE_PS
+    static = loop.static_error(edges["ref"]["rise"], edges["leaf"]["rise"], static_from, run.stop_ps)
+    static_fb = loop.static_error(edges["ref"]["rise"], edges["fb"]["rise"], static_from, run.stop_ps)
+    note(f"{run.name}: over the last {LAST_CYCLES} cycles the leaf is {static:+.2f} ps from the reference "
+         f"(feedback {static_fb:+.2f} ps)")
+    return {"static": static, "static_fb": static_fb, "cpu_s": result.cpu_s}
 
 
 # =============================================================================
@@ -170,26 +448,29 @@ def inventory(run, transistors):
 
 def behavioural(work):
     logic = loop.logic_sources()
-    note("logic: rtl/ce_logic in d_cosim")
+    line = loop.nominal_line()
     delays = {"rx": 6.0, "clkbuf": 8.0, "out_buf": 10.0, "tree": 40.0}
-    run = loop.behavioural_run(work, logic, loop.nominal_line(PRESET["band"]), loop.nominal_divider(),
-                               loop.nominal_detector(), PRESET, BEHAVIOURAL_CYCLES, delays)
+    input_ps = delays["rx"] + delays["clkbuf"]
+    line.feedback_ps = delays["out_buf"] + delays["tree"]
+    coarse, fine, _ = loop.half_period_start(line, input_ps)
+    start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=loop.half_period_count(line),
+                       hold=False)
+    run = loop.behavioural_run(work, logic, line, loop.nominal_divider(), loop.nominal_detector(), start, 200,
+                               delays)
     # The leaf netlist is read for the corner's parameters, and none of its blocks is placed
     result = spice.run(run.deck.replace("__INCLUDES__", spice.includes()), work, run.name)
-    inventory(run, [])
     note("loop_behavioural: every delay is a nominal number, and no row reads this run")
 
     signals = loop.read_vcd(run.vcd)
     reference = loop.vcd_edges(loop.vcd_signal(signals, f"{run.name}_top.ref_pin"), "rise")
     feedback = loop.vcd_edges(loop.vcd_signal(signals, f"{run.name}_top.fb_pin"), "rise")
-    settle = settle_figures(run, signals, reference, feedback)
-    note(f"loop_behavioural: final codes {final_codes(signals)}")
-
-    figure("locked", 1 if settle["held"] else 0)
-    if settle["lock_ps"] is not None:
-        figure("lock_pairs", settle["lock_pairs"])
-        figure("dither_pp_ps", settle["dither"])
-    figure("phase_error_settled_ps", settle["settled"])
+    lock_ps = loop.lock_and_hold(loop.vcd_signal(signals, "lock_detect.locked"),
+                                 loop.vcd_signal(signals, "lock_detect.lol"), run.stop_ps)
+    note(f"loop_behavioural: start at coarse {coarse}, fine {fine}; lock "
+         f"{'declared at %.0f ps' % lock_ps if lock_ps else 'never declared'}")
+    figure("locked", 1 if lock_ps is not None else 0)
+    figure("phase_error_settled_ps", loop.static_error(reference, feedback,
+                                                       run.stop_ps - SETTLED_PAIRS * loop.PAIR_PS, run.stop_ps))
     figure("cpu_settle_s", result.cpu_s)
     return 0
 
@@ -199,74 +480,41 @@ def behavioural(work):
 # =============================================================================
 
 def transistor(work):
-    line, divider, cpu_fit = fits(work)
+    verdict = Verdict()
+    line, front, cpu_fit = fits(work, verdict)
     logic = loop.logic_sources()
-    note("logic: rtl/ce_logic in d_cosim")
+    note(f"logic: rtl/ce_logic in d_cosim, {'CTRL_RESET strap' if logic.has_bus else 'first-cut preset ports'}")
 
-    # Settling run
-    presets = dict(PRESET, band=line.band)
-    settle_run = loop.settling_run(work, logic, line, divider, presets, SETTLE_CYCLES)
-    settle_result = simulate(settle_run, work, ["ce_coarse_line", "ce_stdc"])
-    inventory(settle_run, TRANSISTOR_SETTLE)
+    half_period = loop.half_period_count(line)
+    coarse, fine, offset = loop.half_period_start(line, front.input_ps)
+    start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=False)
+    note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} coarse steps, "
+         f"CTRL 0x{start.ctrl:08x}; the fit puts the feedback {offset:+.2f} ps from the reference")
 
-    signals = loop.read_vcd(settle_run.vcd)
-    pins = edges(settle_run, ["ref", "fb"])
-    settle = settle_figures(settle_run, signals, pins["ref"]["rise"], pins["fb"]["rise"])
-    codes = final_codes(signals)
-    note(f"loop_settle: lock {'declared at %.0f ps' % settle['lock_ps'] if settle['lock_ps'] else 'never declared'}, "
-         f"held {settle['held']}, final codes {codes}")
-
-    # Ten-cycle run
-    ten_presets = {"band": codes["band"], "track": 1, "coarse": codes["coarse"], "fine": codes["fine"]}
-    # en rises on the tenth clk_free edge, then ten detections and the last update
-    stop_ps = 10 * loop.CYCLE_PS + TEN_CYCLES * loop.CYCLE_PS + 1500.0
-    ten_run = loop.ten_cycle_run(work, logic, ten_presets, stop_ps)
-    ten_result = simulate(ten_run, work, ["ce_coarse_line", "ce_stdc", "ce_dll"])
-    ten_run.behavioural_blocks = []
-    inventory(ten_run, TRANSISTOR_TEN)
-
-    ten_signals = loop.read_vcd(ten_run.vcd)
-    ten = edges(ten_run, ["ref", "fb", "clk_free", "clk_logic", "xdll.win"])
-    en = loop.vcd_edges(loop.vcd_signal(ten_signals, "u_logic.en"), "rise")
-    if en.size == 0:
-        raise loop.LoopError("loop_ten: en never rose")
-    count_failures = loop.divider_count(ten["ref"]["rise"], ten["clk_free"]["rise"], ten["clk_logic"]["rise"],
-                                        ten["xdll.win"]["rise"], ten["xdll.win"]["fall"], en[0])
-    for failure in count_failures:
-        note(f"loop_ten: divider {failure}")
-    cycles_seen = np.count_nonzero(ten["xdll.win"]["fall"] > en[0])
-
-    fraction_bits = int(loop.vcd_integers([loop.vcd_signal(ten_signals, "u_logic.FRAC_BITS")[1][-1]])[0])
-    update_times, changes = loop.accumulator_updates(loop.vcd_signal(ten_signals, "filter.fraction"),
-                                                     loop.vcd_signal(ten_signals, "filter.step"), fraction_bits)
-    detections, errors = loop.detection_errors(ten["ref"]["rise"], ten["fb"]["rise"], ten["xdll.win"]["fall"])
-    judged, wrong = loop.update_signs(update_times, changes, detections, errors)
-    note(f"loop_ten: {len(update_times)} filter updates, {judged} judged outside +-{loop.DEAD_BAND_PS} ps, "
-         f"{wrong} of the wrong sign")
-    for time, change in zip(update_times, changes):
-        note(f"loop_ten: update at {time:.0f} ps by {change:+d}")
-    for time, error in zip(detections, errors):
-        note(f"loop_ten: detection at {time:.0f} ps, phase error {error:+.2f} ps")
-
-    static_from = ten_run.stop_ps - LAST_CYCLES * loop.CYCLE_PS
-    static = loop.static_error(ten["ref"]["rise"], ten["fb"]["rise"], static_from, ten_run.stop_ps)
-    ten_ok = not count_failures and cycles_seen >= TEN_CYCLES and wrong == 0
-    if judged == 0:
-        note("loop_ten: no update was judged, so the sign check has nothing to show")
-
-    # Figures
-    note("figures: locked comes from loop_settle and loop_ten, phase_error_ps from loop_ten, and "
-         "phase_error_settled_ps, dither_pp_ps and lock_pairs from loop_settle, all on the schematic")
-    figure("locked", 1 if settle["held"] and ten_ok else 0)
-    figure("phase_error_ps", abs(static))
-    figure("phase_error_signed_ps", static)
-    figure("phase_error_settled_ps", settle["settled"])
-    if settle["lock_ps"] is not None:
-        figure("dither_pp_ps", settle["dither"])
-        figure("lock_pairs", settle["lock_pairs"])
-    figure("cpu_settle_s", settle_result.cpu_s)
-    figure("cpu_ten_s", ten_result.cpu_s)
+    settled = settle(work, logic, line, front, start, verdict)
+    figure("phase_error_settled_ps", settled["settled"])
+    if "dither" in settled:
+        figure("dither_pp_ps", settled["dither"])
+        figure("lock_pairs", settled["lock_pairs"])
     figure("cpu_fit_s", cpu_fit)
+    figure("cpu_settle_s", settled["cpu_s"])
+
+    ten = ten_cycles(work, logic, line, settled, half_period, verdict)
+    agree = abs(ten["static"] - settled["settled"]) <= line.fine_step_ps
+    note(f"runs: leaf error {ten['static']:+.2f} ps in loop_ten and {settled['settled']:+.2f} ps settled in "
+         f"loop_settle, {'within' if agree else 'more than'} one fine step ({line.fine_step_ps:.2f} ps) apart")
+
+    note("runs: loop_settle has the line, divider and code flops as fitted stand-ins and the rest on transistors; "
+         "loop_ten has every block on transistors")
+    note("figures: locked from loop_settle and loop_ten, phase_error_ps from loop_ten at the judged leaf, "
+         "phase_error_settled_ps and dither_pp_ps from loop_settle at the judged leaf, all on the schematic; "
+         "the dither is deterministic and is not random jitter")
+    failed = [name for name, passed, _ in verdict.items if not passed]
+    note(f"checks failed: {', '.join(failed) or 'none'}")
+    figure("locked", 1 if verdict.passed else 0)
+    figure("phase_error_ps", abs(ten["static"]))
+    figure("phase_error_signed_ps", ten["static"])
+    figure("cpu_ten_s", ten["cpu_s"])
     return 0
 
 

@@ -27,8 +27,6 @@ CYCLE_PS = CYCLE_PERIODS * PERIOD_PS
 # feedback path. Block benches and the ten-cycle run keep 1 ps.
 SETTLE_STEP_PS = 2
 
-# Width of the filter's signed step output (rtl/ce_filter.sv)
-STEP_BITS = 2
 PAIR_PS = 2 * CYCLE_PS
 
 # Updates are judged only where the pins' phase error is outside the
@@ -43,6 +41,11 @@ class LoopError(RuntimeError):
 # =============================================================================
 # VCD reading
 # =============================================================================
+
+class Signals(dict):
+    """Full name -> (times in ps, value strings), with declared widths."""
+    widths = {}
+
 
 _SCALES = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
 
@@ -63,6 +66,7 @@ def read_vcd(path):
     scale = int(found.group(1)) * _SCALES[found.group(2)]
 
     names = {}
+    widths = {}
     scope = []
     for token in re.finditer(r"\$(scope|upscope|var)\b(.*?)\$end", header, re.S):
         kind, words = token.group(1), token.group(2).split()
@@ -73,6 +77,7 @@ def read_vcd(path):
         else:
             code, name = words[2], words[3]
             names.setdefault(code, []).append(".".join(scope + [name]))
+            widths[".".join(scope + [name])] = int(words[1])
     if not names:
         raise LoopError(f"{path}: no variables")
 
@@ -98,7 +103,8 @@ def read_vcd(path):
         changes[code][0].append(time)
         changes[code][1].append(value.lower())
 
-    signals = {}
+    signals = Signals()
+    signals.widths = widths
     for code, aliases in names.items():
         times, values = changes[code]
         for alias in aliases:
@@ -211,6 +217,33 @@ def dither_pp(reference_rises, feedback_rises, start_ps, stop_ps):
     return float(np.max(offsets) - np.min(offsets))
 
 
+def stand_in_errors(leaf_rises, line_in_rises, line_out_rises, code_times, code_values, expected, tail_ps):
+    """Error of the stand-in line on each judged leaf edge: its own delay less the fitted delay at its code.
+
+    expected maps the retimed code word to the fitted line delay. Each leaf
+    edge is traced back to the line output edge tail_ps before it and to the
+    line input edge that made that one. The adc bridge on the line input fires
+    at the first time point past its threshold, so this error moves from edge
+    to edge with ngspice's time steps while its mean matches the fit."""
+    line_in = np.asarray(line_in_rises, dtype=float)
+    line_out = np.asarray(line_out_rises, dtype=float)
+    times = np.asarray(code_times, dtype=float)
+    errors = []
+    for leaf in np.asarray(leaf_rises, dtype=float):
+        out = line_out[np.argmin(np.abs(line_out - (leaf - tail_ps)))]
+        if abs(leaf - tail_ps - out) > PERIOD_PS / 4:
+            raise LoopError(f"no line output edge {tail_ps:.0f} ps before the leaf edge at {leaf:.0f} ps")
+        entry = out
+        for _ in range(2):
+            index = np.searchsorted(times, entry, side="right") - 1
+            if index < 0 or code_values[index] is None:
+                raise LoopError(f"no code held at {entry:.0f} ps")
+            delay = expected(code_values[index])
+            entry = line_in[np.argmin(np.abs(line_in - (out - delay)))]
+        errors.append(out - entry - delay)
+    return np.array(errors)
+
+
 def divider_count(reference_rises, clk_free_rises, clk_logic_rises, win_rises, win_falls, start_ps):
     """Checks of the count of 8 after start_ps: a list of failures, empty when all hold."""
     failures = []
@@ -247,54 +280,6 @@ def divider_count(reference_rises, clk_free_rises, clk_logic_rises, win_rises, w
     return failures
 
 
-def update_signs(update_times, update_steps, detection_times, detection_errors, latency_ps=PERIOD_PS * 3):
-    """(judged, wrong) over the filter updates.
-
-    An update at time t is judged against the detections of the pair that
-    ended at least latency_ps before it. A late feedback (positive error)
-    calls for a negative step."""
-    detections = np.asarray(detection_times, dtype=float)
-    errors = np.asarray(detection_errors, dtype=float)
-    if detections.shape != errors.shape:
-        raise LoopError("detection times and errors differ in length")
-    if len(update_times) != len(update_steps):
-        raise LoopError("update times and steps differ in length")
-    judged = wrong = 0
-    for time, step in zip(update_times, update_steps):
-        if step == 0:
-            continue
-        pair = errors[detections <= time - latency_ps][-2:]
-        if pair.size < 2:
-            continue
-        if np.all(pair > DEAD_BAND_PS) or np.all(pair < -DEAD_BAND_PS):
-            judged += 1
-            if np.sign(step) != -np.sign(pair[0]):
-                wrong += 1
-    return judged, wrong
-
-
-def accumulator_updates(fraction, step, fraction_bits):
-    """(times, changes) of the filter accumulator in units of 2^-fraction_bits fine codes.
-
-    The accumulator is the fraction register plus the whole codes it hands
-    to the sequencer, so a change is the new fraction less the old plus the
-    step that left at the same clock edge."""
-    times, values = fraction
-    numbers = vcd_integers(values)
-    out_times, changes = [], []
-    for index in range(1, len(times)):
-        old, new = numbers[index - 1], numbers[index]
-        if old is None or new is None:
-            continue
-        before = vcd_level_at(step, times[index] - 1e-3)
-        if before is None or any(bit in "xz" for bit in before):
-            raise LoopError(f"filter step unknown at {times[index]:.0f} ps")
-        whole = vcd_integers([before], signed=True, width=STEP_BITS)[0]
-        out_times.append(times[index])
-        changes.append(new - old + (whole << fraction_bits))
-    return np.array(out_times), np.array(changes)
-
-
 def detection_errors(reference_rises, feedback_rises, win_falls):
     """(time, phase error) at each detection: the reference edge that win's pulse encloses."""
     reference = np.asarray(reference_rises, dtype=float)
@@ -311,6 +296,174 @@ def detection_errors(reference_rises, feedback_rises, win_falls):
         times.append(edge)
         errors.append(nearest - edge)
     return np.array(times), np.array(errors)
+
+
+# =============================================================================
+# Loop records
+# =============================================================================
+
+def vcd_width(signals, name):
+    """Declared width of a VCD signal."""
+    matches = [key for key in signals.widths if key == name or key.endswith("." + name)]
+    if len(matches) != 1:
+        raise LoopError(f"VCD signal {name}: {len(matches)} matches")
+    return signals.widths[matches[0]]
+
+
+def sampled(signal, times, width=None):
+    """Integer values of a signal just before each time, None where unknown."""
+    values = [vcd_level_at(signal, time - 1e-3) for time in times]
+    if any(value is None for value in values):
+        raise LoopError("a signal is read before its first value")
+    return vcd_integers(values, width=width)
+
+
+def pair_errors(clock_rises, arb, swap):
+    """(times, E) of every interchanged pair from the arbiter byte that the logic read.
+
+    The byte read at a clock edge was decided while swap still held its value
+    from before that edge, so a pair closes on an edge with swap 1 before it.
+    E counts +1 for every arbiter that saw c1 first with swap 0 and -1 with
+    swap 1, and the reverse for c2, so it is positive when the feedback is late."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    bytes_read = sampled(arb, clock_rises)
+    states = sampled(swap, clock_rises)
+    times, errors = [], []
+    for index in range(1, len(clock_rises)):
+        if states[index] != 1 or states[index - 1] != 0:
+            continue
+        direct, swapped = bytes_read[index - 1], bytes_read[index]
+        if direct is None or swapped is None:
+            raise LoopError(f"unknown arbiter byte in the pair at {clock_rises[index]:.0f} ps")
+        ones_direct = bin(direct).count("1")
+        ones_swapped = bin(swapped).count("1")
+        times.append(clock_rises[index])
+        errors.append((2 * ones_direct - 8) - (2 * ones_swapped - 8))
+    return np.array(times), np.array(errors, dtype=int)
+
+
+def arbiter_mismatches(clock_rises, arb, analog, vdd, lead_ps=3.0):
+    """Clock edges at which the byte that the logic read differs from the arbiters' analog outputs.
+
+    analog maps arbiter index to (t, v). The analog outputs are read lead_ps
+    before the edge, past the adc bridge's delay."""
+    mismatches = []
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    logic_bytes = sampled(arb, clock_rises)
+    for time, logic_byte in zip(clock_rises, logic_bytes):
+        analog_byte = 0
+        for index in range(8):
+            t, v = analog[index]
+            if time - lead_ps < t[0] or time - lead_ps > t[-1]:
+                raise LoopError(f"arbiter {index} has no sample at {time:.0f} ps")
+            if np.interp(time - lead_ps, t, v) > vdd / 2:
+                analog_byte |= 1 << index
+        if logic_byte != analog_byte:
+            mismatches.append((float(time), analog_byte, logic_byte))
+    return mismatches
+
+
+def gray_to_binary(gray):
+    binary = 0
+    while gray:
+        binary ^= gray
+        gray >>= 1
+    return binary
+
+
+def accumulator(clock_rises, fraction, fraction_bits, coarse, fine, recentre=12):
+    """(times, values) of the filter accumulator in units of 2^-fraction_bits fine codes, after each clock edge.
+
+    The accumulator is the line position in fine codes (a carry re-centres the
+    fine code by recentre, so position = recentre x coarse + fine) with the
+    fraction register below it. coarse is the Gray-coded output."""
+    times = np.asarray(clock_rises, dtype=float)
+    after = times + 1.0
+    fractions = sampled(fraction, after)
+    coarses = sampled(coarse, after)
+    fines = sampled(fine, after)
+    values = []
+    for time, part, gray, code in zip(times, fractions, coarses, fines):
+        if part is None or gray is None or code is None:
+            raise LoopError(f"filter state unknown at {time:.0f} ps")
+        values.append(((recentre * gray_to_binary(gray) + code) << fraction_bits) + part)
+    return times, np.array(values, dtype=np.int64)
+
+
+def filter_updates(times, values):
+    """(times, changes) of every clock edge at which the accumulator moved."""
+    values = np.asarray(values, dtype=np.int64)
+    changes = np.diff(values)
+    moved = np.nonzero(changes)[0]
+    return np.asarray(times)[moved + 1], changes[moved]
+
+
+def update_signs(update_times, update_steps, detection_times, detection_errors, latency_ps=PERIOD_PS * 3,
+                 dead_band_ps=DEAD_BAND_PS):
+    """(outside, wrong) over the filter updates.
+
+    An update at time t answers the two detections that ended at least
+    latency_ps before it. A late feedback (positive error) calls for a
+    negative step. Only updates whose two errors lie outside the dead band on
+    one side are counted, because inside it either sign is right."""
+    detections = np.asarray(detection_times, dtype=float)
+    errors = np.asarray(detection_errors, dtype=float)
+    if detections.shape != errors.shape:
+        raise LoopError("detection times and errors differ in length")
+    if len(update_times) != len(update_steps):
+        raise LoopError("update times and steps differ in length")
+    outside = wrong = 0
+    for time, step in zip(update_times, update_steps):
+        if step == 0:
+            continue
+        pair = errors[detections <= time - latency_ps][-2:]
+        if pair.size < 2:
+            raise LoopError(f"the update at {time:.0f} ps has no pair of detections before it")
+        if np.all(pair > dead_band_ps) or np.all(pair < -dead_band_ps):
+            outside += 1
+            if np.sign(step) != -np.sign(pair[0]):
+                wrong += 1
+    return outside, wrong
+
+
+def started_in_lock(errors, first_error_ps, balance_ps, fine_step_ps):
+    """True when E changes sign over the run, or the first measured error is within one fine step of balance.
+
+    Balance is the pin error at which the detector rests, which its own
+    offset moves away from zero. A start with E saturated at one sign and the
+    feedback more than a fine step from balance is an acquisition, not a lock."""
+    errors = np.asarray(errors)
+    if errors.size == 0:
+        raise LoopError("no pair was read")
+    changes_sign = bool(np.any(errors > 0) and np.any(errors < 0))
+    return changes_sign or abs(first_error_ps - balance_ps) <= fine_step_ps
+
+
+def code_step_pairs(changes, errors, fraction_bits):
+    """Pairs that saturated E needs to move the code by one, from the updates seen.
+
+    The median update is taken as the saturated one, so that a rare gear step
+    of a whole code does not pass for the gain."""
+    changes = np.abs(np.asarray(changes, dtype=float))
+    errors = np.abs(np.asarray(errors, dtype=float))
+    if changes.size == 0 or errors.size == 0 or np.max(errors) == 0:
+        raise LoopError("no update shows the filter gain")
+    gain = np.median(changes) / np.max(errors)
+    return (1 << fraction_bits) / (16 * gain)
+
+
+def line_delays(line_in_rises, line_out_rises, expected_ps):
+    """Delay from each line input edge to the output edge it made, for a line expected near expected_ps."""
+    line_in = np.asarray(line_in_rises, dtype=float)
+    found = []
+    for edge in np.asarray(line_out_rises, dtype=float):
+        entry = line_in[np.argmin(np.abs(line_in - (edge - expected_ps)))]
+        delay = edge - entry
+        if abs(delay - expected_ps) < PERIOD_PS / 2:
+            found.append(delay)
+    if not found:
+        raise LoopError("no line output edge pairs with a line input edge")
+    return np.array(found)
 
 
 # =============================================================================
@@ -409,9 +562,8 @@ def deck_devices(deck):
             count += _instance_count(library, words)
     return count
 
-
 # =============================================================================
-# Logic sources
+# Logic sources and wrappers
 # =============================================================================
 
 @dataclass
@@ -420,6 +572,10 @@ class Logic:
     sources: list
     inputs: list
     outputs: list
+
+    @property
+    def has_bus(self):
+        return "bus_valid" in self.inputs
 
 
 def _ports(text, module):
@@ -441,6 +597,26 @@ def _ports(text, module):
         name = words[-1]
         (inputs if direction == "input" else outputs).append(name)
     return inputs, outputs
+
+
+# The ten-cycle run deposits the gate enable count of the logic one short of
+# its end, so that en rises three clk_free cycles after power-up instead of
+# nine. The run judges the divider's count and the loop's corrections, not the
+# start-up delay of en, which the logic bench covers.
+WARM_START = ("u_logic.watchdog.gate_count", 7)
+
+
+def warm_start(logic):
+    """The deposit that shortens the wait for en, or none where the logic has no such count."""
+    for path in logic.sources:
+        text = Path(path).read_text()
+        if re.search(r"\bmodule\s+ce_watchdog\b", text) and re.search(r"\bgate_count\b", text):
+            top = next(Path(p).read_text() for p in logic.sources
+                       if re.search(r"\bmodule\s+ce_logic\b", Path(p).read_text()))
+            if re.search(r"\bce_watchdog\b[^;]*?\)\s*watchdog\s*\(", top, re.S) or re.search(
+                    r"\bce_watchdog\s+watchdog\b", top):
+                return {WARM_START[0]: WARM_START[1]}
+    return {}
 
 
 def logic_sources():
@@ -466,6 +642,96 @@ def compile_verilog(sources, top_text, folder, name):
     return output
 
 
+# CTRL fields
+CTRL_ENABLE = 1 << 0
+CTRL_HOLD = 1 << 1
+CTRL_SEARCH = 1 << 2
+
+
+@dataclass
+class Start:
+    band: int
+    coarse: int
+    fine: int
+    half_period: int
+    hold: bool
+    fraction: int = None        # filter state deposited after rst_n release
+    deposits: dict = field(default_factory=dict)
+
+    @property
+    def ctrl(self):
+        for name, value, top in (("band", self.band, 3), ("coarse", self.coarse, 15), ("fine", self.fine, 15),
+                                 ("half_period", self.half_period, 15)):
+            if not 0 <= value <= top:
+                raise LoopError(f"start {name} {value} out of its field")
+        return (CTRL_ENABLE | (CTRL_HOLD if self.hold else 0) | self.band << 4 | self.coarse << 8
+                | self.fine << 12 | self.half_period << 16)
+
+
+def _logic_instance(logic, connections, start):
+    """The logic with its start strapped, the bus idle and clk_bus from the deck."""
+    lines = []
+    for port in logic.inputs + logic.outputs:
+        if port in connections:
+            lines.append(f"        .{port}({connections[port]})")
+        elif port in logic.inputs:
+            lines.append(f"        .{port}('0)")
+        else:
+            lines.append(f"        .{port}()")
+    if logic.has_bus:
+        head = f"    {logic.module} #(.CTRL_RESET(32'h{start.ctrl:08x})) u_logic (\n"
+    else:
+        head = f"    {logic.module} u_logic (\n"
+    return head + ",\n".join(lines) + "\n    );\n"
+
+
+def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
+    connections = {
+        "clk_logic": "clk_logic", "clk_free": "clk_free", "rst_n": "rst_n", "arb": "arb", "clk_bus": "clk_bus",
+        "swap": "swap", "band": "band", "coarse": "coarse", "fine": "fine", "load": "load", "en": "en"}
+    if not logic.has_bus:
+        # First-cut ports, before the register bus
+        connections.update({
+            "preset_band": f"2'd{start.band}", "preset_track": f"1'b{int(start.hold)}",
+            "preset_coarse": f"4'd{start.coarse}", "preset_fine": f"4'd{start.fine}"})
+    missing = [port for port in ("clk_logic", "clk_free", "rst_n", "arb", "swap", "band", "coarse", "fine", "load",
+                                 "en") if port not in logic.inputs + logic.outputs]
+    if missing:
+        raise LoopError(f"ce_logic lacks the ports {', '.join(missing)}")
+    deposits = dict(start.deposits)
+    if start.fraction is not None:
+        deposits[fraction_path] = start.fraction
+    deposit = ""
+    if deposits:
+        # force and release leave the value in the register until its next
+        # clock, which is what a deposit does
+        forces = "".join(f"        force {path} = {value};\n" for path, value in deposits.items())
+        releases = "".join(f"        release {path};\n" for path in deposits)
+        deposit = f"""
+    always @(posedge rst_n) begin
+{forces}        #0.001;
+{releases}    end
+"""
+    return f"""\
+    wire [1:0] band;
+    wire [3:0] coarse, fine;
+    wire [7:0] arb;
+
+    initial begin
+        $dumpfile("{name}.vcd");
+        $dumpvars(0, u_logic);
+        $dumpvars(1, {name}_top);
+    end
+{deposit}
+""" + _logic_instance(logic, connections, start)
+
+
+def _port_list(inputs, outputs):
+    """Wrapper ports in the order of the d_cosim vectors, which bind by position."""
+    lines = [f"    input  wire {net}" for net in inputs] + [f"    output wire {net}" for net in outputs]
+    return ",\n".join(lines)
+
+
 # =============================================================================
 # Fits
 # =============================================================================
@@ -478,10 +744,19 @@ class LineFit:
     slew_ps: float        # fine-line output edge at fine 0, 20 to 80 %
     tap_slew_ps: float
     source: str
+    feedback_ps: float = float("nan")   # fine-line output to the feedback pin, buffer at fine 0
+    leaf_ps: float = float("nan")       # fine-line output to the judged leaf, buffer at fine 0
 
     @property
     def coarse_step_ps(self):
         return (self.tap_ps[-1] - self.tap_ps[0]) / (len(self.tap_ps) - 1)
+
+    @property
+    def fine_step_ps(self):
+        return (self.fine_ps[-1] - self.fine_ps[0]) / (len(self.fine_ps) - 1)
+
+    def delay_ps(self, coarse, fine):
+        return self.tap_ps[coarse] + self.fine_ps[fine]
 
 
 @dataclass
@@ -495,15 +770,31 @@ class DividerFit:
 
 
 @dataclass
+class RetimeFit:
+    latency_ps: float     # second clock fall after the load toggle to the code change
+    source: str
+
+
+@dataclass
+class FrontFit:
+    """Reference pin to line input, divider and code flops at the corner."""
+    input_ps: float
+    divider: DividerFit
+    retime: RetimeFit
+
+
+@dataclass
 class DetectorFit:
     sigma_ps: float
     offset_ps: float
     source: str
 
 
-FIT_WINDOW_PS = 750.0
-FIT_START_PS = 1000.0
-FIT_NODES = ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out", "clk_out"]
+# Four reference periods a code, because code 15 of band 0 leaves the line
+# about 800 ps after its window opens at the slow corner
+FIT_WINDOW_PS = 1000.0
+FIT_START_PS  = 1000.0
+FIT_NODES = ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out", "clk_out", "fb", "leaf"]
 
 
 def _gray(code):
@@ -522,35 +813,36 @@ def _pwl_steps(values):
     return points
 
 
-def line_fit_deck(band):
-    """Coarse code k and fine code k in window k, loaded as in the top."""
-    codes = list(range(16))
+def line_fit_deck(band, codes=tuple(range(16)), data_name="loop_fit_line.dat"):
+    """Coarse code codes[k] and fine code codes[k] in window k, loaded as in the top."""
+    codes = list(codes)
     bits = {f"s{k}": [(_gray(code) >> k) & 1 for code in codes] for k in range(4)}
     bits.update({f"f{k}": [(code >> k) & 1 for code in codes] for k in range(4)})
-    bits.update({"b0": [band & 1] * 16, "b1": [(band >> 1) & 1] * 16})
+    bits.update({"b0": [band & 1] * len(codes), "b1": [(band >> 1) & 1] * len(codes)})
     sources = "".join(f"V{name}_src {name}_src 0 pwl({' '.join(_pwl_steps(values))})\n"
                       f"X{name}_drive {name}_src {name} vdd 0 bench_drive\n" for name, values in bits.items())
     taps = " ".join(f"t{k}" for k in range(1, 16))
-    stop_ps = FIT_START_PS + 16 * FIT_WINDOW_PS
+    stop_ps = FIT_START_PS + len(codes) * FIT_WINDOW_PS
     return stop_ps, "\n".join([
         "* loop_fit_line -- line delays per code at one band",
         "__INCLUDES__",
         "__PARENTS__",
         SUPPLY,
         reference_source(),
-        DRIVERS,
+        DRIVERS, LOADS,
         "Xbuf      ref     line_in  vdd 0 ce_clkbuf",
-        "Ndiv_n    vss     line_in  vss vss nmos_rvt l=20n nfin=12",
-        "Ndiv_p    vdd     line_in  vdd vdd pmos_rvt l=20n nfin=12",
+        "Xdiv_load line_in vdd 0 bench_divider_load",
         f"Xcoarse   line_in line_in {taps} b0 b1 vdd 0 ce_coarse_line",
         f"Xmux      line_in {taps} s0 s1 s2 s3 tap vdd 0 ce_tap_mux",
-        "Nretime_n vss     tap      vss vss nmos_rvt l=20n nfin=2",
-        "Nretime_p vdd     tap      vdd vdd pmos_rvt l=20n nfin=2",
+        "Xret_load tap vdd 0 bench_retime_load",
         "Xfine     tap     line_out f0 f1 f2 f3 b0 b1 vdd 0 ce_fine_line",
         "Xout      line_out clk_out vdd 0 ce_out_buf",
         "Xtree     clk_out fb leaf  vdd 0 ce_tree_replica",
+        "Xrx_fb    fb      fb_rx    vdd 0 ce_rx",
+        "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
+        "Xfb_load  dummy   vdd 0 bench_buffer_load",
         sources,
-        _control(stop_ps, FIT_NODES, "loop_fit_line.dat"),
+        _control(stop_ps, FIT_NODES, data_name),
         ".end", ""])
 
 
@@ -561,27 +853,28 @@ def _first_after(edges, time):
     return later[0]
 
 
-def _slew(t, v, edge, vdd):
-    """20 to 80 % time of the rising edge that crosses half supply at edge."""
+def _slew(t, v, edge, vdd, direction="rise"):
+    """20 to 80 % time of the edge that crosses half supply at edge."""
     window = (t > edge - PERIOD_PS / 4) & (t < edge + PERIOD_PS / 4)
-    low = waves.crossings(t[window], v[window], 0.2 * vdd, "rise")
-    high = waves.crossings(t[window], v[window], 0.8 * vdd, "rise")
+    low = waves.crossings(t[window], v[window], 0.2 * vdd, direction)
+    high = waves.crossings(t[window], v[window], 0.8 * vdd, direction)
     if low.size != 1 or high.size != 1:
-        raise LoopError(f"no clean rising edge at {edge:.0f} ps")
-    return float(high[0] - low[0])
+        raise LoopError(f"no clean {direction} edge at {edge:.0f} ps")
+    return float(abs(high[0] - low[0]))
 
 
-def line_fit(data, band, vdd, source):
+def line_fit(data, band, vdd, source, codes=tuple(range(16))):
     """LineFit from the fit run's waveforms (name -> (t in ps, v)).
 
     The fine line's output edge slows as units switch in, and the output buffer's delay grows with it. The stand-in
     drives the real buffer with one fixed edge, so each fine delay is taken at the buffer's output, less the buffer's
     own delay at fine 0, and the stand-in's edge is the fine-0 edge.
     """
+    codes = list(codes)
     rises = {name: waves.crossings(t, v, vdd / 2, "rise") for name, (t, v) in data.items()}
-    tap_ps, fine_ps, slews, tap_slews, buffer_ps = [], [], [], [], []
-    for code in range(16):
-        start = FIT_START_PS + code * FIT_WINDOW_PS
+    tap_ps, fine_ps, slews, tap_slews, buffer_ps, feedback_ps, leaf_ps = [], [], [], [], [], [], []
+    for window, code in enumerate(codes):
+        start = FIT_START_PS + window * FIT_WINDOW_PS
         entry = rises["line_in"][(rises["line_in"] > start + 20.0)]
         if entry.size == 0:
             raise LoopError(f"no line input edge in the window of code {code}")
@@ -597,17 +890,130 @@ def line_fit(data, band, vdd, source):
         tap_ps.append(tap - edge)
         buffer_ps.append(buffered - out)
         fine_ps.append(buffered - tap - buffer_ps[0])
+        feedback_ps.append(_first_after(rises["fb"], buffered) - buffered + buffer_ps[0])
+        leaf_ps.append(_first_after(rises["leaf"], buffered) - buffered + buffer_ps[0])
         tap_slews.append(_slew(*data["tap"], tap, vdd))
         slews.append(_slew(*data["line_out"], out, vdd))
+    if codes != list(range(16)):
+        return LineFit(band=band, tap_ps=tap_ps, fine_ps=fine_ps, slew_ps=float(slews[0]),
+                       tap_slew_ps=float(np.mean(tap_slews)), source=source)
     return LineFit(band=band, tap_ps=tap_ps, fine_ps=fine_ps, slew_ps=float(slews[0]),
-                   tap_slew_ps=float(np.mean(tap_slews)), source=source)
+                   tap_slew_ps=float(np.mean(tap_slews)), source=source,
+                   feedback_ps=float(np.mean(feedback_ps)), leaf_ps=float(np.mean(leaf_ps)))
+
+
+# Front fit: en rises at FRONT_EN_PS, the divider is measured from
+# FRONT_MEASURE_PS, and the code flops take a load toggle at each of
+# FRONT_LOADS_PS with new data FRONT_DATA_LEAD_PS before it.
+FRONT_EN_PS = 2000.0
+FRONT_MEASURE_PS = 3500.0
+FRONT_LOADS_PS = (4100.0, 5600.0)
+FRONT_DATA_LEAD_PS = 500.0
+FRONT_STOP_PS = 7000.0
+FRONT_NODES = ["ref", "line_in", "clk_free", "clk_logic", "win", "q_f0"]
+
+
+def front_fit_deck(data_name="loop_fit_front.dat"):
+    """Receivers, divider with the edge gate as its load, and the code flops."""
+    data_points = ["0 0"]
+    level = 0
+    for load in FRONT_LOADS_PS:
+        change = load - FRONT_DATA_LEAD_PS
+        data_points += [f"{change:g}p {'{vdd}' if level else 0}", f"{change + 15:g}p {0 if level else '{vdd}'}"]
+        level ^= 1
+    load_points = ["0 0"]
+    level = 0
+    for load in FRONT_LOADS_PS:
+        load_points += [f"{load:g}p {'{vdd}' if level else 0}", f"{load + 15:g}p {0 if level else '{vdd}'}"]
+        level ^= 1
+    codes_in = " ".join(["data"] * 10)
+    codes_out = " ".join(["q_b0", "q_b1", "q_s0", "q_s1", "q_s2", "q_s3", "q_f0", "q_f1", "q_f2", "q_f3"])
+    return FRONT_STOP_PS, "\n".join([
+        "* loop_fit_front -- receivers, divider and code flops",
+        "__INCLUDES__",
+        "__PARENTS__",
+        SUPPLY,
+        reference_source(through_tree=True),
+        DRIVERS, LOADS,
+        "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
+        "Xrx_fb    ref_b   fb_rx    vdd 0 ce_rx",
+        "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
+        "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
+        "Xline_ld  line_in vdd 0 bench_line_load",
+        "Xfb_load  dummy   vdd 0 bench_buffer_load",
+        "Vswap     swap    0 0",
+        "Xswitch   ref_rx  fb_rx swap c1 c2 vdd 0 ce_interchange",
+        "Xdiv      line_in en clk_free clk_logic win vdd 0 ce_div8",
+        "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate",
+        f"Ven_src   en_src  0 pwl(0 0 {FRONT_EN_PS:g}p 0 {FRONT_EN_PS + 15:g}p {{vdd}})",
+        "Xen_drive en_src  en vdd 0 bench_drive",
+        f"Vdata     data    0 pwl({' '.join(data_points)})",
+        f"Vload_src load_src 0 pwl({' '.join(load_points)})",
+        "Xld_drive load_src load vdd 0 bench_drive",
+        f"Xretime   line_in {codes_in} load {codes_out} vdd 0 ce_code_retime",
+        "* The second receiver sees a copy of the reference through its own tree levels",
+        "Xref_b_drive ref_src ref_b_root vdd 0 bench_clock",
+        "Xref_b_tree  ref_b_root ref_b vdd 0 bench_leaf_edge",
+        _control(FRONT_STOP_PS, FRONT_NODES, data_name),
+        ".end", ""])
+
+
+def front_fit(data, vdd, source):
+    """FrontFit from the front run's waveforms (name -> (t in ps, v))."""
+    level = vdd / 2
+    reference = waves.crossings(*data["ref"], level, "rise")
+    line_in = waves.crossings(*data["line_in"], level, "rise")
+    if data["ref"][0][-1] < FRONT_STOP_PS - 5.0:
+        raise LoopError("the front fit stopped early")
+    late = line_in[line_in > FRONT_MEASURE_PS]
+    if late.size < 4:
+        raise LoopError("the front fit shows too few line input edges")
+    input_ps = float(np.mean([edge - reference[reference < edge][-1] for edge in late]))
+
+    free = waves.crossings(*data["clk_free"], level, "rise")
+    logic = waves.crossings(*data["clk_logic"], level, "rise")
+    win_rise = waves.crossings(*data["win"], level, "rise")
+    win_fall = waves.crossings(*data["win"], level, "fall")
+    failures = divider_count(line_in, free, logic, win_rise, win_fall, FRONT_MEASURE_PS)
+    if failures:
+        raise LoopError("the divider is out of its frame in the front fit: " + "; ".join(failures[:3]))
+
+    def after_clock(edges):
+        edges = np.asarray(edges)[np.asarray(edges) > FRONT_MEASURE_PS]
+        if edges.size == 0:
+            raise LoopError("the front fit shows no divider edge after it settled")
+        return float(np.mean([edge - line_in[line_in < edge][-1] for edge in edges]))
+
+    rises = win_rise[win_rise > FRONT_MEASURE_PS]
+    slews = [_slew(*data["win"], edge, vdd) for edge in rises]
+    slews += [_slew(*data["win"], edge, vdd, "fall") for edge in win_fall[win_fall > FRONT_MEASURE_PS]]
+    divider = DividerFit(free_ps=after_clock(free), logic_ps=after_clock(logic),
+                         win_rise_ps=after_clock(win_rise), win_fall_ps=after_clock(win_fall),
+                         slew_ps=float(np.mean(slews)), source=source)
+
+    # Latency from the second clock fall after the load toggle, where the
+    # stand-in's synchroniser shows the toggle
+    falls = waves.crossings(*data["line_in"], level, "fall")
+    changes = np.sort(np.concatenate([waves.crossings(*data["q_f0"], level, "rise"),
+                                      waves.crossings(*data["q_f0"], level, "fall")]))
+    clocks = []
+    for load in FRONT_LOADS_PS:
+        moved = changes[changes > load]
+        if moved.size == 0:
+            raise LoopError(f"the code flops ignored the load toggle at {load:.0f} ps")
+        second = falls[falls > load + 15.0 / 2][1]
+        clocks.append(moved[0] - second)
+    if not all(0.0 < clock < 2 * PERIOD_PS for clock in clocks):
+        raise LoopError(f"the code flops moved {clocks} ps after the second clock fall, outside two periods")
+    retime = RetimeFit(latency_ps=float(np.mean(clocks)), source=source)
+    return FrontFit(input_ps=input_ps, divider=divider, retime=retime)
 
 
 def nominal_line(band=1):
     step = 21.0
     return LineFit(band=band, tap_ps=[30.0 + step * k for k in range(16)],
                    fine_ps=[18.0 + 1.27 * step / 15 * k for k in range(16)],
-                   slew_ps=14.0, tap_slew_ps=14.0, source="nominal numbers")
+                   slew_ps=14.0, tap_slew_ps=14.0, source="nominal numbers", feedback_ps=50.0, leaf_ps=50.0)
 
 
 def nominal_divider():
@@ -626,40 +1032,194 @@ def nominal_detector():
 
 
 # =============================================================================
+# Start codes
+# =============================================================================
+
+def wrap(offset_ps):
+    """A phase offset wrapped into [-T/2, T/2)."""
+    return (offset_ps + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+
+
+def loop_offset(line, input_ps, coarse, fine, pin="feedback"):
+    """Fitted time of the feedback (or judged leaf) after the reference, wrapped, at the given codes."""
+    tail = line.feedback_ps if pin == "feedback" else line.leaf_ps
+    return wrap(input_ps + line.delay_ps(coarse, fine) + tail)
+
+
+def half_period_start(line, input_ps, lowest_coarse=2):
+    """(coarse, fine, offset) of the lowest codes that put the feedback half a period off.
+
+    The lowest coarse code is 2, so the coarse search has a return to code 1
+    to make before its walk."""
+    best = None
+    for coarse in range(lowest_coarse, 16):
+        for fine in range(16):
+            miss = abs(abs(loop_offset(line, input_ps, coarse, fine)) - PERIOD_PS / 2)
+            if best is None or miss < best[0] - 1e-9:
+                best = (miss, coarse, fine)
+        if best[0] <= line.fine_step_ps / 2:
+            break
+    miss, coarse, fine = best
+    if miss > line.fine_step_ps:
+        raise LoopError(f"no codes put the feedback within a fine step of half a period (best {miss:.2f} ps off)")
+    return coarse, fine, loop_offset(line, input_ps, coarse, fine)
+
+
+def first_alignment(line, input_ps):
+    """Codes of the first period: the lowest delay at or above coarse 1 with the feedback on time or late."""
+    positions = sorted(((line.delay_ps(c, f), c, f) for c in range(1, 16) for f in range(16)))
+    previous = None
+    for _, coarse, fine in positions:
+        offset = loop_offset(line, input_ps, coarse, fine)
+        if previous is not None and previous < 0 <= offset:
+            return coarse, fine
+        previous = offset
+    raise LoopError("the fitted line never aligns the feedback above coarse 1")
+
+
+def half_period_count(line):
+    """Half a period in coarse steps, as the band search would count it."""
+    return int(round(PERIOD_PS / 2 / line.coarse_step_ps))
+
+
+# =============================================================================
+# Bridges
+# =============================================================================
+# A stand-in's output crosses mid-supply after its own Verilog delay plus the
+# chain around it: the adc bridge fires at the first time point past its
+# threshold plus its delay, d_cosim adds its own, and the dac bridge reaches
+# mid-supply after half its ramp.
+
+ADC_DELAY_PS = 1.0
+COSIM_DELAY_PS = 1.0
+
+
+def bridge_delay_ps(ramp_ps, time_point_ps=0.0):
+    """Delay of the adc, d_cosim and dac chain around a stand-in."""
+    return time_point_ps + ADC_DELAY_PS + COSIM_DELAY_PS + ramp_ps / 2
+
+
+def edge_to_bridge(slew_ps):
+    """dac_bridge ramp (0 to 100 %) for a 20 to 80 % edge."""
+    return slew_ps / 0.6
+
+
+def line_tables(line, time_point_ps):
+    """(tap, out) delay tables of the stand-in, the bridge chain taken out of the output.
+
+    The tap drives only the stand-in code flops, which sit in the same
+    instance, so it keeps the fitted value less the adc's share."""
+    chain = bridge_delay_ps(edge_to_bridge(line.slew_ps), time_point_ps)
+    tap = [value - time_point_ps - ADC_DELAY_PS for value in line.tap_ps]
+    fine = [value - chain + time_point_ps + ADC_DELAY_PS for value in line.fine_ps]
+    if min(fine) + min(tap) <= 0 or min(tap) <= 0:
+        raise LoopError("the bridge chain is longer than the line it stands for")
+    return tap, fine
+
+
+def divider_delays(divider, time_point_ps):
+    """Stand-in divider delays with the bridge chain taken out."""
+    inside = time_point_ps + ADC_DELAY_PS
+    chain = bridge_delay_ps(edge_to_bridge(divider.slew_ps), time_point_ps)
+    values = {"free_ps": divider.free_ps - inside, "logic_ps": divider.logic_ps - inside,
+              "win_rise_ps": divider.win_rise_ps - chain, "win_fall_ps": divider.win_fall_ps - chain}
+    if min(values.values()) <= 0:
+        raise LoopError("the bridge chain is longer than the divider it stands for")
+    return values
+
+
+def _real_table(instance, table, values):
+    return "\n".join(f"        {instance}.{table}[{index}] = {value:.4f};" for index, value in values)
+
+
+def _stand_in_values(line, divider, retime, time_point_ps, bridged=True):
+    if bridged:
+        tap, fine = line_tables(line, time_point_ps)
+        delays = divider_delays(divider, time_point_ps)
+    else:
+        tap, fine = line.tap_ps, line.fine_ps
+        delays = {"free_ps": divider.free_ps, "logic_ps": divider.logic_ps, "win_rise_ps": divider.win_rise_ps,
+                  "win_fall_ps": divider.win_fall_ps}
+    return "\n".join([
+        _real_table("u_line", "tap_ps", [(line.band * 16 + code, tap[code]) for code in range(16)]),
+        _real_table("u_line", "fine_ps", [(line.band * 16 + code, fine[code]) for code in range(16)]),
+        f"        u_div.free_ps     = {delays['free_ps']:.3f};",
+        f"        u_div.logic_ps    = {delays['logic_ps']:.3f};",
+        f"        u_div.win_rise_ps = {delays['win_rise_ps']:.3f};",
+        f"        u_div.win_fall_ps = {delays['win_fall_ps']:.3f};",
+        "        u_retime.clock_ps = 0.0;",
+        f"        u_retime.q_ps     = {retime.latency_ps:.3f};"])
+
+
+# =============================================================================
 # Deck pieces
 # =============================================================================
 
 SIGNAL_BITS = ["band0", "band1", "coarse0", "coarse1", "coarse2", "coarse3",
                "fine0", "fine1", "fine2", "fine3", "load"]
+ARBITERS = [f"arb{k}" for k in range(8)]
 
 BRIDGES = """\
-.model adc_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
+.model adc_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={adc:g}e-12 fall_delay={adc:g}e-12
 .model dac_cell dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise=20e-12 t_fall=20e-12
 .model dac_line dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise={line_edge:.4g}e-12 t_fall={line_edge:.4g}e-12
-.model dac_tap dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise={tap_edge:.4g}e-12 t_fall={tap_edge:.4g}e-12
 .model dac_div dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1e-15 t_rise={div_edge:.4g}e-12 t_fall={div_edge:.4g}e-12
 """
 
+
+def bridges(line_edge=20.0, div_edge=20.0):
+    return BRIDGES.format(adc=ADC_DELAY_PS, line_edge=line_edge, div_edge=div_edge)
+
+
+def _junction(fins):
+    return f"asej={{{fins}*ajfin}} adej={{{fins}*ajfin}} psej={{{fins}*pjfin}} pdej={{{fins}*pjfin}}"
+
+
 # Bench drivers. The pair stands for the logic's output cell, and the clock
 # driver for the reference's source impedance.
-DRIVERS = """\
+DRIVERS = f"""\
 .subckt bench_drive in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=3    $ as the kit's INVx1
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=3    $ as the kit's INVx1
-Nn2 out mid vss vss nmos_rvt l=20n nfin=3    $ as the kit's INVx1
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=3    $ as the kit's INVx1
-Cmid mid vss {cwire}
-Cout out vss {cwire}
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
+Nn2 out mid vss vss nmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
+Cmid mid vss {{cwire}}
+Cout out vss {{cwire}}
 .ends bench_drive
 
 .subckt bench_clock in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=4    $ fan-out 3 to the second stage
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=4    $ fan-out 3 to the second stage
-Nn2 out mid vss vss nmos_rvt l=20n nfin=12   $ drives a receiver or the tree root
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=12   $ drives a receiver or the tree root
-Cmid mid vss {cwire}
-Cout out vss {cwire}
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=4 {_junction(4)}    $ fan-out 3 to the second stage
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=4 {_junction(4)}    $ fan-out 3 to the second stage
+Nn2 out mid vss vss nmos_rvt l=20n nfin=12 {_junction(12)}  $ drives a receiver or the tree root
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=12 {_junction(12)}  $ drives a receiver or the tree root
+Cmid mid vss {{cwire}}
+Cout out vss {{cwire}}
 .ends bench_clock
+"""
+
+# Gate loads for nets whose next stage is behavioural or left out: the line
+# input (first coarse cell, tap-mux input of tap 0 and the divider clock),
+# the divider clock alone, and the code flops' clock input.
+LOADS = f"""\
+.subckt bench_buffer_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=18 {_junction(18)}    $ 5 + 1 + 12 n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=18 {_junction(18)}    $ 5 + 1 + 12 p fins
+.ends bench_buffer_load
+
+.subckt bench_line_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=6 {_junction(6)}      $ first coarse cell and tap 0, n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=6 {_junction(6)}      $ first coarse cell and tap 0, p fins
+.ends bench_line_load
+
+.subckt bench_divider_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=12 {_junction(12)}    $ divider clock gates, n side
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=12 {_junction(12)}    $ divider clock gates, p side
+.ends bench_divider_load
+
+.subckt bench_retime_load in vdd vss
+Nn  vss in vss vss nmos_rvt l=20n nfin=2 {_junction(2)}      $ code flop clock input
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}      $ code flop clock input
+.ends bench_retime_load
 """
 
 
@@ -668,102 +1228,74 @@ Cout out vss {cwire}
 SUPPLY = "Vdd vdd 0 pwl(0 0 200p {vdd})"
 
 
-def edge_to_bridge(slew_ps):
-    """dac_bridge ramp (0 to 100 %) for a 20 to 80 % edge."""
-    return slew_ps / 0.6
+# The last three levels of the tree, each a tree unit with its fan-out of
+# four (one real, three as one gate load), end in a leaf loaded as the
+# feedback leaf is, so that the reference pin carries the feedback's edge.
+LEAF_EDGE = f"""\
+.subckt bench_leaf_edge in out vdd vss
+Nn2  l2  in  vss vss nmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 2
+Np2  l2  in  vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 2
+Nl2n vss l2  vss vss nmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling units
+Nl2p vdd l2  vdd vdd pmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling units
+Cl2  l2  vss {{cwire}}
+Nn3  l3  l2  vss vss nmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 3
+Np3  l3  l2  vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 3
+Nl3n vss l3  vss vss nmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling leaves
+Nl3p vdd l3  vdd vdd pmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling leaves
+Cl3  l3  vss {{cwire}}
+Nn4  out l3  vss vss nmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, the leaf
+Np4  out l3  vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, the leaf
+Cl4  out vss {{cwire}}
+Cs4  out vss {{0.9375f - 0.30f}}
+.ends bench_leaf_edge
+"""
 
 
 def reference_source(delay_ps=400.0, through_tree=False):
     """Reference pulse with 15 ps edges into the bench clock driver.
 
-    With through_tree the reference pin is driven by a copy of the tree, so
-    that both receivers see the same input edge. A 3 ps reference edge against
-    the tree's 20 ps moved the receivers' balance point by 5 ps."""
+    With through_tree the reference pin is driven through the tree's last
+    levels, so that both receivers see the same input edge. A 3 ps reference
+    edge against the tree's 20 ps moved the receivers' balance point by 5 ps."""
     high = PERIOD_PS / 2 - 15.0
     source = f"Vref_src ref_src 0 pulse(0 {{vdd}} {delay_ps:g}p 15p 15p {high:g}p {PERIOD_PS:g}p)\n"
     if through_tree:
-        return source + ("Xref_drive ref_src ref_root vdd 0 bench_clock\n"
-                         "Xref_tree  ref_root ref ref_leaf vdd 0 ce_tree_replica\n")
+        return source + LEAF_EDGE + ("Xref_drive ref_src ref_root vdd 0 bench_clock\n"
+                                     "Xref_tree  ref_root ref vdd 0 bench_leaf_edge\n")
     return source + "Xref_drive ref_src ref vdd 0 bench_clock\n"
 
 
-def _real_table(instance, table, values):
-    return "\n".join(f"        {instance}.{table}[{index}] = {value:.4f};" for index, value in values)
-
-
-def _line_tables(instance, line):
-    entries_tap = [(line.band * 16 + code, line.tap_ps[code]) for code in range(16)]
-    entries_fine = [(line.band * 16 + code, line.fine_ps[code]) for code in range(16)]
-    return _real_table(instance, "tap_ps", entries_tap) + "\n" + _real_table(instance, "fine_ps", entries_fine)
-
-
-def _fitted_line_and_divider(line, divider):
+# rst_n and clk_bus come from the deck, so that the logic sees them as input
+# events. An edge that the Verilog schedules itself can swallow an input that
+# reaches d_cosim within its delay.
+def logic_sources_deck(reset_ps):
     return "\n".join([
-        _line_tables("u_line", line),
-        f"        u_div.free_ps  = {divider.free_ps:.3f};",
-        f"        u_div.logic_ps = {divider.logic_ps:.3f};",
-        f"        u_div.win_rise_ps = {divider.win_rise_ps:.3f};",
-        f"        u_div.win_fall_ps = {divider.win_fall_ps:.3f};"])
+        "* rst_n and the 100 MHz bus clock",
+        f"Vrst_n  rst_n   0 pwl(0 {{vdd}} 50p {{vdd}} 60p 0 {reset_ps:g}p 0 {reset_ps + 10:g}p {{vdd}})",
+        "Vclk_bus clk_bus 0 pulse(0 {vdd} 2500p 20p 20p 4980p 10000p)"])
 
 
-def _port_list(inputs, outputs):
-    """Wrapper ports in the order of the d_cosim vectors, which bind by position."""
-    lines = [f"    input  wire {net}" for net in inputs] + [f"    output wire {net}" for net in outputs]
-    return ",\n".join(lines)
-
-
-def _logic_instance(logic, connections):
-    """Named connections of the logic, with other inputs tied low and clk_bus at 100 MHz."""
-    lines = []
-    for port in logic.inputs + logic.outputs:
-        if port in connections:
-            lines.append(f"        .{port}({connections[port]})")
-        elif port == "clk_bus":
-            lines.append("        .clk_bus(clk_bus)")
-        elif port in logic.inputs:
-            lines.append(f"        .{port}('0)")
-        else:
-            lines.append(f"        .{port}()")
-    return f"    {logic.module} u_logic (\n" + ",\n".join(lines) + "\n    );\n"
-
-
-def _logic_common(logic, presets, reset_ps, name):
+def _control(stop_ps, vectors, data_name, step_ps=1, stop_node=None):
+    if stop_node:
+        vectors = list(vectors) + [stop_node]
+    saves = " ".join(f"v({vector})" for vector in vectors)
+    stop = f"stop when v({stop_node}) > 0.35\n" if stop_node else ""
     return f"""\
-    reg  rst_n   = 1'b1;
-    reg  clk_bus = 1'b0;
-    wire [1:0] band;
-    wire [3:0] coarse, fine;
-    wire [7:0] arb;
-    wire locked, lol;
-
-    always #5000 clk_bus = ~clk_bus;
-
-    initial begin
-        $dumpfile("{name}.vcd");
-        $dumpvars(0, u_logic);
-        $dumpvars(1, {name}_top);
-        #10 rst_n = 1'b0;
-        #({reset_ps:.1f}) rst_n = 1'b1;
-    end
-""" + _logic_instance(logic, {
-        "clk_logic": "clk_logic", "clk_free": "clk_free", "rst_n": "rst_n", "arb": "arb",
-        "preset_band": f"2'd{presets['band']}", "preset_track": f"1'b{presets['track']}",
-        "preset_coarse": f"4'd{presets['coarse']}", "preset_fine": f"4'd{presets['fine']}",
-        "swap": "swap", "band": "band", "coarse": "coarse", "fine": "fine", "load": "load",
-        "en": "en", "locked": "locked", "lol": "lol"})
-
-
-def _code_outputs():
-    return """\
-    assign load_d = load;
-    assign {band1_d, band0_d} = band;
-    assign {coarse3_d, coarse2_d, coarse1_d, coarse0_d} = coarse;
-    assign {fine3_d, fine2_d, fine1_d, fine0_d} = fine;
+.options method=trap
+.control
+save {saves}
+{stop}tran {step_ps:g}p {stop_ps / 1000:g}n 0 {step_ps:g}p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {data_name} {saves}
+quit
+.endc
 """
 
 
 # =============================================================================
-# Behavioural deck
+# Runs
 # =============================================================================
 
 @dataclass
@@ -779,21 +1311,268 @@ class Run:
     devices: int = 0
 
 
-def behavioural_run(folder, logic, line, divider, detector, presets, cycles, delays):
-    """Every block a Verilog model, with only the reference source analog."""
-    name = "loop_behavioural"
-    reset_ps = 1000.0
+# The settling run stops this many pairs after lock is declared, unless its
+# cycle count runs out first
+AFTER_LOCK_PAIRS = 4
+
+
+def settling_run(folder, logic, line, front, start, cycles, time_point_ps, reset_ps=1000.0):
+    """Line, divider and code flops as stand-ins in d_cosim, everything else on transistors."""
+    name = "loop_settle"
     stop_ps = reset_ps + cycles * CYCLE_PS
+    arb_d = [f"{net}_d" for net in ARBITERS]
+    inputs = ["clk_line_d", "rst_n", "clk_bus"] + arb_d
+    outputs = ["line_d", "win_d", "swap_d", "done_d"]
+
+    top = f"""\
+`timescale 1ps/1fs
+module {name}_top (
+{_port_list(inputs, outputs)}
+);
+    wire clk_free, clk_logic, swap, load, en, tap;
+    wire [9:0] codes;
+{_logic_common(logic, start, name)}
+    assign arb = {{{", ".join(reversed(arb_d))}}};
+    assign swap_d = swap;
+
+    ce_retime_model u_retime (.clk(tap), .d({{band, coarse, fine}}), .load(load), .q(codes));
+    ce_div8_model   u_div    (.clk(clk_line_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
+    ce_line_model   u_line   (.in(clk_line_d), .b0(codes[8]), .b1(codes[9]),
+                              .s0(codes[4]), .s1(codes[5]), .s2(codes[6]), .s3(codes[7]),
+                              .f0(codes[0]), .f1(codes[1]), .f2(codes[2]), .f3(codes[3]),
+                              .tap(tap), .out(line_d));
+
+    // The run ends {AFTER_LOCK_PAIRS} pairs after lock is declared
+    integer pairs_locked = 0;
+    reg     done = 1'b0;
+    always @(posedge clk_logic)
+        if (u_logic.lock_detect.locked !== 1'b1)
+            pairs_locked <= 0;
+        else if (swap) begin
+            pairs_locked <= pairs_locked + 1;
+            if (pairs_locked + 1 >= {AFTER_LOCK_PAIRS}) done <= 1'b1;
+        end
+    assign done_d = done;
+
+    // Fitted values go in after the models' own defaults, and the code flops
+    // hold the start codes from power-up
+    initial begin
+        #0.001;
+{_stand_in_values(line, front.divider, front.retime, time_point_ps)}
+        u_retime.q = {{2'd{start.band}, 4'd{_gray(start.coarse)}, 4'd{start.fine}}};
+    end
+endmodule
+"""
+    sources = [MODELS / f for f in ("ce_retime_model.v", "ce_div8_model.v", "ce_line_model.v")] + logic.sources
+    vvp = compile_verilog(sources, top, folder, name)
+    if _ports(top, f"{name}_top") != (inputs, outputs):
+        raise LoopError(f"{name}: wrapper ports out of the d_cosim order")
+
+    analog = ["* Receivers, buffers and their loads",
+              "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
+              "Xrx_fb    fb      fb_rx    vdd 0 ce_rx",
+              "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
+              "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
+              "Xload_ref line_in vdd 0 bench_buffer_load",
+              "Xload_fb  dummy   vdd 0 bench_buffer_load",
+              "",
+              "* Phase detector",
+              "Xswitch   ref_rx fb_rx swap c1 c2 vdd 0 ce_interchange",
+              "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate",
+              "Xstdc     g1 g2 " + " ".join(ARBITERS) + " vdd 0 ce_stdc",
+              "",
+              "* Output buffer and tree",
+              "Xout      line_out clk_out vdd 0 ce_out_buf",
+              "Xtree     clk_out  fb leaf vdd 0 ce_tree_replica",
+              "",
+              "* Swap through a logic output cell",
+              "Aswap_dac [swap_d] [swap_cell] dac_cell",
+              "Xswap_drive swap_cell swap vdd 0 bench_drive",
+              "",
+              "* Bridges of the stand-ins",
+              "Aclk_adc [line_in rst_n clk_bus] [clk_line_d rst_n_d clk_bus_d] adc_logic",
+              "Aline_dac [line_d] [line_out] dac_line",
+              "Awin_dac [win_d] [win] dac_div",
+              "Adone_dac [done_d] [done] dac_cell",
+              f"Aarb_adc [{' '.join(ARBITERS)}] [{' '.join(arb_d)}] adc_logic",
+              f"Alogic [clk_line_d rst_n_d clk_bus_d {' '.join(arb_d)}] [{' '.join(outputs)}] loop_logic",
+              f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={COSIM_DELAY_PS:g}e-12']
+
+    deck = "\n".join([
+        "* loop_settle -- stand-in line, divider and code flops, transistor detector and tree",
+        "__INCLUDES__",
+        "__PARENTS__",
+        SUPPLY,
+        reference_source(through_tree=True),
+        logic_sources_deck(reset_ps),
+        DRIVERS, LOADS,
+        "\n".join(analog),
+        bridges(line_edge=edge_to_bridge(line.slew_ps), div_edge=edge_to_bridge(front.divider.slew_ps)),
+        _control(stop_ps, ["ref", "fb", "leaf", "line_in", "line_out", "win"] + ARBITERS, f"{name}.dat",
+                 SETTLE_STEP_PS, stop_node="done"),
+        ".end", ""])
+    run = Run(name=name, deck=deck, vvp=vvp, vcd=Path(folder) / f"{name}.vcd", waves=Path(folder) / f"{name}.dat",
+              stop_ps=stop_ps)
+    run.behavioural_blocks = ["ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime", "ce_div8"]
+    return run
+
+
+def ten_cycle_run(folder, logic, start, cycles, stop_ps, reset_ps=300.0):
+    """The whole transistor deck with the logic in d_cosim, started at the settled codes and filter state.
+
+    The run ends at the clock edge that reads the last of cycles
+    detections, or at stop_ps."""
+    name = "loop_ten"
+    arb_d = [f"{net}_d" for net in ARBITERS]
+    code_d = [f"{bit}_d" for bit in SIGNAL_BITS]
+    inputs = ["clk_logic_d", "clk_free_d", "rst_n", "clk_bus"] + arb_d
+    outputs = ["swap_d"] + code_d + ["en_d", "done_d"]
+    top = f"""\
+`timescale 1ps/1fs
+module {name}_top (
+{_port_list(inputs, outputs)}
+);
+    wire swap, load, en, clk_logic, clk_free;
+{_logic_common(logic, start, name)}
+    assign clk_logic = clk_logic_d;
+    assign clk_free = clk_free_d;
+    assign arb = {{{", ".join(reversed(arb_d))}}};
+    assign swap_d = swap;
+    assign en_d = en;
+    assign load_d = load;
+    assign {{band1_d, band0_d}} = band;
+    assign {{coarse3_d, coarse2_d, coarse1_d, coarse0_d}} = coarse;
+    assign {{fine3_d, fine2_d, fine1_d, fine0_d}} = fine;
+
+    integer edges = 0;
+    reg     done = 1'b0;
+    always @(posedge clk_logic) begin
+        edges <= edges + 1;
+        if (edges + 1 >= {cycles + 1}) done <= 1'b1;
+    end
+    assign done_d = done;
+endmodule
+"""
+    vvp = compile_verilog(logic.sources, top, folder, name)
+    if _ports(top, f"{name}_top") != (inputs, outputs):
+        raise LoopError(f"{name}: wrapper ports out of the d_cosim order")
+    drives = ["swap"] + SIGNAL_BITS + ["en"]
+    arbs = " ".join(ARBITERS)
+    done = ["Adone_dac [done_d] [done] dac_cell"]
+    analog = [f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap " + " ".join(SIGNAL_BITS) + " vdd 0 ce_dll",
+              "Xtree clk_out fb leaf vdd 0 ce_tree_replica",
+              "",
+              "* Logic outputs through their output cells"]
+    analog += [f"A{net}_dac [{net}_d] [{net}_cell] dac_cell" for net in drives]
+    analog += [f"X{net}_drive {net}_cell {net} vdd 0 bench_drive" for net in drives]
+    analog += ["", f"Alogic_adc [clk_logic clk_free rst_n clk_bus {arbs}] "
+                   f"[clk_logic_d clk_free_d rst_n_d clk_bus_d {' '.join(arb_d)}] adc_logic",
+               f"Alogic [clk_logic_d clk_free_d rst_n_d clk_bus_d {' '.join(arb_d)}] [{' '.join(outputs)}] loop_logic",
+               f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={COSIM_DELAY_PS:g}e-12']
+    analog += done
+    deck = "\n".join([
+        "* loop_ten -- whole transistor deck, logic in d_cosim",
+        "__INCLUDES__",
+        "__PARENTS__",
+        SUPPLY,
+        reference_source(through_tree=True),
+        logic_sources_deck(reset_ps),
+        DRIVERS,
+        "\n".join(analog),
+        bridges(),
+        _control(stop_ps, ["ref", "fb", "leaf", "clk_free", "clk_logic", "xdll.win"] + ARBITERS, f"{name}.dat",
+                 stop_node="done"),
+        ".end", ""])
+    run = Run(name=name, deck=deck, vvp=vvp, vcd=Path(folder) / f"{name}.vcd", waves=Path(folder) / f"{name}.dat",
+              stop_ps=stop_ps)
+    return run
+
+
+# =============================================================================
+# Bridge self-check
+# =============================================================================
+# A known Verilog delay between an adc and a dac bridge, with no kit device,
+# must come back out of the analog edges once the chain is taken out.
+
+# The check runs at a 0.25 ps step, where the adc's wait for its first time
+# point past the threshold stays under 0.2 ps. At the settling run's 2 ps step
+# it reached 1.5 ps on a straight 15 ps ramp, so the run checks its own line.
+CHECK_DELAY_PS = 37.25
+CHECK_RAMP_PS = 20.0
+CHECK_STEP_PS = 0.25
+
+
+def bridge_check_deck(vvp_name, step_ps=CHECK_STEP_PS, data_name="bridge_check.dat"):
+    return "\n".join([
+        "* bridge_check -- known Verilog delay through the bridges",
+        "Vin in 0 pulse(0 0.7 100p 15p 15p 110p 250p)",
+        "Rin in 0 1k",
+        "Ain_adc [in] [in_d] adc_check",
+        f"Adelay [in_d] [out_d] delay_model",
+        f'.model delay_model d_cosim simulation="ivlng" sim_args=["{vvp_name}"] delay={COSIM_DELAY_PS:g}e-12',
+        "Aout_dac [out_d] [out] dac_check",
+        "Rout out 0 1k",
+        f".model adc_check adc_bridge in_low=0.35 in_high=0.35 rise_delay={ADC_DELAY_PS:g}e-12 "
+        f"fall_delay={ADC_DELAY_PS:g}e-12",
+        f".model dac_check dac_bridge out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 "
+        f"t_rise={CHECK_RAMP_PS:g}e-12 t_fall={CHECK_RAMP_PS:g}e-12",
+        _control(3000.0, ["in", "out"], data_name, step_ps),
+        ".end", ""])
+
+
+def bridge_check_verilog():
+    return f"""\
+`timescale 1ps/1fs
+module bridge_check_top (
+    input  wire in_d,
+    output wire out_d
+);
+    ce_delay_model u_delay (.in(in_d), .out(out_d));
+    initial u_delay.delay_ps = {CHECK_DELAY_PS};
+endmodule
+"""
+
+
+def bridge_check_recover(data, level=0.35):
+    """Mean Verilog delay recovered from the analog edges of the check run, both edges."""
+    t_in, v_in = data["in"]
+    t_out, v_out = data["out"]
+    found = []
+    for direction in ("rise", "fall"):
+        entries = waves.crossings(t_in, v_in, level, direction)
+        exits = waves.crossings(t_out, v_out, level, direction)
+        if entries.size < 3 or exits.size < 3:
+            raise LoopError("the bridge check shows too few edges")
+        for entry in entries:
+            later = exits[exits > entry]
+            if later.size and later[0] - entry < PERIOD_PS / 2:
+                found.append(later[0] - entry)
+    if len(found) < 6:
+        raise LoopError("the bridge check pairs too few edges")
+    return float(np.mean(found)) - bridge_delay_ps(CHECK_RAMP_PS)
+
+
+# =============================================================================
+# Behavioural deck
+# =============================================================================
+
+def behavioural_run(folder, logic, line, divider, detector, start, cycles, delays, reset_ps=1000.0):
+    """Every block a Verilog model, with only the reference and the logic's clocks analog."""
+    name = "loop_behavioural"
+    stop_ps = reset_ps + cycles * CYCLE_PS
+    retime = RetimeFit(latency_ps=60.0, source="nominal numbers")
     top = f"""\
 `timescale 1ps/1fs
 module {name}_top (
     input  wire ref_pin,
+    input  wire rst_n,
+    input  wire clk_bus,
     output wire fb_pin
 );
     wire ref_rx, fb_rx, line_in, tap, line_out, clk_out, dummy;
     wire clk_free, clk_logic, win, swap, load, en;
     wire [9:0] codes;
-{_logic_common(logic, presets, reset_ps, name)}
+{_logic_common(logic, start, name)}
     ce_delay_model  u_rx_ref  (.in(ref_pin),  .out(ref_rx));
     ce_delay_model  u_rx_fb   (.in(fb_pin),   .out(fb_rx));
     ce_delay_model  u_buf_ref (.in(ref_rx),   .out(line_in));
@@ -811,7 +1590,8 @@ module {name}_top (
     // Fitted values go in after the models' own defaults
     initial begin
         #0.001;
-{_fitted_line_and_divider(line, divider)}
+{_stand_in_values(line, divider, retime, 0.0, bridged=False)}
+        u_retime.q = {{2'd{start.band}, 4'd{_gray(start.coarse)}, 4'd{start.fine}}};
         u_rx_ref.delay_ps  = {delays['rx']:.3f};
         u_rx_fb.delay_ps   = {delays['rx']:.3f};
         u_buf_ref.delay_ps = {delays['clkbuf']:.3f};
@@ -831,11 +1611,12 @@ endmodule
 __INCLUDES__
 Vdd vdd 0 {{vdd}}
 Vref ref 0 pulse(0 {{vdd}} 100p 15p 15p {PERIOD_PS / 2 - 15:g}p {PERIOD_PS:g}p)
-Aref [ref] [ref_d] adc_logic
-Alogic [ref_d] [fb_d] loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12
+{logic_sources_deck(reset_ps)}
+Aref [ref rst_n clk_bus] [ref_d rst_n_d clk_bus_d] adc_logic
+Alogic [ref_d rst_n_d clk_bus_d] [fb_d] loop_logic
+.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={COSIM_DELAY_PS:g}e-12
 Afb [fb_d] [fb] dac_cell
-{BRIDGES.format(line_edge=20, tap_edge=20, div_edge=20)}
+{bridges()}
 .options method=trap
 .tran 1p {stop_ps / 1000:g}n 0 1p
 .meas tran fb_last when v(fb)={{vdd/2}} rise=last
@@ -846,175 +1627,3 @@ Afb [fb_d] [fb] dac_cell
                behavioural_blocks=["ce_rx (2)", "ce_clkbuf (2)", "ce_interchange", "ce_edge_gate", "ce_stdc",
                                    "ce_div8", "ce_code_retime", "ce_coarse_line", "ce_tap_mux", "ce_fine_line",
                                    "ce_out_buf", "ce_tree_replica"])
-
-
-# =============================================================================
-# Transistor decks
-# =============================================================================
-
-# Gate load of the line input, the tap-mux input of tap 0 and the divider
-# clock (18 fins of each type), for buffers whose next stage is behavioural.
-DUMMY_LOAD = """\
-.subckt bench_buffer_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=18    $ 5 + 1 + 12 n fins
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=18    $ 5 + 1 + 12 p fins
-.ends bench_buffer_load
-"""
-
-
-def _control(stop_ps, vectors, data_name, step_ps=1):
-    saves = " ".join(f"v({vector})" for vector in vectors)
-    return f"""\
-.options method=trap
-.control
-save {saves}
-tran {step_ps:g}p {stop_ps / 1000:g}n 0 {step_ps:g}p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata {data_name} {saves}
-quit
-.endc
-"""
-
-
-def settling_run(folder, logic, line, divider, presets, cycles):
-    """Line and divider behavioural in d_cosim, and everything else on transistors."""
-    name = "loop_settle"
-    reset_ps = 1000.0
-    stop_ps = reset_ps + cycles * CYCLE_PS
-    retime = ["qb0", "qb1", "qs0", "qs1", "qs2", "qs3", "qf0", "qf1", "qf2", "qf3"]
-    retime_d = [f"{net}_d" for net in retime]
-    code_d = [f"{bit}_d" for bit in SIGNAL_BITS]
-    arb_d = [f"arb{k}_d" for k in range(8)]
-    inputs = ["clk_line_d"] + retime_d + arb_d
-    outputs = ["tap_d", "line_d", "win_d", "swap_d"] + code_d
-
-    top = f"""\
-`timescale 1ps/1fs
-module {name}_top (
-{_port_list(inputs, outputs)}
-);
-    wire clk_free, clk_logic, swap, load, en;
-    wire [9:0] codes;
-{_logic_common(logic, presets, reset_ps, name)}
-    assign arb = {{{", ".join(reversed(arb_d))}}};
-    assign swap_d = swap;
-    assign codes = {{qb1_d, qb0_d, qs3_d, qs2_d, qs1_d, qs0_d, qf3_d, qf2_d, qf1_d, qf0_d}};
-{_code_outputs()}
-    ce_div8_model u_div  (.clk(clk_line_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
-    ce_line_model u_line (.in(clk_line_d), .b0(codes[8]), .b1(codes[9]),
-                          .s0(codes[4]), .s1(codes[5]), .s2(codes[6]), .s3(codes[7]),
-                          .f0(codes[0]), .f1(codes[1]), .f2(codes[2]), .f3(codes[3]),
-                          .tap(tap_d), .out(line_d));
-
-    // Fitted values go in after the models' own defaults
-    initial begin
-        #0.001;
-{_fitted_line_and_divider(line, divider)}
-    end
-endmodule
-"""
-    sources = [MODELS / f for f in ("ce_div8_model.v", "ce_line_model.v")] + logic.sources
-    vvp = compile_verilog(sources, top, folder, name)
-    if _ports(top, f"{name}_top") != (inputs, outputs):
-        raise LoopError(f"{name}: wrapper ports out of the d_cosim order")
-
-    analog = ["* Receivers, buffers and their loads",
-              "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
-              "Xrx_fb    fb      fb_rx    vdd 0 ce_rx",
-              "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
-              "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
-              "Xload_ref line_in vdd 0 bench_buffer_load",
-              "Xload_fb  dummy   vdd 0 bench_buffer_load",
-              "",
-              "* Phase detector",
-              "Xswitch   ref_rx fb_rx swap c1 c2 vdd 0 ce_interchange",
-              "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate",
-              "Xstdc     g1 g2 " + " ".join(f"arb{k}" for k in range(8)) + " vdd 0 ce_stdc",
-              "",
-              "* Output buffer and tree",
-              "Xout      line_out clk_out vdd 0 ce_out_buf",
-              "Xtree     clk_out  fb leaf vdd 0 ce_tree_replica",
-              "",
-              "* Code retiming, clocked by the behavioural tap",
-              "Xretime   tap " + " ".join(SIGNAL_BITS + retime) + " vdd 0 ce_code_retime",
-              ""]
-    drives = ["swap"] + SIGNAL_BITS
-    analog += ["* Logic outputs through their output cells"]
-    analog += [f"A{net}_dac [{net}_d] [{net}_cell] dac_cell" for net in drives]
-    analog += [f"X{net}_drive {net}_cell {net} vdd 0 bench_drive" for net in drives]
-    analog += ["", "* Bridges of the behavioural line and divider",
-               "Aclk_adc [line_in] [clk_line_d] adc_logic",
-               "Atap_dac [tap_d] [tap] dac_tap",
-               "Aline_dac [line_d] [line_out] dac_line",
-               "Awin_dac [win_d] [win] dac_div",
-               f"Aretime_adc [{' '.join(retime)}] [{' '.join(retime_d)}] adc_logic"]
-    analog += [f"Aarb_adc [{' '.join(f'arb{k}' for k in range(8))}] [{' '.join(arb_d)}] adc_logic"]
-    analog += [f"Alogic [{' '.join(inputs)}] [{' '.join(outputs)}] loop_logic",
-               f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12']
-
-    deck = "\n".join([
-        "* loop_settle -- behavioural line and divider, transistor detector and tree",
-        "__INCLUDES__",
-        "__PARENTS__",
-        SUPPLY,
-        reference_source(through_tree=True),
-        DRIVERS, DUMMY_LOAD,
-        "\n".join(analog),
-        BRIDGES.format(line_edge=edge_to_bridge(line.slew_ps), tap_edge=edge_to_bridge(line.tap_slew_ps),
-                       div_edge=edge_to_bridge(divider.slew_ps)),
-        _control(stop_ps, ["ref", "fb"], f"{name}.dat", SETTLE_STEP_PS),
-        ".end", ""])
-    run = Run(name=name, deck=deck, vvp=vvp, vcd=Path(folder) / f"{name}.vcd", waves=Path(folder) / f"{name}.dat",
-              stop_ps=stop_ps)
-    run.behavioural_blocks = ["ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_div8"]
-    return run
-
-
-def ten_cycle_run(folder, logic, presets, stop_ps, reset_ps=300.0):
-    """The whole transistor deck with the logic in d_cosim, started at the lock codes."""
-    name = "loop_ten"
-    arb_d = [f"arb{k}_d" for k in range(8)]
-    code_d = [f"{bit}_d" for bit in SIGNAL_BITS]
-    outputs = ["swap_d"] + code_d + ["en_d"]
-    top = f"""\
-`timescale 1ps/1fs
-module {name}_top (
-{_port_list(["clk_logic", "clk_free"] + arb_d, outputs)}
-);
-    wire swap, load, en;
-{_logic_common(logic, presets, reset_ps, name)}
-    assign arb = {{{", ".join(reversed(arb_d))}}};
-    assign swap_d = swap;
-    assign en_d = en;
-{_code_outputs()}endmodule
-"""
-    vvp = compile_verilog(logic.sources, top, folder, name)
-    if _ports(top, f"{name}_top") != (["clk_logic", "clk_free"] + arb_d, outputs):
-        raise LoopError(f"{name}: wrapper ports out of the d_cosim order")
-    drives = ["swap"] + SIGNAL_BITS + ["en"]
-    arbs = " ".join(f"arb{k}" for k in range(8))
-    analog = [f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap " + " ".join(SIGNAL_BITS) + " vdd 0 ce_dll",
-              "Xtree clk_out fb leaf vdd 0 ce_tree_replica",
-              "",
-              "* Logic outputs through their output cells"]
-    analog += [f"A{net}_dac [{net}_d] [{net}_cell] dac_cell" for net in drives]
-    analog += [f"X{net}_drive {net}_cell {net} vdd 0 bench_drive" for net in drives]
-    analog += ["", f"Alogic_adc [clk_logic clk_free {arbs}] [clk_logic_d clk_free_d {' '.join(arb_d)}] adc_logic",
-               f"Alogic [clk_logic_d clk_free_d {' '.join(arb_d)}] [{' '.join(outputs)}] loop_logic",
-               f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12']
-    deck = "\n".join([
-        "* loop_ten -- whole transistor deck, logic in d_cosim",
-        "__INCLUDES__",
-        "__PARENTS__",
-        SUPPLY,
-        reference_source(through_tree=True),
-        DRIVERS,
-        "\n".join(analog),
-        BRIDGES.format(line_edge=20, tap_edge=20, div_edge=20),
-        _control(stop_ps, ["ref", "fb", "clk_free", "clk_logic", "xdll.win"], f"{name}.dat"),
-        ".end", ""])
-    run = Run(name=name, deck=deck, vvp=vvp, vcd=Path(folder) / f"{name}.vcd", waves=Path(folder) / f"{name}.dat",
-              stop_ps=stop_ps)
-    return run

@@ -203,20 +203,6 @@ def test_divider_without_edges_fails():
 # Filter updates
 # -----------------------------------------------------------------------------
 
-def test_accumulator_change_includes_the_carry():
-    fraction = signal([(0, "1000000000"), (2000, "1001011000"), (4000, "0000011000"), (6000, "1111101000")])
-    step = signal([(0, "00"), (3000, "01"), (4000, "00"), (5000, "11"), (6000, "00")])
-    times, changes = loop.accumulator_updates(fraction, step, 10)
-    assert list(times) == [2000, 4000, 6000]
-    assert list(changes) == [88, 24 - 600 + 1024, 1000 - 24 - 1024]
-
-
-def test_accumulator_with_unknown_step_fails():
-    fraction = signal([(0, "0000000000"), (2000, "0000000001")])
-    with pytest.raises(loop.LoopError):
-        loop.accumulator_updates(fraction, signal([(0, "xx")]), 10)
-
-
 def test_update_against_late_feedback_must_be_negative():
     detections = np.array([0.0, 2000.0])
     late = np.array([5.0, 4.0])
@@ -314,7 +300,10 @@ def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0):
     data["tap"] = square(taps, stop)
     outs = taps + np.array([fine_of(c) for c in code])
     data["line_out"] = square(outs, stop)
-    data["clk_out"] = square(outs + np.array([buffer_of(c) for c in code]), stop)
+    buffered = outs + np.array([buffer_of(c) for c in code])
+    data["clk_out"] = square(buffered, stop)
+    data["fb"] = square(buffered + 40.0, stop)
+    data["leaf"] = square(buffered + 42.0, stop)
     return data
 
 
@@ -324,6 +313,8 @@ def test_line_fit_reads_each_code():
     assert fit.fine_ps == pytest.approx([18.0 + 1.5 * c for c in range(16)], abs=0.05)
     assert fit.coarse_step_ps == pytest.approx(20.0, abs=0.05)
     assert fit.slew_ps == pytest.approx(0.6 * RAMP_PS, abs=0.05)
+    assert fit.feedback_ps == pytest.approx(49.0, abs=0.05)
+    assert fit.leaf_ps == pytest.approx(51.0, abs=0.05)
 
 
 def test_line_fit_counts_the_buffer_share():
@@ -371,9 +362,284 @@ def test_signed_vcd_values_take_their_width():
         loop.vcd_integers(["1"], signed=True)
 
 
-def test_accumulator_update_across_a_code_step():
-    # Fraction 960 + 128 overflows into one fine code: the VCD writes step 01 as "1".
-    fraction = (np.array([0.0, 2000.0]), ["1111000000", "1000000"])
-    step = (np.array([0.0, 1000.0, 2000.0]), ["0", "1", "0"])
-    times, changes = loop.accumulator_updates(fraction, step, 10)
-    assert list(changes) == [128]
+def test_update_without_detections_before_it_fails():
+    with pytest.raises(loop.LoopError):
+        loop.update_signs([1000.0], [48], np.array([0.0, 2000.0]), np.array([5.0, 5.0]))
+
+
+# -----------------------------------------------------------------------------
+# Records of the logic
+# -----------------------------------------------------------------------------
+
+def clocked(values, period=2000.0):
+    """A signal that takes each value 500 ps before a clock edge at period, 2 period, ..."""
+    times = [period * (k + 1) - 500.0 for k in range(len(values))]
+    return np.array(times), list(values)
+
+
+def test_pair_error_is_positive_for_a_late_feedback():
+    clock = 2000.0 * np.arange(1, 7)
+    arb = clocked(["11111111", "00000000"] * 3)
+    swap = clocked(["0", "1"] * 3)
+    times, errors = loop.pair_errors(clock, arb, swap)
+    assert list(errors) == [16, 16, 16]
+    assert list(times) == [4000.0, 8000.0, 12000.0]
+    _, errors = loop.pair_errors(clock, clocked(["00000000", "11111111"] * 3), swap)
+    assert list(errors) == [-16, -16, -16]
+
+
+def test_pair_error_counts_each_arbiter():
+    clock = 2000.0 * np.arange(1, 3)
+    _, errors = loop.pair_errors(clock, clocked(["111", "1"]), clocked(["0", "1"]))
+    assert list(errors) == [(2 * 3 - 8) - (2 * 1 - 8)]
+    _, errors = loop.pair_errors(clock, clocked(["1", "111"]), clocked(["0", "1"]))
+    assert list(errors) == [-4]
+
+
+def test_pair_error_with_an_unknown_byte_fails():
+    clock = 2000.0 * np.arange(1, 3)
+    with pytest.raises(loop.LoopError):
+        loop.pair_errors(clock, clocked(["xxxxxxxx", "0"]), clocked(["0", "1"]))
+
+
+def analog_levels(byte, times):
+    t = np.array([0.0, 1e6])
+    return {k: (t, np.full(2, 0.7 if byte >> k & 1 else 0.0)) for k in range(8)}
+
+
+def test_arbiters_that_match_the_logic_pass():
+    clock = np.array([2000.0, 4000.0])
+    assert loop.arbiter_mismatches(clock, clocked(["10100101", "10100101"]), analog_levels(0xA5, clock), 0.7) == []
+
+
+def test_a_lost_arbiter_decision_is_found():
+    clock = np.array([2000.0, 4000.0])
+    found = loop.arbiter_mismatches(clock, clocked(["10100101", "11111111"]), analog_levels(0xA5, clock), 0.7)
+    assert found == [(4000.0, 0xA5, 0xFF)]
+    found = loop.arbiter_mismatches(clock, clocked(["11111111", "10100101"]), analog_levels(0xA5, clock), 0.7)
+    assert found == [(2000.0, 0xA5, 0xFF)]
+
+
+def test_arbiters_without_samples_fail():
+    clock = np.array([2000.0])
+    short = {k: (np.array([0.0, 100.0]), np.zeros(2)) for k in range(8)}
+    with pytest.raises(loop.LoopError):
+        loop.arbiter_mismatches(clock, clocked(["0"]), short, 0.7)
+
+
+def test_gray_codes_decode():
+    assert [loop.gray_to_binary(k ^ (k >> 1)) for k in range(16)] == list(range(16))
+
+
+def test_accumulator_counts_codes_and_fraction_through_a_carry():
+    clock = np.array([2000.0, 4000.0, 6000.0])
+    fraction = (np.array([0.0, 4000.0, 6000.0]), ["1111000000", "0000110000", "0000000000"])
+    coarse = (np.array([0.0, 6000.0]), [format(5 ^ 2, "04b"), format(6 ^ 3, "04b")])
+    fine = (np.array([0.0, 4000.0, 6000.0]), ["1111", "1111", "0100"])
+    times, values = loop.accumulator(clock, fraction, 10, coarse, fine)
+    assert list(values) == [(75 << 10) + 960, (75 << 10) + 48, (76 << 10)]
+    update_times, changes = loop.filter_updates(times, values)
+    assert list(update_times) == [4000.0, 6000.0]
+    assert list(changes) == [48 - 960, 1024 - 48]
+
+
+def test_accumulator_with_unknown_state_fails():
+    clock = np.array([2000.0])
+    with pytest.raises(loop.LoopError):
+        loop.accumulator(clock, (np.array([0.0]), ["x"]), 10, (np.array([0.0]), ["0"]), (np.array([0.0]), ["0"]))
+
+
+def test_filter_without_change_has_no_update():
+    times, changes = loop.filter_updates(np.array([1.0, 2.0, 3.0]), np.array([5, 5, 5]))
+    assert times.size == 0 and changes.size == 0
+
+
+def test_start_in_lock_needs_a_sign_change_or_a_small_error():
+    assert loop.started_in_lock([16, -16, 16], 2.5, 0.0, 1.7)
+    assert loop.started_in_lock([16, 16, 16], 1.2, 0.0, 1.7)
+    assert not loop.started_in_lock([16, 16, 16], 2.5, 0.0, 1.7)
+    assert not loop.started_in_lock([-16, -16, 0], -3.0, 0.0, 1.7)
+    with pytest.raises(loop.LoopError):
+        loop.started_in_lock([], 0.0, 0.0, 1.7)
+
+
+def test_start_in_lock_is_judged_from_balance():
+    assert loop.started_in_lock([16, 16, 16], 2.24, 2.03, 1.7)
+    assert not loop.started_in_lock([16, 16, 16], 2.24, 0.3, 1.7)
+    assert not loop.started_in_lock([-16, -16], -2.5, 3.21, 1.7)
+
+
+def test_code_step_pairs_from_the_gain():
+    assert loop.code_step_pairs([96, -96, 96], [16, -16, 16], 10) == pytest.approx(1024 / 96)
+    assert loop.code_step_pairs([192, -192], [-16, 16], 10) == pytest.approx(1024 / 192)
+    assert loop.code_step_pairs([96, 1024, -96], [16, 16, -16], 10) == pytest.approx(1024 / 96)
+    with pytest.raises(loop.LoopError):
+        loop.code_step_pairs([], [16], 10)
+
+
+def test_vcd_width_is_read(tmp_path):
+    signals = loop.read_vcd(write_vcd(tmp_path / "w.vcd", "#0\n0!\nb0 #\n"))
+    assert loop.vcd_width(signals, "u_logic.fine") == 4
+    assert loop.vcd_width(signals, "u_logic.locked") == 1
+    with pytest.raises(loop.LoopError):
+        loop.vcd_width(signals, "missing")
+
+
+# -----------------------------------------------------------------------------
+# Start codes and stand-in tables
+# -----------------------------------------------------------------------------
+
+def plain_line(step=20.0, fine_step=1.7):
+    return loop.LineFit(band=1, tap_ps=[30.0 + step * k for k in range(16)],
+                        fine_ps=[20.0 + fine_step * k for k in range(16)], slew_ps=12.0, tap_slew_ps=12.0,
+                        source="test", feedback_ps=60.0, leaf_ps=61.0)
+
+
+def test_ctrl_reset_fields():
+    start = loop.Start(band=2, coarse=11, fine=5, half_period=6, hold=True)
+    assert start.ctrl == 0x1 | 0x2 | 2 << 4 | 11 << 8 | 5 << 12 | 6 << 16
+    assert loop.Start(band=1, coarse=3, fine=0, half_period=7, hold=False).ctrl == 0x70311
+    with pytest.raises(loop.LoopError):
+        _ = loop.Start(band=4, coarse=0, fine=0, half_period=6, hold=False).ctrl
+
+
+def test_half_period_start_puts_the_feedback_half_a_period_off():
+    line = plain_line()
+    coarse, fine, offset = loop.half_period_start(line, 40.0)
+    assert coarse >= 2
+    assert abs(abs(offset) - 125.0) <= line.fine_step_ps
+    assert abs(abs(loop.loop_offset(line, 40.0, coarse, fine)) - 125.0) <= line.fine_step_ps
+
+
+def test_first_alignment_is_the_lowest_on_time_code():
+    line = plain_line()
+    coarse, fine = loop.first_alignment(line, 40.0)
+    assert (coarse, fine) == (5, 0)
+    assert loop.loop_offset(line, 40.0, coarse, fine) == pytest.approx(0.0)
+    assert loop.loop_offset(line, 40.0, 4, 11) < 0
+
+
+def test_half_period_count_rounds():
+    assert loop.half_period_count(plain_line(step=19.6)) == 6
+    assert loop.half_period_count(plain_line(step=24.0)) == 5
+
+
+def test_line_tables_take_out_the_bridge_chain():
+    line = plain_line()
+    tap, fine = loop.line_tables(line, 0.5)
+    chain = 0.5 + 1.0 + 1.0 + 12.0 / 0.6 / 2
+    assert tap[3] == pytest.approx(line.tap_ps[3] - 1.5)
+    assert tap[3] + fine[7] == pytest.approx(line.delay_ps(3, 7) - chain)
+
+
+def test_divider_delays_take_out_the_bridge_chain():
+    divider = loop.DividerFit(free_ps=30.0, logic_ps=35.0, win_rise_ps=40.0, win_fall_ps=42.0, slew_ps=12.0,
+                              source="test")
+    delays = loop.divider_delays(divider, 0.0)
+    assert delays["win_rise_ps"] == pytest.approx(40.0 - 2.0 - 10.0)
+    assert delays["logic_ps"] == pytest.approx(34.0)
+    with pytest.raises(loop.LoopError):
+        loop.divider_delays(loop.DividerFit(1.0, 1.0, 1.0, 1.0, 12.0, "test"), 0.0)
+
+
+def test_line_delays_pair_edges_longer_than_a_period():
+    line_in = 250.0 * np.arange(20)
+    line_out = line_in[:16] + 312.5
+    assert loop.line_delays(line_in, line_out, 310.0) == pytest.approx(np.full(16, 312.5))
+    with pytest.raises(loop.LoopError):
+        loop.line_delays(line_in, np.array([]), 310.0)
+
+
+def bridge_waves(delay_ps, chain_ps):
+    t = np.arange(0.0, 2000.0, 0.5)
+    def square(shift):
+        phase = (t - 100.0 - shift) % 250.0
+        return 0.7 * np.clip(np.minimum(phase / 15.0, (125.0 - phase) / 15.0 + 1.0), 0, 1) * (t >= 100.0 + shift)
+    return {"in": (t, square(0.0)), "out": (t, square(delay_ps + chain_ps))}
+
+
+def test_bridge_check_recovers_a_known_delay():
+    chain = loop.bridge_delay_ps(loop.CHECK_RAMP_PS)
+    assert loop.bridge_check_recover(bridge_waves(37.25, chain)) == pytest.approx(37.25, abs=0.05)
+    assert loop.bridge_check_recover(bridge_waves(12.0, chain)) == pytest.approx(12.0, abs=0.05)
+
+
+def test_bridge_check_without_output_fails():
+    data = bridge_waves(37.25, 12.0)
+    data["out"] = (data["out"][0], np.zeros_like(data["out"][1]))
+    with pytest.raises(loop.LoopError):
+        loop.bridge_check_recover(data)
+
+
+def test_bridge_chain_in_plain_xspice(tmp_path):
+    """The known delay through real bridges and d_cosim, no kit device (a fraction of a second)."""
+    from chosenedge import spice, waves
+    vvp = loop.compile_verilog([loop.MODELS / "ce_delay_model.v"], loop.bridge_check_verilog(), tmp_path,
+                               "bridge_check")
+    spice.run(loop.bridge_check_deck(vvp.name), tmp_path, "bridge_check")
+    data = waves.read_wrdata(tmp_path / "bridge_check.dat", ["v(in)", "v(out)"])
+    data = {key[2:-1]: (t * 1e12, v) for key, (t, v) in data.items()}
+    assert loop.bridge_check_recover(data) == pytest.approx(loop.CHECK_DELAY_PS, abs=0.5)
+
+
+# -----------------------------------------------------------------------------
+# Logic wrapper
+# -----------------------------------------------------------------------------
+
+def fake_logic(tmp_path, watchdog=True):
+    top = tmp_path / "top.sv"
+    top.write_text("module ce_logic #(parameter logic [31:0] CTRL_RESET = 0) (\n"
+                   "    input logic clk_logic, input logic rst_n, input logic clk_free, input logic [7:0] arb,\n"
+                   "    output logic swap, output logic [1:0] band, output logic [3:0] coarse,\n"
+                   "    output logic [3:0] fine, output logic load, output logic en,\n"
+                   "    input logic clk_bus, input logic bus_valid, output logic [31:0] bus_rdata);\n"
+                   + ("    ce_watchdog watchdog (.clk_free(clk_free));\n" if watchdog else "")
+                   + "endmodule\n")
+    dog = tmp_path / "dog.sv"
+    dog.write_text("module ce_watchdog (input logic clk_free);\n    logic [2:0] gate_count;\nendmodule\n")
+    inputs, outputs = loop._ports(top.read_text(), "ce_logic")
+    return loop.Logic("ce_logic", [str(top), str(dog)], inputs, outputs)
+
+
+def test_wrapper_straps_the_start_and_idles_the_bus(tmp_path):
+    logic = fake_logic(tmp_path)
+    assert logic.has_bus
+    start = loop.Start(band=1, coarse=13, fine=2, half_period=6, hold=True, fraction=700,
+                       deposits=loop.warm_start(logic))
+    text = loop._logic_common(logic, start, "t")
+    assert "#(.CTRL_RESET(32'h00062d13))" in text
+    assert ".bus_valid('0)" in text and ".clk_bus(clk_bus)" in text and ".bus_rdata()" in text
+    assert "force u_logic.filter.fraction = 700;" in text
+    assert "force u_logic.watchdog.gate_count = 7;" in text
+    assert text.index("release u_logic.filter.fraction") > text.index("force u_logic.filter.fraction")
+
+
+def test_no_warm_start_without_the_count(tmp_path):
+    assert loop.warm_start(fake_logic(tmp_path, watchdog=False)) == {}
+
+
+def test_wrapper_without_a_needed_port_fails(tmp_path):
+    logic = fake_logic(tmp_path)
+    logic.outputs.remove("load")
+    with pytest.raises(loop.LoopError):
+        loop._logic_common(logic, loop.Start(band=1, coarse=1, fine=0, half_period=6, hold=False), "t")
+
+
+def test_stand_in_errors_follow_each_edge_to_its_code():
+    line_in = reference_edges(40)
+    delays = {4: 150.0, 5: 151.6}
+    codes_times, codes = [0.0, 20 * T - 30.0], [4, 5]
+    wobble = np.where(np.arange(40) % 3 == 0, 0.0, 1.5)
+    code_of = np.where(line_in < 20 * T - 30.0, 4, 5)
+    line_out = line_in + np.array([delays[c] for c in code_of]) + wobble
+    leaf = line_out + 60.0
+    errors = loop.stand_in_errors(leaf, line_in, line_out, codes_times, codes, delays.get, 60.0)
+    assert errors == pytest.approx(wobble, abs=1e-9)
+    late = loop.stand_in_errors(leaf, line_in, line_out + 0.7, codes_times, codes, delays.get, 60.0)
+    assert late == pytest.approx(wobble + 0.7, abs=1e-9)
+
+
+def test_stand_in_errors_without_a_code_fail():
+    line_in = reference_edges(10)
+    with pytest.raises(loop.LoopError):
+        loop.stand_in_errors(line_in + 210.0, line_in, line_in + 150.0, [5000.0], [4], {4: 150.0}.get, 60.0)
