@@ -35,10 +35,11 @@ def main():
     results = line.run_parallel(jobs)
     cpu_s += sum(result.cpu_s for result in results)
 
-    delays, narrowest = {}, []
+    delays, narrowest, margins = {}, [], []
     for name, codes in runs.items():
         toggles, stop = plans[name]
-        signals, taps, out, segments = line.read_run(folder / f"{name}.dat", "q_", vdd)
+        path = folder / f"{name}.dat"
+        signals, taps, out, segments = line.read_run(path, "q_", vdd)
         found = line.code_delays(segments, taps, out, begin=toggles[0] * 1e-12)
         missing = sorted({code for code in codes if code not in found}, key=lambda c: (c.band, c.coarse, c.fine))
         if missing:
@@ -46,6 +47,20 @@ def main():
         delays.update(found)
         t, v = signals["v(leaf)"]
         narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[1] * 1e-12 - period, stop * 1e-12 - period))
+
+        # Select edges against the old and new taps
+        nets = [f"v(q_s{k})" for k in range(4)] + [f"v({net})" for net in line.SELECT_COMPLEMENTS]
+        selects = waves.read_wrdata(path, nets)
+        windows = []
+        for k in range(4):
+            t, select = selects[f"v(q_s{k})"]
+            complement = selects[f"v({line.SELECT_COMPLEMENTS[k]})"][1]
+            windows += line.select_edges(t, select, complement, vdd, begin=toggles[0] * 1e-12)
+        tap_edges = {}
+        for index, tap in enumerate(["line_in"] + line.TAPS[1:]):
+            t, v = signals[f"v({tap})"]
+            tap_edges[index] = (taps[index], waves.crossings(t, v, vdd / 2, "fall"))
+        margins += line.select_margins(windows, segments, tap_edges)
 
     # Coarse and fine figures
     coarse = [delays[line.Code(band, value, 0)] * 1e12 for value in range(16)]
@@ -63,10 +78,19 @@ def main():
     report.figure("coarse_step_min_ps", min(coarse_steps))
     report.figure("fine_range_ps", fine_range)
     report.figure("carry_ps", carry)
+    worst = min(margins, key=lambda item: item[0])
+    report.figure("select_margin_ps", worst[0] * 1e12)
     report.figure("cpu_s", cpu_s)
     report.note("coarse delays (ps): " + " ".join(f"{value:.2f}" for value in coarse))
     report.note("fine delays (ps):   " + " ".join(f"{value - fine[0]:.2f}" for value in fine))
+    report.note(f"select edges: {len(margins)}, worst {worst[0] * 1e12:.1f} ps inside the low windows "
+                f"at {worst[1] * 1e12:.1f} ps, coarse {worst[2].coarse} to {worst[3].coarse}")
 
+    # A select edge outside either tap's low window can pass a runt. The row
+    # select_edges judges the margin, so the other figures are still printed.
+    if worst[0] < 0:
+        report.note(f"select edge at {worst[1] * 1e12:.1f} ps is {-worst[0] * 1e12:.1f} ps "
+                    f"outside a low window (coarse {worst[2].coarse} to {worst[3].coarse})")
 
 if __name__ == "__main__":
     try:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from chosenedge import div, report, spice, waves
+from chosenedge import div, line, report, spice, waves
 
 # -----------------------------------------------------------------------------
 # Run plan (ns)
@@ -21,20 +21,27 @@ SETTLE      = 6.0
 AVERAGE     = 8.0
 STEP_PS     = 1.0
 
-# Lock codes: band 0, coarse 8 (Gray 1100), fine 7
-CODES = {
-    "band0": 0, "band1": 0,
-    "coarse0": 0, "coarse1": 0, "coarse2": 1, "coarse3": 1,
-    "fine0": 1, "fine1": 1, "fine2": 1, "fine3": 0,
-    "en": 1, "swap": 0,
-}
+# Lock codes: the band rule's band at this corner, coarse 8 (Gray 1100) and
+# fine 7, both near the middle of their range.
+LOCK_COARSE = 8
+LOCK_FINE   = 7
+
+
+def lock_codes(band):
+    code = line.Code(band, LOCK_COARSE, LOCK_FINE).bits()
+    codes = {"band0": code["b0"], "band1": code["b1"]}
+    codes.update({f"coarse{k}": code[f"s{k}"] for k in range(4)})
+    codes.update({f"fine{k}": code[f"f{k}"] for k in range(4)})
+    codes.update({"en": 1, "swap": 0})
+    return codes
+
 
 PARENTS = ("ce_coarse_line", "ce_stdc", "ce_dll")
 
 
-def code_sources():
+def code_sources(codes):
     lines = []
-    for name, value in CODES.items():
+    for name, value in codes.items():
         level = "{vdd}" if value else "0"
         lines.append(f"V{name} {name}_src 0 pwl(0 0 200p {level})")
         lines.append(f"X{name}_drive {name}_src {name} vdd_bench 0 div_bench_driver")
@@ -43,7 +50,7 @@ def code_sources():
     return "\n".join(lines) + "\n"
 
 
-def build_deck(stop_ns):
+def build_deck(stop_ns, lock):
     parents = "".join(f".include {spice.circuit(name)}\n" for name in PARENTS)
     arbs = " ".join(f"arb{k}" for k in range(8))
     codes = "band0 band1 coarse0 coarse1 coarse2 coarse3 fine0 fine1 fine2 fine3"
@@ -59,7 +66,7 @@ def build_deck(stop_ns):
             + "Vbench vdd_bench 0 pwl(0 0 200p {vdd})\n"
             + f"Vref_src ref_src 0 {div.clock_pwl(400.0, stop_ns * 1000)}\n"
             + "Xref_drive ref_src ref vdd_bench 0 div_bench_driver\n"
-            + code_sources()
+            + code_sources(lock)
             + f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap {codes} load vdd 0 ce_dll\n"
             + "Xtree clk_out fb leaf vdd_tree 0 ce_tree_replica\n"
             + loads + "\n" + logic_loads + "\n"
@@ -76,7 +83,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     stop_ns = SETTLE + AVERAGE
 
-    result = spice.run(build_deck(stop_ns), folder, "power")
+    # Band of the band rule, from the line's own steps at this corner
+    steps, step_cpu_s = line.band_steps(folder)
+    band = line.choose_band(steps)
+    report.note(f"band {band} of steps {', '.join(f'{step:.2f}' for step in steps)} ps; "
+                f"lock codes coarse {LOCK_COARSE}, fine {LOCK_FINE}")
+
+    result = spice.run(build_deck(stop_ns, lock_codes(band)), folder, "power")
     signals = waves.read_wrdata(folder / "power.dat", ["i(vdd)", "v(clk_out)", "v(fb)"])
 
     # The output must run at the reference rate, or the figure means nothing.
@@ -94,7 +107,8 @@ def main():
     report.note(f"power deck, ce_dll at lock codes, {AVERAGE:g} ns after {SETTLE:g} ns, "
                 f"corner {os.environ.get('SIGNOFF_CORNER')}")
     report.figure("total_uw", total * 1e6)
-    report.figure("cpu_s", result.cpu_s)
+    report.figure("band", band)
+    report.figure("cpu_s", result.cpu_s + step_cpu_s)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,9 @@ EDGE_PS          = 15.0
 RAMP_PS          = 100.0     # supply ramp at start-up
 FIRST_EDGE_PS    = 300.0     # first rising edge of the clock source
 CODE_EDGE_PS     = 15.0      # code and load source edges
-PATH_LIMIT_PS    = 200.0     # tap to out_buf output, longest at any code
+PATH_MIN_PS      = 40.0      # tap to out_buf output, shortest at any code
+PATH_LIMIT_PS    = 280.0     # and longest; the span stays under a period
+STEP_LIMIT_PS    = 60.0      # longest coarse step, heaviest band at ss
 
 BAND_COUNT_LIMIT = 6         # band rule: coarse steps in half a period
 CARRY_FINE_CODES = 12        # fine codes per coarse step used to re-centre a carry
@@ -35,10 +37,14 @@ TABLE_CYCLES     = 2         # clock cycles per fine code in the delay table
 TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input edge
 TABLE_COARSE     = 0         # coarse code of the delay table's fine sweep
 
-MAX_PARALLEL     = 1         # signoff gives each bench run one core
+MAX_PARALLEL     = 2         # independent runs side by side, one ngspice thread each
 
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
+
+SELECT_COMPLEMENTS = [f"xmux.s{k}b" for k in range(4)]   # inside the tap mux
+RAIL_SHARE         = 0.1     # a select net is moving while it is this far from both rails
+COMPLEMENT_LIMIT   = 100e-12 # longest wait for a complement to follow its select (s)
 
 
 class LineError(RuntimeError):
@@ -52,6 +58,8 @@ class Code:
     fine: int
 
     def bits(self):
+        if not (0 <= self.band < 4 and 0 <= self.fine < 16):
+            raise LineError(f"band {self.band} or fine code {self.fine} is out of range")
         gray_code = gray(self.coarse)
         values = {"b0": self.band & 1, "b1": self.band >> 1 & 1}
         values.update({f"s{k}": gray_code >> k & 1 for k in range(4)})
@@ -129,9 +137,14 @@ def check_steps(codes):
 # Deck parts
 # -----------------------------------------------------------------------------
 
+def junction(fins):
+    """Junction areas and perimeters of a device of fins, by the project's rule."""
+    return f"asej={{{fins}*ajfin}} adej={{{fins}*ajfin}} psej={{{fins}*pjfin}} pdej={{{fins}*pjfin}}"
+
+
 def _inverter(name, inp, out, fins):
-    return [f"N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins}",
-            f"N{name}_n {out} {inp} 0   0   nmos_rvt l=20n nfin={fins}",
+    return [f"N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins} {junction(fins)}",
+            f"N{name}_n {out} {inp} 0   0   nmos_rvt l=20n nfin={fins} {junction(fins)}",
             f"C{name}   {out} 0 {{cwire}}"]
 
 
@@ -238,7 +251,7 @@ def _head(title, stop_ps):
 
 def step_deck(band, data_file):
     """Line and tap mux in one band, codes held at 0, for the band's coarse step."""
-    stop = FIRST_EDGE_PS + PERIOD_PS + 16 * 55.0
+    stop = FIRST_EDGE_PS + 2 * PERIOD_PS + 16 * STEP_LIMIT_PS
     lines = _head(f"line step, band {band}", stop)
     lines += ["", "* ---- static codes ----"]
     nets = {}
@@ -250,7 +263,7 @@ def step_deck(band, data_file):
               f"Xline line_in line_in {taps} {nets['b0']} {nets['b1']} vdd 0 ce_coarse_line",
               f"Xmux line_in {taps} {nets['s0']} {nets['s1']} {nets['s2']} {nets['s3']} tap vdd 0 ce_tap_mux",
               "* fine line and retime clock inputs",
-              *_inverter("tapload", "tap", "tap_x", 14)]
+              *_inverter("tapload", "tap", "tap_x", 42)]
     return _finish(lines, stop, data_file, ["line_in"] + TAPS[1:])
 
 
@@ -262,7 +275,7 @@ def schedule_times(count, cycles, phase_ps=0.37 * PERIOD_PS, lead_cycles=2.0):
 
 def direct_deck(codes, data_file, title):
     """Codes from sources straight onto the line, one every TABLE_CYCLES, changed just after a line edge."""
-    times = schedule_times(len(codes), TABLE_CYCLES, phase_ps=TABLE_PHASE_PS)
+    times = schedule_times(len(codes), TABLE_CYCLES, phase_ps=TABLE_PHASE_PS, lead_cycles=3.0)
     stop = times[-1] + TABLE_CYCLES * PERIOD_PS + 50.0
     lines = _head(title, stop)
     lines += ["", "* ---- codes ----"]
@@ -293,6 +306,7 @@ def retime_deck(codes, data_file, title):
     lines += _driven_bit("load", load, "load")
     lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True)]
     probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"q_{bit}" for bit in CODE_BITS]
+    probes += SELECT_COMPLEMENTS
     return _finish(lines, stop, data_file, probes), toggles, stop
 
 
@@ -362,7 +376,7 @@ def code_delays(segments, taps_rises, out_rises, begin=0.0, settle=None):
     the code change and its output edge before the next change."""
     period = PERIOD_PS * 1e-12
     settle = period / 2 if settle is None else settle
-    limit = PATH_LIMIT_PS * 1e-12
+    shortest, limit = PATH_MIN_PS * 1e-12, PATH_LIMIT_PS * 1e-12
     out = np.asarray(out_rises, dtype=float)
     samples = {}
     for start, stop, code in segments:
@@ -372,7 +386,7 @@ def code_delays(segments, taps_rises, out_rises, begin=0.0, settle=None):
         for edge in np.asarray(taps_rises[code.coarse], dtype=float):
             if edge < start + settle or edge > stop:
                 continue
-            after = out[out > edge]
+            after = out[out > edge + shortest]
             if after.size == 0 or after[0] - edge > limit or after[0] > stop:
                 continue
             samples.setdefault(code, []).append(after[0] - trace_back(taps_rises, code.coarse, edge))
@@ -391,6 +405,89 @@ def narrowest_pulse(t, v, vdd, start, stop):
     if widths.size == 0:
         raise LineError("no complete pulse inside the window")
     return float(widths.min())
+
+
+# -----------------------------------------------------------------------------
+# Select edges against the taps' low windows
+# -----------------------------------------------------------------------------
+
+def transit(t, v, vdd):
+    """Intervals (start, stop) in which v is off both rails by more than RAIL_SHARE of vdd."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise LineError("a select net needs equal time and value arrays of two points or more")
+    moving = (v > RAIL_SHARE * vdd) & (v < (1 - RAIL_SHARE) * vdd)
+    edges = np.diff(moving.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    stops = list(np.nonzero(edges == -1)[0] + 1)
+    if moving[0]:
+        starts.insert(0, 0)
+    if moving[-1]:
+        stops.append(t.size - 1)
+    return [(float(t[max(a - 1, 0)]), float(t[b])) for a, b in zip(starts, stops)]
+
+
+def select_edges(t, select, complement, vdd, begin=0.0):
+    """Windows (start, stop, crossing) in which a select bit and its complement move, one per select edge.
+
+    A window runs from the select leaving its old rail to the later of the two
+    nets reaching its new rail. Every select crossing after begin must be
+    followed by a complement crossing within COMPLEMENT_LIMIT."""
+    crossings = np.sort(np.concatenate([waves.crossings(t, select, vdd / 2, "rise"),
+                                        waves.crossings(t, select, vdd / 2, "fall")]))
+    followers = np.sort(np.concatenate([waves.crossings(t, complement, vdd / 2, "rise"),
+                                        waves.crossings(t, complement, vdd / 2, "fall")]))
+    moves = transit(t, select, vdd)
+    complement_moves = transit(t, complement, vdd)
+    windows = []
+    for crossing in crossings[crossings > begin]:
+        own = [move for move in moves if move[0] <= crossing <= move[1]]
+        later = followers[(followers >= crossing) & (followers <= crossing + COMPLEMENT_LIMIT)]
+        if not own or later.size == 0:
+            raise LineError(f"select edge at {crossing * 1e12:.1f} ps has no complete move of both nets")
+        follow = [move for move in complement_moves if move[0] <= later[0] <= move[1]]
+        stop = max(own[0][1], follow[0][1] if follow else later[0])
+        windows.append((own[0][0], stop, float(crossing)))
+    return windows
+
+
+def low_margin(rises, falls, start, stop):
+    """How far (s) the interval (start, stop) lies inside one low window of a tap; negative when it does not."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    last_fall = falls[falls <= start]
+    last_rise = rises[rises <= start]
+    if last_fall.size == 0 and last_rise.size == 0:
+        raise LineError(f"no tap edge before the select edge at {start * 1e12:.1f} ps")
+    if last_fall.size == 0 or (last_rise.size and last_rise[-1] > last_fall[-1]):
+        next_fall = falls[falls > start]
+        if next_fall.size == 0:
+            raise LineError(f"tap stays high after the select edge at {start * 1e12:.1f} ps")
+        return -(float(next_fall[0]) - start)
+    next_rise = rises[rises > last_fall[-1]]
+    if next_rise.size == 0:
+        raise LineError(f"no tap rise after the select edge at {stop * 1e12:.1f} ps")
+    return min(start - float(last_fall[-1]), float(next_rise[0]) - stop)
+
+
+def select_margins(windows, segments, tap_edges):
+    """Worst low-window margin of the old and the new tap at each select window, as (margin, crossing, old, new).
+
+    tap_edges maps a coarse code to its tap's (rises, falls)."""
+    results = []
+    for start, stop, crossing in windows:
+        index = [k for k, (first, last, _) in enumerate(segments) if first <= crossing < last]
+        if not index or index[0] + 1 >= len(segments):
+            raise LineError(f"no code on both sides of the select edge at {crossing * 1e12:.1f} ps")
+        old, new = segments[index[0]][2], segments[index[0] + 1][2]
+        if old.coarse == new.coarse:
+            raise LineError(f"select edge at {crossing * 1e12:.1f} ps leaves the coarse code at {old.coarse}")
+        margins = [low_margin(*tap_edges[code.coarse], start, stop) for code in (old, new)]
+        results.append((min(margins), crossing, old, new))
+    if not results:
+        raise LineError("the run has no select edge")
+    return results
 
 
 def _rises(signals, name, vdd):
@@ -461,7 +558,7 @@ def delay_table(folder, band, coarse=TABLE_COARSE):
     result = spice.run(deck, folder, "table")
 
     _, taps, out, segments = read_run(folder / "table.dat", "c_", vdd)
-    delays = code_delays(segments, taps, out, settle=50e-12)
+    delays = code_delays(segments, taps, out, begin=(FIRST_EDGE_PS + PERIOD_PS) * 1e-12, settle=50e-12)
     missing = [code for code in codes if code not in delays]
     if missing:
         raise LineError(f"delay table: no clean edge at {missing}")

@@ -1202,18 +1202,18 @@ Cout out vss {{cwire}}
 # the divider clock alone, and the code flops' clock input.
 LOADS = f"""\
 .subckt bench_buffer_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=18 {_junction(18)}    $ 5 + 1 + 12 n fins
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=18 {_junction(18)}    $ 5 + 1 + 12 p fins
+Nn  vss in vss vss nmos_rvt l=20n nfin=27 {_junction(27)}    $ 8 + 2 + 17 n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {_junction(23)}    $ 8 + 2 + 13 p fins
 .ends bench_buffer_load
 
 .subckt bench_line_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=6 {_junction(6)}      $ first coarse cell and tap 0, n fins
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=6 {_junction(6)}      $ first coarse cell and tap 0, p fins
+Nn  vss in vss vss nmos_rvt l=20n nfin=10 {_junction(10)}    $ first coarse cell and tap 0, n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=10 {_junction(10)}    $ first coarse cell and tap 0, p fins
 .ends bench_line_load
 
 .subckt bench_divider_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=12 {_junction(12)}    $ divider clock gates, n side
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=12 {_junction(12)}    $ divider clock gates, p side
+Nn  vss in vss vss nmos_rvt l=20n nfin=17 {_junction(17)}    $ divider clock gates, n side
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=13 {_junction(13)}    $ divider clock gates, p side
 .ends bench_divider_load
 
 .subckt bench_retime_load in vdd vss

@@ -637,16 +637,16 @@ Csiby siby vss {{cwire + 0.9375f*kcap}}
 Csibz sibz vss {{cwire + 0.9375f*kcap}}
 .ends bench_leaf
 
-* line input and divider clock on a clock buffer (5 + 1 + 12 fins of each type)
+* line input and divider clock on a clock buffer (8 + 2 + 17 n fins, 8 + 2 + 13 p fins)
 .subckt bench_buffer_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=18 {JUNCTION.format(n=18)}
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=18 {JUNCTION.format(n=18)}
+Nn  vss in vss vss nmos_rvt l=20n nfin=27 {JUNCTION.format(n=27)}
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {JUNCTION.format(n=23)}
 .ends bench_buffer_load
 
-* line input on the reference's clock buffer (5 + 1 fins of each type)
+* line input on the reference's clock buffer (8 + 2 fins of each type)
 .subckt bench_line_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=6 {JUNCTION.format(n=6)}
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=6 {JUNCTION.format(n=6)}
+Nn  vss in vss vss nmos_rvt l=20n nfin=10 {JUNCTION.format(n=10)}
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=10 {JUNCTION.format(n=10)}
 .ends bench_line_load
 
 * logic output cell, two inverters

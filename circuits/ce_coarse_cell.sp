@@ -8,33 +8,26 @@
 .subckt ce_coarse_cell in out b0 b1 vdd vss
 
 * First inverter
-Np1   mid  in   vdd  vdd  pmos_rvt l=20n nfin=5 asej={5*ajfin} adej={5*ajfin} psej={5*pjfin} pdej={5*pjfin}       $ with the gate load, a 20 ps band 0 step at ss
-Nn1   mid  in   vss  vss  nmos_rvt l=20n nfin=5 asej={5*ajfin} adej={5*ajfin} psej={5*pjfin} pdej={5*pjfin}       $ equal fins, rise and fall matched
+Np1   mid  in   vdd  vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ with junctions and the next gate, 21.5 ps band 0 at ss
+Nn1   mid  in   vss  vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ equal fins, rise and fall matched
 
 * Second inverter
-Np2   out  mid  vdd  vdd  pmos_rvt l=20n nfin=5 asej={5*ajfin} adej={5*ajfin} psej={5*pjfin} pdej={5*pjfin}       $ same as the first inverter
-Nn2   out  mid  vss  vss  nmos_rvt l=20n nfin=5 asej={5*ajfin} adej={5*ajfin} psej={5*pjfin} pdej={5*pjfin}       $ same as the first inverter
-
-* Gate load
-* The fixed load is gate capacitance, not wire or a kcap capacitor, so that
-* doubled wires move band 0 by under 10 %.
-Ngpm  vdd  mid  vdd  vdd  pmos_rvt l=20n nfin=10 asej={10*ajfin} adej={10*ajfin} psej={10*pjfin} pdej={10*pjfin}  $ sets band 0 with the inverters
-Ngnm  vss  mid  vss  vss  nmos_rvt l=20n nfin=10 asej={10*ajfin} adej={10*ajfin} psej={10*pjfin} pdej={10*pjfin}  $ sets band 0 with the inverters
-Ngpo  vdd  out  vdd  vdd  pmos_rvt l=20n nfin=10 asej={10*ajfin} adej={10*ajfin} psej={10*pjfin} pdej={10*pjfin}  $ same load on the output node
-Ngno  vss  out  vss  vss  nmos_rvt l=20n nfin=10 asej={10*ajfin} adej={10*ajfin} psej={10*pjfin} pdej={10*pjfin}  $ same load on the output node
+Np2   out  mid  vdd  vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ same as the first inverter
+Nn2   out  mid  vss  vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ same as the first inverter
 
 * Band switches
-Nma   mid  b0   mida vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ on resistance well below the band step
-Nmb   mid  b1   midb vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ on resistance well below the band step
-Noa   out  b0   outa vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ on resistance well below the band step
-Nob   out  b1   outb vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ on resistance well below the band step
-
+* Each switch is sized with its capacitor, because a narrow switch hides
+* part of a large capacitor and the heavy bands fall short of 1.34x.
+Nma   mid  b0   mida vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.35x band 0
+Nmb   mid  b1   midb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ band 2 at 1.8x band 0
+Noa   out  b0   outa vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.35x band 0
+Nob   out  b1   outb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ band 2 at 1.8x band 0
 
 * Band capacitors
-Cma   mida vss  {0.9f*kcap}
-Cmb   midb vss  {3.0f*kcap}
-Coa   outa vss  {0.9f*kcap}
-Cob   outb vss  {3.0f*kcap}
+Cma   mida vss  {1.8f*kcap}
+Cmb   midb vss  {5.0f*kcap}
+Coa   outa vss  {1.8f*kcap}
+Cob   outb vss  {5.0f*kcap}
 
 * Wires
 Cmid  mid  vss  {cwire}

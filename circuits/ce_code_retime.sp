@@ -8,8 +8,10 @@
 * -----------------------------------------------------------------------------
 * Delayed clock
 * -----------------------------------------------------------------------------
-* gclk rises three stages after the falling edge of clk, about 1.5 coarse
-* steps, so the codes move while the selected tap and both neighbours are low.
+* gclk rises three stages after the falling edge of clk and the codes reach
+* the line two stages later. That point is not a fixed share of a coarse step:
+* it moves with corner and wire load, so the line bench checks every select
+* edge against the low windows of the old and the new tap.
 Nck_in     ck0    clk    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
 Nck_ip     ck0    clk    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
 Nck_dn     ck1    ck0    vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage

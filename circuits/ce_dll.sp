@@ -17,10 +17,10 @@ Xbuf_fb    fb_rx   dummy    vdd vss ce_clkbuf
 * coarse cell, the tap-mux input inverter of tap 0 and the divider's twelve
 * clock fins of each type, so that both receivers see the same buffer input.
 Xdummy_cell  dummy      dummy_t1  qb0 qb1 vdd vss ce_coarse_cell
-Ndummy_tn    dummy_tap  dummy  vss  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ as the tap-mux input of tap 0
-Ndummy_tp    dummy_tap  dummy  vdd  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ as the tap-mux input of tap 0
-Ndummy_cn    vss        dummy  vss  vss  nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}  $ divider clock gates, n side
-Ndummy_cp    vdd        dummy  vdd  vdd  pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}  $ divider clock gates, p side
+Ndummy_tn    dummy_tap  dummy  vss  vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ as the tap-mux data gate of tap 0
+Ndummy_tp    dummy_tap  dummy  vdd  vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ as the tap-mux data gate of tap 0
+Ndummy_cn    vss        dummy  vss  vss  nmos_rvt l=20n nfin=17 asej={17*ajfin} adej={17*ajfin} psej={17*pjfin} pdej={17*pjfin}  $ divider clock gates, n side
+Ndummy_cp    vdd        dummy  vdd  vdd  pmos_rvt l=20n nfin=13 asej={13*ajfin} adej={13*ajfin} psej={13*pjfin} pdej={13*pjfin}  $ divider clock gates, p side
 
 * -----------------------------------------------------------------------------
 * Delay line

@@ -1,224 +1,392 @@
 * =============================================================================
 * ce_fine_line.sp -- inverter pair with binary-weighted unit loads
 * =============================================================================
-* A unit copies one coarse node's load: the same gate fins, band switches,
-* band capacitors and three wires, so the fine range follows the coarse step
-* in every band. Bit k is 2^k whole units on the output node. An unused unit
-* floats behind its gate: decks start from uic.
+* Each fine code adds the load of one coarse node, split into two half
+* units, one on each inverter output, so that a fine step delays the rising
+* and the falling edge alike, as in the coarse cell. A half unit holds half
+* of a coarse node's gate fins, drain junctions (here the transmission
+* gate's own source), band switches and band capacitors, so the fine range
+* follows the coarse step in every band and corner. It carries three whole
+* wires, so doubled wires raise k_f by about 4 %. Bit k is 2^k half units
+* on each node. A unit that is switched off floats behind its gate: decks
+* start from uic.
 
 .subckt ce_fine_line in out f0 f1 f2 f3 b0 b1 vdd vss
 
 * First inverter
-Npa   node in   vdd vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}    $ drives the second inverter at fan-out 2.5
-Nna   node in   vss vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}    $ equal fins, rise and fall matched
+Npa     node  in    vdd   vdd  pmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ equal to the second, so both nodes see one drive
+Nna     node  in    vss   vss  nmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ equal fins, rise and fall matched
+Cnode   node  vss   {cwire}
 
-* Second inverter, loaded by the units
-Npb   out  node vdd vdd pmos_rvt l=20n nfin=29 asej={29*ajfin} adej={29*ajfin} psej={29*pjfin} pdej={29*pjfin}    $ sets k_f, fine range over coarse step, to 1.27
-Nnb   out  node vss vss nmos_rvt l=20n nfin=29 asej={29*ajfin} adej={29*ajfin} psej={29*pjfin} pdej={29*pjfin}    $ equal fins, rise and fall matched
+* Second inverter
+Npb     out   node  vdd   vdd  pmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ sets k_f, fine range over coarse step, to 1.24 at ss
+Nnb     out   node  vss   vss  nmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ equal fins, rise and fall matched
+Cout    out   vss   {cwire}
 
 * Code buffers
 * The unit gates couple every output edge into their controls, so each bit
 * has its own buffers, scaled with its unit count, to keep the gates stiff.
-Nbp0  f0b f0  vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}           $ scaled with the bit's units
-Nbn0  f0b f0  vss vss nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}           $ scaled with the bit's units
-Npp0  f0p f0b vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}           $ scaled with the bit's units
-Npn0  f0p f0b vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}           $ scaled with the bit's units
-Nbp1  f1b f1  vdd vdd pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}           $ scaled with the bit's units
-Nbn1  f1b f1  vss vss nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}           $ scaled with the bit's units
-Npp1  f1p f1b vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}           $ scaled with the bit's units
-Npn1  f1p f1b vss vss nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}           $ scaled with the bit's units
-Nbp2  f2b f2  vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}           $ scaled with the bit's units
-Nbn2  f2b f2  vss vss nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}           $ scaled with the bit's units
-Npp2  f2p f2b vdd vdd pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}           $ scaled with the bit's units
-Npn2  f2p f2b vss vss nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}           $ scaled with the bit's units
-Nbp3  f3b f3  vdd vdd pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}           $ scaled with the bit's units
-Nbn3  f3b f3  vss vss nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}           $ scaled with the bit's units
-Npp3  f3p f3b vdd vdd pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}      $ scaled with the bit's units
-Npn3  f3p f3b vss vss nmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}      $ scaled with the bit's units
+Nbp0    f0b   f0    vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ scaled with the bit's units
+Nbn0    f0b   f0    vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ scaled with the bit's units
+Npp0    f0p   f0b   vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ scaled with the bit's units
+Npn0    f0p   f0b   vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ scaled with the bit's units
+Nbp1    f1b   f1    vdd   vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ scaled with the bit's units
+Nbn1    f1b   f1    vss   vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ scaled with the bit's units
+Npp1    f1p   f1b   vdd   vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ scaled with the bit's units
+Npn1    f1p   f1b   vss   vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}       $ scaled with the bit's units
+Nbp2    f2b   f2    vdd   vdd  pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ scaled with the bit's units
+Nbn2    f2b   f2    vss   vss  nmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ scaled with the bit's units
+Npp2    f2p   f2b   vdd   vdd  pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ scaled with the bit's units
+Npn2    f2p   f2b   vss   vss  nmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ scaled with the bit's units
+Nbp3    f3b   f3    vdd   vdd  pmos_rvt l=20n nfin=32 asej={32*ajfin} adej={32*ajfin} psej={32*pjfin} pdej={32*pjfin}  $ scaled with the bit's units
+Nbn3    f3b   f3    vss   vss  nmos_rvt l=20n nfin=32 asej={32*ajfin} adej={32*ajfin} psej={32*pjfin} pdej={32*pjfin}  $ scaled with the bit's units
+Npp3    f3p   f3b   vdd   vdd  pmos_rvt l=20n nfin=32 asej={32*ajfin} adej={32*ajfin} psej={32*pjfin} pdej={32*pjfin}  $ scaled with the bit's units
+Npn3    f3p   f3b   vss   vss  nmos_rvt l=20n nfin=32 asej={32*ajfin} adej={32*ajfin} psej={32*pjfin} pdej={32*pjfin}  $ scaled with the bit's units
+Cf0b    f0b   vss   {cwire}
+Cf0p    f0p   vss   {cwire}
+Cf1b    f1b   vss   {cwire}
+Cf1p    f1p   vss   {cwire}
+Cf2b    f2b   vss   {cwire}
+Cf2p    f2p   vss   {cwire}
+Cf3b    f3b   vss   {cwire}
+Cf3p    f3p   vss   {cwire}
 
-* Bit 0, 1 unit
-Nsnu00 out  f0p u00  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu00 out  f0b u00  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu00 vdd  u00  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu00 vss  u00  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau00  u00  b0   u00a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu00  u00  b1   u00b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau00  u00a vss  {0.9f*kcap}
-Cbu00  u00b vss  {3.0f*kcap}
+* Bit 0, 1 unit on each node
+Nsun00  node  f0p   un00  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ source junction, half a coarse node's drains
+Ntun00  node  f0b   un00  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ source junction, half a coarse node's drains
+Ngpun00 vdd   un00  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ half the gate load of a coarse node
+Ngnun00 vss   un00  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ half the gate load of a coarse node
+Naun00  un00  b0    un00a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ half a coarse band switch
+Nbun00  un00  b1    un00b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ half a coarse band switch
+Caun00  un00a vss   {0.9f*kcap}
+Cbun00  un00b vss   {2.5f*kcap}
+Cwun00  un00  vss   {cwire}
+Cwun00a un00a vss   {cwire}
+Cwun00b un00b vss   {cwire}
+Nsuo00  out   f0p   uo00  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo00  out   f0b   uo00  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo00 vdd   uo00  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo00 vss   uo00  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo00  uo00  b0    uo00a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo00  uo00  b1    uo00b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo00  uo00a vss   {0.9f*kcap}
+Cbuo00  uo00b vss   {2.5f*kcap}
+Cwuo00  uo00  vss   {cwire}
+Cwuo00a uo00a vss   {cwire}
+Cwuo00b uo00b vss   {cwire}
 
-* Bit 1, 2 units
-Nsnu01 out  f1p u01  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu01 out  f1b u01  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu01 vdd  u01  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu01 vss  u01  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau01  u01  b0   u01a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu01  u01  b1   u01b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau01  u01a vss  {0.9f*kcap}
-Cbu01  u01b vss  {3.0f*kcap}
-Nsnu02 out  f1p u02  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu02 out  f1b u02  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu02 vdd  u02  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu02 vss  u02  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau02  u02  b0   u02a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu02  u02  b1   u02b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau02  u02a vss  {0.9f*kcap}
-Cbu02  u02b vss  {3.0f*kcap}
+* Bit 1, 2 units on each node
+Nsun01  node  f1p   un01  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun01  node  f1b   un01  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun01 vdd   un01  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun01 vss   un01  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun01  un01  b0    un01a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun01  un01  b1    un01b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun01  un01a vss   {0.9f*kcap}
+Cbun01  un01b vss   {2.5f*kcap}
+Cwun01  un01  vss   {cwire}
+Cwun01a un01a vss   {cwire}
+Cwun01b un01b vss   {cwire}
+Nsuo01  out   f1p   uo01  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo01  out   f1b   uo01  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo01 vdd   uo01  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo01 vss   uo01  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo01  uo01  b0    uo01a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo01  uo01  b1    uo01b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo01  uo01a vss   {0.9f*kcap}
+Cbuo01  uo01b vss   {2.5f*kcap}
+Cwuo01  uo01  vss   {cwire}
+Cwuo01a uo01a vss   {cwire}
+Cwuo01b uo01b vss   {cwire}
+Nsun02  node  f1p   un02  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun02  node  f1b   un02  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun02 vdd   un02  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun02 vss   un02  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun02  un02  b0    un02a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun02  un02  b1    un02b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun02  un02a vss   {0.9f*kcap}
+Cbun02  un02b vss   {2.5f*kcap}
+Cwun02  un02  vss   {cwire}
+Cwun02a un02a vss   {cwire}
+Cwun02b un02b vss   {cwire}
+Nsuo02  out   f1p   uo02  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo02  out   f1b   uo02  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo02 vdd   uo02  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo02 vss   uo02  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo02  uo02  b0    uo02a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo02  uo02  b1    uo02b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo02  uo02a vss   {0.9f*kcap}
+Cbuo02  uo02b vss   {2.5f*kcap}
+Cwuo02  uo02  vss   {cwire}
+Cwuo02a uo02a vss   {cwire}
+Cwuo02b uo02b vss   {cwire}
 
-* Bit 2, 4 units
-Nsnu03 out  f2p u03  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu03 out  f2b u03  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu03 vdd  u03  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu03 vss  u03  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau03  u03  b0   u03a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu03  u03  b1   u03b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau03  u03a vss  {0.9f*kcap}
-Cbu03  u03b vss  {3.0f*kcap}
-Nsnu04 out  f2p u04  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu04 out  f2b u04  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu04 vdd  u04  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu04 vss  u04  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau04  u04  b0   u04a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu04  u04  b1   u04b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau04  u04a vss  {0.9f*kcap}
-Cbu04  u04b vss  {3.0f*kcap}
-Nsnu05 out  f2p u05  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu05 out  f2b u05  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu05 vdd  u05  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu05 vss  u05  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau05  u05  b0   u05a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu05  u05  b1   u05b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau05  u05a vss  {0.9f*kcap}
-Cbu05  u05b vss  {3.0f*kcap}
-Nsnu06 out  f2p u06  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu06 out  f2b u06  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu06 vdd  u06  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu06 vss  u06  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau06  u06  b0   u06a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu06  u06  b1   u06b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau06  u06a vss  {0.9f*kcap}
-Cbu06  u06b vss  {3.0f*kcap}
+* Bit 2, 4 units on each node
+Nsun03  node  f2p   un03  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun03  node  f2b   un03  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun03 vdd   un03  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun03 vss   un03  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun03  un03  b0    un03a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun03  un03  b1    un03b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun03  un03a vss   {0.9f*kcap}
+Cbun03  un03b vss   {2.5f*kcap}
+Cwun03  un03  vss   {cwire}
+Cwun03a un03a vss   {cwire}
+Cwun03b un03b vss   {cwire}
+Nsuo03  out   f2p   uo03  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo03  out   f2b   uo03  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo03 vdd   uo03  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo03 vss   uo03  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo03  uo03  b0    uo03a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo03  uo03  b1    uo03b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo03  uo03a vss   {0.9f*kcap}
+Cbuo03  uo03b vss   {2.5f*kcap}
+Cwuo03  uo03  vss   {cwire}
+Cwuo03a uo03a vss   {cwire}
+Cwuo03b uo03b vss   {cwire}
+Nsun04  node  f2p   un04  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun04  node  f2b   un04  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun04 vdd   un04  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun04 vss   un04  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun04  un04  b0    un04a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun04  un04  b1    un04b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun04  un04a vss   {0.9f*kcap}
+Cbun04  un04b vss   {2.5f*kcap}
+Cwun04  un04  vss   {cwire}
+Cwun04a un04a vss   {cwire}
+Cwun04b un04b vss   {cwire}
+Nsuo04  out   f2p   uo04  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo04  out   f2b   uo04  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo04 vdd   uo04  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo04 vss   uo04  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo04  uo04  b0    uo04a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo04  uo04  b1    uo04b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo04  uo04a vss   {0.9f*kcap}
+Cbuo04  uo04b vss   {2.5f*kcap}
+Cwuo04  uo04  vss   {cwire}
+Cwuo04a uo04a vss   {cwire}
+Cwuo04b uo04b vss   {cwire}
+Nsun05  node  f2p   un05  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun05  node  f2b   un05  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun05 vdd   un05  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun05 vss   un05  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun05  un05  b0    un05a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun05  un05  b1    un05b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun05  un05a vss   {0.9f*kcap}
+Cbun05  un05b vss   {2.5f*kcap}
+Cwun05  un05  vss   {cwire}
+Cwun05a un05a vss   {cwire}
+Cwun05b un05b vss   {cwire}
+Nsuo05  out   f2p   uo05  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo05  out   f2b   uo05  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo05 vdd   uo05  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo05 vss   uo05  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo05  uo05  b0    uo05a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo05  uo05  b1    uo05b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo05  uo05a vss   {0.9f*kcap}
+Cbuo05  uo05b vss   {2.5f*kcap}
+Cwuo05  uo05  vss   {cwire}
+Cwuo05a uo05a vss   {cwire}
+Cwuo05b uo05b vss   {cwire}
+Nsun06  node  f2p   un06  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun06  node  f2b   un06  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun06 vdd   un06  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun06 vss   un06  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun06  un06  b0    un06a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun06  un06  b1    un06b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun06  un06a vss   {0.9f*kcap}
+Cbun06  un06b vss   {2.5f*kcap}
+Cwun06  un06  vss   {cwire}
+Cwun06a un06a vss   {cwire}
+Cwun06b un06b vss   {cwire}
+Nsuo06  out   f2p   uo06  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo06  out   f2b   uo06  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo06 vdd   uo06  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo06 vss   uo06  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo06  uo06  b0    uo06a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo06  uo06  b1    uo06b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo06  uo06a vss   {0.9f*kcap}
+Cbuo06  uo06b vss   {2.5f*kcap}
+Cwuo06  uo06  vss   {cwire}
+Cwuo06a uo06a vss   {cwire}
+Cwuo06b uo06b vss   {cwire}
 
-* Bit 3, 8 units
-Nsnu07 out  f3p u07  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu07 out  f3b u07  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu07 vdd  u07  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu07 vss  u07  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau07  u07  b0   u07a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu07  u07  b1   u07b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau07  u07a vss  {0.9f*kcap}
-Cbu07  u07b vss  {3.0f*kcap}
-Nsnu08 out  f3p u08  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu08 out  f3b u08  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu08 vdd  u08  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu08 vss  u08  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau08  u08  b0   u08a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu08  u08  b1   u08b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau08  u08a vss  {0.9f*kcap}
-Cbu08  u08b vss  {3.0f*kcap}
-Nsnu09 out  f3p u09  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu09 out  f3b u09  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu09 vdd  u09  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu09 vss  u09  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau09  u09  b0   u09a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu09  u09  b1   u09b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau09  u09a vss  {0.9f*kcap}
-Cbu09  u09b vss  {3.0f*kcap}
-Nsnu10 out  f3p u10  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu10 out  f3b u10  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu10 vdd  u10  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu10 vss  u10  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau10  u10  b0   u10a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu10  u10  b1   u10b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau10  u10a vss  {0.9f*kcap}
-Cbu10  u10b vss  {3.0f*kcap}
-Nsnu11 out  f3p u11  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu11 out  f3b u11  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu11 vdd  u11  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu11 vss  u11  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau11  u11  b0   u11a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu11  u11  b1   u11b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau11  u11a vss  {0.9f*kcap}
-Cbu11  u11b vss  {3.0f*kcap}
-Nsnu12 out  f3p u12  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu12 out  f3b u12  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu12 vdd  u12  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu12 vss  u12  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau12  u12  b0   u12a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu12  u12  b1   u12b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau12  u12a vss  {0.9f*kcap}
-Cbu12  u12b vss  {3.0f*kcap}
-Nsnu13 out  f3p u13  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu13 out  f3b u13  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu13 vdd  u13  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu13 vss  u13  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau13  u13  b0   u13a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu13  u13  b1   u13b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau13  u13a vss  {0.9f*kcap}
-Cbu13  u13b vss  {3.0f*kcap}
-Nsnu14 out  f3p u14  vss nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Nspu14 out  f3b u14  vdd pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}   $ unit gate, small against the unit
-Ngpu14 vdd  u14  vdd  vdd pmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Ngnu14 vss  u14  vss  vss nmos_rvt l=20n nfin=15 asej={15*ajfin} adej={15*ajfin} psej={15*pjfin} pdej={15*pjfin}  $ gate load of a coarse node
-Nau14  u14  b0   u14a vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Nbu14  u14  b1   u14b vss nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ band switch of a coarse node
-Cau14  u14a vss  {0.9f*kcap}
-Cbu14  u14b vss  {3.0f*kcap}
-
-* Wires
-Cwnode  node  vss {cwire}
-Cwout   out   vss {cwire}
-Cwf0b   f0b   vss {cwire}
-Cwf1b   f1b   vss {cwire}
-Cwf2b   f2b   vss {cwire}
-Cwf3b   f3b   vss {cwire}
-Cwf0p   f0p   vss {cwire}
-Cwf1p   f1p   vss {cwire}
-Cwf2p   f2p   vss {cwire}
-Cwf3p   f3p   vss {cwire}
-Cwu00   u00   vss {cwire}
-Cwu00a  u00a  vss {cwire}
-Cwu00b  u00b  vss {cwire}
-Cwu01   u01   vss {cwire}
-Cwu01a  u01a  vss {cwire}
-Cwu01b  u01b  vss {cwire}
-Cwu02   u02   vss {cwire}
-Cwu02a  u02a  vss {cwire}
-Cwu02b  u02b  vss {cwire}
-Cwu03   u03   vss {cwire}
-Cwu03a  u03a  vss {cwire}
-Cwu03b  u03b  vss {cwire}
-Cwu04   u04   vss {cwire}
-Cwu04a  u04a  vss {cwire}
-Cwu04b  u04b  vss {cwire}
-Cwu05   u05   vss {cwire}
-Cwu05a  u05a  vss {cwire}
-Cwu05b  u05b  vss {cwire}
-Cwu06   u06   vss {cwire}
-Cwu06a  u06a  vss {cwire}
-Cwu06b  u06b  vss {cwire}
-Cwu07   u07   vss {cwire}
-Cwu07a  u07a  vss {cwire}
-Cwu07b  u07b  vss {cwire}
-Cwu08   u08   vss {cwire}
-Cwu08a  u08a  vss {cwire}
-Cwu08b  u08b  vss {cwire}
-Cwu09   u09   vss {cwire}
-Cwu09a  u09a  vss {cwire}
-Cwu09b  u09b  vss {cwire}
-Cwu10   u10   vss {cwire}
-Cwu10a  u10a  vss {cwire}
-Cwu10b  u10b  vss {cwire}
-Cwu11   u11   vss {cwire}
-Cwu11a  u11a  vss {cwire}
-Cwu11b  u11b  vss {cwire}
-Cwu12   u12   vss {cwire}
-Cwu12a  u12a  vss {cwire}
-Cwu12b  u12b  vss {cwire}
-Cwu13   u13   vss {cwire}
-Cwu13a  u13a  vss {cwire}
-Cwu13b  u13b  vss {cwire}
-Cwu14   u14   vss {cwire}
-Cwu14a  u14a  vss {cwire}
-Cwu14b  u14b  vss {cwire}
+* Bit 3, 8 units on each node
+Nsun07  node  f3p   un07  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun07  node  f3b   un07  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun07 vdd   un07  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun07 vss   un07  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun07  un07  b0    un07a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun07  un07  b1    un07b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun07  un07a vss   {0.9f*kcap}
+Cbun07  un07b vss   {2.5f*kcap}
+Cwun07  un07  vss   {cwire}
+Cwun07a un07a vss   {cwire}
+Cwun07b un07b vss   {cwire}
+Nsuo07  out   f3p   uo07  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo07  out   f3b   uo07  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo07 vdd   uo07  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo07 vss   uo07  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo07  uo07  b0    uo07a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo07  uo07  b1    uo07b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo07  uo07a vss   {0.9f*kcap}
+Cbuo07  uo07b vss   {2.5f*kcap}
+Cwuo07  uo07  vss   {cwire}
+Cwuo07a uo07a vss   {cwire}
+Cwuo07b uo07b vss   {cwire}
+Nsun08  node  f3p   un08  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun08  node  f3b   un08  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun08 vdd   un08  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun08 vss   un08  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun08  un08  b0    un08a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun08  un08  b1    un08b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun08  un08a vss   {0.9f*kcap}
+Cbun08  un08b vss   {2.5f*kcap}
+Cwun08  un08  vss   {cwire}
+Cwun08a un08a vss   {cwire}
+Cwun08b un08b vss   {cwire}
+Nsuo08  out   f3p   uo08  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo08  out   f3b   uo08  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo08 vdd   uo08  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo08 vss   uo08  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo08  uo08  b0    uo08a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo08  uo08  b1    uo08b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo08  uo08a vss   {0.9f*kcap}
+Cbuo08  uo08b vss   {2.5f*kcap}
+Cwuo08  uo08  vss   {cwire}
+Cwuo08a uo08a vss   {cwire}
+Cwuo08b uo08b vss   {cwire}
+Nsun09  node  f3p   un09  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun09  node  f3b   un09  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun09 vdd   un09  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun09 vss   un09  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun09  un09  b0    un09a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun09  un09  b1    un09b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun09  un09a vss   {0.9f*kcap}
+Cbun09  un09b vss   {2.5f*kcap}
+Cwun09  un09  vss   {cwire}
+Cwun09a un09a vss   {cwire}
+Cwun09b un09b vss   {cwire}
+Nsuo09  out   f3p   uo09  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo09  out   f3b   uo09  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo09 vdd   uo09  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo09 vss   uo09  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo09  uo09  b0    uo09a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo09  uo09  b1    uo09b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo09  uo09a vss   {0.9f*kcap}
+Cbuo09  uo09b vss   {2.5f*kcap}
+Cwuo09  uo09  vss   {cwire}
+Cwuo09a uo09a vss   {cwire}
+Cwuo09b uo09b vss   {cwire}
+Nsun10  node  f3p   un10  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun10  node  f3b   un10  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun10 vdd   un10  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun10 vss   un10  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun10  un10  b0    un10a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun10  un10  b1    un10b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun10  un10a vss   {0.9f*kcap}
+Cbun10  un10b vss   {2.5f*kcap}
+Cwun10  un10  vss   {cwire}
+Cwun10a un10a vss   {cwire}
+Cwun10b un10b vss   {cwire}
+Nsuo10  out   f3p   uo10  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo10  out   f3b   uo10  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo10 vdd   uo10  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo10 vss   uo10  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo10  uo10  b0    uo10a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo10  uo10  b1    uo10b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo10  uo10a vss   {0.9f*kcap}
+Cbuo10  uo10b vss   {2.5f*kcap}
+Cwuo10  uo10  vss   {cwire}
+Cwuo10a uo10a vss   {cwire}
+Cwuo10b uo10b vss   {cwire}
+Nsun11  node  f3p   un11  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun11  node  f3b   un11  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun11 vdd   un11  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun11 vss   un11  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun11  un11  b0    un11a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun11  un11  b1    un11b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun11  un11a vss   {0.9f*kcap}
+Cbun11  un11b vss   {2.5f*kcap}
+Cwun11  un11  vss   {cwire}
+Cwun11a un11a vss   {cwire}
+Cwun11b un11b vss   {cwire}
+Nsuo11  out   f3p   uo11  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo11  out   f3b   uo11  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo11 vdd   uo11  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo11 vss   uo11  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo11  uo11  b0    uo11a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo11  uo11  b1    uo11b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo11  uo11a vss   {0.9f*kcap}
+Cbuo11  uo11b vss   {2.5f*kcap}
+Cwuo11  uo11  vss   {cwire}
+Cwuo11a uo11a vss   {cwire}
+Cwuo11b uo11b vss   {cwire}
+Nsun12  node  f3p   un12  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun12  node  f3b   un12  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun12 vdd   un12  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun12 vss   un12  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun12  un12  b0    un12a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun12  un12  b1    un12b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun12  un12a vss   {0.9f*kcap}
+Cbun12  un12b vss   {2.5f*kcap}
+Cwun12  un12  vss   {cwire}
+Cwun12a un12a vss   {cwire}
+Cwun12b un12b vss   {cwire}
+Nsuo12  out   f3p   uo12  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo12  out   f3b   uo12  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo12 vdd   uo12  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo12 vss   uo12  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo12  uo12  b0    uo12a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo12  uo12  b1    uo12b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo12  uo12a vss   {0.9f*kcap}
+Cbuo12  uo12b vss   {2.5f*kcap}
+Cwuo12  uo12  vss   {cwire}
+Cwuo12a uo12a vss   {cwire}
+Cwuo12b uo12b vss   {cwire}
+Nsun13  node  f3p   un13  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun13  node  f3b   un13  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun13 vdd   un13  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun13 vss   un13  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun13  un13  b0    un13a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun13  un13  b1    un13b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun13  un13a vss   {0.9f*kcap}
+Cbun13  un13b vss   {2.5f*kcap}
+Cwun13  un13  vss   {cwire}
+Cwun13a un13a vss   {cwire}
+Cwun13b un13b vss   {cwire}
+Nsuo13  out   f3p   uo13  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo13  out   f3b   uo13  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo13 vdd   uo13  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo13 vss   uo13  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo13  uo13  b0    uo13a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo13  uo13  b1    uo13b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo13  uo13a vss   {0.9f*kcap}
+Cbuo13  uo13b vss   {2.5f*kcap}
+Cwuo13  uo13  vss   {cwire}
+Cwuo13a uo13a vss   {cwire}
+Cwuo13b uo13b vss   {cwire}
+Nsun14  node  f3p   un14  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntun14  node  f3b   un14  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpun14 vdd   un14  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnun14 vss   un14  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Naun14  un14  b0    un14a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbun14  un14  b1    un14b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Caun14  un14a vss   {0.9f*kcap}
+Cbun14  un14b vss   {2.5f*kcap}
+Cwun14  un14  vss   {cwire}
+Cwun14a un14a vss   {cwire}
+Cwun14b un14b vss   {cwire}
+Nsuo14  out   f3p   uo14  vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ntuo14  out   f3b   uo14  vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngpuo14 vdd   uo14  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Ngnuo14 vss   uo14  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nauo14  uo14  b0    uo14a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Nbuo14  uo14  b1    uo14b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Cauo14  uo14a vss   {0.9f*kcap}
+Cbuo14  uo14b vss   {2.5f*kcap}
+Cwuo14  uo14  vss   {cwire}
+Cwuo14a uo14a vss   {cwire}
+Cwuo14b uo14b vss   {cwire}
 
 .ends ce_fine_line

@@ -1,184 +1,239 @@
 * =============================================================================
 * ce_tap_mux.sp -- 16:1 Gray-coded tap selector
 * =============================================================================
-* Every level of the transmission-gate tree is switched by one Gray bit, and
-* the taps are placed so that a one-bit change only swaps the old tap for the
-* new one. Codes must change while both of those taps are low. The tree runs
-* on inverted taps and the output driver restores the polarity.
+* Each level is a pair of clocked inverters switched by one Gray bit, and the
+* taps are placed so that a one-bit change only swaps the old tap for the
+* new one. Codes must change while both of those taps are low. Every level
+* inverts, so each edge meets as many rising as falling stages and the duty
+* cycle survives at low supply, where a pass-gate tree would not.
 
 .subckt ce_tap_mux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 out vdd vss
 
 * Select complements
-Nsp0    s0b    s0   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsn0    s0b    s0   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsp1    s1b    s1   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsn1    s1b    s1   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsp2    s2b    s2   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsn2    s2b    s2   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsp3    s3b    s3   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
-Nsn3    s3b    s3   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static select
+Nsp0    s0b    s0    vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ sixteen clocked inverters
+Nsn0    s0b    s0    vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ sixteen clocked inverters
+Nsp1    s1b    s1    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ eight clocked inverters
+Nsn1    s1b    s1    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ eight clocked inverters
+Nsp2    s2b    s2    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ four clocked inverters
+Nsn2    s2b    s2    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ four clocked inverters
+Nsp3    s3b    s3    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two clocked inverters
+Nsn3    s3b    s3    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two clocked inverters
 
-* Tap buffers
-* Every tap sees one inverter whatever the select, so the line's steps do not
-* depend on which pass gates are on.
-Nip0    x0     t0   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin0    x0     t0   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip1    x1     t1   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin1    x1     t1   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip2    x2     t2   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin2    x2     t2   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip3    x3     t3   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin3    x3     t3   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip4    x4     t4   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin4    x4     t4   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip5    x5     t5   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin5    x5     t5   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip6    x6     t6   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin6    x6     t6   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip7    x7     t7   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin7    x7     t7   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip8    x8     t8   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin8    x8     t8   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip9    x9     t9   vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin9    x9     t9   vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip10   x10    t10  vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin10   x10    t10  vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip11   x11    t11  vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin11   x11    t11  vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip12   x12    t12  vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin12   x12    t12  vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip13   x13    t13  vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin13   x13    t13  vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip14   x14    t14  vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin14   x14    t14  vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nip15   x15    t15  vdd   vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-Nin15   x15    t15  vss   vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ smallest load on the tap
-
-* Level 0 (s0): tap pairs one Gray step apart
-Nl00a0  x0     s0b  l0_0  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl00b0  x0     s0   l0_0  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl00a1  x1     s0   l0_0  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl00b1  x1     s0b  l0_0  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl01a0  x3     s0b  l0_1  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl01b0  x3     s0   l0_1  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl01a1  x2     s0   l0_1  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl01b1  x2     s0b  l0_1  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl02a0  x7     s0b  l0_2  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl02b0  x7     s0   l0_2  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl02a1  x6     s0   l0_2  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl02b1  x6     s0b  l0_2  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl03a0  x4     s0b  l0_3  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl03b0  x4     s0   l0_3  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl03a1  x5     s0   l0_3  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl03b1  x5     s0b  l0_3  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl04a0  x15    s0b  l0_4  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl04b0  x15    s0   l0_4  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl04a1  x14    s0   l0_4  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl04b1  x14    s0b  l0_4  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl05a0  x12    s0b  l0_5  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl05b0  x12    s0   l0_5  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl05a1  x13    s0   l0_5  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl05b1  x13    s0b  l0_5  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl06a0  x8     s0b  l0_6  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl06b0  x8     s0   l0_6  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl06a1  x9     s0   l0_6  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl06b1  x9     s0b  l0_6  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl07a0  x11    s0b  l0_7  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl07b0  x11    s0   l0_7  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl07a1  x10    s0   l0_7  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
-Nl07b1  x10    s0b  l0_7  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, light load on the tap buffer
+* Level 0 (s0), one clocked inverter on every tap
+Na0pd   a0p    t0    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap, as for every tap
+Na0pe   m0_0   s0    a0p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ enable next to the output, small output junction
+Na0ne   m0_0   s0b   a0n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ enable next to the output, small output junction
+Na0nd   a0n    t0    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap, as for every tap
+Na1pd   a1p    t1    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na1pe   m0_0   s0b   a1p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na1ne   m0_0   s0    a1n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na1nd   a1n    t1    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na3pd   a3p    t3    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na3pe   m0_1   s0    a3p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na3ne   m0_1   s0b   a3n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na3nd   a3n    t3    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na2pd   a2p    t2    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na2pe   m0_1   s0b   a2p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na2ne   m0_1   s0    a2n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na2nd   a2n    t2    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na7pd   a7p    t7    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na7pe   m0_2   s0    a7p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na7ne   m0_2   s0b   a7n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na7nd   a7n    t7    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na6pd   a6p    t6    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na6pe   m0_2   s0b   a6p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na6ne   m0_2   s0    a6n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na6nd   a6n    t6    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na4pd   a4p    t4    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na4pe   m0_3   s0    a4p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na4ne   m0_3   s0b   a4n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na4nd   a4n    t4    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na5pd   a5p    t5    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na5pe   m0_3   s0b   a5p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na5ne   m0_3   s0    a5n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na5nd   a5n    t5    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na15pd  a15p   t15   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na15pe  m0_4   s0    a15p   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na15ne  m0_4   s0b   a15n   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na15nd  a15n   t15   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na14pd  a14p   t14   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na14pe  m0_4   s0b   a14p   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na14ne  m0_4   s0    a14n   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na14nd  a14n   t14   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na12pd  a12p   t12   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na12pe  m0_5   s0    a12p   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na12ne  m0_5   s0b   a12n   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na12nd  a12n   t12   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na13pd  a13p   t13   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na13pe  m0_5   s0b   a13p   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na13ne  m0_5   s0    a13n   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na13nd  a13n   t13   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na8pd   a8p    t8    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na8pe   m0_6   s0    a8p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na8ne   m0_6   s0b   a8n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na8nd   a8n    t8    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na9pd   a9p    t9    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na9pe   m0_6   s0b   a9p    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na9ne   m0_6   s0    a9n    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na9nd   a9n    t9    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na11pd  a11p   t11   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na11pe  m0_7   s0    a11p   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na11ne  m0_7   s0b   a11n   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na11nd  a11n   t11   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na10pd  a10p   t10   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na10pe  m0_7   s0b   a10p   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na10ne  m0_7   s0    a10n   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Na10nd  a10n   t10   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 
 * Level 1 (s1)
-Nl10a0  l0_0   s1b  l1_0  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl10b0  l0_0   s1   l1_0  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl10a1  l0_1   s1   l1_0  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl10b1  l0_1   s1b  l1_0  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl11a0  l0_2   s1b  l1_1  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl11b0  l0_2   s1   l1_1  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl11a1  l0_3   s1   l1_1  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl11b1  l0_3   s1b  l1_1  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl12a0  l0_4   s1b  l1_2  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl12b0  l0_4   s1   l1_2  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl12a1  l0_5   s1   l1_2  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl12b1  l0_5   s1b  l1_2  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl13a0  l0_6   s1b  l1_3  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl13b0  l0_6   s1   l1_3  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl13a1  l0_7   s1   l1_3  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-Nl13b1  l0_7   s1b  l1_3  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one fin, same as level 0
-
-* Restore after two gates
-Nrp0    xl1_0  l1_0 vdd   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrn0    xl1_0  l1_0 vss   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrp1    xl1_1  l1_1 vdd   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrn1    xl1_1  l1_1 vss   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrp2    xl1_2  l1_2 vdd   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrn2    xl1_2  l1_2 vss   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrp3    xl1_3  l1_3 vdd   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
-Nrn3    xl1_3  l1_3 vss   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the level-2 gates and junctions
+Nb0pd   b0p    m0_0  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ fan-out 2 from level 0
+Nb0pe   m1_0   s1    b0p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ enable next to the output, small output junction
+Nb0ne   m1_0   s1b   b0n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ enable next to the output, small output junction
+Nb0nd   b0n    m0_0  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ fan-out 2 from level 0
+Nb1pd   b1p    m0_1  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb1pe   m1_0   s1b   b1p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb1ne   m1_0   s1    b1n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb1nd   b1n    m0_1  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb2pd   b2p    m0_2  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb2pe   m1_1   s1    b2p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb2ne   m1_1   s1b   b2n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb2nd   b2n    m0_2  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb3pd   b3p    m0_3  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb3pe   m1_1   s1b   b3p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb3ne   m1_1   s1    b3n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb3nd   b3n    m0_3  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb4pd   b4p    m0_4  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb4pe   m1_2   s1    b4p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb4ne   m1_2   s1b   b4n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb4nd   b4n    m0_4  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb5pd   b5p    m0_5  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb5pe   m1_2   s1b   b5p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb5ne   m1_2   s1    b5n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb5nd   b5n    m0_5  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb6pd   b6p    m0_6  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb6pe   m1_3   s1    b6p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb6ne   m1_3   s1b   b6n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb6nd   b6n    m0_6  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb7pd   b7p    m0_7  vdd    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb7pe   m1_3   s1b   b7p    vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb7ne   m1_3   s1    b7n    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
+Nb7nd   b7n    m0_7  vss    vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
 
 * Level 2 (s2)
-Nl20a0  xl1_0  s2b  l2_0  vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl20b0  xl1_0  s2   l2_0  vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl20a1  xl1_1  s2   l2_0  vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl20b1  xl1_1  s2b  l2_0  vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl21a0  xl1_2  s2b  l2_1  vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl21b0  xl1_2  s2   l2_1  vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl21a1  xl1_3  s2   l2_1  vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl21b1  xl1_3  s2b  l2_1  vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
+Nc0pd   c0p    m1_0  vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ fan-out 2 from level 1
+Nc0pe   m2_0   s2    c0p    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ enable next to the output, small output junction
+Nc0ne   m2_0   s2b   c0n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ enable next to the output, small output junction
+Nc0nd   c0n    m1_0  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ fan-out 2 from level 1
+Nc1pd   c1p    m1_1  vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc1pe   m2_0   s2b   c1p    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc1ne   m2_0   s2    c1n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc1nd   c1n    m1_1  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc2pd   c2p    m1_2  vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc2pe   m2_1   s2    c2p    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc2ne   m2_1   s2b   c2n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc2nd   c2n    m1_2  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc3pd   c3p    m1_3  vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc3pe   m2_1   s2b   c3p    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc3ne   m2_1   s2    c3n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nc3nd   c3n    m1_3  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 
 * Level 3 (s3)
-Nl3a0   l2_0   s3b  l3    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl3b0   l2_0   s3   l3    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl3a1   l2_1   s3   l3    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
-Nl3b1   l2_1   s3b  l3    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two fins toward the output driver
+Nd0pd   d0p    m2_0  vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ drives the output stage
+Nd0pe   m3     s3    d0p    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ enable next to the output, small output junction
+Nd0ne   m3     s3b   d0n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ enable next to the output, small output junction
+Nd0nd   d0n    m2_0  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ drives the output stage
+Nd1pd   d1p    m2_1  vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nd1pe   m3     s3b   d1p    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nd1ne   m3     s3    d1n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
+Nd1nd   d1n    m2_1  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 
-* Output driver
-Nqp     l4     l3   vdd   vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ fan-out 3 into the output stage
-Nqn     l4     l3   vss   vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ fan-out 3 into the output stage
-Nop     out    l4   vdd   vdd  pmos_rvt l=20n nfin=10 asej={10*ajfin} adej={10*ajfin} psej={10*pjfin} pdej={10*pjfin}  $ drives the fine line and the retime clock
-Non     out    l4   vss   vss  nmos_rvt l=20n nfin=10 asej={10*ajfin} adej={10*ajfin} psej={10*pjfin} pdej={10*pjfin}  $ drives the fine line and the retime clock
+* Output stage
+Nqp     m4     m3    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ fan-out 3 into the output driver
+Nqn     m4     m3    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ fan-out 3 into the output driver
+Nop     out    m4    vdd    vdd  pmos_rvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}  $ drives the fine line and the retime clock
+Non     out    m4    vss    vss  nmos_rvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}  $ drives the fine line and the retime clock
 
 * Wires
-Cs0b    s0b    vss {cwire}
-Cs1b    s1b    vss {cwire}
-Cs2b    s2b    vss {cwire}
-Cs3b    s3b    vss {cwire}
-Cl00    l0_0   vss {cwire}
-Cl01    l0_1   vss {cwire}
-Cl02    l0_2   vss {cwire}
-Cl03    l0_3   vss {cwire}
-Cl04    l0_4   vss {cwire}
-Cl05    l0_5   vss {cwire}
-Cl06    l0_6   vss {cwire}
-Cl07    l0_7   vss {cwire}
-Cl10    l1_0   vss {cwire}
-Cl11    l1_1   vss {cwire}
-Cl12    l1_2   vss {cwire}
-Cl13    l1_3   vss {cwire}
-Cxl10   xl1_0  vss {cwire}
-Cxl11   xl1_1  vss {cwire}
-Cxl12   xl1_2  vss {cwire}
-Cxl13   xl1_3  vss {cwire}
-Cl20    l2_0   vss {cwire}
-Cl21    l2_1   vss {cwire}
-Cl3     l3     vss {cwire}
-Cl4     l4     vss {cwire}
-Cx0     x0     vss {cwire}
-Cx1     x1     vss {cwire}
-Cx2     x2     vss {cwire}
-Cx3     x3     vss {cwire}
-Cx4     x4     vss {cwire}
-Cx5     x5     vss {cwire}
-Cx6     x6     vss {cwire}
-Cx7     x7     vss {cwire}
-Cx8     x8     vss {cwire}
-Cx9     x9     vss {cwire}
-Cx10    x10    vss {cwire}
-Cx11    x11    vss {cwire}
-Cx12    x12    vss {cwire}
-Cx13    x13    vss {cwire}
-Cx14    x14    vss {cwire}
-Cx15    x15    vss {cwire}
-Cout    out    vss {cwire}
+Cw_a0p    a0p    vss {cwire}
+Cw_a0n    a0n    vss {cwire}
+Cw_a1p    a1p    vss {cwire}
+Cw_a1n    a1n    vss {cwire}
+Cw_m0_0   m0_0   vss {cwire}
+Cw_a3p    a3p    vss {cwire}
+Cw_a3n    a3n    vss {cwire}
+Cw_a2p    a2p    vss {cwire}
+Cw_a2n    a2n    vss {cwire}
+Cw_m0_1   m0_1   vss {cwire}
+Cw_a7p    a7p    vss {cwire}
+Cw_a7n    a7n    vss {cwire}
+Cw_a6p    a6p    vss {cwire}
+Cw_a6n    a6n    vss {cwire}
+Cw_m0_2   m0_2   vss {cwire}
+Cw_a4p    a4p    vss {cwire}
+Cw_a4n    a4n    vss {cwire}
+Cw_a5p    a5p    vss {cwire}
+Cw_a5n    a5n    vss {cwire}
+Cw_m0_3   m0_3   vss {cwire}
+Cw_a15p   a15p   vss {cwire}
+Cw_a15n   a15n   vss {cwire}
+Cw_a14p   a14p   vss {cwire}
+Cw_a14n   a14n   vss {cwire}
+Cw_m0_4   m0_4   vss {cwire}
+Cw_a12p   a12p   vss {cwire}
+Cw_a12n   a12n   vss {cwire}
+Cw_a13p   a13p   vss {cwire}
+Cw_a13n   a13n   vss {cwire}
+Cw_m0_5   m0_5   vss {cwire}
+Cw_a8p    a8p    vss {cwire}
+Cw_a8n    a8n    vss {cwire}
+Cw_a9p    a9p    vss {cwire}
+Cw_a9n    a9n    vss {cwire}
+Cw_m0_6   m0_6   vss {cwire}
+Cw_a11p   a11p   vss {cwire}
+Cw_a11n   a11n   vss {cwire}
+Cw_a10p   a10p   vss {cwire}
+Cw_a10n   a10n   vss {cwire}
+Cw_m0_7   m0_7   vss {cwire}
+Cw_b0p    b0p    vss {cwire}
+Cw_b0n    b0n    vss {cwire}
+Cw_b1p    b1p    vss {cwire}
+Cw_b1n    b1n    vss {cwire}
+Cw_m1_0   m1_0   vss {cwire}
+Cw_b2p    b2p    vss {cwire}
+Cw_b2n    b2n    vss {cwire}
+Cw_b3p    b3p    vss {cwire}
+Cw_b3n    b3n    vss {cwire}
+Cw_m1_1   m1_1   vss {cwire}
+Cw_b4p    b4p    vss {cwire}
+Cw_b4n    b4n    vss {cwire}
+Cw_b5p    b5p    vss {cwire}
+Cw_b5n    b5n    vss {cwire}
+Cw_m1_2   m1_2   vss {cwire}
+Cw_b6p    b6p    vss {cwire}
+Cw_b6n    b6n    vss {cwire}
+Cw_b7p    b7p    vss {cwire}
+Cw_b7n    b7n    vss {cwire}
+Cw_m1_3   m1_3   vss {cwire}
+Cw_c0p    c0p    vss {cwire}
+Cw_c0n    c0n    vss {cwire}
+Cw_c1p    c1p    vss {cwire}
+Cw_c1n    c1n    vss {cwire}
+Cw_m2_0   m2_0   vss {cwire}
+Cw_c2p    c2p    vss {cwire}
+Cw_c2n    c2n    vss {cwire}
+Cw_c3p    c3p    vss {cwire}
+Cw_c3n    c3n    vss {cwire}
+Cw_m2_1   m2_1   vss {cwire}
+Cw_d0p    d0p    vss {cwire}
+Cw_d0n    d0n    vss {cwire}
+Cw_d1p    d1p    vss {cwire}
+Cw_d1n    d1n    vss {cwire}
+Cw_m3     m3     vss {cwire}
+Cw_m4     m4     vss {cwire}
+Cw_out    out    vss {cwire}
+Cw_s0b    s0b    vss {cwire}
+Cw_s1b    s1b    vss {cwire}
+Cw_s2b    s2b    vss {cwire}
+Cw_s3b    s3b    vss {cwire}
 
 .ends ce_tap_mux

@@ -145,3 +145,177 @@ on that part. They are kept here as rows of the project's own checks.
      - The coarse walk starts at code 1 and code 0 is kept for drift. At either end of the range loss of lock is
        declared and the search restarts.
      - RTL closed-loop testbench; model initial-phase sweep *later*
+
+3. Review of the first loop
+===========================
+
+The first loop as built was read against the requirements: every circuit, the logic, the benches, their
+measurements and the sign-off logs. Short ngspice and Icarus runs decided each case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R14
+     - No device set asej, adej, psej or pdej, so the kit's models simulated no junction capacitance. A coarse chain
+       at ss_0p665V_125C slowed from 19.7 to 25.8 ps a cell once junctions were added.
+     - Serious
+     - One junction rule in ``circuits/ce_junction.sp`` (27 nm fin pitch by 34 nm gate spacing a fin), written on
+       every device as a multiple of its fin count. Band 0 re-centred.
+     - every row; first the line bench at ss (fine_step, line_range)
+   * - R15
+     - The feedback leaf and its parent were widened to drive the receiver, so the tile's ordinary leaves arrived
+       2.0 to 7.1 ps after the judged feedback pin.
+     - Serious
+     - The feedback is an ordinary leaf of one branch, with the receiver's pick-off stage counted in its load. The
+       static error is judged at an ordinary leaf of another branch, which carries an identical pick-off stage.
+     - loop bench (phase_error at the judged leaf); stdc bench with the leaf's edge
+   * - R16
+     - The settling run's line stand-in added the bridge chain's delay (5.3 to 8.8 ps) to its fitted table, which
+       explains the 5.7 ps gap between the settling and ten-cycle runs.
+     - Serious
+     - The bridge chain is taken out of the tables, and the settling run measures its own line delay at its final
+       codes against the transistor fit.
+     - loop bench (stand-in check within 0.5 ps); bridge test with a known Verilog delay
+   * - R17
+     - The ten-cycle run reset the filter and started saturated, so no code could move and its error was the
+       stand-in's, not the loop's.
+     - Serious
+     - The whole-transistor run starts from the settling run's codes and filter state, must start in lock, and
+       judges the sign of every update. An empty update check fails.
+     - loop bench
+   * - R18
+     - A return load set fine to 0 and stepped coarse in the same load, up to 2.27 coarse steps (30 % pulse at ss).
+     - Serious
+     - Return lowers fine by at most 4 codes a load and steps coarse only at fine 0.
+     - logic bench one-step monitor; RTL testbench
+   * - R19
+     - Resetting a running loop sent the start codes in one load, up to 11 coarse codes.
+     - Serious
+     - rst_n is for power-up only. Clearing CTRL.ENABLE walks the codes back one step a load and parks them.
+     - logic bench disable-while-locked case
+   * - R20
+     - The lock window was anchored on the first position of a run, so a three-code dither centred on one code never
+       locked (ff_0p735V_m40C).
+     - Serious
+     - The window tracks the lowest and highest position since the last restart.
+     - logic bench; RTL testbench; loop bench lock at ff
+   * - R21
+     - The sign-off run took about 100 of CI's 120 minutes, and the STDC bench stopped after 12 of 20 seeds.
+     - Serious
+     - STDC win and swap from bench drivers, cheaper crossing search, shorter loop runs, CPU time recorded.
+     - CPU time of each bench and CI wall time in the datasheet
+   * - R38
+     - In the settling run an arbiter change that reached the d_cosim instance 0.8 ps after the line stand-in's own
+       output event was dropped, so the logic saw E = 0 and rested 3.2 ps off.
+     - Serious
+     - The line and divider stand-ins sit in a d_cosim instance apart from the logic, and the loop bench compares
+       the analog decisions with the logic's recorded input at every detection.
+     - loop bench
+   * - R22
+     - Hold and dither windows of 6 to 9 pairs were shorter than one code step (10.7 to 21 pairs), so a two-code
+       limit cycle could pass as 0.001 ps of dither.
+     - Minor
+     - Hold and dither windows last at least twice one code step's time.
+     - loop bench
+   * - R23
+     - The fixed gain of band 1 gave 0.088 a update at ss against the 0.08 budget.
+     - Minor
+     - The gain is the band search's measured half-period count n, in 2^-10 fine codes a unit of E.
+     - model bench (bandwidth)
+   * - R24
+     - The reset test checked three outputs, hung on a missing en and its exit code was not read.
+     - Minor
+     - Every output is checked on every clk_free edge and change from reset on, every wait has a cycle limit, and
+       the logic bench fails on a non-zero exit.
+     - logic bench (reset_unknowns)
+   * - R25
+     - The power row used band 0 codes while the loop ran in band 1.
+     - Minor
+     - The power bench uses the lock codes of the band that the band rule selects at the corner.
+     - power bench
+   * - R26
+     - The code change point moves about 75 ps over corners and wire loads and can land with the old tap high.
+     - Minor
+     - The line bench checks every select edge against both taps' low windows.
+     - line bench; doubled-wire run
+   * - R27
+     - The tap mux added 2.8 % of duty distortion at ss against a 2 % budget.
+     - Minor
+     - Balanced rise and fall in the tap inverters and restore stage.
+     - line bench (min_pulse)
+   * - R28
+     - A 3 ps reference edge against the tree's 20 ps edge moved the balance point by 5 ps.
+     - Minor
+     - Both receivers have the same pick-off stage, and the benches drive the reference with a leaf-like edge,
+       stated in the datasheet.
+     - stdc and loop benches
+   * - R29
+     - A reference lost while high was not tested, while the divider's keepers are off with the clock high.
+     - Minor
+     - The div bench stops the reference high as well as low.
+     - div bench (divider_restart)
+
+4. Review of the revised plan
+=============================
+
+The plan revised after the first loop was read once more, by arithmetic on its rules and the first loop's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R30
+     - A band walk with fewer than two sign changes set cal_fail, so at tt band 0 failed and band 1, which qualifies,
+       was never tried.
+     - Serious
+     - Fewer than two changes rejects the band and the next is tried. Cause 2 only when the heaviest band shows
+       fewer than two changes.
+     - logic bench case (bands 0 and 1 one change each, band 2 qualifies); model first_period sweep
+   * - R31
+     - The 20 ps step was budgeted with a gear that is off in lock, so it settled in about 105 pairs.
+     - Serious
+     - In lock the gear acts after a saturated one-sign run longer than twice one code step's pairs.
+     - logic bench step case; loop bench step run and agreement row *later*
+   * - R32
+     - The loop bench's own sequence cost 78 to 99 minutes a corner against 55.
+     - Serious
+     - Fitted code-flop stand-ins in the settling run only, hold and dither within the lock qualification, fits in
+       parallel, the whole-transistor run from the settled state.
+     - CPU time of each bench and CI wall time in the datasheet
+   * - R33
+     - The bring-up code gave up 1 us after a loss event, before LOCKED can return, and threw the held codes away.
+     - Serious
+     - Wait for REF_LOST to clear under its time-out, then give LOCKED a bounded wait.
+     - bring-up test *later*
+   * - R34
+     - With code 0 kept for drift, a start whose first alignment lies below code 1 locks one period higher.
+     - Serious
+     - Stated, not changed. The datasheet gives the definition, and the model sweep prints the count of such
+       starts beside period_misses.
+     - model first_period sweep
+   * - R35
+     - LOCKED read a stale 1 for 26 to 40 ns after REF_LOST cleared.
+     - Minor
+     - ref_lost clears locked asynchronously.
+     - logic bench relock case
+   * - R36
+     - The logic bench has no corners and could not use each corner's fitted parameters.
+     - Minor
+     - It sweeps line steps and sigma_T over the range that the band rule admits, from cases in ``tests/cases/``.
+     - logic bench
+   * - R37
+     - The gain was undefined with a preset band.
+     - Minor
+     - CTRL has a HALF_PERIOD field, used when SEARCH = 0.
+     - loop bench; model bandwidth row

@@ -254,8 +254,14 @@ def test_code_delays_skips_edges_before_begin_and_unsettled():
 
 def test_code_delays_ignores_a_late_output():
     codes = [Code(0, 2, 0)]
-    segments, taps, out = synthetic_run(codes, path_ps=220.0)
+    segments, taps, out = synthetic_run(codes, path_ps=285.0)
     assert line.code_delays(segments, taps, out) == {}
+
+
+def test_code_delays_takes_a_path_longer_than_two_hundred_ps():
+    codes = [Code(0, 2, 0)]
+    segments, taps, out = synthetic_run(codes, path_ps=235.0)
+    assert line.code_delays(segments, taps, out)[Code(0, 2, 0)] == pytest.approx(275 * PS)
 
 
 # -----------------------------------------------------------------------------
@@ -280,3 +286,108 @@ def test_narrowest_pulse_rejects_empty_window():
         line.narrowest_pulse(t, v, 0.7, 5e-9, 6e-9)
     with pytest.raises(LineError):
         line.narrowest_pulse(t, np.zeros_like(v), 0.7, 0.0, t[-1])
+
+
+# -----------------------------------------------------------------------------
+# Select edges against the taps' low windows
+# -----------------------------------------------------------------------------
+
+def ramp(t, edges, vdd=0.7, width=10 * PS):
+    """Level that starts low and flips at each edge time with a linear ramp of width."""
+    v = np.zeros_like(t)
+    level = 0.0
+    for edge in edges:
+        target = vdd - level
+        share = np.clip((t - edge) / width, 0.0, 1.0)
+        v = np.where(t >= edge, level + (target - level) * share, v)
+        level = target
+    return v
+
+
+def test_transit_known_answer():
+    t = np.arange(0, 400) * PS
+    v = ramp(t, [100 * PS], width=20 * PS)
+    (start, stop), = line.transit(t, v, 0.7)
+    assert start == pytest.approx(101 * PS, abs=1.5 * PS)
+    assert stop == pytest.approx(118 * PS, abs=1.5 * PS)
+
+
+def test_select_edges_span_select_and_complement():
+    t = np.arange(0, 1000) * PS
+    select = ramp(t, [200 * PS, 600 * PS])
+    complement = 0.7 - ramp(t, [215 * PS, 615 * PS])
+    windows = line.select_edges(t, select, complement, 0.7)
+    assert len(windows) == 2
+    start, stop, crossing = windows[0]
+    assert crossing == pytest.approx(205 * PS, abs=0.5 * PS)
+    assert start == pytest.approx(201 * PS, abs=1.5 * PS)
+    assert stop == pytest.approx(224 * PS, abs=1.5 * PS)
+    assert line.select_edges(t, select, complement, 0.7, begin=400 * PS)[0][2] == pytest.approx(605 * PS, abs=0.5 * PS)
+
+
+def test_select_edges_reject_a_missing_complement():
+    t = np.arange(0, 1000) * PS
+    select = ramp(t, [200 * PS])
+    with pytest.raises(LineError):
+        line.select_edges(t, select, np.full_like(t, 0.7), 0.7)
+    late = 0.7 - ramp(t, [400 * PS])
+    with pytest.raises(LineError):
+        line.select_edges(t, select, late, 0.7)
+
+
+def test_low_margin_known_answer():
+    rises = np.array([0.0, 250.0, 500.0]) * PS
+    falls = np.array([125.0, 375.0]) * PS
+    assert line.low_margin(rises, falls, 160 * PS, 200 * PS) == pytest.approx(35 * PS)
+    assert line.low_margin(rises, falls, 140 * PS, 240 * PS) == pytest.approx(10 * PS)
+
+
+def test_low_margin_is_negative_outside_the_window():
+    rises = np.array([0.0, 250.0, 500.0]) * PS
+    falls = np.array([125.0, 375.0]) * PS
+    assert line.low_margin(rises, falls, 230 * PS, 270 * PS) == pytest.approx(-20 * PS)
+    assert line.low_margin(rises, falls, 100 * PS, 140 * PS) == pytest.approx(-25 * PS)
+
+
+def test_low_margin_rejects_missing_edges():
+    with pytest.raises(LineError):
+        line.low_margin(np.array([]), np.array([]), 100 * PS, 120 * PS)
+    with pytest.raises(LineError):
+        line.low_margin(np.array([0.0]), np.array([]), 100 * PS, 120 * PS)
+    with pytest.raises(LineError):
+        line.low_margin(np.array([0.0]), np.array([50 * PS]), 100 * PS, 120 * PS)
+
+
+def tap_pair(old_fall, new_fall, high=125.0):
+    """Rises and falls (s) of two taps over three periods, each with a given first fall."""
+    edges = {}
+    for tap, fall in ((3, old_fall), (4, new_fall)):
+        falls = np.array([fall + k * PERIOD / PS for k in range(3)]) * PS
+        edges[tap] = (falls - high * PS, falls)
+    return edges
+
+
+def test_select_margins_take_the_worse_tap_in_both_orders():
+    segments = [(0.0, 500 * PS, Code(0, 3, 0)), (500 * PS, 1000 * PS, Code(0, 4, 0))]
+    window = [(480 * PS, 500 * PS, 490 * PS)]
+    # old tap falls at 400 ps (80 ps before the window), new tap at 470 ps (10 ps before)
+    (margin, crossing, old, new), = line.select_margins(window, segments, tap_pair(150.0, 220.0))
+    assert margin == pytest.approx(10 * PS)
+    assert (old.coarse, new.coarse) == (3, 4)
+    # same taps swapped: the old tap is now the late one
+    (margin, _, _, _), = line.select_margins(window, segments, tap_pair(220.0, 150.0))
+    assert margin == pytest.approx(10 * PS)
+    # new tap rises again 5 ps inside the window
+    (margin, _, _, _), = line.select_margins(window, segments, tap_pair(150.0, 370.0, high=135.0))
+    assert margin == pytest.approx(-15 * PS)
+
+
+def test_select_margins_reject_edges_without_codes():
+    segments = [(0.0, 500 * PS, Code(0, 3, 0))]
+    with pytest.raises(LineError):
+        line.select_margins([(480 * PS, 500 * PS, 490 * PS)], segments, tap_pair(150.0, 220.0))
+    with pytest.raises(LineError):
+        line.select_margins([], segments, tap_pair(150.0, 220.0))
+    same = [(0.0, 500 * PS, Code(0, 3, 0)), (500 * PS, 1000 * PS, Code(0, 3, 5))]
+    with pytest.raises(LineError):
+        line.select_margins([(480 * PS, 500 * PS, 490 * PS)], same, tap_pair(150.0, 220.0))

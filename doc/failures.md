@@ -138,7 +138,75 @@ by its sign. The bench prints the magnitude as the judged figure and the signed 
 
 ## 7. Benches
 
-**Divider bench at the cold corner.** At ff_0p735V_m40C the div bench stops with "timestep too small" at 672 ps on
-the clock driver's internal node at its 5 ps maximum step. A 2 ps step runs past that point. Its clock source also
-writes edge times past 1 us with six significant digits, which moves those edges by up to 5 ps. Both stay open until
-the bench is rerun at every corner.
+**Divider bench at the cold corner.** At ff_0p735V_m40C the div bench stopped with "timestep too small" at 672 ps
+on the clock driver's internal node, with the supply ramped over 200 ps, and the same failure appeared at tt and ss at
+20 to 50 ps maximum steps. Gear, KLU, a longer itl4, gmin, rshunt and a source resistor did not help, and the root
+cause was not found. The supply now steps up in 1 ps and the deck runs with trtol=1 and reltol=1e-4, which passes at
+every corner. Its clock source also wrote edge times past 1 us with six significant digits, which moved those edges
+by up to 5 ps. Times are now written through one formatting helper with a test.
+
+## 8. Second loop
+
+### 8.1 Divider
+
+**State lost in a stop high.** With the reference stopped high for 1 us at ss_0p665V_125C, the TSPC y nodes decayed,
+because y is dynamic while the clock is high and the keepers were off then. clk_free toggled 418 ns into the stop and
+the cycle across it counted 13 edges instead of 8. Clocked keepers now hold y and x, switched on by a four-inverter
+late clock 43 to 56 ps after the clock rises at ss, after y has evaluated (17 to 21 ps).
+
+**Gated pulses at power-up.** At ss the enable latch kept whatever state it powered up in until the counter's first
+0001 state, so clk_logic rose at 0.54 ns and win at 1.52 ns with en low. The latch is now static
+(en_q = en & (open | en_q)), set only in state 0001 and cleared at once by en low. A pulse that is running when en
+falls is cut, which is safe because en falls only after the watchdog's limit of at least three bus cycles.
+
+### 8.2 Phase detector
+
+**Crossing search stopped on its own check.** The edge gate's side-to-side offset puts each orientation's crossing
+several picoseconds from zero, so the first search stopped with "the points of orientation 0 do not straddle its
+crossing". The bench now brackets each arbiter's threshold, takes the offset from mirrored threshold pairs and fits
+each orientation's centre with a censored fit.
+
+**Ambiguous point moved with the junction areas.** It moved to about 131 ps at tt and ff and 133.5 ps at ss. The
+edge gate's win-delay replica was retrimmed (three-high stack from 3 to 2 fins, clock p-device from 4 to 2 fins), which
+brings it to 124.1 ps at every corner.
+
+**Window placed a period early at ss.** The retime edge comes more than one period after its source edge at
+ss_0p665V_125C, so the bench placed win at -90 ps. The delay is now taken from the falling edge that makes the retime
+edge.
+
+**Slow latch outputs read as ties.** At ss the arbiter latches were still moving 110 ps after g, and the reader found
+arbiters that disagreed. The decisions are read 180 ps after the later g edge, and pair runs end 20 ps later than the
+decision so that mismatch cannot push g past the end.
+
+**Swap edge on the input edges.** At ss the bench's swap edge fell on the inputs' rising edges. It now falls 90 ps
+after the source edge, in the middle of the high phase.
+
+**Interchanged offset over its row.** With 4-fin pick-off stages the receivers alone gave 0.97 ps rms over 8 seeds,
+and with 8-fin stages (the most that a leaf's load allows) 0.70 ps, so 20 seeds reach 1.56 ps at tt and 1.88 ps at
+ss against 1.0 ps. The receivers sit ahead of the interchange, so their mismatch is not cancelled. The row stays open
+with both attempts recorded.
+
+### 8.3 Logic
+
+**False loss of reference at power-up.** The bus-side heartbeat synchroniser left reset two bus cycles late, the
+heartbeat toggled twice meanwhile, and the silence count reached LIMIT 66 ns after reset. The synchroniser is now
+released by rst_n itself.
+
+**Reset test hung.** It waited for a clk_free edge while the reference was stopped. Every wait now has a cycle limit,
+and none waits on a stopped reference.
+
+### 8.4 Closed loop
+
+**Start-in-lock check against the pins.** The ten-cycle run compared its first detection (+2.24 ps) with zero,
+where it had to compare with the balance point that the settling run found (+2.03 ps), so the tt run printed
+locked = 0. The check now uses the settled balance.
+
+**Dither inflated by the bridge.** The settling run's line stand-in is clocked through an adc bridge that fires at
+ngspice's next time point, which moves each edge by -1.23 to +0.54 ps while the mean still matches the fit. The dither
+of 3.38 ps at tt included it, and 1.67 ps with it taken out. The bench now reports the dither of the codes.
+
+**Code flops a clock fall late.** The transistor code flops take a new code one falling edge later than the first
+stand-in assumed. The stand-in now uses the fitted latency.
+
+**Fit window too short at the slow corner.** Code 15 of band 0 leaves the line about 800 ps after its window opens at
+ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The windows are now four reference periods.
