@@ -17,9 +17,7 @@ from chosenedge import waves
 # Frame and mismatch
 # -----------------------------------------------------------------------------
 PERIOD_PS      = 250.0
-CYCLE_PS       = 8 * PERIOD_PS
 EDGE_PS        = 15.0
-REFERENCE_PS   = 100.0     # delay of the reference source's first edge
 RAMP_PS        = 40.0      # supply ramp at start-up
 SETTLE_PS      = 600.0     # windows that open earlier are start-up
 DECIDE_PS      = 150.0     # arbiter outputs are read this long after the later input
@@ -39,7 +37,6 @@ INSTANCES = {
     "xeg":      "ce_edge_gate",
     "xstdc":    "ce_stdc",
 }
-PROBES = ["v(win)", "v(swap)", "v(clk_logic)", "v(g1)", "v(g2)"] + [f"v(q{k})" for k in range(ARBITERS)]
 
 
 class StdcError(RuntimeError):
@@ -149,149 +146,6 @@ def mismatched_netlist(text, instances, seed, blocks=MISMATCH_BLOCKS):
 # Bench deck
 # -----------------------------------------------------------------------------
 
-def feedback_source(phases_ps, switch_ps, stop_ps):
-    """PWL feedback clock, delayed by phases_ps[0] before switch_ps and by phases_ps[1] after.
-
-    The change is made between two edges, so one period is longer or shorter by
-    the difference and no edge is lost or split."""
-    high_ps = PERIOD_PS / 2 - EDGE_PS
-    points = [(0.0, 0.0)]
-    period = 0
-    while True:
-        start = REFERENCE_PS + period * PERIOD_PS
-        phase = phases_ps[0] if start < switch_ps else phases_ps[1]
-        rise = start + phase
-        if rise < points[-1][0] + 1.0:
-            raise StdcError(f"feedback delays {phases_ps} overlap two edges")
-        if rise > stop_ps:
-            break
-        points += [(rise, 0.0), (rise + EDGE_PS, 1.0), (rise + EDGE_PS + high_ps, 1.0),
-                   (rise + 2 * EDGE_PS + high_ps, 0.0)]
-        period += 1
-    text = " ".join(f"{t:.4f}p {'{vdd}' if v else 0}" for t, v in points)
-    return f"Vfb       src_fb  0  pwl({text})"
-
-
-def deck(preamble, blocks, phases_ps, switch_ps, tstop_ns, data_file, power_window_ns=None):
-    """A detection deck: receivers, buffers, divider, interchange, edge gate, arbiters.
-
-    preamble holds the corner's models and the circuits; blocks maps each bench
-    instance to the subcircuit it uses (plain or a mismatched copy). The
-    feedback is delayed by phases_ps[0] until switch_ps, then by phases_ps[1]."""
-    if REFERENCE_PS + min(phases_ps) < 0:
-        raise StdcError(f"feedback delays {phases_ps} put its source before time zero")
-    high_ps = PERIOD_PS / 2 - EDGE_PS
-    b = blocks
-    lines = [
-        f"* stdc detection, feedback {phases_ps[0]:+.4f} ps then {phases_ps[1]:+.4f} ps from {switch_ps:.0f} ps",
-        preamble.rstrip(),
-        "",
-        "* ---- supplies ----",
-        "* The flops and latches have no unique operating point, so the run starts",
-        "* from zero (uic) and the supplies ramp up before the first reference edge.",
-        f"Vdd       vdd     0  pwl(0 0 {RAMP_PS}p {{vdd}})",
-        f"Vdet      vdd_det 0  pwl(0 0 {RAMP_PS}p {{vdd}})",
-        "",
-        "* ---- sources and bench drivers ----",
-        f"Vref      src_ref 0  pulse(0 {{vdd}} {REFERENCE_PS}p {EDGE_PS}p {EDGE_PS}p {high_ps}p {PERIOD_PS}p)",
-        feedback_source(phases_ps, switch_ps, tstop_ns * 1e3),
-        "Nref_p1   ref_d   src_ref vdd vdd pmos_rvt l=20n nfin=4",
-        "Nref_n1   ref_d   src_ref 0   0   nmos_rvt l=20n nfin=4",
-        "Nref_p2   ref_in  ref_d   vdd vdd pmos_rvt l=20n nfin=8",
-        "Nref_n2   ref_in  ref_d   0   0   nmos_rvt l=20n nfin=8",
-        "Nfb_p1    fb_d    src_fb  vdd vdd pmos_rvt l=20n nfin=4",
-        "Nfb_n1    fb_d    src_fb  0   0   nmos_rvt l=20n nfin=4",
-        "Nfb_p2    fb_in   fb_d    vdd vdd pmos_rvt l=20n nfin=8",
-        "Nfb_n2    fb_in   fb_d    0   0   nmos_rvt l=20n nfin=8",
-        "Nen_p     en      0       vdd vdd pmos_rvt l=20n nfin=1",
-        "Nen_n     en      0       0   0   nmos_rvt l=20n nfin=1",
-        "",
-        "* ---- receivers, clock buffers and their loads ----",
-        f"Xrx_ref   ref_in  ra      vdd 0 {b['xrx_ref']}",
-        f"Xrx_fb    fb_in   rb      vdd 0 {b['xrx_fb']}",
-        f"Xbuf_ref  ra      clk_ref vdd 0 {b['xbuf_ref']}",
-        f"Xbuf_fb   rb      clk_fb  vdd 0 {b['xbuf_fb']}",
-        f"Xdiv_ref  clk_ref en clk_free clk_logic win vdd 0 {b['xdiv_ref']}",
-        "* line input on both buffers: first coarse cell (one fin) and the tap 0 pass gates",
-        "Nline_rp  line_r  clk_ref vdd vdd pmos_rvt l=20n nfin=1",
-        "Nline_rn  line_r  clk_ref 0   0   nmos_rvt l=20n nfin=1",
-        "Ntap_rn   clk_ref 0   tap_r 0   nmos_rvt l=20n nfin=1",
-        "Ntap_rp   clk_ref vdd tap_r vdd pmos_rvt l=20n nfin=1",
-        "Nline_fp  line_f  clk_fb  vdd vdd pmos_rvt l=20n nfin=1",
-        "Nline_fn  line_f  clk_fb  0   0   nmos_rvt l=20n nfin=1",
-        "Ntap_fn   clk_fb  0   tap_f 0   nmos_rvt l=20n nfin=1",
-        "Ntap_fp   clk_fb  vdd tap_f vdd pmos_rvt l=20n nfin=1",
-        "* the divider's twelve clock fins of each type, on the feedback buffer only",
-        "Ndiv_fn   0   clk_fb  0   0   nmos_rvt l=20n nfin=12",
-        "Ndiv_fp   vdd clk_fb  vdd vdd pmos_rvt l=20n nfin=12",
-        "Cline_r   line_r  0 {cwire}",
-        "Cline_f   line_f  0 {cwire}",
-        "Ctap_r    tap_r   0 {cwire}",
-        "Ctap_f    tap_f   0 {cwire}",
-        "",
-        "* ---- swap, toggled on every rising edge of clk_logic ----",
-        *toggle_flop("clk_logic", "swap"),
-        "",
-        "* ---- detector under test ----",
-        f"Xic       ra rb swap c1 c2 vdd_det 0 {b['xic']}",
-        f"Xeg       c1 c2 win g1 g2 vdd_det 0 {b['xeg']}",
-        f"Xstdc     g1 g2 q0 q1 q2 q3 q4 q5 q6 q7 vdd_det 0 {b['xstdc']}",
-        "",
-        "* ---- logic inputs on the decisions ----",
-    ]
-    for k in range(ARBITERS):
-        lines.append(f"Nlq_p{k}    lq{k} q{k} vdd vdd pmos_rvt l=20n nfin=1")
-        lines.append(f"Nlq_n{k}    lq{k} q{k} 0   0   nmos_rvt l=20n nfin=1")
-        lines.append(f"Clq{k}      lq{k} 0 {{cwire}}")
-    lines += [
-        "",
-        ".options method=trap",
-        f".tran 1p {tstop_ns:.4f}n 0 1p uic",
-    ]
-    if power_window_ns is not None:
-        start, stop = power_window_ns
-        lines.append(f".meas tran idet avg i(Vdet) from={start}n to={stop}n")
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {data_file} " + " ".join(PROBES),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def toggle_flop(clock, out):
-    """Static master-slave toggle flop of kit devices, as the logic's swap output."""
-    rows = [
-        ("tf_ckp", "tf_ckb", clock, "vdd", "p", 1), ("tf_ckn", "tf_ckb", clock, "0", "n", 1),
-        # master: transparent while the clock is low
-        ("tf_m1p", "tf_m", clock, "tf_d", "p", 1), ("tf_m1n", "tf_m", "tf_ckb", "tf_d", "n", 1),
-        ("tf_mip", "tf_mb", "tf_m", "vdd", "p", 1), ("tf_min", "tf_mb", "tf_m", "0", "n", 1),
-        ("tf_mfp", "tf_mf", "tf_mb", "vdd", "p", 1), ("tf_mfn", "tf_mf", "tf_mb", "0", "n", 1),
-        ("tf_m2p", "tf_m", "tf_ckb", "tf_mf", "p", 1), ("tf_m2n", "tf_m", clock, "tf_mf", "n", 1),
-        # slave: transparent while the clock is high
-        ("tf_s1p", "tf_s", "tf_ckb", "tf_mb", "p", 1), ("tf_s1n", "tf_s", clock, "tf_mb", "n", 1),
-        ("tf_sip", "tf_sb", "tf_s", "vdd", "p", 1), ("tf_sin", "tf_sb", "tf_s", "0", "n", 1),
-        ("tf_sfp", "tf_sf", "tf_sb", "vdd", "p", 1), ("tf_sfn", "tf_sf", "tf_sb", "0", "n", 1),
-        ("tf_s2p", "tf_s", clock, "tf_sf", "p", 1), ("tf_s2n", "tf_s", "tf_ckb", "tf_sf", "n", 1),
-        # s holds D sampled, so D = s toggles; swap is driven from sb
-        ("tf_dp", "tf_d", "tf_sb", "vdd", "p", 1), ("tf_dn", "tf_d", "tf_sb", "0", "n", 1),
-        ("tf_op", out, "tf_s", "vdd", "p", 2), ("tf_on", out, "tf_s", "0", "n", 2),
-    ]
-    lines = []
-    for name, drain, gate, source, kind, fins in rows:
-        bulk = "vdd" if kind == "p" else "0"
-        model = "pmos_rvt" if kind == "p" else "nmos_rvt"
-        lines.append(f"N{name:<8} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins}")
-    for net in ("tf_ckb", "tf_m", "tf_mb", "tf_mf", "tf_s", "tf_sb", "tf_sf", "tf_d", out):
-        lines.append(f"C{net:<9} {net} 0 {{cwire}}")
-    return lines
-
-
 # -----------------------------------------------------------------------------
 # Detections
 # -----------------------------------------------------------------------------
@@ -381,22 +235,6 @@ def signed_sum(detection, arbiters=ARBITERS):
         raise StdcError(f"detection at {detection.time_ps:.0f} ps has swap {detection.swap}")
     total = sum(2 * bit - 1 for bit in detection.bits)
     return total if detection.swap == 0 else -total
-
-
-def orientation_sums(found):
-    """(S0, S1) of a run whose detections all saw one feedback delay.
-
-    Every detection of one orientation must agree, because the simulation is
-    noiseless."""
-    sums = {}
-    for detection in found:
-        signed = signed_sum(detection)
-        if detection.swap in sums and sums[detection.swap] != signed:
-            raise StdcError(f"two detections with swap {detection.swap} disagree")
-        sums[detection.swap] = signed
-    if set(sums) != {0, 1}:
-        raise StdcError(f"the run holds detections with swap {sorted(sums)} only, not both")
-    return sums[0], sums[1]
 
 
 # -----------------------------------------------------------------------------
@@ -524,40 +362,6 @@ class Bisection:
 # -----------------------------------------------------------------------------
 # Erf fit
 # -----------------------------------------------------------------------------
-
-def erf_count(x, centre, sigma, count):
-    """Expected signed count of `count` comparators with Gaussian offsets."""
-    return count * erf((np.asarray(x, dtype=float) - centre) / (math.sqrt(2.0) * sigma))
-
-
-def erf_fit_orientations(points0, points1, sigma_guess=2.0):
-    """Centres of both orientations and their common sigma, from (x, S) points of each."""
-    x = [np.array([p[0] for p in points], dtype=float) for points in (points0, points1)]
-    y = [np.array([p[1] for p in points], dtype=float) for points in (points0, points1)]
-    for side in (0, 1):
-        if x[side].size < 2:
-            raise StdcError(f"orientation {side} has {x[side].size} points, the fit needs two or more")
-        if not (np.all(np.isfinite(x[side])) and np.all(np.isfinite(y[side]))):
-            raise StdcError("a fit point is not finite")
-        if np.any(np.abs(y[side]) > ARBITERS):
-            raise StdcError(f"a count exceeds {ARBITERS}")
-        if not (np.any(y[side] > 0) and np.any(y[side] < 0)):
-            raise StdcError(f"the points of orientation {side} do not straddle its crossing")
-    every = np.concatenate(x)
-    span = every.max() - every.min()
-
-    def residual(parameters):
-        centre0, centre1, sigma = parameters
-        return np.concatenate([erf_count(x[0], centre0, sigma, ARBITERS) - y[0],
-                               erf_count(x[1], centre1, sigma, ARBITERS) - y[1]])
-
-    guess = [float(np.median(x[0])), float(np.median(x[1])), sigma_guess]
-    fit = least_squares(residual, guess, bounds=([every.min() - span, every.min() - span, 1e-3],
-                                                 [every.max() + span, every.max() + span, 10.0 * span + 1.0]))
-    if not fit.success:
-        raise StdcError(f"erf fit failed: {fit.message}")
-    return float(fit.x[0]), float(fit.x[1]), float(fit.x[2])
-
 
 def resolution(sigma, comparators=2 * ARBITERS):
     """Detector resolution sqrt(2 pi) sigma_T / 2N."""

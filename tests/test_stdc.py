@@ -119,29 +119,6 @@ def test_bisection_refuses_garbled_counts():
 # Erf fit and resolution
 # -----------------------------------------------------------------------------
 
-def test_erf_fit_tells_sigma_from_twice_sigma():
-    x = [-6, -3, -1, 0, 1, 3, 6]
-    narrow = stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, -1.0, 1.5, 8))) for v in x],
-                                       [(v, float(stdc.erf_count(v, 1.0, 1.5, 8))) for v in x])
-    wide = stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, -1.0, 3.0, 8))) for v in x],
-                                     [(v, float(stdc.erf_count(v, 1.0, 3.0, 8))) for v in x])
-    assert wide[2] / narrow[2] == pytest.approx(2.0, rel=0.02)
-    assert narrow[0] == pytest.approx(-1.0, abs=0.02)
-    assert narrow[1] == pytest.approx(1.0, abs=0.02)
-
-
-def test_erf_fit_refuses_bad_points():
-    good = [(-2, -6), (0, 1), (2, 7)]
-    with pytest.raises(stdc.StdcError):
-        stdc.erf_fit_orientations([(0, 1)], good)
-    with pytest.raises(stdc.StdcError, match="straddle"):
-        stdc.erf_fit_orientations([(0, 8), (1, 8), (2, 8)], good)
-    with pytest.raises(stdc.StdcError):
-        stdc.erf_fit_orientations([(0, -9), (1, 2), (2, 3)], good)
-    with pytest.raises(stdc.StdcError):
-        stdc.erf_fit_orientations([(0, -1), (float("nan"), 2), (2, 3)], good)
-
-
 def test_resolution_uses_sixteen_comparators():
     assert stdc.resolution(3.0) == pytest.approx(math.sqrt(2 * math.pi) * 3.0 / 16)
     assert stdc.resolution(3.0, 8) == pytest.approx(2 * stdc.resolution(3.0))
@@ -195,27 +172,6 @@ def test_detection_refuses_missing_vectors():
     del data["v(q5)"]
     with pytest.raises(KeyError):
         stdc.detections(data, VDD)
-
-
-def test_orientation_sums_signs():
-    late = [stdc.Detection(500, 0, (1,) * 8), stdc.Detection(2500, 1, (0,) * 8)]
-    assert stdc.orientation_sums(late) == (8, 8)
-    early = [stdc.Detection(500, 1, (1,) * 8), stdc.Detection(2500, 0, (0,) * 8)]
-    assert stdc.orientation_sums(early) == (-8, -8)
-    mixed = [stdc.Detection(500, 0, (1, 1, 1, 1, 1, 0, 0, 0)), stdc.Detection(2500, 1, (1, 1, 1, 1, 1, 1, 1, 0))]
-    assert stdc.orientation_sums(mixed) == (2, -6)
-
-
-def test_orientation_sums_refuse_bad_runs():
-    with pytest.raises(stdc.StdcError, match="not both"):
-        stdc.orientation_sums([stdc.Detection(500, 0, (1,) * 8)])
-    with pytest.raises(stdc.StdcError, match="disagree"):
-        stdc.orientation_sums([stdc.Detection(500, 0, (1,) * 8), stdc.Detection(2500, 1, (1,) * 8),
-                               stdc.Detection(4500, 0, (0,) * 8)])
-    with pytest.raises(stdc.StdcError):
-        stdc.orientation_sums([stdc.Detection(500, 0, (1,) * 7), stdc.Detection(2500, 1, (1,) * 8)])
-    with pytest.raises(stdc.StdcError):
-        stdc.orientation_sums([stdc.Detection(500, 0, (2,) * 8), stdc.Detection(2500, 1, (1,) * 8)])
 
 
 # -----------------------------------------------------------------------------
@@ -343,31 +299,6 @@ def test_signed_sum_orientation():
     assert stdc.signed_sum(stdc.Detection(0, 1, (1, 1, 1, 0, 0, 0, 0, 0))) == 2
     with pytest.raises(stdc.StdcError):
         stdc.signed_sum(stdc.Detection(0, 2, (1,) * 8))
-
-
-def test_joint_erf_fit():
-    x0 = [-4, -2, -1, 0, 1, 3]
-    x1 = [-3, -1.5, -0.5, 0.5, 2, 4]
-    points0 = [(v, float(stdc.erf_count(v, 0.8, 2.2, 8))) for v in x0]
-    points1 = [(v, float(stdc.erf_count(v, -0.4, 2.2, 8))) for v in x1]
-    centre0, centre1, sigma = stdc.erf_fit_orientations(points0, points1)
-    assert centre0 == pytest.approx(0.8, abs=0.01)
-    assert centre1 == pytest.approx(-0.4, abs=0.01)
-    assert sigma == pytest.approx(2.2, rel=0.01)
-    swapped = stdc.erf_fit_orientations(points1, points0)
-    assert swapped[0] == pytest.approx(-0.4, abs=0.01)
-    with pytest.raises(stdc.StdcError, match="straddle"):
-        stdc.erf_fit_orientations([(v, float(stdc.erf_count(v, 0.8, 2.2, 8))) for v in (1.5, 2, 3, 4)], points1)
-
-
-def test_feedback_source_moves_its_edges():
-    text = stdc.feedback_source((0.0, 2.0), 1000.0, 1600.0)
-    times = [float(t) for t in re.findall(r"([0-9.]+)p", text)]
-    rises = times[1::4]
-    assert rises[:4] == [100.0, 350.0, 600.0, 850.0]
-    assert rises[4:6] == [1102.0, 1352.0]
-    with pytest.raises(stdc.StdcError):
-        stdc.feedback_source((0.0, -300.0), 1000.0, 1600.0)
 
 
 def test_netlist_includes_are_followed(tmp_path):
