@@ -345,8 +345,7 @@ def settle(work, logic, line, front, start, verdict):
     expected = lambda word: line.delay_ps(loop.gray_to_binary((word >> 4) & 15), word & 15)
     errors = loop.stand_in_errors(edges, rises(data, "line_in"), rises(data, "line_out"), codes[0], held,
                                   expected, line.leaf_ps)
-    corrected = offsets - errors
-    figures["dither"] = float(np.max(corrected) - np.min(corrected))
+    figures["dither"] = loop.dither_pp(offsets, errors)
     note(f"{run.name}: over the last {window_pairs:.1f} pairs the leaf is {figures['settled']:+.2f} ps from the "
          f"reference (feedback {figures['settled_fb']:+.2f} ps); dither {figures['dither']:.2f} ps peak to peak "
          f"with the stand-in's edge errors ({np.min(errors):+.2f} to {np.max(errors):+.2f} ps) taken out, "

@@ -35,7 +35,6 @@ CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 RETIME_CYCLES    = 3.8       # clock cycles per load through the retime flops
 TABLE_CYCLES     = 2         # clock cycles per fine code in the delay table
 TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input edge
-TABLE_COARSE     = 0         # coarse code of the delay table's fine sweep
 
 MAX_PARALLEL     = 2         # independent runs side by side, one ngspice thread each
 
@@ -271,22 +270,6 @@ def schedule_times(count, cycles, phase_ps=0.37 * PERIOD_PS, lead_cycles=2.0):
     """Change time of each code (ps); the first code holds from time zero, the rest are cycles apart."""
     start = FIRST_EDGE_PS + lead_cycles * PERIOD_PS + phase_ps
     return [0.0] + [start + k * cycles * PERIOD_PS for k in range(count - 1)]
-
-
-def direct_deck(codes, data_file, title):
-    """Codes from sources straight onto the line, one every TABLE_CYCLES, changed just after a line edge."""
-    times = schedule_times(len(codes), TABLE_CYCLES, phase_ps=TABLE_PHASE_PS, lead_cycles=3.0)
-    stop = times[-1] + TABLE_CYCLES * PERIOD_PS + 50.0
-    lines = _head(title, stop)
-    lines += ["", "* ---- codes ----"]
-    nets = {}
-    for bit in CODE_BITS:
-        changes = [(time, code.bits()[bit]) for time, code in zip(times, codes)]
-        lines += _driven_bit(bit, changes, f"c_{bit}")
-        nets[bit] = f"c_{bit}"
-    lines += ["", "* ---- path ----", *_path(nets, retime=False)]
-    probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"c_{bit}" for bit in CODE_BITS]
-    return _finish(lines, stop, data_file, probes), times, stop
 
 
 def retime_deck(codes, data_file, title):
@@ -545,26 +528,3 @@ def band_steps(folder):
 # -----------------------------------------------------------------------------
 # Delay table for the loop bench
 # -----------------------------------------------------------------------------
-
-def delay_table(folder, band, coarse=TABLE_COARSE):
-    """Line input to out_buf output at every coarse code (fine 0) and every fine code (at coarse).
-
-    One run: the fine code steps through 0 to 15 with the coarse code held, and
-    every coarse code is that path's delay moved by its tap's delay on the line."""
-    folder = Path(folder)
-    vdd = vdd_now()
-    codes = [Code(band, coarse, value) for value in range(16)]
-    deck, _, _ = direct_deck(codes, "table.dat", f"line delay table, band {band}, coarse {coarse}")
-    result = spice.run(deck, folder, "table")
-
-    _, taps, out, segments = read_run(folder / "table.dat", "c_", vdd)
-    delays = code_delays(segments, taps, out, begin=(FIRST_EDGE_PS + PERIOD_PS) * 1e-12, settle=50e-12)
-    missing = [code for code in codes if code not in delays]
-    if missing:
-        raise LineError(f"delay table: no clean edge at {missing}")
-    fine_ps = [delays[code] * 1e12 for code in codes]
-    tap_delays, _ = tap_steps(taps)
-    coarse_ps = [fine_ps[0] + (tap_delays[k] - tap_delays[coarse]) * 1e12 for k in range(16)]
-    return {"coarse_ps": coarse_ps,
-            "fine_ps": [value - fine_ps[0] for value in fine_ps],
-            "cpu_s": result.cpu_s}

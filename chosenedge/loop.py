@@ -209,12 +209,16 @@ def static_error(reference_rises, feedback_rises, start_ps, stop_ps):
     return float(np.mean(offsets))
 
 
-def dither_pp(reference_rises, feedback_rises, start_ps, stop_ps):
-    """Peak-to-peak phase error over a window."""
-    _, offsets = phase_offsets(reference_rises, feedback_rises, start_ps, stop_ps)
-    if offsets.size < 2:
-        raise LoopError("dither needs two feedback edges or more")
-    return float(np.max(offsets) - np.min(offsets))
+def dither_pp(offsets, errors):
+    """Peak-to-peak phase offset once each edge's own stand-in error is taken out."""
+    offsets = np.asarray(offsets, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if offsets.size < 2 or offsets.shape != errors.shape:
+        raise LoopError(f"dither needs two or more edges with an error each ({offsets.size} and {errors.size})")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(errors))):
+        raise LoopError("dither from a non-finite offset or error")
+    corrected = offsets - errors
+    return float(np.max(corrected) - np.min(corrected))
 
 
 def stand_in_errors(leaf_rises, line_in_rises, line_out_rises, code_times, code_values, expected, tail_ps):

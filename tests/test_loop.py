@@ -130,6 +130,23 @@ def test_static_error_late_feedback_is_positive():
     assert loop.static_error(reference, reference - 2.0, 0, 1e6) == pytest.approx(-2.0, abs=1e-9)
 
 
+def test_dither_takes_out_each_edge_error():
+    offsets = np.array([1.0, 2.5, 4.0, 2.0])
+    errors = np.array([0.5, 0.0, 1.5, 0.0])
+    assert loop.dither_pp(offsets, errors) == pytest.approx(2.0, abs=1e-12)
+    assert loop.dither_pp(offsets[::-1], errors[::-1]) == pytest.approx(2.0, abs=1e-12)
+    assert loop.dither_pp(offsets, np.zeros(4)) == pytest.approx(3.0, abs=1e-12)
+
+
+def test_dither_refuses_short_or_garbled_input():
+    with pytest.raises(loop.LoopError):
+        loop.dither_pp([1.0], [0.0])
+    with pytest.raises(loop.LoopError):
+        loop.dither_pp([1.0, 2.0], [0.0])
+    with pytest.raises(loop.LoopError):
+        loop.dither_pp([1.0, float("nan")], [0.0, 0.0])
+
+
 def test_static_error_uses_only_its_window():
     reference = reference_edges(40)
     feedback = reference + np.where(np.arange(40) < 20, 10.0, 1.0)
@@ -139,18 +156,6 @@ def test_static_error_uses_only_its_window():
 def test_static_error_without_edges_fails():
     with pytest.raises(loop.LoopError):
         loop.static_error(reference_edges(10), reference_edges(10), 1e6, 2e6)
-
-
-def test_dither_is_peak_to_peak_in_either_order():
-    reference = reference_edges(8)
-    offsets = np.array([1.0, -2.0, 0.5, 0.0, 1.0, -2.0, 0.5, 0.0])
-    assert loop.dither_pp(reference, reference + offsets, 0, 1e6) == pytest.approx(3.0, abs=1e-9)
-    assert loop.dither_pp(reference, reference + offsets[::-1], 0, 1e6) == pytest.approx(3.0, abs=1e-9)
-
-
-def test_dither_needs_two_edges():
-    with pytest.raises(loop.LoopError):
-        loop.dither_pp(reference_edges(8), np.array([10.0]), 0, 1e6)
 
 
 # -----------------------------------------------------------------------------
