@@ -11,7 +11,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl synth test loop loop-behavioural line stdc div power signoff wire2x clean
+.PHONY: all venv rtl synth test loop loop-behavioural line stdc div power model logic signoff wire2x clean
 
 all: venv rtl synth
 
@@ -55,7 +55,7 @@ loop: venv
 loop-behavioural: venv
 	signoff sim $(CONFIG) loop_behavioural --corner $(TYPICAL)
 
-line stdc div power: venv
+line stdc div power model logic: venv
 	signoff sim $(CONFIG) $@ --corner $(TYPICAL)
 
 signoff: all

@@ -1279,6 +1279,9 @@ def logic_sources_deck(reset_ps):
         "Vclk_bus clk_bus 0 pulse(0 {vdd} 2500p 20p 20p 4980p 10000p)"])
 
 
+TIGHT_OPTIONS = "method=trap trtol=1 reltol=1e-4"
+
+
 def _control(stop_ps, vectors, data_name, step_ps=1, stop_node=None):
     if stop_node:
         vectors = list(vectors) + [stop_node]

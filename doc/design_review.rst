@@ -37,19 +37,19 @@ yet and stands in the pending list.
      - Serious
      - Every coarse change is one code per load in every mode, and the band changes only at coarse and fine code 0.
        The code flops take a new code while the selected tap and its neighbours are low.
-     - line bench (min_pulse); logic bench one-code check (RTL closed-loop testbench now, logic row *later*)
+     - line bench (min_pulse); logic bench one-step monitor on every load (logic_bench)
    * - R3
      - With E saturated and a gain of 2^-7 the code moved 1/8 fine step a pair, so a 20 ps step took 84 pairs and
        tripped loss of lock.
      - Serious
      - Acquisition gear of one fine code a pair after 4 saturated pairs, off in lock. Loss of lock on 256 pairs of
        one sign.
-     - RTL closed-loop testbench (20 ps step case); loop bench step run and agreement row *later*
+     - logic bench step case (logic_bench); loop bench step run and agreement row *later*
    * - R4
      - The loop gain was not normalised and spanned 0.04 to 0.16, giving 5.1 to 7.4 MHz with the code latency.
      - Serious
      - Gain set per band so that the gain per update stays at or below 0.08 with two pairs of latency (4.1 MHz).
-     - model bandwidth row *later*
+     - model bench (bandwidth)
    * - R5
      - Bench CPU time was underestimated 3 to 7 times (whole transistor loop 5 to 7 h a corner).
      - Serious
@@ -69,24 +69,24 @@ yet and stands in the pending list.
      - Serious
      - Both retime paths of the edge gate carry a replica of win's delay, so the ambiguous point is within 3 ps of
        half a period. The line bench picks its band by the logic's rule.
-     - stdc bench (ambiguous point); model initial-phase sweep *later*
+     - stdc bench (ambiguous point); model bench initial-phase sweep (first_period)
    * - R8
      - A lost reference stops the clock that must hold the codes, and the TSPC divider loses its state at 125 C.
      - Serious
      - The divider gates clk_logic and win with en, which a lost reference clears at once and which rises only after
        8 clean clk_free cycles. The heartbeat runs on clk_free.
-     - div bench (divider_restart); logic reference-loss case and model relock row *later*
+     - div bench (divider_restart); logic bench reference-loss case; model bench (relock)
    * - R9
      - Relock counted 16 pairs where the sequence required 32 and left out the synchronisers (196 to 236 ns).
      - Minor
      - Lock is requalified in 16 pairs with the held codes, every synchroniser is counted, and relock is timed from
        the reference's return. Budget 0.17 us.
-     - model relock row *later*
+     - model bench (relock); logic bench reference-loss case
    * - R10
      - A heartbeat toggling every logic cycle, sampled by the 100 MHz bus clock, gives false reference losses.
      - Minor
      - The heartbeat toggles every 8 clk_free cycles.
-     - logic bench with an offset bus clock *later*
+     - logic bench bus-offset case (logic_bench)
    * - R11
      - Carry hysteresis of a whole coarse step is impossible with k_f of 1.3.
      - Minor
@@ -138,13 +138,13 @@ on that part. They are kept here as rows of the project's own checks.
      - Serious
      - Loss of lock comes from phase evidence only (one sign for 256 pairs) or from codes at either end of the range.
      - RTL closed-loop testbench (a 44 ps slow drift through carries raises no loss of lock); logic bench around
-       the model *later*
+       the model (logic_bench drift case)
    * - S4
      - The loop could lock at coarse 0 with no room to track a slowing path.
      - Serious
      - The coarse walk starts at code 1 and code 0 is kept for drift. At either end of the range loss of lock is
        declared and the search restarts.
-     - RTL closed-loop testbench; model initial-phase sweep *later*
+     - RTL closed-loop testbench; model bench initial-phase sweep (first_period)
 
 3. Review of the first loop
 ===========================
@@ -167,7 +167,8 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
      - Serious
      - One junction rule in ``circuits/ce_junction.sp`` (27 nm fin pitch by 34 nm gate spacing a fin), written on
        every device as a multiple of its fin count. Band 0 re-centred.
-     - every row; first the line bench at ss (fine_step, line_range)
+     - every row; first the line bench at ss (fine_step, line_range); ``tests/test_div.py`` checks the rule on
+       bench-side devices
    * - R15
      - The feedback leaf and its parent were widened to drive the receiver, so the tile's ordinary leaves arrived
        2.0 to 7.1 ps after the judged feedback pin.
@@ -208,15 +209,18 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
    * - R21
      - The sign-off run took about 100 of CI's 120 minutes, and the STDC bench stopped after 12 of 20 seeds.
      - Serious
-     - STDC win and swap from bench drivers, cheaper crossing search, shorter loop runs, CPU time recorded.
-     - CPU time of each bench and CI wall time in the datasheet
+     - STDC win and swap from bench drivers with two windows a run, per-arbiter threshold brackets, a ten-cycle
+       run with a shorter warm-up, fits in parallel processes, CPU time recorded.
+     - CPU time of each bench and CI wall time in the datasheet; the line, loop and stdc budgets are still missed
+       and listed
    * - R38
      - In the settling run an arbiter change that reached the d_cosim instance 0.8 ps after the line stand-in's own
        output event was dropped, so the logic saw E = 0 and rested 3.2 ps off.
      - Serious
-     - The line and divider stand-ins sit in a d_cosim instance apart from the logic, and the loop bench compares
-       the analog decisions with the logic's recorded input at every detection.
-     - loop bench
+     - The loop bench compares the arbiters' analog decisions with the logic's recorded input at every detection
+       and fails on any difference. The stand-ins still share the logic's d_cosim instance, because Icarus runs one
+       simulation per ngspice process and an Icarus and a Verilator instance in one deck crash ngspice.
+     - loop bench (arbiter check in both runs); separate instance open in the pending list
    * - R22
      - Hold and dither windows of 6 to 9 pairs were shorter than one code step (10.7 to 21 pairs), so a two-code
        limit cycle could pass as 0.001 ps of dither.
@@ -242,13 +246,15 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
    * - R26
      - The code change point moves about 75 ps over corners and wire loads and can land with the old tap high.
      - Minor
-     - The line bench checks every select edge against both taps' low windows.
-     - line bench; doubled-wire run
+     - The line bench checks every select edge against both taps' low windows, judged by the row select_edges.
+       The check now fails at every corner, and the row stays open.
+     - line bench (select_edges); doubled-wire run *later*
    * - R27
      - The tap mux added 2.8 % of duty distortion at ss against a 2 % budget.
      - Minor
-     - Balanced rise and fall in the tap inverters and restore stage.
-     - line bench (min_pulse)
+     - The pass-gate tree became a tree of clocked inverters, every level inverting, so each edge meets as many
+       rising as falling stages. Sizing decks give 1.1 % at ss.
+     - line bench (min_pulse); mux sizing decks
    * - R28
      - A 3 ps reference edge against the tree's 20 ps edge moved the balance point by 5 ps.
      - Minor
@@ -258,8 +264,9 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
    * - R29
      - A reference lost while high was not tested, while the divider's keepers are off with the clock high.
      - Minor
-     - The div bench stops the reference high as well as low.
-     - div bench (divider_restart)
+     - The div bench stops the reference high as well as low. Clocked keepers hold the TSPC state through a stop
+       high.
+     - div bench (divider_restart, held_high)
 
 4. Review of the revised plan
 =============================

@@ -159,7 +159,33 @@ late clock 43 to 56 ps after the clock rises at ss, after y has evaluated (17 to
 (en_q = en & (open | en_q)), set only in state 0001 and cleared at once by en low. A pulse that is running when en
 falls is cut, which is safe because en falls only after the watchdog's limit of at least three bus cycles.
 
-### 8.2 Phase detector
+### 8.2 Delay line
+
+**Band 0 too slow with junctions.** The first coarse cell gave 30.8 ps at ss_0p665V_125C once the junction areas were
+added. The cell now has 8-fin inverters, no gate load, and band switches sized with their capacitors (1.8 fF and
+5.0 fF), which gives 21.39 ps with bands at 1.36, 1.80 and 2.30 times band 0.
+
+**Fine range unequal on the two edges.** With every unit on the output node the fine range at ss was 15.4 ps on
+rising edges and 9.7 ps on falling ones, so the duty cycle moved with the code. Each code now adds half a unit on each
+inverter node.
+
+**Pass-gate tap mux at the slow corner.** At 0.665 V and 125 C its internal nodes reached only 0.53 to 0.6 V, and it
+added 10.4 ps (4.2 %) of duty distortion. It is now a tree of clocked inverters, which gives 1.1 % in sizing decks
+at ss.
+
+**Bench windows too short at ss.** The line bench's 200 ps output-edge window and its step deck's stop time were set
+at tt. The window is now 40 to 280 ps, and the step deck's stop time follows a 60 ps step limit.
+
+**Select edges outside the taps' low windows.** The new check finds every select edge outside the old or the new
+tap's low window, by 30.5 ps at ss to 122 ps at ff. The six-stage mux (134 ps at ss) and the retime path (116 ps)
+both scale about 1.9 times from ff to ss, so no fixed delay from the mux output keeps the edge inside both windows.
+This is open, and it sets the narrowest pulse (33.1 % at ss, 34.5 % at tt).
+
+**Largest coarse step above the mean.** The mux paths differ by up to 1.6 ps a tap, so the largest coarse step is
+5 to 8 % above the mean and the fine range over it is 1.15 to 1.19 against 1.2, although k_f against the mean step
+is 1.24 to 1.28. This is open.
+
+### 8.3 Phase detector
 
 **Crossing search stopped on its own check.** The edge gate's side-to-side offset puts each orientation's crossing
 several picoseconds from zero, so the first search stopped with "the points of orientation 0 do not straddle its
@@ -186,7 +212,7 @@ and with 8-fin stages (the most that a leaf's load allows) 0.70 ps, so 20 seeds 
 ss against 1.0 ps. The receivers sit ahead of the interchange, so their mismatch is not cancelled. The row stays open
 with both attempts recorded.
 
-### 8.3 Logic
+### 8.4 Logic
 
 **False loss of reference at power-up.** The bus-side heartbeat synchroniser left reset two bus cycles late, the
 heartbeat toggled twice meanwhile, and the silence count reached LIMIT 66 ns after reset. The synchroniser is now
@@ -195,7 +221,7 @@ released by rst_n itself.
 **Reset test hung.** It waited for a clk_free edge while the reference was stopped. Every wait now has a cycle limit,
 and none waits on a stopped reference.
 
-### 8.4 Closed loop
+### 8.5 Closed loop
 
 **Start-in-lock check against the pins.** The ten-cycle run compared its first detection (+2.24 ps) with zero,
 where it had to compare with the balance point that the settling run found (+2.03 ps), so the tt run printed
@@ -207,6 +233,17 @@ of 3.38 ps at tt included it, and 1.67 ps with it taken out. The bench now repor
 
 **Code flops a clock fall late.** The transistor code flops take a new code one falling edge later than the first
 stand-in assumed. The stand-in now uses the fitted latency.
+
+**Divider count check off by one edge at ss.** The whole-transistor run at ss_0p665V_125C counted 10 cycles of 8,
+but placed win after reference edge 3 of its cycle instead of 4, so the run printed locked = 0. The check counts
+reference edges from half a period before each clk_logic rise, and at ss clk_logic comes 135 ps after its reference
+pin edge (49 ps to the line input and 86 ps through the divider), so the launching edge falls outside the count. The
+divider's window is where the settling run's fitted stand-in puts it. The check is to count from the launching edge,
+and the row stays open until it does.
+
+**Front fit stopped at the cold corner.** At ff_0p735V_m40C the loop bench's front fit stopped with "timestep too
+small" 285 ps after the code flops' load toggle, on the load source's branch. The bench runs the deck once more with
+trtol=1 and reltol=1e-4, as the div bench does, and says so in its log.
 
 **Fit window too short at the slow corner.** Code 15 of band 0 leaves the line about 800 ps after its window opens at
 ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The windows are now four reference periods.
