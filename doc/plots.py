@@ -76,6 +76,7 @@ def lock(run, out):
         times, values = loop.vcd_signal(signals, f"u_logic.sequencer.{name}")
         numbers = loop.vcd_integers(values)
         known = [(t, n) for t, n in zip(times, numbers) if n is not None]
+        known.append((edges[-1], known[-1][1]))
         code_axis.step([t / 1000 for t, _ in known], [n for _, n in known], where="post", label=name)
     times, values = loop.vcd_signal(signals, "u_logic.lock_detect.locked")
     rises = [t / 1000 for t, before, after in zip(times[1:], values[:-1], values[1:]) if (before, after) == ("0", "1")]
