@@ -245,5 +245,10 @@ and the row stays open until it does.
 small" 285 ps after the code flops' load toggle, on the load source's branch. The bench runs the deck once more with
 trtol=1 and reltol=1e-4, as the div bench does, and says so in its log.
 
+**Co-simulation time reversal at the cold corner.** The settling run at ff_0p735V_m40C stops 46.7 ns in. The
+Icarus shim of d_cosim first warns that XSPICE time is behind its own time, and then reports "time reversal in Icarus
+Shim VPI", which the bench takes as a failed run. No cause or workaround has been found yet, and the lock and static
+phase error rows stay open at ff.
+
 **Fit window too short at the slow corner.** Code 15 of band 0 leaves the line about 800 ps after its window opens at
 ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The windows are now four reference periods.
