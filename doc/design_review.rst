@@ -205,7 +205,7 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
        locked (ff_0p735V_m40C).
      - Serious
      - The window tracks the lowest and highest position since the last restart.
-     - logic bench; RTL testbench; loop bench lock at ff
+     - RTL testbench (an 80, 81, 82, 81 dither locks); loop bench lock at ff, open while the settling run stops there
    * - R21
      - The sign-off run took about 100 of CI's 120 minutes, and the STDC bench stopped after 12 of 20 seeds.
      - Serious

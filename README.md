@@ -308,7 +308,8 @@ at once on 8 cores.
 | power | 825 s | | |
 | logic | under 1 minute, no corner | | |
 
-The whole `.ci/run` took 89.5 minutes (5371 s) on commit 827addd, with the loop bench at ff stopped after its front fit on 8 cores. The specification aims CI at 30 minutes. That aim is not met,
+The whole `.ci/run` took 89.5 minutes (5371 s) on 8 cores on commit 827addd, in which the loop bench at ff stopped
+after its front fit, against a target of 80 minutes. The specification aims CI at 30 minutes. That aim is not met,
 because the two-run loop at three corners alone needs about 220 CPU minutes of BSIM-CMG transient on this
 kit, and the line bench another 50 minutes a corner.
 
@@ -317,7 +318,10 @@ kit, and the line bench another 50 minutes a corner.
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the fine range over the largest coarse step and the
 narrowest pulse (both caused by the tap mux's path spread and select timing), the project's own select-edge row, the
-model agreement after a 20 ps step and the flow rows. The lock row is open at ss, where the whole-transistor run's count check is off by one edge, and lock and the static phase error are open at ff, where the settling run stops on a co-simulation time reversal (section 3.2).
+model agreement after a 20 ps step and the flow rows. The lock row is open at ss, where the whole-transistor run's
+count check is off by one edge, and lock and the static phase error are open at ff, where the settling run stops on
+a co-simulation time reversal (section 3.2). The fine range over the largest coarse step and the narrowest pulse were
+met by the first line, which had no junction areas, and are missed by the line re-centred with them.
 
 ## 5. Design rules
 
