@@ -367,7 +367,7 @@ def settle(work, logic, line, front, start, verdict):
     return figures
 
 
-def ten_cycles(work, logic, line, settled, half_period, verdict):
+def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     band, coarse, fine = settled["codes"]
     start = loop.Start(band=band, coarse=coarse, fine=fine, half_period=half_period, hold=True,
                        fraction=settled["fraction"], deposits=loop.warm_start(logic))
@@ -391,7 +391,8 @@ def ten_cycles(work, logic, line, settled, half_period, verdict):
     # Count of 8
     with judged(verdict, "count of 8"):
         failures = loop.divider_count(edges["ref"]["rise"], edges["clk_free"]["rise"], edges["clk_logic"]["rise"],
-                                      edges["xdll.win"]["rise"], edges["xdll.win"]["fall"], en[0])
+                                      edges["xdll.win"]["rise"], edges["xdll.win"]["fall"], en[0],
+                                      launch_ps=front.input_ps + front.divider.logic_ps)
         cycles_seen = int(np.count_nonzero(edges["xdll.win"]["fall"] > en[0]))
         verdict.check("count of 8", not failures and cycles_seen >= TEN_CYCLES,
                       f"{cycles_seen} detection windows after en; " + ("; ".join(failures[:3]) or "every cycle of 8"))
@@ -511,7 +512,7 @@ def transistor(work):
     figure("cpu_fit_s", cpu_fit)
     figure("cpu_settle_s", settled["cpu_s"])
 
-    ten = ten_cycles(work, logic, line, settled, half_period, verdict)
+    ten = ten_cycles(work, logic, line, front, settled, half_period, verdict)
     agree = abs(ten["static"] - settled["settled"]) <= line.fine_step_ps
     note(f"runs: leaf error {ten['static']:+.2f} ps in loop_ten and {settled['settled']:+.2f} ps settled in "
          f"loop_settle, {'within' if agree else 'more than'} one fine step ({line.fine_step_ps:.2f} ps) apart")

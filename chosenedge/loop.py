@@ -248,8 +248,12 @@ def stand_in_errors(leaf_rises, line_in_rises, line_out_rises, code_times, code_
     return np.array(errors)
 
 
-def divider_count(reference_rises, clk_free_rises, clk_logic_rises, win_rises, win_falls, start_ps):
-    """Checks of the count of 8 after start_ps: a list of failures, empty when all hold."""
+def divider_count(reference_rises, clk_free_rises, clk_logic_rises, win_rises, win_falls, start_ps, launch_ps=0.0):
+    """Checks of the count of 8 after start_ps: a list of failures, empty when all hold.
+
+    launch_ps is the delay from a reference edge to the clk_logic rise that it launches, so that the count of
+    reference edges starts at the launching edge however long the path is.
+    """
     failures = []
     reference = np.asarray(reference_rises, dtype=float)
 
@@ -275,7 +279,8 @@ def divider_count(reference_rises, clk_free_rises, clk_logic_rises, win_rises, w
         if inside.size != 1:
             failures.append(f"win: {inside.size} pulses in the logic cycle at {first:.0f} ps")
             continue
-        edge = np.count_nonzero((reference > first - PERIOD_PS / 2) & (reference < inside[0])) - 1
+        launch = first - launch_ps
+        edge = np.count_nonzero((reference > launch - PERIOD_PS / 2) & (reference < inside[0])) - 1
         if edge != 4:
             failures.append(f"win: rises after reference edge {edge} of its cycle, not 4")
         after = falls[falls > inside[0]]

@@ -175,6 +175,15 @@ def test_divider_count_of_eight_passes():
     assert loop.divider_count(reference, logic, logic, win_rise, win_fall, 0) == []
 
 
+def test_divider_count_counts_from_the_launching_edge():
+    # clk_logic 135 ps after its reference edge, more than half a period, as at the slow corner
+    reference, logic, win_rise, win_fall = divider_edges(clk_to_q=135.0)
+    assert loop.divider_count(reference, logic, logic, win_rise, win_fall, 0, launch_ps=135.0) == []
+    assert loop.divider_count(reference, logic, logic, win_rise, win_fall, 0)
+    early_rise, early_fall = win_rise - T, win_fall - T
+    assert loop.divider_count(reference, logic, logic, early_rise, early_fall, 0, launch_ps=135.0)
+
+
 def test_divider_count_of_seven_fails():
     reference, logic, win_rise, win_fall = divider_edges()
     short = logic.copy()
