@@ -201,9 +201,9 @@ reversal in Icarus Shim VPI"), so neither run gives a figure at ff.
 At ss the whole-transistor run counts ten cycles of 8 and judges both updates right, but its count check places win
 after reference edge 3 of its cycle. The check counts reference edges from half a period before each clk_logic rise,
 and at ss clk_logic comes 135 ps after its reference pin edge (49 ps to the line input and 86 ps through the
-divider, from the bench's own fits), so the launching edge falls outside the count. The divider's window is where the
-fitted stand-in puts it, and the settling run locks with it. The lock row stays open at ss until the check counts
-from the launching edge.
+divider, from the bench's own fits), so the launching edge fell outside the count. The check now counts from the
+launching edge and passes on that run's recorded waveforms, which is not a sign-off figure. The ss loop has not been
+rerun with it.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -318,8 +318,8 @@ kit, and the line bench another 50 minutes a corner.
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the fine range over the largest coarse step and the
 narrowest pulse (both caused by the tap mux's path spread and select timing), the project's own select-edge row, the
-model agreement after a 20 ps step and the flow rows. The lock row is open at ss, where the whole-transistor run's
-count check is off by one edge, and lock and the static phase error are open at ff, where the settling run stops on
+model agreement after a 20 ps step and the flow rows. The lock row missed at ss in the sign-off run, where the whole-transistor
+run's count check was off by one edge (mended, not rerun), and lock and the static phase error are open at ff, where the settling run stops on
 a co-simulation time reversal (section 3.2). The fine range over the largest coarse step and the narrowest pulse were
 met by the first line, which had no junction areas, and are missed by the line re-centred with them.
 

@@ -238,8 +238,8 @@ stand-in assumed. The stand-in now uses the fitted latency.
 but placed win after reference edge 3 of its cycle instead of 4, so the run printed locked = 0. The check counts
 reference edges from half a period before each clk_logic rise, and at ss clk_logic comes 135 ps after its reference
 pin edge (49 ps to the line input and 86 ps through the divider), so the launching edge falls outside the count. The
-divider's window is where the settling run's fitted stand-in puts it. The check is to count from the launching edge,
-and the row stays open until it does.
+check now counts from the launching edge, found from the bench's own fits (reference pin to line input plus line
+input to clk_logic), and passes on the recorded ss waveforms. The ss loop has not been rerun with it.
 
 **Front fit stopped at the cold corner.** At ff_0p735V_m40C the loop bench's front fit stopped with "timestep too
 small" 285 ps after the code flops' load toggle, on the load source's branch. The bench runs the deck once more with
