@@ -136,14 +136,9 @@ def check_steps(codes):
 # Deck parts
 # -----------------------------------------------------------------------------
 
-def junction(fins):
-    """Junction areas and perimeters of a device of fins, by the project's rule."""
-    return f"asej={{{fins}*ajfin}} adej={{{fins}*ajfin}} psej={{{fins}*pjfin}} pdej={{{fins}*pjfin}}"
-
-
 def _inverter(name, inp, out, fins):
-    return [f"N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins} {junction(fins)}",
-            f"N{name}_n {out} {inp} 0   0   nmos_rvt l=20n nfin={fins} {junction(fins)}",
+    return [f"N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins} {spice.junction(fins)}",
+            f"N{name}_n {out} {inp} 0   0   nmos_rvt l=20n nfin={fins} {spice.junction(fins)}",
             f"C{name}   {out} 0 {{cwire}}"]
 
 

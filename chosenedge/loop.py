@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chosenedge import waves
+from chosenedge import spice, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "benches" / "models"
@@ -1180,27 +1180,23 @@ def bridges(line_edge=20.0, div_edge=20.0):
     return BRIDGES.format(adc=ADC_DELAY_PS, line_edge=line_edge, div_edge=div_edge)
 
 
-def _junction(fins):
-    return f"asej={{{fins}*ajfin}} adej={{{fins}*ajfin}} psej={{{fins}*pjfin}} pdej={{{fins}*pjfin}}"
-
-
 # Bench drivers. The pair stands for the logic's output cell, and the clock
 # driver for the reference's source impedance.
 DRIVERS = f"""\
 .subckt bench_drive in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
-Nn2 out mid vss vss nmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=3 {_junction(3)}    $ as the kit's INVx1
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=3 {spice.junction(3)}    $ as the kit's INVx1
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=3 {spice.junction(3)}    $ as the kit's INVx1
+Nn2 out mid vss vss nmos_rvt l=20n nfin=3 {spice.junction(3)}    $ as the kit's INVx1
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=3 {spice.junction(3)}    $ as the kit's INVx1
 Cmid mid vss {{cwire}}
 Cout out vss {{cwire}}
 .ends bench_drive
 
 .subckt bench_clock in out vdd vss
-Nn1 mid in  vss vss nmos_rvt l=20n nfin=4 {_junction(4)}    $ fan-out 3 to the second stage
-Np1 mid in  vdd vdd pmos_rvt l=20n nfin=4 {_junction(4)}    $ fan-out 3 to the second stage
-Nn2 out mid vss vss nmos_rvt l=20n nfin=12 {_junction(12)}  $ drives a receiver or the tree root
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=12 {_junction(12)}  $ drives a receiver or the tree root
+Nn1 mid in  vss vss nmos_rvt l=20n nfin=4 {spice.junction(4)}    $ fan-out 3 to the second stage
+Np1 mid in  vdd vdd pmos_rvt l=20n nfin=4 {spice.junction(4)}    $ fan-out 3 to the second stage
+Nn2 out mid vss vss nmos_rvt l=20n nfin=12 {spice.junction(12)}  $ drives a receiver or the tree root
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=12 {spice.junction(12)}  $ drives a receiver or the tree root
 Cmid mid vss {{cwire}}
 Cout out vss {{cwire}}
 .ends bench_clock
@@ -1211,23 +1207,23 @@ Cout out vss {{cwire}}
 # the divider clock alone, and the code flops' clock input.
 LOADS = f"""\
 .subckt bench_buffer_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=27 {_junction(27)}    $ 8 + 2 + 17 n fins
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {_junction(23)}    $ 8 + 2 + 13 p fins
+Nn  vss in vss vss nmos_rvt l=20n nfin=27 {spice.junction(27)}    $ 8 + 2 + 17 n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {spice.junction(23)}    $ 8 + 2 + 13 p fins
 .ends bench_buffer_load
 
 .subckt bench_line_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=10 {_junction(10)}    $ first coarse cell and tap 0, n fins
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=10 {_junction(10)}    $ first coarse cell and tap 0, p fins
+Nn  vss in vss vss nmos_rvt l=20n nfin=10 {spice.junction(10)}    $ first coarse cell and tap 0, n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=10 {spice.junction(10)}    $ first coarse cell and tap 0, p fins
 .ends bench_line_load
 
 .subckt bench_divider_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=17 {_junction(17)}    $ divider clock gates, n side
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=13 {_junction(13)}    $ divider clock gates, p side
+Nn  vss in vss vss nmos_rvt l=20n nfin=17 {spice.junction(17)}    $ divider clock gates, n side
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=13 {spice.junction(13)}    $ divider clock gates, p side
 .ends bench_divider_load
 
 .subckt bench_retime_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=2 {_junction(2)}      $ code flop clock input
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}      $ code flop clock input
+Nn  vss in vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}      $ code flop clock input
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}      $ code flop clock input
 .ends bench_retime_load
 """
 
@@ -1242,18 +1238,18 @@ SUPPLY = "Vdd vdd 0 pwl(0 0 200p {vdd})"
 # feedback leaf is, so that the reference pin carries the feedback's edge.
 LEAF_EDGE = f"""\
 .subckt bench_leaf_edge in out vdd vss
-Nn2  l2  in  vss vss nmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 2
-Np2  l2  in  vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 2
-Nl2n vss l2  vss vss nmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling units
-Nl2p vdd l2  vdd vdd pmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling units
+Nn2  l2  in  vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}    $ tree unit, level 2
+Np2  l2  in  vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}    $ tree unit, level 2
+Nl2n vss l2  vss vss nmos_rvt l=20n nfin=6 {spice.junction(6)}    $ three sibling units
+Nl2p vdd l2  vdd vdd pmos_rvt l=20n nfin=6 {spice.junction(6)}    $ three sibling units
 Cl2  l2  vss {{cwire}}
-Nn3  l3  l2  vss vss nmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 3
-Np3  l3  l2  vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, level 3
-Nl3n vss l3  vss vss nmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling leaves
-Nl3p vdd l3  vdd vdd pmos_rvt l=20n nfin=6 {_junction(6)}    $ three sibling leaves
+Nn3  l3  l2  vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}    $ tree unit, level 3
+Np3  l3  l2  vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}    $ tree unit, level 3
+Nl3n vss l3  vss vss nmos_rvt l=20n nfin=6 {spice.junction(6)}    $ three sibling leaves
+Nl3p vdd l3  vdd vdd pmos_rvt l=20n nfin=6 {spice.junction(6)}    $ three sibling leaves
 Cl3  l3  vss {{cwire}}
-Nn4  out l3  vss vss nmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, the leaf
-Np4  out l3  vdd vdd pmos_rvt l=20n nfin=2 {_junction(2)}    $ tree unit, the leaf
+Nn4  out l3  vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}    $ tree unit, the leaf
+Np4  out l3  vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}    $ tree unit, the leaf
 Cl4  out vss {{cwire}}
 Cs4  out vss {{0.9375f - 0.30f}}
 .ends bench_leaf_edge

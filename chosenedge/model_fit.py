@@ -72,8 +72,7 @@ class FitError(RuntimeError):
 def device(name, drain, gate, source, kind, fins):
     """One kit device with the junction rule."""
     bulk, model = ("vdd", "pmos_rvt") if kind == "p" else ("0", "nmos_rvt")
-    return (f"N{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins} "
-            f"asej={{{fins}*ajfin}} adej={{{fins}*ajfin}} psej={{{fins}*pjfin}} pdej={{{fins}*pjfin}}")
+    return f"N{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins} {spice.junction(fins)}"
 
 
 def inverter(name, inp, out, fins):

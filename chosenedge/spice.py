@@ -52,6 +52,11 @@ def circuit(name):
     return path
 
 
+def junction(fins):
+    """Junction areas and perimeters of a device of fins, by the rule of circuits/ce_junction.sp."""
+    return f"asej={{{fins}*ajfin}} adej={{{fins}*ajfin}} psej={{{fins}*pjfin}} pdej={{{fins}*pjfin}}"
+
+
 def parse_measures(log):
     """Every 'name = number' line of a log; raises on a failed measure."""
     measures = {}

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import erf
 
-from chosenedge import waves
+from chosenedge import spice, waves
 
 # -----------------------------------------------------------------------------
 # Frame and mismatch
@@ -404,7 +404,6 @@ PAIR_PROBES    = ["v(win)", "v(swap)", "v(g1)", "v(g2)"] + [f"v(q{k})" for k in 
 LEAF_REST = "{0.9375f*kcap - cpick}"
 PICKOFF_F = 0.67e-15
 
-JUNCTION = "asej={{{n}*ajfin}} adej={{{n}*ajfin}} psej={{{n}*pjfin}} pdej={{{n}*pjfin}}"
 
 
 def device(name, drain, gate, source, kind, fins):
@@ -412,7 +411,7 @@ def device(name, drain, gate, source, kind, fins):
     bulk = "vdd" if kind == "p" else "0"
     model = "pmos_rvt" if kind == "p" else "nmos_rvt"
     return f"N{name:<10} {drain:<8} {gate:<8} {source:<5} {bulk:<4} {model} l=20n nfin={fins} " \
-           + JUNCTION.format(n=fins)
+           + spice.junction(fins)
 
 
 def inverter(name, inp, out, fins, supply="vdd"):
@@ -423,16 +422,16 @@ BENCH_CELLS = f"""\
 * tree level 3 unit driving a leaf, three sibling leaves with their own loads
 .subckt bench_leaf in out vdd vss
 .param cpick = {PICKOFF_F:.4g}
-Nn3   mid  in  vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np3   mid  in  vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Nn4   out  mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np4   out  mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Nn4x  sibx mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np4x  sibx mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Nn4y  siby mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np4y  siby mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Nn4z  sibz mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np4z  sibz mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn3   mid  in  vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np3   mid  in  vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
+Nn4   out  mid vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np4   out  mid vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
+Nn4x  sibx mid vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np4x  sibx mid vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
+Nn4y  siby mid vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np4y  siby mid vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
+Nn4z  sibz mid vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np4z  sibz mid vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
 Cmid  mid  vss {{cwire}}
 Cout  out  vss {{cwire}}
 Crest out  vss {LEAF_REST}
@@ -443,22 +442,22 @@ Csibz sibz vss {{cwire + 0.9375f*kcap}}
 
 * line input and divider clock on a clock buffer (8 + 2 + 17 n fins, 8 + 2 + 13 p fins)
 .subckt bench_buffer_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=27 {JUNCTION.format(n=27)}
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {JUNCTION.format(n=23)}
+Nn  vss in vss vss nmos_rvt l=20n nfin=27 {spice.junction(27)}
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {spice.junction(23)}
 .ends bench_buffer_load
 
 * line input on the reference's clock buffer (8 + 2 fins of each type)
 .subckt bench_line_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=10 {JUNCTION.format(n=10)}
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=10 {JUNCTION.format(n=10)}
+Nn  vss in vss vss nmos_rvt l=20n nfin=10 {spice.junction(10)}
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=10 {spice.junction(10)}
 .ends bench_line_load
 
 * logic output cell, two inverters
 .subckt bench_driver in out vdd vss
-Nn1  mid in  vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np1  mid in  vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Nn2  out mid vss vss nmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
-Np2  out mid vdd vdd pmos_rvt l=20n nfin=2 {JUNCTION.format(n=2)}
+Nn1  mid in  vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np1  mid in  vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
+Nn2  out mid vss vss nmos_rvt l=20n nfin=2 {spice.junction(2)}
+Np2  out mid vdd vdd pmos_rvt l=20n nfin=2 {spice.junction(2)}
 Cmid mid vss {{cwire}}
 Cout out vss {{cwire}}
 .ends bench_driver
