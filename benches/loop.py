@@ -197,6 +197,10 @@ def simulate(run, work, leaf_parents):
     result = spice.run(deck, work, run.name)
     if not run.waves.is_file():
         raise loop.LoopError(f"{run.name}: no waveform file")
+    if result.reversals_s:
+        note(f"{run.name}: d_cosim stepped the logic back {len(result.reversals_s)} times, at most "
+             f"{max(result.reversals_s) * 1e12:.3f} ps (limit {spice.COSIM_REVERSAL_LIMIT_S * 1e12:.0f} ps); "
+             f"the decision comparison below covers every detection")
     return result
 
 

@@ -19,6 +19,14 @@ FATAL = re.compile(
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*(?:\([\w.,]+\))?)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 FAILED_MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*(?:\([\w.,]+\))?)\s*=?\s*failed", re.IGNORECASE)
 
+# d_cosim's Icarus shim reports, as an error line, an analog time point that ngspice rejected after the Verilog had
+# run to it: the Verilog keeps its time, so its input edges after that point reach it up to (from - to) late. The run
+# goes on. A step back of at most one picosecond is kept as a note (the loop bench compares every analog decision
+# with the logic's recorded input); a longer one voids the run.
+COSIM_REVERSAL = re.compile(r"^\s*error:\s*time reversal \(([-+\d.eE]+)->([-+\d.eE]+)\) in Icarus Shim VPI!?\s*$",
+                            re.IGNORECASE)
+COSIM_REVERSAL_LIMIT_S = 1e-12
+
 
 class SimulationError(RuntimeError):
     pass
@@ -29,6 +37,7 @@ class Result:
     log: str
     cpu_s: float
     measures: dict = field(default_factory=dict)
+    reversals_s: list = field(default_factory=list)
 
 
 def includes():
@@ -71,9 +80,20 @@ def parse_measures(log):
 
 
 def check_log(log):
+    """Raises on a line that voids the run; returns the d_cosim time reversals (seconds) that it keeps."""
+    reversals = []
     for line in log.splitlines():
+        reversal = COSIM_REVERSAL.match(line)
+        if reversal:
+            step_back = float(reversal.group(1)) - float(reversal.group(2))
+            if not 0 < step_back <= COSIM_REVERSAL_LIMIT_S:
+                raise SimulationError(f"ngspice: {line.strip()} (step back {step_back * 1e12:.3f} ps, "
+                                      f"more than {COSIM_REVERSAL_LIMIT_S * 1e12:.0f} ps or not a step back)")
+            reversals.append(step_back)
+            continue
         if FATAL.match(line):
             raise SimulationError(f"ngspice: {line.strip()}")
+    return reversals
 
 
 def run(deck, folder, name):
@@ -94,8 +114,8 @@ def run(deck, folder, name):
     log_path.write_text(log)
     if completed.returncode != 0:
         raise SimulationError(f"ngspice exited with {completed.returncode} on {deck_path} (log {log_path})")
-    check_log(log)
-    return Result(log=log, cpu_s=cpu_s, measures=parse_measures(log))
+    reversals = check_log(log)
+    return Result(log=log, cpu_s=cpu_s, measures=parse_measures(log), reversals_s=reversals)
 
 
 def require(result, names):
