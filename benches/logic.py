@@ -125,7 +125,7 @@ def logic_cases(folder, design):
 def reset_test(folder, design):
     model = [BENCHES / "ce_loop_model.sv"] if (BENCHES / "ce_loop_model.sv").exists() else []
     image = folder / "tb_reset.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(image), *map(str, design),
+    build = subprocess.run(["iverilog", "-g2012", f"-I{BENCHES}", "-s", "tb_reset", "-o", str(image), *map(str, design),
                             *map(str, model), str(BENCHES / "tb_reset.sv")], capture_output=True, text=True)
     if build.returncode != 0:
         sys.exit(f"the reset test does not compile:\n{build.stdout}{build.stderr}")

@@ -41,7 +41,7 @@ def run(tops, sources, folder, plusargs=(), parameters=None):
     image = Path(folder) / f"{tops[0]}.vvp"
     options = [f"-P{tops[0]}.{name}={value}" for name, value in (parameters or {}).items()]
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), *options,
+        [tool("iverilog"), "-g2012", f"-I{BENCHES}", "-o", str(image), *options,
          *[f"-s{top}" for top in tops], *map(str, design), *map(str, sources)],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr

@@ -26,26 +26,7 @@ module tb_loop #(
     localparam int          MODE_PARK   = 5;
     localparam int          MODE_FAIL   = 6;
 
-    logic        rst_n;
-    logic        clk_free;
-    logic        clk_logic;
-    logic [7:0]  arb;
-    logic        swap;
-    logic [1:0]  band;
-    logic [3:0]  coarse;
-    logic [3:0]  fine;
-    logic        load;
-    logic        en;
-    logic        clk_bus;
-    logic        bus_valid;
-    logic        bus_write;
-    logic [7:0]  bus_addr;
-    logic [31:0] bus_wdata;
-    logic [31:0] bus_rdata;
-    logic        locked;
-    logic        lol;
-    logic        ref_lost;
-    logic        cal_fail;
+    `include "ce_logic_nets.svh"
 
     ce_logic #(
         .CTRL_RESET (CTRL_RESET)
