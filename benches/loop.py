@@ -131,20 +131,15 @@ def run_front_fit(work):
     name = "loop_fit_front"
     stop_ps, deck = loop.front_fit_deck(f"{name}.dat")
     deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", "")
-    try:
-        result = spice.run(deck, work, name)
-    except spice.SimulationError as error:
-        # At ff_0p735V_m40C ngspice loses its time step on the code flops'
-        # load toggle, as the div bench does on its clock driver. The deck
-        # runs once more with the div bench's tighter trtol and reltol.
-        if "timestep too small" not in str(error).lower():
-            raise
-        note(f"fit: {name} stopped ({error}); run again with {loop.TIGHT_OPTIONS}, the stopped run's CPU "
-             "time not counted")
-        deck = deck.replace(".options method=trap\n", f".options {loop.TIGHT_OPTIONS}\n")
-        if loop.TIGHT_OPTIONS not in deck:
-            raise
-        result = spice.run(deck, work, name)
+
+    # With the default tolerances ngspice loses its time step at ff_0p735V_m40C
+    # on the code flops' load toggle, as the div bench does on its clock driver,
+    # so the deck runs with the div bench's tighter trtol and reltol.
+    tight = deck.replace(".options method=trap\n", f".options {loop.TIGHT_OPTIONS}\n")
+    if tight == deck:
+        raise loop.LoopError(f"{name}: no options line for {loop.TIGHT_OPTIONS}")
+    deck = tight
+    result = spice.run(deck, work, name)
     data = read(work / f"{name}.dat", loop.FRONT_NODES, stop_ps)
     note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
     return loop.front_fit(data, vdd(), f"own run {name} at this corner"), result.cpu_s

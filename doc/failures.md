@@ -242,13 +242,17 @@ check now counts from the launching edge, found from the bench's own fits (refer
 input to clk_logic), and passes on the recorded ss waveforms. The ss loop has not been rerun with it.
 
 **Front fit stopped at the cold corner.** At ff_0p735V_m40C the loop bench's front fit stopped with "timestep too
-small" 285 ps after the code flops' load toggle, on the load source's branch. The bench runs the deck once more with
-trtol=1 and reltol=1e-4, as the div bench does, and says so in its log.
+small" 285 ps after the code flops' load toggle, on the load source's branch. A second run with trtol=1 and
+reltol=1e-4, as in the div bench, passed, but the sign-off command still voids a run whose output names an ngspice
+error, even one run again. The front fit now uses those tolerances at every corner from the start.
 
-**Co-simulation time reversal at the cold corner.** The settling run at ff_0p735V_m40C stops 46.7 ns in. The
-Icarus shim of d_cosim first warns that XSPICE time is behind its own time, and then reports "time reversal in Icarus
-Shim VPI", which the bench takes as a failed run. No cause or workaround has been found yet, and the lock and static
-phase error rows stay open at ff.
+**Co-simulation time reversal at the cold corner.** The settling run at ff_0p735V_m40C printed five "time reversal
+in Icarus Shim VPI" lines, the first 46.7 ns in, and the bench took them as a failed run. They come when ngspice
+rejects a time point after the Verilog has already run to it. The Verilog keeps its time, ngspice goes on and
+finishes the run, and an input edge after that point reaches the logic up to the step back late (0.21 ps at most
+here). A run now keeps steps back of up to 1 ps as a note with their count and size and is void on a longer one, and
+the loop bench's comparison of every arbiter decision with the logic's input shows any decision lost. The ff settling
+run then locked at the first period.
 
 **Fit window too short at the slow corner.** Code 15 of band 0 leaves the line about 800 ps after its window opens at
 ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The windows are now four reference periods.
