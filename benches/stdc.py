@@ -22,7 +22,7 @@ EXTRA_RUNS      = 2         # only while a seed's bracket straddles the limit
 OFFSET_LIMIT_PS = 1.0
 DECIDE_PS       = 180.0     # arbiter outputs read this long after the later g edge
 MARGIN_PS       = 20.0      # mismatch moves a seed's g edges from the nominal run's
-PARALLEL        = 3         # ngspice processes, one thread each
+PARALLEL        = 2         # ngspice processes, one thread each
 
 # Feedback delay ramp of the nominal run. Windows come every eight periods, so
 # one window's delay is 8 * AMBIGUOUS_RAMP_PS above the one before.

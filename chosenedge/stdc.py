@@ -402,7 +402,7 @@ PAIR_PROBES    = ["v(win)", "v(swap)", "v(g1)", "v(g2)"] + [f"v(q{k})" for k in 
 # Leaf load less the receiver's pick-off input, as on both built leaves of the
 # tree replica
 LEAF_REST = "{0.9375f*kcap - cpick}"
-PICKOFF_F = 0.67e-15
+PICKOFF_F = 0.563e-15
 
 
 

@@ -14,10 +14,10 @@
 * Leaf load less the pick-off stage's input. cpick is the capacitor that gives
 * an ordinary leaf the feedback leaf's delay at the typical corner. It is less
 * than the pick-off input's charge over swing, because most of that charge
-* moves after the mid-supply crossing. The ordinary leaves then arrive 0.8 ps
-* after the built ones at ss_0p665V_125C and 0.6 ps before them at
+* moves after the mid-supply crossing. The ordinary leaves then arrive 0.53 ps
+* after the built ones at ss_0p665V_125C and 0.40 ps before them at
 * ff_0p735V_m40C.
-.param cpick      = 0.67f
+.param cpick      = 0.563f
 .param cleaf_rest = {0.9375f*kcap - cpick}
 
 * -----------------------------------------------------------------------------
@@ -141,10 +141,10 @@ Cleaf_b4z b4z vss {0.9375f*kcap}
 * -----------------------------------------------------------------------------
 * Pick-off stage on the judged leaf, as in the receiver
 * -----------------------------------------------------------------------------
-Nn_pick   pick  leaf  vss vss nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ same as the receiver's pick-off stage
-Np_pick   pick  leaf  vdd vdd pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ same as the receiver's pick-off stage
+Nn_pick   pick  leaf  vss vss nmos_rvt l=20n nfin=11 asej={11*ajfin} adej={11*ajfin} psej={11*pjfin} pdej={11*pjfin}  $ same as the receiver's pick-off stage
+Np_pick   pick  leaf  vdd vdd pmos_rvt l=20n nfin=5  asej={5*ajfin}  adej={5*ajfin}  psej={5*pjfin}  pdej={5*pjfin}   $ same as the receiver's pick-off stage
 Cpick     pick  vss {cwire}
-Nn_dum    vss   pick  vss vss nmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ the receiver's drive stage as a gate load
-Np_dum    vdd   pick  vdd vdd pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ the receiver's drive stage as a gate load
+Nn_dum    vss   pick  vss vss nmos_rvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}  $ the receiver's drive stage as a gate load
+Np_dum    vdd   pick  vdd vdd pmos_rvt l=20n nfin=24 asej={24*ajfin} adej={24*ajfin} psej={24*pjfin} pdej={24*pjfin}  $ the receiver's drive stage as a gate load
 
 .ends ce_tree_replica
