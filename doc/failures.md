@@ -209,8 +209,25 @@ after the source edge, in the middle of the high phase.
 
 **Interchanged offset over its row.** With 4-fin pick-off stages the receivers alone gave 0.97 ps rms over 8 seeds,
 and with 8-fin stages (the most that a leaf's load allows) 0.70 ps, so 20 seeds reach 1.56 ps at tt and 1.88 ps at
-ss against 1.0 ps. The receivers sit ahead of the interchange, so their mismatch is not cancelled. The row stays open
-with both attempts recorded.
+ss against 1.0 ps. The receivers sit ahead of the interchange, so their mismatch is not cancelled.
+
+A sensitivity deck then showed that the rising leaf edge is timed almost wholly by the pick-off n-device's threshold
+over the edge slope (0.038 ps/mV at tt, against 0.0065 ps/mV for the p-device). The third receiver spends the same
+16 fins of gate on an 11n/5p pick-off with a 20n/24p drive stage, and the interchange's pass gates go from 4 to 8
+fins, whose own uncancelled share falls from 0.28 to 0.19 ps rms. The offset is then 1.09 ps at tt, 1.56 ps at ss
+and 0.63 ps at ff over 20 seeds. The row stays open with three attempts recorded, and the receivers now take
+71.7 uW at tt against their 50 uW budget.
+
+**Skewed pick-off stretched the high phase.** An 8n/2p pick-off into a 40-fin drive stage ran the receiver output at
+62 % duty, and its falling edge, on which the edge gate retimes win, came 31 ps late. The pick-off is now a moderate
+11n/5p, and the clock buffer and the interchange's output stages are skewed back, which keeps the line clock at
+49.8 to 50.2 % duty.
+
+**Extreme skew left the pick-off near threshold.** With 8n/1p and 14n/2p the weak p-device still pulled the internal
+node up late in the low phase, which gave 1.7 ps rms and up to 6 ps on one seed. Those sizes were not used.
+
+**Wide pass gates slowed the receivers.** With 12-fin pass gates their load on the receiver outputs raised the
+receivers' share more than the interchange's own share fell, so the pass gates have 8 fins.
 
 ### 8.4 Logic
 
