@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chosenedge import spice, waves
+from chosenedge import loop, spice, waves
 
 # -----------------------------------------------------------------------------
 # Frame
@@ -178,17 +178,25 @@ def preamble():
     """Corner header, leaf netlist and the parents and drivers the leaf list leaves out."""
     text = spice.includes()
     text += f".include {spice.circuit('ce_coarse_line')}\n"
-    if not _netlist_has("ce_clkbuf"):
-        text += f".include {spice.circuit('ce_clkbuf')}\n"
+    for block in ("ce_rx", "ce_clkbuf"):
+        if not _netlist_has(block):
+            text += f".include {spice.circuit(block)}\n"
     return text
 
 
 def _clock(stop_ps):
+    """Reference pulse through the tree's last levels, the receiver and the clock buffer into line_in.
+
+    The receiver and the buffer are skewed against each other, so the line
+    sees the chip's duty cycle only with both in place and a leaf's edge on
+    the receiver."""
     high = HALF_PERIOD_PS - EDGE_PS
     lines = [f"Vclk src_clk 0 pulse(0 {{vdd}} {FIRST_EDGE_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {high:g}p {PERIOD_PS:g}p)"]
-    lines += _inverter("dclk1", "src_clk", "clk_a", 4)
-    lines += _inverter("dclk2", "clk_a", "clk_b", 8)
-    lines += ["Xclkbuf clk_b line_in vdd 0 ce_clkbuf"]
+    lines += [loop.DRIVERS.rstrip(), loop.LEAF_EDGE.rstrip()]
+    lines += ["Xclk_drive src_clk clk_root vdd 0 bench_clock",
+              "Xclk_leaf  clk_root ref vdd 0 bench_leaf_edge",
+              "Xrx        ref ref_rx vdd 0 ce_rx",
+              "Xclkbuf    ref_rx line_in vdd 0 ce_clkbuf"]
     return lines
 
 

@@ -14,13 +14,13 @@
 .subckt ce_fine_line in out f0 f1 f2 f3 b0 b1 vdd vss
 
 * First inverter
-Npa     node  in    vdd   vdd  pmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ equal to the second, so both nodes see one drive
-Nna     node  in    vss   vss  nmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ equal fins, rise and fall matched
+Npa     node  in    vdd   vdd  pmos_rvt l=20n nfin=38 asej={38*ajfin} adej={38*ajfin} psej={38*pjfin} pdej={38*pjfin}  $ equal to the second, so both nodes see one drive
+Nna     node  in    vss   vss  nmos_rvt l=20n nfin=38 asej={38*ajfin} adej={38*ajfin} psej={38*pjfin} pdej={38*pjfin}  $ equal fins, rise and fall matched
 Cnode   node  vss   {cwire}
 
 * Second inverter
-Npb     out   node  vdd   vdd  pmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ sets k_f, fine range over coarse step, to 1.24 at ss
-Nnb     out   node  vss   vss  nmos_rvt l=20n nfin=40 asej={40*ajfin} adej={40*ajfin} psej={40*pjfin} pdej={40*pjfin}  $ equal fins, rise and fall matched
+Npb     out   node  vdd   vdd  pmos_rvt l=20n nfin=38 asej={38*ajfin} adej={38*ajfin} psej={38*pjfin} pdej={38*pjfin}  $ sets k_f, fine range over the mean coarse step, to 1.31 at ss
+Nnb     out   node  vss   vss  nmos_rvt l=20n nfin=38 asej={38*ajfin} adej={38*ajfin} psej={38*pjfin} pdej={38*pjfin}  $ equal fins, rise and fall matched
 Cout    out   vss   {cwire}
 
 * Code buffers

@@ -10,14 +10,17 @@
 .subckt ce_tap_mux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 out vdd vss
 
 * Select complements
-Nsp0    s0b    s0    vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ sixteen clocked inverters
-Nsn0    s0b    s0    vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ sixteen clocked inverters
-Nsp1    s1b    s1    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ eight clocked inverters
-Nsn1    s1b    s1    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ eight clocked inverters
-Nsp2    s2b    s2    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ four clocked inverters
-Nsn2    s2b    s2    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ four clocked inverters
-Nsp3    s3b    s3    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two clocked inverters
-Nsn3    s3b    s3    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ two clocked inverters
+* Each complement is as strong as the code flop's driver of its select. A weak
+* complement let the output edges kick the enables of one polarity only, and
+* the paths through the two inputs of a stage differed by up to 1.5 ps.
+Nsp0    s0b    s0    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s0
+Nsn0    s0b    s0    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s0
+Nsp1    s1b    s1    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s1
+Nsn1    s1b    s1    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s1
+Nsp2    s2b    s2    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s2
+Nsn2    s2b    s2    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s2
+Nsp3    s3b    s3    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s3
+Nsn3    s3b    s3    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s3
 
 * Level 0 (s0), one clocked inverter on every tap
 Na0pd   a0p    t0    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap, as for every tap
@@ -148,10 +151,14 @@ Nd1ne   m3     s3    d1n    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*aj
 Nd1nd   d1n    m2_1  vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 
 * Output stage
+* The pull-down is three fins wider than the pull-up, because the falling
+* edge came 2 ps late through the clocked inverters at ss. With 23 fins the
+* mux, fine line and output buffer together add 0.8 ps to the high time at
+* ss and take 0.5 ps off it at tt.
 Nqp     m4     m3    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ fan-out 3 into the output driver
 Nqn     m4     m3    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ fan-out 3 into the output driver
 Nop     out    m4    vdd    vdd  pmos_rvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}  $ drives the fine line and the retime clock
-Non     out    m4    vss    vss  nmos_rvt l=20n nfin=20 asej={20*ajfin} adej={20*ajfin} psej={20*pjfin} pdej={20*pjfin}  $ drives the fine line and the retime clock
+Non     out    m4    vss    vss  nmos_rvt l=20n nfin=23 asej={23*ajfin} adej={23*ajfin} psej={23*pjfin} pdej={23*pjfin}  $ see above, balances the duty cycle
 
 * Wires
 Cw_a0p    a0p    vss {cwire}

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from chosenedge import line
+from chosenedge import line, spice
 from chosenedge.line import Code, LineError
 
 PS = 1e-12
@@ -391,3 +391,28 @@ def test_select_margins_reject_edges_without_codes():
     same = [(0.0, 500 * PS, Code(0, 3, 0)), (500 * PS, 1000 * PS, Code(0, 3, 5))]
     with pytest.raises(LineError):
         line.select_margins([(480 * PS, 500 * PS, 490 * PS)], same, tap_pair(150.0, 220.0))
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def test_step_deck_feeds_the_line_through_receiver_and_buffer(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt ce_tap_mux a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = line.step_deck(0, "step0.dat").splitlines()
+    instances = {row.split()[0]: row.split() for row in deck if row[:1] == "X"}
+    assert instances["Xrx"][1:3] == ["ref", "ref_rx"]
+    assert instances["Xclkbuf"][1:3] == ["ref_rx", "line_in"]
+    assert instances["Xclk_leaf"][2] == "ref"
+    assert any(row.startswith(".include") and row.endswith("ce_rx.sp") for row in deck)
+
+
+def test_step_deck_needs_the_corner_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
+        line.step_deck(0, "step0.dat")
