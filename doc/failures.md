@@ -179,11 +179,24 @@ at tt. The window is now 40 to 280 ps, and the step deck's stop time follows a 6
 **Select edges outside the taps' low windows.** The new check finds every select edge outside the old or the new
 tap's low window, by 30.5 ps at ss to 122 ps at ff. The six-stage mux (134 ps at ss) and the retime path (116 ps)
 both scale about 1.9 times from ff to ss, so no fixed delay from the mux output keeps the edge inside both windows.
-This is open, and it sets the narrowest pulse (33.1 % at ss, 34.5 % at tt).
+This is open, and it sets the narrowest pulse. A select latch for each pair of mux inputs, open while both of its
+taps are low and delayed by its level, needs a shorter mux first, because the level-3 window at ss spans only 66 to
+104 ps after the later tap's fall.
 
-**Largest coarse step above the mean.** The mux paths differ by up to 1.6 ps a tap, so the largest coarse step is
-5 to 8 % above the mean and the fine range over it is 1.15 to 1.19 against 1.2, although k_f against the mean step
-is 1.24 to 1.28. This is open.
+**Weak select complements.** The s1b to s3b inverters (2 fins for 16 to 48 gate fins) and s0b (4 fins) held their
+enables more weakly than the 6-fin code drivers hold the true selects, so output edges kicked one polarity of enable
+and the two inputs of a mux stage differed by up to 2.6 ps. That made the largest coarse step 5 to 8 % above the mean
+and the fine range over it 1.15 to 1.19 against 1.2, and the slow complements left a dead time that cut pulses. Every
+complement now has 6 fins, and the fine inverters go from 40 to 38 fins for 5 % more fine range. The largest step is
+then 1.9 to 2.7 % above the mean, and the fine range over it is 1.27 to 1.32.
+
+**Mux falling edge late at ss (R27).** The mux, fine line and output buffer stretched a 126.8 ps tap high time to
+129.7 ps at clk_out at ss. The mux's output pull-down goes from 20 to 23 fins, which leaves +0.8 ps at ss and -0.5 ps
+at tt. An 8-fin pull-up with a 24-fin pull-down overcorrected (122.4 ps against 128.7 ps at ss).
+
+**Line bench without the receiver.** Once the receiver and the clock buffer were skewed against each other for the
+phase detector, the line bench's buffer alone ran line_in at 114/136 ps at ss and read a 31.5 % narrowest pulse. The
+bench now drives the line through a leaf edge, the receiver and the clock buffer, as on the chip.
 
 ### 8.3 Phase detector
 
