@@ -253,13 +253,16 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
      - The tap mux added 2.8 % of duty distortion at ss against a 2 % budget.
      - Minor
      - The pass-gate tree became a tree of clocked inverters, every level inverting, so each edge meets as many
-       rising as falling stages. Sizing decks give 1.1 % at ss.
+       rising as falling stages. Sizing decks give 1.1 % at ss. The mux's output pull-down then went from 20 to
+       23 fins, which leaves +0.8 ps of high time at ss and -0.5 ps at tt from mux to clk_out, and the line bench
+       drives the line through the receiver and clock buffer, as on the chip.
      - line bench (min_pulse); mux sizing decks
    * - R28
      - A 3 ps reference edge against the tree's 20 ps edge moved the balance point by 5 ps.
      - Minor
      - Both receivers have the same pick-off stage, and the benches drive the reference with a leaf-like edge,
-       stated in the datasheet.
+       stated in the datasheet. With the third receiver a 3 ps against a 20 ps input edge moves the delay by 6.44 ps
+       at tt (6.55 ps before), so the sensitivity is kept alike on both inputs, not reduced.
      - stdc and loop benches
    * - R29
      - A reference lost while high was not tested, while the divider's keepers are off with the clock high.
