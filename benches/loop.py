@@ -127,18 +127,22 @@ def probe_bands(work):
     raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
 
 
+def tighten(deck, name):
+    """The deck with the div bench's tighter trtol and reltol."""
+    tight = deck.replace(".options method=trap\n", f".options {loop.TIGHT_OPTIONS}\n")
+    if tight == deck:
+        raise loop.LoopError(f"{name}: no options line for {loop.TIGHT_OPTIONS}")
+    return tight
+
+
 def run_front_fit(work):
     name = "loop_fit_front"
     stop_ps, deck = loop.front_fit_deck(f"{name}.dat")
     deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", "")
 
     # With the default tolerances ngspice loses its time step at ff_0p735V_m40C
-    # on the code flops' load toggle, as the div bench does on its clock driver,
-    # so the deck runs with the div bench's tighter trtol and reltol.
-    tight = deck.replace(".options method=trap\n", f".options {loop.TIGHT_OPTIONS}\n")
-    if tight == deck:
-        raise loop.LoopError(f"{name}: no options line for {loop.TIGHT_OPTIONS}")
-    deck = tight
+    # on the code flops' load toggle, as the div bench does on its clock driver.
+    deck = tighten(deck, name)
     result = spice.run(deck, work, name)
     data = read(work / f"{name}.dat", loop.FRONT_NODES, stop_ps)
     note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
@@ -185,8 +189,10 @@ def fits(work, verdict):
 # Runs
 # =============================================================================
 
-def simulate(run, work, leaf_parents):
+def simulate(run, work, leaf_parents, tight=False):
     deck = run.deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(leaf_parents))
+    if tight:
+        deck = tighten(deck, run.name)
     run.devices = loop.deck_devices(deck)
     run.library = loop.deck_library(deck)
     result = spice.run(deck, work, run.name)
@@ -268,7 +274,10 @@ def settle(work, logic, line, front, start, verdict):
              + loop.AFTER_LOCK_PAIRS + MARGIN_PAIRS)
     run = loop.settling_run(work, logic, line, front, start, 2 * pairs, TIME_POINT_PS)
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
-    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"])
+    # With the default tolerances the tt settling run lost its time step on the
+    # swap bridge 131.8 ns in, at a clk_logic edge where every arbiter switched.
+    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"], tight=True)
+    note(f"{run.name}: run with {loop.TIGHT_OPTIONS}")
     inventory(run, TRANSISTOR_SETTLE)
 
     signals = loop.read_vcd(run.vcd)

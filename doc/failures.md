@@ -284,5 +284,9 @@ here). A run now keeps steps back of up to 1 ps as a note with their count and s
 the loop bench's comparison of every arbiter decision with the logic's input shows any decision lost. The ff settling
 run then locked at the first period.
 
+**Settling run lost its time step at tt.** With the third receiver the tt settling run stopped 131.8 ns in with
+"timestep too small" on the swap output's bridge, at a clk_logic edge where every arbiter had switched. The settling
+run now uses trtol=1 and reltol=1e-4 at every corner, as the front fit and the div bench do.
+
 **Fit window too short at the slow corner.** Code 15 of band 0 leaves the line about 800 ps after its window opens at
 ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The windows are now four reference periods.
