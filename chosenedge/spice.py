@@ -23,7 +23,8 @@ FAILED_MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*(?:\([\w.,]+\))?)\s*=?\s*faile
 # run to it: the Verilog keeps its time, so its input edges after that point reach it up to (from - to) late. The run
 # goes on. A step back of at most one picosecond is kept as a note (the loop bench compares every analog decision
 # with the logic's recorded input); a longer one voids the run.
-COSIM_REVERSAL = re.compile(r"^\s*error:\s*time reversal \(([-+\d.eE]+)->([-+\d.eE]+)\) in Icarus Shim VPI!?\s*$",
+# ngspice's two output streams can share a log line, as in "XSPICE 1.Error: time reversal (...)".
+COSIM_REVERSAL = re.compile(r"error:\s*time reversal \(([-+\d.eE]+)->([-+\d.eE]+)\) in Icarus Shim VPI!?\s*$",
                             re.IGNORECASE)
 COSIM_REVERSAL_LIMIT_S = 1e-12
 
@@ -83,7 +84,7 @@ def check_log(log):
     """Raises on a line that voids the run; returns the d_cosim time reversals (seconds) that it keeps."""
     reversals = []
     for line in log.splitlines():
-        reversal = COSIM_REVERSAL.match(line)
+        reversal = COSIM_REVERSAL.search(line)
         if reversal:
             step_back = float(reversal.group(1)) - float(reversal.group(2))
             if not 0 < step_back <= COSIM_REVERSAL_LIMIT_S:

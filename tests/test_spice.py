@@ -29,15 +29,17 @@ def test_fatal_lines_raise():
 
 def test_cosim_reversal_kept_up_to_one_ps():
     log = ("ok\nError: time reversal (4.6712984e-08->4.671278302e-08) in Icarus Shim VPI!\n"
-           "Error: time reversal (7.4206929e-08->7.420689707e-08) in Icarus Shim VPI!\n")
+           "Error: time reversal (7.4206929e-08->7.420689707e-08) in Icarus Shim VPI!\n"
+           "XSPICE 1.Error: time reversal (1.52514144e-07->1.525140725e-07) in Icarus Shim VPI!\n")
     reversals = spice.check_log(log)
-    assert [round(r * 1e15, 1) for r in reversals] == [201.0, 31.9]
+    assert [round(r * 1e15, 1) for r in reversals] == [201.0, 31.9, 71.5]
 
 
 def test_cosim_reversal_too_long_or_forward_raises():
     for line in ("Error: time reversal (4.6714e-08->4.6712e-08) in Icarus Shim VPI!",
                  "Error: time reversal (4.6712e-08->4.6714e-08) in Icarus Shim VPI!",
-                 "Error: time reversal (x->4.6714e-08) in Icarus Shim VPI!"):
+                 "Error: time reversal (x->4.6714e-08) in Icarus Shim VPI!",
+                 "XSPICE 1.Error: time reversal (4.6714e-08->4.6712e-08) in Icarus Shim VPI!"):
         with pytest.raises(spice.SimulationError):
             spice.check_log(f"ok\n{line}\n")
 
