@@ -48,8 +48,8 @@ SWAP_GAP        = 2
 WIN_LAG_PS      = 40.0
 SWAP_LAG_PS     = 450.0
 READ_LAG_PS     = 550.0
-RAMP_HALF_PS    = 7.0
-RAMP_POINTS     = 6
+RAMP_HALF_PS    = 10.5      # seed 2 crosses near -7.7 ps in one orientation at ss
+RAMP_POINTS     = 8
 STDC_MISMATCH   = ("ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_arbiter", "ce_stdc")
 STDC_INSTANCES  = {"xrx_ref": "ce_rx", "xrx_fb": "ce_rx", "xbuf_ref": "ce_clkbuf", "xbuf_fb": "ce_clkbuf",
                    "xic": "ce_interchange", "xeg": "ce_edge_gate", "xstdc": "ce_stdc"}
