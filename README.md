@@ -126,9 +126,9 @@ arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit 827addd (`signoff run signoff/chosenedge.toml` as `.ci/run` runs it, on a clean clone), which ended
-in SIGNOFF FAIL, because the rows lock (at ss and ff) and phase_error (at ff) missed and were not yet in its
-pending list (section 3.2). They are listed now. The final commit was not run through a whole sign-off run.
+run of commit da272a4 (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF FAIL, because the loop bench at tt and ss and the model bench at ss stopped on faults of their own that are mended in the final commit (section 3.2 and 3.5). The final commit
+differs from da272a4 in the log parser's reading of shared log lines, the model's tap deck, `signoff/pending` and
+the documents, and was not run through a whole sign-off run (section 3.8).
 
 ### 3.1 Rows
 
@@ -137,22 +137,22 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 326.3 | 348.5 | 356.3 | line, schematic, band of the band rule (1, 0, 3) |
-| Fine range over the largest coarse step | >= 1.2 | **1.188** | **1.153** | **1.191** | line, schematic |
-| Largest fine step | <= 2.0 ps at ss | 1.92 | 1.82 | 2.23 (not judged) | line, schematic |
-| Narrowest pulse during a code change | >= 35 % | **34.48** | **33.08** | 37.52 | line, schematic, every adjacent code, the carries and the band change |
-| Select-edge margin in both taps' low windows (own row) | >= 0 ps | **-98.8** | **-30.5** | **-122.3** | line, schematic |
-| Interchanged STDC offset, worst of seeds 1 to 20 | <= 1.0 ps | **1.56** | **1.88** | 0.94 | stdc, schematic, delvtrand mismatch |
-| One-orientation STDC offset (stretch) | | 7.79 | 13.79 | 5.38 | stdc, schematic |
-| Lock reached and held | 1 | 1 | **0** (count check, section 3.2) | **error** (section 3.2) | loop, settling run and whole-transistor run |
-| Static phase error at the judged leaf | <= 3.0 ps | 1.83 | 0.46 | **error** | loop, whole-transistor run |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.61 | 1.80 | not measured | loop, settling run |
+| Line range | >= 280 ps | 328.2 | 350.0 | 358.2 | line, schematic, band of the band rule (1, 0, 3) |
+| Fine range over the largest coarse step | >= 1.2 | 1.324 | 1.271 | 1.307 | line, schematic |
+| Largest fine step | <= 2.0 ps at ss | 2.03 (not judged) | 1.92 | 2.36 (not judged) | line, schematic |
+| Narrowest pulse during a code change | >= 35 % | **33.16** | **34.85** | 38.10 | line, schematic, every adjacent code, the carries and the band change |
+| Select-edge margin in both taps' low windows (own row) | >= 0 ps | **-99.2** | **-32.2** | **-107.4** | line, schematic |
+| Interchanged STDC offset, worst of seeds 1 to 20 | <= 1.0 ps | **1.09** | **1.56** | 0.63 | stdc, schematic, delvtrand mismatch |
+| One-orientation STDC offset (stretch) | | 7.79 | 14.99 | 5.38 | stdc, schematic |
+| Lock reached and held | 1 | **0** (stand-in check, read back) | **stopped** | 1 | loop, settling run and whole-transistor run (section 3.2) |
+| Static phase error at the judged leaf | <= 3.0 ps | not made | **stopped** | 1.33 | loop, whole-transistor run (section 3.2) |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.57 (read back) | stopped | 2.33 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
-| Power, replica tree excluded | <= 1000 uW at tt | 625.1 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
-| Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.091 | model, worst of 64 starts, parameters from the corner's block runs |
-| Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.182 | model, worst of 8 |
-| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (6) | 0 (5) | model, 64 initial phases |
-| Tracking bandwidth | <= 5 MHz | 2.03 | 1.24 | 3.47 | model, simulated jitter transfer |
+| Power, replica tree excluded | <= 1000 uW at tt | 641.9 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
+| Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
+| Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.182 | model, worst of 8 (section 3.5) |
+| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (6) | 0 (6) | model, 64 initial phases (section 3.5) |
+| Tracking bandwidth | <= 5 MHz | 2.65 | 1.39 | 3.90 | model, simulated jitter transfer (section 3.5) |
 | Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 17 cases |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 | Added random jitter (stretch) | <= 0.8 ps at ss | | not built | | model |
@@ -179,31 +179,38 @@ transistors made. The next table gives the figures of each run.
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
-| Band and start codes | 1, coarse 7, fine 6 | 0, coarse 2, fine 5 | 3, coarse 9, fine 9 | settling |
-| Feedback from the reference at the start | +124.68 ps | +123.52 ps | +124.38 ps (fit) | settling |
-| Lock declared | 228.4 ns (52 pairs) | 268.5 ns (62 pairs) | stopped at 46.7 ns | settling |
-| Final codes | coarse 1, fine 3 | coarse 8, fine 5 | no figure | settling |
-| Stand-in line in the run against the transistor fit | 157.59 against 157.96 ps | 366.30 against 366.54 ps | no figure | settling |
-| Arbiter decisions the logic missed | 0 of 112 | 0 of 132 | no figure | settling |
-| Settled error at the judged leaf | +1.38 ps | -0.08 ps | no figure | settling |
-| Code dither, deterministic | 1.61 ps | 1.80 ps | not measured | settling |
-| Divider count of 8 | pass | **win after reference edge 3** | no figure | whole-transistor |
-| Filter updates of the right sign | 2 of 2 | 2 of 2 | no figure | whole-transistor |
-| Static phase error at the judged leaf | +1.83 ps | +0.46 ps | no figure | whole-transistor |
-| CPU: fits, settling, whole-transistor | 1081, 2143, 1200 s | 755, 2290, 1245 s | fits 1406 s, settling stopped after about 2100 s | |
+| Band and start codes | 1, coarse 6, fine 11 | no figure | 3, coarse 8, fine 15 | settling |
+| Feedback from the reference at the start | +124.97 ps | no figure | +124.24 ps | settling |
+| Lock declared | 328.4 ns (77 pairs) | no figure | 256.4 ns (59 pairs) | settling |
+| Final codes, first period | coarse 13, fine 3, yes | no figure | coarse 3, fine 9, yes | settling |
+| Stand-in line in the run against the transistor fit | **397.62 against 397.02 ps** | no figure | 177.73 against 177.32 ps | settling |
+| Steps back of the logic (d_cosim), at most | 461, 0.83 ps | no figure | 139, 0.79 ps | settling |
+| Arbiter decisions the logic missed | 0 of 162 | no figure | 0 of 126 | settling |
+| Settled error at the judged leaf | +0.61 ps | no figure | +1.03 ps | settling |
+| Code dither, deterministic | 1.57 ps | no figure | 2.33 ps | settling |
+| Divider count of 8 | not made | no figure | pass | whole-transistor |
+| Arbiter decisions the logic missed | not made | no figure | 0 of 11 | whole-transistor |
+| Filter updates of the right sign | not made | no figure | 2 of 2 | whole-transistor |
+| Static phase error at the judged leaf | not made | no figure | +1.33 ps | whole-transistor |
+| CPU: fits, settling, whole-transistor | not counted | | 715, 2546, 1388 s | |
 
-The ff column comes from `signoff sim signoff/chosenedge.toml loop --corner ff_0p735V_m40C` on the final code, because the
-sign-off run's loop at ff stopped in its front fit with "timestep too small" on the code flops' load toggle. The bench
-now runs that deck once more with trtol=1 and reltol=1e-4, and the front fit passes. The settling run at ff then stops
-46.7 ns in, because the Icarus shim of d_cosim reports a time reversal ("XSPICE time is behind vtime", then "time
-reversal in Icarus Shim VPI"), so neither run gives a figure at ff.
+The tt column is read back from the sign-off run's recorded settling log and waveforms with the final code's log
+parser, because that run's parser stopped on a time reversal report that shared a log line with another stream. Its
+whole-transistor run was not made. At tt the settling run locks at the first period, but its stand-in line runs 0.60 ps
+slower than the transistor fit, over the 0.5 ps that the check allows, because of the logic's steps back under the
+tighter tolerances (section 4). The ss run of the sign-off run stopped on the same kind of shared line and has no
+figure, and a separate run with the mended parser had not finished.
 
-At ss the whole-transistor run counts ten cycles of 8 and judges both updates right, but its count check places win
-after reference edge 3 of its cycle. The check counts reference edges from half a period before each clk_logic rise,
-and at ss clk_logic comes 135 ps after its reference pin edge (49 ps to the line input and 86 ps through the
-divider, from the bench's own fits), so the launching edge fell outside the count. The check now counts from the
-launching edge and passes on that run's recorded waveforms, which is not a sign-off figure. The ss loop has not been
-rerun with it.
+The Icarus shim of d_cosim reports every analog time point that ngspice rejects after the logic has run to it
+("time reversal in Icarus Shim VPI"). The logic keeps its time and the run goes on, so an input edge after such a
+point reaches the logic up to the step back late, and the line stand-in, which shares the logic's instance, moves
+its edges by as much. The runs keep steps back of up to 1 ps as a note with their count and size (table above) and
+are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit and the settling
+run use trtol=1 and reltol=1e-4 at every corner, because with the default tolerances the front fit lost its time step
+at ff on the code flops' load toggle and the settling run at tt on the swap bridge.
+
+The plot shows the tt settling run of the sign-off run of da272a4 (schematic, with the line, divider and code flops
+as stand-ins), read from its recorded waveforms.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -214,15 +221,21 @@ band that the band rule selects, on transistors loaded by the tree. The table gi
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band kept | Coarse step range in the kept band | Fine range |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 15.05 | 19.93 | 26.02 | 32.81 | 1 | 18.94 to 21.61 | 25.68 |
-| ss_0p665V_125C | 21.39 | 29.07 | 38.57 | 49.18 | 0 | 19.88 to 23.02 | 26.55 |
-| ff_0p735V_m40C | 10.76 | 13.85 | 17.59 | 21.76 | 3 | 21.05 to 22.98 | 27.36 |
+| tt_0p70V_25C | 15.09 | 19.98 | 26.10 | 32.90 | 1 | 19.47 to 20.59 | 27.27 |
+| ss_0p665V_125C | 21.45 | 29.18 | 38.84 | 48.17 | 0 | 20.90 to 22.05 | 28.02 |
+| ff_0p735V_m40C | 10.79 | 13.89 | 17.64 | 21.79 | 3 | 21.47 to 22.35 | 29.20 |
 
-All figures are in ps. The fine range over the mean coarse step is 1.28, 1.24 and 1.25, inside the 1.2 to 1.36
-window, but the tap-mux paths differ by up to 1.6 ps a tap, so the largest step is 5 to 8 % above the mean and the row,
-judged against the largest step, is missed. The select edges of the code flops miss both taps' low windows at every
-corner, because the six-stage clocked-inverter mux (134 ps at ss) and the retime path (116 ps) scale by about 1.9
-times from ff to ss. This is the cause of the narrowest pulses of 33.1 % (ss) and 34.5 % (tt).
+All figures are in ps. The select complements of the tap mux are as strong as the code flops' drivers, so the
+largest coarse step is 1.9 to 2.7 % above the mean, and the fine range over it meets its row at every corner.
+The select edges of the code flops still miss both taps' low windows at every corner, because the six-stage
+clocked-inverter mux and the retime path (about 250 ps together at ss) scale by about 1.9 times from ff to ss. The
+narrowest pulses are high times at level-1 and level-2 down steps, 11 to 16 ps shorter than one coarse step accounts
+for, and they miss the row at tt and ss. The largest fine step is above 2.0 ps at tt and ff, where the heavier bands
+in use load each fine unit more. The specification judges that row at the slow corner only, where it was taken to be
+largest, and `signoff/pending` lists the other corners.
+
+The line bench drives line_in through a leaf's edge, the receiver and the clock buffer, because the receiver's
+pick-off stage is skewed for the phase detector and the clock buffer is skewed back.
 
 ![Tuning curves of the line](doc/tuning.png)
 
@@ -233,29 +246,38 @@ threshold with at most 8 pair runs a seed. The table gives its figures over seed
 
 | Corner | Interchanged offset | One orientation | sigma_T | Resolution | Ambiguous point | Detector power | CPU |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1.56 ps (seed 7) | 7.79 ps | 4.95 ps | 0.78 ps | 125.3 ps | 35.7 uW | 1801 s |
-| ss_0p665V_125C | 1.88 ps (seed 7) | 13.79 ps | 6.96 ps | 1.09 ps | 125.3 ps | 31.5 uW | 1656 s |
-| ff_0p735V_m40C | 0.94 ps (seed 7) | 5.38 ps | 3.45 ps | 0.54 ps | 125.3 ps | 41.4 uW | 1782 s |
+| tt_0p70V_25C | 1.09 ps (seed 7) | 7.79 ps | 5.03 ps | 0.79 ps | 126.5 ps | 37.3 uW | 1721 s |
+| ss_0p665V_125C | 1.56 ps (seed 7) | 14.99 ps | 7.06 ps | 1.11 ps | 125.3 ps | 32.9 uW | 1612 s |
+| ff_0p735V_m40C | 0.63 ps (seed 7) | 5.38 ps | 3.59 ps | 0.56 ps | 126.5 ps | 43.4 uW | 1699 s |
 
-sigma_T is the spread of the arbiters' own thresholds under mismatch, not a noise figure. The receivers sit ahead
-of the interchange, so their mismatch is not cancelled, and it sets the interchanged offset. It is above the 2 to
-4 ps budget at tt and ss because the edge gate's side-to-side offset adds to every arbiter.
+sigma_T is the spread of the arbiters' own thresholds under mismatch, not a noise figure. The receivers and the
+interchange's pass gates sit ahead of the swap, so their mismatch is not cancelled, and it sets the interchanged
+offset. The rising leaf edge is timed almost wholly by the pick-off n-device's threshold over the edge slope, so the
+pick-off spends its 16 fins of gate as 11 n-fins and 5 p-fins, with a 20n/24p drive stage and 8-fin pass gates. Three
+receivers have been tried (4-fin and 8-fin even pick-offs, then this one), and the row is met at ff and missed at tt
+and ss. sigma_T is above the 2 to 4 ps budget at tt and ss because the edge gate's side-to-side offset adds to every
+arbiter.
 
 ### 3.5 Model
 
 The model bench measures the line's tap and fine delays, sigma_T from 3 mismatch seeds and the divider's delays at
-its corner, fits the phase-domain model and runs it. No parameter is typed in. The table gives the fitted parameters.
+its corner, fits the phase-domain model and runs it. No parameter is typed in. The model figures come from
+`signoff sim signoff/chosenedge.toml model` at each corner on commit 5a5a0b6, because in the sign-off run the model
+bench stopped at ss on its tap deck (section 4). The table gives the fitted parameters.
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| Coarse steps of bands 0 to 3 (ps) | 15.05, 19.93, 26.03, 32.82 | 21.39, 29.08, 38.62, 49.52 | 10.76, 13.85, 17.59, 21.76 |
-| sigma_T, 3 seeds (ps) | 2.78 | 4.42 | 1.74 |
-| clk_free, clk_logic after the reference (ps) | 38.8, 65.4 | 52.8, 90.1 | 28.8, 48.1 |
-| Loop gain per update | 0.038 to 0.047 | 0.025 to 0.030 | 0.064 to 0.077 |
+| Coarse steps of bands 0 to 3 (ps) | 15.10, 19.99, 26.14, 32.97 | 21.46, 29.20, 39.13, 50.50 | 10.79, 13.89, 17.65, 21.81 |
+| sigma_T, 3 seeds (ps) | 2.35 | 4.19 | 1.68 |
+| clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
+| Loop gain per update | 0.048 to 0.061 | 0.028 to 0.033 | **0.071 to 0.085** |
 | 20 ps step settled within 3 ps (us) | 0.170 | 0.150 | 0.134 |
+| CPU | 677 s | 614 s | 641 s |
 
 The model's sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter
-brackets, so the two differ. The bandwidth row holds with either.
+brackets, so the two differ. At ff the loop gain reaches 0.085 per update with the half-period count of 6, above the
+0.08 that architecture section 3 sets, because the filter gain follows the half-period count only and the smaller sigma_T at ff gives a steeper detector.
+The bandwidth row holds.
 
 ### 3.6 Logic
 
@@ -286,42 +308,41 @@ power-up. The table gives its figures.
 
 | Corner | Restart | clk_free | clk_logic | win rise, fall | Narrowest gated pulse | Power |
 |---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1 | 40.2 ps | 67.8 ps | 59.1, 71.4 ps | 262.2 ps | 15.7 uW |
-| ss_0p665V_125C | 1 | 54.9 ps | 92.0 ps | 81.0, 100.9 ps | 270.0 ps | 13.7 uW |
-| ff_0p735V_m40C | 1 | 29.8 ps | 49.6 ps | 42.0, 50.9 ps | 258.6 ps | 18.3 uW |
+| tt_0p70V_25C | 1 | 40.8 ps | 68.6 ps | 59.4, 72.0 ps | 261.4 ps | 15.7 uW |
+| ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
+| ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 625.1 uW at the lock codes of band 1. Receivers and clock buffers take 55.2 uW against
-their 50 uW budget, because of the 8-fin pick-off stages (stdc bench).
+The power row at tt totals 641.9 uW at the lock codes of band 1. Receivers and clock buffers take
+71.6 uW against their 50 uW budget, because of the wide drive stages and pass gates that the offset asks for
+(stdc bench).
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run, where all 17 bench runs start
-at once on 8 cores.
+The table gives the ngspice CPU time of each bench at each corner in the sign-off run of da272a4, where all bench
+runs start at once on 8 cores and every bench but the loop runs at a lower priority.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| line | 2949 s | 3050 s | 3100 s |
-| stdc | 1801 s | 1656 s | 1782 s |
-| loop | 4424 s | 4290 s | stopped (fits 1406 s, settling about 2100 s until it stopped, separate run) |
-| model | 563 s | 475 s | 494 s |
-| div | 422 s | 395 s | 473 s |
-| power | 825 s | | |
+| line | 2872 s | 2921 s | 3146 s |
+| stdc | 1721 s | 1612 s | 1699 s |
+| loop | stopped after its settling run | stopped after its settling run | 4649 s |
+| model | 413 s | stopped (tap deck) | 363 s |
+| div | 361 s | 334 s | 387 s |
+| power | 726 s | | |
 | logic | under 1 minute, no corner | | |
 
-The whole `.ci/run` took 89.5 minutes (5371 s) on 8 cores on commit 827addd, in which the loop bench at ff stopped
-after its front fit, against a target of 80 minutes. The specification aims CI at 30 minutes. That aim is not met,
-because the two-run loop at three corners alone needs about 220 CPU minutes of BSIM-CMG transient on this
-kit, and the line bench another 50 minutes a corner.
+The whole `.ci/run` took 81.1 minutes (4868 s) on 8 cores on commit da272a4, against a target of 80 minutes, with three model runs and a loop run of the final code sharing the machine for its last 35 minutes and with the loop bench at tt and ss stopped after their settling runs. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners
+alone needs about 200 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 50 minutes a corner.
 
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
-rows still open are the interchanged STDC offset at tt and ss, the fine range over the largest coarse step and the
-narrowest pulse (both caused by the tap mux's path spread and select timing), the project's own select-edge row, the
-model agreement after a 20 ps step and the flow rows. The lock row missed at ss in the sign-off run, where the whole-transistor
-run's count check was off by one edge (mended, not rerun), and lock and the static phase error are open at ff, where the settling run stops on
-a co-simulation time reversal (section 3.2). The fine range over the largest coarse step and the narrowest pulse were
-met by the first line, which had no junction areas, and are missed by the line re-centred with them.
+rows still open are lock at tt, where the settling run's line stand-in moves by up to 0.6 ps with the logic's steps
+back in the shared d_cosim instance, the interchanged STDC offset at tt and ss, the narrowest pulse at tt and ss and
+the project's own select-edge row (both set by the select timing of the tap mux), the model agreement after a 20 ps
+step and the flow rows. Lock and the static phase error at ss have no figure from the sign-off run, whose log parser
+stopped on a time reversal report sharing a log line with another stream. Beside them stand the CPU budgets of the
+line and loop benches, sigma_T, the receivers' power, the loop gain at ff and the fine step at tt and ff.
 
 ## 5. Design rules
 

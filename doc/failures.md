@@ -286,7 +286,25 @@ run then locked at the first period.
 
 **Settling run lost its time step at tt.** With the third receiver the tt settling run stopped 131.8 ns in with
 "timestep too small" on the swap output's bridge, at a clk_logic edge where every arbiter had switched. The settling
-run now uses trtol=1 and reltol=1e-4 at every corner, as the front fit and the div bench do.
+run now uses trtol=1 and reltol=1e-4 at every corner, as the front fit and the div bench do. With them ngspice
+rejects many more time points after the logic has run to them: the tt settling run of the sign-off run stepped the
+logic back 461 times (at most 0.83 ps), which moved the stand-in line's edges by +0.6 ps, and the run failed its
+stand-in check (0.60 ps against 0.5 ps) although it locked at the first period. At ff the same tolerances gave 139
+steps back and a stand-in within 0.41 ps. This is open. The line and divider stand-ins need a d_cosim instance of
+their own, apart from the logic (stand_ins_apart).
+
+**Time reversal on a shared log line.** The ss settling run of the sign-off run wrote one time reversal as
+"XSPICE 1.Error: time reversal ...", because ngspice's two output streams shared the line, and the log parser, which
+read such lines only from their start, took it as a failed run. The parser now finds the report anywhere in a line,
+with a test.
 
 **Fit window too short at the slow corner.** Code 15 of band 0 leaves the line about 800 ps after its window opens at
 ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The windows are now four reference periods.
+
+**Model tap deck too short at ss.** The power-up edge held the late taps high in the heaviest band at ss_0p665V_125C,
+so the first clean line edge reached tap 15 only 1.37 ns in, after the deck had stopped, and the model bench failed
+with "no edge after the first reached tap 15". The tap deck now runs one period longer.
+
+**Model STDC ramp too narrow with the third receiver.** At ss_0p665V_125C seed 2 crosses near -7.7 ps in one
+orientation, at the edge of the model's 7 ps delay ramp, so that orientation showed no count of the other sign and
+the fit stopped. The ramp now spans 10.5 ps each side in 8 points.
