@@ -199,7 +199,10 @@ parser, because that run's parser stopped on a time reversal report that shared 
 whole-transistor run was not made. At tt the settling run locks at the first period, but its stand-in line runs 0.60 ps
 slower than the transistor fit, over the 0.5 ps that the check allows, because of the logic's steps back under the
 tighter tolerances (section 4). The ss run of the sign-off run stopped on the same kind of shared line and has no
-figure, and a separate run with the mended parser had not finished.
+figure. A single-corner run of commit 25c8886 with the mended parser locks at ss at the first period (coarse 7,
+fine 10, settled error -0.25 ps, 0 of 148 decisions missed), but its stand-in line runs 1.30 ps faster than the fit
+and its start lands at +122.26 ps, so both checks fail, after 263 steps back of up to 0.69 ps. Its whole-transistor
+run did not finish.
 
 The Icarus shim of d_cosim reports every analog time point that ngspice rejects after the logic has run to it
 ("time reversal in Icarus Shim VPI"). The logic keeps its time and the run goes on, so an input edge after such a
