@@ -17,7 +17,6 @@ from chosenedge import loop, spice, waves
 # -----------------------------------------------------------------------------
 PERIOD_PS        = 250.0
 HALF_PERIOD_PS   = 125.0
-EDGE_PS          = 15.0
 RAMP_PS          = 100.0     # supply ramp at start-up
 FIRST_EDGE_PS    = 300.0     # first rising edge of the clock source
 CODE_EDGE_PS     = 15.0      # code and load source edges
@@ -190,14 +189,9 @@ def _clock(stop_ps):
     The receiver and the buffer are skewed against each other, so the line
     sees the chip's duty cycle only with both in place and a leaf's edge on
     the receiver."""
-    high = HALF_PERIOD_PS - EDGE_PS
-    lines = [f"Vclk src_clk 0 pulse(0 {{vdd}} {FIRST_EDGE_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {high:g}p {PERIOD_PS:g}p)"]
-    lines += [loop.DRIVERS.rstrip(), loop.LEAF_EDGE.rstrip()]
-    lines += ["Xclk_drive src_clk clk_root vdd 0 bench_clock",
-              "Xclk_leaf  clk_root ref vdd 0 bench_leaf_edge",
-              "Xrx        ref ref_rx vdd 0 ce_rx",
-              "Xclkbuf    ref_rx line_in vdd 0 ce_clkbuf"]
-    return lines
+    return [loop.DRIVERS.rstrip(), loop.reference_source(FIRST_EDGE_PS, through_tree=True).rstrip(),
+            "Xrx        ref ref_rx vdd 0 ce_rx",
+            "Xclkbuf    ref_rx line_in vdd 0 ce_clkbuf"]
 
 
 def _path(code_nets, retime):

@@ -12,7 +12,7 @@
 * Select complements
 * Each complement is as strong as the code flop's driver of its select. A weak
 * complement let the output edges kick the enables of one polarity only, and
-* the paths through the two inputs of a stage differed by up to 1.5 ps.
+* the paths through the two inputs of a stage differed.
 Nsp0    s0b    s0    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s0
 Nsn0    s0b    s0    vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s0
 Nsp1    s1b    s1    vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as stiff as the code driver on s1
