@@ -310,6 +310,6 @@ orientation, at the edge of the model's 7 ps delay ramp, so that orientation sho
 the fit stopped. The ramp now spans 10.5 ps each side in 8 points.
 
 **Model decks through the receiver.** Driving the model's tap, fine and divider decks through a leaf's edge, the
-receiver and the clock buffer, as the line bench now does, moved every line edge 50 to 130 ps later against the
+receiver and the clock buffer, as the line bench now does, moved every line edge later by the chain's delay against the
 decks' fixed code-change and first-edge times, and the tap fit stopped at every corner. The decks keep their
 two-inverter driver, and the clock path stays open (model_clock_path).
