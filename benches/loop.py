@@ -30,11 +30,10 @@ STAND_IN_LIMIT_PS   = 0.5      # stand-in line against its transistor fit
 MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
 PARALLEL            = 2        # ngspice processes at once
 
-# The adc bridge on the line input fires at its first time point past the
-# threshold. At the settling run's 2 ps step that came 1.0 and 1.8 ps late in
-# two short runs at tt, at different codes, so the mean is taken out and the
-# run checks its own line.
-TIME_POINT_PS       = 1.4
+# The stand-ins' rising edges come through the rising-edge pick, whose wait
+# for a time point the pick check measures at the settling run's step and
+# tolerances; its spread over the check's edges is held to this.
+PICK_SPREAD_PS      = 0.3
 
 TRANSISTOR_SETTLE = ["ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_out_buf",
                      "ce_tree_replica"]
@@ -154,10 +153,24 @@ def bridge_self_check(work):
     name = "bridge_check"
     vvp = loop.compile_verilog([loop.MODELS / "ce_delay_model.v"], loop.bridge_check_verilog(), work, name)
     result = spice.run(loop.bridge_check_deck(vvp.name, data_name=f"{name}.dat"), work, name)
-    data = waves.read_wrdata(work / f"{name}.dat", ["v(in)", "v(out)"])
-    data = {key[2:-1]: (t * 1e12, v) for key, (t, v) in data.items()}
-    recovered = loop.bridge_check_recover(data)
+    recovered = loop.bridge_check_recover(read_check(work / f"{name}.dat"))
     return recovered, result.cpu_s
+
+
+def rise_pick_check(work):
+    """The same delay through the rising-edge pick at the settling run's step and tolerances: its wait per edge."""
+    name = "pick_check"
+    vvp = loop.compile_verilog([loop.MODELS / "ce_delay_model.v"], loop.bridge_check_verilog(name), work, name)
+    deck = loop.bridge_check_deck(vvp.name, loop.SETTLE_STEP_PS, f"{name}.dat", pick=True,
+                                  options=loop.TIGHT_OPTIONS)
+    result = spice.run(deck, work, name)
+    waits = loop.bridge_check_edges(read_check(work / f"{name}.dat"), ("rise",)) - loop.CHECK_DELAY_PS
+    return waits, result.cpu_s
+
+
+def read_check(path):
+    data = waves.read_wrdata(path, ["v(in)", "v(out)"])
+    return {key[2:-1]: (t * 1e12, v) for key, (t, v) in data.items()}
 
 
 def fits(work, verdict):
@@ -168,12 +181,19 @@ def fits(work, verdict):
         line_job = pool.submit(run_line_fit, work, band, tuple(range(16)))
         front, cpu_front = front.result()
         check = pool.submit(bridge_self_check, work)
+        pick = pool.submit(rise_pick_check, work)
         line, cpu_line = line_job.result()
         recovered, cpu_check = check.result()
+        waits, cpu_pick = pick.result()
 
     verdict.check("bridges", abs(recovered - loop.CHECK_DELAY_PS) <= STAND_IN_LIMIT_PS,
                   f"a {loop.CHECK_DELAY_PS} ps Verilog delay comes back as {recovered:.2f} ps once "
                   f"the adc, d_cosim and dac chain ({loop.bridge_delay_ps(loop.CHECK_RAMP_PS):.1f} ps) is taken out")
+    pick_wait = float(np.mean(waits))
+    verdict.check("rise pick", np.ptp(waits) <= PICK_SPREAD_PS and np.min(waits) > -STAND_IN_LIMIT_PS,
+                  f"through the rising-edge pick at a {loop.SETTLE_STEP_PS} ps step the same delay comes back "
+                  f"{np.min(waits):+.2f} to {np.max(waits):+.2f} ps late over {waits.size} rising edges "
+                  f"(spread limit {PICK_SPREAD_PS} ps); the settling run's tables take out {pick_wait:.2f} ps")
     note(f"fit: line band {line.band}, coarse step {line.coarse_step_ps:.2f} ps, fine step "
          f"{line.fine_step_ps:.2f} ps, tap 0 {line.tap_ps[0]:.2f} ps, output edge {line.slew_ps:.1f} ps, "
          f"feedback tail {line.feedback_ps:.1f} ps, leaf tail {line.leaf_ps:.1f} ps ({line.source})")
@@ -182,7 +202,7 @@ def fits(work, verdict):
          f"clk_logic {divider.logic_ps:.1f} ps, win {divider.win_rise_ps:.1f} and {divider.win_fall_ps:.1f} ps, "
          f"win edge {divider.slew_ps:.1f} ps; code flops {front.retime.latency_ps:.1f} ps after the second clock "
          f"fall ({front.divider.source})")
-    return line, front, cpu_probe + cpu_front + cpu_line + cpu_check
+    return line, front, cpu_probe + cpu_front + cpu_line + cpu_check + cpu_pick, pick_wait
 
 
 # =============================================================================
@@ -268,11 +288,11 @@ def stand_in_divider(run, data, front):
              f"{front.divider.win_rise_ps:.2f} ps in the transistor fit")
 
 
-def settle(work, logic, line, front, start, verdict):
+def settle(work, logic, line, front, start, pick_wait, verdict):
     coarse_lock, fine_lock = loop.first_alignment(line, front.input_ps)
     pairs = (6 + math.ceil(start.fine / 4) + (start.coarse - 1) + 2 * (coarse_lock + 1) + 8 + LOCK_PAIRS
              + loop.AFTER_LOCK_PAIRS + MARGIN_PAIRS)
-    run = loop.settling_run(work, logic, line, front, start, 2 * pairs, TIME_POINT_PS)
+    run = loop.settling_run(work, logic, line, front, start, 2 * pairs, pick_wait)
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
     # With the default tolerances the tt settling run lost its time step on the
     # swap bridge 131.8 ns in, at a clk_logic edge where every arbiter switched.
@@ -502,7 +522,7 @@ def behavioural(work):
 
 def transistor(work):
     verdict = Verdict()
-    line, front, cpu_fit = fits(work, verdict)
+    line, front, cpu_fit, pick_wait = fits(work, verdict)
     logic = loop.logic_sources()
     note(f"logic: rtl/ce_logic in d_cosim, {'CTRL_RESET strap' if logic.has_bus else 'first-cut preset ports'}")
 
@@ -512,7 +532,7 @@ def transistor(work):
     note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} coarse steps, "
          f"CTRL 0x{start.ctrl:08x}; the fit puts the feedback {offset:+.2f} ps from the reference")
 
-    settled = settle(work, logic, line, front, start, verdict)
+    settled = settle(work, logic, line, front, start, pick_wait, verdict)
     figure("phase_error_settled_ps", settled["settled"])
     if "dither" in settled:
         figure("dither_pp_ps", settled["dither"])

@@ -1103,6 +1103,23 @@ ADC_DELAY_PS = 1.0
 COSIM_DELAY_PS = 1.0
 
 
+# The adc bridge fires at its first time point past the threshold. At the
+# settling run's 2 ps step the line input crossed it between time points, and
+# the wait was a fixed 1.99 ps at tt and 0.10 ps at ss, set by where the steps
+# fell, which put the stand-in line 0.6 ps slow at tt and 1.3 ps fast at ss.
+# The pick follows the line input up through a steep curve, so that ngspice
+# steps finely across its rise, and falls back slowly, so that its falls add
+# few steps. Its rise feeds the stand-ins' rising edges.
+RISE_PICK = """\
+.subckt bench_rise_pick in out vdd vss
+Bcurve curve vss V = v(vdd, vss) / (1 + exp(-20 * (v(in, vss) - v(vdd, vss) / 2)))
+* 0.05 ps up and 20 ps down with the 0.05 pF node: the fall only has to end before the next rise
+Bfollow out vss I = (v(out, vss) - v(curve, vss)) * (v(curve, vss) > v(out, vss) ? 1 : 0.0025)
+Cpick out vss 0.05p
+.ends bench_rise_pick
+"""
+
+
 def bridge_delay_ps(ramp_ps, time_point_ps=0.0):
     """Delay of the adc, d_cosim and dac chain around a stand-in."""
     return time_point_ps + ADC_DELAY_PS + COSIM_DELAY_PS + ramp_ps / 2
@@ -1329,7 +1346,7 @@ def settling_run(folder, logic, line, front, start, cycles, time_point_ps, reset
     name = "loop_settle"
     stop_ps = reset_ps + cycles * CYCLE_PS
     arb_d = [f"{net}_d" for net in ARBITERS]
-    inputs = ["clk_line_d", "rst_n", "clk_bus"] + arb_d
+    inputs = ["clk_line_d", "clk_rise_d", "rst_n", "clk_bus"] + arb_d
     outputs = ["line_d", "win_d", "swap_d", "done_d"]
 
     top = f"""\
@@ -1344,8 +1361,8 @@ module {name}_top (
     assign swap_d = swap;
 
     ce_retime_model u_retime (.clk(tap), .d({{band, coarse, fine}}), .load(load), .q(codes));
-    ce_div8_model   u_div    (.clk(clk_line_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
-    ce_line_model   u_line   (.in(clk_line_d), .b0(codes[8]), .b1(codes[9]),
+    ce_div8_model   u_div    (.clk(clk_rise_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
+    ce_line_model   u_line   (.in(clk_line_d), .rise(clk_rise_d), .b0(codes[8]), .b1(codes[9]),
                               .s0(codes[4]), .s1(codes[5]), .s2(codes[6]), .s3(codes[7]),
                               .f0(codes[0]), .f1(codes[1]), .f2(codes[2]), .f3(codes[3]),
                               .tap(tap), .out(line_d));
@@ -1398,12 +1415,13 @@ endmodule
               "Xswap_drive swap_cell swap vdd 0 bench_drive",
               "",
               "* Bridges of the stand-ins",
-              "Aclk_adc [line_in rst_n clk_bus] [clk_line_d rst_n_d clk_bus_d] adc_logic",
+              "Xpick     line_in line_rise vdd 0 bench_rise_pick",
+              "Aclk_adc [line_in line_rise rst_n clk_bus] [clk_line_d clk_rise_d rst_n_d clk_bus_d] adc_logic",
               "Aline_dac [line_d] [line_out] dac_line",
               "Awin_dac [win_d] [win] dac_div",
               "Adone_dac [done_d] [done] dac_cell",
               f"Aarb_adc [{' '.join(ARBITERS)}] [{' '.join(arb_d)}] adc_logic",
-              f"Alogic [clk_line_d rst_n_d clk_bus_d {' '.join(arb_d)}] [{' '.join(outputs)}] loop_logic",
+              f"Alogic [clk_line_d clk_rise_d rst_n_d clk_bus_d {' '.join(arb_d)}] [{' '.join(outputs)}] loop_logic",
               f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={COSIM_DELAY_PS:g}e-12']
 
     deck = "\n".join([
@@ -1413,7 +1431,7 @@ endmodule
         SUPPLY,
         reference_source(through_tree=True),
         logic_sources_deck(reset_ps),
-        DRIVERS, LOADS,
+        DRIVERS, LOADS, RISE_PICK,
         "\n".join(analog),
         bridges(line_edge=edge_to_bridge(line.slew_ps), div_edge=edge_to_bridge(front.divider.slew_ps)),
         _control(stop_ps, ["ref", "fb", "leaf", "line_in", "line_out", "win"] + ARBITERS, f"{name}.dat",
@@ -1510,12 +1528,17 @@ CHECK_RAMP_PS = 20.0
 CHECK_STEP_PS = 0.25
 
 
-def bridge_check_deck(vvp_name, step_ps=CHECK_STEP_PS, data_name="bridge_check.dat"):
+def bridge_check_deck(vvp_name, step_ps=CHECK_STEP_PS, data_name="bridge_check.dat", pick=False,
+                      options="method=trap"):
+    """The check deck; with pick the adc reads the rising-edge pick, as the settling run's stand-ins do."""
+    adc_in = "pick" if pick else "in"
     return "\n".join([
         "* bridge_check -- known Verilog delay through the bridges",
+        "Vdd vdd 0 0.7",
         "Vin in 0 pulse(0 0.7 100p 15p 15p 110p 250p)",
         "Rin in 0 1k",
-        "Ain_adc [in] [in_d] adc_check",
+        RISE_PICK + "Xpick in pick vdd 0 bench_rise_pick" if pick else "",
+        f"Ain_adc [{adc_in}] [in_d] adc_check",
         f"Adelay [in_d] [out_d] delay_model",
         f'.model delay_model d_cosim simulation="ivlng" sim_args=["{vvp_name}"] delay={COSIM_DELAY_PS:g}e-12',
         "Aout_dac [out_d] [out] dac_check",
@@ -1524,14 +1547,15 @@ def bridge_check_deck(vvp_name, step_ps=CHECK_STEP_PS, data_name="bridge_check.d
         f"fall_delay={ADC_DELAY_PS:g}e-12",
         f".model dac_check dac_bridge out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 "
         f"t_rise={CHECK_RAMP_PS:g}e-12 t_fall={CHECK_RAMP_PS:g}e-12",
-        _control(3000.0, ["in", "out"], data_name, step_ps),
+        _control(3000.0, ["in", "out"], data_name, step_ps).replace(".options method=trap\n",
+                                                                     f".options {options}\n"),
         ".end", ""])
 
 
-def bridge_check_verilog():
+def bridge_check_verilog(name="bridge_check"):
     return f"""\
 `timescale 1ps/1fs
-module bridge_check_top (
+module {name}_top (
     input  wire in_d,
     output wire out_d
 );
@@ -1541,12 +1565,12 @@ endmodule
 """
 
 
-def bridge_check_recover(data, level=0.35):
-    """Mean Verilog delay recovered from the analog edges of the check run, both edges."""
+def bridge_check_edges(data, directions=("rise", "fall"), level=0.35):
+    """Verilog delay recovered from each pair of analog edges of the check run."""
     t_in, v_in = data["in"]
     t_out, v_out = data["out"]
     found = []
-    for direction in ("rise", "fall"):
+    for direction in directions:
         entries = waves.crossings(t_in, v_in, level, direction)
         exits = waves.crossings(t_out, v_out, level, direction)
         if entries.size < 3 or exits.size < 3:
@@ -1554,10 +1578,15 @@ def bridge_check_recover(data, level=0.35):
         for entry in entries:
             later = exits[exits > entry]
             if later.size and later[0] - entry < PERIOD_PS / 2:
-                found.append(later[0] - entry)
-    if len(found) < 6:
+                found.append(later[0] - entry - bridge_delay_ps(CHECK_RAMP_PS))
+    if len(found) < 3 * len(directions):
         raise LoopError("the bridge check pairs too few edges")
-    return float(np.mean(found)) - bridge_delay_ps(CHECK_RAMP_PS)
+    return np.array(found)
+
+
+def bridge_check_recover(data, level=0.35):
+    """Mean Verilog delay recovered from the analog edges of the check run, both edges."""
+    return float(np.mean(bridge_check_edges(data, level=level)))
 
 
 # =============================================================================
@@ -1590,7 +1619,7 @@ module {name}_top (
     ce_stdc_model   u_stdc    (.a(ref_rx), .b(fb_rx), .swap(swap), .win(win), .q(arb));
     ce_div8_model   u_div     (.clk(line_in), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win));
     ce_retime_model u_retime  (.clk(tap), .d({{band, coarse, fine}}), .load(load), .q(codes));
-    ce_line_model   u_line    (.in(line_in), .b0(codes[8]), .b1(codes[9]),
+    ce_line_model   u_line    (.in(line_in), .rise(line_in), .b0(codes[8]), .b1(codes[9]),
                                .s0(codes[4]), .s1(codes[5]), .s2(codes[6]), .s3(codes[7]),
                                .f0(codes[0]), .f1(codes[1]), .f2(codes[2]), .f3(codes[3]),
                                .tap(tap), .out(line_out));

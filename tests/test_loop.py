@@ -596,6 +596,26 @@ def test_bridge_chain_in_plain_xspice(tmp_path):
     assert loop.bridge_check_recover(data) == pytest.approx(loop.CHECK_DELAY_PS, abs=0.5)
 
 
+def pick_waits(tmp_path, pick):
+    from chosenedge import spice, waves
+    name = "pick_check" if pick else "plain_check"
+    vvp = loop.compile_verilog([loop.MODELS / "ce_delay_model.v"], loop.bridge_check_verilog(name), tmp_path,
+                               name)
+    spice.run(loop.bridge_check_deck(vvp.name, loop.SETTLE_STEP_PS, f"{name}.dat", pick=pick,
+                                     options=loop.TIGHT_OPTIONS), tmp_path, name)
+    data = waves.read_wrdata(tmp_path / f"{name}.dat", ["v(in)", "v(out)"])
+    data = {key[2:-1]: (t * 1e12, v) for key, (t, v) in data.items()}
+    return loop.bridge_check_edges(data, ("rise",)) - loop.CHECK_DELAY_PS
+
+
+def test_rise_pick_brings_the_adc_wait_under_a_third_of_a_picosecond(tmp_path):
+    """At the settling run's step the plain adc waits most of a step; through the pick, a fraction of one."""
+    plain = pick_waits(tmp_path, pick=False)
+    picked = pick_waits(tmp_path, pick=True)
+    assert np.max(np.abs(plain)) > 0.5
+    assert np.all(picked >= 0.0) and np.all(picked <= 0.3)
+
+
 # -----------------------------------------------------------------------------
 # Logic wrapper
 # -----------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 
 module ce_line_model (
     input  wire in,
+    input  wire rise,
     input  wire b0, b1,
     input  wire s0, s1, s2, s3,
     input  wire f0, f1, f2, f3,
@@ -44,16 +45,23 @@ module ce_line_model (
     // Codes are read when the edge enters the line, and an edge that meets an
     // unknown code is dropped because the next edge restores the level. The
     // test is a reduction, since $isunknown gave 1 for known bits in Icarus.
-    always @(in) begin
-        if ((^{b1, b0, s3, s2, s1, s0, f3, f2, f1, f0, in}) !== 1'bx) begin
-            band   = {b1, b0};
-            coarse = gray_to_binary({s3, s2, s1, s0});
-            fine   = {f3, f2, f1, f0};
-            to_tap = tap_ps[band * 16 + coarse];
-            to_out = to_tap + fine_ps[band * 16 + fine];
-            tap <= #(to_tap) in;
-            out <= #(to_out) in;
+    // Rising edges come from rise, which the settling run takes from a finely
+    // stepped pick of the line input, and falling edges from in.
+    task launch(input level);
+        begin
+            if ((^{b1, b0, s3, s2, s1, s0, f3, f2, f1, f0}) !== 1'bx) begin
+                band   = {b1, b0};
+                coarse = gray_to_binary({s3, s2, s1, s0});
+                fine   = {f3, f2, f1, f0};
+                to_tap = tap_ps[band * 16 + coarse];
+                to_out = to_tap + fine_ps[band * 16 + fine];
+                tap <= #(to_tap) level;
+                out <= #(to_out) level;
+            end
         end
-    end
+    endtask
+
+    always @(posedge rise) launch(1'b1);
+    always @(negedge in)   launch(1'b0);
 
 endmodule
