@@ -128,7 +128,7 @@ def probe_bands(work):
 
 def tighten(deck, name):
     """The deck with the div bench's tighter trtol and reltol."""
-    tight = deck.replace(".options method=trap\n", f".options {loop.TIGHT_OPTIONS}\n")
+    tight = deck.replace(f".options {loop.OPTIONS}\n", f".options {loop.TIGHT_OPTIONS}\n")
     if tight == deck:
         raise loop.LoopError(f"{name}: no options line for {loop.TIGHT_OPTIONS}")
     return tight

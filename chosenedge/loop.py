@@ -1297,7 +1297,10 @@ def logic_sources_deck(reset_ps):
         "Vclk_bus clk_bus 0 pulse(0 {vdd} 2500p 20p 20p 4980p 10000p)"])
 
 
-TIGHT_OPTIONS = "method=trap trtol=1 reltol=1e-4"
+# KLU took 16 % less CPU than the default sparse solver on the first 4 ns of
+# the tt settling deck; it breaks only .noise, which no loop deck runs.
+OPTIONS = "method=trap klu"
+TIGHT_OPTIONS = "method=trap klu trtol=1 reltol=1e-4"
 
 
 def _control(stop_ps, vectors, data_name, step_ps=1, stop_node=None):
@@ -1306,7 +1309,7 @@ def _control(stop_ps, vectors, data_name, step_ps=1, stop_node=None):
     saves = " ".join(f"v({vector})" for vector in vectors)
     stop = f"stop when v({stop_node}) > 0.35\n" if stop_node else ""
     return f"""\
-.options method=trap
+.options {OPTIONS}
 .control
 save {saves}
 {stop}tran {step_ps:g}p {stop_ps / 1000:g}n 0 {step_ps:g}p
@@ -1529,7 +1532,7 @@ CHECK_STEP_PS = 0.25
 
 
 def bridge_check_deck(vvp_name, step_ps=CHECK_STEP_PS, data_name="bridge_check.dat", pick=False,
-                      options="method=trap"):
+                      options=OPTIONS):
     """The check deck; with pick the adc reads the rising-edge pick, as the settling run's stand-ins do."""
     adc_in = "pick" if pick else "in"
     return "\n".join([
@@ -1547,7 +1550,7 @@ def bridge_check_deck(vvp_name, step_ps=CHECK_STEP_PS, data_name="bridge_check.d
         f"fall_delay={ADC_DELAY_PS:g}e-12",
         f".model dac_check dac_bridge out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 "
         f"t_rise={CHECK_RAMP_PS:g}e-12 t_fall={CHECK_RAMP_PS:g}e-12",
-        _control(3000.0, ["in", "out"], data_name, step_ps).replace(".options method=trap\n",
+        _control(3000.0, ["in", "out"], data_name, step_ps).replace(f".options {OPTIONS}\n",
                                                                      f".options {options}\n"),
         ".end", ""])
 

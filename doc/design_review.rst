@@ -181,8 +181,10 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
        explains the 5.7 ps gap between the settling and ten-cycle runs.
      - Serious
      - The bridge chain is taken out of the tables, and the settling run measures its own line delay at its final
-       codes against the transistor fit.
-     - loop bench (stand-in check within 0.5 ps); bridge test with a known Verilog delay
+       codes against the transistor fit. The stand-ins' rising edges come through a finely stepped pick of the line
+       input, whose wait for a time point the bench measures at the run's step and tolerances.
+     - loop bench (stand-in check within 0.5 ps, pick check); bridge test with a known Verilog delay; pick test in
+       ``tests/test_loop.py``
    * - R17
      - The ten-cycle run reset the filter and started saturated, so no code could move and its error was the
        stand-in's, not the loop's.

@@ -288,10 +288,20 @@ run then locked at the first period.
 "timestep too small" on the swap output's bridge, at a clk_logic edge where every arbiter had switched. The settling
 run now uses trtol=1 and reltol=1e-4 at every corner, as the front fit and the div bench do. With them ngspice
 rejects many more time points after the logic has run to them: the tt settling run of the sign-off run stepped the
-logic back 461 times (at most 0.83 ps), which moved the stand-in line's edges by +0.6 ps, and the run failed its
-stand-in check (0.60 ps against 0.5 ps) although it locked at the first period. At ff the same tolerances gave 139
-steps back and a stand-in within 0.41 ps. This is open. The line and divider stand-ins need a d_cosim instance of
-their own, apart from the logic (stand_ins_apart).
+logic back 461 times (at most 0.83 ps), and the run failed its stand-in check (0.60 ps against 0.5 ps) although it
+locked at the first period. The steps back were first taken for the cause; the next note gives the one found in the
+waveforms.
+
+**Stand-in line off by the adc bridge's wait.** The settling run's stand-in line took its input edge from an adc
+bridge, which fires at ngspice's first time point past its threshold. At the run's 2 ps step the line input crossed
+the threshold between time points that fell at the same place in every period, so the wait was a fixed 1.99 ps in the
+tt settling run of the sign-off run of da272a4 and 0.10 ps in the ss run of 25c8886 (read from their recorded
+waveforms), against the 1.4 ps that the tables took out. That put the stand-in 0.60 ps slow at tt and 1.30 ps fast at
+ss, the size of both failed stand-in checks, and left the ss run's start 2.7 ps short of half a period. The
+stand-ins' rising edges now come through a pick of the line input that rises along a steep curve, so that ngspice
+steps finely across its rise, and the bench measures the pick's wait at the run's step and tolerances (0.13 ps in a
+plain deck, with a test) instead of typing it. The line and divider stand-ins still share the logic's d_cosim
+instance (stand_ins_apart).
 
 **Time reversal on a shared log line.** The ss settling run of the sign-off run wrote one time reversal as
 "XSPICE 1.Error: time reversal ...", because ngspice's two output streams shared the line, and the log parser, which
