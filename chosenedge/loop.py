@@ -1297,10 +1297,8 @@ def logic_sources_deck(reset_ps):
         "Vclk_bus clk_bus 0 pulse(0 {vdd} 2500p 20p 20p 4980p 10000p)"])
 
 
-# KLU took 16 % less CPU than the default sparse solver on the first 4 ns of
-# the tt settling deck; it breaks only .noise, which no loop deck runs.
-OPTIONS = "method=trap klu"
-TIGHT_OPTIONS = "method=trap klu trtol=1 reltol=1e-4"
+OPTIONS = "method=trap"
+TIGHT_OPTIONS = "method=trap trtol=1 reltol=1e-4"
 
 
 def _control(stop_ps, vectors, data_name, step_ps=1, stop_node=None):

@@ -303,6 +303,11 @@ steps finely across its rise, and the bench measures the pick's wait at the run'
 plain deck, with a test) instead of typing it. The line and divider stand-ins still share the logic's d_cosim
 instance (stand_ins_apart).
 
+**KLU solver tried for the loop decks.** The first 4 ns of the tt settling deck took 16 % less CPU with ngspice's
+KLU solver than with its default, but over whole settling runs at ss and ff the CPU time per simulated nanosecond was
+the same within 2 %, and the tt front fit lost its time step 4.2 ns in on the code flops' load source. The loop decks
+keep the default solver.
+
 **Time reversal on a shared log line.** The ss settling run of the sign-off run wrote one time reversal as
 "XSPICE 1.Error: time reversal ...", because ngspice's two output streams shared the line, and the log parser, which
 read such lines only from their start, took it as a failed run. The parser now finds the report anywhere in a line,
