@@ -126,9 +126,12 @@ arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit da272a4 (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF FAIL, because the loop bench at tt and ss and the model bench at ss stopped on faults of their own that are mended in the final commit (section 3.2 and 3.5). The final commit
-differs from da272a4 in the log parser's reading of shared log lines, the model's tap deck, `signoff/pending` and
-the documents, and was not run through a whole sign-off run (section 3.8).
+run of commit da272a4 (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF FAIL, because the loop
+bench at tt and ss and the model bench at ss stopped on faults of their own that are mended in the final commit
+(section 3.2 and 3.5). The loop figures come from single-corner runs of commit c60db63 (`signoff sim ... loop
+--corner`), whose loop decks are those of the final commit. The final commit differs from da272a4 in the log parser's
+reading of shared log lines, the model's tap deck, the loop bench's rising-edge pick, `signoff/pending` and the
+documents (section 3.8).
 
 ### 3.1 Rows
 
@@ -144,9 +147,9 @@ The table gives every row of the specification at every corner. A figure in bold
 | Select-edge margin in both taps' low windows (own row) | >= 0 ps | **-99.2** | **-32.2** | **-107.4** | line, schematic |
 | Interchanged STDC offset, worst of seeds 1 to 20 | <= 1.0 ps | **1.09** | **1.56** | 0.63 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 7.79 | 14.99 | 5.38 | stdc, schematic |
-| Lock reached and held | 1 | **0** (stand-in check, read back) | **stopped** | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | not made | **stopped** | 1.33 | loop, whole-transistor run (section 3.2) |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.57 (read back) | stopped | 2.33 | loop, settling run |
+| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run, runs of c60db63 (section 3.2) |
+| Static phase error at the judged leaf | <= 3.0 ps | 0.54 | 0.03 | 0.90 | loop, whole-transistor run, runs of c60db63 (section 3.2) |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.59 | 0.05 | 2.32 | loop, settling run, runs of c60db63 |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
 | Power, replica tree excluded | <= 1000 uW at tt | 641.9 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
 | Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
@@ -175,44 +178,42 @@ the sign of every filter update and the static error at the judged leaf against 
 
 The bench checks that the stand-in line's delay in the run matches the transistor fit within 0.5 ps, that a known
 Verilog delay comes back through the bridges within 0.5 ps, and that the logic saw every arbiter decision that the
-transistors made. The next table gives the figures of each run.
+transistors made. The next table gives the figures of each run, from single-corner runs of commit c60db63 (schematic, with the line,
+divider and code flops as stand-ins in the settling run and nothing behavioural but the logic in the whole-transistor
+run).
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
-| Band and start codes | 1, coarse 6, fine 11 | no figure | 3, coarse 8, fine 15 | settling |
-| Feedback from the reference at the start | +124.97 ps | no figure | +124.24 ps | settling |
-| Lock declared | 328.4 ns (77 pairs) | no figure | 256.4 ns (59 pairs) | settling |
-| Final codes, first period | coarse 13, fine 3, yes | no figure | coarse 3, fine 9, yes | settling |
-| Stand-in line in the run against the transistor fit | **397.62 against 397.02 ps** | no figure | 177.73 against 177.32 ps | settling |
-| Steps back of the logic (d_cosim), at most | 461, 0.83 ps | no figure | 139, 0.79 ps | settling |
-| Arbiter decisions the logic missed | 0 of 162 | no figure | 0 of 126 | settling |
-| Settled error at the judged leaf | +0.61 ps | no figure | +1.03 ps | settling |
-| Code dither, deterministic | 1.57 ps | no figure | 2.33 ps | settling |
-| Divider count of 8 | not made | no figure | pass | whole-transistor |
-| Arbiter decisions the logic missed | not made | no figure | 0 of 11 | whole-transistor |
-| Filter updates of the right sign | not made | no figure | 2 of 2 | whole-transistor |
-| Static phase error at the judged leaf | not made | no figure | +1.33 ps | whole-transistor |
-| CPU: fits, settling, whole-transistor | not counted | | 715, 2546, 1388 s | |
+| Band and start codes | 1, coarse 6, fine 11 | 0, coarse 13, fine 6 | 3, coarse 8, fine 15 | settling |
+| Feedback from the reference at the start | -124.85 ps | +123.98 ps | +124.59 ps | settling |
+| Lock declared | 328.4 ns (77 pairs) | 300.5 ns (70 pairs) | 260.4 ns (60 pairs) | settling |
+| Final codes, first period | coarse 13, fine 3, yes | coarse 7, fine 9, yes | coarse 3, fine 10, yes | settling |
+| Stand-in line in the run against the transistor fit | 397.21 against 397.02 ps | 357.26 against 357.20 ps | 175.14 against 175.10 ps | settling |
+| Arbiter decisions the logic missed | 0 of 162 | 0 of 148 | 0 of 128 | settling |
+| Settled error at the judged leaf | +0.14 ps | +0.20 ps | +1.32 ps | settling |
+| Code dither, deterministic | 1.59 ps | 0.05 ps | 2.32 ps | settling |
+| Divider count of 8 | pass | pass | pass | whole-transistor |
+| Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
+| Filter updates of the right sign | 4 of 4 | 4 of 4 | 2 of 2 | whole-transistor |
+| Static phase error at the judged leaf | +0.54 ps | +0.03 ps | +0.90 ps | whole-transistor |
+| CPU: fits, settling, whole-transistor | 806, 3603, 1172 s | 647, 2966, 1260 s | 950, 3311, 1180 s | |
 
-The tt column is read back from the sign-off run's recorded settling log and waveforms with the final code's log
-parser, because that run's parser stopped on a time reversal report that shared a log line with another stream. Its
-whole-transistor run was not made. At tt the settling run locks at the first period, but its stand-in line runs 0.60 ps
-slower than the transistor fit, over the 0.5 ps that the check allows, because of the logic's steps back under the
-tighter tolerances (section 4). The ss run of the sign-off run stopped on the same kind of shared line and has no
-figure. A single-corner run of commit 25c8886 with the mended parser locks at ss at the first period (coarse 7,
-fine 10, settled error -0.25 ps, 0 of 148 decisions missed), but its stand-in line runs 1.30 ps faster than the fit
-and its start lands at +122.26 ps, so both checks fail, after 263 steps back of up to 0.69 ps. Its whole-transistor
-run did not finish.
+At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
+(1.81, 1.87 and 1.93 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
+threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt and 0.10 ps at ss, which put the
+stand-in line 0.60 ps slow and 1.30 ps fast in earlier runs. The stand-ins' rising edges now come through a pick of
+the line input that rises along a steep curve, so that ngspice steps finely across it; the bench measures its wait
+at the run's step and tolerances (0.13 ps, every corner) and takes it out of the tables. The falling edges keep the
+plain bridge, and the detector reads only rising edges.
 
 The Icarus shim of d_cosim reports every analog time point that ngspice rejects after the logic has run to it
 ("time reversal in Icarus Shim VPI"). The logic keeps its time and the run goes on, so an input edge after such a
-point reaches the logic up to the step back late, and the line stand-in, which shares the logic's instance, moves
-its edges by as much. The runs keep steps back of up to 1 ps as a note with their count and size (table above) and
-are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit and the settling
-run use trtol=1 and reltol=1e-4 at every corner, because with the default tolerances the front fit lost its time step
-at ff on the code flops' load toggle and the settling run at tt on the swap bridge.
+point reaches the logic up to the step back late. The runs keep steps back of up to 1 ps as a note with their count
+and size and are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit and
+the settling run use trtol=1 and reltol=1e-4 at every corner, because with the default tolerances the front fit lost
+its time step at ff on the code flops' load toggle and the settling run at tt on the swap bridge.
 
-The plot shows the tt settling run of the sign-off run of da272a4 (schematic, with the line, divider and code flops
+The plot shows the tt settling run of the single-corner run of c60db63 (schematic, with the line, divider and code flops
 as stand-ins), read from its recorded waveforms.
 
 ![Settling run at the typical corner](doc/lock.png)
@@ -328,7 +329,7 @@ runs start at once on 8 cores and every bench but the loop runs at a lower prior
 |---|---|---|---|
 | line | 2872 s | 2921 s | 3146 s |
 | stdc | 1721 s | 1612 s | 1699 s |
-| loop | stopped after its settling run | stopped after its settling run | 4649 s |
+| loop | 5581 s (run of c60db63) | 4873 s (run of c60db63) | 5441 s (run of c60db63) |
 | model | 413 s | stopped (tap deck) | 363 s |
 | div | 361 s | 334 s | 387 s |
 | power | 726 s | | |
@@ -340,12 +341,10 @@ alone needs about 200 CPU minutes of BSIM-CMG transient on this kit, and the lin
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
-rows still open are lock at tt, where the settling run's line stand-in moves by up to 0.6 ps with the logic's steps
-back in the shared d_cosim instance, the interchanged STDC offset at tt and ss, the narrowest pulse at tt and ss and
-the project's own select-edge row (both set by the select timing of the tap mux), the model agreement after a 20 ps
-step and the flow rows. Lock and the static phase error at ss have no figure from the sign-off run, whose log parser
-stopped on a time reversal report sharing a log line with another stream. Beside them stand the CPU budgets of the
-line and loop benches, sigma_T, the receivers' power, the loop gain at ff and the fine step at tt and ff.
+rows still open are the interchanged STDC offset at tt and ss, the narrowest pulse at tt and ss and the project's
+own select-edge row (both set by the select timing of the tap mux), the model agreement after a 20 ps step and the
+flow rows. Beside them stand the CPU budgets of the line and loop benches and of CI, sigma_T, the receivers' power,
+the loop gain at ff, the fine step at tt and ff, and the stand-ins' own d_cosim instance.
 
 ## 5. Design rules
 
