@@ -126,12 +126,9 @@ arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit da272a4 (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF FAIL, because the loop
-bench at tt and ss and the model bench at ss stopped on faults of their own that are mended in the final commit
-(section 3.2 and 3.5). The loop figures come from single-corner runs of commit c60db63 (`signoff sim ... loop
---corner`), whose loop decks are those of the final commit. The final commit differs from da272a4 in the log parser's
-reading of shared log lines, the model's tap deck, the loop bench's rising-edge pick, `signoff/pending` and the
-documents (section 3.8).
+run of commit 1beb27a (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every failing
+row listed in `signoff/pending`. The final commit differs from 1beb27a only in this datasheet and in the reasons
+written in `signoff/pending` (section 3.8).
 
 ### 3.1 Rows
 
@@ -147,9 +144,9 @@ The table gives every row of the specification at every corner. A figure in bold
 | Select-edge margin in both taps' low windows (own row) | >= 0 ps | **-99.2** | **-32.2** | **-107.4** | line, schematic |
 | Interchanged STDC offset, worst of seeds 1 to 20 | <= 1.0 ps | **1.09** | **1.56** | 0.63 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 7.79 | 14.99 | 5.38 | stdc, schematic |
-| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run, runs of c60db63 (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 0.54 | 0.03 | 0.90 | loop, whole-transistor run, runs of c60db63 (section 3.2) |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.59 | 0.05 | 2.32 | loop, settling run, runs of c60db63 |
+| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
+| Static phase error at the judged leaf | <= 3.0 ps | 0.54 | 0.03 | 0.90 | loop, whole-transistor run (section 3.2) |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.59 | 0.05 | 2.32 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
 | Power, replica tree excluded | <= 1000 uW at tt | 641.9 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
 | Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
@@ -178,9 +175,10 @@ the sign of every filter update and the static error at the judged leaf against 
 
 The bench checks that the stand-in line's delay in the run matches the transistor fit within 0.5 ps, that a known
 Verilog delay comes back through the bridges within 0.5 ps, and that the logic saw every arbiter decision that the
-transistors made. The next table gives the figures of each run, from single-corner runs of commit c60db63 (schematic, with the line,
-divider and code flops as stand-ins in the settling run and nothing behavioural but the logic in the whole-transistor
-run).
+transistors made. The next table gives the figures of each run (schematic, with the line, divider and code flops as stand-ins in the
+settling run and nothing behavioural but the logic in the whole-transistor run). Single-corner runs of commit c60db63,
+whose loop decks are those of 1beb27a, gave the same figures; their CPU times were larger, with other runs sharing
+the machine.
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
@@ -196,7 +194,7 @@ run).
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
 | Filter updates of the right sign | 4 of 4 | 4 of 4 | 2 of 2 | whole-transistor |
 | Static phase error at the judged leaf | +0.54 ps | +0.03 ps | +0.90 ps | whole-transistor |
-| CPU: fits, settling, whole-transistor | 806, 3603, 1172 s | 647, 2966, 1260 s | 950, 3311, 1180 s | |
+| CPU: fits, settling, whole-transistor | 948, 2452, 891 s | 802, 2184, 857 s | 1147, 2243, 897 s | |
 
 At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
 (1.81, 1.87 and 1.93 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
@@ -266,8 +264,8 @@ arbiter.
 
 The model bench measures the line's tap and fine delays, sigma_T from 3 mismatch seeds and the divider's delays at
 its corner, fits the phase-domain model and runs it. No parameter is typed in. The model figures come from
-`signoff sim signoff/chosenedge.toml model` at each corner on commit 5a5a0b6, because in the sign-off run the model
-bench stopped at ss on its tap deck (section 4). The table gives the fitted parameters.
+the sign-off run; single-corner runs of commit 5a5a0b6 gave the same figures. The table gives the fitted
+parameters.
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
@@ -322,21 +320,24 @@ The power row at tt totals 641.9 uW at the lock codes of band 1. Receivers and c
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run of da272a4, where all bench
+The table gives the ngspice CPU time of each bench at each corner in the sign-off run of 1beb27a, where all bench
 runs start at once on 8 cores and every bench but the loop runs at a lower priority.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| line | 2872 s | 2921 s | 3146 s |
-| stdc | 1721 s | 1612 s | 1699 s |
-| loop | 5581 s (run of c60db63) | 4873 s (run of c60db63) | 5441 s (run of c60db63) |
-| model | 413 s | stopped (tap deck) | 363 s |
-| div | 361 s | 334 s | 387 s |
-| power | 726 s | | |
+| line | 2438 s | 2426 s | 2558 s |
+| stdc | 1352 s | 1299 s | 1331 s |
+| loop | 4291 s | 3843 s | 4287 s |
+| model | 638 s | 575 s | 584 s |
+| div | 403 s | 381 s | 419 s |
+| power | 719 s | | |
 | logic | under 1 minute, no corner | | |
 
-The whole `.ci/run` took 81.1 minutes (4868 s) on 8 cores on commit da272a4, against a target of 80 minutes, with three model runs and a loop run of the final code sharing the machine for its last 35 minutes and with the loop bench at tt and ss stopped after their settling runs. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners
-alone needs about 200 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 50 minutes a corner.
+The whole `.ci/run` took 71.4 minutes (4281 s) on 8 cores on commit 1beb27a, with nothing else on the machine,
+against a target of 80 minutes; the sign-off command's own run took 4184 s of it, and the loop bench at tt, the
+longest chain, ended last. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at
+three corners alone needs about 207 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 40
+minutes a corner.
 
 ## 4. Open items
 

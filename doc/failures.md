@@ -300,8 +300,10 @@ waveforms), against the 1.4 ps that the tables took out. That put the stand-in 0
 ss, the size of both failed stand-in checks, and left the ss run's start 2.7 ps short of half a period. The
 stand-ins' rising edges now come through a pick of the line input that rises along a steep curve, so that ngspice
 steps finely across its rise, and the bench measures the pick's wait at the run's step and tolerances (0.13 ps in a
-plain deck, with a test) instead of typing it. The line and divider stand-ins still share the logic's d_cosim
-instance (stand_ins_apart).
+plain deck, with a test) instead of typing it. In the sign-off run of 1beb27a the stand-in line then matched its fit
+within 0.19 ps (tt), 0.06 ps (ss) and 0.04 ps (ff), every start lay within a fine step of half a period, and the loop
+locked at the first period at every corner. The line and divider stand-ins still share the logic's d_cosim instance
+(stand_ins_apart).
 
 **KLU solver tried for the loop decks.** The first 4 ns of the tt settling deck took 16 % less CPU with ngspice's
 KLU solver than with its default, but over whole settling runs at ss and ff the CPU time per simulated nanosecond was
