@@ -198,8 +198,8 @@ the machine.
 
 At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
 (1.81, 1.87 and 1.93 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
-threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt and 0.10 ps at ss, which put the
-stand-in line 0.60 ps slow and 1.30 ps fast in earlier runs. The stand-ins' rising edges now come through a pick of
+threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt (sign-off run of da272a4) and
+0.10 ps at ss (single-corner run of 25c8886), which put the stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of
 the line input that rises along a steep curve, so that ngspice steps finely across it; the bench measures its wait
 at the run's step and tolerances (0.13 ps, every corner) and takes it out of the tables. The falling edges keep the
 plain bridge, and the detector reads only rising edges.

@@ -305,10 +305,11 @@ within 0.19 ps (tt), 0.06 ps (ss) and 0.04 ps (ff), every start lay within a fin
 locked at the first period at every corner. The line and divider stand-ins still share the logic's d_cosim instance
 (stand_ins_apart).
 
-**KLU solver tried for the loop decks.** The first 4 ns of the tt settling deck took 16 % less CPU with ngspice's
-KLU solver than with its default, but over whole settling runs at ss and ff the CPU time per simulated nanosecond was
-the same within 2 %, and the tt front fit lost its time step 4.2 ns in on the code flops' load source. The loop decks
-keep the default solver.
+**KLU solver tried for the loop decks.** The first 4 ns of the tt settling deck of c60db63 took 16 % less CPU with
+ngspice's KLU solver than with its default (29.7 s against 35.2 s). The loop runs of 00d856c on KLU, stopped after
+126 ns of settling at ss and 82 ns at ff, took 9.8 and 12.4 s of CPU per simulated nanosecond, against 9.4 and 12.0
+over the whole default-solver settling runs of c60db63 on the same machine, and the tt front fit of 00d856c lost its
+time step 4.2 ns in on the code flops' load source. The loop decks keep the default solver.
 
 **Time reversal on a shared log line.** The ss settling run of the sign-off run wrote one time reversal as
 "XSPICE 1.Error: time reversal ...", because ngspice's two output streams shared the line, and the log parser, which
