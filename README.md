@@ -337,7 +337,7 @@ The whole `.ci/run` took 71.4 minutes (4281 s) on 8 cores on commit 1beb27a, wit
 against a target of 80 minutes; the sign-off command's own run took 4184 s of it, and the loop bench at tt, the
 longest chain, ended last. A second run on commit ad9f32b, whose benches are those of 1beb27a, took 83.9 minutes
 (5033 s) with the same verdict and figures: its loop runs took 14 to 53 % more CPU time (tt: fits 726 s, settling
-2870 s, whole-transistor 1376 s), so the wall time moves by more than a tenth from run to run on this machine. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at
+2870 s, whole-transistor 1376 s), so the wall time moves by more than a tenth from run to run on this machine. A third run, on 2d65e2b, took 103.4 minutes (6201 s) and failed, because the div bench at two corners and the power bench passed their wall-clock time-outs while they waited behind the loop. Those time-outs now sit near CI's limit. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at
 three corners alone needs about 207 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 40
 minutes a corner.
 

@@ -145,6 +145,14 @@ cause was not found. The supply now steps up in 1 ps and the deck runs with trto
 every corner. Its clock source also wrote edge times past 1 us with six significant digits, which moved those edges
 by up to 5 ps. Times are now written through one formatting helper with a test.
 
+**Bench time-outs shorter than a shared run.** A CI run of 2d65e2b took 103 minutes (6201 s), against 71 and 84
+minutes for the same benches in the two runs before it, and ended in SIGNOFF FAIL, because the div bench at two
+corners and the power bench passed their time-outs (30 and 40 minutes) and gave no figure. Those benches run at the
+lower priority behind the loop, whose fits take six of the eight cores for their first minutes, so a div run of
+about 7 CPU minutes waited over 30 minutes for its share. The time-outs had been set from the benches' CPU times. The
+lower-priority benches now time out at 100 to 120 minutes, near CI's limit, and their CPU times are tabled against
+their budgets as before.
+
 ## 8. Second loop
 
 ### 8.1 Divider
