@@ -28,7 +28,10 @@ LOCK_PAIRS          = 32       # lock qualification of the logic
 MARGIN_PAIRS        = 12       # settling run cap beyond the expected lock
 STAND_IN_LIMIT_PS   = 0.5      # stand-in line against its transistor fit
 MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
-PARALLEL            = 2        # ngspice processes at once
+PARALLEL            = 3        # ngspice processes at once
+PROBE_CODES         = (0, 15)
+PROBE_ROUNDS        = ((0, 1), (2, 3))
+FIT_HALVES          = (("low", tuple(range(8))), ("high", tuple(range(8, 16))))
 
 # The stand-ins' rising edges come through the rising-edge pick, whose wait
 # for a time point the pick check measures at the settling run's step and
@@ -101,28 +104,32 @@ def rises(data, node):
 # Fits
 # =============================================================================
 
-def run_line_fit(work, band, codes):
-    name = f"loop_fit_line_{band}" + ("" if len(codes) == 16 else "_probe")
+def run_line_fit(work, band, codes, part):
+    name = f"loop_fit_line_{band}_{part}"
     stop_ps, deck = loop.line_fit_deck(band, codes, f"{name}.dat")
     deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(["ce_coarse_line"]))
     result = spice.run(deck, work, name)
     data = read(work / f"{name}.dat", loop.FIT_NODES, stop_ps)
     note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
-    fit = loop.line_fit(data, band, vdd(), f"own run {name} at this corner, one window a code", codes)
-    return fit, result.cpu_s
+    return name, loop.line_windows(data, vdd(), codes), result.cpu_s
 
 
-def probe_bands(work):
-    """The lightest band whose coarse step meets the band rule, each band judged from codes 0 and 15."""
+def probe_bands(work, pool):
+    """The lightest band whose coarse step meets the band rule, each band judged from codes 0 and 15.
+
+    Bands are probed two at a time, so the heaviest band waits for two probes."""
     cpu = 0.0
-    for band in range(4):
-        fit, seconds = run_line_fit(work, band, (0, 15))
-        cpu += seconds
-        step = (fit.tap_ps[1] - fit.tap_ps[0]) / 15
-        if step >= MIN_STEP_PS:
-            note(f"fit: band {band} steps {step:.2f} ps, kept")
-            return band, cpu
-        note(f"fit: band {band} steps {step:.2f} ps, under {MIN_STEP_PS} ps")
+    for pair in PROBE_ROUNDS:
+        jobs = [pool.submit(run_line_fit, work, band, PROBE_CODES, "probe") for band in pair]
+        probes = [job.result() for job in jobs]
+        cpu += sum(seconds for _, _, seconds in probes)
+        for band, (name, windows, _) in zip(pair, probes):
+            fit = loop.line_fit_from([windows], band, f"own run {name}")
+            step = (fit.tap_ps[-1] - fit.tap_ps[0]) / (PROBE_CODES[-1] - PROBE_CODES[0])
+            if step >= MIN_STEP_PS:
+                note(f"fit: band {band} steps {step:.2f} ps, kept")
+                return band, cpu
+            note(f"fit: band {band} steps {step:.2f} ps, under {MIN_STEP_PS} ps")
     raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
 
 
@@ -175,16 +182,19 @@ def read_check(path):
 
 def fits(work, verdict):
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        probe = pool.submit(probe_bands, work)
         front = pool.submit(run_front_fit, work)
-        band, cpu_probe = probe.result()
-        line_job = pool.submit(run_line_fit, work, band, tuple(range(16)))
-        front, cpu_front = front.result()
+        band, cpu_probe = probe_bands(work, pool)
+        halves = [pool.submit(run_line_fit, work, band, codes, part) for part, codes in FIT_HALVES]
         check = pool.submit(bridge_self_check, work)
         pick = pool.submit(rise_pick_check, work)
-        line, cpu_line = line_job.result()
+        front, cpu_front = front.result()
+        parts = [job.result() for job in halves]
         recovered, cpu_check = check.result()
         waits, cpu_pick = pick.result()
+    names = " and ".join(name for name, _, _ in parts)
+    line = loop.line_fit_from([windows for _, windows, _ in parts], band,
+                              f"own runs {names} at this corner, one window a code")
+    cpu_line = sum(seconds for _, _, seconds in parts)
 
     verdict.check("bridges", abs(recovered - loop.CHECK_DELAY_PS) <= STAND_IN_LIMIT_PS,
                   f"a {loop.CHECK_DELAY_PS} ps Verilog delay comes back as {recovered:.2f} ps once "

@@ -872,16 +872,24 @@ def _slew(t, v, edge, vdd, direction="rise"):
     return float(abs(high[0] - low[0]))
 
 
-def line_fit(data, band, vdd, source, codes=tuple(range(16))):
-    """LineFit from the fit run's waveforms (name -> (t in ps, v)).
+@dataclass
+class LineWindows:
+    """Edge timings of a line fit run, one entry a window, in the order of its codes (ps)."""
+    codes: list
+    tap_ps: list          # line input to tap-mux output
+    through_ps: list      # tap-mux output to buffer output
+    buffer_ps: list       # fine-line output to buffer output
+    feedback_ps: list     # buffer output to the feedback pin
+    leaf_ps: list         # buffer output to the judged leaf
+    tap_slew_ps: list
+    slew_ps: list         # fine-line output edge, 20 to 80 %
 
-    The fine line's output edge slows as units switch in, and the output buffer's delay grows with it. The stand-in
-    drives the real buffer with one fixed edge, so each fine delay is taken at the buffer's output, less the buffer's
-    own delay at fine 0, and the stand-in's edge is the fine-0 edge.
-    """
+
+def line_windows(data, vdd, codes=tuple(range(16))):
+    """LineWindows from a fit run's waveforms (name -> (t in ps, v)), code codes[k] in window k."""
     codes = list(codes)
     rises = {name: waves.crossings(t, v, vdd / 2, "rise") for name, (t, v) in data.items()}
-    tap_ps, fine_ps, slews, tap_slews, buffer_ps, feedback_ps, leaf_ps = [], [], [], [], [], [], []
+    windows = LineWindows(codes, [], [], [], [], [], [], [])
     for window, code in enumerate(codes):
         start = FIT_START_PS + window * FIT_WINDOW_PS
         entry = rises["line_in"][(rises["line_in"] > start + 20.0)]
@@ -896,19 +904,39 @@ def line_fit(data, band, vdd, source, codes=tuple(range(16))):
         buffered = _first_after(rises["clk_out"], out)
         if buffered > start + FIT_WINDOW_PS:
             raise LoopError(f"code {code} leaves the line after its window")
-        tap_ps.append(tap - edge)
-        buffer_ps.append(buffered - out)
-        fine_ps.append(buffered - tap - buffer_ps[0])
-        feedback_ps.append(_first_after(rises["fb"], buffered) - buffered + buffer_ps[0])
-        leaf_ps.append(_first_after(rises["leaf"], buffered) - buffered + buffer_ps[0])
-        tap_slews.append(_slew(*data["tap"], tap, vdd))
-        slews.append(_slew(*data["line_out"], out, vdd))
-    if codes != list(range(16)):
-        return LineFit(band=band, tap_ps=tap_ps, fine_ps=fine_ps, slew_ps=float(slews[0]),
-                       tap_slew_ps=float(np.mean(tap_slews)), source=source)
-    return LineFit(band=band, tap_ps=tap_ps, fine_ps=fine_ps, slew_ps=float(slews[0]),
-                   tap_slew_ps=float(np.mean(tap_slews)), source=source,
-                   feedback_ps=float(np.mean(feedback_ps)), leaf_ps=float(np.mean(leaf_ps)))
+        windows.tap_ps.append(tap - edge)
+        windows.through_ps.append(buffered - tap)
+        windows.buffer_ps.append(buffered - out)
+        windows.feedback_ps.append(_first_after(rises["fb"], buffered) - buffered)
+        windows.leaf_ps.append(_first_after(rises["leaf"], buffered) - buffered)
+        windows.tap_slew_ps.append(_slew(*data["tap"], tap, vdd))
+        windows.slew_ps.append(_slew(*data["line_out"], out, vdd))
+    return windows
+
+
+def line_fit_from(parts, band, source):
+    """LineFit from the windows of one or more fit runs of one band, joined in code order.
+
+    The fine line's output edge slows as units switch in, and the output buffer's delay grows with it. The stand-in
+    drives the real buffer with one fixed edge, so each fine delay is taken at the buffer's output, less the buffer's
+    own delay at the first code, and the stand-in's edge is the first code's edge.
+    """
+    joined = LineWindows(*[sum((getattr(part, key) for part in parts), []) for key in LineWindows.__dataclass_fields__])
+    if not joined.codes or joined.codes != sorted(set(joined.codes)):
+        raise LoopError(f"line fit windows hold codes {joined.codes}, not one rising run of codes")
+    buffer_first = joined.buffer_ps[0]
+    fine_ps = [through - buffer_first for through in joined.through_ps]
+    fit = LineFit(band=band, tap_ps=list(joined.tap_ps), fine_ps=fine_ps, slew_ps=float(joined.slew_ps[0]),
+                  tap_slew_ps=float(np.mean(joined.tap_slew_ps)), source=source)
+    if joined.codes == list(range(16)):
+        fit.feedback_ps = float(np.mean(joined.feedback_ps) + buffer_first)
+        fit.leaf_ps = float(np.mean(joined.leaf_ps) + buffer_first)
+    return fit
+
+
+def line_fit(data, band, vdd, source, codes=tuple(range(16))):
+    """LineFit from one fit run's waveforms (name -> (t in ps, v))."""
+    return line_fit_from([line_windows(data, vdd, codes)], band, source)
 
 
 # Front fit: en rises at FRONT_EN_PS, the divider is measured from

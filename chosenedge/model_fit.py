@@ -4,9 +4,7 @@
 
 import json
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -617,21 +615,14 @@ def load_fit(path):
 
 
 def run_block(deck, folder, name):
-    """Run one deck in ngspice; returns the CPU seconds of that process alone.
-
-    The CPU time is taken from the child's own resource usage, because runs
-    go side by side and the process-wide child times would mix them."""
+    """Run one deck in ngspice; returns the CPU seconds of that process alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    with open(folder / f"{name}.log", "wb") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise FitError(f"ngspice exited with {process.returncode} on {name}.sp in {folder}")
-    return usage.ru_utime + usage.ru_stime
+    code, cpu_s = spice.run_child(["ngspice", "-b", f"{name}.sp"], folder, folder / f"{name}.log")
+    if code != 0:
+        raise FitError(f"ngspice exited with {code} on {name}.sp in {folder}")
+    return cpu_s
 
 
 LOG_END = re.compile(r"^\s*Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.MULTILINE)

@@ -97,6 +97,19 @@ def check_log(log):
     return reversals
 
 
+def run_child(command, folder, log_path):
+    """Run command in folder with its output in log_path; returns its exit code and the CPU seconds of that process.
+
+    The CPU time is taken from the child's own resource usage, because runs
+    go side by side in threads and the process-wide child times would mix them."""
+    with open(log_path, "wb") as log:
+        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder, name):
     """Write deck to folder/name.sp, run ngspice in batch mode there, return its Result."""
     folder = Path(folder)
@@ -105,16 +118,10 @@ def run(deck, folder, name):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
 
-    before = os.times()
-    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-
-    log = completed.stdout.decode(errors="replace")
-    log_path.write_text(log)
-    if completed.returncode != 0:
-        raise SimulationError(f"ngspice exited with {completed.returncode} on {deck_path} (log {log_path})")
+    code, cpu_s = run_child(["ngspice", "-b", deck_path.name], folder, log_path)
+    log = log_path.read_bytes().decode(errors="replace")
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} on {deck_path} (log {log_path})")
     reversals = check_log(log)
     return Result(log=log, cpu_s=cpu_s, measures=parse_measures(log), reversals_s=reversals)
 

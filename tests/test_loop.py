@@ -303,10 +303,11 @@ def square(rises, stop_ps):
     return t, v
 
 
-def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0):
-    stop = loop.FIT_START_PS + 16 * loop.FIT_WINDOW_PS + T
+def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0, codes=tuple(range(16))):
+    stop = loop.FIT_START_PS + len(codes) * loop.FIT_WINDOW_PS + T
     entries = np.arange(430.0, stop, T)
-    code = np.clip(((entries - loop.FIT_START_PS) // loop.FIT_WINDOW_PS).astype(int), 0, 15)
+    window = np.clip(((entries - loop.FIT_START_PS) // loop.FIT_WINDOW_PS).astype(int), 0, len(codes) - 1)
+    code = np.array(codes)[window]
     data = {"line_in": square(entries, stop)}
     for k in range(1, 16):
         data[f"t{k}"] = square(entries + 20.0 * k, stop)
@@ -336,6 +337,36 @@ def test_line_fit_counts_the_buffer_share():
                         1, VDD, "test")
     assert fit.fine_ps == pytest.approx([10.0 + 1.5 * c for c in range(16)], abs=0.05)
     assert fit.fine_ps[15] - fit.fine_ps[0] == pytest.approx(22.5, abs=0.05)
+
+
+def test_line_fit_joins_two_runs_as_one():
+    tap_of, fine_of, buffer_of = lambda c: 20.0 * c + 25.0, lambda c: 10.0 + 1.0 * c, lambda c: 9.0 + 0.5 * c
+    whole = loop.line_fit(line_waves(tap_of, fine_of, buffer_of), 1, VDD, "test")
+    low = loop.line_windows(line_waves(tap_of, fine_of, buffer_of, range(8)), VDD, range(8))
+    high = loop.line_windows(line_waves(tap_of, fine_of, buffer_of, range(8, 16)), VDD, range(8, 16))
+    joined = loop.line_fit_from([low, high], 1, "test")
+    assert joined.tap_ps == pytest.approx(whole.tap_ps, abs=0.05)
+    assert joined.fine_ps == pytest.approx([10.0 + 1.5 * c for c in range(16)], abs=0.05)
+    assert joined.feedback_ps == pytest.approx(whole.feedback_ps, abs=0.05)
+    assert joined.leaf_ps == pytest.approx(51.0, abs=0.05)
+
+
+def test_line_fit_refuses_runs_out_of_code_order():
+    tap_of, fine_of = lambda c: 20.0 * c + 25.0, lambda c: 18.0
+    low = loop.line_windows(line_waves(tap_of, fine_of, codes=range(8)), VDD, range(8))
+    high = loop.line_windows(line_waves(tap_of, fine_of, codes=range(8, 16)), VDD, range(8, 16))
+    with pytest.raises(loop.LoopError):
+        loop.line_fit_from([high, low], 1, "test")
+    with pytest.raises(loop.LoopError):
+        loop.line_fit_from([low, low], 1, "test")
+    with pytest.raises(loop.LoopError):
+        loop.line_fit_from([], 1, "test")
+
+
+def test_line_fit_of_a_part_has_no_tails():
+    fit = loop.line_fit(line_waves(lambda c: 20.0 * c + 25.0, lambda c: 18.0, codes=(0, 15)), 1, VDD, "test", (0, 15))
+    assert (fit.tap_ps[1] - fit.tap_ps[0]) / 15 == pytest.approx(20.0, abs=0.05)
+    assert np.isnan(fit.feedback_ps) and np.isnan(fit.leaf_ps)
 
 
 def test_line_fit_without_tap_edges_fails():

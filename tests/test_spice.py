@@ -2,6 +2,8 @@
 # test_spice.py -- ngspice runner and log reading
 # =============================================================================
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from chosenedge import report, spice
@@ -81,3 +83,33 @@ def test_figure_rejects_nan(capsys):
     assert capsys.readouterr().out == "range_ps = 281.25\n"
     with pytest.raises(ValueError):
         report.figure("range_ps", float("nan"))
+
+
+# Child CPU time
+BURN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+
+
+def burn(tmp_path, name, seconds):
+    return spice.run_child(["python3", "-c", BURN.format(seconds=seconds)], tmp_path, tmp_path / f"{name}.log")
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 1.5), (1.5, 0.5)])
+def test_child_cpu_is_its_own_when_runs_go_side_by_side(tmp_path, first, second):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(burn, tmp_path, "first", first), pool.submit(burn, tmp_path, "second", second)]
+        results = [job.result() for job in jobs]
+    for (code, cpu_s), seconds in zip(results, (first, second)):
+        assert code == 0
+        # The interpreter's own start and exit take up to about 0.25 s
+        assert seconds <= cpu_s < seconds + 0.4
+
+
+def test_child_exit_code_and_output_are_kept(tmp_path):
+    code, _ = spice.run_child(["python3", "-c", "print('seen'); raise SystemExit(3)"], tmp_path, tmp_path / "out.log")
+    assert code == 3
+    assert (tmp_path / "out.log").read_text().strip() == "seen"
+
+
+def test_missing_child_command_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.run_child(["no-such-simulator-here", "-b", "x.sp"], tmp_path, tmp_path / "x.log")
