@@ -147,8 +147,8 @@ by up to 5 ps. Times are now written through one formatting helper with a test.
 
 **CPU time of side-by-side runs counted twice.** The ngspice runner took each run's CPU time from the bench
 process's child times before and after the run. Where runs go side by side in threads, as in the loop bench's fits
-and the line bench, every child that ended during a run was counted in it, so the tt fits of 2d65e2b printed 948 s of
-CPU where their four runs took about 640 s. The runner now reads each child's own resource usage, with a test of two
+and the line bench, a run's figure also held every other child that ended meanwhile, so the fits' total (929 s in a
+tt loop run of 2d65e2b) and the line bench's CPU counted some runs twice. The runner now reads each child's own resource usage, with a test of two
 runs side by side, and the model bench's block runs use the same call.
 
 **Bench time-outs shorter than a shared run.** A CI run of 2d65e2b took 103 minutes (6201 s), against 71 and 84
