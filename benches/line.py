@@ -48,19 +48,21 @@ def main():
         t, v = signals["v(leaf)"]
         narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[1] * 1e-12 - period, stop * 1e-12 - period))
 
-        # Select edges against the old and new taps
-        nets = [f"v(q_s{k})" for k in range(4)] + [f"v({net})" for net in line.SELECT_COMPLEMENTS]
-        selects = waves.read_wrdata(path, nets)
-        windows = []
-        for k in range(4):
-            t, select = selects[f"v(q_s{k})"]
-            complement = selects[f"v({line.SELECT_COMPLEMENTS[k]})"][1]
-            windows += line.select_edges(t, select, complement, vdd, begin=toggles[0] * 1e-12)
-        tap_edges = {}
-        for index, tap in enumerate(["line_in"] + line.TAPS[1:]):
-            t, v = signals[f"v({tap})"]
-            tap_edges[index] = (taps[index], waves.crossings(t, v, vdd / 2, "fall"))
-        margins += line.select_margins(windows, segments, tap_edges)
+        # Latched select edges against their pairs' inputs
+        nets = line.latch_probes() + ["line_in"] + line.TAPS[1:]
+        probed = waves.read_wrdata(path, [f"v({net})" for net in nets])
+        selects = {}
+        for level, count in enumerate(line.PAIR_COUNTS):
+            for pair in range(count):
+                select, complement = line.pair_selects(level, pair)
+                t, v = probed[f"v({select})"]
+                selects[(level, pair)] = (t, v, probed[f"v({complement})"][1])
+        input_edges = {}
+        for net in nets:
+            t, v = probed[f"v({net})"]
+            input_edges[net] = (waves.crossings(t, v, vdd / 2, "rise"), waves.crossings(t, v, vdd / 2, "fall"))
+        margins += line.select_margins(selects, segments, input_edges, vdd,
+                                       begin=toggles[0] * 1e-12)
 
     # Coarse and fine figures
     coarse = [delays[line.Code(band, value, 0)] * 1e12 for value in range(16)]
@@ -83,14 +85,20 @@ def main():
     report.figure("cpu_s", cpu_s)
     report.note("coarse delays (ps): " + " ".join(f"{value:.2f}" for value in coarse))
     report.note("fine delays (ps):   " + " ".join(f"{value - fine[0]:.2f}" for value in fine))
-    report.note(f"select edges: {len(margins)}, worst {worst[0] * 1e12:.1f} ps inside the low windows "
-                f"at {worst[1] * 1e12:.1f} ps, coarse {worst[2].coarse} to {worst[3].coarse}")
+    for level in range(len(line.PAIR_COUNTS)):
+        at_level = [item[0] for item in margins if item[4] == level]
+        if at_level:
+            report.note(f"level {level}: {len(at_level)} latched select edges, margins "
+                        f"{min(at_level) * 1e12:.1f} to {max(at_level) * 1e12:.1f} ps")
+    report.note(f"latched select edges: {len(margins)}, worst {worst[0] * 1e12:.1f} ps inside its pair's window "
+                f"at {worst[1] * 1e12:.1f} ps, coarse {worst[2].coarse} to {worst[3].coarse} "
+                f"(level {worst[4]}, pair {worst[5]})")
 
-    # A select edge outside either tap's low window can pass a runt. The row
+    # A select edge outside its pair's window can pass a runt. The row
     # select_edges judges the margin, so the other figures are still printed.
     if worst[0] < 0:
-        report.note(f"select edge at {worst[1] * 1e12:.1f} ps is {-worst[0] * 1e12:.1f} ps "
-                    f"outside a low window (coarse {worst[2].coarse} to {worst[3].coarse})")
+        report.note(f"latched select edge at {worst[1] * 1e12:.1f} ps is {-worst[0] * 1e12:.1f} ps "
+                    f"outside its pair's window (coarse {worst[2].coarse} to {worst[3].coarse})")
 
 if __name__ == "__main__":
     try:

@@ -40,9 +40,10 @@ MAX_PARALLEL     = 2         # independent runs side by side, one ngspice thread
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
 
-SELECT_COMPLEMENTS = [f"xmux.s{k}b" for k in range(4)]   # inside the tap mux
 RAIL_SHARE         = 0.1     # a select net is moving while it is this far from both rails
-COMPLEMENT_LIMIT   = 100e-12 # longest wait for a complement to follow its select (s)
+COMPLEMENT_LIMIT   = 100e-12 # longest time between a select's crossing and its complement's (s)
+LATCH_LIMIT        = 1.5 * PERIOD_PS * 1e-12   # longest wait from a code change to its latched select (s)
+PAIR_COUNTS        = [8, 4, 2, 1]              # tap-mux pairs, and so select latches, at levels 0 to 3
 
 
 class LineError(RuntimeError):
@@ -286,7 +287,7 @@ def retime_deck(codes, data_file, title):
     lines += _driven_bit("load", load, "load")
     lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True)]
     probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"q_{bit}" for bit in CODE_BITS]
-    probes += SELECT_COMPLEMENTS
+    probes += latch_probes()
     return _finish(lines, stop, data_file, probes), toggles, stop
 
 
@@ -388,8 +389,56 @@ def narrowest_pulse(t, v, vdd, start, stop):
 
 
 # -----------------------------------------------------------------------------
-# Select edges against the taps' low windows
+# Latched select edges against their pairs' safe windows
 # -----------------------------------------------------------------------------
+# Each pair of tap-mux inputs has its own select latch. A latched select may
+# only move while both inputs of its pair are equal: low at even levels,
+# whose inputs carry the taps, and high at odd levels, whose inputs carry
+# inverted taps.
+
+def changed_level(old, new):
+    """Mux level whose select bit a one-step coarse change flips."""
+    flipped = gray(old) ^ gray(new)
+    if bin(flipped).count("1") != 1:
+        raise LineError(f"coarse {old} to {new} is not a one-bit Gray change")
+    return flipped.bit_length() - 1
+
+
+def path_pair(coarse, level):
+    """Pair at a mux level that carries the tap of coarse: the select bits above that level."""
+    if not 0 <= level < len(PAIR_COUNTS):
+        raise LineError(f"the tap mux has no level {level}")
+    return gray(coarse) >> (level + 1)
+
+
+def _check_pair(level, pair):
+    if not (0 <= level < len(PAIR_COUNTS) and 0 <= pair < PAIR_COUNTS[level]):
+        raise LineError(f"the tap mux has no pair {pair} at level {level}")
+
+
+def pair_inputs(level, pair):
+    """Nets on the two inputs of a mux pair, the one chosen by select 0 first."""
+    _check_pair(level, pair)
+    if level == 0:
+        taps = sorted((code for code in range(16) if gray(code) >> 1 == pair), key=lambda code: gray(code) & 1)
+        return tuple("line_in" if code == 0 else TAPS[code] for code in taps)
+    return (f"xmux.m{level - 1}_{2 * pair}", f"xmux.m{level - 1}_{2 * pair + 1}")
+
+
+def pair_selects(level, pair):
+    """Latched select and complement of a mux pair."""
+    _check_pair(level, pair)
+    return (f"xmux.s{level}_{pair}", f"xmux.s{level}b_{pair}")
+
+
+def latch_probes():
+    """Latched selects of every pair and the mux nodes between levels, which pair inputs need."""
+    nets = [net for level, count in enumerate(PAIR_COUNTS) for pair in range(count)
+            for net in pair_selects(level, pair)]
+    nets += [net for level in range(1, len(PAIR_COUNTS)) for pair in range(PAIR_COUNTS[level])
+             for net in pair_inputs(level, pair)]
+    return nets
+
 
 def transit(t, v, vdd):
     """Intervals (start, stop) in which v is off both rails by more than RAIL_SHARE of vdd."""
@@ -408,12 +457,13 @@ def transit(t, v, vdd):
     return [(float(t[max(a - 1, 0)]), float(t[b])) for a, b in zip(starts, stops)]
 
 
-def select_edges(t, select, complement, vdd, begin=0.0):
+def select_edges(t, select, complement, vdd, begin=0.0, end=math.inf):
     """Windows (start, stop, crossing) in which a select bit and its complement move, one per select edge.
 
-    A window runs from the select leaving its old rail to the later of the two
-    nets reaching its new rail. Every select crossing after begin must be
-    followed by a complement crossing within COMPLEMENT_LIMIT."""
+    A window runs from the first of the two nets leaving its old rail to the
+    last reaching its new one. A latch writes both sides, so the complement
+    may cross first. Every select crossing between begin and end needs a
+    complement crossing within COMPLEMENT_LIMIT of it."""
     crossings = np.sort(np.concatenate([waves.crossings(t, select, vdd / 2, "rise"),
                                         waves.crossings(t, select, vdd / 2, "fall")]))
     followers = np.sort(np.concatenate([waves.crossings(t, complement, vdd / 2, "rise"),
@@ -421,52 +471,73 @@ def select_edges(t, select, complement, vdd, begin=0.0):
     moves = transit(t, select, vdd)
     complement_moves = transit(t, complement, vdd)
     windows = []
-    for crossing in crossings[crossings > begin]:
+    for crossing in crossings[(crossings > begin) & (crossings <= end)]:
         own = [move for move in moves if move[0] <= crossing <= move[1]]
-        later = followers[(followers >= crossing) & (followers <= crossing + COMPLEMENT_LIMIT)]
-        if not own or later.size == 0:
+        near = followers[np.abs(followers - crossing) <= COMPLEMENT_LIMIT]
+        if not own or near.size == 0:
             raise LineError(f"select edge at {crossing * 1e12:.1f} ps has no complete move of both nets")
-        follow = [move for move in complement_moves if move[0] <= later[0] <= move[1]]
-        stop = max(own[0][1], follow[0][1] if follow else later[0])
-        windows.append((own[0][0], stop, float(crossing)))
+        partner = near[np.argmin(np.abs(near - crossing))]
+        follow = [move for move in complement_moves if move[0] <= partner <= move[1]]
+        start = min(own[0][0], follow[0][0] if follow else partner)
+        stop = max(own[0][1], follow[0][1] if follow else partner)
+        windows.append((start, stop, float(crossing)))
     return windows
 
 
 def low_margin(rises, falls, start, stop):
-    """How far (s) the interval (start, stop) lies inside one low window of a tap; negative when it does not."""
+    """How far (s) the interval (start, stop) lies inside one low window of a net; negative when it does not."""
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
     last_fall = falls[falls <= start]
     last_rise = rises[rises <= start]
     if last_fall.size == 0 and last_rise.size == 0:
-        raise LineError(f"no tap edge before the select edge at {start * 1e12:.1f} ps")
+        raise LineError(f"no edge of the pair input before the select edge at {start * 1e12:.1f} ps")
     if last_fall.size == 0 or (last_rise.size and last_rise[-1] > last_fall[-1]):
         next_fall = falls[falls > start]
         if next_fall.size == 0:
-            raise LineError(f"tap stays high after the select edge at {start * 1e12:.1f} ps")
+            raise LineError(f"pair input stays high after the select edge at {start * 1e12:.1f} ps")
         return -(float(next_fall[0]) - start)
     next_rise = rises[rises > last_fall[-1]]
     if next_rise.size == 0:
-        raise LineError(f"no tap rise after the select edge at {stop * 1e12:.1f} ps")
+        raise LineError(f"no rise of the pair input after the select edge at {stop * 1e12:.1f} ps")
     return min(start - float(last_fall[-1]), float(next_rise[0]) - stop)
 
 
-def select_margins(windows, segments, tap_edges):
-    """Worst low-window margin of the old and the new tap at each select window, as (margin, crossing, old, new).
+def level_margin(rises, falls, start, stop, high):
+    """Margin of (start, stop) inside one low window of a net, or one high window when high is set."""
+    return low_margin(falls, rises, start, stop) if high else low_margin(rises, falls, start, stop)
 
-    tap_edges maps a coarse code to its tap's (rises, falls)."""
+
+def select_margins(selects, segments, input_edges, vdd, begin=0.0):
+    """Margin of the latched select edge of every coarse change, as (margin, crossing, old, new, level, pair).
+
+    selects maps (level, pair) to that pair's (t, select, complement) and
+    input_edges maps a net to its (rises, falls). The pair judged is the one
+    on the path of the change. It must move exactly once within LATCH_LIMIT
+    after the code nets change, and that move is held against both of its
+    inputs. A pair off the path may move at any time, because no edge that
+    reaches the output passes it then. Changes before begin are start-up."""
     results = []
-    for start, stop, crossing in windows:
-        index = [k for k, (first, last, _) in enumerate(segments) if first <= crossing < last]
-        if not index or index[0] + 1 >= len(segments):
-            raise LineError(f"no code on both sides of the select edge at {crossing * 1e12:.1f} ps")
-        old, new = segments[index[0]][2], segments[index[0] + 1][2]
-        if old.coarse == new.coarse:
-            raise LineError(f"select edge at {crossing * 1e12:.1f} ps leaves the coarse code at {old.coarse}")
-        margins = [low_margin(*tap_edges[code.coarse], start, stop) for code in (old, new)]
-        results.append((min(margins), crossing, old, new))
+    for (_, _, old), (change, _, new) in zip(segments, segments[1:]):
+        if old.coarse == new.coarse or change < begin:
+            continue
+        level = changed_level(old.coarse, new.coarse)
+        pair = path_pair(old.coarse, level)
+        if (level, pair) not in selects:
+            raise LineError(f"no select nets of level {level} pair {pair}")
+        found = select_edges(*selects[(level, pair)], vdd, begin=change, end=change + LATCH_LIMIT)
+        if len(found) != 1:
+            raise LineError(f"coarse {old.coarse} to {new.coarse} at {change * 1e12:.1f} ps: {len(found)} latched "
+                            f"edges of level {level} pair {pair}, not one")
+        start, stop, crossing = found[0]
+        margins = []
+        for net in pair_inputs(level, pair):
+            if net not in input_edges:
+                raise LineError(f"no edges of pair input {net}")
+            margins.append(level_margin(*input_edges[net], start, stop, high=level % 2 == 1))
+        results.append((min(margins), crossing, old, new, level, pair))
     if not results:
-        raise LineError("the run has no select edge")
+        raise LineError("the run has no coarse change")
     return results
 
 

@@ -8,18 +8,28 @@
 * -----------------------------------------------------------------------------
 * Delayed clock
 * -----------------------------------------------------------------------------
-* gclk rises three stages after the falling edge of clk and the codes reach
-* the line two stages later. That point is not a fixed share of a coarse step:
-* it moves with corner and wire load, so the line bench checks every select
-* edge against the low windows of the old and the new tap.
-Nck_in     ck0    clk    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
-Nck_ip     ck0    clk    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
+* gclk rises five stages after the falling edge of clk. The codes then wait
+* in the tap mux's select latches, each of which opens only while both
+* inputs of its own pair carry low taps, so this edge only has to miss the
+* end of those windows. Arriving just after a window closes is the aim: the
+* code then waits for the next window and reaches the pair at its start.
+* The edge moves with the corner against a fixed window, so the line bench
+* checks every latched select edge against its pair's window.
+Nck_in     cka    clk    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
+Nck_ip     cka    clk    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
+Nck_an     ckc    cka    vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage, places the edge after the windows close
+Nck_ap     ckc    cka    vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage, places the edge after the windows close
+Nck_cl     vss    ckc    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ gate load, trims that delay
+Nck_bn     ck0    ckc    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the gate and the delay stage
+Nck_bp     ck0    ckc    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the gate and the delay stage
 Nck_dn     ck1    ck0    vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage
 Nck_dp     ck1    ck0    vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage
 Nck_n      ck     ck1    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ three flops, the enable latch and the gate
 Nck_p      ck     ck1    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ three flops, the enable latch and the gate
 Nckb_n     ckb    ck     vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ same load as ck
 Nckb_p     ckb    ck     vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ same load as ck
+Ccka       cka    vss    {cwire}
+Cckc       ckc    vss    {cwire}
 Cck0       ck0    vss    {cwire}
 Cck1       ck1    vss    {cwire}
 Cck        ck     vss    {cwire}
@@ -153,6 +163,32 @@ Cgclkb     gclkb  vss    {cwire}
 Cgn        gn     vss    {cwire}
 Cgclk      gclk   vss    {cwire}
 
+* Select clocks
+* Select bit k reaches its latches k mux levels later than bit 0, because the
+* window of a level-k pair lies k levels behind the taps. Two inverters and a
+* gate load stand in for one mux level at every corner.
+Ngb1_n     gclkb1 gclk   vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ one mux level per two stages
+Ngb1_p     gclkb1 gclk   vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngl1       vss    gclkb1 vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ gate load, matches the level delay
+Ngk1_n     gclk1  gclkb1 vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngk1_p     gclk1  gclkb1 vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngb2_n     gclkb2 gclk1  vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngb2_p     gclkb2 gclk1  vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngl2       vss    gclkb2 vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Ngk2_n     gclk2  gclkb2 vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngk2_p     gclk2  gclkb2 vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngb3_n     gclkb3 gclk2  vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngb3_p     gclkb3 gclk2  vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngl3       vss    gclkb3 vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
+Ngk3_n     gclk3  gclkb3 vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Ngk3_p     gclk3  gclkb3 vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}
+Cgclkb1    gclkb1 vss   {cwire}
+Cgclk1     gclk1  vss   {cwire}
+Cgclkb2    gclkb2 vss   {cwire}
+Cgclk2     gclk2  vss   {cwire}
+Cgclkb3    gclkb3 vss   {cwire}
+Cgclk3     gclk3  vss   {cwire}
+
 * -----------------------------------------------------------------------------
 * Code latches, open for the gclk pulse
 * -----------------------------------------------------------------------------
@@ -208,10 +244,10 @@ Nf_s0_p    fp_s0  xb_s0  vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={
 Nf_s0_pc   x_s0   gclk   fp_s0  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
 Nf_s0_nc   x_s0   gclkb  fn_s0  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
 Nf_s0_n    fn_s0  xb_s0  vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
-Ny_s0_n    y_s0   x_s0   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
-Ny_s0_p    y_s0   x_s0   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
-No_s0_n    q_s0   y_s0   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
-No_s0_p    q_s0   y_s0   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
+Ny_s0_n    y_s0   x_s0   vss    vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ fan-out 3 into the output stage
+Ny_s0_p    y_s0   x_s0   vdd    vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ fan-out 3 into the output stage
+No_s0_n    q_s0   y_s0   vss    vss  nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}  $ writes eight open select latches against their keepers
+No_s0_p    q_s0   y_s0   vdd    vdd  pmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}  $ writes eight open select latches against their keepers
 Cx_s0      x_s0   vss    {cwire}
 Cxb_s0     xb_s0  vss    {cwire}
 Cfp_s0     fp_s0  vss    {cwire}
@@ -220,18 +256,18 @@ Cy_s0      y_s0   vss    {cwire}
 Cq_s0      q_s0   vss    {cwire}
 
 * s1
-Nt_s1_n    x_s1   gclk   d_s1   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
-Nt_s1_p    x_s1   gclkb  d_s1   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
+Nt_s1_n    x_s1   gclk1  d_s1   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
+Nt_s1_p    x_s1   gclkb1 d_s1   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
 Ni_s1_n    xb_s1  x_s1   vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ drives the hold gate only
 Ni_s1_p    xb_s1  x_s1   vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ drives the hold gate only
 Nf_s1_p    fp_s1  xb_s1  vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
-Nf_s1_pc   x_s1   gclk   fp_s1  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
-Nf_s1_nc   x_s1   gclkb  fn_s1  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
+Nf_s1_pc   x_s1   gclk1  fp_s1  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
+Nf_s1_nc   x_s1   gclkb1 fn_s1  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
 Nf_s1_n    fn_s1  xb_s1  vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
 Ny_s1_n    y_s1   x_s1   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
 Ny_s1_p    y_s1   x_s1   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
-No_s1_n    q_s1   y_s1   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
-No_s1_p    q_s1   y_s1   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
+No_s1_n    q_s1   y_s1   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ writes its open select latches against their keepers
+No_s1_p    q_s1   y_s1   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ writes its open select latches against their keepers
 Cx_s1      x_s1   vss    {cwire}
 Cxb_s1     xb_s1  vss    {cwire}
 Cfp_s1     fp_s1  vss    {cwire}
@@ -240,18 +276,18 @@ Cy_s1      y_s1   vss    {cwire}
 Cq_s1      q_s1   vss    {cwire}
 
 * s2
-Nt_s2_n    x_s2   gclk   d_s2   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
-Nt_s2_p    x_s2   gclkb  d_s2   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
+Nt_s2_n    x_s2   gclk2  d_s2   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
+Nt_s2_p    x_s2   gclkb2 d_s2   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
 Ni_s2_n    xb_s2  x_s2   vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ drives the hold gate only
 Ni_s2_p    xb_s2  x_s2   vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ drives the hold gate only
 Nf_s2_p    fp_s2  xb_s2  vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
-Nf_s2_pc   x_s2   gclk   fp_s2  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
-Nf_s2_nc   x_s2   gclkb  fn_s2  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
+Nf_s2_pc   x_s2   gclk2  fp_s2  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
+Nf_s2_nc   x_s2   gclkb2 fn_s2  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
 Nf_s2_n    fn_s2  xb_s2  vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
 Ny_s2_n    y_s2   x_s2   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
 Ny_s2_p    y_s2   x_s2   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
-No_s2_n    q_s2   y_s2   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
-No_s2_p    q_s2   y_s2   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
+No_s2_n    q_s2   y_s2   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ writes its open select latches against their keepers
+No_s2_p    q_s2   y_s2   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ writes its open select latches against their keepers
 Cx_s2      x_s2   vss    {cwire}
 Cxb_s2     xb_s2  vss    {cwire}
 Cfp_s2     fp_s2  vss    {cwire}
@@ -260,18 +296,18 @@ Cy_s2      y_s2   vss    {cwire}
 Cq_s2      q_s2   vss    {cwire}
 
 * s3
-Nt_s3_n    x_s3   gclk   d_s3   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
-Nt_s3_p    x_s3   gclkb  d_s3   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
+Nt_s3_n    x_s3   gclk3  d_s3   vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
+Nt_s3_p    x_s3   gclkb3 d_s3   vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ open for one pulse per load
 Ni_s3_n    xb_s3  x_s3   vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ drives the hold gate only
 Ni_s3_p    xb_s3  x_s3   vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ drives the hold gate only
 Nf_s3_p    fp_s3  xb_s3  vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
-Nf_s3_pc   x_s3   gclk   fp_s3  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
-Nf_s3_nc   x_s3   gclkb  fn_s3  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
+Nf_s3_pc   x_s3   gclk3  fp_s3  vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
+Nf_s3_nc   x_s3   gclkb3 fn_s3  vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ hold enabled with gclk low
 Nf_s3_n    fn_s3  xb_s3  vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ static hold
 Ny_s3_n    y_s3   x_s3   vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
 Ny_s3_p    y_s3   x_s3   vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ fan-out 3 into the output stage
-No_s3_n    q_s3   y_s3   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
-No_s3_p    q_s3   y_s3   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ 16 switch gates within 60 ps at ss
+No_s3_n    q_s3   y_s3   vss    vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ writes its open select latches against their keepers
+No_s3_p    q_s3   y_s3   vdd    vdd  pmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ writes its open select latches against their keepers
 Cx_s3      x_s3   vss    {cwire}
 Cxb_s3     xb_s3  vss    {cwire}
 Cfp_s3     fp_s3  vss    {cwire}

@@ -323,6 +323,17 @@ def test_select_edges_span_select_and_complement():
     assert start == pytest.approx(201 * PS, abs=1.5 * PS)
     assert stop == pytest.approx(224 * PS, abs=1.5 * PS)
     assert line.select_edges(t, select, complement, 0.7, begin=400 * PS)[0][2] == pytest.approx(605 * PS, abs=0.5 * PS)
+    assert len(line.select_edges(t, select, complement, 0.7, end=400 * PS)) == 1
+
+
+def test_select_edges_take_a_complement_that_crosses_first():
+    t = np.arange(0, 1000) * PS
+    select = ramp(t, [230 * PS])
+    complement = 0.7 - ramp(t, [200 * PS])
+    (start, stop, crossing), = line.select_edges(t, select, complement, 0.7)
+    assert crossing == pytest.approx(235 * PS, abs=0.5 * PS)
+    assert start == pytest.approx(201 * PS, abs=1.5 * PS)
+    assert stop == pytest.approx(239 * PS, abs=1.5 * PS)
 
 
 def test_select_edges_reject_a_missing_complement():
@@ -358,39 +369,159 @@ def test_low_margin_rejects_missing_edges():
         line.low_margin(np.array([0.0]), np.array([50 * PS]), 100 * PS, 120 * PS)
 
 
-def tap_pair(old_fall, new_fall, high=125.0):
-    """Rises and falls (s) of two taps over three periods, each with a given first fall."""
+def test_level_margin_high_window():
+    rises = np.array([0.0, 250.0, 500.0]) * PS
+    falls = np.array([125.0, 375.0]) * PS
+    assert line.level_margin(rises, falls, 280 * PS, 300 * PS, high=True) == pytest.approx(30 * PS)
+    assert line.level_margin(rises, falls, 280 * PS, 300 * PS, high=False) == pytest.approx(-(375 - 280) * PS)
+    assert line.level_margin(rises, falls, 160 * PS, 200 * PS, high=False) == pytest.approx(35 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Select latches of the tap mux
+# -----------------------------------------------------------------------------
+
+def test_changed_level_known_values():
+    assert line.changed_level(0, 1) == 0
+    assert line.changed_level(2, 1) == 1
+    assert line.changed_level(3, 4) == 2
+    assert line.changed_level(8, 7) == 3
+    assert line.changed_level(14, 13) == 1
+    with pytest.raises(LineError):
+        line.changed_level(3, 5)
+    with pytest.raises(LineError):
+        line.changed_level(6, 6)
+
+
+def test_path_pair_and_inputs_carry_the_old_and_new_taps():
+    assert line.path_pair(14, 1) == 2
+    assert line.pair_inputs(1, 2) == ("xmux.m0_4", "xmux.m0_5")
+    assert line.path_pair(7, 3) == 0
+    assert line.pair_inputs(3, 0) == ("xmux.m2_0", "xmux.m2_1")
+    assert line.pair_inputs(0, 0) == ("line_in", "t1")
+    assert line.pair_inputs(0, 1) == ("t3", "t2")
+    assert line.pair_inputs(0, 7) == ("t11", "t10")
+    for old in range(15):
+        level = line.changed_level(old, old + 1)
+        if level == 0:
+            taps = set(line.pair_inputs(0, line.path_pair(old, 0)))
+            assert taps == {"line_in" if old == 0 else f"t{old}", f"t{old + 1}"}
+        assert line.path_pair(old, level) == line.path_pair(old + 1, level)
+    with pytest.raises(LineError):
+        line.pair_inputs(2, 2)
+    with pytest.raises(LineError):
+        line.pair_selects(3, 1)
+    with pytest.raises(LineError):
+        line.pair_inputs(4, 0)
+    with pytest.raises(LineError):
+        line.path_pair(5, 4)
+
+
+def test_pair_inputs_match_the_latch_enables_of_the_netlist():
+    gates = {}
+    for row in spice.circuit("ce_tap_mux").read_text().splitlines():
+        words = row.split()
+        if words and words[0].startswith("Nl") and words[0][-2:] in ("pa", "pb"):
+            gates[words[0][2:-2], words[0][-1]] = words[2]
+    for level, count in enumerate(line.PAIR_COUNTS):
+        for pair in range(count):
+            first, second = line.pair_inputs(level, pair)
+            wanted = [net.removeprefix("xmux.") for net in (first, second)]
+            wanted = ["t0" if net == "line_in" else net for net in wanted]
+            assert [gates[f"{level}_{pair}", "a"], gates[f"{level}_{pair}", "b"]] == wanted
+    assert len(gates) == 2 * sum(line.PAIR_COUNTS)
+
+
+def test_latch_probes_name_every_select_and_inner_node():
+    probes = line.latch_probes()
+    assert len(probes) == len(set(probes)) == 2 * 15 + 14
+    assert "xmux.s2b_1" in probes and "xmux.m1_3" in probes and "t3" not in probes
+
+
+def latch_case(select_at, safe_from, safe_to, other_from, other_to, high=False, level=0, change=500.0):
+    """Segments, latched select waves and pair input edges for one coarse change.
+
+    The change is 4 to 5 (level 0, pair 3, taps t4 and t5) or 5 to 6 (level 1,
+    pair 1). Each input is at its safe level from safe_from to safe_to and
+    from other_from to other_to (ps), one interval per input."""
+    old, new = (4, 5) if level == 0 else (5, 6)
+    pair = line.path_pair(old, level)
+    t = np.arange(0, 2000) * PS
+    select = ramp(t, [select_at * PS])
+    complement = 0.7 - ramp(t, [(select_at + 4) * PS])
+    segments = [(0.0, change * PS, Code(0, old, 0)), (change * PS, 2000 * PS, Code(0, new, 0))]
     edges = {}
-    for tap, fall in ((3, old_fall), (4, new_fall)):
-        falls = np.array([fall + k * PERIOD / PS for k in range(3)]) * PS
-        edges[tap] = (falls - high * PS, falls)
-    return edges
+    for net, (enter, leave) in zip(line.pair_inputs(level, pair), ((safe_from, safe_to), (other_from, other_to))):
+        into = np.array([enter - 250.0, enter, enter + 250.0]) * PS
+        out_of = np.array([leave - 250.0, leave, leave + 250.0]) * PS
+        edges[net] = (out_of, into) if not high else (into, out_of)
+    return {(level, pair): (t, select, complement)}, segments, edges
 
 
-def test_select_margins_take_the_worse_tap_in_both_orders():
-    segments = [(0.0, 500 * PS, Code(0, 3, 0)), (500 * PS, 1000 * PS, Code(0, 4, 0))]
-    window = [(480 * PS, 500 * PS, 490 * PS)]
-    # old tap falls at 400 ps (80 ps before the window), new tap at 470 ps (10 ps before)
-    (margin, crossing, old, new), = line.select_margins(window, segments, tap_pair(150.0, 220.0))
-    assert margin == pytest.approx(10 * PS)
-    assert (old.coarse, new.coarse) == (3, 4)
-    # same taps swapped: the old tap is now the late one
-    (margin, _, _, _), = line.select_margins(window, segments, tap_pair(220.0, 150.0))
-    assert margin == pytest.approx(10 * PS)
-    # new tap rises again 5 ps inside the window
-    (margin, _, _, _), = line.select_margins(window, segments, tap_pair(150.0, 370.0, high=135.0))
-    assert margin == pytest.approx(-15 * PS)
+def test_select_margins_known_answer():
+    selects, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    (margin, crossing, old, new, level, pair), = line.select_margins(selects, segments, edges, 0.7)
+    # moves from 601 to 613 ps: 31 ps after the later entry, 67 ps before the earlier exit
+    assert margin == pytest.approx(31 * PS, abs=1.5 * PS)
+    assert crossing == pytest.approx(605 * PS, abs=0.5 * PS)
+    assert (old.coarse, new.coarse, level, pair) == (4, 5, 0, 3)
 
 
-def test_select_margins_reject_edges_without_codes():
-    segments = [(0.0, 500 * PS, Code(0, 3, 0))]
+def test_select_margins_take_the_worse_input_in_both_orders():
+    selects, segments, edges = latch_case(600.0, 590.0, 700.0, 560.0, 640.0)
+    (first, *_), = line.select_margins(selects, segments, edges, 0.7)
+    selects, segments, edges = latch_case(600.0, 560.0, 640.0, 590.0, 700.0)
+    (second, *_), = line.select_margins(selects, segments, edges, 0.7)
+    # the input entering at 590 ps leaves 10 ps, the one leaving at 640 ps 27 ps
+    assert first == pytest.approx(10 * PS, abs=1.5 * PS)
+    assert second == pytest.approx(first, abs=0.1 * PS)
+
+
+def test_select_margins_high_window_at_odd_levels():
+    selects, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=True, level=1)
+    (margin, _, old, new, level, pair), = line.select_margins(selects, segments, edges, 0.7)
+    assert margin == pytest.approx(20 * PS, abs=1.5 * PS)
+    assert (old.coarse, new.coarse, level, pair) == (5, 6, 1, 1)
+    # the same edges read as low windows put the select outside them
+    selects, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=False, level=1)
+    (margin, *_), = line.select_margins(selects, segments, edges, 0.7)
+    assert margin < 0
+
+
+def test_select_margins_negative_when_the_select_moves_late():
+    selects, segments, edges = latch_case(675.0, 560.0, 680.0, 570.0, 690.0)
+    (margin, *_), = line.select_margins(selects, segments, edges, 0.7)
+    assert margin == pytest.approx(-8 * PS, abs=1.5 * PS)
+
+
+def test_select_margins_skip_changes_before_begin_and_band_changes():
+    selects, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    with pytest.raises(LineError, match="no coarse change"):
+        line.select_margins(selects, segments, edges, 0.7, begin=550 * PS)
+    band = [(0.0, 500 * PS, Code(0, 4, 0)), (500 * PS, 2000 * PS, Code(1, 4, 0))]
+    with pytest.raises(LineError, match="no coarse change"):
+        line.select_margins(selects, band, edges, 0.7)
+
+
+def test_select_margins_reject_a_missing_or_doubled_edge():
+    selects, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    # latched edge later than the limit after the code change
+    late, _, _ = latch_case(500.0 + line.LATCH_LIMIT / PS + 20, 560.0, 680.0, 570.0, 690.0)
+    with pytest.raises(LineError, match="0 latched"):
+        line.select_margins(late, segments, edges, 0.7)
+    # the select flips and flips back
+    (t, select, complement), = selects.values()
+    twice = {key: (t, ramp(t, [600 * PS, 700 * PS]), 0.7 - ramp(t, [604 * PS, 704 * PS])) for key in selects}
+    with pytest.raises(LineError, match="2 latched"):
+        line.select_margins(twice, segments, edges, 0.7)
+    # no waves of the pair on the path, or no edges of one of its inputs
     with pytest.raises(LineError):
-        line.select_margins([(480 * PS, 500 * PS, 490 * PS)], segments, tap_pair(150.0, 220.0))
+        line.select_margins({(0, 2): (t, select, complement)}, segments, edges, 0.7)
     with pytest.raises(LineError):
-        line.select_margins([], segments, tap_pair(150.0, 220.0))
-    same = [(0.0, 500 * PS, Code(0, 3, 0)), (500 * PS, 1000 * PS, Code(0, 3, 5))]
+        line.select_margins(selects, segments, {"t4": edges["t4"]}, 0.7)
+    # an input that is never at its safe level
     with pytest.raises(LineError):
-        line.select_margins([(480 * PS, 500 * PS, 490 * PS)], same, tap_pair(150.0, 220.0))
+        line.select_margins(selects, segments, {"t4": (np.array([]), np.array([])), "t5": edges["t5"]}, 0.7)
 
 
 # -----------------------------------------------------------------------------
@@ -416,3 +547,18 @@ def test_step_deck_needs_the_corner_header(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
         line.step_deck(0, "step0.dat")
+
+
+def test_retime_deck_probes_the_latched_selects_and_pair_inputs(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt ce_rx a\n.ends\n.subckt ce_clkbuf a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck, _, _ = line.retime_deck([Code(0, 3, 0), Code(0, 4, 0)], "run.dat", "latches")
+    written = next(row for row in deck.splitlines() if row.startswith("wrdata")).split()[2:]
+    for level, count in enumerate(line.PAIR_COUNTS):
+        for pair in range(count):
+            for net in line.pair_selects(level, pair) + line.pair_inputs(level, pair):
+                assert f"v({net})" in written
