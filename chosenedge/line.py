@@ -28,6 +28,12 @@ BAND_COUNT_LIMIT = 6         # band rule: coarse steps in half a period
 CARRY_FINE_CODES = 12        # fine codes per coarse step used to re-centre a carry
 CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 
+# A select latch takes its code only while both inputs of its pair are low.
+# At a code whose pair inputs lie near half a period apart, a latch can keep
+# the select it powered up with. At coarse 3 every pair has a window, so each
+# run starts there and walks to its first code.
+START_COARSE     = 3
+
 # The retime clock's phase moves with the code, so a load toggle can land
 # anywhere in its cycle and the flops take the code up to three and a half
 # cycles later. A new code waits out that latency with some setup to spare.
@@ -104,18 +110,21 @@ def choose_band(steps_ps):
 
 
 def coarse_sequence(band):
-    """Codes of the coarse run: up and down through every tap, then a band change at code 0 and back."""
+    """Codes of the coarse run: from START_COARSE down to 0, up and down through every tap, then a band change at code 0 and back."""
     other = band + 1 if band < 3 else band - 1
-    codes = [Code(band, coarse, 0) for coarse in range(16)]
+    codes = [Code(band, coarse, 0) for coarse in range(START_COARSE, 0, -1)]
+    codes += [Code(band, coarse, 0) for coarse in range(16)]
     codes += [Code(band, coarse, 0) for coarse in range(14, -1, -1)]
     codes += [Code(other, 0, 0), Code(band, 0, 0)]
     return codes
 
 
 def fine_sequence(band, coarse=CARRY_COARSE):
-    """Codes of the fine run: up through every fine code, a carry and its return, then down."""
+    """Codes of the fine run: a walk from START_COARSE, up through every fine code, a carry and its return, then down."""
     carry = Code(band, coarse + 1, 15 + 1 - CARRY_FINE_CODES)
-    codes = [Code(band, coarse, fine) for fine in range(16)]
+    step = 1 if coarse >= START_COARSE else -1
+    codes = [Code(band, value, 0) for value in range(START_COARSE, coarse, step)]
+    codes += [Code(band, coarse, fine) for fine in range(16)]
     codes += [carry, Code(band, coarse, 15)]
     codes += [Code(band, coarse, fine) for fine in range(14, -1, -1)]
     return codes

@@ -562,3 +562,11 @@ def test_retime_deck_probes_the_latched_selects_and_pair_inputs(tmp_path, monkey
         for pair in range(count):
             for net in line.pair_selects(level, pair) + line.pair_inputs(level, pair):
                 assert f"v({net})" in written
+
+
+def test_runs_start_at_the_code_that_loads_every_select_latch():
+    assert line.coarse_sequence(0)[:4] == [Code(0, 3, 0), Code(0, 2, 0), Code(0, 1, 0), Code(0, 0, 0)]
+    fine = line.fine_sequence(2)
+    assert [code.coarse for code in fine[:5]] == [3, 4, 5, 6, 7]
+    assert fine[4] == Code(2, line.CARRY_COARSE, 0)
+    assert [code.coarse for code in line.fine_sequence(1, coarse=1)[:3]] == [3, 2, 1]
