@@ -411,7 +411,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
                        fraction=settled["fraction"], deposits=loop.warm_start(logic))
     note(f"loop_ten: deposits after rst_n release: filter.fraction {settled['fraction']}"
          + "".join(f", {path} {value}" for path, value in start.deposits.items()))
-    run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0)
+    run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0, vdd())
     result = simulate(run, work, ["ce_coarse_line", "ce_stdc", "ce_dll"])
     run.behavioural_blocks = []
     inventory(run, TRANSISTOR_TEN)

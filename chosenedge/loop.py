@@ -1472,7 +1472,28 @@ endmodule
     return run
 
 
-def ten_cycle_run(folder, logic, start, cycles, stop_ps, reset_ps=300.0):
+# Select latches of the tap mux, by level: pairs and node names
+MUX_LATCHES = ((0, 8), (1, 4), (2, 2), (3, 1))
+
+
+def latch_states(coarse, vdd, prefix="xdll.xmux"):
+    """.ic line that starts every tap-mux select latch at the select that a walk to coarse leaves in it.
+
+    A walk of one step a load loads every latch of a level whenever its bit
+    changes, while a run that powers up at coarse keeps a latch whose pair
+    has no window at its power-up value."""
+    if not 0 <= coarse <= 15:
+        raise LoopError(f"coarse code {coarse} out of range")
+    code = _gray(coarse)
+    terms = []
+    for level, pairs in MUX_LATCHES:
+        bit = (code >> level) & 1
+        for pair in range(pairs):
+            terms += [f"v({prefix}.s{level}_{pair})={bit * vdd:g}", f"v({prefix}.s{level}b_{pair})={(1 - bit) * vdd:g}"]
+    return ".ic " + " ".join(terms)
+
+
+def ten_cycle_run(folder, logic, start, cycles, stop_ps, vdd, reset_ps=300.0):
     """The whole transistor deck with the logic in d_cosim, started at the settled codes and filter state.
 
     The run ends at the clock edge that reads the last of cycles
@@ -1535,6 +1556,8 @@ endmodule
         DRIVERS,
         "\n".join(analog),
         bridges(),
+        "* Select latches as the walk to the settled code left them",
+        latch_states(start.coarse, vdd),
         _control(stop_ps, ["ref", "fb", "leaf", "clk_free", "clk_logic", "xdll.win"] + ARBITERS, f"{name}.dat",
                  stop_node="done"),
         ".end", ""])

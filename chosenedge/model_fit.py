@@ -143,9 +143,9 @@ def finish(lines, stop_ps, data_file, probes):
 
 def tap_deck(band, data_file):
     taps = " ".join(f"t{k}" for k in range(1, TAPS))
-    # The heaviest band at ss_0p665V_125C takes the first clean edge 1.37 ns to
-    # tap 15, after the power-up edge has held the late taps high.
-    stop = FIRST_EDGE_PS + 2 * PERIOD_PS + 15 * 60.0 + 100.0
+    # The heaviest band at ss_0p665V_125C takes the first clean edge 1.87 ns to
+    # tap 15, because the power-up pulses narrow along the line until they die.
+    stop = FIRST_EDGE_PS + 4 * PERIOD_PS + 15 * 60.0 + 100.0
     lines = head(f"model fit, line taps in band {band}", ["ce_coarse_line"])
     lines += ["", "* clock into the line through the reference's clock buffer",
               *driver("clk", clock_pulse(), "clk_b", 4, 8),

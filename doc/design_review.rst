@@ -248,9 +248,11 @@ measurements and the sign-off logs. Short ngspice and Icarus runs decided each c
    * - R26
      - The code change point moves about 75 ps over corners and wire loads and can land with the old tap high.
      - Minor
-     - The line bench checks every select edge against both taps' low windows, judged by the row select_edges.
-       The check now fails at every corner, and the row stays open.
-     - line bench (select_edges); doubled-wire run *later*
+     - Each pair of tap-mux inputs has its own select latch, open only while both inputs of the pair carry low
+       taps, and each select bit has its own clock, one mux level later than the bit below. The line bench judges
+       the latched select edge of every coarse change at the pair on its path against that pair's window, by the
+       row select_edges. A load of every latch at power-up is still open.
+     - line bench (select_edges, min_pulse); doubled-wire run *later*
    * - R27
      - The tap mux added 2.8 % of duty distortion at ss against a 2 % budget.
      - Minor

@@ -2,10 +2,13 @@
 # test_loop.py -- closed-loop measurements
 # =============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
 from chosenedge import loop
+from chosenedge.spice import ROOT
 
 T = loop.PERIOD_PS
 
@@ -708,3 +711,40 @@ def test_stand_in_errors_without_a_code_fail():
     line_in = reference_edges(10)
     with pytest.raises(loop.LoopError):
         loop.stand_in_errors(line_in + 210.0, line_in, line_in + 150.0, [5000.0], [4], {4: 150.0}.get, 60.0)
+
+
+# -----------------------------------------------------------------------------
+# Select latches
+# -----------------------------------------------------------------------------
+
+def latch_values(line):
+    terms = dict(term.split("=") for term in line.split()[1:])
+    return {node[2:-1]: float(value) for node, value in terms.items()}
+
+
+def test_latch_states_follow_the_gray_code():
+    # coarse 4 is Gray 0110: s0 0, s1 1, s2 1, s3 0
+    values = latch_values(loop.latch_states(4, 0.7))
+    assert len(values) == 30
+    for level, bit in enumerate((0, 1, 1, 0)):
+        for pair in range(8 >> level):
+            assert values[f"xdll.xmux.s{level}_{pair}"] == pytest.approx(0.7 * bit)
+            assert values[f"xdll.xmux.s{level}b_{pair}"] == pytest.approx(0.7 * (1 - bit))
+
+
+def test_latch_states_differ_between_neighbour_codes_in_one_level():
+    low, high = latch_values(loop.latch_states(7, 0.665)), latch_values(loop.latch_states(8, 0.665))
+    changed = {node for node in low if low[node] != high[node]}
+    assert changed == {"xdll.xmux.s3_0", "xdll.xmux.s3b_0"}
+
+
+def test_latch_states_name_nodes_of_the_mux():
+    text = (ROOT / "circuits" / "ce_tap_mux.sp").read_text()
+    for node in latch_values(loop.latch_states(0, 0.7)):
+        assert re.search(rf"\s{re.escape(node.split('.')[-1])}\s", text)
+
+
+def test_latch_states_refuse_a_code_out_of_range():
+    for coarse in (-1, 16):
+        with pytest.raises(loop.LoopError):
+            loop.latch_states(coarse, 0.7)

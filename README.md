@@ -223,18 +223,31 @@ band that the band rule selects, on transistors loaded by the tree. The table gi
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band kept | Coarse step range in the kept band | Fine range |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 15.09 | 19.98 | 26.10 | 32.90 | 1 | 19.47 to 20.59 | 27.27 |
-| ss_0p665V_125C | 21.45 | 29.18 | 38.84 | 48.17 | 0 | 20.90 to 22.05 | 28.02 |
-| ff_0p735V_m40C | 10.79 | 13.89 | 17.64 | 21.79 | 3 | 21.47 to 22.35 | 29.20 |
+| tt_0p70V_25C | 15.34 | 20.27 | 26.42 | 33.22 | 1 | 19.57 to 21.18 | 27.22 |
+| ss_0p665V_125C | 21.80 | 29.58 | 39.29 | 48.89 | 0 | 21.01 to 22.51 | 28.02 |
+| ff_0p735V_m40C | 10.97 | 14.10 | 17.87 | 22.03 | 2 | 17.15 to 18.83 | 24.28 |
 
-All figures are in ps. The select complements of the tap mux are as strong as the code flops' drivers, so the
-largest coarse step is 1.9 to 2.7 % above the mean, and the fine range over it meets its row at every corner.
-The select edges of the code flops still miss both taps' low windows at every corner, because the six-stage
-clocked-inverter mux and the retime path (about 250 ps together at ss) scale by about 1.9 times from ff to ss. The
-narrowest pulses are high times at level-1 and level-2 down steps, 11 to 16 ps shorter than one coarse step accounts
-for, and they miss the row at tt and ss. The largest fine step is above 2.0 ps at tt and ff, where the heavier bands
-in use load each fine unit more. The specification judges that row at the slow corner only, where it was taken to be
-largest, and `signoff/pending` lists the other corners.
+All figures are in ps, from the line bench at each corner on commit 7eaa201, whose line decks are those of the final
+commit (schematic). The select complements of the tap mux are as strong as the code flops' drivers, so the largest
+coarse step stays within 5 % of the mean, and the fine range over it meets its row at every corner. At ff band 2's
+step lies 0.01 ps above the band rule's boundary of half a period over seven, so the band kept there can change with
+small shifts of load (ff_band_boundary in `signoff/pending`).
+
+Each pair of tap-mux inputs has its own select latch, open only while both inputs of the pair carry low taps (both
+inputs low at levels 0 and 2, both high at levels 1 and 3, whose inputs are inverted taps). A select therefore reaches
+its stage inside that pair's own window at every corner, which no fixed delay from the mux output could do, because
+the mux and the retime path scale about 1.9 times from ff to ss against a fixed window. The code flops' clock lands
+just after the windows close, so each new code waits for the next window, and each select bit has its own clock, one
+mux level later than the bit below. The line bench judges the latched select edge of every coarse change at the pair
+on its path against that pair's window. The margins are 21.3 ps at tt, 17.2 ps at ss and 15.9 ps at ff, and the
+narrowest pulses are 42.16, 38.46 and 43.59 % of the period.
+
+A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, and
+after power-up at such a code it can keep a wrong select. A walk of one step a load always leaves both inputs of each
+pair of the changed level one tap apart, so latches always load in operation, and the line bench starts its runs at
+coarse 3. A load of every latch at power-up is still to be built (select_latch_powerup). The largest fine step is
+above 2.0 ps at tt, where band 1 loads each fine unit more than band 0 does at ss. The specification judges that row
+at the slow corner only, where it was taken to be largest.
 
 The line bench drives line_in through a leaf's edge, the receiver and the clock buffer, because the receiver's
 pick-off stage is skewed for the phase detector and the clock buffer is skewed back.
@@ -344,10 +357,10 @@ minutes a corner.
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
-rows still open are the interchanged STDC offset at tt and ss, the narrowest pulse at tt and ss and the project's
-own select-edge row (both set by the select timing of the tap mux), the model agreement after a 20 ps step and the
-flow rows. Beside them stand the CPU budgets of the line and loop benches and of CI, sigma_T, the receivers' power,
-the loop gain at ff, the fine step at tt and ff, and the stand-ins' own d_cosim instance.
+rows still open are the interchanged STDC offset at tt and ss, the model agreement after a 20 ps step and the flow
+rows. Beside them stand the CPU budgets of the line and loop benches and of CI, sigma_T, the receivers' power, the
+loop gain at ff, the fine step at tt, the stand-ins' own d_cosim instance, the load of every select latch at power-up
+and the band boundary at ff.
 
 ## 5. Design rules
 

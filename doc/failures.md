@@ -190,12 +190,38 @@ at ss.
 **Bench windows too short at ss.** The line bench's 200 ps output-edge window and its step deck's stop time were set
 at tt. The window is now 40 to 280 ps, and the step deck's stop time follows a 60 ps step limit.
 
-**Select edges outside the taps' low windows.** The new check finds every select edge outside the old or the new
-tap's low window, by 30.5 ps at ss to 122 ps at ff. The six-stage mux (134 ps at ss) and the retime path (116 ps)
-both scale about 1.9 times from ff to ss, so no fixed delay from the mux output keeps the edge inside both windows.
-This is open, and it sets the narrowest pulse. A select latch for each pair of mux inputs, open while both of its
-taps are low and delayed by its level, needs a shorter mux first, because the level-3 window at ss spans only 66 to
-104 ps after the later tap's fall.
+**Select edges outside the taps' low windows.** The new check found every select edge outside the old or the new
+tap's low window, by 30.5 ps at ss to 122 ps at ff, and the narrowest pulses (33.16 % at tt, 34.85 % at ss in the
+sign-off run of da272a4) were high times at level-1 and level-2 down steps cut by those edges. The code flops were
+clocked from the mux output, and the six-stage mux (134 ps at ss) and the retime path (116 ps) both scale about 1.9
+times from ff to ss, so the landing point spread over 115 ps against a window of 75 to 100 ps and no fixed delay
+could keep it inside at every corner. Each pair of mux inputs now has its own select latch, open only while both
+inputs of the pair carry low taps, so each select reaches its stage inside its own window at every corner. The code
+flops' clock gained two stages so that their edge lands after the windows close, and each level's select clock
+follows by one mux level. The line bench now judges each latched select edge against its pair's window, and gave
+margins of 15.9 to 21.3 ps and narrowest pulses of 38.5 to 43.6 % (line bench runs of the latch design at each
+corner, schematic).
+
+**One select clock for every level.** In the first latch sizing decks every select bit reached its latches at once,
+but a level-k pair's window lies about 36 ps a level behind the taps at ss and 18 ps at ff, so the level-1 to level-3
+moves landed near their windows' ends (-6.5 ps at tt, -8 to -19 ps at ff). Each select bit now has its own clock, one
+mux level later than the bit below, and the flops' clock gained a stage.
+
+**Slow latch writes at ss.** A 6-fin q_s0 driver writing up to eight open latches against their keepers took about
+50 ps to cross, and latched moves took up to 80 ps, with 0.8 ps of margin left (sizing deck at ss). The q_s0 driver and
+its complement went to 12 fins and the access devices back to twice the keeper, which gives moves of 38 to 50 ps.
+
+**Select check on latches off the path.** The first version of the check judged every latch, and a latch off the
+path of a change that closed while its code arrived half-wrote and fell back, which the check took for a bad edge.
+Such a latch passes no edge to the output, so only the pair on the path of each change is judged now, and its select
+must move exactly once within 1.5 periods of the code change.
+
+**Select latch without a window at power-up.** At ff_0p735V_m40C in band 2 both level-2 pairs see taps seven steps
+(125 ps) apart at coarse 7, so their inputs are never low together. A line bench run that powered up there kept a
+latch's power-up value, and the mux put out tap 15 for code 7. Once a select bit changes in a walk of one step a load,
+both inputs of every pair of that level are mirror taps one step apart, so every latch of the level opens within a
+period. The line bench's runs now start at coarse 3, where every pair has a window, and walk to their first code. The
+chip still needs every latch loaded at power-up (select_latch_powerup).
 
 **Weak select complements.** The s1b to s3b inverters (2 fins for 16 to 48 gate fins) and s0b (4 fins) held their
 enables more weakly than the 6-fin code drivers hold the true selects, so output edges kicked one polarity of enable
@@ -319,6 +345,14 @@ within 0.19 ps (tt), 0.06 ps (ss) and 0.04 ps (ff), every start lay within a fin
 locked at the first period at every corner. The line and divider stand-ins still share the logic's d_cosim instance
 (stand_ins_apart).
 
+**Whole-transistor run with a select latch at its power-up value.** With the select latches in the tap mux, the ss
+whole-transistor run started at coarse 7, where both level-2 pairs see taps 153 ps apart, and a latch kept its
+power-up select. The mux then put out a tap seven steps early, and every detection read the feedback +98.7 ps from the
+reference (152 ps early, modulo the period), in a run whose settling run had locked at the first period. The run
+starts in the middle of operation, where the walk to the settled code has loaded every latch, so the deck now starts
+every latch at the select that such a walk leaves, with an initial condition on its two nodes. ngspice's gmin and
+source stepping then fail on the operating point at zero supply, and its transient operating point succeeds.
+
 **KLU solver tried for the loop decks.** The first 4 ns of the tt settling deck of c60db63 took 16 % less CPU with
 ngspice's KLU solver than with its default (29.7 s against 35.2 s). The loop runs of 00d856c on KLU, stopped after
 126 ns of settling at ss and 82 ns at ff, took 9.8 and 12.4 s of CPU per simulated nanosecond, against 9.4 and 12.0
@@ -335,7 +369,11 @@ ss_0p665V_125C, so the 750 ps windows of the line fit lost its output edge. The 
 
 **Model tap deck too short at ss.** The power-up edge held the late taps high in the heaviest band at ss_0p665V_125C,
 so the first clean line edge reached tap 15 only 1.37 ns in, after the deck had stopped, and the model bench failed
-with "no edge after the first reached tap 15". The tap deck now runs one period longer.
+with "no edge after the first reached tap 15". The tap deck then ran one period longer. With the select latches on
+the taps the same failure came back: in that band the high time of the deck's clock (114 ps) shrinks by about 5 ps a
+cell, the first pulses die along the line, and the first clean edge reached tap 15 1.87 ns in. The deck now runs two
+periods longer again. The band is never kept at ss, and the line bench judges the narrowest pulse in the band that
+is.
 
 **Model STDC ramp too narrow with the third receiver.** At ss_0p665V_125C seed 2 crosses near -7.7 ps in one
 orientation, at the edge of the model's 7 ps delay ramp, so that orientation showed no count of the other sign and
