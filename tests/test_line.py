@@ -528,13 +528,18 @@ def test_select_margins_reject_a_missing_or_doubled_edge():
 # Deck
 # -----------------------------------------------------------------------------
 
-def test_step_deck_feeds_the_line_through_receiver_and_buffer(tmp_path, monkeypatch):
+def corner_files(tmp_path, monkeypatch, cells):
+    """A stand-in corner header and leaf netlist holding cells, as signoff would name them."""
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text(".subckt ce_tap_mux a\n.ends\n")
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in cells))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_step_deck_feeds_the_line_through_receiver_and_buffer(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, ["ce_tap_mux"])
     deck = line.step_deck(0, "step0.dat").splitlines()
     instances = {row.split()[0]: row.split() for row in deck if row[:1] == "X"}
     assert instances["Xrx"][1:3] == ["ref", "ref_rx"]
@@ -550,12 +555,7 @@ def test_step_deck_needs_the_corner_header(monkeypatch):
 
 
 def test_retime_deck_probes_the_latched_selects_and_pair_inputs(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text(".subckt ce_rx a\n.ends\n.subckt ce_clkbuf a\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf"])
     deck, _, _ = line.retime_deck([Code(0, 3, 0), Code(0, 4, 0)], "run.dat", "latches")
     written = next(row for row in deck.splitlines() if row.startswith("wrdata")).split()[2:]
     for level, count in enumerate(line.PAIR_COUNTS):

@@ -126,8 +126,8 @@ arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit 1beb27a (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every failing
-row listed in `signoff/pending`. The final commit differs from 1beb27a only in this datasheet and in the reasons
+run of commit f6afd23 (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every failing
+row listed in `signoff/pending`. The final commit differs from f6afd23 only in this datasheet and in the reasons
 written in `signoff/pending` (section 3.8).
 
 ### 3.1 Rows
@@ -137,22 +137,22 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 328.2 | 350.0 | 358.2 | line, schematic, band of the band rule (1, 0, 3) |
-| Fine range over the largest coarse step | >= 1.2 | 1.324 | 1.271 | 1.307 | line, schematic |
-| Largest fine step | <= 2.0 ps at ss | 2.03 (not judged) | 1.92 | 2.36 (not judged) | line, schematic |
-| Narrowest pulse during a code change | >= 35 % | **33.16** | **34.85** | 38.10 | line, schematic, every adjacent code, the carries and the band change |
-| Select-edge margin in both taps' low windows (own row) | >= 0 ps | **-99.2** | **-32.2** | **-107.4** | line, schematic |
+| Line range | >= 280 ps | 332.3 | 354.9 | 293.8 | line, schematic, band of the band rule (1, 0, 2) |
+| Fine range over the largest coarse step | >= 1.2 | 1.285 | 1.244 | 1.290 | line, schematic |
+| Largest fine step | <= 2.0 ps at ss | 2.03 (not judged) | 1.92 | 1.95 (not judged) | line, schematic |
+| Narrowest pulse during a code change | >= 35 % | 42.16 | 38.46 | 43.59 | line, schematic, every adjacent code, the carries and the band change |
+| Latched select-edge margin in its pair's window (own row) | >= 0 ps | 21.3 | 17.2 | 15.9 | line, schematic |
 | Interchanged STDC offset, worst of seeds 1 to 20 | <= 1.0 ps | **1.09** | **1.56** | 0.63 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 7.79 | 14.99 | 5.38 | stdc, schematic |
 | Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 0.54 | 0.03 | 0.90 | loop, whole-transistor run (section 3.2) |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.59 | 0.05 | 2.32 | loop, settling run |
+| Static phase error at the judged leaf | <= 3.0 ps | 1.25 | 0.20 | 1.36 | loop, whole-transistor run (section 3.2) |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 2.03 | 1.90 | 1.57 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
-| Power, replica tree excluded | <= 1000 uW at tt | 641.9 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
-| Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
-| Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.182 | model, worst of 8 (section 3.5) |
+| Power, replica tree excluded | <= 1000 uW at tt | 667.5 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
+| Cold lock | <= 2.0 us | 0.802 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
+| Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.184 | model, worst of 8 (section 3.5) |
 | Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (6) | 0 (6) | model, 64 initial phases (section 3.5) |
-| Tracking bandwidth | <= 5 MHz | 2.65 | 1.39 | 3.90 | model, simulated jitter transfer (section 3.5) |
+| Tracking bandwidth | <= 5 MHz | 2.65 | 1.38 | 3.90 | model, simulated jitter transfer (section 3.5) |
 | Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 17 cases |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 | Added random jitter (stretch) | <= 0.8 ps at ss | | not built | | model |
@@ -175,29 +175,32 @@ the sign of every filter update and the static error at the judged leaf against 
 
 The bench checks that the stand-in line's delay in the run matches the transistor fit within 0.5 ps, that a known
 Verilog delay comes back through the bridges within 0.5 ps, and that the logic saw every arbiter decision that the
-transistors made. The next table gives the figures of each run (schematic, with the line, divider and code flops as stand-ins in the
-settling run and nothing behavioural but the logic in the whole-transistor run). Single-corner runs of commit c60db63,
-whose loop decks are those of 1beb27a, gave the same figures; their CPU times were larger, with other runs sharing
-the machine.
+transistors made. The whole-transistor run powers up at the settled codes, so it starts every tap-mux select latch
+at the select that the walk to those codes leaves (section 3.3). The next table gives the figures of each run
+(schematic, with the line, divider and code flops as stand-ins in the settling run and nothing behavioural but the
+logic in the whole-transistor run).
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
-| Band and start codes | 1, coarse 6, fine 11 | 0, coarse 13, fine 6 | 3, coarse 8, fine 15 | settling |
-| Feedback from the reference at the start | -124.85 ps | +123.98 ps | +124.59 ps | settling |
-| Lock declared | 328.4 ns (77 pairs) | 300.5 ns (70 pairs) | 260.4 ns (60 pairs) | settling |
-| Final codes, first period | coarse 13, fine 3, yes | coarse 7, fine 9, yes | coarse 3, fine 10, yes | settling |
-| Stand-in line in the run against the transistor fit | 397.21 against 397.02 ps | 357.26 against 357.20 ps | 175.14 against 175.10 ps | settling |
-| Arbiter decisions the logic missed | 0 of 162 | 0 of 148 | 0 of 128 | settling |
-| Settled error at the judged leaf | +0.14 ps | +0.20 ps | +1.32 ps | settling |
-| Code dither, deterministic | 1.59 ps | 0.05 ps | 2.32 ps | settling |
+| Band and start codes | 1, coarse 6, fine 7 | 0, coarse 12, fine 12 | 2, coarse 10, fine 13 | settling |
+| Feedback from the reference at the start | +123.97 ps | +123.76 ps | +124.23 ps | settling |
+| Lock declared | 312.4 ns (73 pairs) | 304.5 ns (71 pairs) | 276.4 ns (64 pairs) | settling |
+| Final codes, first period | coarse 12, fine 10, yes | coarse 7, fine 5, yes | coarse 4, fine 4, yes | settling |
+| Stand-in line in the run against the transistor fit | 397.93 against 397.75 ps | 356.26 against 355.81 ps | 177.21 against 177.08 ps | settling |
+| Arbiter decisions the logic missed | 0 of 154 | 0 of 150 | 0 of 136 | settling |
+| Settled error at the judged leaf | +1.09 ps | -0.18 ps | +1.24 ps | settling |
+| Code dither, deterministic | 2.03 ps | 1.90 ps | 1.57 ps | settling |
 | Divider count of 8 | pass | pass | pass | whole-transistor |
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
-| Filter updates of the right sign | 4 of 4 | 4 of 4 | 2 of 2 | whole-transistor |
-| Static phase error at the judged leaf | +0.54 ps | +0.03 ps | +0.90 ps | whole-transistor |
-| CPU: fits, settling, whole-transistor | 948, 2452, 891 s | 802, 2184, 857 s | 1147, 2243, 897 s | |
+| Filter updates of the right sign | 2 of 2 | 2 of 2 | 2 of 2 | whole-transistor |
+| Static phase error at the judged leaf | +1.25 ps | +0.20 ps | +1.36 ps | whole-transistor |
+| CPU: fits, settling, whole-transistor | 588, 2773, 1292 s | 562, 2479, 1314 s | 739, 2794, 1434 s | |
+
+At ff the loop bench keeps band 2 with a half-period count of 7, because band 2's step lies at the band rule's
+boundary there (ff_band_boundary).
 
 At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
-(1.81, 1.87 and 1.93 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
+(1.81, 1.87 and 1.60 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
 threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt (sign-off run of da272a4) and
 0.10 ps at ss (single-corner run of 25c8886), which put the stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of
 the line input that rises along a steep curve, so that ngspice steps finely across it; the bench measures its wait
@@ -227,7 +230,7 @@ band that the band rule selects, on transistors loaded by the tree. The table gi
 | ss_0p665V_125C | 21.80 | 29.58 | 39.29 | 48.89 | 0 | 21.01 to 22.51 | 28.02 |
 | ff_0p735V_m40C | 10.97 | 14.10 | 17.87 | 22.03 | 2 | 17.15 to 18.83 | 24.28 |
 
-All figures are in ps, from the line bench at each corner on commit 7eaa201, whose line decks are those of the final
+All figures are in ps, from the line bench of the sign-off run of f6afd23, whose line decks are those of the final
 commit (schematic). The select complements of the tap mux are as strong as the code flops' drivers, so the largest
 coarse step stays within 5 % of the mean, and the fine range over it meets its row at every corner. At ff band 2's
 step lies 0.01 ps above the band rule's boundary of half a period over seven, so the band kept there can change with
@@ -277,17 +280,16 @@ arbiter.
 
 The model bench measures the line's tap and fine delays, sigma_T from 3 mismatch seeds and the divider's delays at
 its corner, fits the phase-domain model and runs it. No parameter is typed in. The model figures come from
-the sign-off run; single-corner runs of commit 5a5a0b6 gave the same figures. The table gives the fitted
-parameters.
+the sign-off run of f6afd23. The table gives the fitted parameters.
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| Coarse steps of bands 0 to 3 (ps) | 15.10, 19.99, 26.14, 32.97 | 21.46, 29.20, 39.13, 50.50 | 10.79, 13.89, 17.65, 21.81 |
+| Coarse steps of bands 0 to 3 (ps) | 15.34, 20.28, 26.46, 33.29 | 21.80, 29.61, 39.57, 50.93 | 10.97, 14.10, 17.89, 22.04 |
 | sigma_T, 3 seeds (ps) | 2.35 | 4.19 | 1.68 |
 | clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
 | Loop gain per update | 0.048 to 0.061 | 0.028 to 0.033 | **0.071 to 0.085** |
-| 20 ps step settled within 3 ps (us) | 0.170 | 0.150 | 0.134 |
-| CPU | 677 s | 614 s | 641 s |
+| 20 ps step settled within 3 ps (us) | 0.170 | 0.134 | 0.134 |
+| CPU | 641 s | 545 s | 672 s |
 
 The model's sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter
 brackets, so the two differ. At ff the loop gain reaches 0.085 per update with the half-period count of 6, above the
@@ -327,32 +329,35 @@ power-up. The table gives its figures.
 | ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
 | ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 641.9 uW at the lock codes of band 1. Receivers and clock buffers take
+The power row at tt totals 667.5 uW at the lock codes of band 1, 25.6 uW more than in the sign-off run of 1beb27a, for the tap-mux select latches and their clocks. Receivers and clock buffers take
 71.6 uW against their 50 uW budget, because of the wide drive stages and pass gates that the offset asks for
 (stdc bench).
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run of 1beb27a, where all bench
-runs start at once on 8 cores and every bench but the loop runs at a lower priority.
+The table gives the ngspice CPU time of each bench at each corner in the sign-off run of f6afd23, where all bench
+runs start at once on 8 cores and every bench but the loop runs at a lower priority. Each run's CPU time is read from
+that process's own resource usage. Runs before 5156b05 read it from the bench's child times, which counted a run
+that ended beside another twice, so the line and loop figures of earlier datasheets were too high.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| line | 2438 s | 2426 s | 2558 s |
-| stdc | 1352 s | 1299 s | 1331 s |
-| loop | 4291 s | 3843 s | 4287 s |
-| model | 638 s | 575 s | 584 s |
-| div | 403 s | 381 s | 419 s |
-| power | 719 s | | |
+| line | 2185 s | 2162 s | 2306 s |
+| stdc | 1464 s | 1398 s | 1438 s |
+| loop | 4653 s | 4355 s | 4967 s |
+| model | 641 s | 545 s | 672 s |
+| div | 364 s | 346 s | 384 s |
+| power | 750 s | | |
 | logic | under 1 minute, no corner | | |
 
-The whole `.ci/run` took 71.4 minutes (4281 s) on 8 cores on commit 1beb27a, with nothing else on the machine,
-against a target of 80 minutes; the sign-off command's own run took 4184 s of it, and the loop bench at tt, the
-longest chain, ended last. A second run on commit ad9f32b, whose benches are those of 1beb27a, took 83.9 minutes
-(5033 s) with the same verdict and figures: its loop runs took 14 to 53 % more CPU time (tt: fits 726 s, settling
-2870 s, whole-transistor 1376 s), so the wall time moves by more than a tenth from run to run on this machine. A third run, on 2d65e2b, took 103.4 minutes (6201 s) and failed, because the div bench at two corners and the power bench passed their wall-clock time-outs while they waited behind the loop. Those time-outs now sit near CI's limit. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at
-three corners alone needs about 207 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 40
-minutes a corner.
+The whole `.ci/run` took 83.6 minutes (5018 s) on 8 cores on commit f6afd23, against a target of 80 minutes. The
+loop bench at ff, the longest chain, ended last. Its fits now probe two bands at a time and split the line fit into
+two parallel halves, which brought the fits to about 5 minutes of wall time, and its whole-transistor run grew with
+the select latches (1292 to 1434 s against 857 to 897 s in the sign-off run of 1beb27a). Earlier runs with the
+benches of 1beb27a took 71.4 and 83.9 minutes, and one on 2d65e2b took 103.4 minutes and failed on two bench time-outs
+that now sit near CI's limit, so the wall time moves by more than a tenth from run to run on these machines. The
+specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners alone needs
+about 233 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 36 to 38 minutes a corner.
 
 ## 4. Open items
 
