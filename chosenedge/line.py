@@ -49,7 +49,7 @@ CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
 RAIL_SHARE         = 0.1     # a select net is moving while it is this far from both rails
 COMPLEMENT_LIMIT   = 100e-12 # longest time between a select's crossing and its complement's (s)
 LATCH_LIMIT        = 1.5 * PERIOD_PS * 1e-12   # longest wait from a code change to its latched select (s)
-PAIR_COUNTS        = [8, 4, 2, 1]              # tap-mux pairs, and so select latches, at levels 0 to 3
+PAIR_COUNTS        = loop.MUX_PAIRS            # tap-mux pairs, and so select latches, at levels 0 to 3
 
 
 class LineError(RuntimeError):
@@ -437,7 +437,7 @@ def pair_inputs(level, pair):
 def pair_selects(level, pair):
     """Latched select and complement of a mux pair."""
     _check_pair(level, pair)
-    return (f"xmux.s{level}_{pair}", f"xmux.s{level}b_{pair}")
+    return loop.latch_nodes(level, pair)
 
 
 def latch_probes():

@@ -1472,8 +1472,15 @@ endmodule
     return run
 
 
-# Select latches of the tap mux, by level: pairs and node names
-MUX_LATCHES = ((0, 8), (1, 4), (2, 2), (3, 1))
+# Tap-mux pairs, and so select latches, at levels 0 to 3
+MUX_PAIRS = (8, 4, 2, 1)
+
+
+def latch_nodes(level, pair, prefix="xmux"):
+    """Latched select and complement of a tap-mux pair."""
+    if not (0 <= level < len(MUX_PAIRS) and 0 <= pair < MUX_PAIRS[level]):
+        raise LoopError(f"the tap mux has no pair {pair} at level {level}")
+    return (f"{prefix}.s{level}_{pair}", f"{prefix}.s{level}b_{pair}")
 
 
 def latch_states(coarse, vdd, prefix="xdll.xmux"):
@@ -1486,10 +1493,11 @@ def latch_states(coarse, vdd, prefix="xdll.xmux"):
         raise LoopError(f"coarse code {coarse} out of range")
     code = _gray(coarse)
     terms = []
-    for level, pairs in MUX_LATCHES:
+    for level, pairs in enumerate(MUX_PAIRS):
         bit = (code >> level) & 1
         for pair in range(pairs):
-            terms += [f"v({prefix}.s{level}_{pair})={bit * vdd:g}", f"v({prefix}.s{level}b_{pair})={(1 - bit) * vdd:g}"]
+            select, complement = latch_nodes(level, pair, prefix)
+            terms += [f"v({select})={bit * vdd:g}", f"v({complement})={(1 - bit) * vdd:g}"]
     return ".ic " + " ".join(terms)
 
 

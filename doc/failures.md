@@ -199,8 +199,8 @@ could keep it inside at every corner. Each pair of mux inputs now has its own se
 inputs of the pair carry low taps, so each select reaches its stage inside its own window at every corner. The code
 flops' clock gained two stages so that their edge lands after the windows close, and each level's select clock
 follows by one mux level. The line bench now judges each latched select edge against its pair's window, and gave
-margins of 15.9 to 21.3 ps and narrowest pulses of 38.5 to 43.6 % (line bench runs of the latch design at each
-corner, schematic).
+margins of 15.9 to 21.3 ps and narrowest pulses of 38.5 to 43.6 % (line bench of the sign-off run of f6afd23,
+schematic).
 
 **One select clock for every level.** In the first latch sizing decks every select bit reached its latches at once,
 but a level-k pair's window lies about 36 ps a level behind the taps at ss and 18 ps at ff, so the level-1 to level-3
@@ -345,8 +345,8 @@ within 0.19 ps (tt), 0.06 ps (ss) and 0.04 ps (ff), every start lay within a fin
 locked at the first period at every corner. The line and divider stand-ins still share the logic's d_cosim instance
 (stand_ins_apart).
 
-**Whole-transistor run with a select latch at its power-up value.** With the select latches in the tap mux, the ss
-whole-transistor run started at coarse 7, where both level-2 pairs see taps 153 ps apart, and a latch kept its
+**Whole-transistor run with a select latch at its power-up value.** In a single-corner loop run of f92080a with the select
+latches merged, the ss whole-transistor run started at coarse 7, where both level-2 pairs see taps 153 ps apart, and a latch kept its
 power-up select. The mux then put out a tap seven steps early, and every detection read the feedback +98.7 ps from the
 reference (152 ps early, modulo the period), in a run whose settling run had locked at the first period. The run
 starts in the middle of operation, where the walk to the settled code has loaded every latch, so the deck now starts
