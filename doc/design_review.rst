@@ -333,3 +333,88 @@ The plan revised after the first loop was read once more, by arithmetic on its r
      - Minor
      - CTRL has a HALF_PERIOD field, used when SEARCH = 0.
      - loop bench; model bandwidth row
+
+5. Review of the second loop
+============================
+
+The second loop was read against the requirements by three reviewers side by side (circuits, benches, logic and
+model), with the sign-off run's logs. The rows below are the findings repaired in the phase detector and the line's
+power-up, and R39, which waits. The findings on the loop bench's figures (R43, R44, R46, R53), the logic (R47 to R51)
+and the band ladder (R42) are repaired with those parts and get their rows there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R39
+     - The swap sits behind the receivers, so their threshold mismatch is never cancelled. The worst of 20 seeds
+       reaches 1.09 ps at tt and 1.56 ps at ss against 1.0 ps, and sizing the pick-off stage cannot close it.
+     - Serious
+     - Waits. The target front puts the 2x2 switch on the ref and fb pins as transmission gates, with two identical
+       receivers behind it (architecture, section 1.1). stdc_offset already has three recorded attempts, so this
+       fourth one is built once every other part of the specification is built.
+     - stdc bench (stdc_offset) *later*
+   * - R40
+     - The edge gate's 1-fin g drivers and the interchange's 1-fin output stages split the two orientations'
+       thresholds (one-orientation offset 7.79 ps tt, 14.99 ps ss) and leave a dead band whose far edge lies 8.1 ps
+       from zero at ss. A mismatched loop parks there with no update.
+     - Serious
+     - __R40_FIX__
+     - stdc bench (detector_rest, dead_band_ps, sigma_t_ps); model bench (detector with the orientations' split)
+   * - R41
+     - The tap mux's select latches are never loaded at power-up, so the first band walk can read the wrong taps
+       and keep a wrong band or gain.
+     - Serious
+     - __R41_FIX__
+     - line bench power-up run (min_pulse, select_edges from en's rise); loop bench stand-ins with the same gate
+   * - R45
+     - A seed whose offset bracket straddled the limit was judged by its centre, and arbiters that disagreed collapsed
+       the bracket to zero width.
+     - Serious
+     - Every seed is judged by its centre's magnitude plus its half-width, and the worst seed is picked by that
+       figure. A straddling seed is bisected further, up to a fixed count, and then judged by its far end. A
+       disagreement among arbiters widens the bracket.
+     - stdc bench (stdc_offset); tests of the offset search
+   * - R52
+     - The junction perimeter gives every fin its own island, 1.4 to 2.2 times a merged strip's perimeter, and the
+       perimeter term is about 99 % of the junction capacitance.
+     - Minor
+     - Kept, because it errs slow and high in power. The datasheet states the convention and its size against a
+       merged strip (section 5).
+     - datasheet design rules
+
+6. Review of the plan revised after the second loop
+===================================================
+
+The revised plan was read once more by a reviewer who had no part in it, with a small Monte Carlo of the detector's
+dead band (8 arbiters, 20 seeds). The rows below are those repaired with the phase detector and the line's power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R54
+     - A power-up walk to load the select latches would itself make runt pulses: at ff the level-2 pair at code 1 has
+       a 31 ps window, so the low phase falls to 12.5 % against the 35 % row.
+     - Serious
+     - No walk. The line's input is held low while en is low, so every latch follows the code flops, and rst_n
+       resets the code flops to the logic's reset codes.
+     - line bench power-up run
+   * - R56
+     - A detector rest row of 1.5 ps cannot hold beside the sigma_T window and the gain rule: with a loop gain of at
+       most 0.08 the worst seed's rest is 1.74 to 2.16 ps in the median draw.
+     - Serious
+     - The own row detector_rest holds the rest to 2.2 ps, the detector's share of the 3.0 ps static-error budget
+       (3.0 less 0.5 for the receiver residual and 0.3 for the filter). sigma_T's 2 to 4 ps gives way to the gain
+       limit and that row.
+     - stdc bench (detector_rest); model bench (loop gain)

@@ -375,6 +375,18 @@ diffusion, from the ASAP7 PDK Design Rule Manual, release 1p7, sections 3.3 and 
 asej = adej = n x 918 nm² and psej = pdej = n x 122 nm. Diffusion shared with a neighbour is not credited.
 `circuits/ce_junction.sp` holds the two values, and signoff's header includes it in every deck.
 
+The area treats the fins of a device as one strip, but the perimeter treats each fin as an island of its own. A
+merged strip of n fins would have a perimeter of 2 x (n x 27 + 34) nm, so the rule's perimeter is the same for one
+fin and larger for more, as the table below shows. The perimeter term carries about 99 % of the junction
+capacitance, so the rule errs towards slow edges and high power, and it is kept for that reason.
+
+| Fins | Rule's perimeter | Merged strip's perimeter | Ratio |
+|---|---|---|---|
+| 1 | 122 nm | 122 nm | 1.00 |
+| 2 | 244 nm | 176 nm | 1.39 |
+| 8 | 976 nm | 500 nm | 1.95 |
+| 20 | 2440 nm | 1148 nm | 2.13 |
+
 Every local net carries 0.15 fF of wire, every ideal capacitor scales with kcap and every ideal resistor with kres.
 Mismatch runs put delvtrand on every device, with a sigma of 20 mV x sqrt(2 / nfin), at fixed seeds 1 to 20.
 
