@@ -4,8 +4,8 @@
 # =============================================================================
 
 import os
-import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,8 +17,10 @@ from chosenedge import report, spice, stdc, waves  # noqa: E402
 # Search settings
 # -----------------------------------------------------------------------------
 SEARCH_PS       = 20.0      # thresholds searched in -20 to +20 ps of feedback delay
-PAIR_RUNS       = 6         # two detections each
-EXTRA_RUNS      = 2         # only while a seed's bracket straddles the limit
+EDGE_RUNS       = 9         # most pair runs (two detections each) spent on the edges of E = 0
+EXTRA_RUNS      = 2         # only while a seed's offset bracket straddles the limit
+EDGE_TOLERANCE  = 0.3       # ps, widest edge bracket at which the edge search stops
+EDGE_SCALE_PS   = 1.0       # asinh scale of the edge probes
 OFFSET_LIMIT_PS = 1.0
 DECIDE_PS       = 180.0     # arbiter outputs read this long after the later g edge
 MARGIN_PS       = 20.0      # mismatch moves a seed's g edges from the nominal run's
@@ -44,11 +46,15 @@ class Bench:
         self.parent = spice.circuit("ce_stdc")
         self.win_ps = None
         self.path_ps = None
+        self.cpu_s = {}
+        self.lock = threading.Lock()
 
     def run(self, text, name, probes):
         data_file = self.folder / f"{name}.dat"
         data_file.unlink(missing_ok=True)
         result = spice.run(text.replace("__DATA__", data_file.name), self.folder, name)
+        with self.lock:
+            self.cpu_s[name] = result.cpu_s
         return waves.read_wrdata(data_file, probes), result
 
     # ---- nominal run: ambiguous point, timing of the pair runs, power ----
@@ -110,28 +116,46 @@ class Bench:
     def seed(self, seed):
         parts = self.mismatched(seed)
         search = stdc.PairSearch(-SEARCH_PS, SEARCH_PS)
-        runs = 0
-        while runs < PAIR_RUNS + EXTRA_RUNS:
-            if runs >= PAIR_RUNS:
-                centre, half = search.result()
-                if not abs(centre) - half < OFFSET_LIMIT_PS < abs(centre) + half:
-                    break
-            delays = search.next()
-            for detection, delay in zip(self.pair(parts, delays, f"seed{seed:02d}_{runs}"), delays):
-                search.add(detection, delay)
-            runs += 1
+        plan = stdc.SeedPlan(EDGE_RUNS, EXTRA_RUNS, OFFSET_LIMIT_PS, EDGE_TOLERANCE, EDGE_SCALE_PS)
+        names = []
+
+        def pair(delays, index):
+            names.append(f"seed{seed:02d}_{index}")
+            return self.pair(parts, delays, names[-1])
+
+        runs, straddling = stdc.search_seed(search, pair, plan)
         centre, half = search.result()
         lower, upper = stdc.dead_band(search.bounds, -SEARCH_PS, SEARCH_PS)
         centre0, centre1, _ = stdc.censored_fit(search.bounds, -SEARCH_PS, SEARCH_PS)
-        report.note(f"seed {seed:2d}: offset {centre:+.3f} ps (+-{half:.3f}), dead band from "
-                    f"{lower[0]:+.3f}..{lower[1]:+.3f} to {upper[0]:+.3f}..{upper[1]:+.3f} ps, "
-                    f"one orientation {centre0:+.3f} / {centre1:+.3f} ps, {2 * runs} detections")
-        return centre, half, stdc.worst_magnitude([centre0, centre1]), search.own_offsets()
+        result = {
+            "seed": seed,
+            "centre": centre,
+            "half": half,
+            "offset": stdc.judged_offset(centre, half),
+            "band": stdc.band_width(lower, upper),
+            "rest": stdc.rest(lower, upper),
+            "one_side": stdc.worst_magnitude([centre0, centre1]),
+            "own": search.own_offsets(),
+            "runs": runs,
+        }
+        with self.lock:
+            cpu_s = sum(self.cpu_s[name] for name in names)
+        report.note(f"seed {seed:2d}: offset {centre:+.3f} ps (+-{half:.3f}), judged {result['offset']:.3f} ps; "
+                    f"dead band {lower[0]:+.3f}..{lower[1]:+.3f} to {upper[0]:+.3f}..{upper[1]:+.3f} ps, "
+                    f"widest {result['band']:.3f} ps, rest {result['rest']:.3f} ps; one orientation "
+                    f"{centre0:+.3f} / {centre1:+.3f} ps; {runs} pair runs, {cpu_s:.0f} s")
+        widest_edge = max(lower[1] - lower[0], upper[1] - upper[0])
+        if widest_edge > EDGE_TOLERANCE:
+            report.note(f"seed {seed:2d}: an edge bracket is still {widest_edge:.3f} ps wide after {runs} runs, "
+                        f"so its outer end is taken")
+        if straddling:
+            report.note(f"seed {seed:2d}: the offset bracket still straddles {OFFSET_LIMIT_PS} ps after {runs} runs, "
+                        f"so the seed is judged by its far end and fails")
+        return result
 
 
 def main():
     bench = Bench()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     ambiguous, ambiguous_half, power_uw = bench.nominal()
     report.note(f"ambiguous point {ambiguous:.2f} ps (+-{ambiguous_half:.2f}), nominal devices, "
@@ -141,28 +165,33 @@ def main():
                 "edge gate and arbiters, sigma 20 mV * sqrt(2 / nfin), seeds 1 to 20")
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         results = list(pool.map(bench.seed, stdc.SEEDS))
-    offsets = [r[0] for r in results]
-    halves = [r[1] for r in results]
-    one_sides = [r[2] for r in results]
-    sigma = stdc.pooled_sigma([r[3] for r in results], SEARCH_PS)
+    sigma = stdc.pooled_sigma([r["own"] for r in results], SEARCH_PS)
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    worst = max(range(len(offsets)), key=lambda k: abs(offsets[k]))
-    report.note(f"worst offset at seed {stdc.SEEDS[worst]}: {offsets[worst]:+.3f} ps (+-{halves[worst]:.3f})")
+    # Worst seeds
+    worst = results[stdc.worst_seed([r["offset"] for r in results])]
+    widest = results[stdc.worst_seed([r["band"] for r in results])]
+    farthest = results[stdc.worst_seed([r["rest"] for r in results])]
+    report.note(f"worst offset at seed {worst['seed']}: {worst['centre']:+.3f} ps (+-{worst['half']:.3f}), "
+                f"judged {worst['offset']:.3f} ps")
+    report.note(f"widest dead band at seed {widest['seed']}: {widest['band']:.3f} ps")
+    report.note(f"farthest rest at seed {farthest['seed']}: {farthest['rest']:.3f} ps")
+    report.note("pair runs a seed: " + ", ".join(f"{r['seed']}: {r['runs']}" for r in results))
     report.note("ngspice devices are noiseless in transient: sigma_T is the spread of the arbiters' own")
     report.note("offsets under delvtrand mismatch, pooled over the seeds, not a noise figure.")
-    report.figure("offset_ps", abs(offsets[worst]))
-    report.figure("offset_bracket_ps", halves[worst])
-    report.figure("one_side_offset_ps", abs(stdc.worst_magnitude(one_sides)))
+
+    report.figure("offset_ps", worst["offset"])
+    report.figure("offset_bracket_ps", worst["half"])
+    report.figure("one_side_offset_ps", abs(stdc.worst_magnitude([r["one_side"] for r in results])))
+    report.figure("dead_band_ps", widest["band"])
+    report.figure("rest_ps", farthest["rest"])
     report.figure("seeds", len(results))
+    report.figure("pair_runs", sum(r["runs"] for r in results))
     report.figure("sigma_t_ps", sigma)
     report.figure("resolution_ps", stdc.resolution(sigma))
     report.figure("ambiguous_ps", ambiguous)
     report.figure("ambiguous_bracket_ps", ambiguous_half)
     report.figure("power_uw", power_uw)
-    report.figure("cpu_s", cpu_s)
+    report.figure("cpu_s", sum(bench.cpu_s.values()))
 
 
 if __name__ == "__main__":

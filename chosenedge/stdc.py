@@ -296,12 +296,16 @@ class ThresholdSearch:
         inside = np.all((self.bounds[..., 0] > self.start[0]) & (self.bounds[..., 1] < self.start[1]), axis=0)
         if not np.any(inside):
             raise StdcError("no arbiter had both thresholds bracketed inside the search range")
-        low = self.bounds[:, inside, 0].mean(axis=0).max()
-        high = self.bounds[:, inside, 1].mean(axis=0).min()
+        lows = self.bounds[:, inside, 0].mean(axis=0)
+        highs = self.bounds[:, inside, 1].mean(axis=0)
+        low, high = lows.max(), highs.min()
         if low > high + self.tolerance:
             raise StdcError(f"the arbiters disagree on the offset by {low - high:.3f}")
+
+        # Two arbiters whose brackets do not overlap leave no common point, so
+        # the bracket is widened to hold both of theirs rather than shrunk.
         if low > high:
-            low = high = 0.5 * (low + high)
+            low, high = lows[np.argmin(highs)], highs[np.argmax(lows)]
         return 0.5 * (low + high), 0.5 * (high - low)
 
 
@@ -782,20 +786,66 @@ def timing_after(first_ps, times_ps):
 # Dead band and Gaussian fit from the threshold brackets
 # -----------------------------------------------------------------------------
 
-def dead_band(bounds, low, high):
-    """Bounds of the interval where E = 0: the 8th and 9th of the 16 thresholds.
+def edge_brackets(bounds):
+    """Brackets of the 8th and 9th of the 16 thresholds, the edges of E = 0.
 
-    bounds is ThresholdSearch.bounds (orientation, arbiter, low/high). Returns
-    ((lowest, highest) for the lower edge, (lowest, highest) for the upper
-    edge). An edge that rests on the search range is not bracketed and fails."""
+    bounds is ThresholdSearch.bounds (orientation, arbiter, low/high). The
+    k-th threshold lies between the k-th lowest low end and the k-th lowest
+    high end, whichever thresholds those are. Nothing is checked against the
+    search range here."""
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 3 or bounds.shape[0] != 2 or bounds.shape[2] != 2 or bounds.shape[1] < 1:
+        raise StdcError(f"bounds of shape {bounds.shape}, not (2, arbiters, 2)")
+    if not np.all(np.isfinite(bounds)) or not np.all(bounds[..., 0] < bounds[..., 1]):
+        raise StdcError("a threshold bracket is empty or not finite")
     lows = np.sort(bounds[..., 0].ravel())
     highs = np.sort(bounds[..., 1].ravel())
     middle = lows.size // 2
-    lower = (float(lows[middle - 1]), float(highs[middle - 1]))
-    upper = (float(lows[middle]), float(highs[middle]))
+    return (float(lows[middle - 1]), float(highs[middle - 1])), (float(lows[middle]), float(highs[middle]))
+
+
+def dead_band(bounds, low, high):
+    """Bounds of the interval where E = 0: the 8th and 9th of the 16 thresholds.
+
+    Returns ((lowest, highest) for the lower edge, (lowest, highest) for the
+    upper edge). An edge that rests on the search range is not bracketed and
+    fails."""
+    lower, upper = edge_brackets(bounds)
     if lower[0] <= low or upper[1] >= high:
         raise StdcError("the dead band is not bracketed inside the search range")
     return lower, upper
+
+
+def band_width(lower, upper):
+    """Widest interval of E = 0 that the edge brackets allow: outer end to outer end."""
+    check_edges(lower, upper)
+    return upper[1] - lower[0]
+
+
+def rest(lower, upper):
+    """Farthest point from zero at which E = 0 can lie, the offset plus half the dead band."""
+    check_edges(lower, upper)
+    return max(abs(lower[0]), abs(upper[1]))
+
+
+def check_edges(lower, upper):
+    values = [*lower, *upper]
+    if len(values) != 4 or not all(math.isfinite(value) for value in values):
+        raise StdcError(f"edge brackets {lower} and {upper} are not two finite pairs")
+    if not (lower[0] <= lower[1] and upper[0] <= upper[1] and lower[0] <= upper[0] and lower[1] <= upper[1]):
+        raise StdcError(f"edge brackets {lower} and {upper} are out of order")
+
+
+def split_point(low, high, scale):
+    """Probe point of a bracket: its middle on an asinh scale.
+
+    Within a few scale of zero this is the plain middle. A wide bracket is
+    probed nearer zero, where the edges of E = 0 usually lie, so a near edge
+    is found in fewer runs and a far one in about one more."""
+    if not high > low or scale <= 0:
+        raise StdcError(f"cannot split {low} to {high} on a scale of {scale}")
+    middle = 0.5 * (math.asinh(low / scale) + math.asinh(high / scale))
+    return min(max(scale * math.sinh(middle), low + 1e-9 * (high - low)), high - 1e-9 * (high - low))
 
 
 def censored_fit(bounds, low, high, sigma_guess=2.0):
@@ -876,6 +926,50 @@ class PairSearch(ThresholdSearch):
         widths = (self.bounds[..., 1] - self.bounds[..., 0]).sum(axis=0)
         return int(np.argmin(most + 0.01 * widths))
 
+    def offset_known(self):
+        inside = (self.bounds[..., 0] > self.start[0]) & (self.bounds[..., 1] < self.start[1])
+        return bool(np.any(np.all(inside, axis=0)))
+
+    def straddles(self, limit):
+        """True while |centre| - half < limit < |centre| + half, or while no offset is bracketed yet."""
+        if not self.offset_known():
+            return True
+        centre, half = self.result()
+        return abs(centre) - half < limit < abs(centre) + half
+
+    def open_edges(self, tolerance):
+        return [edge for edge in edge_brackets(self.bounds) if edge[1] - edge[0] > tolerance]
+
+    def offset_probes(self):
+        """Middles of both thresholds of the arbiter whose offset bracket is narrowest."""
+        k = ThresholdSearch.choice(self)
+        return tuple(float(self.bounds[swap, k].mean()) for swap in (0, 1))
+
+    def edge_probes(self, tolerance, scale):
+        """Delays for swap 0 and swap 1 that split the open edges of E = 0, widest first.
+
+        An orientation can move an edge only if one of its thresholds is
+        still open across the edge's split point. A bracket that an
+        unresolved arbiter left (2 * tie_ps wide) cannot be split further, so
+        it does not count. An orientation that can move no edge bisects the
+        offset instead."""
+        edges = sorted(self.open_edges(tolerance), key=lambda edge: edge[0] - edge[1])
+        points = [split_point(*edge, scale) for edge in edges]
+        fallback = self.offset_probes()
+        probes = []
+        for swap in (0, 1):
+            low, high = self.bounds[swap, :, 0], self.bounds[swap, :, 1]
+            splittable = high - low > 2.0 * self.tie_ps + 1e-9
+            choices = [x for x in points if np.any(splittable & (low < x) & (high > x))]
+
+            # Swap 1 takes the other edge when both orientations can split
+            # both. Where the orientations' thresholds interleave, that moves
+            # both edges in one run instead of one.
+            if swap == 1 and len(choices) > 1 and choices[0] == probes[0]:
+                choices = choices[1:]
+            probes.append(choices[0] if choices else fallback[swap])
+        return tuple(probes)
+
 
 def pooled_sigma(offset_bounds, limit):
     """Sigma of the arbiters' own offsets over many seeds, zero mean.
@@ -909,6 +1003,67 @@ def pooled_sigma(offset_bounds, limit):
     if sigma > 5.0 * limit:
         raise StdcError(f"pooled sigma {sigma:.3g} ps runs away beyond the search range")
     return sigma
+
+
+# -----------------------------------------------------------------------------
+# Seed search and judging
+# -----------------------------------------------------------------------------
+
+@dataclass
+class SeedPlan:
+    edge_runs: int          # most pair runs spent on the edges of E = 0
+    extra_runs: int         # further runs while the offset bracket straddles the limit
+    limit: float            # offset limit, ps
+    tolerance: float        # edge bracket width at which the edge search stops, ps
+    scale: float            # asinh scale of the edge probes, ps
+
+    def __post_init__(self):
+        if self.edge_runs < 1 or self.extra_runs < 0:
+            raise StdcError(f"run counts {self.edge_runs} and {self.extra_runs} leave no search")
+        if not (self.limit > 0 and self.tolerance > 0 and self.scale > 0):
+            raise StdcError("limit, tolerance and scale must be positive")
+
+
+def search_seed(search, pair, plan):
+    """Pair runs of one seed. Returns the number of runs and whether the offset still straddles the limit.
+
+    Runs go to the edges of E = 0 until both brackets are within the
+    tolerance, at most plan.edge_runs of them. While the offset bracket
+    straddles the limit the search goes on, up to plan.extra_runs past
+    edge_runs. pair(delays, index) makes one pair run at the feedback delays
+    for swap 0 and swap 1 and returns its two detections."""
+    runs = 0
+    while runs < plan.edge_runs + plan.extra_runs:
+        straddling = search.straddles(plan.limit)
+        edges_open = runs < plan.edge_runs and bool(search.open_edges(plan.tolerance))
+        if not (straddling or edges_open):
+            break
+        delays = search.edge_probes(plan.tolerance, plan.scale) if edges_open else search.offset_probes()
+        detections = pair(delays, runs)
+        if [detection.swap for detection in detections] != [0, 1]:
+            raise StdcError(f"pair run {runs} gave detections with swap "
+                            f"{[detection.swap for detection in detections]}, not 0 then 1")
+        for detection, delay in zip(detections, delays):
+            search.add(detection, delay)
+        runs += 1
+    return runs, search.straddles(plan.limit)
+
+
+def judged_offset(centre, half):
+    """Offset as judged against its limit: the far end of its bracket."""
+    if not (math.isfinite(centre) and math.isfinite(half)) or half < 0:
+        raise StdcError(f"offset bracket {centre} +- {half} is not a bracket")
+    return abs(centre) + half
+
+
+def worst_seed(values):
+    """Index of the largest value."""
+    values = list(values)
+    if not values:
+        raise StdcError("no values to pick a worst from")
+    if not all(math.isfinite(value) for value in values):
+        raise StdcError("a value is not finite")
+    return max(range(len(values)), key=lambda k: values[k])
 
 
 def sampling_delay(first_ps, sample_ps):

@@ -575,3 +575,222 @@ def test_sampling_delay_keeps_a_late_edge_in_its_own_period():
     blocks = {name: name for name in stdc.PAIR_INSTANCES}
     with pytest.raises(stdc.StdcError, match="outside the period"):
         stdc.pair_deck("* models", blocks, (0.0, 0.0), (0, 1), -90.0, 1600.0, "x.dat")
+
+
+# -----------------------------------------------------------------------------
+# Offset judging
+# -----------------------------------------------------------------------------
+
+def two_arbiters(first, second):
+    """ThresholdSearch whose two arbiters hold the given (swap 0, swap 1) brackets."""
+    search = stdc.ThresholdSearch(-10, 10, arbiters=2)
+    search.bounds[:, 0] = first
+    search.bounds[:, 1] = second
+    return search
+
+
+def test_a_disagreement_widens_the_offset_bracket():
+    # arbiter A gives 0.40..0.60 ps, arbiter B 0.65..0.85 ps, 0.05 ps apart
+    a = [(1.0, 1.2), (-0.2, 0.0)]
+    b = [(1.3, 1.5), (0.0, 0.2)]
+    for first, second in ((a, b), (b, a)):
+        centre, half = two_arbiters(first, second).result()
+        assert centre == pytest.approx(0.625)
+        assert half == pytest.approx(0.225)
+    agreeing = two_arbiters(a, [(1.1, 1.3), (-0.1, 0.1)])
+    assert agreeing.result() == pytest.approx((0.55, 0.05))
+    with pytest.raises(stdc.StdcError, match="disagree"):
+        two_arbiters(a, [(2.0, 2.2), (0.0, 0.2)]).result()
+
+
+def test_judged_offset_is_the_far_end_of_the_bracket():
+    assert stdc.judged_offset(0.8, 0.15) == pytest.approx(0.95)
+    assert stdc.judged_offset(-0.9, 0.02) == pytest.approx(0.92)
+    with pytest.raises(stdc.StdcError):
+        stdc.judged_offset(0.5, -0.1)
+    with pytest.raises(stdc.StdcError):
+        stdc.judged_offset(float("nan"), 0.1)
+
+
+def test_worst_offset_is_picked_by_the_far_end_in_both_orders():
+    # a small centre with a wide bracket beats a larger centre with a tight one
+    seeds = [(0.70, 0.40), (-0.90, 0.02), (0.80, 0.15)]
+    for order in (seeds, seeds[::-1]):
+        figures = [stdc.judged_offset(centre, half) for centre, half in order]
+        assert order[stdc.worst_seed(figures)] == (0.70, 0.40)
+    assert stdc.worst_seed([2.0, 3.0]) == 1
+    assert stdc.worst_seed([3.0, 2.0]) == 0
+    with pytest.raises(stdc.StdcError):
+        stdc.worst_seed([])
+    with pytest.raises(stdc.StdcError):
+        stdc.worst_seed([1.0, float("nan")])
+
+
+def ideal_pair(offset, own, calls=None):
+    """Pair run of ideal arbiters, swap 0 then swap 1."""
+    def pair(delays, index):
+        if calls is not None:
+            calls.append(delays)
+        return [stdc.Detection(0.0, swap, arbiter_bits(delays[swap], swap, offset, own)) for swap in (0, 1)]
+    return pair
+
+
+PLAN = stdc.SeedPlan(edge_runs=9, extra_runs=2, limit=1.0, tolerance=0.3, scale=1.0)
+OWN = [2.9, 3.4, 3.8, 4.1, 4.6, 5.0, 5.5, 6.2]
+
+
+def test_a_clear_seed_stops_before_the_extra_runs():
+    calls = []
+    search = stdc.PairSearch(-20, 20)
+    runs, straddling = stdc.search_seed(search, ideal_pair(0.4, OWN, calls), PLAN)
+    assert not straddling
+    assert runs == len(calls) <= PLAN.edge_runs
+    centre, half = search.result()
+    assert abs(centre - 0.4) <= half and stdc.judged_offset(centre, half) < 1.0
+
+
+def test_a_straddling_seed_gets_its_extra_runs_and_is_judged_by_its_far_end():
+    counts = {}
+    for extra in (0, 2):
+        plan = stdc.SeedPlan(9, extra, 1.0, 0.3, 1.0)
+        calls = []
+        search = stdc.PairSearch(-20, 20)
+        runs, straddling = stdc.search_seed(search, ideal_pair(1.0, OWN, calls), plan)
+        assert straddling and runs == len(calls) == 9 + extra
+        centre, half = search.result()
+        assert abs(centre) - half < 1.0 < stdc.judged_offset(centre, half)
+        counts[extra] = half
+    assert counts[2] < counts[0]
+
+
+def test_seed_search_refuses_a_pair_run_in_the_wrong_order():
+    def backwards(delays, index):
+        return ideal_pair(0.4, OWN)(delays, index)[::-1]
+    with pytest.raises(stdc.StdcError, match="not 0 then 1"):
+        stdc.search_seed(stdc.PairSearch(-20, 20), backwards, PLAN)
+    with pytest.raises(stdc.StdcError):
+        stdc.SeedPlan(0, 2, 1.0, 0.3, 1.0)
+
+
+# -----------------------------------------------------------------------------
+# Dead band and detector rest
+# -----------------------------------------------------------------------------
+
+def bracket_set(swap0, swap1):
+    """Threshold brackets of eight arbiters, innermost given, the rest far out."""
+    bounds = np.empty((2, 8, 2))
+    bounds[0] = [swap0] + [(7.0 + k, 7.5 + k) for k in range(7)]
+    bounds[1] = [swap1] + [(-7.5 - k, -7.0 - k) for k in range(7)]
+    return bounds
+
+
+@pytest.mark.parametrize("swap0, swap1, lower, upper, band, rest", [
+    # band across zero, lower edge from swap 1, upper from swap 0
+    ((0.8, 0.9), (-0.5, -0.4), (-0.5, -0.4), (0.8, 0.9), 1.4, 0.9),
+    # band wholly above zero
+    ((2.1, 2.3), (0.6, 0.7), (0.6, 0.7), (2.1, 2.3), 1.7, 2.3),
+    # band wholly below zero, so the far edge is the lower one
+    ((-0.9, -0.8), (-3.4, -3.2), (-3.4, -3.2), (-0.9, -0.8), 2.6, 3.4),
+])
+def test_dead_band_and_rest_known_answers(swap0, swap1, lower, upper, band, rest):
+    edges = stdc.dead_band(bracket_set(swap0, swap1), -20, 20)
+    assert edges == (pytest.approx(lower), pytest.approx(upper))
+    assert stdc.band_width(*edges) == pytest.approx(band)
+    assert stdc.rest(*edges) == pytest.approx(rest)
+    # the same as the offset plus half the dead band, from the outer ends
+    centre, half = 0.5 * (lower[0] + upper[1]), 0.5 * (upper[1] - lower[0])
+    assert stdc.rest(*edges) == pytest.approx(abs(centre) + half)
+
+
+def test_dead_band_uses_order_not_orientation():
+    # a swap 0 threshold lies below the highest swap 1 threshold and holds the lower edge
+    bounds = bracket_set((-0.65, -0.6), (-1.55, -1.5))
+    bounds[0, 1] = (1.0, 1.05)
+    bounds[1, 1] = (-0.2, -0.15)
+    lower, upper = stdc.dead_band(bounds, -20, 20)
+    assert lower == pytest.approx((-0.65, -0.6)) and upper == pytest.approx((-0.2, -0.15))
+    assert stdc.band_width(lower, upper) == pytest.approx(0.5)
+    assert stdc.rest(lower, upper) == pytest.approx(0.65)
+
+
+def test_worst_band_and_rest_are_picked_in_both_orders():
+    seeds = [((-3.0, -2.9), (0.2, 0.3)), ((-0.4, -0.3), (2.4, 2.5))]
+    for order in (seeds, seeds[::-1]):
+        bands = [stdc.band_width(*edges) for edges in order]
+        rests = [stdc.rest(*edges) for edges in order]
+        assert order[stdc.worst_seed(bands)] == seeds[0]
+        assert order[stdc.worst_seed(rests)] == seeds[0]
+    farther = [((-0.4, -0.3), (2.4, 3.5)), ((-3.0, -2.9), (0.2, 0.3))]
+    for order in (farther, farther[::-1]):
+        assert order[stdc.worst_seed([stdc.rest(*edges) for edges in order])] == farther[0]
+        assert order[stdc.worst_seed([stdc.band_width(*edges) for edges in order])] == farther[0]
+
+
+def test_an_unbracketed_edge_fails():
+    bounds = bracket_set((0.8, 0.9), (-0.5, -0.4))
+    bounds[1, 0] = (-20.0, -0.4)
+    bounds[1, 1:] = (-20.0, -7.0)
+    with pytest.raises(stdc.StdcError, match="not bracketed"):
+        stdc.dead_band(bounds, -20, 20)
+    bounds = bracket_set((0.8, 20.0), (-0.5, -0.4))
+    bounds[0, 1:] = (7.0, 20.0)
+    with pytest.raises(stdc.StdcError, match="not bracketed"):
+        stdc.dead_band(bounds, -20, 20)
+
+
+def test_garbled_brackets_fail():
+    bounds = bracket_set((0.8, 0.9), (-0.5, -0.4))
+    bounds[0, 3] = (1.0, float("nan"))
+    with pytest.raises(stdc.StdcError, match="not finite"):
+        stdc.dead_band(bounds, -20, 20)
+    bounds[0, 3] = (1.2, 1.1)
+    with pytest.raises(stdc.StdcError, match="empty"):
+        stdc.dead_band(bounds, -20, 20)
+    with pytest.raises(stdc.StdcError, match="shape"):
+        stdc.dead_band(np.zeros((8, 2)), -20, 20)
+    with pytest.raises(stdc.StdcError, match="out of order"):
+        stdc.rest((0.5, 0.6), (0.1, 0.2))
+    with pytest.raises(stdc.StdcError, match="finite"):
+        stdc.band_width((float("inf"), 0.6), (0.7, 0.8))
+
+
+def test_split_point_known_answers():
+    assert stdc.split_point(-20, 20, 1.0) == pytest.approx(0.0, abs=1e-12)
+    assert stdc.split_point(0, 20, 1.0) == pytest.approx(math.sinh(math.asinh(20) / 2))
+    assert stdc.split_point(-20, 0, 1.0) == pytest.approx(-math.sinh(math.asinh(20) / 2))
+    assert 1.09 < stdc.split_point(1.0, 1.2, 1.0) < 1.1
+    with pytest.raises(stdc.StdcError):
+        stdc.split_point(1.0, 1.0, 1.0)
+
+
+def test_edge_probes_split_both_edges_in_one_run():
+    # swap 0 holds the upper edge and swap 1 the lower one
+    search = stdc.PairSearch(-20, 20)
+    search.bounds[:] = bracket_set((0.0, 4.0), (-4.0, 0.0))
+    split = stdc.split_point(0.0, 4.0, 1.0)
+    assert search.edge_probes(0.3, 1.0) == pytest.approx((split, -split))
+    # both orientations open across both edges: each takes one edge
+    search.bounds[0, 1] = (-4.0, 0.0)
+    search.bounds[1, 1] = (0.0, 4.0)
+    lower, upper = stdc.edge_brackets(search.bounds)
+    assert lower == (-4.0, 0.0) and upper == (0.0, 4.0)
+    probes = search.edge_probes(0.3, 1.0)
+    assert sorted(probes) == pytest.approx([-split, split])
+
+
+@pytest.mark.parametrize("offset, own", [
+    (0.35, [-2.3, -1.1, -0.6, 0.9, 1.4, 1.9, 2.6, 3.1]),   # band across zero
+    (2.1, [0.5, 0.8, 1.2, 1.7, 2.2, 2.6, 3.0, 3.5]),       # band wholly above zero
+    (-1.6, [0.7, 1.0, 1.3, 1.8, 2.4, 2.9, 3.3, 3.9]),      # band wholly below zero
+])
+def test_seed_search_brackets_a_known_dead_band(offset, own):
+    search = stdc.PairSearch(-20, 20)
+    runs, _ = stdc.search_seed(search, ideal_pair(offset, own), PLAN)
+    lower, upper = stdc.dead_band(search.bounds, -20, 20)
+    inner = min(abs(u) for u in own)
+    assert lower[0] <= offset - inner <= lower[1] and lower[1] - lower[0] <= 0.3
+    assert upper[0] <= offset + inner <= upper[1] and upper[1] - upper[0] <= 0.3
+    true_rest = abs(offset) + inner
+    assert true_rest <= stdc.rest(lower, upper) <= true_rest + 0.3
+    assert 2 * inner <= stdc.band_width(lower, upper) <= 2 * inner + 0.6
+    assert runs <= PLAN.edge_runs
