@@ -888,13 +888,15 @@ def censored_fit(bounds, low, high, sigma_guess=2.0):
 
 
 class PairSearch(ThresholdSearch):
-    """ThresholdSearch that bisects the arbiter most likely to bound the dead band.
+    """ThresholdSearch for pair runs, with the edges of E = 0 and unresolved arbiters.
 
     Every arbiter's two thresholds are mirrored about the pre-swap asymmetry d,
-    and the one whose own offset u is bounded tightest towards zero is
-    bisected next, because it also bounds the dead band of E (d +- min |u|).
-    A bit of None (an arbiter still unresolved at the read-out) places that
-    arbiter's threshold within tie_ps of the delay."""
+    so the arbiter whose own offset u is smallest bounds the dead band of E
+    (d +- min |u|). next() bisects the arbiter bounded tightest towards zero;
+    edge_probes() splits the order statistics of the 16 thresholds instead,
+    which needs no guess at that arbiter. A bit of None (an arbiter still
+    unresolved at the read-out) places that arbiter's threshold within tie_ps
+    of the delay."""
 
     def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25, tie_ps=0.05):
         super().__init__(low, high, arbiters, tolerance)
