@@ -101,15 +101,18 @@ def fit_blocks(folder, corner, vdd):
          f"from bench drivers, one detection every {model_fit.FRAME_PERIODS} reference periods.")
     note("ngspice devices are noiseless in transient, so sigma_T is the spread of the arbiters' offsets under "
          "mismatch, fitted as one erf over the seeds, not a noise figure.")
-    groups = [points for _, pair in seed_results for points in pair]
-    sigma, centres = model_fit.erf_fit(groups)
-    offsets = [0.5 * (centres[2 * k] + centres[2 * k + 1]) for k in range(len(seed_results))]
+    sigma, centres = model_fit.split_fit([pair for _, pair in seed_results])
+    index, split = model_fit.carried_split([centre.split_ps for centre in centres])
     seed_names = ",".join(name for name, _ in seed_results)
     fit.add("sigma_t_ps", round(sigma, 4), "ps", seed_names)
-    fit.add("skew_ps", round(float(np.mean(offsets)), 4), "ps", seed_names)
-    for (name, _), offset, k in zip(seed_results, offsets, range(len(offsets))):
-        note(f"{name}: interchanged centre {offset:+.3f} ps, one orientation "
-             f"{centres[2 * k]:+.3f} / {centres[2 * k + 1]:+.3f} ps")
+    fit.add("skew_ps", round(float(np.mean([centre.offset_ps for centre in centres])), 4), "ps", seed_names)
+    fit.add("split_ps", round(split, 4), "ps", seed_results[index][0])
+    for (name, _), centre in zip(seed_results, centres):
+        note(f"{name}: interchanged centre {centre.offset_ps:+.3f} ps, one orientation "
+             f"{centre.swap0_ps:+.3f} / {centre.swap1_ps:+.3f} ps (swap 0 / swap 1), split {centre.split_ps:+.3f} ps")
+    note(f"The model carries the split of {seed_results[index][0]}, {split:+.3f} ps, the largest of the "
+         f"{len(centres)} seeds, because a chip parks only where its own split beats sigma_T; the ramp spans "
+         f"+-{model_fit.RAMP_HALF_PS:.1f} ps in {model_fit.RAMP_POINTS} points an orientation.")
 
     # Divider
     for key in ("free_ps", "logic_ps"):

@@ -46,8 +46,10 @@ SWAP_GAP        = 2
 WIN_LAG_PS      = 40.0
 SWAP_LAG_PS     = 450.0
 READ_LAG_PS     = 550.0
-RAMP_HALF_PS    = 10.5      # seed 2 crosses near -7.7 ps in one orientation at ss
-RAMP_POINTS     = 8
+ONE_SIDE_MAX_PS = 15.0      # largest one-orientation offset of the stdc bench's 20 seeds (ss)
+RAMP_MARGIN_PS  = 4.5       # about sigma_T at ss, so a centre there still shows its rise
+RAMP_HALF_PS    = ONE_SIDE_MAX_PS + RAMP_MARGIN_PS
+RAMP_POINTS     = 13        # 3.25 ps apart in each orientation
 STDC_MISMATCH   = ("ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_arbiter", "ce_stdc")
 STDC_INSTANCES  = {"xrx_ref": "ce_rx", "xrx_fb": "ce_rx", "xbuf_ref": "ce_clkbuf", "xbuf_fb": "ce_clkbuf",
                    "xic": "ce_interchange", "xeg": "ce_edge_gate", "xstdc": "ce_stdc"}
@@ -466,7 +468,7 @@ def erf_fit(groups, sigma_guess=2.0):
     """Common sigma_T and one centre per group from (delay, signed count) points of each group.
 
     Each group is one orientation of one seed, whose eight arbiters share the
-    group's centre."""
+    group's centre. Every centre must lie inside its group's ramp."""
     groups = [np.asarray(points, dtype=float).reshape(-1, 2) for points in groups]
     if not groups:
         raise FitError("the erf fit has no points")
@@ -476,7 +478,8 @@ def erf_fit(groups, sigma_guess=2.0):
         if not np.all(np.isfinite(points)) or np.any(np.abs(points[:, 1]) > ARBITERS):
             raise FitError(f"group {index} holds a count outside -{ARBITERS} to {ARBITERS}")
         if not (np.any(points[:, 1] > 0) and np.any(points[:, 1] < 0)):
-            raise FitError(f"group {index} does not straddle its crossing")
+            raise FitError(f"group {index} does not straddle its crossing: its centre lies at or beyond the "
+                           f"ramp's end ({points[:, 0].min():+.2f} to {points[:, 0].max():+.2f} ps)")
     span = max(float(np.ptp(points[:, 0])) for points in groups)
 
     def residual(parameters):
@@ -490,7 +493,63 @@ def erf_fit(groups, sigma_guess=2.0):
     fit = least_squares(residual, guess, bounds=(low, high))
     if not fit.success:
         raise FitError(f"erf fit failed: {fit.message}")
-    return float(fit.x[0]), [float(value) for value in fit.x[1:]]
+    centres = [float(value) for value in fit.x[1:]]
+    inside_ramp(centres, groups)
+    return float(fit.x[0]), centres
+
+
+def inside_ramp(centres, groups):
+    """Every fitted centre strictly inside the delays of its own group."""
+    if len(centres) != len(groups):
+        raise FitError(f"{len(centres)} centres for {len(groups)} groups")
+    for index, (centre, points) in enumerate(zip(centres, groups)):
+        delays = np.asarray(points, dtype=float).reshape(-1, 2)[:, 0]
+        if not (math.isfinite(centre) and delays.min() < centre < delays.max()):
+            raise FitError(f"group {index}: fitted centre {centre:+.2f} ps at or beyond the ramp's end "
+                           f"({delays.min():+.2f} to {delays.max():+.2f} ps)")
+
+
+@dataclass
+class SeedCentres:
+    """Centres of one seed's two orientations (ps, positive late)."""
+    swap0_ps: float
+    swap1_ps: float
+
+    @property
+    def offset_ps(self):
+        """Interchanged centre, where E crosses zero."""
+        return 0.5 * (self.swap0_ps + self.swap1_ps)
+
+    @property
+    def split_ps(self):
+        return self.swap0_ps - self.swap1_ps
+
+
+def split_fit(seeds, sigma_guess=2.0):
+    """sigma_T and each seed's two centres from its (delay, signed count) points of swap 0 and swap 1."""
+    seeds = list(seeds)
+    if not seeds:
+        raise FitError("the split fit has no seeds")
+    for index, pair in enumerate(seeds):
+        if len(pair) != 2:
+            raise FitError(f"seed {index} holds {len(pair)} orientations, not 2")
+    sigma, centres = erf_fit([points for pair in seeds for points in pair], sigma_guess)
+    return sigma, [SeedCentres(centres[2 * k], centres[2 * k + 1]) for k in range(len(seeds))]
+
+
+def carried_split(splits):
+    """Index and value of the split of largest magnitude, its sign kept.
+
+    A chip parks in the flat centre only when its own split beats sigma_T, so
+    the model carries the worst seed's; a mean would let splits of either
+    sign cancel and hide it."""
+    splits = list(splits)
+    if not splits:
+        raise FitError("no split to carry")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in splits):
+        raise FitError(f"a split is missing or not finite: {splits}")
+    index = max(range(len(splits)), key=lambda k: abs(splits[k]))
+    return index, float(splits[index])
 
 
 # =============================================================================
@@ -585,7 +644,8 @@ class Fit:
                            "parameters": {name: vars(p) for name, p in self.parameters.items()}}, indent=1)
 
 
-REQUIRED = ("taps_ps", "fine_ps", "sigma_t_ps", "skew_ps", "free_ps", "logic_ps", "window_edge")
+REQUIRED = ("taps_ps", "fine_ps", "sigma_t_ps", "skew_ps", "split_ps", "free_ps", "logic_ps", "window_edge")
+DETECTOR = ("sigma_t_ps", "skew_ps", "split_ps")
 
 
 def load_fit(path):
@@ -597,20 +657,33 @@ def load_fit(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FitError(f"{path}: garbled fit record ({error})") from None
+    return fit_from_record(data, str(path))
+
+
+def fit_from_record(data, where="fit record"):
+    """Fit from a record's parsed JSON, with every required parameter and its runs checked."""
     if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict) \
             or not isinstance(data.get("runs"), dict):
-        raise FitError(f"{path}: fit record without parameters or runs")
+        raise FitError(f"{where}: fit record without parameters or runs")
     fit = Fit(corner=str(data.get("corner", "")), runs=data["runs"])
     for name in REQUIRED:
         entry = data["parameters"].get(name)
         if not isinstance(entry, dict) or set(entry) != {"value", "unit", "run"}:
-            raise FitError(f"{path}: parameter {name} is missing or garbled")
+            raise FitError(f"{where}: parameter {name} is missing or garbled")
         for run in str(entry["run"]).split(","):
             if run not in fit.runs:
-                raise FitError(f"{path}: parameter {name} names run {run}, which the record does not hold")
+                raise FitError(f"{where}: parameter {name} names run {run}, which the record does not hold")
             if fit.runs[run].get("status") != "ok":
-                raise FitError(f"{path}: run {run} of parameter {name} did not complete")
+                raise FitError(f"{where}: run {run} of parameter {name} did not complete")
         fit.parameters[name] = Parameter(**entry)
+
+    # detector scalars
+    for name in DETECTOR:
+        value = fit.parameters[name].value
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{where}: parameter {name} is {value!r}, not a number")
+    if not fit.value("sigma_t_ps") > 0:
+        raise FitError(f"{where}: sigma_t_ps must be positive")
     return fit
 
 

@@ -19,10 +19,14 @@ HOLD_PAIRS       = 64         # pairs after lock that must show it held
 LOSS_PS          = 1.0e6
 RELOCK_READS     = 100        # status reads after the reference's return (1 us)
 SETTLE_PAIRS     = 300
+SETTLE_TAUS      = 8          # loop time constants (1 / gain pairs) before a transfer is read
 MEASURE_PAIRS    = 600
 MEASURE_PERIODS  = 4
 AMPLITUDE_SIGMA  = 0.25       # small-signal phase amplitude, in sigma_T
 HALF_POWER       = 1.0 / math.sqrt(2.0)
+SPAN_BELOW       = 8.0        # bandwidth search from the closed form over this
+SPAN_ABOVE       = 8.0        # to the closed form times this
+REST_PAIRS       = 64         # detections at the end of a step run that give its rest
 
 
 class ModelError(RuntimeError):
@@ -31,7 +35,8 @@ class ModelError(RuntimeError):
 
 def plant_from_fit(fit):
     line = MeasuredLine(fit.value("taps_ps"), fit.value("fine_ps"))
-    detector = ErfDetector(float(fit.value("sigma_t_ps")), float(fit.value("skew_ps")))
+    detector = ErfDetector(float(fit.value("sigma_t_ps")), float(fit.value("skew_ps")),
+                           float(fit.value("split_ps")))
     return Plant(line=line, detector=detector, free_ps=float(fit.value("free_ps")),
                  logic_ps=float(fit.value("logic_ps")), window_edge=int(fit.value("window_edge")))
 
@@ -52,11 +57,15 @@ def worst(values):
 # =============================================================================
 
 def first_alignment(plant, band, base_ps, lowest_coarse):
-    """Smallest line delay at or above coarse lowest_coarse, fine 0, that puts the tree end on the
-    detector's zero."""
+    """Line delay that puts the tree end on the detector's rest point, in the first period whose flat
+    centre reaches coarse lowest_coarse, fine 0.
+
+    An alignment just under that code still counts when the code lies in its flat centre, because
+    E is zero there and the loop parks at the code."""
     start = plant.line.delay_ps(band, lowest_coarse, 0)
-    zero = plant.detector.skew_ps - base_ps
-    return start + (zero - start) % chipmodel.PERIOD_PS
+    zero = plant.detector.rest_ps() - base_ps
+    reach = max(plant.detector.flat_ps()[1] - plant.detector.rest_ps(), 0.0)
+    return start + (zero + reach - start) % chipmodel.PERIOD_PS - reach
 
 
 # =============================================================================
@@ -103,7 +112,7 @@ def cold_start(plant, base_ps, seed=1, bus_phase_ps=3300.0):
     band = codes.band
     delay = chip.line_delay(codes, logic.HALF)
     first = first_alignment(plant, band, base_ps, 1)
-    below = first_alignment(plant, band, base_ps, 0) < plant.line.delay_ps(band, 1, 0)
+    below = first_alignment(plant, band, base_ps, 0) < first - chipmodel.PERIOD_PS / 2
     return ColdStart(base_ps=base_ps, locked=locked, lock_us=lock_us, band=band,
                      half_period=sequencer.half_period, codes=codes, delay_ps=delay, first_ps=first,
                      below_code1=below, held=held, cause=sequencer.cause), chip
@@ -153,8 +162,17 @@ def relock(plant, base_ps, seed=1, bus_phase_ps=3300.0, loss_ps=LOSS_PS, offset_
 # =============================================================================
 
 def loop_gain(plant, band, half_period):
-    """Loop gain per update: detector slope x gain / 2^10 x fine step."""
+    """Loop gain per update: detector slope at its rest point x gain / 2^10 x fine step."""
     return plant.detector.slope() * half_period / logic.ONE * plant.line.fine_step_ps(band)
+
+
+def small_signal_ps(detector):
+    """Phase amplitude that keeps the split transfer linear.
+
+    Away from the rest point the slope grows as cosh(x split / (2 sigma_T^2)),
+    so with a split the amplitude shrinks to keep that within a few percent."""
+    sigma = detector.sigma_t_ps
+    return AMPLITUDE_SIGMA * sigma * min(1.0, 2.0 * sigma / max(abs(detector.split_ps), 1e-12))
 
 
 def closed_loop(gain, frequency_hz, latency_pairs=chipmodel.CODE_LAG_EDGES, pair_ps=PAIR_PS):
@@ -180,40 +198,50 @@ def closed_form_bandwidth(gain, latency_pairs=chipmodel.CODE_LAG_EDGES, pair_ps=
 
 def transfer_at(plant, band, half_period, frequency_hz, coarse=7, fine=8):
     """Simulated jitter transfer at one frequency: line delay over a small reference phase sine."""
-    amplitude = AMPLITUDE_SIGMA * plant.detector.sigma_t_ps
+    amplitude = small_signal_ps(plant.detector)
     omega = 2 * np.pi * frequency_hz * 1e-12
+    gain = loop_gain(plant, band, half_period)
+    if not gain > 0:
+        raise ModelError(f"no loop gain in band {band} (detector slope {plant.detector.slope():.3g} per ps)")
+    settle = max(SETTLE_PAIRS, int(SETTLE_TAUS / gain))
 
     def phase(time):
         return amplitude * math.sin(omega * time)
 
     ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine,
                                half_period=half_period)
-    base = plant.detector.skew_ps - plant.line.delay_ps(band, coarse, fine)
+    base = plant.detector.rest_ps() - plant.line.delay_ps(band, coarse, fine)
     chip = Chip(plant, ctrl_reset=ctrl, base_ps=base, phase=phase, linear=True)
     chip.record = True
-    pairs = SETTLE_PAIRS + max(MEASURE_PAIRS, int(MEASURE_PERIODS / (frequency_hz * PAIR_PS * 1e-12)))
+    pairs = settle + max(MEASURE_PAIRS, int(MEASURE_PERIODS / (frequency_hz * PAIR_PS * 1e-12)))
     chip.run_until(pairs * PAIR_PS + 100e3)
     if len(chip.trace) < pairs:
         raise ModelError(f"the transfer run made {len(chip.trace)} detections of {pairs}")
-    trace = np.array([(time, delay) for time, _, delay, _, _, _ in chip.trace[SETTLE_PAIRS:]])
+    trace = np.array([(time, delay) for time, _, delay, _, _, _ in chip.trace[settle:]])
     time, delay = trace[:, 0], trace[:, 1]
     basis = np.column_stack([np.sin(omega * time), np.cos(omega * time), np.ones_like(time)])
     (s, c, _), *_ = np.linalg.lstsq(basis, delay, rcond=None)
     return complex(s, c) / amplitude
 
 
-def bandwidth(plant, band, half_period, low_hz=0.2e6, high_hz=40e6, points=12, steps=7):
-    """Half-power frequency (Hz) of the simulated jitter transfer, and the transfer's peak."""
+def bandwidth(plant, band, half_period, points=12, steps=7):
+    """Half-power frequency (Hz) of the simulated jitter transfer, and the transfer's peak.
+
+    The search spans a decade or so each side of the closed form, since a split
+    can take the gain, and the bandwidth with it, down by a factor of ten."""
+    closed = closed_form_bandwidth(loop_gain(plant, band, half_period))
+    low_hz = closed / SPAN_BELOW
+    high_hz = min(closed * SPAN_ABOVE, 0.45e12 / PAIR_PS)
     grid = np.geomspace(low_hz, high_hz, points)
     magnitude = [abs(transfer_at(plant, band, half_period, f)) for f in grid]
     if magnitude[0] < HALF_POWER:
-        raise ModelError(f"the transfer is under half power at {low_hz / 1e6:.1f} MHz already")
+        raise ModelError(f"the transfer is under half power at {low_hz / 1e6:.3f} MHz already")
     for k in range(points - 1):
         if magnitude[k] >= HALF_POWER > magnitude[k + 1]:
             low, high = grid[k], grid[k + 1]
             break
     else:
-        raise ModelError(f"the transfer stays above half power up to {high_hz / 1e6:.0f} MHz")
+        raise ModelError(f"the transfer stays above half power up to {high_hz / 1e6:.2f} MHz")
     for _ in range(steps):
         middle = math.sqrt(low * high)
         if abs(transfer_at(plant, band, half_period, middle)) >= HALF_POWER:
@@ -229,11 +257,15 @@ def bandwidth(plant, band, half_period, low_hz=0.2e6, high_hz=40e6, points=12, s
 
 def step_settling(plant, band, half_period, step_ps=20.0, within_ps=3.0, coarse=7, fine=8, lead_pairs=200,
                   pairs=400):
-    """Time (us) from a reference phase step in lock until the tree end stays within within_ps of the
-    reference, with the loss-of-lock flag checked; returns the time and whether lock held."""
+    """Time (us) from a reference phase step in lock until the tree end stays within within_ps of where
+    it comes to rest, with the loss-of-lock flag checked; returns the time, whether lock held, and the
+    rest (ps) from the detector's rest point.
+
+    The rest is the median of the last detections. It is not the rest point itself, because a loop
+    that meets a flat centre wider than within_ps parks at its near edge."""
     ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine,
                                half_period=half_period)
-    base = plant.detector.skew_ps - plant.line.delay_ps(band, coarse, fine)
+    base = plant.detector.rest_ps() - plant.line.delay_ps(band, coarse, fine)
     step_at = lead_pairs * PAIR_PS
 
     def phase(time):
@@ -243,11 +275,12 @@ def step_settling(plant, band, half_period, step_ps=20.0, within_ps=3.0, coarse=
     chip.record = True
     chip.run_until(step_at + pairs * PAIR_PS)
     after = [(time, late) for time, late, _, _, _, _ in chip.trace if time >= step_at]
-    if not after:
-        raise ModelError("no detection after the phase step")
-    outside = [time for time, late in after if abs(late - plant.detector.skew_ps) > within_ps]
+    if len(after) < 2 * REST_PAIRS:
+        raise ModelError(f"{len(after)} detections after the phase step, too few to find its rest")
+    rest = float(np.median([late for _, late in after[-REST_PAIRS:]]))
+    outside = [time for time, late in after if abs(late - rest) > within_ps]
     settled = (outside[-1] - step_at) * 1e-6 if outside else 0.0
-    if outside and outside[-1] >= after[-1][0]:
+    if outside and outside[-1] >= after[-REST_PAIRS][0]:
         raise ModelError(f"the loop did not settle within {pairs} pairs of the phase step")
     held = not chip.sequencer.lock.lol and chip.sequencer.lock.locked
-    return settled, held
+    return settled, held, rest - plant.detector.rest_ps()

@@ -6,6 +6,7 @@ import math
 
 from loopmodel import analysis
 from loopmodel import chip as chipmodel
+from loopmodel.plant import ErfDetector
 
 SWEEP_STARTS  = 64
 RELOCK_STARTS = 8
@@ -22,8 +23,17 @@ def figures(fit, folder, figure, note):
             text += (f", fine step {line.fine_step_ps(band):.3f} ps, "
                      f"fine range over coarse step {line.fine_ps[band][-1] / line.coarse_step_ps(band):.3f}")
         note(text)
-    note(f"detector: sigma_T {detector.sigma_t_ps:.3f} ps, resolution {detector.resolution_ps():.3f} ps, "
-         f"slope {detector.slope():.3f} per ps, interchanged centre {detector.skew_ps:+.3f} ps")
+    single = ErfDetector(detector.sigma_t_ps, detector.skew_ps)
+    low, high = detector.flat_ps()
+    note(f"detector: sigma_T {detector.sigma_t_ps:.3f} ps, split {detector.split_ps:+.3f} ps "
+         f"({abs(detector.split_ps) / detector.sigma_t_ps:.2f} sigma_T), resolution {detector.resolution_ps():.3f} ps, "
+         f"interchanged centre {detector.skew_ps:+.3f} ps")
+    note(f"detector: swap 0 centred at {detector.centre_ps(0):+.3f} ps, swap 1 at {detector.centre_ps(1):+.3f} ps; "
+         f"flat centre (E = 0) from {low:+.3f} to {high:+.3f} ps, {high - low:.3f} ps wide")
+    note(f"detector: slope at the rest point {detector.slope():.3f} per ps, against {single.slope():.3f} for a "
+         f"single erf of the same sigma_T")
+    figure("sigma_t_ps", detector.sigma_t_ps)
+    figure("split_ps", abs(detector.split_ps))
     note(f"divider: clk_free {plant.free_ps:.1f} ps, clk_logic {plant.logic_ps:.1f} ps after the reference "
          f"edge, window at edge {plant.window_edge}; code latency {chipmodel.CODE_LAG_EDGES} pairs (logic pipeline)")
 
@@ -72,25 +82,30 @@ def figures(fit, folder, figure, note):
 
     # ---- tracking bandwidth ----
     widths = []
+    gains = []
     for band, count in bands:
         gain = analysis.loop_gain(plant, band, count)
+        gains.append(gain)
         width, peak = analysis.bandwidth(plant, band, count)
         closed = analysis.closed_form_bandwidth(gain)
         note(f"band {band}, n {count}: loop gain {gain:.4f} per update, bandwidth {width / 1e6:.3f} MHz "
              f"simulated, {closed / 1e6:.3f} MHz closed form, peak {20 * math.log10(peak):+.2f} dB")
         widths.append(width / 1e6)
     _, width = analysis.worst(widths)
+    _, gain = analysis.worst(gains)
+    note(f"loop gain per update at the rest point of the split transfer: {gain:.4f} at most over the bands kept")
+    figure("loop_gain", gain)
     figure("bandwidth_mhz", width)
 
     # ---- 20 ps phase step in lock, for the comparison with transistors ----
     settles = []
     for band, count in bands:
         for size in (20.0, -20.0):
-            settle, held = analysis.step_settling(plant, band, count, step_ps=size)
-            note(f"band {band}, n {count}: a {size:+.0f} ps reference step settles to within 3 ps in "
-                 f"{settle * 1e3:.0f} ns, lock {'held' if held else 'lost'}")
+            settle, held, rest = analysis.step_settling(plant, band, count, step_ps=size)
+            note(f"band {band}, n {count}: a {size:+.0f} ps reference step settles to within 3 ps of its rest, "
+                 f"{rest:+.2f} ps from the rest point, in {settle * 1e3:.0f} ns, lock {'held' if held else 'lost'}")
             settles.append(settle)
     _, settle = analysis.worst(settles)
     figure("step_settle_us", settle)
     return {"cold_lock_us": cold, "relock_us": relock, "period_misses": misses, "below_code1_starts": below,
-            "bandwidth_mhz": width, "step_settle_us": settle}
+            "bandwidth_mhz": width, "loop_gain": gain, "step_settle_us": settle}

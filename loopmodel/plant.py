@@ -149,18 +149,36 @@ def gaussian_offsets(sigma_t_ps):
 class ErfDetector(Detector):
     """The STDC as its erf transfer: arbiter offsets at the Gaussian's quantiles, no noise.
 
-    decide() gives the staircase of the sixteen thresholds. expected_count()
-    gives the smooth transfer for small-signal work.
+    Each orientation's eight thresholds spread by sigma_T around their own
+    centre, skew_ps + split_ps / 2 with swap 0 and skew_ps - split_ps / 2 with
+    swap 1, as the fit defines a seed's split (swap-0 centre less swap-1
+    centre). decide() gives the staircase of the sixteen thresholds, and
+    expected_count() the smooth transfer for small-signal work.
+
+    The orientation with the higher centre always holds the even sixteenths,
+    so a negative split takes the offsets negated. E then does not depend on
+    the split's sign, and the two sets of thresholds part, leaving a flat
+    centre of the split less 3.7 sigma_T, once the split passes 3.7 sigma_T.
     """
 
-    def __init__(self, sigma_t_ps, skew_ps=0.0):
+    def __init__(self, sigma_t_ps, skew_ps=0.0, split_ps=0.0):
         super().__init__(sigma_t_ps, gaussian_offsets(sigma_t_ps), skew_ps, seed=1)
+        if not np.isfinite(split_ps):
+            raise ValueError("split_ps must be a finite number")
+        self.split_ps = float(split_ps)
+        sign = -1.0 if self.split_ps < 0 else 1.0
+        self.placed_ps = tuple(sign * offset for offset in self.offsets_ps)
+
+    def centre_ps(self, swap):
+        """Delay at which the orientation's own signed count crosses zero."""
+        return self.skew_ps + (-0.5 if swap else 0.5) * self.split_ps
+
+    def lead_ps(self, late_ps, swap):
+        lead = late_ps - self.centre_ps(swap)
+        return -lead if swap else lead
 
     def decide(self, late_ps, swap):
-        lead = late_ps - self.skew_ps
-        if swap:
-            lead = -lead
-        bits = (lead + np.asarray(self.offsets_ps)) > 0
+        bits = (self.lead_ps(late_ps, swap) + np.asarray(self.placed_ps)) > 0
         return int(sum(int(bit) << k for k, bit in enumerate(bits)))
 
     def count(self, late_ps, swap):
@@ -169,15 +187,35 @@ class ErfDetector(Detector):
     def expected_count(self, late_ps, swap):
         from scipy.special import erf
 
-        lead = late_ps - self.skew_ps
-        if swap:
-            lead = -lead
+        lead = self.lead_ps(late_ps, swap)
         return float(ARBITERS / 2 * (1.0 + erf(lead / (np.sqrt(2.0) * self.sigma_t_ps))))
 
+    def thresholds_ps(self, swap):
+        """Delays at which the orientation's arbiters flip, lowest first."""
+        offsets = np.asarray(self.placed_ps)
+        places = self.centre_ps(swap) - offsets if swap == 0 else self.centre_ps(swap) + offsets
+        return sorted(float(value) for value in places)
+
+    def rest_ps(self):
+        """Delay at which the smooth E is zero: the two erfs are mirrored about the skew."""
+        return self.skew_ps
+
+    def flat_ps(self):
+        """Ends of the staircase's flat centre, the 8th and 9th of the sixteen thresholds.
+
+        A loop without dither parks anywhere in it. With no split it is the
+        step between the two middle sixteenths, 0.16 sigma_T wide."""
+        places = sorted(self.thresholds_ps(0) + self.thresholds_ps(1))
+        return places[ARBITERS - 1], places[ARBITERS]
+
     def slope(self):
-        """dE/d(late) at the centre, per ps: 2N sqrt(2 / pi) / sigma_T with 2N = 16."""
-        return 2 * ARBITERS * np.sqrt(2.0 / np.pi) / self.sigma_t_ps
+        """dE/d(late) at the rest point, per ps.
+
+        Each orientation's erf is half a split away, so the centre slope
+        2N sqrt(2 / pi) / sigma_T with 2N = 16 falls by exp(-split^2 / (8 sigma_T^2))."""
+        shrink = np.exp(-self.split_ps ** 2 / (8.0 * self.sigma_t_ps ** 2))
+        return float(2 * ARBITERS * np.sqrt(2.0 / np.pi) / self.sigma_t_ps * shrink)
 
     def resolution_ps(self):
-        """sqrt(2 pi) sigma_T / 2N, the delay of one arbiter flip (two units of E) at the centre."""
+        """sqrt(2 pi) sigma_T / 2N, the delay of one arbiter flip (two units of E) at a single erf's centre."""
         return np.sqrt(2.0 * np.pi) * self.sigma_t_ps / (2 * ARBITERS)

@@ -2,6 +2,7 @@
 # test_model.py -- phase-domain loop model
 # =============================================================================
 
+import json
 import math
 from pathlib import Path
 
@@ -17,14 +18,25 @@ from loopmodel.plant import ErfDetector, MeasuredLine, encoder_error
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def typical_plant():
-    return analysis.plant_from_fit(model_fit.load_fit(CASES / "model_fit_typical.json"))
+def typical_plant(split=0.0):
+    """The synthetic case's plant with a split added to its record."""
+    data = json.loads((CASES / "model_fit_typical.json").read_text())
+    data["parameters"]["split_ps"] = {"value": split, "unit": "ps", "run": "stdc_seed1"}
+    return analysis.plant_from_fit(model_fit.fit_from_record(data))
 
 
-def uniform_plant(steps, sigma=2.6, fine_over_coarse=1.27, skew=0.0):
+def uniform_plant(steps, sigma=2.6, fine_over_coarse=1.27, skew=0.0, split=0.0):
     taps = [[k * step for k in range(16)] for step in steps]
     fine = [[k * fine_over_coarse * step / 15 for k in range(16)] for step in steps]
-    return Plant(MeasuredLine(taps, fine), ErfDetector(sigma, skew), 30.0, 40.0, 4)
+    return Plant(MeasuredLine(taps, fine), ErfDetector(sigma, skew, split), 30.0, 40.0, 4)
+
+
+def pair_error(detector, late):
+    return encoder_error(detector.decide(late, 0), detector.decide(late, 1))
+
+
+def smooth_error(detector, late):
+    return 2 * (detector.expected_count(late, 0) - detector.expected_count(late, 1))
 
 
 class StuckDetector(ErfDetector):
@@ -65,6 +77,133 @@ def test_erf_detector_sign_and_thresholds():
     assert encoder_error(detector.decide(0.5, 0), detector.decide(0.5, 1)) == 0
     thresholds = sorted([-x for x in detector.offsets_ps] + list(detector.offsets_ps))
     assert len(set(np.round(thresholds, 9))) == 16
+
+
+# -----------------------------------------------------------------------------
+# Detector with the orientations' split
+# -----------------------------------------------------------------------------
+
+def test_split_transfer_by_hand():
+    # sigma_T 1 ps, skew 0.5 ps, split 6 ps: swap 0 flips at 3.5 ps plus the even sixteenths
+    # (-1.863 -1.010 -0.579 -0.237 0.078 0.402 0.776 1.318), swap 1 at -2.5 ps plus the odd ones
+    # (-1.318 -0.776 -0.402 -0.078 0.237 0.579 1.010 1.863); E = 2 x (flips below the delay) - 16
+    detector = ErfDetector(1.0, skew_ps=0.5, split_ps=6.0)
+    by_hand = {0.5: 0, 2.5: 4, -1.5: -4, 4.0: 12, 6.0: 16, -5.0: -16}
+    assert {late: pair_error(detector, late) for late in by_hand} == by_hand
+
+    # each orientation on its own side: at 2.5 ps two swap-0 arbiters and no swap-1 arbiter answer 1
+    assert (detector.count(2.5, 0), detector.count(2.5, 1)) == (2, 0)
+    assert detector.centre_ps(0) == 3.5 and detector.centre_ps(1) == -2.5
+    assert detector.expected_count(3.5, 0) == pytest.approx(4.0, abs=1e-12)
+    assert detector.expected_count(-2.5, 1) == pytest.approx(4.0, abs=1e-12)
+    assert detector.expected_count(4.5, 0) == pytest.approx(6.730758, abs=1e-6)
+
+    # smooth E = 8 erf((x - 3) / sqrt 2) + 8 erf((x + 3) / sqrt 2) with x = late - 0.5
+    assert smooth_error(detector, 2.5) == pytest.approx(2.538479, abs=1e-6)
+    assert smooth_error(detector, 0.5) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("split", [3.0, 12.0, -6.0])
+def test_split_transfer_catches_a_wrong_split(split):
+    right = ErfDetector(1.0, skew_ps=0.5, split_ps=6.0)
+    wrong = ErfDetector(1.0, skew_ps=0.5, split_ps=split)
+    seen = [(pair_error(d, 2.5), d.count(2.5, 0), d.count(2.5, 1)) for d in (right, wrong)]
+    assert seen[0] != seen[1]
+
+
+def test_zero_split_is_the_single_erf():
+    from scipy.special import erf
+
+    def old_lead(detector, late, swap):
+        lead = late - detector.skew_ps
+        return -lead if swap else lead
+
+    for sigma, skew in ((2.6, 0.15), (4.19, -1.3)):
+        detector = ErfDetector(sigma, skew)
+        assert detector.split_ps == 0.0
+        for late in np.linspace(-3 * sigma, 3 * sigma, 301):
+            for swap in (0, 1):
+                lead = old_lead(detector, late, swap)
+                bits = (lead + np.asarray(detector.offsets_ps)) > 0
+                assert detector.decide(late, swap) == sum(int(bit) << k for k, bit in enumerate(bits))
+                assert detector.expected_count(late, swap) == float(4 * (1.0 + erf(lead / (np.sqrt(2.0) * sigma))))
+        assert detector.slope() == 2 * 8 * np.sqrt(2.0 / np.pi) / sigma
+        assert detector.rest_ps() == skew
+
+
+def test_split_sign_leaves_e_and_moves_orientations():
+    plus = ErfDetector(1.5, skew_ps=0.3, split_ps=4.0)
+    minus = ErfDetector(1.5, skew_ps=0.3, split_ps=-4.0)
+    for late in np.linspace(-8.0, 8.0, 401):
+        assert pair_error(plus, late) == pair_error(minus, late)
+
+    # swap 0's signed count crosses zero near skew + split / 2
+    for detector, centre in ((plus, 2.3), (minus, -1.7)):
+        grid = np.linspace(centre - 3.0, centre + 3.0, 6001)
+        signed = np.array([2 * detector.count(late, 0) - 8 for late in grid])
+        crossing = 0.5 * (grid[signed < 0].max() + grid[signed > 0].min())
+        assert crossing == pytest.approx(centre, abs=0.15)
+
+
+@pytest.mark.parametrize("sigma, split", [(1.0, 2.0), (2.6, 6.0), (4.0, -11.0)])
+def test_split_slope_at_the_rest_point(sigma, split):
+    detector = ErfDetector(sigma, skew_ps=0.4, split_ps=split)
+    h = 1e-4 * sigma
+    numeric = (smooth_error(detector, 0.4 + h) - smooth_error(detector, 0.4 - h)) / (2 * h)
+    assert detector.slope() == pytest.approx(numeric, rel=1e-5)
+    single = ErfDetector(sigma, skew_ps=0.4).slope()
+    assert detector.slope() / single == pytest.approx(math.exp(-split ** 2 / (8 * sigma ** 2)), rel=1e-12)
+
+
+def test_flat_centre_of_a_wide_split():
+    # swap 1's highest flip at -2.5 + 1.863, swap 0's lowest at 3.5 - 1.863
+    detector = ErfDetector(1.0, skew_ps=0.5, split_ps=6.0)
+    low, high = detector.flat_ps()
+    assert (low, high) == pytest.approx((-0.6373, 1.6373), abs=1e-4)
+    assert all(pair_error(detector, late) == 0 for late in np.linspace(low + 1e-6, high - 1e-6, 50))
+    assert pair_error(detector, low - 1e-3) < 0 < pair_error(detector, high + 1e-3)
+    narrow = ErfDetector(1.0, skew_ps=0.5).flat_ps()
+    assert narrow[1] - narrow[0] == pytest.approx(0.1569, abs=1e-4)
+
+
+def hold_trace(plant, offset_ps, pairs=200, band=1, coarse=7, fine=8):
+    ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine, half_period=6)
+    base = plant.detector.rest_ps() + offset_ps - plant.line.delay_ps(band, coarse, fine)
+    chip = Chip(plant, ctrl_reset=ctrl, base_ps=base)
+    chip.record = True
+    chip.run_until(pairs * analysis.PAIR_PS)
+    return chip.trace
+
+
+def test_loop_parks_in_the_flat_centre():
+    steps = [15.9, 21.3, 28.5, 38.0]
+    parked = hold_trace(uniform_plant(steps, sigma=2.6, split=15.0), offset_ps=2.0)
+    assert len(parked) > 150
+    assert {delay for _, _, delay, _, _, _ in parked} == {parked[0][2]}
+    assert all(error == 0 for _, _, _, error, _, _ in parked)
+
+    # without the split the same 2 ps is corrected
+    moving = hold_trace(uniform_plant(steps, sigma=2.6), offset_ps=2.0)
+    assert moving[-1][2] < moving[0][2] - 1.5
+    assert abs(moving[-1][1] - 0.0) < 1.0
+
+
+def test_plant_carries_the_fitted_split():
+    plant = typical_plant(split=-5.0)
+    assert plant.detector.split_ps == -5.0
+    assert plant.detector.centre_ps(0) == pytest.approx(0.15 - 2.5)
+    assert plant.detector.centre_ps(1) == pytest.approx(0.15 + 2.5)
+
+
+def test_cold_start_parks_at_code_one_in_the_flat_centre():
+    # the rest point aligns 1.6 ps under code 1, inside the flat centre of a 15 ps split, so code 1 is the
+    # first period
+    plant = typical_plant(split=15.0)
+    result, _ = analysis.cold_start(plant, base_ps=230.46875, seed=64, bus_phase_ps=1000.0 + 137.0 * 63)
+    assert result.locked and result.held
+    assert result.delay_ps == pytest.approx(21.3)
+    assert result.first_ps == pytest.approx(19.68125)
+    assert not result.below_code1 and not result.miss
 
 
 # -----------------------------------------------------------------------------
@@ -251,6 +390,27 @@ def test_bandwidth_against_closed_form():
     assert gain == pytest.approx(16 * math.sqrt(2 / math.pi) / 2.6 * 6 / 1024 * 1.27 * 21.3 / 15, rel=1e-6)
     width, _ = analysis.bandwidth(plant, 1, 6)
     assert width == pytest.approx(analysis.closed_form_bandwidth(gain), rel=0.03)
+
+
+@pytest.mark.parametrize("split", [6.0, -9.0])
+def test_loop_gain_from_the_split_slope(split):
+    plant = typical_plant(split=split)
+    single = typical_plant()
+    ratio = math.exp(-split ** 2 / (8 * 2.6 ** 2))
+    gain = analysis.loop_gain(plant, 1, 6)
+    assert gain == pytest.approx(ratio * analysis.loop_gain(single, 1, 6), rel=1e-9)
+    width, _ = analysis.bandwidth(plant, 1, 6)
+    assert width == pytest.approx(analysis.closed_form_bandwidth(gain), rel=0.03)
+
+
+def test_step_settles_to_the_edge_of_a_wide_flat_centre():
+    plant = typical_plant(split=18.0)
+    low, high = plant.detector.flat_ps()
+    settled, held, rest = analysis.step_settling(plant, 1, 6, step_ps=20.0)
+    assert held and 0.0 < settled < 0.4
+    # a late step is corrected from below, so the loop stops at the flat centre's lower end
+    assert rest == pytest.approx(low - plant.detector.rest_ps(), abs=1.0)
+    assert rest < -3.0
 
 
 def test_doubled_line_gain_is_caught():

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -130,6 +129,97 @@ def test_erf_fit_one_sided_group_fails():
         model_fit.erf_fit([arbiter_points(2.0, -5.0, grid)])
 
 
+def ramp_delays(orientation):
+    return np.array([delay for delay, side in model_fit.ramp() if side == orientation])
+
+
+def seed_points(sigma, swap0, swap1):
+    return (arbiter_points(sigma, swap0, ramp_delays(0)), arbiter_points(sigma, swap1, ramp_delays(1)))
+
+
+def test_split_fit_recovers_known_splits():
+    # (interchanged centre, split) of three seeds; swap 0 sits half a split above the centre
+    truth = [(0.4, 6.0), (-1.2, -10.0), (0.9, 14.0)]
+    seeds = [seed_points(2.35, offset + split / 2, offset - split / 2) for offset, split in truth]
+    sigma, centres = model_fit.split_fit(seeds)
+    # eight flips a side read on a 3.25 ps ramp leave each centre a few tenths of a ps off
+    assert sigma == pytest.approx(2.35, rel=0.15)
+    assert [c.split_ps for c in centres] == pytest.approx([split for _, split in truth], abs=0.8)
+    assert [c.offset_ps for c in centres] == pytest.approx([offset for offset, _ in truth], abs=0.4)
+
+
+@pytest.mark.parametrize("split", [7.0, -7.0, 0.0])
+def test_split_fit_agrees_with_the_model_detector(split):
+    from loopmodel.plant import ErfDetector
+
+    detector = ErfDetector(2.35, skew_ps=0.6, split_ps=split)
+    groups = ([], [])
+    for delay, orientation in model_fit.ramp():
+        decision = detector.decide(delay, orientation)
+        bits = tuple(decision >> k & 1 for k in range(8))
+        groups[orientation].append((delay, model_fit.signed_count(bits, orientation)))
+    sigma, (centre,) = model_fit.split_fit([groups])
+    # each orientation's sixteenths sit 0.08 sigma_T inside its centre
+    assert centre.split_ps == pytest.approx(split - np.sign(split) * 0.16 * 2.35, abs=0.4)
+    assert centre.offset_ps == pytest.approx(0.6, abs=0.3)
+    assert sigma == pytest.approx(2.35, rel=0.2)
+
+
+@pytest.mark.parametrize("splits, index", [([2.0, -6.0, 3.0], 1), ([3.0, -6.0, 2.0], 1), ([-6.0, 2.0], 0),
+                                           ([2.0, -6.0], 1), ([6.5, -6.0], 0), ([-6.0, 6.5], 1)])
+def test_carried_split_is_the_largest_with_its_sign(splits, index):
+    assert model_fit.carried_split(splits) == (index, splits[index])
+
+
+@pytest.mark.parametrize("splits", [[], [1.0, None], [1.0, float("nan")], [2.0, "3.0"]])
+def test_carried_split_of_nothing_fails(splits):
+    with pytest.raises(model_fit.FitError):
+        model_fit.carried_split(splits)
+
+
+def test_split_fit_garbled_input_fails():
+    good = seed_points(2.0, 3.0, -3.0)
+    with pytest.raises(model_fit.FitError, match="no seeds"):
+        model_fit.split_fit([])
+    with pytest.raises(model_fit.FitError, match="orientations"):
+        model_fit.split_fit([good[:1]])
+    broken = [list(good[0]), list(good[1])]
+    broken[0][4] = (float("nan"), broken[0][4][1])
+    with pytest.raises(model_fit.FitError):
+        model_fit.split_fit([broken])
+    broken = [list(good[0]), list(good[1])]
+    broken[1][6] = (broken[1][6][0], 10)
+    with pytest.raises(model_fit.FitError, match="outside"):
+        model_fit.split_fit([broken])
+
+
+def test_ramp_spans_the_one_orientation_offsets():
+    for orientation in (0, 1):
+        delays = ramp_delays(orientation)
+        assert delays.min() < -model_fit.ONE_SIDE_MAX_PS - 3.0 and delays.max() > model_fit.ONE_SIDE_MAX_PS + 3.0
+        assert np.max(np.diff(delays)) <= 3.5
+    # a seed whose one orientation sits at the largest offset, at ss's sigma_T, still fits
+    sigma, centres = model_fit.split_fit([seed_points(4.2, model_fit.ONE_SIDE_MAX_PS, -13.0)])
+    assert centres[0].swap0_ps == pytest.approx(model_fit.ONE_SIDE_MAX_PS, abs=0.8)
+
+
+@pytest.mark.parametrize("beyond", [3.0, -3.0])
+def test_centre_beyond_the_ramp_fails(beyond):
+    edge = model_fit.RAMP_HALF_PS if beyond > 0 else -model_fit.RAMP_HALF_PS
+    with pytest.raises(model_fit.FitError, match="ramp's end"):
+        model_fit.split_fit([seed_points(2.0, edge + beyond, 0.0)])
+
+
+def test_centre_at_the_ramp_end_fails():
+    points = arbiter_points(2.0, 0.0, np.linspace(-6.0, 6.0, 7))
+    model_fit.inside_ramp([5.9], [points])
+    for centre in (6.0, -6.0, 7.0, float("nan")):
+        with pytest.raises(model_fit.FitError, match="ramp's end"):
+            model_fit.inside_ramp([centre], [points])
+    with pytest.raises(model_fit.FitError):
+        model_fit.inside_ramp([0.0, 1.0], [points])
+
+
 def test_signed_count_sign():
     assert model_fit.signed_count((1,) * 8, 0) == 8
     assert model_fit.signed_count((1,) * 8, 1) == -8
@@ -236,10 +326,18 @@ def test_run_data_short_fails(tmp_path):
         model_fit.check_run_data(path, 1000.0)
 
 
+def typical_record():
+    """The synthetic case with a split from seed 2 added."""
+    data = json.loads((CASES / "model_fit_typical.json").read_text())
+    data["parameters"]["split_ps"] = {"value": -4.2, "unit": "ps", "run": "stdc_seed2"}
+    return data
+
+
 def test_fit_record_round_trip(tmp_path):
-    shutil.copy(CASES / "model_fit_typical.json", tmp_path / "fit.json")
+    (tmp_path / "fit.json").write_text(json.dumps(typical_record()))
     fit = model_fit.load_fit(tmp_path / "fit.json")
     assert fit.value("sigma_t_ps") == pytest.approx(2.6)
+    assert fit.value("split_ps") == pytest.approx(-4.2)
     again = tmp_path / "again.json"
     again.write_text(fit.to_json())
     assert model_fit.load_fit(again).parameters == fit.parameters
@@ -255,11 +353,25 @@ def test_fit_record_garbled_fails():
         model_fit.load_fit(CASES / "model_fit_garbled.json")
 
 
-@pytest.mark.parametrize("damage", ["drop", "unknown run", "failed run", "no source"])
+def test_fit_record_without_split_fails():
+    with pytest.raises(model_fit.FitError, match="split_ps"):
+        model_fit.load_fit(CASES / "model_fit_typical.json")
+
+
+@pytest.mark.parametrize("damage", ["drop", "drop split", "split text", "split nan", "sigma zero", "unknown run",
+                                    "failed run", "no source"])
 def test_fit_record_incomplete_fails(tmp_path, damage):
-    data = json.loads((CASES / "model_fit_typical.json").read_text())
+    data = typical_record()
     if damage == "drop":
         del data["parameters"]["sigma_t_ps"]
+    elif damage == "drop split":
+        del data["parameters"]["split_ps"]
+    elif damage == "split text":
+        data["parameters"]["split_ps"]["value"] = "-4.2"
+    elif damage == "split nan":
+        data["parameters"]["split_ps"]["value"] = float("nan")
+    elif damage == "sigma zero":
+        data["parameters"]["sigma_t_ps"]["value"] = 0.0
     elif damage == "unknown run":
         data["parameters"]["sigma_t_ps"]["run"] = "stdc_seed9"
     elif damage == "failed run":
