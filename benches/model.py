@@ -15,6 +15,7 @@ import numpy as np
 from chosenedge import model_fit, spice
 from chosenedge.report import figure, note
 from loopmodel import bench as model_bench
+from loopmodel.plant import ErfDetector
 
 # Three ngspice processes at once, one thread each
 PARALLEL = 3
@@ -56,6 +57,28 @@ def stdc_seed(runs, seed, vdd):
     return name, groups
 
 
+def fit_detector(fit, seed_results):
+    """sigma_T, skew and the carried split into the record; returns the model's detector of them."""
+    note("STDC runs: delvtrand on every device of the receivers, clock buffers, interchange, edge gate and "
+         f"arbiters, sigma 20 mV x sqrt(2 / nfin), seeds {', '.join(map(str, model_fit.STDC_SEEDS))}; win and swap "
+         f"from bench drivers, one detection every {model_fit.FRAME_PERIODS} reference periods.")
+    note("ngspice devices are noiseless in transient, so sigma_T is the spread of the arbiters' offsets under "
+         "mismatch, fitted as one erf over the seeds, not a noise figure.")
+    sigma, centres = model_fit.split_fit([pair for _, pair in seed_results])
+    index, split = model_fit.carried_split([centre.split_ps for centre in centres])
+    seed_names = ",".join(name for name, _ in seed_results)
+    fit.add("sigma_t_ps", round(sigma, 4), "ps", seed_names)
+    fit.add("skew_ps", round(float(np.mean([centre.offset_ps for centre in centres])), 4), "ps", seed_names)
+    fit.add("split_ps", round(split, 4), "ps", seed_results[index][0])
+    for (name, _), centre in zip(seed_results, centres):
+        note(f"{name}: interchanged centre {centre.offset_ps:+.3f} ps, one orientation "
+             f"{centre.swap0_ps:+.3f} / {centre.swap1_ps:+.3f} ps (swap 0 / swap 1), split {centre.split_ps:+.3f} ps")
+    note(f"The model carries the split of {seed_results[index][0]}, {split:+.3f} ps, the largest of the "
+         f"{len(centres)} seeds, because a chip parks only where its own split beats sigma_T; the ramp spans "
+         f"+-{model_fit.RAMP_HALF_PS:.1f} ps in {model_fit.RAMP_POINTS} points an orientation.")
+    return ErfDetector(fit.value("sigma_t_ps"), fit.value("skew_ps"), fit.value("split_ps"))
+
+
 def fit_blocks(folder, corner, vdd):
     fit = model_fit.Fit(corner=corner)
     runs = Runs(folder, fit)
@@ -79,12 +102,18 @@ def fit_blocks(folder, corner, vdd):
         seeds = [pool.submit(stdc_seed, runs, seed, vdd) for seed in model_fit.STDC_SEEDS]
         tap_jobs = [pool.submit(taps, band) for band in range(model_fit.BANDS)]
         divider_job = pool.submit(divider)
+
+        # The seeds take the first workers, so the fine runs wait for the detector at no cost in time.
+        seed_results = [job.result() for job in seeds]
+        detector = fit_detector(fit, seed_results)
+        reach = max(detector.flat_ps()[1] - detector.rest_ps(), 0.0)
         tap_results = [job.result() for job in tap_jobs]
         table = [list(delays) for _, delays in tap_results]
-        bands = model_fit.candidate_bands(table)
+        bands = model_fit.candidate_bands(table, reach)
+        note(f"bands that band search can keep, with the rising zero up to {reach:.2f} ps past the rest point "
+             f"at the flat centre's upper end: {bands}")
         fine_jobs = {band: pool.submit(fine, band) for band in bands}
         fine_results = {band: job.result() for band, job in fine_jobs.items()}
-        seed_results = [job.result() for job in seeds]
         divider_name, latency = divider_job.result()
 
     # Line
@@ -94,25 +123,6 @@ def fit_blocks(folder, corner, vdd):
     for band, (name, delays) in fine_results.items():
         fine_table[band] = [round(float(x), 4) for x in delays]
     fit.add("fine_ps", fine_table, "ps", ",".join(name for name, _ in fine_results.values()))
-
-    # Detector
-    note("STDC runs: delvtrand on every device of the receivers, clock buffers, interchange, edge gate and "
-         f"arbiters, sigma 20 mV x sqrt(2 / nfin), seeds {', '.join(map(str, model_fit.STDC_SEEDS))}; win and swap "
-         f"from bench drivers, one detection every {model_fit.FRAME_PERIODS} reference periods.")
-    note("ngspice devices are noiseless in transient, so sigma_T is the spread of the arbiters' offsets under "
-         "mismatch, fitted as one erf over the seeds, not a noise figure.")
-    sigma, centres = model_fit.split_fit([pair for _, pair in seed_results])
-    index, split = model_fit.carried_split([centre.split_ps for centre in centres])
-    seed_names = ",".join(name for name, _ in seed_results)
-    fit.add("sigma_t_ps", round(sigma, 4), "ps", seed_names)
-    fit.add("skew_ps", round(float(np.mean([centre.offset_ps for centre in centres])), 4), "ps", seed_names)
-    fit.add("split_ps", round(split, 4), "ps", seed_results[index][0])
-    for (name, _), centre in zip(seed_results, centres):
-        note(f"{name}: interchanged centre {centre.offset_ps:+.3f} ps, one orientation "
-             f"{centre.swap0_ps:+.3f} / {centre.swap1_ps:+.3f} ps (swap 0 / swap 1), split {centre.split_ps:+.3f} ps")
-    note(f"The model carries the split of {seed_results[index][0]}, {split:+.3f} ps, the largest of the "
-         f"{len(centres)} seeds, because a chip parks only where its own split beats sigma_T; the ramp spans "
-         f"+-{model_fit.RAMP_HALF_PS:.1f} ps in {model_fit.RAMP_POINTS} points an orientation.")
 
     # Divider
     for key in ("free_ps", "logic_ps"):

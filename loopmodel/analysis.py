@@ -24,8 +24,8 @@ MEASURE_PAIRS    = 600
 MEASURE_PERIODS  = 4
 AMPLITUDE_SIGMA  = 0.25       # small-signal phase amplitude, in sigma_T
 HALF_POWER       = 1.0 / math.sqrt(2.0)
-SPAN_BELOW       = 8.0        # bandwidth search from the closed form over this
-SPAN_ABOVE       = 8.0        # to the closed form times this
+SPAN_BELOW       = 4.0        # bandwidth search from the closed form over this
+SPAN_ABOVE       = 4.0        # to the closed form times this
 REST_PAIRS       = 64         # detections at the end of a step run that give its rest
 
 
@@ -224,11 +224,11 @@ def transfer_at(plant, band, half_period, frequency_hz, coarse=7, fine=8):
     return complex(s, c) / amplitude
 
 
-def bandwidth(plant, band, half_period, points=12, steps=7):
+def bandwidth(plant, band, half_period, points=8, steps=6):
     """Half-power frequency (Hz) of the simulated jitter transfer, and the transfer's peak.
 
-    The search spans a decade or so each side of the closed form, since a split
-    can take the gain, and the bandwidth with it, down by a factor of ten."""
+    The search is centred on the closed form of the same gain, because a split
+    can take the gain far below that of a single erf."""
     closed = closed_form_bandwidth(loop_gain(plant, band, half_period))
     low_hz = closed / SPAN_BELOW
     high_hz = min(closed * SPAN_ABOVE, 0.45e12 / PAIR_PS)

@@ -155,10 +155,11 @@ class ErfDetector(Detector):
     centre). decide() gives the staircase of the sixteen thresholds, and
     expected_count() the smooth transfer for small-signal work.
 
-    The orientation with the higher centre always holds the even sixteenths,
-    so a negative split takes the offsets negated. E then does not depend on
-    the split's sign, and the two sets of thresholds part, leaving a flat
-    centre of the split less 3.7 sigma_T, once the split passes 3.7 sigma_T.
+    The orientation with the higher centre always holds the upper (odd)
+    sixteenths, so a positive split takes the offsets negated. E then does not
+    depend on the split's sign, and the two sets of thresholds part once the
+    split passes 2.6 sigma_T, leaving a flat centre of the split less that
+    (eight random thresholds a side part at 2.85 sigma_T on average).
     """
 
     def __init__(self, sigma_t_ps, skew_ps=0.0, split_ps=0.0):
@@ -166,7 +167,7 @@ class ErfDetector(Detector):
         if not np.isfinite(split_ps):
             raise ValueError("split_ps must be a finite number")
         self.split_ps = float(split_ps)
-        sign = -1.0 if self.split_ps < 0 else 1.0
+        sign = -1.0 if self.split_ps > 0 else 1.0
         self.placed_ps = tuple(sign * offset for offset in self.offsets_ps)
 
     def centre_ps(self, swap):

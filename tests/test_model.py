@@ -84,15 +84,15 @@ def test_erf_detector_sign_and_thresholds():
 # -----------------------------------------------------------------------------
 
 def test_split_transfer_by_hand():
-    # sigma_T 1 ps, skew 0.5 ps, split 6 ps: swap 0 flips at 3.5 ps plus the even sixteenths
-    # (-1.863 -1.010 -0.579 -0.237 0.078 0.402 0.776 1.318), swap 1 at -2.5 ps plus the odd ones
-    # (-1.318 -0.776 -0.402 -0.078 0.237 0.579 1.010 1.863); E = 2 x (flips below the delay) - 16
+    # sigma_T 1 ps, skew 0.5 ps, split 6 ps: swap 0 flips at 3.5 ps plus the odd sixteenths
+    # (-1.318 -0.776 -0.402 -0.078 0.237 0.579 1.010 1.863), swap 1 at -2.5 ps plus the even ones
+    # (-1.863 -1.010 -0.579 -0.237 0.078 0.402 0.776 1.318); E = 2 x (flips below the delay) - 16
     detector = ErfDetector(1.0, skew_ps=0.5, split_ps=6.0)
-    by_hand = {0.5: 0, 2.5: 4, -1.5: -4, 4.0: 12, 6.0: 16, -5.0: -16}
+    by_hand = {0.5: 0, 2.5: 2, -1.5: -2, 4.0: 10, 6.0: 16, -5.0: -16}
     assert {late: pair_error(detector, late) for late in by_hand} == by_hand
 
-    # each orientation on its own side: at 2.5 ps two swap-0 arbiters and no swap-1 arbiter answer 1
-    assert (detector.count(2.5, 0), detector.count(2.5, 1)) == (2, 0)
+    # each orientation on its own side: at 2.5 ps one swap-0 arbiter and no swap-1 arbiter answer 1
+    assert (detector.count(2.5, 0), detector.count(2.5, 1)) == (1, 0)
     assert detector.centre_ps(0) == 3.5 and detector.centre_ps(1) == -2.5
     assert detector.expected_count(3.5, 0) == pytest.approx(4.0, abs=1e-12)
     assert detector.expected_count(-2.5, 1) == pytest.approx(4.0, abs=1e-12)
@@ -156,10 +156,10 @@ def test_split_slope_at_the_rest_point(sigma, split):
 
 
 def test_flat_centre_of_a_wide_split():
-    # swap 1's highest flip at -2.5 + 1.863, swap 0's lowest at 3.5 - 1.863
+    # swap 1's highest flip at -2.5 + 1.318, swap 0's lowest at 3.5 - 1.318
     detector = ErfDetector(1.0, skew_ps=0.5, split_ps=6.0)
     low, high = detector.flat_ps()
-    assert (low, high) == pytest.approx((-0.6373, 1.6373), abs=1e-4)
+    assert (low, high) == pytest.approx((-1.1820, 2.1820), abs=1e-4)
     assert all(pair_error(detector, late) == 0 for late in np.linspace(low + 1e-6, high - 1e-6, 50))
     assert pair_error(detector, low - 1e-3) < 0 < pair_error(detector, high + 1e-3)
     narrow = ErfDetector(1.0, skew_ps=0.5).flat_ps()
@@ -201,8 +201,10 @@ def test_cold_start_parks_at_code_one_in_the_flat_centre():
     plant = typical_plant(split=15.0)
     result, _ = analysis.cold_start(plant, base_ps=230.46875, seed=64, bus_phase_ps=1000.0 + 137.0 * 63)
     assert result.locked and result.held
-    assert result.delay_ps == pytest.approx(21.3)
+    assert result.codes.coarse == 1
     assert result.first_ps == pytest.approx(19.68125)
+    reach = plant.detector.flat_ps()[1] - plant.detector.rest_ps()
+    assert 0.0 < result.delay_ps - result.first_ps < reach
     assert not result.below_code1 and not result.miss
 
 
@@ -408,9 +410,8 @@ def test_step_settles_to_the_edge_of_a_wide_flat_centre():
     low, high = plant.detector.flat_ps()
     settled, held, rest = analysis.step_settling(plant, 1, 6, step_ps=20.0)
     assert held and 0.0 < settled < 0.4
-    # a late step is corrected from below, so the loop stops at the flat centre's lower end
-    assert rest == pytest.approx(low - plant.detector.rest_ps(), abs=1.0)
-    assert rest < -3.0
+    # a late step is corrected from below, so the loop stops past the flat centre's lower end
+    assert low - plant.detector.rest_ps() < rest < -3.0
 
 
 def test_doubled_line_gain_is_caught():

@@ -87,6 +87,22 @@ def test_half_period_counts():
     assert None in model_fit.half_period_counts([k * 9.0 for k in range(16)])
 
 
+def test_half_period_counts_with_a_flat_centre():
+    taps = [k * 20.0 for k in range(16)]
+    assert model_fit.half_period_counts(taps, reach_ps=0.0) == {6, 7}
+    # the changes lie 115 or 135 ps apart
+    assert model_fit.half_period_counts(taps, reach_ps=10.0) == {5, 6, 7}
+    with pytest.raises(model_fit.FitError):
+        model_fit.half_period_counts(taps, reach_ps=-1.0)
+
+
+def test_candidate_bands_with_a_flat_centre():
+    # 125 / 21 = 5.95 steps, and 131 / 21 = 6.24 once the rising zero moves up by 6 ps
+    table = [[k * step for k in range(16)] for step in (15.0, 21.0, 26.0, 34.0)]
+    assert model_fit.candidate_bands(table) == [1]
+    assert model_fit.candidate_bands(table, reach_ps=6.0) == [1, 2]
+
+
 def test_candidate_bands():
     table = [[k * step for k in range(16)] for step in (15.0, 19.0, 26.0, 34.0)]
     # 125 / 19 = 6.6: six or seven steps, so band 1 or band 2
@@ -159,8 +175,8 @@ def test_split_fit_agrees_with_the_model_detector(split):
         bits = tuple(decision >> k & 1 for k in range(8))
         groups[orientation].append((delay, model_fit.signed_count(bits, orientation)))
     sigma, (centre,) = model_fit.split_fit([groups])
-    # each orientation's sixteenths sit 0.08 sigma_T inside its centre
-    assert centre.split_ps == pytest.approx(split - np.sign(split) * 0.16 * 2.35, abs=0.4)
+    # each orientation's sixteenths sit 0.08 sigma_T outside its centre
+    assert centre.split_ps == pytest.approx(split + np.sign(split) * 0.16 * 2.35, abs=0.4)
     assert centre.offset_ps == pytest.approx(0.6, abs=0.3)
     assert sigma == pytest.approx(2.35, rel=0.2)
 
