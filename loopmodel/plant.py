@@ -171,7 +171,7 @@ class ErfDetector(Detector):
         self.placed_ps = tuple(sign * offset for offset in self.offsets_ps)
 
     def centre_ps(self, swap):
-        """Delay at which the orientation's own signed count crosses zero."""
+        """Delay at which the orientation's own smooth signed count crosses zero."""
         return self.skew_ps + (-0.5 if swap else 0.5) * self.split_ps
 
     def lead_ps(self, late_ps, swap):
