@@ -17,8 +17,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     period = line.PERIOD_PS * 1e-12
 
-    # Band steps and the band rule
-    steps, cpu_s = line.band_steps(folder)
+    # Band steps and the band rule, with the power-up run beside them
+    powerup_deck, plan = line.powerup_deck("powerup.dat", vdd)
+    results = line.run_parallel([(powerup_deck, folder, "powerup")] + line.step_jobs(folder))
+    steps = line.steps_from(folder, vdd)
+    powerup_cpu_s = results[0].cpu_s
+    cpu_s = sum(result.cpu_s for result in results)
     for band, step in enumerate(steps):
         report.figure(f"step_band{band}_ps", step)
     band = line.choose_band(steps)
@@ -64,6 +68,12 @@ def main():
         margins += line.select_margins(selects, segments, input_edges, vdd,
                                        begin=toggles[0] * 1e-12)
 
+    # Power-up from every latch away from reset. An edge through a wrong tap
+    # is off by a coarse step, so half of band 0's step is the limit.
+    powerup = line.judge_powerup(folder / "powerup.dat", plan, vdd, steps[0] / 2 * 1e-12)
+    narrowest.append(powerup.narrowest)
+    margins += powerup.margins
+
     # Coarse and fine figures
     coarse = [delays[line.Code(band, value, 0)] * 1e12 for value in range(16)]
     fine = [delays[line.Code(band, line.CARRY_COARSE, value)] * 1e12 for value in range(16)]
@@ -82,6 +92,11 @@ def main():
     report.figure("carry_ps", carry)
     worst = min(margins, key=lambda item: item[0])
     report.figure("select_margin_ps", worst[0] * 1e12)
+    report.figure("powerup_min_pulse_pct", 100 * powerup.narrowest / period)
+    report.figure("powerup_select_margin_ps", min(item[0] for item in powerup.margins) * 1e12)
+    report.figure("powerup_first_edge_ps", powerup.first * 1e12)
+    report.figure("powerup_resume_ps", powerup.resume * 1e12)
+    report.figure("powerup_cpu_s", powerup_cpu_s)
     report.figure("cpu_s", cpu_s)
     report.note("coarse delays (ps): " + " ".join(f"{value:.2f}" for value in coarse))
     report.note("fine delays (ps):   " + " ".join(f"{value - fine[0]:.2f}" for value in fine))
@@ -94,11 +109,22 @@ def main():
                 f"at {worst[1] * 1e12:.1f} ps, coarse {worst[2].coarse} to {worst[3].coarse} "
                 f"(level {worst[4]}, pair {worst[5]})")
 
+    report.note(f"power-up: rst_n released at {plan.release:g} ps, en up at {plan.en_rise:g} ps, load to coarse "
+                f"{plan.code.coarse} at {plan.toggle:g} ps, en down from {plan.en_drop:g} to {plan.en_return:g} ps; "
+                f"delay {powerup.reset_delay * 1e12:.2f} ps at the reset codes, {powerup.held_delay * 1e12:.2f} ps "
+                f"at coarse {plan.code.coarse}; first edges within {powerup.first * 1e12:.2f} ps, edges after en's "
+                f"return within {powerup.resume * 1e12:.2f} ps; narrowest pulse from en's rise "
+                f"{100 * powerup.narrowest / period:.2f} %")
+
     # A select edge outside its pair's window can pass a runt. The row
     # select_edges judges the margin, so the other figures are still printed.
     if worst[0] < 0:
         report.note(f"latched select edge at {worst[1] * 1e12:.1f} ps is {-worst[0] * 1e12:.1f} ps "
                     f"outside its pair's window (coarse {worst[2].coarse} to {worst[3].coarse})")
+
+    # A wrong tap or a spurious load at power-up has no row of its own
+    if powerup.failures:
+        raise line.LineError("power-up run: " + "; ".join(powerup.failures))
 
 if __name__ == "__main__":
     try:

@@ -40,7 +40,7 @@ PICK_SPREAD_PS      = 0.3
 
 TRANSISTOR_SETTLE = ["ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_out_buf",
                      "ce_tree_replica"]
-TRANSISTOR_TEN = ["ce_rx", "ce_clkbuf", "ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime",
+TRANSISTOR_TEN = ["ce_rx", "ce_clkbuf", "ce_line_gate", "ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime",
                   "ce_out_buf", "ce_div8", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_dll", "ce_tree_replica"]
 
 

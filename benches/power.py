@@ -32,7 +32,8 @@ def lock_codes(band):
     codes = {"band0": code["b0"], "band1": code["b1"]}
     codes.update({f"coarse{k}": code[f"s{k}"] for k in range(4)})
     codes.update({f"fine{k}": code[f"f{k}"] for k in range(4)})
-    codes.update({"en": 1, "swap": 0})
+    # rst_n stays inactive: the codes reach the flops on the load toggle
+    codes.update({"en": 1, "swap": 0, "rst_n": 1})
     return codes
 
 
@@ -67,7 +68,7 @@ def build_deck(stop_ns, lock):
             + f"Vref_src ref_src 0 {div.clock_pwl(400.0, stop_ns * 1000)}\n"
             + "Xref_drive ref_src ref vdd_bench 0 div_bench_driver\n"
             + code_sources(lock)
-            + f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap {codes} load vdd 0 ce_dll\n"
+            + f"Xdll ref fb en rst_n clk_out clk_free clk_logic {arbs} swap {codes} load vdd 0 ce_dll\n"
             + "Xtree clk_out fb leaf vdd_tree 0 ce_tree_replica\n"
             + loads + "\n" + logic_loads + "\n"
             + ".options method=trap\n"

@@ -43,6 +43,18 @@ TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input ed
 
 MAX_PARALLEL     = 2         # independent runs side by side, one ngspice thread each
 
+# Power-up run: rst_n is released and en rises while the clock runs, as the
+# logic does it, then one load walks to coarse 1 and en drops and returns
+# there. en changes a quarter period after a reference edge, while the
+# line input is high, so the gate moves at the next falling edge.
+POWERUP_RELEASE_PS = 400.0
+POWERUP_EN_PHASE_PS = 75.0
+POWERUP_EN_EDGE  = 2         # reference edge after which en rises
+POWERUP_LOAD_CYCLES = 4      # periods from en to the load toggle
+POWERUP_HOLD_CYCLES = 2      # periods at the new code before en drops
+POWERUP_OFF_CYCLES = 3       # periods with en low
+POWERUP_TAIL_CYCLES = 3      # periods after en returns
+
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
 
@@ -70,6 +82,9 @@ class Code:
         values.update({f"s{k}": gray_code >> k & 1 for k in range(4)})
         values.update({f"f{k}": self.fine >> k & 1 for k in range(4)})
         return values
+
+
+RESET_CODE = Code(0, 0, 0)   # the logic's reset codes with CTRL_RESET at 0
 
 
 # -----------------------------------------------------------------------------
@@ -187,24 +202,25 @@ def preamble():
     """Corner header, leaf netlist and the parents and drivers the leaf list leaves out."""
     text = spice.includes()
     text += f".include {spice.circuit('ce_coarse_line')}\n"
-    for block in ("ce_rx", "ce_clkbuf"):
+    for block in ("ce_rx", "ce_clkbuf", "ce_line_gate"):
         if not _netlist_has(block):
             text += f".include {spice.circuit(block)}\n"
     return text
 
 
-def _clock(stop_ps):
-    """Reference pulse through the tree's last levels, the receiver and the clock buffer into line_in.
+def _clock(stop_ps, en="vdd"):
+    """Reference pulse through the tree's last levels, the receiver, the clock buffer and the line gate into line_in.
 
     The receiver and the buffer are skewed against each other, so the line
     sees the chip's duty cycle only with both in place and a leaf's edge on
     the receiver."""
     return [loop.DRIVERS.rstrip(), loop.reference_source(FIRST_EDGE_PS, through_tree=True).rstrip(),
             "Xrx        ref ref_rx vdd 0 ce_rx",
-            "Xclkbuf    ref_rx line_in vdd 0 ce_clkbuf"]
+            "Xclkbuf    ref_rx ref_buf vdd 0 ce_clkbuf",
+            f"Xline_gate ref_buf {en} line_in vdd 0 ce_line_gate"]
 
 
-def _path(code_nets, retime):
+def _path(code_nets, retime, rst_n="vdd"):
     """Line, tap mux, fine line, output buffer and tree; codes on code_nets."""
     n = code_nets
     taps = " ".join(TAPS[1:])
@@ -218,7 +234,7 @@ def _path(code_nets, retime):
     if retime:
         d = " ".join(f"d_{bit}" for bit in CODE_BITS)
         q = " ".join(f"q_{bit}" for bit in CODE_BITS)
-        lines.append(f"Xretime tap {d} load {q} vdd 0 ce_code_retime")
+        lines.append(f"Xretime tap {d} load {rst_n} {q} vdd 0 ce_code_retime")
     else:
         lines += ["* retime clock input, held out of the run", *_inverter("ckload", "tap", "ck_x", 2)]
     return lines
@@ -240,7 +256,7 @@ def _finish(lines, stop_ps, data_file, probes):
     return "\n".join(lines)
 
 
-def _head(title, stop_ps):
+def _head(title, stop_ps, en="vdd"):
     return [
         f"* {title}",
         preamble().rstrip(),
@@ -251,7 +267,7 @@ def _head(title, stop_ps):
         f"Vdd vdd 0 pwl(0 0 {RAMP_PS:g}p {{vdd}})",
         "",
         "* ---- clock ----",
-        *_clock(stop_ps),
+        *_clock(stop_ps, en),
     ]
 
 
@@ -298,6 +314,71 @@ def retime_deck(codes, data_file, title):
     probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"q_{bit}" for bit in CODE_BITS]
     probes += latch_probes()
     return _finish(lines, stop, data_file, probes), toggles, stop
+
+
+@dataclass
+class PowerUpPlan:
+    release: float            # rst_n released (ps)
+    en_rise: float
+    toggle: float             # the one load toggle
+    en_drop: float
+    en_return: float
+    stop: float
+    code: Code                # code of that load
+
+
+def powerup_plan():
+    """Times of the power-up run: reset release, en, one load to coarse 1, en low for a few periods."""
+    edge = lambda count: FIRST_EDGE_PS + count * PERIOD_PS + POWERUP_EN_PHASE_PS
+    en_rise = edge(POWERUP_EN_EDGE)
+    toggle = en_rise + POWERUP_LOAD_CYCLES * PERIOD_PS
+    settled = toggle + RETIME_CYCLES * PERIOD_PS + POWERUP_HOLD_CYCLES * PERIOD_PS
+    drop = edge(math.ceil((settled - edge(0)) / PERIOD_PS))
+    back = drop + POWERUP_OFF_CYCLES * PERIOD_PS
+    stop = back + POWERUP_TAIL_CYCLES * PERIOD_PS + PATH_LIMIT_PS
+    if not POWERUP_RELEASE_PS + CODE_EDGE_PS < en_rise:
+        raise LineError("rst_n must be released before en rises")
+    return PowerUpPlan(POWERUP_RELEASE_PS, en_rise, toggle, drop, back, stop, Code(RESET_CODE.band, 1, 0))
+
+
+def wrong_states(vdd):
+    """.ic line that starts every select latch, code latch and synchroniser flop away from reset.
+
+    Each select latch holds the complement of the reset code's select, the
+    code latches hold all ones, and the synchroniser holds a toggle that
+    would load the codes on the first clock edge."""
+    gray_code = gray(RESET_CODE.coarse)
+    terms = []
+    for level, count in enumerate(PAIR_COUNTS):
+        wrong = 1 - (gray_code >> level & 1)
+        for pair in range(count):
+            select, complement = pair_selects(level, pair)
+            terms += [f"v({select})={wrong * vdd:g}", f"v({complement})={(1 - wrong) * vdd:g}"]
+    for bit in CODE_BITS:
+        terms += [f"v(xretime.x_{bit})={vdd:g}", f"v(xretime.xb_{bit})=0", f"v(xretime.y_{bit})=0",
+                  f"v(xretime.q_{bit})={vdd:g}"]
+    for flop, level in ((1, 0), (2, 1), (3, 0)):
+        terms += [f"v(xretime.m{flop})={level * vdd:g}", f"v(xretime.mb{flop})={(1 - level) * vdd:g}",
+                  f"v(xretime.s{flop})={(1 - level) * vdd:g}", f"v(xretime.q{flop})={level * vdd:g}"]
+    return ".ic " + " ".join(terms)
+
+
+def powerup_deck(data_file, vdd):
+    """Line and code flops from power-up with every latch wrong, en and rst_n as the logic drives them."""
+    plan = powerup_plan()
+    lines = _head("line power-up, every latch away from reset", plan.stop, en="en")
+    lines += ["", "* ---- reset, enable, codes and load ----"]
+    lines += _driven_bit("rst", [(0.0, 0), (plan.release, 1)], "rst_n")
+    lines += _driven_bit("en", [(0.0, 0), (plan.en_rise, 1), (plan.en_drop, 0), (plan.en_return, 1)], "en")
+    for bit in CODE_BITS:
+        changes = [(0.0, RESET_CODE.bits()[bit]), (plan.toggle + 20.0, plan.code.bits()[bit])]
+        lines += _driven_bit(bit, changes, f"d_{bit}")
+    lines += _driven_bit("load", [(0.0, 0), (plan.toggle, 1)], "load")
+    lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True, rst_n="rst_n")]
+    lines += ["", "* ---- power-up state ----", wrong_states(vdd)]
+    probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf", "en", "rst_n", "load", "xretime.gclk"]
+    probes += [f"q_{bit}" for bit in CODE_BITS] + latch_probes()
+    return _finish(lines, plan.stop, data_file, probes), plan
 
 
 # -----------------------------------------------------------------------------
@@ -364,6 +445,12 @@ def code_delays(segments, taps_rises, out_rises, begin=0.0, settle=None):
 
     An edge is clean when its tap edge comes settle (default half a period) after
     the code change and its output edge before the next change."""
+    samples = edge_samples(segments, taps_rises, out_rises, begin, settle)
+    return {code: float(np.mean(values)) for code, values in samples.items()}
+
+
+def edge_samples(segments, taps_rises, out_rises, begin=0.0, settle=None):
+    """Delays of the clean edges of every segment, as a list for each code."""
     period = PERIOD_PS * 1e-12
     settle = period / 2 if settle is None else settle
     shortest, limit = PATH_MIN_PS * 1e-12, PATH_LIMIT_PS * 1e-12
@@ -380,7 +467,7 @@ def code_delays(segments, taps_rises, out_rises, begin=0.0, settle=None):
             if after.size == 0 or after[0] - edge > limit or after[0] > stop:
                 continue
             samples.setdefault(code, []).append(after[0] - trace_back(taps_rises, code.coarse, edge))
-    return {code: float(np.mean(values)) for code, values in samples.items()}
+    return samples
 
 
 def narrowest_pulse(t, v, vdd, start, stop):
@@ -550,6 +637,157 @@ def select_margins(selects, segments, input_edges, vdd, begin=0.0):
     return results
 
 
+# -----------------------------------------------------------------------------
+# Power-up run
+# -----------------------------------------------------------------------------
+
+def latch_errors(states, code, vdd):
+    """Select latches that do not hold code, as (level, pair, select, complement).
+
+    states maps (level, pair) to the select and complement voltages at one
+    time. A latch holds code when its select sits within RAIL_SHARE of vdd
+    of the rail of code's Gray bit at its level and its complement on the
+    other rail."""
+    gray_code = gray(code.coarse)
+    errors = []
+    for level, count in enumerate(PAIR_COUNTS):
+        bit = gray_code >> level & 1
+        want, other = (vdd, 0.0) if bit else (0.0, vdd)
+        for pair in range(count):
+            if (level, pair) not in states:
+                raise LineError(f"no state of the select latch of level {level} pair {pair}")
+            select, complement = (float(value) for value in states[(level, pair)])
+            if not (math.isfinite(select) and math.isfinite(complement)):
+                raise LineError(f"select latch of level {level} pair {pair} has no number")
+            if abs(select - want) > RAIL_SHARE * vdd or abs(complement - other) > RAIL_SHARE * vdd:
+                errors.append((level, pair, select, complement))
+    return errors
+
+
+def paired_delays(line_rises, out_rises, start, stop):
+    """Delay of each output edge after start from the line input edge that made it (s).
+
+    The line must be empty at start, as after a stop: the k-th line input
+    edge after start then makes the k-th output edge after it. Only line
+    input edges before stop are paired, and each must find its output edge
+    within PATH_MIN_PS to PATH_LIMIT_PS."""
+    line = np.sort(np.asarray(line_rises, dtype=float))
+    out = np.sort(np.asarray(out_rises, dtype=float))
+    line = line[(line > start) & (line < stop)]
+    out = out[out > start]
+    if line.size == 0:
+        raise LineError(f"no line input edge between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    if out.size < line.size:
+        raise LineError(f"{line.size} line input edges after {start * 1e12:.1f} ps but only {out.size} output edges")
+    delays = out[:line.size] - line
+    shortest, longest = PATH_MIN_PS * 1e-12, PATH_LIMIT_PS * 1e-12
+    bad = np.nonzero((delays < shortest) | (delays > longest))[0]
+    if bad.size:
+        raise LineError(f"output edge {bad[0] + 1} after {start * 1e12:.1f} ps is {delays[bad[0]] * 1e12:.1f} ps "
+                        f"after its line input edge, outside {PATH_MIN_PS:g} to {PATH_LIMIT_PS:g} ps")
+    return delays
+
+
+def code_edge_delays(segments, taps_rises, out_rises, code, start, stop):
+    """Delays (s) of the clean output edges made at code by tap edges between start and stop."""
+    window = [(max(first, start), min(last, stop), held) for first, last, held in segments
+              if held == code and last > start and first < stop]
+    samples = edge_samples(window, taps_rises, out_rises).get(code, [])
+    if not samples:
+        raise LineError(f"no clean output edge at {code} between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    return np.array(samples)
+
+
+def delay_departure(delays, reference):
+    """Largest distance (s) of any of delays from the mean of reference."""
+    delays = np.asarray(delays, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if delays.size == 0 or reference.size == 0:
+        raise LineError("a delay comparison needs edges on both sides")
+    return float(np.max(np.abs(delays - np.mean(reference))))
+
+
+@dataclass
+class PowerUp:
+    narrowest: float          # narrowest leaf pulse from en's rise (s)
+    margins: list             # latched select edges from en's rise, as select_margins gives them
+    first: float              # largest departure of the first edges at the reset codes from their mean (s)
+    resume: float             # largest departure of the edges after en returns from the held code's delay (s)
+    reset_delay: float        # mean delay at the reset codes (s)
+    held_delay: float         # mean delay at the held code before en drops (s)
+    failures: list
+
+
+def judge_powerup(path, plan, vdd, limit):
+    """Figures and failed checks of a power-up run; limit is the largest delay departure allowed (s)."""
+    ps = 1e-12
+    signals, taps, out, segments = read_run(path, "q_", vdd)
+    probed = waves.read_wrdata(path, [f"v({net})" for net in latch_probes() + ["en", "xretime.gclk"]])
+    en_rise, release, toggle = plan.en_rise * ps, plan.release * ps, plan.toggle * ps
+    failures = []
+
+    # State when en rises
+    t_en, v_en = probed["v(en)"]
+    rises = waves.crossings(t_en, v_en, vdd / 2, "rise")
+    if rises.size != 2 or abs(rises[0] - en_rise) > PERIOD_PS * ps / 4:
+        raise LineError(f"en rose at {np.round(rises / ps, 1).tolist()} ps, not near {plan.en_rise:g} and once more")
+    en_rise = float(rises[0])
+    states = {}
+    for level, count in enumerate(PAIR_COUNTS):
+        for pair in range(count):
+            select, complement = pair_selects(level, pair)
+            t, v = probed[f"v({select})"]
+            states[(level, pair)] = (np.interp(en_rise, t, v), np.interp(en_rise, t, probed[f"v({complement})"][1]))
+    wrong = latch_errors(states, RESET_CODE, vdd)
+    if wrong:
+        failures.append(f"{len(wrong)} select latches off the reset codes when en rises, first level {wrong[0][0]} "
+                        f"pair {wrong[0][1]}")
+    held = [code for start, stop, code in segments if start <= en_rise < stop]
+    if held != [RESET_CODE]:
+        failures.append(f"the code flops hold {held} when en rises, not the reset codes")
+
+    # No load before the toggle
+    t_clock, v_clock = probed["v(xretime.gclk)"]
+    pulses = waves.crossings(t_clock, v_clock, vdd / 2, "rise")
+    early = pulses[(pulses > release) & (pulses < toggle)]
+    if early.size:
+        failures.append(f"{early.size} code-flop clock pulses between rst_n's release and the first load toggle")
+    changes = [(start, code) for start, _, code in segments if start > en_rise]
+    if [code for _, code in changes] != [plan.code] or changes[0][0] < toggle:
+        failures.append(f"code changes after en: {changes}, not one change to {plan.code} after the toggle")
+        raise LineError("; ".join(failures))
+    change = changes[0][0]
+
+    # Pulses and select edges from en's rise
+    t, v = signals["v(leaf)"]
+    narrowest = narrowest_pulse(t, v, vdd, en_rise, plan.stop * ps)
+    nets = latch_probes() + ["line_in"] + TAPS[1:]
+    selects = {}
+    for level, count in enumerate(PAIR_COUNTS):
+        for pair in range(count):
+            select, complement = pair_selects(level, pair)
+            selects[(level, pair)] = (probed[f"v({select})"][0], probed[f"v({select})"][1],
+                                      probed[f"v({complement})"][1])
+    input_edges = {}
+    for net in nets:
+        t, v = signals[f"v({net})"] if f"v({net})" in signals else probed[f"v({net})"]
+        input_edges[net] = (waves.crossings(t, v, vdd / 2, "rise"), waves.crossings(t, v, vdd / 2, "fall"))
+    margins = select_margins(selects, segments, input_edges, vdd, begin=en_rise)
+
+    # First edges at the reset codes, and the return after en was low
+    reset = paired_delays(taps[0], out, en_rise, change - PATH_LIMIT_PS * ps)
+    if reset.size < 4:
+        raise LineError(f"only {reset.size} edges at the reset codes before the load")
+    first = delay_departure(reset[:2], reset[2:])
+    before = code_edge_delays(segments, taps, out, plan.code, change, plan.en_drop * ps)
+    after = paired_delays(taps[0], out, plan.en_return * ps, plan.stop * ps - PATH_LIMIT_PS * ps)
+    resume = delay_departure(after, before)
+    for name, value in (("first edges at the reset codes", first), ("edges after en returns", resume)):
+        if value > limit:
+            failures.append(f"{name} depart {value / ps:.2f} ps from their code's delay, more than {limit / ps:.2f} ps")
+    return PowerUp(narrowest, margins, first, resume, float(np.mean(reset[2:])), float(np.mean(before)), failures)
+
+
 def _rises(signals, name, vdd):
     """Rising edges after the start-up, whose crossings belong to no clock edge."""
     t, v = signals[name]
@@ -587,19 +825,27 @@ def vdd_now():
 # Band steps
 # -----------------------------------------------------------------------------
 
-def band_steps(folder):
-    """Mean coarse step of each band (ps) and the CPU seconds of the runs."""
-    folder = Path(folder)
-    vdd = vdd_now()
-    jobs = [(step_deck(band, f"step{band}.dat"), folder, f"step{band}") for band in range(4)]
-    results = run_parallel(jobs)
+def step_jobs(folder):
+    """One run for each band's coarse step."""
+    return [(step_deck(band, f"step{band}.dat"), Path(folder), f"step{band}") for band in range(4)]
+
+
+def steps_from(folder, vdd):
+    """Mean coarse step of each band (ps) from the step runs' waveforms."""
     steps = []
     for band in range(4):
-        signals = waves.read_wrdata(folder / f"step{band}.dat", ["v(line_in)"] + [f"v({tap})" for tap in TAPS[1:]])
+        signals = waves.read_wrdata(Path(folder) / f"step{band}.dat",
+                                    ["v(line_in)"] + [f"v({tap})" for tap in TAPS[1:]])
         taps = [_rises(signals, "v(line_in)", vdd)] + [_rises(signals, f"v({tap})", vdd) for tap in TAPS[1:]]
         delays, _ = tap_steps(taps)
         steps.append(delays[15] / 15 * 1e12)
-    return steps, sum(result.cpu_s for result in results)
+    return steps
+
+
+def band_steps(folder):
+    """Mean coarse step of each band (ps) and the CPU seconds of the runs."""
+    results = run_parallel(step_jobs(folder))
+    return steps_from(folder, vdd_now()), sum(result.cpu_s for result in results)
 
 
 # -----------------------------------------------------------------------------

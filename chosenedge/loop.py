@@ -841,8 +841,10 @@ def line_fit_deck(band, codes=tuple(range(16)), data_name="loop_fit_line.dat"):
         DRIVERS, LOADS,
         "Xbuf      ref     line_in  vdd 0 ce_clkbuf",
         "Xdiv_load line_in vdd 0 bench_divider_load",
-        f"Xcoarse   line_in line_in {taps} b0 b1 vdd 0 ce_coarse_line",
-        f"Xmux      line_in {taps} s0 s1 s2 s3 tap vdd 0 ce_tap_mux",
+        "* Tap delays count from the buffer, so the stand-in line holds the gate's delay",
+        "Xline_gate line_in vdd line_gated vdd 0 ce_line_gate",
+        f"Xcoarse   line_gated line_gated {taps} b0 b1 vdd 0 ce_coarse_line",
+        f"Xmux      line_gated {taps} s0 s1 s2 s3 tap vdd 0 ce_tap_mux",
         "Xret_load tap vdd 0 bench_retime_load",
         "Xfine     tap     line_out f0 f1 f2 f3 b0 b1 vdd 0 ce_fine_line",
         "Xout      line_out clk_out vdd 0 ce_out_buf",
@@ -976,7 +978,8 @@ def front_fit_deck(data_name="loop_fit_front.dat"):
         "Xrx_fb    ref_b   fb_rx    vdd 0 ce_rx",
         "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
         "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
-        "Xline_ld  line_in vdd 0 bench_line_load",
+        "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
+        "Xline_ld  line_gated vdd 0 bench_line_load",
         "Xfb_load  dummy   vdd 0 bench_buffer_load",
         "Vswap     swap    0 0",
         "Xswitch   ref_rx  fb_rx swap c1 c2 vdd 0 ce_interchange",
@@ -987,7 +990,7 @@ def front_fit_deck(data_name="loop_fit_front.dat"):
         f"Vdata     data    0 pwl({' '.join(data_points)})",
         f"Vload_src load_src 0 pwl({' '.join(load_points)})",
         "Xld_drive load_src load vdd 0 bench_drive",
-        f"Xretime   line_in {codes_in} load {codes_out} vdd 0 ce_code_retime",
+        f"Xretime   line_in {codes_in} load vdd {codes_out} vdd 0 ce_code_retime",
         "* The second receiver sees a copy of the reference through its own tree levels",
         "Xref_b_drive ref_src ref_b_root vdd 0 bench_clock",
         "Xref_b_tree  ref_b_root ref_b vdd 0 bench_leaf_edge",
@@ -1391,7 +1394,16 @@ module {name}_top (
 
     ce_retime_model u_retime (.clk(tap), .d({{band, coarse, fine}}), .load(load), .q(codes));
     ce_div8_model   u_div    (.clk(clk_rise_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
-    ce_line_model   u_line   (.in(clk_line_d), .rise(clk_rise_d), .b0(codes[8]), .b1(codes[9]),
+    // Line gate: en is latched while the line input and its pick are both
+    // low, so the stand-in line stops low while en is low and opens on a
+    // whole period; the divider keeps the ungated clock
+    reg  line_open = 1'b0;
+    always @(clk_line_d or clk_rise_d or en)
+        if (!clk_line_d && !clk_rise_d) line_open = (en === 1'b1);
+    wire line_gated = clk_line_d & line_open;
+    wire rise_gated = clk_rise_d & line_open;
+
+    ce_line_model   u_line   (.in(line_gated), .rise(rise_gated), .b0(codes[8]), .b1(codes[9]),
                               .s0(codes[4]), .s1(codes[5]), .s2(codes[6]), .s3(codes[7]),
                               .f0(codes[0]), .f1(codes[1]), .f2(codes[2]), .f3(codes[3]),
                               .tap(tap), .out(line_d));
@@ -1468,7 +1480,8 @@ endmodule
         ".end", ""])
     run = Run(name=name, deck=deck, vvp=vvp, vcd=Path(folder) / f"{name}.vcd", waves=Path(folder) / f"{name}.dat",
               stop_ps=stop_ps)
-    run.behavioural_blocks = ["ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime", "ce_div8"]
+    run.behavioural_blocks = ["ce_line_gate", "ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime",
+                              "ce_div8"]
     return run
 
 
@@ -1498,6 +1511,27 @@ def latch_states(coarse, vdd, prefix="xdll.xmux"):
         for pair in range(pairs):
             select, complement = latch_nodes(level, pair, prefix)
             terms += [f"v({select})={bit * vdd:g}", f"v({complement})={(1 - bit) * vdd:g}"]
+    return ".ic " + " ".join(terms)
+
+
+def retime_states(start, vdd, prefix="xdll.xretime"):
+    """.ic line that starts the code flops at the start codes and the load synchroniser at rest.
+
+    With the line stopped until en rises, the flops' clock does not run
+    before the first detection, so they must already hold the codes."""
+    if not (0 <= start.band <= 3 and 0 <= start.coarse <= 15 and 0 <= start.fine <= 15):
+        raise LoopError(f"start codes {start.band}/{start.coarse}/{start.fine} out of range")
+    code = _gray(start.coarse)
+    bits = {"b0": start.band & 1, "b1": start.band >> 1 & 1}
+    bits.update({f"s{k}": code >> k & 1 for k in range(4)})
+    bits.update({f"f{k}": start.fine >> k & 1 for k in range(4)})
+    terms = []
+    for bit, value in bits.items():
+        terms += [f"v({prefix}.x_{bit})={value * vdd:g}", f"v({prefix}.xb_{bit})={(1 - value) * vdd:g}"]
+    for flop in (1, 2, 3):
+        terms += [f"v({prefix}.m{flop})=0", f"v({prefix}.mb{flop})={vdd:g}", f"v({prefix}.s{flop})={vdd:g}",
+                  f"v({prefix}.q{flop})=0"]
+    terms += [f"v({prefix}.e)={vdd:g}", f"v({prefix}.enl)=0"]
     return ".ic " + " ".join(terms)
 
 
@@ -1543,7 +1577,10 @@ endmodule
     drives = ["swap"] + SIGNAL_BITS + ["en"]
     arbs = " ".join(ARBITERS)
     done = ["Adone_dac [done_d] [done] dac_cell"]
-    analog = [f"Xdll ref fb en clk_out clk_free clk_logic {arbs} swap " + " ".join(SIGNAL_BITS) + " vdd 0 ce_dll",
+    # rst_n of the analog top is tied inactive: the run starts in the middle
+    # of operation, with the code flops and select latches at the settled
+    # codes by initial conditions, as a walk there would leave them
+    analog = [f"Xdll ref fb en vdd clk_out clk_free clk_logic {arbs} swap " + " ".join(SIGNAL_BITS) + " vdd 0 ce_dll",
               "Xtree clk_out fb leaf vdd 0 ce_tree_replica",
               "",
               "* Logic outputs through their output cells"]
@@ -1564,8 +1601,9 @@ endmodule
         DRIVERS,
         "\n".join(analog),
         bridges(),
-        "* Select latches as the walk to the settled code left them",
+        "* Select latches and code flops as the walk to the settled code left them",
         latch_states(start.coarse, vdd),
+        retime_states(start, vdd),
         _control(stop_ps, ["ref", "fb", "leaf", "clk_free", "clk_logic", "xdll.win"] + ARBITERS, f"{name}.dat",
                  stop_node="done"),
         ".end", ""])

@@ -147,9 +147,10 @@ def tap_deck(band, data_file):
     # tap 15, because the power-up pulses narrow along the line until they die.
     stop = FIRST_EDGE_PS + 4 * PERIOD_PS + 15 * 60.0 + 100.0
     lines = head(f"model fit, line taps in band {band}", ["ce_coarse_line"])
-    lines += ["", "* clock into the line through the reference's clock buffer",
+    lines += ["", "* clock into the line through the reference's clock buffer and the line gate",
               *driver("clk", clock_pulse(), "clk_b", 4, 8),
-              "Xclkbuf clk_b line_in vdd 0 ce_clkbuf",
+              "Xclkbuf clk_b clk_buf vdd 0 ce_clkbuf",
+              "Xline_gate clk_buf vdd line_in vdd 0 ce_line_gate",
               "", "* static band and select",
               *driver("b0", f"dc {level(band & 1)}", "b0", 1, 2),
               *driver("b1", f"dc {level(band >> 1 & 1)}", "b1", 1, 2),

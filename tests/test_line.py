@@ -543,7 +543,8 @@ def test_step_deck_feeds_the_line_through_receiver_and_buffer(tmp_path, monkeypa
     deck = line.step_deck(0, "step0.dat").splitlines()
     instances = {row.split()[0]: row.split() for row in deck if row[:1] == "X"}
     assert instances["Xrx"][1:3] == ["ref", "ref_rx"]
-    assert instances["Xclkbuf"][1:3] == ["ref_rx", "line_in"]
+    assert instances["Xclkbuf"][1:3] == ["ref_rx", "ref_buf"]
+    assert instances["Xline_gate"][1:4] == ["ref_buf", "vdd", "line_in"]
     assert instances["Xref_tree"][2] == "ref"
     assert any(row.startswith(".include") and row.endswith("ce_rx.sp") for row in deck)
 

@@ -748,3 +748,52 @@ def test_latch_states_refuse_a_code_out_of_range():
     for coarse in (-1, 16):
         with pytest.raises(loop.LoopError):
             loop.latch_states(coarse, 0.7)
+
+
+# -----------------------------------------------------------------------------
+# Code flops and line gate in the loop decks
+# -----------------------------------------------------------------------------
+
+def test_retime_states_hold_the_start_codes():
+    # band 2, coarse 5 (Gray 0111), fine 9 (1001)
+    values = latch_values(loop.retime_states(loop.Start(2, 5, 9, 6, True), 0.7))
+    expected = {"b0": 0, "b1": 1, "s0": 1, "s1": 1, "s2": 1, "s3": 0, "f0": 1, "f1": 0, "f2": 0, "f3": 1}
+    for bit, level in expected.items():
+        assert values[f"xdll.xretime.x_{bit}"] == pytest.approx(0.7 * level)
+        assert values[f"xdll.xretime.xb_{bit}"] == pytest.approx(0.7 * (1 - level))
+    for flop in (1, 2, 3):
+        assert values[f"xdll.xretime.q{flop}"] == 0
+        assert values[f"xdll.xretime.mb{flop}"] == pytest.approx(0.7)
+    assert values["xdll.xretime.enl"] == 0
+
+
+def test_retime_states_name_nodes_of_the_flops():
+    text = (ROOT / "circuits" / "ce_code_retime.sp").read_text()
+    for node in latch_values(loop.retime_states(loop.Start(0, 0, 0, 6, True), 0.7)):
+        assert re.search(rf"\s{re.escape(node.split('.')[-1])}\s", text)
+
+
+def test_retime_states_refuse_codes_out_of_range():
+    for start in (loop.Start(4, 0, 0, 6, True), loop.Start(0, 16, 0, 6, True), loop.Start(0, 0, -1, 6, True)):
+        with pytest.raises(loop.LoopError):
+            loop.retime_states(start, 0.7)
+
+
+def test_line_fit_counts_the_gate_into_the_tap_delays():
+    _, deck = loop.line_fit_deck(1)
+    rows = {row.split()[0]: row.split() for row in deck.splitlines() if row[:1] == "X"}
+    assert rows["Xbuf"][2] == "line_in"
+    assert rows["Xline_gate"][1:4] == ["line_in", "vdd", "line_gated"]
+    assert rows["Xcoarse"][1:3] == ["line_gated", "line_gated"]
+    assert rows["Xmux"][1] == "line_gated"
+    assert rows["Xdiv_load"][1] == "line_in"
+
+
+def test_front_fit_gates_the_line_load_and_leaves_reset_inactive():
+    _, deck = loop.front_fit_deck()
+    rows = {row.split()[0]: row.split() for row in deck.splitlines() if row[:1] == "X"}
+    assert rows["Xline_gate"][1:4] == ["line_in", "en", "line_gated"]
+    assert rows["Xline_ld"][1] == "line_gated"
+    assert rows["Xdiv"][1] == "line_in"
+    retime = rows["Xretime"]
+    assert retime[retime.index("load") + 1] == "vdd"

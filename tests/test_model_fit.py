@@ -51,6 +51,17 @@ def fine_edges(step_ps, base_ps=140.0):
     return np.array(line), np.array(out)
 
 
+def test_tap_deck_drives_the_line_through_the_line_gate(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* corner\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    deck, _ = model_fit.tap_deck(2, "taps.dat")
+    rows = {row.split()[0]: row.split() for row in deck.splitlines() if row[:1] == "X"}
+    assert rows["Xclkbuf"][1:3] == ["clk_b", "clk_buf"]
+    assert rows["Xline_gate"][1:4] == ["clk_buf", "vdd", "line_in"]
+    assert rows["Xline"][1:3] == ["line_in", "line_in"]
+
+
 def test_fine_delays_known_step():
     delays = model_fit.fine_delays(*fine_edges(1.6))
     assert delays[0] == 0.0

@@ -25,7 +25,7 @@ def test_lock_codes_band_one(power):
     assert (codes["band0"], codes["band1"]) == (1, 0)
     assert [codes[f"coarse{k}"] for k in range(4)] == [0, 0, 1, 1]
     assert [codes[f"fine{k}"] for k in range(4)] == [1, 1, 1, 0]
-    assert (codes["en"], codes["swap"]) == (1, 0)
+    assert (codes["en"], codes["swap"], codes["rst_n"]) == (1, 0, 1)
 
 
 def test_lock_codes_follow_the_band(power):
