@@ -318,9 +318,13 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     reference, feedback, leaf = rises(data, "ref"), rises(data, "fb"), rises(data, "leaf")
 
     # Start
-    # The preset codes sit in the code flops from power-up until the first load
+    # The preset codes sit in the code flops from power-up until the first
+    # load, and the line runs from en's rise
+    en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
+    if en.size == 0:
+        raise loop.LoopError(f"{run.name}: en never rose")
     with judged(verdict, "half-period start"):
-        first = feedback[(feedback > 2000.0) & (feedback < 6000.0)]
+        first = feedback[(feedback > en[0]) & (feedback < en[0] + 4000.0)]
         offsets = waves.offsets(reference, first, loop.PERIOD_PS)
         verdict.check("half-period start", abs(abs(np.mean(offsets)) - loop.PERIOD_PS / 2) <= line.fine_step_ps,
                       f"the feedback starts {np.mean(offsets):+.2f} ps from the reference at coarse {start.coarse}, "
@@ -333,9 +337,6 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     band = loop.vcd_signal(signals, "u_logic.band")
     bands = set(v for v in band[1] if "x" not in v)
     verdict.check("band held", len(bands) == 1, f"band codes seen {sorted(bands)}")
-    en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
-    if en.size == 0:
-        raise loop.LoopError(f"{run.name}: en never rose")
     with judged(verdict, f"{run.name} arbiters"):
         compare_arbiters(verdict, run, signals, data, en[0])
     with judged(verdict, "stand-in line"):
@@ -447,7 +448,13 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
                       f"fraction {held} at the first clk_logic edge, {settled['fraction']} deposited")
 
     # Start in lock
-    detections, errors = loop.detection_errors(edges["ref"]["rise"], edges["fb"]["rise"], edges["xdll.win"]["fall"])
+    # The line runs from en's rise, so a window can close before the first
+    # feedback edge; detections count from that edge on
+    feedback = edges["fb"]["rise"][edges["fb"]["rise"] > en[0]]
+    if feedback.size == 0:
+        raise loop.LoopError(f"{run.name}: no feedback edge after en")
+    falls = edges["xdll.win"]["fall"]
+    detections, errors = loop.detection_errors(edges["ref"]["rise"], edges["fb"]["rise"], falls[falls > feedback[0]])
     keep = detections > en[0]
     detections, errors = detections[keep], errors[keep]
     if errors.size < 2:

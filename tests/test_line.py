@@ -571,3 +571,260 @@ def test_runs_start_at_the_code_that_loads_every_select_latch():
     assert [code.coarse for code in fine[:5]] == [3, 4, 5, 6, 7]
     assert fine[4] == Code(2, line.CARRY_COARSE, 0)
     assert [code.coarse for code in line.fine_sequence(1, coarse=1)[:3]] == [3, 2, 1]
+
+
+# -----------------------------------------------------------------------------
+# Power-up run
+# -----------------------------------------------------------------------------
+
+def reset_states(vdd=0.7, code=line.RESET_CODE):
+    """Select and complement voltages of every latch holding code."""
+    gray_code = line.gray(code.coarse)
+    states = {}
+    for level, count in enumerate(line.PAIR_COUNTS):
+        bit = gray_code >> level & 1
+        for pair in range(count):
+            states[(level, pair)] = (bit * vdd, (1 - bit) * vdd)
+    return states
+
+
+def test_latches_at_the_reset_codes_pass():
+    assert line.latch_errors(reset_states(), line.RESET_CODE, 0.7) == []
+
+
+def test_a_latch_at_the_other_select_is_found():
+    states = reset_states()
+    states[(2, 0)] = (0.7, 0.0)
+    assert [(level, pair) for level, pair, _, _ in line.latch_errors(states, line.RESET_CODE, 0.7)] == [(2, 0)]
+
+
+def test_latch_state_follows_the_code_it_is_judged_against():
+    # coarse 1 is Gray 0001: every level-0 latch selects 1
+    states = reset_states(code=Code(0, 1, 0))
+    assert line.latch_errors(states, Code(0, 1, 0), 0.7) == []
+    assert len(line.latch_errors(states, line.RESET_CODE, 0.7)) == 8
+
+
+def test_swapped_select_and_complement_are_found():
+    states = reset_states()
+    select, complement = states[(3, 0)]
+    states[(3, 0)] = (complement, select)
+    assert len(line.latch_errors(states, line.RESET_CODE, 0.7)) == 1
+
+
+def test_a_latch_between_the_rails_is_found():
+    states = reset_states()
+    states[(1, 3)] = (0.2, 0.7)
+    assert len(line.latch_errors(states, line.RESET_CODE, 0.7)) == 1
+
+
+def test_latch_state_missing_or_garbled_fails():
+    states = reset_states()
+    del states[(0, 5)]
+    with pytest.raises(LineError):
+        line.latch_errors(states, line.RESET_CODE, 0.7)
+    states = reset_states()
+    states[(0, 5)] = (float("nan"), 0.7)
+    with pytest.raises(LineError):
+        line.latch_errors(states, line.RESET_CODE, 0.7)
+
+
+def test_paired_delays_known_answer():
+    line_edges = np.array([1000.0, 1250.0, 1500.0, 1750.0]) * PS
+    out_edges = line_edges + np.array([152.5, 150.0, 150.1, 149.9]) * PS
+    delays = line.paired_delays(line_edges, out_edges, 900 * PS, 1600 * PS)
+    assert delays / PS == pytest.approx([152.5, 150.0, 150.1])
+
+
+def test_paired_delays_skip_edges_before_the_start():
+    line_edges = np.array([600.0, 1000.0, 1250.0]) * PS
+    out_edges = np.array([750.0, 1150.0, 1400.0]) * PS
+    assert line.paired_delays(line_edges, out_edges, 900 * PS, 2000 * PS) / PS == pytest.approx([150.0, 150.0])
+
+
+def test_paired_delays_with_a_lost_output_edge_fail():
+    line_edges = np.array([1000.0, 1250.0, 1500.0]) * PS
+    with pytest.raises(LineError):
+        line.paired_delays(line_edges, np.array([1150.0, 1400.0]) * PS, 900 * PS, 2000 * PS)
+
+
+def test_paired_delays_with_swapped_edges_fail():
+    line_edges = np.array([1000.0, 1250.0]) * PS
+    with pytest.raises(LineError):
+        line.paired_delays(line_edges + 150 * PS, line_edges, 900 * PS, 2000 * PS)
+
+
+def test_paired_delays_with_an_extra_output_edge_fail():
+    # a runt out of the first pulse shifts every later pairing by one edge
+    line_edges = np.array([1000.0, 1250.0, 1500.0]) * PS
+    out_edges = np.array([1030.0, 1150.0, 1400.0, 1650.0]) * PS
+    with pytest.raises(LineError):
+        line.paired_delays(line_edges, out_edges, 900 * PS, 2000 * PS)
+
+
+def test_paired_delays_without_line_edges_fail():
+    with pytest.raises(LineError):
+        line.paired_delays(np.array([]), np.array([1150.0]) * PS, 900 * PS, 2000 * PS)
+
+
+def test_delay_departure_takes_the_largest_either_way():
+    assert line.delay_departure([152.0, 149.0], [150.0, 150.0]) == pytest.approx(2.0)
+    assert line.delay_departure([149.0, 152.0], [150.0, 150.0]) == pytest.approx(2.0)
+    assert line.delay_departure([147.0, 151.0], [149.0, 151.0]) == pytest.approx(3.0)
+
+
+def test_delay_departure_without_edges_fails():
+    with pytest.raises(LineError):
+        line.delay_departure([], [150.0])
+    with pytest.raises(LineError):
+        line.delay_departure([150.0], [])
+
+
+def test_code_edge_delays_keep_their_window():
+    # tap k rises k x 20 ps after the line input; the output 100 ps after tap 1
+    starts = [1000 + 250 * k for k in range(8)]
+    taps = [np.array([s + 20.0 * k for s in starts]) * PS for k in range(16)]
+    out = np.array([s + 120.0 for s in starts]) * PS
+    segments = [(0.0, 1400 * PS, Code(0, 0, 0)), (1400 * PS, 4000 * PS, Code(0, 1, 0))]
+    delays = line.code_edge_delays(segments, taps, out, Code(0, 1, 0), 1400 * PS, 2300 * PS)
+    # settled half a period after the change, and out before the window ends
+    assert delays / PS == pytest.approx([120.0, 120.0])
+    with pytest.raises(LineError):
+        line.code_edge_delays(segments, taps, out, Code(0, 2, 0), 0.0, 4000 * PS)
+
+
+def test_wrong_states_start_every_latch_away_from_reset():
+    terms = dict(term.split("=") for term in line.wrong_states(0.7).split()[1:])
+    values = {node[2:-1]: float(value) for node, value in terms.items()}
+    gray_code = line.gray(line.RESET_CODE.coarse)
+    for level, count in enumerate(line.PAIR_COUNTS):
+        for pair in range(count):
+            select, complement = line.pair_selects(level, pair)
+            assert values[select] == pytest.approx(0.7 * (1 - (gray_code >> level & 1)))
+            assert values[complement] == pytest.approx(0.7 * (gray_code >> level & 1))
+    assert all(values[f"xretime.x_{bit}"] == pytest.approx(0.7) for bit in line.CODE_BITS)
+    assert values["xretime.q2"] != values["xretime.q3"]
+
+
+def test_wrong_states_name_nodes_of_the_cells():
+    text = "".join((spice.ROOT / "circuits" / name).read_text() for name in ("ce_tap_mux.sp", "ce_code_retime.sp"))
+    for term in line.wrong_states(0.7).split()[1:]:
+        node = term.split("=")[0][2:-1].split(".")[-1]
+        assert f" {node} " in text
+
+
+def test_powerup_plan_releases_reset_before_en_and_loads_one_step():
+    plan = line.powerup_plan()
+    assert plan.release < plan.en_rise < plan.toggle < plan.en_drop < plan.en_return < plan.stop
+    assert plan.toggle + line.RETIME_CYCLES * line.PERIOD_PS < plan.en_drop
+    line.check_steps([line.RESET_CODE, plan.code])
+    assert plan.code != line.RESET_CODE
+
+
+def test_powerup_deck_drives_en_and_rst_n_and_probes_the_flops(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf", "ce_line_gate"])
+    deck, plan = line.powerup_deck("powerup.dat", 0.7)
+    rows = deck.splitlines()
+    instances = {row.split()[0]: row.split() for row in rows if row[:1] == "X"}
+    assert instances["Xline_gate"][1:4] == ["ref_buf", "en", "line_in"]
+    retime = instances["Xretime"]
+    assert retime[retime.index("load") + 1] == "rst_n"
+    assert any(row.startswith(".ic ") for row in rows)
+    written = next(row for row in rows if row.startswith("wrdata")).split()[2:]
+    for net in ("en", "xretime.gclk", "leaf", "clk_out") + tuple(line.latch_probes()):
+        assert f"v({net})" in written
+    assert plan == line.powerup_plan()
+
+
+def test_judge_powerup_without_its_waveforms_fails(tmp_path):
+    with pytest.raises(Exception):
+        line.judge_powerup(tmp_path / "powerup.dat", line.powerup_plan(), 0.7, 8 * PS)
+    (tmp_path / "powerup.dat").write_text("time v(line_in)\n0 0\n1e-12 zero\n")
+    with pytest.raises(Exception):
+        line.judge_powerup(tmp_path / "powerup.dat", line.powerup_plan(), 0.7, 8 * PS)
+
+
+def pulses(rises, high, t, vdd=0.7, edge=2.0):
+    """Waveform (s) of pulses of width high (ps) rising at rises (ps), with 2 ps edges."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        up = np.clip((t / PS - rise) / edge, 0, 1)
+        down = np.clip((t / PS - rise - high) / edge, 0, 1)
+        v += vdd * (up - down)
+    return v
+
+
+def powerup_waves(tmp_path, first_late=0.0, wrong_latch=False, early_pulse=False, drop=None):
+    """A power-up run's waveform file: the line opens on en, walks to coarse 1 and stops while en is low."""
+    vdd = 0.7
+    plan = line.powerup_plan()
+    t = np.arange(0.0, plan.stop + 1.0, 0.5) * PS
+    starts = [1000.0 + 250.0 * k for k in range(10)] + [4250.0 + 250.0 * k for k in range(4)]
+    change = 2330.0
+    columns = {"line_in": pulses(starts, 125.0, t)}
+    for k in range(1, 16):
+        columns[f"t{k}"] = pulses([s + 15.0 * k for s in starts], 125.0, t)
+    outs = [s + (100.0 if s < change else 115.0) for s in starts]
+    outs[0] += first_late
+    columns["clk_out"] = pulses(outs, 125.0, t)
+    columns["leaf"] = pulses([o + 50.0 for o in outs], 125.0, t)
+    for bit in line.CODE_BITS:
+        columns[f"q_{bit}"] = pulses([change], 1e6, t) if bit == "s0" else np.zeros_like(t)
+    for net in line.latch_probes():
+        columns[net] = np.zeros_like(t)
+    for level, count in enumerate(line.PAIR_COUNTS):
+        for pair in range(count):
+            select, complement = line.pair_selects(level, pair)
+            columns[complement] = np.full_like(t, vdd)
+    # level-0 pair 0 takes coarse 1 while line_in and t1 are both low
+    columns["xmux.s0_0"] = pulses([2420.0], 1e6, t, edge=20.0)
+    columns["xmux.s0b_0"] = vdd - columns["xmux.s0_0"]
+    if wrong_latch:
+        columns["xmux.s2_1"] = np.full_like(t, vdd)
+        columns["xmux.s2b_1"] = np.zeros_like(t)
+    columns["en"] = pulses([plan.en_rise, plan.en_return], 1e6, t, edge=15.0) - pulses(
+        [plan.en_drop], 1e6, t, edge=15.0) * (t / PS > plan.en_drop)
+    columns["en"] = np.clip(columns["en"], 0, vdd)
+    columns["xretime.gclk"] = pulses([2250.0] + ([1200.0] if early_pulse else []), 60.0, t)
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    data = np.column_stack([t] + [columns[name] for name in names])
+    path = tmp_path / "powerup.dat"
+    np.savetxt(path, data, header="time " + " ".join(f"v({name})" for name in names), comments="")
+    return path, plan
+
+
+def test_judge_powerup_known_run(tmp_path):
+    path, plan = powerup_waves(tmp_path)
+    result = line.judge_powerup(path, plan, 0.7, 8 * PS)
+    assert result.failures == []
+    assert result.narrowest / PS == pytest.approx(125.0, abs=0.1)
+    assert result.first / PS == pytest.approx(0.0, abs=0.01)
+    assert result.resume / PS == pytest.approx(0.0, abs=0.01)
+    assert result.reset_delay / PS == pytest.approx(100.0, abs=0.01)
+    assert result.held_delay / PS == pytest.approx(115.0, abs=0.01)
+    assert len(result.margins) == 1
+    margin, _, old, new, level, pair = result.margins[0]
+    assert (old.coarse, new.coarse, level, pair) == (0, 1, 0, 0)
+    assert 25 * PS < margin < 35 * PS
+
+
+def test_judge_powerup_finds_a_late_first_edge(tmp_path):
+    path, plan = powerup_waves(tmp_path, first_late=20.0)
+    result = line.judge_powerup(path, plan, 0.7, 8 * PS)
+    assert result.first / PS == pytest.approx(20.0, abs=0.01)
+    assert any("first edges" in failure for failure in result.failures)
+
+
+def test_judge_powerup_finds_a_wrong_latch_and_an_early_load(tmp_path):
+    path, plan = powerup_waves(tmp_path, wrong_latch=True, early_pulse=True)
+    failures = line.judge_powerup(path, plan, 0.7, 8 * PS).failures
+    assert any("select latches" in failure for failure in failures)
+    assert any("clock pulses" in failure for failure in failures)
+
+
+def test_judge_powerup_with_a_missing_net_fails(tmp_path):
+    path, plan = powerup_waves(tmp_path, drop="xretime.gclk")
+    with pytest.raises(Exception, match="gclk"):
+        line.judge_powerup(path, plan, 0.7, 8 * PS)
