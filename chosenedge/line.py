@@ -45,15 +45,15 @@ MAX_PARALLEL     = 2         # independent runs side by side, one ngspice thread
 
 # Power-up run: rst_n is released and en rises while the clock runs, as the
 # logic does it, then one load walks to coarse 1 and en drops and returns
-# there. en changes a quarter period after a reference edge, while the
-# line input is high, so the gate moves at the next falling edge.
-POWERUP_RELEASE_PS = 400.0
+# there. en changes 75 ps after a reference edge, while the line input is
+# high, so the gate opens or shuts at the next falling edge.
+POWERUP_RELEASE_PS  = 400.0
 POWERUP_EN_PHASE_PS = 75.0
-POWERUP_EN_EDGE  = 2         # reference edge after which en rises
-POWERUP_LOAD_CYCLES = 4      # periods from en to the load toggle
-POWERUP_HOLD_CYCLES = 2      # periods at the new code before en drops
-POWERUP_OFF_CYCLES = 3       # periods with en low
-POWERUP_TAIL_CYCLES = 3      # periods after en returns
+POWERUP_EN_EDGE     = 2       # reference edge after which en rises
+POWERUP_LOAD_CYCLES = 4       # periods from en to the load toggle
+POWERUP_HOLD_CYCLES = 2       # periods at the new code before en drops
+POWERUP_OFF_CYCLES  = 3       # periods with en low
+POWERUP_TAIL_CYCLES = 3       # periods after en returns
 
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
@@ -356,7 +356,7 @@ def wrong_states(vdd):
             terms += [f"v({select})={wrong * vdd:g}", f"v({complement})={(1 - wrong) * vdd:g}"]
     for bit in CODE_BITS:
         terms += [f"v(xretime.x_{bit})={vdd:g}", f"v(xretime.xb_{bit})=0", f"v(xretime.y_{bit})=0",
-                  f"v(xretime.q_{bit})={vdd:g}"]
+                  f"v(q_{bit})={vdd:g}"]
     for flop, level in ((1, 0), (2, 1), (3, 0)):
         terms += [f"v(xretime.m{flop})={level * vdd:g}", f"v(xretime.mb{flop})={(1 - level) * vdd:g}",
                   f"v(xretime.s{flop})={(1 - level) * vdd:g}", f"v(xretime.q{flop})={level * vdd:g}"]
