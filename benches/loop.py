@@ -40,8 +40,9 @@ PICK_SPREAD_PS      = 0.3
 
 TRANSISTOR_SETTLE = ["ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_out_buf",
                      "ce_tree_replica"]
-TRANSISTOR_TEN = ["ce_rx", "ce_clkbuf", "ce_line_gate", "ce_coarse_line", "ce_tap_mux", "ce_fine_line", "ce_code_retime",
-                  "ce_out_buf", "ce_div8", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_dll", "ce_tree_replica"]
+TRANSISTOR_TEN = ["ce_rx", "ce_clkbuf", "ce_line_gate", "ce_coarse_line", "ce_tap_mux", "ce_fine_line",
+                  "ce_code_retime", "ce_out_buf", "ce_div8", "ce_interchange", "ce_edge_gate", "ce_stdc", "ce_dll",
+                  "ce_tree_replica"]
 
 
 class Verdict:
@@ -449,7 +450,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
 
     # Start in lock
     # The line runs from en's rise, so a window can close before the first
-    # feedback edge; detections count from that edge on
+    # feedback edge. Detections count from that edge on.
     feedback = edges["fb"]["rise"][edges["fb"]["rise"] > en[0]]
     if feedback.size == 0:
         raise loop.LoopError(f"{run.name}: no feedback edge after en")

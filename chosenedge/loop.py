@@ -1394,9 +1394,9 @@ module {name}_top (
 
     ce_retime_model u_retime (.clk(tap), .d({{band, coarse, fine}}), .load(load), .q(codes));
     ce_div8_model   u_div    (.clk(clk_rise_d), .en(en), .clk_free(clk_free), .clk_logic(clk_logic), .win(win_d));
-    // Line gate: en is latched while the line input and its pick are both
+    // Line gate. en is latched while the line input and its pick are both
     // low, so the stand-in line stops low while en is low and opens on a
-    // whole period; the divider keeps the ungated clock
+    // whole period. The divider keeps the ungated clock.
     reg  line_open = 1'b0;
     always @(clk_line_d or clk_rise_d or en)
         if (!clk_line_d && !clk_rise_d) line_open = (en === 1'b1);
