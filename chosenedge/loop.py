@@ -1250,13 +1250,14 @@ Cout out vss {{cwire}}
 .ends bench_clock
 """
 
-# Gate loads for nets whose next stage is behavioural or left out: the line
-# input (first coarse cell, tap-mux input of tap 0 and the divider clock),
-# the divider clock alone, and the code flops' clock input.
+# Gate loads for nets whose next stage is behavioural or left out: the clock
+# buffer's output (the line gate's clock input, which matches the first coarse
+# cell and tap 0 in fins, and the divider clock), the divider clock alone, and
+# the code flops' clock input.
 LOADS = f"""\
 .subckt bench_buffer_load in vdd vss
-Nn  vss in vss vss nmos_rvt l=20n nfin=27 {spice.junction(27)}    $ 8 + 2 + 17 n fins
-Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {spice.junction(23)}    $ 8 + 2 + 13 p fins
+Nn  vss in vss vss nmos_rvt l=20n nfin=27 {spice.junction(27)}    $ 10 line-gate + 17 divider n fins
+Np  vdd in vdd vdd pmos_rvt l=20n nfin=23 {spice.junction(23)}    $ 10 line-gate + 13 divider p fins
 .ends bench_buffer_load
 
 .subckt bench_line_load in vdd vss
