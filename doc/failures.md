@@ -383,3 +383,42 @@ the fit stopped. The ramp now spans 10.5 ps each side in 8 points.
 receiver and the clock buffer, as the line bench now does, moved every line edge later by the chain's delay against the
 decks' fixed code-change and first-edge times, and the tap fit stopped at every corner. The decks keep their
 two-inverter driver, and the clock path stays open (model_clock_path).
+
+## 9. Detector rest and line power-up
+
+### 9.1 Delay line
+
+**Select latch kept its power-up select with the line running.** The line bench's power-up deck at ss_0p665V_125C
+with reset applied but the line gate held open left the level-2 latch of pair 0 (taps 0 and 7, a 27 ps window) at its
+wrong select for the whole run. The mux put out tap 7 for code 0, 364.5 ps against 212.9 ps. Without the reset, the
+code flops also kept their start of all ones, and the output was 400 ps late at tt. The line's input now passes a gate
+on en, so the line stands low while every latch loads, and rst_n clears the code flops.
+
+**First edge after a stop comes late.** After the line gate opens, the first output edge is 6.3 ps late at ss, 2.4 ps
+at tt and 1.3 ps at ff (line bench power-up run, schematic), and the edges are back on time from the second one. At ss
+each mux level adds 1.4 to 1.8 ps on that edge alone. The cause was not isolated. The edge is a whole pulse, and the
+power-up run holds both first edges to half a band-0 coarse step.
+
+### 9.2 Closed loop
+
+**Start check found no feedback.** The loop bench's half-period start check read the feedback between 2 and 6 ns, but
+with the line gate the line runs only from en's rise, about 17 ns into the settling run. The check now reads the 4 ns
+after en, and the whole-transistor run counts detections from the first feedback edge after en.
+
+### 9.3 Phase detector and model
+
+**Orientation sign invisible in E.** E is the same for a split and for its negative, so a test on E alone cannot see
+a swapped orientation sign in the model's detector. The model's tests check each orientation's count and compare the
+split fit with the model's detector directly.
+
+**Model flat centre too narrow.** The first placement of the two orientations' thresholds gave a flat centre of
+0.26 ps at a split of 3.8 sigma_T (model bench at tt), against the 2 to 3 ps that eight random thresholds a side
+give. The orientation with the higher centre now takes the upper sixteenths of the Gaussian.
+
+**Band search shifted by a flat centre.** The logic counts E = 0 as negative, so a flat centre moves the measured half
+period by up to its half-width. In a synthetic model case with a 15 ps split, band search kept a band that had no fine
+run, and the model stopped. The fit now allows for that shift when it chooses the bands for fine runs.
+
+**Step settling against a wide flat centre.** The model judged a 20 ps step settled within 3 ps of the detector's rest
+point, which a loop parked at the near edge of a wider flat centre never reaches. It is now judged against the loop's
+own rest, and that offset is printed.
