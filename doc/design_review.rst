@@ -370,7 +370,10 @@ and the band ladder (R42) are repaired with those parts and get their rows there
      - The tap mux's select latches are never loaded at power-up, so the first band walk can read the wrong taps
        and keep a wrong band or gain.
      - Serious
-     - __R41_FIX__
+     - A defined power-up state (as revised by R54). The line's input passes a glitch-free gate on en, so the line
+       stands low while en is low and every latch follows the code flops. rst_n reaches the analog top and clears
+       the code flops to the logic's reset codes, so the first load changes nothing. The settling run's line stand-in
+       has the same gate.
      - line bench power-up run (min_pulse, select_edges from en's rise); loop bench stand-ins with the same gate
    * - R45
      - A seed whose offset bracket straddled the limit was judged by its centre, and arbiters that disagreed collapsed

@@ -11,22 +11,22 @@ schematic (no layout is drawn).
 ## 1. Block diagram
 
 The reference and the feedback pass identical receivers. Each receiver starts with a small pick-off stage whose input
-is part of a tree leaf's load. The reference's clock buffer feeds the coarse line and the divide-by-8, and the
-feedback's clock buffer drives an identical dummy load. The feedback is an ordinary leaf of one branch of the tree
+is part of a tree leaf's load. The reference's clock buffer feeds the divide-by-8 and, through a glitch-free gate on
+the divider's enable, the coarse line. The feedback's clock buffer drives an identical dummy load. The feedback is an ordinary leaf of one branch of the tree
 replica, and the static phase error is judged at an ordinary leaf of another branch, which carries an identical
 pick-off stage.
 
 ```
- ref ── rx ─┬─ clkbuf ─┬─► coarse line ─► tap mux ─► fine line ─► out buffer ─► tree replica ─┬─ leaf (judged)
-            │          │   band[1:0]      coarse      fine[3:0]                              │
-            │          │        ▲            ▲            ▲                                  │
-            │          │        └──── code-retiming flops ◄── codes, load ── logic ◄── bus   │
-            │          │                                                  ▲     ▲            │
-            │          └─► TSPC ÷8 ─► clk_free, clk_logic, win (gated by en)┘     │ arb[7:0]  │
-            │                                                                     │           │
-            └─► interchange (swap) ─► edge gate (win) ─► 8 arbiters ─────────────┘           │
-                     ▲                                                                        │
- fb ◄───────── rx ───┴─ clkbuf (dummy load) ◄──────────────────────────────── out (feedback) ─┘
+ ref ── rx ─┬─ clkbuf ─┬─► line gate ─► coarse line ─► tap mux ─► fine line ─► out buffer ─► tree ─┬─ leaf (judged)
+            │          │     (en)        band[1:0]      coarse      fine[3:0]                       │
+            │          │                     ▲             ▲            ▲                           │
+            │          │                     └───── code-retiming flops (rst_n) ◄── codes, load ── logic ◄── bus
+            │          │                                                                ▲     ▲     │
+            │          └─► TSPC ÷8 ─► clk_free, clk_logic, win (gated by en) ──────────┘     │     │
+            │                                                                   arb[7:0]     │     │
+            └─► interchange (swap) ─► edge gate (win) ─► 8 arbiters ─────────────────────────┘     │
+                     ▲                                                                              │
+ fb ◄───────── rx ───┴─ clkbuf (dummy load) ◄──────────────────────────────────── out (feedback) ─┘
 ```
 
 ## 2. Operation
@@ -74,7 +74,8 @@ The analog top `ce_dll` has the ports below.
 |---|---|---|
 | ref | in | 4 GHz reference |
 | fb | in | feedback from an ordinary tree leaf |
-| en | in | divider gate enable from the logic |
+| en | in | divider and line gate enable from the logic |
+| rst_n | in | power-up reset of the code flops to the logic's reset codes, active low |
 | clk_out | out | line output, drives the tree root |
 | clk_free, clk_logic | out | ungated and gated 500 MHz clocks |
 | arb0 to arb7 | out | latched arbiter decisions, 1 when c1 came first |
@@ -245,10 +246,26 @@ mux level later than the bit below. The line bench judges the latched select edg
 on its path against that pair's window. The margins are 21.3 ps at tt, 17.2 ps at ss and 15.9 ps at ff, and the
 narrowest pulses are 42.16, 38.46 and 43.59 % of the period.
 
-A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, and
-after power-up at such a code it can keep a wrong select. A walk of one step a load always leaves both inputs of each
-pair of the changed level one tap apart, so latches always load in operation, and the line bench starts its runs at
-coarse 3. A load of every latch at power-up is still to be built (select_latch_powerup). The largest fine step is
+A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, so a
+latch cannot be trusted to load while the line runs. The line therefore has a defined power-up state. Its input
+passes a glitch-free gate on en (`ce_line_gate`, a latch on en that is transparent while the clock is low, a NAND and
+a driver), so the line stands low while en is low. Every tap is then low, every select latch is open and follows the
+code flops, and rst_n clears the code flops and their load synchroniser to the logic's reset codes (band 0, coarse
+0, fine 0). The gate's clock input carries the same fins as the first coarse cell and tap 0 did, so the clock
+buffer's load is unchanged, and the divider keeps the ungated clock. The feedback's dummy load has its own gate.
+
+The line bench's power-up run starts every select latch at its wrong select and the code flops at all ones (by
+initial condition), with en low. rst_n is released, en rises, one load moves the code to coarse 1, and en then drops
+for three periods and rises again. Every pulse and select edge from en's rise counts in the min_pulse and
+select_edges rows, and the run fails if a latch is wrong when en rises, if a code flop is clocked before the first
+load, or if the first edges after en's rise or its return lie more than half a band-0 step from their code's delay.
+The table gives its figures (line bench power-up run, schematic, nominal devices, __POWERUP_RUN__).
+
+| Corner | Narrowest pulse | Select margin | First edges off | Edges after en's return off | CPU |
+|---|---|---|---|---|---|
+__POWERUP_TABLE__
+
+The largest fine step is
 above 2.0 ps at tt, where band 1 loads each fine unit more than band 0 does at ss. The specification judges that row
 at the slow corner only, where it was taken to be largest.
 
