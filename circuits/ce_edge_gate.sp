@@ -23,7 +23,7 @@ Nrep3p1     r3_1      r2_1     vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin
 Nrep3n1     r3_1      r2_1     r3s_1    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
 Nrep3t1     r3s_1     vdd      r3u_1    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
 Nrep3u1     r3u_1     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
-Nrep4p1     ck1       r3_1     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ weak rise, trims the replica to win
+Nrep4p1     ck1       r3_1     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ rise of the retime clock, trims the replica to win
 Nrep4n1     ck1       r3_1     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
 
 * open flop, D = win, ua1 = not win
@@ -31,13 +31,13 @@ Nua1p1      a1_1      win      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin
 Nua1c1      ax1       ck1      a1_1     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
 Nua1n1      ax1       win      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, win is stable for half a period
 Nua2c1      ay1       ck1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
-Nua2n1      ay1       ax1      a2_1     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
-Nua2t1      a2_1      ck1      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nua2n1      ay1       ax1      a2_1     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ fast discharge keeps the output dip short
+Nua2t1      a2_1      ck1      vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ fast discharge keeps the output dip short
 Nua3p1      ua1       ay1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ output, one inverter load
 Nua3n1      ua1       ay1      a3_1     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
 Nua3t1      a3_1      ck1      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
-Nopen_p1    open1     ua1      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
-Nopen_n1    open1     ua1      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
+Nopen_p1    open1     ua1      vdd      vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ opens the stack well before the passed edge
+Nopen_n1    open1     ua1      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ drives the gate and the close flop
 
 * close flop, D = open1 one clock later, shut1 = not open1
 * Closing after one clock passes one edge even when win is sampled high twice
@@ -56,11 +56,11 @@ Nub3t1      b3_1      ck1      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin
 Nand_pc1    n1        c1       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ falling edge of g1, not timed
 Nand_po1    n1        open1    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
 Nand_ps1    n1        shut1    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
-Nand_nc1    n1        c1       n_s1     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ timed edge, upper device
-Nand_no1    n_s1      open1    n_t1     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
-Nand_ns1    n_t1      shut1    vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
-Ndrv_p1     g1        n1       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ slow on purpose, its edge rate sets sigma_T
-Ndrv_n1     g1        n1       vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ falling edge only starts the precharge
+Nand_nc1    n1        c1       n_s1     vss  nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}  $ timed edge, upper device
+Nand_no1    n_s1      open1    n_t1     vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ stack, strong so it adds little mismatch
+Nand_ns1    n_t1      shut1    vss      vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ stack, strong so it adds little mismatch
+Ndrv_p1     g1        n1       vdd      vdd  pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ timed edge, strong against mismatch
+Ndrv_n1     g1        n1       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ falling edge only starts the precharge
 
 * ----------------------------------------------------------------------------
 * Side 2
@@ -81,7 +81,7 @@ Nrep3p2     r3_2      r2_2     vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin
 Nrep3n2     r3_2      r2_2     r3s_2    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
 Nrep3t2     r3s_2     vdd      r3u_2    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
 Nrep3u2     r3u_2     vdd      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ three-high stack of two fins, trims the replica to win
-Nrep4p2     ck2       r3_2     vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ weak rise, trims the replica to win
+Nrep4p2     ck2       r3_2     vdd      vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ rise of the retime clock, trims the replica to win
 Nrep4n2     ck2       r3_2     vss      vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}  $ four fins of clock load, trims the replica to win
 
 * open flop, D = win, ua2 = not win
@@ -89,13 +89,13 @@ Nua1p2      a1_2      win      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin
 Nua1c2      ax2       ck2      a1_2     vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum clock load
 Nua1n2      ax2       win      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ minimum, win is stable for half a period
 Nua2c2      ay2       ck2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ precharge has half a period
-Nua2n2      ay2       ax2      a2_2     vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
-Nua2t2      a2_2      ck2      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ fast discharge keeps the output dip short
+Nua2n2      ay2       ax2      a2_2     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ fast discharge keeps the output dip short
+Nua2t2      a2_2      ck2      vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ fast discharge keeps the output dip short
 Nua3p2      ua2       ay2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ output, one inverter load
 Nua3n2      ua2       ay2      a3_2     vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
 Nua3t2      a3_2      ck2      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ weak against ay, limits the output dip
-Nopen_p2    open2     ua2      vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
-Nopen_n2    open2     ua2      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ drives the gate and the close flop
+Nopen_p2    open2     ua2      vdd      vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ opens the stack well before the passed edge
+Nopen_n2    open2     ua2      vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ drives the gate and the close flop
 
 * close flop, D = open2 one clock later, shut2 = not open2
 * Closing after one clock passes one edge even when win is sampled high twice
@@ -114,11 +114,19 @@ Nub3t2      b3_2      ck2      vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin
 Nand_pc2    n2        c2       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ falling edge of g2, not timed
 Nand_po2    n2        open2    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
 Nand_ps2    n2        shut2    vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ static during the edge
-Nand_nc2    n2        c2       n_s2     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ timed edge, upper device
-Nand_no2    n_s2      open2    n_t2     vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
-Nand_ns2    n_t2      shut2    vss      vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}  $ stack, on before the edge
-Ndrv_p2     g2        n2       vdd      vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ slow on purpose, its edge rate sets sigma_T
-Ndrv_n2     g2        n2       vss      vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}  $ falling edge only starts the precharge
+Nand_nc2    n2        c2       n_s2     vss  nmos_rvt l=20n nfin=12 asej={12*ajfin} adej={12*ajfin} psej={12*pjfin} pdej={12*pjfin}  $ timed edge, upper device
+Nand_no2    n_s2      open2    n_t2     vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ stack, strong so it adds little mismatch
+Nand_ns2    n_t2      shut2    vss      vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ stack, strong so it adds little mismatch
+Ndrv_p2     g2        n2       vdd      vdd  pmos_rvt l=20n nfin=16 asej={16*ajfin} adej={16*ajfin} psej={16*pjfin} pdej={16*pjfin}  $ timed edge, strong against mismatch
+Ndrv_n2     g2        n2       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ falling edge only starts the precharge
+
+* ----------------------------------------------------------------------------
+* Edge rate
+* ----------------------------------------------------------------------------
+* The g edge rate sets sigma_T. A capacitor sets it rather than a weak driver,
+* so the strong drivers add little side-to-side offset.
+Cg1          g1        vss  {6f*kcap}
+Cg2          g2        vss  {6f*kcap}
 
 * ----------------------------------------------------------------------------
 * Wire load
