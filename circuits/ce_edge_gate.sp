@@ -125,8 +125,8 @@ Ndrv_n2     g2        n2       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin
 * ----------------------------------------------------------------------------
 * The g edge rate sets sigma_T. A capacitor sets it rather than a weak driver,
 * so the strong drivers add little side-to-side offset.
-Cg1          g1        vss  {6f*kcap}
-Cg2          g2        vss  {6f*kcap}
+Cg1          g1        vss  {10f*kcap}
+Cg2          g2        vss  {10f*kcap}
 
 * ----------------------------------------------------------------------------
 * Wire load

@@ -38,18 +38,17 @@ Nta2_p      a         soff     m2       vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin
 * ----------------------------------------------------------------------------
 * Output buffers
 * ----------------------------------------------------------------------------
-* Behind the switch, so their mismatch is cancelled only between the two
-* orientations. Every side-specific timed device is strong, so that the two
-* sides agree and the orientations' thresholds do not split. The first stage
-* stays small because its gates load the pass gates, and that load adds to the
-* receivers' uncancelled offset. Its p-device keeps two fins, because the
-* falling edge that it times clocks the edge gate's retime path.
+* Their side-to-side offset splits the two orientations' thresholds, so the
+* timed devices of the second stage are strong. The first stage stays small,
+* because its gates load the pass gates and that load adds to the receivers'
+* uncancelled offset. Its p-device keeps two fins, since the falling edge that
+* it times clocks the edge gate's retime path.
 Nb1_pi      m1b       m1       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ times the retime edge, small load on the pass gates
-Nb1_ni      m1b       m1       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ timed edge, the most the pass gates can carry
+Nb1_ni      m1b       m1       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ timed edge, one fin over the old load on the pass gates
 Nb1_po      c1        m1b      vdd      vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ timed edge, strong against mismatch
 Nb1_no      c1        m1b      vss      vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ strong, brings the late falling edge back in
 Nb2_pi      m2b       m2       vdd      vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ times the retime edge, small load on the pass gates
-Nb2_ni      m2b       m2       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ timed edge, the most the pass gates can carry
+Nb2_ni      m2b       m2       vss      vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}  $ timed edge, one fin over the old load on the pass gates
 Nb2_po      c2        m2b      vdd      vdd  pmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ timed edge, strong against mismatch
 Nb2_no      c2        m2b      vss      vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} psej={8*pjfin} pdej={8*pjfin}  $ strong, brings the late falling edge back in
 
