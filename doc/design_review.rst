@@ -364,7 +364,11 @@ and the band ladder (R42) are repaired with those parts and get their rows there
        thresholds (one-orientation offset 7.79 ps tt, 14.99 ps ss) and leave a dead band whose far edge lies 8.1 ps
        from zero at ss. A mismatched loop parks there with no update.
      - Serious
-     - __R40_FIX__
+     - Every side-specific timed device behind the swap is strong: the edge gate's NAND at 12 fins over an 8-fin
+       stack, its g drivers at 16 p-fins, the interchange's second output stage at 8 fins. A {10f*kcap} capacitor on
+       each g sets the edge rate for sigma_T. The interchange's first stage stays small (2n/2p) on the pass gates,
+       because a lighter one moved the ambiguous point. The model's detector carries its own seeds' split. The own
+       row detector_rest holds the rest to 2.2 ps (R56).
      - stdc bench (detector_rest, dead_band_ps, sigma_t_ps); model bench (detector with the orientations' split)
    * - R41
      - The tap mux's select latches are never loaded at power-up, so the first band walk can read the wrong taps
