@@ -46,10 +46,13 @@ SWAP_GAP        = 2
 WIN_LAG_PS      = 40.0
 SWAP_LAG_PS     = 450.0
 READ_LAG_PS     = 550.0
-ONE_SIDE_MAX_PS = 15.0      # largest one-orientation offset of the stdc bench's 20 seeds (ss)
-RAMP_MARGIN_PS  = 4.5       # about sigma_T at ss, so a centre there still shows its rise
+ONE_SIDE_MAX_PS = 4.5       # largest one-orientation offset of the stdc bench's 20 seeds (ss)
+RAMP_MARGIN_PS  = 4.5       # over sigma_T at ss, so a centre there still shows its rise
 RAMP_HALF_PS    = ONE_SIDE_MAX_PS + RAMP_MARGIN_PS
-RAMP_POINTS     = 13        # 3.25 ps apart in each orientation
+RAMP_POINTS     = 19        # 1 ps apart, under sigma_T at ff
+
+# A sigma_T well under the point spacing cannot be fitted: at ff 3.25 ps
+# between points gave 0.43 ps against the stdc bench's 1.35 ps.
 STDC_MISMATCH   = ("ce_rx", "ce_clkbuf", "ce_interchange", "ce_edge_gate", "ce_arbiter", "ce_stdc")
 STDC_INSTANCES  = {"xrx_ref": "ce_rx", "xrx_fb": "ce_rx", "xbuf_ref": "ce_clkbuf", "xbuf_fb": "ce_clkbuf",
                    "xic": "ce_interchange", "xeg": "ce_edge_gate", "xstdc": "ce_stdc"}

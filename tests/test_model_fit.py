@@ -186,8 +186,12 @@ def test_split_fit_agrees_with_the_model_detector(split):
         bits = tuple(decision >> k & 1 for k in range(8))
         groups[orientation].append((delay, model_fit.signed_count(bits, orientation)))
     sigma, (centre,) = model_fit.split_fit([groups])
-    # each orientation's sixteenths sit 0.08 sigma_T outside its centre
-    assert centre.split_ps == pytest.approx(split + np.sign(split) * 0.16 * 2.35, abs=0.4)
+    # each orientation's sixteenths sit 0.08 sigma_T outside its centre, and with no split one
+    # orientation still takes the upper sixteenths
+    if split:
+        assert centre.split_ps == pytest.approx(split + np.sign(split) * 0.16 * 2.35, abs=0.4)
+    else:
+        assert abs(centre.split_ps) == pytest.approx(0.16 * 2.35, abs=0.2)
     assert centre.offset_ps == pytest.approx(0.6, abs=0.3)
     assert sigma == pytest.approx(2.35, rel=0.2)
 
@@ -224,9 +228,9 @@ def test_ramp_spans_the_one_orientation_offsets():
     for orientation in (0, 1):
         delays = ramp_delays(orientation)
         assert delays.min() < -model_fit.ONE_SIDE_MAX_PS - 3.0 and delays.max() > model_fit.ONE_SIDE_MAX_PS + 3.0
-        assert np.max(np.diff(delays)) <= 3.5
+        assert np.max(np.diff(delays)) <= 1.05
     # a seed whose one orientation sits at the largest offset, at ss's sigma_T, still fits
-    sigma, centres = model_fit.split_fit([seed_points(4.2, model_fit.ONE_SIDE_MAX_PS, -13.0)])
+    sigma, centres = model_fit.split_fit([seed_points(4.2, model_fit.ONE_SIDE_MAX_PS, -model_fit.ONE_SIDE_MAX_PS)])
     assert centres[0].swap0_ps == pytest.approx(model_fit.ONE_SIDE_MAX_PS, abs=0.8)
 
 
@@ -409,3 +413,10 @@ def test_fit_record_incomplete_fails(tmp_path, damage):
     path.write_text(json.dumps(data))
     with pytest.raises(model_fit.FitError):
         model_fit.load_fit(path)
+
+
+def test_ramp_resolves_the_fast_corner_sigma():
+    seeds = [seed_points(1.35, 1.0, -1.2), seed_points(1.35, -0.4, 0.6), seed_points(1.35, 2.1, -1.9)]
+    sigma, centres = model_fit.split_fit(seeds)
+    assert sigma == pytest.approx(1.35, rel=0.2)
+    assert [c.split_ps for c in centres] == pytest.approx([2.2, -1.0, 4.0], abs=0.5)

@@ -276,22 +276,33 @@ pick-off stage is skewed for the phase detector and the clock buffer is skewed b
 
 ### 3.4 Phase detector
 
-The stdc bench drives the receivers with a leaf's edge, win and swap from bench drivers, and finds each arbiter's
-threshold with at most 8 pair runs a seed. The table gives its figures over seeds 1 to 20.
+The stdc bench drives the receivers with a leaf's edge, win and swap from bench drivers, and brackets each arbiter's
+threshold in both orientations over seeds 1 to 20. Each seed's runs bisect the 8th and 9th of its 16 thresholds,
+which bound the dead band (the interval where E = 0), until both edges are bracketed within 0.3 ps, with at most 9
+pair runs and 2 more while the offset's bracket straddles 1.0 ps. The table gives its figures.
 
-| Corner | Interchanged offset | One orientation | sigma_T | Resolution | Ambiguous point | Detector power | CPU |
-|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1.09 ps (seed 7) | 7.79 ps | 5.03 ps | 0.79 ps | 126.5 ps | 37.3 uW | 1721 s |
-| ss_0p665V_125C | 1.56 ps (seed 7) | 14.99 ps | 7.06 ps | 1.11 ps | 125.3 ps | 32.9 uW | 1612 s |
-| ff_0p735V_m40C | 0.63 ps (seed 7) | 5.38 ps | 3.59 ps | 0.56 ps | 126.5 ps | 43.4 uW | 1699 s |
+| Corner | Interchanged offset | One orientation | Widest dead band | Rest | sigma_T | Ambiguous point | Detector power | CPU |
+|---|---|---|---|---|---|---|---|---|
+__STDC_TABLE__
 
-sigma_T is the spread of the arbiters' own thresholds under mismatch, not a noise figure. The receivers and the
-interchange's pass gates sit ahead of the swap, so their mismatch is not cancelled, and it sets the interchanged
-offset. The rising leaf edge is timed almost wholly by the pick-off n-device's threshold over the edge slope, so the
-pick-off spends its 16 fins of gate as 11 n-fins and 5 p-fins, with a 20n/24p drive stage and 8-fin pass gates. Three
-receivers have been tried (4-fin and 8-fin even pick-offs, then this one), and the row is met at ff and missed at tt
-and ss. sigma_T is above the 2 to 4 ps budget at tt and ss because the edge gate's side-to-side offset adds to every
-arbiter.
+Every figure over the seeds is judged at the far end of its bracket: the offset of a seed is its centre's magnitude
+plus its half-width, the dead band runs from the lower edge's low end to the upper edge's high end, and a seed's rest
+is the larger magnitude of those two ends. The rest is where a mismatched loop can park without an update, so the
+own row detector_rest holds it to 2.2 ps, the detector's share of the static-error budget (section 3.2). sigma_T is
+the spread of the arbiters' own thresholds under mismatch, not a noise figure.
+
+Behind the swap every timed device that serves one side is strong, because its side-to-side mismatch splits the two
+orientations' thresholds and opens the dead band. The edge gate's NAND has a 12-fin timed device over an 8-fin stack,
+its g drivers have 16 p-fins, and a {10f*kcap} capacitor on each g sets the edge rate that gives sigma_T. The
+interchange's second output stage has 8 fins. Its first stage stays at 2n/2p on the pass gates, because a lighter
+stage moved the falling edge that clocks the edge gate's retime path and with it the ambiguous point. That first
+stage is now the largest side-specific term (about 1.0 ps a sigma of its n-device at ss).
+
+The receivers and the interchange's pass gates sit ahead of the swap, so their mismatch is not cancelled, and it sets
+the interchanged offset. Three receivers have been tried (4-fin and 8-fin even pick-offs, then the 11n/5p pick-off
+with a 20n/24p drive stage and 8-fin pass gates), and the row is met at ff and missed at tt and ss. The front that
+cancels it, with the switch on the pins, waits until the rest of the specification is built (architecture, section
+1.1).
 
 ### 3.5 Model
 
