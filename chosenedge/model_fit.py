@@ -46,10 +46,10 @@ SWAP_GAP        = 2
 WIN_LAG_PS      = 40.0
 SWAP_LAG_PS     = 450.0
 READ_LAG_PS     = 550.0
-ONE_SIDE_MAX_PS = 4.5       # largest one-orientation offset of the stdc bench's 20 seeds (ss)
-RAMP_MARGIN_PS  = 4.5       # over sigma_T at ss, so a centre there still shows its rise
+ONE_SIDE_MAX_PS = 7.3       # largest one-orientation offset of the stdc bench's 20 seeds (ss)
+RAMP_MARGIN_PS  = 3.9       # sigma_T at ss, so a centre there still shows its rise
 RAMP_HALF_PS    = ONE_SIDE_MAX_PS + RAMP_MARGIN_PS
-RAMP_POINTS     = 19        # 1 ps apart, under sigma_T at ff
+RAMP_POINTS     = 23        # 1.02 ps apart, under sigma_T at ff
 
 # A sigma_T well under the point spacing cannot be fitted: at ff 3.25 ps
 # between points gave 0.43 ps against the stdc bench's 1.35 ps.

@@ -426,5 +426,5 @@ own rest, and that offset is printed.
 **Model ramp too coarse for the new edge gate at ff.** With the edge gate's strong devices the model bench at
 ff_0p735V_m40C fitted sigma_T at 0.43 ps from its 3 seeds, against 1.35 ps over 20 seeds in the stdc bench, because
 each orientation's eight thresholds fell between two points of the 3.25 ps ramp. Against a split of 4.3 ps the
-detector's slope at its rest point was then zero and the bandwidth search stopped. The ramp now spans 9 ps each side
-in 19 points, 1 ps apart, over the new circuits' largest one-orientation offset (4.5 ps at ss).
+detector's slope at its rest point was then zero and the bandwidth search stopped. The ramp now spans 11.2 ps each side
+in 23 points, 1.02 ps apart: the stdc bench's largest one-orientation offset (7.3 ps at ss) and sigma_T at ss beyond it.
