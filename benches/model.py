@@ -53,7 +53,8 @@ def stdc_seed(runs, seed, vdd):
     groups = ([], [])
     for (delay, orientation), bits in zip(frames, decisions):
         groups[orientation].append((delay, model_fit.signed_count(bits, orientation)))
-    note(f"{name}: swap 0 {groups[0]}, swap 1 {groups[1]}")
+    ties = sum(bit is None for bits in decisions for bit in bits)
+    note(f"{name}: swap 0 {groups[0]}, swap 1 {groups[1]}; {ties} arbiter reads still metastable, taken as ties")
     return name, groups
 
 

@@ -459,19 +459,26 @@ def read_decisions(path, frames, vdd):
             if time > t[-1]:
                 raise FitError(f"the run ends before frame {frame} is read")
             value = float(np.interp(time, t, v))
+            if not -0.1 * vdd <= value <= 1.1 * vdd:
+                raise FitError(f"{name} is at {value!r} V in frame {frame}, outside the supplies")
             if value > 0.9 * vdd:
                 bits.append(1)
             elif value < 0.1 * vdd:
                 bits.append(0)
             else:
-                raise FitError(f"{name} is at {value:.3f} V in frame {frame}, not a logic level")
+                # A ramp point right at an arbiter's threshold leaves it
+                # metastable past the read. That arbiter is taken as a tie,
+                # which adds nothing to the count.
+                bits.append(None)
         decisions.append(tuple(bits))
     return decisions
 
 
 def signed_count(bits, orientation):
-    """Sum of (2q - 1), negated with swap 1, so positive when the feedback is late."""
-    total = sum(2 * bit - 1 for bit in bits)
+    """Sum of (2q - 1), negated with swap 1, so positive when the feedback is late; a tie (None) adds 0."""
+    if any(bit not in (0, 1, None) for bit in bits):
+        raise FitError(f"arbiter bits {bits} hold a value other than 0, 1 or a tie")
+    total = sum(2 * bit - 1 for bit in bits if bit is not None)
     return total if orientation == 0 else -total
 
 

@@ -420,3 +420,30 @@ def test_ramp_resolves_the_fast_corner_sigma():
     sigma, centres = model_fit.split_fit(seeds)
     assert sigma == pytest.approx(1.35, rel=0.2)
     assert [c.split_ps for c in centres] == pytest.approx([2.2, -1.0, 4.0], abs=0.5)
+
+
+def decision_file(path, levels):
+    """A wrdata file whose eight arbiter outputs hold the given levels (V) from the start."""
+    names = [f"v(q{k})" for k in range(8)]
+    rows = [[0.0] + list(levels), [1e-8] + list(levels)]
+    path.write_text("time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+def test_read_decisions_levels_and_ties(tmp_path):
+    frames = [(0.0, 0)]
+    levels = [0.7, 0.0, 0.35, 0.68, 0.01, 0.7, 0.551, 0.0]
+    (bits,) = model_fit.read_decisions(decision_file(tmp_path / "q.dat", levels), frames, 0.7)
+    assert bits == (1, 0, None, 1, 0, 1, None, 0)
+    # three high, three low and two ties count 0; a tie does not flip with the orientation
+    assert model_fit.signed_count(bits, 0) == 0
+    assert model_fit.signed_count((1, 1, None, 1, 0, 1, 1, 0), 0) == 3
+    assert model_fit.signed_count((1, 1, None, 1, 0, 1, 1, 0), 1) == -3
+
+
+def test_read_decisions_outside_the_supplies_fails(tmp_path):
+    frames = [(0.0, 0)]
+    with pytest.raises(model_fit.FitError, match="outside the supplies"):
+        model_fit.read_decisions(decision_file(tmp_path / "q.dat", [0.7] * 7 + [0.9]), frames, 0.7)
+    with pytest.raises(model_fit.FitError, match="a tie"):
+        model_fit.signed_count((1, 2, 0, 0, 0, 0, 0, 0), 0)

@@ -428,3 +428,8 @@ ff_0p735V_m40C fitted sigma_T at 0.43 ps from its 3 seeds, against 1.35 ps over 
 each orientation's eight thresholds fell between two points of the 3.25 ps ramp. Against a split of 4.3 ps the
 detector's slope at its rest point was then zero and the bandwidth search stopped. The ramp now spans 11.2 ps each side
 in 23 points, 1.02 ps apart: the stdc bench's largest one-orientation offset (7.3 ps at ss) and sigma_T at ss beyond it.
+
+**Metastable arbiter at the model's read.** With the ramp 1 ps apart, a point at ss_0p665V_125C fell close enough to
+one arbiter's threshold that its output still stood at 0.551 V when the model deck read it, 550 ps after the window,
+and the fit stopped. Such an arbiter is now read as a tie, which adds nothing to E, and the bench prints the count of
+ties. A level outside the supplies still fails.
