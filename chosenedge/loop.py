@@ -803,6 +803,7 @@ class DetectorFit:
 # about 800 ps after its window opens at the slow corner
 FIT_WINDOW_PS = 1000.0
 FIT_START_PS  = 1000.0
+FIT_EN_PS     = FIT_START_PS - 2 * PERIOD_PS
 FIT_NODES = ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out", "clk_out", "fb", "leaf"]
 
 
@@ -841,8 +842,12 @@ def line_fit_deck(band, codes=tuple(range(16)), data_name="loop_fit_line.dat"):
         DRIVERS, LOADS,
         "Xbuf      ref     line_in  vdd 0 ce_clkbuf",
         "Xdiv_load line_in vdd 0 bench_divider_load",
-        "* Tap delays count from the buffer, so the stand-in line holds the gate's delay",
-        "Xline_gate line_in vdd line_gated vdd 0 ce_line_gate",
+        "* Tap delays count from the buffer, so the stand-in line holds the gate's delay.",
+        "* en rises once the supply and the selects stand, so every select latch loads",
+        "* while the line is stopped, as at power-up on the chip.",
+        f"Ven_src   en_src  0 pwl(0 0 {FIT_EN_PS:g}p 0 {FIT_EN_PS + 15:g}p {{vdd}})",
+        "Xen_drive en_src  en vdd 0 bench_drive",
+        "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
         f"Xcoarse   line_gated line_gated {taps} b0 b1 vdd 0 ce_coarse_line",
         f"Xmux      line_gated {taps} s0 s1 s2 s3 tap vdd 0 ce_tap_mux",
         "Xret_load tap vdd 0 bench_retime_load",

@@ -783,7 +783,12 @@ def test_line_fit_counts_the_gate_into_the_tap_delays():
     _, deck = loop.line_fit_deck(1)
     rows = {row.split()[0]: row.split() for row in deck.splitlines() if row[:1] == "X"}
     assert rows["Xbuf"][2] == "line_in"
-    assert rows["Xline_gate"][1:4] == ["line_in", "vdd", "line_gated"]
+    assert rows["Xline_gate"][1:4] == ["line_in", "en", "line_gated"]
+    assert rows["Xen_drive"][1:3] == ["en_src", "en"]
+    # en stays low past the supply ramp and rises two periods before the first window
+    source = next(row for row in deck.splitlines() if row.startswith("Ven_src"))
+    assert source.split("pwl(")[1].split()[:4] == ["0", "0", "500p", "0"]
+    assert loop.FIT_EN_PS + 2 * loop.PERIOD_PS == loop.FIT_START_PS
     assert rows["Xcoarse"][1:3] == ["line_gated", "line_gated"]
     assert rows["Xmux"][1] == "line_gated"
     assert rows["Xdiv_load"][1] == "line_in"
