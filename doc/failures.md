@@ -405,6 +405,12 @@ power-up run holds both first edges to half a band-0 coarse step.
 with the line gate the line runs only from en's rise, about 17 ns into the settling run. The check now reads the 4 ns
 after en, and the whole-transistor run counts detections from the first feedback edge after en.
 
+**Loop line fit read a wrong tap with the gate tied open.** With the line gate's enable tied high, the loop bench's
+band-0 probe at ss_0p665V_125C (single-corner run of e76bd51) read a coarse step of 17.53 ps against 21.8 ps, because at
+code 0 a select latch kept its power-up select and the mux put out another tap. The band rule then rejected band 0
+and the run went on in band 1. Before the gate the power-up transient had happened to load that latch. The fit deck
+now holds en low until two periods before its first window, so every latch loads while the line is stopped.
+
 ### 9.3 Phase detector and model
 
 **Orientation sign invisible in E.** E is the same for a split and for its negative, so a test on E alone cannot see
