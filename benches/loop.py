@@ -28,7 +28,7 @@ LOCK_PAIRS          = 32       # lock qualification of the logic
 MARGIN_PAIRS        = 12       # settling run cap beyond the expected lock
 STAND_IN_LIMIT_PS   = 0.5      # stand-in line against its transistor fit
 MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
-PARALLEL            = 3        # ngspice processes at once
+PARALLEL            = 4        # ngspice processes at once
 PROBE_CODES         = (0, 15)
 PROBE_ROUNDS        = ((0, 1), (2, 3))
 FIT_HALVES          = (("low", tuple(range(8))), ("high", tuple(range(8, 16))))
@@ -118,14 +118,20 @@ def run_line_fit(work, band, codes, part):
 def probe_bands(work, pool):
     """The lightest band whose coarse step meets the band rule, each band judged from codes 0 and 15.
 
-    Bands are probed two at a time, so the heaviest band waits for two probes."""
+    Each code gets a run of its own that powers up at that code with en low,
+    because a jump from code 0 to 15 is no legal load: the level-3 select
+    latch, whose pair then lies fifteen taps apart, failed to load it at ss in
+    band 0. Bands are probed two at a time, so the heaviest band waits for two
+    probes."""
     cpu = 0.0
     for pair in PROBE_ROUNDS:
-        jobs = [pool.submit(run_line_fit, work, band, PROBE_CODES, "probe") for band in pair]
-        probes = [job.result() for job in jobs]
-        cpu += sum(seconds for _, _, seconds in probes)
-        for band, (name, windows, _) in zip(pair, probes):
-            fit = loop.line_fit_from([windows], band, f"own run {name}")
+        jobs = [(band, [pool.submit(run_line_fit, work, band, (code,), f"probe{code}") for code in PROBE_CODES])
+                for band in pair]
+        probes = [(band, [job.result() for job in runs]) for band, runs in jobs]
+        cpu += sum(seconds for _, runs in probes for _, _, seconds in runs)
+        for band, runs in probes:
+            name = " and ".join(run_name for run_name, _, _ in runs)
+            fit = loop.line_fit_from([windows for _, windows, _ in runs], band, f"own runs {name}")
             step = (fit.tap_ps[-1] - fit.tap_ps[0]) / (PROBE_CODES[-1] - PROBE_CODES[0])
             if step >= MIN_STEP_PS:
                 note(f"fit: band {band} steps {step:.2f} ps, kept")

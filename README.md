@@ -306,23 +306,27 @@ cancels it, with the switch on the pins, waits until the rest of the specificati
 
 ### 3.5 Model
 
-The model bench measures the line's tap and fine delays, sigma_T from 3 mismatch seeds and the divider's delays at
-its corner, fits the phase-domain model and runs it. No parameter is typed in. The model figures come from
-the sign-off run of f6afd23. The table gives the fitted parameters.
+The model bench measures the line's tap and fine delays, the detector from 3 mismatch seeds and the divider's delays
+at its corner, fits the phase-domain model and runs it. No parameter is typed in. The table gives the fitted
+parameters (__MODEL_RUN__).
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| Coarse steps of bands 0 to 3 (ps) | 15.34, 20.28, 26.46, 33.29 | 21.80, 29.61, 39.57, 50.93 | 10.97, 14.10, 17.89, 22.04 |
-| sigma_T, 3 seeds (ps) | 2.35 | 4.19 | 1.68 |
-| clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
-| Loop gain per update | 0.048 to 0.061 | 0.028 to 0.033 | **0.071 to 0.085** |
-| 20 ps step settled within 3 ps (us) | 0.170 | 0.134 | 0.134 |
-| CPU | 641 s | 545 s | 672 s |
+__MODEL_TABLE__
 
-The model's sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter
-brackets, so the two differ. At ff the loop gain reaches 0.085 per update with the half-period count of 6, above the
-0.08 that architecture section 3 sets, because the filter gain follows the half-period count only and the smaller sigma_T at ff gives a steeper detector.
-The bandwidth row holds.
+The detector keeps the erf transfer of the stochastic TDC, with sigma_T as the spread around each threshold, and
+adds the split between the two orientations that its own seeds measure. Orientation 0's thresholds sit half the
+split above the interchanged centre and orientation 1's half the split below it. The model carries the largest split
+of its 3 seeds, with its sign, because a chip parks only where its own split beats sigma_T. A split larger than about
+2.6 sigma_T opens a flat centre in which E = 0, and a loop without dither parks there. The loop gain per update is
+taken from the detector's slope at its rest point, which the split lowers by exp(-split² / 8 sigma_T²) against a
+single erf.
+
+The delay ramp of the 3 seeds spans 11.2 ps each side of zero in 23 points, 1.02 ps apart, so that every seed's
+centre in each orientation lies inside it (the stdc bench's largest one-orientation offset is 7.3 ps at ss) and the
+point spacing stays under sigma_T at ff. A fitted centre at or beyond the ramp's ends fails the fit. The model's
+sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter brackets, so the two
+differ.
 
 ### 3.6 Logic
 

@@ -405,11 +405,14 @@ power-up run holds both first edges to half a band-0 coarse step.
 with the line gate the line runs only from en's rise, about 17 ns into the settling run. The check now reads the 4 ns
 after en, and the whole-transistor run counts detections from the first feedback edge after en.
 
-**Loop line fit read a wrong tap with the gate tied open.** With the line gate's enable tied high, the loop bench's
-band-0 probe at ss_0p665V_125C (single-corner run of e76bd51) read a coarse step of 17.53 ps against 21.8 ps, because at
-code 0 a select latch kept its power-up select and the mux put out another tap. The band rule then rejected band 0
-and the run went on in band 1. Before the gate the power-up transient had happened to load that latch. The fit deck
-now holds en low until two periods before its first window, so every latch loads while the line is stopped.
+**Loop band probe jumped from code 0 to code 15.** With the line gate in place, the loop bench's band-0 probe at
+ss_0p665V_125C (single-corner run of e76bd51) read a coarse step of 17.53 ps against 21.8 ps, and the band rule
+rejected band 0, so the run went on in band 1. The probe held code 0 and then code 15 in one run, a jump that no load
+makes. The level-3 select latch, whose pair's inputs then lie fifteen taps apart, reached 0.3 V in each of its short
+windows and never flipped, so the mux put out code 12 in place of code 15. Without the gate the same jump had just
+loaded. Each probe code now has a run of its own that powers up at that code with en low, and every fit deck holds
+en low until two periods before its first window, so every latch loads while the line is stopped. The band-0 step at
+ss then reads 21.78 ps.
 
 ### 9.3 Phase detector and model
 
