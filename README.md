@@ -66,6 +66,11 @@ because no load toggle arrives. When the heartbeat has been back for 2 bus cycle
 LOCKED in the bus domain is masked by REF_LOST. rst_n is for power-up only. Clearing CTRL.ENABLE walks the codes back
 to coarse 1, fine 0 one step a load and parks them.
 
+While `en` is low the line gate holds the coarse line's input low, so every tap is low and every tap-mux select
+latch follows the code flops. At power-up rst_n clears the code flops to the logic's reset codes, so the first edge
+after `en` rises meets a mux that agrees with the logic. After a reference loss the codes are held through the same
+gate, and the line resumes at the held code.
+
 ### 2.4 Ports
 
 The analog top `ce_dll` has the ports below.
