@@ -1521,10 +1521,13 @@ def latch_states(coarse, vdd, prefix="xdll.xmux"):
 
 
 def retime_states(start, vdd, prefix="xdll.xretime"):
-    """.ic line that starts the code flops at the start codes and the load synchroniser at rest.
+    """.ic line that starts the code flops at the start codes.
 
     With the line stopped until en rises, the flops' clock does not run
-    before the first detection, so they must already hold the codes."""
+    before the first detection, so they must already hold the codes. The
+    load synchroniser is left to settle: with its nodes set as well, the ff
+    run found no transient solution at its first step, and a load that it
+    may pass at the start carries the same codes."""
     if not (0 <= start.band <= 3 and 0 <= start.coarse <= 15 and 0 <= start.fine <= 15):
         raise LoopError(f"start codes {start.band}/{start.coarse}/{start.fine} out of range")
     code = _gray(start.coarse)
@@ -1534,10 +1537,6 @@ def retime_states(start, vdd, prefix="xdll.xretime"):
     terms = []
     for bit, value in bits.items():
         terms += [f"v({prefix}.x_{bit})={value * vdd:g}", f"v({prefix}.xb_{bit})={(1 - value) * vdd:g}"]
-    for flop in (1, 2, 3):
-        terms += [f"v({prefix}.m{flop})=0", f"v({prefix}.mb{flop})={vdd:g}", f"v({prefix}.s{flop})={vdd:g}",
-                  f"v({prefix}.q{flop})=0"]
-    terms += [f"v({prefix}.e)={vdd:g}", f"v({prefix}.enl)=0"]
     return ".ic " + " ".join(terms)
 
 

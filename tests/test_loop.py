@@ -761,10 +761,8 @@ def test_retime_states_hold_the_start_codes():
     for bit, level in expected.items():
         assert values[f"xdll.xretime.x_{bit}"] == pytest.approx(0.7 * level)
         assert values[f"xdll.xretime.xb_{bit}"] == pytest.approx(0.7 * (1 - level))
-    for flop in (1, 2, 3):
-        assert values[f"xdll.xretime.q{flop}"] == 0
-        assert values[f"xdll.xretime.mb{flop}"] == pytest.approx(0.7)
-    assert values["xdll.xretime.enl"] == 0
+    # the load synchroniser is left to settle
+    assert set(values) == {f"xdll.xretime.{side}_{bit}" for bit in expected for side in ("x", "xb")}
 
 
 def test_retime_states_name_nodes_of_the_flops():

@@ -442,3 +442,9 @@ in 23 points, 1.02 ps apart: the stdc bench's largest one-orientation offset (7.
 one arbiter's threshold that its output still stood at 0.551 V when the model deck read it, 550 ps after the window,
 and the fit stopped. Such an arbiter is now read as a tie, which adds nothing to E, and the bench prints the count of
 ties. A level outside the supplies still fails.
+
+**Whole-transistor run found no start at ff.** With the code flops' load synchroniser and clock-gate latch also set by
+initial condition, the ff whole-transistor run (single-corner loop run of e76bd51) failed at its first time step with
+"Too many iterations without convergence", after gmin and source stepping had failed on the operating point. The run
+now sets only the code latches, which got past that step in a hand rerun of the same deck, and leaves the synchroniser
+to settle. A load that it may pass at the start carries the same codes.
