@@ -205,6 +205,16 @@ logic in the whole-transistor run).
 At ff the loop bench keeps band 2 with a half-period count of 7, because band 2's step lies at the band rule's
 boundary there (ff_band_boundary).
 
+The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip
+that dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the
+detector's dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture
+section 4 gives the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The
+next table sets the nominal loop's figure beside those terms over seeds 1 to 20 (__BUDGET_RUN__).
+
+| Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
+|---|---|---|---|---|---|---|
+__BUDGET_TABLE__
+
 At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
 (1.81, 1.87 and 1.60 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
 threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt (sign-off run of da272a4) and
