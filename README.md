@@ -132,9 +132,8 @@ arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit f6afd23 (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every failing
-row listed in `signoff/pending`. The final commit differs from f6afd23 only in this datasheet and in the reasons
-written in `signoff/pending` (section 3.8).
+run of commit e0a060d (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every failing row listed in `signoff/pending`, in 53.0 minutes on 8 cores. The commits after e0a060d
+change only this datasheet, its plots, the failure notes and the reasons written in `signoff/pending`.
 
 ### 3.1 Rows
 
@@ -143,22 +142,23 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 332.3 | 354.9 | 293.8 | line, schematic, band of the band rule (1, 0, 2) |
-| Fine range over the largest coarse step | >= 1.2 | 1.285 | 1.244 | 1.290 | line, schematic |
-| Largest fine step | <= 2.0 ps at ss | 2.03 (not judged) | 1.92 | 1.95 (not judged) | line, schematic |
-| Narrowest pulse during a code change | >= 35 % | 42.16 | 38.46 | 43.59 | line, schematic, every adjacent code, the carries and the band change |
-| Latched select-edge margin in its pair's window (own row) | >= 0 ps | 21.3 | 17.2 | 15.9 | line, schematic |
-| Interchanged STDC offset, worst of seeds 1 to 20 | <= 1.0 ps | **1.09** | **1.56** | 0.63 | stdc, schematic, delvtrand mismatch |
-| One-orientation STDC offset (stretch) | | 7.79 | 14.99 | 5.38 | stdc, schematic |
+| Line range | >= 280 ps | 332.0 | 354.7 | 360.7 | line, schematic, band of the band rule (1, 0, 3) |
+| Fine range over the largest coarse step | >= 1.2 | 1.286 | 1.240 | 1.253 | line, schematic |
+| Largest fine step | <= 2.0 ps at ss | 2.02 (not judged) | 1.92 | 2.34 (not judged) | line, schematic |
+| Narrowest pulse during a code change | >= 35 % | 41.02 | 35.97 | 41.48 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
+| Latched select-edge margin in its pair's window (own row) | >= 0 ps | 20.2 | 13.8 | 13.5 | line, schematic, power-up run included |
+| Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
+| Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
+| One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
 | Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 1.25 | 0.20 | 1.36 | loop, whole-transistor run (section 3.2) |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 2.03 | 1.90 | 1.57 | loop, settling run |
+| Static phase error at the judged leaf | <= 3.0 ps | 0.34 | 0.88 | 1.31 | loop, whole-transistor run (section 3.2) |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.53 | 1.89 | 1.91 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
-| Power, replica tree excluded | <= 1000 uW at tt | 667.5 | | | power, schematic, lock codes of band 1 (coarse 8, fine 7) |
-| Cold lock | <= 2.0 us | 0.802 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
+| Power, replica tree excluded | <= 1000 uW at tt | 702.1 | | | power, schematic, lock codes of band 1 |
+| Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
 | Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.184 | model, worst of 8 (section 3.5) |
-| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (6) | 0 (6) | model, 64 initial phases (section 3.5) |
-| Tracking bandwidth | <= 5 MHz | 2.65 | 1.38 | 3.90 | model, simulated jitter transfer (section 3.5) |
+| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (4) | model, 64 initial phases (section 3.5) |
+| Tracking bandwidth | <= 5 MHz | 1.66 | 1.45 | 2.51 | model, simulated jitter transfer (section 3.5) |
 | Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 17 cases |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 | Added random jitter (stretch) | <= 0.8 ps at ss | | not built | | model |
@@ -182,25 +182,27 @@ the sign of every filter update and the static error at the judged leaf against 
 The bench checks that the stand-in line's delay in the run matches the transistor fit within 0.5 ps, that a known
 Verilog delay comes back through the bridges within 0.5 ps, and that the logic saw every arbiter decision that the
 transistors made. The whole-transistor run powers up at the settled codes, so it starts every tap-mux select latch
-at the select that the walk to those codes leaves (section 3.3). The next table gives the figures of each run
+at the select that the walk to those codes leaves (section 3.3), and every code latch at those codes, because with
+the line gate the code flops get no clock before en rises. rst_n of the analog top is held inactive there, and the
+load synchroniser settles by itself. The next table gives the figures of each run
 (schematic, with the line, divider and code flops as stand-ins in the settling run and nothing behavioural but the
 logic in the whole-transistor run).
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
-| Band and start codes | 1, coarse 6, fine 7 | 0, coarse 12, fine 12 | 2, coarse 10, fine 13 | settling |
-| Feedback from the reference at the start | +123.97 ps | +123.76 ps | +124.23 ps | settling |
-| Lock declared | 312.4 ns (73 pairs) | 304.5 ns (71 pairs) | 276.4 ns (64 pairs) | settling |
-| Final codes, first period | coarse 12, fine 10, yes | coarse 7, fine 5, yes | coarse 4, fine 4, yes | settling |
-| Stand-in line in the run against the transistor fit | 397.93 against 397.75 ps | 356.26 against 355.81 ps | 177.21 against 177.08 ps | settling |
-| Arbiter decisions the logic missed | 0 of 154 | 0 of 150 | 0 of 136 | settling |
-| Settled error at the judged leaf | +1.09 ps | -0.18 ps | +1.24 ps | settling |
-| Code dither, deterministic | 2.03 ps | 1.90 ps | 1.57 ps | settling |
+| Band and start codes | 1, coarse 5, fine 12 | 0, coarse 11, fine 15 | 2, coarse 10, fine 9 | settling |
+| Feedback from the reference at the start | -124.63 ps | +124.29 ps | -124.46 ps | settling |
+| Lock declared after en | 74 pairs | 68 pairs | 61 pairs | settling |
+| Final codes, first period | coarse 12, fine 3, yes | coarse 6, fine 8, yes | coarse 3, fine 10, yes | settling |
+| Stand-in line in the run against the transistor fit | 397.39 against 397.24 ps | 357.14 against 356.69 ps | 177.12 against 177.00 ps | settling |
+| Arbiter decisions the logic missed | 0 of 156 | 0 of 144 | 0 of 130 | settling |
+| Settled error at the judged leaf | +0.35 ps | +1.01 ps | +1.02 ps | settling |
+| Code dither, deterministic | 1.53 ps | 1.89 ps | 1.91 ps | settling |
 | Divider count of 8 | pass | pass | pass | whole-transistor |
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
-| Filter updates of the right sign | 2 of 2 | 2 of 2 | 2 of 2 | whole-transistor |
-| Static phase error at the judged leaf | +1.25 ps | +0.20 ps | +1.36 ps | whole-transistor |
-| CPU: fits, settling, whole-transistor | 588, 2773, 1292 s | 562, 2479, 1314 s | 739, 2794, 1434 s | |
+| Filter updates, judged beyond 1 ps and of the wrong sign | 2, 1 judged, 0 wrong | 2, 1 judged, 0 wrong | 2, 1 judged, 0 wrong | whole-transistor |
+| Static phase error at the judged leaf | +0.34 ps | +0.88 ps | +1.31 ps | whole-transistor |
+| CPU: fits, settling, whole-transistor | 511, 1720, 784 s | 514, 1478, 870 s | 668, 1671, 910 s | |
 
 At ff the loop bench keeps band 2 with a half-period count of 7, because band 2's step lies at the band rule's
 boundary there (ff_band_boundary).
@@ -209,11 +211,17 @@ The loop bench runs nominal devices, so its static phase error leaves out what m
 that dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the
 detector's dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture
 section 4 gives the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The
-next table sets the nominal loop's figure beside those terms over seeds 1 to 20 (__BUDGET_RUN__).
+next table sets the nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of e0a060d, schematic; the fine step is the loop fit's).
 
 | Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
 |---|---|---|---|---|---|---|
-__BUDGET_TABLE__
+| tt_0p70V_25C | 0.34 ps | 1.64 ps | 1.19 + 0.91 = 2.10 ps | 2.10 ps | 2.90 ps | 3.0 ps |
+| ss_0p665V_125C | 0.88 ps | **2.41 ps** | 1.65 + 0.94 = **2.59 ps** | **2.59 ps** | **3.39 ps** | 3.0 ps |
+| ff_0p735V_m40C | 1.31 ps | 0.90 ps | 0.76 + 0.80 = 1.56 ps | 1.56 ps | 2.36 ps | 3.0 ps |
+
+At ss both detector terms exceed the 2.2 ps share, because the interchanged offset itself (1.65 ps, pending as
+stdc_offset) is the uncancelled mismatch ahead of the swap that the front of architecture section 1.1 is to remove. A
+mismatched chip's static error is therefore not shown within 3.0 ps at ss, although every nominal loop meets it.
 
 At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
 (1.81, 1.87 and 1.60 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
@@ -242,15 +250,15 @@ band that the band rule selects, on transistors loaded by the tree. The table gi
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band kept | Coarse step range in the kept band | Fine range |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 15.34 | 20.27 | 26.42 | 33.22 | 1 | 19.57 to 21.18 | 27.22 |
-| ss_0p665V_125C | 21.80 | 29.58 | 39.29 | 48.89 | 0 | 21.01 to 22.51 | 28.02 |
-| ff_0p735V_m40C | 10.97 | 14.10 | 17.87 | 22.03 | 2 | 17.15 to 18.83 | 24.28 |
+| tt_0p70V_25C | 15.25 | 20.17 | 26.31 | 33.09 | 1 | 19.58 to 21.13 | 27.18 |
+| ss_0p665V_125C | 21.67 | 29.43 | 39.02 | 48.77 | 0 | 20.99 to 22.58 | 28.00 |
+| ff_0p735V_m40C | 10.91 | 14.03 | 17.80 | 21.97 | 3 | 21.23 to 23.12 | 28.98 |
 
-All figures are in ps, from the line bench of the sign-off run of f6afd23, whose line decks are those of the final
-commit (schematic). The select complements of the tap mux are as strong as the code flops' drivers, so the largest
-coarse step stays within 5 % of the mean, and the fine range over it meets its row at every corner. At ff band 2's
-step lies 0.01 ps above the band rule's boundary of half a period over seven, so the band kept there can change with
-small shifts of load (ff_band_boundary in `signoff/pending`).
+All figures are in ps, from the line bench of the sign-off run of e0a060d (schematic). The select complements of the
+tap mux are as strong as the code flops' drivers, so the largest coarse step stays within 5 % of the mean in bands 0
+and 1, and the fine range over it meets its row at every corner. At ff band 2's step now lies 0.06 ps below the band
+rule's boundary of half a period over seven, so the line bench keeps band 3 there, while the loop bench's probe
+(17.96 ps) keeps band 2 (ff_band_boundary in `signoff/pending`).
 
 Each pair of tap-mux inputs has its own select latch, open only while both inputs of the pair carry low taps (both
 inputs low at levels 0 and 2, both high at levels 1 and 3, whose inputs are inverted taps). A select therefore reaches
@@ -258,8 +266,12 @@ its stage inside that pair's own window at every corner, which no fixed delay fr
 the mux and the retime path scale about 1.9 times from ff to ss against a fixed window. The code flops' clock lands
 just after the windows close, so each new code waits for the next window, and each select bit has its own clock, one
 mux level later than the bit below. The line bench judges the latched select edge of every coarse change at the pair
-on its path against that pair's window. The margins are 21.3 ps at tt, 17.2 ps at ss and 15.9 ps at ff, and the
-narrowest pulses are 42.16, 38.46 and 43.59 % of the period.
+on its path against that pair's window. The margins are 20.2 ps at tt, 13.8 ps at ss and 13.5 ps at ff, and the
+narrowest pulses are 41.02, 35.97 and 41.48 % of the period. At ss that is 2.5 points below the 38.46 % of the
+sign-off run of f6afd23, before the line gate and the code flops' reset. The narrowest pulse there is a low phase of
+89.9 ps during the walk down from coarse 3 (coarse run, 2.79 and 31.29 ns), about 16 ps shorter than one coarse step
+alone would make it. The cause was not isolated, and the margin of 0.97 points is the first to watch with doubled
+wires.
 
 A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, so a
 latch cannot be trusted to load while the line runs. The line therefore has a defined power-up state. Its input
@@ -274,11 +286,13 @@ initial condition), with en low. rst_n is released, en rises, one load moves the
 for three periods and rises again. Every pulse and select edge from en's rise counts in the min_pulse and
 select_edges rows, and the run fails if a latch is wrong when en rises, if a code flop is clocked before the first
 load, or if the first edges after en's rise or its return lie more than half a band-0 step from their code's delay.
-The table gives its figures (line bench power-up run, schematic, nominal devices, __POWERUP_RUN__).
+The table gives its figures (line bench power-up run, schematic, nominal devices, sign-off run of e0a060d).
 
 | Corner | Narrowest pulse | Select margin | First edges off | Edges after en's return off | CPU |
 |---|---|---|---|---|---|
-__POWERUP_TABLE__
+| tt_0p70V_25C | 48.59 % | 20.2 ps | 2.36 ps | 2.59 ps | 121 s |
+| ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 117 s |
+| ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 130 s |
 
 The largest fine step is
 above 2.0 ps at tt, where band 1 loads each fine unit more than band 0 does at ss. The specification judges that row
@@ -298,7 +312,9 @@ pair runs and 2 more while the offset's bracket straddles 1.0 ps. The table give
 
 | Corner | Interchanged offset | One orientation | Widest dead band | Rest | sigma_T | Ambiguous point | Detector power | CPU |
 |---|---|---|---|---|---|---|---|---|
-__STDC_TABLE__
+| tt_0p70V_25C | 1.19 ps (seed 7) | 2.93 ps | 1.96 ps | 1.64 ps | 2.63 ps | 126.5 ps | 49.6 uW | 965 s |
+| ss_0p665V_125C | 1.65 ps (seed 17) | 7.29 ps | 2.56 ps | 2.41 ps (seed 17) | 3.88 ps | 126.5 ps | 44.9 uW | 888 s |
+| ff_0p735V_m40C | 0.76 ps | 1.70 ps | 1.50 ps | 0.90 ps | 1.52 ps | 126.5 ps | 56.4 uW | 908 s |
 
 Every figure over the seeds is judged at the far end of its bracket: the offset of a seed is its centre's magnitude
 plus its half-width, the dead band runs from the lower edge's low end to the upper edge's high end, and a seed's rest
@@ -323,11 +339,18 @@ cancels it, with the switch on the pins, waits until the rest of the specificati
 
 The model bench measures the line's tap and fine delays, the detector from 3 mismatch seeds and the divider's delays
 at its corner, fits the phase-domain model and runs it. No parameter is typed in. The table gives the fitted
-parameters (__MODEL_RUN__).
+parameters (sign-off run of e0a060d).
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-__MODEL_TABLE__
+| Coarse steps of bands 0 to 3 (ps) | 15.25, 20.18, 26.35, 33.17 | 21.67, 29.46, 39.32, 50.52 | 10.92, 14.04, 17.82, 21.97 |
+| sigma_T, 3 seeds (ps) | 2.09 | 3.69 | 1.21 |
+| Split carried, largest of 3 seeds (ps) | -4.42 (2.11 sigma_T) | +2.93 (0.79 sigma_T) | -2.91 (2.41 sigma_T) |
+| Flat centre (E = 0) | 1.09 ps wide | 0.04 ps wide | 0.27 ps wide |
+| clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
+| Loop gain per update, largest over the bands kept | 0.039 | 0.035 | 0.057 |
+| 20 ps step settled within 3 ps of the loop's rest (us) | 0.170 | 0.150 | 0.142 |
+| CPU | 733 s | 670 s | 752 s |
 
 The detector keeps the erf transfer of the stochastic TDC, with sigma_T as the spread around each threshold, and
 adds the split between the two orientations that its own seeds measure. Orientation 0's thresholds sit half the
@@ -342,6 +365,10 @@ centre in each orientation lies inside it (the stdc bench's largest one-orientat
 point spacing stays under sigma_T at ff. A fitted centre at or beyond the ramp's ends fails the fit. The model's
 sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter brackets, so the two
 differ.
+
+The loop gain now stays within the 0.08 per update of architecture section 3 at every corner. The model bench's CPU
+is above its 10-minute budget at every corner, because the finer ramp has 23 points where 13 stood before
+(model_cpu in `signoff/pending`).
 
 ### 3.6 Logic
 
@@ -376,43 +403,46 @@ power-up. The table gives its figures.
 | ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
 | ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 667.5 uW at the lock codes of band 1, 25.6 uW more than in the sign-off run of 1beb27a, for the tap-mux select latches and their clocks. Receivers and clock buffers take
-71.6 uW against their 50 uW budget, because of the wide drive stages and pass gates that the offset asks for
-(stdc bench).
+The power row at tt totals 702.1 uW at the lock codes of band 1 (power bench of the sign-off run of e0a060d), 34.6 uW
+more than in the sign-off run of f6afd23. The edge gate's and the interchange's strong devices add 12.3 uW (stdc
+bench, 37.3 to 49.6 uW), and the two line gates and the code flops' reset devices the rest. Receivers and clock
+buffers take 71.8 uW against their 50 uW budget, because of the wide drive stages and pass gates that the offset asks
+for (stdc bench).
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run of f6afd23, where all bench
-runs start at once on 8 cores and every bench but the loop runs at a lower priority. Each run's CPU time is read from
-that process's own resource usage. Runs before 5156b05 read it from the bench's child times, which counted a run
-that ended beside another twice, so the line and loop figures of earlier datasheets were too high.
+The table gives the ngspice CPU time of each bench at each corner in the sign-off run of e0a060d, where all bench
+runs start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. Each run's CPU
+time is read from that process's own resource usage. This machine ran the unchanged div bench in 0.63 times the CPU
+of the sign-off run of f6afd23 (228 s against 364 s at tt), so figures of the two runs compare only through that
+ratio.
 
-| Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
-|---|---|---|---|
-| line | 2185 s | 2162 s | 2306 s |
-| stdc | 1464 s | 1398 s | 1438 s |
-| loop | 4653 s | 4355 s | 4967 s |
-| model | 641 s | 545 s | 672 s |
-| div | 364 s | 346 s | 384 s |
-| power | 750 s | | |
-| logic | under 1 minute, no corner | | |
+| Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
+|---|---|---|---|---|
+| line, power-up run included | 1684 s | 1686 s | 1770 s | 1200 s, and 240 s for the power-up run |
+| line, power-up run alone | 121 s | 117 s | 130 s | 240 s |
+| stdc | 965 s | 888 s | 908 s | 1500 s |
+| loop: fits, settling, whole-transistor | 511, 1720, 784 s | 514, 1478, 870 s | 668, 1671, 910 s | 3600 s in all |
+| model | 733 s | 670 s | 752 s | 600 s |
+| div | 228 s | 222 s | 247 s | 360 s |
+| power | 553 s | | | 420 s |
+| logic | under 1 minute, no corner | | | 180 s |
 
-The whole `.ci/run` took 83.6 minutes (5018 s) on 8 cores on commit f6afd23, against a target of 80 minutes. The
-loop bench at ff, the longest chain, ended last. Its fits now probe two bands at a time and split the line fit into
-two parallel halves, which brought the fits to about 5 minutes of wall time, and its whole-transistor run grew with
-the select latches (1292 to 1434 s against 857 to 897 s in the sign-off run of 1beb27a). Earlier runs with the
-benches of 1beb27a took 71.4 and 83.9 minutes, and one on 2d65e2b took 103.4 minutes and failed on two bench time-outs
-that now sit near CI's limit, so the wall time moves by more than a tenth from run to run on these machines. The
-specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners alone needs
-about 233 CPU minutes of BSIM-CMG transient on this kit, and the line bench another 36 to 38 minutes a corner.
+The whole `.ci/run` took 53.0 minutes (3177 s) on 8 cores (`nproc` 8) on commit e0a060d, against the 90 minutes that
+the phase detector and power-up work must keep and the 80-minute target. A single-corner loop run at ff shared the
+machine for the first 43 minutes of it, one or two ngspice processes beside CI's. The loop bench at ff, the longest
+chain, ended last. The line bench (pending line_cpu), the power bench and the model bench (model_cpu) are above their
+budgets. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners
+alone needs about 152 CPU minutes of BSIM-CMG transient on this machine, and the line bench another 28 to 30 minutes a
+corner.
 
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the model agreement after a 20 ps step and the flow
-rows. Beside them stand the CPU budgets of the line and loop benches and of CI, sigma_T, the receivers' power, the
-loop gain at ff, the fine step at tt, the stand-ins' own d_cosim instance, the load of every select latch at power-up
-and the band boundary at ff.
+rows, and the own row detector_rest is missed at ss. Beside them stand the CPU budgets of the line, loop and model
+benches and of CI, sigma_T at ff, the receivers' power, the fine step at tt, the stand-ins' own d_cosim instance and
+the band boundary at ff.
 
 ## 5. Design rules
 
