@@ -238,8 +238,9 @@ and size and are void on a longer one, and the arbiter comparison shows that no 
 the settling run use trtol=1 and reltol=1e-4 at every corner, because with the default tolerances the front fit lost
 its time step at ff on the code flops' load toggle and the settling run at tt on the swap bridge.
 
-The plot shows the tt settling run of the single-corner run of c60db63 (schematic, with the line, divider and code flops
-as stand-ins), read from its recorded waveforms.
+The plot shows the tt settling run of the sign-off run of e0a060d (schematic, with the line, divider and code flops as
+stand-ins), read from its recorded waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from
+the line bench of the same run.
 
 ![Settling run at the typical corner](doc/lock.png)
 
