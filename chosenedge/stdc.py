@@ -375,11 +375,7 @@ def resolution(sigma, comparators=2 * ARBITERS):
 def worst_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = list(values)
-    if not values:
-        raise StdcError("no values to pick a worst from")
-    if not all(math.isfinite(value) for value in values):
-        raise StdcError("a value is not finite")
-    return max(values, key=abs)
+    return values[worst_seed([abs(value) for value in values])]
 
 
 # -----------------------------------------------------------------------------

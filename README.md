@@ -151,7 +151,7 @@ The table gives every row of the specification at every corner. A figure in bold
 | Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
 | Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 0.34 | 0.88 | 1.31 | loop, whole-transistor run (section 3.2) |
+| Static phase error at the judged leaf | <= 3.0 ps | 0.34 | 0.88 | 1.31 | loop, whole-transistor run, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
 | Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.53 | 1.89 | 1.91 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
 | Power, replica tree excluded | <= 1000 uW at tt | 702.1 | | | power, schematic, lock codes of band 1 |
@@ -328,7 +328,9 @@ orientations' thresholds and opens the dead band. The edge gate's NAND has a 12-
 its g drivers have 16 p-fins, and a {10f*kcap} capacitor on each g sets the edge rate that gives sigma_T. The
 interchange's second output stage has 8 fins. Its first stage stays at 2n/2p on the pass gates, because a lighter
 stage moved the falling edge that clocks the edge gate's retime path and with it the ambiguous point. That first
-stage is now the largest side-specific term (about 1.0 ps a sigma of its n-device at ss).
+stage is now the largest side-specific term, about 1.0 ps for one sigma of its n-device at ss (a sensitivity run
+with one device of the nominal edge gate and interchange moved at a time, outside the benches, on the circuits of
+a000736).
 
 The receivers and the interchange's pass gates sit ahead of the swap, so their mismatch is not cancelled, and it sets
 the interchanged offset. Three receivers have been tried (4-fin and 8-fin even pick-offs, then the 11n/5p pick-off
@@ -470,9 +472,8 @@ Mismatch runs put delvtrand on every device, with a sigma of 20 mV x sqrt(2 / nf
 
 The reference must reach its receiver with the edge of a tree leaf, because the receivers sit ahead of the
 interchange and their delay depends on the input edge. The benches drive the reference pin through a copy of the tree
-replica (loop bench) or through a tree unit and a leaf from a 15 ps source edge (stdc bench). The 20 to 80 % edge at
-the receiver input is then 14.5 ps at tt_0p70V_25C, 23.9 ps at ss_0p665V_125C and 9.6 ps at ff_0p735V_m40C (stdc
-bench, schematic).
+replica (loop bench) or through a tree unit and a leaf from a 15 ps source edge (stdc bench). The 20 to 80 % edge at the receiver input is then 16.1 ps at tt_0p70V_25C, 26.2 ps at ss_0p665V_125C and 10.6 ps at
+ff_0p735V_m40C (stdc bench of the sign-off run of e0a060d, schematic).
 
 ## 6. Tools and set-up
 

@@ -389,13 +389,13 @@ two-inverter driver, and the clock path stays open (model_clock_path).
 ### 9.1 Delay line
 
 **Select latch kept its power-up select with the line running.** The line bench's power-up deck at ss_0p665V_125C
-with reset applied but the line gate held open left the level-2 latch of pair 0 (taps 0 and 7, a 27 ps window) at its
+(a hand run of the deck of 74b28a0) with reset applied but the line gate held open left the level-2 latch of pair 0 (taps 0 and 7, a 27 ps window) at its
 wrong select for the whole run. The mux put out tap 7 for code 0, 364.5 ps against 212.9 ps. Without the reset, the
 code flops also kept their start of all ones, and the output was 400 ps late at tt. The line's input now passes a gate
 on en, so the line stands low while every latch loads, and rst_n clears the code flops.
 
 **First edge after a stop comes late.** After the line gate opens, the first output edge is 6.3 ps late at ss, 2.4 ps
-at tt and 1.3 ps at ff (line bench power-up run, schematic), and the edges are back on time from the second one. At ss
+at tt and 1.3 ps at ff (line bench power-up run of the sign-off run of e0a060d, schematic), and the edges are back on time from the second one. At ss
 each mux level adds 1.4 to 1.8 ps on that edge alone. The cause was not isolated. The edge is a whole pulse, and the
 power-up run holds both first edges to half a band-0 coarse step.
 
@@ -416,16 +416,36 @@ ss then reads 21.78 ps.
 
 ### 9.3 Phase detector and model
 
+**Ambiguous point moved with a lighter first stage.** Turning the interchange's first output stage from 2p/1n into
+1p/2n, to keep the pass gates' load while strengthening the n side, delayed the falling edge that clocks the edge
+gate's retime path. The ambiguous point moved to 112.4 ps at tt and 117.2 ps at ff, and below 108.8 ps at ss, where a
+window then passed two g1 edges (reduced-seed stdc runs outside the benches, before bcee3ef). The first stage is now
+2n/2p and the replica's clock p-device 4 fins, which gives 126.5 ps at every corner.
+
+**Open flop glitched at ss.** Widening the open flop's output stack from 1 to 2 fins deepened the dip on its output
+while win is low. With seed 1 at ss_0p665V_125C the open signal pulsed on every retime edge, the close flop lost its
+state, and the second window passed no edge (reduced-seed run before a000736). The output stack stays at 1 fin, and
+the internal discharge (3 fins) and the open inverter (3p/2n) are widened instead.
+
+**Retime margin shrank with the faster g path.** The stronger NAND and drivers left the open signal settling only
+11.5 ps before the passed c1 edge at ss (30 ps before), which made the open path a side-specific timed path of up to
+0.5 ps a sigma. The 8-fin stack, the wider open path and the replica's 4-fin clock p-device bring the margin to 15 to
+21 ps (reduced-seed runs before a000736).
+
+**First stage cannot be made strong.** The interchange's first stage sees the pass gates' slow edge, so its n-device
+stays the largest side-specific term. At 3 fins the ss offsets over seeds 1 to 20 got worse (interchanged rms 0.93
+against 0.81 ps, side offset rms 2.12 against 1.59 ps, scratch runs on a000736), so it stays at 2 fins.
+
 **Orientation sign invisible in E.** E is the same for a split and for its negative, so a test on E alone cannot see
 a swapped orientation sign in the model's detector. The model's tests check each orientation's count and compare the
 split fit with the model's detector directly.
 
 **Model flat centre too narrow.** The first placement of the two orientations' thresholds gave a flat centre of
-0.26 ps at a split of 3.8 sigma_T (model bench at tt), against the 2 to 3 ps that eight random thresholds a side
+0.26 ps at a split of 3.8 sigma_T (single-corner model run of 71c868a at tt), against the 2 to 3 ps that eight random thresholds a side
 give. The orientation with the higher centre now takes the upper sixteenths of the Gaussian.
 
 **Band search shifted by a flat centre.** The logic counts E = 0 as negative, so a flat centre moves the measured half
-period by up to its half-width. In a synthetic model case with a 15 ps split, band search kept a band that had no fine
+period by up to its half-width. In a synthetic model case with a 15 ps split (a unit test on 71c868a), band search kept a band that had no fine
 run, and the model stopped. The fit now allows for that shift when it chooses the bands for fine runs.
 
 **Step settling against a wide flat centre.** The model judged a 20 ps step settled within 3 ps of the detector's rest
@@ -433,12 +453,12 @@ point, which a loop parked at the near edge of a wider flat centre never reaches
 own rest, and that offset is printed.
 
 **Model ramp too coarse for the new edge gate at ff.** With the edge gate's strong devices the model bench at
-ff_0p735V_m40C fitted sigma_T at 0.43 ps from its 3 seeds, against 1.35 ps over 20 seeds in the stdc bench, because
+ff_0p735V_m40C (single-corner run of e76bd51) fitted sigma_T at 0.43 ps from its 3 seeds, against 1.35 ps over 20 seeds in the stdc bench, because
 each orientation's eight thresholds fell between two points of the 3.25 ps ramp. Against a split of 4.3 ps the
 detector's slope at its rest point was then zero and the bandwidth search stopped. The ramp now spans 11.2 ps each side
 in 23 points, 1.02 ps apart: the stdc bench's largest one-orientation offset (7.3 ps at ss) and sigma_T at ss beyond it.
 
-**Metastable arbiter at the model's read.** With the ramp 1 ps apart, a point at ss_0p665V_125C fell close enough to
+**Metastable arbiter at the model's read.** With the ramp 1 ps apart, a point at ss_0p665V_125C (single-corner model run of 0e389aa) fell close enough to
 one arbiter's threshold that its output still stood at 0.551 V when the model deck read it, 550 ps after the window,
 and the fit stopped. Such an arbiter is now read as a tie, which adds nothing to E, and the bench prints the count of
 ties. A level outside the supplies still fails.
