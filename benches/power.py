@@ -16,8 +16,9 @@ from chosenedge import div, line, loop, report, spice, waves
 # Run plan
 # -----------------------------------------------------------------------------
 # The code flops and the tap-mux select latches start at the lock codes by
-# initial conditions, so no load has to pass the synchroniser. At tt the
-# supply settles to within 0.01 % of its steady cycle 2.2 ns in.
+# initial conditions, so no load has to pass the synchroniser. At tt a
+# two-cycle average that starts 2.15 ns in is already within 0.01 % of the
+# steady one, so the window starts at 2.5 ns.
 
 SETTLE_NS     = 2.5
 CYCLE_NS      = div.DIVIDE * div.PERIOD_PS / 1000    # one detection, 8 reference periods
@@ -87,8 +88,8 @@ def build_deck(stop_ns, band, vdd):
     loads = "\n".join(f"Xarb_load{k} arb{k} vdd_bench 0 div_bench_gate" for k in range(8))
     logic_loads = "\n".join(f"X{name}_load{k} {name} vdd_bench 0 div_bench_gate"
                             for name in ("clk_free", "clk_logic") for k in range(4))
-    # The reference runs a period past the stop, so the last edges of the
-    # window are there.
+    # clock_pwl leaves out the period before its own stop, so the source is
+    # made longer than the run. A window without its last edges reads low.
     clock_stop_ps = (stop_ns + 2 * CYCLE_NS) * 1000
     return ("* chosenedge power at lock codes\n"
             + spice.includes()
@@ -173,7 +174,7 @@ def main():
     start, stop = SETTLE_NS * 1e-9, stop_ns * 1e-9
 
     # Band of the band rule, from the line's own steps at this corner
-    # The step runs go one at a time, so the bench keeps to one core.
+    # The step runs go one at a time to keep the bench on one core.
     step_cpu_s = sum(spice.run(*job).cpu_s for job in line.step_jobs(folder))
     steps = line.steps_from(folder, vdd)
     band = line.choose_band(steps)
@@ -181,8 +182,7 @@ def main():
                 f"lock codes coarse {LOCK_COARSE}, fine {LOCK_FINE}")
 
     result = spice.run(build_deck(stop_ns, band, vdd), folder, "power")
-    names = probes()
-    signals = waves.read_wrdata(folder / "power.dat", names)
+    signals = waves.read_wrdata(folder / "power.dat", probes())
     t = signals["i(vdd)"][0]
 
     # Output at the reference rate and one detection each cycle
