@@ -22,11 +22,14 @@ from chosenedge.report import figure, note
 # Run lengths and limits
 # -----------------------------------------------------------------------------
 TEN_CYCLES          = 10
-LAST_CYCLES         = 4        # detection cycles averaged for the static error
 SETTLED_PAIRS       = 8        # pairs averaged for the settling run's error
 LOCK_PAIRS          = 32       # lock qualification of the logic
 MARGIN_PAIRS        = 12       # settling run cap beyond the expected lock
-STAND_IN_LIMIT_PS   = 0.5      # stand-in line against its transistor fit
+STAND_IN_LIMIT_PS   = 0.5      # stand-in line and divider against their transistor fits
+BIAS_LIMIT_PS       = 0.5      # whole-transistor run against the settling run at the same code
+CODE_SETTLE_PS      = 4000.0   # a code change reaches the leaf within this
+JUDGED_LEAST        = 2        # judged updates that the whole-transistor run must show
+FRACTION_UNITS      = 1024     # ce_filter's fraction, 2^-10 fine codes
 MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
 PARALLEL            = 4        # ngspice processes at once
 PROBE_CODES         = (0, 15)
@@ -105,18 +108,22 @@ def rises(data, node):
 # Fits
 # =============================================================================
 
-def run_line_fit(work, band, codes, part):
+def run_line_fit(work, band, codes, part, periods=None):
     name = f"loop_fit_line_{band}_{part}"
-    stop_ps, deck = loop.line_fit_deck(band, codes, f"{name}.dat")
+    stop_ps, deck = loop.line_fit_deck(band, codes, f"{name}.dat", periods)
     deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(["ce_coarse_line"]))
     result = spice.run(deck, work, name)
     data = read(work / f"{name}.dat", loop.FIT_NODES, stop_ps)
-    note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
-    return name, loop.line_windows(data, vdd(), codes), result.cpu_s
+    note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices, "
+         f"{stop_ps / 1000:.2f} ns")
+    return name, loop.line_windows(data, vdd(), codes, periods), result.cpu_s
 
 
 def probe_bands(work, pool):
     """The lightest band whose coarse step meets the band rule, each band judged from codes 0 and 15.
+
+    Returns the band, the probes' CPU time and the kept band's tap 0, step and
+    longest path from tap to buffer output, which size the fit windows.
 
     Each code gets a run of its own that powers up at that code with en low,
     because a jump from code 0 to 15 is no legal load: the level-3 select
@@ -134,8 +141,9 @@ def probe_bands(work, pool):
             fit = loop.line_fit_from([windows for _, windows, _ in runs], band, f"own runs {name}")
             step = (fit.tap_ps[-1] - fit.tap_ps[0]) / (PROBE_CODES[-1] - PROBE_CODES[0])
             if step >= MIN_STEP_PS:
+                through = max(max(windows.through_ps) for _, windows, _ in runs)
                 note(f"fit: band {band} steps {step:.2f} ps, kept")
-                return band, cpu
+                return band, cpu, (fit.tap_ps[0], step, through)
             note(f"fit: band {band} steps {step:.2f} ps, under {MIN_STEP_PS} ps")
     raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
 
@@ -160,6 +168,20 @@ def run_front_fit(work):
     data = read(work / f"{name}.dat", loop.FRONT_NODES, stop_ps)
     note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
     return loop.front_fit(data, vdd(), f"own run {name} at this corner"), result.cpu_s
+
+
+def run_ambiguous_fit(work):
+    name = "loop_fit_ambiguous"
+    stop_ps, deck = loop.ambiguous_deck(f"{name}.dat")
+    deck = deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(["ce_stdc"]))
+    result = spice.run(deck, work, name)
+    data = waves.read_wrdata(work / f"{name}.dat", [f"v({node})" for node in loop.AMBIGUOUS_NODES])
+    end = data["v(ref)"][0][-1] * 1e12
+    if end < stop_ps - 5.0:
+        raise loop.LoopError(f"{name} stops at {end:.0f} ps of {stop_ps:.0f} ps")
+    centre, half = loop.ambiguous_point(data, vdd())
+    note(f"fit: {name} took {result.cpu_s:.0f} s of CPU, {loop.deck_devices(deck)} devices")
+    return centre, half, result.cpu_s
 
 
 def bridge_self_check(work):
@@ -190,11 +212,14 @@ def read_check(path):
 def fits(work, verdict):
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         front = pool.submit(run_front_fit, work)
-        band, cpu_probe = probe_bands(work, pool)
-        halves = [pool.submit(run_line_fit, work, band, codes, part) for part, codes in FIT_HALVES]
+        ambiguous = pool.submit(run_ambiguous_fit, work)
+        band, cpu_probe, probe = probe_bands(work, pool)
+        halves = [pool.submit(run_line_fit, work, band, codes, part, loop.fit_periods(codes, *probe))
+                  for part, codes in FIT_HALVES]
         check = pool.submit(bridge_self_check, work)
         pick = pool.submit(rise_pick_check, work)
         front, cpu_front = front.result()
+        centre, half, cpu_ambiguous = ambiguous.result()
         parts = [job.result() for job in halves]
         recovered, cpu_check = check.result()
         waits, cpu_pick = pick.result()
@@ -219,17 +244,18 @@ def fits(work, verdict):
          f"clk_logic {divider.logic_ps:.1f} ps, win {divider.win_rise_ps:.1f} and {divider.win_fall_ps:.1f} ps, "
          f"win edge {divider.slew_ps:.1f} ps; code flops {front.retime.latency_ps:.1f} ps after the second clock "
          f"fall ({front.divider.source})")
-    return line, front, cpu_probe + cpu_front + cpu_line + cpu_check + cpu_pick, pick_wait
+    note(f"fit: ambiguous point {centre:.2f} ps (+-{half:.2f}) of feedback delay at the pins, nominal devices, "
+         f"transistor divider (own run loop_fit_ambiguous at this corner)")
+    front.ambiguous_ps, front.ambiguous_half_ps = centre, half
+    return line, front, cpu_probe + cpu_front + cpu_ambiguous + cpu_line + cpu_check + cpu_pick, pick_wait
 
 
 # =============================================================================
 # Runs
 # =============================================================================
 
-def simulate(run, work, leaf_parents, tight=False):
+def simulate(run, work, leaf_parents):
     deck = run.deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(leaf_parents))
-    if tight:
-        deck = tighten(deck, run.name)
     run.devices = loop.deck_devices(deck)
     run.library = loop.deck_library(deck)
     result = spice.run(deck, work, run.name)
@@ -295,14 +321,37 @@ def stand_in_line(verdict, run, signals, data, line):
     return verdict.check("stand-in line", False, "no code held for 8 line edges")
 
 
-def stand_in_divider(run, data, front):
+def stand_in_divider(verdict, run, data, front):
     line_in = rises(data, "line_in")
     win = rises(data, "win")
     win = win[win > 0.5 * run.stop_ps]
     measured = [edge - line_in[line_in < edge][-1] for edge in win]
-    if measured:
-        note(f"{run.name}: win rises {np.mean(measured):.2f} ps after its line input edge, "
-             f"{front.divider.win_rise_ps:.2f} ps in the transistor fit")
+    if not measured:
+        return verdict.check("stand-in divider", False, "no win edge in the second half of the run")
+    mean = float(np.mean(measured))
+    return verdict.check("stand-in divider", abs(mean - front.divider.win_rise_ps) <= STAND_IN_LIMIT_PS,
+                         f"win rises {mean:.2f} ps after its line input edge in the run against "
+                         f"{front.divider.win_rise_ps:.2f} ps in the transistor fit ({len(measured)} edges)")
+
+
+def logic_codes(signals):
+    return loop.code_record(loop.vcd_signal(signals, "u_logic.band"), loop.vcd_signal(signals, "u_logic.coarse"),
+                            loop.vcd_signal(signals, "u_logic.fine"))
+
+
+def leaf_by_code(signals, reference, leaf, start_ps, stop_ps):
+    """{code: (mean leaf error, edges)} over the edges that a settled code made.
+
+    The load toggles one clk_logic cycle after the logic sets a code, and the
+    code flops take it two line clocks later, so a code reaches the leaf about
+    3.3 ns after it is set, and a 2 ns margin let the previous code's edges in."""
+    edges, offsets = loop.phase_offsets(reference, leaf, start_ps, stop_ps)
+    times, codes = logic_codes(signals)
+    return loop.means_by_code(loop.code_runs(times, codes, edges, CODE_SETTLE_PS), offsets)
+
+
+def code_text(code):
+    return f"{code[0]}/{code[1]}/{code[2]}"
 
 
 def settle(work, logic, line, front, start, pick_wait, verdict):
@@ -311,10 +360,9 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
              + loop.AFTER_LOCK_PAIRS + MARGIN_PAIRS)
     run = loop.settling_run(work, logic, line, front, start, 2 * pairs, pick_wait)
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
-    # With the default tolerances the tt settling run lost its time step on the
-    # swap bridge 131.8 ns in, at a clk_logic edge where every arbiter switched.
-    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"], tight=True)
-    note(f"{run.name}: run with {loop.TIGHT_OPTIONS}")
+    note(f"{run.name}: deposits after rst_n release: "
+         + ", ".join(f"{path} {value}" for path, value in start.deposits.items()))
+    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"])
     inventory(run, TRANSISTOR_SETTLE)
 
     signals = loop.read_vcd(run.vcd)
@@ -324,18 +372,22 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     run.stop_ps = data["ref"][0][-1]
     reference, feedback, leaf = rises(data, "ref"), rises(data, "fb"), rises(data, "leaf")
 
-    # Start
+    # Start at the ambiguous point
     # The preset codes sit in the code flops from power-up until the first
     # load, and the line runs from en's rise
     en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
     if en.size == 0:
         raise loop.LoopError(f"{run.name}: en never rose")
-    with judged(verdict, "half-period start"):
+    with judged(verdict, "ambiguous start"):
         first = feedback[(feedback > en[0]) & (feedback < en[0] + 4000.0)]
         offsets = waves.offsets(reference, first, loop.PERIOD_PS)
-        verdict.check("half-period start", abs(abs(np.mean(offsets)) - loop.PERIOD_PS / 2) <= line.fine_step_ps,
+        miss = abs(loop.wrap(float(np.mean(offsets)) - front.ambiguous_ps))
+        allowed = max(line.fine_step_ps / 2, front.ambiguous_half_ps)
+        verdict.check("ambiguous start", miss <= allowed,
                       f"the feedback starts {np.mean(offsets):+.2f} ps from the reference at coarse {start.coarse}, "
-                      f"fine {start.fine}, against half a period within a fine step ({line.fine_step_ps:.2f} ps)")
+                      f"fine {start.fine}, {miss:.2f} ps from the ambiguous point {front.ambiguous_ps:.2f} ps "
+                      f"(+-{front.ambiguous_half_ps:.2f}), against the larger of half a fine step "
+                      f"({line.fine_step_ps / 2:.2f} ps) and the bracket")
 
     # Lock
     locked = loop.vcd_signal(signals, "lock_detect.locked")
@@ -349,15 +401,17 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     with judged(verdict, "stand-in line"):
         stand_in_line(verdict, run, signals, data, line)
     with judged(verdict, "stand-in divider"):
-        stand_in_divider(run, data, front)
+        stand_in_divider(verdict, run, data, front)
 
     band_end, coarse_end, fine_end, fraction_end = codes_at_end(signals)
     figures = {"lock_ps": lock_ps, "codes": (band_end, coarse_end, fine_end), "fraction": fraction_end,
-               "cpu_s": result.cpu_s}
+               "cpu_s": result.cpu_s, "lock_state": lock_state(signals)}
+    figures["by_code"] = leaf_by_code(signals, reference, leaf, en[0], run.stop_ps)
     if lock_ps is None:
         verdict.check(f"{run.name} lock", False, "lock never declared, or not held to the end")
         figures["settled"] = loop.static_error(reference, leaf, run.stop_ps - SETTLED_PAIRS * loop.PAIR_PS,
                                                run.stop_ps)
+        figures["settled_fb"] = figures["settled"]
         return figures
     figures["lock_pairs"] = (lock_ps - en[0]) / loop.PAIR_PS
     note(f"{run.name}: lock declared at {lock_ps:.0f} ps, {figures['lock_pairs']:.1f} pairs after en, "
@@ -367,8 +421,17 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
         f"locked at coarse {coarse_end}, fine {fine_end}; the fit puts the first period at coarse {coarse_lock}, "
         f"fine {fine_lock}")
 
-    # Hold and dither window: twice one code step, within the lock qualification
+    # Static error over the lock qualification
     qualified_from = lock_ps - LOCK_PAIRS * loop.PAIR_PS
+    figures["settled"] = loop.static_error(reference, leaf, qualified_from, lock_ps)
+    figures["settled_fb"] = loop.static_error(reference, feedback, qualified_from, lock_ps)
+    held = leaf_by_code(signals, reference, leaf, qualified_from, lock_ps)
+    note(f"{run.name}: over the lock qualification ({qualified_from:.0f} to {lock_ps:.0f} ps) the leaf is "
+         f"{figures['settled']:+.2f} ps from the reference (feedback {figures['settled_fb']:+.2f} ps); codes held "
+         + ", ".join(f"{code_text(code)} {mean:+.2f} ps over {count} edges" for code, (mean, count)
+                     in sorted(held.items())))
+
+    # Hold and dither window: twice one code step, within the lock qualification
     window_pairs = LOCK_PAIRS
     with judged(verdict, "hold window"):
         clock = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.clk_logic"), "rise")
@@ -395,29 +458,62 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     window_from = max(run.stop_ps - window_pairs * loop.PAIR_PS, qualified_from)
     # The dither is judged on the leaf edges less the stand-in line's own
     # error on each edge, which is the adc bridge's wait for a time point
-    figures["settled"] = loop.static_error(reference, leaf, window_from, run.stop_ps)
-    figures["settled_fb"] = loop.static_error(reference, feedback, window_from, run.stop_ps)
     figures["window_pairs"] = window_pairs
     edges, offsets = loop.phase_offsets(reference, leaf, window_from, run.stop_ps)
     codes = loop.vcd_signal(signals, f"{run.name}_top.codes")
-    held = [loop.vcd_integers([value])[0] for value in codes[1]]
+    held_words = [loop.vcd_integers([value])[0] for value in codes[1]]
     expected = lambda word: line.delay_ps(loop.gray_to_binary((word >> 4) & 15), word & 15)
-    errors = loop.stand_in_errors(edges, rises(data, "line_in"), rises(data, "line_out"), codes[0], held,
+    errors = loop.stand_in_errors(edges, rises(data, "line_in"), rises(data, "line_out"), codes[0], held_words,
                                   expected, line.leaf_ps)
     figures["dither"] = loop.dither_pp(offsets, errors)
-    note(f"{run.name}: over the last {window_pairs:.1f} pairs the leaf is {figures['settled']:+.2f} ps from the "
-         f"reference (feedback {figures['settled_fb']:+.2f} ps); dither {figures['dither']:.2f} ps peak to peak "
+    note(f"{run.name}: over the last {window_pairs:.1f} pairs the dither is {figures['dither']:.2f} ps peak to peak "
          f"with the stand-in's edge errors ({np.min(errors):+.2f} to {np.max(errors):+.2f} ps) taken out, "
          f"{np.max(offsets) - np.min(offsets):.2f} ps with them")
     verdict.check(f"{run.name} lock", True, f"declared at {lock_ps:.0f} ps and held to {run.stop_ps:.0f} ps")
     return figures
 
 
+# Lock detector registers whose settled values the whole-transistor run takes
+LOCK_STATE = ("locked", "lol", "count", "lowest", "highest", "run", "run_positive")
+
+
+def lock_state(signals):
+    state = {}
+    for name in LOCK_STATE:
+        value = loop.vcd_integers([loop.vcd_signal(signals, f"lock_detect.{name}")[1][-1]])[0]
+        if value is None:
+            raise loop.LoopError(f"lock_detect.{name} is unknown at the end of the settling run")
+        state[f"u_logic.lock_detect.{name}"] = value
+    return state
+
+
+def off_code(settled, balance, half_period):
+    """(fine, side, fraction) of the whole-transistor run's start, one fine code off the settled code.
+
+    The side is the one away from the balance, so that every detection
+    before the correction lies a fine step or more from it. The fraction
+    lets one saturated update pass and the second carry the code back."""
+    band, coarse, fine = settled["codes"]
+    mean = settled["by_code"].get((band, coarse, fine), (balance, 0))[0]
+    side = 1 if mean >= balance else -1
+    if not 0 <= fine + side <= 15:
+        side = -side
+    gain = max(half_period, 1)
+    fraction = 24 * gain if side > 0 else FRACTION_UNITS - 24 * gain
+    return fine + side, side, fraction
+
+
 def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     band, coarse, fine = settled["codes"]
-    start = loop.Start(band=band, coarse=coarse, fine=fine, half_period=half_period, hold=True,
-                       fraction=settled["fraction"], deposits=loop.warm_start(logic))
-    note(f"loop_ten: deposits after rst_n release: filter.fraction {settled['fraction']}"
+    balance = settled["settled_fb"]
+    start_fine, side, fraction = off_code(settled, settled["settled"], half_period)
+    deposits = loop.warm_start(logic)
+    deposits.update(settled["lock_state"])
+    start = loop.Start(band=band, coarse=coarse, fine=start_fine, half_period=half_period, hold=True,
+                       fraction=fraction, deposits=deposits)
+    note(f"loop_ten: starts at band {band}, coarse {coarse}, fine {start_fine}, one fine code "
+         f"{'above' if side > 0 else 'below'} the settled code {code_text(settled['codes'])}, away from the balance")
+    note(f"loop_ten: deposits after rst_n release: filter.fraction {fraction}"
          + "".join(f", {path} {value}" for path, value in start.deposits.items()))
     run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0, vdd())
     result = simulate(run, work, ["ce_coarse_line", "ce_stdc", "ce_dll"])
@@ -433,6 +529,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
     if en.size == 0:
         raise loop.LoopError(f"{run.name}: en never rose")
+    note(f"{run.name}: en rises at {en[0]:.0f} ps")
 
     # Count of 8
     with judged(verdict, "count of 8"):
@@ -445,16 +542,23 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     with judged(verdict, f"{run.name} arbiters"):
         compare_arbiters(verdict, run, signals, data, en[0])
 
-    # Filter state at the start
+    # Filter and lock state at the start
     clock = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.clk_logic"), "rise")
-    fraction = loop.vcd_signal(signals, "filter.fraction")
+    fraction_signal = loop.vcd_signal(signals, "filter.fraction")
     bits = loop.vcd_width(signals, "filter.fraction")
     with judged(verdict, "filter state"):
-        held = loop.sampled(fraction, clock[:1])[0]
-        verdict.check("filter state", held == settled["fraction"],
-                      f"fraction {held} at the first clk_logic edge, {settled['fraction']} deposited")
+        held = loop.sampled(fraction_signal, clock[:1])[0]
+        verdict.check("filter state", held == fraction and 1 << bits == FRACTION_UNITS,
+                      f"fraction {held} of {1 << bits} at the first clk_logic edge, {fraction} of {FRACTION_UNITS} "
+                      f"deposited")
+    with judged(verdict, "lock held"):
+        since = loop.lock_and_hold(loop.vcd_signal(signals, "lock_detect.locked"),
+                                   loop.vcd_signal(signals, "lock_detect.lol"), run.stop_ps)
+        verdict.check("lock held", since is not None and since < en[0],
+                      "locked high and lol low " + (f"from {since:.0f} ps to the end" if since is not None
+                                                    else "not held to the end"))
 
-    # Start in lock
+    # Detections
     # The line runs from en's rise, so a window can close before the first
     # feedback edge. Detections count from that edge on.
     feedback = edges["fb"]["rise"][edges["fb"]["rise"] > en[0]]
@@ -467,44 +571,60 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     if errors.size < 2:
         raise loop.LoopError(f"{run.name}: fewer than two detections after en")
     for time, error in zip(detections, errors):
-        note(f"{run.name}: detection at {time:.0f} ps, feedback {error:+.2f} ps from the reference")
+        note(f"{run.name}: detection at {time:.0f} ps, feedback {error:+.2f} ps from the reference, "
+             f"{error - balance:+.2f} ps from the settled balance")
 
+    # Judged updates
     # The first byte that the logic reads after en was latched at power-up,
-    # with no detection behind it, so pairs and updates count from the
-    # second detection on
-    with judged(verdict, "start in lock"):
-        pair_times, pair_e = loop.pair_errors(clock, loop.vcd_signal(signals, "u_logic.arb"),
-                                              loop.vcd_signal(signals, "u_logic.swap"))
-        pair_e = pair_e[pair_times > detections[1]]
-        # Balance is where the settling run's loop rested, the same detector on transistors
-        balance = settled.get("settled_fb", settled["settled"])
-        verdict.check("start in lock", loop.started_in_lock(pair_e, errors[0], balance, line.fine_step_ps),
-                      f"E over the pairs {[int(e) for e in pair_e]}, first detection {errors[0]:+.2f} ps against "
-                      f"the settled balance {balance:+.2f} ps (fine step {line.fine_step_ps:.2f} ps)")
-
-    # Update signs
-    with judged(verdict, "update signs"):
-        times, values = loop.accumulator(clock, fraction, bits, loop.vcd_signal(signals, "u_logic.coarse"),
+    # with no detection behind it, so updates count from the second detection
+    found = []
+    with judged(verdict, "judged updates"):
+        times, values = loop.accumulator(clock, fraction_signal, bits, loop.vcd_signal(signals, "u_logic.coarse"),
                                          loop.vcd_signal(signals, "u_logic.fine"))
         update_times, changes = loop.filter_updates(times, values)
         answered = update_times > detections[1] + 3 * loop.PERIOD_PS
         for time, change in zip(update_times[~answered], changes[~answered]):
             note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} answers no detection, not judged")
         update_times, changes = update_times[answered], changes[answered]
+        found = loop.judged_updates(update_times, changes, detections, errors, balance)
         for time, change in zip(update_times, changes):
-            note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} (2^-{bits} fine codes)")
-        outside, wrong = loop.update_signs(update_times, changes, detections, errors)
-        verdict.check("update signs", len(changes) > 0 and wrong == 0,
-                      f"{len(changes)} updates, {outside} answer errors beyond +-{loop.DEAD_BAND_PS} ps and "
-                      f"{wrong} of those have the wrong sign; the rest answer errors within the detector's "
-                      f"offset row")
+            record = next((item for item in found if item.time == time), None)
+            note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} (2^-{bits} fine codes), "
+                 + ("not judged, a detection within " f"{loop.DEAD_BAND_PS} ps of the balance" if record is None else
+                    f"judged on {record.errors[0]:+.2f} and {record.errors[1]:+.2f} ps from the balance, "
+                    f"{'correcting' if record.correcting else 'WRONG SIGN'}"))
+        right = sum(item.correcting for item in found)
+        signs = " ".join("+" if item.step > 0 else "-" for item in found)
+        verdict.check("judged updates", len(found) >= JUDGED_LEAST and right == len(found),
+                      f"{len(changes)} updates, {len(found)} judged (signs {signs or 'none'}), {right} of the "
+                      f"correcting sign, against at least {JUDGED_LEAST} judged and none wrong; judged where both "
+                      f"detections lie beyond {loop.DEAD_BAND_PS} ps of the settled balance {balance:+.2f} ps")
+    figures = {"cpu_s": result.cpu_s, "judged": len(found)}
 
-    static_from = run.stop_ps - LAST_CYCLES * loop.CYCLE_PS
-    static = loop.static_error(edges["ref"]["rise"], edges["leaf"]["rise"], static_from, run.stop_ps)
-    static_fb = loop.static_error(edges["ref"]["rise"], edges["fb"]["rise"], static_from, run.stop_ps)
-    note(f"{run.name}: over the last {LAST_CYCLES} cycles the leaf is {static:+.2f} ps from the reference "
-         f"(feedback {static_fb:+.2f} ps)")
-    return {"static": static, "static_fb": static_fb, "cpu_s": result.cpu_s}
+    # Leaf error at each code, against the settling run at the same code
+    by_code = leaf_by_code(signals, edges["ref"]["rise"], edges["leaf"]["rise"], en[0], run.stop_ps)
+    note(f"{run.name}: codes held " + ", ".join(f"{code_text(code)} {mean:+.2f} ps over {count} edges"
+                                                for code, (mean, count) in sorted(by_code.items())))
+    figures["by_code"] = by_code
+    with judged(verdict, "stand-in bias"):
+        bias = loop.stand_in_bias(by_code, settled["by_code"])
+        for code, value in bias.items():
+            note(f"{run.name}: at {code_text(code)} the leaf is {by_code[code][0]:+.2f} ps here and "
+                 f"{settled['by_code'][code][0]:+.2f} ps in loop_settle, a stand-in bias of {value:+.2f} ps")
+        figures["bias"] = loop.weighted_bias(bias, by_code)
+        verdict.check("stand-in bias", max(abs(value) for value in bias.values()) <= BIAS_LIMIT_PS,
+                      f"{figures['bias']:+.2f} ps over {len(bias)} codes held in both runs, each within "
+                      f"{BIAS_LIMIT_PS} ps")
+    with judged(verdict, "agreement"):
+        last = logic_codes(signals)[1][-1]
+        if last not in by_code:
+            raise loop.LoopError(f"the last code {last} made no settled leaf edge")
+        gap = by_code[last][0] - settled["settled"]
+        verdict.check("agreement", abs(gap) <= line.fine_step_ps,
+                      f"the leaf is {by_code[last][0]:+.2f} ps from the reference at the last code "
+                      f"{code_text(last)} here and {settled['settled']:+.2f} ps over the lock qualification in "
+                      f"loop_settle, {gap:+.2f} ps apart against one fine step ({line.fine_step_ps:.2f} ps)")
+    return figures
 
 
 # =============================================================================
@@ -517,7 +637,7 @@ def behavioural(work):
     delays = {"rx": 6.0, "clkbuf": 8.0, "out_buf": 10.0, "tree": 40.0}
     input_ps = delays["rx"] + delays["clkbuf"]
     line.feedback_ps = delays["out_buf"] + delays["tree"]
-    coarse, fine, _ = loop.half_period_start(line, input_ps)
+    coarse, fine, _ = loop.start_codes(line, input_ps)
     start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=loop.half_period_count(line),
                        hold=False)
     run = loop.behavioural_run(work, logic, line, loop.nominal_divider(), loop.nominal_detector(), start, 200,
@@ -551,35 +671,40 @@ def transistor(work):
     note(f"logic: rtl/ce_logic in d_cosim, {'CTRL_RESET strap' if logic.has_bus else 'first-cut preset ports'}")
 
     half_period = loop.half_period_count(line)
-    coarse, fine, offset = loop.half_period_start(line, front.input_ps)
-    start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=False)
+    coarse, fine, offset = loop.start_codes(line, front.input_ps, front.ambiguous_ps)
+    start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=False,
+                       deposits=loop.warm_start(logic))
     note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} coarse steps, "
-         f"CTRL 0x{start.ctrl:08x}; the fit puts the feedback {offset:+.2f} ps from the reference")
+         f"CTRL 0x{start.ctrl:08x}; the fit puts the feedback {offset:+.2f} ps from the reference, the ambiguous "
+         f"point at {front.ambiguous_ps:.2f} ps")
 
     settled = settle(work, logic, line, front, start, pick_wait, verdict)
-    figure("phase_error_settled_ps", settled["settled"])
     if "dither" in settled:
         figure("dither_pp_ps", settled["dither"])
         figure("lock_pairs", settled["lock_pairs"])
+    figure("ambiguous_ps", front.ambiguous_ps)
     figure("cpu_fit_s", cpu_fit)
     figure("cpu_settle_s", settled["cpu_s"])
 
     ten = ten_cycles(work, logic, line, front, settled, half_period, verdict)
-    agree = abs(ten["static"] - settled["settled"]) <= line.fine_step_ps
-    note(f"runs: leaf error {ten['static']:+.2f} ps in loop_ten and {settled['settled']:+.2f} ps settled in "
-         f"loop_settle, {'within' if agree else 'more than'} one fine step ({line.fine_step_ps:.2f} ps) apart")
-
     note("runs: loop_settle has the line, divider and code flops as fitted stand-ins and the rest on transistors; "
          "loop_ten has every block on transistors")
-    note("figures: locked from loop_settle and loop_ten, phase_error_ps from loop_ten at the judged leaf, "
-         "phase_error_settled_ps and dither_pp_ps from loop_settle at the judged leaf, all on the schematic; "
-         "the dither is deterministic and is not random jitter")
     failed = [name for name, passed, _ in verdict.items if not passed]
     note(f"checks failed: {', '.join(failed) or 'none'}")
     figure("locked", 1 if verdict.passed else 0)
-    figure("phase_error_ps", abs(ten["static"]))
-    figure("phase_error_signed_ps", ten["static"])
+    figure("judged_updates", ten["judged"])
     figure("cpu_ten_s", ten["cpu_s"])
+    if "bias" not in ten:
+        note("figures: phase_error_ps has no stand-in bias to correct it, so it is not given")
+        return 0
+    corrected = settled["settled"] + ten["bias"]
+    note(f"figures: phase_error_ps is the settling run's mean at the judged leaf over the lock qualification, "
+         f"{settled['settled']:+.2f} ps, corrected by the stand-in bias {ten['bias']:+.2f} ps to {corrected:+.2f} ps, "
+         f"on the schematic with nominal devices; the dither is deterministic and is not random jitter")
+    figure("phase_error_settled_ps", settled["settled"])
+    figure("stand_in_bias_ps", ten["bias"])
+    figure("phase_error_ps", abs(corrected))
+    figure("phase_error_signed_ps", corrected)
     return 0
 
 

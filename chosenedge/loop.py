@@ -2,6 +2,7 @@
 # loop.py -- closed-loop decks and their measurements
 # =============================================================================
 
+import math
 import re
 import subprocess
 from statistics import NormalDist
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chosenedge import spice, waves
+from chosenedge import spice, stdc, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "benches" / "models"
@@ -380,6 +381,26 @@ def gray_to_binary(gray):
     return binary
 
 
+def code_record(band, coarse, fine):
+    """(times, codes) of the logic's code word, one entry at each change of any field.
+
+    coarse is the Gray-coded output; each code is (band, binary coarse, fine),
+    None while a field holds an unknown bit."""
+    times = sorted(set(band[0]) | set(coarse[0]) | set(fine[0]))
+    if not times:
+        raise LoopError("the code fields never took a value")
+    codes = []
+    for time in times:
+        fields = [vcd_level_at(signal, time) for signal in (band, coarse, fine)]
+        if any(value is None for value in fields):
+            codes.append(None)
+            continue
+        value_band, gray, value_fine = vcd_integers(fields)
+        codes.append(None if None in (value_band, gray, value_fine)
+                     else (value_band, gray_to_binary(gray), value_fine))
+    return np.array(times, dtype=float), codes
+
+
 def accumulator(clock_rises, fraction, fraction_bits, coarse, fine, recentre=12):
     """(times, values) of the filter accumulator in units of 2^-fraction_bits fine codes, after each clock edge.
 
@@ -407,21 +428,28 @@ def filter_updates(times, values):
     return np.asarray(times)[moved + 1], changes[moved]
 
 
-def update_signs(update_times, update_steps, detection_times, detection_errors, latency_ps=PERIOD_PS * 3,
-                 dead_band_ps=DEAD_BAND_PS):
-    """(outside, wrong) over the filter updates.
+@dataclass
+class Judged:
+    time: float
+    step: int
+    errors: tuple         # the two detections it answers, from the balance (ps)
+    correcting: bool
+
+
+def judged_updates(update_times, update_steps, detection_times, detection_errors, balance_ps,
+                   latency_ps=PERIOD_PS * 3, dead_band_ps=DEAD_BAND_PS):
+    """Every filter update whose two detections lie beyond dead_band_ps of balance on one side.
 
     An update at time t answers the two detections that ended at least
-    latency_ps before it. A late feedback (positive error) calls for a
-    negative step. Only updates whose two errors lie outside the dead band on
-    one side are counted, because inside it either sign is right."""
+    latency_ps before it. A feedback later than balance calls for a negative
+    step. Inside the band either sign is right, so those updates are left out."""
     detections = np.asarray(detection_times, dtype=float)
-    errors = np.asarray(detection_errors, dtype=float)
+    errors = np.asarray(detection_errors, dtype=float) - balance_ps
     if detections.shape != errors.shape:
         raise LoopError("detection times and errors differ in length")
     if len(update_times) != len(update_steps):
         raise LoopError("update times and steps differ in length")
-    outside = wrong = 0
+    judged = []
     for time, step in zip(update_times, update_steps):
         if step == 0:
             continue
@@ -429,23 +457,53 @@ def update_signs(update_times, update_steps, detection_times, detection_errors, 
         if pair.size < 2:
             raise LoopError(f"the update at {time:.0f} ps has no pair of detections before it")
         if np.all(pair > dead_band_ps) or np.all(pair < -dead_band_ps):
-            outside += 1
-            if np.sign(step) != -np.sign(pair[0]):
-                wrong += 1
-    return outside, wrong
+            judged.append(Judged(float(time), int(step), (float(pair[0]), float(pair[1])),
+                                 bool(np.sign(step) == -np.sign(pair[0]))))
+    return judged
 
 
-def started_in_lock(errors, first_error_ps, balance_ps, fine_step_ps):
-    """True when E changes sign over the run, or the first measured error is within one fine step of balance.
+def code_runs(code_times, code_values, edges, settle_ps):
+    """Each edge's code, or None where the code changed within settle_ps before it.
 
-    Balance is the pin error at which the detector rests, which its own
-    offset moves away from zero. A start with E saturated at one sign and the
-    feedback more than a fine step from balance is an acquisition, not a lock."""
-    errors = np.asarray(errors)
-    if errors.size == 0:
-        raise LoopError("no pair was read")
-    changes_sign = bool(np.any(errors > 0) and np.any(errors < 0))
-    return changes_sign or abs(first_error_ps - balance_ps) <= fine_step_ps
+    A code change takes up to settle_ps to reach an edge, through the load,
+    the code flops and the line, so edges in that span are left out."""
+    times = np.asarray(code_times, dtype=float)
+    if times.size == 0 or times.size != len(code_values):
+        raise LoopError("no code record, or times and codes differ in length")
+    out = []
+    for edge in np.asarray(edges, dtype=float):
+        index = np.searchsorted(times, edge, side="right") - 1
+        if index < 0 or times[index] > edge - settle_ps or code_values[index] is None:
+            out.append(None)
+        else:
+            out.append(code_values[index])
+    return out
+
+
+def means_by_code(edge_codes, offsets):
+    """{code: (mean offset, edge count)} over the edges with a code."""
+    if len(edge_codes) != len(offsets):
+        raise LoopError("edge codes and offsets differ in length")
+    groups = {}
+    for code, offset in zip(edge_codes, np.asarray(offsets, dtype=float)):
+        if code is not None:
+            groups.setdefault(code, []).append(offset)
+    return {code: (float(np.mean(values)), len(values)) for code, values in groups.items()}
+
+
+def stand_in_bias(transistor, stand_in, least_edges=8):
+    """{code: transistor mean less stand-in mean} at every code that both runs held for least_edges edges."""
+    common = sorted(code for code in transistor if code in stand_in
+                    and transistor[code][1] >= least_edges and stand_in[code][1] >= least_edges)
+    if not common:
+        raise LoopError(f"no code held for {least_edges} edges in both runs")
+    return {code: transistor[code][0] - stand_in[code][0] for code in common}
+
+
+def weighted_bias(bias, transistor):
+    """Bias averaged over its codes, weighted by the transistor run's edges at each."""
+    weights = np.array([transistor[code][1] for code in bias], dtype=float)
+    return float(np.dot(weights, [bias[code] for code in bias]) / weights.sum())
 
 
 def code_step_pairs(changes, errors, fraction_bits):
@@ -608,23 +666,27 @@ def _ports(text, module):
     return inputs, outputs
 
 
-# The ten-cycle run deposits the gate enable count of the logic one short of
-# its end, so that en rises three clk_free cycles after power-up instead of
-# nine. The run judges the divider's count and the loop's corrections, not the
-# start-up delay of en, which the logic bench covers.
-WARM_START = ("u_logic.watchdog.gate_count", 7)
+# The loop runs deposit the gate enable count one short of its end, with its
+# reset synchroniser passed, so that en rises at the first clk_free edge
+# after power-up instead of the ninth. They judge the divider's count and the
+# loop's corrections, not the start-up delay of en, which the logic bench
+# covers.
+WARM_START = {"u_logic.watchdog.gate_count": 7,
+              "u_logic.watchdog.gate_reset.meta": 1,
+              "u_logic.watchdog.gate_reset.q": 1}
 
 
 def warm_start(logic):
-    """The deposit that shortens the wait for en, or none where the logic has no such count."""
+    """The deposits that shorten the wait for en, or none where the logic has no such count."""
     for path in logic.sources:
         text = Path(path).read_text()
-        if re.search(r"\bmodule\s+ce_watchdog\b", text) and re.search(r"\bgate_count\b", text):
+        if re.search(r"\bmodule\s+ce_watchdog\b", text) and re.search(r"\bgate_count\b", text) \
+                and re.search(r"\bce_sync\s+gate_reset\b", text):
             top = next(Path(p).read_text() for p in logic.sources
                        if re.search(r"\bmodule\s+ce_logic\b", Path(p).read_text()))
             if re.search(r"\bce_watchdog\b[^;]*?\)\s*watchdog\s*\(", top, re.S) or re.search(
                     r"\bce_watchdog\s+watchdog\b", top):
-                return {WARM_START[0]: WARM_START[1]}
+                return dict(WARM_START)
     return {}
 
 
@@ -790,6 +852,8 @@ class FrontFit:
     input_ps: float
     divider: DividerFit
     retime: RetimeFit
+    ambiguous_ps: float = None         # feedback delay at the pins where decisions turn late to early
+    ambiguous_half_ps: float = None
 
 
 @dataclass
@@ -799,11 +863,14 @@ class DetectorFit:
     source: str
 
 
-# Four reference periods a code, because code 15 of band 0 leaves the line
-# about 800 ps after its window opens at the slow corner
-FIT_WINDOW_PS = 1000.0
+# Four reference periods a code by default, because code 15 of band 0 leaves
+# the line about 800 ps after its window opens at the slow corner. Once a
+# band's probe has measured its step, each code gets the whole periods that it
+# needs (fit_periods).
+FIT_PERIODS   = 4
 FIT_START_PS  = 1000.0
 FIT_EN_PS     = FIT_START_PS - 2 * PERIOD_PS
+FIT_MARGIN_PS = 50.0
 FIT_NODES = ["line_in"] + [f"t{k}" for k in range(1, 16)] + ["tap", "line_out", "clk_out", "fb", "leaf"]
 
 
@@ -811,28 +878,44 @@ def _gray(code):
     return code ^ (code >> 1)
 
 
-def _pwl_steps(values):
+def fit_starts(periods):
+    """Window start times, and the run's end, for windows of the given whole periods."""
+    if not periods or min(periods) < 1:
+        raise LoopError(f"fit windows of {periods} periods")
+    starts = list(FIT_START_PS + PERIOD_PS * np.concatenate([[0], np.cumsum(periods)]))
+    return starts[:-1], starts[-1]
+
+
+def fit_periods(codes, tap_first_ps, step_ps, through_ps):
+    """Whole periods a window needs for each code: a period's wait for the entry edge, then the path and a margin."""
+    if step_ps <= 0 or tap_first_ps <= 0:
+        raise LoopError(f"no fit windows from a tap 0 of {tap_first_ps:.1f} ps and a step of {step_ps:.1f} ps")
+    return [max(2, math.ceil((PERIOD_PS + tap_first_ps + step_ps * code + through_ps + FIT_MARGIN_PS) / PERIOD_PS))
+            for code in codes]
+
+
+def _pwl_steps(values, starts):
     points = ["0", "{vdd}" if values[0] else "0"]
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
             continue
-        start = FIT_START_PS + index * FIT_WINDOW_PS
+        start = starts[index]
         before = "{vdd}" if values[index - 1] else "0"
         after = "{vdd}" if values[index] else "0"
         points += [f"{start - 15.0:g}p", before, f"{start:g}p", after]
     return points
 
 
-def line_fit_deck(band, codes=tuple(range(16)), data_name="loop_fit_line.dat"):
+def line_fit_deck(band, codes=tuple(range(16)), data_name="loop_fit_line.dat", periods=None):
     """Coarse code codes[k] and fine code codes[k] in window k, loaded as in the top."""
     codes = list(codes)
+    starts, stop_ps = fit_starts(periods or [FIT_PERIODS] * len(codes))
     bits = {f"s{k}": [(_gray(code) >> k) & 1 for code in codes] for k in range(4)}
     bits.update({f"f{k}": [(code >> k) & 1 for code in codes] for k in range(4)})
     bits.update({"b0": [band & 1] * len(codes), "b1": [(band >> 1) & 1] * len(codes)})
-    sources = "".join(f"V{name}_src {name}_src 0 pwl({' '.join(_pwl_steps(values))})\n"
+    sources = "".join(f"V{name}_src {name}_src 0 pwl({' '.join(_pwl_steps(values, starts))})\n"
                       f"X{name}_drive {name}_src {name} vdd 0 bench_drive\n" for name, values in bits.items())
     taps = " ".join(f"t{k}" for k in range(1, 16))
-    stop_ps = FIT_START_PS + len(codes) * FIT_WINDOW_PS
     return stop_ps, "\n".join([
         "* loop_fit_line -- line delays per code at one band",
         "__INCLUDES__",
@@ -892,13 +975,17 @@ class LineWindows:
     slew_ps: list         # fine-line output edge, 20 to 80 %
 
 
-def line_windows(data, vdd, codes=tuple(range(16))):
+def line_windows(data, vdd, codes=tuple(range(16)), periods=None):
     """LineWindows from a fit run's waveforms (name -> (t in ps, v)), code codes[k] in window k."""
     codes = list(codes)
+    periods = periods or [FIT_PERIODS] * len(codes)
+    if len(periods) != len(codes):
+        raise LoopError(f"{len(codes)} codes and {len(periods)} windows")
+    starts, _ = fit_starts(periods)
     rises = {name: waves.crossings(t, v, vdd / 2, "rise") for name, (t, v) in data.items()}
     windows = LineWindows(codes, [], [], [], [], [], [], [])
     for window, code in enumerate(codes):
-        start = FIT_START_PS + window * FIT_WINDOW_PS
+        start = starts[window]
         entry = rises["line_in"][(rises["line_in"] > start + 20.0)]
         if entry.size == 0:
             raise LoopError(f"no line input edge in the window of code {code}")
@@ -909,7 +996,7 @@ def line_windows(data, vdd, codes=tuple(range(16))):
         tap = _first_after(rises["tap"], node)
         out = _first_after(rises["line_out"], tap)
         buffered = _first_after(rises["clk_out"], out)
-        if buffered > start + FIT_WINDOW_PS:
+        if buffered > start + periods[window] * PERIOD_PS:
             raise LoopError(f"code {code} leaves the line after its window")
         windows.tap_ps.append(tap - edge)
         windows.through_ps.append(buffered - tap)
@@ -1054,6 +1141,89 @@ def front_fit(data, vdd, source):
     return FrontFit(input_ps=input_ps, divider=divider, retime=retime)
 
 
+# Ambiguous point: the feedback's delay after the reference rises by
+# AMBIGUOUS_RAMP_PS every period, so each window sees the delay
+# 8 x AMBIGUOUS_RAMP_PS above the one before, and the decision turns from
+# late to early where the window stops passing the late feedback edge.
+AMBIGUOUS_EN_PS    = 1000.0
+AMBIGUOUS_FROM_PS  = 118.0
+AMBIGUOUS_RAMP_PS  = 0.25
+AMBIGUOUS_STOP_PS  = 21000.0
+AMBIGUOUS_NODES = ["ref", "fb", "win", "g1", "g2"] + [f"q{k}" for k in range(8)]
+
+
+def ambiguous_deck(data_name="loop_fit_ambiguous.dat"):
+    """Receivers, interchange, divider, edge gate and arbiters, the feedback delay ramped."""
+    ramp = stdc.clock_source("Vfb_src", "fb_src", 400.0, lambda k: AMBIGUOUS_FROM_PS + AMBIGUOUS_RAMP_PS * k,
+                             AMBIGUOUS_STOP_PS)
+    return AMBIGUOUS_STOP_PS, "\n".join([
+        "* loop_fit_ambiguous -- detector's ambiguous point with the transistor divider",
+        "__INCLUDES__",
+        "__PARENTS__",
+        SUPPLY,
+        reference_source(through_tree=True),
+        DRIVERS, LOADS,
+        ramp,
+        "Xfb_drive fb_src  fb_root vdd 0 bench_clock",
+        "Xfb_tree  fb_root fb vdd 0 bench_leaf_edge",
+        "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
+        "Xrx_fb    fb      fb_rx    vdd 0 ce_rx",
+        "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
+        "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
+        "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
+        "Xline_ld  line_gated vdd 0 bench_line_load",
+        "Xfb_load  dummy   vdd 0 bench_buffer_load",
+        "Vswap     swap    0 0",
+        "Xswitch   ref_rx  fb_rx swap c1 c2 vdd 0 ce_interchange",
+        "Xdiv      line_in en clk_free clk_logic win vdd 0 ce_div8",
+        "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate",
+        "Xstdc     g1 g2 " + " ".join(f"q{k}" for k in range(8)) + " vdd 0 ce_stdc",
+        f"Ven_src   en_src  0 pwl(0 0 {AMBIGUOUS_EN_PS:g}p 0 {AMBIGUOUS_EN_PS + 15:g}p {{vdd}})",
+        "Xen_drive en_src  en vdd 0 bench_drive",
+        _control(AMBIGUOUS_STOP_PS, AMBIGUOUS_NODES, data_name),
+        ".end", ""])
+
+
+def window_delays(reference_rises, feedback_rises, passed_ps):
+    """Late delay of the feedback pin after each reference pin edge that a window passed.
+
+    passed_ps holds the time of each window's edge on g1, which lies less
+    than a period after the reference pin edge it carries."""
+    reference = np.asarray(reference_rises, dtype=float)
+    feedback = np.asarray(feedback_rises, dtype=float)
+    delays = []
+    for passed in passed_ps:
+        before = reference[reference < passed]
+        if before.size == 0 or passed - before[-1] >= PERIOD_PS:
+            raise LoopError(f"no reference pin edge within a period before g1's edge at {passed:.0f} ps")
+        later = feedback[(feedback > before[-1]) & (feedback <= before[-1] + PERIOD_PS)]
+        if later.size != 1:
+            raise LoopError(f"{later.size} feedback pin edges in the period after {before[-1]:.0f} ps")
+        delays.append(float(later[0] - before[-1]))
+    return delays
+
+
+def ambiguous_point(data, vdd):
+    """(centre, half) of the feedback delay at the pins where the decision turns from late to early.
+
+    data maps v(node) to (t in s, v) for AMBIGUOUS_NODES."""
+    # A window that opens too late to be decided before the run ends is cut off
+    t, win = data["v(win)"]
+    late = waves.crossings(t, win, vdd / 2, "rise")
+    late = late[late + (2 * PERIOD_PS + stdc.DECIDE_PS) * 1e-12 > t[-1]]
+    if late.size:
+        keep = t < late[0] - PERIOD_PS / 2 * 1e-12
+        data = dict(data, **{"v(win)": (t[keep], win[keep])})
+    try:
+        windows = stdc.ramp_windows(data, vdd, stdc.DECIDE_PS)
+        reference = waves.crossings(*data["v(ref)"], vdd / 2, "rise") * 1e12
+        feedback = waves.crossings(*data["v(fb)"], vdd / 2, "rise") * 1e12
+        delays = window_delays(reference, feedback, [edge for _, edge, _ in windows])
+        return stdc.ambiguous_bracket([(delay, total) for delay, (_, _, total) in zip(delays, windows)])
+    except stdc.StdcError as error:
+        raise LoopError(f"ambiguous point: {error}") from error
+
+
 def nominal_line(band=1):
     step = 21.0
     return LineFit(band=band, tap_ps=[30.0 + step * k for k in range(16)],
@@ -1091,22 +1261,23 @@ def loop_offset(line, input_ps, coarse, fine, pin="feedback"):
     return wrap(input_ps + line.delay_ps(coarse, fine) + tail)
 
 
-def half_period_start(line, input_ps, lowest_coarse=2):
-    """(coarse, fine, offset) of the lowest codes that put the feedback half a period off.
+def start_codes(line, input_ps, target_ps=PERIOD_PS / 2, lowest_coarse=2):
+    """(coarse, fine, offset) of the lowest codes that put the feedback within half a fine step of target_ps.
 
     The lowest coarse code is 2, so the coarse search has a return to code 1
-    to make before its walk."""
+    to make before its walk. Failing half a step, the nearest within a step."""
     best = None
     for coarse in range(lowest_coarse, 16):
         for fine in range(16):
-            miss = abs(abs(loop_offset(line, input_ps, coarse, fine)) - PERIOD_PS / 2)
+            miss = abs(wrap(loop_offset(line, input_ps, coarse, fine) - target_ps))
             if best is None or miss < best[0] - 1e-9:
                 best = (miss, coarse, fine)
         if best[0] <= line.fine_step_ps / 2:
             break
     miss, coarse, fine = best
     if miss > line.fine_step_ps:
-        raise LoopError(f"no codes put the feedback within a fine step of half a period (best {miss:.2f} ps off)")
+        raise LoopError(f"no codes put the feedback within a fine step of {target_ps:+.2f} ps "
+                        f"(best {miss:.2f} ps off)")
     return coarse, fine, loop_offset(line, input_ps, coarse, fine)
 
 
@@ -1458,7 +1629,11 @@ endmodule
               "Xtree     clk_out  fb leaf vdd 0 ce_tree_replica",
               "",
               "* Swap through a logic output cell",
-              "Aswap_dac [swap_d] [swap_cell] dac_cell",
+              "* The RC rounds the bridge's ramp corners, where the run once lost its time step at a",
+              "* clk_logic edge on which every arbiter switched",
+              "Aswap_dac [swap_d] [swap_dac] dac_cell",
+              "Rswap_dac swap_dac swap_cell 2k",
+              "Cswap_dac swap_cell 0 2f",
               "Xswap_drive swap_cell swap vdd 0 bench_drive",
               "",
               "* Bridges of the stand-ins",

@@ -339,8 +339,8 @@ The plan revised after the first loop was read once more, by arithmetic on its r
 
 The second loop was read against the requirements by three reviewers side by side (circuits, benches, logic and
 model), with the sign-off run's logs. The rows below are the findings repaired in the phase detector and the line's
-power-up, and R39, which waits. The findings on the loop bench's figures (R43, R44, R46, R53), the logic (R47 to R51)
-and the band ladder (R42) are repaired with those parts and get their rows there.
+power-up, R39, which waits, and the loop bench's figures and CPU time (R43, R44, R46, R53). The findings on the logic
+(R47 to R51) and the band ladder (R42) are repaired with those parts and get their rows there.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +379,26 @@ and the band ladder (R42) are repaired with those parts and get their rows there
        the code flops to the logic's reset codes, so the first load changes nothing. The settling run's line stand-in
        has the same gate.
      - line bench power-up run (min_pulse, select_edges from en's rise); loop bench stand-ins with the same gate
+   * - R43
+     - The whole-transistor run could pass its update-sign check with nothing judged. An update was judged only
+       where both detection errors lay beyond 1 ps of zero at the pins, not of the detector's balance, and the
+       verdict needed no judged update. At ss the error was +0.20 ps, so nothing was judged, and the lock detector was
+       never read.
+     - Serious
+     - The run starts one fine code off the settled code, on the side away from the balance, with the fraction set
+       so that one saturated update passes and the second carries the code back. Errors are judged against the settled
+       balance, and the run must show at least two judged updates, each of the correcting sign. The lock detector's
+       settled state is deposited, and locked must stay high and lol low.
+     - loop bench (judged updates, lock held)
+   * - R44
+     - The static phase error was one frozen code of the 2 ps dither, and the agreement of the two runs and the
+       stand-in divider's match were notes that could not fail.
+     - Serious
+     - phase_error_ps is the settling run's mean at the judged leaf over the lock qualification, corrected by the
+       stand-in bias: the whole-transistor run's leaf error at a code less the settling run's at the same code,
+       failed above 0.5 ps. The agreement within one fine step and the divider's win edge within 0.5 ps of its fit
+       are checks.
+     - loop bench (phase_error, stand-in bias, agreement, stand-in divider)
    * - R45
      - A seed whose offset bracket straddled the limit was judged by its centre, and arbiters that disagreed collapsed
        the bracket to zero width.
@@ -387,6 +407,14 @@ and the band ladder (R42) are repaired with those parts and get their rows there
        figure. A straddling seed is bisected further, up to a fixed count, and then judged by its far end. A
        disagreement among arbiters widens the bracket.
      - stdc bench (stdc_offset); tests of the offset search
+   * - R46
+     - The settling run started 125 ps off at the pins, where every arbiter agrees, not at the detector's ambiguous
+       point (126.5 +- 1.2 ps in the stdc bench).
+     - Serious
+     - A fit run of the loop bench (receivers, interchange, transistor divider, edge gate and arbiters, the feedback
+       delay ramped 0.25 ps a period) measures the ambiguous point at the corner, and the settling run starts within
+       the larger of half a fine step and the bracket of it.
+     - loop bench (ambiguous start)
    * - R52
      - The junction perimeter gives every fin its own island, 1.4 to 2.2 times a merged strip's perimeter, and the
        perimeter term is about 99 % of the junction capacitance.
@@ -394,12 +422,22 @@ and the band ladder (R42) are repaired with those parts and get their rows there
      - Kept, because it errs slow and high in power. The datasheet states the convention and its size against a
        merged strip (section 5).
      - datasheet design rules
+   * - R53
+     - The loop bench's chain spent CPU that no check needs: tight tolerances over the whole settling run for one
+       time-step failure, no warm start of en, fit windows sized for band 0 at ss, and 7 of the whole-transistor run's
+       29 ns before en.
+     - Minor
+     - en's count and its synchroniser are deposited in both runs, so en rises at the first clk_free edge. Each
+       line fit window is sized from its band's probe. The tolerances and the divider's start are dealt with in the
+       failure notes. Each lever's saving is in the datasheet's CPU table.
+     - datasheet CPU table
 
 6. Review of the plan revised after the second loop
 ===================================================
 
 The revised plan was read once more by a reviewer who had no part in it, with a small Monte Carlo of the detector's
-dead band (8 arbiters, 20 seeds). The rows below are those repaired with the phase detector and the line's power-up.
+dead band (8 arbiters, 20 seeds). The rows below are those repaired with the phase detector, the line's power-up and
+the loop bench's figures.
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +455,12 @@ dead band (8 arbiters, 20 seeds). The rows below are those repaired with the pha
      - No walk. The line's input is held low while en is low, so every latch follows the code flops, and rst_n
        resets the code flops to the logic's reset codes.
      - line bench power-up run
+   * - R55
+     - A power-up walk would have broken the loop bench's strapped starts: the whole-transistor run would walk from
+       code 0 to the settled codes in 22 to 32 loads, overwriting the deposited lock state and the one-code-off start.
+     - Serious
+     - R54's power-up state needs no loads, so the strapped starts stay as they are.
+     - loop bench, CPU table
    * - R56
      - A detector rest row of 1.5 ps cannot hold beside the sigma_T window and the gain rule: with a loop gain of at
        most 0.08 the worst seed's rest is 1.74 to 2.16 ps in the median draw.
@@ -425,3 +469,11 @@ dead band (8 arbiters, 20 seeds). The rows below are those repaired with the pha
        (3.0 less 0.5 for the receiver residual and 0.3 for the filter). sigma_T's 2 to 4 ps gives way to the gain
        limit and that row.
      - stdc bench (detector_rest); model bench (loop gain)
+   * - R57
+     - The loop bench's budget with the step run did not add up: the step needs 14.5 to 18.5 CPU minutes at the
+       settling run's rate, so the chain would reach 87 to 101 CPU minutes a corner against 65.
+     - Serious
+     - The step run starts in HOLD at the codes that the fitted stand-ins put in lock, with the filter and lock
+       state deposited, and runs beside the settling run, off the serial chain. The loop bench's budget is 60 CPU
+       minutes a corner without the step and 18 for the step.
+     - CPU table in the datasheet; step run *later*

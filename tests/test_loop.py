@@ -220,33 +220,175 @@ def test_divider_without_edges_fails():
 # Filter updates
 # -----------------------------------------------------------------------------
 
+def signs(judged):
+    return [(item.step, item.correcting) for item in judged]
+
+
 def test_update_against_late_feedback_must_be_negative():
     detections = np.array([0.0, 2000.0])
     late = np.array([5.0, 4.0])
-    assert loop.update_signs([2800.0], [-48], detections, late) == (1, 0)
-    assert loop.update_signs([2800.0], [48], detections, late) == (1, 1)
-    assert loop.update_signs([2800.0], [48], detections, -late) == (1, 0)
-    assert loop.update_signs([2800.0], [-48], detections, -late) == (1, 1)
+    assert signs(loop.judged_updates([2800.0], [-48], detections, late, 0.0)) == [(-48, True)]
+    assert signs(loop.judged_updates([2800.0], [48], detections, late, 0.0)) == [(48, False)]
+    assert signs(loop.judged_updates([2800.0], [48], detections, -late, 0.0)) == [(48, True)]
+    assert signs(loop.judged_updates([2800.0], [-48], detections, -late, 0.0)) == [(-48, False)]
 
 
 def test_update_inside_the_dead_band_is_not_judged():
     detections = np.array([0.0, 2000.0])
-    assert loop.update_signs([2800.0], [48], detections, np.array([0.5, -0.5])) == (0, 0)
-    assert loop.update_signs([2800.0], [48], detections, np.array([5.0, -5.0])) == (0, 0)
+    assert loop.judged_updates([2800.0], [48], detections, np.array([0.5, -0.5]), 0.0) == []
+    assert loop.judged_updates([2800.0], [48], detections, np.array([5.0, -5.0]), 0.0) == []
+    assert loop.judged_updates([2800.0], [0], detections, np.array([5.0, 5.0]), 0.0) == []
+
+
+def test_update_is_judged_from_the_balance():
+    detections = np.array([0.0, 2000.0])
+    # 1.8 ps late at the pins is 0.3 ps from a balance of 1.5 ps
+    assert loop.judged_updates([2800.0], [48], detections, np.array([1.8, 1.8]), 1.5) == []
+    # 0.2 ps late at the pins is 1.3 ps early of the same balance, so a rise corrects
+    judged = loop.judged_updates([2800.0], [48], detections, np.array([0.2, 0.2]), 1.5)
+    assert signs(judged) == [(48, True)]
+    assert judged[0].errors == pytest.approx((-1.3, -1.3))
+    assert signs(loop.judged_updates([2800.0], [-48], detections, np.array([0.2, 0.2]), 1.5)) == [(-48, False)]
 
 
 def test_update_uses_the_pair_before_it():
     detections = np.array([0.0, 2000.0, 4000.0, 6000.0])
     errors = np.array([5.0, 5.0, -5.0, -5.0])
-    assert loop.update_signs([2800.0], [-1], detections, errors) == (1, 0)
-    assert loop.update_signs([6800.0], [1], detections, errors) == (1, 0)
+    assert signs(loop.judged_updates([2800.0], [-1], detections, errors, 0.0)) == [(-1, True)]
+    assert signs(loop.judged_updates([6800.0], [1], detections, errors, 0.0)) == [(1, True)]
+    assert signs(loop.judged_updates([2800.0, 6800.0], [-1, -1], detections, errors, 0.0)) == [(-1, True),
+                                                                                               (-1, False)]
 
 
 def test_update_inputs_of_unequal_length_fail():
     with pytest.raises(loop.LoopError):
-        loop.update_signs([1.0], [1, 2], [0.0], [1.0])
+        loop.judged_updates([1.0], [1, 2], [0.0], [1.0], 0.0)
     with pytest.raises(loop.LoopError):
-        loop.update_signs([1.0], [1], [0.0, 1.0], [1.0])
+        loop.judged_updates([1.0], [1], [0.0, 1.0], [1.0], 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Leaf error by code
+# -----------------------------------------------------------------------------
+
+def code_signals():
+    band = signal([(0.0, "x"), (50.0, "1")])
+    coarse = signal([(0.0, "x"), (50.0, "101"), (9000.0, "111")])      # Gray 101 is 6, 111 is 5
+    fine = signal([(0.0, "x"), (50.0, "1000"), (5000.0, "111")])
+    return band, coarse, fine
+
+
+def test_code_record_follows_every_field():
+    times, codes = loop.code_record(*code_signals())
+    assert list(times) == [0.0, 50.0, 5000.0, 9000.0]
+    assert codes == [None, (1, 6, 8), (1, 6, 7), (1, 5, 7)]
+
+
+def test_code_record_without_values_fails():
+    empty = (np.array([]), [])
+    with pytest.raises(loop.LoopError):
+        loop.code_record(empty, empty, empty)
+
+
+def test_code_runs_leave_out_edges_near_a_change():
+    times, codes = np.array([0.0, 5000.0]), [(1, 6, 8), (1, 6, 7)]
+    edges = [1000.0, 2500.0, 4900.0, 6000.0, 7500.0]
+    assert loop.code_runs(times, codes, edges, 2000.0) == [None, (1, 6, 8), (1, 6, 8), None, (1, 6, 7)]
+
+
+def test_code_runs_refuse_a_garbled_record():
+    with pytest.raises(loop.LoopError):
+        loop.code_runs([0.0, 10.0], [(1, 6, 8)], [100.0], 50.0)
+    with pytest.raises(loop.LoopError):
+        loop.code_runs([], [], [100.0], 50.0)
+
+
+def test_means_by_code_group_the_edges():
+    means = loop.means_by_code([(1, 6, 8), None, (1, 6, 7), (1, 6, 8)], [1.0, 9.0, -2.0, 3.0])
+    assert means == {(1, 6, 8): (2.0, 2), (1, 6, 7): (-2.0, 1)}
+    with pytest.raises(loop.LoopError):
+        loop.means_by_code([(1, 6, 8)], [1.0, 2.0])
+
+
+def test_stand_in_bias_takes_transistor_less_stand_in():
+    transistor = {(1, 6, 8): (1.2, 20), (1, 6, 9): (3.0, 20)}
+    stand_in = {(1, 6, 8): (0.9, 40), (1, 6, 7): (-1.0, 40)}
+    bias = loop.stand_in_bias(transistor, stand_in)
+    assert bias == {(1, 6, 8): pytest.approx(0.3)}
+    assert loop.stand_in_bias(stand_in, transistor) == {(1, 6, 8): pytest.approx(-0.3)}
+
+
+def test_stand_in_bias_needs_enough_edges_in_both_runs():
+    with pytest.raises(loop.LoopError):
+        loop.stand_in_bias({(1, 6, 8): (1.2, 4)}, {(1, 6, 8): (0.9, 40)})
+    with pytest.raises(loop.LoopError):
+        loop.stand_in_bias({(1, 6, 8): (1.2, 20)}, {(1, 6, 7): (0.9, 40)})
+
+
+def test_weighted_bias_follows_the_edge_counts():
+    transistor = {(1, 6, 8): (0.0, 30), (1, 6, 9): (0.0, 10)}
+    assert loop.weighted_bias({(1, 6, 8): 0.4, (1, 6, 9): -0.4}, transistor) == pytest.approx(0.2)
+    assert loop.weighted_bias({(1, 6, 9): -0.4, (1, 6, 8): 0.4}, transistor) == pytest.approx(0.2)
+
+
+# -----------------------------------------------------------------------------
+# Ambiguous point
+# -----------------------------------------------------------------------------
+
+def test_window_delays_pair_each_reference_edge_with_its_late_feedback():
+    reference = reference_edges(10)
+    feedback = reference + 126.0 + 0.5 * np.arange(10)
+    delays = loop.window_delays(reference, feedback, [reference[2] + 60.0, reference[6] + 60.0])
+    assert delays == pytest.approx([127.0, 129.0])
+
+
+def ramp_data(windows, turn_ps, stop_ps, step_ps=0.25):
+    """Ambiguous-run waveforms (seconds): window j passes reference edge 8j + 1, late below turn_ps."""
+    reference = T * np.arange(int(stop_ps // T) + 4)
+    feedback = reference + 120.0 + step_ps * np.arange(reference.size)
+    starts = 2000.0 * np.arange(windows) + 100.0
+    g1 = reference[8 * np.arange(windows) + 1] + 60.0
+    late = feedback[8 * np.arange(windows) + 1] - reference[8 * np.arange(windows) + 1] < turn_ps
+    g2 = np.where(late, feedback[8 * np.arange(windows) + 1], feedback[8 * np.arange(windows)]) + 60.0
+    t = np.arange(0.0, stop_ps, 1.0)
+    bits = np.zeros_like(t)
+    for start, high in zip(starts, late):
+        bits[t >= start] = VDD if high else 0.0
+    data = {"v(ref)": square(reference, stop_ps), "v(fb)": square(feedback, stop_ps),
+            "v(win)": square(starts, stop_ps), "v(g1)": square(g1, stop_ps), "v(g2)": square(g2, stop_ps)}
+    data.update({f"v(q{k})": (t, bits) for k in range(8)})
+    return {name: (time * 1e-12, value) for name, (time, value) in data.items()}
+
+
+def test_ambiguous_point_brackets_the_turn():
+    centre, half = loop.ambiguous_point(ramp_data(8, 126.0, 16300.0), VDD)
+    assert centre == pytest.approx(125.25, abs=0.05)
+    assert half == pytest.approx(1.0, abs=0.05)
+
+
+def test_ambiguous_point_leaves_out_a_window_cut_by_the_end():
+    # The last window's edges come 60 to 185 ps after its reference edge, and the run ends before its decision
+    centre, half = loop.ambiguous_point(ramp_data(8, 126.0, 14000.0 + 250.0 + 200.0), VDD)
+    assert centre == pytest.approx(125.25, abs=0.05)
+
+
+def test_ambiguous_point_without_a_turn_fails():
+    with pytest.raises(loop.LoopError):
+        loop.ambiguous_point(ramp_data(8, 200.0, 16300.0), VDD)
+
+
+def test_window_delays_without_a_reference_edge_before_fail():
+    reference = reference_edges(4, start=1000.0)
+    with pytest.raises(loop.LoopError):
+        loop.window_delays(reference, reference + 126.0, [900.0])
+    with pytest.raises(loop.LoopError):
+        loop.window_delays(reference, reference + 126.0, [reference[-1] + 260.0])
+
+
+def test_window_delays_without_a_feedback_edge_fail():
+    reference = reference_edges(4)
+    with pytest.raises(loop.LoopError):
+        loop.window_delays(reference, reference[:1] + 126.0, [reference[2] + 60.0])
 
 
 def test_detection_takes_the_edge_inside_the_window():
@@ -306,10 +448,11 @@ def square(rises, stop_ps):
     return t, v
 
 
-def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0, codes=tuple(range(16))):
-    stop = loop.FIT_START_PS + len(codes) * loop.FIT_WINDOW_PS + T
+def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0, codes=tuple(range(16)), periods=None):
+    starts, stop = loop.fit_starts(periods or [loop.FIT_PERIODS] * len(codes))
+    stop += T
     entries = np.arange(430.0, stop, T)
-    window = np.clip(((entries - loop.FIT_START_PS) // loop.FIT_WINDOW_PS).astype(int), 0, len(codes) - 1)
+    window = np.clip(np.searchsorted(starts, entries, side="right") - 1, 0, len(codes) - 1)
     code = np.array(codes)[window]
     data = {"line_in": square(entries, stop)}
     for k in range(1, 16):
@@ -323,6 +466,32 @@ def line_waves(tap_of, fine_of, buffer_of=lambda code: 9.0, codes=tuple(range(16
     data["fb"] = square(buffered + 40.0, stop)
     data["leaf"] = square(buffered + 42.0, stop)
     return data
+
+
+def test_fit_windows_follow_the_band_step():
+    assert loop.fit_periods([0, 7, 15], 150.0, 20.0, 40.0) == [2, 3, 4]
+    assert loop.fit_periods([0, 15], 188.0, 21.8, 40.0) == [3, 4]
+    with pytest.raises(loop.LoopError):
+        loop.fit_periods([0], 150.0, -20.0, 40.0)
+
+
+def test_fit_starts_add_whole_periods():
+    starts, stop = loop.fit_starts([2, 3, 4])
+    assert starts == [loop.FIT_START_PS, loop.FIT_START_PS + 2 * T, loop.FIT_START_PS + 5 * T]
+    assert stop == loop.FIT_START_PS + 9 * T
+    with pytest.raises(loop.LoopError):
+        loop.fit_starts([2, 0])
+    with pytest.raises(loop.LoopError):
+        loop.fit_starts([])
+
+
+def test_line_fit_reads_windows_sized_by_code():
+    codes, periods = list(range(8)), [2, 2, 3, 3, 3, 3, 3, 3]
+    data = line_waves(lambda c: 20.0 * c + 25.0, lambda c: 18.0 + 1.5 * c, codes=codes, periods=periods)
+    windows = loop.line_windows(data, VDD, codes, periods)
+    assert windows.tap_ps == pytest.approx([20.0 * c + 25.0 for c in codes], abs=0.05)
+    with pytest.raises(loop.LoopError):
+        loop.line_windows(data, VDD, codes, periods[:-1])
 
 
 def test_line_fit_reads_each_code():
@@ -412,7 +581,7 @@ def test_signed_vcd_values_take_their_width():
 
 def test_update_without_detections_before_it_fails():
     with pytest.raises(loop.LoopError):
-        loop.update_signs([1000.0], [48], np.array([0.0, 2000.0]), np.array([5.0, 5.0]))
+        loop.judged_updates([1000.0], [48], np.array([0.0, 2000.0]), np.array([5.0, 5.0]), 0.0)
 
 
 # -----------------------------------------------------------------------------
@@ -502,21 +671,6 @@ def test_filter_without_change_has_no_update():
     assert times.size == 0 and changes.size == 0
 
 
-def test_start_in_lock_needs_a_sign_change_or_a_small_error():
-    assert loop.started_in_lock([16, -16, 16], 2.5, 0.0, 1.7)
-    assert loop.started_in_lock([16, 16, 16], 1.2, 0.0, 1.7)
-    assert not loop.started_in_lock([16, 16, 16], 2.5, 0.0, 1.7)
-    assert not loop.started_in_lock([-16, -16, 0], -3.0, 0.0, 1.7)
-    with pytest.raises(loop.LoopError):
-        loop.started_in_lock([], 0.0, 0.0, 1.7)
-
-
-def test_start_in_lock_is_judged_from_balance():
-    assert loop.started_in_lock([16, 16, 16], 2.24, 2.03, 1.7)
-    assert not loop.started_in_lock([16, 16, 16], 2.24, 0.3, 1.7)
-    assert not loop.started_in_lock([-16, -16], -2.5, 3.21, 1.7)
-
-
 def test_code_step_pairs_from_the_gain():
     assert loop.code_step_pairs([96, -96, 96], [16, -16, 16], 10) == pytest.approx(1024 / 96)
     assert loop.code_step_pairs([192, -192], [-16, 16], 10) == pytest.approx(1024 / 192)
@@ -551,12 +705,22 @@ def test_ctrl_reset_fields():
         _ = loop.Start(band=4, coarse=0, fine=0, half_period=6, hold=False).ctrl
 
 
-def test_half_period_start_puts_the_feedback_half_a_period_off():
+def test_start_codes_put_the_feedback_half_a_period_off():
     line = plain_line()
-    coarse, fine, offset = loop.half_period_start(line, 40.0)
+    coarse, fine, offset = loop.start_codes(line, 40.0)
     assert coarse >= 2
-    assert abs(abs(offset) - 125.0) <= line.fine_step_ps
-    assert abs(abs(loop.loop_offset(line, 40.0, coarse, fine)) - 125.0) <= line.fine_step_ps
+    assert abs(abs(offset) - 125.0) <= line.fine_step_ps / 2
+    assert abs(abs(loop.loop_offset(line, 40.0, coarse, fine)) - 125.0) <= line.fine_step_ps / 2
+
+
+def test_start_codes_reach_the_ambiguous_point_on_either_side_of_half_a_period():
+    line = plain_line()
+    for target in (126.5, 123.4):
+        coarse, fine, offset = loop.start_codes(line, 40.0, target)
+        assert abs(loop.wrap(offset - target)) <= line.fine_step_ps / 2
+    late = loop.start_codes(line, 40.0, 127.0)[2]
+    early = loop.start_codes(line, 40.0, 123.0)[2]
+    assert loop.wrap(late - early) == pytest.approx(4.0, abs=line.fine_step_ps)
 
 
 def test_first_alignment_is_the_lowest_on_time_code():
@@ -664,7 +828,8 @@ def fake_logic(tmp_path, watchdog=True):
                    + ("    ce_watchdog watchdog (.clk_free(clk_free));\n" if watchdog else "")
                    + "endmodule\n")
     dog = tmp_path / "dog.sv"
-    dog.write_text("module ce_watchdog (input logic clk_free);\n    logic [2:0] gate_count;\nendmodule\n")
+    dog.write_text("module ce_watchdog (input logic clk_free);\n    logic [2:0] gate_count;\n"
+                   "    ce_sync gate_reset (.clk(clk_free));\nendmodule\n")
     inputs, outputs = loop._ports(top.read_text(), "ce_logic")
     return loop.Logic("ce_logic", [str(top), str(dog)], inputs, outputs)
 
@@ -679,6 +844,7 @@ def test_wrapper_straps_the_start_and_idles_the_bus(tmp_path):
     assert ".bus_valid('0)" in text and ".clk_bus(clk_bus)" in text and ".bus_rdata()" in text
     assert "force u_logic.filter.fraction = 700;" in text
     assert "force u_logic.watchdog.gate_count = 7;" in text
+    assert "force u_logic.watchdog.gate_reset.q = 1;" in text
     assert text.index("release u_logic.filter.fraction") > text.index("force u_logic.filter.fraction")
 
 
