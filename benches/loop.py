@@ -30,6 +30,8 @@ BIAS_LIMIT_PS       = 0.5      # whole-transistor run against the settling run a
 CODE_SETTLE_PS      = 4000.0   # a code change reaches the leaf within this
 JUDGED_LEAST        = 2        # judged updates that the whole-transistor run must show
 FRACTION_UNITS      = 1024     # ce_filter's fraction, 2^-10 fine codes
+PROBE_CYCLES        = 4        # start probe, held at its codes
+PROBE_SKIP_PS       = 1000.0   # first feedback edges after en left out of the probe
 MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
 PARALLEL            = 4        # ngspice processes at once
 PROBE_CODES         = (0, 15)
@@ -254,8 +256,10 @@ def fits(work, verdict):
 # Runs
 # =============================================================================
 
-def simulate(run, work, leaf_parents):
+def simulate(run, work, leaf_parents, tight=False):
     deck = run.deck.replace("__INCLUDES__", spice.includes()).replace("__PARENTS__", parents(leaf_parents))
+    if tight:
+        deck = tighten(deck, run.name)
     run.devices = loop.deck_devices(deck)
     run.library = loop.deck_library(deck)
     result = spice.run(deck, work, run.name)
@@ -354,6 +358,30 @@ def code_text(code):
     return f"{code[0]}/{code[1]}/{code[2]}"
 
 
+def start_probe(work, logic, line, front, coarse, fine, half_period, pick_wait):
+    """Feedback offset at the pins in a short settling deck held at the fitted start codes, less the fit's.
+
+    The fit puts the start within half a fine step of the ambiguous point,
+    but the stand-ins and their bridges move it by up to about 1 ps, so the
+    start codes are chosen again with the offset that the probe measured."""
+    start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=True,
+                       deposits=loop.warm_start(logic))
+    run = loop.settling_run(work, logic, line, front, start, PROBE_CYCLES, pick_wait, name="loop_start")
+    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"], tight=True)
+    signals = loop.read_vcd(run.vcd)
+    data = read(run.waves, ["ref", "fb"], run.stop_ps)
+    en = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.en"), "rise")
+    if en.size == 0:
+        raise loop.LoopError(f"{run.name}: en never rose")
+    measured = loop.static_error(rises(data, "ref"), rises(data, "fb"), en[0] + PROBE_SKIP_PS, run.stop_ps)
+    predicted = loop.loop_offset(line, front.input_ps, coarse, fine)
+    shift = loop.wrap(measured - predicted)
+    note(f"{run.name}: at coarse {coarse}, fine {fine} the feedback is {measured:+.2f} ps from the reference, "
+         f"{predicted:+.2f} ps in the fit, so the start codes are chosen with {shift:+.2f} ps added; "
+         f"{result.cpu_s:.0f} s of CPU")
+    return shift, result.cpu_s
+
+
 def settle(work, logic, line, front, start, pick_wait, verdict):
     coarse_lock, fine_lock = loop.first_alignment(line, front.input_ps)
     pairs = (6 + math.ceil(start.fine / 4) + (start.coarse - 1) + 2 * (coarse_lock + 1) + 8 + LOCK_PAIRS
@@ -362,7 +390,11 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
     note(f"{run.name}: deposits after rst_n release: "
          + ", ".join(f"{path} {value}" for path, value in start.deposits.items()))
-    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"])
+    # With the default tolerances the ff settling run's window bridge stopped
+    # following the divider stand-in 109 ns in, and at tt the run lost its
+    # time step on the swap bridge with the third receiver.
+    result = simulate(run, work, ["ce_coarse_line", "ce_stdc"], tight=True)
+    note(f"{run.name}: run with {loop.TIGHT_OPTIONS}")
     inventory(run, TRANSISTOR_SETTLE)
 
     signals = loop.read_vcd(run.vcd)
@@ -672,6 +704,9 @@ def transistor(work):
 
     half_period = loop.half_period_count(line)
     coarse, fine, offset = loop.start_codes(line, front.input_ps, front.ambiguous_ps)
+    shift, cpu_probe = start_probe(work, logic, line, front, coarse, fine, half_period, pick_wait)
+    cpu_fit += cpu_probe
+    coarse, fine, offset = loop.start_codes(line, front.input_ps + shift, front.ambiguous_ps)
     start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=False,
                        deposits=loop.warm_start(logic))
     note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} coarse steps, "

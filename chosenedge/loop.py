@@ -1550,9 +1550,8 @@ class Run:
 AFTER_LOCK_PAIRS = 4
 
 
-def settling_run(folder, logic, line, front, start, cycles, time_point_ps, reset_ps=1000.0):
+def settling_run(folder, logic, line, front, start, cycles, time_point_ps, reset_ps=1000.0, name="loop_settle"):
     """Line, divider and code flops as stand-ins in d_cosim, everything else on transistors."""
-    name = "loop_settle"
     stop_ps = reset_ps + cycles * CYCLE_PS
     arb_d = [f"{net}_d" for net in ARBITERS]
     inputs = ["clk_line_d", "clk_rise_d", "rst_n", "clk_bus"] + arb_d
@@ -1629,11 +1628,7 @@ endmodule
               "Xtree     clk_out  fb leaf vdd 0 ce_tree_replica",
               "",
               "* Swap through a logic output cell",
-              "* The RC rounds the bridge's ramp corners, where the run once lost its time step at a",
-              "* clk_logic edge on which every arbiter switched",
-              "Aswap_dac [swap_d] [swap_dac] dac_cell",
-              "Rswap_dac swap_dac swap_cell 2k",
-              "Cswap_dac swap_cell 0 2f",
+              "Aswap_dac [swap_d] [swap_cell] dac_cell",
               "Xswap_drive swap_cell swap vdd 0 bench_drive",
               "",
               "* Bridges of the stand-ins",

@@ -468,3 +468,40 @@ initial condition, the ff whole-transistor run (single-corner loop run of e76bd5
 "Too many iterations without convergence", after gmin and source stepping had failed on the operating point. The run
 now sets only the code latches, which got past that step in a hand rerun of the same deck, and leaves the synchroniser
 to settle. A load that it may pass at the start carries the same codes.
+
+## 10. Loop figures and CPU time
+
+The runs named below are single-corner loop runs at tt_0p70V_25C of the work that became 56f01e3, and hand reruns of
+their decks.
+
+**Stand-in bias read from the previous code.** The first bias check compared the two runs' leaf errors at each code
+from 2 ns after the logic set it. At coarse 12, fine 4 it read the settling run at +4.33 ps against +3.10 ps in the
+whole-transistor run, a bias of -1.23 ps, and failed. The load toggles one clk_logic cycle after a code is set and the
+code flops take it two line clocks later, so for about 3.3 ns the leaf still carries the previous code (fine 8 of the
+fine search, +9.96 ps). With a 4 ns margin the settling run reads +2.85 ps at that code and +1.14 ps at fine 3, each
+within 0.01 ps over every run of the code.
+
+**Settling run at the default tolerances.** The settling deck of the first tt run, rerun by hand at the default
+tolerances, locked at the same 302.4 ns with the same codes in 1350 s of CPU, against 1578 s with trtol=1 and
+reltol=1e-4, and the time-step failure on the swap bridge, met with the third receiver, did not come back. In the
+single-corner runs of 56f01e3 at the default tolerances the tt and ss settling runs locked, but at ff the window
+bridge's analog output stopped high 109 ns in while the divider stand-in's win kept toggling, so the edge gate held
+its window open, E stayed 0, and the lock detector declared lock on a frozen code. The new check of the stand-in
+divider's win edge failed there ("no win edge in the second half of the run"). The settling run keeps trtol=1 and
+reltol=1e-4 at every corner, with which the ff run of the sign-off run of e0a060d followed win to its end.
+
+**Start away from the ambiguous point.** In the ss run of 56f01e3 the fit put the start 0.42 ps from the ambiguous
+point (132.00 +- 1.00 ps), and the settling run started 1.28 ps from it, because the stand-ins and their bridges
+moved the feedback 0.92 ps earlier than the fit at coarse 12, fine 7 (0.53 ps at tt, 0.27 ps at ff). A short deck of
+the settling run, held at the fitted start codes for four cycles, now measures that offset, and the start codes are
+chosen again with it.
+
+**Divider start by initial condition.** A whole-transistor deck started with the divider's four flops at state 0000
+by `.ic` still put its first clk_free edge at 232 ps and its first whole count at 2.41 ns, as without it, because the
+supply ramp from zero overwrites the dynamic nodes. With en's count and synchroniser deposited, en already rises at
+that first whole count (2.16 ns against 6.46 ns), so the initial condition saves nothing and is not used.
+
+**Power window without its last reference edge** (power bench). The reference source of the power deck wrote only
+pulses that end before the run's stop, so the last cycle of the average had no reference edge at 13.9 ns and read
+697.97 uW against 703.41 uW in each settled cycle, which pulled the figure down to 702.05 uW. The source now runs
+past the stop, and the two halves of the average must agree within 0.1 %.
