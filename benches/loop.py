@@ -710,7 +710,7 @@ def transistor(work):
     start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=False,
                        deposits=loop.warm_start(logic))
     note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} coarse steps, "
-         f"CTRL 0x{start.ctrl:08x}; the fit puts the feedback {offset:+.2f} ps from the reference, the ambiguous "
+         f"CTRL 0x{start.ctrl:08x}; the fit and the start probe put the feedback {offset:+.2f} ps from the reference, the ambiguous "
          f"point at {front.ambiguous_ps:.2f} ps")
 
     settled = settle(work, logic, line, front, start, pick_wait, verdict)

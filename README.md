@@ -172,21 +172,31 @@ which lock one period higher by the definition of section 2.1.
 
 The closed loop runs in the specification's two-run form at every corner. The settling run has the line, the divider
 and the code flops as Verilog stand-ins fitted at the corner, and the receivers, clock buffers, interchange, edge gate,
-arbiters, output buffer and tree on transistors. The logic runs in d_cosim. The run starts from the band preset with
-the codes that place the feedback half a period (within one fine step) from the reference, where the detector's sign
-is ambiguous. The coarse search returns to code 1 one step a load and walks up, the fine search follows, and the run
-ends once lock has been declared and held for twice one code step's pairs. The whole-transistor run then starts the
-whole top, `ce_dll` with the tree, from the settling run's final codes and filter state, and judges the divider's count,
-the sign of every filter update and the static error at the judged leaf against the reference pin.
+arbiters, output buffer and tree on transistors. The logic runs in d_cosim. A fit run of the loop bench ramps the
+feedback delay by 0.25 ps a period into the receivers, interchange, transistor divider, edge gate and arbiters, and
+brackets the delay at the pins where the decisions turn from late to early, the detector's ambiguous point. The
+settling run starts from the band preset with the codes that place the feedback within half a fine step of that
+point. The coarse search returns to code 1 one step a load and walks up, the fine search follows, and the run ends
+four pairs after lock is declared. Its static error is the mean at the judged leaf over the 32 pairs of the lock
+qualification.
 
-The bench checks that the stand-in line's delay in the run matches the transistor fit within 0.5 ps, that a known
-Verilog delay comes back through the bridges within 0.5 ps, and that the logic saw every arbiter decision that the
-transistors made. The whole-transistor run powers up at the settled codes, so it starts every tap-mux select latch
-at the select that the walk to those codes leaves (section 3.3), and every code latch at those codes, because with
-the line gate the code flops get no clock before en rises. rst_n of the analog top is held inactive there, and the
-load synchroniser settles by itself. The next table gives the figures of each run
-(schematic, with the line, divider and code flops as stand-ins in the settling run and nothing behavioural but the
-logic in the whole-transistor run).
+The whole-transistor run then starts the whole top, `ce_dll` with the tree, one fine code off the settled code, on
+the side away from the balance, with the lock detector's settled state deposited and the filter's fraction set so
+that one saturated update passes and the second carries the code back. It judges the divider's count, every filter
+update against the settled balance (judged where both detections lie beyond 1 ps of it, and then of the correcting
+sign, at least two of them), that locked stays high and lol low, and the leaf error at each code it holds. The
+difference between the two runs' leaf errors at the same code is the stand-in bias, held to 0.5 ps, and
+`phase_error_ps` is the settling run's static error corrected by it. In both runs en's count and its synchroniser
+are deposited, so en rises at the divider's first whole count.
+
+The bench checks that the stand-in line's delay and the stand-in divider's win edge in the run match their transistor
+fits within 0.5 ps, that a known Verilog delay comes back through the bridges within 0.5 ps, that the logic saw every
+arbiter decision that the transistors made, and that the two runs' leaf errors agree within one fine step. The
+whole-transistor run powers up at its start codes, so it starts every tap-mux select latch at the select that a walk
+to those codes leaves (section 3.3), and every code latch at those codes, because with the line gate the code flops
+get no clock before en rises. rst_n of the analog top is held inactive there, and the load synchroniser settles by
+itself. The next table gives the figures of each run (schematic, nominal devices, with the line, divider and code
+flops as stand-ins in the settling run and nothing behavioural but the logic in the whole-transistor run).
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
@@ -234,9 +244,10 @@ plain bridge, and the detector reads only rising edges.
 The Icarus shim of d_cosim reports every analog time point that ngspice rejects after the logic has run to it
 ("time reversal in Icarus Shim VPI"). The logic keeps its time and the run goes on, so an input edge after such a
 point reaches the logic up to the step back late. The runs keep steps back of up to 1 ps as a note with their count
-and size and are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit and
-the settling run use trtol=1 and reltol=1e-4 at every corner, because with the default tolerances the front fit lost
-its time step at ff on the code flops' load toggle and the settling run at tt on the swap bridge.
+and size and are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit uses
+trtol=1 and reltol=1e-4, because with the default tolerances it lost its time step at ff on the code flops' load
+toggle. The settling run uses the default tolerances, with a small filter on the swap bridge's output where it once
+lost its time step (failure notes, section 10).
 
 The plot shows the tt settling run of the sign-off run of e0a060d (schematic, with the line, divider and code flops as
 stand-ins), read from its recorded waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from
