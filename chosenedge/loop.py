@@ -1044,6 +1044,22 @@ FRONT_STOP_PS = 7000.0
 FRONT_NODES = ["ref", "line_in", "clk_free", "clk_logic", "win", "q_f0"]
 
 
+def _front_lines(fb_pin):
+    """Receivers, clock buffers, line gate, interchange with swap low, divider and edge gate."""
+    return [
+        "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
+        f"Xrx_fb    {fb_pin:<7} fb_rx    vdd 0 ce_rx",
+        "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
+        "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
+        "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
+        "Xline_ld  line_gated vdd 0 bench_line_load",
+        "Xfb_load  dummy   vdd 0 bench_buffer_load",
+        "Vswap     swap    0 0",
+        "Xswitch   ref_rx  fb_rx swap c1 c2 vdd 0 ce_interchange",
+        "Xdiv      line_in en clk_free clk_logic win vdd 0 ce_div8",
+        "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate"]
+
+
 def front_fit_deck(data_name="loop_fit_front.dat"):
     """Receivers, divider with the edge gate as its load, and the code flops."""
     data_points = ["0 0"]
@@ -1066,17 +1082,7 @@ def front_fit_deck(data_name="loop_fit_front.dat"):
         SUPPLY,
         reference_source(through_tree=True),
         DRIVERS, LOADS,
-        "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
-        "Xrx_fb    ref_b   fb_rx    vdd 0 ce_rx",
-        "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
-        "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
-        "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
-        "Xline_ld  line_gated vdd 0 bench_line_load",
-        "Xfb_load  dummy   vdd 0 bench_buffer_load",
-        "Vswap     swap    0 0",
-        "Xswitch   ref_rx  fb_rx swap c1 c2 vdd 0 ce_interchange",
-        "Xdiv      line_in en clk_free clk_logic win vdd 0 ce_div8",
-        "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate",
+        *_front_lines("ref_b"),
         f"Ven_src   en_src  0 pwl(0 0 {FRONT_EN_PS:g}p 0 {FRONT_EN_PS + 15:g}p {{vdd}})",
         "Xen_drive en_src  en vdd 0 bench_drive",
         f"Vdata     data    0 pwl({' '.join(data_points)})",
@@ -1166,17 +1172,7 @@ def ambiguous_deck(data_name="loop_fit_ambiguous.dat"):
         ramp,
         "Xfb_drive fb_src  fb_root vdd 0 bench_clock",
         "Xfb_tree  fb_root fb vdd 0 bench_leaf_edge",
-        "Xrx_ref   ref     ref_rx   vdd 0 ce_rx",
-        "Xrx_fb    fb      fb_rx    vdd 0 ce_rx",
-        "Xbuf_ref  ref_rx  line_in  vdd 0 ce_clkbuf",
-        "Xbuf_fb   fb_rx   dummy    vdd 0 ce_clkbuf",
-        "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
-        "Xline_ld  line_gated vdd 0 bench_line_load",
-        "Xfb_load  dummy   vdd 0 bench_buffer_load",
-        "Vswap     swap    0 0",
-        "Xswitch   ref_rx  fb_rx swap c1 c2 vdd 0 ce_interchange",
-        "Xdiv      line_in en clk_free clk_logic win vdd 0 ce_div8",
-        "Xgate     c1 c2 win g1 g2 vdd 0 ce_edge_gate",
+        *_front_lines("fb"),
         "Xstdc     g1 g2 " + " ".join(f"q{k}" for k in range(8)) + " vdd 0 ce_stdc",
         f"Ven_src   en_src  0 pwl(0 0 {AMBIGUOUS_EN_PS:g}p 0 {AMBIGUOUS_EN_PS + 15:g}p {{vdd}})",
         "Xen_drive en_src  en vdd 0 bench_drive",
