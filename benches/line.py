@@ -33,7 +33,7 @@ def main():
     runs = {"coarse": line.coarse_sequence(band), "fine": line.fine_sequence(band)}
     jobs, plans = [], {}
     for name, codes in runs.items():
-        deck, toggles, stop = line.retime_deck(codes, f"{name}.dat", f"line {name} codes, band {band}")
+        deck, toggles, stop = line.retime_deck(codes, f"{name}.dat", f"line {name} codes, band {band}", vdd)
         jobs.append((deck, folder, name))
         plans[name] = (toggles, stop)
     results = line.run_parallel(jobs)
@@ -44,13 +44,15 @@ def main():
         toggles, stop = plans[name]
         path = folder / f"{name}.dat"
         signals, taps, out, segments = line.read_run(path, "q_", vdd)
+        line.check_order(segments, codes)
         found = line.code_delays(segments, taps, out, begin=toggles[0] * 1e-12)
         missing = sorted({code for code in codes if code not in found}, key=lambda c: (c.band, c.coarse, c.fine))
         if missing:
             raise line.LineError(f"{name} run: no clean edge at {missing}")
         delays.update(found)
         t, v = signals["v(leaf)"]
-        narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[1] * 1e-12 - period, stop * 1e-12 - period))
+        # From a period after the first toggle, ahead of the first code change
+        narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[0] * 1e-12 + period, stop * 1e-12 - period))
 
         # Latched select edges against their pairs' inputs
         nets = line.latch_probes() + ["line_in"] + line.TAPS[1:]

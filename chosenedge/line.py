@@ -30,14 +30,23 @@ CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 
 # A select latch takes its code only while both inputs of its pair are low.
 # At a code whose pair inputs lie near half a period apart, a latch can keep
-# the select it powered up with. At coarse 3 every pair has a window, so each
-# run starts there and walks to its first code.
-START_COARSE     = 3
+# the select it powered up with. Each run therefore starts at its first code
+# with every select latch and code flop set by .ic to what a walk of one step
+# a load leaves there (loop.latch_states, loop.retime_states), so it needs no
+# walk from a code at which every pair has a window.
 
 # The retime clock's phase moves with the code, so a load toggle can land
-# anywhere in its cycle and the flops take the code up to three and a half
-# cycles later. A new code waits out that latency with some setup to spare.
-RETIME_CYCLES    = 3.8       # clock cycles per load through the retime flops
+# anywhere in its cycle. The synchroniser takes it at the next flop clock,
+# and the gate pulse that opens the code latches starts two to three cycles
+# after the toggle and ends half a cycle later. A load's code must therefore
+# be steady from two cycles to three and a half after its toggle. In the code
+# runs the loads come LOAD_CYCLES apart, so the previous pulse has ended
+# 0.3 cycles after a toggle, and each code reaches the flops' inputs
+# CODE_LAG_CYCLES after its toggle, between that end and its own pulse. Every
+# code then holds three or four line clocks, one or two of them clean.
+RETIME_CYCLES    = 3.8       # clock cycles that the power-up run's one load waits out
+LOAD_CYCLES      = 3.2       # clock cycles between loads in the code runs
+CODE_LAG_CYCLES  = 1.1       # a code's change after its toggle: 0.8 cycles from either pulse
 TABLE_CYCLES     = 2         # clock cycles per fine code in the delay table
 TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input edge
 
@@ -125,21 +134,18 @@ def choose_band(steps_ps):
 
 
 def coarse_sequence(band):
-    """Codes of the coarse run: from START_COARSE down to 0, up and down through every tap, then a band change at code 0 and back."""
+    """Codes of the coarse run: up and down through every tap from code 0, then a band change at code 0 and back."""
     other = band + 1 if band < 3 else band - 1
-    codes = [Code(band, coarse, 0) for coarse in range(START_COARSE, 0, -1)]
-    codes += [Code(band, coarse, 0) for coarse in range(16)]
+    codes = [Code(band, coarse, 0) for coarse in range(16)]
     codes += [Code(band, coarse, 0) for coarse in range(14, -1, -1)]
     codes += [Code(other, 0, 0), Code(band, 0, 0)]
     return codes
 
 
 def fine_sequence(band, coarse=CARRY_COARSE):
-    """Codes of the fine run: a walk from START_COARSE, up through every fine code, a carry and its return, then down."""
+    """Codes of the fine run: up through every fine code at coarse, a carry and its return, then down."""
     carry = Code(band, coarse + 1, 15 + 1 - CARRY_FINE_CODES)
-    step = 1 if coarse >= START_COARSE else -1
-    codes = [Code(band, value, 0) for value in range(START_COARSE, coarse, step)]
-    codes += [Code(band, coarse, fine) for fine in range(16)]
+    codes = [Code(band, coarse, fine) for fine in range(16)]
     codes += [carry, Code(band, coarse, 15)]
     codes += [Code(band, coarse, fine) for fine in range(14, -1, -1)]
     return codes
@@ -295,18 +301,25 @@ def schedule_times(count, cycles, phase_ps=0.37 * PERIOD_PS, lead_cycles=2.0):
     return [0.0] + [start + k * cycles * PERIOD_PS for k in range(count - 1)]
 
 
-def retime_deck(codes, data_file, title):
-    """Codes and load toggles from sources into the retime flops, one load every RETIME_CYCLES."""
+def start_states(code, vdd):
+    """.ic lines that start the code flops at code and every select latch as a walk to its coarse code leaves it."""
+    return [loop.retime_states(code, vdd, prefix="xretime"), loop.latch_states(code.coarse, vdd, prefix="xmux")]
+
+
+def retime_deck(codes, data_file, title, vdd):
+    """Codes and load toggles from sources into the retime flops, one load every LOAD_CYCLES."""
     check_steps(codes)
-    toggles = schedule_times(len(codes) + 1, RETIME_CYCLES)[1:]
+    toggles = schedule_times(len(codes), LOAD_CYCLES)[1:]      # toggle k loads codes[k + 1]
     stop = toggles[-1] + 6 * PERIOD_PS
     lines = _head(title, stop)
+    lines += ["", "* ---- start at the first code ----", *start_states(codes[0], vdd)]
     lines += ["", "* ---- codes and load ----",
-              "* Each code is applied just after its own load toggle. The flops take it",
-              "* two or three clock edges later and the previous code was taken by then."]
+              f"* Each code follows its own load toggle by {CODE_LAG_CYCLES:g} clock cycles, after the",
+              "* previous code's gate pulse has ended and before its own begins."]
+    lag = CODE_LAG_CYCLES * PERIOD_PS
     for bit in CODE_BITS:
         changes = [(0.0, codes[0].bits()[bit])]
-        changes += [(toggle + 20.0, code.bits()[bit]) for toggle, code in zip(toggles[1:], codes[1:])]
+        changes += [(toggle + lag, code.bits()[bit]) for toggle, code in zip(toggles, codes[1:])]
         lines += _driven_bit(bit, changes, f"d_{bit}")
     load = [(0.0, 0)] + [(toggle, (k + 1) % 2) for k, toggle in enumerate(toggles)]
     lines += _driven_bit("load", load, "load")
@@ -438,6 +451,30 @@ def code_segments(t, bit_waves, vdd):
         stop = t[last] if last < t.size else t[-1]
         segments.append((float(t[first]), float(stop), code))
     return segments
+
+
+def code_order(segments, least=None):
+    """Codes that the flops held, in order, from the segments that last at least least (default half a period).
+
+    Shorter segments are the few picoseconds in which the bits of one load
+    switch one after another."""
+    least = PERIOD_PS * 1e-12 / 2 if least is None else least
+    order = []
+    for start, stop, code in segments:
+        if stop - start >= least and (not order or order[-1] != code):
+            order.append(code)
+    return order
+
+
+def check_order(segments, codes):
+    """Raises unless the flops took every code of the run once, in order: no load lost, merged or repeated."""
+    order = code_order(segments)
+    if order != list(codes):
+        first = next((k for k, (a, b) in enumerate(zip(order, codes)) if a != b), min(len(order), len(codes)))
+        held = order[first] if first < len(order) else "nothing"
+        wanted = codes[first] if first < len(codes) else "nothing"
+        raise LineError(f"the flops held {len(order)} codes against {len(codes)} loaded; "
+                        f"code {first} held {held} where {wanted} was loaded")
 
 
 def code_delays(segments, taps_rises, out_rises, begin=0.0, settle=None):

@@ -120,6 +120,42 @@ def test_fine_sequence_covers_every_transition_and_the_carry():
     assert carry in codes
 
 
+def order_segments(codes, glitch=None):
+    """Segments of 3 periods a code, with a 10 ps glitch code between the first two when given."""
+    period = line.PERIOD_PS * PS
+    segments, time = [], 0.0
+    for k, code in enumerate(codes):
+        segments.append((time, time + 3 * period, code))
+        time += 3 * period
+        if k == 0 and glitch is not None:
+            segments.append((time, time + 10 * PS, glitch))
+            time += 10 * PS
+    return segments
+
+
+def test_code_order_merges_repeats_and_drops_glitches():
+    codes = [Code(1, 7, 7), Code(1, 7, 8), Code(1, 7, 9)]
+    segments = order_segments(codes, glitch=Code(1, 7, 15))
+    segments.insert(1, (segments[0][1], segments[0][1] + 200 * PS, Code(1, 7, 7)))
+    assert line.code_order(segments) == codes
+    line.check_order(segments, codes)
+
+
+@pytest.mark.parametrize("held", [
+    [Code(0, 4, 0), Code(0, 6, 0)],                  # a lost load
+    [Code(0, 5, 0), Code(0, 4, 0), Code(0, 6, 0)],   # two loads swapped
+    [Code(0, 4, 0), Code(0, 5, 0), Code(0, 6, 0), Code(0, 7, 0)],
+])
+def test_check_order_rejects_a_lost_swapped_or_extra_code(held):
+    with pytest.raises(line.LineError, match="the flops held"):
+        line.check_order(order_segments(held), [Code(0, 4, 0), Code(0, 5, 0), Code(0, 6, 0)])
+
+
+def test_check_order_rejects_an_empty_run():
+    with pytest.raises(line.LineError, match="held 0 codes"):
+        line.check_order([], [Code(0, 4, 0)])
+
+
 @pytest.mark.parametrize("pair", [(Code(0, 3, 0), Code(0, 5, 0)), (Code(0, 2, 0), Code(1, 2, 0)),
                                   (Code(0, 0, 3), Code(1, 0, 3))])
 def test_check_steps_rejects_illegal_changes(pair):
@@ -557,7 +593,7 @@ def test_step_deck_needs_the_corner_header(monkeypatch):
 
 def test_retime_deck_probes_the_latched_selects_and_pair_inputs(tmp_path, monkeypatch):
     corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf"])
-    deck, _, _ = line.retime_deck([Code(0, 3, 0), Code(0, 4, 0)], "run.dat", "latches")
+    deck, _, _ = line.retime_deck([Code(0, 3, 0), Code(0, 4, 0)], "run.dat", "latches", 0.7)
     written = next(row for row in deck.splitlines() if row.startswith("wrdata")).split()[2:]
     for level, count in enumerate(line.PAIR_COUNTS):
         for pair in range(count):
@@ -565,12 +601,38 @@ def test_retime_deck_probes_the_latched_selects_and_pair_inputs(tmp_path, monkey
                 assert f"v({net})" in written
 
 
-def test_runs_start_at_the_code_that_loads_every_select_latch():
-    assert line.coarse_sequence(0)[:4] == [Code(0, 3, 0), Code(0, 2, 0), Code(0, 1, 0), Code(0, 0, 0)]
+def test_retime_deck_changes_each_code_between_two_gate_pulses(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf"])
+    codes = [Code(0, 7, 0), Code(0, 7, 1), Code(0, 7, 0)]
+    deck, toggles, stop = line.retime_deck(codes, "run.dat", "lag", 0.7)
+    assert len(toggles) == 2
+    assert toggles[1] - toggles[0] == pytest.approx(line.LOAD_CYCLES * line.PERIOD_PS)
+    source = next(row for row in deck.splitlines() if row.startswith("Vf0 "))
+    lag = line.CODE_LAG_CYCLES * line.PERIOD_PS
+    assert f"{toggles[0] + lag:g}p 0 " in source and f"{toggles[1] + lag:g}p {{vdd}} " in source
+    # the previous pulse ends 3.5 cycles after its toggle, the next starts 2 cycles after its own
+    assert line.LOAD_CYCLES * line.PERIOD_PS + lag > 3.5 * line.PERIOD_PS + line.CODE_EDGE_PS
+    assert lag + line.CODE_EDGE_PS < 2 * line.PERIOD_PS
+
+
+def test_runs_start_at_their_first_code():
+    assert line.coarse_sequence(0)[:3] == [Code(0, 0, 0), Code(0, 1, 0), Code(0, 2, 0)]
     fine = line.fine_sequence(2)
-    assert [code.coarse for code in fine[:5]] == [3, 4, 5, 6, 7]
-    assert fine[4] == Code(2, line.CARRY_COARSE, 0)
-    assert [code.coarse for code in line.fine_sequence(1, coarse=1)[:3]] == [3, 2, 1]
+    assert fine[:2] == [Code(2, line.CARRY_COARSE, 0), Code(2, line.CARRY_COARSE, 1)]
+    assert line.fine_sequence(1, coarse=1)[0] == Code(1, 1, 0)
+
+
+def test_retime_deck_starts_the_flops_and_latches_at_the_first_code(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf"])
+    deck, _, _ = line.retime_deck([Code(2, 7, 5), Code(2, 7, 6)], "run.dat", "start", 0.7)
+    states = " ".join(row for row in deck.splitlines() if row.startswith(".ic"))
+    # coarse 7 is Gray 0100: level 2 selects high, the others low
+    assert "v(xmux.s2_0)=0.7" in states and "v(xmux.s2b_1)=0" in states
+    assert "v(xmux.s0_3)=0 " in states and "v(xmux.s3b_0)=0.7" in states
+    # band 2 and fine 5 in the code flops
+    assert "v(xretime.x_b1)=0.7" in states and "v(xretime.x_b0)=0 " in states
+    assert "v(xretime.x_f0)=0.7" in states and "v(xretime.x_f1)=0 " in states
+    assert "v(xretime.xb_f2)=0" in states and "v(xretime.x_s2)=0.7" in states
 
 
 # -----------------------------------------------------------------------------

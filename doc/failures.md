@@ -505,3 +505,17 @@ that first whole count (2.16 ns against 6.46 ns), so the initial condition saves
 pulses that end before the run's stop, so the last cycle of the average had no reference edge at 13.9 ns and read
 697.97 uW against 703.41 uW in each settled cycle, which pulled the figure down to 702.05 uW. The source now runs
 past the stop, and the two halves of the average must agree within 0.1 %.
+
+**Line bench over its CPU budget.** The line bench took 1680 s of CPU at tt in the sign-off run of 6a2cec3 against
+its 1200 s, nearly all of it in the coarse and fine code runs. Those runs walked from coarse 3 to their first code
+(three loads in the coarse run and four in the fine run), so that every select latch had loaded, and spaced the loads
+3.8 clock cycles apart with each code changing 20 ps after its own toggle. A first attempt to load a code every two
+clock edges, timed from the step runs, could not pair the output edges with their mux inputs where the mux delay
+exceeded half a period, and was not kept. Each code run now starts at its first code with the code flops and select
+latches set by initial condition, as the power bench and the whole-transistor run start, which took the tt bench to
+1491 s in a single-corner run beside that sign-off run. The flops' gate pulse for a load starts two to three clock
+cycles after its toggle and ends half a cycle later, so the loads now come 3.2 cycles apart, and each code changes
+1.1 cycles after its toggle, between the previous pulse and its own. In single-corner runs at tt, ss and ff side by
+side this gave 1177, 1192 and 1280 s, with every figure within 0.01 ps or 0.01 points of the sign-off run except the
+ss select margin (13.33 ps against 13.83 ps). A check now fails a code run unless the flops held every loaded code
+once and in order.
