@@ -42,8 +42,9 @@ CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 # be steady from two cycles to three and a half after its toggle. In the code
 # runs the loads come LOAD_CYCLES apart, so the previous pulse has ended
 # 0.3 cycles after a toggle, and each code reaches the flops' inputs
-# CODE_LAG_CYCLES after its toggle, between that end and its own pulse. Every
-# code then holds three or four line clocks, one or two of them clean.
+# CODE_LAG_CYCLES after its toggle, between that end and its own pulse. A code
+# holds about two and a half to four and a half line clocks, and a code with
+# no clean edge fails the run.
 RETIME_CYCLES    = 3.8       # clock cycles that the power-up run's one load waits out
 LOAD_CYCLES      = 3.2       # clock cycles between loads in the code runs
 CODE_LAG_CYCLES  = 1.1       # a code's change after its toggle: 0.8 cycles from either pulse

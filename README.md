@@ -132,7 +132,8 @@ arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit e0a060d (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every failing row listed in `signoff/pending`, in 53.0 minutes on 8 cores. The commits after e0a060d
+run of commit 779519a (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every
+failing row listed in `signoff/pending`, in 50.1 minutes on 8 cores. The commits after 779519a
 change only this datasheet, its plots, the failure notes and the reasons written in `signoff/pending`.
 
 ### 3.1 Rows
@@ -142,19 +143,19 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 332.0 | 354.7 | 360.7 | line, schematic, band of the band rule (1, 0, 3) |
-| Fine range over the largest coarse step | >= 1.2 | 1.286 | 1.240 | 1.253 | line, schematic |
-| Largest fine step | <= 2.0 ps at ss | 2.02 (not judged) | 1.92 | 2.34 (not judged) | line, schematic |
+| Line range | >= 280 ps | 332.1 | 354.8 | 360.7 | line, schematic, band of the band rule (1, 0, 3) |
+| Fine range over the largest coarse step | >= 1.2 | 1.286 | 1.241 | 1.253 | line, schematic |
+| Largest fine step | <= 2.0 ps at ss | 2.02 (not judged) | 1.92 | 2.35 (not judged) | line, schematic |
 | Narrowest pulse during a code change | >= 35 % | 41.02 | 35.97 | 41.48 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
-| Latched select-edge margin in its pair's window (own row) | >= 0 ps | 20.2 | 13.8 | 13.5 | line, schematic, power-up run included |
+| Latched select-edge margin in its pair's window (own row) | >= 0 ps | 20.2 | 13.3 | 13.5 | line, schematic, power-up run included |
 | Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
 | Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
 | Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 0.34 | 0.88 | 1.31 | loop, whole-transistor run, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
+| Static phase error at the judged leaf | <= 3.0 ps | 0.36 | 0.93 | 1.02 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
 | Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.53 | 1.89 | 1.91 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
-| Power, replica tree excluded | <= 1000 uW at tt | 702.1 | | | power, schematic, lock codes of band 1 |
+| Power, replica tree excluded | <= 1000 uW at tt | 703.4 | | | power, schematic, lock codes of band 1 |
 | Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
 | Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.184 | model, worst of 8 (section 3.5) |
 | Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (4) | model, 64 initial phases (section 3.5) |
@@ -200,19 +201,25 @@ flops as stand-ins in the settling run and nothing behavioural but the logic in 
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
-| Band and start codes | 1, coarse 5, fine 12 | 0, coarse 11, fine 15 | 2, coarse 10, fine 9 | settling |
-| Feedback from the reference at the start | -124.63 ps | +124.29 ps | -124.46 ps | settling |
-| Lock declared after en | 74 pairs | 68 pairs | 61 pairs | settling |
+| Ambiguous point, feedback delay at the pins | 129.75 +- 1.00 ps | 132.00 +- 1.00 ps | 128.24 +- 0.99 ps | ambiguous-point fit |
+| Band and start codes | 1, coarse 5, fine 14 | 0, coarse 12, fine 8 | 2, coarse 10, fine 10 | settling |
+| Start probe against the fit | -0.56 ps | -0.84 ps | -0.23 ps | start probe |
+| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.47 against 1.00 ps | 0.72 against 1.00 ps | 0.88 against 0.99 ps | settling |
+| Lock declared after en | 75 pairs | 67 pairs | 61 pairs | settling |
 | Final codes, first period | coarse 12, fine 3, yes | coarse 6, fine 8, yes | coarse 3, fine 10, yes | settling |
 | Stand-in line in the run against the transistor fit | 397.39 against 397.24 ps | 357.14 against 356.69 ps | 177.12 against 177.00 ps | settling |
-| Arbiter decisions the logic missed | 0 of 156 | 0 of 144 | 0 of 130 | settling |
-| Settled error at the judged leaf | +0.35 ps | +1.01 ps | +1.02 ps | settling |
+| Stand-in divider's win edge against the transistor fit | 59.25 against 59.09 ps | 83.32 against 82.87 ps | 42.61 against 42.55 ps | settling |
+| Arbiter decisions the logic missed | 0 of 158 | 0 of 142 | 0 of 130 | settling |
+| Mean at the judged leaf over the lock qualification | +0.25 ps | +0.90 ps | +0.82 ps | settling |
 | Code dither, deterministic | 1.53 ps | 1.89 ps | 1.91 ps | settling |
-| Divider count of 8 | pass | pass | pass | whole-transistor |
+| Start codes, one fine code off the settled code | coarse 12, fine 4 | coarse 6, fine 9 | coarse 3, fine 9 | whole-transistor |
+| Divider count of 8, locked high and lol low throughout | pass | pass | pass | whole-transistor |
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
-| Filter updates, judged beyond 1 ps and of the wrong sign | 2, 1 judged, 0 wrong | 2, 1 judged, 0 wrong | 2, 1 judged, 0 wrong | whole-transistor |
-| Static phase error at the judged leaf | +0.34 ps | +0.88 ps | +1.31 ps | whole-transistor |
-| CPU: fits, settling, whole-transistor | 511, 1720, 784 s | 514, 1478, 870 s | 668, 1671, 910 s | |
+| Filter updates, judged beyond 1 ps of the settled balance, their signs | 4, 2 judged, - -, both correcting | 4, 2 judged, - -, both correcting | 4, 2 judged, + +, both correcting | whole-transistor |
+| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.11 ps over 2 codes | +0.03 ps over 1 code | +0.21 ps over 1 code | both |
+| Leaf at the last code against the settled mean, limit one fine step | +1.03 against 1.81 ps | +1.14 against 1.87 ps | -0.63 against 1.60 ps | both |
+| Static phase error, settled mean corrected by the bias | +0.36 ps | +0.93 ps | +1.02 ps | both |
+| CPU: fits and start probe, settling, whole-transistor | 610, 1563, 712 s | 617, 1312, 703 s | 734, 1511, 841 s | |
 
 At ff the loop bench keeps band 2 with a half-period count of 7, because band 2's step lies at the band rule's
 boundary there (ff_band_boundary).
@@ -221,20 +228,20 @@ The loop bench runs nominal devices, so its static phase error leaves out what m
 that dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the
 detector's dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture
 section 4 gives the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The
-next table sets the nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of e0a060d, schematic; the fine step is the loop fit's).
+next table sets the nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of 779519a, schematic; the fine step is the loop fit's).
 
 | Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
 |---|---|---|---|---|---|---|
-| tt_0p70V_25C | 0.34 ps | 1.64 ps | 1.19 + 0.91 = 2.10 ps | 2.10 ps | 2.90 ps | 3.0 ps |
-| ss_0p665V_125C | 0.88 ps | **2.41 ps** | 1.65 + 0.94 = **2.59 ps** | **2.59 ps** | **3.39 ps** | 3.0 ps |
-| ff_0p735V_m40C | 1.31 ps | 0.90 ps | 0.76 + 0.80 = 1.56 ps | 1.56 ps | 2.36 ps | 3.0 ps |
+| tt_0p70V_25C | 0.36 ps | 1.64 ps | 1.19 + 0.91 = 2.10 ps | 2.10 ps | 2.90 ps | 3.0 ps |
+| ss_0p665V_125C | 0.93 ps | **2.41 ps** | 1.65 + 0.94 = **2.59 ps** | **2.59 ps** | **3.39 ps** | 3.0 ps |
+| ff_0p735V_m40C | 1.02 ps | 0.90 ps | 0.76 + 0.80 = 1.56 ps | 1.56 ps | 2.36 ps | 3.0 ps |
 
 At ss both detector terms exceed the 2.2 ps share, because the interchanged offset itself (1.65 ps, pending as
 stdc_offset) is the uncancelled mismatch ahead of the swap that the front of architecture section 1.1 is to remove. A
 mismatched chip's static error is therefore not shown within 3.0 ps at ss, although every nominal loop meets it.
 
-At every corner the whole-transistor run's error and the settling run's settled error agree within one fine step
-(1.81, 1.87 and 1.60 ps). The adc bridge that feeds a stand-in fires at ngspice's first time point past its
+At every corner the whole-transistor run's leaf at its last code and the settling run's settled mean agree within
+one fine step (1.03, 1.14 and 0.63 ps apart, against 1.81, 1.87 and 1.60 ps), which the bench checks. The adc bridge that feeds a stand-in fires at ngspice's first time point past its
 threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt (sign-off run of da272a4) and
 0.10 ps at ss (single-corner run of 25c8886), which put the stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of
 the line input that rises along a steep curve, so that ngspice steps finely across it; the bench measures its wait
@@ -244,12 +251,12 @@ plain bridge, and the detector reads only rising edges.
 The Icarus shim of d_cosim reports every analog time point that ngspice rejects after the logic has run to it
 ("time reversal in Icarus Shim VPI"). The logic keeps its time and the run goes on, so an input edge after such a
 point reaches the logic up to the step back late. The runs keep steps back of up to 1 ps as a note with their count
-and size and are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit uses
-trtol=1 and reltol=1e-4, because with the default tolerances it lost its time step at ff on the code flops' load
-toggle. The settling run uses the default tolerances, with a small filter on the swap bridge's output where it once
-lost its time step (failure notes, section 10).
+and size and are void on a longer one, and the arbiter comparison shows that no decision was lost. The front fit and
+the settling run use trtol=1 and reltol=1e-4. With the default tolerances the front fit lost its time step at ff on
+the code flops' load toggle, and the ff settling run's window bridge stopped following the divider stand-in 109 ns
+in, which the stand-in divider check caught (failure notes, section 10).
 
-The plot shows the tt settling run of the sign-off run of e0a060d (schematic, with the line, divider and code flops as
+The plot shows the tt settling run of the sign-off run of 779519a (schematic, with the line, divider and code flops as
 stand-ins), read from its recorded waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from
 the line bench of the same run.
 
@@ -258,15 +265,21 @@ the line bench of the same run.
 ### 3.3 Line
 
 The line bench steps through every adjacent coarse and fine code, the carries and the band change at code 0 in the
-band that the band rule selects, on transistors loaded by the tree. The table gives the coarse step of each band.
+band that the band rule selects, on transistors loaded by the tree. Its coarse run walks up and down through every
+tap from code 0, and its fine run up and down through every fine code at coarse 7 with a carry and its return. Each
+run starts at its first code with the code flops and every select latch set by initial condition to what a walk of
+one step a load leaves there. Loads come 3.2 line clocks apart, and each code reaches the flops 1.1 clocks after its
+load toggle, after the previous code's gate pulse has ended (at most 3.5 clocks after its toggle) and before its own
+begins (at least 2 clocks after its toggle). A code run fails unless the flops held every loaded code once and in
+order. The table gives the coarse step of each band.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band kept | Coarse step range in the kept band | Fine range |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 15.25 | 20.17 | 26.31 | 33.09 | 1 | 19.58 to 21.13 | 27.18 |
-| ss_0p665V_125C | 21.67 | 29.43 | 39.02 | 48.77 | 0 | 20.99 to 22.58 | 28.00 |
-| ff_0p735V_m40C | 10.91 | 14.03 | 17.80 | 21.97 | 3 | 21.23 to 23.12 | 28.98 |
+| tt_0p70V_25C | 15.25 | 20.17 | 26.31 | 33.09 | 1 | 19.61 to 21.15 | 27.21 |
+| ss_0p665V_125C | 21.67 | 29.43 | 39.02 | 48.77 | 0 | 21.03 to 22.57 | 28.00 |
+| ff_0p735V_m40C | 10.91 | 14.03 | 17.80 | 21.97 | 3 | 21.20 to 23.12 | 28.98 |
 
-All figures are in ps, from the line bench of the sign-off run of e0a060d (schematic). The select complements of the
+All figures are in ps, from the line bench of the sign-off run of 779519a (schematic). The select complements of the
 tap mux are as strong as the code flops' drivers, so the largest coarse step stays within 5 % of the mean in bands 0
 and 1, and the fine range over it meets its row at every corner. At ff band 2's step now lies 0.06 ps below the band
 rule's boundary of half a period over seven, so the line bench keeps band 3 there, while the loop bench's probe
@@ -278,11 +291,11 @@ its stage inside that pair's own window at every corner, which no fixed delay fr
 the mux and the retime path scale about 1.9 times from ff to ss against a fixed window. The code flops' clock lands
 just after the windows close, so each new code waits for the next window, and each select bit has its own clock, one
 mux level later than the bit below. The line bench judges the latched select edge of every coarse change at the pair
-on its path against that pair's window. The margins are 20.2 ps at tt, 13.8 ps at ss and 13.5 ps at ff, and the
+on its path against that pair's window. The margins are 20.2 ps at tt, 13.3 ps at ss and 13.5 ps at ff, and the
 narrowest pulses are 41.02, 35.97 and 41.48 % of the period. At ss that is 2.5 points below the 38.46 % of the
 sign-off run of f6afd23, before the line gate and the code flops' reset. The narrowest pulse there is a low phase of
-89.9 ps during the walk down from coarse 3 (coarse run, 2.79 and 31.29 ns), about 16 ps shorter than one coarse step
-alone would make it. The cause was not isolated, and the margin of 0.97 points is the first to watch with doubled
+89.9 ps after the change from coarse 3 to 2 (coarse run, 23.54 ns), about 16 ps shorter than one coarse step alone
+would make it. The cause was not isolated, and the margin of 0.97 points is the first to watch with doubled
 wires.
 
 A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, so a
@@ -298,13 +311,13 @@ initial condition), with en low. rst_n is released, en rises, one load moves the
 for three periods and rises again. Every pulse and select edge from en's rise counts in the min_pulse and
 select_edges rows, and the run fails if a latch is wrong when en rises, if a code flop is clocked before the first
 load, or if the first edges after en's rise or its return lie more than half a band-0 step from their code's delay.
-The table gives its figures (line bench power-up run, schematic, nominal devices, sign-off run of e0a060d).
+The table gives its figures (line bench power-up run, schematic, nominal devices, sign-off run of 779519a).
 
 | Corner | Narrowest pulse | Select margin | First edges off | Edges after en's return off | CPU |
 |---|---|---|---|---|---|
-| tt_0p70V_25C | 48.59 % | 20.2 ps | 2.36 ps | 2.59 ps | 121 s |
-| ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 117 s |
-| ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 130 s |
+| tt_0p70V_25C | 48.59 % | 20.2 ps | 2.36 ps | 2.59 ps | 108 s |
+| ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 109 s |
+| ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 114 s |
 
 The largest fine step is
 above 2.0 ps at tt, where band 1 loads each fine unit more than band 0 does at ss. The specification judges that row
@@ -324,9 +337,9 @@ pair runs and 2 more while the offset's bracket straddles 1.0 ps. The table give
 
 | Corner | Interchanged offset | One orientation | Widest dead band | Rest | sigma_T | Ambiguous point | Detector power | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1.19 ps (seed 7) | 2.93 ps | 1.96 ps | 1.64 ps | 2.63 ps | 126.5 ps | 49.6 uW | 965 s |
-| ss_0p665V_125C | 1.65 ps (seed 17) | 7.29 ps | 2.56 ps | 2.41 ps (seed 17) | 3.88 ps | 126.5 ps | 44.9 uW | 888 s |
-| ff_0p735V_m40C | 0.76 ps | 1.70 ps | 1.50 ps | 0.90 ps | 1.52 ps | 126.5 ps | 56.4 uW | 908 s |
+| tt_0p70V_25C | 1.19 ps (seed 7) | 2.93 ps | 1.96 ps | 1.64 ps | 2.63 ps | 126.5 ps | 49.6 uW | 913 s |
+| ss_0p665V_125C | 1.65 ps (seed 17) | 7.29 ps | 2.56 ps | 2.41 ps (seed 17) | 3.88 ps | 126.5 ps | 44.9 uW | 841 s |
+| ff_0p735V_m40C | 0.76 ps | 1.70 ps | 1.50 ps | 0.90 ps | 1.52 ps | 126.5 ps | 56.4 uW | 853 s |
 
 Every figure over the seeds is judged at the far end of its bracket: the offset of a seed is its centre's magnitude
 plus its half-width, the dead band runs from the lower edge's low end to the upper edge's high end, and a seed's rest
@@ -353,7 +366,7 @@ cancels it, with the switch on the pins, waits until the rest of the specificati
 
 The model bench measures the line's tap and fine delays, the detector from 3 mismatch seeds and the divider's delays
 at its corner, fits the phase-domain model and runs it. No parameter is typed in. The table gives the fitted
-parameters (sign-off run of e0a060d).
+parameters (sign-off run of 779519a).
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
@@ -364,7 +377,7 @@ parameters (sign-off run of e0a060d).
 | clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
 | Loop gain per update, largest over the bands kept | 0.039 | 0.035 | 0.057 |
 | 20 ps step settled within 3 ps of the loop's rest (us) | 0.170 | 0.150 | 0.142 |
-| CPU | 733 s | 670 s | 752 s |
+| CPU | 687 s | 629 s | 708 s |
 
 The detector keeps the erf transfer of the stochastic TDC, with sigma_T as the spread around each threshold, and
 adds the split between the two orientations that its own seeds measure. Orientation 0's thresholds sit half the
@@ -417,45 +430,64 @@ power-up. The table gives its figures.
 | ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
 | ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 702.1 uW at the lock codes of band 1 (power bench of the sign-off run of e0a060d), 34.6 uW
+The power row at tt totals 703.4 uW at the lock codes of band 1 (power bench of the sign-off run of 779519a), 35.9 uW
 more than in the sign-off run of f6afd23. The edge gate's and the interchange's strong devices add 12.3 uW (stdc
-bench, 37.3 to 49.6 uW), and the two line gates and the code flops' reset devices the rest. Receivers and clock
-buffers take 71.8 uW against their 50 uW budget, because of the wide drive stages and pass gates that the offset asks
-for (stdc bench).
+bench, 37.3 to 49.6 uW), and the two line gates and the code flops' reset devices the rest. The power bench starts
+the code flops and select latches at the lock codes by initial condition, averages two settled cycles and fails
+unless their halves agree within 0.1 %; the 702.1 uW of the sign-off run of e0a060d read a last cycle without its
+reference edge (failure notes, section 10). Receivers and clock buffers take 71.8 uW against their 50 uW budget,
+because of the wide drive stages and pass gates that the offset asks for (stdc bench).
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run of e0a060d, where all bench
+The table gives the ngspice CPU time of each bench at each corner in the sign-off run of 779519a, where all bench
 runs start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. Each run's CPU
-time is read from that process's own resource usage. This machine ran the unchanged div bench in 0.63 times the CPU
-of the sign-off run of f6afd23 (228 s against 364 s at tt), so figures of the two runs compare only through that
+time is read from that process's own resource usage. This machine ran the unchanged div bench in 0.60 times the CPU
+of the sign-off run of f6afd23 (220 s against 364 s at tt), so figures of the two runs compare only through that
 ratio.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|
-| line, power-up run included | 1684 s | 1686 s | 1770 s | 1200 s, and 240 s for the power-up run |
-| line, power-up run alone | 121 s | 117 s | 130 s | 240 s |
-| stdc | 965 s | 888 s | 908 s | 1500 s |
-| loop: fits, settling, whole-transistor | 511, 1720, 784 s | 514, 1478, 870 s | 668, 1671, 910 s | 3600 s in all |
-| model | 733 s | 670 s | 752 s | 600 s |
-| div | 228 s | 222 s | 247 s | 360 s |
-| power | 553 s | | | 420 s |
+| line, power-up run included | **1311 s** | **1315 s** | **1395 s** | 1200 s, and 240 s for the power-up run |
+| line, power-up run alone | 108 s | 109 s | 114 s | 240 s |
+| stdc | 913 s | 841 s | 853 s | 1500 s |
+| loop: fits and start probe, settling, whole-transistor | 610, 1563, 712 s | 617, 1312, 703 s | 734, 1511, 841 s | |
+| loop in all | 2886 s | 2632 s | 3086 s | 3600 s |
+| model | **687 s** | **629 s** | **708 s** | 600 s |
+| div | 220 s | 204 s | 228 s | 360 s |
+| power | 289 s | | | 420 s |
 | logic | under 1 minute, no corner | | | 180 s |
 
-The whole `.ci/run` took 53.0 minutes (3177 s) on 8 cores (`nproc` 8) on commit e0a060d, against the 90 minutes that
-the phase detector and power-up work must keep and the 80-minute target. A single-corner loop run at ff shared the
-machine for the first 43 minutes of it, one or two ngspice processes beside CI's. The loop bench at ff, the longest
-chain, ended last. The line bench (pending line_cpu), the power bench and the model bench (model_cpu) are above their
-budgets. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners
-alone needs about 152 CPU minutes of BSIM-CMG transient on this machine, and the line bench another 28 to 30 minutes a
-corner.
+The levers of architecture section 5 and their measured savings are these, each with the runs that measured it.
+
+| Lever | Bench | Measured saving | Runs |
+|---|---|---|---|
+| Each line fit window sized from its band's probe | loop | the two fit halves 233 s to 170 s at tt | single-corner runs of the work that became 56f01e3 |
+| en's count and synchroniser deposited, whole-transistor run | loop | en at 2.16 ns against 6.46 ns, the run 784 s to 654 s at tt | single-corner runs of the same work |
+| The same in the settling run | loop | en at about 2.4 ns against 20.5 ns, about 18 ns of the run's 320 ns | single-corner runs of the same work |
+| Default tolerances in the settling run, with the swap bridge's time step cured locally | loop | 1578 s to 1350 s at tt, not kept: at ff the window bridge stopped following the divider stand-in 109 ns in | hand rerun of the tt settling deck; ff run of 56f01e3 |
+| The divider started in a legal state by initial condition | loop | none: the supply ramp overwrites its dynamic nodes, and en already rises at its first whole count | hand rerun of the tt whole-transistor deck |
+| Code flops and select latches started by initial condition, two settled cycles averaged | power | 483 s to 238 to 286 s at tt | single-corner runs of the work that became d2f1981 |
+| Code runs started at their first code by initial condition | line | 1680 s to 1491 s at tt | sign-off run of 6a2cec3 and a single-corner run beside it |
+| Loads 3.2 line clocks apart, each code between two gate pulses | line | 1491 s to 1177 s at tt (1192 s at ss, 1280 s at ff) | single-corner runs at the three corners side by side |
+
+With both levers the line bench ends 21 to 22 % below the sign-off run of 6a2cec3 (1680, 1659 and 1781 s), and
+still above its budget (line_cpu). The loop bench is within its 60 minutes at every corner on this machine, 73 to 85
+minutes on the scale of the sign-off run of f6afd23, and the step run is still to come beside it (loop_cpu).
+
+The whole `.ci/run` took 50.1 minutes (3004 s) on 8 cores (`nproc` 8) on commit 779519a, with nothing else running
+on the machine, against the 80-minute target. The loop bench at ff, the longest chain, ended last, 49 minutes after
+the benches started. On the scale of the sign-off run of f6afd23 the run would take about 83 minutes. The power
+bench is within its budget; the line bench (line_cpu) and the model bench (model_cpu) are above theirs. The
+specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners alone needs
+about 143 CPU minutes of BSIM-CMG transient on this machine, with its longest chain at 49 minutes of wall time.
 
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the model agreement after a 20 ps step and the flow
 rows, and the own row detector_rest is missed at ss. Beside them stand the CPU budgets of the line, loop and model
-benches and of CI, sigma_T at ff, the receivers' power, the fine step at tt, the stand-ins' own d_cosim instance and
+benches, CI's 30-minute aim, sigma_T at ff, the receivers' power, the fine step at tt, the stand-ins' own d_cosim instance and
 the band boundary at ff.
 
 ## 5. Design rules
@@ -484,7 +516,7 @@ Mismatch runs put delvtrand on every device, with a sigma of 20 mV x sqrt(2 / nf
 The reference must reach its receiver with the edge of a tree leaf, because the receivers sit ahead of the
 interchange and their delay depends on the input edge. The benches drive the reference pin through a copy of the tree
 replica (loop bench) or through a tree unit and a leaf from a 15 ps source edge (stdc bench). The 20 to 80 % edge at the receiver input is then 16.1 ps at tt_0p70V_25C, 26.2 ps at ss_0p665V_125C and 10.6 ps at
-ff_0p735V_m40C (stdc bench of the sign-off run of e0a060d, schematic).
+ff_0p735V_m40C (stdc bench of the sign-off run of 779519a, schematic).
 
 ## 6. Tools and set-up
 

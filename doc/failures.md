@@ -516,6 +516,8 @@ latches set by initial condition, as the power bench and the whole-transistor ru
 1491 s in a single-corner run beside that sign-off run. The flops' gate pulse for a load starts two to three clock
 cycles after its toggle and ends half a cycle later, so the loads now come 3.2 cycles apart, and each code changes
 1.1 cycles after its toggle, between the previous pulse and its own. In single-corner runs at tt, ss and ff side by
-side this gave 1177, 1192 and 1280 s, with every figure within 0.01 ps or 0.01 points of the sign-off run except the
-ss select margin (13.33 ps against 13.83 ps). A check now fails a code run unless the flops held every loaded code
-once and in order.
+side this gave 1177, 1192 and 1280 s, and 1311, 1315 and 1395 s in the sign-off run of 779519a, against 1680, 1659
+and 1781 s in that of 6a2cec3. Each code now holds 2.6 to 4.2 line clocks, and at ss a few codes have a single
+clean edge over both their visits, so the delays moved by up to 0.05 ps and the narrowest pulses by up to 0.01 points between the two sign-off runs, and the worst
+select margin at ss is now the change from coarse 2 to 1 at level 1 (13.33 ps against 13.83 ps). A check now fails a
+code run unless the flops held every loaded code once and in order. The bench stays above its 1200 s.
