@@ -134,7 +134,8 @@ Each figure names the bench, the corner and whether it comes from the schematic 
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
 run of commit 779519a (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every
 failing row listed in `signoff/pending`, in 50.1 minutes on 8 cores. The commits after 779519a
-change only this datasheet, its plots, the failure notes and the reasons written in `signoff/pending`.
+change only this datasheet, its plots, the failure notes, the reasons written in `signoff/pending` and one comment in
+the line bench's code.
 
 ### 3.1 Rows
 
@@ -475,12 +476,16 @@ With both levers the line bench ends 21 to 22 % below the sign-off run of 6a2cec
 still above its budget (line_cpu). The loop bench is within its 60 minutes at every corner on this machine, 73 to 85
 minutes on the scale of the sign-off run of f6afd23, and the step run is still to come beside it (loop_cpu).
 
-The whole `.ci/run` took 50.1 minutes (3004 s) on 8 cores (`nproc` 8) on commit 779519a, with nothing else running
-on the machine, against the 80-minute target. The loop bench at ff, the longest chain, ended last, 49 minutes after
-the benches started. On the scale of the sign-off run of f6afd23 the run would take about 83 minutes. The power
-bench is within its budget; the line bench (line_cpu) and the model bench (model_cpu) are above theirs. The
-specification aims CI at 30 minutes. That aim is not met, because the two-run loop at three corners alone needs
-about 143 CPU minutes of BSIM-CMG transient on this machine, with its longest chain at 49 minutes of wall time.
+The whole `.ci/run` took 50.1 minutes (3004 s) on 8 cores (`nproc` 8) on commit 779519a, with nothing else running on
+the machine, against the 80-minute target. The loop bench at ff, the longest chain, ended last, 49 minutes after the
+benches started. On the scale of the sign-off run of f6afd23 the run would take about 83 minutes. The sign-off run of
+0d42c17, which differs from 779519a only in the datasheet and a comment, took 43.1 minutes (2586 s) on the same
+machine with the same figures, every bench's CPU 10 to 16 % lower (line 1109, 1102 and 1175 s; loop 2552, 2301 and
+2676 s in all; model 592, 546 and 609 s), the loop bench at ff again ending last, 42 minutes after the benches
+started. The table above keeps the slower run. The power bench is within its budget; the line bench (line_cpu) and the
+model bench (model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met, because the
+two-run loop at three corners alone needs about 143 CPU minutes of BSIM-CMG transient on this machine, with its
+longest chain at 49 minutes of wall time.
 
 ## 4. Open items
 
