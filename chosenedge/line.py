@@ -47,7 +47,7 @@ CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 # no clean edge fails the run.
 RETIME_CYCLES    = 3.8       # clock cycles that the power-up run's one load waits out
 LOAD_CYCLES      = 3.2       # clock cycles between loads in the code runs
-CODE_LAG_CYCLES  = 1.1       # a code's change after its toggle: 0.8 cycles from either pulse
+CODE_LAG_CYCLES  = 1.1       # a code's change after its toggle: 0.8 cycles after the last pulse, 0.9 before its own
 TABLE_CYCLES     = 2         # clock cycles per fine code in the delay table
 TABLE_PHASE_PS   = 150.0     # fine code changes this long after a line input edge
 

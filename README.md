@@ -12,9 +12,9 @@ schematic (no layout is drawn).
 
 The reference and the feedback pass identical receivers. Each receiver starts with a small pick-off stage whose input
 is part of a tree leaf's load. The reference's clock buffer feeds the divide-by-8 and, through a glitch-free gate on
-the divider's enable, the coarse line. The feedback's clock buffer drives an identical dummy load. The feedback is an ordinary leaf of one branch of the tree
-replica, and the static phase error is judged at an ordinary leaf of another branch, which carries an identical
-pick-off stage.
+the divider's enable, the coarse line. The feedback's clock buffer drives an identical dummy load. The feedback is an
+ordinary leaf of one branch of the tree replica, and the static phase error is judged at an ordinary leaf of another
+branch, which carries an identical pick-off stage.
 
 ```
  ref ── rx ─┬─ clkbuf ─┬─► line gate ─► coarse line ─► tap mux ─► fine line ─► out buffer ─► tree ─┬─ leaf (judged)
@@ -50,12 +50,12 @@ initial phases counts such starts and prints them beside `period_misses`.
 
 ### 2.2 Tracking
 
-The filter integrates E with a gain of n x 2^-10 fine codes a unit of E, so the loop gain per update stays at or
-below 0.08 in every band (0.025 to 0.077 over the corners, model bench). An acquisition gear steps the fine code by one a pair after 4 saturated pairs of one sign. In lock it
-acts only after a saturated one-sign run longer than twice one code step's pairs (2 x 1024 / (16 x n)), because plain
-dither holds E saturated for about one code step. Fine overflow and underflow move the coarse code by one and
-re-centre the fine code by 12 codes. Loss of lock is declared after 256 pairs of one sign or at either end of the code
-range. The sequencer then returns to code 1 and searches again.
+The filter integrates E with a gain of n x 2^-10 fine codes a unit of E, so the loop gain per update stays at or below
+0.08 in every band (0.025 to 0.077 over the corners, model bench). An acquisition gear steps the fine code by one a
+pair after 4 saturated pairs of one sign. In lock it acts only after a saturated one-sign run longer than twice one
+code step's pairs (2 x 1024 / (16 x n)), because plain dither holds E saturated for about one code step. Fine overflow
+and underflow move the coarse code by one and re-centre the fine code by 12 codes. Loss of lock is declared after 256
+pairs of one sign or at either end of the code range. The sequencer then returns to code 1 and searches again.
 
 ### 2.3 Loss of reference and enable
 
@@ -225,11 +225,12 @@ flops as stand-ins in the settling run and nothing behavioural but the logic in 
 At ff the loop bench keeps band 2 with a half-period count of 7, because band 2's step lies at the band rule's
 boundary there (ff_band_boundary).
 
-The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip
-that dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the
-detector's dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture
-section 4 gives the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The
-next table sets the nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of 779519a, schematic; the fine step is the loop fit's).
+The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip that
+dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the detector's
+dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture section 4 gives
+the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The next table sets the
+nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of 779519a,
+schematic; the fine step is the loop fit's).
 
 | Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
 |---|---|---|---|---|---|---|
@@ -241,13 +242,14 @@ At ss both detector terms exceed the 2.2 ps share, because the interchanged offs
 stdc_offset) is the uncancelled mismatch ahead of the swap that the front of architecture section 1.1 is to remove. A
 mismatched chip's static error is therefore not shown within 3.0 ps at ss, although every nominal loop meets it.
 
-At every corner the whole-transistor run's leaf at its last code and the settling run's settled mean agree within
-one fine step (1.03, 1.14 and 0.63 ps apart, against 1.81, 1.87 and 1.60 ps), which the bench checks. The adc bridge that feeds a stand-in fires at ngspice's first time point past its
-threshold, and at the settling run's 2 ps step that wait was a fixed 1.99 ps at tt (sign-off run of da272a4) and
-0.10 ps at ss (single-corner run of 25c8886), which put the stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of
-the line input that rises along a steep curve, so that ngspice steps finely across it; the bench measures its wait
-at the run's step and tolerances (0.13 ps, every corner) and takes it out of the tables. The falling edges keep the
-plain bridge, and the detector reads only rising edges.
+At every corner the whole-transistor run's leaf at its last code and the settling run's settled mean agree within one
+fine step (1.03, 1.14 and 0.63 ps apart, against 1.81, 1.87 and 1.60 ps), which the bench checks. The adc bridge that
+feeds a stand-in fires at ngspice's first time point past its threshold, and at the settling run's 2 ps step that wait
+was a fixed 1.99 ps at tt (sign-off run of da272a4) and 0.10 ps at ss (single-corner run of 25c8886), which put the
+stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of the
+line input that rises along a steep curve, so that ngspice steps finely across it; the bench measures its wait at the
+run's step and tolerances (0.13 ps, every corner) and takes it out of the tables. The falling edges keep the plain
+bridge, and the detector reads only rising edges.
 
 The Icarus shim of d_cosim reports every analog time point that ngspice rejects after the logic has run to it
 ("time reversal in Icarus Shim VPI"). The logic keeps its time and the run goes on, so an input edge after such a
@@ -466,7 +468,7 @@ The levers of architecture section 5 and their measured savings are these, each 
 | Each line fit window sized from its band's probe | loop | the two fit halves 233 s to 170 s at tt | single-corner runs of the work that became 56f01e3 |
 | en's count and synchroniser deposited, whole-transistor run | loop | en at 2.16 ns against 6.46 ns, the run 784 s to 654 s at tt | single-corner runs of the same work |
 | The same in the settling run | loop | en at about 2.4 ns against 20.5 ns, about 18 ns of the run's 320 ns | single-corner runs of the same work |
-| Default tolerances in the settling run, with the swap bridge's time step cured locally | loop | 1578 s to 1350 s at tt, not kept: at ff the window bridge stopped following the divider stand-in 109 ns in | hand rerun of the tt settling deck; ff run of 56f01e3 |
+| Default tolerances in the settling run | loop | 1578 s to 1350 s at tt, not kept: at ff the window bridge stopped following the divider stand-in 109 ns in | hand rerun of the tt settling deck; ff run of 56f01e3 |
 | The divider started in a legal state by initial condition | loop | none: the supply ramp overwrites its dynamic nodes, and en already rises at its first whole count | hand rerun of the tt whole-transistor deck |
 | Code flops and select latches started by initial condition, two settled cycles averaged | power | 483 s to 238 to 286 s at tt | single-corner runs of the work that became d2f1981 |
 | Code runs started at their first code by initial condition | line | 1680 s to 1491 s at tt | sign-off run of 6a2cec3 and a single-corner run beside it |
@@ -482,18 +484,19 @@ benches started. On the scale of the sign-off run of f6afd23 the run would take 
 0d42c17, which differs from 779519a only in the datasheet and a comment, took 43.1 minutes (2586 s) on the same
 machine with the same figures, every bench's CPU 10 to 16 % lower (line 1109, 1102 and 1175 s; loop 2552, 2301 and
 2676 s in all; model 592, 546 and 609 s), the loop bench at ff again ending last, 42 minutes after the benches
-started. The table above keeps the slower run. The power bench is within its budget; the line bench (line_cpu) and the
-model bench (model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met, because the
-two-run loop at three corners alone needs about 143 CPU minutes of BSIM-CMG transient on this machine, with its
-longest chain at 49 minutes of wall time.
+started. The final commit dea34ec, again only the datasheet and `signoff/pending`, took 46.9 minutes (2814 s) with the
+same figures. The table above keeps the slower run. The power bench is within its budget; the line bench (line_cpu)
+and the model bench (model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met,
+because the two-run loop at three corners alone needs about 143 CPU minutes of BSIM-CMG transient on this machine,
+with its longest chain at 49 minutes of wall time.
 
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the model agreement after a 20 ps step and the flow
 rows, and the own row detector_rest is missed at ss. Beside them stand the CPU budgets of the line, loop and model
-benches, CI's 30-minute aim, sigma_T at ff, the receivers' power, the fine step at tt, the stand-ins' own d_cosim instance and
-the band boundary at ff.
+benches, CI's 30-minute aim, sigma_T at ff, the receivers' power, the fine step at tt, the stand-ins' own d_cosim
+instance and the band boundary at ff.
 
 ## 5. Design rules
 
@@ -518,10 +521,11 @@ capacitance, so the rule errs towards slow edges and high power, and it is kept 
 Every local net carries 0.15 fF of wire, every ideal capacitor scales with kcap and every ideal resistor with kres.
 Mismatch runs put delvtrand on every device, with a sigma of 20 mV x sqrt(2 / nfin), at fixed seeds 1 to 20.
 
-The reference must reach its receiver with the edge of a tree leaf, because the receivers sit ahead of the
-interchange and their delay depends on the input edge. The benches drive the reference pin through a copy of the tree
-replica (loop bench) or through a tree unit and a leaf from a 15 ps source edge (stdc bench). The 20 to 80 % edge at the receiver input is then 16.1 ps at tt_0p70V_25C, 26.2 ps at ss_0p665V_125C and 10.6 ps at
-ff_0p735V_m40C (stdc bench of the sign-off run of 779519a, schematic).
+The reference must reach its receiver with the edge of a tree leaf, because the receivers sit ahead of the interchange
+and their delay depends on the input edge. The benches drive the reference pin through a copy of the tree replica
+(loop bench) or through a tree unit and a leaf from a 15 ps source edge (stdc bench). The 20 to 80 % edge at the
+receiver input is then 16.1 ps at tt_0p70V_25C, 26.2 ps at ss_0p665V_125C and 10.6 ps at ff_0p735V_m40C (stdc bench of
+the sign-off run of 779519a, schematic).
 
 ## 6. Tools and set-up
 

@@ -145,11 +145,11 @@ cause was not found. The supply now steps up in 1 ps and the deck runs with trto
 every corner. Its clock source also wrote edge times past 1 us with six significant digits, which moved those edges
 by up to 5 ps. Times are now written through one formatting helper with a test.
 
-**CPU time of side-by-side runs counted twice.** The ngspice runner took each run's CPU time from the bench
-process's child times before and after the run. Where runs go side by side in threads, as in the loop bench's fits
-and the line bench, a run's figure also held every other child that ended meanwhile, so the fits' total (929 s in a
-tt loop run of 2d65e2b) and the line bench's CPU counted some runs twice. The runner now reads each child's own resource usage, with a test of two
-runs side by side, and the model bench's block runs use the same call.
+**CPU time of side-by-side runs counted twice.** The ngspice runner took each run's CPU time from the bench process's
+child times before and after the run. Where runs go side by side in threads, as in the loop bench's fits and the line
+bench, a run's figure also held every other child that ended meanwhile, so the fits' total (929 s in a tt loop run of
+2d65e2b) and the line bench's CPU counted some runs twice. The runner now reads each child's own resource usage, with
+a test of two runs side by side, and the model bench's block runs use the same call.
 
 **Bench time-outs shorter than a shared run.** A CI run of 2d65e2b took 103 minutes (6201 s), against 71 and 84
 minutes for the same benches in the two runs before it, and ended in SIGNOFF FAIL, because the div bench at two
@@ -345,13 +345,14 @@ within 0.19 ps (tt), 0.06 ps (ss) and 0.04 ps (ff), every start lay within a fin
 locked at the first period at every corner. The line and divider stand-ins still share the logic's d_cosim instance
 (stand_ins_apart).
 
-**Whole-transistor run with a select latch at its power-up value.** In a single-corner loop run of f92080a with the select
-latches merged, the ss whole-transistor run started at coarse 7, where both level-2 pairs see taps 153 ps apart, and a latch kept its
-power-up select. The mux then put out a tap seven steps early, and every detection read the feedback +98.7 ps from the
-reference (152 ps early, modulo the period), in a run whose settling run had locked at the first period. The run
-starts in the middle of operation, where the walk to the settled code has loaded every latch, so the deck now starts
-every latch at the select that such a walk leaves, with an initial condition on its two nodes. ngspice's gmin and
-source stepping then fail on the operating point at zero supply, and its transient operating point succeeds.
+**Whole-transistor run with a select latch at its power-up value.** In a single-corner loop run of f92080a with the
+select latches merged, the ss whole-transistor run started at coarse 7, where both level-2 pairs see taps 153 ps
+apart, and a latch kept its power-up select. The mux then put out a tap seven steps early, and every detection read
+the feedback +98.7 ps from the reference (152 ps early, modulo the period), in a run whose settling run had locked at
+the first period. The run starts in the middle of operation, where the walk to the settled code has loaded every
+latch, so the deck now starts every latch at the select that such a walk leaves, with an initial condition on its two
+nodes. ngspice's gmin and source stepping then fail on the operating point at zero supply, and its transient operating
+point succeeds.
 
 **KLU solver tried for the loop decks.** The first 4 ns of the tt settling deck of c60db63 took 16 % less CPU with
 ngspice's KLU solver than with its default (29.7 s against 35.2 s). The loop runs of 00d856c on KLU, stopped after
@@ -388,16 +389,17 @@ two-inverter driver, and the clock path stays open (model_clock_path).
 
 ### 9.1 Delay line
 
-**Select latch kept its power-up select with the line running.** The line bench's power-up deck at ss_0p665V_125C
-(a hand run of the deck of 74b28a0) with reset applied but the line gate held open left the level-2 latch of pair 0 (taps 0 and 7, a 27 ps window) at its
-wrong select for the whole run. The mux put out tap 7 for code 0, 364.5 ps against 212.9 ps. Without the reset, the
-code flops also kept their start of all ones, and the output was 400 ps late at tt. The line's input now passes a gate
-on en, so the line stands low while every latch loads, and rst_n clears the code flops.
+**Select latch kept its power-up select with the line running.** The line bench's power-up deck at ss_0p665V_125C (a
+hand run of the deck of 74b28a0) with reset applied but the line gate held open left the level-2 latch of pair 0 (taps
+0 and 7, a 27 ps window) at its wrong select for the whole run. The mux put out tap 7 for code 0, 364.5 ps against
+212.9 ps. Without the reset, the code flops also kept their start of all ones, and the output was 400 ps late at tt.
+The line's input now passes a gate on en, so the line stands low while every latch loads, and rst_n clears the code
+flops.
 
 **First edge after a stop comes late.** After the line gate opens, the first output edge is 6.3 ps late at ss, 2.4 ps
-at tt and 1.3 ps at ff (line bench power-up run of the sign-off run of e0a060d, schematic), and the edges are back on time from the second one. At ss
-each mux level adds 1.4 to 1.8 ps on that edge alone. The cause was not isolated. The edge is a whole pulse, and the
-power-up run holds both first edges to half a band-0 coarse step.
+at tt and 1.3 ps at ff (line bench power-up run of the sign-off run of e0a060d, schematic), and the edges are back on
+time from the second one. At ss each mux level adds 1.4 to 1.8 ps on that edge alone. The cause was not isolated. The
+edge is a whole pulse, and the power-up run holds both first edges to half a band-0 coarse step.
 
 ### 9.2 Closed loop
 
@@ -440,28 +442,30 @@ against 0.81 ps, side offset rms 2.12 against 1.59 ps, scratch runs on a000736),
 a swapped orientation sign in the model's detector. The model's tests check each orientation's count and compare the
 split fit with the model's detector directly.
 
-**Model flat centre too narrow.** The first placement of the two orientations' thresholds gave a flat centre of
-0.26 ps at a split of 3.8 sigma_T (single-corner model run of 71c868a at tt), against the 2 to 3 ps that eight random thresholds a side
-give. The orientation with the higher centre now takes the upper sixteenths of the Gaussian.
+**Model flat centre too narrow.** The first placement of the two orientations' thresholds gave a flat centre of 0.26
+ps at a split of 3.8 sigma_T (single-corner model run of 71c868a at tt), against the 2 to 3 ps that eight random
+thresholds a side give. The orientation with the higher centre now takes the upper sixteenths of the Gaussian.
 
 **Band search shifted by a flat centre.** The logic counts E = 0 as negative, so a flat centre moves the measured half
-period by up to its half-width. In a synthetic model case with a 15 ps split (a unit test on 71c868a), band search kept a band that had no fine
-run, and the model stopped. The fit now allows for that shift when it chooses the bands for fine runs.
+period by up to its half-width. In a synthetic model case with a 15 ps split (a unit test on 71c868a), band search
+kept a band that had no fine run, and the model stopped. The fit now allows for that shift when it chooses the bands
+for fine runs.
 
 **Step settling against a wide flat centre.** The model judged a 20 ps step settled within 3 ps of the detector's rest
 point, which a loop parked at the near edge of a wider flat centre never reaches. It is now judged against the loop's
 own rest, and that offset is printed.
 
 **Model ramp too coarse for the new edge gate at ff.** With the edge gate's strong devices the model bench at
-ff_0p735V_m40C (single-corner run of e76bd51) fitted sigma_T at 0.43 ps from its 3 seeds, against 1.35 ps over 20 seeds in the stdc bench, because
-each orientation's eight thresholds fell between two points of the 3.25 ps ramp. Against a split of 4.3 ps the
-detector's slope at its rest point was then zero and the bandwidth search stopped. The ramp now spans 11.2 ps each side
-in 23 points, 1.02 ps apart: the stdc bench's largest one-orientation offset (7.3 ps at ss) and sigma_T at ss beyond it.
+ff_0p735V_m40C (single-corner run of e76bd51) fitted sigma_T at 0.43 ps from its 3 seeds, against 1.35 ps over 20
+seeds in the stdc bench, because each orientation's eight thresholds fell between two points of the 3.25 ps ramp.
+Against a split of 4.3 ps the detector's slope at its rest point was then zero and the bandwidth search stopped. The
+ramp now spans 11.2 ps each side in 23 points, 1.02 ps apart: the stdc bench's largest one-orientation offset (7.3 ps
+at ss) and sigma_T at ss beyond it.
 
-**Metastable arbiter at the model's read.** With the ramp 1 ps apart, a point at ss_0p665V_125C (single-corner model run of 0e389aa) fell close enough to
-one arbiter's threshold that its output still stood at 0.551 V when the model deck read it, 550 ps after the window,
-and the fit stopped. Such an arbiter is now read as a tie, which adds nothing to E, and the bench prints the count of
-ties. A level outside the supplies still fails.
+**Metastable arbiter at the model's read.** With the ramp 1 ps apart, a point at ss_0p665V_125C (single-corner model
+run of 0e389aa) fell close enough to one arbiter's threshold that its output still stood at 0.551 V when the model
+deck read it, 550 ps after the window, and the fit stopped. Such an arbiter is now read as a tie, which adds nothing
+to E, and the bench prints the count of ties. A level outside the supplies still fails.
 
 **Whole-transistor run found no start at ff.** With the code flops' load synchroniser and clock-gate latch also set by
 initial condition, the ff whole-transistor run (single-corner loop run of e76bd51) failed at its first time step with
@@ -506,18 +510,19 @@ pulses that end before the run's stop, so the last cycle of the average had no r
 697.97 uW against 703.41 uW in each settled cycle, which pulled the figure down to 702.05 uW. The source now runs
 past the stop, and the two halves of the average must agree within 0.1 %.
 
-**Line bench over its CPU budget.** The line bench took 1680 s of CPU at tt in the sign-off run of 6a2cec3 against
-its 1200 s, nearly all of it in the coarse and fine code runs. Those runs walked from coarse 3 to their first code
-(three loads in the coarse run and four in the fine run), so that every select latch had loaded, and spaced the loads
-3.8 clock cycles apart with each code changing 20 ps after its own toggle. A first attempt to load a code every two
-clock edges, timed from the step runs, could not pair the output edges with their mux inputs where the mux delay
-exceeded half a period, and was not kept. Each code run now starts at its first code with the code flops and select
-latches set by initial condition, as the power bench and the whole-transistor run start, which took the tt bench to
-1491 s in a single-corner run beside that sign-off run. The flops' gate pulse for a load starts two to three clock
-cycles after its toggle and ends half a cycle later, so the loads now come 3.2 cycles apart, and each code changes
-1.1 cycles after its toggle, between the previous pulse and its own. In single-corner runs at tt, ss and ff side by
-side this gave 1177, 1192 and 1280 s, and 1311, 1315 and 1395 s in the sign-off run of 779519a, against 1680, 1659
-and 1781 s in that of 6a2cec3. Each code now holds 2.6 to 4.2 line clocks, and at ss a few codes have a single
-clean edge over both their visits, so the delays moved by up to 0.05 ps and the narrowest pulses by up to 0.01 points between the two sign-off runs, and the worst
-select margin at ss is now the change from coarse 2 to 1 at level 1 (13.33 ps against 13.83 ps). A check now fails a
-code run unless the flops held every loaded code once and in order. The bench stays above its 1200 s.
+**Line bench over its CPU budget.** The line bench took 1680 s of CPU at tt in the sign-off run of 6a2cec3 against its
+1200 s, nearly all of it in the coarse and fine code runs. Those runs walked from coarse 3 to their first code (three
+loads in the coarse run and four in the fine run), so that every select latch had loaded, and spaced the loads 3.8
+clock cycles apart with each code changing 20 ps after its own toggle. A first attempt to load a code every two clock
+edges, timed from the step runs, could not pair the output edges with their mux inputs where the mux delay exceeded
+half a period, and was not kept. Each code run now starts at its first code with the code flops and select latches set
+by initial condition, as the power bench and the whole-transistor run start, which took the tt bench to 1491 s in a
+single-corner run beside that sign-off run. The flops' gate pulse for a load starts two to three clock cycles after
+its toggle and ends half a cycle later, so the loads now come 3.2 cycles apart, and each code changes 1.1 cycles after
+its toggle, between the previous pulse and its own. In single-corner runs at tt, ss and ff side by side this gave
+1177, 1192 and 1280 s, and 1311, 1315 and 1395 s in the sign-off run of 779519a, against 1680, 1659 and 1781 s in that
+of 6a2cec3. Each code now holds 2.6 to 4.2 line clocks, and at ss a few codes have a single clean edge over both their
+visits, so the delays moved by up to 0.05 ps and the narrowest pulses by up to 0.01 points between the two sign-off
+runs, and the worst select margin at ss is now the change from coarse 2 to 1 at level 1 (13.33 ps against 13.83 ps). A
+check now fails a code run unless the flops held every loaded code once and in order. The bench stays above its 1200
+s.
