@@ -5,6 +5,7 @@
 
 module ce_filter #(
     parameter int FRAC_BITS  = 10,
+    parameter int RECENTRE   = 12,
     parameter int GEAR_PAIRS = 4
 ) (
     input  logic              clk,
@@ -13,21 +14,24 @@ module ce_filter #(
     input  logic              restart,
     input  logic              update,
     input  logic              locked,
-    input  logic [3:0]        half_period,
+    input  logic [6:0]        half_period,
     input  logic signed [5:0] error,
     output logic signed [1:0] step,
-    output logic [5:0]        gain
+    output logic [6:0]        gain
 );
 
-    localparam int                   SUM_BITS = FRAC_BITS + 2;
-    localparam logic [FRAC_BITS-1:0] HALF     = FRAC_BITS'(1) << (FRAC_BITS - 1);
+    // One fine code is RECENTRE << FRAC_BITS counts, so a gain equal to the
+    // half period in fine positions gives the same loop gain in every band.
+    localparam int          CODE      = RECENTRE << FRAC_BITS;
+    localparam int          SUM_BITS  = $clog2(CODE) + 2;
+    localparam int          SATURATED = 16;
+    localparam logic [15:0] LOCK_RUN  = 16'(2 * CODE / SATURATED);
 
-    logic [FRAC_BITS-1:0]       fraction;
-    logic [FRAC_BITS-1:0]       fraction_next;
-    logic signed [SUM_BITS-1:0] sum;
+    logic [SUM_BITS-3:0]        fraction;
     logic signed [SUM_BITS-1:0] product;
+    logic signed [SUM_BITS-1:0] sum;
     logic signed [1:0]          whole;
-    logic [7:0]                 lock_run;
+    logic [SUM_BITS-3:0]        fraction_next;
 
     logic       armed;
     logic       active;
@@ -35,62 +39,55 @@ module ce_filter #(
     logic [7:0] run;
     logic [7:0] run_next;
     logic       run_positive;
+    logic [15:0] run_product;
 
     logic       positive;
     logic       negative;
     logic       saturated;
     logic       onward;
+    logic       lock_fire;
     logic       fire;
 
-    // Gain and gear threshold in lock
-    // The gain is n in units of 2^-10 fine codes per unit of E, which keeps the
-    // loop gain per update near 0.066 in every band. A count of 0 would stop the
-    // integrator, so it is taken as 1. lock_run is 2 x 1024 / (16 x gain)
-    // rounded up, the saturated pairs of two integrator code steps.
-    assign gain = (half_period == 4'd0) ? 6'd1 : {2'b00, half_period};
-
-    always_comb begin
-        case (gain)
-            6'd1:    lock_run = 8'd128;
-            6'd2:    lock_run = 8'd64;
-            6'd3:    lock_run = 8'd43;
-            6'd4:    lock_run = 8'd32;
-            6'd5:    lock_run = 8'd26;
-            6'd6:    lock_run = 8'd22;
-            6'd7:    lock_run = 8'd19;
-            6'd8:    lock_run = 8'd16;
-            6'd9:    lock_run = 8'd15;
-            6'd10:   lock_run = 8'd13;
-            6'd11:   lock_run = 8'd12;
-            6'd12:   lock_run = 8'd11;
-            6'd13:   lock_run = 8'd10;
-            6'd14:   lock_run = 8'd10;
-            default: lock_run = 8'd9;
-        endcase
-    end
+    // A half period of 0 would stop the integrator, so it counts as 1
+    assign gain = (half_period == 7'd0) ? 7'd1 : half_period;
 
     // Integrator, a late feedback lowers the code
-    assign product       = SUM_BITS'(error) * $signed({1'b0, gain});
-    assign sum           = $signed({2'b00, fraction}) - product;
-    assign fraction_next = sum[FRAC_BITS-1:0];
-    assign whole         = sum[SUM_BITS-1:FRAC_BITS];
+    assign product = SUM_BITS'(error) * $signed({1'b0, gain});
+    assign sum     = $signed({2'b00, fraction}) - product;
+
+    always_comb begin
+        if (sum < 0) begin
+            whole         = -2'sd1;
+            fraction_next = (SUM_BITS-2)'(sum + CODE);
+        end else if (sum >= CODE) begin
+            whole         = 2'sd1;
+            fraction_next = (SUM_BITS-2)'(sum - CODE);
+        end else begin
+            whole         = 2'sd0;
+            fraction_next = (SUM_BITS-2)'(sum);
+        end
+    end
 
     // Saturated run of one sign
     assign positive  = error > 6'sd0;
     assign negative  = error < 6'sd0;
     assign saturated = (error == 6'sd16) || (error == -6'sd16);
-    assign run_next  = !saturated                           ? 8'd0 :
+    assign run_next  = !saturated                                ? 8'd0 :
                        (run == 8'd0 || run_positive != positive) ? 8'd1 :
-                       (run == 8'hff)                       ? run  : run + 8'd1;
+                       (run == 8'hff)                            ? run  : run + 8'd1;
 
     // Gear
     // A noiseless detector saturates within a code of the crossing, so out of
     // lock the gear is armed only by an integrator step and every step restarts
     // the run. In lock dither saturates E for several pairs between code steps,
-    // so the run must outlast two code steps and integrator steps do not end it.
-    assign onward = down ? positive : negative;
-    assign fire   = locked ? run_next == lock_run + 8'd1
-                           : armed && whole == 2'sd0 && run_next == 8'(GEAR_PAIRS);
+    // so the run must outlast two code steps, ceil(LOCK_RUN / gain) pairs, and
+    // integrator steps do not end it. It fires on the pair after that run.
+    assign run_product = 16'(run_next) * 16'(gain);
+    assign lock_fire   = run_next >= 8'd2 && run_product - 16'(gain) >= LOCK_RUN
+                         && run_product - 16'(2 * gain) < LOCK_RUN;
+    assign onward      = down ? positive : negative;
+    assign fire        = locked ? lock_fire
+                                : armed && whole == 2'sd0 && run_next == 8'(GEAR_PAIRS);
 
     // The code reaches the detector two pairs after it is set, so the gear has
     // run one code past the crossing when the sign changes and steps back once.
@@ -105,14 +102,14 @@ module ce_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fraction     <= HALF;
+            fraction     <= (SUM_BITS-2)'(CODE / 2);
             armed        <= 1'b0;
             active       <= 1'b0;
             down         <= 1'b0;
             run          <= 8'd0;
             run_positive <= 1'b0;
         end else if (clear) begin
-            fraction <= HALF;
+            fraction <= (SUM_BITS-2)'(CODE / 2);
             armed    <= 1'b0;
             active   <= 1'b0;
             run      <= 8'd0;
@@ -125,7 +122,7 @@ module ce_filter #(
                 if (!onward) begin
                     active   <= 1'b0;
                     armed    <= 1'b0;
-                    fraction <= HALF;
+                    fraction <= (SUM_BITS-2)'(CODE / 2);
                     run      <= 8'd0;
                 end
             end else if (fire) begin

@@ -103,9 +103,10 @@ module ce_lock_detect #(
                 // Loss from phase evidence only
                 run          <= same_sign ? run + 9'd1 : {8'd0, positive || negative};
                 run_positive <= positive;
+                // A range end is flagged even before the first lock
                 if (one_sided || range_end) begin
                     lost <= 1'b1;
-                    lol  <= lol || locked;
+                    lol  <= lol || locked || range_end;
                 end
             end
         end

@@ -8,7 +8,7 @@ module ce_logic #(
     parameter int          FRAC_BITS       = 10,
     parameter int          GEAR_PAIRS      = 4,
     parameter int          RECENTRE        = 12,
-    parameter int          BAND_LIMIT      = 6,
+    parameter int          HALF_LIMIT      = 78,
     parameter int          LOCK_PAIRS      = 32,
     parameter int          RELOCK_PAIRS    = 16,
     parameter int          LOSS_PAIRS      = 256,
@@ -40,8 +40,9 @@ module ce_logic #(
     // Values the status registers hold until the first snapshot
     localparam bit         RESET_ENABLE = CTRL_RESET[0];
     localparam bit         RESET_HOLD   = CTRL_RESET[1] && !CTRL_RESET[2] && RESET_ENABLE;
-    localparam logic [3:0] RESET_HALF   = CTRL_RESET[19:16];
-    localparam logic [5:0] RESET_GAIN   = (RESET_HALF == 4'd0) ? 6'd1 : {2'b00, RESET_HALF};
+    localparam bit         RESET_DONE   = RESET_ENABLE && !CTRL_RESET[2];
+    localparam logic [6:0] RESET_HALF   = CTRL_RESET[22:16];
+    localparam logic [6:0] RESET_GAIN   = (RESET_HALF == 7'd0) ? 7'd1 : RESET_HALF;
 
     // =========================================================================
     // Bus clock domain
@@ -53,8 +54,6 @@ module ce_logic #(
     logic        never_arrived;
     logic        locked_bus;
     logic        lol_bus;
-    logic        cal_fail_bus;
-    logic        cal_done_bus;
     logic        snapshot_toggle;
 
     logic [1:0]        snapshot_band;
@@ -63,8 +62,10 @@ module ce_logic #(
     logic [2:0]        snapshot_mode;
     logic [1:0]        snapshot_cause;
     logic signed [5:0] snapshot_error;
-    logic [3:0]        snapshot_half_period;
-    logic [5:0]        snapshot_gain;
+    logic [6:0]        snapshot_half_period;
+    logic [6:0]        snapshot_gain;
+    logic              snapshot_cal_fail;
+    logic              snapshot_cal_done;
 
     ce_sync bus_reset (
         .clk   (clk_bus),
@@ -92,7 +93,8 @@ module ce_logic #(
         .FINE_RESET   (CTRL_RESET[15:12]),
         .MODE_RESET   (RESET_HOLD ? 3'd3 : 3'd4),
         .HALF_RESET   (RESET_HALF),
-        .GAIN_RESET   (RESET_GAIN)
+        .GAIN_RESET   (RESET_GAIN),
+        .DONE_RESET   (RESET_DONE)
     ) regs (
         .clk                  (clk_bus),
         .rst_n                (bus_rst_n),
@@ -105,8 +107,7 @@ module ce_logic #(
         .limit                (limit),
         .locked               (locked_bus),
         .lol                  (lol_bus),
-        .cal_fail             (cal_fail_bus),
-        .cal_done             (cal_done_bus),
+        .cal_fail             (cal_fail),
         .ref_lost             (ref_lost),
         .never_arrived        (never_arrived),
         .snapshot_toggle      (snapshot_toggle),
@@ -117,12 +118,13 @@ module ce_logic #(
         .snapshot_cause       (snapshot_cause),
         .snapshot_error       (snapshot_error),
         .snapshot_half_period (snapshot_half_period),
-        .snapshot_gain        (snapshot_gain)
+        .snapshot_gain        (snapshot_gain),
+        .snapshot_cal_fail    (snapshot_cal_fail),
+        .snapshot_cal_done    (snapshot_cal_done)
     );
 
     assign locked   = locked_bus && !ref_lost;
     assign lol      = lol_bus;
-    assign cal_fail = cal_fail_bus;
 
     // =========================================================================
     // Loop
@@ -134,12 +136,12 @@ module ce_logic #(
     logic              valid;
     logic signed [5:0] error;
     logic signed [1:0] step;
-    logic [5:0]        gain;
+    logic [6:0]        gain;
     logic [1:0]        band_code;
     logic [3:0]        coarse_code;
     logic [3:0]        fine_code;
     logic [2:0]        mode;
-    logic [3:0]        half_period;
+    logic [6:0]        half_period;
     logic              tracking;
     logic              update;
     logic              restart;
@@ -172,6 +174,7 @@ module ce_logic #(
 
     ce_filter #(
         .FRAC_BITS  (FRAC_BITS),
+        .RECENTRE   (RECENTRE),
         .GEAR_PAIRS (GEAR_PAIRS)
     ) filter (
         .clk         (clk_logic),
@@ -191,7 +194,7 @@ module ce_logic #(
     ce_sequencer #(
         .CTRL_RESET (CTRL_RESET),
         .RECENTRE   (RECENTRE),
-        .BAND_LIMIT (BAND_LIMIT)
+        .HALF_LIMIT (HALF_LIMIT)
     ) sequencer (
         .clk                (clk_logic),
         .rst_n              (rst_n),
@@ -202,7 +205,7 @@ module ce_logic #(
         .preset_band        (ctrl[5:4]),
         .preset_coarse      (ctrl[11:8]),
         .preset_fine        (ctrl[15:12]),
-        .preset_half_period (ctrl[19:16]),
+        .preset_half_period (ctrl[22:16]),
         .valid              (valid),
         .error              (error),
         .step               (step),
@@ -251,18 +254,18 @@ module ce_logic #(
     // =========================================================================
     // Status crossing
     // =========================================================================
-    // Single bits pass two-flop synchronisers. The multi-bit fields are copied
+    // LOCKED and LOL pass two-flop synchronisers. Everything else is copied
     // into a snapshot every SNAPSHOT_CYCLES clk_logic cycles with a toggle. The
     // bus copies them within four bus cycles of the toggle, well before the
     // next snapshot, and a stopped clk_logic simply leaves the last one.
+    // CAL_FAIL and CAL_DONE travel in the snapshot, so a read of ERROR or
+    // CONFIG after either flag always agrees with it.
 
     logic [5:0]        snapshot_count;
     logic signed [5:0] last_error;
 
     ce_sync locked_sync   (.clk(clk_bus), .rst_n(bus_rst_n), .d(locked_logic),   .q(locked_bus));
     ce_sync lol_sync      (.clk(clk_bus), .rst_n(bus_rst_n), .d(lol_logic),      .q(lol_bus));
-    ce_sync cal_fail_sync (.clk(clk_bus), .rst_n(bus_rst_n), .d(cal_fail_logic), .q(cal_fail_bus));
-    ce_sync cal_done_sync (.clk(clk_bus), .rst_n(bus_rst_n), .d(cal_done),       .q(cal_done_bus));
 
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
@@ -277,6 +280,8 @@ module ce_logic #(
             snapshot_error       <= 6'sd0;
             snapshot_half_period <= RESET_HALF;
             snapshot_gain        <= RESET_GAIN;
+            snapshot_cal_fail    <= 1'b0;
+            snapshot_cal_done    <= RESET_DONE;
         end else begin
             if (valid)
                 last_error <= error;
@@ -293,6 +298,8 @@ module ce_logic #(
                 snapshot_error       <= last_error;
                 snapshot_half_period <= half_period;
                 snapshot_gain        <= gain;
+                snapshot_cal_fail    <= cal_fail_logic;
+                snapshot_cal_done    <= cal_done;
             end
         end
     end

@@ -10,8 +10,9 @@ module ce_regs #(
     parameter logic [3:0]  COARSE_RESET = 4'd0,
     parameter logic [3:0]  FINE_RESET   = 4'd0,
     parameter logic [2:0]  MODE_RESET   = 3'd0,
-    parameter logic [3:0]  HALF_RESET   = 4'd0,
-    parameter logic [5:0]  GAIN_RESET   = 6'd0
+    parameter logic [6:0]  HALF_RESET   = 7'd0,
+    parameter logic [6:0]  GAIN_RESET   = 7'd0,
+    parameter bit          DONE_RESET   = 1'b0
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -26,8 +27,6 @@ module ce_regs #(
     // Status bits, already on the bus clock
     input  logic              locked,
     input  logic              lol,
-    input  logic              cal_fail,
-    input  logic              cal_done,
     input  logic              ref_lost,
     input  logic              never_arrived,
 
@@ -39,8 +38,13 @@ module ce_regs #(
     input  logic [2:0]        snapshot_mode,
     input  logic [1:0]        snapshot_cause,
     input  logic signed [5:0] snapshot_error,
-    input  logic [3:0]        snapshot_half_period,
-    input  logic [5:0]        snapshot_gain
+    input  logic [6:0]        snapshot_half_period,
+    input  logic [6:0]        snapshot_gain,
+    input  logic              snapshot_cal_fail,
+    input  logic              snapshot_cal_done,
+
+    // Calibration status, as the snapshot last brought it
+    output logic              cal_fail
 );
 
     // =========================================================================
@@ -54,7 +58,7 @@ module ce_regs #(
     localparam logic [7:0]  CONFIG   = 8'h10;
     localparam logic [7:0]  WATCHDOG = 8'h14;
 
-    localparam logic [31:0] CTRL_MASK   = 32'h000F_FF37;
+    localparam logic [31:0] CTRL_MASK   = 32'h007F_FF37;
     localparam logic [3:0]  LIMIT_FLOOR = 4'd3;
 
     // =========================================================================
@@ -69,8 +73,9 @@ module ce_regs #(
     logic [2:0]       mode;
     logic [1:0]       cause;
     logic signed [5:0] error;
-    logic [3:0]       half_period;
-    logic [5:0]       gain;
+    logic [6:0]       half_period;
+    logic [6:0]       gain;
+    logic             cal_done;
 
     ce_sync toggle_sync (
         .clk   (clk),
@@ -90,6 +95,8 @@ module ce_regs #(
             error       <= 6'sd0;
             half_period <= HALF_RESET;
             gain        <= GAIN_RESET;
+            cal_fail    <= 1'b0;
+            cal_done    <= DONE_RESET;
         end else begin
             toggle_last <= toggle_seen;
             if (toggle_seen != toggle_last) begin
@@ -101,6 +108,8 @@ module ce_regs #(
                 error       <= snapshot_error;
                 half_period <= snapshot_half_period;
                 gain        <= snapshot_gain;
+                cal_fail    <= snapshot_cal_fail;
+                cal_done    <= snapshot_cal_done;
             end
         end
     end
@@ -163,7 +172,7 @@ module ce_regs #(
                                     cal_fail, ref_lost, lol, locked && !ref_lost};
             CODES:    read_value = {17'd0, mode, fine, coarse, 2'd0, band};
             ERROR:    read_value = {18'd0, error, 4'd0, error_cause};
-            CONFIG:   read_value = {18'd0, gain, 4'd0, half_period};
+            CONFIG:   read_value = {17'd0, gain, 1'b0, half_period};
             WATCHDOG: read_value = {28'd0, limit};
             default:  read_value = 32'd0;
         endcase

@@ -6,7 +6,7 @@
 module ce_sequencer #(
     parameter logic [31:0] CTRL_RESET    = 32'd0,
     parameter int          RECENTRE      = 12,
-    parameter int          BAND_LIMIT    = 6,
+    parameter int          HALF_LIMIT    = 78,
     parameter int          RETURN_STEP   = 4,
     parameter int          RESTART_PAIRS = 2
 ) (
@@ -19,7 +19,7 @@ module ce_sequencer #(
     input  logic [1:0]        preset_band,
     input  logic [3:0]        preset_coarse,
     input  logic [3:0]        preset_fine,
-    input  logic [3:0]        preset_half_period,
+    input  logic [6:0]        preset_half_period,
     input  logic              valid,
     input  logic signed [5:0] error,
     input  logic signed [1:0] step,
@@ -32,7 +32,7 @@ module ce_sequencer #(
     output logic [3:0]        coarse_code,
     output logic [3:0]        fine_code,
     output logic [2:0]        mode,
-    output logic [3:0]        half_period,
+    output logic [6:0]        half_period,
     output logic              tracking,
     output logic              update,
     output logic              restart,
@@ -61,12 +61,13 @@ module ce_sequencer #(
     localparam logic [1:0] RESET_BAND   = CTRL_RESET[5:4];
     localparam logic [3:0] RESET_COARSE = CTRL_RESET[11:8];
     localparam logic [3:0] RESET_FINE   = CTRL_RESET[15:12];
-    localparam logic [3:0] RESET_HALF   = CTRL_RESET[19:16];
+    localparam logic [6:0] RESET_HALF   = CTRL_RESET[22:16];
 
     localparam logic [2:0] RESET_MODE   = RESET_HOLD ? TRACK : RETURN;
     localparam logic [2:0] RESET_AFTER  = RESET_SEARCH ? BAND_SEARCH :
                                           RESET_ENABLE ? WALK : PARK;
     localparam logic [1:0] RESET_TARGET = RESET_SEARCH ? 2'd0 : RESET_BAND;
+    localparam logic [3:0] RESET_COARSE_TARGET = RESET_ENABLE ? 4'd0 : 4'd1;
 
     // =========================================================================
     // State
@@ -84,7 +85,7 @@ module ce_sequencer #(
     logic [1:0] target_band_next;
     logic [3:0] target_coarse_next;
     logic [3:0] target_fine_next;
-    logic [3:0] half_period_next;
+    logic [6:0] half_period_next;
     logic       held_next;
     logic       cal_done_next;
     logic       cal_fail_next;
@@ -101,16 +102,21 @@ module ce_sequencer #(
     logic [1:0] bit_index_next;
     logic [3:0] trial;
 
-    // Band walk
+    // Band walk, with a fine search at each sign change
     logic       sweep_started;
     logic       sweep_started_next;
     logic       sweep_positive;
     logic       sweep_positive_next;
-    logic [1:0] sweep_changes;
-    logic [1:0] sweep_changes_next;
-    logic [3:0] sweep_first;
-    logic [3:0] sweep_first_next;
-    logic [3:0] sweep_distance;
+    logic       sweep_changes;
+    logic       sweep_changes_next;
+    logic       sweep_fine;
+    logic       sweep_fine_next;
+    logic [7:0] sweep_first;
+    logic [7:0] sweep_first_next;
+    logic [7:0] sweep_position;
+    logic [7:0] sweep_distance;
+    logic       reject;
+    logic       too_few;
 
     // Tracking
     logic signed [5:0] fine_sum;
@@ -190,20 +196,24 @@ module ce_sequencer #(
         sweep_started_next  = sweep_started;
         sweep_positive_next = sweep_positive;
         sweep_changes_next  = sweep_changes;
+        sweep_fine_next     = sweep_fine;
         sweep_first_next    = sweep_first;
-        sweep_distance      = 4'd0;
+        sweep_position      = 8'd0;
+        sweep_distance      = 8'd0;
         trial               = fine_code;
         range_end           = 1'b0;
+        reject              = 1'b0;
+        too_few        = 1'b0;
 
         if (restart && mode == TRACK)
             held_next = 1'b1;
 
         if (lost) begin
-            // Loss of lock, back to code 1 and a new coarse search
+            // Loss of lock, back to code 0 and a new coarse search
             mode_next          = RETURN;
             after_next         = WALK;
             target_band_next   = band_code;
-            target_coarse_next = 4'd1;
+            target_coarse_next = 4'd0;
             target_fine_next   = 4'd0;
             held_next          = 1'b0;
         end else if (valid) begin
@@ -231,7 +241,8 @@ module ce_sequencer #(
                             target_fine_next    = 4'd0;
                             cal_done_next       = 1'b0;
                             sweep_started_next  = 1'b0;
-                            sweep_changes_next  = 2'd0;
+                            sweep_changes_next  = 1'b0;
+                            sweep_fine_next     = 1'b0;
                         end else begin
                             half_period_next = preset_half_period;
                             cal_done_next    = 1'b1;
@@ -243,7 +254,7 @@ module ce_sequencer #(
                                 held_next          = 1'b1;
                             end else begin
                                 after_next         = WALK;
-                                target_coarse_next = 4'd1;
+                                target_coarse_next = 4'd0;
                                 target_fine_next   = 4'd0;
                             end
                         end
@@ -280,49 +291,67 @@ module ce_sequencer #(
                             mode_next          = after;
                             below_next         = 1'b0;
                             sweep_started_next = 1'b0;
-                            sweep_changes_next = 2'd0;
+                            sweep_changes_next = 1'b0;
+                            sweep_fine_next    = 1'b0;
                         end
                     end
 
-                    // Walk a band up from code 0 until E has changed sign twice
+                    // Walk a band up from code 0, one code a pair. Each sign
+                    // change is placed within a fine code by a binary search at
+                    // the code below it, so the half period is counted in fine
+                    // positions. After the first change the walk goes on from the
+                    // next code, whose sign is read again before any comparison.
                     BAND_SEARCH: if (usable) begin
-                        sweep_started_next  = 1'b1;
-                        sweep_positive_next = error > 6'sd0;
-                        if (sweep_started && (error > 6'sd0) != sweep_positive) begin
-                            sweep_changes_next = sweep_changes + 2'd1;
-                            if (sweep_changes == 2'd0)
-                                sweep_first_next = coarse_code;
-                        end
-                        sweep_distance = coarse_code - sweep_first;
-
-                        if (sweep_changes_next == 2'd2 && sweep_distance <= 4'(BAND_LIMIT)) begin
-                            // Band kept, coarse search from code 1
-                            half_period_next   = sweep_distance;
-                            cal_done_next      = 1'b1;
-                            mode_next          = RETURN;
-                            after_next         = WALK;
-                            target_coarse_next = 4'd1;
-                            target_fine_next   = 4'd0;
-                        end else if (sweep_changes_next == 2'd2 || coarse_code == 4'd15) begin
-                            // Band rejected
-                            mode_next          = RETURN;
-                            target_coarse_next = 4'd0;
-                            target_fine_next   = 4'd0;
-                            if (band_code == 2'd3) begin
-                                after_next         = FAIL;
-                                target_coarse_next = 4'd1;
-                                cal_fail_next      = 1'b1;
-                                cause_next         = (sweep_changes_next == 2'd2) ? 2'd1 : 2'd2;
+                        if (sweep_fine) begin
+                            if ((error > 6'sd0) != sweep_positive)
+                                trial[bit_index] = 1'b0;
+                            if (bit_index == 2'd0) begin
+                                sweep_fine_next = 1'b0;
+                                sweep_position  = 8'(coarse_code) * 8'(RECENTRE) + 8'(trial);
+                                sweep_distance  = sweep_position - sweep_first;
+                                if (!sweep_changes) begin
+                                    sweep_changes_next = 1'b1;
+                                    sweep_first_next   = sweep_position;
+                                    sweep_started_next = 1'b0;
+                                    coarse_next        = coarse_code + 4'd1;
+                                    fine_next          = 4'd0;
+                                end else if (sweep_distance <= 8'(HALF_LIMIT)) begin
+                                    // Band kept, coarse search from code 0
+                                    half_period_next   = 7'(sweep_distance);
+                                    cal_done_next      = 1'b1;
+                                    mode_next          = RETURN;
+                                    after_next         = WALK;
+                                    target_coarse_next = 4'd0;
+                                    target_fine_next   = 4'd0;
+                                    fine_next          = trial;
+                                end else begin
+                                    fine_next = trial;
+                                    reject       = 1'b1;
+                                    too_few = 1'b0;
+                                end
                             end else begin
-                                after_next       = BAND_SEARCH;
-                                target_band_next = band_code + 2'd1;
+                                trial[bit_index - 2'd1] = 1'b1;
+                                bit_index_next          = bit_index - 2'd1;
+                                fine_next               = trial;
                             end
+                        end else if (sweep_started && (error > 6'sd0) != sweep_positive) begin
+                            coarse_next     = coarse_code - 4'd1;
+                            fine_next       = 4'd8;
+                            bit_index_next  = 2'd3;
+                            sweep_fine_next = 1'b1;
+                        end else if (coarse_code == 4'd15) begin
+                            reject       = 1'b1;
+                            too_few = 1'b1;
                         end else begin
-                            coarse_next = coarse_code + 4'd1;
+                            coarse_next         = coarse_code + 4'd1;
+                            sweep_started_next  = 1'b1;
+                            sweep_positive_next = error > 6'sd0;
                         end
                     end
 
-                    // Walk up to the first change from negative to positive E
+                    // Walk up to the first change from negative to positive E. A
+                    // walk that reaches code 15 without one has no feedback to
+                    // follow, so calibration fails.
                     WALK: if (usable) begin
                         if (error > 6'sd0 && below) begin
                             coarse_next    = coarse_code - 4'd1;
@@ -331,9 +360,12 @@ module ce_sequencer #(
                             mode_next      = FINE_SEARCH;
                         end else if (coarse_code == 4'd15) begin
                             mode_next          = RETURN;
-                            after_next         = WALK;
+                            after_next         = FAIL;
                             target_coarse_next = 4'd1;
                             target_fine_next   = 4'd0;
+                            cal_fail_next      = 1'b1;
+                            cal_done_next      = 1'b0;
+                            cause_next         = 2'd2;
                         end else begin
                             coarse_next = coarse_code + 4'd1;
                             below_next  = error <= 6'sd0;
@@ -378,6 +410,24 @@ module ce_sequencer #(
 
                     default: ;
                 endcase
+
+                // A rejected band moves on to the next one. The heaviest fails
+                // with cause 1 after two changes too far apart, or with cause 2
+                // after fewer than two.
+                if (reject) begin
+                    mode_next          = RETURN;
+                    target_coarse_next = 4'd0;
+                    target_fine_next   = 4'd0;
+                    if (band_code == 2'd3) begin
+                        after_next         = FAIL;
+                        target_coarse_next = 4'd1;
+                        cal_fail_next      = 1'b1;
+                        cause_next         = too_few ? 2'd2 : 2'd1;
+                    end else begin
+                        after_next       = BAND_SEARCH;
+                        target_band_next = band_code + 2'd1;
+                    end
+                end
             end
 
             // A pair measured before a search or return code reached the line is stale
@@ -399,7 +449,7 @@ module ce_sequencer #(
             coarse_code    <= RESET_COARSE;
             fine_code      <= RESET_FINE;
             target_band    <= RESET_TARGET;
-            target_coarse  <= RESET_SEARCH ? 4'd0 : 4'd1;
+            target_coarse  <= RESET_COARSE_TARGET;
             target_fine    <= 4'd0;
             half_period    <= RESET_HALF;
             held           <= RESET_HOLD;
@@ -411,8 +461,9 @@ module ce_sequencer #(
             bit_index      <= 2'd3;
             sweep_started  <= 1'b0;
             sweep_positive <= 1'b0;
-            sweep_changes  <= 2'd0;
-            sweep_first    <= 4'd0;
+            sweep_changes  <= 1'b0;
+            sweep_fine     <= 1'b0;
+            sweep_first    <= 8'd0;
             changed        <= 1'b1;
             load           <= 1'b0;
         end else begin
@@ -436,6 +487,7 @@ module ce_sequencer #(
             sweep_started  <= sweep_started_next;
             sweep_positive <= sweep_positive_next;
             sweep_changes  <= sweep_changes_next;
+            sweep_fine     <= sweep_fine_next;
             sweep_first    <= sweep_first_next;
             changed        <= band_next != band_code || coarse_next != coarse_code
                               || fine_next != fine_code;

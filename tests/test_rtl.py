@@ -14,10 +14,11 @@ MODEL = BENCHES / "ce_loop_model.sv"
 LOOP = [MODEL, BENCHES / "tb_loop.sv"]
 RESET = [MODEL, BENCHES / "tb_reset.sv"]
 
-# CTRL presets: ENABLE | HOLD at coarse 6, fine 8 with n = 6, ENABLE alone
-# at band 2, coarse 9, fine 13 with n = 5, and ENABLE | SEARCH
-HELD = "32'h00068603"
-PRESET = "32'h0005d921"
+# CTRL presets: ENABLE | HOLD at coarse 6, fine 8 with a half period of 72
+# fine positions, ENABLE alone at band 2, coarse 9, fine 13 with 60, and
+# ENABLE | SEARCH
+HELD = "32'h00488603"
+PRESET = "32'h003cd921"
 SEARCH = "32'h00000005"
 
 
@@ -142,6 +143,7 @@ def test_band_search(tmp_path):
     assert re.search(r"^third_band +locked", output, re.MULTILINE)
     assert re.search(r"^no_band +cause 1$", output, re.MULTILINE)
     assert re.search(r"^stuck +cause 2$", output, re.MULTILINE)
+    assert re.search(r"^stuck_walk +cause 2$", output, re.MULTILINE)
 
 
 def test_lock_window(tmp_path):

@@ -153,13 +153,14 @@ module tb_loop #(
         int          pairs;
         logic [31:0] value;
 
-        // Bands 0 and 1 show one sign change each and band 2 has n = 6
+        // Bands 0 and 1 show one sign change each and band 2 has 6.3 steps
         model.coarse_ps = '{11.0, 14.7, 19.7, 26.4};
         cold("third_band", -105.0, 1'b0, ENABLE | SEARCH, pairs);
         read(CONFIG, value);
-        if (field(value, 3, 0) != 6 || field(value, 13, 8) != 6)
-            fail($sformatf("third_band: half period %0d, gain %0d, expected 6 and 6",
-                           field(value, 3, 0), field(value, 13, 8)));
+        // 125 / 19.7 x 12 = 76.1 fine positions, each change placed within a code
+        if (field(value, 6, 0) < 75 || field(value, 6, 0) > 77 || field(value, 14, 8) != field(value, 6, 0))
+            fail($sformatf("third_band: half period %0d, gain %0d, expected 75 to 77 and the same",
+                           field(value, 6, 0), field(value, 14, 8)));
         read(CODES, value);
         if (field(value, 1, 0) != 2)
             fail($sformatf("third_band: locked in band %0d, expected 2", field(value, 1, 0)));
@@ -198,6 +199,20 @@ module tb_loop #(
         // Clearing ENABLE parks and clears the failure on the next start
         model.write_register(CTRL, 32'd0);
         poll("stuck", CODES, 14, 12, MODE_PARK, 50);
+
+        // With a preset band the walk reaches code 15 and fails, and ERROR
+        // already holds the cause on the first read after cal_fail
+        model.write_register(CTRL, ENABLE | (32'd1 << 4) | (32'd72 << 16));
+        for (int cycle = 0; cycle < 400 && !cal_fail; cycle++)
+            @(posedge clk_bus);
+        read(ERROR, value);
+        if (!cal_fail || field(value, 3, 0) != 2)
+            fail($sformatf("stuck_walk: cause %0d, cal_fail %b", field(value, 3, 0), cal_fail));
+        poll("stuck_walk", CODES, 14, 12, MODE_FAIL, 50);
+        check_loads("stuck_walk");
+        $display("%-18s cause %0d", "stuck_walk", field(value, 3, 0));
+        model.write_register(CTRL, 32'd0);
+        poll("stuck_walk", CODES, 14, 12, MODE_PARK, 50);
         model.stuck     = 1'b0;
         model.coarse_ps = '{22.0, 22.0, 22.0, 22.0};
         set_detector(103.0, 1'b0);
@@ -504,15 +519,15 @@ module tb_loop #(
             cold("carry_high_bb",    118.5, 1'b1, ENABLE | SEARCH, pairs);
 
             // Preset band and half period
-            cold("band3", 103.0, 1'b0, ENABLE | (32'd3 << 4) | (32'd5 << 16), pairs);
+            cold("band3", 103.0, 1'b0, ENABLE | (32'd3 << 4) | (32'd60 << 16), pairs);
             if (band !== 2'd3)
                 fail($sformatf("band3: band %0d, preset 3", band));
 
             // Held codes four and eight fine codes off, from park
             cold("held_near_bb", 103.0, 1'b1,
-                 ENABLE | HOLD | (32'd6 << 8) | (32'd4 << 12) | (32'd6 << 16), pairs);
+                 ENABLE | HOLD | (32'd6 << 8) | (32'd4 << 12) | (32'd72 << 16), pairs);
             cold("held_far_bb", 103.0, 1'b1,
-                 ENABLE | HOLD | (32'd5 << 8) | (32'd12 << 12) | (32'd6 << 16), pairs);
+                 ENABLE | HOLD | (32'd5 << 8) | (32'd12 << 12) | (32'd72 << 16), pairs);
 
             $display("lock_pairs = %0d", lock_pairs);
         end

@@ -160,7 +160,7 @@ module tb_reset #(
             fail($sformatf("cold: mode %0d after the first edge, preset to track",
                            dut.sequencer.mode));
 
-        expect_register("cold", CTRL,     32'hffff_ffff, CTRL_RESET & 32'h000F_FF37);
+        expect_register("cold", CTRL,     32'hffff_ffff, CTRL_RESET & 32'h007F_FF37);
         expect_register("cold", WATCHDOG, 32'hffff_ffff, 32'(LIMIT_RESET));
         expect_register("cold", ERROR,    32'h0000_000f, 32'd0);
         model.write_register(WATCHDOG, 32'd1);
