@@ -82,7 +82,7 @@ class ColdStart:
     codes: object
     delay_ps: float
     first_ps: float
-    below_code1: bool
+    below_code1: bool           # first alignment between code 0 and code 1, which must lock at code 0
     held: bool
     cause: int
 
@@ -111,8 +111,8 @@ def cold_start(plant, base_ps, seed=1, bus_phase_ps=3300.0):
     codes = sequencer.codes
     band = codes.band
     delay = chip.line_delay(codes, logic.HALF)
-    first = first_alignment(plant, band, base_ps, 1)
-    below = first_alignment(plant, band, base_ps, 0) < first - chipmodel.PERIOD_PS / 2
+    first = first_alignment(plant, band, base_ps, 0)
+    below = first < plant.line.delay_ps(band, 1, 0)
     return ColdStart(base_ps=base_ps, locked=locked, lock_us=lock_us, band=band,
                      half_period=sequencer.half_period, codes=codes, delay_ps=delay, first_ps=first,
                      below_code1=below, held=held, cause=sequencer.cause), chip
@@ -162,8 +162,8 @@ def relock(plant, base_ps, seed=1, bus_phase_ps=3300.0, loss_ps=LOSS_PS, offset_
 # =============================================================================
 
 def loop_gain(plant, band, half_period):
-    """Loop gain per update: detector slope at its rest point x gain / 2^10 x fine step."""
-    return plant.detector.slope() * half_period / logic.ONE * plant.line.fine_step_ps(band)
+    """Loop gain per update: detector slope at its rest point x gain / counts a code x fine step."""
+    return plant.detector.slope() * max(half_period, 1) / logic.CODE * plant.line.fine_step_ps(band)
 
 
 def small_signal_ps(detector):

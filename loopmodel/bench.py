@@ -6,6 +6,7 @@ import math
 
 from loopmodel import analysis
 from loopmodel import chip as chipmodel
+from loopmodel import logic
 from loopmodel.plant import ErfDetector
 
 SWEEP_STARTS  = 64
@@ -40,10 +41,10 @@ def figures(fit, folder, figure, note):
     # ---- cold starts over one period ----
     sweep = analysis.phase_sweep(plant, SWEEP_STARTS)
     for start in sweep:
-        note(f"start {start.base_ps:6.1f} ps: band {start.band}, n {start.half_period}, "
+        note(f"start {start.base_ps:6.1f} ps: band {start.band}, half period {start.half_period}, "
              f"lock {start.lock_us:.3f} us, codes {start.codes.coarse}/{start.codes.fine}, "
              f"delay {start.delay_ps:.1f} ps against first period {start.first_ps:.1f} ps"
-             + (", first alignment below code 1" if start.below_code1 else "")
+             + (", first alignment between code 0 and code 1" if start.below_code1 else "")
              + ("" if not start.miss else ", MISSED"))
     bus_us = chipmodel.BUS_PERIOD_PS * 1e-6
     locked = [start for start in sweep if start.locked]
@@ -52,12 +53,28 @@ def figures(fit, folder, figure, note):
             note(f"start {start.base_ps:.1f} ps never locked (cause {start.cause})")
     misses = sum(start.miss for start in sweep)
     below = sum(start.below_code1 for start in sweep)
-    bands = sorted({(start.band, start.half_period) for start in locked})
-    note(f"bands kept (band, n): {bands}")
-    note(f"{below} of {len(sweep)} starts had their first alignment below code 1 and lock one period "
-         f"above it, which the first period's definition allows")
+    kept = {}
+    for start in locked:
+        kept.setdefault(start.band, []).append(start)
+    for band, starts in sorted(kept.items()):
+        counts = sorted({start.half_period for start in starts})
+        note(f"band {band} kept from {len(starts)} of {len(sweep)} starts, half period "
+             + " or ".join(f"{count} ({count / logic.RECENTRE:.2f} steps)" for count in counts)
+             + " in fine positions")
+    if len(kept) > 1:
+        for band, starts in sorted(kept.items()):
+            note(f"band {band} kept from the starts at "
+                 + ", ".join(f"{start.base_ps:.1f}" for start in starts) + " ps")
+    else:
+        note("one band kept from every start that locked")
+    note(f"{below} of {len(sweep)} starts had their first alignment between code 0 and code 1, which must "
+         f"lock at code 0; a lock one period later counts as a miss")
     figure("period_misses", misses)
     figure("below_code1_starts", below)
+    figure("bands_kept", len(kept))
+
+    # The loop gain grows with the half period, so each band is judged at the largest count kept.
+    bands = [(band, max(start.half_period for start in starts)) for band, starts in sorted(kept.items())]
 
     # A start that never locks counts at the end of its read-out, a bound that fails the row.
     index, cold = analysis.worst([start.lock_us if start.locked else analysis.LOCK_READS * bus_us
@@ -88,7 +105,7 @@ def figures(fit, folder, figure, note):
         gains.append(gain)
         width, peak = analysis.bandwidth(plant, band, count)
         closed = analysis.closed_form_bandwidth(gain)
-        note(f"band {band}, n {count}: loop gain {gain:.4f} per update, bandwidth {width / 1e6:.3f} MHz "
+        note(f"band {band}, half period {count}: loop gain {gain:.4f} per update, bandwidth {width / 1e6:.3f} MHz "
              f"simulated, {closed / 1e6:.3f} MHz closed form, peak {20 * math.log10(peak):+.2f} dB")
         widths.append(width / 1e6)
     _, width = analysis.worst(widths)
@@ -102,7 +119,7 @@ def figures(fit, folder, figure, note):
     for band, count in bands:
         for size in (20.0, -20.0):
             settle, held, rest = analysis.step_settling(plant, band, count, step_ps=size)
-            note(f"band {band}, n {count}: a {size:+.0f} ps reference step settles to within 3 ps of its rest, "
+            note(f"band {band}, half period {count}: a {size:+.0f} ps reference step settles to within 3 ps of its rest, "
                  f"{rest:+.2f} ps from the rest point, in {settle * 1e3:.0f} ns, lock {'held' if held else 'lost'}")
             settles.append(settle)
     _, settle = analysis.worst(settles)

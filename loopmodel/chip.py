@@ -24,6 +24,7 @@ RELEASE_BUS     = 2         # bus cycles of heartbeat before ref_lost clears
 LIMIT_MIN       = 3
 LIMIT_RESET     = 4
 CODE_LAG_EDGES  = 2         # a code registered at edge n is on the line from cycle n + 2
+SNAPSHOT_EDGES  = 32        # clk_logic cycles between status snapshots
 
 # -----------------------------------------------------------------------------
 # Register map
@@ -33,7 +34,7 @@ CTRL, STATUS, CODES, ERROR, CONFIG, WATCHDOG = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x1
 ENABLE, HOLD, SEARCH = 1 << 0, 1 << 1, 1 << 2
 LOCKED, LOL, REF_LOST, CAL_FAIL, CAL_DONE = 1 << 0, 1 << 1, 1 << 2, 1 << 3, 1 << 4
 LOL_EVENT, REF_LOST_EVENT = 1 << 8, 1 << 9
-CTRL_MASK = 0x000FFF37
+CTRL_MASK = 0x007FFF37
 
 
 def field(value, low, width):
@@ -43,10 +44,12 @@ def field(value, low, width):
 def control_of(ctrl):
     return Control(enable=bool(ctrl & ENABLE), hold=bool(ctrl & HOLD), search=bool(ctrl & SEARCH),
                    band=field(ctrl, 4, 2), coarse=field(ctrl, 8, 4), fine=field(ctrl, 12, 4),
-                   half_period=field(ctrl, 16, 4))
+                   half_period=field(ctrl, 16, 7))
 
 
 def ctrl_word(enable=False, hold=False, search=False, band=0, coarse=0, fine=0, half_period=0):
+    if not 0 <= half_period <= 127:
+        raise ValueError(f"half period {half_period} does not fit CTRL.HALF_PERIOD")
     return (ENABLE * enable | HOLD * hold | SEARCH * search | band << 4 | coarse << 8 | fine << 12
             | half_period << 16)
 
@@ -99,12 +102,8 @@ class Chip:
         self.ctrl = ctrl_reset & CTRL_MASK
         control = control_of(self.ctrl)
         self.sequencer = Sequencer(control)
+        self.sequencer.power_up()
         self.enable_sync = deque([int(control.enable)] * SYNC_FLOPS, maxlen=SYNC_FLOPS)
-        self.enabled = bool(control.enable)
-        if control.enable:
-            self.sequencer.start()
-        else:
-            self.sequencer.stop()
         self.swap = 0
         self.count_direct = 0
         self.arb_count = 0
@@ -112,6 +111,8 @@ class Chip:
         self.history = deque([(self.sequencer.codes, logic.HALF)] * (CODE_LAG_EDGES + 1),
                              maxlen=CODE_LAG_EDGES + 1)
         self.edges = 0
+        self.snapshot = self.logic_snapshot()
+        self.snapshot_toggle = 0
 
         # bus domain
         self.bus_period = BUS_PERIOD_PS * (1.0 + bus_ppm * 1e-6)
@@ -126,6 +127,9 @@ class Chip:
         self.status_sync = deque([self.logic_status()] * SYNC_FLOPS, maxlen=SYNC_FLOPS)
         self.events = 0
         self.bus_status = self.status_sync[-1]
+        self.toggle_sync = deque([0] * SYNC_FLOPS, maxlen=SYNC_FLOPS)
+        self.toggle_last = 0
+        self.bus_snapshot = self.snapshot
 
         # records
         self.trace = []
@@ -211,16 +215,17 @@ class Chip:
         self.edges += 1
         sequencer = self.sequencer
 
-        # enable synchroniser
+        # status snapshot, taken before this edge's update
+        if self.edges % SNAPSHOT_EDGES == 1:
+            self.snapshot = self.logic_snapshot()
+            self.snapshot_toggle ^= 1
+
+        # enable synchroniser; the other CTRL fields are read as park is left
         enable = self.enable_sync[0]
         self.enable_sync.append(int(bool(self.ctrl & ENABLE)))
-        if enable and not self.enabled:
-            self.enabled = True
+        sequencer.enable = bool(enable)
+        if sequencer.mode == logic.PARK:
             sequencer.control = control_of(self.ctrl)
-            sequencer.start()
-        elif not enable and self.enabled:
-            self.enabled = False
-            sequencer.stop()
 
         # encoder: the pair closes on the edge that ends the swap-1 cycle
         if self.swap == 0:
@@ -249,14 +254,18 @@ class Chip:
     def line_delay(self, codes, fraction):
         delay = self.plant.line.delay_ps(codes.band, codes.coarse, codes.fine)
         if self.linear:
-            delay += (fraction - logic.HALF) / logic.ONE * self.plant.line.fine_step_ps(codes.band)
+            delay += (fraction - logic.HALF) / logic.CODE * self.plant.line.fine_step_ps(codes.band)
         return delay
 
     def logic_status(self):
+        """LOCKED and LOL, which cross on their own synchronisers."""
+        return self.sequencer.lock.locked, self.sequencer.lock.lol
+
+    def logic_snapshot(self):
+        """Everything else, which crosses in one snapshot so that CAL_FAIL and CAL_DONE agree with ERROR."""
         sequencer = self.sequencer
-        return (sequencer.lock.locked, sequencer.lock.lol, sequencer.cal_fail, sequencer.cal_done,
-                sequencer.codes, sequencer.mode, int(self.error), sequencer.half_period, sequencer.filter.gain,
-                sequencer.cause)
+        return (sequencer.cal_fail, sequencer.cal_done, sequencer.codes, sequencer.mode, int(self.error),
+                sequencer.half_period, sequencer.filter.gain, sequencer.cause)
 
     # =========================================================================
     # Bus domain
@@ -298,6 +307,13 @@ class Chip:
         if self.bus_status[1] and not was_lol:
             self.events |= LOL_EVENT
 
+        # snapshot, copied once its toggle has passed the synchroniser
+        seen = self.toggle_sync[0]
+        self.toggle_sync.append(self.snapshot_toggle)
+        if seen != self.toggle_last:
+            self.bus_snapshot = self.snapshot
+        self.toggle_last = seen
+
     def lose_reference(self):
         """ref_lost: en drops, and the logic gets its restart flag, both asynchronously."""
         self.ref_lost = True
@@ -319,8 +335,6 @@ class Chip:
         value = int(value) & 0xFFFFFFFF
         if address == CTRL:
             self.ctrl = value & CTRL_MASK
-            if not self.enabled:
-                self.sequencer.control = control_of(self.ctrl)
         elif address == STATUS:
             self.events &= ~(value & (LOL_EVENT | REF_LOST_EVENT))
         elif address == WATCHDOG:
@@ -331,7 +345,8 @@ class Chip:
         return self.peek(address)
 
     def peek(self, address):
-        locked, lol, cal_fail, cal_done, codes, mode, error, half_period, gain, cause = self.bus_status
+        locked, lol = self.bus_status
+        cal_fail, cal_done, codes, mode, error, half_period, gain, cause = self.bus_snapshot
         if address == CTRL:
             return self.ctrl
         if address == STATUS:

@@ -9,12 +9,14 @@ from dataclasses import dataclass
 # Constants of the logic
 # -----------------------------------------------------------------------------
 FRAC_BITS      = 10
-ONE            = 1 << FRAC_BITS
-HALF           = ONE // 2
+RECENTRE       = 12
+CODE           = RECENTRE << FRAC_BITS     # integrator counts a fine code
+HALF           = CODE // 2
 SATURATED      = 16
 GEAR_PAIRS     = 4
-RECENTRE       = 12
-BAND_COUNT_MAX = 6
+LOCK_RUN       = 2 * CODE // SATURATED     # two code steps of saturated E, times the gain
+RUN_TOP        = 255
+HALF_LIMIT     = 78                        # fine positions, 6.5 coarse steps
 RETURN_FINE    = 4
 LOCK_PAIRS     = 32
 RELOCK_PAIRS   = 16
@@ -47,13 +49,17 @@ class Codes:
         return RECENTRE * self.coarse + self.fine
 
 
+def gray(value):
+    return value ^ (value >> 1)
+
+
 def check_load(old, new):
-    """Every load moves the line by one coarse step at most, and the band only at code 0."""
+    """Every load moves the line by one coarse step at most, one Gray bit of coarse, and the band only at code 0."""
     if new.band != old.band and (old.coarse, old.fine, new.coarse, new.fine) != (0, 0, 0, 0):
         raise LogicError(f"band changed away from code 0: {old} to {new}")
     if abs(RECENTRE * (new.coarse - old.coarse) + new.fine - old.fine) > RECENTRE:
         raise LogicError(f"load moves more than one coarse step: {old} to {new}")
-    if abs(new.coarse - old.coarse) > 1:
+    if abs(new.coarse - old.coarse) > 1 or bin(gray(new.coarse) ^ gray(old.coarse)).count("1") > 1:
         raise LogicError(f"coarse moves by more than one code: {old} to {new}")
 
 
@@ -66,17 +72,21 @@ def sign(value):
 # =============================================================================
 
 class Filter:
-    """Integrator with a 10-bit fraction, and the gear.
+    """Integrator of CODE counts a fine code, and the gear, pair for pair as ce_filter.
 
-    gain is in 2^-10 fine codes per unit of E. A late feedback (E > 0)
-    lowers the code. The gear steps one fine code a pair after a saturated
-    one-sign run: 4 pairs before lock, more than two code steps' worth of
-    pairs (2 x 1024 / (16 x gain)) in lock.
+    gain is the half period in fine positions, in counts per unit of E. A late
+    feedback (E > 0) lowers the code. Out of lock the gear fires only once an
+    integrator step has armed it, at the GEAR_PAIRS-th saturated pair of one
+    sign with no integrator step in between; in lock it fires when a saturated
+    one-sign run reaches ceil(LOCK_RUN / gain) + 1 pairs, through integrator
+    steps. While active it steps a code a pair until E changes sign, then steps
+    back once, because the code reaches the detector two pairs late.
     """
 
     def __init__(self, gain=1):
         self.gain = gain
-        self.fraction = HALF
+        self.down = False
+        self.run_positive = False
         self.clear()
 
     def clear(self):
@@ -84,44 +94,50 @@ class Filter:
         self.clear_gear()
 
     def clear_gear(self):
+        self.armed = False
         self.active = False
-        self.down = False
         self.run = 0
-        self.run_sign = 0
 
-    def gear_pairs(self, locked):
-        if not locked:
-            return GEAR_PAIRS
-        return 2 * ONE // (SATURATED * self.gain) + 1
+    def lock_pairs(self):
+        return -(-LOCK_RUN // self.gain) + 1
 
     def step(self, error, locked):
         """Fine-code step of one pair: -1, 0 or +1."""
-        if self.active:
-            onward = error > 0 if self.down else error < 0
-            if onward:
-                return -1 if self.down else 1
-            # the code runs one past the crossing because of the latency
-            self.active = False
-            self.fraction = HALF
-            self.run = 0
-            return 1 if self.down else -1
-
-        if abs(error) >= SATURATED:
-            self.run = self.run + 1 if sign(error) == self.run_sign else 1
-            self.run_sign = sign(error)
+        positive = error > 0
+        if abs(error) != SATURATED:
+            run = 0
+        elif self.run == 0 or self.run_positive != positive:
+            run = 1
         else:
-            self.run = 0
-            self.run_sign = 0
-        if self.run >= self.gear_pairs(locked):
-            self.active = True
-            self.down = error > 0
-            self.run = 0
-            return -1 if self.down else 1
+            run = min(self.run + 1, RUN_TOP)
 
         total = self.fraction - error * self.gain
-        whole = math.floor(total / ONE)
-        self.fraction = total - whole * ONE
-        return int(whole)
+        whole = -1 if total < 0 else 1 if total >= CODE else 0
+        if locked:
+            fire = run == self.lock_pairs()
+        else:
+            fire = self.armed and whole == 0 and run == GEAR_PAIRS
+
+        if self.active:
+            onward = positive if self.down else error < 0
+            if not onward:
+                self.active = False
+                self.armed = False
+                self.fraction = HALF
+                self.run = 0
+                return 1 if self.down else -1
+            return -1 if self.down else 1
+        if fire:
+            self.active = True
+            self.down = positive
+            self.run = 0
+            return -1 if positive else 1
+
+        self.fraction = total - whole * CODE
+        self.armed = self.armed or whole != 0
+        self.run = run if (locked or whole == 0) else 0
+        self.run_positive = positive
+        return whole
 
 
 # =============================================================================
@@ -165,7 +181,8 @@ class LockDetect:
         self.run_sign = now
 
         if self.run >= LOSS_PAIRS or range_end:
-            self.lol = self.lol or self.locked
+            # a range end is flagged even before the first lock
+            self.lol = self.lol or self.locked or range_end
             self.locked = False
             self.relock = False
             self.restart()
@@ -190,185 +207,208 @@ class Control:
 
 
 class Sequencer:
-    """Codes, band search, coarse walk, fine search, tracking, return and park, one pair at a time."""
+    """Codes and modes, one interchanged pair at a time, as ce_sequencer acts on them."""
 
     def __init__(self, control):
         self.control = control
+        self.enable = control.enable
         self.codes = Codes(control.band, control.coarse, control.fine)
         self.filter = Filter()
         self.lock = LockDetect()
         self.mode = PARK
+        self.after = PARK
+        self.target = Codes(control.band, 1, 0)
         self.half_period = control.half_period
+        self.set_gain(control.half_period)
         self.cause = CAUSE_NONE
         self.cal_fail = False
         self.cal_done = False
-        self.discard = 0
-        self.target = 1
-        self.after = PARK
-        self.band_next = 0
-        self.enabled = False
+        self.discard = True
+        self.restarting = 0
+        self.below = False
+        self.bit = 3
+        self.clear_sweep()
+
+    def clear_sweep(self):
+        self.sweep_started = False
+        self.sweep_positive = False
+        self.sweep_changes = 0
+        self.sweep_fine = False
+        self.sweep_first = 0
 
     # ---- entries ----
 
-    def start(self):
-        """ENABLE seen: start as CTRL says, from whatever codes the line holds."""
+    def power_up(self):
+        """State after rst_n, from the CTRL reset value."""
         control = self.control
-        self.enabled = True
+        if control.enable and control.hold and not control.search:
+            self.start()
+            self.mode = TRACK
+        elif control.enable:
+            self.start()
+        else:
+            self.go_return(Codes(self.codes.band, 1, 0), PARK)
+
+    def start(self):
+        """ENABLE seen in park: start as CTRL says, from whatever codes the line holds."""
+        control = self.control
         self.cause = CAUSE_NONE
         self.cal_fail = False
         self.lock.relock = False
-        self.cal_done = not control.search
         if control.search:
-            self.band_next = 0
-            self.go_return(0, BAND_SEARCH)
-        elif control.hold:
-            self.set_gain(control.half_period)
+            self.cal_done = False
+            self.go_return(Codes(0, 0, 0), BAND_SEARCH)
+            return
+        self.set_gain(control.half_period)
+        self.cal_done = True
+        if control.hold:
             self.lock.relock = True
-            if self.codes == Codes(control.band, control.coarse, control.fine):
-                self.enter(TRACK)
-            else:
-                self.go_return(0, TRACK, preset=True)
+            self.go_return(Codes(control.band, control.coarse, control.fine), TRACK)
         else:
-            self.set_gain(control.half_period)
-            if self.codes.band != control.band:
-                self.band_next = control.band
-                self.go_return(0, WALK, band=True)
-            else:
-                self.go_return(1, WALK)
+            self.go_return(Codes(control.band, 0, 0), WALK)
 
     def stop(self):
         """ENABLE cleared: back to coarse 1, fine 0 and park."""
-        self.enabled = False
-        self.go_return(1, PARK)
+        self.lock.relock = False
+        self.go_return(Codes(self.codes.band, 1, 0), PARK)
 
     def set_gain(self, half_period):
         self.half_period = half_period
         self.filter.gain = max(half_period, 1)
 
-    def go_return(self, target, after, band=False, preset=False):
+    def go_return(self, target, after):
         self.mode = RETURN
         self.target = target
         self.after = after
-        self.band_change = band
-        self.preset = preset
         self.filter.clear()
         self.lock.restart()
         self.lock.locked = False
 
-    def enter(self, mode):
-        self.mode = mode
-        if mode == TRACK:
-            self.filter.clear()
-            self.lock.restart()
-        elif mode == WALK:
-            self.below = False
-        elif mode == BAND_SEARCH:
-            self.codes = Codes(self.band_next, 0, 0)
-            self.last_sign = 0
-            self.changes = []
+    def fail(self, cause):
+        self.cal_fail = True
+        self.cal_done = False
+        self.cause = cause
+        self.go_return(Codes(self.codes.band, 1, 0), FAIL)
 
     def restart(self):
         """Reference lost: discard two pairs, clear the counts and the gear, keep the filter."""
-        self.discard = DISCARD_PAIRS
+        self.restarting = DISCARD_PAIRS
         self.lock.locked = False
         self.lock.restart()
-        self.lock.relock = self.mode == TRACK
+        if self.mode == TRACK:
+            self.lock.relock = True
         self.filter.clear_gear()
 
     # ---- one pair ----
 
     def pair(self, error):
         """Act on the error of one interchanged pair; returns the new codes."""
-        old = self.codes
-        if self.discard:
-            self.discard -= 1
-            return old
+        old, mode = self.codes, self.mode
+        usable = not self.discard and not self.restarting
+        self.discard = False
+        if self.restarting:
+            self.restarting -= 1
 
-        mode = self.mode
-        if mode == RETURN:
+        if not self.enable and mode != PARK and not (mode == RETURN and self.after == PARK):
+            self.stop()
+        elif mode == PARK:
+            if self.enable:
+                self.start()
+        elif mode == RETURN:
             self.step_return()
-        elif mode == BAND_SEARCH:
+        elif usable and mode == BAND_SEARCH:
             self.step_band(error)
-        elif mode == WALK:
+        elif usable and mode == WALK:
             self.step_walk(error)
-        elif mode == FINE_SEARCH:
+        elif usable and mode == FINE_SEARCH:
             self.step_fine(error)
-        elif mode == TRACK:
+        elif usable and mode == TRACK:
             self.step_track(error)
 
         check_load(old, self.codes)
-        if self.mode not in (TRACK, RETURN, PARK, FAIL) and self.codes != old:
+        if mode != TRACK and self.codes != old:
             # the next pair is measured before the new code reaches the line
-            self.discard = 1
+            self.discard = True
         return self.codes
 
     def step_return(self):
+        """One step a load towards the target: fine down by at most four codes, coarse only at fine 0,
+        and the band on its own load at coarse 0, fine 0."""
         band, coarse, fine = self.codes.band, self.codes.coarse, self.codes.fine
         target = self.target
-        if (coarse, fine) != (target, 0):
-            if fine > 0:
+        if band != target.band:
+            if fine:
                 fine = max(fine - RETURN_FINE, 0)
-            elif coarse > target:
+            elif coarse:
+                coarse -= 1
+            else:
+                band = target.band
+        elif coarse != target.coarse:
+            if fine:
+                fine = max(fine - RETURN_FINE, 0)
+            elif coarse > target.coarse:
                 coarse -= 1
             else:
                 coarse += 1
-            self.codes = Codes(band, coarse, fine)
-            return
-
-        # arrived: one load for a band change at code 0, then the next mode
-        if self.band_change:
-            self.codes = Codes(self.band_next, coarse, fine)
-            self.band_change = False
-            self.target = 1
-        elif self.preset:
-            self.step_preset()
+        elif fine != target.fine:
+            fine += max(-RETURN_FINE, min(RETURN_FINE, target.fine - fine))
         else:
-            self.enter(self.after)
-
-    def step_preset(self):
-        """Up from code 0 to the preset codes, one coarse step a load, then track."""
-        control = self.control
-        if self.codes.band != control.band:
-            self.codes = Codes(control.band, 0, 0)
+            self.mode = self.after
+            self.below = False
+            self.clear_sweep()
+            if self.mode == TRACK:
+                self.filter.clear()
+                self.lock.restart()
             return
-        goal = Codes(control.band, control.coarse, control.fine)
-        if self.codes.coarse < goal.coarse:
-            self.codes = Codes(goal.band, self.codes.coarse + 1, 0)
-        else:
-            step = max(-RETURN_FINE, min(RETURN_FINE, goal.fine - self.codes.fine))
-            self.codes = Codes(goal.band, goal.coarse, self.codes.fine + step)
-        if self.codes == goal:
-            self.preset = False
-            self.enter(TRACK)
+        self.codes = Codes(band, coarse, fine)
 
     def step_band(self, error):
-        coarse = self.codes.coarse
-        now = 1 if error > 0 else -1
-        if self.last_sign and now != self.last_sign:
-            self.changes.append(coarse)
-        self.last_sign = now
-        if len(self.changes) == 2:
-            count = self.changes[1] - self.changes[0]
-            if count <= BAND_COUNT_MAX:
-                self.set_gain(count)
-                self.cal_done = True
-                self.go_return(1, WALK)
+        """Walk a band up from code 0, placing each sign change within a fine code by a binary search
+        at the code below it; the half period is the distance between the two changes in positions."""
+        band, coarse, fine = self.codes.band, self.codes.coarse, self.codes.fine
+        positive = error > 0
+        if self.sweep_fine:
+            if positive != self.sweep_positive:
+                fine &= ~(1 << self.bit)
+            if self.bit:
+                self.bit -= 1
+                self.codes = Codes(band, coarse, fine | 1 << self.bit)
                 return
-            self.reject_band(enough=True)
+            self.sweep_fine = False
+            position = RECENTRE * coarse + fine
+            if not self.sweep_changes:
+                self.sweep_changes = 1
+                self.sweep_first = position
+                self.sweep_started = False
+                self.codes = Codes(band, coarse + 1, 0)
+                return
+            self.codes = Codes(band, coarse, fine)
+            distance = (position - self.sweep_first) % 256
+            if distance <= HALF_LIMIT:
+                self.set_gain(distance)
+                self.cal_done = True
+                self.go_return(Codes(band, 0, 0), WALK)
+            else:
+                self.reject_band(too_few=False)
+        elif self.sweep_started and positive != self.sweep_positive:
+            self.codes = Codes(band, coarse - 1, 8)
+            self.bit = 3
+            self.sweep_fine = True
         elif coarse == COARSE_TOP:
-            self.reject_band(enough=False)
+            self.reject_band(too_few=True)
         else:
-            self.codes = Codes(self.codes.band, coarse + 1, 0)
+            self.codes = Codes(band, coarse + 1, 0)
+            self.sweep_started = True
+            self.sweep_positive = positive
 
-    def reject_band(self, enough):
+    def reject_band(self, too_few):
         band = self.codes.band
         if band == 3:
             self.cal_fail = True
-            self.cause = CAUSE_NO_BAND if enough else CAUSE_NO_CHANGES
-            self.go_return(1, FAIL)
-            return
-        self.band_next = band + 1
-        self.go_return(0, BAND_SEARCH)
+            self.cause = CAUSE_NO_CHANGES if too_few else CAUSE_NO_BAND
+            self.go_return(Codes(band, 1, 0), FAIL)
+        else:
+            self.go_return(Codes(band + 1, 0, 0), BAND_SEARCH)
 
     def step_walk(self, error):
         coarse = self.codes.coarse
@@ -377,7 +417,7 @@ class Sequencer:
             self.bit = 3
             self.mode = FINE_SEARCH
         elif coarse == COARSE_TOP:
-            self.go_return(1, WALK)
+            self.fail(CAUSE_NO_CHANGES)
         else:
             self.below = error <= 0
             self.codes = Codes(self.codes.band, coarse + 1, 0)
@@ -388,7 +428,8 @@ class Sequencer:
             fine &= ~(1 << self.bit)
         if self.bit == 0:
             self.codes = Codes(self.codes.band, self.codes.coarse, fine)
-            self.enter(TRACK)
+            self.mode = TRACK
+            self.lock.relock = False
             return
         self.bit -= 1
         fine |= 1 << self.bit
@@ -401,16 +442,17 @@ class Sequencer:
         if total > FINE_TOP:
             if coarse == COARSE_TOP:
                 range_end = True
-                total = FINE_TOP
+                total = fine
             else:
                 coarse, total = coarse + 1, total - RECENTRE
         elif total < 0:
             if coarse == 0:
                 range_end = True
-                total = 0
+                total = fine
             else:
                 coarse, total = coarse - 1, total + RECENTRE
         lost = self.lock.update(self.codes, error, range_end)
         self.codes = Codes(band, coarse, total)
         if lost:
-            self.go_return(1, WALK)
+            self.lock.relock = False
+            self.go_return(Codes(band, 0, 0), WALK)

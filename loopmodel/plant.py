@@ -117,6 +117,22 @@ class MeasuredLine:
     def coarse_step_ps(self, band):
         return self.taps_ps[band][-1] / (COARSE_CODES - 1)
 
+    def fine_curve(self, band):
+        """Fine delays of a band; a band whose fine line was not measured takes the nearest measured
+        band's, scaled by the ratio of their coarse steps.
+
+        The fine units copy the coarse cell's band-switched load, so the fine range over a coarse step
+        is the same in every band. Band search fine-searches its sign changes in every band that it
+        walks, and only there are unmeasured bands used."""
+        if self.has_fine(band):
+            return self.fine_ps[band]
+        measured = [other for other in range(4) if self.has_fine(other)]
+        if not measured:
+            raise ValueError(f"no fine delays measured in any band, so band {band} has none")
+        nearest = min(measured, key=lambda other: (abs(other - band), other))
+        scale = self.coarse_step_ps(band) / self.coarse_step_ps(nearest)
+        return [delay * scale for delay in self.fine_ps[nearest]]
+
     def fine_step_ps(self, band):
         if not self.has_fine(band):
             raise ValueError(f"no fine delays measured in band {band}")
@@ -127,9 +143,7 @@ class MeasuredLine:
             raise ValueError(f"code out of range: band {band}, coarse {coarse}, fine {fine}")
         delay = self.taps_ps[band][coarse]
         if fine:
-            if not self.has_fine(band):
-                raise ValueError(f"fine code {fine} in band {band}, whose fine line was not measured")
-            delay += self.fine_ps[band][fine]
+            delay += self.fine_curve(band)[fine]
         return delay
 
 

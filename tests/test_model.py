@@ -167,7 +167,7 @@ def test_flat_centre_of_a_wide_split():
 
 
 def hold_trace(plant, offset_ps, pairs=200, band=1, coarse=7, fine=8):
-    ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine, half_period=6)
+    ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine, half_period=72)
     base = plant.detector.rest_ps() + offset_ps - plant.line.delay_ps(band, coarse, fine)
     chip = Chip(plant, ctrl_reset=ctrl, base_ps=base)
     chip.record = True
@@ -196,8 +196,8 @@ def test_plant_carries_the_fitted_split():
 
 
 def test_cold_start_parks_at_code_one_in_the_flat_centre():
-    # the rest point aligns 1.6 ps under code 1, inside the flat centre of a 15 ps split, so code 1 is the
-    # first period
+    # the rest point aligns 1.6 ps under code 1, inside the flat centre of a 15 ps split, so the walk from
+    # code 0 sees no positive E until code 2 and parks at code 1 in the first period
     plant = typical_plant(split=15.0)
     result, _ = analysis.cold_start(plant, base_ps=230.46875, seed=64, bus_phase_ps=1000.0 + 137.0 * 63)
     assert result.locked and result.held
@@ -205,7 +205,7 @@ def test_cold_start_parks_at_code_one_in_the_flat_centre():
     assert result.first_ps == pytest.approx(19.68125)
     reach = plant.detector.flat_ps()[1] - plant.detector.rest_ps()
     assert 0.0 < result.delay_ps - result.first_ps < reach
-    assert not result.below_code1 and not result.miss
+    assert result.below_code1 and not result.miss
 
 
 # -----------------------------------------------------------------------------
@@ -213,15 +213,16 @@ def test_cold_start_parks_at_code_one_in_the_flat_centre():
 # -----------------------------------------------------------------------------
 
 def test_filter_integrates_with_gain():
-    filt = logic.Filter(gain=6)
+    filt = logic.Filter(gain=72)
     steps = [filt.step(16, locked=False) if k < 3 else filt.step(4, locked=False) for k in range(40)]
-    # 3 x 96 + 37 x 24 = 1176 units down from the half-way fraction of 512: one code, 360 left
+    # 3 x 1152 + 37 x 288 = 14112 counts down from the half-way fraction of 6144: one code, 4320 left
     assert sum(steps) == -1
-    assert filt.fraction == 360
+    assert filt.fraction == 4320
     assert all(step in (-1, 0) for step in steps)
 
 
-@pytest.mark.parametrize("gain, pairs", [(6, 22), (5, 26)])
+# ceil(1536 / gain) saturated pairs make two code steps, and the gear fires on the pair after them
+@pytest.mark.parametrize("gain, pairs", [(72, 23), (60, 27), (64, 25)])
 def test_gear_in_lock_waits_two_code_steps(gain, pairs):
     filt = logic.Filter(gain=gain)
     # integrator steps are taken out so that only the gear's first step shows
@@ -235,12 +236,33 @@ def test_gear_in_lock_waits_two_code_steps(gain, pairs):
 
 
 def test_gear_before_lock_after_four_pairs():
-    filt = logic.Filter(gain=6)
-    steps = []
-    for _ in range(6):
+    # an integrator step arms the gear, and it fires at the fourth saturated pair after it
+    filt = logic.Filter(gain=72)
+    filt.fraction = 100
+    steps = [filt.step(16, locked=False)]
+    for _ in range(5):
         filt.fraction = logic.HALF
         steps.append(filt.step(16, locked=False))
-    assert steps[:3] == [0, 0, 0] and steps[3] == -1 and filt.active
+    assert steps[:4] == [-1, 0, 0, 0] and steps[4] == -1 and filt.active
+
+
+def test_gear_waits_for_an_integrator_step():
+    filt = logic.Filter(gain=72)
+    steps = []
+    for _ in range(8):
+        filt.fraction = logic.HALF
+        steps.append(filt.step(-16, locked=False))
+    assert steps == [0] * 8 and not filt.active and not filt.armed
+
+
+def test_integrator_step_restarts_the_gear_count():
+    filt = logic.Filter(gain=72)
+    steps = []
+    for k in range(7):
+        filt.fraction = 100 if k in (0, 2) else logic.HALF
+        steps.append(filt.step(16, locked=False))
+    # steps at pairs 0 and 2, so the count starts again at pair 3 and fires at pair 6
+    assert steps == [-1, 0, -1, 0, 0, 0, -1] and filt.active
 
 
 def test_lock_after_32_pairs_in_a_window_of_two():
@@ -279,9 +301,11 @@ def test_cold_start_locks_to_first_period():
     plant = typical_plant()
     result, chip = analysis.cold_start(plant, base_ps=90.0)
     assert result.locked and result.held and not result.miss
-    assert result.band == 1 and result.half_period in (5, 6)
+    step = plant.line.coarse_step_ps(1)
+    assert result.band == 1 and abs(result.half_period - 125.0 / step * 12) <= 1.5
     assert result.lock_us < 2.0
-    assert chip.read(chipmodel.CONFIG) & 0xF == result.half_period
+    assert chip.read(chipmodel.CONFIG) & 0x7F == result.half_period
+    assert chip.read(chipmodel.CONFIG) >> 8 & 0x7F == result.half_period
     assert chip.read(chipmodel.CODES) >> 12 & 7 == logic.TRACK
 
 
@@ -358,6 +382,7 @@ def test_first_alignment_below_code_one():
     assert analysis.first_alignment(plant, 1, -10.0, 1) == pytest.approx(260.0)
     result, _ = analysis.cold_start(plant, base_ps=-10.0)
     assert result.below_code1 and not result.miss
+    assert result.codes.coarse == 0
 
 
 # -----------------------------------------------------------------------------
@@ -388,9 +413,9 @@ def test_closed_form_small_gain():
 
 def test_bandwidth_against_closed_form():
     plant = typical_plant()
-    gain = analysis.loop_gain(plant, 1, 6)
+    gain = analysis.loop_gain(plant, 1, 72)
     assert gain == pytest.approx(16 * math.sqrt(2 / math.pi) / 2.6 * 6 / 1024 * 1.27 * 21.3 / 15, rel=1e-6)
-    width, _ = analysis.bandwidth(plant, 1, 6)
+    width, _ = analysis.bandwidth(plant, 1, 72)
     assert width == pytest.approx(analysis.closed_form_bandwidth(gain), rel=0.03)
 
 
@@ -399,16 +424,16 @@ def test_loop_gain_from_the_split_slope(split):
     plant = typical_plant(split=split)
     single = typical_plant()
     ratio = math.exp(-split ** 2 / (8 * 2.6 ** 2))
-    gain = analysis.loop_gain(plant, 1, 6)
-    assert gain == pytest.approx(ratio * analysis.loop_gain(single, 1, 6), rel=1e-9)
-    width, _ = analysis.bandwidth(plant, 1, 6)
+    gain = analysis.loop_gain(plant, 1, 72)
+    assert gain == pytest.approx(ratio * analysis.loop_gain(single, 1, 72), rel=1e-9)
+    width, _ = analysis.bandwidth(plant, 1, 72)
     assert width == pytest.approx(analysis.closed_form_bandwidth(gain), rel=0.03)
 
 
 def test_step_settles_to_the_edge_of_a_wide_flat_centre():
     plant = typical_plant(split=18.0)
     low, high = plant.detector.flat_ps()
-    settled, held, rest = analysis.step_settling(plant, 1, 6, step_ps=20.0)
+    settled, held, rest = analysis.step_settling(plant, 1, 72, step_ps=20.0)
     assert held and 0.0 < settled < 0.4
     # a late step is corrected from below, so the loop stops past the flat centre's lower end
     assert low - plant.detector.rest_ps() < rest < -3.0
@@ -417,7 +442,51 @@ def test_step_settles_to_the_edge_of_a_wide_flat_centre():
 def test_doubled_line_gain_is_caught():
     plant = uniform_plant([15.9, 21.3, 28.5, 38.0])
     doubled = uniform_plant([15.9, 21.3, 28.5, 38.0], fine_over_coarse=2 * 1.27)
-    assert analysis.loop_gain(doubled, 1, 6) == pytest.approx(2 * analysis.loop_gain(plant, 1, 6))
-    single, _ = analysis.bandwidth(plant, 1, 6)
-    double, _ = analysis.bandwidth(doubled, 1, 6)
+    assert analysis.loop_gain(doubled, 1, 72) == pytest.approx(2 * analysis.loop_gain(plant, 1, 72))
+    single, _ = analysis.bandwidth(plant, 1, 72)
+    double, _ = analysis.bandwidth(doubled, 1, 72)
     assert double / single > 1.7
+
+
+# -----------------------------------------------------------------------------
+# Band rule, failed walks and the status snapshot
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("steps, band", [([18.6, 24.9, 33.4, 44.7], 1), ([19.9, 26.7, 35.7, 47.9], 0)])
+def test_band_rule_either_side_of_the_boundary(steps, band):
+    # 78 fine positions in half a period put the boundary at 19.23 ps; 18.6 ps is 80.6 positions, 19.9 ps 75.4
+    for base in (-10.0, 40.0, 95.0, 160.0):
+        result, _ = analysis.cold_start(uniform_plant(steps), base_ps=base)
+        assert result.locked and result.band == band
+        assert abs(result.half_period - 125.0 / steps[band] * 12) <= 1.5
+
+
+def first_cal_fail(chip, reads=400):
+    for _ in range(reads):
+        status = chip.read(chipmodel.STATUS)
+        if status & chipmodel.CAL_FAIL:
+            return chip.read(chipmodel.ERROR) & 0xF
+    return None
+
+
+def test_walk_to_code_15_fails_with_a_preset_band():
+    plant = uniform_plant([22.0, 27.0, 32.0, 39.0])
+    plant.detector = StuckDetector(2.6)
+    chip = Chip(plant)
+    chip.write(chipmodel.CTRL, chipmodel.ctrl_word(enable=True, band=1, half_period=72))
+    assert first_cal_fail(chip) == logic.CAUSE_NO_CHANGES
+    modes = [chip.read(chipmodel.CODES) >> 12 & 7 for _ in range(60)]
+    assert modes[-1] == logic.FAIL and set(modes) <= {logic.RETURN, logic.FAIL}
+    assert not chip.read(chipmodel.STATUS) & chipmodel.CAL_DONE
+
+
+def test_cause_reads_with_the_first_cal_fail():
+    chip = Chip(uniform_plant([13.0, 13.0, 13.0, 13.0]), base_ps=-20.0)
+    chip.write(chipmodel.CTRL, chipmodel.ENABLE | chipmodel.SEARCH)
+    assert first_cal_fail(chip) == logic.CAUSE_NO_BAND
+
+
+def test_range_end_before_lock_sets_lol():
+    detect = logic.LockDetect()
+    assert detect.update(logic.Codes(1, 0, 0), -16, True)
+    assert detect.lol and not detect.locked
