@@ -8,12 +8,13 @@ PYTHON  := $(VENV)/bin/python3
 CONFIG  := signoff/chosenedge.toml
 TYPICAL := tt_0p70V_25C
 RTL     := $(wildcard rtl/*.sv)
+SW      := $(wildcard sw/*.cpp sw/*.hpp)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl synth test loop loop-behavioural line stdc div power model logic signoff wire2x clean
+.PHONY: all venv rtl synth sw test loop loop-behavioural line stdc div power model logic signoff wire2x clean
 
-all: venv rtl synth
+all: venv rtl synth sw
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -43,10 +44,20 @@ build/rtl/synth.log: $(RTL)
 	yosys -q -l $@ -p "read_slang $(RTL); synth -top ce_logic; stat"
 
 # -----------------------------------------------------------------------------
+# Bring-up library
+# -----------------------------------------------------------------------------
+
+sw: build/sw/libce_bringup.so
+
+build/sw/libce_bringup.so: $(SW)
+	mkdir -p build/sw
+	g++ -std=c++17 -O2 -fPIC -shared -Wall -Wextra -Werror -o $@ $(filter %.cpp,$(SW))
+
+# -----------------------------------------------------------------------------
 # Tests and benches
 # -----------------------------------------------------------------------------
 
-test: venv rtl
+test: venv rtl sw
 	$(PYTHON) -m pytest -q tests
 
 loop: venv

@@ -91,8 +91,11 @@ class Chip:
             self.reference_on(0.0)
 
         # clk_free domain
+        # the first heartbeat toggle comes once its reset synchroniser has released, as in the RTL, so that a
+        # reference present at power-up is seen well inside the shortest limit
         self.heartbeat = 0
-        self.free_count = 0
+        self.free_count = HEARTBEAT_FREE - 1
+        self.beat_sync = deque([0] * SYNC_FLOPS, maxlen=SYNC_FLOPS)
         self.release_sync = deque([0] * SYNC_FLOPS, maxlen=SYNC_FLOPS)
         self.clean = 0
         self.en = False
@@ -187,9 +190,12 @@ class Chip:
         self.next_free += DIVIDE * PERIOD_PS
 
         # heartbeat, reset only by rst_n
-        self.free_count = (self.free_count + 1) % HEARTBEAT_FREE
-        if self.free_count == 0:
-            self.heartbeat ^= 1
+        ready = self.beat_sync[0]
+        self.beat_sync.append(1)
+        if ready:
+            if self.free_count == HEARTBEAT_FREE - 1:
+                self.heartbeat ^= 1
+            self.free_count = (self.free_count + 1) % HEARTBEAT_FREE
 
         # gated logic clock: the gate passes this edge when en was set before it
         if self.gate:

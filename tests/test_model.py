@@ -490,3 +490,11 @@ def test_range_end_before_lock_sets_lol():
     detect = logic.LockDetect()
     assert detect.update(logic.Codes(1, 0, 0), -16, True)
     assert detect.lol and not detect.locked
+
+
+def test_no_reference_loss_at_power_up():
+    chip = Chip(typical_plant())
+    chip.write(chipmodel.CTRL, chipmodel.ENABLE | chipmodel.SEARCH)
+    for _ in range(40):
+        assert not chip.read(chipmodel.STATUS) & (chipmodel.REF_LOST | chipmodel.REF_LOST_EVENT)
+    assert not chip.ref_lost_times
