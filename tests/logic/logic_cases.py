@@ -9,7 +9,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, First, ReadOnly, Timer, ValueChange
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
@@ -22,6 +22,7 @@ SETTLE_NS    = 300.0
 PAIR_NS      = 4.0
 PHASE_WINDOW = 128
 MAX_MESSAGES = 40
+WALK_CAUSE   = 2
 
 
 def now():
@@ -43,12 +44,15 @@ class Bench:
 
     def __init__(self, dut, case):
         self.dut = dut
+        self.logic = dut.dut
         self.case = case
         self.line = support.make_line(case)
         self.detector = support.make_detector(case)
         self.target_ps = case["target_ps"]
         self.skew_ps = case["detector"]["skew_ps"]
         self.bus_cycle_ns = case["bus_period_ps"] / 1000.0
+        self.stuck_arb = case.get("stuck_arb")
+        self.saturate = None
 
         self.monitor = support.StepMonitor()
         self.checks = 0
@@ -123,8 +127,12 @@ class Bench:
 
             # Detection
             delay = self.line.delay_ps(*self.line_codes)
-            late = support.late_ps(delay, self.target_ps)
-            dut.arb.value = self.detector.decide(late, swap)
+            if self.stuck_arb is not None:
+                dut.arb.value = self.stuck_arb
+            elif self.saturate is not None and value(self.logic.sequencer.restart) == 1:
+                dut.arb.value = support.saturated_arb(self.saturate, swap)
+            else:
+                dut.arb.value = self.detector.decide(support.late_ps(delay, self.target_ps), swap)
             self.detections.append((now(), delay, support.late_ps(delay, self.target_ps + self.skew_ps)))
 
     async def watch(self, name):
@@ -141,6 +149,9 @@ class Bench:
         return [entry for entry in self.status[name]
                 if entry[2] != 1 and entry[0] >= since_ns and (until_ns is None or entry[0] <= until_ns)]
 
+    def loads_since(self, since_ns):
+        return [codes for stamp, _, codes in self.loads if stamp >= since_ns]
+
     # Reference
     def reference(self, on):
         self.dut.reference_on.value = int(on)
@@ -155,6 +166,23 @@ class Bench:
             start <= entry[0] and (end is None or entry[0] <= end) for start, end in self.gaps)]
         self.check(not false, "REF_LOST with the reference running at "
                               + ", ".join(f"{time:.1f}" for time in false) + " ns")
+
+    # Loss of lock
+    async def lose_lock(self):
+        """One clk_logic cycle of the lock detector's loss pulse, forced by the harness."""
+        dut = self.dut
+        dut.lose_lock.value = 1 - value(dut.lose_lock)
+        for _ in range(3):
+            await FallingEdge(dut.clk_logic)
+
+    async def wait_line(self, codes, since_ns, limit_ns):
+        """Time at which a load after since_ns has left the line at codes, or None past the limit."""
+        deadline = now() + limit_ns
+        while now() < deadline:
+            if self.loads and self.loads[-1][0] >= since_ns and self.line_codes == codes:
+                return now()
+            await First(FallingEdge(self.dut.clk_logic), Timer(deadline - now(), unit="ns", round_mode="ceil"))
+        return None
 
     # Power-up
     async def power_up(self, reference=True):
@@ -261,7 +289,18 @@ class Bench:
             return None
         return locked - self.release_ns
 
-    async def check_registers(self, band, half_period=None):
+    async def check_config(self, allowed, source, label=""):
+        """CONFIG.HALF_PERIOD among the allowed values, and GAIN to match it."""
+        config = support.decode_config(await self.read(support.CONFIG))
+        low, high = min(allowed), max(allowed)
+        span = f"{low}" if low == high else f"{low} to {high}"
+        self.check(config["half_period"] in allowed,
+                   f"{label}CONFIG.HALF_PERIOD reads {config['half_period']}, {source} gives {span}")
+        self.check(config["gain"] == support.gain_for(config["half_period"]),
+                   f"{label}CONFIG.GAIN reads {config['gain']} with HALF_PERIOD {config['half_period']}")
+        return config
+
+    async def check_registers(self, band, allowed=None, source="the band search"):
         status = await self.read(support.STATUS)
         for name, bit, wanted in (("LOCKED", support.LOCKED, 1), ("LOL", support.LOL, 0),
                                   ("REF_LOST", support.REF_LOST, 0), ("CAL_FAIL", support.CAL_FAIL, 0),
@@ -276,32 +315,42 @@ class Bench:
                                   f"{line_coarse}/{line_fine}")
         error = support.decode_error(await self.read(support.ERROR))
         self.check(error["cause"] == 0, f"ERROR.CAUSE reads {error['cause']} in lock")
-        if half_period is not None:
-            config = support.decode_config(await self.read(support.CONFIG))
-            self.check(config["half_period"] == half_period,
-                       f"CONFIG.HALF_PERIOD reads {config['half_period']}, the band walk gives {half_period}")
-            self.check(config["gain"] != 0, "CONFIG.GAIN reads 0")
+        if allowed is not None:
+            await self.check_config(allowed, source)
         return status
 
     def expected_search(self):
-        band, count, changes = support.band_search(self.case)
+        search = support.band_search(self.case)
         expect = self.case["expect"]
-        if "band" in expect and expect["band"] != band:
-            raise support.CaseError(f"the case expects band {expect['band']}, its line gives {band}")
-        if "half_period" in expect and expect["half_period"] != count:
-            raise support.CaseError(f"the case expects n = {expect['half_period']}, its line gives {count}")
-        if "cause" in expect and (band is not None or expect["cause"] != count):
+        if "band" in expect and expect["band"] != search.band:
+            raise support.CaseError(f"the case expects band {expect['band']}, its line gives {search.band}")
+        if "half_period" in expect and expect["half_period"] not in search.halves:
+            raise support.CaseError(f"the case expects HALF_PERIOD {expect['half_period']}, its line gives "
+                                    f"{describe_halves(search.halves)}")
+        if "cause" in expect and (search.band is not None or expect["cause"] != search.cause):
             raise support.CaseError(f"the case expects cause {expect['cause']}, its line gives "
-                                    f"{'band ' + str(band) if band is not None else 'cause ' + str(count)}")
-        return band, count, changes
+                                    + (f"band {search.band}" if search.band is not None else f"cause {search.cause}"))
+        return search
 
 
 # -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
 
+def describe_halves(halves):
+    low, high = min(halves), max(halves)
+    return f"{low}" if low == high else f"{low} to {high}"
+
+
 def describe_outcomes(outcomes):
-    return " or ".join(f"band {band} with n = {count}" for band, count in outcomes)
+    bands = sorted({band for band, _ in outcomes})
+    return " or ".join(f"band {band} with HALF_PERIOD "
+                       + describe_halves([half for kept, half in outcomes if kept == band]) for band in bands)
+
+
+def describe_changes(changes):
+    return ", ".join(f"band {band}: {' or '.join(map(str, counts))} change{'s' * (counts != (1,))}"
+                     for band, counts in enumerate(changes))
 
 
 async def cold_lock(bench):
@@ -309,9 +358,8 @@ async def cold_lock(bench):
     outcomes = support.band_outcomes(case)
     if any(band is None for band, _ in outcomes):
         raise support.CaseError("the band search may fail on this line")
-    if len(outcomes) == 1:
-        _, _, changes = bench.expected_search()
-        walks = ", ".join(f"band {number}: {seen} change{'s' * (seen != 1)}" for number, seen in enumerate(changes))
+    if len({band for band, _ in outcomes}) == 1:
+        walks = describe_changes(bench.expected_search().changes)
     elif case["expect"]:
         raise support.CaseError(f"the case expects one outcome, its line allows {describe_outcomes(outcomes)}")
     else:
@@ -319,14 +367,14 @@ async def cold_lock(bench):
 
     time = await bench.cold_lock(support.ctrl_word(enable=True, search=True), case["lock_limit_ns"])
     await Timer(case["hold_ns"], unit="ns")
-    kept = (support.decode_codes(await bench.read(support.CODES))["band"],
-            support.decode_config(await bench.read(support.CONFIG))["half_period"])
-    bench.check(kept in outcomes, f"band {kept[0]} kept with n = {kept[1]}, the line allows "
-                                  f"{describe_outcomes(outcomes)}")
-    band, count = kept if kept in outcomes else outcomes[0]
+    band = support.decode_codes(await bench.read(support.CODES))["band"]
+    halves = [half for kept, half in outcomes if kept == band]
+    if not bench.check(bool(halves), f"band {band} kept, the line allows {describe_outcomes(outcomes)}"):
+        band, halves = outcomes[0][0], [half for kept, half in outcomes if kept == outcomes[0][0]]
     lock_delay = support.first_period(case, band)
 
-    await bench.check_registers(band, count)
+    await bench.check_registers(band, support.admitted(halves), f"band {band} of the line")
+    half = support.decode_config(await bench.read(support.CONFIG))["half_period"]
     result = bench.check_phase(band, lock_delay, "cold lock")
     bench.check(not bench.rose("lol", bench.release_ns), "LOL during the cold lock")
     phase = f", phase error {result[0]:+.2f} ps in period {result[1]}" if result else ""
@@ -339,7 +387,7 @@ async def cold_lock(bench):
         positions = [support.RECENTRE * codes[1] + codes[2] for codes in before + inside]
         if positions:
             span = f", the line spanning {max(positions) - min(positions)} fine codes in the 32 pairs before"
-    bench.note(f"{walks}; kept band {kept[0]}, n = {kept[1]}; "
+    bench.note(f"{walks}; kept band {band}, HALF_PERIOD {half}; "
                + (f"locked at {time:.0f} ns{span}" if time is not None else "no lock"))
     bench.note(f"line step {case['line']['steps_ps'][band]:.2f} ps, sigma_T {case['detector']['sigma_t_ps']:.1f} ps, "
                f"k_f {case['line']['fine_over_coarse']:.2f}{phase}")
@@ -348,26 +396,51 @@ async def cold_lock(bench):
 async def initial_phases(bench):
     case = bench.case
     band = case["band"]
+    half = case["half_period"]
     for number, start in enumerate(case["starts"]):
         bench.target_ps = start["target_ps"]
         lock_delay = support.first_period(case, band, start["target_ps"])
-        ctrl = support.ctrl_word(enable=True, band=band, coarse=start["coarse"], fine=start["fine"],
-                                 half_period=case["half_period"])
+        coarse = support.lock_coarse(case, band, start["target_ps"])
+        codes = (band, start["coarse"], start["fine"])
         label = f"start {number} (target {start['target_ps']:.0f} ps from {start['coarse']}/{start['fine']})"
-        time = await bench.cold_lock(ctrl, case["lock_limit_ns"], label)
+
+        # Hold the start codes
+        await bench.power_up()
+        written = now()
+        await bench.write(support.CTRL, support.ctrl_word(enable=True, hold=True, band=band, coarse=start["coarse"],
+                                                          fine=start["fine"], half_period=half))
+        held = await bench.wait_line(codes, written, case["lock_limit_ns"])
+        if not bench.check(held is not None, f"{label}: the line never held {support.describe(codes)}"):
+            continue
+        bench.check(value(bench.dut.locked) == 0, f"{label}: LOCKED before the loss of lock")
+
+        # Loss of lock, then the coarse search from code 0
+        loss = now()
+        await bench.lose_lock()
+        locked = await bench.wait_value("locked", 1, case["lock_limit_ns"] - (now() - loss))
+        bench.check(locked is not None, f"{label}: no LOCKED within {case['lock_limit_ns']:.0f} ns of the loss")
+        bench.check((band, 0, 0) in bench.loads_since(loss), f"{label}: the walk did not start from {band}/0/0")
         await Timer(SETTLE_NS, unit="ns")
+
         result = bench.check_phase(band, lock_delay, label)
-        codes = support.decode_codes(await bench.read(support.CODES))
-        bench.check(codes["mode"] == "track", f"{label}: CODES.MODE reads {codes['mode']}")
-        first = lock_delay - bench.line.delay_ps(band, 1, 0)
-        if time is not None and result:
-            bench.note(f"{label}: first alignment {first:.0f} ps above code 1, locked at {time:.0f} ns "
+        read = support.decode_codes(await bench.read(support.CODES))
+        bench.check(read["mode"] == "track", f"{label}: CODES.MODE reads {read['mode']}")
+        if coarse is not None:
+            bench.check(read["coarse"] == coarse and bench.line_codes[1] == coarse,
+                        f"{label}: CODES reads coarse {read['coarse']} and the line holds {bench.line_codes[1]}, "
+                        f"the first alignment lies in coarse {coarse}")
+        await bench.check_config([half], "CTRL", f"{label}: ")
+        first = lock_delay - bench.line.delay_ps(band, 0, 0)
+        if locked is not None and result:
+            bench.note(f"{label}: first alignment {first:.0f} ps above code 0"
+                       + (f" in coarse {coarse}" if coarse is not None else "")
+                       + f", locked {locked - loss:.0f} ns after the loss at coarse {bench.line_codes[1]} "
                        f"in period {result[1]}, phase error {result[0]:+.2f} ps")
 
 
 async def phase_step(bench):
     case = bench.case
-    band, _, _ = bench.expected_search()
+    band = bench.expected_search().band
     time = await bench.cold_lock(support.ctrl_word(enable=True, search=True), case["lock_limit_ns"])
     await Timer(SETTLE_NS, unit="ns")
     tolerance = support.lock_tolerance_ps(case, band)
@@ -383,22 +456,24 @@ async def phase_step(bench):
         bench.check(not bench.rose("lol", start), f"{label}: LOL")
         bench.check(not bench.fell("locked", start), f"{label}: LOCKED dropped")
         error, _ = bench.phase_report()
-        if bench.check(error is not None, f"{label}: too few detections to judge"):
-            bench.check(abs(error) <= tolerance,
-                        f"{label}: mean phase error {error:+.2f} ps after {case['settle_ns']:.0f} ns")
-            settled = support.settle_time(bench.detections_since(start), tolerance)
-            bench.check(settled is not None and settled - start <= case["settle_limit_ns"],
-                        f"{label}: not settled within {case['settle_limit_ns']:.0f} ns")
-            bench.note(f"{label}: settled within {tolerance:.1f} ps after "
-                       + (f"{settled - start:.0f} ns" if settled is not None else "the run")
-                       + f", phase error {error:+.2f} ps")
+        if not bench.check(error is not None, f"{label}: too few detections to judge"):
+            continue
+        bench.check(abs(error) <= tolerance,
+                    f"{label}: mean phase error {error:+.2f} ps after {case['settle_ns']:.0f} ns")
+        last = support.settle_time(bench.detections_since(start), tolerance)
+        if bench.check(last is not None, f"{label}: no detection outside {tolerance:.1f} ps"):
+            bench.check(last - start <= case["settle_limit_ns"],
+                        f"{label}: last detection outside {tolerance:.1f} ps at {last - start:.0f} ns, "
+                        f"allowed {case['settle_limit_ns']:.0f} ns")
+            bench.note(f"{label}: last detection outside {tolerance:.1f} ps at {last - start:.0f} ns, "
+                       f"phase error {error:+.2f} ps after {case['settle_ns']:.0f} ns")
     status = await bench.read(support.STATUS)
     bench.check(not status & support.LOL_EVENT, "STATUS.LOL_EVENT set after the steps")
 
 
 async def drift(bench):
     case = bench.case
-    band, _, _ = bench.expected_search()
+    band = bench.expected_search().band
     time = await bench.cold_lock(support.ctrl_word(enable=True, search=True), case["lock_limit_ns"])
     await Timer(SETTLE_NS, unit="ns")
     if time is None:
@@ -442,7 +517,7 @@ async def drift(bench):
 async def reference_loss(bench):
     case = bench.case
     dut = bench.dut
-    band, _, _ = bench.expected_search()
+    band = bench.expected_search().band
     time = await bench.cold_lock(support.ctrl_word(enable=True, search=True), case["lock_limit_ns"])
     await Timer(SETTLE_NS, unit="ns")
     if time is None:
@@ -452,21 +527,57 @@ async def reference_loss(bench):
     loads_before = len(bench.loads)
 
     # Loss
+    # The reference stops during the high phase after an edge that leaves swap
+    # low, so both discarded pairs lie wholly after the return.
+    for _ in range(4):
+        await RisingEdge(dut.clk_logic)
+        await ReadOnly()
+        if value(dut.swap) == 0:
+            break
+    await Timer(1, unit="ps")
     stop = now()
     bench.reference(False)
     lost = await bench.wait_value("ref_lost", 1, case["loss_ns"])
+    fraction = None
     if bench.check(lost is not None, f"no REF_LOST within the {case['loss_ns']:.0f} ns loss"):
         await Timer(bench.bus_cycle_ns, unit="ns")
         await ReadOnly()
         bench.check(value(dut.locked) == 0, "LOCKED not masked one bus cycle after REF_LOST")
         bench.check(value(dut.en) == 0, "en still high one bus cycle after REF_LOST")
+        fraction = value(bench.logic.filter.fraction)
+        ports = (value(dut.band), value(dut.coarse), value(dut.fine))
+        await Timer(1, unit="ps")
+        bench.saturate = 1
+        dut.arb.value = support.saturated_arb(bench.saturate, value(dut.swap))
     await Timer(stop + case["loss_ns"] - now(), unit="ns", round_mode="ceil")
 
-    # Return
+    # Return, with saturated decisions in the discarded pairs
     back = now()
     cycles_back = bench.cycles
     bench.reference(True)
-    relocked = await bench.wait_value("locked", 1, 4 * case["relock_limit_ns"])
+    discarded = []
+    if fraction is not None:
+        for _ in range(32):
+            await FallingEdge(dut.clk_logic)
+            if value(bench.logic.sequencer.restart) != 1:
+                break
+            if value(bench.logic.encoder.valid) == 1:
+                await ReadOnly()
+                discarded.append(support.signed(value(bench.logic.encoder.error), 6))
+        resumed = now()
+        bench.saturate = None
+        after = value(bench.logic.filter.fraction)
+        await FallingEdge(dut.clk_logic)
+        await ReadOnly()
+        bench.check(discarded == [16, 16], f"pairs discarded after the return read E = {discarded}, "
+                                           "not two saturated pairs of +16")
+        bench.check(after == fraction, f"filter fraction {after} after the discarded pairs, {fraction} before the loss")
+        bench.check((value(dut.band), value(dut.coarse), value(dut.fine)) == ports and not bench.loads_since(back),
+                    "codes loaded in reply to the discarded pairs")
+        bench.note(f"discarded pairs E = {discarded} from {back:.0f} to {resumed:.0f} ns, "
+                   f"filter fraction {fraction} before and {after} after")
+
+    relocked = await bench.wait_value("locked", 1, 4 * case["relock_limit_ns"] - (now() - back))
     cleared = bench.fell("ref_lost", back)
     bench.check(bool(cleared), "REF_LOST never cleared after the return")
     bench.check(not [entry for entry in bench.rose("locked", stop, back)], "LOCKED rose while the reference was lost")
@@ -509,7 +620,7 @@ async def reference_loss(bench):
 async def no_reference(bench):
     case = bench.case
     dut = bench.dut
-    band, count, _ = bench.expected_search()
+    search = bench.expected_search()
     await bench.power_up(reference=False)
     limit = support.field(await bench.read(support.WATCHDOG), 0, 4)
     await bench.write(support.CTRL, support.ctrl_word(enable=True, search=True))
@@ -535,39 +646,68 @@ async def no_reference(bench):
     bench.check(locked is not None, f"no LOCKED within {case['lock_limit_ns']:.0f} ns of the reference's arrival")
     await Timer(SETTLE_NS, unit="ns")
     if locked is not None:
-        await bench.check_registers(band, count)
+        await bench.check_registers(search.band, support.admitted(search.halves))
     bench.note(f"LIMIT {limit}: REF_LOST after " + (f"{lost - bench.release_ns:.0f} ns" if lost else "never")
                + f", CAUSE {error['cause']}; reference arriving at {arrival:.0f} ns locked "
                + (f"{locked - arrival:.0f} ns later" if locked is not None else "never"))
 
 
-async def cal_fail(bench):
-    case = bench.case
-    band, cause, changes = bench.expected_search()
-    if band is not None:
-        raise support.CaseError(f"band {band} qualifies on this line")
-    await bench.power_up()
-    await bench.write(support.CTRL, support.ctrl_word(enable=True, search=True))
-    failed = await bench.wait_value("cal_fail", 1, case["search_limit_ns"] - (now() - bench.release_ns))
-    bench.check(failed is not None, f"no CAL_FAIL within {case['search_limit_ns']:.0f} ns")
+async def check_failure(bench, cause, limit_ns):
+    """CAL_FAIL within the limit, with ERROR.CAUSE already set on the first bus cycle after it."""
+    failed = await bench.wait_value("cal_fail", 1, limit_ns - (now() - bench.release_ns))
+    first = None
+    if bench.check(failed is not None, f"no CAL_FAIL within {limit_ns:.0f} ns"):
+        first = support.decode_error(await bench.read(support.ERROR))["cause"]
+        bench.check(first == cause, f"ERROR.CAUSE reads {first} on the first bus cycle after cal_fail rose, "
+                                    f"not {cause}")
     await Timer(100, unit="ns")
     status = await bench.read(support.STATUS)
     bench.check(status & support.CAL_FAIL, "STATUS.CAL_FAIL clear")
     bench.check(not status & support.LOCKED, "STATUS.LOCKED set with CAL_FAIL")
-    bench.check(not bench.rose("locked", bench.release_ns), "LOCKED during a failed band search")
+    bench.check(not bench.rose("locked", bench.release_ns), "LOCKED before CAL_FAIL")
     error = support.decode_error(await bench.read(support.ERROR))
-    bench.check(error["cause"] == cause, f"ERROR.CAUSE reads {error['cause']}, the line gives {cause}")
+    bench.check(error["cause"] == cause, f"ERROR.CAUSE reads {error['cause']}, not {cause}")
     codes = support.decode_codes(await bench.read(support.CODES))
     bench.check(codes["mode"] == "fail", f"CODES.MODE reads {codes['mode']} after CAL_FAIL")
-    walks = ", ".join(f"band {number}: {seen}" for number, seen in enumerate(changes))
-    bench.note(f"sign changes {walks}; CAL_FAIL after "
+    return failed, first
+
+
+async def cal_fail(bench):
+    case = bench.case
+    search = bench.expected_search()
+    if search.band is not None:
+        raise support.CaseError(f"band {search.band} qualifies on this line")
+    await bench.power_up()
+    await bench.write(support.CTRL, support.ctrl_word(enable=True, search=True))
+    failed, first = await check_failure(bench, search.cause, case["search_limit_ns"])
+    bench.note(f"sign changes {describe_changes(search.changes)}; CAL_FAIL after "
                + (f"{failed - bench.release_ns:.0f} ns" if failed else "never")
-               + f" with CAUSE {error['cause']} (expected {cause})")
+               + f" with CAUSE {first} on the first read (expected {search.cause})")
+
+
+async def walk_fail(bench):
+    case = bench.case
+    if case["expect"].get("cause", WALK_CAUSE) != WALK_CAUSE or set(case["expect"]) - {"cause"}:
+        raise support.CaseError(f"a walk to code 15 ends with cause {WALK_CAUSE} and no band or half period")
+    band = case["band"]
+    half = case["half_period"]
+    await bench.power_up()
+    written = now()
+    await bench.write(support.CTRL, support.ctrl_word(enable=True, band=band, half_period=half))
+    failed, first = await check_failure(bench, WALK_CAUSE, case["search_limit_ns"])
+    walked = bench.loads_since(written)
+    bench.check((band, 0, 0) in walked, f"the walk did not start from {band}/0/0")
+    top = max((codes[1] for codes in walked if codes[0] == band), default=None)
+    bench.check(top == 15, f"the walk reached coarse {top}, not 15")
+    await bench.check_config([half], "CTRL")
+    bench.note(f"arb held at 0x{case['stuck_arb']:02X}: walked band {band} up to coarse {top}, CAL_FAIL after "
+               + (f"{failed - written:.0f} ns" if failed else "never") + f" with CAUSE {first} on the first read")
 
 
 async def disable(bench):
     case = bench.case
-    band, count, _ = bench.expected_search()
+    search = bench.expected_search()
+    band = search.band
     time = await bench.cold_lock(support.ctrl_word(enable=True, search=True), case["lock_limit_ns"])
     await Timer(SETTLE_NS, unit="ns")
     if time is None:
@@ -596,7 +736,7 @@ async def disable(bench):
     await Timer(SETTLE_NS, unit="ns")
     result = None
     if locked is not None:
-        await bench.check_registers(band, count)
+        await bench.check_registers(band, support.admitted(search.halves))
         result = bench.check_phase(band, support.first_period(case, band), "after enabling again")
     bench.note(f"disabled at {support.describe(held)}: parked after "
                + (f"{parked - start:.0f} ns and {steps} loads" if parked else "never")
@@ -606,7 +746,7 @@ async def disable(bench):
 
 async def bus_offset(bench):
     case = bench.case
-    band, count, _ = bench.expected_search()
+    search = bench.expected_search()
     time = await bench.cold_lock(support.ctrl_word(enable=True, search=True), case["lock_limit_ns"])
     written = case["watchdog_write"]
     await bench.write(support.WATCHDOG, written)
@@ -618,7 +758,7 @@ async def bus_offset(bench):
     await Timer(case["hold_ns"], unit="ns")
     bench.check(not bench.rose("lol", bench.release_ns), "LOL")
     bench.check(not bench.fell("locked", start), "LOCKED dropped")
-    status = await bench.check_registers(band, count)
+    status = await bench.check_registers(search.band, support.admitted(search.halves))
     bench.check(not status & support.REF_LOST_EVENT, "STATUS.REF_LOST_EVENT set")
     offset = (case["bus_period_ps"] / 10000.0 - 1.0) * 1e6
     bench.note(f"bus period {offset:+.0f} ppm with {case['bus_jitter_ps']:.0f} ps of edge jitter, "
@@ -634,6 +774,7 @@ CASES = {
     "reference_loss": reference_loss,
     "no_reference": no_reference,
     "cal_fail": cal_fail,
+    "walk_fail": walk_fail,
     "disable": disable,
     "bus_offset": bus_offset,
 }

@@ -2,16 +2,16 @@
 # logic_support.py -- cases, plant and checks of the logic bench
 # =============================================================================
 
-import itertools
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from loopmodel.plant import COARSE_CODES, FINE_CODES, Detector, Line, gray_to_binary
 
 PERIOD_PS  = 250.0
 RECENTRE   = 12
-MAX_HALF   = 6
+HALF_LIMIT = 78
 
 # -----------------------------------------------------------------------------
 # Register map
@@ -40,19 +40,19 @@ MODES = ("band search", "walk", "fine search", "track", "return", "park", "fail"
 
 # Bits that may read 1, the rest must read 0
 USED_BITS = {
-    CTRL:     0x000FFF37,
+    CTRL:     0x007FFF37,
     STATUS:   0x0000031F,
     CODES:    0x00007FF3,
     ERROR:    0x00003F0F,
-    CONFIG:   0x00003F0F,
+    CONFIG:   0x00007F7F,
     WATCHDOG: 0x0000000F,
 }
 
 
 def ctrl_word(enable=False, hold=False, search=False, band=0, coarse=0, fine=0, half_period=0):
     for name, value, top in (("band", band, 3), ("coarse", coarse, 15), ("fine", fine, 15),
-                             ("half_period", half_period, 15)):
-        if not 0 <= value <= top:
+                             ("half_period", half_period, 127)):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
             raise ValueError(f"CTRL {name} {value} out of range")
     return (ENABLE * bool(enable) | HOLD * bool(hold) | SEARCH * bool(search)
             | band << 4 | coarse << 8 | fine << 12 | half_period << 16)
@@ -77,7 +77,12 @@ def decode_error(word):
 
 
 def decode_config(word):
-    return {"half_period": field(word, 0, 4), "gain": field(word, 8, 6)}
+    return {"half_period": field(word, 0, 7), "gain": field(word, 8, 7)}
+
+
+def gain_for(half_period):
+    """CONFIG.GAIN that goes with a half period."""
+    return max(half_period, 1)
 
 
 def reserved_bits(address, word):
@@ -103,6 +108,7 @@ KINDS = {
     "reference_loss":  {"loss_ns": float, "relock_limit_ns": float, "lock_limit_ns": float},
     "no_reference":    {"wait_ns": float, "lock_limit_ns": float},
     "cal_fail":        {"search_limit_ns": float},
+    "walk_fail":       {"band": int, "half_period": int, "stuck_arb": int, "search_limit_ns": float},
     "disable":         {"park_limit_ns": float, "quiet_ns": float, "lock_limit_ns": float},
     "bus_offset":      {"hold_ns": float, "watchdog_write": int, "lock_limit_ns": float},
 }
@@ -204,6 +210,10 @@ def read_case(path):
         raise CaseError(f"{where}: expect may hold only {sorted(EXPECT_KEYS)}")
     checked["expect"] = {key: _number(expect, key, EXPECT_KEYS[key], f"{where}: expect") for key in expect}
 
+    for key, top in (("band", 3), ("half_period", 127), ("stuck_arb", 255)):
+        if key in checked and not 0 <= checked[key] <= top:
+            raise CaseError(f"{where}: {key} {checked[key]} is outside 0 to {top}")
+
     if kind == "initial_phases":
         starts = []
         for number, start in enumerate(checked["starts"]):
@@ -233,6 +243,13 @@ def make_line(case):
 def make_detector(case):
     detector = case["detector"]
     return Detector(detector["sigma_t_ps"], detector["offsets_ps"], detector["skew_ps"], detector["seed"])
+
+
+def saturated_arb(sign, swap):
+    """arb of one half of a pair saturated at E = +16 (sign 1) or -16 (sign -1)."""
+    if isinstance(sign, bool) or sign not in (1, -1) or isinstance(swap, bool) or swap not in (0, 1):
+        raise ValueError(f"no saturated pair for sign {sign!r} and swap {swap!r}")
+    return 0xFF if (sign > 0) == (swap == 0) else 0x00
 
 
 # -----------------------------------------------------------------------------
@@ -273,70 +290,120 @@ class AmbiguousCase(ValueError):
     pass
 
 
-def walk_changes(signs):
-    """Codes at which the first two sign changes of a walk from code 0 are seen."""
-    seen = []
-    for coarse in range(1, len(signs)):
-        if signs[coarse] != signs[coarse - 1]:
-            seen.append(coarse)
-            if len(seen) == 2:
+def lead_ps(case, delay_ps, target_ps=None):
+    """Lead of the feedback that the detector sees, negative when early; 0 is its crossing."""
+    target = case["target_ps"] if target_ps is None else target_ps
+    return late_ps(delay_ps, target) - case["detector"]["skew_ps"]
+
+
+def noise_shifts(case, delays):
+    """Shifts of the detector's crossing that cover every set of readings its noise can give.
+
+    Reads are taken as consistent with one crossing somewhere within
+    ambiguity_ps of the true one, so a delay reads positive when its lead
+    exceeds the shift. One shift for each interval between the leads of the
+    delays is enough.
+    """
+    margin = ambiguity_ps(case)
+    leads = sorted({lead_ps(case, delay) for delay in delays if abs(lead_ps(case, delay)) < margin})
+    return [-margin] + leads
+
+
+def band_walk(case, band, shift=0.0):
+    """Fine positions of the first two sign changes that a band walk finds.
+
+    The walk reads coarse c at fine 0 and compares it with c - 1. At a change
+    the fine search at coarse c - 1 sets fine 8 first and clears a bit where E
+    shows the sign seen at c, and places the change at 12 (c - 1) + fine. The
+    walk then reads (c, 0) again without comparing and goes on.
+    """
+    line = make_line(case)
+
+    def positive(coarse, fine):
+        return lead_ps(case, line.delay_ps(band, coarse, fine)) > shift
+
+    positions = []
+    previous = positive(0, 0)
+    for coarse in range(1, COARSE_CODES):
+        now = positive(coarse, 0)
+        if now != previous:
+            fine = 8
+            for bit in (3, 2, 1, 0):
+                if positive(coarse - 1, fine) == now:
+                    fine &= ~(1 << bit)
+                if bit:
+                    fine |= 1 << (bit - 1)
+            positions.append(RECENTRE * (coarse - 1) + fine)
+            if len(positions) == 2:
                 break
-    return seen
+        previous = now
+    return positions
 
 
 def walk_outcomes(case, band):
-    """(kept, sign changes, n) that a walk of one band can give.
+    """(kept, sign changes, half period) that a walk of one band can give.
 
-    Codes whose sign the detector's noise could flip come in runs around a
-    zero crossing, where the phase error rises with the code. Each run is
-    tried with its change from negative to positive at every place in it.
+    The half period is None with fewer than two changes. A measured half
+    period is exact to one position either way, so one within a position of
+    HALF_LIMIT may go either way and gives both outcomes.
     """
     line = make_line(case)
-    aim = case["target_ps"] + case["detector"]["skew_ps"]
-    margin = ambiguity_ps(case)
-    lates = [late_ps(line.delay_ps(band, coarse, 0), aim) for coarse in range(COARSE_CODES)]
-    runs = []
-    for coarse, late in enumerate(lates):
-        if abs(late) < margin:
-            if runs and runs[-1][-1] == coarse - 1:
-                runs[-1].append(coarse)
-            else:
-                runs.append([coarse])
+    delays = [line.delay_ps(band, coarse, fine) for coarse in range(COARSE_CODES) for fine in range(FINE_CODES)]
     outcomes = set()
-    for places in itertools.product(*(range(len(run) + 1) for run in runs)):
-        signs = [late > 0 for late in lates]
-        for run, place in zip(runs, places):
-            for index, coarse in enumerate(run):
-                signs[coarse] = index >= place
-        seen = walk_changes(signs)
-        kept = len(seen) == 2 and seen[1] - seen[0] <= MAX_HALF
-        outcomes.add((kept, len(seen), seen[1] - seen[0] if kept else None))
+    for shift in noise_shifts(case, delays):
+        positions = band_walk(case, band, shift)
+        if len(positions) < 2:
+            outcomes.add((False, len(positions), None))
+            continue
+        half = positions[1] - positions[0]
+        if abs(half - HALF_LIMIT) <= 1:
+            outcomes.update({(True, 2, half), (False, 2, half)})
+        else:
+            outcomes.add((half <= HALF_LIMIT, 2, half))
     return outcomes
 
 
-def band_search(case):
-    """Band and half-period count that the band search must keep, or the cause of CAL_FAIL.
+@dataclass
+class Search:
+    """Expected end of a band search: the kept band with its possible half periods, or the cause."""
 
-    Returns (band, n, changes) with band None and n the ERROR cause when no
-    band qualifies; changes lists the sign changes seen in each band. A case
-    whose outcome depends on the detector's noise is refused.
+    band: int | None
+    halves: tuple
+    cause: int
+    changes: list
+
+
+def admitted(halves):
+    """Half periods that a read may give, the expected ones widened by a position either way."""
+    if not halves:
+        raise ValueError("no half periods to admit")
+    return range(min(halves) - 1, max(halves) + 2)
+
+
+def band_search(case):
+    """Band and half periods that the band search must keep, or the cause of CAL_FAIL.
+
+    changes lists, for each band walked, the sign-change counts it may see.
+    A case whose kept band or cause depends on the detector's noise is refused.
     """
     changes = []
     for band in range(4):
         outcomes = walk_outcomes(case, band)
-        if len(outcomes) != 1:
-            raise AmbiguousCase(f"band {band}: the walk's outcome depends on the noise")
-        kept, count, half = outcomes.pop()
-        changes.append(count)
-        if kept:
-            return band, half, changes
-    return None, 1 if changes[-1] >= 2 else 2, changes
+        if len({kept for kept, _, _ in outcomes}) != 1:
+            raise AmbiguousCase(f"band {band}: whether it is kept depends on the noise")
+        counts = tuple(sorted({count for _, count, _ in outcomes}))
+        changes.append(counts)
+        if next(iter(outcomes))[0]:
+            return Search(band, tuple(sorted({half for _, _, half in outcomes})), 0, changes)
+    if len(counts) != 1:
+        raise AmbiguousCase("band 3: the cause depends on the noise")
+    return Search(None, (), 1 if counts[0] >= 2 else 2, changes)
 
 
 def band_outcomes(case):
-    """Every (band, n) the band search may end with, band None with the cause when it fails."""
+    """Every (band, half period) the band search may end with, band None with the cause when it fails."""
     found = set()
-    bands = [0]
+    bands = {0}
     while bands:
         band = bands.pop()
         for kept, count, half in walk_outcomes(case, band):
@@ -345,22 +412,41 @@ def band_outcomes(case):
             elif band == 3:
                 found.add((None, 1 if count >= 2 else 2))
             else:
-                bands.append(band + 1)
+                bands.add(band + 1)
     return sorted(found, key=lambda outcome: (outcome[0] is None, outcome))
 
 
 def first_period(case, band, target_ps=None):
-    """Line delay at which the coarse search from code 1 must lock."""
+    """Line delay at which the coarse search from coarse 0, fine 0 must lock."""
     line = make_line(case)
     aim = (case["target_ps"] if target_ps is None else target_ps) + case["detector"]["skew_ps"]
-    bottom = line.delay_ps(band, 1, 0)
+    bottom = line.delay_ps(band, 0, 0)
     delay = aim + PERIOD_PS * math.ceil((bottom - aim) / PERIOD_PS)
     margin = ambiguity_ps(case)
     if delay - bottom < margin or delay - bottom > PERIOD_PS - margin:
-        raise AmbiguousCase(f"first alignment {delay - bottom:.1f} ps above code 1 is within the noise")
-    if delay > line.delay_ps(band, COARSE_CODES - 1, FINE_CODES - 1):
-        raise AmbiguousCase(f"first alignment at {delay:.1f} ps is beyond the line's range")
+        raise AmbiguousCase(f"first alignment {delay - bottom:.1f} ps above code 0 is within the noise")
+    if delay > line.delay_ps(band, COARSE_CODES - 1, 0) - margin:
+        raise AmbiguousCase(f"first alignment at {delay:.1f} ps is beyond the walk's last code")
     return delay
+
+
+def lock_coarse(case, band, target_ps=None):
+    """Coarse code that the first lock must hold, or None where noise or dither may carry.
+
+    The walk stops one code below the first code whose delay passes the
+    alignment, and the fine search and tracking stay there unless the
+    alignment lies within the noise of either code or within two fine
+    steps of the lower one.
+    """
+    line = make_line(case)
+    delay = first_period(case, band, target_ps)
+    coarse = max(code for code in range(COARSE_CODES) if line.delay_ps(band, code, 0) <= delay)
+    margin = ambiguity_ps(case)
+    above = delay - line.delay_ps(band, coarse, 0)
+    below = line.delay_ps(band, coarse + 1, 0) - delay
+    if above < max(margin, 2 * line.fine_step_ps(band)) or below < margin:
+        return None
+    return coarse
 
 
 # -----------------------------------------------------------------------------
@@ -377,11 +463,13 @@ class StepMonitor:
 
     def __init__(self):
         self.previous = None
+        self.previous_gray = None
         self.loads = 0
         self.violations = 0
 
     def restart(self):
         self.previous = None
+        self.previous_gray = None
 
     def load(self, band, coarse_gray, fine):
         for name, value, top in (("band", band, 3), ("coarse", coarse_gray, 15), ("fine", fine, 15)):
@@ -389,22 +477,28 @@ class StepMonitor:
                 raise ValueError(f"load with {name} {value!r}")
         codes = (band, gray_to_binary(coarse_gray), fine)
         previous, self.previous = self.previous, codes
+        previous_gray, self.previous_gray = self.previous_gray, coarse_gray
         self.loads += 1
         if previous is None:
             return None
 
-        problem = None
+        problems = []
         if codes[0] != previous[0]:
             if previous[1:] != (0, 0) or codes[1:] != (0, 0):
-                problem = f"band {previous[0]} to {codes[0]} away from coarse 0, fine 0"
+                problems.append(f"band {previous[0]} to {codes[0]} away from coarse 0, fine 0")
         else:
             move = RECENTRE * (codes[1] - previous[1]) + codes[2] - previous[2]
             if abs(move) > RECENTRE:
-                problem = f"a move of {move} fine codes"
-        if problem is None:
+                problems.append(f"a move of {move} fine codes")
+        if abs(codes[1] - previous[1]) > 1:
+            problems.append(f"coarse moving {codes[1] - previous[1]:+d} codes")
+        flipped = bin(coarse_gray ^ previous_gray).count("1")
+        if flipped > 1:
+            problems.append(f"{flipped} Gray bits of coarse changing")
+        if not problems:
             return None
         self.violations += 1
-        return f"load {self.loads}: {describe(previous)} to {describe(codes)}, {problem}"
+        return f"load {self.loads}: {describe(previous)} to {describe(codes)}, " + " and ".join(problems)
 
 
 def describe(codes):
@@ -419,19 +513,24 @@ def window_means(values, width):
     return [sum(values[k:k + width]) / width for k in range(0, len(values) - width + 1, width)]
 
 
-def settle_time(detections, tolerance, width=32):
-    """Start of the first window of detections whose mean stays inside the tolerance to the end.
+def settle_time(detections, tolerance):
+    """Time of the last detection whose phase error lies outside the tolerance, None if none does.
 
     Detections are (time, delay, phase error) as the bench records them.
     """
-    if width < 1:
-        raise ValueError("window width must be positive")
-    settled = None
-    for start in range(0, len(detections) - width + 1, width):
-        window = detections[start:start + width]
-        inside = abs(sum(entry[2] for entry in window) / width) <= tolerance
-        if inside and settled is None:
-            settled = window[0][0]
-        elif not inside:
-            settled = None
-    return settled
+    if isinstance(tolerance, bool) or not isinstance(tolerance, (int, float)) or not tolerance > 0:
+        raise ValueError(f"tolerance {tolerance!r} is not a positive number")
+    if not detections:
+        raise ValueError("no detections to judge")
+    last = None
+    for entry in detections:
+        try:
+            time, _, error = entry
+        except (TypeError, ValueError):
+            raise ValueError(f"detection {entry!r} is not (time, delay, error)") from None
+        for number in (time, error):
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise ValueError(f"detection {entry!r} holds {number!r}, not a number")
+        if abs(error) > tolerance:
+            last = float(time)
+    return last

@@ -19,6 +19,7 @@ module logic_top;
     logic        bus_write     = 1'b0;
     logic [7:0]  bus_addr      = 8'd0;
     logic [31:0] bus_wdata     = 32'd0;
+    logic        lose_lock     = 1'b0;
 
     logic        clk_free = 1'b0;
     logic        clk_bus  = 1'b0;
@@ -67,6 +68,16 @@ module logic_top;
             #(bus_edge_ps + bus_jitter_ps * $dist_uniform(bus_seed, -1000, 1000) / 1000.0 - $realtime);
             clk_bus = ~clk_bus;
         end
+    end
+
+    // Loss of lock on request
+    // Every toggle of lose_lock forces the lock detector's loss pulse into the
+    // sequencer high for one clk_logic cycle, as a loss of lock would.
+    always @(lose_lock) begin
+        @(negedge clk_logic);
+        force dut.lost = 1'b1;
+        @(negedge clk_logic);
+        release dut.lost;
     end
 
     // Waveforms on request (+vcd)
