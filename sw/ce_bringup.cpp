@@ -378,7 +378,9 @@ int ce_write_register(const ce_bus *bus, uint32_t address, uint32_t value)
     return CE_OK;
 }
 
-int ce_bringup(const ce_bus *bus, const ce_config *config, ce_result *result)
+namespace {
+
+int check_arguments(const ce_bus *bus, const ce_config *config, const ce_result *result)
 {
     if (!usable(bus))
         return CE_NULL_CALLBACK;
@@ -386,6 +388,15 @@ int ce_bringup(const ce_bus *bus, const ce_config *config, ce_result *result)
         return code;
     if (!result)
         return CE_NULL_RESULT;
+    return CE_OK;
+}
+
+}  // namespace
+
+int ce_bringup(const ce_bus *bus, const ce_config *config, ce_result *result)
+{
+    if (int code = check_arguments(bus, config, result))
+        return code;
 
     *result = ce_result{};
     Session session(*bus, *config, *result);
@@ -394,12 +405,8 @@ int ce_bringup(const ce_bus *bus, const ce_config *config, ce_result *result)
 
 int ce_service(const ce_bus *bus, const ce_config *config, ce_result *result, uint32_t reads)
 {
-    if (!usable(bus))
-        return CE_NULL_CALLBACK;
-    if (int code = check_config(config))
+    if (int code = check_arguments(bus, config, result))
         return code;
-    if (!result)
-        return CE_NULL_RESULT;
     if (!reads)
         return CE_ZERO_TIMEOUT;
     if (!result->locked)
