@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chosenedge import line, report, waves
+from loopmodel import bands
 
 
 def main():
@@ -25,9 +26,11 @@ def main():
     cpu_s = sum(result.cpu_s for result in results)
     for band, step in enumerate(steps):
         report.figure(f"step_band{band}_ps", step)
-    band = line.choose_band(steps)
+    band = bands.kept_band(steps)
     report.figure("band", band)
     report.note(f"line bench at {corner}: band {band} of steps {', '.join(f'{s:.2f}' for s in steps)} ps")
+    for text in line.band_notes(steps):
+        report.note(text)
 
     # Code changes through the retime flops
     runs = {"coarse": line.coarse_sequence(band), "fine": line.fine_sequence(band)}

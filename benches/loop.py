@@ -17,6 +17,7 @@ import numpy as np
 
 from chosenedge import loop, spice, waves
 from chosenedge.report import figure, note
+from loopmodel import bands
 
 # -----------------------------------------------------------------------------
 # Run lengths and limits
@@ -29,10 +30,8 @@ STAND_IN_LIMIT_PS   = 0.5      # stand-in line and divider against their transis
 BIAS_LIMIT_PS       = 0.5      # whole-transistor run against the settling run at the same code
 CODE_SETTLE_PS      = 4000.0   # a code change reaches the leaf within this
 JUDGED_LEAST        = 2        # judged updates that the whole-transistor run must show
-FRACTION_UNITS      = 1024     # ce_filter's fraction, 2^-10 fine codes
 PROBE_CYCLES        = 4        # start probe, held at its codes
 PROBE_SKIP_PS       = 1000.0   # first feedback edges after en left out of the probe
-MIN_STEP_PS         = 17.9     # band rule: at most 6 coarse steps in half a period
 PARALLEL            = 4        # ngspice processes at once
 PROBE_CODES         = (0, 15)
 PROBE_ROUNDS        = ((0, 1), (2, 3))
@@ -122,7 +121,7 @@ def run_line_fit(work, band, codes, part, periods=None):
 
 
 def probe_bands(work, pool):
-    """The lightest band whose coarse step meets the band rule, each band judged from codes 0 and 15.
+    """The lightest band that the band rule keeps on its coarse step, each band judged from codes 0 and 15.
 
     Returns the band, the probes' CPU time and the kept band's tap 0, step and
     longest path from tap to buffer output, which size the fit windows.
@@ -142,12 +141,23 @@ def probe_bands(work, pool):
             name = " and ".join(run_name for run_name, _, _ in runs)
             fit = loop.line_fit_from([windows for _, windows, _ in runs], band, f"own runs {name}")
             step = (fit.tap_ps[-1] - fit.tap_ps[0]) / (PROBE_CODES[-1] - PROBE_CODES[0])
-            if step >= MIN_STEP_PS:
+            kept, text = probe_verdict(band, step)
+            note(text)
+            if kept:
                 through = max(max(windows.through_ps) for _, windows, _ in runs)
-                note(f"fit: band {band} steps {step:.2f} ps, kept")
                 return band, cpu, (fit.tap_ps[0], step, through)
-            note(f"fit: band {band} steps {step:.2f} ps, under {MIN_STEP_PS} ps")
-    raise loop.LoopError(f"no band steps {MIN_STEP_PS} ps or more")
+    raise loop.LoopError(f"no band steps {bands.BOUNDARY_PS:.2f} ps or more")
+
+
+def probe_verdict(band, step):
+    """Whether the band rule keeps a probed band on its step, with the note that says so."""
+    try:
+        kept = bands.qualifies(step)
+    except bands.BandError as error:
+        raise loop.LoopError(f"band {band} probe: {error}") from error
+    text = (f"fit: band {band} steps {step:.2f} ps, {bands.half_period_positions(step):.1f} fine positions in half "
+            f"a period, {100 * bands.boundary_distance(step):+.1f} % from the {bands.BOUNDARY_PS:.2f} ps boundary")
+    return kept, text + (", kept" if kept else f", over {bands.HALF_PERIOD_LIMIT}")
 
 
 def tighten(deck, name):
@@ -384,7 +394,7 @@ def start_probe(work, logic, line, front, coarse, fine, half_period, pick_wait):
 
 def settle(work, logic, line, front, start, pick_wait, verdict):
     coarse_lock, fine_lock = loop.first_alignment(line, front.input_ps)
-    pairs = (6 + math.ceil(start.fine / 4) + (start.coarse - 1) + 2 * (coarse_lock + 1) + 8 + LOCK_PAIRS
+    pairs = (6 + math.ceil(start.fine / 4) + start.coarse + 2 * (coarse_lock + 1) + 8 + LOCK_PAIRS
              + loop.AFTER_LOCK_PAIRS + MARGIN_PAIRS)
     run = loop.settling_run(work, logic, line, front, start, 2 * pairs, pick_wait)
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
@@ -426,8 +436,13 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     lol = loop.vcd_signal(signals, "lock_detect.lol")
     lock_ps = loop.lock_and_hold(locked, lol, run.stop_ps)
     band = loop.vcd_signal(signals, "u_logic.band")
-    bands = set(v for v in band[1] if "x" not in v)
-    verdict.check("band held", len(bands) == 1, f"band codes seen {sorted(bands)}")
+    band_codes = set(v for v in band[1] if "x" not in v)
+    verdict.check("band held", len(band_codes) == 1, f"band codes seen {sorted(band_codes)}")
+    with judged(verdict, "filter gain"):
+        gain = loop.vcd_integers([loop.vcd_signal(signals, "filter.gain")[1][-1]])[0]
+        verdict.check("filter gain", gain == max(start.half_period, 1),
+                      f"{gain} counts per unit of E against CTRL.HALF_PERIOD {start.half_period}, "
+                      f"{loop.FRACTION_UNITS} counts a fine code")
     with judged(verdict, f"{run.name} arbiters"):
         compare_arbiters(verdict, run, signals, data, en[0])
     with judged(verdict, "stand-in line"):
@@ -449,9 +464,9 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     note(f"{run.name}: lock declared at {lock_ps:.0f} ps, {figures['lock_pairs']:.1f} pairs after en, "
          f"final codes band {band_end}, coarse {coarse_end}, fine {fine_end}, fraction {fraction_end}")
     verdict.check("first period", (coarse_end, fine_end) != (None, None) and abs(
-        12 * coarse_end + fine_end - 12 * coarse_lock - fine_lock) <= 12,
-        f"locked at coarse {coarse_end}, fine {fine_end}; the fit puts the first period at coarse {coarse_lock}, "
-        f"fine {fine_lock}")
+        loop.RECENTRE * (coarse_end - coarse_lock) + fine_end - fine_lock) <= loop.RECENTRE,
+        f"locked at coarse {coarse_end}, fine {fine_end}; the fit puts the first period above coarse 0, fine 0 "
+        f"at coarse {coarse_lock}, fine {fine_lock}")
 
     # Static error over the lock qualification
     qualified_from = lock_ps - LOCK_PAIRS * loop.PAIR_PS
@@ -469,20 +484,19 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
         clock = loop.vcd_edges(loop.vcd_signal(signals, "u_logic.clk_logic"), "rise")
         clock = clock[clock > qualified_from]
         fraction = loop.vcd_signal(signals, "filter.fraction")
-        bits = loop.vcd_width(signals, "filter.fraction")
-        times, values = loop.accumulator(clock, fraction, bits, loop.vcd_signal(signals, "u_logic.coarse"),
+        times, values = loop.accumulator(clock, fraction, loop.vcd_signal(signals, "u_logic.coarse"),
                                          loop.vcd_signal(signals, "u_logic.fine"))
         _, changes = loop.filter_updates(times, values)
         _, errors = loop.pair_errors(clock, loop.vcd_signal(signals, "u_logic.arb"),
                                      loop.vcd_signal(signals, "u_logic.swap"))
         if changes.size:
-            step_pairs = loop.code_step_pairs(changes, errors, bits)
+            step_pairs = loop.code_step_pairs(changes, errors)
         else:
             # E rested at 0 through the qualification, so the gain comes from the filter itself
             gain = loop.vcd_integers([loop.vcd_signal(signals, "filter.gain")[1][-1]])[0]
             if not gain:
                 raise loop.LoopError("the filter gain is unknown")
-            step_pairs = (1 << bits) / (16 * gain)
+            step_pairs = loop.FRACTION_UNITS / (16 * gain)
         window_pairs = max(2 * step_pairs, SETTLED_PAIRS)
         verdict.check("hold window", run.stop_ps - window_pairs * loop.PAIR_PS >= qualified_from,
                       f"{window_pairs:.1f} pairs (twice {step_pairs:.1f} pairs a code step) to the end, "
@@ -531,7 +545,7 @@ def off_code(settled, balance, half_period):
     if not 0 <= fine + side <= 15:
         side = -side
     gain = max(half_period, 1)
-    fraction = 24 * gain if side > 0 else FRACTION_UNITS - 24 * gain
+    fraction = 24 * gain if side > 0 else loop.FRACTION_UNITS - 24 * gain
     return fine + side, side, fraction
 
 
@@ -580,9 +594,10 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     bits = loop.vcd_width(signals, "filter.fraction")
     with judged(verdict, "filter state"):
         held = loop.sampled(fraction_signal, clock[:1])[0]
-        verdict.check("filter state", held == fraction and 1 << bits == FRACTION_UNITS,
-                      f"fraction {held} of {1 << bits} at the first clk_logic edge, {fraction} of {FRACTION_UNITS} "
-                      f"deposited")
+        fits_units = bits == (loop.FRACTION_UNITS - 1).bit_length()
+        verdict.check("filter state", held == fraction and fits_units,
+                      f"fraction {held} at the first clk_logic edge in a {bits}-bit register, {fraction} of "
+                      f"{loop.FRACTION_UNITS} counts a fine code deposited")
     with judged(verdict, "lock held"):
         since = loop.lock_and_hold(loop.vcd_signal(signals, "lock_detect.locked"),
                                    loop.vcd_signal(signals, "lock_detect.lol"), run.stop_ps)
@@ -611,7 +626,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     # with no detection behind it, so updates count from the second detection
     found = []
     with judged(verdict, "judged updates"):
-        times, values = loop.accumulator(clock, fraction_signal, bits, loop.vcd_signal(signals, "u_logic.coarse"),
+        times, values = loop.accumulator(clock, fraction_signal, loop.vcd_signal(signals, "u_logic.coarse"),
                                          loop.vcd_signal(signals, "u_logic.fine"))
         update_times, changes = loop.filter_updates(times, values)
         answered = update_times > detections[1] + 3 * loop.PERIOD_PS
@@ -621,7 +636,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
         found = loop.judged_updates(update_times, changes, detections, errors, balance)
         for time, change in zip(update_times, changes):
             record = next((item for item in found if item.time == time), None)
-            note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} (2^-{bits} fine codes), "
+            note(f"{run.name}: filter update at {time:.0f} ps by {change:+d} ({loop.FRACTION_UNITS} a fine code), "
                  + ("not judged, a detection within " f"{loop.DEAD_BAND_PS} ps of the balance" if record is None else
                     f"judged on {record.errors[0]:+.2f} and {record.errors[1]:+.2f} ps from the balance, "
                     f"{'correcting' if record.correcting else 'WRONG SIGN'}"))
@@ -709,7 +724,8 @@ def transistor(work):
     coarse, fine, offset = loop.start_codes(line, front.input_ps + shift, front.ambiguous_ps)
     start = loop.Start(band=line.band, coarse=coarse, fine=fine, half_period=half_period, hold=False,
                        deposits=loop.warm_start(logic))
-    note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} coarse steps, "
+    note(f"start: band {line.band}, coarse {coarse}, fine {fine}, half period {half_period} fine positions "
+         f"({line.coarse_step_ps:.2f} ps coarse step), "
          f"CTRL 0x{start.ctrl:08x}; the fit and the start probe put the feedback {offset:+.2f} ps from the reference, the ambiguous "
          f"point at {front.ambiguous_ps:.2f} ps")
 

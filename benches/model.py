@@ -14,6 +14,7 @@ import numpy as np
 
 from chosenedge import model_fit, spice
 from chosenedge.report import figure, note
+from loopmodel import bands as band_rule
 from loopmodel import bench as model_bench
 from loopmodel.plant import ErfDetector
 
@@ -111,8 +112,9 @@ def fit_blocks(folder, corner, vdd):
         tap_results = [job.result() for job in tap_jobs]
         table = [list(delays) for _, delays in tap_results]
         bands = model_fit.candidate_bands(table, reach)
-        note(f"bands that band search can keep, with the rising zero up to {reach:.2f} ps past the rest point "
-             f"at the flat centre's upper end: {bands}")
+        note(f"bands that band search can keep at a half period of {band_rule.HALF_PERIOD_LIMIT} fine positions or "
+             f"less, within {band_rule.NEAR_POSITIONS} positions and with the rising zero up to {reach:.2f} ps past "
+             f"the rest point at the flat centre's upper end: {bands}")
         fine_jobs = {band: pool.submit(fine, band) for band in bands}
         fine_results = {band: job.result() for band, job in fine_jobs.items()}
         divider_name, latency = divider_job.result()

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chosenedge import div, line, loop, report, spice, waves
+from loopmodel import bands
 
 # -----------------------------------------------------------------------------
 # Run plan
@@ -41,6 +42,13 @@ class PowerError(RuntimeError):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
+
+def lock_band(steps):
+    """Band that the band rule keeps on the line's own steps, with the note that names it."""
+    band = bands.kept_band(steps)
+    return band, (f"band {band} of steps {', '.join(f'{step:.2f}' for step in steps)} ps; "
+                  f"lock codes coarse {LOCK_COARSE}, fine {LOCK_FINE}")
+
 
 def lock_codes(band):
     code = line.Code(band, LOCK_COARSE, LOCK_FINE).bits()
@@ -177,9 +185,8 @@ def main():
     # The step runs go one at a time to keep the bench on one core.
     step_cpu_s = sum(spice.run(*job).cpu_s for job in line.step_jobs(folder))
     steps = line.steps_from(folder, vdd)
-    band = line.choose_band(steps)
-    report.note(f"band {band} of steps {', '.join(f'{step:.2f}' for step in steps)} ps; "
-                f"lock codes coarse {LOCK_COARSE}, fine {LOCK_FINE}")
+    band, text = lock_band(steps)
+    report.note(text)
 
     result = spice.run(build_deck(stop_ns, band, vdd), folder, "power")
     signals = waves.read_wrdata(folder / "power.dat", probes())

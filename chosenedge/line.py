@@ -11,12 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from chosenedge import loop, spice, waves
+from loopmodel import bands
 
 # -----------------------------------------------------------------------------
 # Frame
 # -----------------------------------------------------------------------------
 PERIOD_PS        = 250.0
-HALF_PERIOD_PS   = 125.0
 RAMP_PS          = 100.0     # supply ramp at start-up
 FIRST_EDGE_PS    = 300.0     # first rising edge of the clock source
 CODE_EDGE_PS     = 15.0      # code and load source edges
@@ -24,7 +24,6 @@ PATH_MIN_PS      = 40.0      # tap to out_buf output, shortest at any code
 PATH_LIMIT_PS    = 280.0     # and longest; the span stays under a period
 STEP_LIMIT_PS    = 60.0      # longest coarse step, heaviest band at ss
 
-BAND_COUNT_LIMIT = 6         # band rule: coarse steps in half a period
 CARRY_FINE_CODES = 12        # fine codes per coarse step used to re-centre a carry
 CARRY_COARSE     = 7         # coarse code of the fine sweep and the carries
 
@@ -117,21 +116,23 @@ def from_gray(code):
     return value
 
 
-def half_period_count(step_ps):
-    """Whole coarse steps in half a period, as the band search counts them."""
-    if not (math.isfinite(step_ps) and step_ps > 0):
-        raise LineError(f"coarse step {step_ps} ps is not a positive number")
-    return math.floor(HALF_PERIOD_PS / step_ps)
-
-
-def choose_band(steps_ps):
-    """Lightest band whose half-period count is at most BAND_COUNT_LIMIT."""
-    if len(steps_ps) != 4:
-        raise LineError(f"the band rule needs four steps, got {len(steps_ps)}")
-    for band, step in enumerate(steps_ps):
-        if half_period_count(step) <= BAND_COUNT_LIMIT:
-            return band
-    raise LineError(f"no band has a step above {HALF_PERIOD_PS / (BAND_COUNT_LIMIT + 1):.1f} ps: {steps_ps}")
+def band_notes(steps_ps):
+    """Every band's step against the band rule's boundary, then the kept band's and its lower neighbour's margins."""
+    band, kept, below = bands.ladder_margins(steps_ps)
+    lines = [f"band {index} steps {step:.2f} ps, {100 * bands.boundary_distance(step):+.1f} % from the "
+             f"{bands.BOUNDARY_PS:.2f} ps boundary, {bands.half_period_positions(step):.1f} fine positions "
+             f"in half a period" for index, step in enumerate(steps_ps)]
+    margins = [(band, kept)] + ([(band - 1, below)] if below is not None else [])
+    text = (f"band {band} is kept at {100 * kept:+.1f} %"
+            + (f" and band {band - 1} below it lies at {100 * below:+.1f} %" if below is not None else
+               ", with no band below it")
+            + f", against the {100 * bands.MARGIN:.0f} % that the ladder must keep.")
+    short = [str(index) for index, margin in margins if abs(margin) < bands.MARGIN]
+    if len(short) == 1:
+        text += f" Band {short[0]} lies inside it."
+    elif short:
+        text += f" Bands {' and '.join(short)} lie inside it."
+    return lines + [text]
 
 
 def coarse_sequence(band):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from chosenedge import spice, stdc, waves
+from loopmodel import bands
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "benches" / "models"
@@ -29,6 +30,11 @@ CYCLE_PS = CYCLE_PERIODS * PERIOD_PS
 SETTLE_STEP_PS = 2
 
 PAIR_PS = 2 * CYCLE_PS
+
+# ce_filter's fraction register holds 0 to FRACTION_UNITS - 1 under the fine
+# code, and a carry re-centres fine by RECENTRE
+RECENTRE = 12
+FRACTION_UNITS = RECENTRE * 1024
 
 # Updates are judged only where the pins' phase error is outside the
 # detector's own offset row, because inside it either sign is correct.
@@ -401,8 +407,8 @@ def code_record(band, coarse, fine):
     return np.array(times, dtype=float), codes
 
 
-def accumulator(clock_rises, fraction, fraction_bits, coarse, fine, recentre=12):
-    """(times, values) of the filter accumulator in units of 2^-fraction_bits fine codes, after each clock edge.
+def accumulator(clock_rises, fraction, coarse, fine, units=FRACTION_UNITS, recentre=RECENTRE):
+    """(times, values) of the filter accumulator in counts, units to a fine code, after each clock edge.
 
     The accumulator is the line position in fine codes (a carry re-centres the
     fine code by recentre, so position = recentre x coarse + fine) with the
@@ -416,7 +422,9 @@ def accumulator(clock_rises, fraction, fraction_bits, coarse, fine, recentre=12)
     for time, part, gray, code in zip(times, fractions, coarses, fines):
         if part is None or gray is None or code is None:
             raise LoopError(f"filter state unknown at {time:.0f} ps")
-        values.append(((recentre * gray_to_binary(gray) + code) << fraction_bits) + part)
+        if not 0 <= part < units:
+            raise LoopError(f"filter fraction {part} at {time:.0f} ps is outside 0 to {units - 1}")
+        values.append((recentre * gray_to_binary(gray) + code) * units + part)
     return times, np.array(values, dtype=np.int64)
 
 
@@ -506,7 +514,7 @@ def weighted_bias(bias, transistor):
     return float(np.dot(weights, [bias[code] for code in bias]) / weights.sum())
 
 
-def code_step_pairs(changes, errors, fraction_bits):
+def code_step_pairs(changes, errors, units=FRACTION_UNITS):
     """Pairs that saturated E needs to move the code by one, from the updates seen.
 
     The median update is taken as the saturated one, so that a rare gear step
@@ -516,7 +524,7 @@ def code_step_pairs(changes, errors, fraction_bits):
     if changes.size == 0 or errors.size == 0 or np.max(errors) == 0:
         raise LoopError("no update shows the filter gain")
     gain = np.median(changes) / np.max(errors)
-    return (1 << fraction_bits) / (16 * gain)
+    return units / (16 * gain)
 
 
 def line_delays(line_in_rises, line_out_rises, expected_ps):
@@ -732,7 +740,7 @@ class Start:
     @property
     def ctrl(self):
         for name, value, top in (("band", self.band, 3), ("coarse", self.coarse, 15), ("fine", self.fine, 15),
-                                 ("half_period", self.half_period, 15)):
+                                 ("half_period", self.half_period, bands.HALF_PERIOD_TOP)):
             if not 0 <= value <= top:
                 raise LoopError(f"start {name} {value} out of its field")
         return (CTRL_ENABLE | (CTRL_HOLD if self.hold else 0) | self.band << 4 | self.coarse << 8
@@ -1257,10 +1265,10 @@ def loop_offset(line, input_ps, coarse, fine, pin="feedback"):
     return wrap(input_ps + line.delay_ps(coarse, fine) + tail)
 
 
-def start_codes(line, input_ps, target_ps=PERIOD_PS / 2, lowest_coarse=2):
+def start_codes(line, input_ps, target_ps=PERIOD_PS / 2, lowest_coarse=1):
     """(coarse, fine, offset) of the lowest codes that put the feedback within half a fine step of target_ps.
 
-    The lowest coarse code is 2, so the coarse search has a return to code 1
+    The lowest coarse code is 1, so the coarse search has a return to code 0
     to make before its walk. Failing half a step, the nearest within a step."""
     best = None
     for coarse in range(lowest_coarse, 16):
@@ -1278,20 +1286,26 @@ def start_codes(line, input_ps, target_ps=PERIOD_PS / 2, lowest_coarse=2):
 
 
 def first_alignment(line, input_ps):
-    """Codes of the first period: the lowest delay at or above coarse 1 with the feedback on time or late."""
-    positions = sorted(((line.delay_ps(c, f), c, f) for c in range(1, 16) for f in range(16)))
+    """Codes of the first period: the lowest delay above coarse 0, fine 0 at which the feedback turns on time or late.
+
+    The coarse search walks up from coarse 0, fine 0, so an alignment at or
+    below that delay is passed over for the next period."""
+    positions = sorted(((line.delay_ps(c, f), c, f) for c in range(16) for f in range(16)))
     previous = None
     for _, coarse, fine in positions:
         offset = loop_offset(line, input_ps, coarse, fine)
         if previous is not None and previous < 0 <= offset:
             return coarse, fine
         previous = offset
-    raise LoopError("the fitted line never aligns the feedback above coarse 1")
+    raise LoopError("the fitted line never aligns the feedback above coarse 0, fine 0")
 
 
 def half_period_count(line):
-    """Half a period in coarse steps, as the band search would count it."""
-    return int(round(PERIOD_PS / 2 / line.coarse_step_ps))
+    """CTRL.HALF_PERIOD of the fitted band: half a period in fine positions, as the band search measures it."""
+    try:
+        return bands.preset_half_period(line.coarse_step_ps, PERIOD_PS)
+    except bands.BandError as error:
+        raise LoopError(f"band {line.band}: {error}") from error
 
 
 # =============================================================================

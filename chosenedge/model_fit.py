@@ -13,6 +13,7 @@ from scipy.optimize import least_squares
 from scipy.special import erf
 
 from chosenedge import spice, waves
+from loopmodel import bands
 
 # -----------------------------------------------------------------------------
 # Frame
@@ -26,7 +27,6 @@ STEP_PS         = 1.0
 BANDS           = 4
 TAPS            = 16
 FINE_CODES      = 16
-BAND_COUNT_MAX  = 6
 
 # Fine sweep: one code a period, changed after the previous edge has left the
 # fine line and before the next one enters it
@@ -277,40 +277,16 @@ def read_fine(path, vdd):
     return fine_delays(line, out)
 
 
-def half_period_counts(taps, grid_ps=0.25, reach_ps=0.0):
-    """Code distances that band search can measure in one band over every initial phase.
-
-    The detector's zeros are half a period apart, and a sign change shows at
-    the first tap past a zero. A flat centre moves the rising zero up to its
-    upper end, reach_ps past the rest point, because band search counts E = 0
-    as negative, so the two changes then lie half a period less or more
-    reach_ps apart. None stands for a walk that ends before its second change."""
-    taps = np.asarray(taps, dtype=float)
-    if not (math.isfinite(reach_ps) and 0.0 <= reach_ps < PERIOD_PS / 2):
-        raise FitError(f"flat-centre reach {reach_ps} ps is not a length under half a period")
-    counts = set()
-    for rising in np.arange(0.0, PERIOD_PS, grid_ps):
-        zeros = [zero for k in (-1, 0, 1, 2)
-                 for zero in (rising + k * PERIOD_PS, rising + (k + 0.5) * PERIOD_PS - reach_ps) if zero >= 0.0]
-        low, high = sorted(zeros)[:2]
-        first = int(np.searchsorted(taps, low, side="right"))
-        second = int(np.searchsorted(taps, high, side="right"))
-        counts.add(second - first if second < TAPS else None)
-    return counts
-
-
 def candidate_bands(tap_table, reach_ps=0.0):
-    """Bands that band search can keep, lightest first, from the measured taps."""
-    bands = []
-    for band, taps in enumerate(tap_table):
-        counts = half_period_counts(taps, reach_ps=reach_ps)
-        if any(count is not None and count <= BAND_COUNT_MAX for count in counts):
-            bands.append(band)
-        if not any(count is None or count > BAND_COUNT_MAX for count in counts):
-            break
-    if not bands:
-        raise FitError("no band steps more than a seventh of the half period")
-    return bands
+    """Bands that band search can keep, lightest first, from the measured taps.
+
+    This is the kept band, with a neighbour where a measured half period can
+    come within bands.NEAR_POSITIONS of the limit, so that the fine runs
+    cover every band that the model's sweep can keep."""
+    try:
+        return bands.possible_bands(tap_table, reach_ps)
+    except bands.BandError as error:
+        raise FitError(f"band rule: {error}") from error
 
 
 # =============================================================================

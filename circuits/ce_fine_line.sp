@@ -58,7 +58,7 @@ Ngpun00 vdd   un00  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun00 vss   un00  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ half the gate load of a coarse node
 Naun00  un00  b0    un00a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ half a coarse band switch
 Nbun00  un00  b1    un00b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ half a coarse band switch
-Caun00  un00a vss   {0.9f*kcap}
+Caun00  un00a vss   {1.0f*kcap}
 Cbun00  un00b vss   {2.5f*kcap}
 Cwun00  un00  vss   {cwire}
 Cwun00a un00a vss   {cwire}
@@ -69,7 +69,7 @@ Ngpuo00 vdd   uo00  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo00 vss   uo00  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo00  uo00  b0    uo00a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo00  uo00  b1    uo00b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo00  uo00a vss   {0.9f*kcap}
+Cauo00  uo00a vss   {1.0f*kcap}
 Cbuo00  uo00b vss   {2.5f*kcap}
 Cwuo00  uo00  vss   {cwire}
 Cwuo00a uo00a vss   {cwire}
@@ -82,7 +82,7 @@ Ngpun01 vdd   un01  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun01 vss   un01  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun01  un01  b0    un01a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun01  un01  b1    un01b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun01  un01a vss   {0.9f*kcap}
+Caun01  un01a vss   {1.0f*kcap}
 Cbun01  un01b vss   {2.5f*kcap}
 Cwun01  un01  vss   {cwire}
 Cwun01a un01a vss   {cwire}
@@ -93,7 +93,7 @@ Ngpuo01 vdd   uo01  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo01 vss   uo01  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo01  uo01  b0    uo01a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo01  uo01  b1    uo01b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo01  uo01a vss   {0.9f*kcap}
+Cauo01  uo01a vss   {1.0f*kcap}
 Cbuo01  uo01b vss   {2.5f*kcap}
 Cwuo01  uo01  vss   {cwire}
 Cwuo01a uo01a vss   {cwire}
@@ -104,7 +104,7 @@ Ngpun02 vdd   un02  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun02 vss   un02  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun02  un02  b0    un02a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun02  un02  b1    un02b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun02  un02a vss   {0.9f*kcap}
+Caun02  un02a vss   {1.0f*kcap}
 Cbun02  un02b vss   {2.5f*kcap}
 Cwun02  un02  vss   {cwire}
 Cwun02a un02a vss   {cwire}
@@ -115,7 +115,7 @@ Ngpuo02 vdd   uo02  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo02 vss   uo02  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo02  uo02  b0    uo02a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo02  uo02  b1    uo02b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo02  uo02a vss   {0.9f*kcap}
+Cauo02  uo02a vss   {1.0f*kcap}
 Cbuo02  uo02b vss   {2.5f*kcap}
 Cwuo02  uo02  vss   {cwire}
 Cwuo02a uo02a vss   {cwire}
@@ -128,7 +128,7 @@ Ngpun03 vdd   un03  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun03 vss   un03  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun03  un03  b0    un03a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun03  un03  b1    un03b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun03  un03a vss   {0.9f*kcap}
+Caun03  un03a vss   {1.0f*kcap}
 Cbun03  un03b vss   {2.5f*kcap}
 Cwun03  un03  vss   {cwire}
 Cwun03a un03a vss   {cwire}
@@ -139,7 +139,7 @@ Ngpuo03 vdd   uo03  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo03 vss   uo03  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo03  uo03  b0    uo03a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo03  uo03  b1    uo03b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo03  uo03a vss   {0.9f*kcap}
+Cauo03  uo03a vss   {1.0f*kcap}
 Cbuo03  uo03b vss   {2.5f*kcap}
 Cwuo03  uo03  vss   {cwire}
 Cwuo03a uo03a vss   {cwire}
@@ -150,7 +150,7 @@ Ngpun04 vdd   un04  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun04 vss   un04  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun04  un04  b0    un04a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun04  un04  b1    un04b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun04  un04a vss   {0.9f*kcap}
+Caun04  un04a vss   {1.0f*kcap}
 Cbun04  un04b vss   {2.5f*kcap}
 Cwun04  un04  vss   {cwire}
 Cwun04a un04a vss   {cwire}
@@ -161,7 +161,7 @@ Ngpuo04 vdd   uo04  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo04 vss   uo04  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo04  uo04  b0    uo04a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo04  uo04  b1    uo04b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo04  uo04a vss   {0.9f*kcap}
+Cauo04  uo04a vss   {1.0f*kcap}
 Cbuo04  uo04b vss   {2.5f*kcap}
 Cwuo04  uo04  vss   {cwire}
 Cwuo04a uo04a vss   {cwire}
@@ -172,7 +172,7 @@ Ngpun05 vdd   un05  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun05 vss   un05  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun05  un05  b0    un05a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun05  un05  b1    un05b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun05  un05a vss   {0.9f*kcap}
+Caun05  un05a vss   {1.0f*kcap}
 Cbun05  un05b vss   {2.5f*kcap}
 Cwun05  un05  vss   {cwire}
 Cwun05a un05a vss   {cwire}
@@ -183,7 +183,7 @@ Ngpuo05 vdd   uo05  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo05 vss   uo05  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo05  uo05  b0    uo05a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo05  uo05  b1    uo05b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo05  uo05a vss   {0.9f*kcap}
+Cauo05  uo05a vss   {1.0f*kcap}
 Cbuo05  uo05b vss   {2.5f*kcap}
 Cwuo05  uo05  vss   {cwire}
 Cwuo05a uo05a vss   {cwire}
@@ -194,7 +194,7 @@ Ngpun06 vdd   un06  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun06 vss   un06  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun06  un06  b0    un06a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun06  un06  b1    un06b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun06  un06a vss   {0.9f*kcap}
+Caun06  un06a vss   {1.0f*kcap}
 Cbun06  un06b vss   {2.5f*kcap}
 Cwun06  un06  vss   {cwire}
 Cwun06a un06a vss   {cwire}
@@ -205,7 +205,7 @@ Ngpuo06 vdd   uo06  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo06 vss   uo06  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo06  uo06  b0    uo06a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo06  uo06  b1    uo06b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo06  uo06a vss   {0.9f*kcap}
+Cauo06  uo06a vss   {1.0f*kcap}
 Cbuo06  uo06b vss   {2.5f*kcap}
 Cwuo06  uo06  vss   {cwire}
 Cwuo06a uo06a vss   {cwire}
@@ -218,7 +218,7 @@ Ngpun07 vdd   un07  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun07 vss   un07  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun07  un07  b0    un07a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun07  un07  b1    un07b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun07  un07a vss   {0.9f*kcap}
+Caun07  un07a vss   {1.0f*kcap}
 Cbun07  un07b vss   {2.5f*kcap}
 Cwun07  un07  vss   {cwire}
 Cwun07a un07a vss   {cwire}
@@ -229,7 +229,7 @@ Ngpuo07 vdd   uo07  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo07 vss   uo07  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo07  uo07  b0    uo07a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo07  uo07  b1    uo07b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo07  uo07a vss   {0.9f*kcap}
+Cauo07  uo07a vss   {1.0f*kcap}
 Cbuo07  uo07b vss   {2.5f*kcap}
 Cwuo07  uo07  vss   {cwire}
 Cwuo07a uo07a vss   {cwire}
@@ -240,7 +240,7 @@ Ngpun08 vdd   un08  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun08 vss   un08  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun08  un08  b0    un08a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun08  un08  b1    un08b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun08  un08a vss   {0.9f*kcap}
+Caun08  un08a vss   {1.0f*kcap}
 Cbun08  un08b vss   {2.5f*kcap}
 Cwun08  un08  vss   {cwire}
 Cwun08a un08a vss   {cwire}
@@ -251,7 +251,7 @@ Ngpuo08 vdd   uo08  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo08 vss   uo08  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo08  uo08  b0    uo08a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo08  uo08  b1    uo08b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo08  uo08a vss   {0.9f*kcap}
+Cauo08  uo08a vss   {1.0f*kcap}
 Cbuo08  uo08b vss   {2.5f*kcap}
 Cwuo08  uo08  vss   {cwire}
 Cwuo08a uo08a vss   {cwire}
@@ -262,7 +262,7 @@ Ngpun09 vdd   un09  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun09 vss   un09  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun09  un09  b0    un09a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun09  un09  b1    un09b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun09  un09a vss   {0.9f*kcap}
+Caun09  un09a vss   {1.0f*kcap}
 Cbun09  un09b vss   {2.5f*kcap}
 Cwun09  un09  vss   {cwire}
 Cwun09a un09a vss   {cwire}
@@ -273,7 +273,7 @@ Ngpuo09 vdd   uo09  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo09 vss   uo09  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo09  uo09  b0    uo09a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo09  uo09  b1    uo09b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo09  uo09a vss   {0.9f*kcap}
+Cauo09  uo09a vss   {1.0f*kcap}
 Cbuo09  uo09b vss   {2.5f*kcap}
 Cwuo09  uo09  vss   {cwire}
 Cwuo09a uo09a vss   {cwire}
@@ -284,7 +284,7 @@ Ngpun10 vdd   un10  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun10 vss   un10  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun10  un10  b0    un10a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun10  un10  b1    un10b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun10  un10a vss   {0.9f*kcap}
+Caun10  un10a vss   {1.0f*kcap}
 Cbun10  un10b vss   {2.5f*kcap}
 Cwun10  un10  vss   {cwire}
 Cwun10a un10a vss   {cwire}
@@ -295,7 +295,7 @@ Ngpuo10 vdd   uo10  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo10 vss   uo10  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo10  uo10  b0    uo10a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo10  uo10  b1    uo10b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo10  uo10a vss   {0.9f*kcap}
+Cauo10  uo10a vss   {1.0f*kcap}
 Cbuo10  uo10b vss   {2.5f*kcap}
 Cwuo10  uo10  vss   {cwire}
 Cwuo10a uo10a vss   {cwire}
@@ -306,7 +306,7 @@ Ngpun11 vdd   un11  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun11 vss   un11  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun11  un11  b0    un11a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun11  un11  b1    un11b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun11  un11a vss   {0.9f*kcap}
+Caun11  un11a vss   {1.0f*kcap}
 Cbun11  un11b vss   {2.5f*kcap}
 Cwun11  un11  vss   {cwire}
 Cwun11a un11a vss   {cwire}
@@ -317,7 +317,7 @@ Ngpuo11 vdd   uo11  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo11 vss   uo11  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo11  uo11  b0    uo11a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo11  uo11  b1    uo11b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo11  uo11a vss   {0.9f*kcap}
+Cauo11  uo11a vss   {1.0f*kcap}
 Cbuo11  uo11b vss   {2.5f*kcap}
 Cwuo11  uo11  vss   {cwire}
 Cwuo11a uo11a vss   {cwire}
@@ -328,7 +328,7 @@ Ngpun12 vdd   un12  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun12 vss   un12  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun12  un12  b0    un12a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun12  un12  b1    un12b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun12  un12a vss   {0.9f*kcap}
+Caun12  un12a vss   {1.0f*kcap}
 Cbun12  un12b vss   {2.5f*kcap}
 Cwun12  un12  vss   {cwire}
 Cwun12a un12a vss   {cwire}
@@ -339,7 +339,7 @@ Ngpuo12 vdd   uo12  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo12 vss   uo12  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo12  uo12  b0    uo12a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo12  uo12  b1    uo12b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo12  uo12a vss   {0.9f*kcap}
+Cauo12  uo12a vss   {1.0f*kcap}
 Cbuo12  uo12b vss   {2.5f*kcap}
 Cwuo12  uo12  vss   {cwire}
 Cwuo12a uo12a vss   {cwire}
@@ -350,7 +350,7 @@ Ngpun13 vdd   un13  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun13 vss   un13  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun13  un13  b0    un13a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun13  un13  b1    un13b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun13  un13a vss   {0.9f*kcap}
+Caun13  un13a vss   {1.0f*kcap}
 Cbun13  un13b vss   {2.5f*kcap}
 Cwun13  un13  vss   {cwire}
 Cwun13a un13a vss   {cwire}
@@ -361,7 +361,7 @@ Ngpuo13 vdd   uo13  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo13 vss   uo13  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo13  uo13  b0    uo13a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo13  uo13  b1    uo13b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo13  uo13a vss   {0.9f*kcap}
+Cauo13  uo13a vss   {1.0f*kcap}
 Cbuo13  uo13b vss   {2.5f*kcap}
 Cwuo13  uo13  vss   {cwire}
 Cwuo13a uo13a vss   {cwire}
@@ -372,7 +372,7 @@ Ngpun14 vdd   un14  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun14 vss   un14  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Naun14  un14  b0    un14a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbun14  un14  b1    un14b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Caun14  un14a vss   {0.9f*kcap}
+Caun14  un14a vss   {1.0f*kcap}
 Cbun14  un14b vss   {2.5f*kcap}
 Cwun14  un14  vss   {cwire}
 Cwun14a un14a vss   {cwire}
@@ -383,7 +383,7 @@ Ngpuo14 vdd   uo14  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnuo14 vss   uo14  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}
 Nauo14  uo14  b0    uo14a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}
 Nbuo14  uo14  b1    uo14b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}
-Cauo14  uo14a vss   {0.9f*kcap}
+Cauo14  uo14a vss   {1.0f*kcap}
 Cbuo14  uo14b vss   {2.5f*kcap}
 Cwuo14  uo14  vss   {cwire}
 Cwuo14a uo14a vss   {cwire}

@@ -5,18 +5,20 @@
 import math
 from dataclasses import dataclass
 
+from loopmodel import bands
+
 # -----------------------------------------------------------------------------
 # Constants of the logic
 # -----------------------------------------------------------------------------
 FRAC_BITS      = 10
-RECENTRE       = 12
+RECENTRE       = bands.POSITIONS
 CODE           = RECENTRE << FRAC_BITS     # integrator counts a fine code
 HALF           = CODE // 2
 SATURATED      = 16
 GEAR_PAIRS     = 4
 LOCK_RUN       = 2 * CODE // SATURATED     # two code steps of saturated E, times the gain
 RUN_TOP        = 255
-HALF_LIMIT     = 78                        # fine positions, 6.5 coarse steps
+HALF_LIMIT     = bands.HALF_PERIOD_LIMIT   # fine positions, 6.5 coarse steps
 RETURN_FINE    = 4
 LOCK_PAIRS     = 32
 RELOCK_PAIRS   = 16

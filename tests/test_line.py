@@ -9,6 +9,7 @@ import pytest
 
 from chosenedge import line, spice
 from chosenedge.line import Code, LineError
+from loopmodel import bands
 
 PS = 1e-12
 PERIOD = line.PERIOD_PS * PS
@@ -70,29 +71,38 @@ def test_code_bits():
 # Band rule
 # -----------------------------------------------------------------------------
 
-def test_half_period_count():
-    assert line.half_period_count(20.0) == 6
-    assert line.half_period_count(17.9) == 6
-    assert line.half_period_count(17.8) == 7
-    assert line.half_period_count(41.0) == 3
+def test_band_notes_give_every_band_and_the_ladder_margins():
+    notes = line.band_notes([10.0, 13.4, 17.9, 24.0])
+    assert len(notes) == 5
+    assert notes[2].startswith("band 2 steps 17.90 ps, -6.9 % from the 19.23 ps boundary, 83.8 fine positions")
+    assert notes[3].startswith("band 3 steps 24.00 ps, +24.8 %")
+    assert notes[4] == ("band 3 is kept at +24.8 % and band 2 below it lies at -6.9 %, against the 5 % that "
+                        "the ladder must keep.")
 
 
-def test_choose_band_takes_lightest_qualifying():
-    assert line.choose_band([16.5, 21.2, 26.0, 32.1]) == 1
-    assert line.choose_band([22.0, 29.0, 34.0, 44.0]) == 0
-    assert line.choose_band([10.0, 13.0, 16.0, 19.0]) == 3
+def test_band_notes_name_a_band_inside_the_margin_in_both_orders():
+    kept_short = line.band_notes([15.0, 19.5, 26.0, 35.0])[-1]
+    assert kept_short.startswith("band 1 is kept at +1.4 % and band 0 below it lies at -22.0 %")
+    assert kept_short.endswith("Band 1 lies inside it.")
+    below_short = line.band_notes([18.5, 25.0, 26.0, 35.0])[-1]
+    assert below_short.startswith("band 1 is kept at +30.0 % and band 0 below it lies at -3.8 %")
+    assert below_short.endswith("Band 0 lies inside it.")
+    both = line.band_notes([19.0, 19.5, 26.0, 35.0])[-1]
+    assert both.startswith("band 1 is kept at +1.4 % and band 0 below it lies at -1.2 %")
+    assert both.endswith("Bands 1 and 0 lie inside it.")
 
 
-def test_choose_band_in_both_orders():
-    assert line.choose_band([25.0, 15.0, 15.0, 15.0]) == 0
-    assert line.choose_band([15.0, 25.0, 15.0, 15.0]) == 1
+def test_band_notes_of_band_0_have_no_band_below():
+    last = line.band_notes([22.0, 29.5, 39.5, 53.0])[-1]
+    assert last.startswith("band 0 is kept at +14.4 %, with no band below it")
+    assert "inside" not in last
 
 
 @pytest.mark.parametrize("steps", [[10.0, 11.0, 12.0, 13.0], [16.0, 20.0], [float("nan"), 20.0, 25.0, 30.0],
                                    [-20.0, 20.0, 25.0, 30.0]])
-def test_choose_band_rejects_bad_steps(steps):
-    with pytest.raises(LineError):
-        line.choose_band(steps)
+def test_band_notes_reject_bad_steps(steps):
+    with pytest.raises(bands.BandError):
+        line.band_notes(steps)
 
 
 # -----------------------------------------------------------------------------

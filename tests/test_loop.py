@@ -648,22 +648,35 @@ def test_gray_codes_decode():
     assert [loop.gray_to_binary(k ^ (k >> 1)) for k in range(16)] == list(range(16))
 
 
+def test_fraction_units_are_twelve_codes_of_1024():
+    assert loop.FRACTION_UNITS == 12288
+    assert (loop.FRACTION_UNITS - 1).bit_length() == 14
+
+
 def test_accumulator_counts_codes_and_fraction_through_a_carry():
+    # coarse 5, fine 15 is position 75; the carry to coarse 6, fine 4 is position 76
     clock = np.array([2000.0, 4000.0, 6000.0])
-    fraction = (np.array([0.0, 4000.0, 6000.0]), ["1111000000", "0000110000", "0000000000"])
+    fraction = (np.array([0.0, 4000.0, 6000.0]), [format(12000, "014b"), format(600, "014b"), format(0, "014b")])
     coarse = (np.array([0.0, 6000.0]), [format(5 ^ 2, "04b"), format(6 ^ 3, "04b")])
     fine = (np.array([0.0, 4000.0, 6000.0]), ["1111", "1111", "0100"])
-    times, values = loop.accumulator(clock, fraction, 10, coarse, fine)
-    assert list(values) == [(75 << 10) + 960, (75 << 10) + 48, (76 << 10)]
+    times, values = loop.accumulator(clock, fraction, coarse, fine)
+    assert list(values) == [75 * 12288 + 12000, 75 * 12288 + 600, 76 * 12288]
     update_times, changes = loop.filter_updates(times, values)
     assert list(update_times) == [4000.0, 6000.0]
-    assert list(changes) == [48 - 960, 1024 - 48]
+    assert list(changes) == [600 - 12000, 12288 - 600]
+
+
+def test_accumulator_with_a_fraction_past_a_code_fails():
+    clock = np.array([2000.0])
+    with pytest.raises(loop.LoopError):
+        loop.accumulator(clock, (np.array([0.0]), [format(12288, "014b")]), (np.array([0.0]), ["0"]),
+                         (np.array([0.0]), ["0"]))
 
 
 def test_accumulator_with_unknown_state_fails():
     clock = np.array([2000.0])
     with pytest.raises(loop.LoopError):
-        loop.accumulator(clock, (np.array([0.0]), ["x"]), 10, (np.array([0.0]), ["0"]), (np.array([0.0]), ["0"]))
+        loop.accumulator(clock, (np.array([0.0]), ["x"]), (np.array([0.0]), ["0"]), (np.array([0.0]), ["0"]))
 
 
 def test_filter_without_change_has_no_update():
@@ -672,11 +685,13 @@ def test_filter_without_change_has_no_update():
 
 
 def test_code_step_pairs_from_the_gain():
-    assert loop.code_step_pairs([96, -96, 96], [16, -16, 16], 10) == pytest.approx(1024 / 96)
-    assert loop.code_step_pairs([192, -192], [-16, 16], 10) == pytest.approx(1024 / 192)
-    assert loop.code_step_pairs([96, 1024, -96], [16, 16, -16], 10) == pytest.approx(1024 / 96)
+    # gain 72: a saturated pair moves 1152 counts, so a code takes 10.67 pairs
+    assert loop.code_step_pairs([1152, -1152, 1152], [16, -16, 16]) == pytest.approx(12288 / 1152)
+    assert loop.code_step_pairs([2304, -2304], [-16, 16]) == pytest.approx(12288 / 2304)
+    assert loop.code_step_pairs([1152, 12288, -1152], [16, 16, -16]) == pytest.approx(12288 / 1152)
+    assert loop.code_step_pairs([96, -96], [16, -16], units=1024) == pytest.approx(1024 / 96)
     with pytest.raises(loop.LoopError):
-        loop.code_step_pairs([], [16], 10)
+        loop.code_step_pairs([], [16])
 
 
 def test_vcd_width_is_read(tmp_path):
@@ -698,17 +713,20 @@ def plain_line(step=20.0, fine_step=1.7):
 
 
 def test_ctrl_reset_fields():
-    start = loop.Start(band=2, coarse=11, fine=5, half_period=6, hold=True)
-    assert start.ctrl == 0x1 | 0x2 | 2 << 4 | 11 << 8 | 5 << 12 | 6 << 16
-    assert loop.Start(band=1, coarse=3, fine=0, half_period=7, hold=False).ctrl == 0x70311
-    with pytest.raises(loop.LoopError):
-        _ = loop.Start(band=4, coarse=0, fine=0, half_period=6, hold=False).ctrl
+    start = loop.Start(band=2, coarse=11, fine=5, half_period=74, hold=True)
+    assert start.ctrl == 0x1 | 0x2 | 2 << 4 | 11 << 8 | 5 << 12 | 74 << 16
+    assert loop.Start(band=1, coarse=3, fine=0, half_period=78, hold=False).ctrl == 0x4e0311
+    assert loop.Start(band=3, coarse=15, fine=15, half_period=127, hold=True).ctrl == 0x7fff33
+    assert loop.Start(band=3, coarse=15, fine=15, half_period=127, hold=True).ctrl & ~0x007FFF37 == 0
+    for bad in (dict(band=4, half_period=60), dict(band=0, half_period=128), dict(band=0, half_period=-1)):
+        with pytest.raises(loop.LoopError):
+            _ = loop.Start(coarse=0, fine=0, hold=False, **bad).ctrl
 
 
 def test_start_codes_put_the_feedback_half_a_period_off():
     line = plain_line()
     coarse, fine, offset = loop.start_codes(line, 40.0)
-    assert coarse >= 2
+    assert coarse >= 1
     assert abs(abs(offset) - 125.0) <= line.fine_step_ps / 2
     assert abs(abs(loop.loop_offset(line, 40.0, coarse, fine)) - 125.0) <= line.fine_step_ps / 2
 
@@ -731,9 +749,32 @@ def test_first_alignment_is_the_lowest_on_time_code():
     assert loop.loop_offset(line, 40.0, 4, 11) < 0
 
 
-def test_half_period_count_rounds():
-    assert loop.half_period_count(plain_line(step=19.6)) == 6
-    assert loop.half_period_count(plain_line(step=24.0)) == 5
+def test_first_alignment_counts_from_coarse_0():
+    # 9 ps early at coarse 0, fine 0, so the first alignment lies in coarse 0
+    line = plain_line()
+    early = 250.0 - (30.0 + 20.0 + 60.0) - 9.0
+    coarse, fine = loop.first_alignment(line, early)
+    assert coarse == 0
+    assert loop.loop_offset(line, early, coarse, fine) >= 0 > loop.loop_offset(line, early, 0, fine - 1)
+
+
+def test_first_alignment_at_coarse_0_fine_0_takes_the_next_period():
+    line = plain_line()
+    on_time = 250.0 - (30.0 + 20.0 + 60.0)
+    assert loop.loop_offset(line, on_time, 0, 0) == pytest.approx(0.0)
+    coarse, fine = loop.first_alignment(line, on_time)
+    assert 20.0 * coarse + 1.7 * fine == pytest.approx(250.0, abs=1.7)
+
+
+def test_half_period_count_is_fine_positions():
+    assert loop.half_period_count(plain_line(step=19.6)) == 77
+    assert loop.half_period_count(plain_line(step=24.0)) == 63
+    assert loop.half_period_count(plain_line(step=20.3)) == 74
+
+
+def test_half_period_count_outside_its_field_fails():
+    with pytest.raises(loop.LoopError):
+        loop.half_period_count(plain_line(step=10.0))
 
 
 def test_line_tables_take_out_the_bridge_chain():
@@ -966,3 +1007,59 @@ def test_front_fit_gates_the_line_load_and_leaves_reset_inactive():
     assert rows["Xdiv"][1] == "line_in"
     retime = rows["Xretime"]
     assert retime[retime.index("load") + 1] == "vdd"
+
+
+# -----------------------------------------------------------------------------
+# Bench helpers
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_probe_keeps_a_band_on_the_boundary_rule(bench):
+    kept, text = bench.probe_verdict(3, 24.0)
+    assert kept and text.endswith(", kept")
+    assert "62.5 fine positions" in text and "+24.8 % from the 19.23 ps boundary" in text
+    kept, text = bench.probe_verdict(2, 17.9)
+    assert not kept and text.endswith(", over 78")
+    assert "-6.9 %" in text
+
+
+def test_probe_at_the_boundary(bench):
+    assert bench.probe_verdict(1, 19.24)[0]
+    assert not bench.probe_verdict(1, 19.22)[0]
+
+
+@pytest.mark.parametrize("step", [float("nan"), -20.0, 0.0])
+def test_probe_with_a_garbled_step_fails(bench, step):
+    with pytest.raises(loop.LoopError):
+        bench.probe_verdict(1, step)
+
+
+def settled_at(fine, mean):
+    return {"codes": (3, 6, fine), "by_code": {(3, 6, fine): (mean, 40)}}
+
+
+def test_off_code_sides_and_fractions(bench):
+    assert bench.off_code(settled_at(7, 2.0), 1.0, 62) == (8, 1, 24 * 62)
+    assert bench.off_code(settled_at(7, 0.0), 1.0, 62) == (6, -1, 12288 - 24 * 62)
+    assert bench.off_code(settled_at(15, 2.0), 1.0, 62) == (14, -1, 12288 - 24 * 62)
+    assert bench.off_code(settled_at(0, 0.0), 1.0, 62) == (1, 1, 24 * 62)
+
+
+@pytest.mark.parametrize("gain", [1, 40, 62, 78, 127])
+def test_off_code_fraction_carries_on_the_second_saturated_update(bench, gain):
+    for mean, error in ((2.0, 16), (0.0, -16)):
+        _, side, fraction = bench.off_code(settled_at(7, mean), 1.0, gain)
+        carries = []
+        for _ in range(2):
+            fraction -= error * gain
+            carries.append(fraction < 0 or fraction >= loop.FRACTION_UNITS)
+        assert carries == [False, True], (gain, side)

@@ -92,39 +92,47 @@ def test_fine_delays_lost_edge_fails():
         model_fit.fine_delays(np.delete(line, 5), out)
 
 
-def test_half_period_counts():
-    assert model_fit.half_period_counts([k * 20.0 for k in range(16)]) == {6, 7}
-    assert model_fit.half_period_counts([k * 25.0 for k in range(16)]) == {5}
-    assert None in model_fit.half_period_counts([k * 9.0 for k in range(16)])
+def test_candidate_bands_are_the_kept_band_far_from_the_limit():
+    # 125 / 21 ps is 71.4 positions, 125 / 15 ps 100
+    table = [[k * step for k in range(16)] for step in (15.0, 21.0, 26.0, 34.0)]
+    assert model_fit.candidate_bands(table) == [1]
+    fast = [[k * step for k in range(16)] for step in (10.0, 13.4, 17.9, 24.0)]
+    assert model_fit.candidate_bands(fast) == [3]
 
 
-def test_half_period_counts_with_a_flat_centre():
-    taps = [k * 20.0 for k in range(16)]
-    assert model_fit.half_period_counts(taps, reach_ps=0.0) == {6, 7}
-    # the changes lie 115 or 135 ps apart
-    assert model_fit.half_period_counts(taps, reach_ps=10.0) == {5, 6, 7}
-    with pytest.raises(model_fit.FitError):
-        model_fit.half_period_counts(taps, reach_ps=-1.0)
+def test_candidate_bands_take_a_neighbour_near_the_limit():
+    # 19.5 ps is 76.9 positions, two under 78
+    table = [[k * step for k in range(16)] for step in (15.0, 19.5, 26.0, 34.0)]
+    assert model_fit.candidate_bands(table) == [1, 2]
+    # 19.0 ps is 78.9 positions, so band 0 can pass as well
+    table = [[k * step for k in range(16)] for step in (19.0, 25.0, 33.0, 44.0)]
+    assert model_fit.candidate_bands(table) == [0, 1]
 
 
 def test_candidate_bands_with_a_flat_centre():
-    # 125 / 21 = 5.95 steps, and 131 / 21 = 6.24 once the rising zero moves up by 6 ps
-    table = [[k * step for k in range(16)] for step in (15.0, 21.0, 26.0, 34.0)]
+    # 17.9 ps steps: 125 less 6 ps of reach is 79.8 positions
+    table = [[k * step for k in range(16)] for step in (17.9, 24.0, 32.0, 43.0)]
     assert model_fit.candidate_bands(table) == [1]
-    assert model_fit.candidate_bands(table, reach_ps=6.0) == [1, 2]
+    assert model_fit.candidate_bands(table, reach_ps=6.0) == [0, 1]
+    with pytest.raises(model_fit.FitError):
+        model_fit.candidate_bands(table, reach_ps=-1.0)
 
 
-def test_candidate_bands():
-    table = [[k * step for k in range(16)] for step in (15.0, 19.0, 26.0, 34.0)]
-    # 125 / 19 = 6.6: six or seven steps, so band 1 or band 2
-    assert model_fit.candidate_bands(table) == [1, 2]
-    table[1] = [k * 21.0 for k in range(16)]
-    assert model_fit.candidate_bands(table) == [1]
-    # the same mean step with seven short steps first can count seven or eight
+def test_candidate_bands_follow_uneven_taps():
+    table = [[k * step for k in range(16)] for step in (15.0, 21.0, 28.0, 37.0)]
     table[1] = list(np.cumsum([0.0] + [17.0] * 7 + [25.0] * 8))
     assert model_fit.candidate_bands(table) == [1, 2]
+    table[1] = list(np.cumsum([0.0] + [25.0] * 8 + [17.0] * 7))
+    assert model_fit.candidate_bands(table) == [1]
+
+
+def test_candidate_bands_without_a_band_or_with_garbled_taps_fail():
     with pytest.raises(model_fit.FitError):
         model_fit.candidate_bands([[k * 10.0 for k in range(16)]] * 4)
+    with pytest.raises(model_fit.FitError):
+        model_fit.candidate_bands([[k * 21.0 for k in range(16)]] * 3)
+    with pytest.raises(model_fit.FitError):
+        model_fit.candidate_bands([[k * 21.0 for k in range(15)]] * 4)
 
 
 # -----------------------------------------------------------------------------

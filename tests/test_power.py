@@ -43,6 +43,20 @@ def square(period, stop, step=1e-12, delay=0.0):
 # Lock codes and deck
 # -----------------------------------------------------------------------------
 
+def test_lock_band_is_the_band_rule(power):
+    assert power.lock_band([15.1, 20.3, 27.2, 36.4])[0] == 1
+    band, text = power.lock_band([10.0, 13.4, 17.9, 24.0])
+    assert band == 3
+    assert text == "band 3 of steps 10.00, 13.40, 17.90, 24.00 ps; lock codes coarse 8, fine 7"
+    assert power.lock_band([24.0, 13.4, 17.9, 10.0])[0] == 0
+
+
+@pytest.mark.parametrize("steps", [[10.0, 12.0, 14.0, 17.0], [20.0, 25.0], [float("nan"), 20.0, 25.0, 30.0]])
+def test_lock_band_with_bad_steps_fails(power, steps):
+    with pytest.raises(ValueError):
+        power.lock_band(steps)
+
+
 def test_lock_codes_band_one(power):
     codes = power.lock_codes(1)
     assert (codes["band0"], codes["band1"]) == (1, 0)
