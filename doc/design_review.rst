@@ -310,13 +310,12 @@ The plan revised after the first loop was read once more, by arithmetic on its r
    * - R33
      - The bring-up code gave up 1 us after a loss event, before LOCKED can return, and threw the held codes away.
      - Serious
-     - Wait for REF_LOST to clear under its time-out, then give LOCKED a bounded wait.
-     - bring-up test *later*
+     - Wait for REF_LOST to clear under its time-out, then give LOCKED a bounded wait (as revised by R58).
+     - bring-up tests
    * - R34
      - With code 0 kept for drift, a start whose first alignment lies below code 1 locks one period higher.
      - Serious
-     - Stated, not changed. The datasheet gives the definition, and the model sweep prints the count of such
-       starts beside period_misses.
+     - Withdrawn by R59, because it eased the first-period row. The coarse search walks from code 0 again.
      - model first_period sweep
    * - R35
      - LOCKED read a stale 1 for 26 to 40 ns after REF_LOST cleared.
@@ -477,3 +476,88 @@ the loop bench's figures.
        state deposited, and runs beside the settling run, off the serial chain. The loop bench's budget is 60 CPU
        minutes a corner without the step and 18 for the step.
      - CPU table in the datasheet; step run *later*
+
+7. Logic repairs
+================
+
+The findings of the second loop's review on the logic and the band ladder (R42, R47 to R51), and R58, R59 and R61
+from the review of the plan revised after it, are repaired in the logic, the model, the bring-up code and the
+benches' shared band rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R42
+     - The band ladder is compressed at ff and band 2 (17.87 ps) sat 0.07 % from the whole-code rule's boundary, so
+       band 2 or band 3 was kept by initial phase and the benches judged band 2 while the model mostly kept band 3.
+     - Serious
+     - The band rule of R61 moves the boundary to 19.23 ps. Against it the kept band and the band below it lie
+       at least 5 % away at every corner with today's ladder (tt band 1 +5.4 %, band 0 -20 %; ss band 0 +14 %;
+       ff band 3 +14 %, band 2 -7 %), so the ladder was not re-centred. The rule is written once beside the model
+       and used by the line, loop, power and model benches.
+     - line bench band table with each band's distance from the boundary; model bench sweep (one band kept from
+       every start)
+   * - R47
+     - STATUS read CAL_FAIL up to 80 ns before ERROR read its cause, because the flags crossed on synchronisers and
+       CAUSE in the snapshot.
+     - Serious
+     - CAL_FAIL and CAL_DONE cross in the same snapshot as CODES, ERROR and CONFIG. LOCKED, LOL and REF_LOST keep
+       their fast paths. The model's bus view has the same snapshot.
+     - logic bench cal-fail cases (ERROR read on the first bus cycle after cal_fail); RTL testbench stuck_walk;
+       model and bring-up tests
+   * - R48
+     - With a preset band and a dead feedback the coarse walk ran from code 1 to 15 and back forever, with no flag.
+     - Serious
+     - A walk that reaches code 15 with no change from negative to positive E ends in CAL_FAIL with cause 2, with
+       or without band search. A range end sets LOL even before the first lock.
+     - logic bench stuck-detector case with SEARCH = 0; RTL testbench stuck_walk; model and bring-up tests
+   * - R49
+     - The model's gear fired after any 4 saturated pairs, the RTL's only after an integrator step had armed it, so
+       the model engaged 6 to 11 pairs early.
+     - Serious
+     - One rule in the RTL, the model and the datasheet: before lock the gear is armed by an integrator step and
+       fires at the 4th saturated pair with no step between, in lock at ceil(1536 / h) + 1 saturated pairs.
+     - gear comparison test (one E sequence through ce_filter in Icarus and the model, every pair compared)
+   * - R50
+     - The logic bench's one-step monitor passed a load from 1/3/15 to 1/5/3, a two-code coarse jump of +12 fine
+       positions that changes two Gray bits.
+     - Serious
+     - The monitor also rejects a coarse change of more than one code or more than one Gray bit.
+     - logic bench monitor and its unit test
+   * - R51
+     - Three logic bench cases did not test their claims: the initial phases' start codes were never read, the
+       phase step was judged in 64 ns windows against 200 ns, and the discarded pairs after a reference loss were
+       never checked.
+     - Serious
+     - Each start code is reached with HOLD and the return and walk are forced from there. The step is judged from
+       the last detection outside tolerance against 140 ns. Saturated decisions are fed in the two discarded pairs
+       and the codes and the filter's fraction must not react.
+     - logic bench cases initial_phases, phase_step and reference_loss
+   * - R58
+     - After a reference loss before the first lock the bring-up gave LOCKED only 1 us, less than a cold lock, and
+       its test compared codes that dither.
+     - Serious
+     - LOCKED gets 1 us only when it was 1 before the event, else the cold-lock time-out. The test compares
+       12 x coarse + fine within 2 of the last snapshot before the loss, and every read until LOCKED shows MODE
+       track.
+     - bring-up tests
+   * - R59
+     - R34's definition let 5 or 6 of 64 starts lock one period late while period_misses read 0.
+     - Serious
+     - The coarse search and the return after loss of lock go back to code 0. A start whose first alignment lies
+       between code 0 and code 1 locks there, and the model's sweep counts a lock one period late as a miss.
+     - model first_period sweep; logic bench initial phases (a start below code 1 locks at code 0)
+   * - R61
+     - A half period counted in whole codes made the kept band depend on the initial phase: at tt band 1 or band 2
+       and at ff band 2 or band 3.
+     - Serious
+     - A fine search at each of the two sign changes, the half period counted in fine positions (12 x coarse +
+       fine), the lightest band with at most 78 positions kept, and the gain set from that count.
+     - model bench sweep; logic bench band cases on each side of the boundary; RTL testbench third_band
+

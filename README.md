@@ -33,29 +33,42 @@ branch, which carries an identical pick-off stage.
 
 ### 2.1 Calibration and lock
 
-Every load moves the line by at most one coarse step (|12 x coarse change + fine change| <= 12), and the band changes
-only at coarse and fine code 0. Band search starts in the lightest band and walks the coarse code up from 0, two
-pairs a code, until E has changed sign twice. The code distance n between the two changes is the half period in
-coarse steps. The lightest band with n at most 6 is kept. A walk with fewer than two changes rejects its band, the
-codes walk back to 0 and the next band is tried. When no band qualifies, CAL_FAIL is set with its cause.
+Every load moves the line by at most one coarse step (|12 x coarse change + fine change| <= 12, one coarse code and
+one Gray bit at most), and the band changes only at coarse and fine code 0. Band search starts in the lightest band
+and walks the coarse code up from 0, two pairs a code, until E has changed sign twice (E > 0 counts as positive,
+E <= 0 as negative). At each change a binary search over the four fine bits, at the code below the change, places it
+within a fine code. The half period h is the distance between the two changes in fine positions (12 x coarse + fine,
+12 positions a coarse step), so a band between 6 and 7 steps is measured alike from every initial phase. The
+lightest band with h at most 78 (6.5 coarse steps, a coarse step of at least 19.23 ps) is kept, and h sets the
+filter's gain. A band whose walk shows fewer than two changes, or two changes more than 78 positions apart, is
+rejected, the codes walk back to 0 and the next band is tried. When no band qualifies, CAL_FAIL is set with its
+cause. The benches choose their band with the same rule, written once beside the model.
 
-The coarse search then returns to code 1 one step a load and walks up to one code below the first change of E from
-negative to positive. A binary search over the four fine bits follows, and the loop tracks. Lock is declared after
-32 pairs whose positions (12 x coarse + fine) stay within a window of width 2, tracked by their lowest and highest
-value.
+The coarse search then returns to coarse 0, fine 0 one step a load and walks up to one code below the first change
+of E from negative to positive. A binary search over the four fine bits follows, and the loop tracks. A walk that
+reaches code 15 without such a change ends in CAL_FAIL with cause 2, with or without band search. Lock is declared
+after 32 pairs whose positions stay within a window of width 2, tracked by their lowest and highest value.
 
-The first period is the smallest line delay at or above coarse code 1 that aligns the tree end. Code 0 is kept for
-drift, so a start whose first alignment lies between code 0 and code 1 locks one period higher. The model's sweep of
-initial phases counts such starts and prints them beside `period_misses`.
+The first period is the smallest line delay at or above coarse 0, fine 0 that aligns the tree end, and every start
+must lock there. A start whose first alignment lies between code 0 and code 1 locks at coarse 0, with the fine code
+for drift. A drift past either end of the range is a loss of lock like any other. The model's sweep of initial phases
+counts a lock one period late as a miss of `period_misses`, and prints the count of starts below code 1 beside it.
 
 ### 2.2 Tracking
 
-The filter integrates E with a gain of n x 2^-10 fine codes a unit of E, so the loop gain per update stays at or below
-0.08 in every band (0.025 to 0.077 over the corners, model bench). An acquisition gear steps the fine code by one a
-pair after 4 saturated pairs of one sign. In lock it acts only after a saturated one-sign run longer than twice one
-code step's pairs (2 x 1024 / (16 x n)), because plain dither holds E saturated for about one code step. Fine overflow
-and underflow move the coarse code by one and re-centre the fine code by 12 codes. Loss of lock is declared after 256
-pairs of one sign or at either end of the code range. The sequencer then returns to code 1 and searches again.
+The filter integrates E with 12 x 1024 counts to a fine code and a gain of h counts a unit of E, so the loop gain
+per update is the same in every band and stays at or below 0.08. Fine overflow and underflow move the coarse code by
+one and re-centre the fine code by 12 codes. The range ends are carries that cannot be made, an underflow at coarse 0,
+fine 0 or an overflow at coarse 15, fine 15. Sitting at code 0 in dither is not a range end.
+
+The acquisition gear steps the fine code by one a pair until E changes sign, then steps back once, because a code
+reaches the detector two pairs after it is set. Before lock it fires only after an integrator step has armed it, on
+the 4th consecutive saturated pair of one sign (|E| = 16) with no integrator step in between, since a noiseless
+detector saturates within a code of the crossing. In lock it fires when a saturated one-sign run reaches
+ceil(1536 / h) + 1 pairs, two code steps of saturated E, and integrator steps do not restart that count, because
+plain dither holds E saturated for about one code step. The RTL and the model apply this one rule, and a test drives
+one E sequence through both and compares every pair. Loss of lock is declared after 256 pairs of one sign or at a
+range end, which sets LOL even before the first lock. The sequencer then returns to code 0 and searches again.
 
 ### 2.3 Loss of reference and enable
 
@@ -110,23 +123,68 @@ The parameter `CTRL_RESET` sets the reset value of CTRL, so a bench or an integr
 
 ### 2.5 Registers
 
-The register block holds 32-bit registers at word addresses. Unused bits read 0. Multi-bit status crosses from
-clk_logic as a snapshot every 32 logic cycles with a toggle, since a handshake would hang while the reference is
-lost.
+The register block holds 32-bit registers at word addresses. Unused bits read 0. LOCKED, LOL and REF_LOST reach the
+bus on their own synchronisers. Everything else crosses from clk_logic as a snapshot every 32 logic cycles with a
+toggle, since a handshake would hang while the reference is lost. CAL_FAIL and CAL_DONE travel in the same snapshot
+as CODES, ERROR and CONFIG, so a read of ERROR or CONFIG after either flag always agrees with it.
 
 | Address | Name | Fields (bits) | Access |
 |---|---|---|---|
-| 0x00 | CTRL | ENABLE (0), HOLD (1), SEARCH (2), BAND (5:4), COARSE (11:8, binary), FINE (15:12), HALF_PERIOD (19:16) | RW |
+| 0x00 | CTRL | ENABLE (0), HOLD (1), SEARCH (2), BAND (5:4), COARSE (11:8, binary), FINE (15:12), HALF_PERIOD (22:16) | RW |
 | 0x04 | STATUS | LOCKED (0), LOL (1), REF_LOST (2), CAL_FAIL (3), CAL_DONE (4), LOL_EVENT (8), REF_LOST_EVENT (9) | RO, events W1C |
 | 0x08 | CODES | BAND (1:0), COARSE (7:4, binary), FINE (11:8), MODE (14:12) | RO |
 | 0x0C | ERROR | CAUSE (3:0), E (13:8, last pair, signed) | RO |
-| 0x10 | CONFIG | HALF_PERIOD (3:0), GAIN (13:8) | RO |
+| 0x10 | CONFIG | HALF_PERIOD (6:0), GAIN (14:8) | RO |
 | 0x14 | WATCHDOG | LIMIT (3:0, reset 4, writes below 3 read 3) | RW |
 
-MODE reads 0 in band search, 1 in the coarse walk, 2 in the fine search, 3 in tracking, 4 while the codes walk back,
-5 when parked and 6 on a calibration failure. CAUSE reads 1 when no band has n at most 6, 2 when even the heaviest
-band's walk shows fewer than two sign changes (a stuck detector or no feedback), and 3 while the reference has never
-arrived. With SEARCH = 0 the band and n come from CTRL, and HOLD starts tracking from the CTRL codes.
+HALF_PERIOD is the half period in fine positions, an unsigned count with 12 positions a coarse step (72 is 6.0
+steps). CONFIG.HALF_PERIOD holds the count that band search measured, or the CTRL preset when SEARCH = 0. GAIN is the
+filter's gain in counts a unit of E against 12 x 1024 counts a fine code, equal to HALF_PERIOD (1 when HALF_PERIOD is
+0). MODE reads 0 in band search, 1 in the coarse walk, 2 in a fine search, 3 in tracking, 4 while the codes walk back,
+5 when parked and 6 on a calibration failure. CAUSE reads 1 when no band has a half period of at most 78 positions,
+2 when even the heaviest band's walk shows fewer than two sign changes or a coarse walk reaches code 15 without a
+change from negative to positive E (a stuck detector or no feedback), and 3 while the reference has never arrived.
+With SEARCH = 0 the band and half period come from CTRL, and HOLD starts tracking from the CTRL codes.
+
+### 2.6 Bring-up code
+
+The bring-up library in `sw/` is C++ with a C interface, built by `make` into `build/sw/libce_bringup.so`. It reaches
+the registers only through two callbacks that the integrator supplies (read and write of one 32-bit register, 0 on
+success). `ce_bringup` writes CTRL = ENABLE | SEARCH (or ENABLE with a preset band and half period), polls STATUS
+and returns on LOCKED with the codes of CODES and CONFIG. On REF_LOST_EVENT it clears the event, waits for REF_LOST to
+clear, and then gives LOCKED 1 us when LOCKED was 1 before the event, so that the held codes survive a 1 us loss, or
+the cold-lock time-out when no codes were held. On LOL_EVENT, or when that wait ends, it clears ENABLE, waits for MODE
+park and starts again, up to a set number of restarts. `ce_service` watches a locked loop in the same way. Every
+time-out counts register reads, never seconds. The defaults are given below.
+
+| Time-out | Reads | At 100 MHz |
+|---|---|---|
+| Cold lock, from the ENABLE write | 200 | 2 us |
+| REF_LOST to clear, and a reference that never arrives | 1000 | 10 us |
+| LOCKED after a loss that began in lock | 100 | 1 us |
+| MODE park after ENABLE is cleared | 100 | 1 us |
+| Restarts | 2 | |
+
+The return codes are listed below. A bad argument returns its code before any bus access, so no register is written.
+
+| Code | Name | Meaning |
+|---|---|---|
+| 0 | ok | locked, codes read |
+| 1 | no reference | REF_LOST stayed set past its time-out (ERROR.CAUSE 3 when it never arrived) |
+| 2 | calibration failed | CAL_FAIL set, cause read from ERROR in the same snapshot |
+| 3 | lock time-out | no LOCKED within the cold-lock or relock time-out |
+| 4 | park time-out | MODE never read park after ENABLE was cleared |
+| 5 | restart limit | every restart ended in LOL or a time-out |
+| 6 | bus error | a callback reported an error |
+| 7, 8, 9 | unknown register, read-only register, value outside the writable fields | a bad register access |
+| 10 to 14 | null callback, null config, null result, zero time-out, bad config | bad arguments |
+| 15 | not locked | `ce_service` called on a loop that is not locked |
+
+The model calls the library through ctypes with callbacks bound to its register map (`loopmodel/bringup.py`), and
+the tests in `make test` run it over the logic bench's range of lines and detectors: normal lock, a 1 us reference
+loss after which 12 x coarse + fine lies within 2 of the last snapshot before it and MODE reads track throughout, a
+loss before the first lock, no reference, a line that calibration cannot accept, a stuck detector with SEARCH = 0, and
+each bad argument.
 
 ## 3. Results
 
@@ -167,8 +225,8 @@ The table gives every row of the specification at every corner. A figure in bold
 | Model against transistors after a 20 ps step | <= 20 % | not built | not built | not built | loop |
 | Routed logic slack and violations | >= 0 ns, 0 | not built | | | flow |
 
-The count beside each first-period figure is the number of starts whose first alignment lay below coarse code 1,
-which lock one period higher by the definition of section 2.1.
+The count beside each first-period figure is the number of starts whose first alignment lay between coarse codes 0
+and 1, each of which must lock at coarse 0 (section 2.1).
 
 ### 3.2 Closed loop
 
@@ -178,7 +236,7 @@ arbiters, output buffer and tree on transistors. The logic runs in d_cosim. A fi
 feedback delay by 0.25 ps a period into the receivers, interchange, transistor divider, edge gate and arbiters, and
 brackets the delay at the pins where the decisions turn from late to early, the detector's ambiguous point. The
 settling run starts from the band preset with the codes that place the feedback within half a fine step of that
-point. The coarse search returns to code 1 one step a load and walks up, the fine search follows, and the run ends
+point. The coarse search returns to code 0 one step a load and walks up, the fine search follows, and the run ends
 four pairs after lock is declared. Its static error is the mean at the judged leaf over the 32 pairs of the lock
 qualification.
 
@@ -221,9 +279,6 @@ flops as stand-ins in the settling run and nothing behavioural but the logic in 
 | Leaf at the last code against the settled mean, limit one fine step | +1.03 against 1.81 ps | +1.14 against 1.87 ps | -0.63 against 1.60 ps | both |
 | Static phase error, settled mean corrected by the bias | +0.36 ps | +0.93 ps | +1.02 ps | both |
 | CPU: fits and start probe, settling, whole-transistor | 610, 1563, 712 s | 617, 1312, 703 s | 734, 1511, 841 s | |
-
-At ff the loop bench keeps band 2 with a half-period count of 7, because band 2's step lies at the band rule's
-boundary there (ff_band_boundary).
 
 The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip that
 dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the detector's

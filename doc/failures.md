@@ -526,3 +526,36 @@ visits, so the delays moved by up to 0.05 ps and the narrowest pulses by up to 0
 runs, and the worst select margin at ss is now the change from coarse 2 to 1 at level 1 (13.33 ps against 13.83 ps). A
 check now fails a code run unless the flops held every loaded code once and in order. The bench stays above its 1200
 s.
+
+## 11. Band rule, first period and status
+
+**Fine search in a band without fine delays** (model). The first model run of the band search in fine positions
+stopped at its first sign change with "fine code 8 in band 0, whose fine line was not measured", because band search
+now fine-searches each change in every band that it walks, while the model bench measures the fine line only in the
+bands that can be kept. A band whose fine line was not measured now takes the nearest measured band's fine delays,
+scaled by the ratio of the coarse steps, since the fine units copy the coarse cell's band load. Only the rejected
+bands' change positions use them, and a rejected band lies at least 5 % from the boundary, several positions away.
+
+**Reference loss at every model power-up** (model, found by the bring-up tests). The model's heartbeat first toggled
+after 8 clk_free edges, which with the synchroniser comes after the shortest watchdog limit of 4 bus cycles, so every
+model start set REF_LOST and REF_LOST_EVENT at about 31 ns and read CAUSE 3 for a moment. The RTL toggles the heartbeat
+once its reset synchroniser has released, on the third clk_free edge. The model now does the same, and a model test
+requires no reference loss in the first 40 bus cycles.
+
+**Filter testbench without a reset edge.** The first run of the filter comparison printed an unknown fraction from
+the first pair on, because rst_n was initialised to 0 and so never fell. It now starts unknown and is driven low.
+
+**Gear comparison without a lock gear at a small gain.** At a half period of 28 positions the lock gear needs a
+saturated run of 56 pairs, and the sequence's 30-pair runs never fired it, so the check that the sequence exercises
+both gears failed. The locked runs are now sized from ceil(1536 / h) + 8 pairs.
+
+**Band 1 within 5 % of the boundary at tt** (line bench of the sign-off run of 779519a). With the boundary at 19.23 ps,
+band 1's mean step of 20.17 ps lay 4.9 % above it, short of the 5 % that the ladder keeps. The band-1 capacitors of
+the coarse cell went from 1.8 to 2.0 fF on each node, and each fine unit's band-1 part from 0.9 to 1.0 fF with them.
+
+**Checks that must fail, run on scratch copies.** The encoder fault (`tests/faults/encoder_no_negate.patch`) applied to
+a copy of 24309c4 made the revised logic bench fail, among others the two band-boundary cases (CAL_FAIL read 1 where
+lock was due) and the third-band case. The bring-up tests were run against twelve copies of the library, each with
+one slip (a wrong wait budget, a swapped event bit, no sign extension of E, a field or shift off by one, an off-by-one
+or doubled time-out, no park before the start), and each copy failed them. The gear comparison fails on a model whose
+gear count is one short and on an E sequence of the wrong sign, both run in its own tests.
