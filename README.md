@@ -423,19 +423,24 @@ cancels it, with the switch on the pins, waits until the rest of the specificati
 ### 3.5 Model
 
 The model bench measures the line's tap and fine delays, the detector from 3 mismatch seeds and the divider's delays
-at its corner, fits the phase-domain model and runs it. No parameter is typed in. The table gives the fitted
-parameters (sign-off run of 779519a).
+at its corner, fits the phase-domain model and runs it. No parameter is typed in. The fine line is measured in the
+band that the band rule keeps, and the bands below it, which band search walks and fine-searches, take its fine
+delays scaled by their coarse steps. The table gives the fitted parameters and the sweep of 64 initial phases (model
+bench of the sign-off run of 306afe5).
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| Coarse steps of bands 0 to 3 (ps) | 15.25, 20.18, 26.35, 33.17 | 21.67, 29.46, 39.32, 50.52 | 10.92, 14.04, 17.82, 21.97 |
+| Coarse steps of bands 0 to 3 (ps) | 15.25, 20.46, 26.35, 33.60 | 21.67, 29.89, 39.32, 50.97 | 10.92, 14.20, 17.82, 22.22 |
+| Band kept, starts keeping it | 1, 64 of 64 | 0, 64 of 64 | 3, 64 of 64 |
+| Half periods measured (fine positions) | 72 to 75 | 68 to 71 | 65 to 69 |
+| Starts with the first alignment between code 0 and code 1, all locked in the first period | 5 | 5 | 5 |
 | sigma_T, 3 seeds (ps) | 2.09 | 3.69 | 1.21 |
 | Split carried, largest of 3 seeds (ps) | -4.42 (2.11 sigma_T) | +2.93 (0.79 sigma_T) | -2.91 (2.41 sigma_T) |
 | Flat centre (E = 0) | 1.09 ps wide | 0.04 ps wide | 0.27 ps wide |
 | clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
-| Loop gain per update, largest over the bands kept | 0.039 | 0.035 | 0.057 |
-| 20 ps step settled within 3 ps of the loop's rest (us) | 0.170 | 0.150 | 0.142 |
-| CPU | 687 s | 629 s | 708 s |
+| Loop gain per update, at the largest half period kept | 0.039 | 0.034 | 0.055 |
+| 20 ps step settled within 3 ps of the loop's rest (us) | 0.134 | 0.138 | 0.126 |
+| CPU | 1073 s | 1069 s | 1094 s |
 
 The detector keeps the erf transfer of the stochastic TDC, with sigma_T as the spread around each threshold, and
 adds the split between the two orientations that its own seeds measure. Orientation 0's thresholds sit half the
@@ -451,31 +456,38 @@ point spacing stays under sigma_T at ff. A fitted centre at or beyond the ramp's
 sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter brackets, so the two
 differ.
 
-The loop gain now stays within the 0.08 per update of architecture section 3 at every corner. The model bench's CPU
-is above its 10-minute budget at every corner, because the finer ramp has 23 points where 13 stood before
-(model_cpu in `signoff/pending`).
+The loop gain stays within the 0.08 per update of architecture section 3 at every corner, ff included now that the
+band rule keeps band 3 there. The model bench's CPU is above its 10-minute budget at every corner, because the finer
+ramp has 23 points where 13 stood before (model_cpu in `signoff/pending`), and the sign-off run of 306afe5 shared the
+machine with every other bench at once.
 
 ### 3.6 Logic
 
-The logic synthesises with Yosys (1722 generic cells, 263 flip-flops). The logic bench closes the loops of `ce_logic`
-around the model's plant, with line steps and sigma_T swept over the range that the band rule admits, and checks every
-load against the one-step rule. The table gives its cases.
+The logic synthesises with Yosys. The logic bench closes the loops of `ce_logic` around the model's plant, with line
+steps and sigma_T swept over the range that the band rule admits, and checks every load against the one-step rule
+(at most one coarse step of fine positions, one coarse code and one Gray bit). The table gives its 21 cases from the
+logic bench of the sign-off run of 306afe5.
 
 | Case | Result |
 |---|---|
-| Cold lock, 7 line and detector cases (steps 17.96 to 27.87 ps, sigma_T 2 to 4 ps, k_f 1.2 to 1.36) | locked in 435 to 665 ns |
-| Bands 0 and 1 with one sign change each, band 2 qualifies | band 2 kept, locked at 825 ns |
-| Eight initial phases, one of them 10 ps below code 1 | every start in its first period |
-| 20 ps step in lock, both signs | settled in 129 ns, no loss of lock |
-| Drift of 45 ps at 10 ps/us each way | 2 carries, error at most 1.46 ps, no loss of lock |
-| 1 us reference loss | codes held, relock 155 ns after the reference returns |
-| Reference that never arrives | REF_LOST stays set, CAUSE 3 |
-| Steps too short for any band | CAL_FAIL, CAUSE 1 |
-| Heaviest band with one sign change | CAL_FAIL, CAUSE 2 |
-| Disable while locked | parked at coarse 1, fine 0 after 14 loads |
+| Cold lock, 7 line and detector cases (kept steps 19.97 to 25.50 ps, sigma_T 2 to 4 ps, k_f 1.2 to 1.36) | locked in 495 to 995 ns, the band kept one that the line allows |
+| Band 0 at 19.90 ps, 75 positions, just inside the boundary | band 0 kept with HALF_PERIOD 75, locked at 515 ns |
+| Band 0 at 18.6 ps, just outside the boundary | band 1 kept with HALF_PERIOD 60, locked at 685 ns |
+| Bands 0 and 1 with one sign change each, band 2 qualifies | band 2 kept with HALF_PERIOD 70, locked at 985 ns |
+| Eight start codes reached with HOLD, then a forced return and walk | every start in its first period; the start 10 ps above code 0 locked at coarse 0 |
+| 20 ps step in lock, both signs | last detection outside 3.1 ps at 121 ns, against 140 ns |
+| Drift of 45 ps at 10 ps/us each way | one carry each way, windowed error at most 1.41 ps |
+| 1 us reference loss, saturated decisions in the two discarded pairs | codes held, filter fraction unchanged, relock 164 ns after the reference returns |
+| Reference that never arrives, then arrives | REF_LOST and CAUSE 3, then lock 755 ns after its arrival |
+| Steps too short for any band | CAL_FAIL with CAUSE 1 on the first read of ERROR |
+| Heaviest band with one sign change | CAL_FAIL with CAUSE 2 on the first read of ERROR |
+| SEARCH = 0 with a stuck detector | walk to code 15, CAL_FAIL with CAUSE 2 on the first read of ERROR |
+| Disable while locked | parked at coarse 1, fine 0 after 5 loads, locked again 575 ns after enabling |
 | Bus clock 10 ppm off with 20 ps of edge jitter, LIMIT 3 | no false REF_LOST in 8 us |
 
-The planted encoder fault (`tests/faults/encoder_no_negate.patch`) raises the bench's failures to 88.
+A gear comparison drives one E sequence (saturated runs of both signs, dither, carries, a lock and a restart) through
+`ce_filter` in Icarus and the model's filter, and every pair's step, fraction and gear state agree at half periods of
+28, 60, 72 and 78 positions. The planted encoder fault (`tests/faults/encoder_no_negate.patch`) fails the bench.
 
 ### 3.7 Divider and power
 
