@@ -18,9 +18,9 @@ Nn2   out  mid  vss  vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} ps
 * Band switches
 * Each switch is sized with its capacitor, because a narrow switch hides
 * part of a large capacitor and the heavy bands fall short of 1.34x.
-Nma   mid  b0   mida vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.36x band 0, 7 % over the band rule at tt
+Nma   mid  b0   mida vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.36x band 0, 6 % over the band rule at tt
 Nmb   mid  b1   midb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ band 2 at 1.8x band 0
-Noa   out  b0   outa vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.36x band 0, 7 % over the band rule at tt
+Noa   out  b0   outa vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.36x band 0, 6 % over the band rule at tt
 Nob   out  b1   outb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ band 2 at 1.8x band 0
 
 * Band capacitors

@@ -190,10 +190,10 @@ each bad argument.
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit 779519a (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every
-failing row listed in `signoff/pending`, in 50.1 minutes on 8 cores. The commits after 779519a
-change only this datasheet, its plots, the failure notes, the reasons written in `signoff/pending` and one comment in
-the line bench's code.
+run of commit a5ffacb (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every
+failing row listed in `signoff/pending`, in 46.4 minutes on 8 cores. The commits after a5ffacb change only this
+datasheet, its plots, the design review, the reasons written in `signoff/pending` and one comment in the coarse
+cell.
 
 ### 3.1 Rows
 
@@ -202,31 +202,33 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 332.1 | 354.8 | 360.7 | line, schematic, band of the band rule (1, 0, 3) |
-| Fine range over the largest coarse step | >= 1.2 | 1.286 | 1.241 | 1.253 | line, schematic |
-| Largest fine step | <= 2.0 ps at ss | 2.02 (not judged) | 1.92 | 2.35 (not judged) | line, schematic |
-| Narrowest pulse during a code change | >= 35 % | 41.02 | 35.97 | 41.48 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
+| Line range | >= 280 ps | 336.6 | 354.8 | 364.8 | line, schematic, band of the band rule (1, 0, 3) |
+| Fine range over the largest coarse step | >= 1.2 | 1.288 | 1.241 | 1.252 | line, schematic |
+| Largest fine step | <= 2.0 ps at ss | **2.06** (not judged) | 1.92 | **2.37** (not judged) | line, schematic |
+| Narrowest pulse during a code change | >= 35 % | 40.93 | 35.97 | 41.40 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
 | Latched select-edge margin in its pair's window (own row) | >= 0 ps | 20.2 | 13.3 | 13.5 | line, schematic, power-up run included |
 | Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
 | Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
 | Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 0.36 | 0.93 | 1.02 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.53 | 1.89 | 1.91 | loop, settling run |
+| Static phase error at the judged leaf | <= 3.0 ps | 0.78 | 0.93 | 0.16 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.41 | 1.89 | 1.29 | loop, settling run |
 | Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
-| Power, replica tree excluded | <= 1000 uW at tt | 703.4 | | | power, schematic, lock codes of band 1 |
-| Cold lock | <= 2.0 us | 0.841 | 0.521 | 1.081 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
-| Relock after a 1 us reference loss | <= 0.2 us | 0.179 | 0.177 | 0.184 | model, worst of 8 (section 3.5) |
-| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (4) | model, 64 initial phases (section 3.5) |
-| Tracking bandwidth | <= 5 MHz | 1.66 | 1.45 | 2.51 | model, simulated jitter transfer (section 3.5) |
-| Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 17 cases |
+| Power, replica tree excluded | <= 1000 uW at tt | 712.4 | | | power, schematic, lock codes of band 1 |
+| Cold lock | <= 2.0 us | 0.822 | 0.561 | 1.281 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
+| Relock after a 1 us reference loss | <= 0.2 us | 0.180 | 0.183 | 0.183 | model, worst of 8 (section 3.5) |
+| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (5) | model, 64 initial phases (section 3.5) |
+| Tracking bandwidth | <= 5 MHz | 1.66 | 1.43 | 2.42 | model, simulated jitter transfer (section 3.5) |
+| Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 20 cases |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 | Added random jitter (stretch) | <= 0.8 ps at ss | | not built | | model |
 | Model against transistors after a 20 ps step | <= 20 % | not built | not built | not built | loop |
 | Routed logic slack and violations | >= 0 ns, 0 | not built | | | flow |
 
 The count beside each first-period figure is the number of starts whose first alignment lay between coarse codes 0
-and 1, each of which must lock at coarse 0 (section 2.1).
+and 1, each of which must lock at coarse 0 and did (section 2.1). The model bench kept one band from all 64 starts at
+each corner (section 3.5). The largest fine step, in bold at tt and ff, is judged at ss only, where the specification
+took it to be largest; it stands in `signoff/pending` as fine_step_corners.
 
 ### 3.2 Closed loop
 
@@ -235,8 +237,9 @@ and the code flops as Verilog stand-ins fitted at the corner, and the receivers,
 arbiters, output buffer and tree on transistors. The logic runs in d_cosim. A fit run of the loop bench ramps the
 feedback delay by 0.25 ps a period into the receivers, interchange, transistor divider, edge gate and arbiters, and
 brackets the delay at the pins where the decisions turn from late to early, the detector's ambiguous point. The
-settling run starts from the band preset with the codes that place the feedback within half a fine step of that
-point. The coarse search returns to code 0 one step a load and walks up, the fine search follows, and the run ends
+settling run starts from the band that the band rule keeps on the fit's probes, preset with its half period in fine
+positions, and with the codes that place the feedback within half a fine step of that point. The coarse search
+returns to code 0 one step a load and walks up, the fine search follows, and the run ends
 four pairs after lock is declared. Its static error is the mean at the judged leaf over the 32 pairs of the lock
 qualification.
 
@@ -261,44 +264,46 @@ flops as stand-ins in the settling run and nothing behavioural but the logic in 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
 | Ambiguous point, feedback delay at the pins | 129.75 +- 1.00 ps | 132.00 +- 1.00 ps | 128.24 +- 0.99 ps | ambiguous-point fit |
-| Band and start codes | 1, coarse 5, fine 14 | 0, coarse 12, fine 8 | 2, coarse 10, fine 10 | settling |
-| Start probe against the fit | -0.56 ps | -0.84 ps | -0.23 ps | start probe |
-| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.47 against 1.00 ps | 0.72 against 1.00 ps | 0.88 against 0.99 ps | settling |
-| Lock declared after en | 75 pairs | 67 pairs | 61 pairs | settling |
-| Final codes, first period | coarse 12, fine 3, yes | coarse 6, fine 8, yes | coarse 3, fine 10, yes | settling |
-| Stand-in line in the run against the transistor fit | 397.39 against 397.24 ps | 357.14 against 356.69 ps | 177.12 against 177.00 ps | settling |
-| Stand-in divider's win edge against the transistor fit | 59.25 against 59.09 ps | 83.32 against 82.87 ps | 42.61 against 42.55 ps | settling |
-| Arbiter decisions the logic missed | 0 of 158 | 0 of 142 | 0 of 130 | settling |
-| Mean at the judged leaf over the lock qualification | +0.25 ps | +0.90 ps | +0.82 ps | settling |
-| Code dither, deterministic | 1.53 ps | 1.89 ps | 1.91 ps | settling |
-| Start codes, one fine code off the settled code | coarse 12, fine 4 | coarse 6, fine 9 | coarse 3, fine 9 | whole-transistor |
+| Band kept by the band rule, half period | 1, 73 fine positions (20.63 ps step) | 0, 69 (21.78 ps) | 3, 67 (22.49 ps) | probes and line fit |
+| Band and start codes | 1, coarse 5, fine 13 | 0, coarse 1, fine 2 | 3, coarse 8, fine 10 | settling |
+| Start probe against the fit | -0.53 ps | -0.84 ps | -0.25 ps | start probe |
+| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.73 against 1.00 ps | 0.24 against 1.00 ps | 0.91 against 0.99 ps | settling |
+| Filter counts per unit of E against CTRL.HALF_PERIOD | 73, 73 | 69, 69 | 67, 67 | settling |
+| Lock declared after en | 78 pairs | 58 pairs | 61 pairs | settling |
+| Final codes, first period | coarse 12, fine 1, yes | coarse 6, fine 8, yes | coarse 3, fine 1, yes | settling |
+| Stand-in line in the run against the transistor fit | 397.90 against 397.74 ps | 357.14 against 356.69 ps | 176.16 against 176.04 ps | settling |
+| Stand-in divider's win edge against the transistor fit | 59.25 against 59.09 ps | 83.32 against 82.87 ps | 42.65 against 42.55 ps | settling |
+| Arbiter decisions the logic missed | 0 of 164 | 0 of 124 | 0 of 130 | settling |
+| Mean at the judged leaf over the lock qualification | +0.72 ps | +0.90 ps | +0.21 ps | settling |
+| Code dither, deterministic | 1.41 ps | 1.89 ps | 1.29 ps | settling |
+| Start codes, one fine code off the settled code | coarse 12, fine 2 | coarse 6, fine 9 | coarse 3, fine 0 | whole-transistor |
 | Divider count of 8, locked high and lol low throughout | pass | pass | pass | whole-transistor |
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
 | Filter updates, judged beyond 1 ps of the settled balance, their signs | 4, 2 judged, - -, both correcting | 4, 2 judged, - -, both correcting | 4, 2 judged, + +, both correcting | whole-transistor |
-| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.11 ps over 2 codes | +0.03 ps over 1 code | +0.21 ps over 1 code | both |
-| Leaf at the last code against the settled mean, limit one fine step | +1.03 against 1.81 ps | +1.14 against 1.87 ps | -0.63 against 1.60 ps | both |
-| Static phase error, settled mean corrected by the bias | +0.36 ps | +0.93 ps | +1.02 ps | both |
-| CPU: fits and start probe, settling, whole-transistor | 610, 1563, 712 s | 617, 1312, 703 s | 734, 1511, 841 s | |
+| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.06 ps over 2 codes | +0.03 ps over 1 code | -0.05 ps over 2 codes | both |
+| Leaf at the last code against the settled mean, limit one fine step | +0.87 against 1.83 ps | +1.14 against 1.87 ps | -0.54 against 1.95 ps | both |
+| Static phase error, settled mean corrected by the bias | +0.78 ps | +0.93 ps | +0.16 ps | both |
+| CPU: fits and start probe, settling, whole-transistor | 638, 1560, 581 s | 640, 1089, 652 s | 777, 1432, 704 s | |
 
 The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip that
 dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the detector's
 dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture section 4 gives
 the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The next table sets the
-nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of 779519a,
+nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of a5ffacb,
 schematic; the fine step is the loop fit's).
 
 | Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
 |---|---|---|---|---|---|---|
-| tt_0p70V_25C | 0.36 ps | 1.64 ps | 1.19 + 0.91 = 2.10 ps | 2.10 ps | 2.90 ps | 3.0 ps |
+| tt_0p70V_25C | 0.78 ps | 1.64 ps | 1.19 + 0.92 = 2.11 ps | 2.11 ps | 2.91 ps | 3.0 ps |
 | ss_0p665V_125C | 0.93 ps | **2.41 ps** | 1.65 + 0.94 = **2.59 ps** | **2.59 ps** | **3.39 ps** | 3.0 ps |
-| ff_0p735V_m40C | 1.02 ps | 0.90 ps | 0.76 + 0.80 = 1.56 ps | 1.56 ps | 2.36 ps | 3.0 ps |
+| ff_0p735V_m40C | 0.16 ps | 0.90 ps | 0.76 + 0.98 = 1.74 ps | 1.74 ps | 2.54 ps | 3.0 ps |
 
 At ss both detector terms exceed the 2.2 ps share, because the interchanged offset itself (1.65 ps, pending as
 stdc_offset) is the uncancelled mismatch ahead of the swap that the front of architecture section 1.1 is to remove. A
 mismatched chip's static error is therefore not shown within 3.0 ps at ss, although every nominal loop meets it.
 
 At every corner the whole-transistor run's leaf at its last code and the settling run's settled mean agree within one
-fine step (1.03, 1.14 and 0.63 ps apart, against 1.81, 1.87 and 1.60 ps), which the bench checks. The adc bridge that
+fine step (0.87, 1.14 and 0.54 ps apart, against 1.83, 1.87 and 1.95 ps), which the bench checks. The adc bridge that
 feeds a stand-in fires at ngspice's first time point past its threshold, and at the settling run's 2 ps step that wait
 was a fixed 1.99 ps at tt (sign-off run of da272a4) and 0.10 ps at ss (single-corner run of 25c8886), which put the
 stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of the
@@ -314,9 +319,10 @@ the settling run use trtol=1 and reltol=1e-4. With the default tolerances the fr
 the code flops' load toggle, and the ff settling run's window bridge stopped following the divider stand-in 109 ns
 in, which the stand-in divider check caught (failure notes, section 10).
 
-The plot shows the tt settling run of the sign-off run of 779519a (schematic, with the line, divider and code flops as
-stand-ins), read from its recorded waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from
-the line bench of the same run.
+The plot shows the tt settling run of the sign-off run of a5ffacb (schematic, with the line, divider and code flops as
+stand-ins). The coarse search returns from coarse 5 to code 0 one step a load, walks up to the change at coarse 13,
+steps back and fine-searches, and lock is declared at coarse 12, fine 1. The plot is read from its recorded
+waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from the line bench of the same run.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -329,19 +335,21 @@ run starts at its first code with the code flops and every select latch set by i
 one step a load leaves there. Loads come 3.2 line clocks apart, and each code reaches the flops 1.1 clocks after its
 load toggle, after the previous code's gate pulse has ended (at most 3.5 clocks after its toggle) and before its own
 begins (at least 2 clocks after its toggle). A code run fails unless the flops held every loaded code once and in
-order. The table gives the coarse step of each band.
+order. The band rule of section 2.1 keeps the lightest band whose half period spans at most 78 fine positions, a
+mean coarse step of at least 19.23 ps at 4 GHz, and the ladder keeps the kept band and the band below it at least 5 %
+from that boundary. The table gives the mean coarse step of each band and its distance from the boundary.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band kept | Coarse step range in the kept band | Fine range |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 15.25 | 20.17 | 26.31 | 33.09 | 1 | 19.61 to 21.15 | 27.21 |
-| ss_0p665V_125C | 21.67 | 29.43 | 39.02 | 48.77 | 0 | 21.03 to 22.57 | 28.00 |
-| ff_0p735V_m40C | 10.91 | 14.03 | 17.80 | 21.97 | 3 | 21.20 to 23.12 | 28.98 |
+| tt_0p70V_25C | 15.25 (-20.7 %) | 20.44 (+6.3 %) | 26.31 (+36.8 %) | 33.52 (+74.3 %) | 1 | 19.88 to 21.43 | 27.61 |
+| ss_0p665V_125C | 21.67 (+12.7 %) | 29.86 (+55.3 %) | 39.02 (+102.9 %) | 49.51 (+157.5 %) | 0 | 21.03 to 22.57 | 28.00 |
+| ff_0p735V_m40C | 10.91 (-43.2 %) | 14.20 (-26.2 %) | 17.80 (-7.5 %) | 22.23 (+15.6 %) | 3 | 21.45 to 23.35 | 29.24 |
 
-All figures are in ps, from the line bench of the sign-off run of 779519a (schematic). The select complements of the
-tap mux are as strong as the code flops' drivers, so the largest coarse step stays within 5 % of the mean in bands 0
-and 1, and the fine range over it meets its row at every corner. At ff band 2's step now lies 0.06 ps below the band
-rule's boundary of half a period over seven, so the line bench keeps band 3 there, while the loop bench's probe
-(17.96 ps) keeps band 2 (ff_band_boundary in `signoff/pending`).
+All figures are in ps, from the line bench of the sign-off run of a5ffacb (schematic). Band 1's capacitors in the
+coarse cell and the fine units were raised by 11 % to put it 6.3 % above the boundary at tt, where it stood 4.9 % above
+(failure notes, section 11). The select complements of the tap mux are as strong as the code flops' drivers, so the
+largest coarse step stays within 5 % of the mean in the kept band, and the fine range over it meets its row at every
+corner. The loop bench's own probes keep the same band at each corner (section 3.2).
 
 Each pair of tap-mux inputs has its own select latch, open only while both inputs of the pair carry low taps (both
 inputs low at levels 0 and 2, both high at levels 1 and 3, whose inputs are inverted taps). A select therefore reaches
@@ -350,10 +358,10 @@ the mux and the retime path scale about 1.9 times from ff to ss against a fixed 
 just after the windows close, so each new code waits for the next window, and each select bit has its own clock, one
 mux level later than the bit below. The line bench judges the latched select edge of every coarse change at the pair
 on its path against that pair's window. The margins are 20.2 ps at tt, 13.3 ps at ss and 13.5 ps at ff, and the
-narrowest pulses are 41.02, 35.97 and 41.48 % of the period. At ss that is 2.5 points below the 38.46 % of the
-sign-off run of f6afd23, before the line gate and the code flops' reset. The narrowest pulse there is a low phase of
-89.9 ps after the change from coarse 3 to 2 (coarse run, 23.54 ns), about 16 ps shorter than one coarse step alone
-would make it. The cause was not isolated, and the margin of 0.97 points is the first to watch with doubled
+narrowest pulses are 40.93, 35.97 and 41.40 % of the period. At ss that is 2.5 points below the 38.46 % of the
+sign-off run of f6afd23, before the line gate and the code flops' reset. In the waveforms of the sign-off run of
+779519a, whose ss figure this run repeats, the narrowest pulse there is a low phase of 89.9 ps after the change from
+coarse 3 to 2 (coarse run, 23.54 ns), about 16 ps shorter than one coarse step alone would make it. The cause was not isolated, and the margin of 0.97 points is the first to watch with doubled
 wires.
 
 A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, so a
@@ -369,17 +377,18 @@ initial condition), with en low. rst_n is released, en rises, one load moves the
 for three periods and rises again. Every pulse and select edge from en's rise counts in the min_pulse and
 select_edges rows, and the run fails if a latch is wrong when en rises, if a code flop is clocked before the first
 load, or if the first edges after en's rise or its return lie more than half a band-0 step from their code's delay.
-The table gives its figures (line bench power-up run, schematic, nominal devices, sign-off run of 779519a).
+The table gives its figures (line bench power-up run, schematic, nominal devices, sign-off run of a5ffacb).
 
 | Corner | Narrowest pulse | Select margin | First edges off | Edges after en's return off | CPU |
 |---|---|---|---|---|---|
-| tt_0p70V_25C | 48.59 % | 20.2 ps | 2.36 ps | 2.59 ps | 108 s |
-| ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 109 s |
-| ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 114 s |
+| tt_0p70V_25C | 48.59 % | 20.2 ps | 2.36 ps | 2.59 ps | 111 s |
+| ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 110 s |
+| ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 117 s |
 
-The largest fine step is
-above 2.0 ps at tt, where band 1 loads each fine unit more than band 0 does at ss. The specification judges that row
-at the slow corner only, where it was taken to be largest.
+The largest fine step is 2.06 ps at tt and 2.37 ps at ff, above 2.0 ps, because the fine units copy the band-switched
+coarse load and the kept bands there (1 and 3) load each fine unit more than band 0 does at ss (1.92 ps). The
+specification judges that row at the slow corner only, where it was taken to be largest (fine_step_corners in
+`signoff/pending`).
 
 The line bench drives line_in through a leaf's edge, the receiver and the clock buffer, because the receiver's
 pick-off stage is skewed for the phase detector and the clock buffer is skewed back.
@@ -395,9 +404,9 @@ pair runs and 2 more while the offset's bracket straddles 1.0 ps. The table give
 
 | Corner | Interchanged offset | One orientation | Widest dead band | Rest | sigma_T | Ambiguous point | Detector power | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1.19 ps (seed 7) | 2.93 ps | 1.96 ps | 1.64 ps | 2.63 ps | 126.5 ps | 49.6 uW | 913 s |
-| ss_0p665V_125C | 1.65 ps (seed 17) | 7.29 ps | 2.56 ps | 2.41 ps (seed 17) | 3.88 ps | 126.5 ps | 44.9 uW | 841 s |
-| ff_0p735V_m40C | 0.76 ps | 1.70 ps | 1.50 ps | 0.90 ps | 1.52 ps | 126.5 ps | 56.4 uW | 853 s |
+| tt_0p70V_25C | 1.19 ps (seed 7) | 2.93 ps | 1.96 ps | 1.64 ps | 2.63 ps | 126.5 ps | 49.6 uW | 852 s |
+| ss_0p665V_125C | 1.65 ps (seed 17) | 7.29 ps | 2.56 ps | 2.41 ps (seed 17) | 3.88 ps | 126.5 ps | 44.9 uW | 788 s |
+| ff_0p735V_m40C | 0.76 ps | 1.70 ps | 1.50 ps | 0.90 ps | 1.52 ps | 126.5 ps | 56.4 uW | 793 s |
 
 Every figure over the seeds is judged at the far end of its bracket: the offset of a seed is its centre's magnitude
 plus its half-width, the dead band runs from the lower edge's low end to the upper edge's high end, and a seed's rest
@@ -426,7 +435,7 @@ The model bench measures the line's tap and fine delays, the detector from 3 mis
 at its corner, fits the phase-domain model and runs it. No parameter is typed in. The fine line is measured in the
 band that the band rule keeps, and the bands below it, which band search walks and fine-searches, take its fine
 delays scaled by their coarse steps. The table gives the fitted parameters and the sweep of 64 initial phases (model
-bench of the sign-off run of 306afe5).
+bench of the sign-off run of a5ffacb).
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
@@ -440,7 +449,7 @@ bench of the sign-off run of 306afe5).
 | clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
 | Loop gain per update, at the largest half period kept | 0.039 | 0.034 | 0.055 |
 | 20 ps step settled within 3 ps of the loop's rest (us) | 0.134 | 0.138 | 0.126 |
-| CPU | 1073 s | 1069 s | 1094 s |
+| CPU | 614 s | 613 s | 629 s |
 
 The detector keeps the erf transfer of the stochastic TDC, with sigma_T as the spread around each threshold, and
 adds the split between the two orientations that its own seeds measure. Orientation 0's thresholds sit half the
@@ -458,15 +467,14 @@ differ.
 
 The loop gain stays within the 0.08 per update of architecture section 3 at every corner, ff included now that the
 band rule keeps band 3 there. The model bench's CPU is above its 10-minute budget at every corner, because the finer
-ramp has 23 points where 13 stood before (model_cpu in `signoff/pending`), and the sign-off run of 306afe5 shared the
-machine with every other bench at once.
+ramp has 23 points where 13 stood before (model_cpu in `signoff/pending`).
 
 ### 3.6 Logic
 
 The logic synthesises with Yosys. The logic bench closes the loops of `ce_logic` around the model's plant, with line
 steps and sigma_T swept over the range that the band rule admits, and checks every load against the one-step rule
-(at most one coarse step of fine positions, one coarse code and one Gray bit). The table gives its 21 cases from the
-logic bench of the sign-off run of 306afe5.
+(at most one coarse step of fine positions, one coarse code and one Gray bit). The table gives its 20 cases from the
+logic bench of the sign-off run of a5ffacb.
 
 | Case | Result |
 |---|---|
@@ -500,9 +508,11 @@ power-up. The table gives its figures.
 | ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
 | ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 703.4 uW at the lock codes of band 1 (power bench of the sign-off run of 779519a), 35.9 uW
-more than in the sign-off run of f6afd23. The edge gate's and the interchange's strong devices add 12.3 uW (stdc
-bench, 37.3 to 49.6 uW), and the two line gates and the code flops' reset devices the rest. The power bench starts
+The power row at tt totals 712.4 uW at the lock codes of band 1, coarse 8, fine 7 (power bench of the sign-off run of
+a5ffacb), 9.0 uW more than the 703.4 uW of the sign-off run of 779519a at the same codes. The circuits of the two
+runs differ only in band 1's capacitors, 11 % larger in the coarse cell and the fine units (section 3.3). The 703.4
+uW stood 35.9 uW above the sign-off run of f6afd23: the edge gate's and the interchange's strong devices added 12.3
+uW (stdc bench, 37.3 to 49.6 uW), and the two line gates and the code flops' reset devices the rest. The power bench starts
 the code flops and select latches at the lock codes by initial condition, averages two settled cycles and fails
 unless their halves agree within 0.1 %; the 702.1 uW of the sign-off run of e0a060d read a last cycle without its
 reference edge (failure notes, section 10). Receivers and clock buffers take 71.8 uW against their 50 uW budget,
@@ -510,23 +520,23 @@ because of the wide drive stages and pass gates that the offset asks for (stdc b
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run of 779519a, where all bench
+The table gives the ngspice CPU time of each bench at each corner in the sign-off run of a5ffacb, where all bench
 runs start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. Each run's CPU
-time is read from that process's own resource usage. This machine ran the unchanged div bench in 0.60 times the CPU
-of the sign-off run of f6afd23 (220 s against 364 s at tt), so figures of the two runs compare only through that
-ratio.
+time is read from that process's own resource usage. The machine ran the unchanged div bench in 209 s at tt, against
+220 s in the sign-off run of 779519a and 364 s in that of f6afd23, so figures of different runs compare only through
+that ratio.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|
-| line, power-up run included | **1311 s** | **1315 s** | **1395 s** | 1200 s, and 240 s for the power-up run |
-| line, power-up run alone | 108 s | 109 s | 114 s | 240 s |
-| stdc | 913 s | 841 s | 853 s | 1500 s |
-| loop: fits and start probe, settling, whole-transistor | 610, 1563, 712 s | 617, 1312, 703 s | 734, 1511, 841 s | |
-| loop in all | 2886 s | 2632 s | 3086 s | 3600 s |
-| model | **687 s** | **629 s** | **708 s** | 600 s |
-| div | 220 s | 204 s | 228 s | 360 s |
-| power | 289 s | | | 420 s |
-| logic | under 1 minute, no corner | | | 180 s |
+| line, power-up run included | **1228 s** | **1203 s** | **1285 s** | 1200 s, and 240 s for the power-up run |
+| line, power-up run alone | 111 s | 110 s | 117 s | 240 s |
+| stdc | 852 s | 788 s | 793 s | 1500 s |
+| loop: fits and start probe, settling, whole-transistor | 638, 1560, 581 s | 640, 1089, 652 s | 777, 1432, 704 s | |
+| loop in all | 2779 s | 2381 s | 2913 s | 3600 s |
+| model | **614 s** | **613 s** | **629 s** | 600 s |
+| div | 209 s | 197 s | 226 s | 360 s |
+| power | 271 s | | | 420 s |
+| logic | 21 s of simulator CPU, no corner | | | 180 s |
 
 The levers of architecture section 5 and their measured savings are these, each with the runs that measured it.
 
@@ -541,29 +551,31 @@ The levers of architecture section 5 and their measured savings are these, each 
 | Code runs started at their first code by initial condition | line | 1680 s to 1491 s at tt | sign-off run of 6a2cec3 and a single-corner run beside it |
 | Loads 3.2 line clocks apart, each code between two gate pulses | line | 1491 s to 1177 s at tt (1192 s at ss, 1280 s at ff) | single-corner runs at the three corners side by side |
 
-With both levers the line bench ends 21 to 22 % below the sign-off run of 6a2cec3 (1680, 1659 and 1781 s), and
-still above its budget (line_cpu). The loop bench is within its 60 minutes at every corner on this machine, 73 to 85
-minutes on the scale of the sign-off run of f6afd23, and the step run is still to come beside it (loop_cpu).
+With both levers the line bench ends 27 to 28 % below the sign-off run of 6a2cec3 (1680, 1659 and 1781 s), and
+still above its budget at every corner (line_cpu). The loop bench is within its 60 minutes at every corner on this
+machine (46, 40 and 49 minutes), 69 to 85 minutes on the scale of the sign-off run of f6afd23, and the step run is
+still to come beside it (loop_cpu).
 
-The whole `.ci/run` took 50.1 minutes (3004 s) on 8 cores (`nproc` 8) on commit 779519a, with nothing else running on
-the machine, against the 80-minute target. The loop bench at ff, the longest chain, ended last, 49 minutes after the
-benches started. On the scale of the sign-off run of f6afd23 the run would take about 83 minutes. The sign-off run of
-0d42c17, which differs from 779519a only in the datasheet and a comment, took 43.1 minutes (2586 s) on the same
-machine with the same figures, every bench's CPU 10 to 16 % lower (line 1109, 1102 and 1175 s; loop 2552, 2301 and
-2676 s in all; model 592, 546 and 609 s), the loop bench at ff again ending last, 42 minutes after the benches
-started. The final commit dea34ec, again only the datasheet and `signoff/pending`, took 46.9 minutes (2814 s) with the
-same figures. The table above keeps the slower run. The power bench is within its budget; the line bench (line_cpu)
-and the model bench (model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met,
-because the two-run loop at three corners alone needs about 143 CPU minutes of BSIM-CMG transient on this machine,
-with its longest chain at 49 minutes of wall time.
+The whole `.ci/run` took 46.4 minutes (2784 s) on 8 cores (`nproc` 8) on commit a5ffacb, with nothing else running on
+the machine, against the 80-minute target of architecture section 5 and the 90 minutes that CI may take with the
+flow and the faults. Build and tests took the first minute. The loop bench at ff, the longest chain, ended last, 45
+minutes after the run started, and the tt loop bench 18 s before it. On the scale of the sign-off run of f6afd23 the
+run would take about 81 minutes. The earlier sign-off runs of 779519a (50.1 minutes), 0d42c17 (43.1 minutes) and
+dea34ec (46.9 minutes) differ from each other only in the datasheet, so their spread, 10 to 16 % in every bench's
+CPU, is the machine's. The power bench is within its budget; the line bench (line_cpu) and the model bench
+(model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop
+at three corners alone needs about 135 CPU minutes of BSIM-CMG transient on this machine, with its longest chain at
+45 minutes of wall time.
 
 ## 4. Open items
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the model agreement after a 20 ps step and the flow
 rows, and the own row detector_rest is missed at ss. Beside them stand the CPU budgets of the line, loop and model
-benches, CI's 30-minute aim, sigma_T at ff, the receivers' power, the fine step at tt, the stand-ins' own d_cosim
-instance and the band boundary at ff.
+benches, CI's 30-minute aim, sigma_T at ff, the receivers' power, the fine step at tt and ff, the stand-ins' own
+d_cosim instance, the leaf skew of the tree, the model's clock path, and the parts not built yet: the loop bench's
+step run, the model's noise sources and jitter estimate, the doubled-wire rerun, the crossings and three of the four
+planted faults.
 
 ## 5. Design rules
 
