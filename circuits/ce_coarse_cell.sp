@@ -18,16 +18,16 @@ Nn2   out  mid  vss  vss  nmos_rvt l=20n nfin=8 asej={8*ajfin} adej={8*ajfin} ps
 * Band switches
 * Each switch is sized with its capacitor, because a narrow switch hides
 * part of a large capacitor and the heavy bands fall short of 1.34x.
-Nma   mid  b0   mida vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.36x band 0, 6 % over the band rule at tt
-Nmb   mid  b1   midb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ band 2 at 1.8x band 0
-Noa   out  b0   outa vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ band 1 at 1.36x band 0, 6 % over the band rule at tt
-Nob   out  b1   outb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ band 2 at 1.8x band 0
+Nma   mid  b0   mida vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ wide enough not to hide its 2.0 fF
+Nmb   mid  b1   midb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ wide enough not to hide its 5.0 fF
+Noa   out  b0   outa vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ as Nma
+Nob   out  b1   outb vss  nmos_rvt l=20n nfin=6 asej={6*ajfin} adej={6*ajfin} psej={6*pjfin} pdej={6*pjfin}       $ as Nmb
 
 * Band capacitors
-Cma   mida vss  {2.0f*kcap}
-Cmb   midb vss  {5.0f*kcap}
-Coa   outa vss  {2.0f*kcap}
-Cob   outb vss  {5.0f*kcap}
+Cma   mida vss  {2.0f*kcap}     $ band 1 at 1.34x band 0 at tt, 6.3 % over the band rule's 19.23 ps boundary
+Cmb   midb vss  {5.0f*kcap}     $ band 2 at 1.73x band 0 at tt, band 3 (both) at 2.20x
+Coa   outa vss  {2.0f*kcap}     $ as Cma, both nodes alike for the duty cycle
+Cob   outb vss  {5.0f*kcap}     $ as Cmb
 
 * Wires
 Cmid  mid  vss  {cwire}

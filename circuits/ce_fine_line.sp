@@ -58,8 +58,8 @@ Ngpun00 vdd   un00  vdd   vdd  pmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfi
 Ngnun00 vss   un00  vss   vss  nmos_rvt l=20n nfin=4 asej={4*ajfin} adej={4*ajfin} psej={4*pjfin} pdej={4*pjfin}       $ half the gate load of a coarse node
 Naun00  un00  b0    un00a vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ half a coarse band switch
 Nbun00  un00  b1    un00b vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ half a coarse band switch
-Caun00  un00a vss   {1.0f*kcap}
-Cbun00  un00b vss   {2.5f*kcap}
+Caun00  un00a vss   {1.0f*kcap}                                                                                   $ half the coarse cell's band-1 capacitor
+Cbun00  un00b vss   {2.5f*kcap}                                                                                   $ half the coarse cell's band-2 capacitor
 Cwun00  un00  vss   {cwire}
 Cwun00a un00a vss   {cwire}
 Cwun00b un00b vss   {cwire}

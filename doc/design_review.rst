@@ -497,8 +497,8 @@ benches' shared band rule.
      - The band ladder is compressed at ff and band 2 (17.87 ps) sat 0.07 % from the whole-code rule's boundary, so
        band 2 or band 3 was kept by initial phase and the benches judged band 2 while the model mostly kept band 3.
      - Serious
-     - The band rule of R61 moves the boundary to 19.23 ps at tt. Against it band 1 lay 4.9 % above at tt (20.17
-       ps, line bench of the sign-off run of 779519a), so band 1's capacitors in the coarse cell went from 1.8 to
+     - The band rule of R61 moves the boundary to 19.23 ps at every corner. Against it band 1 lay 4.9 % above at tt
+       (20.17 ps, line bench of the sign-off run of 779519a), so band 1's capacitors in the coarse cell went from 1.8 to
        2.0 fF and each fine unit's band-1 part from 0.9 to 1.0 fF. The kept band and the band below it then lie at
        least 5 % away at every corner (line bench of the sign-off run of a5ffacb, schematic: tt band 1 +6.3 %,
        band 0 -20.7 %; ss band 0 +12.7 %; ff band 3 +15.6 %, band 2 -7.5 %). The rule is written once beside the

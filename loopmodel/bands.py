@@ -37,14 +37,19 @@ def _step(step_ps):
     return float(step_ps)
 
 
-def _steps(steps_ps):
+def _per_band(values, what):
+    """One entry for each band, as a list."""
     try:
-        steps = list(steps_ps)
+        entries = list(values)
     except TypeError:
-        raise BandError(f"the band rule needs a list of {BANDS} steps, got {steps_ps!r}") from None
-    if len(steps) != BANDS:
-        raise BandError(f"the band rule needs {BANDS} steps, got {len(steps)}")
-    return [_step(step) for step in steps]
+        raise BandError(f"the band rule needs {what} of {BANDS} bands, got {values!r}") from None
+    if len(entries) != BANDS:
+        raise BandError(f"the band rule needs {what} of {BANDS} bands, got {len(entries)}")
+    return entries
+
+
+def _steps(steps_ps):
+    return [_step(step) for step in _per_band(steps_ps, "the steps")]
 
 
 def half_period_positions(step_ps, period_ps=PERIOD_PS):
@@ -136,13 +141,7 @@ def possible_bands(tap_table, reach_ps=0.0):
     A measured half period can stray NEAR_POSITIONS from the taps' own, with
     the fine step against a twelfth of the coarse step, so a band is taken
     where it can pass and the search ends at the first band that always does."""
-    try:
-        table = list(tap_table)
-    except TypeError:
-        raise BandError(f"the band rule needs a tap table of {BANDS} bands, got {tap_table!r}") from None
-    if len(table) != BANDS:
-        raise BandError(f"the band rule needs {BANDS} bands of taps, got {len(table)}")
-    table = [_taps(taps) for taps in table]
+    table = [_taps(taps) for taps in _per_band(tap_table, "the taps")]
     found = []
     for band, taps in enumerate(table):
         measured = half_periods(taps, reach_ps)

@@ -5,6 +5,8 @@
 import ctypes
 from pathlib import Path
 
+from loopmodel import bands
+
 LIBRARY = Path(__file__).resolve().parents[1] / "build" / "sw" / "libce_bringup.so"
 
 # -----------------------------------------------------------------------------
@@ -45,7 +47,7 @@ class Result(ctypes.Structure):
 
     @property
     def position(self):
-        return 12 * self.coarse + self.fine
+        return bands.POSITIONS * self.coarse + self.fine
 
 
 # =============================================================================
@@ -79,32 +81,30 @@ class ChipBus:
     # An exception must not cross into C, where ctypes would print it and return 0 as a good access.
     # It is kept, reported to the library as a bus error and raised again after the call.
 
-    def read(self, context, address, value):
+    def access(self, kind, address, act):
+        """One access: 0 once act() has returned the word logged, 1 for a bus error."""
         try:
             if self.broken():
                 return 1
             if self.before:
-                self.before(self.chip, "read", address)
-            word = int(self.chip.read(address))
-            self.accesses.append(("read", address, word))
-            value[0] = word
+                self.before(self.chip, kind, address)
+            self.accesses.append((kind, address, act()))
             return 0
         except Exception as error:
             self.failure = self.failure or error
             return 1
 
+    def read(self, context, address, value):
+        def act():
+            value[0] = word = int(self.chip.read(address))
+            return word
+        return self.access("read", address, act)
+
     def write(self, context, address, value):
-        try:
-            if self.broken():
-                return 1
-            if self.before:
-                self.before(self.chip, "write", address)
+        def act():
             self.chip.write(address, value)
-            self.accesses.append(("write", address, value))
-            return 0
-        except Exception as error:
-            self.failure = self.failure or error
-            return 1
+            return value
+        return self.access("write", address, act)
 
 
 # =============================================================================

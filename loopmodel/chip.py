@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from loopmodel import logic
+from loopmodel import bands, logic
 from loopmodel.logic import Control, Sequencer
 
 # -----------------------------------------------------------------------------
@@ -48,7 +48,7 @@ def control_of(ctrl):
 
 
 def ctrl_word(enable=False, hold=False, search=False, band=0, coarse=0, fine=0, half_period=0):
-    if not 0 <= half_period <= 127:
+    if not 0 <= half_period <= bands.HALF_PERIOD_TOP:
         raise ValueError(f"half period {half_period} does not fit CTRL.HALF_PERIOD")
     return (ENABLE * enable | HOLD * hold | SEARCH * search | band << 4 | coarse << 8 | fine << 12
             | half_period << 16)

@@ -51,17 +51,13 @@ class Codes:
         return RECENTRE * self.coarse + self.fine
 
 
-def gray(value):
-    return value ^ (value >> 1)
-
-
 def check_load(old, new):
-    """Every load moves the line by one coarse step at most, one Gray bit of coarse, and the band only at code 0."""
+    """Every load moves the line by one coarse step at most, the coarse code by one, and the band only at code 0."""
     if new.band != old.band and (old.coarse, old.fine, new.coarse, new.fine) != (0, 0, 0, 0):
         raise LogicError(f"band changed away from code 0: {old} to {new}")
     if abs(RECENTRE * (new.coarse - old.coarse) + new.fine - old.fine) > RECENTRE:
         raise LogicError(f"load moves more than one coarse step: {old} to {new}")
-    if abs(new.coarse - old.coarse) > 1 or bin(gray(new.coarse) ^ gray(old.coarse)).count("1") > 1:
+    if abs(new.coarse - old.coarse) > 1:
         raise LogicError(f"coarse moves by more than one code: {old} to {new}")
 
 

@@ -203,7 +203,7 @@ module ce_sequencer #(
         trial               = fine_code;
         range_end           = 1'b0;
         reject              = 1'b0;
-        too_few        = 1'b0;
+        too_few             = 1'b0;
 
         if (restart && mode == TRACK)
             held_next = 1'b1;
@@ -326,8 +326,7 @@ module ce_sequencer #(
                                     fine_next          = trial;
                                 end else begin
                                     fine_next = trial;
-                                    reject       = 1'b1;
-                                    too_few = 1'b0;
+                                    reject    = 1'b1;
                                 end
                             end else begin
                                 trial[bit_index - 2'd1] = 1'b1;
@@ -340,7 +339,7 @@ module ce_sequencer #(
                             bit_index_next  = 2'd3;
                             sweep_fine_next = 1'b1;
                         end else if (coarse_code == 4'd15) begin
-                            reject       = 1'b1;
+                            reject  = 1'b1;
                             too_few = 1'b1;
                         end else begin
                             coarse_next         = coarse_code + 4'd1;

@@ -2,7 +2,6 @@
 # test_logic_bench.py -- monitor, case reader and phase helpers of the logic bench
 # =============================================================================
 
-import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
+import bench_module  # noqa: E402
 import logic_support as support  # noqa: E402
 from loopmodel.plant import encoder_error  # noqa: E402
 
@@ -20,10 +20,7 @@ CASES = sorted((ROOT / "tests" / "cases").glob("logic_*.json"))
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("logic")
 
 
 def gray(value):

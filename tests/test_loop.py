@@ -10,6 +10,8 @@ import pytest
 from chosenedge import loop
 from chosenedge.spice import ROOT
 
+import bench_module
+
 T = loop.PERIOD_PS
 
 
@@ -1015,12 +1017,7 @@ def test_front_fit_gates_the_line_load_and_leaves_reset_inactive():
 
 @pytest.fixture(scope="module")
 def bench():
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("loop")
 
 
 def test_probe_keeps_a_band_on_the_boundary_rule(bench):

@@ -2,9 +2,7 @@
 # test_power.py -- lock codes, deck and checks of the power bench
 # =============================================================================
 
-import importlib.util
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,16 +10,14 @@ import pytest
 from chosenedge.div import FrameError
 from chosenedge.line import Code, LineError
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "power.py"
+import bench_module
+
 VDD = 0.7
 
 
 @pytest.fixture(scope="module")
 def power():
-    spec = importlib.util.spec_from_file_location("power_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("power")
 
 
 @pytest.fixture

@@ -292,10 +292,9 @@ class Bench:
     async def check_config(self, allowed, source, label=""):
         """CONFIG.HALF_PERIOD among the allowed values, and GAIN to match it."""
         config = support.decode_config(await self.read(support.CONFIG))
-        low, high = min(allowed), max(allowed)
-        span = f"{low}" if low == high else f"{low} to {high}"
         self.check(config["half_period"] in allowed,
-                   f"{label}CONFIG.HALF_PERIOD reads {config['half_period']}, {source} gives {span}")
+                   f"{label}CONFIG.HALF_PERIOD reads {config['half_period']}, {source} gives "
+                   f"{describe_halves(allowed)}")
         self.check(config["gain"] == support.gain_for(config["half_period"]),
                    f"{label}CONFIG.GAIN reads {config['gain']} with HALF_PERIOD {config['half_period']}")
         return config

@@ -7,11 +7,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from loopmodel import bands
 from loopmodel.plant import COARSE_CODES, FINE_CODES, Detector, Line, gray_to_binary
 
-PERIOD_PS  = 250.0
-RECENTRE   = 12
-HALF_LIMIT = 78
+PERIOD_PS  = bands.PERIOD_PS
+RECENTRE   = bands.POSITIONS
+HALF_LIMIT = bands.HALF_PERIOD_LIMIT
 
 # -----------------------------------------------------------------------------
 # Register map

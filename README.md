@@ -172,7 +172,7 @@ The return codes are listed below. A bad argument returns its code before any bu
 | 0 | ok | locked, codes read |
 | 1 | no reference | REF_LOST stayed set past its time-out (ERROR.CAUSE 3 when it never arrived) |
 | 2 | calibration failed | CAL_FAIL set, cause read from ERROR in the same snapshot |
-| 3 | lock time-out | no LOCKED within the cold-lock or relock time-out |
+| 3 | lock time-out | no LOCKED within the cold-lock time-out of a start with no loss in it (a relock wait that ends restarts instead) |
 | 4 | park time-out | MODE never read park after ENABLE was cleared |
 | 5 | restart limit | every restart ended in LOL or a time-out |
 | 6 | bus error | a callback reported an error |

@@ -559,3 +559,19 @@ lock was due) and the third-band case. The bring-up tests were run against twelv
 one slip (a wrong wait budget, a swapped event bit, no sign extension of E, a field or shift off by one, an off-by-one
 or doubled time-out, no park before the start), and each copy failed them. The gear comparison fails on a model whose
 gear count is one short and on an E sequence of the wrong sign, both run in its own tests.
+
+**Checks of the band rule, the first period and the status, run on scratch copies of bd26fc4.** Each copy carried one
+slip and ran its bench once at one corner; none of them is kept.
+
+| Slip in the copy | Bench and corner | Check that failed |
+|---|---|---|
+| ce_filter's gain taken from HALF_PERIOD[5:0], so 69 reads 5 | loop, ss_0p665V_125C | filter gain (5 counts per unit of E against 69), and the hold window |
+| ce_encoder subtracts the orientations the wrong way round, so E changes sign | loop, ss_0p665V_125C | first period (lock at coarse 1, fine 3 against coarse 6, fine 7) |
+| a walk that reaches coarse 15 starts a new walk, as before R48 | logic | walk_fail_stuck_detector (no CAL_FAIL, MODE walk) |
+| CAL_FAIL driven from the clk_logic domain, ahead of the snapshot | logic | both cal_fail cases and walk_fail_stuck_detector (CAUSE 0 on the first read) |
+| pairs measured during a restart counted as usable | logic | reference_loss (codes loaded in reply to the discarded pairs) |
+| the return after loss of lock aims at coarse 1 | logic | initial_phases (walk not from 0/0, start 0 locked one period late) |
+| HALF_LIMIT typed as 84, seven whole steps | logic | band_boundary_rejected (band 0 kept) and three cold-lock cases |
+| the model's walk returns to coarse 1 | model sweep of the typical fit case | period_misses 6 of 64, where the product reads 0 |
+
+The loop runs were stopped after their settling runs, once the checks above had printed.
