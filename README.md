@@ -191,9 +191,11 @@ each bad argument.
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
 stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
 run of commit a5ffacb (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every
-failing row listed in `signoff/pending`, in 46.4 minutes on 8 cores. The commits after a5ffacb change only this
-datasheet, its plots, the design review, the reasons written in `signoff/pending` and one comment in the coarse
-cell.
+failing row listed in `signoff/pending`, in 46.4 minutes on 8 cores. The commits after a5ffacb change this
+datasheet, its plots, the design review, the failure notes, the reasons written in `signoff/pending`, comments in
+the coarse cell and the fine line, and, with no change of behaviour, the code of the band rule's input checks, the
+bring-up binding's register callbacks, the model's load check and the tests' helpers. The sign-off run of c0a1d7e
+printed every figure of that run again, with every bench's CPU 6 to 12 % higher (section 3.8).
 
 ### 3.1 Rows
 
@@ -562,7 +564,9 @@ flow and the faults. Build and tests took the first minute. The loop bench at ff
 minutes after the run started, and the tt loop bench 18 s before it. On the scale of the sign-off run of f6afd23 the
 run would take about 81 minutes. The earlier sign-off runs of 779519a (50.1 minutes), 0d42c17 (43.1 minutes) and
 dea34ec (46.9 minutes) differ from each other only in the datasheet, so their spread, 10 to 16 % in every bench's
-CPU, is the machine's. The power bench is within its budget; the line bench (line_cpu) and the model bench
+CPU, is the machine's. The sign-off run of c0a1d7e took 52.6 minutes (3157 s) with the same figures as that of
+a5ffacb, its div bench at 229 s at tt, the line bench at 1340, 1342 and 1437 s, the model bench at 658, 650 and
+667 s and the loop bench at ff, again the last to end, 52 minutes after the run started. The power bench is within its budget; the line bench (line_cpu) and the model bench
 (model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop
 at three corners alone needs about 135 CPU minutes of BSIM-CMG transient on this machine, with its longest chain at
 45 minutes of wall time.
