@@ -42,7 +42,7 @@ def main():
     results = line.run_parallel(jobs)
     cpu_s += sum(result.cpu_s for result in results)
 
-    delays, narrowest, margins = {}, [], []
+    delays, narrowest, excursions, moves, edges = {}, [], [], [], {}
     for name, codes in runs.items():
         toggles, stop = plans[name]
         path = folder / f"{name}.dat"
@@ -53,31 +53,31 @@ def main():
         if missing:
             raise line.LineError(f"{name} run: no clean edge at {missing}")
         delays.update(found)
-        t, v = signals["v(leaf)"]
-        # From a period after the first toggle, ahead of the first code change
-        narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[0] * 1e-12 + period, stop * 1e-12 - period))
+        edges[name] = (signals, taps, out, segments, toggles[0] * 1e-12)
 
-        # Latched select edges against their pairs' inputs
-        nets = line.latch_probes() + ["line_in"] + line.TAPS[1:]
-        probed = waves.read_wrdata(path, [f"v({net})" for net in nets])
-        selects = {}
-        for level, count in enumerate(line.PAIR_COUNTS):
-            for pair in range(count):
-                select, complement = line.pair_selects(level, pair)
-                t, v = probed[f"v({select})"]
-                selects[(level, pair)] = (t, v, probed[f"v({complement})"][1])
-        input_edges = {}
-        for net in nets:
-            t, v = probed[f"v({net})"]
-            input_edges[net] = (waves.crossings(t, v, vdd / 2, "rise"), waves.crossings(t, v, vdd / 2, "fall"))
-        margins += line.select_margins(selects, segments, input_edges, vdd,
-                                       begin=toggles[0] * 1e-12)
+        # Root and leaf pulses from a period after the first toggle, ahead of the first code change
+        for net in ("clk_out", "leaf"):
+            t, v = signals[f"v({net})"]
+            narrowest.append(line.narrowest_pulse(t, v, vdd, toggles[0] * 1e-12 + period, stop * 1e-12 - period))
+            excursions.append(line.phase_excursion(t, v, vdd, toggles[0] * 1e-12 + period, stop * 1e-12 - period))
+
+        # Latched select moves against their pairs' inputs and stage outputs
+        probed = waves.read_wrdata(path, [f"v({net})" for net in line.latch_probes() + ["line_in"] + line.TAPS[1:]])
+        selects, outputs, input_edges = line.latch_waves(probed, vdd)
+        moves += line.select_margins(selects, outputs, segments, input_edges, vdd, begin=toggles[0] * 1e-12)
+
+    # Leaf phases at the coarse changes
+    signals, taps, out, segments, begin = edges["coarse"]
+    leaf = signals["v(leaf)"]
+    changes = line.change_phase_errors(segments, delays, taps[0], out, waves.crossings(*leaf, vdd / 2, "rise"),
+                                       waves.crossings(*leaf, vdd / 2, "fall"), begin=begin)
 
     # Power-up from every latch away from reset. An edge through a wrong tap
     # is off by a coarse step, so half of band 0's step is the limit.
     powerup = line.judge_powerup(folder / "powerup.dat", plan, vdd, steps[0] / 2 * 1e-12)
     narrowest.append(powerup.narrowest)
-    margins += powerup.margins
+    excursions.append(powerup.excursion)
+    margins = moves + powerup.margins
 
     # Coarse and fine figures
     coarse = [delays[line.Code(band, value, 0)] * 1e12 for value in range(16)]
@@ -90,15 +90,19 @@ def main():
     report.figure("range_ps", coarse[15] - coarse[0] + fine_range)
     report.figure("fine_over_coarse", fine_range / max(coarse_steps))
     report.figure("fine_step_ps", max(abs(step) for step in fine_steps))
+    report.figure("fine_step_ratio", line.fine_step_ratio(fine))
     report.figure("min_pulse_pct", 100 * min(narrowest) / period)
+    report.figure("excursion_pct", 100 * max(excursions))
+    phases = line.worst_phases(changes)
+    report.figure("change_phase_error_ps", max(abs(error) for error, _ in phases.values()) * 1e12)
     report.figure("coarse_step_max_ps", max(coarse_steps))
     report.figure("coarse_step_min_ps", min(coarse_steps))
     report.figure("fine_range_ps", fine_range)
     report.figure("carry_ps", carry)
-    worst = min(margins, key=lambda item: item[0])
-    report.figure("select_margin_ps", worst[0] * 1e12)
+    worst = min(margins, key=lambda move: move.margin)
+    report.figure("select_margin_ps", worst.margin * 1e12)
     report.figure("powerup_min_pulse_pct", 100 * powerup.narrowest / period)
-    report.figure("powerup_select_margin_ps", min(item[0] for item in powerup.margins) * 1e12)
+    report.figure("powerup_select_margin_ps", min(move.margin for move in powerup.margins) * 1e12)
     report.figure("powerup_first_edge_ps", powerup.first * 1e12)
     report.figure("powerup_resume_ps", powerup.resume * 1e12)
     report.figure("powerup_cpu_s", powerup_cpu_s)
@@ -106,13 +110,20 @@ def main():
     report.note("coarse delays (ps): " + " ".join(f"{value:.2f}" for value in coarse))
     report.note("fine delays (ps):   " + " ".join(f"{value - fine[0]:.2f}" for value in fine))
     for level in range(len(line.PAIR_COUNTS)):
-        at_level = [item[0] for item in margins if item[4] == level]
+        at_level = [move.margin for move in margins if move.level == level]
         if at_level:
-            report.note(f"level {level}: {len(at_level)} latched select edges, margins "
+            report.note(f"level {level}: {len(at_level)} latched select moves, margins "
                         f"{min(at_level) * 1e12:.1f} to {max(at_level) * 1e12:.1f} ps")
-    report.note(f"latched select edges: {len(margins)}, worst {worst[0] * 1e12:.1f} ps inside its pair's window "
-                f"at {worst[1] * 1e12:.1f} ps, coarse {worst[2].coarse} to {worst[3].coarse} "
-                f"(level {worst[4]}, pair {worst[5]})")
+    report.note(f"latched select moves: {len(margins)}, worst {worst.margin * 1e12:.1f} ps at "
+                f"{worst.crossing * 1e12:.1f} ps, coarse {worst.old.coarse} to {worst.new.coarse} (level "
+                f"{worst.level}, pair {worst.pair}), {worst.inputs * 1e12:.1f} ps inside its pair's window and "
+                f"{worst.output * 1e12:.1f} ps against its stage output")
+    for text in line.arrival_notes(moves):
+        report.note(text)
+
+    for kind, (error, item) in phases.items():
+        report.note(f"leaf phases, worst {kind}: {error * 1e12:+.2f} ps at coarse {item.old.coarse} to "
+                    f"{item.new.coarse} ({item.arrival * 1e12:.1f} ps, step {item.step * 1e12:+.2f} ps)")
 
     report.note(f"power-up: rst_n released at {plan.release:g} ps, en up at {plan.en_rise:g} ps, load to coarse "
                 f"{plan.code.coarse} at {plan.toggle:g} ps, en down from {plan.en_drop:g} to {plan.en_return:g} ps; "
@@ -123,9 +134,10 @@ def main():
 
     # A select edge outside its pair's window can pass a runt. The row
     # select_edges judges the margin, so the other figures are still printed.
-    if worst[0] < 0:
-        report.note(f"latched select edge at {worst[1] * 1e12:.1f} ps is {-worst[0] * 1e12:.1f} ps "
-                    f"outside its pair's window (coarse {worst[2].coarse} to {worst[3].coarse})")
+    if worst.margin < 0:
+        report.note(f"latched select move at {worst.crossing * 1e12:.1f} ps is {-worst.margin * 1e12:.1f} ps "
+                    f"outside its pair's window or ahead of its stage output (coarse {worst.old.coarse} to "
+                    f"{worst.new.coarse})")
 
     # A wrong tap or a spurious load at power-up has no row of its own
     if powerup.failures:

@@ -67,7 +67,7 @@ POWERUP_TAIL_CYCLES = 3       # periods after en returns
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
 
-RAIL_SHARE         = 0.1     # a select net is moving while it is this far from both rails
+RAIL_SHARE         = 0.1     # a net further than this share of vdd from a rail is off it
 COMPLEMENT_LIMIT   = 100e-12 # longest time between a select's crossing and its complement's (s)
 LATCH_LIMIT        = 1.5 * PERIOD_PS * 1e-12   # longest wait from a code change to its latched select (s)
 PAIR_COUNTS        = loop.MUX_PAIRS            # tap-mux pairs, and so select latches, at levels 0 to 3
@@ -389,7 +389,8 @@ def powerup_deck(data_file, vdd):
         changes = [(0.0, RESET_CODE.bits()[bit]), (plan.toggle + 20.0, plan.code.bits()[bit])]
         lines += _driven_bit(bit, changes, f"d_{bit}")
     lines += _driven_bit("load", [(0.0, 0), (plan.toggle, 1)], "load")
-    lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True, rst_n="rst_n")]
+    lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True,
+                                                 rst_n="rst_n")]
     lines += ["", "* ---- power-up state ----", wrong_states(vdd)]
     probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf", "en", "rst_n", "load", "xretime.gclk"]
     probes += [f"q_{bit}" for bit in CODE_BITS] + latch_probes()
@@ -509,6 +510,17 @@ def edge_samples(segments, taps_rises, out_rises, begin=0.0, settle=None):
     return samples
 
 
+def fine_step_ratio(delays):
+    """Largest fine step over the mean step, from the delays of fine codes 0 to 15 in order."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (16,) or not np.all(np.isfinite(delays)):
+        raise LineError(f"the fine step ratio needs 16 delays, got {delays.size}")
+    steps = np.diff(delays)
+    if steps.mean() <= 0:
+        raise LineError("the fine delays do not rise from code 0 to 15")
+    return float(np.max(np.abs(steps)) / steps.mean())
+
+
 def narrowest_pulse(t, v, vdd, start, stop):
     """Narrowest high or low time of complete pulses inside (start, stop), in s."""
     t = np.asarray(t, dtype=float)
@@ -523,13 +535,167 @@ def narrowest_pulse(t, v, vdd, start, stop):
     return float(widths.min())
 
 
+def phase_excursion(t, v, vdd, start, stop):
+    """Largest excursion from its rail inside any complete phase within (start, stop), as a share of vdd.
+
+    A phase runs between two crossings of mid-supply. Its excursion is how
+    far it stays from its rail at best, plus the deepest dip back from the
+    rail between two closer approaches, so a runt or glitch that returns
+    without crossing mid-supply is counted in full and a slow edge is not."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise LineError("no samples inside the excursion window")
+    t, v = t[inside], v[inside]
+    edges = sorted([(time, True) for time in waves.crossings(t, v, vdd / 2, "rise")]
+                   + [(time, False) for time in waves.crossings(t, v, vdd / 2, "fall")])
+    if len(edges) < 2:
+        raise LineError("no complete phase inside the excursion window")
+    excursions = []
+    for (first, rising), (last, _) in zip(edges, edges[1:]):
+        held = (t > first) & (t < last)
+        if not np.any(held):
+            continue
+        distance = np.clip(vdd - v[held] if rising else v[held], 0.0, None)
+        before = np.minimum.accumulate(distance)
+        after = np.minimum.accumulate(distance[::-1])[::-1]
+        dip = np.max(distance - np.maximum(before, after))
+        excursions.append((distance.min() + dip) / vdd)
+    if not excursions:
+        raise LineError("no phase inside the excursion window holds a sample")
+    return float(max(excursions))
+
+
+# -----------------------------------------------------------------------------
+# Leaf phases at a coarse change
+# -----------------------------------------------------------------------------
+# A coarse change swaps the tap while the taps are low, so only the low phase
+# in which it happens moves, by the change's own coarse step: shorter for a
+# down change, longer for an up change. Every other phase near it keeps the
+# width of the unchanged cycles on either side.
+
+def first_rise_at(line_rises, out_rises, change, delay, other):
+    """First output rise after change whose delay from a line input rise is delay rather than other (s)."""
+    line_rises = np.asarray(line_rises, dtype=float)
+    if line_rises.size == 0:
+        raise LineError("no line input rise to pair output rises with")
+    tolerance = abs(delay - other) / 2
+    if tolerance <= 0:
+        raise LineError(f"the delays at both codes are {delay * 1e12:.2f} ps")
+    limit = change + delay + LATCH_LIMIT + PERIOD_PS * 1e-12
+    for rise in np.sort(np.asarray(out_rises, dtype=float)):
+        if rise <= change:
+            continue
+        if rise > limit:
+            break
+        lags = rise - line_rises
+        if np.min(np.abs(lags - delay)) < min(tolerance, np.min(np.abs(lags - other))):
+            return float(rise)
+    raise LineError(f"no output rise at the {delay * 1e12:.2f} ps delay within "
+                    f"{(limit - change) * 1e12:.0f} ps after {change * 1e12:.1f} ps")
+
+
+def change_phases(rises, falls, first_new, step):
+    """Error (s) of the low phase that ends at first_new against its neighbours plus step, and of the others.
+
+    The reference low is the mean of the low phases just before and after
+    the changed one, and the reference high the mean of the highs one
+    further out, which no change touches when codes hold three cycles. The
+    other errors are the two highs next to the changed low against that
+    reference, and each outer phase against its partner on the far side."""
+    edges = sorted([(float(time), True) for time in rises] + [(float(time), False) for time in falls])
+    times = np.array([time for time, _ in edges])
+    if times.size == 0:
+        raise LineError("no edges around the change")
+    index = int(np.argmin(np.abs(times - first_new)))
+    if not edges[index][1] or abs(times[index] - first_new) > 1e-15:
+        raise LineError(f"no rise at {first_new * 1e12:.1f} ps")
+    if index < 4 or index + 3 >= len(edges):
+        raise LineError(f"too few phases around the change at {first_new * 1e12:.1f} ps")
+    width = lambda offset: times[index + offset + 1] - times[index + offset]
+    low_before, high_before, changed, high_after, low_after = (width(k) for k in (-3, -2, -1, 0, 1))
+    outer_before, outer_after = width(-4), width(2)
+    low = (low_before + low_after) / 2
+    high = (outer_before + outer_after) / 2
+    others = [high_before - high, high_after - high, low_after - low_before, outer_after - outer_before]
+    return float(changed - low - step), [float(error) for error in others]
+
+
+@dataclass
+class ChangePhases:
+    old: Code
+    new: Code
+    arrival: float            # code change at the code nets (s)
+    step: float               # delay(new) - delay(old)
+    changed: float            # error of the changed low phase
+    other: float              # largest error of the other phases, with its sign
+
+    @property
+    def kind(self):
+        return "down" if self.step < 0 else "up"
+
+
+def change_phase_errors(segments, delays, line_rises, root_rises, leaf_rises, leaf_falls, begin=0.0):
+    """Leaf phases at every coarse change after begin, as ChangePhases.
+
+    delays maps a code to its delay from the line input to the root (s).
+    Each root rise is paired with the line input rise that made it at the
+    old or the new code's delay, and the leaf rise that follows the first
+    one at the new code within half a period ends the changed low phase."""
+    results = []
+    half = PERIOD_PS * 1e-12 / 2
+    leaf_rises = np.sort(np.asarray(leaf_rises, dtype=float))
+    for (_, _, old), (change, _, new) in zip(segments, segments[1:]):
+        if old.coarse == new.coarse or change < begin:
+            continue
+        for code in (old, new):
+            if code not in delays:
+                raise LineError(f"no delay at {code}")
+        step = delays[new] - delays[old]
+        root = first_rise_at(line_rises, root_rises, change, delays[new], delays[old])
+        leaf = leaf_rises[(leaf_rises > root) & (leaf_rises <= root + half)]
+        if leaf.size == 0:
+            raise LineError(f"no leaf rise within half a period after the root rise at {root * 1e12:.1f} ps")
+        changed, others = change_phases(leaf_rises, leaf_falls, float(leaf[0]), step)
+        results.append(ChangePhases(old, new, change, step, changed, signed_worst(others)))
+    if not results:
+        raise LineError("the run has no coarse change")
+    return results
+
+
+def signed_worst(values):
+    """The value of values furthest from zero, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise LineError(f"no worst of {values}")
+    return max(values, key=abs)
+
+
+def worst_phases(changes):
+    """Worst changed low of the down and of the up changes and worst other phase, as kind -> (error, ChangePhases)."""
+    if not changes:
+        raise LineError("no coarse change to judge")
+    picks = {}
+    for kind in ("down", "up"):
+        of_kind = [item for item in changes if item.kind == kind]
+        if of_kind:
+            error = signed_worst([item.changed for item in of_kind])
+            picks[kind] = (error, next(item for item in of_kind if item.changed == error))
+    error = signed_worst([item.other for item in changes])
+    picks["other"] = (error, next(item for item in changes if item.other == error))
+    return picks
+
+
 # -----------------------------------------------------------------------------
 # Latched select edges against their pairs' safe windows
 # -----------------------------------------------------------------------------
 # Each pair of tap-mux inputs has its own select latch. A latched select may
 # only move while both inputs of its pair are equal: low at even levels,
 # whose inputs carry the taps, and high at odd levels, whose inputs carry
-# inverted taps.
+# inverted taps. It must also wait until the pair's stage output has settled
+# within RAIL_SHARE of its rail for that window (high at levels 0 and 2, low
+# at levels 1 and 3), and the output must stay there until the move ends.
 
 def changed_level(old, new):
     """Mux level whose select bit a one-step coarse change flips."""
@@ -566,12 +732,17 @@ def pair_selects(level, pair):
     return loop.latch_nodes(level, pair)
 
 
+def stage_output(level, pair):
+    """Output node of a mux pair's stage."""
+    _check_pair(level, pair)
+    return "xmux.m3" if level == len(PAIR_COUNTS) - 1 else f"xmux.m{level}_{pair}"
+
+
 def latch_probes():
-    """Latched selects of every pair and the mux nodes between levels, which pair inputs need."""
+    """Latched selects of every pair and every stage output, which also carry the pair inputs above level 0."""
     nets = [net for level, count in enumerate(PAIR_COUNTS) for pair in range(count)
             for net in pair_selects(level, pair)]
-    nets += [net for level in range(1, len(PAIR_COUNTS)) for pair in range(PAIR_COUNTS[level])
-             for net in pair_inputs(level, pair)]
+    nets += [stage_output(level, pair) for level, count in enumerate(PAIR_COUNTS) for pair in range(count)]
     return nets
 
 
@@ -643,15 +814,122 @@ def level_margin(rises, falls, start, stop, high):
     return low_margin(falls, rises, start, stop) if high else low_margin(rises, falls, start, stop)
 
 
-def select_margins(selects, segments, input_edges, vdd, begin=0.0):
-    """Margin of the latched select edge of every coarse change, as (margin, crossing, old, new, level, pair).
+def level_intervals(rises, falls, high):
+    """Complete intervals (enter, leave) in which a net sits low, or high when high is set."""
+    enter = np.sort(np.asarray(rises if high else falls, dtype=float))
+    leave = np.sort(np.asarray(falls if high else rises, dtype=float))
+    intervals = []
+    for time in enter:
+        after = leave[leave > time]
+        if after.size:
+            intervals.append((float(time), float(after[0])))
+    return intervals
 
-    selects maps (level, pair) to that pair's (t, select, complement) and
-    input_edges maps a net to its (rises, falls). The pair judged is the one
-    on the path of the change. It must move exactly once within LATCH_LIMIT
-    after the code nets change, and that move is held against both of its
-    inputs. A pair off the path may move at any time, because no edge that
-    reaches the output passes it then. Changes before begin are start-up."""
+
+def pair_windows(first, second, high):
+    """Windows (open, shut) in which both inputs of a pair, given as (rises, falls), are at the safe level."""
+    windows = []
+    for a_open, a_shut in level_intervals(*first, high):
+        for b_open, b_shut in level_intervals(*second, high):
+            opened, shut = max(a_open, b_open), min(a_shut, b_shut)
+            if opened < shut:
+                windows.append((opened, shut))
+    return sorted(windows)
+
+
+def rail_intervals(t, v, vdd, high):
+    """Intervals (enter, leave) in which v is within RAIL_SHARE of vdd of its high or low rail."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise LineError("a stage output needs equal time and value arrays of two points or more")
+    level = (1 - RAIL_SHARE) * vdd if high else RAIL_SHARE * vdd
+    inside = v >= level if high else v <= level
+    enter = list(waves.crossings(t, v, level, "rise" if high else "fall"))
+    leave = list(waves.crossings(t, v, level, "fall" if high else "rise"))
+    if inside[0]:
+        enter.insert(0, float(t[0]))
+    if inside[-1]:
+        leave.append(float(t[-1]))
+    return [(float(a), float(b)) for a, b in zip(enter, leave)]
+
+
+def settle_margin(intervals, start, stop):
+    """Margin (s) of a move (start, stop) against a stage output's settled intervals, and its settling time.
+
+    The move must start inside one interval and end before the output leaves
+    it. A move that starts before the output settles is short by the time
+    still to wait."""
+    for enter, leave in intervals:
+        if enter <= start <= leave:
+            return min(start - enter, leave - stop), enter
+    later = [enter for enter, _ in intervals if enter > start]
+    if not later:
+        raise LineError(f"the stage output never settles after the select move at {start * 1e12:.1f} ps")
+    return start - later[0], later[0]
+
+
+@dataclass
+class SelectMove:
+    margin: float             # worst of the input and stage-output margins (s)
+    crossing: float           # select crossing
+    old: Code
+    new: Code
+    level: int
+    pair: int
+    arrival: float            # code change at the code nets
+    start: float              # select move, both nets
+    stop: float
+    inputs: float             # margin inside both pair inputs' safe windows
+    settled: float            # stage output within RAIL_SHARE of its rail
+    output: float             # margin against the stage output, negative when written before it settled
+    arrival_window: tuple     # (open, shut) of the pair window last opened at or before arrival
+    move_window: tuple        # (open, shut) of the window holding the move start, or None
+
+    @property
+    def open_at_arrival(self):
+        return self.arrival < self.arrival_window[1]
+
+
+def _window_at(windows, time):
+    opened = [window for window in windows if window[0] <= time]
+    return opened[-1] if opened else None
+
+
+def latch_waves(signals, vdd):
+    """Select waves, stage outputs and pair input edges of every mux pair, from name -> (t, v) as v(net)."""
+    def wave(net):
+        if f"v({net})" not in signals:
+            raise LineError(f"no waveform of {net}")
+        return signals[f"v({net})"]
+
+    selects, outputs = {}, {}
+    for level, count in enumerate(PAIR_COUNTS):
+        for pair in range(count):
+            select, complement = pair_selects(level, pair)
+            t, v = wave(select)
+            selects[(level, pair)] = (t, v, wave(complement)[1])
+            outputs[(level, pair)] = wave(stage_output(level, pair))
+    input_edges = {}
+    for level, count in enumerate(PAIR_COUNTS):
+        for pair in range(count):
+            for net in pair_inputs(level, pair):
+                t, v = wave(net)
+                input_edges[net] = (waves.crossings(t, v, vdd / 2, "rise"), waves.crossings(t, v, vdd / 2, "fall"))
+    return selects, outputs, input_edges
+
+
+def select_margins(selects, outputs, segments, input_edges, vdd, begin=0.0):
+    """Latched select move of every coarse change, as SelectMove, judged against its pair.
+
+    selects maps (level, pair) to that pair's (t, select, complement),
+    outputs maps (level, pair) to its stage output's (t, v), and input_edges
+    maps a net to its (rises, falls). The pair judged is the one on the path
+    of the change. It must move exactly once within LATCH_LIMIT after the
+    code nets change, and that move is held against both of its inputs and
+    its stage output. A pair off the path may move at any time, because no
+    edge that reaches the output passes it then. Changes before begin are
+    start-up."""
     results = []
     for (_, _, old), (change, _, new) in zip(segments, segments[1:]):
         if old.coarse == new.coarse or change < begin:
@@ -660,20 +938,55 @@ def select_margins(selects, segments, input_edges, vdd, begin=0.0):
         pair = path_pair(old.coarse, level)
         if (level, pair) not in selects:
             raise LineError(f"no select nets of level {level} pair {pair}")
+        if (level, pair) not in outputs:
+            raise LineError(f"no stage output of level {level} pair {pair}")
         found = select_edges(*selects[(level, pair)], vdd, begin=change, end=change + LATCH_LIMIT)
         if len(found) != 1:
             raise LineError(f"coarse {old.coarse} to {new.coarse} at {change * 1e12:.1f} ps: {len(found)} latched "
                             f"edges of level {level} pair {pair}, not one")
         start, stop, crossing = found[0]
-        margins = []
-        for net in pair_inputs(level, pair):
-            if net not in input_edges:
-                raise LineError(f"no edges of pair input {net}")
-            margins.append(level_margin(*input_edges[net], start, stop, high=level % 2 == 1))
-        results.append((min(margins), crossing, old, new, level, pair))
+        high = level % 2 == 1
+        nets = pair_inputs(level, pair)
+        missing = [net for net in nets if net not in input_edges]
+        if missing:
+            raise LineError(f"no edges of pair input {missing[0]}")
+        inputs = min(level_margin(*input_edges[net], start, stop, high=high) for net in nets)
+        settled_high = level % 2 == 0
+        output, settled = settle_margin(rail_intervals(*outputs[(level, pair)], vdd, settled_high), start, stop)
+        windows = pair_windows(input_edges[nets[0]], input_edges[nets[1]], high)
+        arrival_window = _window_at(windows, change)
+        if arrival_window is None:
+            raise LineError(f"no window of level {level} pair {pair} opens before the change at "
+                            f"{change * 1e12:.1f} ps")
+        move_window = _window_at(windows, start)
+        if move_window is not None and move_window[1] < start:
+            move_window = None
+        results.append(SelectMove(min(inputs, output), crossing, old, new, level, pair, change, start, stop,
+                                  inputs, settled, output, arrival_window, move_window))
     if not results:
         raise LineError("the run has no coarse change")
     return results
+
+
+def arrival_notes(moves):
+    """One line for every coarse change on where its code arrived in its pair's window, then the count."""
+    ps = 1e12
+    lines = []
+    for move in moves:
+        opened, shut = move.arrival_window
+        state = "open" if move.open_at_arrival else "shut"
+        text = (f"coarse {move.old.coarse:2d} to {move.new.coarse:2d} L{move.level} p{move.pair}: code "
+                f"{(move.arrival - opened) * ps:6.1f} ps into a {(shut - opened) * ps:5.1f} ps window, {state}; "
+                f"select {(move.start - opened) * ps:6.1f} to {(move.stop - opened) * ps:6.1f} ps, "
+                f"{(move.start - move.settled) * ps:+6.1f} ps after the output settled, ")
+        if move.move_window is None:
+            text += "outside a window"
+        else:
+            text += f"{(move.move_window[1] - move.stop) * ps:+6.1f} ps before the window shut"
+        lines.append(text)
+    inside = sum(move.open_at_arrival for move in moves)
+    lines.append(f"{inside} of {len(moves)} coarse codes arrived inside an open window of their pair")
+    return lines
 
 
 # -----------------------------------------------------------------------------
@@ -748,8 +1061,9 @@ def delay_departure(delays, reference):
 
 @dataclass
 class PowerUp:
-    narrowest: float          # narrowest leaf pulse from en's rise (s)
-    margins: list             # latched select edges from en's rise, as select_margins gives them
+    narrowest: float          # narrowest root or leaf pulse from en's rise (s)
+    excursion: float          # largest root or leaf excursion inside a phase from en's rise, share of vdd
+    margins: list             # latched select moves from en's rise, as select_margins gives them
     first: float              # largest departure of the first edges at the reset codes from their mean (s)
     resume: float             # largest departure of the edges after en returns from the held code's delay (s)
     reset_delay: float        # mean delay at the reset codes (s)
@@ -798,20 +1112,13 @@ def judge_powerup(path, plan, vdd, limit):
     change = changes[0][0]
 
     # Pulses and select edges from en's rise
-    t, v = signals["v(leaf)"]
-    narrowest = narrowest_pulse(t, v, vdd, en_rise, plan.stop * ps)
-    nets = latch_probes() + ["line_in"] + TAPS[1:]
-    selects = {}
-    for level, count in enumerate(PAIR_COUNTS):
-        for pair in range(count):
-            select, complement = pair_selects(level, pair)
-            selects[(level, pair)] = (probed[f"v({select})"][0], probed[f"v({select})"][1],
-                                      probed[f"v({complement})"][1])
-    input_edges = {}
-    for net in nets:
-        t, v = signals[f"v({net})"] if f"v({net})" in signals else probed[f"v({net})"]
-        input_edges[net] = (waves.crossings(t, v, vdd / 2, "rise"), waves.crossings(t, v, vdd / 2, "fall"))
-    margins = select_margins(selects, segments, input_edges, vdd, begin=en_rise)
+    root_leaf = [signals[f"v({net})"] for net in ("clk_out", "leaf")]
+    narrowest = min(narrowest_pulse(t, v, vdd, en_rise, plan.stop * ps) for t, v in root_leaf)
+    excursion = max(phase_excursion(t, v, vdd, en_rise, plan.stop * ps) for t, v in root_leaf)
+    both = dict(probed)
+    both.update(signals)
+    selects, outputs, input_edges = latch_waves(both, vdd)
+    margins = select_margins(selects, outputs, segments, input_edges, vdd, begin=en_rise)
 
     # First edges at the reset codes, and the return after en was low
     reset = paired_delays(taps[0], out, en_rise, change - PATH_LIMIT_PS * ps)
@@ -824,7 +1131,8 @@ def judge_powerup(path, plan, vdd, limit):
     for name, value in (("first edges at the reset codes", first), ("edges after en returns", resume)):
         if value > limit:
             failures.append(f"{name} depart {value / ps:.2f} ps from their code's delay, more than {limit / ps:.2f} ps")
-    return PowerUp(narrowest, margins, first, resume, float(np.mean(reset[2:])), float(np.mean(before)), failures)
+    return PowerUp(narrowest, excursion, margins, first, resume, float(np.mean(reset[2:])), float(np.mean(before)),
+                   failures)
 
 
 def _rises(signals, name, vdd):

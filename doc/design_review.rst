@@ -563,3 +563,63 @@ benches' shared band rule.
        fine), the lightest band with at most 78 positions kept, and the gain set from that count.
      - model bench sweep; logic bench band cases on each side of the boundary; RTL testbench third_band
 
+
+8. Select timing and the fine line
+==================================
+
+The review of the third loop read the line bench's ss run and reran its decks. Its findings on the tap mux and the
+fine line are below. The line bench now judges what they describe, and the circuits that meet them are not built
+yet, so each row's figure stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R62
+     - With the local wire load doubled at ss the select edge of coarse 3 to 2 landed 29.0 ps outside its pair's
+       window, because the code reaches its select through 1- and 2-fin retime stages that the wire slows more than
+       the mux.
+     - Serious
+     - A shadow latch per pair, loaded while the window is shut, and a select written once the stage output has
+       settled, so the write timing comes from the pair. Built and run in scratch decks only; not yet met at ss
+       (failure notes, section 12).
+     - line bench (select_edges); line bench at ss with doubled wires *later* (line_wire2x_ss)
+   * - R63
+     - The narrowest pulse at ss (35.97 %) came from a select written into an open window while the stage output was
+       still rising, through n-type access devices only, and the select check measured against the pair's inputs
+       alone.
+     - Serious
+     - The bench judges every select move against its stage output's settling (within 10 % of the supply of its
+       rail) as well as its pair's inputs, and prints where each code arrived relative to its window. On the
+       recorded runs of 8412089 the row reads -38.4, -68.5 and -27.3 ps.
+     - line bench (select_edges, arrival notes)
+   * - R73
+     - Pulses were judged only at the leaf's mid-supply crossings, so a runt below mid-supply was not seen.
+     - Moderate
+     - min_pulse also judges clk_out, and a new row fails any excursion of more than 10 % of the supply inside a
+       phase at the root or the leaf. A test gives the measure a runt that stays below mid-supply.
+     - line bench (min_pulse, phase_excursion); line bench tests
+   * - R74
+     - The fine line's delay is convex in its load (largest step 2.37 ps at ff, smallest 1.11 ps).
+     - Serious
+     - Cause found: each unit's band capacitor sits behind two switches and is hidden at fast edges. A first
+       redesign with the band switches on the nodes read 1.008 to 1.013 but cost about 185 uW and was not kept.
+     - line bench (fine_linearity, fine_step_all) *later*
+   * - R78
+     - A pulse rule of half a period less one step fails every correct up change, whose low phase is stretched.
+     - Serious
+     - Each coarse change is judged against the unchanged cycles beside it: a down change's low phase is the
+       neighbouring low phase less its own step, an up change's the neighbouring low phase plus its step, and every
+       other phase stays with its neighbours, each within 3 ps at the leaf.
+     - line bench (change_phases); line bench tests
+   * - R80
+     - A 10 % linearity target cannot hold 2.0 ps, and doubled wires would break the fine-step row at ss.
+     - Serious
+     - The project's row fine_step_all judges the largest fine step at every corner and fine_linearity holds the
+       largest step within 1.03 times the mean. The kept bands are to be placed lower with the linear fine line.
+     - line bench (fine_step_all, fine_linearity) *later*

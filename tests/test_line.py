@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from chosenedge import line, spice
+from chosenedge import line, spice, waves
 from chosenedge.line import Code, LineError
 from loopmodel import bands
 
@@ -334,6 +334,293 @@ def test_narrowest_pulse_rejects_empty_window():
         line.narrowest_pulse(t, np.zeros_like(v), 0.7, 0.0, t[-1])
 
 
+@pytest.fixture
+def runt_runs(tmp_path):
+    """Root and leaf of six periods in the waveform format of a run, and a copy with one garbled row.
+
+    The root has a runt to 40 % of vdd in the low phase from 727 to 850 ps
+    and a dip to 70 % in the high phase from 852 to 975 ps. The leaf has a
+    20 ps pulse across mid-supply from 531 to 551 ps."""
+    vdd = 0.7
+    t = np.arange(0.0, 1700.0, 1.0)
+
+    def square():
+        v = np.zeros_like(t)
+        for k in range(6):
+            rise = 100.0 + 250.0 * k
+            v += vdd * (np.clip((t - rise) / 2, 0, 1) - np.clip((t - rise - 125.0) / 2, 0, 1))
+        return v
+
+    def triangle(centre, half, height):
+        return height * np.clip(1 - np.abs(t - centre) / half, 0, None)
+
+    root = square() + triangle(787.0, 10.0, 0.4 * vdd) - triangle(912.0, 10.0, 0.3 * vdd)
+    leaf = square() + vdd * (np.clip((t - 530.0) / 2, 0, 1) - np.clip((t - 550.0) / 2, 0, 1))
+    clean = tmp_path / "runts.dat"
+    np.savetxt(clean, np.column_stack([t * 1e-12, root, leaf]), fmt="%.6e", header="time v(clk_out) v(leaf)",
+               comments="")
+    rows = clean.read_text().splitlines()
+    rows[800] = rows[800].split()[0] + " 3.5e-01 garbled"
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(rows) + "\n")
+    return clean, garbled
+
+
+def test_runt_below_mid_supply_is_an_excursion_and_one_across_it_a_narrow_pulse(runt_runs):
+    signals = waves.read_wrdata(runt_runs[0], ["v(clk_out)", "v(leaf)"])
+    root, leaf = signals["v(clk_out)"], signals["v(leaf)"]
+    # the root's runt rises to 40 % of vdd in a low phase without crossing mid-supply
+    assert line.narrowest_pulse(*root, 0.7, 0.0, 1.7e-9) == pytest.approx(125 * PS, abs=1 * PS)
+    assert line.phase_excursion(*root, 0.7, 0.0, 1.7e-9) == pytest.approx(0.40, abs=0.01)
+    # the leaf's runt crosses it, so it is a 20 ps pulse with clean phases around it
+    assert line.narrowest_pulse(*leaf, 0.7, 0.0, 1.7e-9) == pytest.approx(20 * PS, abs=1 * PS)
+    assert line.phase_excursion(*leaf, 0.7, 0.0, 1.7e-9) < 0.01
+
+
+def test_excursion_of_a_dip_in_a_high_phase(runt_runs):
+    signals = waves.read_wrdata(runt_runs[0], ["v(clk_out)"])
+    # only the phases after the runt: the dip to 70 % of vdd leaves its rail by 30 %
+    assert line.phase_excursion(*signals["v(clk_out)"], 0.7, 840 * PS, 1.7e-9) == pytest.approx(0.30, abs=0.01)
+
+
+def test_garbled_runt_case_fails(runt_runs):
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(runt_runs[1], ["v(clk_out)", "v(leaf)"])
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(runt_runs[0], ["v(clk_out)", "v(tap)"])
+
+
+def glitched(first, second, vdd=0.7):
+    """Square wave with a bump of first then second (shares of vdd) away from the rail, in low then high phases."""
+    t = np.arange(0, 1500) * PS
+    v = ramp(t, [100 * PS + k * 125 * PS for k in range(10)], vdd=vdd, width=2 * PS)
+    for centre, share in ((440, first), (690, second)):
+        bump = share * vdd * np.clip(1 - np.abs(t / PS - centre) / 10, 0, None)
+        v = v + bump if v[centre] < vdd / 2 else v - bump
+    return t, v
+
+
+def test_phase_excursion_takes_the_largest_in_both_orders():
+    assert line.phase_excursion(*glitched(0.35, 0.15), 0.7, 0.0, 1.4e-9) == pytest.approx(0.35, abs=0.01)
+    assert line.phase_excursion(*glitched(0.15, 0.35), 0.7, 0.0, 1.4e-9) == pytest.approx(0.35, abs=0.01)
+    assert line.phase_excursion(*glitched(0.0, 0.0), 0.7, 0.0, 1.4e-9) == pytest.approx(0.0, abs=0.005)
+
+
+def test_phase_excursion_counts_a_phase_that_never_reaches_its_rail():
+    t = np.arange(0, 1000) * PS
+    v = 0.42 * (ramp(t, [100 * PS, 300 * PS, 500 * PS, 700 * PS], vdd=1.0, width=2 * PS))
+    # highs reach 0.42 V of 0.7 V only: 40 % short of the rail
+    assert line.phase_excursion(t, v, 0.7, 0.0, 1e-9) == pytest.approx(0.40, abs=0.005)
+
+
+def test_phase_excursion_rejects_empty_windows():
+    t, v = glitched(0.3, 0.0)
+    with pytest.raises(LineError):
+        line.phase_excursion(t, v, 0.7, 5e-9, 6e-9)
+    with pytest.raises(LineError):
+        line.phase_excursion(t, np.zeros_like(v), 0.7, 0.0, t[-1])
+
+
+# -----------------------------------------------------------------------------
+# Leaf phases at a coarse change
+# -----------------------------------------------------------------------------
+
+def phase_edges(step, index=4, count=10, high=125.0, low=125.0, shifts=None):
+    """Rises and falls (s) of a clock whose edges from rise index on move by step (ps).
+
+    shifts maps an edge name ("r3", "f2") to an extra move (ps)."""
+    rises = 1000.0 + 250.0 * np.arange(count)
+    falls = rises + high
+    rises[index:] += step
+    falls[index:] += step
+    for name, extra in (shifts or {}).items():
+        (rises if name[0] == "r" else falls)[int(name[1:])] += extra
+    return rises * PS, falls * PS
+
+
+@pytest.mark.parametrize("step", [20.0, -20.0, 45.0, -45.0])
+def test_change_phases_pass_a_clean_change_of_either_sign(step):
+    rises, falls = phase_edges(step)
+    changed, others = line.change_phases(rises, falls, rises[4], step * PS)
+    assert changed == pytest.approx(0.0, abs=1e-15)
+    assert others == pytest.approx([0.0] * 4, abs=1e-15)
+
+
+def test_change_phases_catch_a_swapped_step_sign():
+    rises, falls = phase_edges(-20.0)
+    assert line.change_phases(rises, falls, rises[4], 20 * PS)[0] == pytest.approx(-40 * PS)
+    rises, falls = phase_edges(20.0)
+    assert line.change_phases(rises, falls, rises[4], -20 * PS)[0] == pytest.approx(40 * PS)
+
+
+def test_change_phases_catch_a_change_in_the_high_phase():
+    # the fall before the first new rise moves too, so the high phase takes the step and the low keeps its width
+    rises, falls = phase_edges(-20.0, shifts={"f3": -20.0})
+    changed, others = line.change_phases(rises, falls, rises[4], -20 * PS)
+    assert changed == pytest.approx(20 * PS)
+    assert others == pytest.approx([-20 * PS, 0.0, 0.0, 0.0], abs=1e-15)
+
+
+def test_change_phases_known_cut_and_stretched_high():
+    # the fall before the changed low comes 10 ps late: low cut by 10 ps, high before it 10 ps long
+    rises, falls = phase_edges(-20.0, shifts={"f3": 10.0})
+    changed, others = line.change_phases(rises, falls, rises[4], -20 * PS)
+    assert changed == pytest.approx(-10 * PS)
+    assert others == pytest.approx([10 * PS, 0.0, 0.0, 0.0], abs=1e-15)
+
+
+def test_change_phases_against_the_mean_of_both_neighbours():
+    # the low after the change is 4 ps longer: the reference low is 2 ps longer
+    rises, falls = phase_edges(20.0, shifts={"r5": 4.0, "f5": 4.0, "f6": 4.0, "r6": 4.0})
+    changed, others = line.change_phases(rises, falls, rises[4], 20 * PS)
+    assert changed == pytest.approx(-2 * PS)
+    assert others[2] == pytest.approx(4 * PS)
+
+
+def test_change_phases_reject_a_missing_rise_or_too_few_phases():
+    rises, falls = phase_edges(20.0)
+    with pytest.raises(LineError, match="no rise"):
+        line.change_phases(rises, falls, falls[4], 20 * PS)
+    with pytest.raises(LineError, match="too few"):
+        line.change_phases(rises, falls, rises[1], 20 * PS)
+    with pytest.raises(LineError, match="too few"):
+        line.change_phases(rises, falls, rises[9], 20 * PS)
+    with pytest.raises(LineError):
+        line.change_phases([], [], rises[4], 20 * PS)
+
+
+def test_first_rise_at_the_new_delay_in_both_directions():
+    line_rises = (1000.0 + 250.0 * np.arange(12)) * PS
+    for old, new in ((300.0, 280.0), (280.0, 300.0)):
+        # line edges from 2000 ps on go through the new tap
+        out = np.array([edge + (new if edge >= 2000 * PS else old) * PS for edge in line_rises])
+        found = line.first_rise_at(line_rises, out, 1900 * PS, new * PS, old * PS)
+        assert found == pytest.approx(2000 * PS + new * PS)
+
+
+def test_first_rise_at_fails_without_a_rise_at_the_new_delay():
+    line_rises = (1000.0 + 250.0 * np.arange(12)) * PS
+    with pytest.raises(LineError, match="no output rise"):
+        line.first_rise_at(line_rises, line_rises + 300 * PS, 1900 * PS, 280 * PS, 300 * PS)
+    with pytest.raises(LineError):
+        line.first_rise_at(line_rises, line_rises + 300 * PS, 1900 * PS, 300 * PS, 300 * PS)
+    with pytest.raises(LineError):
+        line.first_rise_at([], line_rises + 300 * PS, 1900 * PS, 280 * PS, 300 * PS)
+
+
+def change_run(coarse_codes, delays_ps, extra_ps=None, tree_ps=60.0, hold=3):
+    """Segments, line, root and leaf edges of a clock whose codes change every hold periods.
+
+    A rise takes the code held at its tap edge, 100 ps after its line input
+    edge, and a fall the code held 225 ps after it. The changes come 5 ps
+    after a line input edge, while the taps are low, so each splits one low
+    phase. extra_ps maps a change index to a shift of the rise that ends it."""
+    line_rises = 1000.0 + 250.0 * np.arange(hold * len(coarse_codes) + 6)
+    changes = [1000.0 + 250.0 * hold * (k + 1) + 5.0 for k in range(len(coarse_codes) - 1)]
+    segments, start = [], 0.0
+    for code, stop in zip(coarse_codes, changes + [1e6]):
+        segments.append((start * PS, stop * PS, Code(0, code, 0)))
+        start = stop
+    held = lambda time: sum(time > change for change in changes)
+    root_rises, root_falls = [], []
+    for edge in line_rises:
+        index = held(edge + 100.0)
+        rise = edge + delays_ps[coarse_codes[index]]
+        if extra_ps and index > 0 and held(edge - 25.0) < index:
+            rise += extra_ps.get(index - 1, 0.0)
+        root_rises.append(rise)
+        root_falls.append(edge + 125.0 + delays_ps[coarse_codes[held(edge + 225.0)]])
+    delays = {Code(0, code, 0): value * PS for code, value in delays_ps.items()}
+    root_rises, root_falls = np.array(root_rises) * PS, np.array(root_falls) * PS
+    return (segments, delays, line_rises * PS, root_rises, root_rises + tree_ps * PS,
+            root_falls + tree_ps * PS)
+
+
+def test_change_phase_errors_known_run():
+    run = change_run([4, 5, 4, 3], {3: 260.0, 4: 280.0, 5: 301.0})
+    changes = line.change_phase_errors(*run)
+    assert [(item.old.coarse, item.new.coarse, item.kind) for item in changes] == [(4, 5, "up"), (5, 4, "down"),
+                                                                                   (4, 3, "down")]
+    assert [item.step / PS for item in changes] == pytest.approx([21.0, -21.0, -20.0])
+    for item in changes:
+        assert item.changed == pytest.approx(0.0, abs=1e-3 * PS)
+        assert item.other == pytest.approx(0.0, abs=1e-3 * PS)
+
+
+def test_change_phase_errors_find_a_cut_low_phase():
+    # the first rise at coarse 4 after 5 to 4 comes 9 ps early, so the high after it is 9 ps long
+    run = change_run([4, 5, 4, 3], {3: 260.0, 4: 280.0, 5: 301.0}, extra_ps={1: -9.0})
+    changes = line.change_phase_errors(*run)
+    assert [item.changed / PS for item in changes] == pytest.approx([0.0, -9.0, 0.0], abs=1e-3)
+    assert [item.other / PS for item in changes] == pytest.approx([0.0, 9.0, 0.0], abs=1e-3)
+
+
+def test_change_phase_errors_skip_before_begin_and_fail_without_delays():
+    run = change_run([4, 5, 4], {4: 280.0, 5: 301.0})
+    segments, delays, *edges = run
+    assert len(line.change_phase_errors(segments, delays, *edges, begin=segments[2][0])) == 1
+    with pytest.raises(LineError, match="no coarse change"):
+        line.change_phase_errors(segments, delays, *edges, begin=segments[2][0] + PS)
+    with pytest.raises(LineError, match="no delay"):
+        line.change_phase_errors(segments, {Code(0, 4, 0): 280 * PS}, *edges)
+    with pytest.raises(LineError, match="no leaf rise"):
+        line.change_phase_errors(segments, delays, *edges[:2], edges[2] + 200 * PS, edges[3] + 200 * PS)
+
+
+def test_signed_worst_in_both_orders():
+    assert line.signed_worst([3.0, -5.0, 4.0]) == -5.0
+    assert line.signed_worst([-3.0, 5.0, -4.0]) == 5.0
+    assert line.signed_worst([-5.0, 3.0]) == line.signed_worst([3.0, -5.0]) == -5.0
+    with pytest.raises(LineError):
+        line.signed_worst([])
+    with pytest.raises(LineError):
+        line.signed_worst([1.0, float("nan")])
+
+
+def phase_item(old, new, changed, other):
+    return line.ChangePhases(Code(0, old, 0), Code(0, new, 0), 0.0, (new - old) * 20 * PS, changed * PS, other * PS)
+
+
+def test_worst_phases_pick_each_kind_in_both_orders():
+    items = [phase_item(3, 2, -12.0, 6.0), phase_item(2, 1, -4.0, -8.0), phase_item(1, 2, 0.5, 1.0),
+             phase_item(2, 3, -1.5, 0.0)]
+    for order in (items, items[::-1]):
+        picks = line.worst_phases(order)
+        assert picks["down"][0] == pytest.approx(-12 * PS) and picks["down"][1].old.coarse == 3
+        assert picks["up"][0] == pytest.approx(-1.5 * PS) and picks["up"][1].new.coarse == 3
+        assert picks["other"][0] == pytest.approx(-8 * PS) and picks["other"][1].old.coarse == 2
+    # a run of up changes only has no down pick
+    assert set(line.worst_phases(items[2:])) == {"up", "other"}
+    with pytest.raises(LineError):
+        line.worst_phases([])
+
+
+# -----------------------------------------------------------------------------
+# Fine linearity
+# -----------------------------------------------------------------------------
+
+def test_fine_step_ratio_known_answer_in_both_orders():
+    steps = [2.0] * 14 + [4.0]
+    # 32 ps over 15 steps: the 4 ps step is 1.875 times the mean
+    assert line.fine_step_ratio(np.concatenate([[0.0], np.cumsum(steps)])) == pytest.approx(1.875)
+    assert line.fine_step_ratio(np.concatenate([[0.0], np.cumsum(steps[::-1])])) == pytest.approx(1.875)
+    assert line.fine_step_ratio(np.arange(16) * 1.9) == pytest.approx(1.0)
+
+
+def test_fine_step_ratio_takes_a_backward_step_by_its_size():
+    delays = np.arange(16) * 2.0
+    delays[8:] -= 6.0
+    # a step of -4 ps among 2 ps steps, against a mean of 24 ps over 15 steps
+    assert line.fine_step_ratio(delays) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("delays", [np.arange(15) * 2.0, np.r_[np.arange(15) * 2.0, np.nan], np.arange(16) * -2.0,
+                                    np.zeros(16)])
+def test_fine_step_ratio_rejects_short_garbled_or_falling_delays(delays):
+    with pytest.raises(LineError):
+        line.fine_step_ratio(delays)
+
+
 # -----------------------------------------------------------------------------
 # Select edges against the taps' low windows
 # -----------------------------------------------------------------------------
@@ -478,96 +765,234 @@ def test_pair_inputs_match_the_latch_enables_of_the_netlist():
     assert len(gates) == 2 * sum(line.PAIR_COUNTS)
 
 
-def test_latch_probes_name_every_select_and_inner_node():
+def test_latch_probes_name_every_select_and_stage_output():
     probes = line.latch_probes()
-    assert len(probes) == len(set(probes)) == 2 * 15 + 14
-    assert "xmux.s2b_1" in probes and "xmux.m1_3" in probes and "t3" not in probes
+    assert len(probes) == len(set(probes)) == 2 * 15 + 15
+    assert "xmux.s2b_1" in probes and "xmux.m1_3" in probes and "xmux.m3" in probes and "t3" not in probes
+    for level, count in enumerate(line.PAIR_COUNTS[:-1]):
+        for pair in range(count):
+            assert line.stage_output(level, pair) in probes
+            assert line.stage_output(level, pair) in line.pair_inputs(level + 1, pair // 2)
 
 
-def latch_case(select_at, safe_from, safe_to, other_from, other_to, high=False, level=0, change=500.0):
-    """Segments, latched select waves and pair input edges for one coarse change.
+def test_stage_output_names():
+    assert line.stage_output(0, 5) == "xmux.m0_5"
+    assert line.stage_output(2, 1) == "xmux.m2_1"
+    assert line.stage_output(3, 0) == "xmux.m3"
+    with pytest.raises(LineError):
+        line.stage_output(3, 1)
+    with pytest.raises(LineError):
+        line.stage_output(1, 4)
+
+
+def latch_case(select_at, safe_from, safe_to, other_from, other_to, high=False, level=0, change=500.0,
+               settled=(520.0, 720.0), output_high=None):
+    """Segments, latched select waves, stage output and pair input edges for one coarse change.
 
     The change is 4 to 5 (level 0, pair 3, taps t4 and t5) or 5 to 6 (level 1,
     pair 1). Each input is at its safe level from safe_from to safe_to and
-    from other_from to other_to (ps), one interval per input."""
+    from other_from to other_to (ps), one interval per input. The stage output
+    is within 10 % of its rail from settled[0] to settled[1] (ps): the high
+    rail at even levels unless output_high says otherwise."""
     old, new = (4, 5) if level == 0 else (5, 6)
     pair = line.path_pair(old, level)
     t = np.arange(0, 2000) * PS
     select = ramp(t, [select_at * PS])
     complement = 0.7 - ramp(t, [(select_at + 4) * PS])
+    output = ramp(t, [(settled[0] - 9) * PS, (settled[1] - 1) * PS])
+    if not (level % 2 == 0 if output_high is None else output_high):
+        output = 0.7 - output
     segments = [(0.0, change * PS, Code(0, old, 0)), (change * PS, 2000 * PS, Code(0, new, 0))]
     edges = {}
     for net, (enter, leave) in zip(line.pair_inputs(level, pair), ((safe_from, safe_to), (other_from, other_to))):
         into = np.array([enter - 250.0, enter, enter + 250.0]) * PS
         out_of = np.array([leave - 250.0, leave, leave + 250.0]) * PS
         edges[net] = (out_of, into) if not high else (into, out_of)
-    return {(level, pair): (t, select, complement)}, segments, edges
+    return {(level, pair): (t, select, complement)}, {(level, pair): (t, output)}, segments, edges
 
 
 def test_select_margins_known_answer():
-    selects, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
-    (margin, crossing, old, new, level, pair), = line.select_margins(selects, segments, edges, 0.7)
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
     # moves from 601 to 613 ps: 31 ps after the later entry, 67 ps before the earlier exit
-    assert margin == pytest.approx(31 * PS, abs=1.5 * PS)
-    assert crossing == pytest.approx(605 * PS, abs=0.5 * PS)
-    assert (old.coarse, new.coarse, level, pair) == (4, 5, 0, 3)
+    assert move.margin == pytest.approx(31 * PS, abs=1.5 * PS)
+    assert move.inputs == pytest.approx(31 * PS, abs=1.5 * PS)
+    # 81 ps after the output settled at 520 ps
+    assert move.output == pytest.approx(81 * PS, abs=1.5 * PS)
+    assert move.settled == pytest.approx(520 * PS, abs=0.5 * PS)
+    assert move.crossing == pytest.approx(605 * PS, abs=0.5 * PS)
+    assert (move.old.coarse, move.new.coarse, move.level, move.pair) == (4, 5, 0, 3)
+    assert move.arrival == pytest.approx(500 * PS)
+    # the code arrived in the shut window of 320 to 430 ps and moved in the one from 570 to 680 ps
+    assert np.array(move.arrival_window) / PS == pytest.approx([320.0, 430.0])
+    assert np.array(move.move_window) / PS == pytest.approx([570.0, 680.0])
+    assert not move.open_at_arrival
 
 
 def test_select_margins_take_the_worse_input_in_both_orders():
-    selects, segments, edges = latch_case(600.0, 590.0, 700.0, 560.0, 640.0)
-    (first, *_), = line.select_margins(selects, segments, edges, 0.7)
-    selects, segments, edges = latch_case(600.0, 560.0, 640.0, 590.0, 700.0)
-    (second, *_), = line.select_margins(selects, segments, edges, 0.7)
+    selects, outputs, segments, edges = latch_case(600.0, 590.0, 700.0, 560.0, 640.0)
+    first, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 640.0, 590.0, 700.0)
+    second, = line.select_margins(selects, outputs, segments, edges, 0.7)
     # the input entering at 590 ps leaves 10 ps, the one leaving at 640 ps 27 ps
-    assert first == pytest.approx(10 * PS, abs=1.5 * PS)
-    assert second == pytest.approx(first, abs=0.1 * PS)
+    assert first.margin == pytest.approx(10 * PS, abs=1.5 * PS)
+    assert second.margin == pytest.approx(first.margin, abs=0.1 * PS)
 
 
 def test_select_margins_high_window_at_odd_levels():
-    selects, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=True, level=1)
-    (margin, _, old, new, level, pair), = line.select_margins(selects, segments, edges, 0.7)
-    assert margin == pytest.approx(20 * PS, abs=1.5 * PS)
-    assert (old.coarse, new.coarse, level, pair) == (5, 6, 1, 1)
+    selects, outputs, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=True, level=1)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.margin == pytest.approx(20 * PS, abs=1.5 * PS)
+    assert (move.old.coarse, move.new.coarse, move.level, move.pair) == (5, 6, 1, 1)
     # the same edges read as low windows put the select outside them
-    selects, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=False, level=1)
-    (margin, *_), = line.select_margins(selects, segments, edges, 0.7)
-    assert margin < 0
+    selects, outputs, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=False, level=1)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.margin < 0
 
 
 def test_select_margins_negative_when_the_select_moves_late():
-    selects, segments, edges = latch_case(675.0, 560.0, 680.0, 570.0, 690.0)
-    (margin, *_), = line.select_margins(selects, segments, edges, 0.7)
-    assert margin == pytest.approx(-8 * PS, abs=1.5 * PS)
+    selects, outputs, segments, edges = latch_case(675.0, 560.0, 680.0, 570.0, 690.0)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.margin == pytest.approx(-8 * PS, abs=1.5 * PS)
+
+
+def test_select_margins_negative_when_written_before_the_output_settles():
+    # inputs safe from 570 ps, output settled only at 620 ps: the move at 601 ps is 19 ps early
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0, settled=(620.0, 720.0))
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.output == pytest.approx(-19 * PS, abs=1.5 * PS)
+    assert move.margin == pytest.approx(move.output)
+    assert move.inputs == pytest.approx(31 * PS, abs=1.5 * PS)
+    assert move.settled == pytest.approx(620 * PS, abs=0.5 * PS)
+
+
+def test_select_margins_take_the_worse_of_inputs_and_output_in_both_orders():
+    # output 11 ps, inputs 31 ps
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0, settled=(590.0, 720.0))
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.margin == pytest.approx(11 * PS, abs=1.5 * PS)
+    # inputs 11 ps, output 31 ps
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 590.0, 690.0, settled=(570.0, 720.0))
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.margin == pytest.approx(11 * PS, abs=1.5 * PS)
+    assert move.output == pytest.approx(31 * PS, abs=1.5 * PS)
+
+
+def test_select_margins_negative_when_the_output_leaves_during_the_move():
+    # the output leaves its rail at 608 ps, 5 ps before the move ends at 613 ps
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0, settled=(520.0, 608.0))
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.output == pytest.approx(-5 * PS, abs=1.5 * PS)
+
+
+def test_select_margins_hold_the_output_to_its_own_rail():
+    # at level 1 the stage output settles low; a high one never settles there
+    selects, outputs, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=True, level=1)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.output == pytest.approx(81 * PS, abs=1.5 * PS)
+    selects, outputs, segments, edges = latch_case(600.0, 570.0, 690.0, 580.0, 700.0, high=True, level=1,
+                                                   output_high=True)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    # low again only from 728 ps, 127 ps after the move started
+    assert move.output == pytest.approx(-127 * PS, abs=1.5 * PS)
+
+
+def test_select_margins_reject_a_missing_or_unsettled_output():
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    with pytest.raises(LineError, match="no stage output"):
+        line.select_margins(selects, {}, segments, edges, 0.7)
+    (t, _), = outputs.values()
+    flat = {key: (t, np.zeros_like(t)) for key in outputs}
+    with pytest.raises(LineError, match="never settles"):
+        line.select_margins(selects, flat, segments, edges, 0.7)
 
 
 def test_select_margins_skip_changes_before_begin_and_band_changes():
-    selects, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
     with pytest.raises(LineError, match="no coarse change"):
-        line.select_margins(selects, segments, edges, 0.7, begin=550 * PS)
+        line.select_margins(selects, outputs, segments, edges, 0.7, begin=550 * PS)
     band = [(0.0, 500 * PS, Code(0, 4, 0)), (500 * PS, 2000 * PS, Code(1, 4, 0))]
     with pytest.raises(LineError, match="no coarse change"):
-        line.select_margins(selects, band, edges, 0.7)
+        line.select_margins(selects, outputs, band, edges, 0.7)
 
 
 def test_select_margins_reject_a_missing_or_doubled_edge():
-    selects, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0)
     # latched edge later than the limit after the code change
-    late, _, _ = latch_case(500.0 + line.LATCH_LIMIT / PS + 20, 560.0, 680.0, 570.0, 690.0)
+    late, _, _, _ = latch_case(500.0 + line.LATCH_LIMIT / PS + 20, 560.0, 680.0, 570.0, 690.0)
     with pytest.raises(LineError, match="0 latched"):
-        line.select_margins(late, segments, edges, 0.7)
+        line.select_margins(late, outputs, segments, edges, 0.7)
     # the select flips and flips back
     (t, select, complement), = selects.values()
     twice = {key: (t, ramp(t, [600 * PS, 700 * PS]), 0.7 - ramp(t, [604 * PS, 704 * PS])) for key in selects}
     with pytest.raises(LineError, match="2 latched"):
-        line.select_margins(twice, segments, edges, 0.7)
+        line.select_margins(twice, outputs, segments, edges, 0.7)
     # no waves of the pair on the path, or no edges of one of its inputs
     with pytest.raises(LineError):
-        line.select_margins({(0, 2): (t, select, complement)}, segments, edges, 0.7)
+        line.select_margins({(0, 2): (t, select, complement)}, outputs, segments, edges, 0.7)
     with pytest.raises(LineError):
-        line.select_margins(selects, segments, {"t4": edges["t4"]}, 0.7)
+        line.select_margins(selects, outputs, segments, {"t4": edges["t4"]}, 0.7)
     # an input that is never at its safe level
     with pytest.raises(LineError):
-        line.select_margins(selects, segments, {"t4": (np.array([]), np.array([])), "t5": edges["t5"]}, 0.7)
+        line.select_margins(selects, outputs, segments, {"t4": (np.array([]), np.array([])), "t5": edges["t5"]},
+                            0.7)
+
+
+def test_select_margins_mark_a_code_that_arrives_in_an_open_window():
+    # windows 570 to 680 ps; the code arrives at 590 ps, 20 ps after the window opened
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0, change=590.0)
+    move, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    assert move.open_at_arrival
+    assert np.array(move.arrival_window) / PS == pytest.approx([570.0, 680.0])
+
+
+def test_pair_windows_known_answer_in_both_orders():
+    first = (np.array([100.0, 350.0]) * PS, np.array([200.0, 450.0]) * PS)     # low from 200 to 350 ps
+    second = (np.array([120.0, 380.0]) * PS, np.array([230.0, 470.0]) * PS)    # low from 230 to 380 ps
+    assert np.array(line.pair_windows(first, second, high=False)) / PS == pytest.approx(np.array([[230.0, 350.0]]))
+    assert np.array(line.pair_windows(second, first, high=False)) / PS == pytest.approx(np.array([[230.0, 350.0]]))
+    # high from 100 to 200 and 350 to 450 ps against 120 to 230 and 380 to 470 ps
+    assert np.array(line.pair_windows(first, second, high=True)) / PS == pytest.approx(np.array([[120.0, 200.0],
+                                                                                                  [380.0, 450.0]]))
+    assert line.pair_windows((np.array([]), np.array([])), second, high=False) == []
+
+
+def test_rail_intervals_known_answer():
+    t = np.arange(0, 400) * PS
+    v = ramp(t, [100 * PS, 300 * PS], width=20 * PS)
+    # 0.63 V is reached 18 ps into the rise and left 2 ps into the fall
+    (enter, leave), = line.rail_intervals(t, v, 0.7, high=True)
+    assert enter == pytest.approx(118 * PS, abs=0.1 * PS)
+    assert leave == pytest.approx(302 * PS, abs=0.1 * PS)
+    low = line.rail_intervals(t, v, 0.7, high=False)
+    assert np.array(low) / PS == pytest.approx(np.array([[0.0, 102.0], [318.0, 399.0]]), abs=0.1)
+    with pytest.raises(LineError):
+        line.rail_intervals(t, v[:-1], 0.7, high=True)
+
+
+def test_settle_margin_known_answers():
+    intervals = [(100 * PS, 200 * PS), (350 * PS, 450 * PS)]
+    assert line.settle_margin(intervals, 130 * PS, 150 * PS) == pytest.approx((30 * PS, 100 * PS))
+    assert line.settle_margin(intervals, 180 * PS, 210 * PS) == pytest.approx((-10 * PS, 100 * PS))
+    assert line.settle_margin(intervals, 300 * PS, 320 * PS) == pytest.approx((-50 * PS, 350 * PS))
+    with pytest.raises(LineError):
+        line.settle_margin(intervals, 460 * PS, 470 * PS)
+    with pytest.raises(LineError):
+        line.settle_margin([], 100 * PS, 120 * PS)
+
+
+def test_arrival_notes_place_each_code_in_its_window():
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0, change=590.0)
+    inside, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    selects, outputs, segments, edges = latch_case(600.0, 560.0, 680.0, 570.0, 690.0, settled=(620.0, 720.0))
+    early, = line.select_margins(selects, outputs, segments, edges, 0.7)
+    notes = line.arrival_notes([inside, early])
+    assert len(notes) == 3
+    assert notes[0].startswith("coarse  4 to  5 L0 p3: code   20.0 ps into a 110.0 ps window, open; select   31.")
+    assert "+81.0 ps after the output settled,  +66.0 ps before" in notes[0]
+    assert notes[1].startswith("coarse  4 to  5 L0 p3: code  180.0 ps into a 110.0 ps window, shut; select  281.")
+    assert "-19.0 ps after the output settled" in notes[1]
+    assert notes[2] == "1 of 2 coarse codes arrived inside an open window of their pair"
 
 
 # -----------------------------------------------------------------------------
@@ -593,6 +1018,25 @@ def test_step_deck_feeds_the_line_through_receiver_and_buffer(tmp_path, monkeypa
     assert instances["Xline_gate"][1:4] == ["ref_buf", "vdd", "line_in"]
     assert instances["Xref_tree"][2] == "ref"
     assert any(row.startswith(".include") and row.endswith("ce_rx.sp") for row in deck)
+
+
+def mux_ports(deck):
+    """Ports of the tap mux instance by name, in the order of ce_tap_mux's port list."""
+    names = [f"t{k}" for k in range(16)] + [f"s{k}" for k in range(4)] + ["out", "vdd", "vss"]
+    words = next(row.split() for row in deck.splitlines() if row.startswith("Xmux "))
+    assert words[-1] == "ce_tap_mux" and len(words) == len(names) + 2
+    return dict(zip(names, words[1:-1]))
+
+
+def test_every_deck_wires_the_tap_mux_alike(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf", "ce_line_gate"])
+    step = mux_ports(line.step_deck(0, "step0.dat"))
+    retime = mux_ports(line.retime_deck([Code(0, 3, 0), Code(0, 4, 0)], "run.dat", "en", 0.7)[0])
+    powerup = mux_ports(line.powerup_deck("powerup.dat", 0.7)[0])
+    for ports in (step, retime, powerup):
+        assert (ports["t0"], ports["t15"], ports["out"], ports["vdd"], ports["vss"]) == ("line_in", "t15", "tap",
+                                                                                        "vdd", "0")
+    assert (retime["s0"], retime["s3"], step["s0"]) == ("q_s0", "q_s3", "c_s0")
 
 
 def test_step_deck_needs_the_corner_header(monkeypatch):
@@ -826,7 +1270,8 @@ def pulses(rises, high, t, vdd=0.7, edge=2.0):
     return v
 
 
-def powerup_waves(tmp_path, first_late=0.0, wrong_latch=False, early_pulse=False, drop=None):
+def powerup_waves(tmp_path, first_late=0.0, wrong_latch=False, early_pulse=False, drop=None, short=None,
+                  early_output=False):
     """A power-up run's waveform file: the line opens on en, walks to coarse 1 and stops while en is low."""
     vdd = 0.7
     plan = line.powerup_plan()
@@ -840,10 +1285,16 @@ def powerup_waves(tmp_path, first_late=0.0, wrong_latch=False, early_pulse=False
     outs[0] += first_late
     columns["clk_out"] = pulses(outs, 125.0, t)
     columns["leaf"] = pulses([o + 50.0 for o in outs], 125.0, t)
+    if short:
+        # one 60 ps high pulse at the root or the leaf
+        edges = [o + (50.0 if short == "leaf" else 0.0) for o in outs]
+        columns[short] = pulses(edges[:5] + edges[6:], 125.0, t) + pulses([edges[5]], 60.0, t)
     for bit in line.CODE_BITS:
         columns[f"q_{bit}"] = pulses([change], 1e6, t) if bit == "s0" else np.zeros_like(t)
     for net in line.latch_probes():
         columns[net] = np.zeros_like(t)
+    # the level-0 pair 0 stage output inverts line_in 5 ps later, or 60 ps later when early_output is set
+    columns["xmux.m0_0"] = 0.7 - pulses([s + (60.0 if early_output else 5.0) for s in starts], 125.0, t)
     for level, count in enumerate(line.PAIR_COUNTS):
         for pair in range(count):
             select, complement = line.pair_selects(level, pair)
@@ -876,10 +1327,27 @@ def test_judge_powerup_known_run(tmp_path):
     assert result.resume / PS == pytest.approx(0.0, abs=0.01)
     assert result.reset_delay / PS == pytest.approx(100.0, abs=0.01)
     assert result.held_delay / PS == pytest.approx(115.0, abs=0.01)
-    assert len(result.margins) == 1
-    margin, _, old, new, level, pair = result.margins[0]
-    assert (old.coarse, new.coarse, level, pair) == (0, 1, 0, 0)
-    assert 25 * PS < margin < 35 * PS
+    assert result.excursion == pytest.approx(0.0, abs=1e-6)
+    move, = result.margins
+    assert (move.old.coarse, move.new.coarse, move.level, move.pair) == (0, 1, 0, 0)
+    # the move starts near 2421 ps, 30 ps after t1 fell and 39 ps after the stage output settled
+    assert move.margin == pytest.approx(move.inputs)
+    assert 25 * PS < move.margin < 35 * PS
+    assert 35 * PS < move.output < 45 * PS
+
+
+@pytest.mark.parametrize("net", ["clk_out", "leaf"])
+def test_judge_powerup_takes_the_narrower_of_root_and_leaf(tmp_path, net):
+    path, plan = powerup_waves(tmp_path, short=net)
+    assert line.judge_powerup(path, plan, 0.7, 8 * PS).narrowest / PS == pytest.approx(60.0, abs=0.1)
+
+
+def test_judge_powerup_finds_a_select_written_before_its_stage_output_settled(tmp_path):
+    # the stage output reaches its rail near 2437 ps, 16 ps after the move started
+    path, plan = powerup_waves(tmp_path, early_output=True)
+    move, = line.judge_powerup(path, plan, 0.7, 8 * PS).margins
+    assert move.margin == pytest.approx(move.output)
+    assert -20 * PS < move.output < -12 * PS
 
 
 def test_judge_powerup_finds_a_late_first_edge(tmp_path):
@@ -896,7 +1364,8 @@ def test_judge_powerup_finds_a_wrong_latch_and_an_early_load(tmp_path):
     assert any("clock pulses" in failure for failure in failures)
 
 
-def test_judge_powerup_with_a_missing_net_fails(tmp_path):
-    path, plan = powerup_waves(tmp_path, drop="xretime.gclk")
-    with pytest.raises(Exception, match="gclk"):
+@pytest.mark.parametrize("net", ["xretime.gclk", "xmux.m3", "xmux.m0_0", "clk_out"])
+def test_judge_powerup_with_a_missing_net_fails(tmp_path, net):
+    path, plan = powerup_waves(tmp_path, drop=net)
+    with pytest.raises(Exception, match=net.replace(".", r"\.")):
         line.judge_powerup(path, plan, 0.7, 8 * PS)

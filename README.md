@@ -208,7 +208,11 @@ The table gives every row of the specification at every corner. A figure in bold
 | Fine range over the largest coarse step | >= 1.2 | 1.288 | 1.241 | 1.252 | line, schematic |
 | Largest fine step | <= 2.0 ps at ss | **2.06** (not judged) | 1.92 | **2.37** (not judged) | line, schematic |
 | Narrowest pulse during a code change | >= 35 % | 40.93 | 35.97 | 41.40 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
-| Latched select-edge margin in its pair's window (own row) | >= 0 ps | 20.2 | 13.3 | 13.5 | line, schematic, power-up run included |
+| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | **-38.4** | **-68.5** | **-27.3** | line bench's measure on the recorded line runs of the sign-off run of 8412089, schematic, levels 0 to 2 |
+| Largest fine step at every corner (own row) | <= 2.0 ps | **2.06** | 1.92 | **2.37** | line, schematic |
+| Largest over mean fine step (own row) | <= 1.03 | **1.122** | 1.028 | **1.217** | line bench's measure on the recorded fine runs of 8412089, schematic |
+| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | **3.59** | **13.71** | 2.42 | line bench's measure on the recorded coarse runs of 8412089, schematic |
+| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.14 | 0.10 | 0.19 | line bench's measure on the recorded runs of 8412089, schematic |
 | Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
 | Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
@@ -229,8 +233,10 @@ The table gives every row of the specification at every corner. A figure in bold
 
 The count beside each first-period figure is the number of starts whose first alignment lay between coarse codes 0
 and 1, each of which must lock at coarse 0 and did (section 2.1). The model bench kept one band from all 64 starts at
-each corner (section 3.5). The largest fine step, in bold at tt and ff, is judged at ss only, where the specification
-took it to be largest; it stands in `signoff/pending` as fine_step_corners.
+each corner (section 3.5). The specification judges the largest fine step at ss only, where it was taken to be largest.
+The project's own row fine_step_all judges it at every corner. The select-edge, linearity, phase and excursion rows
+use the line bench's measures of section 3.3, which the sign-off run of 8412089 did not yet have, so their figures
+come from those measures applied to that run's recorded waveforms of the same circuits.
 
 ### 3.2 Closed loop
 
@@ -354,17 +360,21 @@ largest coarse step stays within 5 % of the mean in the kept band, and the fine 
 corner. The loop bench's own probes keep the same band at each corner (section 3.2).
 
 Each pair of tap-mux inputs has its own select latch, open only while both inputs of the pair carry low taps (both
-inputs low at levels 0 and 2, both high at levels 1 and 3, whose inputs are inverted taps). A select therefore reaches
-its stage inside that pair's own window at every corner, which no fixed delay from the mux output could do, because
-the mux and the retime path scale about 1.9 times from ff to ss against a fixed window. The code flops' clock lands
-just after the windows close, so each new code waits for the next window, and each select bit has its own clock, one
-mux level later than the bit below. The line bench judges the latched select edge of every coarse change at the pair
-on its path against that pair's window. The margins are 20.2 ps at tt, 13.3 ps at ss and 13.5 ps at ff, and the
-narrowest pulses are 40.93, 35.97 and 41.40 % of the period. At ss that is 2.5 points below the 38.46 % of the
-sign-off run of f6afd23, before the line gate and the code flops' reset. In the waveforms of the sign-off run of
-779519a, whose ss figure this run repeats, the narrowest pulse there is a low phase of 89.9 ps after the change from
-coarse 3 to 2 (coarse run, 23.54 ns), about 16 ps shorter than one coarse step alone would make it. The cause was not isolated, and the margin of 0.97 points is the first to watch with doubled
-wires.
+inputs low at levels 0 and 2, both high at levels 1 and 3, whose inputs are inverted taps). The latch writes as soon
+as the code arrives in an open window, through n-type access devices at levels 0 and 2 and p-type ones at levels 1
+and 3. The line bench judges the latched select move of every coarse change at the pair on its path against two
+things: the pair's inputs, and the stage output, which must have settled within 10 % of the supply of its rail
+before the move starts and stay there until it ends. It prints, for every change, where the code arrived relative to
+the pair's window. Applied to the recorded runs of the sign-off run of 8412089, the worst move is coarse 3 to 2 at
+every corner, written before its stage output settled, at -38.4, -68.5 and -27.3 ps, and at ss 25 of 30 codes arrived
+inside an open window. The bench also judges each coarse change against the unchanged cycles beside it at the leaf:
+a down change's low phase is the neighbouring low phase less that change's coarse step, an up change's the
+neighbouring low phase plus its step, and every other phase stays with its neighbours, each within 3 ps. On the same
+recorded runs every down change at ss is cut by 4.5 to 13.7 ps. The narrowest pulse is judged at clk_out as well as
+at the leaf, and any excursion of more than 10 % of the supply inside a phase fails its row. A redesign with a shadow
+latch per pair, loaded while its window is shut and passed on through full transmission gates once the stage output
+has settled, is not finished, and its attempts are in the failure notes (section 12), so these rows stand in
+`signoff/pending`.
 
 A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, so a
 latch cannot be trusted to load while the line runs. The line therefore has a defined power-up state. Its input
@@ -387,10 +397,11 @@ The table gives its figures (line bench power-up run, schematic, nominal devices
 | ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 110 s |
 | ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 117 s |
 
-The largest fine step is 2.06 ps at tt and 2.37 ps at ff, above 2.0 ps, because the fine units copy the band-switched
-coarse load and the kept bands there (1 and 3) load each fine unit more than band 0 does at ss (1.92 ps). The
-specification judges that row at the slow corner only, where it was taken to be largest (fine_step_corners in
-`signoff/pending`).
+The largest fine step is 2.06 ps at tt and 2.37 ps at ff, above 2.0 ps, and the largest step is 1.12 and 1.22 times
+the mean there. Each fine unit's band capacitor sits behind the unit's transmission gate and then its band switch,
+so the fast edges of the low codes see less of it than the slow edges of the high codes. A linear fine line with the
+band switches on the nodes is designed but costs too much power (failure notes, section 12), so fine_step_all and
+fine_linearity stand in `signoff/pending`.
 
 The line bench drives line_in through a leaf's edge, the receiver and the clock buffer, because the receiver's
 pick-off stage is skewed for the phase detector and the clock buffer is skewed back.

@@ -575,3 +575,46 @@ slip and ran its bench once at one corner; none of them is kept.
 | the model's walk returns to coarse 1 | model sweep of the typical fit case | period_misses 6 of 64, where the product reads 0 |
 
 The loop runs were stopped after their settling runs, once the checks above had printed.
+
+## 12. Select timing and the fine line
+
+### 12.1 Select timing
+
+The tap mux was redesigned in scratch copies with a shadow latch per pair: the shadow takes the code while its pair's
+window is shut, and the select latch takes it through full transmission gates once the window stands and the stage
+output has settled. The line enable opens both latches while the line is stopped. Each attempt ran the coarse run's
+first 16.5 ns (15 up changes and 4 down changes) on transistors at ss, at ss with doubled wires, at tt and at ff, and
+was judged with the line bench's new measures. None is kept yet, and the figures below are the worst select margin
+over those changes.
+
+| Attempt | ss | ss, doubled wires | tt | ff | Cause |
+|---|---|---|---|---|---|
+| Select clock from the window delayed by two 1-fin inverters | not judged by the bench's measure; coarse 3 to 2 written 3 ps before its window shut | not judged | not judged | not judged | the window's 1-fin NOR rises 26 ps after its input and the delay stages take 63 ps more |
+| Select clock from the stage output, code flops' clock two stages earlier | -7.8 ps | -32.3 ps | -2.1 ps | -3.8 ps | down changes wrote before the stage output settled and level-1 writes ended after the window shut, because the level-0 stage outputs rise in 62 ps (10 to 90 %) under the next level's gates |
+| As above, data devices next to the stage output and 4-fin select writers | -19.6 ps | -117.2 ps | +21.3 ps | not run | the level-1 and level-2 windows stay short on the slow stage outputs, and the select move takes 29 ps at ss |
+| As above, two repeater inverters after every stage of levels 0 to 2 | -4.2 ps | -24.1 ps | +25.3 ps | +24.2 ps | the window NOR still carries two gates and a delay stage, and the select move takes 29 ps at ss and up to 49 ps with doubled wires |
+
+A fifth attempt, with the window NOR driving one inverter only and a three-stage sense of the stage output, did not
+run: its deck still probed a window net that the new cell no longer has. The code arrivals of the fourth attempt lay
+0 of 19 inside an open window at tt, 3 at ff, 10 at ss and 16 at ss with doubled wires, so the code flops' clock also
+has to move about 40 ps earlier at ss.
+
+### 12.2 Fine line
+
+A first redesign of the fine line found the cause of R74. Each unit's band capacitor sat behind the unit's
+transmission gate and then its band switch, so the fast edges of the low codes saw less of it than the slow edges of
+the high codes (ff band 3 steps 1.13 to 2.19 ps in a scratch deck). Band 0, which has no band capacitor, measured
+1.009. Moving each band capacitor behind a single band switch on the node, with three half units always on, gave
+1.008 to 1.013 at every corner, but added about 79 uW to the coarse line and 106 uW to the fine line at tt, and with
+doubled wires the path from the tap to the output buffer passed the line bench's 280 ps pairing limit at fine codes
+13 to 15 at ss. It was not kept. A version with one half unit always on read 1.019 at tt and saved about 30 uW.
+
+### 12.3 Runs in which the new checks must fail
+
+The line bench's new measures were applied to the recorded line runs of the sign-off run of 8412089, whose circuits
+are the ones in the product. Each of them fails there as the review found: select_edges -38.4, -68.5 and -27.3 ps at
+tt, ss and ff (every coarse 3 to 2 change written before its stage output settled), change_phases 3.59, 13.71 and
+2.42 ps (every down change at ss cut by 4.5 to 13.7 ps), and fine_linearity 1.122 and 1.217 at tt and ff. The
+excursion measure reads 0.10 to 0.19 % there and fails on the test's runt to 40 % of the supply. The tests of the new
+measures were run against 19 slips in the measuring code (a sign, a factor of 2, a swapped rail, window or edge), and
+each slip failed a test.
