@@ -42,7 +42,7 @@ def main():
     results = line.run_parallel(jobs)
     cpu_s += sum(result.cpu_s for result in results)
 
-    delays, narrowest, excursions, moves, edges = {}, [], [], [], {}
+    delays, narrowest, excursions, moves = {}, [], [], []
     for name, codes in runs.items():
         toggles, stop = plans[name]
         path = folder / f"{name}.dat"
@@ -53,7 +53,8 @@ def main():
         if missing:
             raise line.LineError(f"{name} run: no clean edge at {missing}")
         delays.update(found)
-        edges[name] = (signals, taps, out, segments, toggles[0] * 1e-12)
+        if name == "coarse":
+            coarse_run = (signals, taps, out, segments, toggles[0] * 1e-12)
 
         # Root and leaf pulses from a period after the first toggle, ahead of the first code change
         for net in ("clk_out", "leaf"):
@@ -67,7 +68,7 @@ def main():
         moves += line.select_margins(selects, outputs, segments, input_edges, vdd, begin=toggles[0] * 1e-12)
 
     # Leaf phases at the coarse changes
-    signals, taps, out, segments, begin = edges["coarse"]
+    signals, taps, out, segments, begin = coarse_run
     leaf = signals["v(leaf)"]
     changes = line.change_phase_errors(segments, delays, taps[0], out, waves.crossings(*leaf, vdd / 2, "rise"),
                                        waves.crossings(*leaf, vdd / 2, "fall"), begin=begin)

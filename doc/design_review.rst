@@ -595,8 +595,8 @@ yet, so each row's figure stands in the pending list.
        alone.
      - Serious
      - The bench judges every select move against its stage output's settling (within 10 % of the supply of its
-       rail) as well as its pair's inputs, and prints where each code arrived relative to its window. On the
-       recorded runs of 8412089 the row reads -38.4, -68.5 and -27.3 ps.
+       rail) as well as its pair's inputs, and prints where each code arrived relative to its window. In the
+       sign-off run of 8766d8f the row reads -38.4, -68.5 and -27.3 ps.
      - line bench (select_edges, arrival notes)
    * - R73
      - Pulses were judged only at the leaf's mid-supply crossings, so a runt below mid-supply was not seen.

@@ -208,11 +208,11 @@ The table gives every row of the specification at every corner. A figure in bold
 | Fine range over the largest coarse step | >= 1.2 | 1.288 | 1.241 | 1.252 | line, schematic |
 | Largest fine step | <= 2.0 ps at ss | **2.06** (not judged) | 1.92 | **2.37** (not judged) | line, schematic |
 | Narrowest pulse during a code change | >= 35 % | 40.93 | 35.97 | 41.40 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
-| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | **-38.4** | **-68.5** | **-27.3** | line bench's measure on the recorded line runs of the sign-off run of 8412089, schematic, levels 0 to 2 |
+| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | **-38.4** | **-68.5** | **-27.3** | line, schematic, sign-off run of 8766d8f |
 | Largest fine step at every corner (own row) | <= 2.0 ps | **2.06** | 1.92 | **2.37** | line, schematic |
-| Largest over mean fine step (own row) | <= 1.03 | **1.122** | 1.028 | **1.217** | line bench's measure on the recorded fine runs of 8412089, schematic |
-| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | **3.59** | **13.71** | 2.42 | line bench's measure on the recorded coarse runs of 8412089, schematic |
-| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.14 | 0.10 | 0.19 | line bench's measure on the recorded runs of 8412089, schematic |
+| Largest over mean fine step (own row) | <= 1.03 | **1.122** | 1.028 | **1.217** | line, schematic, sign-off run of 8766d8f |
+| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | **3.59** | **13.71** | 2.42 | line, schematic, sign-off run of 8766d8f |
+| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.14 | 0.10 | 0.19 | line, schematic, sign-off run of 8766d8f |
 | Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
 | Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
@@ -235,8 +235,9 @@ The count beside each first-period figure is the number of starts whose first al
 and 1, each of which must lock at coarse 0 and did (section 2.1). The model bench kept one band from all 64 starts at
 each corner (section 3.5). The specification judges the largest fine step at ss only, where it was taken to be largest.
 The project's own row fine_step_all judges it at every corner. The select-edge, linearity, phase and excursion rows
-use the line bench's measures of section 3.3, which the sign-off run of 8412089 did not yet have, so their figures
-come from those measures applied to that run's recorded waveforms of the same circuits.
+use the line bench's measures of section 3.3. Their figures come from the sign-off run of 8766d8f (`.ci/run` on a
+clean clone with an empty HOME, SIGNOFF OPEN in 41.8 minutes on 8 cores), whose circuits are those of a5ffacb and
+whose other line figures repeat that run's.
 
 ### 3.2 Closed loop
 
@@ -331,6 +332,8 @@ The plot shows the tt settling run of the sign-off run of a5ffacb (schematic, wi
 stand-ins). The coarse search returns from coarse 5 to code 0 one step a load, walks up to the change at coarse 13,
 steps back and fine-searches, and lock is declared at coarse 12, fine 1. The plot is read from its recorded
 waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from the line bench of the same run.
+Both plots were drawn again from the sign-off run of 8766d8f, whose line and loop circuits are those of a5ffacb, and
+came out byte for byte the same.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -365,12 +368,12 @@ as the code arrives in an open window, through n-type access devices at levels 0
 and 3. The line bench judges the latched select move of every coarse change at the pair on its path against two
 things: the pair's inputs, and the stage output, which must have settled within 10 % of the supply of its rail
 before the move starts and stay there until it ends. It prints, for every change, where the code arrived relative to
-the pair's window. Applied to the recorded runs of the sign-off run of 8412089, the worst move is coarse 3 to 2 at
-every corner, written before its stage output settled, at -38.4, -68.5 and -27.3 ps, and at ss 25 of 30 codes arrived
-inside an open window. The bench also judges each coarse change against the unchanged cycles beside it at the leaf:
+the pair's window. In the sign-off run of 8766d8f the worst move is coarse 3 to 2 at
+every corner, written before its stage output settled, at -38.4, -68.5 and -27.3 ps. At ss 26 of the 32 coarse changes of the
+coarse and fine runs arrived inside an open window, and none did at tt and ff. The bench also judges each coarse change against the unchanged cycles beside it at the leaf:
 a down change's low phase is the neighbouring low phase less that change's coarse step, an up change's the
 neighbouring low phase plus its step, and every other phase stays with its neighbours, each within 3 ps. On the same
-recorded runs every down change at ss is cut by 4.5 to 13.7 ps. The narrowest pulse is judged at clk_out as well as
+run every down change at ss is cut by 4.5 to 13.7 ps. The narrowest pulse is judged at clk_out as well as
 at the leaf, and any excursion of more than 10 % of the supply inside a phase fails its row. A redesign with a shadow
 latch per pair, loaded while its window is shut and passed on through full transmission gates once the stage output
 has settled, is not finished, and its attempts are in the failure notes (section 12), so these rows stand in
@@ -537,7 +540,9 @@ The table gives the ngspice CPU time of each bench at each corner in the sign-of
 runs start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. Each run's CPU
 time is read from that process's own resource usage. The machine ran the unchanged div bench in 209 s at tt, against
 220 s in the sign-off run of 779519a and 364 s in that of f6afd23, so figures of different runs compare only through
-that ratio.
+that ratio. The sign-off run of 8766d8f, on the same circuits, ran the div bench in 178 s at tt, about 0.85 times the
+CPU of the run of a5ffacb, and the line bench in 1047, 1033 and 1105 s and the model bench in 504, 506 and 519 s,
+which on the scale of that run is about 1230, 1220 and 1300 s and 590 to 610 s.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|

@@ -615,6 +615,9 @@ The line bench's new measures were applied to the recorded line runs of the sign
 are the ones in the product. Each of them fails there as the review found: select_edges -38.4, -68.5 and -27.3 ps at
 tt, ss and ff (every coarse 3 to 2 change written before its stage output settled), change_phases 3.59, 13.71 and
 2.42 ps (every down change at ss cut by 4.5 to 13.7 ps), and fine_linearity 1.122 and 1.217 at tt and ff. The
-excursion measure reads 0.10 to 0.19 % there and fails on the test's runt to 40 % of the supply. The tests of the new
-measures were run against 19 slips in the measuring code (a sign, a factor of 2, a swapped rail, window or edge), and
+line bench of the sign-off run of 8766d8f printed the same figures. The excursion measure reads 0.10 to 0.19 % there
+and fails on the test's runt to 40 % of the supply. A scratch copy of 8766d8f with the output buffer's pull-up cut
+from 4 fins to 1 (line bench at ff_0p735V_m40C, `signoff sim`) did not make the excursion or the root's pulse fail:
+the root still reached its rail in every phase (0.26 %, narrowest pulse 43.4 %). A planted run in which they must
+fail is still to be found, and stands in the pending list. The tests of the new measures were run against 19 slips in the measuring code (a sign, a factor of 2, a swapped rail, window or edge), and
 each slip failed a test.
