@@ -534,19 +534,24 @@ def lock_state(signals):
 
 
 def off_code(settled, balance, half_period):
-    """(fine, side, fraction) of the whole-transistor run's start, one fine code off the settled code.
+    """(fine, side, fraction) of the whole-transistor run's start, one fine code beyond the settled pair.
 
-    The side is the one away from the balance, so that every detection
-    before the correction lies a fine step or more from it. The fraction
-    lets one saturated update pass and the second carry the code back."""
+    The settled code and its neighbour on the balance's side form the pair
+    that the lock dithers between. The start lies one fine code beyond that
+    pair, on the side of the settled code or, at the end of the fine range,
+    on the neighbour's, so that every detection before the correction lies
+    about a fine step or more from the balance. The fraction lets one
+    saturated update pass and the second carry the code back."""
     band, coarse, fine = settled["codes"]
     mean = settled["by_code"].get((band, coarse, fine), (balance, 0))[0]
     side = 1 if mean >= balance else -1
-    if not 0 <= fine + side <= 15:
+    start = fine + side
+    if not 0 <= start <= 15:
         side = -side
+        start = fine + 2 * side
     gain = max(half_period, 1)
     fraction = 24 * gain if side > 0 else loop.FRACTION_UNITS - 24 * gain
-    return fine + side, side, fraction
+    return start, side, fraction
 
 
 def ten_cycles(work, logic, line, front, settled, half_period, verdict):
@@ -557,8 +562,9 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     deposits.update(settled["lock_state"])
     start = loop.Start(band=band, coarse=coarse, fine=start_fine, half_period=half_period, hold=True,
                        fraction=fraction, deposits=deposits)
-    note(f"loop_ten: starts at band {band}, coarse {coarse}, fine {start_fine}, one fine code "
-         f"{'above' if side > 0 else 'below'} the settled code {code_text(settled['codes'])}, away from the balance")
+    note(f"loop_ten: starts at band {band}, coarse {coarse}, fine {start_fine}, "
+         f"{'above' if side > 0 else 'below'} the settled code {code_text(settled['codes'])} and its dither partner, "
+         f"away from the balance")
     note(f"loop_ten: deposits after rst_n release: filter.fraction {fraction}"
          + "".join(f", {path} {value}" for path, value in start.deposits.items()))
     run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0, vdd())

@@ -228,13 +228,13 @@ def _clock(stop_ps, en="vdd"):
             f"Xline_gate ref_buf {en} line_in vdd 0 ce_line_gate"]
 
 
-def _path(code_nets, retime, rst_n="vdd"):
+def _path(code_nets, retime, rst_n="vdd", en="vdd"):
     """Line, tap mux, fine line, output buffer and tree; codes on code_nets."""
     n = code_nets
     taps = " ".join(TAPS[1:])
     lines = [
         f"Xline line_in line_in {taps} {n['b0']} {n['b1']} vdd 0 ce_coarse_line",
-        f"Xmux line_in {taps} {n['s0']} {n['s1']} {n['s2']} {n['s3']} tap vdd 0 ce_tap_mux",
+        f"Xmux line_in {taps} {n['s0']} {n['s1']} {n['s2']} {n['s3']} {en} tap vdd 0 ce_tap_mux",
         f"Xfine tap line_out {n['f0']} {n['f1']} {n['f2']} {n['f3']} {n['b0']} {n['b1']} vdd 0 ce_fine_line",
         "Xout line_out clk_out vdd 0 ce_out_buf",
         "Xtree clk_out leaf leaf_judged vdd 0 ce_tree_replica",
@@ -291,7 +291,7 @@ def step_deck(band, data_file):
     taps = " ".join(TAPS[1:])
     lines += ["", "* ---- line and mux ----",
               f"Xline line_in line_in {taps} {nets['b0']} {nets['b1']} vdd 0 ce_coarse_line",
-              f"Xmux line_in {taps} {nets['s0']} {nets['s1']} {nets['s2']} {nets['s3']} tap vdd 0 ce_tap_mux",
+              f"Xmux line_in {taps} {nets['s0']} {nets['s1']} {nets['s2']} {nets['s3']} 0 tap vdd 0 ce_tap_mux",
               "* fine line and retime clock inputs",
               *_inverter("tapload", "tap", "tap_x", 42)]
     return _finish(lines, stop, data_file, ["line_in"] + TAPS[1:])
@@ -367,8 +367,8 @@ def wrong_states(vdd):
     for level, count in enumerate(PAIR_COUNTS):
         wrong = 1 - (gray_code >> level & 1)
         for pair in range(count):
-            select, complement = pair_selects(level, pair)
-            terms += [f"v({select})={wrong * vdd:g}", f"v({complement})={(1 - wrong) * vdd:g}"]
+            for select, complement in (pair_selects(level, pair), loop.shadow_nodes(level, pair)):
+                terms += [f"v({select})={wrong * vdd:g}", f"v({complement})={(1 - wrong) * vdd:g}"]
     for bit in CODE_BITS:
         terms += [f"v(xretime.x_{bit})={vdd:g}", f"v(xretime.xb_{bit})=0", f"v(xretime.y_{bit})=0",
                   f"v(q_{bit})={vdd:g}"]
@@ -390,7 +390,7 @@ def powerup_deck(data_file, vdd):
         lines += _driven_bit(bit, changes, f"d_{bit}")
     lines += _driven_bit("load", [(0.0, 0), (plan.toggle, 1)], "load")
     lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True,
-                                                 rst_n="rst_n")]
+                                                 rst_n="rst_n", en="en")]
     lines += ["", "* ---- power-up state ----", wrong_states(vdd)]
     probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf", "en", "rst_n", "load", "xretime.gclk"]
     probes += [f"q_{bit}" for bit in CODE_BITS] + latch_probes()

@@ -871,11 +871,11 @@ class DetectorFit:
     source: str
 
 
-# Four reference periods a code by default, because code 15 of band 0 leaves
-# the line about 800 ps after its window opens at the slow corner. Once a
-# band's probe has measured its step, each code gets the whole periods that it
-# needs (fit_periods).
-FIT_PERIODS   = 4
+# Five reference periods a code by default, because code 15 of band 1, which
+# the band probe measures at the slow corner too, leaves the tree about 810 ps
+# after its window opens there. Once a band's probe has measured its step, each
+# code gets the whole periods that it needs (fit_periods).
+FIT_PERIODS   = 5
 FIT_START_PS  = 1000.0
 FIT_EN_PS     = FIT_START_PS - 2 * PERIOD_PS
 FIT_MARGIN_PS = 50.0
@@ -940,7 +940,7 @@ def line_fit_deck(band, codes=tuple(range(16)), data_name="loop_fit_line.dat", p
         "Xen_drive en_src  en vdd 0 bench_drive",
         "Xline_gate line_in en line_gated vdd 0 ce_line_gate",
         f"Xcoarse   line_gated line_gated {taps} b0 b1 vdd 0 ce_coarse_line",
-        f"Xmux      line_gated {taps} s0 s1 s2 s3 tap vdd 0 ce_tap_mux",
+        f"Xmux      line_gated {taps} s0 s1 s2 s3 en tap vdd 0 ce_tap_mux",
         "Xret_load tap vdd 0 bench_retime_load",
         "Xfine     tap     line_out f0 f1 f2 f3 b0 b1 vdd 0 ce_fine_line",
         "Xout      line_out clk_out vdd 0 ce_out_buf",
@@ -1682,6 +1682,13 @@ def latch_nodes(level, pair, prefix="xmux"):
     return (f"{prefix}.s{level}_{pair}", f"{prefix}.s{level}b_{pair}")
 
 
+def shadow_nodes(level, pair, prefix="xmux"):
+    """Shadow latch node and its complement of a tap-mux pair."""
+    if not (0 <= level < len(MUX_PAIRS) and 0 <= pair < MUX_PAIRS[level]):
+        raise LoopError(f"the tap mux has no pair {pair} at level {level}")
+    return (f"{prefix}.xl{level}_{pair}.x", f"{prefix}.xl{level}_{pair}.xb")
+
+
 def latch_states(coarse, vdd, prefix="xdll.xmux"):
     """.ic line that starts every tap-mux select latch at the select that a walk to coarse leaves in it.
 
@@ -1695,8 +1702,8 @@ def latch_states(coarse, vdd, prefix="xdll.xmux"):
     for level, pairs in enumerate(MUX_PAIRS):
         bit = (code >> level) & 1
         for pair in range(pairs):
-            select, complement = latch_nodes(level, pair, prefix)
-            terms += [f"v({select})={bit * vdd:g}", f"v({complement})={(1 - bit) * vdd:g}"]
+            for select, complement in (latch_nodes(level, pair, prefix), shadow_nodes(level, pair, prefix)):
+                terms += [f"v({select})={bit * vdd:g}", f"v({complement})={(1 - bit) * vdd:g}"]
     return ".ic " + " ".join(terms)
 
 

@@ -161,7 +161,7 @@ def tap_deck(band, data_file):
               *driver("b1", f"dc {level(band >> 1 & 1)}", "b1", 1, 2),
               *driver("sel", "dc 0", "sel", 1, 2),
               "", f"Xline line_in line_in {taps} b0 b1 vdd 0 ce_coarse_line",
-              f"Xmux line_in {taps} sel sel sel sel tap vdd 0 ce_tap_mux",
+              f"Xmux line_in {taps} sel sel sel sel 0 tap vdd 0 ce_tap_mux",
               "* fine line and retime clock on the mux output",
               *inverter("tapload", "tap", "tap_x", 14)]
     return finish(lines, stop, data_file, ["line_in"] + [f"t{k}" for k in range(1, TAPS)]), stop
@@ -233,7 +233,7 @@ def fine_deck(band, data_file):
         times = [time for time, old, new in zip(changes, values, values[1:]) if old != new]
         lines += driver(f"f{bit}", toggles_pwl(values[0], times), f"f{bit}", 1, 4)
     idle = " ".join(["lo"] * (TAPS - 1))
-    lines += ["", f"Xmux line_in {idle} lo lo lo lo tap vdd 0 ce_tap_mux",
+    lines += ["", f"Xmux line_in {idle} lo lo lo lo lo tap vdd 0 ce_tap_mux",
               "Xfine tap line_out f0 f1 f2 f3 b0 b1 vdd 0 ce_fine_line",
               "Xout line_out clk_out vdd 0 ce_out_buf",
               "* tree root and its first fan-out",

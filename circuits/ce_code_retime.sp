@@ -18,28 +18,19 @@ Crst       rst    vss    {cwire}
 * -----------------------------------------------------------------------------
 * Delayed clock
 * -----------------------------------------------------------------------------
-* gclk rises five stages after the falling edge of clk. The codes then wait
-* in the tap mux's select latches, each of which opens only while both
-* inputs of its own pair carry low taps, so this edge only has to miss the
-* end of those windows. Arriving just after a window closes is the aim: the
-* code then waits for the next window and reaches the pair at its start.
-* The edge moves with the corner against a fixed window, so the line bench
-* checks every latched select edge against its pair's window.
-Nck_in     cka    clk    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
-Nck_ip     cka    clk    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
-Nck_an     ckc    cka    vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage, places the edge after the windows close
-Nck_ap     ckc    cka    vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage, places the edge after the windows close
-Nck_cl     vss    ckc    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ gate load, trims that delay
-Nck_bn     ck0    ckc    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the gate and the delay stage
-Nck_bp     ck0    ckc    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ drives the gate and the delay stage
+* gclk rises three stages after the falling edge of clk. Each code then
+* waits in its pair's shadow latch in the tap mux, which is open whenever
+* the pair's select latch is shut, so this edge only has to keep clear of
+* the short write near the start of each window. The line bench prints
+* where every code arrives against its pair's window.
+Nck_in     ck0    clk    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
+Nck_ip     ck0    clk    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ the only load on the tap output
 Nck_dn     ck1    ck0    vss    vss  nmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage
 Nck_dp     ck1    ck0    vdd    vdd  pmos_rvt l=20n nfin=1 asej={1*ajfin} adej={1*ajfin} psej={1*pjfin} pdej={1*pjfin}       $ delay stage
 Nck_n      ck     ck1    vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ three flops, the enable latch and the gate
 Nck_p      ck     ck1    vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ three flops, the enable latch and the gate
 Nckb_n     ckb    ck     vss    vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ same load as ck
 Nckb_p     ckb    ck     vdd    vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ same load as ck
-Ccka       cka    vss    {cwire}
-Cckc       ckc    vss    {cwire}
 Cck0       ck0    vss    {cwire}
 Cck1       ck1    vss    {cwire}
 Cck        ck     vss    {cwire}

@@ -19,8 +19,8 @@ Xbuf_fb    fb_rx   dummy    vdd vss ce_clkbuf
 * input.
 Xdummy_gate  dummy      en        dummy_line  vdd vss ce_line_gate
 Xdummy_cell  dummy_line dummy_t1  qb0 qb1 vdd vss ce_coarse_cell
-Ndummy_tn    dummy_tap  dummy_line  vss  vss  nmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ as the tap-mux data gate of tap 0
-Ndummy_tp    dummy_tap  dummy_line  vdd  vdd  pmos_rvt l=20n nfin=2 asej={2*ajfin} adej={2*ajfin} psej={2*pjfin} pdej={2*pjfin}       $ as the tap-mux data gate of tap 0
+Ndummy_tn    dummy_tap  dummy_line  vss  vss  nmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ as the tap-mux input inverter of tap 0
+Ndummy_tp    dummy_tap  dummy_line  vdd  vdd  pmos_rvt l=20n nfin=3 asej={3*ajfin} adej={3*ajfin} psej={3*pjfin} pdej={3*pjfin}       $ as the tap-mux input inverter of tap 0
 Ndummy_cn    vss        dummy  vss  vss  nmos_rvt l=20n nfin=17 asej={17*ajfin} adej={17*ajfin} psej={17*pjfin} pdej={17*pjfin}  $ divider clock gates, n side
 Ndummy_cp    vdd        dummy  vdd  vdd  pmos_rvt l=20n nfin=13 asej={13*ajfin} adej={13*ajfin} psej={13*pjfin} pdej={13*pjfin}  $ divider clock gates, p side
 
@@ -32,7 +32,7 @@ Ndummy_cp    vdd        dummy  vdd  vdd  pmos_rvt l=20n nfin=13 asej={13*ajfin} 
 Xline_gate ref_buf en      line_in  vdd vss ce_line_gate
 Xcoarse    line_in line_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 qb0 qb1 vdd vss ce_coarse_line
 Xmux       line_in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+          qs0 qs1 qs2 qs3 tap vdd vss ce_tap_mux
++          qs0 qs1 qs2 qs3 en tap vdd vss ce_tap_mux
 Xfine      tap     line_out qf0 qf1 qf2 qf3 qb0 qb1 vdd vss ce_fine_line
 Xout       line_out clk_out vdd vss ce_out_buf
 

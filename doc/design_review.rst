@@ -568,8 +568,7 @@ benches' shared band rule.
 ==================================
 
 The review of the third loop read the line bench's ss run and reran its decks. Its findings on the tap mux and the
-fine line are below. The line bench now judges what they describe, and the circuits that meet them are not built
-yet, so each row's figure stands in the pending list.
+fine line are below. The line bench judges what they describe, on the circuits of 5c797c8.
 
 .. list-table::
    :header-rows: 1
@@ -585,10 +584,11 @@ yet, so each row's figure stands in the pending list.
        window, because the code reaches its select through 1- and 2-fin retime stages that the wire slows more than
        the mux.
      - Serious
-     - A shadow latch per pair, loaded while the window is shut, and a select written once the stage output has
-       settled, so the write timing comes from the pair. Built and run in scratch decks only; not yet met at ss
-       (failure notes, section 12).
-     - line bench (select_edges); line bench at ss with doubled wires *later* (line_wire2x_ss)
+     - A shadow latch per pair, shut while the window stands, and a select latch written through full transmission
+       gates once the window stands and the stage output has settled, so the write timing comes from the pair. Met
+       at tt and ff; at ss a code that arrives near the window's start reaches the write enable late, and the row
+       stays in the pending list with its figure (failure notes, section 12.1).
+     - line bench (select_edges); line bench at ss with doubled wires, recorded run (datasheet, section 3.3)
    * - R63
      - The narrowest pulse at ss (35.97 %) came from a select written into an open window while the stage output was
        still rising, through n-type access devices only, and the select check measured against the pair's inputs
@@ -607,9 +607,9 @@ yet, so each row's figure stands in the pending list.
    * - R74
      - The fine line's delay is convex in its load (largest step 2.37 ps at ff, smallest 1.11 ps).
      - Serious
-     - Cause found: each unit's band capacitor sits behind two switches and is hidden at fast edges. A first
-       redesign with the band switches on the nodes read 1.008 to 1.013 but cost about 185 uW and was not kept.
-     - line bench (fine_linearity, fine_step_all) *later*
+     - Each unit's band capacitors hang on the line node behind one switch, on only while the unit's bit and the
+       band bit are set, so no capacitor sits behind the unit's gate (failure notes, section 12.2).
+     - line bench (fine_linearity, fine_step_all)
    * - R78
      - A pulse rule of half a period less one step fails every correct up change, whose low phase is stretched.
      - Serious
@@ -621,5 +621,6 @@ yet, so each row's figure stands in the pending list.
      - A 10 % linearity target cannot hold 2.0 ps, and doubled wires would break the fine-step row at ss.
      - Serious
      - The project's row fine_step_all judges the largest fine step at every corner and fine_linearity holds the
-       largest step within 1.03 times the mean. The kept bands are to be placed lower with the linear fine line.
-     - line bench (fine_step_all, fine_linearity) *later*
+       largest step within 1.03 times the mean. The band capacitors of the coarse cell were re-placed so that the
+       kept band lies 8.4 to 9.3 % over the band rule's boundary at every corner (line bench of 5c797c8).
+     - line bench (fine_step_all, fine_linearity); line bench at ss with doubled wires, recorded run

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from chosenedge import line, spice, waves
+from chosenedge import line, loop, spice, waves
 from chosenedge.line import Code, LineError
 from loopmodel import bands
 
@@ -750,19 +750,19 @@ def test_path_pair_and_inputs_carry_the_old_and_new_taps():
         line.path_pair(5, 4)
 
 
-def test_pair_inputs_match_the_latch_enables_of_the_netlist():
-    gates = {}
+def test_pair_inputs_match_the_select_latches_of_the_netlist():
+    inputs = {}
     for row in spice.circuit("ce_tap_mux").read_text().splitlines():
         words = row.split()
-        if words and words[0].startswith("Nl") and words[0][-2:] in ("pa", "pb"):
-            gates[words[0][2:-2], words[0][-1]] = words[2]
+        if words and words[0].startswith("Xl"):
+            inputs[words[0][2:]] = words[1:3]
     for level, count in enumerate(line.PAIR_COUNTS):
         for pair in range(count):
             first, second = line.pair_inputs(level, pair)
             wanted = [net.removeprefix("xmux.") for net in (first, second)]
             wanted = ["t0" if net == "line_in" else net for net in wanted]
-            assert [gates[f"{level}_{pair}", "a"], gates[f"{level}_{pair}", "b"]] == wanted
-    assert len(gates) == 2 * sum(line.PAIR_COUNTS)
+            assert inputs[f"{level}_{pair}"] == wanted
+    assert len(inputs) == sum(line.PAIR_COUNTS)
 
 
 def test_latch_probes_name_every_select_and_stage_output():
@@ -1022,7 +1022,7 @@ def test_step_deck_feeds_the_line_through_receiver_and_buffer(tmp_path, monkeypa
 
 def mux_ports(deck):
     """Ports of the tap mux instance by name, in the order of ce_tap_mux's port list."""
-    names = [f"t{k}" for k in range(16)] + [f"s{k}" for k in range(4)] + ["out", "vdd", "vss"]
+    names = [f"t{k}" for k in range(16)] + [f"s{k}" for k in range(4)] + ["en", "out", "vdd", "vss"]
     words = next(row.split() for row in deck.splitlines() if row.startswith("Xmux "))
     assert words[-1] == "ce_tap_mux" and len(words) == len(names) + 2
     return dict(zip(names, words[1:-1]))
@@ -1037,6 +1037,8 @@ def test_every_deck_wires_the_tap_mux_alike(tmp_path, monkeypatch):
         assert (ports["t0"], ports["t15"], ports["out"], ports["vdd"], ports["vss"]) == ("line_in", "t15", "tap",
                                                                                         "vdd", "0")
     assert (retime["s0"], retime["s3"], step["s0"]) == ("q_s0", "q_s3", "c_s0")
+    # static codes pass both latches, running codes wait for the windows
+    assert (step["en"], retime["en"], powerup["en"]) == ("0", "vdd", "en")
 
 
 def test_step_deck_needs_the_corner_header(monkeypatch):
@@ -1215,9 +1217,9 @@ def test_wrong_states_start_every_latch_away_from_reset():
     gray_code = line.gray(line.RESET_CODE.coarse)
     for level, count in enumerate(line.PAIR_COUNTS):
         for pair in range(count):
-            select, complement = line.pair_selects(level, pair)
-            assert values[select] == pytest.approx(0.7 * (1 - (gray_code >> level & 1)))
-            assert values[complement] == pytest.approx(0.7 * (gray_code >> level & 1))
+            for select, complement in (line.pair_selects(level, pair), loop.shadow_nodes(level, pair)):
+                assert values[select] == pytest.approx(0.7 * (1 - (gray_code >> level & 1)))
+                assert values[complement] == pytest.approx(0.7 * (gray_code >> level & 1))
     assert all(values[f"xretime.x_{bit}"] == pytest.approx(0.7) for bit in line.CODE_BITS)
     assert values["xretime.q2"] != values["xretime.q3"]
 

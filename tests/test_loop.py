@@ -934,17 +934,19 @@ def latch_values(line):
 def test_latch_states_follow_the_gray_code():
     # coarse 4 is Gray 0110: s0 0, s1 1, s2 1, s3 0
     values = latch_values(loop.latch_states(4, 0.7))
-    assert len(values) == 30
+    assert len(values) == 60
     for level, bit in enumerate((0, 1, 1, 0)):
         for pair in range(8 >> level):
             assert values[f"xdll.xmux.s{level}_{pair}"] == pytest.approx(0.7 * bit)
             assert values[f"xdll.xmux.s{level}b_{pair}"] == pytest.approx(0.7 * (1 - bit))
+            assert values[f"xdll.xmux.xl{level}_{pair}.x"] == pytest.approx(0.7 * bit)
+            assert values[f"xdll.xmux.xl{level}_{pair}.xb"] == pytest.approx(0.7 * (1 - bit))
 
 
 def test_latch_states_differ_between_neighbour_codes_in_one_level():
     low, high = latch_values(loop.latch_states(7, 0.665)), latch_values(loop.latch_states(8, 0.665))
     changed = {node for node in low if low[node] != high[node]}
-    assert changed == {"xdll.xmux.s3_0", "xdll.xmux.s3b_0"}
+    assert changed == {"xdll.xmux.s3_0", "xdll.xmux.s3b_0", "xdll.xmux.xl3_0.x", "xdll.xmux.xl3_0.xb"}
 
 
 def test_latch_states_name_nodes_of_the_mux():
@@ -1047,8 +1049,10 @@ def settled_at(fine, mean):
 def test_off_code_sides_and_fractions(bench):
     assert bench.off_code(settled_at(7, 2.0), 1.0, 62) == (8, 1, 24 * 62)
     assert bench.off_code(settled_at(7, 0.0), 1.0, 62) == (6, -1, 12288 - 24 * 62)
-    assert bench.off_code(settled_at(15, 2.0), 1.0, 62) == (14, -1, 12288 - 24 * 62)
-    assert bench.off_code(settled_at(0, 0.0), 1.0, 62) == (1, 1, 24 * 62)
+    assert bench.off_code(settled_at(15, 2.0), 1.0, 62) == (13, -1, 12288 - 24 * 62)
+    assert bench.off_code(settled_at(0, 0.0), 1.0, 62) == (2, 1, 24 * 62)
+    assert bench.off_code(settled_at(15, 0.0), 1.0, 62) == (14, -1, 12288 - 24 * 62)
+    assert bench.off_code(settled_at(0, 2.0), 1.0, 62) == (1, 1, 24 * 62)
 
 
 @pytest.mark.parametrize("gain", [1, 40, 62, 78, 127])

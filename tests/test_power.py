@@ -89,7 +89,9 @@ def test_start_states_hold_the_lock_codes(power):
         assert f"v(xdll.xretime.xb_{bit})={(1 - value) * VDD:g}" in flops
     assert "v(xdll.xmux.s0_7)=0 v(xdll.xmux.s0b_7)=0.7" in latches
     assert "v(xdll.xmux.s3_0)=0.7 v(xdll.xmux.s3b_0)=0" in latches
-    assert latches.count("v(") == 2 * 15
+    # shadow latches as well
+    assert "v(xdll.xmux.xl3_0.x)=0.7 v(xdll.xmux.xl3_0.xb)=0" in latches
+    assert latches.count("v(") == 4 * 15
 
 
 def test_deck_starts_at_the_lock_codes_without_a_load(power, kit):

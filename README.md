@@ -204,27 +204,27 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 336.6 | 354.8 | 364.8 | line, schematic, band of the band rule (1, 0, 3) |
-| Fine range over the largest coarse step | >= 1.2 | 1.288 | 1.241 | 1.252 | line, schematic |
-| Largest fine step | <= 2.0 ps at ss | **2.06** (not judged) | 1.92 | **2.37** (not judged) | line, schematic |
-| Narrowest pulse during a code change | >= 35 % | 40.93 | 35.97 | 41.40 | line, schematic, every adjacent code, the carries, the band change and the power-up run |
-| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | **-38.4** | **-68.5** | **-27.3** | line, schematic, sign-off run of 8766d8f |
-| Largest fine step at every corner (own row) | <= 2.0 ps | **2.06** | 1.92 | **2.37** | line, schematic |
-| Largest over mean fine step (own row) | <= 1.03 | **1.122** | 1.028 | **1.217** | line, schematic, sign-off run of 8766d8f |
-| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | **3.59** | **13.71** | 2.42 | line, schematic, sign-off run of 8766d8f |
-| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.14 | 0.10 | 0.19 | line, schematic, sign-off run of 8766d8f |
+| Line range | >= 280 ps | 345.0 | 343.9 | 345.2 | line, schematic, band of the band rule (1, 0, 3), line bench of 5c797c8 |
+| Fine range over the largest coarse step | >= 1.2 | 1.303 | 1.206 | 1.261 | line, schematic, line bench of 5c797c8 |
+| Largest fine step | <= 2.0 ps at ss | 1.95 (not judged) | 1.76 | 1.90 (not judged) | line, schematic, line bench of 5c797c8 |
+| Narrowest pulse during a code change | >= 35 % | 41.59 | 41.02 | 42.01 | line, schematic, every adjacent code, the carries, the band change and the power-up run, line bench of 5c797c8 |
+| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | 10.8 | **-17.1** | 6.7 | line, schematic, line bench of 5c797c8 |
+| Largest fine step at every corner (own row) | <= 2.0 ps | 1.95 | 1.76 | 1.90 | line, schematic, line bench of 5c797c8 |
+| Largest over mean fine step (own row) | <= 1.03 | 1.022 | 1.009 | 1.028 | line, schematic, line bench of 5c797c8 |
+| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | 1.66 | 2.71 | 1.38 | line, schematic, line bench of 5c797c8 |
+| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.07 | 0.05 | 0.10 | line, schematic, line bench of 5c797c8 |
 | Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
 | Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
 | One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
-| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2) |
-| Static phase error at the judged leaf | <= 3.0 ps | 0.78 | 0.93 | 0.16 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.41 | 1.89 | 1.29 | loop, settling run |
-| Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic |
-| Power, replica tree excluded | <= 1000 uW at tt | 712.4 | | | power, schematic, lock codes of band 1 |
-| Cold lock | <= 2.0 us | 0.822 | 0.561 | 1.281 | model, worst of 64 starts, parameters from the corner's block runs (section 3.5) |
-| Relock after a 1 us reference loss | <= 0.2 us | 0.180 | 0.183 | 0.183 | model, worst of 8 (section 3.5) |
-| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (5) | model, 64 initial phases (section 3.5) |
-| Tracking bandwidth | <= 5 MHz | 1.66 | 1.43 | 2.42 | model, simulated jitter transfer (section 3.5) |
+| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2), sign-off run of 1f2720a |
+| Static phase error at the judged leaf | <= 3.0 ps | 1.11 | 0.27 | 0.16 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.99 | 1.85 | 1.68 | loop, settling run, sign-off run of 1f2720a |
+| Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic, sign-off run of 1f2720a |
+| Power, replica tree excluded | <= 1000 uW at tt | 918.0 | | | power, schematic, lock codes of band 1, power bench of 5c797c8 |
+| Cold lock | <= 2.0 us | 0.802 | 0.561 | 1.292 | model, worst of 64 starts, parameters from the corner's block runs, sign-off run of 1f2720a |
+| Relock after a 1 us reference loss | <= 0.2 us | 0.180 | 0.185 | 0.183 | model, worst of 8, sign-off run of 1f2720a |
+| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (5) | model, 64 initial phases, sign-off run of 1f2720a |
+| Tracking bandwidth | <= 5 MHz | 1.68 | 1.37 | 2.46 | model, simulated jitter transfer, sign-off run of 1f2720a |
 | Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 20 cases |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 | Added random jitter (stretch) | <= 0.8 ps at ss | | not built | | model |
@@ -235,9 +235,12 @@ The count beside each first-period figure is the number of starts whose first al
 and 1, each of which must lock at coarse 0 and did (section 2.1). The model bench kept one band from all 64 starts at
 each corner (section 3.5). The specification judges the largest fine step at ss only, where it was taken to be largest.
 The project's own row fine_step_all judges it at every corner. The select-edge, linearity, phase and excursion rows
-use the line bench's measures of section 3.3. Their figures come from the sign-off run of 8766d8f (`.ci/run` on a
-clean clone with an empty HOME, SIGNOFF OPEN in 41.8 minutes on 8 cores), whose circuits are those of a5ffacb and
-whose other line figures repeat that run's.
+use the line bench's measures of section 3.3. The line and power figures come from `signoff sim` runs of the line
+bench at each corner and of the power bench at tt on 5c797c8, whose circuits are those of this release. The loop,
+detector, divider, model and logic rows come from the sign-off run of 1f2720a (`.ci/run` on a clean clone with an
+empty HOME, SIGNOFF OPEN in 59.5 minutes of wall time on 8 cores), the first whole run on these circuits; its line
+and power figures are those of the `signoff sim` runs to the digit. Sections 3.4 to 3.8 still name the earlier runs
+that their figures come from.
 
 ### 3.2 Closed loop
 
@@ -252,14 +255,14 @@ returns to code 0 one step a load and walks up, the fine search follows, and the
 four pairs after lock is declared. Its static error is the mean at the judged leaf over the 32 pairs of the lock
 qualification.
 
-The whole-transistor run then starts the whole top, `ce_dll` with the tree, one fine code off the settled code, on
-the side away from the balance, with the lock detector's settled state deposited and the filter's fraction set so
-that one saturated update passes and the second carries the code back. It judges the divider's count, every filter
-update against the settled balance (judged where both detections lie beyond 1 ps of it, and then of the correcting
-sign, at least two of them), that locked stays high and lol low, and the leaf error at each code it holds. The
-difference between the two runs' leaf errors at the same code is the stand-in bias, held to 0.5 ps, and
-`phase_error_ps` is the settling run's static error corrected by it. In both runs en's count and its synchroniser
-are deposited, so en rises at the divider's first whole count.
+The whole-transistor run then starts the whole top, `ce_dll` with the tree, one fine code beyond the settled code and
+its dither partner, on the side away from the balance, with the lock detector's settled state deposited and the
+filter's fraction set so that one saturated update passes and the second carries the code back. It judges the
+divider's count, every filter update against the settled balance (judged where both detections lie beyond 1 ps of it,
+and then of the correcting sign, at least two of them), that locked stays high and lol low, and the leaf error at
+each code it holds. The difference between the two runs' leaf errors at the same code is the stand-in bias, held to
+0.5 ps, and `phase_error_ps` is the settling run's static error corrected by it. In both runs en's count and its
+synchroniser are deposited, so en rises at the divider's first whole count.
 
 The bench checks that the stand-in line's delay and the stand-in divider's win edge in the run match their transistor
 fits within 0.5 ps, that a known Verilog delay comes back through the bridges within 0.5 ps, that the logic saw every
@@ -268,51 +271,52 @@ whole-transistor run powers up at its start codes, so it starts every tap-mux se
 to those codes leaves (section 3.3), and every code latch at those codes, because with the line gate the code flops
 get no clock before en rises. rst_n of the analog top is held inactive there, and the load synchroniser settles by
 itself. The next table gives the figures of each run (schematic, nominal devices, with the line, divider and code
-flops as stand-ins in the settling run and nothing behavioural but the logic in the whole-transistor run).
+flops as stand-ins in the settling run and nothing behavioural but the logic in the whole-transistor run; loop
+bench of the sign-off run of 1f2720a, its CPU with every bench of that run sharing 8 cores).
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
 | Ambiguous point, feedback delay at the pins | 129.75 +- 1.00 ps | 132.00 +- 1.00 ps | 128.24 +- 0.99 ps | ambiguous-point fit |
-| Band kept by the band rule, half period | 1, 73 fine positions (20.63 ps step) | 0, 69 (21.78 ps) | 3, 67 (22.49 ps) | probes and line fit |
-| Band and start codes | 1, coarse 5, fine 13 | 0, coarse 1, fine 2 | 3, coarse 8, fine 10 | settling |
-| Start probe against the fit | -0.53 ps | -0.84 ps | -0.25 ps | start probe |
-| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.73 against 1.00 ps | 0.24 against 1.00 ps | 0.91 against 0.99 ps | settling |
-| Filter counts per unit of E against CTRL.HALF_PERIOD | 73, 73 | 69, 69 | 67, 67 | settling |
-| Lock declared after en | 78 pairs | 58 pairs | 61 pairs | settling |
-| Final codes, first period | coarse 12, fine 1, yes | coarse 6, fine 8, yes | coarse 3, fine 1, yes | settling |
-| Stand-in line in the run against the transistor fit | 397.90 against 397.74 ps | 357.14 against 356.69 ps | 176.16 against 176.04 ps | settling |
-| Stand-in divider's win edge against the transistor fit | 59.25 against 59.09 ps | 83.32 against 82.87 ps | 42.65 against 42.55 ps | settling |
-| Arbiter decisions the logic missed | 0 of 164 | 0 of 124 | 0 of 130 | settling |
-| Mean at the judged leaf over the lock qualification | +0.72 ps | +0.90 ps | +0.21 ps | settling |
-| Code dither, deterministic | 1.41 ps | 1.89 ps | 1.29 ps | settling |
-| Start codes, one fine code off the settled code | coarse 12, fine 2 | coarse 6, fine 9 | coarse 3, fine 0 | whole-transistor |
+| Band kept by the band rule, half period | 1, 71 fine positions (21.11 ps step) | 0, 71 (21.18 ps) | 3, 71 (21.20 ps) | probes and line fit |
+| Band and start codes | 1, coarse 5, fine 9 | 0, coarse 1, fine 0 | 3, coarse 8, fine 12 | settling |
+| Start probe against the fit | -0.56 ps | -0.82 ps | -0.18 ps | start probe |
+| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.10 against 1.00 ps | 0.45 against 1.00 ps | 0.16 against 0.99 ps | settling |
+| Filter counts per unit of E against CTRL.HALF_PERIOD | 71, 71 | 71, 71 | 71, 71 | settling |
+| Lock declared after en | 75 pairs | 57 pairs | 62 pairs | settling |
+| Final codes, first period | coarse 11, fine 7, yes | coarse 6, fine 7, yes | coarse 3, fine 0, yes | settling |
+| Stand-in line in the run against the transistor fit | 396.41 against 396.26 ps | 355.30 against 355.32 ps | 175.37 against 175.25 ps | settling |
+| Stand-in divider's win edge against the transistor fit | 59.24 against 59.08 ps | 83.05 against 82.85 ps | 42.63 against 42.54 ps | settling |
+| Arbiter decisions the logic missed | 0 of 158 | 0 of 122 | 0 of 132 | settling |
+| Mean at the judged leaf over the lock qualification | +1.07 ps | +0.02 ps | +0.22 ps | settling |
+| Code dither, deterministic | 1.99 ps | 1.85 ps | 1.68 ps | settling |
+| Start codes, one fine code beyond the settled pair | coarse 11, fine 8 | coarse 6, fine 6 | coarse 3, fine 2 | whole-transistor |
 | Divider count of 8, locked high and lol low throughout | pass | pass | pass | whole-transistor |
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
-| Filter updates, judged beyond 1 ps of the settled balance, their signs | 4, 2 judged, - -, both correcting | 4, 2 judged, - -, both correcting | 4, 2 judged, + +, both correcting | whole-transistor |
-| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.06 ps over 2 codes | +0.03 ps over 1 code | -0.05 ps over 2 codes | both |
-| Leaf at the last code against the settled mean, limit one fine step | +0.87 against 1.83 ps | +1.14 against 1.87 ps | -0.54 against 1.95 ps | both |
-| Static phase error, settled mean corrected by the bias | +0.78 ps | +0.93 ps | +0.16 ps | both |
-| CPU: fits and start probe, settling, whole-transistor | 638, 1560, 581 s | 640, 1089, 652 s | 777, 1432, 704 s | |
+| Filter updates, judged beyond 1 ps of the settled balance, their signs | 4, 2 judged, - -, both correcting | 4, 2 judged, + +, both correcting | 4, 2 judged, - -, both correcting | whole-transistor |
+| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.04 ps over 2 codes | +0.25 ps over 2 codes | -0.06 ps over 2 codes | both |
+| Leaf at the last code against the settled mean, limit one fine step | +1.17 against 1.90 ps | -0.27 against 1.75 ps | +0.94 against 1.85 ps | both |
+| Static phase error, settled mean corrected by the bias | +1.11 ps | +0.27 ps | +0.16 ps | both |
+| CPU: fits and start probe, settling, whole-transistor | 863, 1488, 1047 s | 867, 1027, 1125 s | 1147, 1433, 1255 s | |
 
 The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip that
 dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the detector's
 dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture section 4 gives
 the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The next table sets the
-nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of a5ffacb,
+nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of 1f2720a,
 schematic; the fine step is the loop fit's).
 
 | Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
 |---|---|---|---|---|---|---|
-| tt_0p70V_25C | 0.78 ps | 1.64 ps | 1.19 + 0.92 = 2.11 ps | 2.11 ps | 2.91 ps | 3.0 ps |
-| ss_0p665V_125C | 0.93 ps | **2.41 ps** | 1.65 + 0.94 = **2.59 ps** | **2.59 ps** | **3.39 ps** | 3.0 ps |
-| ff_0p735V_m40C | 0.16 ps | 0.90 ps | 0.76 + 0.98 = 1.74 ps | 1.74 ps | 2.54 ps | 3.0 ps |
+| tt_0p70V_25C | 1.11 ps | 1.64 ps | 1.19 + 0.95 = 2.14 ps | 2.14 ps | 2.94 ps | 3.0 ps |
+| ss_0p665V_125C | 0.27 ps | **2.41 ps** | 1.65 + 0.87 = **2.52 ps** | **2.52 ps** | **3.32 ps** | 3.0 ps |
+| ff_0p735V_m40C | 0.16 ps | 0.90 ps | 0.76 + 0.92 = 1.68 ps | 1.68 ps | 2.48 ps | 3.0 ps |
 
 At ss both detector terms exceed the 2.2 ps share, because the interchanged offset itself (1.65 ps, pending as
 stdc_offset) is the uncancelled mismatch ahead of the swap that the front of architecture section 1.1 is to remove. A
 mismatched chip's static error is therefore not shown within 3.0 ps at ss, although every nominal loop meets it.
 
 At every corner the whole-transistor run's leaf at its last code and the settling run's settled mean agree within one
-fine step (0.87, 1.14 and 0.54 ps apart, against 1.83, 1.87 and 1.95 ps), which the bench checks. The adc bridge that
+fine step (1.17, 0.27 and 0.94 ps apart, against 1.90, 1.75 and 1.85 ps), which the bench checks. The adc bridge that
 feeds a stand-in fires at ngspice's first time point past its threshold, and at the settling run's 2 ps step that wait
 was a fixed 1.99 ps at tt (sign-off run of da272a4) and 0.10 ps at ss (single-corner run of 25c8886), which put the
 stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of the
@@ -328,12 +332,11 @@ the settling run use trtol=1 and reltol=1e-4. With the default tolerances the fr
 the code flops' load toggle, and the ff settling run's window bridge stopped following the divider stand-in 109 ns
 in, which the stand-in divider check caught (failure notes, section 10).
 
-The plot shows the tt settling run of the sign-off run of a5ffacb (schematic, with the line, divider and code flops as
-stand-ins). The coarse search returns from coarse 5 to code 0 one step a load, walks up to the change at coarse 13,
-steps back and fine-searches, and lock is declared at coarse 12, fine 1. The plot is read from its recorded
-waveforms by `doc/plots.py`, which also draws the tuning curves of section 3.3 from the line bench of the same run.
-Both plots were drawn again from the sign-off run of 8766d8f, whose line and loop circuits are those of a5ffacb, and
-came out byte for byte the same.
+The plot shows the tt settling run of the sign-off run of 1f2720a (schematic, with the line, divider and code flops as
+stand-ins). The coarse search returns from coarse 5 to code 0 one step a load, walks up to the change at coarse 12,
+steps back and fine-searches, and lock is declared at coarse 11, fine 7. The plot is read from its recorded
+waveforms by `doc/plots.py`. The tuning curves of section 3.3 are drawn by the same script from the `signoff sim`
+line bench runs of 5c797c8 at the three corners, whose line figures the sign-off run of 1f2720a printed again.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -352,32 +355,61 @@ from that boundary. The table gives the mean coarse step of each band and its di
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band kept | Coarse step range in the kept band | Fine range |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 15.25 (-20.7 %) | 20.44 (+6.3 %) | 26.31 (+36.8 %) | 33.52 (+74.3 %) | 1 | 19.88 to 21.43 | 27.61 |
-| ss_0p665V_125C | 21.67 (+12.7 %) | 29.86 (+55.3 %) | 39.02 (+102.9 %) | 49.51 (+157.5 %) | 0 | 21.03 to 22.57 | 28.00 |
-| ff_0p735V_m40C | 10.91 (-43.2 %) | 14.20 (-26.2 %) | 17.80 (-7.5 %) | 22.23 (+15.6 %) | 3 | 21.45 to 23.35 | 29.24 |
+| tt_0p70V_25C | 14.83 (-22.9 %) | 20.86 (+8.4 %) | 22.67 (+17.9 %) | 31.49 (+63.7 %) | 1 | 20.31 to 21.91 | 28.54 |
+| ss_0p665V_125C | 21.02 (+9.3 %) | 30.51 (+58.7 %) | 33.09 (+72.0 %) | 45.90 (+138.7 %) | 0 | 20.01 to 21.71 | 26.19 |
+| ff_0p735V_m40C | 10.64 (-44.7 %) | 14.44 (-24.9 %) | 15.57 (-19.0 %) | 20.94 (+8.9 %) | 3 | 20.44 to 21.96 | 27.69 |
 
-All figures are in ps, from the line bench of the sign-off run of a5ffacb (schematic). Band 1's capacitors in the
-coarse cell and the fine units were raised by 11 % to put it 6.3 % above the boundary at tt, where it stood 4.9 % above
-(failure notes, section 11). The select complements of the tap mux are as strong as the code flops' drivers, so the
-largest coarse step stays within 5 % of the mean in the kept band, and the fine range over it meets its row at every
-corner. The loop bench's own probes keep the same band at each corner (section 3.2).
+All figures are in ps, from `signoff sim` line bench runs of 5c797c8 (schematic, nominal devices). The band
+capacitors of the coarse cell (2.7 and 4.6 fF, 4-fin switches) put the kept band 8.4 to 9.3 % over the boundary at
+every corner and the band below it at least 19 % under it. The ladder is no longer 1.34x a band, because band 2
+lies only 1.08x over band 1 at tt and ff; an even ladder would need a much larger band-2 capacitor and would keep
+band 2 at ff. The loop bench's own probes keep the same band at each corner (section 3.2).
 
-Each pair of tap-mux inputs has its own select latch, open only while both inputs of the pair carry low taps (both
-inputs low at levels 0 and 2, both high at levels 1 and 3, whose inputs are inverted taps). The latch writes as soon
-as the code arrives in an open window, through n-type access devices at levels 0 and 2 and p-type ones at levels 1
-and 3. The line bench judges the latched select move of every coarse change at the pair on its path against two
-things: the pair's inputs, and the stage output, which must have settled within 10 % of the supply of its rail
-before the move starts and stay there until it ends. It prints, for every change, where the code arrived relative to
-the pair's window. In the sign-off run of 8766d8f the worst move is coarse 3 to 2 at
-every corner, written before its stage output settled, at -38.4, -68.5 and -27.3 ps. At ss 26 of the 32 coarse changes of the
-coarse and fine runs arrived inside an open window, and none did at tt and ff. The bench also judges each coarse change against the unchanged cycles beside it at the leaf:
-a down change's low phase is the neighbouring low phase less that change's coarse step, an up change's the
-neighbouring low phase plus its step, and every other phase stays with its neighbours, each within 3 ps. On the same
-run every down change at ss is cut by 4.5 to 13.7 ps. The narrowest pulse is judged at clk_out as well as
-at the leaf, and any excursion of more than 10 % of the supply inside a phase fails its row. A redesign with a shadow
-latch per pair, loaded while its window is shut and passed on through full transmission gates once the stage output
-has settled, is not finished, and its attempts are in the failure notes (section 12), so these rows stand in
-`signoff/pending`.
+Each pair of tap-mux inputs has a stage of two inverters, each with a transmission gate to the stage output, and
+two latches. The shadow latch is shut while the pair's window stands (both inputs low at levels 0 and 2, both high
+at levels 1 and 3, whose inputs are inverted taps) and the stage output has reached its rail, and it takes the code
+from the code flops at any other time. The select latch writes the shadow's value through full transmission gates
+once the window stands and the stage output has settled, and only while the shadow differs from the select, so the
+writers stay still at a held code. Its timing comes from the pair's own inputs and output through gates of 2 fins or
+more. A branch that is switched off is cut from the stage output, so a stage's delay does not depend on its other
+input, and the coarse steps of the kept band span 20.0 to 22.0 ps at every corner. While en is low both latches are
+open and follow the code flops. The code flops' clock is taken three stages after the mux output's falling edge.
+
+The line bench judges the latched select move of every coarse change at the pair on its path against the pair's
+inputs and against the stage output, which must have settled within 10 % of the supply of its rail before the move
+starts and stay there until it ends. It prints, for every change, where the code arrived relative to the pair's
+window. On the runs of 5c797c8 the codes arrive 145 to 187 ps after their window opened at tt (0 of the 32 coarse
+changes inside an open window), 99 to 138 ps at ff (4 inside, in the last few ps of the window) and anywhere from 1
+to 250 ps at ss (10 inside). At ss a code that arrives near the window's start reaches the write enable through the
+shadow and the compare about 27 to 38 ps after the stage output settled, so those writes end up to 17.1 ps after the
+window shut, and select_edges stays in `signoff/pending` (failure notes, section 12.1). The select margin is +10.8 ps
+at tt and +6.7 ps at ff. A latch that shuts each pair's shadow a coarse step before its window, and a faster clock
+gate for the code flops, were not kept. On the second the line bench at ss (`signoff sim`, schematic, nominal devices
+and wires) read -15.1 ps; on the first it stopped, because its selects wait a period, and a scratch reading of the
+same runs with later clean edges gave -37.8 ps. At ss the stage output settles about 43 ps into a window of about 107
+ps (later for a down change), and the sense, the enable and the 27.5 to 30 ps move after it fill the rest even when
+the code is already waiting. The bench also judges each coarse change against the unchanged cycles beside it at the
+leaf: a down change's low phase is the neighbouring low phase less that change's coarse step, an up change's the
+neighbouring low phase plus its step, and every other phase stays with its neighbours, each within 3 ps. The worst is
+1.66, 2.71 and 1.38 ps at tt, ss and ff. The narrowest pulse is judged at clk_out as well as at the leaf, and any
+excursion of more than 10 % of the supply inside a phase fails its row.
+
+The line bench was run once at ss_0p665V_125C with the local wire load doubled (`signoff sim ... line --corner
+ss_0p665V_125C -D wire=0.30f` on 5c797c8). The table gives its figures beside the nominal ones.
+
+| Figure | ss, nominal wires | ss, doubled wires | Limit |
+|---|---|---|---|
+| Select margin | -17.1 ps | **-121.3 ps** | >= 0 ps |
+| Narrowest pulse | 41.02 % | **30.98 %** | >= 35 % |
+| Largest fine step | 1.76 ps | 1.98 ps | <= 2.0 ps |
+| Largest over mean fine step | 1.009 | 1.010 | <= 1.03 |
+| Fine range over the largest coarse step | 1.206 | 1.275 | >= 1.2 |
+| Leaf phases at a coarse change | 2.71 ps | **46.9 ps** | <= 3.0 ps |
+| Line range | 343.9 ps | 363.7 ps | >= 280 ps |
+| Band 0 step | 21.02 ps | 22.13 ps | |
+
+With doubled wires every code arrives 2 to 38 ps into an open window, and its select is written after the window
+shut, which also cuts the narrowest pulse. This stands in `signoff/pending` (line_wire2x_ss).
 
 A latch whose pair's taps lie seven steps apart has almost no window when seven steps come near half a period, so a
 latch cannot be trusted to load while the line runs. The line therefore has a defined power-up state. Its input
@@ -392,19 +424,20 @@ initial condition), with en low. rst_n is released, en rises, one load moves the
 for three periods and rises again. Every pulse and select edge from en's rise counts in the min_pulse and
 select_edges rows, and the run fails if a latch is wrong when en rises, if a code flop is clocked before the first
 load, or if the first edges after en's rise or its return lie more than half a band-0 step from their code's delay.
-The table gives its figures (line bench power-up run, schematic, nominal devices, sign-off run of a5ffacb).
+The table gives its figures (line bench power-up run, schematic, nominal devices, `signoff sim` runs of 5c797c8).
+The select margin counts every select edge from en's rise, and at ss its worst edge is written 4.8 ps after its
+window shut, as in the code runs.
 
 | Corner | Narrowest pulse | Select margin | First edges off | Edges after en's return off | CPU |
 |---|---|---|---|---|---|
-| tt_0p70V_25C | 48.59 % | 20.2 ps | 2.36 ps | 2.59 ps | 111 s |
-| ss_0p665V_125C | 47.40 % | 31.1 ps | 6.29 ps | 5.99 ps | 110 s |
-| ff_0p735V_m40C | 49.00 % | 13.5 ps | 1.30 ps | 1.24 ps | 117 s |
+| tt_0p70V_25C | 49.38 % | 23.4 ps | 0.07 ps | 0.26 ps | 164 s |
+| ss_0p665V_125C | 49.04 % | -4.8 ps | 1.04 ps | 0.80 ps | 164 s |
+| ff_0p735V_m40C | 49.53 % | 17.0 ps | 0.12 ps | 0.06 ps | 170 s |
 
-The largest fine step is 2.06 ps at tt and 2.37 ps at ff, above 2.0 ps, and the largest step is 1.12 and 1.22 times
-the mean there. Each fine unit's band capacitor sits behind the unit's transmission gate and then its band switch,
-so the fast edges of the low codes see less of it than the slow edges of the high codes. A linear fine line with the
-band switches on the nodes is designed but costs too much power (failure notes, section 12), so fine_step_all and
-fine_linearity stand in `signoff/pending`.
+The fine line's units hang their band capacitors on the line nodes, each behind one n-type switch that is on only
+while both the unit's bit and the band bit are set, so no capacitor sits behind a unit's transmission gate. The
+largest fine step is 1.95, 1.76 and 1.90 ps at tt, ss and ff, and 1.022, 1.009 and 1.028 times the mean. With
+doubled wires k_f rises about 7 % at ss, because every unit carries its own wires (failure notes, section 12.2).
 
 The line bench drives line_in through a leaf's edge, the receiver and the clock buffer, because the receiver's
 pick-off stage is skewed for the phase detector and the clock buffer is skewed back.
@@ -524,7 +557,10 @@ power-up. The table gives its figures.
 | ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
 | ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 712.4 uW at the lock codes of band 1, coarse 8, fine 7 (power bench of the sign-off run of
+The power row at tt totals 918.0 uW at the lock codes of band 1, coarse 8, fine 7 (power bench, `signoff sim` at tt on
+the circuits of 5c797c8). The two-latch tap mux and the code flops' earlier clock add about 165 uW and the fine
+line's band switch controls and the coarse cell's band capacitors about 41 uW (scratch supply decks), so the tap
+mux is over its 80 uW budget (mux_power in `signoff/pending`). Before them the row totalled 712.4 uW (power bench of the sign-off run of
 a5ffacb), 9.0 uW more than the 703.4 uW of the sign-off run of 779519a at the same codes. The circuits of the two
 runs differ only in band 1's capacitors, 11 % larger in the coarse cell and the fine units (section 3.3). The 703.4
 uW stood 35.9 uW above the sign-off run of f6afd23: the edge gate's and the interchange's strong devices added 12.3

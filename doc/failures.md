@@ -584,8 +584,8 @@ The tap mux was redesigned in scratch copies with a shadow latch per pair: the s
 window is shut, and the select latch takes it through full transmission gates once the window stands and the stage
 output has settled. The line enable opens both latches while the line is stopped. Each attempt ran the coarse run's
 first 16.5 ns (15 up changes and 4 down changes) on transistors at ss, at ss with doubled wires, at tt and at ff, and
-was judged with the line bench's new measures. None is kept yet, and the figures below are the worst select margin
-over those changes.
+was judged with the line bench's new measures. This first series kept the clocked inverters, and the figures below
+are the worst select margin over those changes.
 
 | Attempt | ss | ss, doubled wires | tt | ff | Cause |
 |---|---|---|---|---|---|
@@ -599,6 +599,69 @@ run: its deck still probed a window net that the new cell no longer has. The cod
 0 of 19 inside an open window at tt, 3 at ff, 10 at ss and 16 at ss with doubled wires, so the code flops' clock also
 has to move about 40 ps earlier at ss.
 
+A second series ran a shorter slice of the coarse run (codes 0 up to 8 and back to 0, 16 changes through every level in
+both directions, in the band of the band rule) on transistors with nominal devices, judged with the line bench's own
+measures in scratch decks. The figures are the worst select margin over those changes (ps).
+
+| Attempt | tt | ss | ss, doubled wires | ff | Cause of the worst figure |
+|---|---|---|---|---|---|
+| Clocked inverters with the enables at the rails, a 1-fin window NOR, three sense inverters and a NOR write enable | +1.7 | -124.9 | -122.0 | +10.8 | the select moves in 42 to 48 ps at ss behind the slow NOR, and one level-2 write came after its window shut |
+| A NAND and a 4-fin inverter for the write enable, 2-fin sense inverters, 3- and 4-fin writers | +8.7 | -32.8 | -126.6 | not run | the moves still take 33 ps at ss, and the stage outputs need 70 ps to settle at levels 0 and 2 |
+| 2-fin shadow latch, 4- and 6-fin writers, the code flops' clock two stages earlier | +10.7 | -30.8 | -127.7 | +8.7 | the rising select has a long tail through its p writers; a switched-off branch still connects its inner nodes to the stage output through its data devices, so coarse steps spread from 19.6 to 24.1 ps at ff and leaf phases moved 4.5 ps at tt |
+| The p writers opened by the enable's first gate, wider p writers, plain keepers | not judged | not judged | not judged | not judged | a junction expression without brackets gave the writers areas of square metres |
+| One inverter and one transmission gate for each branch | +7.7 | -5.5 | -21.2 | +5.3 | level 2 at ss, whose window is 90 ps while its output settles 69 ps into it; leaf phases within 1.0 ps at tt and ff |
+| 2-fin window gates above level 0, a faster sense at level 2, an 8-fin enable | +3.8 | -0.6 | -20.2 | +2.3 | down changes at ff start 2 to 5 ps after their output settled, and level 2 at ss ends after its window |
+| 6- and 8-fin writers, 2-fin keepers, a 10-fin enable | +5.9 | -2.4 | -21.2 | +4.4 | the move takes 25 ps at ss whatever the writers; the power row read 981 uW at tt |
+| 3-fin inverters at level 0, faster senses at levels 0 to 2, 5-fin level 2 | not run | +0.6 | not run | +2.8 | met, but the enables and writers switch every cycle in every pair with a window, and with smaller writers (+2.3 ss, +1.7 ff) the power row read 978.9 uW at tt before the fine line's 41 uW |
+| As above, the enable gated by a compare of the shadow with the select | +10.6 | -123.8 | not run | +7.6 | the compare read the shadow's buffered output, so a code arriving near the window's start at ss reached the enable 40 ps after the stage output settled, and one write came after its window shut |
+| The compare reading the select two gates late and the shadow node itself | +10.6 | -18.9 | see the line bench | +6.6 | kept: power 918.0 uW at tt with the fine line; a code arriving near the window's start at ss still reaches the enable about 27 ps after the stage output settled |
+
+The design that is kept is the last one. Its line bench figures are in the datasheet (section 3.3).
+
+A third series changed how the shadow and the write enable take their timing, on the kept design's sizes, and was
+judged first on the same short slice of the coarse run (nominal devices, schematic):
+
+- Each stage exposes its two inverted inputs, and the level-0 and level-2 latches read those instead of the taps.
+  The shadow is open only while both of the pair's inputs stand at the level opposite to the window (an OAI gate,
+  or while en is low), so it shuts one gate after the first input leaves that level, a coarse step before the
+  window; a code that comes later waits one period. The write enable is a NAND of the settling sense, an armed
+  signal (an AND of the window inputs) and the compare. On the slice this read -9.2 ps at ss (up changes +4.7 to
+  +16.1 ps, down changes -9.2 to +2.0 ps; narrowest pulse 40.0 to 40.8 %).
+- The same with every stage's p devices widened against its n devices, so that the stage output settles earlier:
+  +8.7 ps at tt and +5.3 ps at ff, but the narrowest pulse fell to 36.6 % at ss, because every widened device serves
+  the same edge of the tap.
+- The first of these at ss with doubled wires latched no edge at level 1, pair 0: the shadow gate's two series 1-fin
+  p devices never lifted the shadow clock above 0.38 V inside level 1's short window of both inputs low.
+- With 2- and 3-fin series p devices in the shadow gate, a 12-fin enable NAND and a 6-fin enable inverter, the whole
+  line bench at ss_0p665V_125C (`signoff sim`, nominal wires) failed to measure: the bench takes an edge as clean
+  half a period after its code changed, and 12 of the 32 coarse changes now wait a period for their select, so the
+  old tap's edge was taken for the new code's. Reading the same runs in a scratch script with clean edges 50 ps
+  later gave -37.8 ps (2-fin, coarse 12 to 11, level 2) and -37.6 ps (3-fin, coarse 4 to 5, level 0), writes that
+  ended after their windows shut, and the level-0 down changes ended from 0.5 ps after to 2.8 ps before their
+  windows shut. With doubled wires the fine run's
+  carry left no clean edge at fine 15 that came from the right tap, and with 3-fin devices the power-up run's edges
+  after en's return departed 13.01 ps from their code's delay against 10.33 ps.
+
+None of these was kept. On the runs of 5c797c8 the codes arrive about 118 ps after their window opened at ff,
+165 ps at tt and 250 ps at ss, nearly in proportion to the gate delay, because the code flops are clocked from the
+mux output's falling edge and the period does not scale. A further attempt moved them earlier on the kept mux: the
+code flops' clock gate became a transmission gate on a 6-fin clock inverter instead of a NAND and an inverter. The
+line bench (`signoff sim`, schematic, nominal devices) read -15.1 ps at ss, +10.8 ps at tt and +6.7 ps at ff, and at
+ss with doubled wires the flops held coarse 12 where 13 was loaded, so it was not kept. Its ss run shows what limits
+the slow corner besides the arrival:
+
+- The up changes, whose codes arrived 15 to 49 ps before their window, started their selects 21 to 38 ps after the
+  stage output had settled (about 43 ps into a window of about 107 ps at coarse 0 to 1), and every move took 27.5 to
+  30 ps, so they ended from 1.8 ps late to 8.6 ps early.
+- A down change settles later, because the old branch is the later tap: codes that arrived 6 to 27 ps before their
+  window started their selects 14 to 23 ps after the settling and ended from 6.9 ps after to 0.5 ps before the
+  window shut.
+- The 4 codes that arrived 2 to 7 ps into an open window were written in it and ended 10.6 to 15.1 ps late.
+
+At ss the stage output's settling, the sense and enable after it and the move itself fill the window even when the
+code is already waiting, so codes that arrive earlier remove only the third case. The next attempt is a stage output
+that settles sooner after its later input and a shorter move, together with codes that arrive before the window.
+
 ### 12.2 Fine line
 
 A first redesign of the fine line found the cause of R74. Each unit's band capacitor sat behind the unit's
@@ -608,6 +671,32 @@ the high codes (ff band 3 steps 1.13 to 2.19 ps in a scratch deck). Band 0, whic
 1.008 to 1.013 at every corner, but added about 79 uW to the coarse line and 106 uW to the fine line at tt, and with
 doubled wires the path from the tap to the output buffer passed the line bench's 280 ps pairing limit at fine codes
 13 to 15 at ss. It was not kept. A version with one half unit always on read 1.019 at tt and saved about 30 uW.
+
+The design that is kept hangs each half unit's band capacitors on the line node behind one n-type switch, on only
+while both the unit's bit and the band bit are set. The attempts on the way are below. Each was run on a scratch deck
+(the fine line behind a copy of the mux output stage, static codes, the output buffer and the tree as load,
+schematic, nominal devices), which gave 1.124, 1.029 and 1.207 at tt, ss and ff on the circuits of 8766d8f against the
+bench's 1.122, 1.028 and 1.217.
+
+| Attempt | Figure | Cause |
+|---|---|---|
+| Band capacitors on one node only, behind the gate | 1.086 and 1.100 at tt | the extra capacitance behind the gate hides the whole unit, not only the capacitor |
+| Gate load as MOS varactors | 3.2 ps of fine range at ss band 0, 1.107 at tt | too little capacitance for the range |
+| Capacitors on the node, 2- and 3-fin switches | 1.045 tt, 1.056 ff, 1.020 ss, path 7.6 ps longer at ss | the narrow switches hide part of the capacitor at fast edges |
+| Same with 4- and 6-fin switches | 1.026 tt, 1.027 ff, 44 uW more | the switch junctions load band 0 |
+| Complementary band switches | 1.051 at tt, no clean edge at ff | the p device adds a slow branch |
+| 6-fin unit gates | 1.0074 at ss, path 13.5 ps longer | |
+| 6-fin gates and 4- and 6-fin switches | 1.014 tt, 1.010 ss, path 20.8 ps longer at ss (over 280 ps), 62 uW more | |
+| 4-fin gates with a 4-fin junction device | 1.031 at tt, largest step 2.009 ps at ss with doubled wires | |
+| Unit without a junction part | k_f in band 0 of 1.00 at tt and 0.97 at ss | the coarse node's drains are not copied |
+| Band-2 unit capacitor 0.77 fF | k_f 1.373 at ff band 2 | |
+| Coarse band switches of 3 and 5 fins | tt band 1 at -2.2 % (2.0 fF) and +1.2 % (2.8 fF) from the boundary | |
+| Coarse 4- and 4-fin switches with 2.4 fF | tt band 1 at +5.0 % | too close to the band rule's margin |
+| Line bench at ff with 2-fin band-1 switches in the units | fine_linearity 1.0309 | the narrow switch hides part of band 1's capacitor at ff |
+
+With doubled wires at ss the fine range grows 12.6 % against the coarse step's 5.4 %, because every unit carries its
+own wires, so k_f rises about 7 % there and the largest fine step read 1.975 ps in the scratch deck. A smaller unit
+would put k_f at ss below 1.2 with nominal wires.
 
 ### 12.3 Runs in which the new checks must fail
 
@@ -621,3 +710,22 @@ from 4 fins to 1 (line bench at ff_0p735V_m40C, `signoff sim`) did not make the 
 the root still reached its rail in every phase (0.26 %, narrowest pulse 43.4 %). A planted run in which they must
 fail is still to be found, and stands in the pending list. The tests of the new measures were run against 19 slips in the measuring code (a sign, a factor of 2, a swapped rail, window or edge), and
 each slip failed a test.
+
+### 12.4 Loop bench line fit at ss
+
+The sign-off run of 9a3559d stopped the loop bench at ss in its band probe: band 1's code 15 left the tree 2016 ps into
+a 2000 ps probe run, because the 3-fin level-0 inverters of the tap mux load every tap and band 1 now steps 30.5 ps
+at ss. The probe's default window was raised from four reference periods to five. The failing probe deck, rerun
+alone with the longer stop, read 645.4 ps from the line input to the tap and 65.4 ps from the buffer to the feedback
+pin. The sign-off run of 1f2720a ran the whole loop bench on this change, and the band probe passed at every
+corner.
+
+### 12.5 Loop bench whole-transistor start at ff
+
+The sign-off run of 1cf7a65 failed the lock row at ff_0p735V_m40C on the loop bench's own check: the whole-transistor
+run made 3 filter updates and judged none. The settling run had settled at band 3, coarse 3, fine 0, with its mean
+below the balance, so the start went to the other side of the dither pair and landed on the partner code 3/3/1,
+0.97 ps from the balance, inside the 1 ps within which an update is not judged. The start is now one fine code
+beyond the settled code and its dither partner, on the side away from the balance (3/3/2 at ff), also where the
+settled code is at the end of the fine range, and the start-code tests cover those ends. The loop bench alone at ff
+(`signoff sim`) then judged 2 of 4 updates, both correcting, and so did the sign-off run of 1f2720a at every corner.
