@@ -23,6 +23,7 @@ SETTLE_PS      = 600.0     # windows that open earlier are start-up
 DECIDE_PS      = 150.0     # arbiter outputs are read this long after the later input
 ARBITERS       = 8
 SIGMA_VT_2FIN  = 0.020     # V, threshold mismatch of a 2-fin device
+FLIP_MIN_PS    = 1e-4      # narrowest bracket closed on a contradiction
 SEEDS          = tuple(range(1, 21))
 
 # Blocks under test, and the bench instances that use them
@@ -248,20 +249,25 @@ def signed_sum(detection, arbiters=ARBITERS):
 class ThresholdSearch:
     """Brackets the sixteen thresholds and, through them, the interchanged offset."""
 
-    def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25):
+    def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25, flip_ps=0.0):
         if not high > low:
             raise StdcError(f"empty search range {low} to {high}")
+        if not flip_ps >= 0:
+            raise StdcError(f"flip tolerance {flip_ps} is not a width")
         self.start = (low, high)
         self.tolerance = tolerance
+        self.flip_ps = flip_ps
         self.bounds = np.empty((2, arbiters, 2))
         self.bounds[..., 0] = low
         self.bounds[..., 1] = high
         self.points = {0: [], 1: []}
+        self.readings = [[[] for _ in range(arbiters)] for _ in (0, 1)]
+        self.closed = np.zeros((2, arbiters), dtype=bool)
+        self.flips = {}
 
     def add(self, detection, delay):
         """Take one detection made with the feedback delayed by delay."""
-        if not self.start[0] < delay < self.start[1]:
-            raise StdcError(f"delay {delay} lies outside the search range")
+        self.check_delay(delay)
         if len(detection.bits) != self.bounds.shape[1]:
             raise StdcError(f"detection has {len(detection.bits)} bits, not {self.bounds.shape[1]}")
         swap = detection.swap
@@ -269,18 +275,64 @@ class ThresholdSearch:
         for k, bit in enumerate(detection.bits):
             # swap 0: q = 1 when the feedback is late, so the threshold is below
             below = bit == 1 if swap == 0 else bit == 0
-            low, high = self.bounds[swap, k]
-            if below:
-                high = min(high, delay)
-            else:
-                low = max(low, delay)
-            if not low < high:
-                raise StdcError(f"arbiter {k} with swap {swap} is not monotonic at {delay}")
-            self.bounds[swap, k] = (low, high)
+            self.reading(swap, k, delay, not below)
+
+    def check_delay(self, delay):
+        if not self.start[0] < delay < self.start[1]:
+            raise StdcError(f"delay {delay} lies outside the search range")
+
+    def reading(self, swap, k, delay, above):
+        """One threshold read at delay: above when it lies above the delay.
+
+        A noiseless arbiter near its threshold can decide by its previous
+        decision, over a few hundredths of a picosecond. A contradiction no
+        wider than flip_ps therefore closes the threshold's bracket on the
+        readings that disagree, and later readings inside it say nothing. A
+        wider one is a fault."""
+        history = self.readings[swap][k]
+        history.append((delay, above))
+        low, high = self.bounds[swap, k]
+        if not self.closed[swap, k]:
+            low, high = (max(low, delay), high) if above else (low, min(high, delay))
+            if low < high:
+                self.bounds[swap, k] = (low, high)
+                return
+
+        # contradiction
+        lows = [point for point, side in history if side]
+        highs = [point for point, side in history if not side]
+        if not lows or not highs or max(lows) < min(highs):
+            return
+        start, end = min(highs), max(lows)
+        if end - start > self.flip_ps:
+            raise StdcError(f"arbiter {k} with swap {swap} is not monotonic: it contradicts itself from "
+                            f"{start:+.4f} to {end:+.4f} ps ({end - start:.4f} ps), wider than the "
+                            f"{self.flip_ps:g} ps tolerance")
+        if end - start < FLIP_MIN_PS:
+            start, end = 0.5 * (start + end) - FLIP_MIN_PS / 2, 0.5 * (start + end) + FLIP_MIN_PS / 2
+        self.bounds[swap, k] = (start, end)
+        self.closed[swap, k] = True
+        self.flips[(swap, k)] = (start, end)
+
+    def offset_arbiter(self):
+        """The arbiter whose two thresholds bound the offset most tightly."""
+        return ThresholdSearch.choice(self)
+
+    def flip_notes(self):
+        """One line for every threshold closed on a contradiction."""
+        return [f"arbiter {k} with swap {swap} contradicted itself from {start:+.4f} to {end:+.4f} ps "
+                f"({end - start:.4f} ps, within {self.flip_ps:g} ps), so its bracket is closed there"
+                for (swap, k), (start, end) in sorted(self.flips.items())]
 
     def choice(self):
-        """The arbiter whose two thresholds bound the offset most tightly."""
+        """The arbiter whose two thresholds bound the offset most tightly.
+
+        An arbiter with both thresholds closed on a contradiction cannot be
+        narrowed, so another is taken while one is left."""
         widths = (self.bounds[..., 1] - self.bounds[..., 0]).sum(axis=0)
+        done = np.all(self.closed, axis=0)
+        if not np.all(done):
+            widths = np.where(done, np.inf, widths)
         return int(np.argmin(widths))
 
     def next(self):
@@ -398,6 +450,9 @@ SWAP_PS        = 90.0      # swap source edge after the rising edge of period 3,
 STEP_PS        = 2.0       # largest time step of the pair and ambiguous runs
 PAIR_INSTANCES = {name: block for name, block in INSTANCES.items() if name != "xdiv_ref"}
 PAIR_PROBES    = ["v(win)", "v(swap)", "v(g1)", "v(g2)"] + [f"v(q{k})" for k in range(ARBITERS)]
+OPEN_PROBES    = ["v(c1)", "v(c2)", "v(xeg.open1)", "v(xeg.open2)"]
+PIN_PROBES     = ["v(ref)", "v(fb)"]
+OPEN_LEVEL     = 0.9       # of the supply, reached by open before the passed edge
 
 # Leaf load less the receiver's pick-off input, as on both built leaves of the
 # tree replica
@@ -464,11 +519,15 @@ Cout out vss {{cwire}}
 """
 
 
-def clock_source(name, node, first_ps, delays_ps, stop_ps):
+def clock_source(name, node, first_ps, delays_ps, stop_ps, duty=0.5):
     """PWL clock whose rising edge k starts at first_ps + k * PERIOD_PS + delays_ps(k).
 
-    A delay change stretches or shortens one period, so no edge is lost or split."""
-    high_ps = PERIOD_PS / 2 - EDGE_PS
+    duty is the high time between mid-supply crossings over the period. A
+    delay change stretches or shortens one low phase, so no edge is lost or
+    split and every high phase keeps the duty."""
+    high_ps = duty * PERIOD_PS - EDGE_PS
+    if not (high_ps > 0 and (1.0 - duty) * PERIOD_PS - EDGE_PS > 0):
+        raise StdcError(f"{name}: a duty of {duty} leaves no flat high or low phase")
     points = [(0.0, 0.0)]
     k = 0
     while True:
@@ -533,12 +592,14 @@ def detector_lines(blocks, ref, fb, win, swap, rx_supply="vdd"):
     return lines
 
 
-def pair_deck(preamble, blocks, delays_ps, swaps, win_ps, tstop_ps, data_file, step_ps=STEP_PS):
+def pair_deck(preamble, blocks, delays_ps, swaps, win_ps, tstop_ps, data_file, step_ps=STEP_PS,
+              fb_duty=0.5, probes=PAIR_PROBES):
     """Two detections with bench-driven win and swap.
 
     delays_ps holds the feedback delay of each window and swaps the swap level
     of each. win_ps places win's source edge after the reference source edge,
-    so that its high phase is centred on the sampling edge."""
+    so that its high phase is centred on the sampling edge. fb_duty sets the
+    feedback source's duty cycle; the reference stays at 50 %."""
     if len(delays_ps) != 2 or sorted(swaps) != [0, 1]:
         raise StdcError(f"a pair run needs two delays and both swap levels, not {delays_ps} and {swaps}")
     if min(delays_ps) <= -PERIOD_PS / 4 or max(delays_ps) >= PERIOD_PS / 4:
@@ -547,9 +608,10 @@ def pair_deck(preamble, blocks, delays_ps, swaps, win_ps, tstop_ps, data_file, s
         raise StdcError(f"win at {win_ps:.1f} ps after the reference edge is outside the period")
     win, swap_ps, switch = pair_times(win_ps)
     stop = tstop_ps + PERIOD_PS
+    duty_text = "" if fb_duty == 0.5 else f", feedback duty {100 * fb_duty:g} %"
     lines = [
         f"* stdc pair, feedback {delays_ps[0]:+.4f} ps with swap {swaps[0]}, "
-        f"then {delays_ps[1]:+.4f} ps with swap {swaps[1]}",
+        f"then {delays_ps[1]:+.4f} ps with swap {swaps[1]}{duty_text}",
         preamble.rstrip(),
         BENCH_CELLS,
         "* supplies",
@@ -559,7 +621,8 @@ def pair_deck(preamble, blocks, delays_ps, swaps, win_ps, tstop_ps, data_file, s
         "* clock sources and leaf-like drivers",
         clock_source("Vref", "src_ref", PAIR_FIRST_PS, lambda k: 0.0, stop),
         clock_source("Vfb", "src_fb", PAIR_FIRST_PS,
-                     lambda k: delays_ps[0] if PAIR_FIRST_PS + k * PERIOD_PS < switch else delays_ps[1], stop),
+                     lambda k: delays_ps[0] if PAIR_FIRST_PS + k * PERIOD_PS < switch else delays_ps[1], stop,
+                     fb_duty),
         "Xleaf_ref src_ref ref vdd 0 bench_leaf",
         "Xleaf_fb  src_fb  fb  vdd 0 bench_leaf",
         "",
@@ -580,7 +643,7 @@ def pair_deck(preamble, blocks, delays_ps, swaps, win_ps, tstop_ps, data_file, s
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"wrdata {data_file} " + " ".join(PAIR_PROBES),
+        f"wrdata {data_file} " + " ".join(probes),
         ".endc",
         ".end",
         "",
@@ -649,6 +712,183 @@ def pair_detections(data, vdd, decide_ps, strict=True, unresolved=False):
                 bits[k] = None
         before.bits = tuple(bits)
     return found
+
+
+# -----------------------------------------------------------------------------
+# Edge gate's open margin
+# -----------------------------------------------------------------------------
+
+@dataclass
+class OpenMargin:
+    side: int               # gate input, 1 for c1 and 2 for c2
+    window_ps: float        # win's rise
+    edge_ps: float          # passed c edge at mid-supply
+    margin_ps: float        # passed edge less open's crossing, positive when open is earlier
+    run: str = ""
+    seed: int = 0
+
+
+def open_margins(data, vdd, found, run="", seed=0, level=OPEN_LEVEL):
+    """Time by which each side's open reaches level * vdd ahead of the c edge that its gate passes.
+
+    found are the run's detections from pair_detections, and the passed edge
+    of each side is the last c rise before its g rise. The crossing that
+    counts is open's last rise through the level before the edge, or its
+    first after the edge when open is still below the level there, which
+    gives a negative margin. Every crossing must follow win's rise."""
+    out = []
+    for detection in found:
+        start = detection.time_ps * 1e-12
+        for side in (1, 2):
+            where = f"side {side} of the window at {detection.time_ps:.0f} ps"
+            g_edge = detection.edges_ps[side - 1] * 1e-12
+            c_rises = waves.crossings(*data[f"v(c{side})"], vdd / 2, "rise")
+            before = c_rises[(c_rises > start) & (c_rises < g_edge)]
+            if before.size == 0:
+                raise StdcError(f"{where}: no c{side} rise between win and g{side}")
+            edge = before[-1]
+            if g_edge - edge > 0.5 * PERIOD_PS * 1e-12:
+                raise StdcError(f"{where}: g{side} comes {(g_edge - edge) * 1e12:.1f} ps after its c edge")
+
+            t, v = data[f"v(xeg.open{side})"]
+            rises = waves.crossings(t, v, level * vdd, "rise")
+            rises = rises[rises > start]
+            if value_at(t, v, edge) > level * vdd:
+                earlier = rises[rises <= edge]
+                if earlier.size == 0:
+                    raise StdcError(f"{where}: open{side} was above {100 * level:g} % of the supply "
+                                    f"before win rose")
+                reached = earlier[-1]
+            else:
+                later = rises[(rises > edge) & (rises < edge + 0.5 * PERIOD_PS * 1e-12)]
+                if later.size == 0:
+                    raise StdcError(f"{where}: open{side} never reached {100 * level:g} % of the supply "
+                                    f"around the passed edge")
+                reached = later[0]
+            out.append(OpenMargin(side, detection.time_ps, edge * 1e12, (edge - reached) * 1e12, run, seed))
+    return out
+
+
+def worst_open(margins):
+    """The smallest open margin."""
+    margins = list(margins)
+    if not margins:
+        raise StdcError("no passed edges to judge open against")
+    values = [margin.margin_ps for margin in margins]
+    if not all(math.isfinite(value) for value in values):
+        raise StdcError("an open margin is not finite")
+    return margins[min(range(len(values)), key=lambda k: values[k])]
+
+
+def open_note(margin):
+    return (f"open{margin.side} at {100 * OPEN_LEVEL:g} % of the supply {margin.margin_ps:+.2f} ps before the "
+            f"passed c{margin.side} edge at {margin.edge_ps:.1f} ps (seed {margin.seed}, run {margin.run}, "
+            f"window at {margin.window_ps:.0f} ps)")
+
+
+def check_open(margin):
+    """Fails when open was not at the level before the edge its gate passed."""
+    if not margin.margin_ps > 0:
+        raise StdcError("the edge gate passed an edge before its open signal was up: " + open_note(margin))
+
+
+# -----------------------------------------------------------------------------
+# Feedback duty cycle
+# -----------------------------------------------------------------------------
+
+def high_time_ps(wave, vdd, after):
+    """Median high time (ps) of a clock's complete pulses that rise after a time (s)."""
+    t, v = wave
+    rises = waves.crossings(t, v, vdd / 2, "rise")
+    falls = waves.crossings(t, v, vdd / 2, "fall")
+    widths = [falls[falls > rise][0] - rise for rise in rises[rises > after] if np.any(falls > rise)]
+    if len(widths) < 2:
+        raise StdcError(f"{len(widths)} complete pulses after {after * 1e12:.0f} ps, at least two are needed")
+    return float(np.median(widths)) * 1e12
+
+
+def pin_duty_ps(data, vdd, duty, after, tolerance_ps):
+    """High time of fb less that of ref at the receiver inputs, checked against the source duty.
+
+    Both pins are driven through identical leaves, so the difference follows
+    the sources' (duty - 0.5) * period."""
+    difference = high_time_ps(data["v(fb)"], vdd, after) - high_time_ps(data["v(ref)"], vdd, after)
+    expected = (duty - 0.5) * PERIOD_PS
+    if abs(difference - expected) > tolerance_ps:
+        raise StdcError(f"fb is high {difference:+.2f} ps longer than ref at the pins, against {expected:+.2f} ps "
+                        f"for a {100 * duty:g} % feedback")
+    return difference
+
+
+@dataclass
+class DutyPlan:
+    runs: int               # most pair runs at one duty
+    tolerance: float        # threshold bracket at which the search stops, ps
+    step: float             # first step out from the guess, ps
+
+    def __post_init__(self):
+        if self.runs < 1 or not (self.tolerance > 0 and self.step > 0):
+            raise StdcError(f"duty plan {self} leaves no search")
+
+
+def threshold_pair_probes(search, arbiter, guesses, plan):
+    """Delays for swap 0 and swap 1 that bracket one arbiter's two thresholds, or None once both are.
+
+    Each orientation starts at its guess and steps outwards, doubling the
+    step with each reading, until its threshold is bounded from both sides,
+    then bisects down to plan.tolerance."""
+    low_end, high_end = search.start
+    inset = 1e-6 * (high_end - low_end)
+    probes = []
+    done = []
+    for swap in (0, 1):
+        low, high = search.bounds[swap, arbiter]
+        step = plan.step * 2.0 ** max(len(search.readings[swap][arbiter]) - 1, 0)
+        open_below, open_above = low <= low_end, high >= high_end
+        if open_below and open_above:
+            point = guesses[swap]
+        elif open_below:
+            point = high - step
+        elif open_above:
+            point = low + step
+        else:
+            point = 0.5 * (low + high)
+        done.append(not (open_below or open_above) and (search.closed[swap, arbiter]
+                                                       or high - low <= plan.tolerance))
+        probes.append(min(max(point, low_end + inset), high_end - inset))
+    return None if all(done) else tuple(probes)
+
+
+def search_threshold_pair(search, pair, arbiter, guesses, plan):
+    """Pair runs until one arbiter's thresholds are bracketed within plan.tolerance. Returns the run count.
+
+    pair(delays, index) makes one pair run and returns its detections with
+    swap 0 then swap 1."""
+    runs = 0
+    while runs < plan.runs:
+        delays = threshold_pair_probes(search, arbiter, guesses, plan)
+        if delays is None:
+            break
+        detections = pair(delays, runs)
+        if [detection.swap for detection in detections] != [0, 1]:
+            raise StdcError(f"pair run {runs} gave detections with swap "
+                            f"{[detection.swap for detection in detections]}, not 0 then 1")
+        for detection, delay in zip(detections, delays):
+            search.add(detection, delay)
+        runs += 1
+    return runs
+
+
+def duty_shift(first, second):
+    """Offset shift per percent of feedback duty and its half-width, from two (duty, centre, half) results."""
+    (duty1, centre1, half1), (duty2, centre2, half2) = first, second
+    values = [duty1, centre1, half1, duty2, centre2, half2]
+    if not all(math.isfinite(value) for value in values) or half1 < 0 or half2 < 0:
+        raise StdcError(f"duty results {first} and {second} are not two brackets")
+    if not (0 < duty1 < 1 and 0 < duty2 < 1) or duty1 == duty2:
+        raise StdcError(f"duty cycles {duty1} and {duty2} are not two different fractions")
+    span = 100.0 * (duty2 - duty1)
+    return (centre2 - centre1) / span, (half1 + half2) / abs(span)
 
 
 # -----------------------------------------------------------------------------
@@ -894,23 +1134,28 @@ class PairSearch(ThresholdSearch):
     unresolved at the read-out) places that arbiter's threshold within tie_ps
     of the delay."""
 
-    def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25, tie_ps=0.05):
-        super().__init__(low, high, arbiters, tolerance)
+    def __init__(self, low, high, arbiters=ARBITERS, tolerance=0.25, tie_ps=0.05, flip_ps=0.0):
+        super().__init__(low, high, arbiters, tolerance, flip_ps)
         self.tie_ps = tie_ps
 
     def add(self, detection, delay):
         unknown = [k for k, bit in enumerate(detection.bits) if bit is None]
         if not unknown:
             return super().add(detection, delay)
+        self.check_delay(delay)
+        if len(detection.bits) != self.bounds.shape[1]:
+            raise StdcError(f"detection has {len(detection.bits)} bits, not {self.bounds.shape[1]}")
+        swap = detection.swap
         filled = tuple(0 if bit is None else bit for bit in detection.bits)
-        saved = self.bounds[detection.swap, unknown].copy()
-        super().add(Detection(detection.time_ps, detection.swap, filled), delay)
-        for k, (low, high) in zip(unknown, saved):
-            low, high = max(low, delay - self.tie_ps), min(high, delay + self.tie_ps)
-            if not low < high:
-                raise StdcError(f"arbiter {k} with swap {detection.swap} is unresolved at {delay} "
-                                f"outside its own bracket")
-            self.bounds[detection.swap, k] = (low, high)
+        self.points[swap].append((delay, signed_sum(Detection(detection.time_ps, swap, filled),
+                                                    self.bounds.shape[1])))
+        for k, bit in enumerate(detection.bits):
+            if bit is None:
+                self.reading(swap, k, delay - self.tie_ps, True)
+                self.reading(swap, k, delay + self.tie_ps, False)
+            else:
+                below = bit == 1 if swap == 0 else bit == 0
+                self.reading(swap, k, delay, not below)
 
     def own_offsets(self):
         """Bounds of each arbiter's own offset u = (t0 - t1) / 2."""
@@ -940,7 +1185,7 @@ class PairSearch(ThresholdSearch):
 
     def offset_probes(self):
         """Middles of both thresholds of the arbiter whose offset bracket is narrowest."""
-        k = ThresholdSearch.choice(self)
+        k = self.offset_arbiter()
         return tuple(float(self.bounds[swap, k].mean()) for swap in (0, 1))
 
     def edge_probes(self, tolerance, scale):
@@ -957,7 +1202,7 @@ class PairSearch(ThresholdSearch):
         probes = []
         for swap in (0, 1):
             low, high = self.bounds[swap, :, 0], self.bounds[swap, :, 1]
-            splittable = high - low > 2.0 * self.tie_ps + 1e-9
+            splittable = (high - low > 2.0 * self.tie_ps + 1e-9) & ~self.closed[swap]
             choices = [x for x in points if np.any(splittable & (low < x) & (high > x))]
 
             # Swap 1 takes the other edge when both orientations can split
@@ -1045,6 +1290,14 @@ def search_seed(search, pair, plan):
             search.add(detection, delay)
         runs += 1
     return runs, search.straddles(plan.limit)
+
+
+def fully_bracketed(bounds, low, high):
+    """True when every threshold of both orientations is bounded from both sides inside the search range."""
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.ndim != 3 or bounds.shape[0] != 2 or bounds.shape[2] != 2:
+        raise StdcError(f"bounds of shape {bounds.shape}, not (2, arbiters, 2)")
+    return bool(np.all((bounds[..., 0] > low) & (bounds[..., 1] < high)))
 
 
 def judged_offset(centre, half):

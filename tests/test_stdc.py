@@ -461,7 +461,7 @@ def test_pair_search_places_an_unresolved_arbiter_at_the_delay():
     search.add(stdc.Detection(0.0, 0, (1, None)), 0.5)
     assert list(search.bounds[0, 0]) == [-6, 0.5]
     assert list(search.bounds[0, 1]) == pytest.approx([0.45, 0.55])
-    with pytest.raises(stdc.StdcError, match="outside its own bracket"):
+    with pytest.raises(stdc.StdcError, match="not monotonic"):
         search.add(stdc.Detection(0.0, 0, (1, None)), -2.0)
 
 
@@ -794,3 +794,394 @@ def test_seed_search_brackets_a_known_dead_band(offset, own):
     assert true_rest <= stdc.rest(lower, upper) <= true_rest + 0.3
     assert 2 * inner <= stdc.band_width(lower, upper) <= 2 * inner + 0.6
     assert runs <= PLAN.edge_runs
+
+
+# -----------------------------------------------------------------------------
+# Arbiter memory in the threshold search
+# -----------------------------------------------------------------------------
+
+def sticky_sequence(last):
+    """Arbiter 5 with swap 1 at -0.8409, -0.8318 and last ps, reading 1, 0, 1; the others ideal."""
+    own = [-3.1, -1.7, -0.9, -0.2, 0.6, 1.235, 2.4, 3.3]
+    readings = []
+    for delay, bit in ((-0.8409, 1), (-0.8318, 0), (last, 1)):
+        bits = list(arbiter_bits(delay, 1, 0.4, own))
+        bits[5] = bit
+        readings.append((stdc.Detection(0.0, 1, tuple(bits)), delay))
+    return readings
+
+
+def test_a_flip_inside_the_tolerance_closes_the_bracket():
+    search = stdc.PairSearch(-20, 20, flip_ps=0.3)
+    for detection, delay in sticky_sequence(-0.8228):
+        search.add(detection, delay)
+    assert search.closed[1, 5] and search.closed.sum() == 1
+    assert search.bounds[1, 5] == pytest.approx([-0.8318, -0.8228])
+    notes = search.flip_notes()
+    assert len(notes) == 1 and "arbiter 5 with swap 1" in notes[0] and "(0.0090 ps" in notes[0]
+
+    # readings inside the closed bracket say nothing, those outside must agree with it
+    search.add(stdc.Detection(0.0, 1, (0,) * 8), -0.827)
+    assert search.bounds[1, 5] == pytest.approx([-0.8318, -0.8228])
+    search.add(stdc.Detection(0.0, 1, (0,) * 8), -0.70)
+    assert search.bounds[1, 5] == pytest.approx([-0.8318, -0.8228])
+    with pytest.raises(stdc.StdcError, match="not monotonic"):
+        search.add(stdc.Detection(0.0, 1, (1,) * 8), -0.40)
+
+
+def test_a_flip_wider_than_the_tolerance_fails():
+    search = stdc.PairSearch(-20, 20, flip_ps=0.3)
+    readings = sticky_sequence(-0.40)
+    for detection, delay in readings[:2]:
+        search.add(detection, delay)
+    with pytest.raises(stdc.StdcError, match=r"not monotonic.*0\.4318 ps"):
+        search.add(*readings[2])
+    strict = stdc.PairSearch(-20, 20)
+    with pytest.raises(stdc.StdcError, match="not monotonic"):
+        for detection, delay in sticky_sequence(-0.8228):
+            strict.add(detection, delay)
+
+
+def test_a_closed_threshold_is_not_split_again():
+    search = stdc.PairSearch(-20, 20, arbiters=2, flip_ps=0.3)
+    search.bounds[0] = [(0.6, 0.9), (1.0, 1.4)]
+    search.bounds[1] = [(-0.9, -0.6), (-1.4, -1.0)]
+    search.closed[0, 0] = search.closed[1, 0] = True
+    assert search.offset_arbiter() == 1
+    probes = search.edge_probes(0.1, 1.0)
+    assert not any(0.6 < probe < 0.9 or -0.9 < probe < -0.6 for probe in probes)
+
+
+# -----------------------------------------------------------------------------
+# Open margin of the edge gate
+# -----------------------------------------------------------------------------
+
+def ramp_up(t, start, rise=10 * PS):
+    return np.clip((t - start) / rise, 0, 1) * VDD
+
+
+def open_waves(open_ps=(612.0, 640.0), c_ps=(650.0, 655.0), early_open=False):
+    """One window at 400 ps; open of side s crosses 90 % at open_ps[s], c rises through 50 % at c_ps[s].
+
+    g follows its c by 15 ps, and each c also rises one period earlier."""
+    t = np.arange(0, 1200, 0.5) * PS
+    data = {"v(win)": (t, pulses(t, [(400 * PS, 650 * PS)]))}
+    for side, (opened, edge) in enumerate(zip(open_ps, c_ps), start=1):
+        start = (opened - 9.0) * PS
+        if early_open:
+            start = 300 * PS
+        data[f"v(xeg.open{side})"] = (t, ramp_up(t, start))
+        data[f"v(c{side})"] = (t, pulses(t, [((edge - 255) * PS, (edge - 130) * PS), ((edge - 5) * PS, 900 * PS)]))
+        data[f"v(g{side})"] = (t, pulses(t, [((edge + 10) * PS, 900 * PS)]))
+    return data
+
+
+def window(data):
+    found = stdc.Detection(400.0, 0, (0,) * 8)
+    edges = [stdc.waves.crossings(*data[f"v(g{side})"], VDD / 2, "rise")[0] * 1e12 for side in (1, 2)]
+    found.edges_ps = tuple(edges)
+    return [found]
+
+
+def test_open_margin_known_answer():
+    data = open_waves()
+    margins = stdc.open_margins(data, VDD, window(data), "seed03_1", 3)
+    assert [m.side for m in margins] == [1, 2]
+    assert margins[0].edge_ps == pytest.approx(650.0, abs=0.01)
+    assert margins[0].margin_ps == pytest.approx(38.0, abs=0.05)
+    assert margins[1].margin_ps == pytest.approx(15.0, abs=0.05)
+    assert margins[0].seed == 3 and margins[0].run == "seed03_1"
+
+
+def test_open_margin_is_negative_when_open_is_late():
+    data = open_waves(open_ps=(612.0, 659.6))
+    margins = stdc.open_margins(data, VDD, window(data))
+    assert margins[1].margin_ps == pytest.approx(-4.6, abs=0.05)
+    worst = stdc.worst_open(margins)
+    assert worst.side == 2
+    with pytest.raises(stdc.StdcError, match="before its open signal"):
+        stdc.check_open(worst)
+    stdc.check_open(margins[0])
+
+
+def test_worst_open_margin_in_both_orders():
+    margins = [stdc.OpenMargin(1, 400.0, 650.0, 12.5, "a", 4), stdc.OpenMargin(2, 400.0, 655.0, 9.5, "b", 9),
+               stdc.OpenMargin(1, 1150.0, 1400.0, 30.0, "c", 1)]
+    for order in (margins, margins[::-1]):
+        assert stdc.worst_open(order).run == "b"
+    with pytest.raises(stdc.StdcError):
+        stdc.worst_open([])
+    with pytest.raises(stdc.StdcError):
+        stdc.worst_open([stdc.OpenMargin(1, 0.0, 0.0, float("nan"))])
+    with pytest.raises(stdc.StdcError):
+        stdc.check_open(stdc.OpenMargin(1, 0.0, 0.0, 0.0))
+
+
+def test_open_margin_refuses_broken_runs():
+    early = open_waves(early_open=True)
+    with pytest.raises(stdc.StdcError, match="before win rose"):
+        stdc.open_margins(early, VDD, window(early))
+
+    stuck = open_waves()
+    t, v = stuck["v(xeg.open2)"]
+    stuck["v(xeg.open2)"] = (t, np.minimum(v, 0.85 * VDD))
+    with pytest.raises(stdc.StdcError, match="never reached 90 %"):
+        stdc.open_margins(stuck, VDD, window(stuck))
+
+    no_edge = open_waves()
+    t, _ = no_edge["v(c1)"]
+    no_edge["v(c1)"] = (t, np.zeros_like(t))
+    with pytest.raises(stdc.StdcError, match="no c1 rise"):
+        stdc.open_margins(no_edge, VDD, window(no_edge))
+
+    missing = open_waves()
+    del missing["v(xeg.open1)"]
+    with pytest.raises(KeyError):
+        stdc.open_margins(missing, VDD, window(missing))
+
+
+# -----------------------------------------------------------------------------
+# Feedback duty cycle
+# -----------------------------------------------------------------------------
+
+def source_high_ps(text):
+    """High time between mid-supply crossings of the first pulse of a clock_source line."""
+    times = [float(value) for value in re.findall(r"([0-9.]+)p", text)]
+    rise, top, fall = times[1], times[3], times[4]
+    return 0.5 * (fall + top) - 0.5 * (rise + times[2])
+
+
+@pytest.mark.parametrize("duty, high", [(0.5, 125.0), (0.48, 120.0), (0.52, 130.0)])
+def test_clock_source_duty(duty, high):
+    text = stdc.clock_source("Vfb", "src", 62.5, lambda k: 0.0, 900.0, duty)
+    assert source_high_ps(text) == pytest.approx(high)
+
+
+def test_clock_source_refuses_a_duty_without_flat_phases():
+    with pytest.raises(stdc.StdcError, match="duty"):
+        stdc.clock_source("Vfb", "src", 62.5, lambda k: 0.0, 900.0, 0.05)
+    with pytest.raises(stdc.StdcError, match="duty"):
+        stdc.clock_source("Vfb", "src", 62.5, lambda k: 0.0, 900.0, 0.97)
+
+
+def test_pair_deck_sets_the_feedback_duty_alone():
+    blocks = {name: name for name in stdc.PAIR_INSTANCES}
+    probes = stdc.PAIR_PROBES + stdc.OPEN_PROBES + stdc.PIN_PROBES
+    text = stdc.pair_deck("* models", blocks, (0.5, -0.5), (0, 1), 110.0, 1600.0, "x.dat", fb_duty=0.52,
+                          probes=probes)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Vref", "Vfb"))}
+    assert source_high_ps(lines["Vref"]) == pytest.approx(125.0)
+    assert source_high_ps(lines["Vfb"]) == pytest.approx(130.0)
+    assert "v(xeg.open1)" in text and "v(fb)" in text and "duty 52 %" in text
+
+
+def pin_waves(ref_high=125.0, fb_high=130.0, pulses_count=5):
+    t = np.arange(0, 1800) * PS
+    rises = [312.5 + 250 * k for k in range(pulses_count)]
+    return {"v(ref)": (t, pulses(t, [((r - 5) * PS, (r - 5 + ref_high) * PS) for r in rises])),
+            "v(fb)": (t, pulses(t, [((r - 5) * PS, (r - 5 + fb_high) * PS) for r in rises]))}
+
+
+def test_pin_duty_known_answer_and_sign():
+    assert stdc.pin_duty_ps(pin_waves(), VDD, 0.52, 200 * PS, 1.0) == pytest.approx(5.0, abs=0.01)
+    assert stdc.pin_duty_ps(pin_waves(fb_high=120.2), VDD, 0.48, 200 * PS, 1.0) == pytest.approx(-4.8, abs=0.01)
+    with pytest.raises(stdc.StdcError, match="longer than ref"):
+        stdc.pin_duty_ps(pin_waves(), VDD, 0.48, 200 * PS, 1.0)
+    with pytest.raises(stdc.StdcError, match="longer than ref"):
+        stdc.pin_duty_ps(pin_waves(fb_high=135.0), VDD, 0.52, 200 * PS, 1.0)
+    with pytest.raises(stdc.StdcError, match="complete pulses"):
+        stdc.pin_duty_ps(pin_waves(pulses_count=1), VDD, 0.52, 200 * PS, 1.0)
+    with pytest.raises(KeyError):
+        stdc.pin_duty_ps({"v(ref)": pin_waves()["v(ref)"]}, VDD, 0.52, 200 * PS, 1.0)
+
+
+def test_duty_shift_known_answer_in_both_orders():
+    shift, half = stdc.duty_shift((0.48, 0.30, 0.02), (0.52, 0.50, 0.04))
+    assert shift == pytest.approx(0.05) and half == pytest.approx(0.015)
+    assert stdc.duty_shift((0.52, 0.50, 0.04), (0.48, 0.30, 0.02)) == pytest.approx((0.05, 0.015))
+    assert stdc.duty_shift((0.48, 0.50, 0.02), (0.52, 0.30, 0.04))[0] == pytest.approx(-0.05)
+    assert stdc.judged_offset(*stdc.duty_shift((0.48, 0.60, 0.02), (0.52, 0.10, 0.02))) == pytest.approx(0.135)
+
+
+def test_duty_shift_refuses_garbled_results():
+    with pytest.raises(stdc.StdcError, match="different"):
+        stdc.duty_shift((0.5, 0.3, 0.02), (0.5, 0.4, 0.02))
+    with pytest.raises(stdc.StdcError, match="different"):
+        stdc.duty_shift((48, 0.3, 0.02), (52, 0.4, 0.02))
+    with pytest.raises(stdc.StdcError, match="brackets"):
+        stdc.duty_shift((0.48, float("nan"), 0.02), (0.52, 0.4, 0.02))
+    with pytest.raises(stdc.StdcError, match="brackets"):
+        stdc.duty_shift((0.48, 0.3, -0.02), (0.52, 0.4, 0.02))
+    with pytest.raises(ValueError):
+        stdc.duty_shift((0.48, 0.3), (0.52, 0.4, 0.02))
+
+
+DUTY_PLAN = stdc.DutyPlan(runs=6, tolerance=0.08, step=0.15)
+DUTY_OWN = [0.9, 1.3, 1.7, 2.2, 2.6, 3.0, 3.4, 3.9]
+
+
+@pytest.mark.parametrize("moved", [0.04, -0.31, 0.4])
+def test_threshold_pair_search_finds_a_moved_offset(moved):
+    start = 0.42
+    guesses = (start + DUTY_OWN[2], start - DUTY_OWN[2])
+    calls = []
+    search = stdc.PairSearch(-20, 20)
+    runs = stdc.search_threshold_pair(search, ideal_pair(start + moved, DUTY_OWN, calls), 2, guesses, DUTY_PLAN)
+    assert runs == len(calls) <= DUTY_PLAN.runs
+    widths = search.bounds[:, 2, 1] - search.bounds[:, 2, 0]
+    assert np.all(widths <= DUTY_PLAN.tolerance)
+    centre, half = search.result()
+    assert abs(centre - (start + moved)) <= half + 1e-9 and half <= DUTY_PLAN.tolerance / 2
+
+
+def test_a_far_move_keeps_the_offset_in_its_bracket():
+    # 1.5 ps from the guess, far beyond the duty limit, is not narrowed to the tolerance in 6 runs
+    search = stdc.PairSearch(-20, 20)
+    runs = stdc.search_threshold_pair(search, ideal_pair(1.92, DUTY_OWN), 2, (0.42 + 1.7, 0.42 - 1.7), DUTY_PLAN)
+    assert runs == DUTY_PLAN.runs
+    centre, half = search.result()
+    assert abs(centre - 1.92) <= half + 1e-9
+
+
+def test_threshold_pair_search_stops_at_its_run_limit():
+    plan = stdc.DutyPlan(runs=2, tolerance=0.08, step=0.15)
+    search = stdc.PairSearch(-20, 20)
+    runs = stdc.search_threshold_pair(search, ideal_pair(3.0, DUTY_OWN), 2, (0.0, 0.0), plan)
+    assert runs == 2
+    with pytest.raises(stdc.StdcError):
+        stdc.DutyPlan(runs=0, tolerance=0.08, step=0.15)
+
+
+def test_duty_search_tells_a_shift_at_the_limit_from_twice_it():
+    start = 0.42
+    guesses = (start + DUTY_OWN[2], start - DUTY_OWN[2])
+    for per_percent in (0.05, 0.1, 0.2):
+        ends = []
+        for duty in (0.48, 0.52):
+            search = stdc.PairSearch(-20, 20)
+            offset = start + per_percent * (100 * duty - 50)
+            stdc.search_threshold_pair(search, ideal_pair(offset, DUTY_OWN), 2, guesses, DUTY_PLAN)
+            ends.append((duty, *search.result()))
+        shift, half = stdc.duty_shift(*ends)
+        assert abs(shift - per_percent) <= half + 1e-9 and half <= 0.02
+        assert (stdc.judged_offset(shift, half) > 0.1) == (per_percent >= 0.1)
+
+
+# -----------------------------------------------------------------------------
+# One-orientation offset from fully bracketed seeds
+# -----------------------------------------------------------------------------
+
+def test_fully_bracketed_needs_both_sides_of_every_threshold():
+    bounds = bracket_set((0.8, 0.9), (-0.5, -0.4))
+    assert stdc.fully_bracketed(bounds, -20, 20)
+    bounds[0, 6] = (13.0, 20.0)
+    assert not stdc.fully_bracketed(bounds, -20, 20)
+    bounds[0, 6] = (-20.0, -13.0)
+    assert not stdc.fully_bracketed(bounds, -20, 20)
+    with pytest.raises(stdc.StdcError, match="shape"):
+        stdc.fully_bracketed(np.zeros((8, 2)), -20, 20)
+
+
+# -----------------------------------------------------------------------------
+# Bench wiring with ideal arbiters
+# -----------------------------------------------------------------------------
+
+STICKY_OWN = [-3.1, -1.7, -0.9, -0.2, 0.6, 1.235, 2.4, 3.3]
+
+
+def ideal_bench(offset_at=lambda duty: 0.4):
+    """The stdc bench with its pair runs replaced by ideal arbiters around offset_at(duty)."""
+    from bench_module import load
+    module = load("stdc")
+    bench = object.__new__(module.Bench)
+    bench.cpu_s, bench.margins, bench.pins_ps, bench.lock = {}, [], {}, module.threading.Lock()
+    bench.mismatched = lambda seed: ("", {})
+
+    def pair(parts, delays, name, seed, duty=0.5):
+        bench.cpu_s[name] = 2.0
+        bench.pins_ps[name] = (duty - 0.5) * 250.0
+        bench.margins.append(stdc.OpenMargin(1, 400.0, 650.0, 30.0 + 0.01 * len(bench.margins), name, seed))
+        return [stdc.Detection(0.0, swap, arbiter_bits(delays[swap], swap, offset_at(duty), STICKY_OWN))
+                for swap in (0, 1)]
+
+    bench.pair = pair
+    return module, bench
+
+
+@pytest.mark.parametrize("last, closes", [(-0.8228, True), (-0.40, False)])
+def test_bench_closes_and_prints_a_narrow_flip_and_fails_a_wide_one(monkeypatch, capsys, last, closes):
+    module, bench = ideal_bench()
+    search_seed = stdc.search_seed
+
+    def with_flip(search, pair, plan):
+        for detection, delay in sticky_sequence(last):
+            search.add(detection, delay)
+        return search_seed(search, pair, plan)
+
+    monkeypatch.setattr(stdc, "search_seed", with_flip)
+    if not closes:
+        with pytest.raises(stdc.StdcError, match="not monotonic"):
+            bench.seed(3)
+        return
+    result = bench.seed(3)
+    err = capsys.readouterr().err
+    assert "seed  3: arbiter 5 with swap 1 contradicted itself from -0.8318 to -0.8228 ps (0.0090 ps" in err
+    assert abs(result["centre"] - 0.4) <= result["half"] + 1e-9
+
+
+def test_bench_reports_no_one_orientation_offset_from_open_thresholds(capsys):
+    _, bench = ideal_bench()
+    result = bench.seed(4)
+    assert not stdc.fully_bracketed(result["search"].bounds, -20, 20)
+    assert result["one_side"] is None
+    assert "(censored, not reported)" in capsys.readouterr().err
+
+
+def test_bench_duty_runs_measure_the_offset_shift():
+    module, bench = ideal_bench(lambda duty: 0.4 + 0.06 * (100 * duty - 50))
+    result = bench.seed(5)
+    ends = [bench.duty(("", {}), result, duty) for duty in module.DUTIES]
+    assert [end[0] for end in ends] == [0.48, 0.52]
+    shift, half = stdc.duty_shift(*ends)
+    assert abs(shift - 0.06) <= half + 1e-9 and half <= 0.02
+    assert any(name.startswith("duty48_seed05_") for name in bench.cpu_s)
+    assert any(margin.run.startswith("duty52_seed05_") for margin in bench.margins)
+
+
+def bench_main(monkeypatch, offset_at=lambda duty: 0.4, late_open=None):
+    module, bench = ideal_bench(offset_at)
+    bench.nominal = lambda: (126.5, 0.15, 49.6)
+    bench.cpu_s["nominal"] = 60.0
+    if late_open is not None:
+        bench.margins.append(stdc.OpenMargin(2, 1150.0, 1400.0, late_open, "seed09_2", 9))
+    monkeypatch.setattr(module, "Bench", lambda: bench)
+    return module
+
+
+def figures(text):
+    return dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+
+
+def test_bench_prints_every_figure_when_its_checks_pass(monkeypatch, capsys):
+    bench_main(monkeypatch, lambda duty: 0.4 + 0.02 * (100 * duty - 50)).main()
+    printed = figures(capsys.readouterr().out)
+    assert 0.02 <= printed["duty_shift_ps_per_pct"] <= 0.04
+    assert printed["open_margin_ps"] > 0 and "offset_ps" in printed and "cpu_s" in printed
+    assert "one_side_offset_ps" not in printed
+
+
+def test_bench_stops_on_an_edge_passed_before_open(monkeypatch, capsys):
+    module = bench_main(monkeypatch, lambda duty: 0.4 + 0.02 * (100 * duty - 50), -4.6)
+    with pytest.raises(stdc.StdcError, match="open signal"):
+        module.main()
+    printed = figures(capsys.readouterr().out)
+    assert set(printed) == {"open_margin_ps", "duty_shift_ps_per_pct"}
+    assert printed["open_margin_ps"] == pytest.approx(-4.6)
+
+
+@pytest.mark.parametrize("per_percent", [0.15, -0.15])
+def test_bench_prints_a_duty_shift_over_the_row_with_every_figure(monkeypatch, capsys, per_percent):
+    bench_main(monkeypatch, lambda duty: 0.4 + per_percent * (100 * duty - 50)).main()
+    printed = figures(capsys.readouterr().out)
+    assert 0.14 <= printed["duty_shift_ps_per_pct"] <= 0.17
+    assert "offset_ps" in printed and "rest_ps" in printed
