@@ -859,6 +859,16 @@ def threshold_pair_probes(search, arbiter, guesses, plan):
     return None if all(done) else tuple(probes)
 
 
+def add_pair(search, pair, delays, index):
+    """One pair run at the feedback delays for swap 0 and swap 1, read into search."""
+    detections = pair(delays, index)
+    if [detection.swap for detection in detections] != [0, 1]:
+        raise StdcError(f"pair run {index} gave detections with swap "
+                        f"{[detection.swap for detection in detections]}, not 0 then 1")
+    for detection, delay in zip(detections, delays):
+        search.add(detection, delay)
+
+
 def search_threshold_pair(search, pair, arbiter, guesses, plan):
     """Pair runs until one arbiter's thresholds are bracketed within plan.tolerance. Returns the run count.
 
@@ -869,12 +879,7 @@ def search_threshold_pair(search, pair, arbiter, guesses, plan):
         delays = threshold_pair_probes(search, arbiter, guesses, plan)
         if delays is None:
             break
-        detections = pair(delays, runs)
-        if [detection.swap for detection in detections] != [0, 1]:
-            raise StdcError(f"pair run {runs} gave detections with swap "
-                            f"{[detection.swap for detection in detections]}, not 0 then 1")
-        for detection, delay in zip(detections, delays):
-            search.add(detection, delay)
+        add_pair(search, pair, delays, runs)
         runs += 1
     return runs
 
@@ -1282,12 +1287,7 @@ def search_seed(search, pair, plan):
         if not (straddling or edges_open):
             break
         delays = search.edge_probes(plan.tolerance, plan.scale) if edges_open else search.offset_probes()
-        detections = pair(delays, runs)
-        if [detection.swap for detection in detections] != [0, 1]:
-            raise StdcError(f"pair run {runs} gave detections with swap "
-                            f"{[detection.swap for detection in detections]}, not 0 then 1")
-        for detection, delay in zip(detections, delays):
-            search.add(detection, delay)
+        add_pair(search, pair, delays, runs)
         runs += 1
     return runs, search.straddles(plan.limit)
 
