@@ -568,7 +568,7 @@ benches' shared band rule.
 ==================================
 
 The review of the third loop read the line bench's ss run and reran its decks. Its findings on the tap mux and the
-fine line are below. The line bench judges what they describe, on the circuits of 5c797c8.
+fine line are below. The line bench judges what they describe, on the circuits of d9a24fe.
 
 .. list-table::
    :header-rows: 1
@@ -622,5 +622,58 @@ fine line are below. The line bench judges what they describe, on the circuits o
      - Serious
      - The project's row fine_step_all judges the largest fine step at every corner and fine_linearity holds the
        largest step within 1.03 times the mean. The band capacitors of the coarse cell were re-placed so that the
-       kept band lies 8.4 to 9.3 % over the band rule's boundary at every corner (line bench of 5c797c8).
+       kept band lies 8.4 to 9.3 % over the band rule's boundary at every corner (line bench of the sign-off run of d9a24fe).
      - line bench (fine_step_all, fine_linearity); line bench at ss with doubled wires, recorded run
+
+
+9. Detector repairs
+===================
+
+The review of the third loop read the stdc bench's runs and reran its decks on mismatch draws outside seeds 1 to 20.
+Its findings on the edge gate, the interchange and the stdc bench are below, judged on the circuits of 4848a53.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R68
+     - At ss the edge gate's open signal crossed mid-supply only 10.0 to 28.6 ps before the passed edge, and the
+       c-to-g delay followed that margin, so the feedback's duty cycle reached the offset. On one draw the
+       interchange's 2-fin first output stage put c1 and c2 4.8 ps apart in both swap states (dead band 12.07 ps at
+       ss).
+     - Serious
+     - Two more 8-fin stages in the interchange's output and a shorter retime replica, with the open flop sized for
+       speed: open at 90 % of the supply 32.4 ps before every passed edge at ss. The first output stage is 8n/4p and
+       every stage behind it 8n/8p. The rest row stays in the pending list with this third attempt (failure notes,
+       section 13.2).
+     - stdc bench (open_margin, duty_shift, detector_rest, stdc_offset)
+   * - R70
+     - An arbiter that decided 1, 0, 1 over 0.02 ps made the bench stop with "not monotonic" on a legal chip.
+     - Moderate
+     - A contradiction no wider than the 0.3 ps edge tolerance closes that threshold's bracket there and is printed
+       with its width. A wider one still fails the bench.
+     - stdc tests (the review's sequence, a 0.43 ps contradiction)
+   * - R71
+     - The one-orientation offset came from a censored fit (7.29 ps at ss with six of eight thresholds bounded on
+       one side only), and the model sized its ramp from it.
+     - Moderate
+     - The figure is printed only from seeds with every threshold bracketed from both sides, and the note gives the
+       count (0 of 20 at every corner, so the stretch row is not measured). The model's ramp is sized from the model
+       bench's own fitted one-orientation centres.
+     - stdc bench (one-orientation note); stdc tests; model bench (ramp check)
+   * - R72
+     - A failure note claimed a retime margin of 15 to 21 ps, while seeds 1 to 20 at ss give 10.0 ps at least.
+     - Minor
+     - The note gives the measured range and its run (failure notes, section 9.3).
+     - stdc bench on the circuits of d9a24fe at ss (open_margin -3.04 ps)
+   * - R82
+     - The duty-cycle runs only printed the offset's shift, so a shift of up to 0.75 ps could not fail.
+     - Serious
+     - Pair runs with the feedback at 48 and 52 % duty on the worst-rest seed, and the row duty_shift holds the
+       shift to 0.1 ps per percent at every corner. On the circuits of d9a24fe it read 0.64 ps per percent at ss.
+     - stdc bench (duty_shift); stdc tests

@@ -189,13 +189,11 @@ each bad argument.
 ## 3. Results
 
 Each figure names the bench, the corner and whether it comes from the schematic on transistors, from a behavioural
-stand-in or from the model. Limits are the specification's. Unless a figure says otherwise it comes from the sign-off
-run of commit a5ffacb (`.ci/run` on a clean clone with an empty HOME), which ended in SIGNOFF OPEN with every
-failing row listed in `signoff/pending`, in 46.4 minutes on 8 cores. The commits after a5ffacb change this
-datasheet, its plots, the design review, the failure notes, the reasons written in `signoff/pending`, comments in
-the coarse cell and the fine line, and, with no change of behaviour, the code of the band rule's input checks, the
-bring-up binding's register callbacks, the model's load check and the tests' helpers. The sign-off run of c0a1d7e
-printed every figure of that run again, with every bench's CPU 6 to 12 % higher (section 3.8).
+stand-in or from the model. Limits are the specification's. The latest figures come from the sign-off run of d9a24fe
+(`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN with every failing row listed in `signoff/pending`) and
+from `signoff sim` runs of the stdc, loop, model and power benches on the circuits of 4848a53, which differ from
+d9a24fe only in the edge gate, the interchange and the stdc bench. Where a section names an older run, the circuits
+that its figures depend on have not changed since, and the sign-off run of d9a24fe printed those figures again.
 
 ### 3.1 Rows
 
@@ -204,27 +202,29 @@ The table gives every row of the specification at every corner. A figure in bold
 
 | Row | Limit | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Bench and run |
 |---|---|---|---|---|---|
-| Line range | >= 280 ps | 345.0 | 343.9 | 345.2 | line, schematic, band of the band rule (1, 0, 3), line bench of 5c797c8 |
-| Fine range over the largest coarse step | >= 1.2 | 1.303 | 1.206 | 1.261 | line, schematic, line bench of 5c797c8 |
-| Largest fine step | <= 2.0 ps at ss | 1.95 (not judged) | 1.76 | 1.90 (not judged) | line, schematic, line bench of 5c797c8 |
-| Narrowest pulse during a code change | >= 35 % | 41.59 | 41.02 | 42.01 | line, schematic, every adjacent code, the carries, the band change and the power-up run, line bench of 5c797c8 |
-| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | 10.8 | **-17.1** | 6.7 | line, schematic, line bench of 5c797c8 |
-| Largest fine step at every corner (own row) | <= 2.0 ps | 1.95 | 1.76 | 1.90 | line, schematic, line bench of 5c797c8 |
-| Largest over mean fine step (own row) | <= 1.03 | 1.022 | 1.009 | 1.028 | line, schematic, line bench of 5c797c8 |
-| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | 1.66 | 2.71 | 1.38 | line, schematic, line bench of 5c797c8 |
-| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.07 | 0.05 | 0.10 | line, schematic, line bench of 5c797c8 |
-| Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.19** | **1.65** | 0.76 | stdc, schematic, delvtrand mismatch |
-| Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.64 | **2.41** | 0.90 | stdc, schematic, delvtrand mismatch |
-| One-orientation STDC offset (stretch) | | 2.93 | 7.29 | 1.70 | stdc, schematic |
-| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2), sign-off run of 1f2720a |
-| Static phase error at the judged leaf | <= 3.0 ps | 1.11 | 0.27 | 0.16 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
-| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 1.99 | 1.85 | 1.68 | loop, settling run, sign-off run of 1f2720a |
-| Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic, sign-off run of 1f2720a |
-| Power, replica tree excluded | <= 1000 uW at tt | 918.0 | | | power, schematic, lock codes of band 1, power bench of 5c797c8 |
-| Cold lock | <= 2.0 us | 0.802 | 0.561 | 1.292 | model, worst of 64 starts, parameters from the corner's block runs, sign-off run of 1f2720a |
-| Relock after a 1 us reference loss | <= 0.2 us | 0.180 | 0.185 | 0.183 | model, worst of 8, sign-off run of 1f2720a |
-| Starts that locked past the first period | 0 | 0 (5 below code 1) | 0 (5) | 0 (5) | model, 64 initial phases, sign-off run of 1f2720a |
-| Tracking bandwidth | <= 5 MHz | 1.68 | 1.37 | 2.46 | model, simulated jitter transfer, sign-off run of 1f2720a |
+| Line range | >= 280 ps | 345.0 | 343.9 | 345.2 | line, schematic, band of the band rule (1, 0, 3), line bench of the sign-off run of d9a24fe |
+| Fine range over the largest coarse step | >= 1.2 | 1.303 | 1.206 | 1.261 | line, schematic, line bench of the sign-off run of d9a24fe |
+| Largest fine step | <= 2.0 ps at ss | 1.95 (not judged) | 1.76 | 1.90 (not judged) | line, schematic, line bench of the sign-off run of d9a24fe |
+| Narrowest pulse during a code change | >= 35 % | 41.59 | 41.02 | 42.01 | line, schematic, every adjacent code, the carries, the band change and the power-up run, line bench of the sign-off run of d9a24fe |
+| Latched select-edge margin after its stage output settled and in its pair's window (own row) | >= 0 ps | 10.8 | **-17.1** | 6.7 | line, schematic, line bench of the sign-off run of d9a24fe |
+| Largest fine step at every corner (own row) | <= 2.0 ps | 1.95 | 1.76 | 1.90 | line, schematic, line bench of the sign-off run of d9a24fe |
+| Largest over mean fine step (own row) | <= 1.03 | 1.022 | 1.009 | 1.028 | line, schematic, line bench of the sign-off run of d9a24fe |
+| Leaf phases at a coarse change against their neighbours (own row) | <= 3.0 ps | 1.66 | 2.71 | 1.38 | line, schematic, line bench of the sign-off run of d9a24fe |
+| Excursion inside a phase at the root or the leaf (own row) | <= 10 % | 0.07 | 0.05 | 0.10 | line, schematic, line bench of the sign-off run of d9a24fe |
+| Interchanged STDC offset, worst of seeds 1 to 20 at the far end of its bracket | <= 1.0 ps | **1.44** | **2.14** | 0.98 | stdc, schematic, delvtrand mismatch, stdc bench on the circuits of 4848a53 |
+| Detector rest, worst of seeds 1 to 20 (own row) | <= 2.2 ps | 1.65 | **2.41** | 1.06 | stdc, schematic, delvtrand mismatch, stdc bench on the circuits of 4848a53 |
+| Edge gate's open at 90 % before every passed edge (own row) | >= 25 ps | 53.4 | 32.4 | 72.6 | stdc, as above |
+| Offset shift per percent of feedback duty, 48 to 52 % (own row) | <= 0.1 ps | 0.019 | 0.038 | 0.019 | stdc, worst-rest seed, as above |
+| One-orientation STDC offset (stretch) | | not measured | not measured | not measured | stdc, no seed with all 16 thresholds bracketed (section 3.4) |
+| Lock reached and held | 1 | 1 | 1 | 1 | loop, settling run and whole-transistor run (section 3.2), loop bench on the circuits of 4848a53 |
+| Static phase error at the judged leaf | <= 3.0 ps | 1.35 | 0.81 | 0.36 | loop, settling run's mean over the lock qualification corrected by the stand-in bias, nominal devices; a mismatched chip's budget stands beside it in section 3.2 |
+| Code dither in lock, deterministic (stretch) | <= 3.0 ps | 2.01 | 1.82 | 1.83 | loop, settling run, loop bench on the circuits of 4848a53 |
+| Divider restart after a 1 us stop, low and high | 1 | 1 | 1 | 1 | div, schematic, sign-off run of d9a24fe |
+| Power, replica tree excluded | <= 1000 uW at tt | 965.2 | | | power, schematic, lock codes of band 1, power bench on the circuits of 4848a53 |
+| Cold lock | <= 2.0 us | 0.802 | 0.561 | 1.292 | model, worst of 64 starts, parameters from the corner's block runs, model bench on the circuits of 4848a53 |
+| Relock after a 1 us reference loss | <= 0.2 us | 0.180 | 0.185 | 0.183 | model, worst of 8, model bench on the circuits of 4848a53 |
+| Starts that locked past the first period | 0 | 0 (4 below code 1) | 0 (5) | 0 (4) | model, 64 initial phases, model bench on the circuits of 4848a53 |
+| Tracking bandwidth | <= 5 MHz | 2.45 | 1.22 | 4.96 | model, simulated jitter transfer, model bench on the circuits of 4848a53 |
 | Logic bench failures | 0 | 0 | | | logic, cocotb on Icarus, 20 cases |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus |
 | Added random jitter (stretch) | <= 0.8 ps at ss | | not built | | model |
@@ -235,12 +235,12 @@ The count beside each first-period figure is the number of starts whose first al
 and 1, each of which must lock at coarse 0 and did (section 2.1). The model bench kept one band from all 64 starts at
 each corner (section 3.5). The specification judges the largest fine step at ss only, where it was taken to be largest.
 The project's own row fine_step_all judges it at every corner. The select-edge, linearity, phase and excursion rows
-use the line bench's measures of section 3.3. The line and power figures come from `signoff sim` runs of the line
-bench at each corner and of the power bench at tt on 5c797c8, whose circuits are those of this release. The loop,
-detector, divider, model and logic rows come from the sign-off run of 1f2720a (`.ci/run` on a clean clone with an
-empty HOME, SIGNOFF OPEN in 59.5 minutes of wall time on 8 cores), the first whole run on these circuits; its line
-and power figures are those of the `signoff sim` runs to the digit. Sections 3.4 to 3.8 still name the earlier runs
-that their figures come from.
+use the line bench's measures of section 3.3, and the open-margin and duty rows the stdc bench's of section 3.4.
+The line, divider and logic rows come from the sign-off run of d9a24fe (`.ci/run` on a clean clone with an empty
+HOME, SIGNOFF OPEN), whose circuits differ from this release's only in the edge gate and the interchange. The
+detector, loop, model and power rows come from `signoff sim` runs of their benches on the circuits of 4848a53, those
+of this release, at each corner. Sections 3.6 and 3.7 still name the earlier runs that their divider and logic
+figures come from, and those figures were printed again to the digit by the sign-off run of d9a24fe.
 
 ### 3.2 Closed loop
 
@@ -272,51 +272,53 @@ to those codes leaves (section 3.3), and every code latch at those codes, becaus
 get no clock before en rises. rst_n of the analog top is held inactive there, and the load synchroniser settles by
 itself. The next table gives the figures of each run (schematic, nominal devices, with the line, divider and code
 flops as stand-ins in the settling run and nothing behavioural but the logic in the whole-transistor run; loop
-bench of the sign-off run of 1f2720a, its CPU with every bench of that run sharing 8 cores).
+bench on the circuits of 4848a53, `signoff sim` at each corner, with up to three other benches on the machine).
 
 | Figure | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Run |
 |---|---|---|---|---|
-| Ambiguous point, feedback delay at the pins | 129.75 +- 1.00 ps | 132.00 +- 1.00 ps | 128.24 +- 0.99 ps | ambiguous-point fit |
+| Ambiguous point, feedback delay at the pins | 129.75 +- 1.00 ps | 134.00 +- 1.00 ps | 126.25 +- 1.00 ps | ambiguous-point fit |
 | Band kept by the band rule, half period | 1, 71 fine positions (21.11 ps step) | 0, 71 (21.18 ps) | 3, 71 (21.20 ps) | probes and line fit |
-| Band and start codes | 1, coarse 5, fine 9 | 0, coarse 1, fine 0 | 3, coarse 8, fine 12 | settling |
-| Start probe against the fit | -0.56 ps | -0.82 ps | -0.18 ps | start probe |
-| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.10 against 1.00 ps | 0.45 against 1.00 ps | 0.16 against 0.99 ps | settling |
+| Band and start codes | 1, coarse 5, fine 9 | 0, coarse 1, fine 1 | 3, coarse 8, fine 11 | settling |
+| Start probe against the fit | -0.70 ps | -0.89 ps | -0.27 ps | start probe |
+| Start from the ambiguous point, against the larger of half a fine step and the bracket | 0.02 against 1.00 ps | 0.54 against 1.00 ps | 0.03 against 1.00 ps | settling |
 | Filter counts per unit of E against CTRL.HALF_PERIOD | 71, 71 | 71, 71 | 71, 71 | settling |
-| Lock declared after en | 75 pairs | 57 pairs | 62 pairs | settling |
+| Lock declared after en | 75 pairs | 58 pairs | 62 pairs | settling |
 | Final codes, first period | coarse 11, fine 7, yes | coarse 6, fine 7, yes | coarse 3, fine 0, yes | settling |
-| Stand-in line in the run against the transistor fit | 396.41 against 396.26 ps | 355.30 against 355.32 ps | 175.37 against 175.25 ps | settling |
-| Stand-in divider's win edge against the transistor fit | 59.24 against 59.08 ps | 83.05 against 82.85 ps | 42.63 against 42.54 ps | settling |
-| Arbiter decisions the logic missed | 0 of 158 | 0 of 122 | 0 of 132 | settling |
-| Mean at the judged leaf over the lock qualification | +1.07 ps | +0.02 ps | +0.22 ps | settling |
-| Code dither, deterministic | 1.99 ps | 1.85 ps | 1.68 ps | settling |
+| Stand-in line in the run against the transistor fit | 396.29 against 396.26 ps | 355.69 against 355.32 ps | 175.39 against 175.25 ps | settling |
+| Stand-in divider's win edge against the transistor fit | 59.06 against 59.05 ps | 83.15 against 82.80 ps | 42.67 against 42.53 ps | settling |
+| Arbiter decisions the logic missed | 0 of 158 | 0 of 124 | 0 of 132 | settling |
+| Mean at the judged leaf over the lock qualification | +1.17 ps | +0.44 ps | +0.47 ps | settling |
+| Code dither, deterministic | 2.01 ps | 1.82 ps | 1.83 ps | settling |
 | Start codes, one fine code beyond the settled pair | coarse 11, fine 8 | coarse 6, fine 6 | coarse 3, fine 2 | whole-transistor |
 | Divider count of 8, locked high and lol low throughout | pass | pass | pass | whole-transistor |
 | Arbiter decisions the logic missed | 0 of 11 | 0 of 11 | 0 of 11 | whole-transistor |
-| Filter updates, judged beyond 1 ps of the settled balance, their signs | 4, 2 judged, - -, both correcting | 4, 2 judged, + +, both correcting | 4, 2 judged, - -, both correcting | whole-transistor |
-| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.04 ps over 2 codes | +0.25 ps over 2 codes | -0.06 ps over 2 codes | both |
-| Leaf at the last code against the settled mean, limit one fine step | +1.17 against 1.90 ps | -0.27 against 1.75 ps | +0.94 against 1.85 ps | both |
-| Static phase error, settled mean corrected by the bias | +1.11 ps | +0.27 ps | +0.16 ps | both |
-| CPU: fits and start probe, settling, whole-transistor | 863, 1488, 1047 s | 867, 1027, 1125 s | 1147, 1433, 1255 s | |
+| Filter updates, judged beyond 1 ps of the settled balance, their signs | 4, 4 judged, - - - -, 4 correcting | 4, 2 judged, + +, both correcting | 4, 2 judged, - -, both correcting | whole-transistor |
+| Stand-in bias (whole-transistor run less settling run at the same codes) | +0.18 ps over 2 codes | +0.37 ps over 2 codes | -0.10 ps over 2 codes | both |
+| Leaf at the last code against the settled mean, limit one fine step | +1.31 against 1.90 ps | -0.37 against 1.75 ps | +0.87 against 1.85 ps | both |
+| Static phase error, settled mean corrected by the bias | +1.35 ps | +0.81 ps | +0.36 ps | both |
+| CPU: fits and start probe, settling, whole-transistor | 1046, 1697, 1343 s | 809, 1008, 1120 s | 1060, 1445, 1534 s |  |
 
 The loop bench runs nominal devices, so its static phase error leaves out what mismatch adds. A mismatched chip that
 dithers errs by up to the detector's interchanged offset plus half a fine step, and one that parks in the detector's
 dead band by up to its rest (offset plus half the dead band). The static-error budget of architecture section 4 gives
 the larger of the two 2.2 ps, and 0.5 ps and 0.3 ps to the receivers' residual and the filter. The next table sets the
-nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches of the sign-off run of 1f2720a,
+nominal loop's figure beside those terms over seeds 1 to 20 (loop and stdc benches on the circuits of 4848a53,
 schematic; the fine step is the loop fit's).
 
 | Corner | Nominal loop, judged leaf | Detector rest | Offset plus half a fine step | Detector share | Share plus 0.8 ps | Limit |
 |---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1.11 ps | 1.64 ps | 1.19 + 0.95 = 2.14 ps | 2.14 ps | 2.94 ps | 3.0 ps |
-| ss_0p665V_125C | 0.27 ps | **2.41 ps** | 1.65 + 0.87 = **2.52 ps** | **2.52 ps** | **3.32 ps** | 3.0 ps |
-| ff_0p735V_m40C | 0.16 ps | 0.90 ps | 0.76 + 0.92 = 1.68 ps | 1.68 ps | 2.48 ps | 3.0 ps |
+| tt_0p70V_25C | 1.35 ps | 1.65 ps | 1.44 + 0.95 = **2.39 ps** | **2.39 ps** | **3.19 ps** | 3.0 ps |
+| ss_0p665V_125C | 0.81 ps | **2.41 ps** | 2.14 + 0.87 = **3.01 ps** | **3.01 ps** | **3.81 ps** | 3.0 ps |
+| ff_0p735V_m40C | 0.36 ps | 1.06 ps | 0.98 + 0.92 = 1.90 ps | 1.90 ps | 2.70 ps | 3.0 ps |
 
-At ss both detector terms exceed the 2.2 ps share, because the interchanged offset itself (1.65 ps, pending as
-stdc_offset) is the uncancelled mismatch ahead of the swap that the front of architecture section 1.1 is to remove. A
-mismatched chip's static error is therefore not shown within 3.0 ps at ss, although every nominal loop meets it.
+At tt and ss the offset plus half a fine step exceeds the 2.2 ps share, and at ss the rest does too, because the
+interchanged offset itself (1.44 and 2.14 ps, pending as stdc_offset) is the uncancelled mismatch ahead of the swap
+that the front of architecture section 1.1 is to remove. A mismatched chip's static error is therefore not shown
+within 3.0 ps at tt and ss, although every nominal loop meets it. On the circuits of d9a24fe the tt column read
+2.94 ps, under the limit, and most of the change is the new receiver draws of section 3.4.
 
 At every corner the whole-transistor run's leaf at its last code and the settling run's settled mean agree within one
-fine step (1.17, 0.27 and 0.94 ps apart, against 1.90, 1.75 and 1.85 ps), which the bench checks. The adc bridge that
+fine step (1.31, 0.37 and 0.87 ps apart, against 1.90, 1.75 and 1.85 ps), which the bench checks. The adc bridge that
 feeds a stand-in fires at ngspice's first time point past its threshold, and at the settling run's 2 ps step that wait
 was a fixed 1.99 ps at tt (sign-off run of da272a4) and 0.10 ps at ss (single-corner run of 25c8886), which put the
 stand-in line 0.60 ps slow and 1.30 ps fast in those runs. The stand-ins' rising edges now come through a pick of the
@@ -332,11 +334,11 @@ the settling run use trtol=1 and reltol=1e-4. With the default tolerances the fr
 the code flops' load toggle, and the ff settling run's window bridge stopped following the divider stand-in 109 ns
 in, which the stand-in divider check caught (failure notes, section 10).
 
-The plot shows the tt settling run of the sign-off run of 1f2720a (schematic, with the line, divider and code flops as
+The plot shows the tt settling run of the loop bench on the circuits of 4848a53 (schematic, with the line, divider and code flops as
 stand-ins). The coarse search returns from coarse 5 to code 0 one step a load, walks up to the change at coarse 12,
 steps back and fine-searches, and lock is declared at coarse 11, fine 7. The plot is read from its recorded
-waveforms by `doc/plots.py`. The tuning curves of section 3.3 are drawn by the same script from the `signoff sim`
-line bench runs of 5c797c8 at the three corners, whose line figures the sign-off run of 1f2720a printed again.
+waveforms by `doc/plots.py`. The tuning curves of section 3.3 are drawn by the same script from the line bench runs
+of the sign-off run of d9a24fe at the three corners.
 
 ![Settling run at the typical corner](doc/lock.png)
 
@@ -359,7 +361,7 @@ from that boundary. The table gives the mean coarse step of each band and its di
 | ss_0p665V_125C | 21.02 (+9.3 %) | 30.51 (+58.7 %) | 33.09 (+72.0 %) | 45.90 (+138.7 %) | 0 | 20.01 to 21.71 | 26.19 |
 | ff_0p735V_m40C | 10.64 (-44.7 %) | 14.44 (-24.9 %) | 15.57 (-19.0 %) | 20.94 (+8.9 %) | 3 | 20.44 to 21.96 | 27.69 |
 
-All figures are in ps, from `signoff sim` line bench runs of 5c797c8 (schematic, nominal devices). The band
+All figures are in ps, from the line bench runs of the sign-off run of d9a24fe (schematic, nominal devices). The band
 capacitors of the coarse cell (2.7 and 4.6 fF, 4-fin switches) put the kept band 8.4 to 9.3 % over the boundary at
 every corner and the band below it at least 19 % under it. The ladder is no longer 1.34x a band, because band 2
 lies only 1.08x over band 1 at tt and ff; an even ladder would need a much larger band-2 capacitor and would keep
@@ -378,7 +380,7 @@ open and follow the code flops. The code flops' clock is taken three stages afte
 The line bench judges the latched select move of every coarse change at the pair on its path against the pair's
 inputs and against the stage output, which must have settled within 10 % of the supply of its rail before the move
 starts and stay there until it ends. It prints, for every change, where the code arrived relative to the pair's
-window. On the runs of 5c797c8 the codes arrive 145 to 187 ps after their window opened at tt (0 of the 32 coarse
+window. On the line bench runs of the sign-off run of d9a24fe the codes arrive 145 to 187 ps after their window opened at tt (0 of the 32 coarse
 changes inside an open window), 99 to 138 ps at ff (4 inside, in the last few ps of the window) and anywhere from 1
 to 250 ps at ss (10 inside). At ss a code that arrives near the window's start reaches the write enable through the
 shadow and the compare about 27 to 38 ps after the stage output settled, so those writes end up to 17.1 ps after the
@@ -395,7 +397,7 @@ neighbouring low phase plus its step, and every other phase stays with its neigh
 excursion of more than 10 % of the supply inside a phase fails its row.
 
 The line bench was run once at ss_0p665V_125C with the local wire load doubled (`signoff sim ... line --corner
-ss_0p665V_125C -D wire=0.30f` on 5c797c8). The table gives its figures beside the nominal ones.
+ss_0p665V_125C -D wire=0.30f` on d9a24fe). The table gives its figures beside the nominal ones.
 
 | Figure | ss, nominal wires | ss, doubled wires | Limit |
 |---|---|---|---|
@@ -424,7 +426,7 @@ initial condition), with en low. rst_n is released, en rises, one load moves the
 for three periods and rises again. Every pulse and select edge from en's rise counts in the min_pulse and
 select_edges rows, and the run fails if a latch is wrong when en rises, if a code flop is clocked before the first
 load, or if the first edges after en's rise or its return lie more than half a band-0 step from their code's delay.
-The table gives its figures (line bench power-up run, schematic, nominal devices, `signoff sim` runs of 5c797c8).
+The table gives its figures (line bench power-up run, schematic, nominal devices, line bench of the sign-off run of d9a24fe).
 The select margin counts every select edge from en's rise, and at ss its worst edge is written 4.8 ps after its
 window shut, as in the code runs.
 
@@ -449,34 +451,45 @@ pick-off stage is skewed for the phase detector and the clock buffer is skewed b
 The stdc bench drives the receivers with a leaf's edge, win and swap from bench drivers, and brackets each arbiter's
 threshold in both orientations over seeds 1 to 20. Each seed's runs bisect the 8th and 9th of its 16 thresholds,
 which bound the dead band (the interval where E = 0), until both edges are bracketed within 0.3 ps, with at most 9
-pair runs and 2 more while the offset's bracket straddles 1.0 ps. The table gives its figures.
+pair runs and 2 more while the offset's bracket straddles 1.0 ps. An arbiter that contradicts itself over no more
+than that tolerance, as a noiseless arbiter near its threshold can by its previous decision, has its bracket closed
+there and the bench prints it. A wider contradiction fails the bench. The worst-rest seed then runs again with the
+feedback source at 48 and 52 % duty, each until one arbiter's two thresholds are bracketed within 0.08 ps, and the
+offset's shift per percent of duty is judged at the far end of its bracket. Every pair run also times the edge
+gate's open signal, which must stand at 90 % of the supply before every edge that the gate passes. The table gives
+the bench's figures on the circuits of 4848a53 (`signoff sim` at each corner, schematic).
 
-| Corner | Interchanged offset | One orientation | Widest dead band | Rest | sigma_T | Ambiguous point | Detector power | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | 1.19 ps (seed 7) | 2.93 ps | 1.96 ps | 1.64 ps | 2.63 ps | 126.5 ps | 49.6 uW | 852 s |
-| ss_0p665V_125C | 1.65 ps (seed 17) | 7.29 ps | 2.56 ps | 2.41 ps (seed 17) | 3.88 ps | 126.5 ps | 44.9 uW | 788 s |
-| ff_0p735V_m40C | 0.76 ps | 1.70 ps | 1.50 ps | 0.90 ps | 1.52 ps | 126.5 ps | 56.4 uW | 793 s |
+| Corner | Interchanged offset | Widest dead band | Rest | sigma_T | Open margin | Duty shift | Ambiguous point | Detector power | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | 1.44 ps (seed 20) | 2.14 ps | 1.65 ps (seed 10) | 2.71 ps | 53.4 ps | 0.019 ps/% | 126.5 ps | 94.0 uW | 765 s |
+| ss_0p665V_125C | 2.14 ps (seed 20) | 3.25 ps | 2.41 ps (seed 20) | 4.02 ps | 32.4 ps | 0.038 ps/% | 126.5 ps | 88.4 uW | 750 s |
+| ff_0p735V_m40C | 0.98 ps (seed 20) | 1.65 ps | 1.06 ps (seed 20) | 1.34 ps | 72.6 ps | 0.019 ps/% | 126.5 ps | 105.1 uW | 717 s |
 
 Every figure over the seeds is judged at the far end of its bracket: the offset of a seed is its centre's magnitude
 plus its half-width, the dead band runs from the lower edge's low end to the upper edge's high end, and a seed's rest
 is the larger magnitude of those two ends. The rest is where a mismatched loop can park without an update, so the
 own row detector_rest holds it to 2.2 ps, the detector's share of the static-error budget (section 3.2). sigma_T is
-the spread of the arbiters' own thresholds under mismatch, not a noise figure.
+the spread of the arbiters' own thresholds under mismatch, not a noise figure. The one-orientation offset is
+reported only from seeds whose 16 thresholds are all bracketed from both sides. The search brackets only those near
+the dead band, so no seed qualifies and that stretch row is not measured. The model bench's ramp fits each
+orientation's centre of its own 3 seeds (section 3.5).
 
 Behind the swap every timed device that serves one side is strong, because its side-to-side mismatch splits the two
-orientations' thresholds and opens the dead band. The edge gate's NAND has a 12-fin timed device over an 8-fin stack,
-its g drivers have 16 p-fins, and a {10f*kcap} capacitor on each g sets the edge rate that gives sigma_T. The
-interchange's second output stage has 8 fins. Its first stage stays at 2n/2p on the pass gates, because a lighter
-stage moved the falling edge that clocks the edge gate's retime path and with it the ambiguous point. That first
-stage is now the largest side-specific term, about 1.0 ps for one sigma of its n-device at ss (a sensitivity run
-with one device of the nominal edge gate and interchange moved at a time, outside the benches, on the circuits of
-a000736).
+orientations' thresholds and opens the dead band. The interchange's output buffer has four stages, its first 8n/4p
+on the pass gates and the three behind it 8n/8p. The edge gate's NAND has a 12-fin timed device over an 8-fin stack,
+its g drivers have 16 p-fins, and a {10f*kcap} capacitor on each g sets the edge rate that gives sigma_T. The two
+extra stages delay c by about 12 ps at ss, and the edge gate's retime replica is two stages shorter, so the retime
+clock keeps its place against the reference edge while the passed edge comes later. With the open flop sized for
+speed, open reaches 90 % of the supply 32.4 ps before the passed edge at ss, and the c-to-g delay no longer follows
+the feedback's duty cycle. On the circuits of d9a24fe the same measures read -3.04 ps and 0.64 ps per percent at ss
+(failure notes, section 13).
 
 The receivers and the interchange's pass gates sit ahead of the swap, so their mismatch is not cancelled, and it sets
 the interchanged offset. Three receivers have been tried (4-fin and 8-fin even pick-offs, then the 11n/5p pick-off
-with a 20n/24p drive stage and 8-fin pass gates), and the row is met at ff and missed at tt and ss. The front that
-cancels it, with the switch on the pins, waits until the rest of the specification is built (architecture, section
-1.1).
+with a 20n/24p drive stage and 8-fin pass gates), and the row is met at ff and missed at tt and ss. The rest row has
+had three attempts, the last the interchange's strong output stages, and at ss it is now set by one seed's offset
+(-2.01 ps plus 0.40 ps of half dead band). The front that cancels the receivers' share, with the switch on the pins,
+waits until the rest of the specification is built (architecture, section 1.1).
 
 ### 3.5 Model
 
@@ -484,21 +497,21 @@ The model bench measures the line's tap and fine delays, the detector from 3 mis
 at its corner, fits the phase-domain model and runs it. No parameter is typed in. The fine line is measured in the
 band that the band rule keeps, and the bands below it, which band search walks and fine-searches, take its fine
 delays scaled by their coarse steps. The table gives the fitted parameters and the sweep of 64 initial phases (model
-bench of the sign-off run of a5ffacb).
+bench on the circuits of 4848a53, `signoff sim` at each corner).
 
 | Parameter | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C |
 |---|---|---|---|
-| Coarse steps of bands 0 to 3 (ps) | 15.25, 20.46, 26.35, 33.60 | 21.67, 29.89, 39.32, 50.97 | 10.92, 14.20, 17.82, 22.22 |
+| Coarse steps of bands 0 to 3 (ps) | 14.83, 20.88, 22.69, 31.60 | 21.02, 30.57, 33.29, 47.83 | 10.64, 14.44, 15.58, 20.99 |
 | Band kept, starts keeping it | 1, 64 of 64 | 0, 64 of 64 | 3, 64 of 64 |
-| Half periods measured (fine positions) | 72 to 75 | 68 to 71 | 65 to 69 |
-| Starts with the first alignment between code 0 and code 1, all locked in the first period | 5 | 5 | 5 |
-| sigma_T, 3 seeds (ps) | 2.09 | 3.69 | 1.21 |
-| Split carried, largest of 3 seeds (ps) | -4.42 (2.11 sigma_T) | +2.93 (0.79 sigma_T) | -2.91 (2.41 sigma_T) |
-| Flat centre (E = 0) | 1.09 ps wide | 0.04 ps wide | 0.27 ps wide |
+| Half periods measured (fine positions) | 70 to 73 | 70 to 73 | 70 to 73 |
+| Starts with the first alignment between code 0 and code 1, all locked in the first period | 4 | 5 | 4 |
+| sigma_T, 3 seeds (ps) | 2.09 | 3.81 | 1.14 |
+| Split carried, largest of 3 seeds (ps) | -2.67 (1.28 sigma_T) | -4.25 (1.12 sigma_T) | -1.33 (1.16 sigma_T) |
+| Flat centre (E = 0) | 0.58 ps wide | 1.19 ps wide | 0.41 ps wide |
 | clk_free, clk_logic after the reference (ps) | 39.6, 66.2 | 54.1, 91.5 | 29.3, 48.7 |
-| Loop gain per update, at the largest half period kept | 0.039 | 0.034 | 0.055 |
-| 20 ps step settled within 3 ps of the loop's rest (us) | 0.134 | 0.138 | 0.126 |
-| CPU | 614 s | 613 s | 629 s |
+| Loop gain per update, at the largest half period kept | 0.056 | 0.029 | 0.104 |
+| 20 ps step settled within 3 ps of the loop's rest (us) | 0.138 | 0.138 | 0.138 |
+| CPU | 752 s | 740 s | 777 s |
 
 The detector keeps the erf transfer of the stochastic TDC, with sigma_T as the spread around each threshold, and
 adds the split between the two orientations that its own seeds measure. Orientation 0's thresholds sit half the
@@ -509,13 +522,16 @@ taken from the detector's slope at its rest point, which the split lowers by exp
 single erf.
 
 The delay ramp of the 3 seeds spans 11.2 ps each side of zero in 23 points, 1.02 ps apart, so that every seed's
-centre in each orientation lies inside it (the stdc bench's largest one-orientation offset is 7.3 ps at ss) and the
-point spacing stays under sigma_T at ff. A fitted centre at or beyond the ramp's ends fails the fit. The model's
+centre in each orientation lies inside it by more than sigma_T (the model bench's own centres reach 3.17 ps at ss on
+the circuits of 4848a53) and the point spacing stays under sigma_T at ff. A fitted centre at or beyond the ramp's ends fails the fit. The model's
 sigma_T comes from 3 seeds and a pooled erf fit, the stdc bench's from 20 seeds and per-arbiter brackets, so the two
 differ.
 
-The loop gain stays within the 0.08 per update of architecture section 3 at every corner, ff included now that the
-band rule keeps band 3 there. The model bench's CPU is above its 10-minute budget at every corner, because the finer
+At ff the loop gain is 0.104 per update, over the 0.08 of the budget (architecture, section 4), and the bandwidth
+4.96 MHz, within the row's 5 MHz by 0.04 MHz. The stronger interchange outputs cut the split that the model carries
+at ff from 2.91 to 1.33 ps, and the detector's slope at its rest point rose with it, while the logic sets its gain
+from the half period alone (loop_gain_ff in `signoff/pending`). On the circuits of d9a24fe the gain was 0.056 at ff
+and 0.040 at tt (model bench of its sign-off run). The model bench's CPU is above its 10-minute budget at every corner, because the finer
 ramp has 23 points where 13 stood before (model_cpu in `signoff/pending`).
 
 ### 3.6 Logic
@@ -557,8 +573,10 @@ power-up. The table gives its figures.
 | ss_0p665V_125C | 1 | 56.3 ps | 93.0 ps | 82.6, 101.1 ps | 268.7 ps | 13.8 uW |
 | ff_0p735V_m40C | 1 | 30.4 ps | 50.7 ps | 43.2, 51.3 ps | 258.1 ps | 18.3 uW |
 
-The power row at tt totals 918.0 uW at the lock codes of band 1, coarse 8, fine 7 (power bench, `signoff sim` at tt on
-the circuits of 5c797c8). The two-latch tap mux and the code flops' earlier clock add about 165 uW and the fine
+The power row at tt totals 965.2 uW at the lock codes of band 1, coarse 8, fine 7 (power bench on the circuits of
+4848a53, `signoff sim` at tt). The detector's four-stage interchange outputs and fast open flops add about 47 uW to
+the 918.0 uW of d9a24fe (power bench of its sign-off run), and the detector takes 94.0 uW of its 100 uW budget (stdc
+bench). The two-latch tap mux and the code flops' earlier clock add about 165 uW and the fine
 line's band switch controls and the coarse cell's band capacitors about 41 uW (scratch supply decks), so the tap
 mux is over its 80 uW budget (mux_power in `signoff/pending`). Before them the row totalled 712.4 uW (power bench of the sign-off run of
 a5ffacb), 9.0 uW more than the 703.4 uW of the sign-off run of 779519a at the same codes. The circuits of the two
@@ -567,30 +585,30 @@ uW stood 35.9 uW above the sign-off run of f6afd23: the edge gate's and the inte
 uW (stdc bench, 37.3 to 49.6 uW), and the two line gates and the code flops' reset devices the rest. The power bench starts
 the code flops and select latches at the lock codes by initial condition, averages two settled cycles and fails
 unless their halves agree within 0.1 %; the 702.1 uW of the sign-off run of e0a060d read a last cycle without its
-reference edge (failure notes, section 10). Receivers and clock buffers take 71.8 uW against their 50 uW budget,
-because of the wide drive stages and pass gates that the offset asks for (stdc bench).
+reference edge (failure notes, section 10). Receivers and clock buffers take 73.5 uW against their 50 uW budget,
+because of the wide drive stages and pass gates that the offset asks for (stdc bench on the circuits of 4848a53).
 
 ### 3.8 CPU time
 
-The table gives the ngspice CPU time of each bench at each corner in the sign-off run of a5ffacb, where all bench
-runs start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. Each run's CPU
-time is read from that process's own resource usage. The machine ran the unchanged div bench in 209 s at tt, against
-220 s in the sign-off run of 779519a and 364 s in that of f6afd23, so figures of different runs compare only through
-that ratio. The sign-off run of 8766d8f, on the same circuits, ran the div bench in 178 s at tt, about 0.85 times the
-CPU of the run of a5ffacb, and the line bench in 1047, 1033 and 1105 s and the model bench in 504, 506 and 519 s,
-which on the scale of that run is about 1230, 1220 and 1300 s and 590 to 610 s.
+The table gives the ngspice CPU time of each bench at each corner. Each run's CPU time is read from that process's
+own resource usage. The line, loop and div figures come from the sign-off run of d9a24fe, in which all bench runs
+start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. That run shared the
+machine with other simulations for most of its length, at a load of up to 40 on 8 cores, so its figures read 15 to
+35 % above those of earlier runs of the same circuits with the machine to themselves (line bench 2270, 2293 and
+2444 s, loop bench 57, 50 and 64 minutes, in the sign-off run of a commit that did not land). The stdc, model and
+power figures come from `signoff sim` runs on the circuits of 4848a53, at a load of about 10.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|
-| line, power-up run included | **1228 s** | **1203 s** | **1285 s** | 1200 s, and 240 s for the power-up run |
-| line, power-up run alone | 111 s | 110 s | 117 s | 240 s |
-| stdc | 852 s | 788 s | 793 s | 1500 s |
-| loop: fits and start probe, settling, whole-transistor | 638, 1560, 581 s | 640, 1089, 652 s | 777, 1432, 704 s | |
-| loop in all | 2779 s | 2381 s | 2913 s | 3600 s |
-| model | **614 s** | **613 s** | **629 s** | 600 s |
-| div | 209 s | 197 s | 226 s | 360 s |
-| power | 271 s | | | 420 s |
-| logic | 21 s of simulator CPU, no corner | | | 180 s |
+| line, power-up run included | **2668 s** | **2654 s** | **2826 s** | 1200 s, and 240 s for the power-up run |
+| line, power-up run alone | 217 s | 217 s | 230 s | 240 s |
+| stdc | 765 s | 750 s | 717 s | 1500 s |
+| loop: fits and start probe, settling, whole-transistor | 1269, 1666, 947 s | 1258, 1277, 921 s | 1639, 1608, 1216 s | |
+| loop in all | **3882 s** | 3456 s | **4463 s** | 3600 s |
+| model | **752 s** | **740 s** | **777 s** | 600 s |
+| div | 255 s | 239 s | 272 s | 360 s |
+| power | 386 s | | | 420 s |
+| logic | 20 s of simulator CPU, no corner | | | 180 s |
 
 The levers of architecture section 5 and their measured savings are these, each with the runs that measured it.
 
@@ -605,12 +623,16 @@ The levers of architecture section 5 and their measured savings are these, each 
 | Code runs started at their first code by initial condition | line | 1680 s to 1491 s at tt | sign-off run of 6a2cec3 and a single-corner run beside it |
 | Loads 3.2 line clocks apart, each code between two gate pulses | line | 1491 s to 1177 s at tt (1192 s at ss, 1280 s at ff) | single-corner runs at the three corners side by side |
 
-With both levers the line bench ends 27 to 28 % below the sign-off run of 6a2cec3 (1680, 1659 and 1781 s), and
-still above its budget at every corner (line_cpu). The loop bench is within its 60 minutes at every corner on this
-machine (46, 40 and 49 minutes), 69 to 85 minutes on the scale of the sign-off run of f6afd23, and the step run is
-still to come beside it (loop_cpu).
+With both levers the line bench ended 27 to 28 % below the sign-off run of 6a2cec3 (1680, 1659 and 1781 s). The
+two-latch tap mux and the fine line's band switch controls have since nearly doubled the devices of its code runs,
+so it is above its budget at every corner (line_cpu). The loop bench's whole-transistor run now simulates the
+two-latch tap mux, which takes it over its 60 minutes at ff, and the step run is still to come beside it
+(loop_cpu).
 
-The whole `.ci/run` took 46.4 minutes (2784 s) on 8 cores (`nproc` 8) on commit a5ffacb, with nothing else running on
+The sign-off run of d9a24fe (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF OPEN after 122 minutes
+(7314 s) on the shared machine, which is not a measure of CI's wall time. Earlier runs of the same circuits with
+the machine to themselves took 59.5 and 76.4 minutes, in the sign-off runs of two commits that did not land. The
+whole `.ci/run` took 46.4 minutes (2784 s) on 8 cores (`nproc` 8) on commit a5ffacb, with nothing else running on
 the machine, against the 80-minute target of architecture section 5 and the 90 minutes that CI may take with the
 flow and the faults. Build and tests took the first minute. The loop bench at ff, the longest chain, ended last, 45
 minutes after the run started, and the tt loop bench 18 s before it. On the scale of the sign-off run of f6afd23 the
@@ -627,11 +649,12 @@ at three corners alone needs about 135 CPU minutes of BSIM-CMG transient on this
 
 `signoff/pending` lists every row and part that is not met or not built, with its best figure and reason. The binding
 rows still open are the interchanged STDC offset at tt and ss, the model agreement after a 20 ps step and the flow
-rows, and the own row detector_rest is missed at ss. Beside them stand the CPU budgets of the line, loop and model
-benches, CI's 30-minute aim, sigma_T at ff, the receivers' power, the fine step at tt and ff, the stand-ins' own
-d_cosim instance, the leaf skew of the tree, the model's clock path, and the parts not built yet: the loop bench's
-step run, the model's noise sources and jitter estimate, the doubled-wire rerun, the crossings and three of the four
-planted faults.
+rows. The own rows select_edges and detector_rest are missed at ss, and the line bench at ss with doubled wires
+misses select_edges, min_pulse and change_phases. Beside them stand the CPU budgets of the line, loop and model
+benches, CI's 30-minute aim, sigma_T at ff and ss, the loop gain at ff, the receivers' and the tap mux's power, the
+one-orientation offset that no seed brackets, the stand-ins' own d_cosim instance, the leaf skew of the tree, the
+model's clock path, and the parts not built yet: the loop bench's step run, the model's noise sources and jitter
+estimate, the doubled-wire rerun, the crossings and three of the four planted faults.
 
 ## 5. Design rules
 

@@ -431,8 +431,12 @@ the internal discharge (3 fins) and the open inverter (3p/2n) are widened instea
 
 **Retime margin shrank with the faster g path.** The stronger NAND and drivers left the open signal settling only
 11.5 ps before the passed c1 edge at ss (30 ps before), which made the open path a side-specific timed path of up to
-0.5 ps a sigma. The 8-fin stack, the wider open path and the replica's 4-fin clock p-device bring the margin to 15 to
-21 ps (reduced-seed runs before a000736).
+0.5 ps a sigma. The 8-fin stack, the wider open path and the replica's 4-fin clock p-device were taken to bring the
+margin to 15 to 21 ps on reduced-seed runs before a000736. Over seeds 1 to 20 at ss the open signal of those circuits
+crossed mid-supply only 10.0 to 28.6 ps before the passed edge and reached 90 % of the supply between 16.0 ps before
+it and 3.0 ps after it (scratch decks built from the stdc bench's pair deck and draws, feedback at zero delay). The
+stdc bench with its open-margin measure read -3.04 ps there (circuits of d9a24fe, `signoff sim` at ss_0p665V_125C,
+seed 15, side 2). Section 13.1 gives the repair.
 
 **First stage cannot be made strong.** The interchange's first stage sees the pass gates' slow edge, so its n-device
 stays the largest side-specific term. At 3 fins the ss offsets over seeds 1 to 20 got worse (interchanged rms 0.93
@@ -642,7 +646,7 @@ judged first on the same short slice of the coarse run (nominal devices, schemat
   carry left no clean edge at fine 15 that came from the right tap, and with 3-fin devices the power-up run's edges
   after en's return departed 13.01 ps from their code's delay against 10.33 ps.
 
-None of these was kept. On the runs of 5c797c8 the codes arrive about 118 ps after their window opened at ff,
+None of these was kept. On the line bench runs of the sign-off run of d9a24fe the codes arrive about 118 ps after their window opened at ff,
 165 ps at tt and 250 ps at ss, nearly in proportion to the gate delay, because the code flops are clocked from the
 mux output's falling edge and the period does not scale. A further attempt moved them earlier on the kept mux: the
 code flops' clock gate became a transmission gate on a 6-fin clock inverter instead of a NAND and an inverter. The
@@ -713,19 +717,94 @@ each slip failed a test.
 
 ### 12.4 Loop bench line fit at ss
 
-The sign-off run of 9a3559d stopped the loop bench at ss in its band probe: band 1's code 15 left the tree 2016 ps into
-a 2000 ps probe run, because the 3-fin level-0 inverters of the tap mux load every tap and band 1 now steps 30.5 ps
-at ss. The probe's default window was raised from four reference periods to five. The failing probe deck, rerun
-alone with the longer stop, read 645.4 ps from the line input to the tap and 65.4 ps from the buffer to the feedback
-pin. The sign-off run of 1f2720a ran the whole loop bench on this change, and the band probe passed at every
-corner.
+A sign-off run of these circuits from a commit that did not land stopped the loop bench at ss in its band probe: band
+1's code 15 left the tree 2016 ps into a 2000 ps probe run, because the 3-fin level-0 inverters of the tap mux load
+every tap and band 1 now steps 30.5 ps at ss. The probe's default window was raised from four reference periods to
+five. The failing probe deck, rerun alone with the longer stop, read 645.4 ps from the line input to the tap and 65.4
+ps from the buffer to the feedback pin. The sign-off run of d9a24fe ran the whole loop bench on this change, and the
+band probe passed at every corner.
 
 ### 12.5 Loop bench whole-transistor start at ff
 
-The sign-off run of 1cf7a65 failed the lock row at ff_0p735V_m40C on the loop bench's own check: the whole-transistor
-run made 3 filter updates and judged none. The settling run had settled at band 3, coarse 3, fine 0, with its mean
-below the balance, so the start went to the other side of the dither pair and landed on the partner code 3/3/1,
-0.97 ps from the balance, inside the 1 ps within which an update is not judged. The start is now one fine code
-beyond the settled code and its dither partner, on the side away from the balance (3/3/2 at ff), also where the
-settled code is at the end of the fine range, and the start-code tests cover those ends. The loop bench alone at ff
-(`signoff sim`) then judged 2 of 4 updates, both correcting, and so did the sign-off run of 1f2720a at every corner.
+The sign-off run of the circuits of d9a24fe before this change, from a commit that did not land, failed the lock row
+at ff_0p735V_m40C on the loop bench's own check: the whole-transistor run made 3 filter updates and judged none. The
+settling run had settled at band 3, coarse 3, fine 0, with its mean below the balance, so the start went to the other
+side of the dither pair and landed on the partner code 3/3/1, 0.97 ps from the balance, inside the 1 ps within which
+an update is not judged. The start is now one fine code beyond the settled code and its dither partner, on the side
+away from the balance (3/3/2 at ff), also where the settled code is at the end of the fine range, and the start-code
+tests cover those ends. The loop bench alone at ff (`signoff sim`) then judged 2 of 4 updates, both correcting, and
+so did the sign-off run of d9a24fe at every corner.
+
+## 13. Detector repairs
+
+### 13.1 Edge gate open margin
+
+The open signal has to stand at its rail before the edge that the gate passes, or the c-to-g delay follows the open
+margin (-0.15 ps per ps) and whatever moves that margin reaches the offset uncancelled. On the circuits of d9a24fe
+the feedback at 52 % duty took the worst-rest seed's open margin at ss to +0.94 and -1.74 ps, and that seed's offset
+moved from +2.430 ps at 48 % to +0.118 ps at 52 %, 0.64 ps per percent of duty (stdc bench with its duty runs,
+`signoff sim` at ss_0p665V_125C, seed 17).
+
+The repair takes the time from the interchange. Its output buffer now has four stages, which delay c by about 12 ps
+at ss, and the edge gate's replica drops its two plain inverters, so the retime clock stays where it was against the
+reference edge while the passed edge comes later. The open flop's output stack, discharge and open inverter are
+widened for speed, and a 1-fin copy of open clocks the close flop, so that open's fast edge and its glitch stay away
+from that flop. The stdc bench on the circuits of 4848a53 reads an open margin of 53.4, 32.4 and 72.6 ps at tt, ss
+and ff, a duty shift of 0.019, 0.038 and 0.019 ps per percent, and the ambiguous point at 126.5 ps at every corner.
+
+The attempts below were judged in scratch decks built from the stdc bench's pair deck and mismatch draws at ss, by
+open's 90 % crossing against the passed edge over seeds 1 to 20, before the bench had the measure.
+
+| Attempt | Figure at ss | Cause |
+|---|---|---|
+| Faster open flop, replica unchanged | ambiguous point below the ramp's start at 119 ps | the heavier clock load delayed ck by 7 ps |
+| Four-stage interchange with a 2-fin first p-device | ambiguous point under 120.5 ps, 84 uW | c's low time fell from 110 to 81 ps |
+| Weak untimed devices and a five-stage replica | -3.6 ps on nominal devices, 97 uW | c's low time fell to 92 ps |
+| Three-stage replica, 1-fin flop input | 18.6 ps, ambiguous point 121.7 ps | the flop itself still took most of the half period |
+| As above with a 3-fin flop input and an 8-fin output stack | 22.3 ps, ambiguous point 125.3 ps | the flop's output node leaked, so open stood at 14 % while the clock was low |
+| A keeper on the flop's output node | about 10 ps less than without it | the keeper fought every write |
+| A 12-fin output stack | not judged | open stood at 48 % of the supply while the clock was low |
+| A 4-fin flop input | about 2.5 ps less once the ambiguous point was re-trimmed | the heavier load on win delayed win |
+| 16-fin clock drivers, 24-fin open driver, 6- or 8-fin first p-device | 2 ps less or no gain once re-trimmed | clock and pass-gate loads grew with them |
+| A 3-3-3 replica stack | ambiguous point 131.3, 128.9 and 126.5 ps at ss, tt and ff | only the 3-3-2 stack tracks the divider over the corners |
+
+The kept gate glitches open to about 60 % of the supply at each retime edge that samples win low, while c is low,
+and at 125 C open leaks up to about 15 % while the clock is low. Neither reaches the NAND while c is low.
+
+### 13.2 Interchange output stage and the rest row
+
+The interchange's first output stage was 2n/2p on the pass gates. On a mismatch draw outside the project's seeds its
+two n-devices put c1 and c2 4.8 ps apart in both swap states, a dead band of 12.07 ps at ss (design review, R68).
+Its timed n-device now has 8 fins and its p-device 4, so the pass gates carry 12 fins of gate where they carried 4,
+and the three stages behind it are 8n/8p. This is the third attempt at the rest row. The first was the edge gate's
+12/8/8-fin NAND with 16-fin g drivers and 6 fF on g (2.19 ps at tt and 2.50 ps at ss by the earlier brackets), the
+second 10 fF on g (1.64, 2.41 and 0.90 ps at tt, ss and ff by the edge bisection, sign-off run of d9a24fe). The
+table gives the stdc bench before (sign-off run of d9a24fe) and after (circuits of 4848a53, `signoff sim` at each
+corner).
+
+| Corner | Offset before, after | Rest before, after | sigma_T before, after | Detector power before, after |
+|---|---|---|---|---|
+| tt_0p70V_25C | 1.19, 1.44 ps | 1.64, 1.65 ps | 2.63, 2.71 ps | 49.6, 94.0 uW |
+| ss_0p665V_125C | 1.65, 2.14 ps | 2.41, 2.41 ps | 3.88, 4.02 ps | 44.9, 88.4 uW |
+| ff_0p735V_m40C | 0.76, 0.98 ps | 0.90, 1.06 ps | 1.52, 1.34 ps | 56.4, 105.1 uW |
+
+The side split fell. On these circuits the censored one-orientation fit, which the bench no longer reports, gave
+4.21 ps at ss against 7.29 ps before (stdc bench before its bracketing rule, `signoff sim` at ss). The rest did not
+gain, because at ss it is now set by seed 20's offset of -2.01 ps plus 0.40 ps of half dead band. With every other
+block's mismatch set to zero on that draw, the receivers alone give 1.58 ps and the pass gates 0.51 ps (scratch
+decks at ss).
+
+The offset got worse by 0.25, 0.49 and 0.22 ps at tt, ss and ff. The bench draws each seed's mismatch instance by
+instance in name order, and the edge gate and the interchange come before the receivers, so their new device counts
+gave the receivers new draws: seed 20 is now the worst at every corner. With the receivers' draws held fixed in
+scratch decks at ss, the heavier first stage moved the receiver-only offset from 0.64 to 0.70 ps rms, about a tenth
+of the change. The offset and the rest stay in the pending list, and the front with the switch on the pins
+(architecture, section 1.1) is what removes the receivers' share.
+
+### 13.3 Runs in which the new checks must fail
+
+The stdc bench with its open-margin measure and duty runs was run on the circuits of d9a24fe. At ss_0p665V_125C it
+stopped on an edge passed before open stood at 90 % (-3.04 ps, seed 15, side 2) after printing a duty shift of
+0.64 ps per percent, so both open_margin and duty_shift fail there. At tt it read +32.37 ps and 0.019 ps per percent.
+No arbiter contradicted itself in any run, so the closing of a narrow contradiction is covered by the stdc tests
+alone, with the review's own sequence (a flip 0.009 ps wide closes and is printed, one 0.43 ps wide fails).
