@@ -764,6 +764,22 @@ def _logic_instance(logic, connections, start):
     return head + ",\n".join(lines) + "\n    );\n"
 
 
+SEQUENCER_TRACK = 3
+
+
+def start_codes_state(start, path="u_logic.sequencer"):
+    """Sequencer deposits that match code flops started at the start codes.
+
+    rst_n clears the logic's codes to band 0, coarse 0, fine 0, and a strap
+    walks from there. The runs start the code flops and select latches at
+    the start codes instead, so the sequencer is deposited there too, in
+    tracking for a HOLD start."""
+    state = {f"{path}.band_code": start.band, f"{path}.coarse_code": start.coarse, f"{path}.fine_code": start.fine}
+    if start.hold:
+        state[f"{path}.mode"] = SEQUENCER_TRACK
+    return state
+
+
 def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
     connections = {
         "clk_logic": "clk_logic", "clk_free": "clk_free", "rst_n": "rst_n", "arb": "arb", "clk_bus": "clk_bus",
@@ -778,6 +794,8 @@ def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
     if missing:
         raise LoopError(f"ce_logic lacks the ports {', '.join(missing)}")
     deposits = dict(start.deposits)
+    if logic.has_bus:
+        deposits.update(start_codes_state(start))
     if start.fraction is not None:
         deposits[fraction_path] = start.fraction
     deposit = ""

@@ -212,6 +212,7 @@ def transfer_at(plant, band, half_period, frequency_hz, coarse=7, fine=8):
                                half_period=half_period)
     base = plant.detector.rest_ps() - plant.line.delay_ps(band, coarse, fine)
     chip = Chip(plant, ctrl_reset=ctrl, base_ps=base, phase=phase, linear=True)
+    chip.deposit_track()
     chip.record = True
     pairs = settle + max(MEASURE_PAIRS, int(MEASURE_PERIODS / (frequency_hz * PAIR_PS * 1e-12)))
     chip.run_until(pairs * PAIR_PS + 100e3)
@@ -272,6 +273,7 @@ def step_settling(plant, band, half_period, step_ps=20.0, within_ps=3.0, coarse=
         return step_ps if time >= step_at else 0.0
 
     chip = Chip(plant, ctrl_reset=ctrl, base_ps=base, phase=phase)
+    chip.deposit_track()
     chip.record = True
     chip.run_until(step_at + pairs * PAIR_PS)
     after = [(time, late) for time, late, _, _, _, _ in chip.trace if time >= step_at]

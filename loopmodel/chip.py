@@ -257,6 +257,13 @@ class Chip:
             self.trace.append((window, late, self.line_delay(codes, fraction), self.error, sequencer.mode,
                                sequencer.lock.locked))
 
+    def deposit_track(self):
+        """Start tracking at the CTRL codes, with the line already there, as a bench deposit does."""
+        self.sequencer.deposit_track()
+        self.history = deque([(self.sequencer.codes, logic.HALF)] * (CODE_LAG_EDGES + 1),
+                             maxlen=CODE_LAG_EDGES + 1)
+        self.snapshot = self.bus_snapshot = self.logic_snapshot()
+
     def line_delay(self, codes, fraction):
         delay = self.plant.line.delay_ps(codes.band, codes.coarse, codes.fine)
         if self.linear:

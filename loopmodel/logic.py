@@ -51,6 +51,9 @@ class Codes:
         return RECENTRE * self.coarse + self.fine
 
 
+RESET_CODES = Codes(0, 0, 0)     # rst_n's codes in the code flops
+
+
 def check_load(old, new):
     """Every load moves the line by one coarse step at most, the coarse code by one, and the band only at code 0."""
     if new.band != old.band and (old.coarse, old.fine, new.coarse, new.fine) != (0, 0, 0, 0):
@@ -210,7 +213,7 @@ class Sequencer:
     def __init__(self, control):
         self.control = control
         self.enable = control.enable
-        self.codes = Codes(control.band, control.coarse, control.fine)
+        self.codes = RESET_CODES
         self.filter = Filter()
         self.lock = LockDetect()
         self.mode = PARK
@@ -237,15 +240,21 @@ class Sequencer:
     # ---- entries ----
 
     def power_up(self):
-        """State after rst_n, from the CTRL reset value."""
+        """State after rst_n: the code flops' reset codes, and a start as the CTRL reset value says."""
         control = self.control
-        if control.enable and control.hold and not control.search:
-            self.start()
-            self.mode = TRACK
-        elif control.enable:
+        if control.enable:
             self.start()
         else:
-            self.go_return(Codes(self.codes.band, 1, 0), PARK)
+            self.go_return(Codes(control.band, 1, 0), PARK)
+
+    def deposit_track(self):
+        """Tracking at the CTRL codes from the first pair, as a bench that deposits the code flops and the
+        sequencer there; a HOLD strap alone walks there from the reset codes."""
+        control = self.control
+        if not (control.enable and control.hold and not control.search):
+            raise LogicError("a tracking deposit needs ENABLE and HOLD without SEARCH")
+        self.codes = Codes(control.band, control.coarse, control.fine)
+        self.mode = TRACK
 
     def start(self):
         """ENABLE seen in park: start as CTRL says, from whatever codes the line holds."""

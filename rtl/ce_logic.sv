@@ -39,8 +39,8 @@ module ce_logic #(
 
     // Values the status registers hold until the first snapshot
     localparam bit         RESET_ENABLE = CTRL_RESET[0];
-    localparam bit         RESET_HOLD   = CTRL_RESET[1] && !CTRL_RESET[2] && RESET_ENABLE;
     localparam bit         RESET_DONE   = RESET_ENABLE && !CTRL_RESET[2];
+    localparam logic [2:0] RESET_MODE   = 3'd4;    // walking from the reset codes
     localparam logic [6:0] RESET_HALF   = CTRL_RESET[22:16];
     localparam logic [6:0] RESET_GAIN   = (RESET_HALF == 7'd0) ? 7'd1 : RESET_HALF;
 
@@ -88,10 +88,7 @@ module ce_logic #(
     ce_regs #(
         .CTRL_RESET   (CTRL_RESET),
         .LIMIT_RESET  (LIMIT_RESET),
-        .BAND_RESET   (CTRL_RESET[5:4]),
-        .COARSE_RESET (CTRL_RESET[11:8]),
-        .FINE_RESET   (CTRL_RESET[15:12]),
-        .MODE_RESET   (RESET_HOLD ? 3'd3 : 3'd4),
+        .MODE_RESET   (RESET_MODE),
         .HALF_RESET   (RESET_HALF),
         .GAIN_RESET   (RESET_GAIN),
         .DONE_RESET   (RESET_DONE)
@@ -272,10 +269,10 @@ module ce_logic #(
             last_error           <= 6'sd0;
             snapshot_count       <= 6'd0;
             snapshot_toggle      <= 1'b0;
-            snapshot_band        <= CTRL_RESET[5:4];
-            snapshot_coarse      <= CTRL_RESET[11:8];
-            snapshot_fine        <= CTRL_RESET[15:12];
-            snapshot_mode        <= RESET_HOLD ? 3'd3 : 3'd4;
+            snapshot_band        <= 2'd0;
+            snapshot_coarse      <= 4'd0;
+            snapshot_fine        <= 4'd0;
+            snapshot_mode        <= RESET_MODE;
             snapshot_cause       <= 2'd0;
             snapshot_error       <= 6'sd0;
             snapshot_half_period <= RESET_HALF;

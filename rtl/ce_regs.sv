@@ -6,9 +6,6 @@
 module ce_regs #(
     parameter logic [31:0] CTRL_RESET   = 32'd0,
     parameter logic [3:0]  LIMIT_RESET  = 4'd4,
-    parameter logic [1:0]  BAND_RESET   = 2'd0,
-    parameter logic [3:0]  COARSE_RESET = 4'd0,
-    parameter logic [3:0]  FINE_RESET   = 4'd0,
     parameter logic [2:0]  MODE_RESET   = 3'd0,
     parameter logic [6:0]  HALF_RESET   = 7'd0,
     parameter logic [6:0]  GAIN_RESET   = 7'd0,
@@ -87,9 +84,9 @@ module ce_regs #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             toggle_last <= 1'b0;
-            band        <= BAND_RESET;
-            coarse      <= COARSE_RESET;
-            fine        <= FINE_RESET;
+            band        <= 2'd0;
+            coarse      <= 4'd0;
+            fine        <= 4'd0;
             mode        <= MODE_RESET;
             cause       <= 2'd0;
             error       <= 6'sd0;

@@ -63,11 +63,15 @@ module ce_sequencer #(
     localparam logic [3:0] RESET_FINE   = CTRL_RESET[15:12];
     localparam logic [6:0] RESET_HALF   = CTRL_RESET[22:16];
 
-    localparam logic [2:0] RESET_MODE   = RESET_HOLD ? TRACK : RETURN;
+    // The code flops reset to band 0, coarse 0, fine 0, so the codes start
+    // there too and walk to a strapped start one step a load.
     localparam logic [2:0] RESET_AFTER  = RESET_SEARCH ? BAND_SEARCH :
+                                          RESET_HOLD   ? TRACK :
                                           RESET_ENABLE ? WALK : PARK;
     localparam logic [1:0] RESET_TARGET = RESET_SEARCH ? 2'd0 : RESET_BAND;
-    localparam logic [3:0] RESET_COARSE_TARGET = RESET_ENABLE ? 4'd0 : 4'd1;
+    localparam logic [3:0] RESET_COARSE_TARGET = RESET_HOLD   ? RESET_COARSE :
+                                                 RESET_ENABLE ? 4'd0 : 4'd1;
+    localparam logic [3:0] RESET_FINE_TARGET   = RESET_HOLD ? RESET_FINE : 4'd0;
 
     // =========================================================================
     // State
@@ -442,14 +446,14 @@ module ce_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mode           <= RESET_MODE;
+            mode           <= RETURN;
             after          <= RESET_AFTER;
-            band_code      <= RESET_BAND;
-            coarse_code    <= RESET_COARSE;
-            fine_code      <= RESET_FINE;
+            band_code      <= 2'd0;
+            coarse_code    <= 4'd0;
+            fine_code      <= 4'd0;
             target_band    <= RESET_TARGET;
             target_coarse  <= RESET_COARSE_TARGET;
-            target_fine    <= 4'd0;
+            target_fine    <= RESET_FINE_TARGET;
             half_period    <= RESET_HALF;
             held           <= RESET_HOLD;
             cal_done       <= RESET_ENABLE && !RESET_SEARCH;

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -889,6 +890,62 @@ def test_wrapper_straps_the_start_and_idles_the_bus(tmp_path):
     assert "force u_logic.watchdog.gate_count = 7;" in text
     assert "force u_logic.watchdog.gate_reset.q = 1;" in text
     assert text.index("release u_logic.filter.fraction") > text.index("force u_logic.filter.fraction")
+
+
+def test_wrapper_deposits_the_start_codes(tmp_path):
+    text = loop._logic_common(fake_logic(tmp_path), loop.Start(band=1, coarse=13, fine=2, half_period=6, hold=True), "t")
+    for path, value in (("band_code", 1), ("coarse_code", 13), ("fine_code", 2), ("mode", 3)):
+        assert f"force u_logic.sequencer.{path} = {value};" in text
+    walk = loop._logic_common(fake_logic(tmp_path), loop.Start(band=1, coarse=13, fine=2, half_period=6, hold=False),
+                              "t")
+    assert "force u_logic.sequencer.coarse_code = 13;" in walk
+    assert "u_logic.sequencer.mode" not in walk
+
+
+WRAPPER_RUN = """`timescale 1ps/1fs
+module t_top;
+    reg  rst_n = 1'b1, clk_bus = 1'b0, clk_free = 1'b0, gate = 1'b0;
+    wire swap, load, en, clk_logic;
+{common}
+    assign arb = 8'h0f;
+    always #1000 clk_free = ~clk_free;
+    always #5000 clk_bus = ~clk_bus;
+    always @(clk_free or en) if (!clk_free) gate = en;
+    assign clk_logic = clk_free & gate;
+
+    integer loads = 0;
+    always @(load) if (rst_n) loads = loads + 1;
+    initial begin
+        #500 rst_n = 1'b0;
+        #10000 rst_n = 1'b1;
+        @(posedge en);
+        @(posedge clk_logic);
+        #1 $display("first %0d %0d %0d %0d %0d", u_logic.sequencer.mode, band, coarse, fine, loads);
+        repeat (4) @(posedge clk_logic);
+        #1 $display("later %0d %0d %0d %0d %0d", u_logic.sequencer.mode, band, coarse, fine, loads);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("hold, later_mode", [(True, 3), (False, 4)])
+def test_wrapper_starts_the_logic_at_the_start_codes(tmp_path, hold, later_mode):
+    logic = loop.logic_sources()
+    start = loop.Start(band=2, coarse=9, fine=5, half_period=72, hold=hold, deposits=loop.warm_start(logic))
+    vvp = loop.compile_verilog(logic.sources, WRAPPER_RUN.format(common=loop._logic_common(logic, start, "t")),
+                               tmp_path, "t")
+    result = subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    lines = {fields[0]: [int(v) for v in fields[1:]] for fields in
+             (line.split() for line in result.stdout.splitlines()) if fields and fields[0] in ("first", "later")}
+    gray = 9 ^ (9 >> 1)
+    # the first load carries the start codes, which the code flops already hold
+    assert lines["first"] == [3 if hold else 4, 2, gray, 5, 1]
+    assert lines["later"][0] == later_mode
+    if hold:
+        assert lines["later"][1:4] == [2, gray, 5]
+    else:
+        assert lines["later"][1:3] == [2, gray] and lines["later"][3] in (0, 1)
 
 
 def test_no_warm_start_without_the_count(tmp_path):

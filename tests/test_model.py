@@ -170,9 +170,45 @@ def hold_trace(plant, offset_ps, pairs=200, band=1, coarse=7, fine=8):
     ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine, half_period=72)
     base = plant.detector.rest_ps() + offset_ps - plant.line.delay_ps(band, coarse, fine)
     chip = Chip(plant, ctrl_reset=ctrl, base_ps=base)
+    chip.deposit_track()
     chip.record = True
     chip.run_until(pairs * analysis.PAIR_PS)
     return chip.trace
+
+
+@pytest.mark.parametrize("band, coarse, fine", [(0, 6, 6), (2, 9, 13), (3, 15, 15)])
+def test_held_strap_walks_from_the_reset_codes(band, coarse, fine):
+    plant = typical_plant()
+    ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=band, coarse=coarse, fine=fine, half_period=72)
+    chip = Chip(plant, ctrl_reset=ctrl, base_ps=plant.detector.rest_ps() - plant.line.delay_ps(band, coarse, fine))
+    assert chip.sequencer.codes == logic.RESET_CODES
+    assert chip.sequencer.mode == logic.RETURN
+    chip.record = True
+
+    # every load is checked by the sequencer; the walk ends at the preset codes
+    walk = (band != 0) + coarse + math.ceil(fine / logic.RETURN_FINE) + 1
+    chip.run_until((walk + 40) * analysis.PAIR_PS)
+    modes = [mode for _, _, _, _, mode, _ in chip.trace]
+    first = modes.index(logic.TRACK)
+    assert walk - 1 <= first <= walk + 1
+    assert chip.sequencer.codes.band == band
+    assert abs(chip.sequencer.codes.position - logic.Codes(band, coarse, fine).position) <= 1
+
+
+def test_tracking_deposit_starts_at_the_preset_codes():
+    ctrl = chipmodel.ctrl_word(enable=True, hold=True, band=1, coarse=7, fine=8, half_period=72)
+    chip = Chip(typical_plant(), ctrl_reset=ctrl)
+    chip.deposit_track()
+    assert chip.sequencer.codes == logic.Codes(1, 7, 8)
+    assert chip.sequencer.mode == logic.TRACK
+    assert chip.history[0][0] == logic.Codes(1, 7, 8)
+
+
+@pytest.mark.parametrize("ctrl", [chipmodel.ENABLE, chipmodel.HOLD, chipmodel.ENABLE | chipmodel.HOLD | chipmodel.SEARCH])
+def test_tracking_deposit_needs_a_held_start(ctrl):
+    chip = Chip(typical_plant(), ctrl_reset=ctrl)
+    with pytest.raises(logic.LogicError):
+        chip.deposit_track()
 
 
 def test_loop_parks_in_the_flat_centre():

@@ -15,9 +15,11 @@ LOOP = [MODEL, BENCHES / "tb_loop.sv"]
 RESET = [MODEL, BENCHES / "tb_reset.sv"]
 
 # CTRL presets: ENABLE | HOLD at coarse 6, fine 8 with a half period of 72
-# fine positions, ENABLE alone at band 2, coarse 9, fine 13 with 60, and
-# ENABLE | SEARCH
+# fine positions, the same at coarse 6, fine 6 with 71 (two Gray bits and
+# two fine loads from the reset codes), ENABLE alone at band 2, coarse 9,
+# fine 13 with 60, and ENABLE | SEARCH
 HELD = "32'h00488603"
+HELD_TWO_BITS = "32'h00476603"
 PRESET = "32'h003cd921"
 SEARCH = "32'h00000005"
 
@@ -76,8 +78,9 @@ def test_reset(tmp_path):
     assert figure(output, "reset_unknowns") == 0
 
 
-def test_reset_held_start(tmp_path):
-    output = simulate("tb_reset", RESET, tmp_path, parameters={"CTRL_RESET": HELD})
+@pytest.mark.parametrize("held", [HELD, HELD_TWO_BITS])
+def test_reset_held_start(tmp_path, held):
+    output = simulate("tb_reset", RESET, tmp_path, parameters={"CTRL_RESET": held})
     assert figure(output, "reset_unknowns") == 0
 
 
@@ -162,8 +165,9 @@ def test_phase_step(tmp_path):
     simulate("tb_loop", LOOP, tmp_path, ["+step"])
 
 
-def test_held_start(tmp_path):
-    simulate("tb_loop", LOOP, tmp_path, ["+held"], {"CTRL_RESET": HELD})
+@pytest.mark.parametrize("held", [HELD, HELD_TWO_BITS])
+def test_held_start(tmp_path, held):
+    simulate("tb_loop", LOOP, tmp_path, ["+held"], {"CTRL_RESET": held})
 
 
 @pytest.mark.parametrize("preset", [PRESET, SEARCH])

@@ -202,12 +202,17 @@ module ce_loop_model #(
             arb[k] = swap ? (-phase_ps > offset_ps[k]) : (phase_ps > offset_ps[k]);
     end
 
-    // A power-up sends the codes in one load, so the history starts again
-    function automatic void forget_line();
-        line_known = 1'b0;
-        load_seen  = 1'b0;
-        toggle_due = 1'b0;
-        pending    = 1'b0;
+    // rst_n clears the code flops, so every load from power-up on is judged
+    // against the reset codes band 0, coarse 0, fine 0
+    function automatic void reset_line();
+        line_band   = 0;
+        line_coarse = 0;
+        line_fine   = 0;
+        line_known  = 1'b1;
+        load_seen   = 1'b0;
+        toggle_due  = 1'b0;
+        pending     = 1'b0;
+        codes_last  = 10'd0;
     endfunction
 
     // =========================================================================

@@ -8,6 +8,7 @@ module tb_loop #(
 );
 
     localparam int  LOCK_LIMIT  = 400;
+    localparam int  WALK_LIMIT  = 40;
     localparam int  HOLD_PAIRS  = 300;
     localparam int  STEP_PAIRS  = 400;
     localparam int  DRIFT_PAIRS = 3000;
@@ -67,7 +68,7 @@ module tb_loop #(
     task automatic power_up(input string name);
         int edges = 0;
         rst_n = 1'b0;
-        model.forget_line();
+        model.reset_line();
         #10000;
         rst_n = 1'b1;
         while (!en && edges < 40) begin
@@ -477,24 +478,32 @@ module tb_loop #(
         end else if ($test$plusargs("control")) begin
             control();
         end else if ($test$plusargs("preset")) begin
-            // Coarse search from preset codes after power-up
+            // Coarse search in the preset band after power-up
             set_detector(103.0, 1'b0);
             power_up("preset");
             @(posedge clk_logic);
             #1;
-            if (band !== CTRL_RESET[5:4] || model.gray_to_binary(coarse) != CTRL_RESET[11:8]
-                || fine !== CTRL_RESET[15:12])
-                fail("preset: preset codes not sent at the first edge");
+            if (band !== 2'd0 || coarse !== 4'd0 || fine !== 4'd0)
+                fail("preset: codes at the first edge are not the reset codes");
             acquire("preset", LOCK_LIMIT, pairs);
+            if (band !== CTRL_RESET[5:4] && !CTRL_RESET[2])
+                fail($sformatf("preset: locked in band %0d, preset %0d", band, CTRL_RESET[5:4]));
             check_loads("preset");
         end else if ($test$plusargs("held")) begin
-            // Tracking from the first edge at held codes
+            // Walk from the reset codes to the held codes, then track
             set_detector(103.0, 1'b1);
             power_up("held");
-            @(posedge clk_logic);
+            for (pairs = 0; pairs < WALK_LIMIT && dut.sequencer.mode != MODE_TRACK; pairs++)
+                repeat (2) @(posedge clk_logic);
             #1;
-            if (dut.sequencer.mode != MODE_TRACK)
-                fail($sformatf("held: mode %0d at the first edge", dut.sequencer.mode));
+            if (dut.sequencer.mode != MODE_TRACK || dut.sequencer.band_code !== CTRL_RESET[5:4]
+                || dut.sequencer.coarse_code !== CTRL_RESET[11:8]
+                || dut.sequencer.fine_code !== CTRL_RESET[15:12])
+                fail($sformatf("held: mode %0d at %0d/%0d/%0d after %0d pairs, not tracking at the held codes",
+                               dut.sequencer.mode, dut.sequencer.band_code, dut.sequencer.coarse_code,
+                               dut.sequencer.fine_code, pairs));
+            else
+                $display("%-18s tracking at the held codes after %0d pairs", "held", pairs);
             acquire("held", 100, pairs);
             if (locked)
                 hold("held", HOLD_PAIRS);

@@ -19,6 +19,8 @@ module tb_reset #(
     localparam logic [31:0] ENABLE      = 32'h1;
     localparam logic [31:0] SEARCH      = 32'h4;
     localparam bit          HELD        = CTRL_RESET[0] && CTRL_RESET[1] && !CTRL_RESET[2];
+    localparam logic [2:0]  MODE_RETURN = 3'd4;
+    localparam logic [2:0]  MODE_TRACK  = 3'd3;
 
     `include "ce_logic_nets.svh"
 
@@ -66,6 +68,13 @@ module tb_reset #(
                 fail($sformatf("unknown output %b at %0t", outputs, $time));
         end
 
+    // Codes of the first tracking cycle, band, binary coarse and fine
+    logic [9:0] first_track;
+
+    always @(posedge clk_logic)
+        if (dut.sequencer.mode === MODE_TRACK && first_track === 10'bx)
+            first_track = {dut.sequencer.band_code, dut.sequencer.coarse_code, dut.sequencer.fine_code};
+
     // =========================================================================
     // Waits, each with a count
     // =========================================================================
@@ -110,7 +119,8 @@ module tb_reset #(
     task automatic power_up(input string name);
         int edges;
         rst_n = 1'b0;
-        model.forget_line();
+        model.reset_line();
+        first_track = 10'bx;
         #1;
         checking = 1'b1;
         if (en !== 1'b0 || locked !== 1'b0 || lol !== 1'b0 || ref_lost !== 1'b0 || cal_fail !== 1'b0)
@@ -143,9 +153,9 @@ module tb_reset #(
         if (ref_lost !== 1'b0)
             fail("cold: ref_lost set with the reference present");
         #1;
-        if (band !== CTRL_RESET[5:4] || coarse !== (CTRL_RESET[11:8] ^ (CTRL_RESET[11:8] >> 1))
-            || fine !== CTRL_RESET[15:12])
-            fail($sformatf("cold: codes %b %b %b before the first edge", band, coarse, fine));
+        if (band !== 2'd0 || coarse !== 4'd0 || fine !== 4'd0)
+            fail($sformatf("cold: codes %b %b %b before the first edge, not the reset codes", band,
+                           coarse, fine));
         load_before = load;
         count       = 0;
         while (load === load_before && count < 4) begin
@@ -156,8 +166,8 @@ module tb_reset #(
         if (load === load_before || count > 1)
             fail($sformatf("cold: no load toggle at the first clk_logic edge (%0d clk_free edges)",
                            count));
-        if (HELD && dut.sequencer.mode !== 3'd3)
-            fail($sformatf("cold: mode %0d after the first edge, preset to track",
+        if (dut.sequencer.mode !== MODE_RETURN)
+            fail($sformatf("cold: mode %0d after the first edge, not walking from the reset codes",
                            dut.sequencer.mode));
 
         expect_register("cold", CTRL,     32'hffff_ffff, CTRL_RESET & 32'h007F_FF37);
@@ -174,6 +184,12 @@ module tb_reset #(
         repeat (RUN_CYCLES) @(posedge clk_free);
         if (ref_lost !== 1'b0)
             fail("cold: ref_lost set during the run");
+        if (HELD && first_track !== {CTRL_RESET[5:4], CTRL_RESET[11:8], CTRL_RESET[15:12]})
+            fail($sformatf("cold: tracking started at %h, not at the preset codes", first_track));
+        if (model.load_faults != 0)
+            fail($sformatf("cold: %0d loads broke the one-step rule from the reset codes",
+                           model.load_faults));
+        model.load_faults = 0;
 
         // Reset in the middle of a run
         rst_n = 1'b0;
