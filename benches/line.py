@@ -8,6 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np
+
 from chosenedge import line, report, waves
 from loopmodel import bands
 
@@ -18,15 +20,32 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     period = line.PERIOD_PS * 1e-12
 
-    # Band steps and the band rule, with the power-up run beside them
+    # Band steps and the band rule, with the power-up run beside them. The
+    # strap run needs the kept band, so it takes the steps' worker as soon
+    # as they have ended, beside the rest of the power-up run.
     powerup_deck, plan = line.powerup_deck("powerup.dat", vdd)
-    results = line.run_parallel([(powerup_deck, folder, "powerup")] + line.step_jobs(folder))
+    step_jobs = line.step_jobs(folder)
+    strap_run = {}
+
+    def strap_jobs():
+        kept = bands.kept_band(line.steps_from(folder, vdd))
+        strap_run["band"] = kept
+        strap_run["sequence"] = line.strap_sequence(folder, kept)
+        deck, strap_run["plan"] = line.strap_deck(strap_run["sequence"].loads, "strap.dat", vdd)
+        return [(deck, folder, "strap")]
+
+    results, strap_results = line.run_then([(powerup_deck, folder, "powerup")] + step_jobs,
+                                           range(1, 1 + len(step_jobs)), strap_jobs)
     steps = line.steps_from(folder, vdd)
     powerup_cpu_s = results[0].cpu_s
-    cpu_s = sum(result.cpu_s for result in results)
+    sequence, strap_plan = strap_run["sequence"], strap_run["plan"]
+    strap_cpu_s = strap_results[0].cpu_s + sequence.cpu_s
+    cpu_s = sum(result.cpu_s for result in results) + strap_cpu_s
     for band, step in enumerate(steps):
         report.figure(f"step_band{band}_ps", step)
     band = bands.kept_band(steps)
+    if band != strap_run["band"]:
+        raise line.LineError(f"the strap run was set up in band {strap_run['band']}, the steps keep band {band}")
     report.figure("band", band)
     report.note(f"line bench at {corner}: band {band} of steps {', '.join(f'{s:.2f}' for s in steps)} ps")
     for text in line.band_notes(steps):
@@ -80,6 +99,13 @@ def main():
     excursions.append(powerup.excursion)
     margins = moves + powerup.margins
 
+    # Strapped start: every code held from en's rise against the line's own
+    # delay there, with the same limit. The reset codes lie in the kept band
+    # only at band 0; elsewhere the power-up run gives their delay.
+    strap = line.judge_strap(folder / "strap.dat", strap_plan, delays, vdd, steps[0] / 2 * 1e-12,
+                             measured={line.RESET_CODE: powerup.reset_delay})
+    strap_steps = line.strap_step_failure(sequence.loads)
+
     # Coarse and fine figures
     coarse = [delays[line.Code(band, value, 0)] * 1e12 for value in range(16)]
     fine = [delays[line.Code(band, line.CARRY_COARSE, value)] * 1e12 for value in range(16)]
@@ -107,6 +133,9 @@ def main():
     report.figure("powerup_first_edge_ps", powerup.first * 1e12)
     report.figure("powerup_resume_ps", powerup.resume * 1e12)
     report.figure("powerup_cpu_s", powerup_cpu_s)
+    report.figure("strap_departure_ps", strap.worst.departure * 1e12)
+    report.figure("strap_loads", len(sequence.loads))
+    report.figure("strap_cpu_s", strap_cpu_s)
     report.figure("cpu_s", cpu_s)
     report.note("coarse delays (ps): " + " ".join(f"{value:.2f}" for value in coarse))
     report.note("fine delays (ps):   " + " ".join(f"{value - fine[0]:.2f}" for value in fine))
@@ -133,6 +162,20 @@ def main():
                 f"return within {powerup.resume * 1e12:.2f} ps; narrowest pulse from en's rise "
                 f"{100 * powerup.narrowest / period:.2f} %")
 
+    start = line.strap_start(band)
+    worst_code = strap.worst
+    report.note(f"strapped start: CTRL_RESET 0x{start.ctrl:08x} (ENABLE, HOLD, band {start.band}, coarse "
+                f"{start.coarse}, fine {start.fine}, half period {start.half_period}); the logic's "
+                f"{len(sequence.loads)} loads from rst_n, band/coarse/fine (mode): "
+                + ", ".join(f"{line.code_text(code)} ({mode})" for code, mode in zip(sequence.loads, sequence.modes))
+                + f"; {'the step rule holds' if strap_steps is None else 'step rule: ' + strap_steps}; worst "
+                f"departure {worst_code.departure * 1e12:.2f} ps at {line.code_text(worst_code.code)} against "
+                f"{steps[0] / 2:.2f} ps")
+    for item in strap.held:
+        report.note(f"strap run at {line.code_text(item.code)}: {item.delays.size} clean edges, "
+                    f"{np.min(item.delays) * 1e12:.2f} to {np.max(item.delays) * 1e12:.2f} ps against the line's "
+                    f"{item.reference * 1e12:.2f} ps, {item.departure * 1e12:.2f} ps off")
+
     # A select edge outside its pair's window can pass a runt. The row
     # select_edges judges the margin, so the other figures are still printed.
     if worst.margin < 0:
@@ -140,9 +183,17 @@ def main():
                     f"outside its pair's window or ahead of its stage output (coarse {worst.old.coarse} to "
                     f"{worst.new.coarse})")
 
-    # A wrong tap or a spurious load at power-up has no row of its own
+    # A wrong tap or a spurious load at power-up or after the strapped start
+    # has no row of its own
+    failed = []
     if powerup.failures:
-        raise line.LineError("power-up run: " + "; ".join(powerup.failures))
+        failed.append("power-up run: " + "; ".join(powerup.failures))
+    strap_failures = strap.failures + ([] if strap_steps is None else [f"the logic's loads break the step rule, "
+                                                                        f"{strap_steps}"])
+    if strap_failures:
+        failed.append("strap run: " + "; ".join(strap_failures))
+    if failed:
+        raise line.LineError("; ".join(failed))
 
 if __name__ == "__main__":
     try:

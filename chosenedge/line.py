@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,6 +64,21 @@ POWERUP_LOAD_CYCLES = 4       # periods from en to the load toggle
 POWERUP_HOLD_CYCLES = 2       # periods at the new code before en drops
 POWERUP_OFF_CYCLES  = 3       # periods with en low
 POWERUP_TAIL_CYCLES = 3       # periods after en returns
+
+# Strapped start: the logic runs in Icarus from rst_n with CTRL_RESET holding
+# ENABLE, HOLD and the codes below, and its loads, each with the codes that
+# it then drives, go into a line run that starts as the power-up run does.
+STRAP_COARSE        = 6       # strapped coarse code, two Gray bits from code 0
+STRAP_FINE          = 6
+STRAP_HALF_PERIOD   = 71      # fine positions in half a period
+STRAP_LOAD_LIMIT    = 40      # loads that the logic may take to reach the strap and track
+STRAP_FREE_PS       = 2000    # clk_free period, 500 MHz
+STRAP_BUS_PS        = 10000   # clk_bus period, 100 MHz
+STRAP_RESET_PS      = 20000   # rst_n low
+STRAP_TIMEOUT_PS    = 2000000 # logic run after rst_n's release before it is given up
+STRAP_ARB           = 0x0F    # arbiter decisions, constant
+STRAP_LEAD_CYCLES   = POWERUP_LOAD_CYCLES   # periods from en to the first load toggle
+STRAP_TAIL_CYCLES   = 7       # periods from the last load toggle to the end
 
 TAPS      = [f"t{k}" for k in range(16)]
 CODE_BITS = ["b0", "b1", "s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3"]
@@ -308,6 +324,21 @@ def start_states(code, vdd):
     return [loop.retime_states(code, vdd, prefix="xretime"), loop.latch_states(code.coarse, vdd, prefix="xmux")]
 
 
+def _load_sources(codes, toggles):
+    """Code and load sources: codes[0] from the start, then codes[k + 1] after toggle k of load."""
+    if len(toggles) != len(codes) - 1:
+        raise LineError(f"{len(codes)} codes need {len(codes) - 1} load toggles, not {len(toggles)}")
+    lines = [f"* Each code follows its own load toggle by {CODE_LAG_CYCLES:g} clock cycles, after the",
+             "* previous code's gate pulse has ended and before its own begins."]
+    lag = CODE_LAG_CYCLES * PERIOD_PS
+    for bit in CODE_BITS:
+        changes = [(0.0, codes[0].bits()[bit])]
+        changes += [(toggle + lag, code.bits()[bit]) for toggle, code in zip(toggles, codes[1:])]
+        lines += _driven_bit(bit, changes, f"d_{bit}")
+    load = [(0.0, 0)] + [(toggle, (k + 1) % 2) for k, toggle in enumerate(toggles)]
+    return lines + _driven_bit("load", load, "load")
+
+
 def retime_deck(codes, data_file, title, vdd):
     """Codes and load toggles from sources into the retime flops, one load every LOAD_CYCLES."""
     check_steps(codes)
@@ -315,16 +346,7 @@ def retime_deck(codes, data_file, title, vdd):
     stop = toggles[-1] + 6 * PERIOD_PS
     lines = _head(title, stop)
     lines += ["", "* ---- start at the first code ----", *start_states(codes[0], vdd)]
-    lines += ["", "* ---- codes and load ----",
-              f"* Each code follows its own load toggle by {CODE_LAG_CYCLES:g} clock cycles, after the",
-              "* previous code's gate pulse has ended and before its own begins."]
-    lag = CODE_LAG_CYCLES * PERIOD_PS
-    for bit in CODE_BITS:
-        changes = [(0.0, codes[0].bits()[bit])]
-        changes += [(toggle + lag, code.bits()[bit]) for toggle, code in zip(toggles, codes[1:])]
-        lines += _driven_bit(bit, changes, f"d_{bit}")
-    load = [(0.0, 0)] + [(toggle, (k + 1) % 2) for k, toggle in enumerate(toggles)]
-    lines += _driven_bit("load", load, "load")
+    lines += ["", "* ---- codes and load ----", *_load_sources(codes, toggles)]
     lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True)]
     probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf"] + [f"q_{bit}" for bit in CODE_BITS]
     probes += latch_probes()
@@ -1166,6 +1188,385 @@ def vdd_now():
     if value is None:
         raise LineError("SIGNOFF_VDD is not set: run through signoff")
     return float(value)
+
+
+# -----------------------------------------------------------------------------
+# Strapped start
+# -----------------------------------------------------------------------------
+# The code flops reset to the reset codes whatever CTRL_RESET holds. The
+# logic's own loads from rst_n, with a HOLD strap in CTRL_RESET, come from an
+# Icarus run of rtl/ and go into a line run in the order and with the codes
+# that the logic gives them, whether or not they keep the step rule, so that
+# the line shows what the logic does. Each output edge is judged against the
+# line's own delay at the code that the flops hold.
+
+STRAP_LOAD = re.compile(r"strap-load (\d+) at (\d+) band (\d+) coarse (\d+) fine (\d+) mode (\d+)")
+STRAP_DONE = re.compile(r"strap-done after (\d+) loads mode (\d+)")
+TRACK_MODE = 3                # the sequencer's tracking mode
+
+
+def strap_start(band):
+    """The strap: ENABLE and HOLD at band, coarse STRAP_COARSE, fine STRAP_FINE and STRAP_HALF_PERIOD."""
+    return loop.Start(band, STRAP_COARSE, STRAP_FINE, STRAP_HALF_PERIOD, hold=True)
+
+
+def strap_code(band):
+    """Codes of the strap."""
+    start = strap_start(band)
+    return Code(start.band, start.coarse, start.fine)
+
+
+def strap_top(logic, band):
+    """Icarus wrapper: the logic strapped at band from rst_n, printing each load's codes and mode.
+
+    clk_logic is clk_free through a clock gate whose latch takes en while
+    clk_free is low. The bus is idle and the arbiters constant. A load is
+    printed 1 ps after its toggle, once the codes of that edge have settled.
+    The run ends with strap-done once the last load carried the strap's
+    codes and the mode is tracking with those codes, with strap-limit at
+    STRAP_LOAD_LIMIT loads, or with strap-timeout STRAP_TIMEOUT_PS after
+    rst_n's release."""
+    if not logic.has_bus:
+        raise LineError(f"{logic.module} has no register bus, so CTRL_RESET cannot strap it")
+    target = strap_code(band)
+    packed = target.band << 8 | gray(target.coarse) << 4 | target.fine
+    connections = {"clk_logic": "clk_logic", "clk_free": "clk_free", "rst_n": "rst_n", "arb": "arb",
+                   "clk_bus": "clk_bus", "swap": "swap", "band": "band", "coarse": "coarse", "fine": "fine",
+                   "load": "load", "en": "en"}
+    missing = [port for port in connections if port not in logic.inputs + logic.outputs]
+    if missing:
+        raise LineError(f"{logic.module} lacks the ports {', '.join(missing)}")
+    instance = loop._logic_instance(logic, connections, strap_start(band))
+    return f"""\
+`timescale 1ps/1fs
+
+module strap_logic_top;
+
+    logic       clk_free = 1'b0;
+    logic       clk_bus  = 1'b0;
+    logic       gate     = 1'b0;
+    logic       rst_n    = 1'b1;
+    logic       released = 1'b0;
+    logic       clk_logic;
+    wire  [7:0] arb = 8'h{STRAP_ARB:02x};
+    wire        swap, load, en;
+    wire  [1:0] band;
+    wire  [3:0] coarse, fine;
+    int         loads = 0;
+    logic [9:0] last;
+
+    always #{STRAP_FREE_PS // 2} clk_free = ~clk_free;
+    always #{STRAP_BUS_PS // 2} clk_bus = ~clk_bus;
+
+    // Clock gate latch, open while clk_free is low
+    always @(clk_free or en)
+        if (!clk_free)
+            gate = en;
+    assign clk_logic = clk_free & gate;
+
+{instance}
+    initial begin
+        #100 rst_n = 1'b0;
+        #{STRAP_RESET_PS};
+        @(negedge clk_free);
+        rst_n = 1'b1;
+        released = 1'b1;
+        #{STRAP_TIMEOUT_PS};
+        $display("strap-timeout after %0d loads", loads);
+        $finish;
+    end
+
+    always @(load)
+        if (released) begin
+            #1;
+            loads++;
+            last = {{band, coarse, fine}};
+            $display("strap-load %0d at %0d band %0d coarse %0d fine %0d mode %0d", loads, $time, band, coarse,
+                     fine, u_logic.sequencer.mode);
+            if (loads >= {STRAP_LOAD_LIMIT}) begin
+                $display("strap-limit %0d loads without tracking at the strap", loads);
+                $finish;
+            end
+        end
+
+    always @(posedge clk_logic)
+        if (released) begin
+            #2;
+            if (loads > 0 && last === 10'h{packed:03x} && {{band, coarse, fine}} === 10'h{packed:03x}
+                    && u_logic.sequencer.mode === 3'd{TRACK_MODE}) begin
+                $display("strap-done after %0d loads mode %0d", loads, u_logic.sequencer.mode);
+                $finish;
+            end
+        end
+
+endmodule
+"""
+
+
+@dataclass
+class StrapSequence:
+    loads: list               # Code of each load, in order
+    modes: list               # the sequencer's mode at each load
+    times: list               # each load's print, 1 ps after its toggle (ps from the start of the logic run)
+    cpu_s: float = 0.0        # Icarus compile and run
+
+
+def parse_strap_log(text, target):
+    """The loads of a strap run's output; raises unless it ends tracking at target after loads numbered from 1."""
+    loads, modes, times, done = [], [], [], None
+    for row in text.splitlines():
+        if "strap-" not in row:
+            continue
+        if done is not None:
+            raise LineError(f"strap run printed after it was done: {row.strip()!r}")
+        load = STRAP_LOAD.fullmatch(row.strip())
+        finish = STRAP_DONE.fullmatch(row.strip())
+        if load:
+            number, time, band, coarse, fine, mode = (int(value) for value in load.groups())
+            if number != len(loads) + 1:
+                raise LineError(f"strap run printed load {number} after {len(loads)} loads")
+            if band > 3 or coarse > 15 or fine > 15 or mode > 7:
+                raise LineError(f"strap run load {number} has codes out of range: {row.strip()!r}")
+            if times and time <= times[-1]:
+                raise LineError(f"strap run load {number} at {time} ps does not follow {times[-1]} ps")
+            loads.append(Code(band, from_gray(coarse), fine))
+            modes.append(mode)
+            times.append(time)
+        elif finish:
+            count, mode = (int(value) for value in finish.groups())
+            done = (count, mode)
+        else:
+            raise LineError(f"strap run printed an unreadable line: {row.strip()!r}")
+    if done is None:
+        raise LineError(f"strap run did not finish tracking at {target} after {len(loads)} loads")
+    if done[0] != len(loads) or not loads:
+        raise LineError(f"strap run finished after {done[0]} loads but printed {len(loads)}")
+    if loads[-1] != target or done[1] != TRACK_MODE:
+        raise LineError(f"strap run finished at {loads[-1]} in mode {done[1]}, not tracking at {target}")
+    if len(loads) > STRAP_LOAD_LIMIT:
+        raise LineError(f"strap run took {len(loads)} loads, more than {STRAP_LOAD_LIMIT}")
+    return StrapSequence(loads, modes, times)
+
+
+def strap_sequence(folder, band, logic=None):
+    """The logic's loads from rst_n with the strap at band, from an Icarus run in folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    logic = loop.logic_sources() if logic is None else logic
+    wrapper = folder / "strap_logic_top.v"
+    image = folder / "strap_logic.vvp"
+    wrapper.write_text(strap_top(logic, band))
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "strap_logic_top", str(wrapper)] + list(logic.sources)
+    code, compile_s = spice.run_child(command, folder, folder / "strap_logic_compile.log")
+    if code != 0:
+        raise LineError(f"iverilog failed on the strap run (log {folder / 'strap_logic_compile.log'}):\n"
+                        + (folder / "strap_logic_compile.log").read_text(errors="replace"))
+    code, run_s = spice.run_child(["vvp", "-n", str(image)], folder, folder / "strap_logic.log")
+    text = (folder / "strap_logic.log").read_text(errors="replace")
+    if code != 0:
+        raise LineError(f"vvp exited with {code} on the strap run (log {folder / 'strap_logic.log'})")
+    sequence = parse_strap_log(text, strap_code(band))
+    sequence.cpu_s = compile_s + run_s
+    return sequence
+
+
+def strap_step_failure(loads):
+    """What breaks the step rule from the reset codes through loads, or None when every load keeps it."""
+    try:
+        check_steps([RESET_CODE] + list(loads))
+    except LineError as error:
+        return str(error)
+    return None
+
+
+@dataclass
+class StrapPlan:
+    release: float            # rst_n released (ps)
+    en_rise: float
+    toggles: list             # load toggle k loads codes[k + 1]
+    stop: float
+    codes: list               # the reset codes, then each load's codes
+
+
+def strap_plan(loads):
+    """Times of the strap run: rst_n and en as in the power-up run, then one load every LOAD_CYCLES."""
+    if not loads:
+        raise LineError("a strap run needs at least one load")
+    en_rise = FIRST_EDGE_PS + POWERUP_EN_EDGE * PERIOD_PS + POWERUP_EN_PHASE_PS
+    toggles = schedule_times(len(loads) + 1, LOAD_CYCLES, lead_cycles=POWERUP_EN_EDGE + STRAP_LEAD_CYCLES)[1:]
+    if not POWERUP_RELEASE_PS + CODE_EDGE_PS < en_rise < toggles[0]:
+        raise LineError("rst_n must be released before en rises, and en must rise before the first load")
+    stop = toggles[-1] + STRAP_TAIL_CYCLES * PERIOD_PS
+    return StrapPlan(POWERUP_RELEASE_PS, en_rise, toggles, stop, [RESET_CODE] + list(loads))
+
+
+def strap_deck(loads, data_file, vdd):
+    """Line and code flops from rst_n and en, at the reset codes, through the logic's own loads of a strap."""
+    plan = strap_plan(loads)
+    lines = _head(f"line strapped start, {len(loads)} loads of the logic from reset", plan.stop, en="en")
+    lines += ["", "* ---- reset and enable ----"]
+    lines += _driven_bit("rst", [(0.0, 0), (plan.release, 1)], "rst_n")
+    lines += _driven_bit("en", [(0.0, 0), (plan.en_rise, 1)], "en")
+    lines += ["", "* ---- codes and load, in the logic's order ----", *_load_sources(plan.codes, plan.toggles)]
+    lines += ["", "* ---- path ----", *_path({bit: f"q_{bit}" for bit in CODE_BITS}, retime=True,
+                                                 rst_n="rst_n", en="en")]
+    lines += ["", "* ---- start at the reset codes ----", *start_states(RESET_CODE, vdd)]
+    probes = ["line_in"] + TAPS[1:] + ["clk_out", "leaf", "en", "rst_n", "load"]
+    probes += [f"q_{bit}" for bit in CODE_BITS] + latch_probes()
+    return _finish(lines, plan.stop, data_file, probes), plan
+
+
+def next_edge(rises, edge):
+    """Earliest edge of rises after edge, within half a period; raises when there is none."""
+    rises = np.asarray(rises, dtype=float)
+    after = rises[rises > edge]
+    if after.size == 0 or after[0] - edge > PERIOD_PS * 1e-12 / 2:
+        raise LineError(f"no tap edge within half a period after {edge * 1e12:.1f} ps")
+    return float(after[0])
+
+
+def trace_forward(taps_rises, tap, edge):
+    """Edge of tap that this line input edge became, found tap by tap along the line."""
+    for index in range(1, tap + 1):
+        edge = next_edge(taps_rises[index], edge)
+    return edge
+
+
+def held_edge_delays(segments, taps_rises, out_rises, start, stop, settle=None):
+    """Delays (s) of the clean output edges at each code, as a list for each code, with edges paired in order.
+
+    The line must be empty at start. Line input edges from start to stop are
+    paired with output edges in order, so an edge that took another tap than
+    its code's is still paired with the line input edge that made it. Each
+    output edge must come from PATH_MIN_PS after its line input edge to
+    PATH_LIMIT_PS after that edge's arrival at the highest tap of any code
+    held from start, and stop must leave that time inside the run. An edge
+    is clean at a code when its code's tap edge comes settle (default half a
+    period) after the code change, or after start, and its output edge
+    before the next change."""
+    settle = PERIOD_PS * 1e-12 / 2 if settle is None else settle
+    line_rises = np.sort(np.asarray(taps_rises[0], dtype=float))
+    line_rises = line_rises[(line_rises > start) & (line_rises < stop)]
+    out = np.sort(np.asarray(out_rises, dtype=float))
+    out = out[out > start]
+    if line_rises.size == 0:
+        raise LineError(f"no line input edge between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    if out.size < line_rises.size:
+        raise LineError(f"{line_rises.size} line input edges after {start * 1e12:.1f} ps but only {out.size} "
+                        f"output edges")
+    held = [code for first, last, code in segments if last > start and first < stop]
+    if not held:
+        raise LineError(f"no code held between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    highest = max(code.coarse for code in held)
+    samples = {}
+    for index, (edge, output) in enumerate(zip(line_rises, out)):
+        latest = trace_forward(taps_rises, highest, edge) + PATH_LIMIT_PS * 1e-12
+        if not edge + PATH_MIN_PS * 1e-12 <= output <= latest:
+            raise LineError(f"output edge {index + 1} after {start * 1e12:.1f} ps is {(output - edge) * 1e12:.1f} ps "
+                            f"after its line input edge, outside {PATH_MIN_PS:g} ps after it to {PATH_LIMIT_PS:g} ps "
+                            f"after tap {highest}")
+        for first, last, code in segments:
+            if first <= output <= last:
+                if trace_forward(taps_rises, code.coarse, edge) >= max(first, start) + settle:
+                    samples.setdefault(code, []).append(float(output - edge))
+                break
+    return samples
+
+
+def code_reference(code, delays, measured=None):
+    """The line's own delay (s) at code from the coarse and fine runs' delays.
+
+    A code that was measured gives its own delay; otherwise one in measured
+    (a code that another run held); otherwise, for a nonzero fine code, the
+    delay of its coarse code at fine 0 plus the fine run's rise from fine 0
+    to its fine code at CARRY_COARSE."""
+    if code in delays:
+        return float(delays[code])
+    if measured and code in measured:
+        return float(measured[code])
+    parts = [Code(code.band, code.coarse, 0), Code(code.band, CARRY_COARSE, code.fine),
+             Code(code.band, CARRY_COARSE, 0)]
+    missing = [part for part in parts if part not in delays]
+    if code.fine == 0 or missing:
+        raise LineError(f"no delay of the line at {code}, nor at {missing or parts[:1]}")
+    return float(delays[parts[0]] + delays[parts[1]] - delays[parts[2]])
+
+
+@dataclass
+class StrapCode:
+    code: Code
+    reference: float          # the line's own delay at code (s)
+    delays: np.ndarray        # delays of the clean output edges at code (s)
+    departure: float          # largest distance of delays from reference (s)
+
+
+@dataclass
+class Strap:
+    held: list                # StrapCode of every code held from en's rise, in order
+    worst: StrapCode
+    failures: list
+
+
+def strap_departures(samples, held, delays, measured=None):
+    """StrapCode of every held code, in order; raises when a code has no clean edge or no reference."""
+    results = []
+    for code in held:
+        if code not in samples or len(samples[code]) == 0:
+            raise LineError(f"no clean output edge at {code}")
+        reference = code_reference(code, delays, measured)
+        values = np.asarray(samples[code], dtype=float)
+        results.append(StrapCode(code, reference, values, delay_departure(values, [reference])))
+    if not results:
+        raise LineError("no code held from en's rise")
+    return results
+
+
+def judge_strap(path, plan, delays, vdd, limit, measured=None):
+    """Delay departures of a strap run; limit is the largest departure allowed (s)."""
+    ps = 1e-12
+    signals, taps, out, segments = read_run(path, "q_", vdd)
+    t_en, v_en = waves.read_wrdata(path, ["v(en)"])["v(en)"]
+    rises = waves.crossings(t_en, v_en, vdd / 2, "rise")
+    if rises.size != 1 or abs(rises[0] - plan.en_rise * ps) > PERIOD_PS * ps / 4:
+        raise LineError(f"en rose at {np.round(rises / ps, 1).tolist()} ps, not once near {plan.en_rise:g} ps")
+    en_rise = float(rises[0])
+    if t_en[-1] < plan.stop * ps - PERIOD_PS * ps:
+        raise LineError(f"the strap run ends at {t_en[-1] / ps:.1f} ps, before {plan.stop:g} ps")
+    after = [(max(first, en_rise), last, code) for first, last, code in segments if last > en_rise]
+    held = code_order(after)
+    failures = []
+    loaded = [code for k, code in enumerate(plan.codes) if k == 0 or code != plan.codes[k - 1]]
+    if held != loaded:
+        failures.append(f"the flops held {len(held)} codes from en's rise against the {len(loaded)} loaded")
+    # Every line input edge before stop reaches the highest held tap and the output inside the run
+    tap_delays, _ = tap_steps(taps)
+    stop = t_en[-1] - PATH_LIMIT_PS * ps - tap_delays[max(code.coarse for code in held)]
+    samples = held_edge_delays(segments, taps, out, en_rise, stop)
+    results = strap_departures(samples, list(dict.fromkeys(held)), delays, measured)
+    worst = max(results, key=lambda item: item.departure)
+    if worst.departure > limit:
+        failures.append(f"edges at {worst.code} depart {worst.departure / ps:.2f} ps from the line's delay "
+                        f"there, more than {limit / ps:.2f} ps")
+    return Strap(results, worst, failures)
+
+
+def code_text(code):
+    """A code as band/coarse/fine."""
+    return f"{code.band}/{code.coarse}/{code.fine}"
+
+
+def run_then(first, needed, then):
+    """Run first's (deck, folder, name) jobs and, once those at the indices needed have ended, then()'s jobs.
+
+    At most MAX_PARALLEL run at once, so then()'s jobs take the workers that
+    the needed jobs freed while the others run on. Returns the Results of
+    first and of then()'s jobs, each in order."""
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        futures = [pool.submit(spice.run, *job) for job in first]
+        for index in needed:
+            futures[index].result()
+        later = [pool.submit(spice.run, *job) for job in then()]
+        return [future.result() for future in futures], [future.result() for future in later]
 
 
 # -----------------------------------------------------------------------------

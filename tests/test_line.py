@@ -3,6 +3,8 @@
 # =============================================================================
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -1371,3 +1373,445 @@ def test_judge_powerup_with_a_missing_net_fails(tmp_path, net):
     path, plan = powerup_waves(tmp_path, drop=net)
     with pytest.raises(Exception, match=net.replace(".", r"\.")):
         line.judge_powerup(path, plan, 0.7, 8 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Strapped start
+# -----------------------------------------------------------------------------
+
+def test_strap_ctrl_holds_enable_hold_band_codes_and_half_period():
+    # the two-Gray-bit preset of the logic's reset tests, at band 0
+    assert line.strap_start(0).ctrl == 0x00476603
+    assert line.strap_start(2).ctrl == 0x00476623
+    assert line.strap_code(3) == Code(3, 6, 6)
+
+
+def walk_log(codes, modes=None, done=True, done_mode=3, start=43001, spacing=4000):
+    """Lines of a strap run that loads codes, then finishes."""
+    modes = modes or [4] * len(codes)
+    rows = ["VCD info: nothing"]
+    for k, (code, mode) in enumerate(zip(codes, modes)):
+        rows.append(f"strap-load {k + 1} at {start + k * spacing} band {code.band} coarse {line.gray(code.coarse)} "
+                    f"fine {code.fine} mode {mode}")
+    if done:
+        rows.append(f"strap-done after {len(codes)} loads mode {done_mode}")
+    rows.append("/tmp/run/strap_logic_top.v:80: $finish called at 77002000 (1fs)")
+    return "\n".join(rows) + "\n"
+
+
+WALK = [Code(0, 0, 0)] + [Code(0, c, 0) for c in range(1, 7)] + [Code(0, 6, 4), Code(0, 6, 6)]
+
+
+def test_parse_strap_log_known_walk():
+    sequence = line.parse_strap_log(walk_log(WALK), Code(0, 6, 6))
+    assert sequence.loads == WALK
+    assert sequence.modes == [4] * 9
+    assert sequence.times == [43001 + 4000 * k for k in range(9)]
+    assert line.strap_step_failure(sequence.loads) is None
+
+
+def test_parse_strap_log_decodes_gray_coarse():
+    # coarse 6 is Gray 5 and coarse 5 is Gray 7
+    text = "strap-load 1 at 10 band 1 coarse 7 fine 3 mode 4\nstrap-load 2 at 20 band 1 coarse 5 fine 6 mode 3\n" \
+           "strap-done after 2 loads mode 3\n"
+    assert line.parse_strap_log(text, Code(1, 6, 6)).loads == [Code(1, 5, 3), Code(1, 6, 6)]
+
+
+def test_one_jump_to_the_strap_breaks_the_step_rule():
+    sequence = line.parse_strap_log(walk_log([Code(0, 6, 6)], modes=[3]), Code(0, 6, 6))
+    assert sequence.loads == [Code(0, 6, 6)]
+    assert "coarse moves more than one code" in line.strap_step_failure(sequence.loads)
+    assert "band change away from code 0" in line.strap_step_failure([Code(1, 6, 6)])
+    assert line.strap_step_failure([Code(0, 0, 0), Code(1, 0, 0), Code(1, 1, 0)]) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (walk_log(WALK, done=False), "did not finish"),
+    (walk_log(WALK).replace("strap-load 4 ", "strap-load 5 "), "printed load 5 after 3"),
+    (walk_log(WALK).replace("band 0 coarse 2 fine 0", "band 0 coarse x fine 0"), "unreadable"),
+    (walk_log(WALK).replace("strap-load 3 at 51001 band 0", "strap-load 3 at 51001 band"), "unreadable"),
+    (walk_log(WALK).replace("after 9 loads", "after 8 loads"), "finished after 8 loads but printed 9"),
+    (walk_log(WALK, done_mode=4), "not tracking"),
+    (walk_log(WALK[:-1]), "not tracking"),
+    (walk_log(WALK).replace("fine 4 mode", "fine 16 mode"), "out of range"),
+    (walk_log(WALK, spacing=0), "does not follow"),
+    (walk_log(WALK) + "strap-load 10 at 90000 band 0 coarse 5 fine 7 mode 3\n", "after it was done"),
+    (walk_log(WALK, done=False) + "strap-timeout after 9 loads\n", "unreadable"),
+    (walk_log([Code(0, 1, 0)] * 40, done=False) + "strap-limit 40 loads without tracking at the strap\n",
+     "unreadable"),
+    (walk_log([Code(0, 1, 0)] * 40 + [Code(0, 6, 6)]), "more than 40"),
+    ("", "did not finish"),
+    ("strap-done after 0 loads mode 3\n", "finished after 0 loads"),
+])
+def test_parse_strap_log_rejects_a_garbled_or_unfinished_run(text, message):
+    with pytest.raises(LineError, match=message):
+        line.parse_strap_log(text, Code(0, 6, 6))
+
+
+def stand_in_logic(folder, codes, endless=False, ports=True):
+    """A stand-in ce_logic that loads codes one a clk_logic edge after en rises, then tracks.
+
+    With endless set it goes on loading the last code without tracking."""
+    table = " ".join(f"codes[{k}] = 10'h{c.band << 8 | line.gray(c.coarse) << 4 | c.fine:03x};"
+                     for k, c in enumerate(codes))
+    extra = "    input  logic       bus_valid,\n" if ports else ""
+    text = f"""`timescale 1ps/1fs
+module stand_in_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       done,
+    output logic [2:0] mode
+);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) mode <= 3'd4;
+        else if (done) mode <= 3'd3;
+endmodule
+
+module ce_logic #(
+    parameter logic [31:0] CTRL_RESET = 32'd0
+) (
+    input  logic       clk_logic,
+    input  logic       rst_n,
+    input  logic       clk_free,
+    input  logic [7:0] arb,
+    output logic       swap,
+    output logic [1:0] band,
+    output logic [3:0] coarse,
+    output logic [3:0] fine,
+    output logic       load,
+    output logic       en,
+{extra}    input  logic       clk_bus
+);
+    logic [9:0] codes [0:{len(codes) - 1}];
+    int step;
+    int wait_count;
+    initial begin {table} end
+    assign swap = 1'b0;
+    stand_in_sequencer sequencer (.clk(clk_logic), .rst_n(rst_n), .done(step == {len(codes)} && !{int(endless)}),
+                                  .mode());
+    always_ff @(posedge clk_free or negedge rst_n)
+        if (!rst_n) begin en <= 1'b0; wait_count <= 0; end
+        else if (wait_count == 4) en <= 1'b1;
+        else wait_count <= wait_count + 1;
+    always_ff @(posedge clk_logic or negedge rst_n)
+        if (!rst_n) begin
+            {{band, coarse, fine}} <= 10'd0;
+            load <= 1'b0;
+            step <= 0;
+        end else if (step < {len(codes)}) begin
+            {{band, coarse, fine}} <= codes[step];
+            load <= ~load;
+            step <= step + 1;
+        end else if ({int(endless)}) begin
+            load <= ~load;
+        end
+endmodule
+"""
+    path = Path(folder) / "stand_in_logic.sv"
+    path.write_text(text)
+    inputs, outputs = loop._ports(text, "ce_logic")
+    return loop.Logic("ce_logic", [str(path)], inputs, outputs)
+
+
+def test_strap_sequence_of_a_stand_in_walk(tmp_path):
+    codes = [Code(1, 0, 0), Code(1, 1, 0), Code(1, 2, 5), Code(1, 6, 6)]
+    sequence = line.strap_sequence(tmp_path, 1, stand_in_logic(tmp_path, codes))
+    assert sequence.loads == codes
+    assert sequence.modes == [4] * 4
+    # one load a clk_logic edge, 2 ns apart, printed 1 ps after the toggle
+    assert np.diff(sequence.times).tolist() == [2000] * 3
+    assert all(time % 1000 == 1 for time in sequence.times)
+    assert sequence.cpu_s > 0
+    assert "CTRL_RESET(32'h00476613)" in (tmp_path / "strap_logic_top.v").read_text()
+
+
+def test_strap_sequence_of_a_walk_that_misses_the_strap_fails(tmp_path):
+    logic = stand_in_logic(tmp_path, [Code(0, 1, 0), Code(0, 1, 1)])
+    with pytest.raises(LineError, match="strap-timeout after 2 loads"):
+        line.strap_sequence(tmp_path, 0, logic)
+
+
+def test_strap_sequence_stops_after_its_load_limit(tmp_path):
+    logic = stand_in_logic(tmp_path, [Code(0, 1, 0)], endless=True)
+    with pytest.raises(LineError, match=f"strap-limit {line.STRAP_LOAD_LIMIT} loads"):
+        line.strap_sequence(tmp_path, 0, logic)
+
+
+def test_strap_sequence_needs_the_bus_and_a_compiled_logic(tmp_path):
+    with pytest.raises(LineError, match="no register bus"):
+        line.strap_sequence(tmp_path, 0, stand_in_logic(tmp_path, [Code(0, 6, 6)], ports=False))
+    logic = stand_in_logic(tmp_path, [Code(0, 6, 6)])
+    Path(logic.sources[0]).write_text(Path(logic.sources[0]).read_text().replace("endmodule", "endmodul", 1))
+    with pytest.raises(LineError, match="iverilog failed"):
+        line.strap_sequence(tmp_path, 0, logic)
+
+
+def test_strap_sequence_of_the_logic_ends_tracking_at_the_strap(tmp_path):
+    sequence = line.strap_sequence(tmp_path, 0)
+    assert sequence.loads[-1] == Code(0, 6, 6)
+    assert 1 <= len(sequence.loads) <= line.STRAP_LOAD_LIMIT
+
+
+def test_strap_plan_starts_as_the_power_up_run_and_loads_every_load_cycles():
+    plan = line.strap_plan(WALK)
+    powerup = line.powerup_plan()
+    assert (plan.release, plan.en_rise) == (powerup.release, powerup.en_rise)
+    assert plan.en_rise < plan.toggles[0]
+    assert np.diff(plan.toggles) == pytest.approx([line.LOAD_CYCLES * line.PERIOD_PS] * 8)
+    assert plan.codes == [line.RESET_CODE] + WALK
+    assert plan.stop == pytest.approx(plan.toggles[-1] + line.STRAP_TAIL_CYCLES * line.PERIOD_PS)
+    # short: the walk of nine loads stays under 12 ns
+    assert 9000 < plan.stop < 12000
+    with pytest.raises(LineError):
+        line.strap_plan([])
+
+
+def test_strap_deck_drives_reset_en_and_the_logic_s_own_jump(tmp_path, monkeypatch):
+    corner_files(tmp_path, monkeypatch, ["ce_rx", "ce_clkbuf", "ce_line_gate"])
+    deck, plan = line.strap_deck([Code(0, 6, 6)], "strap.dat", 0.7)
+    rows = deck.splitlines()
+    instances = {row.split()[0]: row.split() for row in rows if row[:1] == "X"}
+    assert instances["Xline_gate"][1:4] == ["ref_buf", "en", "line_in"]
+    assert mux_ports(deck)["en"] == "en"
+    retime = instances["Xretime"]
+    assert retime[retime.index("load") + 1] == "rst_n"
+    sources = {row.split()[0]: row for row in rows if row.startswith("V")}
+    assert sources["Vrst"].endswith(f"pwl(0 0 {plan.release:g}p 0 {plan.release + 15:g}p {{vdd}})")
+    assert sources["Ven"].endswith(f"pwl(0 0 {plan.en_rise:g}p 0 {plan.en_rise + 15:g}p {{vdd}})")
+    # coarse 6 is Gray 0101: s0 and s2 rise together, a lag after the one toggle
+    change = plan.toggles[0] + line.CODE_LAG_CYCLES * line.PERIOD_PS
+    for bit in ("s0", "s2", "f1", "f2"):
+        assert f"{change:g}p 0 {change + 15:g}p {{vdd}}" in sources[f"V{bit}"]
+    for bit in ("s1", "s3", "f0", "b0"):
+        assert sources[f"V{bit}"].endswith("pwl(0 0)")
+    assert f"{plan.toggles[0]:g}p 0 " in sources["Vload"]
+    # every latch and flop starts at the reset codes
+    states = " ".join(row for row in rows if row.startswith(".ic"))
+    assert "v(xmux.s2_0)=0 " in states and "v(xmux.s2b_0)=0.7" in states and "v(xretime.x_s0)=0 " in states
+    terms = dict(term.split("=") for term in states.replace(".ic ", "").split())
+    complements = [name for name in terms if re.search(r"(s\db_\d+|\.xb_?\w*)\)$", name)]
+    assert len(complements) == len(terms) / 2
+    assert all(float(value) == (0.7 if name in complements else 0.0) for name, value in terms.items())
+    written = next(row for row in rows if row.startswith("wrdata")).split()[2:]
+    for net in ("en", "clk_out", "leaf", "q_s2", "xmux.s2_0"):
+        assert f"v({net})" in written
+
+
+def test_load_sources_need_a_toggle_for_every_code_after_the_first():
+    with pytest.raises(LineError):
+        line._load_sources([Code(0, 0, 0), Code(0, 1, 0)], [])
+
+
+def test_next_edge_and_trace_forward_known_answers():
+    taps = ideal_taps(step_ps=45.0)
+    assert line.next_edge(taps[1], taps[0][1]) == pytest.approx(taps[1][1])
+    assert line.trace_forward(taps, 15, taps[0][1]) == pytest.approx(taps[15][1])
+    assert line.trace_forward(taps, 0, taps[0][2]) == taps[0][2]
+    assert line.trace_back(taps, 15, line.trace_forward(taps, 15, taps[0][1])) == pytest.approx(taps[0][1])
+
+
+def test_next_edge_rejects_missing_and_far_edges():
+    rises = np.array([300.0, 550.0]) * PS
+    with pytest.raises(LineError):
+        line.next_edge(rises, 560 * PS)
+    with pytest.raises(LineError):
+        line.next_edge(rises, 100 * PS)
+    with pytest.raises(LineError):
+        line.next_edge(np.array([]), 100 * PS)
+
+
+def strap_edges(held_ps, change=2500.0, first=1000.0, count=9, step_ps=15.0, lost=None):
+    """Taps, outputs and segments of a line that holds code 0/0/0, then 0/6/6 from change (ps).
+
+    held_ps gives the delay of the edges at each code; an output edge is
+    taken out at index lost."""
+    starts = first + 250.0 * np.arange(count)
+    taps = [(starts + k * step_ps) * PS for k in range(16)]
+    out = [s + (held_ps[0] if s + held_ps[0] < change else held_ps[1]) for s in starts]
+    if lost is not None:
+        del out[lost]
+    segments = [(0.0, change * PS, Code(0, 0, 0)), (change * PS, 5000 * PS, Code(0, 6, 6))]
+    return segments, taps, np.array(out) * PS
+
+
+def test_held_edge_delays_known_answer():
+    segments, taps, out = strap_edges((100.0, 202.0))
+    samples = line.held_edge_delays(segments, taps, out, 900 * PS, 3200 * PS)
+    # the edge at 1000 ps comes before start plus half a period, and the one at
+    # 2500 ps reaches tap 6 only 90 ps after the change, before it settled
+    assert np.array(samples[Code(0, 0, 0)]) / PS == pytest.approx([100.0] * 5)
+    assert np.array(samples[Code(0, 6, 6)]) / PS == pytest.approx([202.0, 202.0])
+
+
+def test_held_edge_delays_pair_an_edge_through_a_wrong_tap_with_its_own_line_edge():
+    # through tap 1 instead of tap 6 the output comes before tap 6's edge plus PATH_MIN_PS
+    segments, taps, out = strap_edges((100.0, 127.0))
+    samples = line.held_edge_delays(segments, taps, out, 900 * PS, 3200 * PS)
+    assert np.array(samples[Code(0, 6, 6)]) / PS == pytest.approx([127.0, 127.0])
+    reference = {Code(0, 6, 6): 202 * PS}
+    worst, = line.strap_departures(samples, [Code(0, 6, 6)], reference)
+    assert worst.departure / PS == pytest.approx(75.0)
+
+
+def test_held_edge_delays_take_a_path_longer_than_path_limit_after_the_line_input():
+    # 217 ps at code 0 and 351 ps at coarse 6, 126 ps of it along the line
+    segments, taps, out = strap_edges((217.0, 351.0), step_ps=21.0)
+    samples = line.held_edge_delays(segments, taps, out, 900 * PS, 3000 * PS)
+    assert np.array(samples[Code(0, 6, 6)]) / PS == pytest.approx([351.0, 351.0])
+    assert np.array(samples[Code(0, 0, 0)]) / PS == pytest.approx([217.0] * 5)
+
+
+@pytest.mark.parametrize("held_ps", [(30.0, 202.0), (100.0, 90.0 + line.PATH_LIMIT_PS + 5.0)])
+def test_held_edge_delays_reject_an_output_too_soon_or_too_late_for_the_held_taps(held_ps):
+    segments, taps, out = strap_edges(held_ps)
+    with pytest.raises(LineError, match="outside"):
+        line.held_edge_delays(segments, taps, out, 900 * PS, 3000 * PS)
+
+
+def test_held_edge_delays_with_a_lost_output_edge_fail():
+    segments, taps, out = strap_edges((100.0, 202.0), lost=3)
+    with pytest.raises(LineError):
+        line.held_edge_delays(segments, taps, out, 900 * PS, 3200 * PS)
+
+
+def test_code_reference_direct_composite_and_measured():
+    delays = {Code(0, 6, 0): 200 * PS, Code(0, 7, 0): 220 * PS, Code(0, 7, 6): 229 * PS}
+    # coarse 6 at fine 0 plus the fine run's rise to fine 6
+    assert line.code_reference(Code(0, 6, 6), delays) / PS == pytest.approx(209.0)
+    assert line.code_reference(Code(0, 7, 6), delays) / PS == pytest.approx(229.0)
+    delays[Code(0, 6, 6)] = 211 * PS
+    assert line.code_reference(Code(0, 6, 6), delays) / PS == pytest.approx(211.0)
+    measured = {line.RESET_CODE: 101 * PS}
+    assert line.code_reference(line.RESET_CODE, delays, measured) / PS == pytest.approx(101.0)
+    assert line.code_reference(Code(0, 6, 0), delays, {Code(0, 6, 0): 1 * PS}) / PS == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("code", [Code(0, 0, 0), Code(0, 5, 6), Code(1, 6, 6), Code(0, 6, 3)])
+def test_code_reference_without_its_delays_fails(code):
+    delays = {Code(0, 6, 0): 200 * PS, Code(0, 7, 0): 220 * PS, Code(0, 7, 6): 229 * PS}
+    with pytest.raises(LineError):
+        line.code_reference(code, delays)
+
+
+def test_strap_departures_take_the_worst_code_in_both_orders():
+    delays = {Code(0, 0, 0): 100 * PS, Code(0, 1, 0): 120 * PS}
+    first = {Code(0, 0, 0): [103 * PS, 99 * PS], Code(0, 1, 0): [118 * PS, 121 * PS]}
+    second = {Code(0, 0, 0): [101 * PS], Code(0, 1, 0): [120 * PS, 125 * PS]}
+    for samples, code, departure in ((first, Code(0, 0, 0), 3.0), (second, Code(0, 1, 0), 5.0)):
+        results = line.strap_departures(samples, [Code(0, 0, 0), Code(0, 1, 0)], delays)
+        worst = max(results, key=lambda item: item.departure)
+        assert (worst.code, worst.departure / PS) == (code, pytest.approx(departure))
+    with pytest.raises(LineError, match="no clean output edge"):
+        line.strap_departures({Code(0, 0, 0): [100 * PS]}, [Code(0, 0, 0), Code(0, 1, 0)], delays)
+    with pytest.raises(LineError):
+        line.strap_departures({}, [], delays)
+
+
+STRAP_DELAYS = {Code(0, 0, 0): 100 * PS, Code(0, 6, 0): 190 * PS, Code(0, 7, 0): 205 * PS, Code(0, 7, 6): 217 * PS}
+
+
+def strap_waves(tmp_path, held_ps=202.0, change=2500.0, load_taken=True, drop=None, en_rises=(875.0,)):
+    """A strap run's waveform file: reset codes from en's rise, then 0/6/6 with held_ps of delay."""
+    plan = line.strap_plan([Code(0, 6, 6)])
+    t = np.arange(0.0, plan.stop + 1.0, 0.5) * PS
+    starts = [1000.0 + 250.0 * k for k in range(10)]
+    columns = {"line_in": pulses(starts, 125.0, t)}
+    for k in range(1, 16):
+        columns[f"t{k}"] = pulses([s + 15.0 * k for s in starts], 125.0, t)
+    outs = [s + (100.0 if s + 100.0 < change or not load_taken else held_ps) for s in starts]
+    columns["clk_out"] = pulses(outs, 125.0, t)
+    columns["leaf"] = pulses([o + 50.0 for o in outs], 125.0, t)
+    held = Code(0, 6, 6).bits()
+    for bit in line.CODE_BITS:
+        columns[f"q_{bit}"] = pulses([change], 1e6, t) if held[bit] and load_taken else np.zeros_like(t)
+    columns["en"] = np.clip(pulses(list(en_rises), 1e6, t, edge=15.0), 0, 0.7)
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    data = np.column_stack([t] + [columns[name] for name in names])
+    path = tmp_path / "strap.dat"
+    np.savetxt(path, data, header="time " + " ".join(f"v({name})" for name in names), comments="")
+    return path, plan
+
+
+def test_judge_strap_known_run(tmp_path):
+    path, plan = strap_waves(tmp_path)
+    strap = line.judge_strap(path, plan, STRAP_DELAYS, 0.7, 10 * PS)
+    assert strap.failures == []
+    assert [item.code for item in strap.held] == [Code(0, 0, 0), Code(0, 6, 6)]
+    assert strap.held[1].reference / PS == pytest.approx(202.0)
+    # edges from 2750 ps on are clean at 0/6/6, up to 280 ps plus tap 6's 90 ps before the end
+    assert strap.held[0].delays.size == 5 and strap.held[1].delays.size == 3
+    assert strap.worst.departure / PS == pytest.approx(0.0, abs=0.05)
+
+
+def test_judge_strap_finds_a_line_a_tap_group_short(tmp_path):
+    # the line still runs through tap 1 at code 0/6/6
+    path, plan = strap_waves(tmp_path, held_ps=127.0)
+    strap = line.judge_strap(path, plan, STRAP_DELAYS, 0.7, 10 * PS)
+    assert strap.worst.code == Code(0, 6, 6)
+    assert strap.worst.departure / PS == pytest.approx(75.0, abs=0.05)
+    assert any("depart 75.00 ps" in failure for failure in strap.failures)
+
+
+def test_judge_strap_finds_a_lost_load_and_uses_a_measured_reset_delay(tmp_path):
+    path, plan = strap_waves(tmp_path, load_taken=False)
+    delays = {code: value for code, value in STRAP_DELAYS.items() if code != line.RESET_CODE}
+    strap = line.judge_strap(path, plan, delays, 0.7, 10 * PS, measured={line.RESET_CODE: 96 * PS})
+    assert [item.code for item in strap.held] == [Code(0, 0, 0)]
+    assert strap.worst.departure / PS == pytest.approx(4.0, abs=0.05)
+    assert any("flops held 1 codes" in failure for failure in strap.failures)
+    with pytest.raises(LineError, match="no delay of the line"):
+        line.judge_strap(path, plan, delays, 0.7, 10 * PS)
+
+
+@pytest.mark.parametrize("drop", ["en", "clk_out", "q_s2", "t6"])
+def test_judge_strap_with_a_missing_net_fails(tmp_path, drop):
+    path, plan = strap_waves(tmp_path, drop=drop)
+    with pytest.raises(Exception, match=re.escape(f"v({drop})")):
+        line.judge_strap(path, plan, STRAP_DELAYS, 0.7, 10 * PS)
+
+
+def test_judge_strap_without_en_rising_once_or_with_garbled_data_fails(tmp_path):
+    path, plan = strap_waves(tmp_path, en_rises=(1500.0,))
+    with pytest.raises(LineError, match="en rose"):
+        line.judge_strap(path, plan, STRAP_DELAYS, 0.7, 10 * PS)
+    with pytest.raises(Exception):
+        line.judge_strap(tmp_path / "none.dat", plan, STRAP_DELAYS, 0.7, 10 * PS)
+    (tmp_path / "garbled.dat").write_text("time v(line_in)\n0 0\n1e-12 zero\n")
+    with pytest.raises(Exception):
+        line.judge_strap(tmp_path / "garbled.dat", plan, STRAP_DELAYS, 0.7, 10 * PS)
+
+
+def test_judge_strap_of_a_run_cut_short_fails(tmp_path):
+    path, plan = strap_waves(tmp_path)
+    longer = line.StrapPlan(plan.release, plan.en_rise, plan.toggles, plan.stop + 1000.0, plan.codes)
+    with pytest.raises(LineError, match="ends at"):
+        line.judge_strap(path, longer, STRAP_DELAYS, 0.7, 10 * PS)
+
+
+def test_run_then_starts_the_later_jobs_once_the_needed_ones_have_ended(monkeypatch):
+    ended = []
+
+    def fake_run(deck, folder, name):
+        ended.append(name)
+        return spice.Result(log="", cpu_s=float(len(name)))
+
+    def then():
+        assert {"b", "cc"} <= set(ended)
+        return [("deck", "folder", "dddd")]
+
+    monkeypatch.setattr(line.spice, "run", fake_run)
+    first, later = line.run_then([("d", "f", "a"), ("d", "f", "b"), ("d", "f", "cc")], [1, 2], then)
+    assert [result.cpu_s for result in first] == [1.0, 1.0, 2.0]
+    assert [result.cpu_s for result in later] == [4.0]
+
+
+def test_run_then_passes_a_failure_of_the_later_jobs_on(monkeypatch):
+    monkeypatch.setattr(line.spice, "run", lambda deck, folder, name: spice.Result(log="", cpu_s=1.0))
+
+    def then():
+        raise LineError("no strap")
+
+    with pytest.raises(LineError, match="no strap"):
+        line.run_then([("d", "f", "a")], [0], then)
