@@ -677,3 +677,25 @@ Its findings on the edge gate, the interchange and the stdc bench are below, jud
      - Pair runs with the feedback at 48 and 52 % duty on the worst-rest seed, and the row duty_shift holds the
        shift to 0.1 ps per percent at every corner. On the circuits of d9a24fe it read 0.64 ps per percent at ss.
      - stdc bench (duty_shift); stdc tests
+
+
+10. Strapped start
+==================
+
+A run of the whole top at ss with a strapped start found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S5
+     - A HOLD strap at coarse 6, fine 6 moved the flops from reset in one load, and at ss the line kept coarse 1's
+       delay.
+     - Serious
+     - Codes reset to the flops' codes and walk one step a load.
+     - RTL testbenches, line bench

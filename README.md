@@ -34,18 +34,22 @@ branch, which carries an identical pick-off stage.
 ### 2.1 Calibration and lock
 
 Every load moves the line by at most one coarse step (|12 x coarse change + fine change| <= 12, one coarse code and
-one Gray bit at most), and the band changes only at coarse and fine code 0. Band search starts in the lightest band
-and walks the coarse code up from 0, two pairs a code, until E has changed sign twice (E > 0 counts as positive,
-E <= 0 as negative). At each change a binary search over the four fine bits, at the code below the change, places it
-within a fine code. The half period h is the distance between the two changes in fine positions (12 x coarse + fine,
-12 positions a coarse step), so a band between 6 and 7 steps is measured alike from every initial phase. The
-lightest band with h at most 78 (6.5 coarse steps, a coarse step of at least 19.23 ps) is kept, and h sets the
-filter's gain. A band whose walk shows fewer than two changes, or two changes more than 78 positions apart, is
-rejected, the codes walk back to 0 and the next band is tried. When no band qualifies, CAL_FAIL is set with its
-cause. The benches choose their band with the same rule, written once beside the model.
+one Gray bit at most), and the band changes only at coarse and fine code 0. This holds from reset on. After rst_n the
+logic's codes are band 0, coarse 0, fine 0, the codes that the code flops reset to, whatever CTRL holds, and every
+start walks from there. Band search starts in the lightest band and walks the coarse code up from 0, two pairs a
+code, until E has changed sign twice (E > 0 counts as positive, E <= 0 as negative). At each change a binary search
+over the four fine bits, at the code below the change, places it within a fine code. The half period h is the
+distance between the two changes in fine positions (12 x coarse + fine, 12 positions a coarse step), so a band
+between 6 and 7 steps is measured alike from every initial phase. The lightest band with h at most 78 (6.5 coarse
+steps, a coarse step of at least 19.23 ps) is kept, and h sets the filter's gain. A band whose walk shows fewer than
+two changes, or two changes more than 78 positions apart, is rejected, the codes walk back to 0 and the next band is
+tried. When no band qualifies, CAL_FAIL is set with its cause. The benches choose their band with the same rule,
+written once beside the model.
 
 The coarse search then returns to coarse 0, fine 0 one step a load and walks up to one code below the first change
-of E from negative to positive. A binary search over the four fine bits follows, and the loop tracks. A walk that
+of E from negative to positive. A binary search over the four fine bits follows, and the loop tracks. A HOLD start
+skips both searches. The codes walk to the CTRL codes one step a load, first the band at code 0, then the coarse code
+one code a load, then the fine code by at most four codes a load, and the loop tracks from there. A walk that
 reaches code 15 without such a change ends in CAL_FAIL with cause 2, with or without band search. Lock is declared
 after 32 pairs whose positions stay within a window of width 2, tracked by their lowest and highest value.
 
@@ -79,10 +83,10 @@ because no load toggle arrives. When the heartbeat has been back for 2 bus cycle
 LOCKED in the bus domain is masked by REF_LOST. rst_n is for power-up only. Clearing CTRL.ENABLE walks the codes back
 to coarse 1, fine 0 one step a load and parks them.
 
-While `en` is low the line gate holds the coarse line's input low, so every tap is low and every tap-mux select
-latch follows the code flops. At power-up rst_n clears the code flops to the logic's reset codes, so the first edge
-after `en` rises meets a mux that agrees with the logic. After a reference loss the codes are held through the same
-gate, and the line resumes at the held code.
+While `en` is low the line gate holds the coarse line's input low, so every tap is low and every tap-mux select latch
+follows the code flops. At power-up rst_n clears the code flops and the logic's codes alike to band 0, coarse 0, fine
+0, so the first edge after `en` rises meets a mux that agrees with the logic. After a reference loss the codes are
+held through the same gate, and the line resumes at the held code.
 
 ### 2.4 Ports
 
@@ -120,6 +124,8 @@ The logic top `ce_logic` has the ports below.
 | locked, lol, ref_lost, cal_fail | out | 1 each | clk_bus | status, LOCKED masked by REF_LOST |
 
 The parameter `CTRL_RESET` sets the reset value of CTRL, so a bench or an integrator can strap the start-up mode.
+The codes after reset are band 0, coarse 0, fine 0 whatever it holds, so a strapped start reaches its codes one step
+a load once `en` rises, as the same start written over the bus does.
 
 ### 2.5 Registers
 
@@ -140,11 +146,12 @@ as CODES, ERROR and CONFIG, so a read of ERROR or CONFIG after either flag alway
 HALF_PERIOD is the half period in fine positions, an unsigned count with 12 positions a coarse step (72 is 6.0
 steps). CONFIG.HALF_PERIOD holds the count that band search measured, or the CTRL preset when SEARCH = 0. GAIN is the
 filter's gain in counts a unit of E against 12 x 1024 counts a fine code, equal to HALF_PERIOD (1 when HALF_PERIOD is
-0). MODE reads 0 in band search, 1 in the coarse walk, 2 in a fine search, 3 in tracking, 4 while the codes walk back,
-5 when parked and 6 on a calibration failure. CAUSE reads 1 when no band has a half period of at most 78 positions,
-2 when even the heaviest band's walk shows fewer than two sign changes or a coarse walk reaches code 15 without a
-change from negative to positive E (a stuck detector or no feedback), and 3 while the reference has never arrived.
-With SEARCH = 0 the band and half period come from CTRL, and HOLD starts tracking from the CTRL codes.
+0). MODE reads 0 in band search, 1 in the coarse walk, 2 in a fine search, 3 in tracking, 4 while the codes walk to a
+target, 5 when parked and 6 on a calibration failure. CAUSE reads 1 when no band has a half period of at most 78
+positions, 2 when even the heaviest band's walk shows fewer than two sign changes or a coarse walk reaches code 15
+without a change from negative to positive E (a stuck detector or no feedback), and 3 while the reference has never
+arrived. With SEARCH = 0 the band and half period come from CTRL, and HOLD starts tracking once the codes have walked
+to the CTRL codes. After reset CODES reads band 0, coarse 0, fine 0 and MODE 4 until the first snapshot.
 
 ### 2.6 Bring-up code
 
@@ -262,7 +269,9 @@ divider's count, every filter update against the settled balance (judged where b
 and then of the correcting sign, at least two of them), that locked stays high and lol low, and the leaf error at
 each code it holds. The difference between the two runs' leaf errors at the same code is the stand-in bias, held to
 0.5 ps, and `phase_error_ps` is the settling run's static error corrected by it. In both runs en's count and its
-synchroniser are deposited, so en rises at the divider's first whole count.
+synchroniser are deposited, so en rises at the divider's first whole count. Both runs also deposit the start codes in
+the logic's sequencer, in tracking for the whole-transistor run's HOLD start, because they start the code flops at
+those codes where rst_n would clear them.
 
 The bench checks that the stand-in line's delay and the stand-in divider's win edge in the run match their transistor
 fits within 0.5 ps, that a known Verilog delay comes back through the bridges within 0.5 ps, that the logic saw every
@@ -436,6 +445,13 @@ window shut, as in the code runs.
 | ss_0p665V_125C | 49.04 % | -4.8 ps | 1.04 ps | 0.80 ps | 164 s |
 | ff_0p735V_m40C | 49.53 % | 17.0 ps | 0.12 ps | 0.06 ps | 170 s |
 
+The line bench's strapped-start run takes the logic's own loads from an Icarus run of `ce_logic` with CTRL_RESET at
+ENABLE | HOLD, the kept band, coarse 6 and fine 6 (two Gray bits from code 0). rst_n and en follow the power-up run,
+the loads come one every 3.2 line clocks in the logic's order, and every code held from en's rise is judged against
+the line's own delay at that code from the code runs, to half a band-0 step. At ss the nine loads (coarse 1 to 6,
+then fine 4 and 6) held every code within 0.99 ps of its delay, against a limit of 10.51 ps, in 560 s of CPU (line
+bench, schematic, nominal devices, `signoff sim` at ss_0p665V_125C on the files that became 4d5f56a).
+
 The fine line's units hang their band capacitors on the line nodes, each behind one n-type switch that is on only
 while both the unit's bit and the band bit are set, so no capacitor sits behind a unit's transmission gate. The
 largest fine step is 1.95, 1.76 and 1.90 ps at tt, ss and ff, and 1.022, 1.009 and 1.028 times the mean. With
@@ -562,6 +578,11 @@ A gear comparison drives one E sequence (saturated runs of both signs, dither, c
 `ce_filter` in Icarus and the model's filter, and every pair's step, fraction and gear state agree at half periods of
 28, 60, 72 and 78 positions. The planted encoder fault (`tests/faults/encoder_no_negate.patch`) fails the bench.
 
+The Icarus testbenches of `make test` judge every load from rst_n on against the code flops' reset codes. With
+CTRL_RESET at ENABLE | HOLD, band 0, coarse 6 and fine 6 or fine 8, the codes leave reset at band 0, coarse 0, fine
+0, reach the strap in 8 loads within 10 pairs of en's rise with no load outside the one-step rule, and track from
+there. A strap of ENABLE alone at band 2 changes the band at code 0 and then walks up in band 2.
+
 ### 3.7 Divider and power
 
 The div bench stops the reference for 1 us low and then 1 us high, and judges the count, the gated pulses and the
@@ -593,15 +614,18 @@ because of the wide drive stages and pass gates that the offset asks for (stdc b
 The table gives the ngspice CPU time of each bench at each corner. Each run's CPU time is read from that process's
 own resource usage. The line, loop and div figures come from the sign-off run of d9a24fe, in which all bench runs
 start at once on 8 cores and every bench but the loop and the logic runs at a lower priority. That run shared the
-machine with other simulations for most of its length, at a load of up to 40 on 8 cores, so its figures read 15 to
-35 % above those of earlier runs of the same circuits with the machine to themselves (line bench 2270, 2293 and
-2444 s, loop bench 57, 50 and 64 minutes, in the sign-off run of a commit that did not land). The stdc, model and
-power figures come from `signoff sim` runs on the circuits of 4848a53, at a load of about 10.
+machine with other simulations for most of its length, at a load of up to 40 on 8 cores, so its figures read 15 to 35
+% above those of earlier runs of the same circuits with the machine to themselves (line bench 2270, 2293 and 2444 s,
+loop bench 57, 50 and 64 minutes, in the sign-off run of a commit that did not land). The stdc, model and power
+figures come from `signoff sim` runs on the circuits of 4848a53, at a load of about 10. The strapped-start run was
+added to the line bench after that run, and its ss figure comes from a `signoff sim` run of the files that became
+4d5f56a beside a second line bench.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|
 | line, power-up run included | **2668 s** | **2654 s** | **2826 s** | 1200 s, and 240 s for the power-up run |
 | line, power-up run alone | 217 s | 217 s | 230 s | 240 s |
+| line, strapped-start run alone | | 560 s | | |
 | stdc | 765 s | 750 s | 717 s | 1500 s |
 | loop: fits and start probe, settling, whole-transistor | 1269, 1666, 947 s | 1258, 1277, 921 s | 1639, 1608, 1216 s | |
 | loop in all | **3882 s** | 3456 s | **4463 s** | 3600 s |

@@ -808,3 +808,34 @@ stopped on an edge passed before open stood at 90 % (-3.04 ps, seed 15, side 2) 
 0.64 ps per percent, so both open_margin and duty_shift fail there. At tt it read +32.37 ps and 0.019 ps per percent.
 No arbiter contradicted itself in any run, so the closing of a narrow contradiction is covered by the stdc tests
 alone, with the review's own sequence (a flip 0.009 ps wide closes and is printed, one 0.43 ps wide fails).
+
+## 14. Strapped start
+
+### 14.1 One load from the reset codes
+
+With CTRL_RESET at ENABLE | HOLD, band 0, coarse 6, fine 6 (32'h0047_6603), the sequencer reset its codes to the
+strap and marked them changed, while rst_n cleared the code flops to band 0, coarse 0, fine 0. The first clk_logic
+edge after en's rise therefore loaded coarse 6 and fine 6 in one load, two Gray bits and 78 fine positions from the
+flops' codes. At ss_0p665V_125C the level-0 select took its bit, but the level-2 pair's inputs then lay five taps
+apart, low together for about 20 ps a period against the 43 ps a stage output needs to settle, so the write never
+fired and the line kept the delay of coarse 1. The benches had not seen it. The RTL testbenches forgot the line at
+power-up and expected the strap on the outputs after reset, the loop bench starts its flops and latches at the start
+codes by initial condition, and the line bench's runs start at their first code.
+
+The sequencer now resets its codes to band 0, coarse 0, fine 0 whatever CTRL_RESET holds, and every strap starts by
+walking to its target one step a load (the preset codes for HOLD, then tracking). The loop bench's wrappers deposit
+the sequencer's codes where they start the flops at the start codes, and tracking for a HOLD start, so its runs start
+as before. The model's bandwidth and step analyses deposit tracking at their codes in the same way, and their figures
+on a typical plant are unchanged to the last digit (one run of each on the parent commit and on the repair).
+
+### 14.2 Runs in which the new checks must fail
+
+The RTL testbenches' line model now holds the code flops' reset codes from rst_n, and tb_reset also judges every
+load. On the logic of bb1a816 five tests fail: the reset test with both HOLD straps (coarse 6 with fine 8 and with
+fine 6), the held start with both, and the preset start at band 2, coarse 9, fine 13, each on the one-step rule. On
+the repaired logic all pass.
+
+The line bench's strapped-start run was run at ss_0p665V_125C (`signoff sim`) on a scratch clone with the logic of
+bb1a816. The logic made one load to 0/6/6, and the line's edges there came 249.0 ps after the line input against the
+line's own 353.96 ps, 105.03 ps off against a limit of 10.51 ps, so the bench failed on the departure and on the step
+rule. With the repaired logic the same bench held all nine codes of the walk within 0.99 ps.
