@@ -364,6 +364,11 @@ def leaf_by_code(signals, reference, leaf, start_ps, stop_ps):
     return loop.means_by_code(loop.code_runs(times, codes, edges, CODE_SETTLE_PS), offsets)
 
 
+def held_codes_text(start):
+    return ("held through reset and released after it: "
+            + ", ".join(f"{path} {value}" for path, value in loop.start_codes_state(start).items()))
+
+
 def code_text(code):
     return f"{code[0]}/{code[1]}/{code[2]}"
 
@@ -400,6 +405,7 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
     note(f"{run.name}: deposits after rst_n release: "
          + ", ".join(f"{path} {value}" for path, value in start.deposits.items()))
+    note(f"{run.name}: {held_codes_text(start)}")
     # With the default tolerances the ff settling run's window bridge stopped
     # following the divider stand-in 109 ns in, and at tt the run lost its
     # time step on the swap bridge with the third receiver.
@@ -567,6 +573,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
          f"away from the balance")
     note(f"loop_ten: deposits after rst_n release: filter.fraction {fraction}"
          + "".join(f", {path} {value}" for path, value in start.deposits.items()))
+    note(f"loop_ten: {held_codes_text(start)}")
     run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0, vdd())
     result = simulate(run, work, ["ce_coarse_line", "ce_stdc", "ce_dll"])
     run.behavioural_blocks = []

@@ -794,8 +794,6 @@ def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
     if missing:
         raise LoopError(f"ce_logic lacks the ports {', '.join(missing)}")
     deposits = dict(start.deposits)
-    if logic.has_bus:
-        deposits.update(start_codes_state(start))
     if start.fraction is not None:
         deposits[fraction_path] = start.fraction
     deposit = ""
@@ -807,6 +805,19 @@ def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
         deposit = f"""
     always @(posedge rst_n) begin
 {forces}        #0.001;
+{releases}    end
+"""
+    held = start_codes_state(start) if logic.has_bus else {}
+    if held:
+        # The code flops' load synchroniser may pass a load before the first
+        # edge, so the codes stand at the start codes through reset as well.
+        forces = "".join(f"        force {path} = {value};\n" for path, value in held.items())
+        releases = "".join(f"        release {path};\n" for path in held)
+        deposit += f"""
+    initial begin
+{forces}        @(negedge rst_n);
+        @(posedge rst_n);
+        #0.001;
 {releases}    end
 """
     return f"""\

@@ -917,7 +917,8 @@ module t_top;
     always @(load) if (rst_n) loads = loads + 1;
     initial begin
         #500 rst_n = 1'b0;
-        #10000 rst_n = 1'b1;
+        #5000 $display("reset %0d %0d %0d", band, coarse, fine);
+        #5000 rst_n = 1'b1;
         @(posedge en);
         @(posedge clk_logic);
         #1 $display("first %0d %0d %0d %0d %0d", u_logic.sequencer.mode, band, coarse, fine, loads);
@@ -937,8 +938,10 @@ def test_wrapper_starts_the_logic_at_the_start_codes(tmp_path, hold, later_mode)
                                tmp_path, "t")
     result = subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     lines = {fields[0]: [int(v) for v in fields[1:]] for fields in
-             (line.split() for line in result.stdout.splitlines()) if fields and fields[0] in ("first", "later")}
+             (line.split() for line in result.stdout.splitlines()) if fields and fields[0] in ("reset", "first", "later")}
     gray = 9 ^ (9 >> 1)
+    # the code flops hold the start codes through reset, so the logic drives them there too
+    assert lines["reset"] == [2, gray, 5]
     # the first load carries the start codes, which the code flops already hold
     assert lines["first"] == [3 if hold else 4, 2, gray, 5, 1]
     assert lines["later"][0] == later_mode

@@ -448,9 +448,15 @@ window shut, as in the code runs.
 The line bench's strapped-start run takes the logic's own loads from an Icarus run of `ce_logic` with CTRL_RESET at
 ENABLE | HOLD, the kept band, coarse 6 and fine 6 (two Gray bits from code 0). rst_n and en follow the power-up run,
 the loads come one every 3.2 line clocks in the logic's order, and every code held from en's rise is judged against
-the line's own delay at that code from the code runs, to half a band-0 step. At ss the nine loads (coarse 1 to 6,
-then fine 4 and 6) held every code within 0.99 ps of its delay, against a limit of 10.51 ps, in 560 s of CPU (line
-bench, schematic, nominal devices, `signoff sim` at ss_0p665V_125C on the files that became 4d5f56a).
+the line's own delay at that code from the code runs, to half a band-0 step. The table gives its figures (line
+bench, schematic, nominal devices, sign-off run of f4be68c, whose line bench is that of the final commit). At ss
+the worst code is the reset codes' first edge, and every code of the walk lies within 0.16 ps.
+
+| Corner | Strap | Loads | Worst departure | Limit | CPU |
+|---|---|---|---|---|---|
+| tt_0p70V_25C | band 1, coarse 6, fine 6 | 10 | 0.13 ps | 7.41 ps | 679 s |
+| ss_0p665V_125C | band 0, coarse 6, fine 6 | 9 | 0.99 ps | 10.51 ps | 614 s |
+| ff_0p735V_m40C | band 3, coarse 6, fine 6 | 10 | 0.04 ps | 5.32 ps | 721 s |
 
 The fine line's units hang their band capacitors on the line nodes, each behind one n-type switch that is on only
 while both the unit's bit and the band bit are set, so no capacitor sits behind a unit's transmission gate. The
@@ -618,14 +624,14 @@ machine with other simulations for most of its length, at a load of up to 40 on 
 % above those of earlier runs of the same circuits with the machine to themselves (line bench 2270, 2293 and 2444 s,
 loop bench 57, 50 and 64 minutes, in the sign-off run of a commit that did not land). The stdc, model and power
 figures come from `signoff sim` runs on the circuits of 4848a53, at a load of about 10. The strapped-start run was
-added to the line bench after that run, and its ss figure comes from a `signoff sim` run of the files that became
-4d5f56a beside a second line bench.
+added to the line bench after that run, and its figures come from the sign-off run of f4be68c, in which the whole
+line bench read 5016, 4929 and 5325 s with every bench running at once, at a load of up to 32 on 8 cores.
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|
 | line, power-up run included | **2668 s** | **2654 s** | **2826 s** | 1200 s, and 240 s for the power-up run |
 | line, power-up run alone | 217 s | 217 s | 230 s | 240 s |
-| line, strapped-start run alone | | 560 s | | |
+| line, strapped-start run alone | 679 s | 614 s | 721 s | |
 | stdc | 765 s | 750 s | 717 s | 1500 s |
 | loop: fits and start probe, settling, whole-transistor | 1269, 1666, 947 s | 1258, 1277, 921 s | 1639, 1608, 1216 s | |
 | loop in all | **3882 s** | 3456 s | **4463 s** | 3600 s |

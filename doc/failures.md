@@ -839,3 +839,15 @@ The line bench's strapped-start run was run at ss_0p665V_125C (`signoff sim`) on
 bb1a816. The logic made one load to 0/6/6, and the line's edges there came 249.0 ps after the line input against the
 line's own 353.96 ps, 105.03 ps off against a limit of 10.51 ps, so the bench failed on the departure and on the step
 rule. With the repaired logic the same bench held all nine codes of the walk within 0.99 ps.
+
+### 14.3 Loop bench starts through reset
+
+The sign-off run of f4be68c failed the loop bench at every corner. The wrapper deposited the sequencer's codes only
+when rst_n rose, so from the reset at 60 ps to its release the logic drove band 0, coarse 0, fine 0. At tt and ff the
+settling run's band check saw band 0 beside the start band (bands 1 and 3). At ss, where the start band is 0, the
+whole-transistor run stopped with no feedback edge near the detection at 5604 ps. That run ties the analog top's
+rst_n inactive, starts the code flops at the start codes by initial condition, and leaves their load synchroniser to
+settle by itself, so a load that the synchroniser passes while it settles takes whatever codes the logic drives. The
+flops' codes were not probed in that run, so this cause is inferred from the failure and the deck. The wrapper now
+holds the sequencer's codes at the start codes from time 0 through reset and releases them just after rst_n rises,
+and the wrapper's Icarus test reads the codes in the middle of reset.
