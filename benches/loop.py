@@ -364,9 +364,12 @@ def leaf_by_code(signals, reference, leaf, start_ps, stop_ps):
     return loop.means_by_code(loop.code_runs(times, codes, edges, CODE_SETTLE_PS), offsets)
 
 
+def deposit_text(deposits):
+    return ", ".join(f"{path} {value}" for path, value in deposits.items())
+
+
 def held_codes_text(start):
-    return ("held through reset and released after it: "
-            + ", ".join(f"{path} {value}" for path, value in loop.start_codes_state(start).items()))
+    return "held through reset and released after it: " + deposit_text(loop.start_codes_state(start))
 
 
 def code_text(code):
@@ -403,8 +406,7 @@ def settle(work, logic, line, front, start, pick_wait, verdict):
              + loop.AFTER_LOCK_PAIRS + MARGIN_PAIRS)
     run = loop.settling_run(work, logic, line, front, start, 2 * pairs, pick_wait)
     note(f"{run.name}: expected lock near coarse {coarse_lock}, fine {fine_lock}; capped at {2 * pairs} cycles")
-    note(f"{run.name}: deposits after rst_n release: "
-         + ", ".join(f"{path} {value}" for path, value in start.deposits.items()))
+    note(f"{run.name}: deposits after rst_n release: {deposit_text(start.deposits)}")
     note(f"{run.name}: {held_codes_text(start)}")
     # With the default tolerances the ff settling run's window bridge stopped
     # following the divider stand-in 109 ns in, and at tt the run lost its
@@ -571,8 +573,7 @@ def ten_cycles(work, logic, line, front, settled, half_period, verdict):
     note(f"loop_ten: starts at band {band}, coarse {coarse}, fine {start_fine}, "
          f"{'above' if side > 0 else 'below'} the settled code {code_text(settled['codes'])} and its dither partner, "
          f"away from the balance")
-    note(f"loop_ten: deposits after rst_n release: filter.fraction {fraction}"
-         + "".join(f", {path} {value}" for path, value in start.deposits.items()))
+    note(f"loop_ten: deposits after rst_n release: {deposit_text({'filter.fraction': fraction, **start.deposits})}")
     note(f"loop_ten: {held_codes_text(start)}")
     run = loop.ten_cycle_run(work, logic, start, TEN_CYCLES, 44000.0, vdd())
     result = simulate(run, work, ["ce_coarse_line", "ce_stdc", "ce_dll"])

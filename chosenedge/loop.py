@@ -780,6 +780,16 @@ def start_codes_state(start, path="u_logic.sequencer"):
     return state
 
 
+def _force_block(values, head, waits):
+    """A block that forces values, waits, and releases them 1 fs later; empty for no values."""
+    if not values:
+        return ""
+    forces = "".join(f"        force {path} = {value};\n" for path, value in values.items())
+    releases = "".join(f"        release {path};\n" for path in values)
+    waited = "".join(f"        {wait}\n" for wait in waits)
+    return f"\n    {head}\n{forces}{waited}        #0.001;\n{releases}    end\n"
+
+
 def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
     connections = {
         "clk_logic": "clk_logic", "clk_free": "clk_free", "rst_n": "rst_n", "arb": "arb", "clk_bus": "clk_bus",
@@ -796,30 +806,13 @@ def _logic_common(logic, start, name, fraction_path="u_logic.filter.fraction"):
     deposits = dict(start.deposits)
     if start.fraction is not None:
         deposits[fraction_path] = start.fraction
-    deposit = ""
-    if deposits:
-        # force and release leave the value in the register until its next
-        # clock, which is what a deposit does
-        forces = "".join(f"        force {path} = {value};\n" for path, value in deposits.items())
-        releases = "".join(f"        release {path};\n" for path in deposits)
-        deposit = f"""
-    always @(posedge rst_n) begin
-{forces}        #0.001;
-{releases}    end
-"""
+    # force and release leave the value in the register until its next
+    # clock, which is what a deposit does. The code flops' load synchroniser
+    # may pass a load before the first edge, so the codes stand at the start
+    # codes through reset as well.
     held = start_codes_state(start) if logic.has_bus else {}
-    if held:
-        # The code flops' load synchroniser may pass a load before the first
-        # edge, so the codes stand at the start codes through reset as well.
-        forces = "".join(f"        force {path} = {value};\n" for path, value in held.items())
-        releases = "".join(f"        release {path};\n" for path in held)
-        deposit += f"""
-    initial begin
-{forces}        @(negedge rst_n);
-        @(posedge rst_n);
-        #0.001;
-{releases}    end
-"""
+    deposit = _force_block(deposits, "always @(posedge rst_n) begin", [])
+    deposit += _force_block(held, "initial begin", ["@(negedge rst_n);", "@(posedge rst_n);"])
     return f"""\
     wire [1:0] band;
     wire [3:0] coarse, fine;

@@ -937,8 +937,9 @@ def test_wrapper_starts_the_logic_at_the_start_codes(tmp_path, hold, later_mode)
     vvp = loop.compile_verilog(logic.sources, WRAPPER_RUN.format(common=loop._logic_common(logic, start, "t")),
                                tmp_path, "t")
     result = subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    lines = {fields[0]: [int(v) for v in fields[1:]] for fields in
-             (line.split() for line in result.stdout.splitlines()) if fields and fields[0] in ("reset", "first", "later")}
+    printed = (line.split() for line in result.stdout.splitlines())
+    lines = {fields[0]: [int(v) for v in fields[1:]] for fields in printed
+             if fields and fields[0] in ("reset", "first", "later")}
     gray = 9 ^ (9 >> 1)
     # the code flops hold the start codes through reset, so the logic drives them there too
     assert lines["reset"] == [2, gray, 5]

@@ -449,14 +449,14 @@ The line bench's strapped-start run takes the logic's own loads from an Icarus r
 ENABLE | HOLD, the kept band, coarse 6 and fine 6 (two Gray bits from code 0). rst_n and en follow the power-up run,
 the loads come one every 3.2 line clocks in the logic's order, and every code held from en's rise is judged against
 the line's own delay at that code from the code runs, to half a band-0 step. The table gives its figures (line
-bench, schematic, nominal devices, sign-off run of f4be68c, whose line bench is that of the final commit). At ss
+bench, schematic, nominal devices, sign-off run of 4155acf, which read the same in that of f4be68c). At ss
 the worst code is the reset codes' first edge, and every code of the walk lies within 0.16 ps.
 
 | Corner | Strap | Loads | Worst departure | Limit | CPU |
 |---|---|---|---|---|---|
-| tt_0p70V_25C | band 1, coarse 6, fine 6 | 10 | 0.13 ps | 7.41 ps | 679 s |
-| ss_0p665V_125C | band 0, coarse 6, fine 6 | 9 | 0.99 ps | 10.51 ps | 614 s |
-| ff_0p735V_m40C | band 3, coarse 6, fine 6 | 10 | 0.04 ps | 5.32 ps | 721 s |
+| tt_0p70V_25C | band 1, coarse 6, fine 6 | 10 | 0.13 ps | 7.41 ps | 687 s |
+| ss_0p665V_125C | band 0, coarse 6, fine 6 | 9 | 0.99 ps | 10.51 ps | 625 s |
+| ff_0p735V_m40C | band 3, coarse 6, fine 6 | 10 | 0.04 ps | 5.32 ps | 718 s |
 
 The fine line's units hang their band capacitors on the line nodes, each behind one n-type switch that is on only
 while both the unit's bit and the band bit are set, so no capacitor sits behind a unit's transmission gate. The
@@ -624,14 +624,15 @@ machine with other simulations for most of its length, at a load of up to 40 on 
 % above those of earlier runs of the same circuits with the machine to themselves (line bench 2270, 2293 and 2444 s,
 loop bench 57, 50 and 64 minutes, in the sign-off run of a commit that did not land). The stdc, model and power
 figures come from `signoff sim` runs on the circuits of 4848a53, at a load of about 10. The strapped-start run was
-added to the line bench after that run, and its figures come from the sign-off run of f4be68c, in which the whole
-line bench read 5016, 4929 and 5325 s with every bench running at once, at a load of up to 32 on 8 cores.
+added to the line bench after that run, and its figures come from the sign-off run of 4155acf, in which the whole
+line bench read 4773, 4649 and 5038 s with every bench running at once on a machine on which every other bench also
+took about twice its CPU time of the runs above (model 1605 to 1672 s, stdc 1727 to 1838 s, div 426 to 481 s).
 
 | Bench | tt_0p70V_25C | ss_0p665V_125C | ff_0p735V_m40C | Budget a corner |
 |---|---|---|---|---|
 | line, power-up run included | **2668 s** | **2654 s** | **2826 s** | 1200 s, and 240 s for the power-up run |
 | line, power-up run alone | 217 s | 217 s | 230 s | 240 s |
-| line, strapped-start run alone | 679 s | 614 s | 721 s | |
+| line, strapped-start run alone | 687 s | 625 s | 718 s | |
 | stdc | 765 s | 750 s | 717 s | 1500 s |
 | loop: fits and start probe, settling, whole-transistor | 1269, 1666, 947 s | 1258, 1277, 921 s | 1639, 1608, 1216 s | |
 | loop in all | **3882 s** | 3456 s | **4463 s** | 3600 s |
@@ -659,21 +660,25 @@ so it is above its budget at every corner (line_cpu). The loop bench's whole-tra
 two-latch tap mux, which takes it over its 60 minutes at ff, and the step run is still to come beside it
 (loop_cpu).
 
-The sign-off run of d9a24fe (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF OPEN after 122 minutes
-(7314 s) on the shared machine, which is not a measure of CI's wall time. Earlier runs of the same circuits with
-the machine to themselves took 59.5 and 76.4 minutes, in the sign-off runs of two commits that did not land. The
-whole `.ci/run` took 46.4 minutes (2784 s) on 8 cores (`nproc` 8) on commit a5ffacb, with nothing else running on
-the machine, against the 80-minute target of architecture section 5 and the 90 minutes that CI may take with the
-flow and the faults. Build and tests took the first minute. The loop bench at ff, the longest chain, ended last, 45
-minutes after the run started, and the tt loop bench 18 s before it. On the scale of the sign-off run of f6afd23 the
-run would take about 81 minutes. The earlier sign-off runs of 779519a (50.1 minutes), 0d42c17 (43.1 minutes) and
-dea34ec (46.9 minutes) differ from each other only in the datasheet, so their spread, 10 to 16 % in every bench's
-CPU, is the machine's. The sign-off run of c0a1d7e took 52.6 minutes (3157 s) with the same figures as that of
-a5ffacb, its div bench at 229 s at tt, the line bench at 1340, 1342 and 1437 s, the model bench at 658, 650 and
-667 s and the loop bench at ff, again the last to end, 52 minutes after the run started. The power bench is within its budget; the line bench (line_cpu) and the model bench
-(model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim is not met, because the two-run loop
-at three corners alone needs about 135 CPU minutes of BSIM-CMG transient on this machine, with its longest chain at
-45 minutes of wall time.
+The sign-off run of 4155acf (`.ci/run` on a clean clone with an empty HOME, `nproc` 8) ended in SIGNOFF OPEN after
+119.5 minutes (7169 s), within CI's 120-minute limit but over the 80-minute target of architecture section 5. Every
+bench's CPU time in it was about twice that of the earlier runs, the unchanged ones too, and the loop bench at ff,
+the longest chain, ended last. A hand rerun of one loop deck shared the machine for its first 15 minutes. The
+sign-off run of d9a24fe (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF OPEN after 122 minutes (7314
+s) on the shared machine, which is not a measure of CI's wall time. Earlier runs of the same circuits with the
+machine to themselves took 59.5 and 76.4 minutes, in the sign-off runs of two commits that did not land. The whole
+`.ci/run` took 46.4 minutes (2784 s) on 8 cores (`nproc` 8) on commit a5ffacb, with nothing else running on the
+machine, against the 80-minute target of architecture section 5 and the 90 minutes that CI may take with the flow and
+the faults. Build and tests took the first minute. The loop bench at ff, the longest chain, ended last, 45 minutes
+after the run started, and the tt loop bench 18 s before it. On the scale of the sign-off run of f6afd23 the run
+would take about 81 minutes. The earlier sign-off runs of 779519a (50.1 minutes), 0d42c17 (43.1 minutes) and dea34ec
+(46.9 minutes) differ from each other only in the datasheet, so their spread, 10 to 16 % in every bench's CPU, is the
+machine's. The sign-off run of c0a1d7e took 52.6 minutes (3157 s) with the same figures as that of a5ffacb, its div
+bench at 229 s at tt, the line bench at 1340, 1342 and 1437 s, the model bench at 658, 650 and 667 s and the loop
+bench at ff, again the last to end, 52 minutes after the run started. The power bench is within its budget; the line
+bench (line_cpu) and the model bench (model_cpu) are above theirs. The specification aims CI at 30 minutes. That aim
+is not met, because the two-run loop at three corners alone needs about 135 CPU minutes of BSIM-CMG transient on this
+machine, with its longest chain at 45 minutes of wall time.
 
 ## 4. Open items
 

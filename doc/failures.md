@@ -850,4 +850,6 @@ rst_n inactive, starts the code flops at the start codes by initial condition, a
 settle by itself, so a load that the synchroniser passes while it settles takes whatever codes the logic drives. The
 flops' codes were not probed in that run, so this cause is inferred from the failure and the deck. The wrapper now
 holds the sequencer's codes at the start codes from time 0 through reset and releases them just after rst_n rises,
-and the wrapper's Icarus test reads the codes in the middle of reset.
+and the wrapper's Icarus test reads the codes in the middle of reset. On a scratch copy whose wrapper deposits the
+codes only at rst_n's release, that test fails in both of its cases (band 0, coarse 0, fine 0 in reset against the
+start codes 2/9/5).
